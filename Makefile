@@ -12,7 +12,7 @@ all: loop table
 
 loop:
 	mkdir -p build
-	BELFRY_LOOP_BUDGET_MIN=600 signoff sim $(CONFIG) loop --corner tt | tee build/loop_tt.txt
+	python3 benches/follow.py build/signoff/belfry.sim.loop -- signoff sim $(CONFIG) loop --corner tt | tee build/loop_tt.txt
 
 table:
 	python3 docs/results.py build/signoff

@@ -1,26 +1,38 @@
 """loop: the whole belfry-synth loop at the corner, transistors and co-simulated logic.
 
-Run as `benches/run.py loop` under signoff. Steps, all at this corner:
+Run as `benches/run.py loop` under signoff. Steps, all at this corner (architecture, section 6):
  1. the DCO's band and fine word for channel 18 (f_DCO = 4.88 GHz) from this corner's own DCO
-    simulation (a binary search over c at mid fine word, then the fine word by interpolation);
-    kdco, the fine LSB there, from the same runs;
- 2. the DTC's gain in codes per period of I from two codes of this corner's DTC;
- 3. the loop gains from the measured kdco (derivation below);
- 4. the logic (rtl/*.sv) compiled by Icarus with those values as the register overrides;
- 5. the closed loop: bias, coil, dco, quad, mmd (and its load copy on Q), dtc and bbpd as
-    transistors, the logic through d_cosim with XSPICE bridges of 10 ps edges, from the DC operating
-    point with the band and fine word preset: first a 20 ns slice, timed, from which the whole
-    run's time is projected (DR-12; over the budget the bench stops there), then T_STOP;
- 6. figures: the frequency of I averaged over every 1 us window inside the last 2 us (DR-01), its
-    largest error in ppm, locked = 1 when that is within 40 ppm, and the analog supply power over
-    the last 2 us.
+    simulation with the quad on its tank (a binary search over c at mid fine word, then the fine
+    word by interpolation); kdco, the fine LSB there, from the same runs;
+ 2. the DTC's gain in codes per period of I and its delay at code 0, from this corner's DTC;
+ 3. the sampler's offset, from this corner's bbpd (a binary search of the lead of data over clk);
+ 4. the loop gains from the measured kdco (derivation below), and the logic (rtl/*.sv) compiled by
+    Icarus with those and the band as its register overrides; the fine word is preset START_CODES
+    codes off the channel's, so that the loop has a frequency error to pull in (RV-03);
+ 5. a pre-run of the loop deck with the logic held in reset (N = 24): the times of ckdiv's first
+    rising edges; the reference is then placed so that ref_d (the DTC at code 0, as in reset)
+    meets ckdiv's first rising edge after the logic leaves reset within a few ps (RV-12); the
+    logic is not told;
+ 6. the closed loop: bias, coil, dco, quad, mmd with mmd_load on Q, dtc and bbpd as transistors,
+    the logic through d_cosim with XSPICE bridges of 10 ps edges, from the DC operating point, for
+    T_STOP = 2.2 us, the reference's phase stepped by 10 ps at 1.0 us;
+ 7. figures (architecture section 6, the specification's lock row): the frequency of I averaged
+    over every 1 us window inside the last 2 us, its largest error in ppm; ckdiv - ref_d on every
+    reference cycle of the last 2 us, its largest magnitude and the slips (over 100 ps); locked = 1
+    when both hold; the spread of ckdiv - ref_d about its mean outside the step; the phase-step
+    response; cnt_en must stay low throughout (the band counter is not in the deck, RV-01); the
+    analog supply power over the last 2 us plus the logic's; the deck's cost by count: PSP
+    instances (flattened), time points and Newton iterations (ngspice's rusage).
 
-A block can be swapped for its behavioural model (analog/behavioural/NAME_b.sp) for development with
-BELFRY_BEHAVIOURAL=dco,quad,... (or all); signoff never sets it.
+No figure or stop depends on seconds: the deck's length is a count (T_STOP at the shared maximum
+step), and the bench's `minutes` in signoff/belfry.toml is the only time stop (RV-02).
+
+A block can be swapped for its behavioural model (analog/behavioural/NAME_b.sp) while developing
+with BELFRY_BEHAVIOURAL=dco,quad,... (or all); signoff never sets it.
 """
 import math
 import os
-import time
+import re
 
 import numpy as np
 
@@ -29,20 +41,26 @@ import run as runner
 
 BLOCKS = ("bias", "dco", "quad", "mmd", "dtc", "bbpd")
 F_REF = 100e6
+T_REF = 1 / F_REF
 CHANNEL = 18
 F_LO = (2405 + 5 * (CHANNEL - 11)) * 1e6          # 2.440 GHz at I and Q
 N_DIV = F_LO / F_REF                               # 24.40
 FRAC_CODE = round((N_DIV - 24) * 2 ** 16)          # 16-bit fraction of the modulator
 F_DCO = 2 * F_LO
-T_STOP = float(os.environ.get("BELFRY_LOOP_US", "3")) * 1e-6
-# DR-12: before the whole run the deck runs a short slice, timed, and the whole run's time is
-# projected from it. A projection over BUDGET_MIN stops the bench with that figure (a failed run,
-# never a pass): CI has 120 min in all, and the loop runs at three corners beside the other benches.
-T_SLICE = 20e-9
-BUDGET_MIN = float(os.environ.get("BELFRY_LOOP_BUDGET_MIN", "60"))
+T_I = 1 / F_LO                                     # a period of I, 410 ps
+
+T_STOP = 2.2e-6                                    # the deck's length (architecture section 5)
+T_RST = 15e-9                                      # the logic leaves reset here
+T_PRE = 45e-9                                      # the pre-run, logic held in reset
+T_STEP = 1.0e-6                                    # the reference's phase step ...
+STEP_S = 10e-12                                    # ... of 10 ps, ref delayed
+SPAN = 2e-6                                        # lock judged over the last 2 us
 WINDOW = 1e-6                                      # frequency averaged over 1 us (DR-01)
-MMD_CIN_FF = 4.3                                   # the mmd's input capacitance at ip (bench mmd, tt: cin_ff 4.30, mmd_load 4.31)
 LIMIT_PPM = 40.0
+LIMIT_PHASE_S = 100e-12                            # ckdiv within 100 ps of ref_d on every cycle
+STEP_SETTLE = 0.5e-6                               # cycles after the step left out of the spread
+START_CODES = 10                                   # the fine preset's distance from the channel
+MMD_CIN_FF = 4.3                                   # the mmd's input capacitance at ip (bench mmd)
 
 # Loop gains (architecture section 4): the proportional path moves the DCO by beta each reference
 # cycle and the integral path by alpha; in acquisition beta_a is about 150 to 250 kHz at the DCO and
@@ -60,6 +78,14 @@ def loop_gains(kdco_hz):
     kp = round(beta_lsb * 2 ** FRACTION_BITS)
     ki = max(1, round(alpha_lsb * 2 ** FRACTION_BITS))
     return kp, ki, beta_lsb, alpha_lsb
+
+
+def fine_start(word):
+    """The fine preset START_CODES codes off the channel's word, toward the middle of the bank."""
+    start = word + START_CODES if word < 32 else word - START_CODES
+    if not 0 <= start <= 63:
+        raise ValueError(f"fine preset {start} is outside the bank (channel word {word})")
+    return start
 
 
 def behavioural():
@@ -84,12 +110,17 @@ def includes(ctx, beh):
     return "\n".join(lines)
 
 
+def bits(value, width):
+    return [(value >> i) & 1 for i in range(width)]
+
+
 # --- 1. the DCO at this corner --------------------------------------------------------------
 DCO_DECK = """dco frequency at one setting, loaded by the quad as in the loop
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 ib vdd ib 100u
 ibq vdd ibq 100u
+{sources}
 xcoil la lb ct coil
 xdco vdd 0 outp outn la lb ct ib en {codes} {dco}
 xquad vdd 0 outp outn ip in qp qn ibq {quad}
@@ -110,28 +141,22 @@ echo "fghz = $&fghz"
 """
 
 
-def bits(value, width):
-    return [(value >> i) & 1 for i in range(width)]
-
-
 def dco_frequency(ctx, cells, extra, c, f):
     levels = ["{vdd}" if b else "0" for b in bits(c, 6) + bits(f, 6)]
     names = [f"c{i}" for i in range(6)] + [f"f{i}" for i in range(6)]
     sources = "\n".join(f"v{n} {n} 0 {lv}" for n, lv in zip(names, levels))
-    deck = DCO_DECK.format(codes=" ".join(names), dco=cells["dco"], quad=cells["quad"]).replace(
-        "ib vdd ib 100u", "ib vdd ib 100u\n" + sources)
-    figs = ctx.ngspice(deck, f"dco_c{c}_f{f}", extra=extra, timeout=1800)
+    deck = DCO_DECK.format(codes=" ".join(names), dco=cells["dco"], quad=cells["quad"],
+                           sources=sources)
+    figs = ctx.ngspice(deck, f"dco_c{c}_f{f}", extra=extra)
     return figs["fghz"] * 1e9
 
 
 def choose_band(ctx, cells, extra, target):
     """Binary search of c at fine word 32, then the fine word by interpolation in that band."""
     lo, hi = 0, 63
-    tried = {}
     while lo < hi:                      # a higher c gives a lower frequency
         mid = (lo + hi) // 2
-        tried[mid] = dco_frequency(ctx, cells, extra, mid, 32)
-        if tried[mid] > target:
+        if dco_frequency(ctx, cells, extra, mid, 32) > target:
             lo = mid + 1
         else:
             hi = mid
@@ -154,8 +179,8 @@ def choose_band(ctx, cells, extra, target):
             "f_top": f_top, "f_bot": f_bot}
 
 
-# --- 2. the DTC's gain at this corner -------------------------------------------------------
-DTC_DECK = """dtc delay at two codes
+# --- 2. the DTC at this corner ----------------------------------------------------------------
+DTC_DECK = """dtc delay at one code
 vdd vdd 0 {{vdd}}
 ib vdd ib 20u
 vin in 0 pulse(0 {{vdd}} 1n 20p 20p 4.98n 10n)
@@ -182,12 +207,48 @@ def dtc_delay(ctx, dtccell, extra, code):
     return ctx.ngspice(deck, f"dtc_code{code}", extra=extra)["delay_ps"] * 1e-12
 
 
-# --- 5. the loop deck -----------------------------------------------------------------------
+# --- 3. the sampler's offset at this corner -------------------------------------------------------
+BBPD_DECK = """bbpd decision at one lead of data over clk
+vdd vdd 0 {{vdd}}
+vdata data 0 pulse(0 {{vdd}} {tdata} 20p 20p 4.98n 10n)
+vclk clk 0 pulse(0 {{vdd}} 2n 20p 20p 4.98n 10n)
+xbbpd vdd 0 data clk early {bbpd}
+.control
+let tm = tmax
+tran 1p 3.2n 0 $&tm
+let e = v(early)[length(v(early)) - 1] / {vdd}
+echo "early_end = $&e"
+.endc
+.end
+"""
+
+
+def bbpd_offset(ctx, bbpdcell, extra, span=40e-12, steps=9):
+    """The lead of data over clk (s) at which the decision flips: early = 1 for a larger lead."""
+    def early(lead):
+        deck = BBPD_DECK.format(tdata=f"{2e-9 - lead:.6g}", bbpd=bbpdcell, vdd=f"{ctx.vdd}")
+        value = ctx.ngspice(deck, f"bbpd_lead{lead * 1e15:.0f}fs", extra=extra)["early_end"]
+        if 0.2 < value < 0.8:
+            raise RuntimeError(f"bbpd undecided ({value:.2f} of vdd) at a lead of {lead * 1e12:.2f} ps")
+        return value > 0.5
+    lo, hi = -span, span
+    if early(lo) or not early(hi):
+        raise RuntimeError(f"bbpd flip point outside +-{span * 1e12:.0f} ps")
+    for _ in range(steps):                      # a count, never seconds
+        mid = (lo + hi) / 2
+        if early(mid):
+            hi = mid
+        else:
+            lo = mid
+    return (lo + hi) / 2
+
+
+# --- 5, 6. the loop deck --------------------------------------------------------------------
 LOOP_DECK = """belfry-synth closed loop, channel {channel}, {corner}
 * supplies: the analog blocks on vdda (measured), the reference and bridges on their own
 vdda vdda 0 {{vdd}}
-vref ref 0 pulse(0 {{vdd}} 2n 20p 20p 4.98n 10n)
-vrst rst_n 0 pwl(0 0 30n 0 30.01n {{vdd}})
+{reference}
+vrst rst_n 0 {reset}
 ven en 0 {{vdd}}
 xbias vdda 0 en ib_dco ib_quad ib_mmd ib_dtc {bias}
 xcoil la lb ct coil
@@ -202,20 +263,23 @@ xbbpd vdda 0 ckdiv ref_d early {bbpd}
 .model toA dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p)
 .model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=10p
 .model toDi adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
-* what is measured: I as one differential node, and the DCO's tank swing
+* what is measured: I as one differential node
 bi idiff 0 v = v(ip) - v(in)
 .control
 set filetype=binary
 let tm = tmax
-save idiff ckdiv early ref ref_d vdda#branch
+save idiff ckdiv ref_d cnt_en vdda#branch
 tran 1p {tstop} 0 $&tm
-meas tran iavg avg vdda#branch from={tpow} to={tstop}
-let pmw = -iavg*{vdd}*1000
-echo "analog_power_mw = $&pmw"
-write loop.raw idiff ckdiv early ref ref_d
+rusage all
+{measures}
+write {raw} idiff ckdiv ref_d cnt_en
 .endc
 .end
 """
+
+POWER = """meas tran iavg avg vdda#branch from={tpow} to={tstop}
+let pmw = -iavg*{vdd}*1000
+echo "analog_power_mw = $&pmw\""""
 
 DOUT = ([f"c{i}" for i in range(6)] + [f"f{i}" for i in range(6)] + [f"p{i}" for i in range(4)]
         + [f"d{i}" for i in range(10)] + ["cnt_en"])            # dout[0] .. dout[26]
@@ -224,7 +288,8 @@ DOUT = ([f"c{i}" for i in range(6)] + [f"f{i}" for i in range(6)] + [f"p{i}" for
 LOGIC = """* the logic: din[3:0] = rst_n early ckdiv ckref and dout[26:0], listed MSB first as d_cosim maps them
 aad [rst_n early ckdiv ref] [drst dearly dckdiv dref] toD
 alogic [drst dearly dckdiv dref] [{digital}] logic
-ada [{digital}] [{analog}] toA"""
+ada [{digital}] [{analog}] toA
+xmmd vdda 0 ip in p0 p1 p2 p3 cnt_en ckdiv ckc ib_mmd mmd"""
 
 LOGIC_MMD_B = """* the logic with the behavioural divider (analog/behavioural/mmd_b.v) in one co-simulation:
 * din[4:0] = I rst_n early (unused ckdiv) ckref, dout[27] = ckdiv, listed MSB first
@@ -236,7 +301,26 @@ ada [xckdiv {digital}] [ckdiv {analog}] toA
 rib_mmd ib_mmd 0 10k"""
 
 
-def loop_deck(ctx, beh, tstop, power=True):
+def reference_pwl(edges, vdd, high=4.98e-9, edge=20e-12):
+    """A PWL square wave rising at each time of `edges` (sorted), high for `high`."""
+    points = [(0.0, 0.0)]
+    for t in edges:
+        points += [(t, 0.0), (t + edge, vdd), (t + edge + high, vdd), (t + 2 * edge + high, 0.0)]
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise ValueError("reference edges overlap")
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+
+
+def reference_edges(t_first, t_stop, t_step=T_STEP, step=STEP_S):
+    """Rising edges every T_REF through t_first (the earliest after 1 ns), each one after t_step
+    delayed by `step`: the reference's 10 ps phase step."""
+    k0 = math.floor((t_first - 1e-9) / T_REF)
+    edges = t_first - k0 * T_REF + T_REF * np.arange(0, int((t_stop - t_first) / T_REF) + k0 + 2)
+    edges = edges[edges < t_stop - 6e-9]
+    return np.where(edges >= t_step, edges + step, edges)
+
+
+def loop_deck(ctx, beh, tstop, reference, reset, raw, power=True):
     msb_first = list(reversed(DOUT))
     names = {"digital": " ".join("x" + n for n in msb_first), "analog": " ".join(msb_first)}
     if "mmd" in beh:
@@ -249,22 +333,70 @@ def loop_deck(ctx, beh, tstop, power=True):
         wire = f"{180 - MMD_CIN_FF:.1f}f"
         qload = (f"xqload vdda 0 qp qn ib_mmd mmd_load\ncwip ip 0 {wire}\ncwin in 0 {wire}\n"
                  f"cwqp qp 0 {wire}\ncwqn qn 0 {wire}")
-        logic = LOGIC.format(**names) + "\nxmmd vdda 0 ip in p0 p1 p2 p3 cnt_en ckdiv k0 k1 k2 k3 k4 k5 k6 k7 ib_mmd mmd"
+        logic = LOGIC.format(**names)
     for name in ("quad", "mmd"):        # initial conditions the blocks name for their .op
         if name not in beh:
             qload += "\n" + runner.block_ics(name, "x" + name)
-    deck = LOOP_DECK
-    if not power:                       # a timing slice: no measures, nothing written
-        deck = "\n".join(line for line in deck.splitlines()
-                          if not line.startswith(("meas ", "let pmw", 'echo "analog', "write ")))
-    return deck.format(logic=logic,
-        channel=CHANNEL, corner=ctx.corner, tstop=f"{tstop:.4g}", tpow=f"{tstop - 2e-6:.4g}",
-        vdd=f"{ctx.vdd}", qload=qload,
-        **{name: cell(name, beh) for name in BLOCKS})
+    measures = POWER.format(tpow=f"{tstop - SPAN:.4g}", tstop=f"{tstop:.4g}", vdd=f"{ctx.vdd}") \
+        if power else ""
+    return LOOP_DECK.format(logic=logic, reference=f"vref ref 0 {reference}", reset=reset,
+        channel=CHANNEL, corner=ctx.corner, tstop=f"{tstop:.4g}", qload=qload, raw=raw,
+        measures=measures, **{name: cell(name, beh) for name in BLOCKS})
 
 
-# --- 6. figures -----------------------------------------------------------------------------
-def window_errors(t_cross, t_end, span=2e-6, window=WINDOW, step=0.1e-6):
+# --- the deck's cost by count ---------------------------------------------------------------
+MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
+
+
+def psp_instances(netlist_text, deck_text):
+    """Kit MOS instances (PSP) in the deck, flattened through the subcircuits of the netlist."""
+    subckts, current = {}, None
+    for raw in netlist_text.splitlines():
+        line = raw.split(";")[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith(".subckt"):
+            current = line.split()[1]
+            subckts[current] = []
+        elif line.startswith(".ends"):
+            current = None
+        elif current and line.startswith("x"):
+            subckts[current].append(line.split())
+
+    def model(tokens):
+        return next((t for t in reversed(tokens[1:]) if "=" not in t), "")
+
+    def count(name, stack=()):
+        if name in stack:
+            raise ValueError(f"subcircuit {name} instantiates itself")
+        total = 0
+        for tokens in subckts.get(name, []):
+            m = model(tokens)
+            total += 1 if MOS.match(m) else count(m, stack + (name,)) if m in subckts else 0
+        return total
+
+    total = 0
+    for raw in deck_text.splitlines():
+        line = raw.strip().lower()
+        if line.startswith("x"):
+            m = model(line.split())
+            total += 1 if MOS.match(m) else count(m) if m in subckts else 0
+    return total
+
+
+def rusage(log_text):
+    """Time points and Newton iterations of the transient, from ngspice's `rusage all`."""
+    found = {}
+    for key, name in (("Transient timepoints", "timepoints"), ("Transient iterations", "newton_iterations")):
+        match = re.search(rf"^{key} = (\d+)\s*$", log_text, re.MULTILINE)
+        if not match:
+            raise runner.BenchError(f"ngspice's rusage printed no '{key}'")
+        found[name] = int(match.group(1))
+    return found
+
+
+# --- 7. figures -----------------------------------------------------------------------------
+def window_errors(t_cross, t_end, span=SPAN, window=WINDOW, step=0.1e-6):
     """Frequency error (ppm) of I averaged over each 1 us window inside the last `span`."""
     errors = []
     starts = np.arange(t_end - span, t_end - window + 1e-12, step)
@@ -277,47 +409,105 @@ def window_errors(t_cross, t_end, span=2e-6, window=WINDOW, step=0.1e-6):
     return np.array(errors)
 
 
+def phase_errors(t_refd, t_ckdiv):
+    """ckdiv - ref_d (s) at each ref_d edge: the nearest ckdiv rising edge, and whether that edge
+    is the one of this reference cycle (each ckdiv edge used once, none missing: no slip)."""
+    if t_ckdiv.size == 0:
+        return np.full(t_refd.size, np.inf)
+    idx = np.clip(np.searchsorted(t_ckdiv, t_refd), 1, t_ckdiv.size - 1)
+    before, after = t_ckdiv[idx - 1], t_ckdiv[idx]
+    nearest = np.where(np.abs(before - t_refd) <= np.abs(after - t_refd), before, after)
+    return nearest - t_refd
+
+
+def cycle_figures(t_refd, t_ckdiv, t_end, span=SPAN, t_step=T_STEP, settle=STEP_SETTLE):
+    """Per reference cycle of the last `span`: the largest |ckdiv - ref_d|, slips (cycles over
+    100 ps, or a count of ckdiv edges other than the count of ref_d edges), and the spread of
+    ckdiv - ref_d about its mean outside the step's settling."""
+    judged = (t_refd >= t_end - span) & (t_refd <= t_end - 2e-9)
+    refd = t_refd[judged]
+    if refd.size < int(span / T_REF) - 2:
+        raise RuntimeError(f"only {refd.size} ref_d edges in the last {span * 1e6:.1f} us")
+    err = phase_errors(refd, t_ckdiv)
+    n_ckdiv = np.count_nonzero((t_ckdiv >= refd[0] - T_REF / 2) & (t_ckdiv < refd[-1] + T_REF / 2))
+    slips = int(np.count_nonzero(np.abs(err) > LIMIT_PHASE_S)) + abs(n_ckdiv - refd.size)
+    quiet = (refd < t_step) | (refd >= t_step + settle)
+    spread = float(np.ptp(err[quiet])) if np.all(np.isfinite(err[quiet])) else math.inf
+    return {"max_phase_err_ps": float(np.max(np.abs(err))) * 1e12, "slips": slips,
+            "spread_ps": spread * 1e12, "mean_phase_ps": float(np.mean(err[quiet])) * 1e12}
+
+
+def step_response(t_refd, t_ckdiv, t_step=T_STEP, before=0.3e-6, after=0.6e-6):
+    """ckdiv - ref_d (s) per reference cycle from t_step - before to t_step + after, less its mean
+    over the cycles before the step: the loop's response to the reference's phase step."""
+    sel = (t_refd >= t_step - before) & (t_refd < t_step + after)
+    t = t_refd[sel]
+    err = phase_errors(t, t_ckdiv)
+    return t, err - np.mean(err[t < t_step])
+
+
 def run(ctx):
     beh = behavioural()
     extra = includes(ctx, beh)
     band = choose_band(ctx, {"dco": cell("dco", beh), "quad": cell("quad", beh)}, extra, F_DCO)
-    t_i = 1 / F_LO
+    fine = fine_start(band["f_word"])
+    d_0 = dtc_delay(ctx, cell("dtc", beh), extra, 0)
     d_lo, d_hi = dtc_delay(ctx, cell("dtc", beh), extra, 256), dtc_delay(ctx, cell("dtc", beh), extra, 768)
     lsb = (d_hi - d_lo) / 512
-    dtc_gain = t_i / lsb                                  # codes per period of I
+    dtc_gain = T_I / lsb                                  # codes per period of I
+    offset = bbpd_offset(ctx, cell("bbpd", beh), extra)
     kp, ki, beta_lsb, alpha_lsb = loop_gains(band["kdco_hz"])
-    figures = {"band_c": band["c"], "fine_preset": band["f_word"], "kdco_khz": band["kdco_hz"] / 1e3,
-               "dtc_lsb_ps": lsb * 1e12, "dtc_gain_codes": dtc_gain, "kp_lsb": beta_lsb,
-               "ki_lsb": alpha_lsb}
+    figures = {"band_c": band["c"], "fine_channel": band["f_word"], "fine_preset": fine,
+               "kdco_khz": band["kdco_hz"] / 1e3, "dtc_lsb_ps": lsb * 1e12,
+               "dtc_gain_codes": dtc_gain, "dtc_delay0_ps": d_0 * 1e12,
+               "bbpd_offset_ps": offset * 1e12, "kp_lsb": beta_lsb, "ki_lsb": alpha_lsb}
     import logic                                          # benches/logic.py: compile the RTL
     top_extra = ([str(ctx.root / "analog" / "behavioural" / "mmd_b.v")], "mmd_b_cosim") if "mmd" in beh else ([], "belfry_cosim")
-    logic.compile_cosim(ctx, out=ctx.dir / "logic.vvp", band=band["c"], fine=band["f_word"],
+    logic.compile_cosim(ctx, out=ctx.dir / "logic.vvp", band=band["c"], fine=fine,
                         frac=FRAC_CODE, kp=kp, ki=ki, dtc_gain=dtc_gain,
                         extra_files=top_extra[0], top=top_extra[1])
-    start = time.monotonic()
-    ctx.ngspice(loop_deck(ctx, beh, T_SLICE, power=False), "loop_slice", extra=extra, timeout=3600)
-    slice_s = time.monotonic() - start
-    projected_min = slice_s * T_STOP / T_SLICE / 60
-    (ctx.dir / "loop_slice_time.txt").write_text(
-        f"slice {T_SLICE * 1e9:.0f} ns: {slice_s:.1f} s; whole {T_STOP * 1e6:.2f} us projected: "
-        f"{projected_min:.0f} min; budget {BUDGET_MIN:.0f} min\n")
-    if projected_min > BUDGET_MIN:
-        raise runner.BenchError(
-            f"the whole loop of {T_STOP * 1e6:.2f} us would take about {projected_min:.0f} min at "
-            f"{ctx.corner} (a {T_SLICE * 1e9:.0f} ns slice took {slice_s:.0f} s), over the bench's "
-            f"budget of {BUDGET_MIN:.0f} min (DR-12): the lock figure is not measured")
-    figures["slice_s"] = slice_s
-    figures["projected_min"] = projected_min
-    deck = loop_deck(ctx, beh, T_STOP)
-    figures.update(ctx.ngspice(deck, "loop", extra=extra, timeout=6 * 3600))
+
+    # 5. pre-run, the logic held in reset: ckdiv's first rising edges
+    idle_ref = f"pulse(0 {ctx.vdd} 2n 20p 20p 4.98n 10n)"
+    ctx.ngspice(loop_deck(ctx, beh, T_PRE, idle_ref, "0", "prerun.raw", power=False), "prerun",
+                extra=extra)
+    pre = rawfile.read(ctx.dir / "prerun.raw")
+    ck_pre = rawfile.rising_crossings(pre["time"], pre["ckdiv"], ctx.vdd / 2)
+    after_reset = ck_pre[ck_pre > T_RST]
+    if after_reset.size == 0:
+        raise runner.BenchError(f"no ckdiv edge between {T_RST * 1e9:.0f} and {T_PRE * 1e9:.0f} ns "
+                                "with the logic in reset: the divider has not started")
+    figures["ckdiv_first_ns"] = after_reset[0] * 1e9
+    edges = reference_edges(after_reset[0] - d_0, T_STOP)
+
+    # 6. the closed loop
+    reset = f"pwl(0 0 {T_RST:.4g} 0 {T_RST + 10e-12:.4g} {ctx.vdd})"
+    deck = loop_deck(ctx, beh, T_STOP, reference_pwl(edges, ctx.vdd), reset, "loop.raw")
+    if "mmd" not in beh:
+        figures["psp_instances"] = psp_instances(ctx.netlist.read_text(), deck)
+    figures.update(ctx.ngspice(deck, "loop", extra=extra, progress=T_STOP))
+    figures.update(rusage((ctx.dir / "loop.log").read_text()))
     data = rawfile.read(ctx.dir / "loop.raw")
     t = data["time"]
+    if np.max(data["cnt_en"]) > ctx.vdd / 2:
+        raise runner.BenchError("cnt_en rose in the loop deck: the band counter would run (RV-01)")
     crossings = rawfile.rising_crossings(t, data["idiff"], 0.0)
     errors = window_errors(crossings, t[-1])
+    t_refd = rawfile.rising_crossings(t, data["ref_d"], ctx.vdd / 2)
+    t_ckdiv = rawfile.rising_crossings(t, data["ckdiv"], ctx.vdd / 2)
+    cycles = cycle_figures(t_refd, t_ckdiv, t[-1])
     worst = float(np.max(np.abs(errors)))
     figures["max_window_err_ppm"] = worst
-    figures["locked"] = 1.0 if worst <= LIMIT_PPM else 0.0
+    figures.update(cycles)
+    figures["locked"] = 1.0 if worst <= LIMIT_PPM and cycles["slips"] == 0 else 0.0
+    t_s, r_s = step_response(t_refd, t_ckdiv)
+    figures["step_peak_ps"] = float(np.max(r_s)) * 1e12
     np.savetxt(ctx.dir / "window_errors_ppm.txt", errors)
+    np.savetxt(ctx.dir / "phase_per_cycle.txt",
+               np.column_stack([t_refd[:-1], phase_errors(t_refd[:-1], t_ckdiv)]),
+               header="t_ref_d_s ckdiv_minus_ref_d_s")
+    np.savetxt(ctx.dir / "step_response.txt", np.column_stack([t_s, r_s]),
+               header="t_ref_d_s response_s")
     np.save(ctx.dir / "crossings.npy", crossings)
     logic_mw = logic.power_mw(ctx)
     if logic_mw is not None:           # without the logic's figure power_mw is not printed at all

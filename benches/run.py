@@ -30,6 +30,8 @@ ERROR = re.compile(
     re.IGNORECASE,
 )
 FAILED_MEAS = re.compile(r"^\s*meas\s+\S+\s+(\S+)\s.*failed!", re.IGNORECASE)
+MEAS_ERROR = re.compile(r"^\s*error:\s*measure\s+(\S+)\s", re.IGNORECASE)
+PROGRESS = re.compile(r"Reference value\s*:\s*(\S+)")
 BENIGN = re.compile(r"(no compatibility mode|gmin stepping|source stepping)", re.IGNORECASE)
 
 
@@ -63,15 +65,18 @@ def may_fail(deck_text):
 
 
 def check_log(text, allowed):
-    """Raise BenchError on any error line of an ngspice log, but measures in `allowed`."""
+    """Raise BenchError on any error line of an ngspice log, but measures in `allowed`, matched by
+    their whole name (ngspice's ` meas ... NAME ... failed!` and `Error: measure  NAME  ...`)."""
+    allowed = {a.lower() for a in allowed}
     problems = []
     for line in text.splitlines():
         failed = FAILED_MEAS.match(line)
         if failed:
-            if failed.group(1).lower() not in {a.lower() for a in allowed}:
+            if failed.group(1).lower() not in allowed:
                 problems.append(line.strip())
             continue
-        if "measure" in line.lower() and any(a.lower() in line.lower() for a in allowed):
+        named = MEAS_ERROR.match(line)
+        if named and named.group(1).lower() in allowed:
             continue
         if ERROR.search(line) and not BENIGN.search(line):
             problems.append(line.strip())
@@ -112,30 +117,62 @@ class Context:
             head.append(extra)
         return "\n".join(head + body) + "\n"
 
-    def ngspice(self, deck, tag, extra="", timeout=3600):
-        """Run a deck (a path under benches/ or its text) in this run's folder; return its figures."""
+    def ngspice(self, deck, tag, extra="", progress=None):
+        """Run a deck (a path under benches/ or its text) in this run's folder; return its figures.
+        With progress = the transient's stop time, the simulated time reached is printed to stderr
+        and to TAG.progress in the run's folder at each tenth of it (a long run shows it is alive).
+        No run is stopped by this script on seconds: the bench's `minutes` in signoff/belfry.toml
+        is the only time stop (RV-02)."""
         text = Path(deck).read_text() if isinstance(deck, Path) else deck
         full = self.compose(text, extra)
         path = self.dir / f"{tag}.sp"
         path.write_text(full)
         log = self.dir / f"{tag}.log"
-        try:
-            done = subprocess.run(
-                ["ngspice", "-b", path.name],
-                cwd=self.dir,
-                stdout=subprocess.PIPE,
-                stderr=subprocess.STDOUT,
-                text=True,
-                timeout=timeout,
-            )
-        except subprocess.TimeoutExpired as exc:
-            raise BenchError(f"{tag}: ngspice ran past {timeout} s") from exc
-        log.write_text(done.stdout)
-        if done.returncode != 0:
-            raise BenchError(f"{tag}: ngspice exited {done.returncode}; see {log}")
-        check_log(done.stdout, may_fail(text))
-        figures = parse_figures(done.stdout)
+        if progress:
+            returncode, output = run_with_progress(["ngspice", "-b", path.name], self.dir, tag,
+                                                   progress)
+        else:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.dir,
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            returncode, output = done.returncode, done.stdout
+        log.write_text(output)
+        if returncode != 0:
+            raise BenchError(f"{tag}: ngspice exited {returncode}; see {log}")
+        check_log(output, may_fail(text))
+        figures = parse_figures(output)
         return figures
+
+
+def run_with_progress(cmd, folder, tag, t_stop):
+    """Run ngspice, reading its output as it comes; ngspice writes 'Reference value : T' as the
+    transient goes. At each tenth of t_stop reached, one line goes to stderr and TAG.progress."""
+    import time
+    marks = [t_stop * k / 10 for k in range(1, 11)]
+    kept, buffer = [], ""
+    with subprocess.Popen(cmd, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True, bufsize=1) as proc, open(folder / f"{tag}.progress", "w") as note:
+        while True:
+            chunk = proc.stdout.read(256)
+            if not chunk:
+                break
+            buffer += chunk
+            pieces = re.split(r"[\r\n]", buffer)
+            buffer = pieces.pop()
+            for piece in pieces:
+                reached = PROGRESS.search(piece)
+                if not reached:
+                    kept.append(piece)
+                    continue
+                value = float(reached.group(1))
+                while marks and value >= marks[0]:
+                    line = f"{tag}: {marks[0] * 1e9:.0f} ns of {t_stop * 1e9:.0f} ns simulated ({time.strftime('%H:%M')})"
+                    print(line, file=sys.stderr, flush=True)
+                    note.write(line + "\n")
+                    note.flush()
+                    marks.pop(0)
+        proc.wait()
+        kept.append(buffer)
+        return proc.returncode, "\n".join(kept)
 
 
 def block_ics(cell, instance):

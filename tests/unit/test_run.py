@@ -44,6 +44,13 @@ class CheckLog(unittest.TestCase):
             run.check_log(line, set())
         run.check_log(line, {"tnever"})
 
+    def test_allowed_measure_is_matched_by_its_whole_name(self):
+        # 'ta' on the may_fail line must not excuse a failed 'ta2' or 'xta' (RV-14)
+        for name in ("ta2", "xta"):
+            line = f" meas tran {name} when v(a)=5 failed!\nError: measure  {name}  when(WHEN) : out of interval\n"
+            with self.assertRaises(run.BenchError):
+                run.check_log(line, {"ta"})
+
     def test_timestep_too_small_fails(self):
         with self.assertRaises(run.BenchError):
             run.check_log("doAnalyses: TRAN:  Timestep too small; initial timepoint\n", set())

@@ -9,8 +9,9 @@
 // DTC_GAIN (DTC codes per period of I, 10.8), DTC_OFFSET (periods of I, signed 2.16).
 //
 // Clocking (DR-04):
-//   ckdiv rising  : MASH, PI filter and dither, phase_align, detector counts; p = N - 16 changes
-//   ckdiv falling : early captured; d loaded from the residue of the next rising edge
+//   ckdiv rising  : MASH, PI filter and dither, phase_align, detector counts; p = N - 16 changes;
+//                   the DTC code of the edge after next registered (computed over the cycle before)
+//   ckdiv falling : early captured; d loaded (a register move) for the next rising edge
 //   ckref falling : reference cycle count (detector, DR-07)
 // rst_n is synchronised per domain. cnt_en = 0 until the band search exists.
 //
@@ -58,8 +59,10 @@ module belfry_cosim #(
   logic signed [1:0] step;
   logic              acq, integrate, start;
   logic [2:0]        kp_shift;
+  logic signed [2:0]  y, y_ahead;
+  logic signed [16:0] e, e_ahead;
   phase_align u_align (
-    .clk(ckdiv), .rst_n(rst_div_n), .early_q(early_q), .s(s),
+    .clk(ckdiv), .rst_n(rst_div_n), .early_q(early_q), .y_next(y_ahead), .s(s),
     .step(step), .acq(acq), .integrate(integrate), .kp_shift(kp_shift), .start(start)
   );
   logic              slip;
@@ -79,20 +82,21 @@ module belfry_cosim #(
     .word(word), .acc(acc), .f(f), .saturated(saturated)
   );
 
-  // divider ratio: N = 24 + y + step, p = N - 16, from flops of the rising edge
-  logic signed [2:0]  y;
-  logic signed [16:0] e;
-  mash11 #(.W(16)) u_mash (.clk(ckdiv), .rst_n(rst_div_n), .frac(16'(FRAC)), .y(y), .e(e));
+  // divider ratio: N = 24 + y + step, p = N - 16, from flops of the rising edge; phase_align
+  // keeps y + step in -1..2 (p 7..10, RV-05)
+  mash11 #(.W(16)) u_mash (.clk(ckdiv), .rst_n(rst_div_n), .frac(16'(FRAC)), .y(y), .e(e),
+                           .y_ahead(y_ahead), .e_ahead(e_ahead));
 
   logic signed [4:0] p_s;
   logic [3:0]        p;
   assign p_s = 5'sd8 + y + step;
   assign p   = p_s[3:0];
 
-  // DTC code for the next rising edge, loaded on the falling edge
+  // DTC code: computed over a whole cycle from the residue one division ahead, registered on
+  // the rising edge, loaded on the falling edge (RV-15)
   logic [9:0] d;
   dtc_code #(.EF(16), .GF(8)) u_dtc (
-    .clk(ckdiv), .rst_n(rst_div_n), .e(e), .offset(18'(DTC_OFFSET)), .g(18'(DTC_GAIN)), .d(d)
+    .clk(ckdiv), .rst_n(rst_div_n), .e(e_ahead), .offset(18'(DTC_OFFSET)), .g(18'(DTC_GAIN)), .d(d)
   );
 
   assign dout = {1'b0, d, p, f, 6'(BAND)};

@@ -9,15 +9,22 @@
 //         the DTC's offset), so the count never changes where ckdiv samples it (DR-07);
 //   it crosses in Gray code through a two-flop synchroniser on ckdiv's rising edge;
 //   n_div counts ckdiv's rising edges; dn = n_div - n_ref.
-// At the start of acquisition ('start', from phase_align) dn is captured as dn0. While
+// At the start of acquisition ('start', from phase_align) dn is taken as dn0. While
 // dn != dn0, s = sign(dn - dn0): ckdiv ran ahead (DCO fast) gives +1, the same sign as early.
 // Hysteresis (second review, case 3): once the count difference has set s, that sign holds
 // until dn is back at dn0 AND early agrees with it; then s is early's again. Without it, s
 // would return to early in the half period after a slip where the sampler reads the wrong
 // side (ckdiv low at ref_d though it led), and the loop would slip back and forth.
 // 'slip' pulses for one cycle on each change of dn after the start (lock detector, later).
+// Saturation (RV-06): dn_rel is not dn - dn0 taken modulo 2^CW (which passes +127 and turns
+// negative after a long run-away, reversing s), but the sum of dn's changes since the start,
+// each change read as a small signed number (at most 2 a cycle), held at +-(2^(CW-1) - 1).
+// Settling model (RV-07, simulation only): the Gray count reaches the synchroniser T_SETTLE after
+// its clock edge, a pessimistic clock-to-q; a ckdiv edge within that window reads the old count.
+// A count clocked near ckdiv's edge then shows as slips; the falling-edge count never is.
 module detector #(
-  parameter int CW = 8
+  parameter int  CW       = 8,
+  parameter real T_SETTLE = 500.0    // ps, the reference count's modelled clock-to-q
 ) (
   input  logic                 ckref,
   input  logic                 rst_ref_n,  // synchronised to ckref's falling edge
@@ -27,7 +34,7 @@ module detector #(
   input  logic                 start,      // one-cycle pulse: acquisition starts
   output logic signed [1:0]    s,          // +1 or -1
   output logic                 slip,
-  output logic signed [CW-1:0] dn_rel      // dn - dn0, for tests and lock detection
+  output logic signed [CW-1:0] dn_rel      // dn - dn0, saturating, for tests and lock detection
 );
   // ---- ckref domain: reference cycles on the falling edge, held in Gray code
   logic [CW-1:0] n_ref, g_ref;
@@ -41,16 +48,29 @@ module detector #(
     end
   end
 
+  // the count as the synchroniser's first flop sees it
+  logic [CW-1:0] g_ref_seen;
+`ifdef SYNTHESIS
+  assign g_ref_seen = g_ref;
+`else
+  initial g_ref_seen = '0;
+  always @(g_ref) g_ref_seen <= #(T_SETTLE) g_ref;
+`endif
+
   // ---- ckdiv domain
-  logic [CW-1:0] g_s1, g_s2, n_ref_s, n_div, dn, dn0, dn_prev;
+  logic [CW-1:0] g_s1, g_s2, n_ref_s, n_div, dn, dn_prev;
   logic          active, cnt_mode, cnt_up;
+  logic signed [CW-1:0] dstep;         // this cycle's change of dn, small and signed
+  logic signed [CW+1:0] dsum;          // dn_rel + dstep before the clamp
+  localparam logic signed [CW+1:0] DMAX = (CW+2)'((1 << (CW - 1)) - 1);
 
   // Gray to binary: bit i is the XOR of Gray bits i and above
   for (genvar i = 0; i < CW; i++) begin : g_bin
     assign n_ref_s[i] = ^(g_s2 >> i);
   end
 
-  assign dn_rel = $signed(dn - dn0);
+  assign dstep = $signed((n_div - n_ref_s) - dn);   // dn's change at this edge
+  assign dsum  = $signed({{2{dn_rel[CW-1]}}, dn_rel}) + $signed({{2{dstep[CW-1]}}, dstep});
 
   always_ff @(posedge ckdiv or negedge rst_div_n) begin
     if (!rst_div_n) begin
@@ -58,14 +78,14 @@ module detector #(
       g_s2     <= '0;
       n_div    <= '0;
       dn       <= '0;
-      dn0      <= '0;
+      dn_rel   <= '0;
       dn_prev  <= '0;
       active   <= 1'b0;
       cnt_mode <= 1'b0;
       cnt_up   <= 1'b0;
       slip     <= 1'b0;
     end else begin
-      g_s1    <= g_ref;                // the only crossing: one Gray bit changes at a time
+      g_s1    <= g_ref_seen;                // the only crossing: one Gray bit changes at a time
       g_s2    <= g_s1;
       n_div   <= n_div + 1'b1;
       dn      <= n_div - n_ref_s;
@@ -73,9 +93,12 @@ module detector #(
       slip    <= active && (dn != dn_prev);
       if (start) begin
         active   <= 1'b1;
-        dn0      <= dn;
+        dn_rel   <= dstep;             // dn as it stood before this edge is the reference
         cnt_mode <= 1'b0;
       end else if (active) begin
+        if (dsum > DMAX)       dn_rel <= DMAX[CW-1:0];
+        else if (dsum < -DMAX) dn_rel <= CW'(-DMAX);
+        else                   dn_rel <= dsum[CW-1:0];
         if (dn_rel != 0) begin
           cnt_mode <= 1'b1;
           cnt_up   <= (dn_rel > 0);

@@ -13,19 +13,26 @@
 // e > 0: the divider has counted more periods of I than the ideal; its edge comes late.
 // Output as a signed fixed-point number, 1 integer and W fraction bits (e_q / 2^W periods).
 //
-// Which edge: y and e are registered on ckdiv's rising edge k. y sets the ratio of the cycle
-// that edge k opens (the mmd takes p up to 3 ns after ckdiv rises), so y moves the NEXT rising
-// edge, k+1, and e as registered at edge k is the displacement of rising edge k+1. dtc_code
-// loads d from it on the falling edge in between, and the DTC delays reference edge k+1, the
-// one that ckdiv's edge k+1 meets at the sampler.
+// One division ahead (RV-15). The accumulators run one cycle ahead of the divider: at ckdiv's
+// rising edge k they register y_ahead, the ratio of the cycle that edge k+1 opens, and e_ahead,
+// the residue of rising edge k+2; y and e are those values one edge later:
+//   y       : N = 24 + y for the cycle that edge k opens (the mmd takes p up to 3 ns after the
+//             rising edge), so y moves the NEXT rising edge, k+1;
+//   e       : residue of rising edge k+1 (as before);
+//   y_ahead : the y that edge k+1 will register (phase_align checks its steps against it);
+//   e_ahead : residue of edge k+2: the DTC code is computed from it over a whole cycle and
+//             registered at edge k+1, then loaded on the falling edge after k+1 (dtc_code), so the
+//             DTC delays reference edge k+2, the one that ckdiv's edge k+2 meets at the sampler.
 module mash11 #(
   parameter int W = 16
 ) (
-  input  logic                clk,     // ckdiv, rising edge
-  input  logic                rst_n,   // synchronous to clk's domain (reset_sync)
-  input  logic [W-1:0]        frac,    // round(frac * 2^W)
-  output logic signed [2:0]   y,       // N = 24 + y for the cycle that this edge opens
-  output logic signed [W:0]   e        // residue of the next rising edge, periods of I, s1.W
+  input  logic                clk,      // ckdiv, rising edge
+  input  logic                rst_n,    // synchronous to clk's domain (reset_sync)
+  input  logic [W-1:0]        frac,     // round(frac * 2^W)
+  output logic signed [2:0]   y,        // N = 24 + y for the cycle that this edge opens
+  output logic signed [W:0]   e,        // residue of the next rising edge, periods of I, s1.W
+  output logic signed [2:0]   y_ahead,  // y of the cycle that the next edge opens
+  output logic signed [W:0]   e_ahead   // residue of the rising edge after next, s1.W
 );
   logic [W-1:0] a1, a2;
   logic         c2_q;
@@ -36,17 +43,21 @@ module mash11 #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      a1   <= '0;
-      a2   <= '0;
-      c2_q <= 1'b0;
-      y    <= '0;
-      e    <= '0;
+      a1      <= '0;
+      a2      <= '0;
+      c2_q    <= 1'b0;
+      y_ahead <= '0;
+      e_ahead <= '0;
+      y       <= '0;
+      e       <= '0;
     end else begin
-      a1   <= s1[W-1:0];
-      a2   <= s2[W-1:0];
-      c2_q <= s2[W];
-      y    <= $signed({2'b00, s1[W]}) + $signed({2'b00, s2[W]}) - $signed({2'b00, c2_q});
-      e    <= $signed({1'b0, a2}) - $signed({1'b0, s2[W-1:0]});
+      a1      <= s1[W-1:0];
+      a2      <= s2[W-1:0];
+      c2_q    <= s2[W];
+      y_ahead <= $signed({2'b00, s1[W]}) + $signed({2'b00, s2[W]}) - $signed({2'b00, c2_q});
+      e_ahead <= $signed({1'b0, a2}) - $signed({1'b0, s2[W-1:0]});
+      y       <= y_ahead;
+      e       <= e_ahead;
     end
   end
 endmodule

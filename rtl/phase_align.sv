@@ -19,7 +19,11 @@
 // the falling edge repels and early never changes sign across it; the high and low phases are
 // each at least 4 ns, ten steps of 0.41 ns, so no step jumps over it. Only the rising edge,
 // the timing edge, ends the alignment.
-// A ceiling of TMAX steps (more than one reference period, 25 periods of I) ends it too,
+// Ratios 23..26 only (RV-05): N = 24 + y + step, and the mmd divides by 23..26, so a step waits
+// (is taken at a later edge) while y + step would leave -1..2; 'y_next' is the MASH's y that this
+// same edge registers (mash11's y_ahead). Waits only slow the alignment: the last step, which
+// undoes the one in flight, is taken only if a step is in flight (the edge before took one).
+// A ceiling of TMAX cycles (more than one reference period, 25 periods of I) ends it too,
 // should early never change (no ckdiv edge near any ref_d: a dead sampler).
 //
 // Phase lock-in (the residual of up to one period of I): a bang-bang loop with the acquisition
@@ -32,12 +36,13 @@
 // 'integrate' marks the acquisition proper.
 module phase_align #(
   parameter int WAIT   = 4,    // cycles after reset before early is trusted
-  parameter int TMAX   = 40,
+  parameter int TMAX   = 60,   // 25 steps and the waits (at most one in three cycles here)
   parameter int PSHIFT = 5     // octaves of Kp at the start of the phase lock-in
 ) (
   input  logic              clk,      // ckdiv, rising edge
   input  logic              rst_n,
   input  logic              early_q,  // early, captured on ckdiv's falling edge
+  input  logic signed [2:0] y_next,   // the MASH's y for the cycle this edge opens
   input  logic signed [1:0] s,        // the detector's sign, for the lock-in's halving
   output logic signed [1:0] step,     // added to N for the cycle this edge opens
   output logic              acq,      // the loop filter runs (phase lock-in and acquisition)
@@ -45,11 +50,28 @@ module phase_align #(
   output logic [2:0]        kp_shift, // octaves of Kp above the acquisition gain
   output logic              start     // one-cycle pulse as the filter starts
 );
-  typedef enum logic [1:0] {S_WAIT, S_ALIGN, S_LOCKIN, S_ACQ} state_t;
+  typedef enum logic [2:0] {S_WAIT, S_ALIGN, S_UNDO, S_LOCKIN, S_ACQ} state_t;
   state_t     state;
   logic [5:0] n;
   logic       dir;                    // early at the start of the alignment
   logic signed [1:0] s_last;
+  logic signed [1:0] want;            // the step early asks for
+  logic              ok;              // y_next + want stays in -1..2
+  logic              inflight;        // this edge's predecessor took a step
+  assign want     = early_q ? 2'sd1 : -2'sd1;
+  assign ok       = early_q ? (y_next <= 3'sd1) : (y_next >= 3'sd0);
+  assign inflight = (step != 2'sd0);
+  logic              ok_undo;         // the undoing step (against dir) keeps y in -1..2
+  assign ok_undo  = dir ? (y_next >= 3'sd0) : (y_next <= 3'sd1);
+
+  // the end of the coarse steps: the filter starts (this edge's step, if any, is set by the caller)
+  task automatic go_acq();
+    state     <= (PSHIFT > 0) ? S_LOCKIN : S_ACQ;
+    acq       <= 1'b1;
+    integrate <= (PSHIFT == 0);
+    start     <= 1'b1;
+    s_last    <= '0;
+  endtask
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -75,14 +97,21 @@ module phase_align #(
           end
         end
         S_ALIGN: begin
-          n    <= n + 1'b1;
-          step <= early_q ? 2'sd1 : -2'sd1;
-          if (early_q != dir || n == 6'(TMAX - 1)) begin
-            state  <= (PSHIFT > 0) ? S_LOCKIN : S_ACQ;
-            acq    <= 1'b1;
-            integrate <= (PSHIFT == 0);
-            start  <= 1'b1;
-            s_last <= '0;
+          n <= n + 1'b1;
+          if (early_q != dir) begin                     // the rising edge has crossed ref_d
+            if (inflight && ok) step <= want;           // undo the step in flight
+            if (inflight && !ok) state <= S_UNDO;       // the undoing step waits
+            else                 go_acq();
+          end else if (n == 6'(TMAX - 1)) begin
+            go_acq();
+          end else if (ok) begin
+            step <= want;
+          end
+        end
+        S_UNDO: begin
+          if (ok_undo) begin
+            step <= dir ? -2'sd1 : 2'sd1;
+            go_acq();
           end
         end
         S_LOCKIN: begin

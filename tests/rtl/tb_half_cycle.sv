@@ -30,7 +30,7 @@ module tb_half_cycle #(
   localparam real   START   = LAG ? 5700.0 : -5700.0;   // target: ckdiv's rising edge - ref_d, ps
   // first ckdiv edge, ps: 5.7 ns from ref_d at the start, set from this bench's own start-phase
   // report (ref_d then lies at ref + 1 ns + d LSB, d = 341.5 (e + 1) once the DTC code runs)
-  localparam real   T_DIV0  = LAG ? 8929.7 : 7365.8;
+  localparam real   T_DIV0  = LAG ? 8683.7 : 7529.6;
   localparam real   T_RUN   = 10.0e6;                   // 10 us
   localparam real   T_AVG   = 1.0e6;                    // last 1 us averaged
   localparam real   T_QUIET = 5.0e6;                    // last 5 us without slips

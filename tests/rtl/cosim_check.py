@@ -1,8 +1,8 @@
 """Check the VCD of cosim_ports.cir: belfry_cosim's ports as ngspice's d_cosim sees them.
 
 Usage: cosim_check.py cosim.vcd BAND FINE
-c must equal BAND throughout, f equal FINE until acquisition starts, cnt_en stay 0; p must stay in
-6..11 and change only within 20 ps after a ckdiv rising edge; d only within 20 ps after a falling
+c must equal BAND throughout (BAND not a bit palindrome, so a reversed bus shows), f equal FINE
+until acquisition starts, cnt_en stay 0; p must stay in 7..10 (ratios 23..26, RV-05) and change only within 20 ps after a ckdiv rising edge; d only within 20 ps after a falling
 edge (d_cosim's output delay is 10 ps). Prints one RESULT line.
 """
 import re
@@ -25,6 +25,9 @@ def read_vcd(path):
 
 def main():
     path, band, fine = sys.argv[1], int(sys.argv[2]), int(sys.argv[3])
+    if format(band, "06b") == format(band, "06b")[::-1]:
+        print("RESULT FAIL band %d is a bit palindrome: a reversed c bus would pass" % band)
+        return
     state, rises, falls, problems = {}, [], [], []
     last = {}
     bus = {"c": 6, "f": 6, "p": 4, "d": 10}
@@ -59,7 +62,7 @@ def main():
     p_changes = [(t, v) for t, v in final("p") if t > 20000]
     d_changes = [(t, v) for t, v in final("d") if t > 20000]
     for t, v in p_changes:
-        if not 6 <= v <= 11:
+        if not 7 <= v <= 10:
             problems.append("p = %d at %d fs" % (v, t))
         if not any(0 <= t - r <= 20000 for r in rises):
             problems.append("p changed at %d fs, not just after a rising edge" % t)

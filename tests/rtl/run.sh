@@ -66,10 +66,21 @@ case "$line" in
   *)              report closed_loop_budget FAIL "no BUDGET line" ;;
 esac
 
+# RV-05: the ends of the MASH's range, channels 11 (N = 24.05) and 26 (N = 24.80), p within 7..10
+run_tb closed_loop_ch11 tb_closed_loop  "$T/plant.sv" "$T/tb_closed_loop.sv" -Ptb_closed_loop.CH=11
+run_tb closed_loop_ch26 tb_closed_loop  "$T/plant.sv" "$T/tb_closed_loop.sv" -Ptb_closed_loop.CH=26
+
 # second review, cases 1 and 3: ten starting phases; ckdiv's falling edge near ref_d (45 / 55 % duty)
 run_tb start_phase    tb_start_phase    "$T/plant.sv" "$T/tb_start_phase.sv"
+run_tb start_phase_ch11 tb_start_phase  "$T/plant.sv" "$T/tb_start_phase.sv" -Ptb_start_phase.CH=11
+run_tb start_phase_ch26 tb_start_phase  "$T/plant.sv" "$T/tb_start_phase.sv" -Ptb_start_phase.CH=26
 run_tb half_cycle     tb_half_cycle     "$T/plant.sv" "$T/tb_half_cycle.sv"
 run_tb half_cycle_lag tb_half_cycle     "$T/plant.sv" "$T/tb_half_cycle.sv" -Ptb_half_cycle.LAG=1
+
+# RV-07 and RV-06: the DCO stepped after lock, 10 MHz (the loop relocks through the cycle counts)
+# and 25 MHz (beyond the fine word's reach: s keeps its sign past a difference of 127)
+run_tb step_10mhz     tb_step           "$T/plant.sv" "$T/tb_step.sv" -Ptb_step.STEP_MHZ=10
+run_tb step_25mhz     tb_step           "$T/plant.sv" "$T/tb_step.sv" -Ptb_step.STEP_MHZ=25
 
 # synthesis: every module through Yosys (read_slang), no latches
 log="$WORK/synth.log"
@@ -88,16 +99,19 @@ else
   report synth FAIL "yosys missing"
 fi
 
-# co-simulation ports: the top compiled as for the loop deck, run inside ngspice's d_cosim
+# co-simulation ports: the top compiled as for the loop deck, run inside ngspice's d_cosim; band
+# 44 (101100, not a bit palindrome, so a reversed bus shows), fine 21, channel 26 (frac 0.80, where
+# y reaches 2 most often)
 cdir="$WORK/cosim"; mkdir -p "$cdir"; log="$WORK/cosim_ports.log"
 if command -v ngspice >/dev/null && command -v python3 >/dev/null; then
   if iverilog -g2012 -s belfry_cosim -o "$cdir/belfry.vvp" \
-       -P belfry_cosim.BAND=45 -P belfry_cosim.FINE=21 "${RTL[@]}" >"$log" 2>&1; then
+       -P belfry_cosim.BAND=44 -P belfry_cosim.FINE=21 -P belfry_cosim.FRAC=52429 \
+       "${RTL[@]}" >"$log" 2>&1; then
     cp "$T/cosim_ports.cir" "$cdir/"
     rm -f "$cdir/cosim.vcd"
     (cd "$cdir" && ngspice -b cosim_ports.cir) >>"$log" 2>&1
     if [ -s "$cdir/cosim.vcd" ]; then
-      line=$(python3 "$T/cosim_check.py" "$cdir/cosim.vcd" 45 21)
+      line=$(python3 "$T/cosim_check.py" "$cdir/cosim.vcd" 44 21)
       case "$line" in
         "RESULT PASS"*) report cosim_ports PASS "${line#RESULT PASS }" ;;
         *)              report cosim_ports FAIL "${line#RESULT FAIL }" ;;

@@ -1,9 +1,11 @@
 `timescale 1ps/1fs
 // closed loop: belfry_cosim around the behavioural plant (phase-domain DCO, ideal divider,
-// DTC and sampler). Channel 18: N = 24.40, 2.44 GHz at I. The DCO locks at fine word W_LOCK;
+// DTC and sampler). Channel CH (18 by default: N = 24.40, 2.44 GHz at I; run.sh also runs 11,
+// N = 24.05, and 26, N = 24.80, the ends of the MASH's range, RV-05). The DCO locks at fine word W_LOCK;
 // the bench starts the filter at FINE = W_LOCK - 8.37 (8 codes off: +2.8 MHz at the DCO) and
 // ckdiv's first edge 3 ns after ref_d. phase_align, then acquisition, must bring every 1 us
-// window of the I frequency (100 ckdiv cycles) within 40 ppm of 2.44 GHz and keep it there.
+// window of the I frequency (100 ckdiv cycles) within 40 ppm of the channel and keep it there,
+// with every divider ratio in 23..26 (p 7..10: the mmd's range, RV-05).
 //
 // Gains (acquisition set, from architecture section 4):
 //   beta_a = KP kdco: 150-250 kHz at the DCO a cycle; KP = 0.6 LSB -> 204 kHz.
@@ -24,15 +26,15 @@
 `ifndef KI
 `define KI 617
 `endif
-`ifndef CSV
-`define CSV "closed_loop.csv"
-`endif
-module tb_closed_loop;
-  localparam int    FRAC    = 26214;
+module tb_closed_loop #(
+  parameter int CH = 18
+);
+  localparam real   F_CH    = (2405.0 + 5.0 * (CH - 11)) * 1.0e6;  // the channel at I
+  localparam int    FRAC    = $rtoi((F_CH / 100.0e6 - 24.0) * 65536.0 + 0.5);
   localparam int    FINE    = 24;
   localparam real   W_LOCK  = 32.37;
   localparam real   KDCO    = 340.0e3;
-  localparam real   F_I     = (24.0 + FRAC / 65536.0) * 100.0e6;   // 2439.99939 MHz
+  localparam real   F_I     = (24.0 + FRAC / 65536.0) * 100.0e6;   // 2439.99939 MHz at 18
   localparam real   F0      = 2.0 * F_I + W_LOCK * KDCO;
   localparam int    KP      = `KP;
   localparam int    KI      = `KI;
@@ -60,7 +62,7 @@ module tb_closed_loop;
   real    c_e[0:NCYC];
   real    ppm[0:NCYC];
   real    t_lock, t_rel, err_align;
-  integer k, i, last_bad, fd, slips;
+  integer k, i, last_bad, fd, slips, p_bad;
 
   initial begin
     rst_n = 1'b0;
@@ -75,6 +77,11 @@ module tb_closed_loop;
   end
   always @(posedge ckdiv) if (dut.slip) slips++;
 `endif
+  initial p_bad = 0;
+  always @(posedge ckdiv) begin              // the ratio this edge opens, once its flops settle
+    #2;
+    if (rst_n && (dout[15:12] < 4'd7 || dout[15:12] > 4'd10)) p_bad++;
+  end
 `ifdef VCD
   // activity for the power estimate (flow/logic_power.sh): the locked part of the run
   initial begin
@@ -87,7 +94,11 @@ module tb_closed_loop;
   initial begin
     slips = 0;
     err_align = 0.0;
+`ifdef CSV
     fd = $fopen(`CSV, "w");
+`else
+    fd = $fopen($sformatf("closed_loop_ch%0d.csv", CH), "w");
+`endif
     $fwrite(fd, "t_us,err_ps,word,f,p,d,s,acq\n");
     for (k = 0; k <= NCYC; k++) begin
       @(posedge ckdiv);
@@ -102,7 +113,7 @@ module tb_closed_loop;
     $fclose(fd);
     last_bad = WIN;
     for (k = WIN; k <= NCYC; k++) begin
-      ppm[k] = ((c_e[k] - c_e[k-WIN]) / ((t_e[k] - t_e[k-WIN]) * 1e-12) / 2.44e9 - 1.0) * 1e6;
+      ppm[k] = ((c_e[k] - c_e[k-WIN]) / ((t_e[k] - t_e[k-WIN]) * 1e-12) / F_CH - 1.0) * 1e6;
       if (ppm[k] > 40.0 || ppm[k] < -40.0) last_bad = k;
     end
 `ifndef GATE
@@ -112,9 +123,13 @@ module tb_closed_loop;
 `else
     $display("last window: %.2f ppm", ppm[NCYC]);
 `endif
-    if (last_bad < NCYC - 10 * WIN) begin
+    $display("channel %0d: frac code %0d; p outside 7..10 on %0d cycles", CH, FRAC, p_bad);
+    if (p_bad != 0) begin
+      $display("RESULT FAIL p outside 7..10 on %0d cycles (channel %0d)", p_bad, CH);
+      $display("BUDGET FAIL p outside 7..10");
+    end else if (last_bad < NCYC - 10 * WIN) begin
       t_lock = (t_e[last_bad + 1] - t_rel) * 1e-6;
-      $display("RESULT PASS lock_time_us=%.2f KP=%0d KI=%0d", t_lock, KP, KI);
+      $display("RESULT PASS lock_time_us=%.2f KP=%0d KI=%0d channel=%0d", t_lock, KP, KI, CH);
       $display("BUDGET %s lock_time_us=%.2f against the 6 us acquisition budget",
                (t_lock <= 6.0) ? "PASS" : "FAIL", t_lock);
     end else begin

@@ -1,12 +1,14 @@
 `timescale 1ps/1fs
-// slips (DR-07): ckdiv = ref delayed by the DTC pattern of a locked loop, (e + 1) periods of I
-// (0 to 0.83 ns), with e the residue of a MASH 1-1 at channel 11 (frac 0.05, 2.405 GHz) and at
+// slips (DR-07, RV-07): ckdiv placed at ref_d as in a locked loop: ref delayed by the DTC's own
+// delay T_DTC0 (100 ps, as in plant.sv) and its code pattern, (e + 1) periods of I (0 to 0.83 ns),
+// so 0.1 to 0.93 ns after ref's rising edge, with e the residue of a MASH 1-1 at channel 11 (frac 0.05, 2.405 GHz) and at
 // channel 26 (frac 0.80, 2.480 GHz): 1e5 cycles each give no slip. Then ckdiv steps 10 ns
 // later (one reference period) and exactly one slip is counted, with s = -1 after it.
 // The MASH here is the bench's own integer model; early is a fixed-seed pseudo-random bit
 // (a locked sampler reads either side).
 module tb_slips;
-  localparam int NCYC = 100000;
+  localparam int  NCYC   = 100000;
+  localparam real T_DTC0 = 100.0;     // ps, the DTC's delay at code 0
   logic ckref = 1'b0, ckdiv = 1'b0, rst_n = 1'b0, early_q = 1'b0, start = 1'b0;
   logic signed [1:0] s;
   logic slip;
@@ -40,7 +42,7 @@ module tb_slips;
     a2 = a2 + a1;     c2 = a2 >> 16;
     e  = (real'(c2) - real'(a1) / 65536.0);       // sum (y - frac) = c2 - a1 (= a2(z^-1) - a2)
     a2 = a2 & 16'hFFFF;
-    td = (e + 1.0) * t_i;
+    td = T_DTC0 + (e + 1.0) * t_i;
     if (td < dmin) dmin = td;
     if (td > dmax) dmax = td;
     #(kk * 10000.0 + td + shift - $realtime) ckdiv = 1'b1;
@@ -63,7 +65,7 @@ module tb_slips;
       cycle(base + 10);
       start = 1'b0;
       for (k = base + 11; k < base + NCYC; k++) cycle(k);
-      $display("channel %0d: ckdiv - ref %.3f .. %.3f ns over %0d cycles: %0d slips",
+      $display("channel %0d: ckdiv - ref's rising edge %.3f .. %.3f ns over %0d cycles: %0d slips",
                chn[ch], dmin * 1e-3, dmax * 1e-3, NCYC, slips);
       if (slips != 0) fails++;
       base = base + NCYC;

@@ -1,17 +1,21 @@
 `timescale 1ps/1fs
 // start phase (second review, case 1): the closed loop of tb_closed_loop (belfry_cosim around the
-// behavioural plant, channel 18, KP 9830 / KI 617) started at the right frequency, the fine word
+// behavioural plant, channel CH: 18 by default, run.sh also runs 11 and 26, RV-05; KP 9830 / KI 617) started at the right frequency, the fine word
 // preset at its lock value (F0 chosen so that the DCO locks at W_LOCK = 32.00 = FINE), from ten
 // starting phases across one reference period: ckdiv's first rising edge OFF = 0.5, 1.5, ..., 9.5 ns
 // after ref_d's first edge (T_REF0 + T_DTC0 = 1.1 ns, d = 0 in reset).
 // The plant cannot restart, so the ten loops run side by side, one belfry_cosim and one plant each.
 // Lock time as tb_closed_loop measures it: from the reset's release to the first 1 us window of
-// I (100 ckdiv cycles) after which every window is within 40 ppm of 2.44 GHz, the run being 40 us
+// I (100 ckdiv cycles) after which every window is within 40 ppm of the channel, the run being 40 us
 // and the last 10 us locked. Passes when every offset locks with at most one slip (the detector's
-// count of changes of n_div - n_ref after acquisition starts); prints each offset and the worst.
-module tb_start_phase;
+// count of changes of n_div - n_ref after acquisition starts) and every divider ratio in 23..26
+// (p 7..10, RV-05); prints each offset and the worst.
+module tb_start_phase #(
+  parameter int CH = 18
+);
   localparam int    NOFF    = 10;
-  localparam int    FRAC    = 26214;
+  localparam real   F_CH    = (2405.0 + 5.0 * (CH - 11)) * 1.0e6;  // the channel at I
+  localparam int    FRAC    = $rtoi((F_CH / 100.0e6 - 24.0) * 65536.0 + 0.5);
   localparam int    FINE    = 32;
   localparam real   W_LOCK  = 32.0;
   localparam real   KDCO    = 340.0e3;
@@ -30,6 +34,7 @@ module tb_start_phase;
   real  err_start [0:NOFF-1];
   integer slips   [0:NOFF-1];
   integer nsat    [0:NOFF-1];
+  integer pbad    [0:NOFF-1];
   logic locked    [0:NOFF-1];
   integer ndone;
 
@@ -61,7 +66,11 @@ module tb_start_phase;
     real    ppm;
     integer k, last_bad;
 
-    initial begin slips[i] = 0; nsat[i] = 0; end
+    initial begin slips[i] = 0; nsat[i] = 0; pbad[i] = 0; end
+    always @(posedge ckdiv) begin            // the ratio this edge opens, once its flops settle
+      #2;
+      if (rst_n && (dout[15:12] < 4'd7 || dout[15:12] > 4'd10)) pbad[i] = pbad[i] + 1;
+    end
     always @(posedge ckdiv) begin
       if (dut.slip)             slips[i] = slips[i] + 1;
       if (dut.u_pi.saturated)   nsat[i]  = nsat[i] + 1;    // shown, not judged (seq not built)
@@ -79,7 +88,7 @@ module tb_start_phase;
       end
       last_bad = WIN;
       for (k = WIN; k <= NCYC; k++) begin
-        ppm = ((c_e[k] - c_e[k-WIN]) / ((t_e[k] - t_e[k-WIN]) * 1e-12) / 2.44e9 - 1.0) * 1e6;
+        ppm = ((c_e[k] - c_e[k-WIN]) / ((t_e[k] - t_e[k-WIN]) * 1e-12) / F_CH - 1.0) * 1e6;
         if (ppm > 40.0 || ppm < -40.0) last_bad = k;
       end
       ppm_last[i] = ppm;
@@ -101,14 +110,15 @@ module tb_start_phase;
       else
         $display("offset %.1f ns: NO LOCK, slips %0d, phase after alignment %.1f ps, fine word saturated %0d cycles, last window %.2f ppm",
                  0.5 + j, slips[j], err_start[j], nsat[j], ppm_last[j]);
-      if (!locked[j] || slips[j] > 1) nbad++;
+      if (pbad[j] != 0) $display("offset %.1f ns: p outside 7..10 on %0d cycles", 0.5 + j, pbad[j]);
+      if (!locked[j] || slips[j] > 1 || pbad[j] != 0) nbad++;
       else if (lock_us[j] > worst) worst = lock_us[j];
     end
     if (nbad == 0)
-      $display("RESULT PASS worst_lock_us=%.2f over %0d offsets", worst, NOFF);
+      $display("RESULT PASS worst_lock_us=%.2f over %0d offsets, channel %0d", worst, NOFF, CH);
     else
-      $display("RESULT FAIL %0d of %0d offsets unlocked or slipped more than once (worst_lock_us of the rest %.2f)",
-               nbad, NOFF, worst);
+      $display("RESULT FAIL %0d of %0d offsets unlocked, slipped more than once or p out of 7..10 (worst_lock_us of the rest %.2f), channel %0d",
+               nbad, NOFF, worst, CH);
     $finish;
   end
 endmodule

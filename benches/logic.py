@@ -1,6 +1,5 @@
 """The loop's logic for the closed-loop deck: compile the co-simulation top with the register
 overrides of a run, and the logic's power (flow/logic_power.sh)."""
-import os
 import subprocess
 from pathlib import Path
 
@@ -8,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def sources():
-    folder = Path(os.environ.get("BELFRY_RTL_DIR", ROOT / "rtl"))
+    folder = ROOT / "rtl"
     files = sorted(folder.glob("*.sv"))
     if not files:
         raise RuntimeError(f"no SystemVerilog sources in {folder}")

@@ -8,7 +8,7 @@ ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 WORK=${RTL_WORK:-/tmp/work_rtl/run}/faults
 # patch name : the case that must fail on it
 FAULTS="slip_sign_reversed:detector_sign slip_sign_reversed:step_10mhz
-count_on_rising_edge:slips slip_count_wraps:step_25mhz"
+count_on_rising_edge:slips slip_count_wraps:step_25mhz dtc_code_one_edge_late:dtc_timing"
 passed=0; failed=0
 for entry in $FAULTS; do
   name=${entry%%:*}; want=${entry#*:}

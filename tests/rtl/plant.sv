@@ -6,7 +6,8 @@
 //               rising edge and held for the cycle), I = DCO / 2, no noise
 //   divider   : ckdiv's next rising edge after N = 16 + p periods of I, p read 1 ps after the
 //               rising edge (the mmd takes p up to 3 ns after); high for DUTY of each cycle
-//               (default 50 %; the mmd's output spans 40-60 %)
+//               (default 50 %; the mmd's output spans 40-60 %), or, with HIGH_I > 0, high for
+//               HIGH_I periods of I whatever the ratio (the mmd of RV-15: 11 or 12 periods)
 //   sampler   : early = ckdiv's level at ref_d's rising edge (1: ckdiv rose first), held
 // Phase error: at each ref_d edge, err_ps = (nearest ckdiv rising edge) - ref_d (> 0: ckdiv late).
 module plant #(
@@ -17,7 +18,8 @@ module plant #(
   parameter real F0_HZ   = 4.89e9,
   parameter real KDCO_HZ = 340.0e3,
   parameter real T_DIV0  = 1100.0,   // first ckdiv rising edge
-  parameter real DUTY    = 0.5       // ckdiv's high time, fraction of its cycle
+  parameter real DUTY    = 0.5,      // ckdiv's high time, fraction of its cycle
+  parameter real HIGH_I  = 0.0       // ckdiv's high time in periods of I (0: DUTY instead)
 ) (
   output logic       ckref,
   output logic       ckdiv,
@@ -83,7 +85,8 @@ module plant #(
       f_i_hz = (F0_HZ + df_hz - KDCO_HZ * f) / 2.0;
       cyc_i  = cyc_i + n;
       t_next = t_rise + n / f_i_hz * 1.0e12;
-      t_half = t_rise + DUTY * (t_next - t_rise);
+      t_half = (HIGH_I > 0.0) ? t_rise + HIGH_I / f_i_hz * 1.0e12
+                              : t_rise + DUTY * (t_next - t_rise);
       #(t_half - $realtime);
       ckdiv  = 1'b0;
     end

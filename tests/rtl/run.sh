@@ -10,9 +10,14 @@ WORK=${RTL_WORK:-/tmp/work_rtl/run}
 export TMPDIR=${TMPDIR:-/tmp}
 mkdir -p "$WORK"
 
-# known misses (case names), none at present. closed_loop_budget was one (26 us from 8 fine codes
-# off with the acquisition gains alone) until phase_align gained its phase lock-in gear.
-MISSES=""
+# known misses (case names). closed_loop_budget was one (26 us from 8 fine codes off with the
+# acquisition gains alone) until phase_align gained its phase lock-in gear.
+# pullin_280, pullin_400 (RV-12): from 10 fine codes off with ckdiv's first edges within 0.2 ns of
+# ref_d, the loop is not within 40 ppm and 100 ps from 0.2 us after reset: reset, the wait for
+# early and the coarse steps take about 11 cycles and leave up to one period of I (0.41 ns), and the
+# DCO removes that only at (16 - 10) fine codes of slew a cycle at the lock-in gear, while the
+# integral path winds up past the channel meanwhile. Their figures show how far off it is.
+MISSES="pullin_280 pullin_400"
 
 passed=0; failed=0; missed=0
 RTL=("$ROOT"/rtl/*.sv)
@@ -81,6 +86,15 @@ run_tb half_cycle_lag tb_half_cycle     "$T/plant.sv" "$T/tb_half_cycle.sv" -Ptb
 # and 25 MHz (beyond the fine word's reach: s keeps its sign past a difference of 127)
 run_tb step_10mhz     tb_step           "$T/plant.sv" "$T/tb_step.sv" -Ptb_step.STEP_MHZ=10
 run_tb step_25mhz     tb_step           "$T/plant.sv" "$T/tb_step.sv" -Ptb_step.STEP_MHZ=25
+
+# RV-15: d from a code registered on the rising edge, loaded on the falling edge, in the DTC's
+# quiet window, following the divider edge by edge (channel 11, ckdiv high 12 periods of I)
+run_tb dtc_timing     tb_dtc_timing     "$T/plant.sv" "$T/tb_dtc_timing.sv"
+
+# RV-12: the loop deck's start, 10 fine codes off, ckdiv within 0.2 ns of ref_d, at the gains of a
+# fine LSB of 280 and of 400 kHz: within 40 ppm and 100 ps from 0.2 us after reset
+run_tb pullin_280     tb_pullin         "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pullin.LSB_KHZ=280
+run_tb pullin_400     tb_pullin         "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pullin.LSB_KHZ=400
 
 # synthesis: every module through Yosys (read_slang), no latches
 log="$WORK/synth.log"

@@ -21,8 +21,9 @@
 // the timing edge, ends the alignment.
 // Ratios 23..26 only (RV-05): N = 24 + y + step, and the mmd divides by 23..26, so a step waits
 // (is taken at a later edge) while y + step would leave -1..2; 'y_next' is the MASH's y that this
-// same edge registers (mash11's y_ahead). Waits only slow the alignment: the last step, which
-// undoes the one in flight, is taken only if a step is in flight (the edge before took one).
+// same edge registers (mash11's y_ahead). Waits only slow the alignment. The last step, which
+// undoes the one in flight, is taken only if a step is in flight (the edge before took one); if
+// it must wait, it is taken at the first edge that allows it (S_UNDO), and the filter starts then.
 // A ceiling of TMAX cycles (more than one reference period, 25 periods of I) ends it too,
 // should early never change (no ckdiv edge near any ref_d: a dead sampler).
 //
@@ -36,7 +37,7 @@
 // 'integrate' marks the acquisition proper.
 module phase_align #(
   parameter int WAIT   = 4,    // cycles after reset before early is trusted
-  parameter int TMAX   = 60,   // 25 steps and the waits (at most one in three cycles here)
+  parameter int TMAX   = 60,   // cycles: 25 steps and their waits
   parameter int PSHIFT = 5     // octaves of Kp at the start of the phase lock-in
 ) (
   input  logic              clk,      // ckdiv, rising edge

@@ -1,17 +1,17 @@
 #!/usr/bin/env bash
 # tests/rtl/faults.sh: each planted fault of tests/faults/ applied to a copy of the project, and
 # tests/rtl/run.sh run on the copy; the fault is caught when the bench prints "FAIL <case>" for
-# the case named below. One line a fault, then exactly "N passed, N failed" (passed = caught).
+# each case named below. One line a case, then exactly "N passed, N failed" (passed = caught).
 # The repository itself is never patched. Builds go to $RTL_WORK/faults.
 set -u
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 WORK=${RTL_WORK:-/tmp/work_rtl/run}/faults
-# patch name : the case that must fail on it
-FAULTS="slip_sign_reversed:detector_sign slip_sign_reversed:step_10mhz
-count_on_rising_edge:slips slip_count_wraps:step_25mhz dtc_code_one_edge_late:dtc_timing"
+# patch name : the cases that must fail on it (comma-separated); one run of run.sh a patch
+FAULTS="slip_sign_reversed:detector_sign,step_10mhz count_on_rising_edge:slips
+slip_count_wraps:step_25mhz dtc_code_one_edge_late:dtc_timing align_step_no_wait:start_phase_ch26"
 passed=0; failed=0
 for entry in $FAULTS; do
-  name=${entry%%:*}; want=${entry#*:}
+  name=${entry%%:*}; cases=${entry#*:}
   copy="$WORK/$name/src"
   rm -rf "$WORK/$name"; mkdir -p "$copy"
   cp -r "$ROOT/rtl" "$ROOT/tests" "$copy/"
@@ -20,13 +20,15 @@ for entry in $FAULTS; do
     continue
   fi
   RTL_WORK="$WORK/$name/build" bash "$copy/tests/rtl/run.sh" >"$WORK/$name/run.log" 2>&1
-  line=$(grep -E "^FAIL +$want " "$WORK/$name/run.log")
-  if [ -n "$line" ]; then
-    echo "PASS $name caught: $line"; passed=$((passed + 1))
-  else
-    echo "FAIL $name not caught by $want: $(grep -E "^[A-Z]+ +$want " "$WORK/$name/run.log")"
-    failed=$((failed + 1))
-  fi
+  for want in ${cases//,/ }; do
+    line=$(grep -E "^FAIL +$want " "$WORK/$name/run.log")
+    if [ -n "$line" ]; then
+      echo "PASS $name caught: $line"; passed=$((passed + 1))
+    else
+      echo "FAIL $name not caught by $want: $(grep -E "^[A-Z]+ +$want " "$WORK/$name/run.log")"
+      failed=$((failed + 1))
+    fi
+  done
 done
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -13,10 +13,12 @@ mkdir -p "$WORK"
 # known misses (case names). closed_loop_budget was one (26 us from 8 fine codes off with the
 # acquisition gains alone) until phase_align gained its phase lock-in gear.
 # pullin_280, pullin_400 (RV-12): from 10 fine codes off with ckdiv's first edges within 0.2 ns of
-# ref_d, the loop is not within 40 ppm and 100 ps from 0.2 us after reset: reset, the wait for
-# early and the coarse steps take about 11 cycles and leave up to one period of I (0.41 ns), and the
-# DCO removes that only at (16 - 10) fine codes of slew a cycle at the lock-in gear, while the
-# integral path winds up past the channel meanwhile. Their figures show how far off it is.
+# ref_d, the loop is not within 40 ppm and 100 ps from 0.2 us after reset. The reset's release,
+# the wait for early and the coarse steps take about 11 of the 20 cycles and leave up to one
+# period of I (0.41 ns); the DCO moves ckdiv at most 32 fine codes x LSB / f_DCO x 10 ns a cycle
+# (26 ps at 400 kHz, 18 ps at 280 kHz, the word's half range), so that residual alone needs 16 to
+# 23 cycles, and at the lock-in gear (Kp 2^5: 16 codes against the 10 off) it took 30, with the
+# integral winding up past the channel meanwhile. Their figures show how far off it is.
 MISSES="pullin_280 pullin_400"
 
 passed=0; failed=0; missed=0

@@ -100,7 +100,7 @@ module tb_step #(
       if (s_bad == 0 && n_counted > 0 && diff > 127)
         $display("RESULT PASS s=+1 on all %0d counted cycles, plant difference %0d", n_counted, diff);
       else
-        $display("RESULT FAIL s=+1 on %0d of %0d counted cycles, plant difference %0d (must pass 127)",
+        $display("RESULT FAIL s=+1 on %0d of %0d counted cycles, plant difference %0d (the case needs it past 127)",
                  n_counted - s_bad, n_counted, diff);
     end else begin
       if (worst <= 40.0)

@@ -210,3 +210,40 @@ Seen (`signoff sim signoff/belfry.toml mmd --corner ss` and `--corner ff`): at s
 out one high (23 gives 24.02, 25 gives 26.00, 27 gives 28.02: cell 1's swallow, set by p0, misfires)
 and p_change_ok is 0; the counter counts 34 (ss) and 42 (ff) where 12 are right. At tt and ff
 every ratio from 22 to 27 is right. Cause not found yet; listed in signoff/pending (mmd_cml).
+
+## detector: the slip count wrapped (RV-06, 2026-12-20)
+Cause: the 8-bit difference n_div - n_ref was taken modulo 256, so after about 42,500 cycles of a
+run-away (locked, then the DCO stepped +25 MHz) s turned negative and the loop ran further away.
+Fix: each cycle's signed change of the count summed into a register that saturates at +-127. RTL
+case step_25mhz (s = +1 on all 49,897 counted cycles); planted fault slip_count_wraps.
+
+## phase_align: alignment steps asked for ratios 22 and 27 (RV-05, 2026-12-20)
+Cause: the alignment step was added to the MASH's y without a check. Fix: a step waits while
+y + step would leave -1..2, from the MASH one division ahead. RTL cases closed_loop and start_phase
+at channels 11, 18 and 26 check p in 7..10 on every cycle; planted fault align_step_no_wait.
+
+## RTL cases that could not fail on their faults (RV-07, 2026-12-20)
+Cause: zero-delay simulation: ckdiv never sampled the reference count while it settled, so the
+count on ckref's rising edge (the DR-07 fault) and the reversed slip sign (DR-02) passed. Fix: a
+0.5 ns clock-to-q model on the reference count (simulation only), ckdiv placed at ref_d in the slips
+case, a closed-loop case with a 10 MHz step after lock. Each fault now fails its case
+(tests/rtl/faults.sh, run once: 6 passed, 0 failed).
+
+## dtc_code: a multiply inside the half cycle (RV-15, 2026-12-20)
+Cause: d = g (e + offset) was computed between ckdiv's rise and its fall. Fix: the MASH one
+division ahead; the code is computed over a whole cycle, registered on the rising edge and copied
+into d on the falling edge. RTL case dtc_timing; planted fault dtc_code_one_edge_late.
+
+## A 10 MHz step at the acquisition gains rails the fine word (2026-12-20, open)
+Seen (RTL case step_10mhz): from lock at fine word 32 the word reaches 63 and the loop does not
+relock within 40 us (111 ppm in the last windows); from word 20 it relocks in 67.4 us with 48 slips.
+Cause: the bang-bang slew overshoots by about its own size at the acquisition gains. Fix pending:
+the gear and lock detection (the case starts at word 20 meanwhile).
+
+## The loop deck's start: no pull-in within 0.2 us (RV-12, 2026-12-20, open)
+Seen (RTL cases pullin_280, pullin_400: the deck's start on the ideal plant, 10 codes off, ten
+starts within 0.2 ns): 8 and 9 of 10 starts still out of the lock test from 0.2 us (worst 292 and
+330 ppm). Cause: reset, the wait for early and the coarse steps take about 11 of the 20 cycles and
+leave up to a period of I; the fine word moves ckdiv at most 18-26 ps a cycle, and the integral
+path at the acquisition gain moves 0.036 codes a cycle. Tried: the lock-in's Ki 1 to 3 octaves
+below Kp; d held at g offset during reset; neither helped.

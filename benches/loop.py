@@ -223,7 +223,7 @@ echo "early_end = $&e"
 """
 
 
-def bbpd_offset(ctx, bbpdcell, extra, span=40e-12, steps=9):
+def bbpd_offset(ctx, bbpdcell, extra, span=160e-12, steps=11):
     """The lead of data over clk (s) at which the decision flips: early = 1 for a larger lead."""
     def early(lead):
         deck = BBPD_DECK.format(tdata=f"{2e-9 - lead:.6g}", bbpd=bbpdcell, vdd=f"{ctx.vdd}")

@@ -1,0 +1,92 @@
+`timescale 1ps/1fs
+// lock_det: lock and loss of lock on ckdiv (second review, case 2; DR-06).
+//
+// From the start of acquisition proper ('run': phase_align's integrate, after the phase
+// lock-in), in windows of 64 cycles:
+//   locked <- 1 at the end of a window with |sum s| <= 16, no slip, and no run of equal s
+//   longer than 12 cycles (a loop still slewing at a zero crossing has long runs).
+// Once locked (tracking), loss of lock ('lol', held until the loop's reset) on
+//   a slip, or
+//   |sum s| over a window of 4096 cycles above BOUND (the model sets it, DR-06; the 64-cycle
+//   window is shorter than tracking's own sign runs, so it is used for the shift only);
+// and 'lol_sat' (held until the loop's reset), the band being wrong:
+//   in tracking, any saturated cycle of the loop filter;
+//   before lock, SAT_ACQ saturated cycles in a row after the lock-in: the lock-in's few
+//   saturated cycles (up to about 10) are not a band change (second review, case 4).
+module lock_det #(
+  parameter int BOUND   = 1024,       // |sum s| over 4096 cycles in tracking, at most
+  parameter int SAT_ACQ = 32          // saturated cycles in a row before lock: a band change
+) (
+  input  logic              clk,      // ckdiv, rising edge
+  input  logic              rst_n,    // the loop's reset
+  input  logic              run,      // acquisition proper (after the phase lock-in)
+  input  logic signed [1:0] s,
+  input  logic              slip,
+  input  logic              saturated,
+  output logic              locked,
+  output logic              lol,
+  output logic              lol_sat
+);
+  logic [5:0]         n64;
+  logic signed [7:0]  sum64;
+  logic [3:0]         run_len;        // equal s in a row, less one, saturating at 13
+  logic               bad;            // a slip or a run over 12 in this window
+  logic signed [1:0]  s_last;
+  logic [11:0]        n4k;
+  logic signed [13:0] sum4k;
+  logic [5:0]         n_sat;
+
+  logic signed [7:0]  sum64_n;
+  logic [3:0]         run_n;
+  logic signed [13:0] sum4k_n;
+  assign sum64_n = sum64 + 8'(s);
+  assign run_n   = (s == s_last && run_len != 4'd13) ? run_len + 1'b1
+                 : (s == s_last) ? run_len : 4'd0;
+  assign sum4k_n = sum4k + 14'(s);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      n64     <= '0;
+      sum64   <= '0;
+      run_len <= '0;
+      bad     <= 1'b0;
+      s_last  <= '0;
+      n4k     <= '0;
+      sum4k   <= '0;
+      n_sat   <= '0;
+      locked  <= 1'b0;
+      lol     <= 1'b0;
+      lol_sat <= 1'b0;
+    end else if (run) begin
+      s_last  <= s;
+      run_len <= run_n;
+      if (!locked) begin
+        // 64-cycle windows for the shift
+        n64 <= n64 + 1'b1;
+        if (n64 == 6'd63) begin
+          if (!bad && !slip && run_n <= 4'd11 && (sum64_n <= 8'sd16 && sum64_n >= -8'sd16))
+            locked <= 1'b1;
+          sum64 <= '0;
+          bad   <= 1'b0;
+        end else begin
+          sum64 <= sum64_n;
+          bad   <= bad | slip | (run_n > 4'd11);
+        end
+        // a saturated word that persists past the lock-in: the band is wrong
+        n_sat <= saturated ? ((n_sat == 6'(SAT_ACQ)) ? n_sat : n_sat + 1'b1) : '0;
+        if (saturated && n_sat == 6'(SAT_ACQ - 1)) lol_sat <= 1'b1;
+      end else begin
+        // tracking: 4096-cycle windows
+        n4k <= n4k + 1'b1;
+        if (n4k == 12'd4095) begin
+          if (sum4k_n > 14'(BOUND) || sum4k_n < -14'(BOUND)) lol <= 1'b1;
+          sum4k <= '0;
+        end else begin
+          sum4k <= sum4k_n;
+        end
+        if (slip)      lol     <= 1'b1;
+        if (saturated) lol_sat <= 1'b1;
+      end
+    end
+  end
+endmodule

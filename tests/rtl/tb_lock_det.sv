@@ -1,0 +1,81 @@
+`timescale 1ps/1fs
+// lock_det: the shift rule (second review, case 2) and loss of lock (DR-06), s driven directly.
+//   A  s alternating                              -> locked after the first 64-cycle window
+//   B  runs of 13 equal s (sum 0 or +-13)         -> never locked in 1280 cycles
+//   C  runs of 12 equal s                         -> locked
+//   D  + + - repeated (|sum| about 21 a window)   -> never locked
+//   E  alternating with one slip in each window   -> never locked
+//   F  before lock: 10 saturated cycles (lock-in) -> no band change; 32 in a row -> lol_sat
+//   G  locked: a slip                             -> lol
+//   H  locked: one saturated cycle                -> lol_sat
+//   I  locked: + + - repeated for 4096 cycles     -> lol (|sum| 1366 > BOUND 1024); alternating
+//      for 8192 cycles -> no lol
+module tb_lock_det;
+  logic clk = 1'b0, rst_n, run = 1'b0, slip = 1'b0, sat = 1'b0;
+  logic signed [1:0] s = 2'sd1;
+  logic locked, lol, lol_sat;
+
+  lock_det #(.BOUND(1024), .SAT_ACQ(32)) dut (
+    .clk(clk), .rst_n(rst_n), .run(run), .s(s), .slip(slip), .saturated(sat),
+    .locked(locked), .lol(lol), .lol_sat(lol_sat)
+  );
+  always #5000 clk = ~clk;
+
+  integer fails = 0, n, t_lock;
+  string  log = "";
+
+  task automatic restart();
+    @(negedge clk); rst_n = 1'b0; run = 1'b0; slip = 1'b0; sat = 1'b0;
+    @(negedge clk); rst_n = 1'b1; run = 1'b1;
+  endtask
+  // drive a pattern for 'cycles': kind 0 alternate, 1 runs of 'len', 2 + + -
+  task automatic drive(input integer kind, input integer len, input integer cycles,
+                       input bit slips, output integer first_lock);
+    first_lock = -1;
+    for (n = 0; n < cycles; n++) begin
+      case (kind)
+        0: s = (n % 2) ? -2'sd1 : 2'sd1;
+        1: s = ((n / len) % 2) ? -2'sd1 : 2'sd1;
+        default: s = (n % 3 == 2) ? -2'sd1 : 2'sd1;
+      endcase
+      slip = slips && (n % 64 == 20);
+      @(negedge clk);
+      if (locked && first_lock < 0) first_lock = n;
+    end
+    slip = 1'b0;
+  endtask
+  task automatic check(input string what, input bit ok);
+    if (!ok) begin fails++; $display("FAIL %s", what); end
+  endtask
+
+  initial begin
+    rst_n = 1'b0;
+    #20000;
+    restart(); drive(0, 1, 200, 0, t_lock);   check("A alternating locks", t_lock >= 0 && t_lock <= 66);
+    $sformat(log, "A_lock_cycle=%0d", t_lock);
+    restart(); drive(1, 13, 1280, 0, t_lock); check("B runs of 13 never lock", t_lock < 0);
+    restart(); drive(1, 12, 1280, 0, t_lock); check("C runs of 12 lock", t_lock >= 0);
+    restart(); drive(2, 1, 1280, 0, t_lock);  check("D ++- never locks", t_lock < 0);
+    restart(); drive(0, 1, 1280, 1, t_lock);  check("E a slip a window never locks", t_lock < 0);
+    // F: saturation before lock (runs of 13 keep it unlocked)
+    restart();
+    sat = 1'b1; drive(1, 13, 10, 0, t_lock); sat = 1'b0; drive(1, 13, 50, 0, t_lock);
+    check("F 10 saturated cycles are no band change", !lol_sat);
+    sat = 1'b1; drive(1, 13, 31, 0, t_lock); check("F 31 saturated cycles: not yet", !lol_sat);
+    drive(1, 13, 1, 0, t_lock); sat = 1'b0;
+    @(negedge clk); check("F 32 saturated cycles: lol_sat", lol_sat);
+    // G, H: locked, then a slip or a saturated cycle
+    restart(); drive(0, 1, 100, 0, t_lock); check("G locked", locked && !lol);
+    slip = 1'b1; @(negedge clk); slip = 1'b0; @(negedge clk);
+    check("G a slip in tracking: lol", lol && !lol_sat);
+    restart(); drive(0, 1, 100, 0, t_lock);
+    sat = 1'b1; @(negedge clk); sat = 1'b0; @(negedge clk);
+    check("H a saturated cycle in tracking: lol_sat", lol_sat && !lol);
+    // I: the 4096-cycle sum
+    restart(); drive(0, 1, 8192 + 100, 0, t_lock); check("I alternating: no lol", !lol);
+    drive(2, 1, 8192, 0, t_lock); check("I ++- : lol", lol);
+    if (fails == 0) $display("RESULT PASS %s, cases A-I as expected", log);
+    else            $display("RESULT FAIL %0d of the cases A-I wrong", fails);
+    $finish;
+  end
+endmodule

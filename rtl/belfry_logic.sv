@@ -1,0 +1,209 @@
+`timescale 1ps/1fs
+// belfry_logic: the loop's whole logic, one top (architecture sections 2 and 4).
+//
+//   ckref (always running): regs, seq, band_search, the hop handshake's request
+//   ckdiv (once the DCO runs), rising edge: phase_align, detector, pi_filter, gear, lock_det,
+//          mash11, lms_dtc, the hop's receiver; p changes here
+//   ckdiv falling edge: early captured, d loaded (DR-04)
+//   ckref falling edge: the detector's reference count (DR-07)
+// Crossings: bits through two flops (loop_run as the loop's reset, mode, open loop, DTC gain
+// override one way; locked, lol, lol_sat, tracking the other); the reference count in Gray code
+// (detector); the hop request as a toggle handshake carrying frac; bandcnt's k read while held,
+// its MSB through two flops (band_search). The gain sets, MU, the override values and the fine
+// preset are quasi-static: they change only while the loop's ckdiv registers are held in reset.
+// The ckdiv domain has two resets: the global one (lms_dtc's g and the hop's receiver survive a
+// hop) and the loop's (global and seq's loop_run), released by ckdiv; while the loop's reset is
+// held, N = 24 (p = 8), f is the preset (the band search's, or the override) and d = 0.
+module belfry_logic #(
+  parameter int DTC_OFFSET = 65536,     // periods of I, s2.16 (dtc_code)
+  parameter int BOUND      = 1024,      // lock_det: |sum s| over 4096 cycles (the model's)
+  parameter int KF         = 112,       // band_search: fine codes per count, u4.4
+  parameter int H_KHZ      = 5000,      // band_search: half a band step, kHz
+  parameter int S_KHZ      = 9200,      // band_search: a band step, kHz
+  parameter int T_BIAS     = 200,
+  parameter int T_DCO      = 100,
+  parameter int T_SHIFT    = 400,
+  parameter int ACQ_MAX    = 10000
+) (
+  input  logic        ckref,
+  input  logic        ckdiv,
+  input  logic        early,            // the sampler's latch
+  input  logic        rst_n,
+  // register port (ckref)
+  input  logic        wr,
+  input  logic [3:0]  addr,
+  input  logic [15:0] wdata,
+  output logic [15:0] rdata,
+  // analog
+  input  logic [7:0]  k,                // bandcnt
+  output logic [5:0]  c,
+  output logic [5:0]  f,
+  output logic [3:0]  p,
+  output logic [9:0]  d,
+  output logic        cnt_en,
+  output logic        bias_en,
+  output logic        dco_en,
+  output logic        lock
+);
+  // ---------------------------------------------------------------- ckref domain
+  logic [4:0]  chan;
+  logic        fixed_mode, ovr_band, ovr_fine, ovr_dtc, open_loop;
+  logic [15:0] kp_acq, ki_acq, kp_trk, ki_trk, kp_fix, ki_fix, mu, dtc_gain;
+  logic [5:0]  band_ovr, fine_ovr;
+  logic [3:0]  st_state;
+  logic        tracking_s1, tracking_s;
+  logic [19:0] fine_search, preset;
+
+  regs u_regs (
+    .clk(ckref), .rst_n(rst_n), .wr(wr), .addr(addr), .wdata(wdata), .rdata(rdata),
+    .chan(chan), .fixed_mode(fixed_mode),
+    .kp_acq(kp_acq), .ki_acq(ki_acq), .kp_trk(kp_trk), .ki_trk(ki_trk),
+    .kp_fix(kp_fix), .ki_fix(ki_fix), .mu(mu),
+    .ovr_band(ovr_band), .ovr_fine(ovr_fine), .ovr_dtc(ovr_dtc), .open_loop(open_loop),
+    .band_ovr(band_ovr), .fine_ovr(fine_ovr), .dtc_gain(dtc_gain),
+    .st_state(st_state), .st_locked(lock), .st_tracking(tracking_s), .st_band(c),
+    .st_fine(preset[19:14])
+  );
+
+  logic locked, lol, lol_sat, tracking;        // ckdiv domain
+  logic locked_s1, locked_s, lol_s1, lol_s, sat_s1, sat_s;
+  logic hop_ack, ack_s1, ack_s;
+  always_ff @(posedge ckref or negedge rst_n) begin
+    if (!rst_n) begin
+      {locked_s1, locked_s, lol_s1, lol_s, sat_s1, sat_s} <= '0;
+      {ack_s1, ack_s, tracking_s1, tracking_s}             <= '0;
+    end else begin
+      {locked_s1, locked_s} <= {locked, locked_s1};
+      {lol_s1, lol_s}       <= {lol, lol_s1};
+      {sat_s1, sat_s}       <= {lol_sat, sat_s1};
+      {ack_s1, ack_s}       <= {hop_ack, ack_s1};
+      {tracking_s1, tracking_s} <= {tracking, tracking_s1};
+    end
+  end
+
+  logic        loop_run, search_start, search_done, hop_req;
+  logic [15:0] frac_hop;
+  logic [5:0]  c_search;
+  seq #(.T_BIAS(T_BIAS), .T_DCO(T_DCO), .T_SHIFT(T_SHIFT), .ACQ_MAX(ACQ_MAX)) u_seq (
+    .clk(ckref), .rst_n(rst_n), .chan(chan), .ovr_band(ovr_band), .open_loop(open_loop),
+    .search_done(search_done), .locked_s(locked_s), .lol_s(lol_s), .lol_sat_s(sat_s),
+    .hop_ack_s(ack_s), .bias_en(bias_en), .dco_en(dco_en), .loop_run(loop_run),
+    .search_start(search_start), .hop_req(hop_req), .frac_hop(frac_hop), .lock(lock),
+    .state_o(st_state)
+  );
+
+  band_search #(.H_KHZ(H_KHZ), .S_KHZ(S_KHZ), .KF(KF)) u_search (
+    .clk(ckref), .rst_n(rst_n), .start(search_start), .frac(frac_hop), .k(k),
+    .c(c_search), .cnt_en(cnt_en), .fine_preset(fine_search), .done(search_done)
+  );
+
+  assign c      = ovr_band ? band_ovr : c_search;
+  assign preset = ovr_fine ? {fine_ovr, 14'd0} : (ovr_band ? 20'd524288 : fine_search);
+
+  // ---------------------------------------------------------------- ckdiv domain
+  logic rst_div_n, rst_loop_n, rst_loop_ref_n;
+  reset_sync #(.NEG(1'b0)) u_rst_div  (.clk(ckdiv), .rst_n_in(rst_n), .rst_n(rst_div_n));
+  reset_sync #(.NEG(1'b0)) u_rst_loop (.clk(ckdiv), .rst_n_in(rst_n & loop_run),
+                                       .rst_n(rst_loop_n));
+  reset_sync #(.NEG(1'b1)) u_rst_ref  (.clk(ckref), .rst_n_in(rst_n & loop_run),
+                                       .rst_n(rst_loop_ref_n));
+
+  // bits from ckref
+  logic ol_s1, ol_s, ovd_s1, ovd_s;
+  always_ff @(posedge ckdiv or negedge rst_div_n) begin
+    if (!rst_div_n) {ol_s1, ol_s, ovd_s1, ovd_s} <= '0;
+    else            {ol_s1, ol_s, ovd_s1, ovd_s} <= {open_loop, ol_s1, ovr_dtc, ovd_s1};
+  end
+
+  // the hop's receiver: frac and the DTC gain's preset
+  logic        rq_s1, rq_s2, rq_s3, have_f, pend, lms_busy, lms_hop, lms_first;
+  logic [15:0] frac_div, frac_prev;
+  always_ff @(posedge ckdiv or negedge rst_div_n) begin
+    if (!rst_div_n) begin
+      {rq_s1, rq_s2, rq_s3} <= '0;
+      have_f    <= 1'b0;
+      pend      <= 1'b0;
+      lms_hop   <= 1'b0;
+      lms_first <= 1'b0;
+      hop_ack   <= 1'b0;
+      frac_div  <= 16'd26214;
+      frac_prev <= 16'd26214;
+    end else begin
+      {rq_s1, rq_s2, rq_s3} <= {hop_req, rq_s1, rq_s2};
+      lms_hop   <= 1'b0;
+      lms_first <= 1'b0;
+      if (rq_s2 != rq_s3) begin            // a request: frac_hop has been held since it toggled
+        frac_prev <= frac_div;
+        frac_div  <= frac_hop;
+        have_f    <= 1'b1;
+        lms_hop   <= have_f;
+        lms_first <= ~have_f;
+        pend      <= 1'b1;
+      end else if (pend && !lms_hop && !lms_busy) begin
+        pend    <= 1'b0;
+        hop_ack <= rq_s3;
+      end
+    end
+  end
+
+  // early from the sampler's latch, taken on ckdiv's falling edge
+  logic early_q;
+  always_ff @(negedge ckdiv or negedge rst_loop_n) begin
+    if (!rst_loop_n) early_q <= 1'b0;
+    else             early_q <= early;
+  end
+
+  logic signed [1:0] s, step;
+  logic              acq, integrate, start;
+  logic [2:0]        kp_shift;
+  phase_align u_align (
+    .clk(ckdiv), .rst_n(rst_loop_n), .early_q(early_q), .s(s),
+    .step(step), .acq(acq), .integrate(integrate), .kp_shift(kp_shift), .start(start)
+  );
+
+  logic              slip;
+  logic signed [7:0] dn_rel;
+  detector #(.CW(8)) u_det (
+    .ckref(ckref), .rst_ref_n(rst_loop_ref_n), .ckdiv(ckdiv), .rst_div_n(rst_loop_n),
+    .early_q(early_q), .start(start), .s(s), .slip(slip), .dn_rel(dn_rel)
+  );
+
+  logic [19:0] kp, ki;
+  gear u_gear (
+    .clk(ckdiv), .rst_n(rst_loop_n), .fixed(fixed_mode), .locked(locked), .kp_shift(kp_shift),
+    .kp_acq(kp_acq), .ki_acq(ki_acq), .kp_trk(kp_trk), .ki_trk(ki_trk),
+    .kp_fix(kp_fix), .ki_fix(ki_fix), .kp(kp), .ki(ki), .tracking(tracking)
+  );
+
+  logic [19:0] word, acc;
+  logic        saturated;
+  pi_filter #(.IW(6), .FW(14)) u_pi (
+    .clk(ckdiv), .rst_n(rst_loop_n), .s((acq && !ol_s) ? s : 2'sd0),
+    .kp(kp), .ki(ki), .preset(preset),
+    .word(word), .acc(acc), .f(f), .saturated(saturated)
+  );
+
+  lock_det #(.BOUND(BOUND)) u_lock (
+    .clk(ckdiv), .rst_n(rst_loop_n), .run(integrate && !ol_s), .s(s), .slip(slip),
+    .saturated(saturated), .locked(locked), .lol(lol), .lol_sat(lol_sat)
+  );
+
+  logic signed [2:0]  y;
+  logic signed [16:0] e;
+  mash11 #(.W(16)) u_mash (.clk(ckdiv), .rst_n(rst_loop_n), .frac(frac_div), .y(y), .e(e));
+
+  logic signed [4:0] p_s;
+  assign p_s = 5'sd8 + y + step;
+  assign p   = p_s[3:0];
+
+  logic [17:0] g;
+  lms_dtc u_lms (
+    .clk(ckdiv), .rst_n(rst_div_n), .run(locked && !ol_s && !ovd_s), .s(s), .e(e), .mu(mu),
+    .load(ovd_s || lms_first), .g_load(dtc_gain), .hop(lms_hop && !ovd_s),
+    .frac_old(frac_prev), .frac_new(frac_div), .g_out(g), .busy(lms_busy)
+  );
+
+  dtc_code #(.EF(16), .GF(8)) u_dtc (
+    .clk(ckdiv), .rst_n(rst_loop_n), .e(e), .offset(18'(DTC_OFFSET)), .g(g), .d(d)
+  );
+endmodule

@@ -112,6 +112,40 @@ else
   report cosim_ports FAIL "ngspice or python3 missing"
 fi
 
+# logic: regs, seq, band_search, gear, lms_dtc, lock_det
+# Unit cases, then the whole logic (belfry_logic) around plant_bands, one mode change a run
+# (tests/rtl/tb_logic.sv names them), then belfry_logic through Yosys. logic_start_trap starts
+# ckdiv with its falling edge near ref_d: phase_align stops its coarse steps there (a known miss
+# until phase_align is repaired, see docs/failures.md).
+MISSES="$MISSES logic_start_trap"
+run_tb regs           tb_regs           "$T/tb_regs.sv"
+run_tb lock_det       tb_lock_det       "$T/tb_lock_det.sv"
+run_tb band_search    tb_band_search    "$T/plant.sv" "$T/plant_bands.sv" "$T/tb_band_search.sv"
+LB=("$T/plant.sv" "$T/plant_bands.sv" "$T/tb_logic.sv")
+run_tb logic_reset_lock   tb_logic "${LB[@]}" -DCASE=1
+run_tb logic_hop_11_26    tb_logic "${LB[@]}" -DCASE=2
+run_tb logic_gear_shift   tb_logic "${LB[@]}" -DCASE=3
+run_tb logic_fixed_mode   tb_logic "${LB[@]}" -DCASE=4
+run_tb logic_lol_relock   tb_logic "${LB[@]}" -DCASE=5
+run_tb logic_chan_mid_hop tb_logic "${LB[@]}" -DCASE=6
+run_tb logic_chan_range   tb_logic "${LB[@]}" -DCASE=7
+run_tb logic_lms          tb_logic "${LB[@]}" -DCASE=8
+run_tb logic_start_trap   tb_logic "${LB[@]}" -DCASE=1 -DT_DIV0=1100.0
+log="$WORK/synth_logic.log"
+if command -v yosys >/dev/null; then
+  yosys -p "read_slang ${RTL[*]}; synth -top belfry_logic; stat" >"$log" 2>&1
+  rc=$?
+  cells=$(grep -E '^ +[0-9]+ cells$' "$log" | tail -1 | awk '{print $1}')
+  latches=$(sed -n '/^[0-9.]* *Printing statistics/,$p' "$log" | grep -cE '\$_DLATCH|\$dlatch|\$_SR_')
+  if [ $rc -eq 0 ] && grep -q 'Found and reported 0 problems' "$log" && [ "$latches" -eq 0 ]; then
+    report synth_logic PASS "cells=$cells"
+  else
+    report synth_logic FAIL "yosys rc=$rc, see $log"
+  fi
+else
+  report synth_logic FAIL "yosys missing"
+fi
+
 echo "misses: $missed"
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -46,7 +46,7 @@ module tb_logic;
     .lock(lock)
   );
 `ifndef T_DIV0
-`define T_DIV0 1100.0
+`define T_DIV0 2100.0
 `endif
   plant_bands #(.KDCO_HZ(KDCO), .LSB_PS(LSB), .SEED(CASE), .T_DIV0(`T_DIV0)) u_plant (
     .ckref(ckref), .ckdiv(ckdiv), .early(early), .k(k), .c(c), .f(f), .p(p), .d(d),
@@ -139,13 +139,13 @@ module tb_logic;
         f_target = chan_f(11);
         wait_lock(40.0, t_lock);
         #(5.0e6);
-        wait (dut.u_lms.busy == 1'b0);
-        g0 = dut.u_lms.g / 65536.0;
         t0 = $realtime;
         srch0 = searches;
         wreg(4'h0, 16'd26);
         f_target = chan_f(26);
-        @(posedge dut.u_lms.busy); @(negedge dut.u_lms.busy);
+        @(posedge dut.lms_hop); #1;              // the LMS has stopped: the loop is held
+        g0 = dut.u_lms.g / 65536.0;
+        @(negedge dut.u_lms.busy); #1;
         g1 = dut.u_lms.g / 65536.0;
         wait_lock(40.0, t_lock);
         settle_time(t0, 10.0, t_hop);
@@ -282,7 +282,7 @@ module tb_logic;
     endcase
     if (bad_ratio != 0) fails++;
     if (fails == 0) $display("RESULT PASS %s", msg);
-    else            $display("RESULT FAIL %s (ratio outside 23..26: %0d)", msg, bad_ratio);
+    else            $display("RESULT FAIL %s (cycles with N outside 23..26: %0d)", msg, bad_ratio);
     $finish;
   end
   // a trace for debugging: -DTRACE

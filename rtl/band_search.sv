@@ -63,9 +63,9 @@ module band_search #(
     endcase
   endfunction
 
-  // half a band step in counts of window W, times 2^16: W 10 ns / 4 H = W H_KHZ / 400000
-  function automatic logic [23:0] half(input logic [2:0] i);
-    return 24'((64'(win(i)) * H_KHZ * 65536 + 200000) / 400000);
+  // half a band step in counts of window W, times 2^17: W 10 ns / 4 H = W H_KHZ / 400000
+  function automatic logic [23:0] half2(input logic [2:0] i);
+    return 24'((64'(win(i)) * H_KHZ * 131072 + 200000) / 400000);
   endfunction
 
   typedef enum logic [1:0] {S_IDLE, S_SET, S_COUNT, S_HOLD} state_t;
@@ -90,34 +90,37 @@ module band_search #(
   // count of the window ended, valid in S_SETTLE's last cycle (k held for SETTLE cycles)
   assign cnt = $signed({1'b0, wraps + 4'(wrap), 8'd0}) + $signed({6'd0, k}) - $signed({6'd0, k0});
 
-  // target of window i, counts times 2^16: (W / 2) (24 2^16 + frac)
+  // target of the window, counts times 2^17: W (24 2^16 + frac), summed a cycle while counting
+  // (one adder instead of a multiply); the last two windows' target is 160 (24 2^16 + frac)
   logic [21:0] nfp;
+  logic [28:0] tgt;
   assign nfp = 22'(24 * 65536) + 22'(frac);
-  logic [29:0] target_i, target_160;
-  assign target_i   = 30'(win(step) >> 1) * 30'(nfp);
-  assign target_160 = 30'd80 * 30'(nfp);
 
   logic keep;
-  assign keep = ($signed({cnt, 16'd0}) >= $signed({2'b00, target_i}) - $signed({8'd0, half(step)}));
+  assign keep = ($signed({cnt, 17'd0}) >= $signed({2'b00, tgt}) - $signed({8'd0, half2(step)}));
 
-  // count less target over a 160-cycle window, counts with 16 fraction bits
-  logic signed [31:0] delta;
-  assign delta = $signed({cnt, 16'd0}) - $signed({2'b00, target_160});
+  // count less target, counts with 8 fraction bits, held to +-64 counts (the jump and preset
+  // clamp anyway: 64 counts is 25 bands, 450 fine codes)
+  logic signed [31:0] delta_fp;
+  logic signed [14:0] delta;
+  assign delta_fp = $signed({cnt, 17'd0}) - $signed({3'b000, tgt});
+  assign delta    = (delta_fp > 32'sd8388607)  ? 15'sd16383
+                  : (delta_fp < -32'sd8388608) ? -15'sd16384 : 15'(delta_fp >>> 9);
 
   // the step to the nearest band: round(delta / S), S = 160 10 ns / 4 S_KHZ counts
   localparam int RS = (163840000 + S_KHZ / 2) / S_KHZ;   // 2^16 / S = 2^16 2500 / S_KHZ
-  logic signed [49:0] jump_fp;
-  logic signed [17:0] jump;
-  logic signed [17:0] c_jump;
+  logic signed [32:0] jump_fp;                  // bands, 24 fraction bits
+  logic signed [8:0]  jump;
+  logic signed [9:0]  c_jump;
   assign jump_fp = delta * $signed({1'b0, 17'(RS)});
-  assign jump    = 18'((jump_fp + (50'sd1 <<< 31)) >>> 32);
-  assign c_jump  = $signed({12'd0, c}) + jump;
+  assign jump    = 9'((jump_fp + (33'sd1 <<< 23)) >>> 24);
+  assign c_jump  = $signed({4'd0, c}) + jump;
 
   // fine preset from the last count
-  logic signed [35:0] prod;                     // fine codes, 20 fraction bits
+  logic signed [23:0] prod;                     // fine codes, 12 fraction bits
   logic signed [21:0] pre;                      // fine codes, 14 fraction bits
   assign prod = delta * $signed({1'b0, 8'(KF)});
-  assign pre  = 22'((prod + 36'sd32) >>> 6) + 22'sd524288;   // + 32.0 in 6.14
+  assign pre  = 22'(prod <<< 2) + 22'sd524288;  // + 32.0 in 6.14
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -127,6 +130,7 @@ module band_search #(
       set_len     <= '0;
       k0          <= '0;
       wraps       <= '0;
+      tgt         <= '0;
       c           <= 6'd32;
       c_base      <= '0;
       cnt_en      <= 1'b0;
@@ -150,6 +154,7 @@ module band_search #(
             n      <= '0;
             k0     <= k;
             wraps  <= '0;
+            tgt    <= '0;
             cnt_en <= 1'b1;
             state  <= S_COUNT;
           end
@@ -157,6 +162,7 @@ module band_search #(
         S_COUNT: begin                        // cnt_en high for win(step) cycles
           n     <= n + 1'b1;
           wraps <= wraps + 4'(wrap);
+          tgt   <= tgt + 29'(nfp);
           if (n == win(step) - 8'd1) begin
             n      <= '0;
             cnt_en <= 1'b0;

@@ -16,8 +16,9 @@
 // first channel after reset) sets g to g_load, u10.6, and holds it.
 // Hop (DR-10): the period of I scales as 1 / f, so on a new channel g is preset to
 //   g N_old / N_new,   N = 24 + frac   (in units of 2^-16: 24 2^16 + frac)
-// by a multiply and a 26-step restoring division (27 cycles; the band search takes about 500
-// reference cycles, so it ends long before the loop runs). 'busy' is high meanwhile.
+// by a shift-and-add multiply (22 cycles) and a restoring division (26 cycles) on one 48-bit
+// register, 48 ckdiv cycles in all (the band search takes about 500 reference cycles, so it
+// ends long before the loop runs); 'busy' is high meanwhile. The quotient is floor(), exact.
 module lms_dtc (
   input  logic              clk,        // ckdiv, rising edge
   input  logic              rst_n,      // ckdiv domain's reset (not the loop's: g survives hops)
@@ -38,27 +39,30 @@ module lms_dtc (
   logic signed [16:0] e_d;
 
   // hop: g N_old / N_new
-  logic [21:0]    n_old, n_new;
-  logic [47:0]    rem;                  // the dividend, then the remainder
-  logic [GW-1:0]  quo;
-  logic [4:0]     bitn;
-  logic [21:0]    den;
-
+  logic [21:0] n_old, n_new;
   assign n_old = 22'(24 * 65536) + 22'(frac_old);
   assign n_new = 22'(24 * 65536) + 22'(frac_new);
 
-  // restoring division, one quotient bit a cycle, MSB first
-  logic [47:0] trial;
-  assign trial = {22'd0, den} << bitn;
+  // one register for both: multiply {hi, lo} = {pr[48:22], pr[21:0]} (hi: partial product,
+  // lo: multiplier bits left), then divide {rem, qd} = {pr[47:26], pr[25:0]} (rem: remainder,
+  // qd: dividend bits left, quotient bits entering)
+  logic [48:0]  pr;
+  logic [21:0]  den;
+  logic [4:0]   cnt;
+  logic         mul;                  // 1: multiplying, 0: dividing
+  logic [26:0]  sum;                  // hi + g
+  logic [23:0]  diff;                 // {rem, next dividend bit} - den
+  assign sum  = pr[48:22] + (pr[0] ? {1'b0, g} : 27'd0);
+  assign diff = {1'b0, pr[47:26], pr[25]} - {2'b00, den};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       g    <= '0;
       e_d  <= '0;
-      rem  <= '0;
-      quo  <= '0;
-      bitn <= '0;
+      pr   <= '0;
       den  <= 22'd1;
+      cnt  <= '0;
+      mul  <= 1'b0;
       busy <= 1'b0;
     end else begin
       e_d <= e;
@@ -66,21 +70,27 @@ module lms_dtc (
         g    <= {g_load, 10'd0};
         busy <= 1'b0;
       end else if (hop) begin
-        rem  <= 48'(g) * 48'(n_old);
+        pr   <= {27'd0, n_old};       // hi = 0, lo = N_old
         den  <= n_new;
-        quo  <= '0;
-        bitn <= 5'(GW - 1);
+        cnt  <= 5'd21;
+        mul  <= 1'b1;
         busy <= 1'b1;
-      end else if (busy) begin
-        if (rem >= trial) begin
-          rem            <= rem - trial;
-          quo[bitn]      <= 1'b1;
+      end else if (busy && mul) begin
+        // {hi, lo} <- ({hi + lo[0] g, lo}) >> 1
+        pr <= {1'b0, sum, pr[21:1]};
+        cnt <= cnt - 1'b1;
+        if (cnt == 5'd0) begin
+          mul <= 1'b0;
+          cnt <= 5'(GW - 1);
         end
-        if (bitn == 5'd0) begin
+      end else if (busy) begin
+        // the product is pr[47:0]; its top 22 bits are below den (the quotient fits 26 bits)
+        pr[47:26] <= diff[23] ? {pr[46:26], pr[25]} : diff[21:0];
+        pr[25:0]  <= {pr[24:0], ~diff[23]};
+        cnt <= cnt - 1'b1;
+        if (cnt == 5'd0) begin
           busy <= 1'b0;
-          g    <= (rem >= trial) ? (quo | GW'(1)) : quo;
-        end else begin
-          bitn <= bitn - 1'b1;
+          g    <= {pr[24:0], ~diff[23]};
         end
       end else if (run && s != 2'sd0 && e_d != 0) begin
         if ((s > 0) == (e_d > 0)) g <= (g > GW'(mu)) ? g - GW'(mu) : '0;       // g too large

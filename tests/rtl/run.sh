@@ -115,12 +115,19 @@ fi
 # logic: regs, seq, band_search, gear, lms_dtc, lock_det
 # Unit cases, then the whole logic (belfry_logic) around plant_bands, one mode change a run
 # (tests/rtl/tb_logic.sv names them), then belfry_logic through Yosys. logic_start_trap starts
-# ckdiv with its falling edge near ref_d: phase_align stops its coarse steps there (a known miss
-# until phase_align is repaired, see docs/failures.md).
+# ckdiv with its falling edge near ref_d after the band search: phase_align's coarse steps stop
+# there (early flips with the MASH and DTC steps, not at the rising edge), the lock-in rails the
+# fine word, and the logic recovers only by a second band search (a known miss until phase_align
+# is repaired).
 MISSES="$MISSES logic_start_trap"
 run_tb regs           tb_regs           "$T/tb_regs.sv"
 run_tb lock_det       tb_lock_det       "$T/tb_lock_det.sv"
+run_tb lms_dtc        tb_lms            "$T/tb_lms.sv"
 run_tb band_search    tb_band_search    "$T/plant.sv" "$T/plant_bands.sv" "$T/tb_band_search.sv"
+run_tb band_search_s85  tb_band_search  "$T/plant.sv" "$T/plant_bands.sv" "$T/tb_band_search.sv" \
+  -Ptb_band_search.CU_SCALE=0.85
+run_tb band_search_s115 tb_band_search  "$T/plant.sv" "$T/plant_bands.sv" "$T/tb_band_search.sv" \
+  -Ptb_band_search.CU_SCALE=1.15
 LB=("$T/plant.sv" "$T/plant_bands.sv" "$T/tb_logic.sv")
 run_tb logic_reset_lock   tb_logic "${LB[@]}" -DCASE=1
 run_tb logic_hop_11_26    tb_logic "${LB[@]}" -DCASE=2

@@ -3,10 +3,13 @@
 // N held at 24. For each channel 11..26 and each of NOFF offsets of the band table (a corner,
 // moving every target across the bands' thresholds in steps of a tenth of a band), check:
 //   the band chosen is the nearest: |f(c, 32) - target| <= 0.5 of the local step + 2.5 MHz
-//     (one count of the last windows);
+//     (one count of the last windows), when the search's band step S_KHZ is the bank's; with
+//     CU_SCALE != 1 (S off by that much) the band may be one off, and the fine preset must not
+//     be clamped (0 < preset < 63.99);
 //   the fine preset brings the DCO within 4 MHz of the target (a count and a half);
 //   the search ends within 500 reference cycles (5 us).
-module tb_band_search;
+// CU_SCALE scales the bank's step (a corner's spread, +-15 %) against the search's S_KHZ.
+module tb_band_search #(parameter real CU_SCALE = 1.0);
   localparam int  NOFF  = 10;
   localparam real KDCO  = 340.0e3;
   logic        rst_n = 1'b0, start = 1'b0;
@@ -20,7 +23,7 @@ module tb_band_search;
     .clk(ckref), .rst_n(rst_n), .start(start), .frac(frac), .k(k), .c(c), .cnt_en(cnt_en),
     .fine_preset(fine_preset), .done(done)
   );
-  plant_bands #(.KDCO_HZ(KDCO)) u_plant (
+  plant_bands #(.KDCO_HZ(KDCO), .CU(0.00425 * CU_SCALE)) u_plant (
     .ckref(ckref), .ckdiv(ckdiv), .early(early), .k(k), .c(c), .f(6'd32), .p(4'd8),
     .d(10'd0), .cnt_en(cnt_en), .dco_en(1'b1)
   );
@@ -41,7 +44,7 @@ module tb_band_search;
     for (o = 0; o < NOFF; o++) begin
       for (ch = 11; ch <= 26; ch++) begin
         // offsets of the band table: -0.5 .. +0.4 of a band step near the channel
-        u_plant.f_off = (o - NOFF / 2) * 0.1 * 9.2e6;
+        u_plant.f_off = (o - NOFF / 2) * 0.1 * 9.2e6 * CU_SCALE;
         frac   = chan_frac(ch);
         target = 2.0 * (24.0 + frac / 65536.0) * 100.0e6;
         @(negedge ckref) start = 1'b1;
@@ -57,7 +60,8 @@ module tb_band_search;
         err_band = fc - target;
         fine     = fine_preset / 16384.0;
         err_fine = fc - KDCO * (fine - 32.0) - target;
-        if ((err_band < 0 ? -err_band : err_band) > 0.5 * step_hz + 2.5e6) begin
+        if ((CU_SCALE == 1.0) ? ((err_band < 0 ? -err_band : err_band) > 0.5 * step_hz + 2.5e6)
+                              : (fine_preset == 0 || fine_preset == 20'hFFFFF)) begin
           bad_band++;
           $display("band: ch %0d off %.1f MHz: c %0d at %.2f MHz from the target (step %.2f)",
                    ch, u_plant.f_off * 1e-6, c, err_band * 1e-6, step_hz * 1e-6);
@@ -74,8 +78,8 @@ module tb_band_search;
       end
     end
     if (bad_band == 0 && bad_fine == 0 && worst_cyc <= 500)
-      $display("RESULT PASS searches=%0d worst_band_err_mhz=%.2f worst_preset_err_mhz=%.2f cycles=%0d",
-               NOFF * 16, worst_band * 1e-6, worst_fine * 1e-6, worst_cyc);
+      $display("RESULT PASS cu_scale=%.2f searches=%0d worst_band_err_mhz=%.2f worst_preset_err_mhz=%.2f cycles=%0d",
+               CU_SCALE, NOFF * 16, worst_band * 1e-6, worst_fine * 1e-6, worst_cyc);
     else
       $display("RESULT FAIL bad_band=%0d bad_preset=%0d worst_preset_err_mhz=%.2f cycles=%0d",
                bad_band, bad_fine, worst_fine * 1e-6, worst_cyc);

@@ -1,0 +1,73 @@
+`timescale 1ps/1fs
+// lms_dtc: the hop's preset (DR-10) and the update's sign.
+//   A  for every pair of channels 11..26 and three gains, g -> floor(g N_old / N_new) exactly
+//      (u10.16), N = 24 2^16 + frac, against the bench's own arithmetic
+//   B  sign: with s = sign(e) (the reference edge came late: g too large) g falls by mu a cycle,
+//      with s = -sign(e) it rises; e = 0 or run = 0 leaves it
+module tb_lms;
+  logic clk = 1'b0, rst_n, run = 1'b0, load = 1'b0, hop = 1'b0;
+  logic signed [1:0]  s = 2'sd1;
+  logic signed [16:0] e = '0;
+  logic [15:0] mu = 16'd256, g_load = 16'd21858, frac_old, frac_new;
+  logic [17:0] g_out;
+  logic        busy;
+
+  lms_dtc dut (
+    .clk(clk), .rst_n(rst_n), .run(run), .s(s), .e(e), .mu(mu), .load(load), .g_load(g_load),
+    .hop(hop), .frac_old(frac_old), .frac_new(frac_new), .g_out(g_out), .busy(busy)
+  );
+  always #5000 clk = ~clk;
+
+  function automatic logic [15:0] chan_frac(input integer ch);
+    integer v;
+    v = $rtoi(0.05 * (ch - 10) * 65536.0 + 0.5);
+    return v[15:0];
+  endfunction
+
+  integer fails = 0, pairs = 0, a, b, j, cyc, worst_cyc = 0;
+  logic [25:0] g0, want;
+  logic [63:0] num;
+  initial begin
+    rst_n = 1'b0;
+    #20000 rst_n = 1'b1;
+    for (j = 0; j < 3; j++) begin
+      for (a = 11; a <= 26; a++) begin
+        for (b = 11; b <= 26; b++) begin
+          @(negedge clk);
+          g_load = (j == 0) ? 16'd21858 : (j == 1) ? 16'd19000 : 16'd24999;
+          load = 1'b1;
+          @(negedge clk); load = 1'b0;
+          dut.g = dut.g + 26'(a * 1234 + b);        // fraction bits set too
+          g0 = dut.g;
+          frac_old = chan_frac(a); frac_new = chan_frac(b);
+          hop = 1'b1; @(negedge clk); hop = 1'b0;
+          cyc = 1;
+          while (busy) begin @(negedge clk); cyc++; end
+          num  = 64'(g0) * (64'(24 * 65536) + 64'(frac_old));
+          want = 26'(num / (64'(24 * 65536) + 64'(frac_new)));
+          if (dut.g != want) begin
+            fails++;
+            if (fails < 5) $display("g %0d x (%0d -> %0d): %0d, want %0d", g0, a, b, dut.g, want);
+          end
+          if (cyc > worst_cyc) worst_cyc = cyc;
+          pairs++;
+        end
+      end
+    end
+    // B: the update's sign
+    @(negedge clk); g_load = 16'd21858; load = 1'b1; @(negedge clk); load = 1'b0;
+    g0 = dut.g;
+    run = 1'b1; e = 17'sd1000; s = 2'sd1;  repeat (10) @(negedge clk);
+    if (dut.g != g0 - 26'd2560 + 26'd256) begin fails++; $display("s = sign(e): g %0d from %0d", dut.g, g0); end
+    g0 = dut.g;
+    e = -17'sd1000; s = 2'sd1;             repeat (10) @(negedge clk);
+    if (dut.g <= g0) begin fails++; $display("s = -sign(e): g %0d from %0d", dut.g, g0); end
+    g0 = dut.g;
+    e = '0;                                 repeat (10) @(negedge clk);
+    run = 1'b0; e = 17'sd1000;              repeat (10) @(negedge clk);
+    if (dut.g != g0 + 26'd256) begin fails++; $display("e = 0 or run = 0: g %0d from %0d", dut.g, g0); end
+    if (fails == 0) $display("RESULT PASS hop presets exact over %0d channel pairs, %0d cycles; sign right", pairs, worst_cyc);
+    else            $display("RESULT FAIL %0d wrong", fails);
+    $finish;
+  end
+endmodule

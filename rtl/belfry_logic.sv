@@ -23,7 +23,9 @@ module belfry_logic #(
   parameter int T_BIAS     = 200,
   parameter int T_DCO      = 100,
   parameter int T_SHIFT    = 400,
-  parameter int ACQ_MAX    = 10000
+  parameter int ACQ_MAX    = 10000,
+  parameter logic [4:0]  CHAN_RESET = 5'd18,   // regs' reset values (a co-simulated deck sets
+  parameter logic [15:0] OVR_RESET  = 16'd0    // its channel and overrides here)
 ) (
   input  logic        ckref,
   input  logic        ckdiv,
@@ -54,7 +56,7 @@ module belfry_logic #(
   logic        tracking_s1, tracking_s;
   logic [19:0] fine_search, preset;
 
-  regs u_regs (
+  regs #(.CHAN_RESET(CHAN_RESET), .OVR_RESET(OVR_RESET)) u_regs (
     .clk(ckref), .rst_n(rst_n), .wr(wr), .addr(addr), .wdata(wdata), .rdata(rdata),
     .chan(chan), .fixed_mode(fixed_mode),
     .kp_acq(kp_acq), .ki_acq(ki_acq), .kp_trk(kp_trk), .ki_trk(ki_trk),

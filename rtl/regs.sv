@@ -31,7 +31,8 @@ module regs #(
   parameter logic [15:0] KP_FIX_RESET = 16'd1229,   // the fixed set: the tracking gains
   parameter logic [15:0] KI_FIX_RESET = 16'd10,
   parameter logic [15:0] MU_RESET     = 16'd256,    // 1/256 code a cycle
-  parameter logic [15:0] DTC_RESET    = 16'd21858   // 341.53 codes (409.8 ps / 1.2 ps), u10.6
+  parameter logic [15:0] DTC_RESET    = 16'd21858,  // 341.53 codes (409.8 ps / 1.2 ps), u10.6
+  parameter logic [15:0] OVR_RESET    = 16'd0       // overrides at reset (a co-simulated deck)
 ) (
   input  logic        clk,          // ckref
   input  logic        rst_n,
@@ -75,7 +76,7 @@ module regs #(
       kp_fix     <= KP_FIX_RESET;
       ki_fix     <= KI_FIX_RESET;
       mu         <= MU_RESET;
-      ovr        <= '0;
+      ovr        <= OVR_RESET;
       dtc_gain   <= DTC_RESET;
       refused    <= 1'b0;
     end else if (wr) begin

@@ -137,6 +137,7 @@ run_tb logic_lol_relock   tb_logic "${LB[@]}" -DCASE=5
 run_tb logic_chan_mid_hop tb_logic "${LB[@]}" -DCASE=6
 run_tb logic_chan_range   tb_logic "${LB[@]}" -DCASE=7
 run_tb logic_lms          tb_logic "${LB[@]}" -DCASE=8
+run_tb logic_overrides    tb_logic "${LB[@]}" -DCASE=9
 run_tb logic_start_trap   tb_logic "${LB[@]}" -DCASE=1 -DT_DIV0=1100.0
 log="$WORK/synth_logic.log"
 if command -v yosys >/dev/null; then

@@ -20,6 +20,8 @@
 //                   refused set, cleared by writing 1), no hop, still locked
 //   8 lms           the DTC's LSB 10 % above the register's gain: the LMS brings g within
 //                   0.5 % of the true gain
+//   9 overrides     band 29 and fine word 19 by override (as the loop deck starts): no band
+//                   search, cnt_en never high, lock; then open loop: the word holds while s runs
 // Every case checks, at each ckdiv edge, that N = 16 + p stays within 23..26.
 `ifndef CASE
 `define CASE 1
@@ -277,6 +279,29 @@ module tb_logic;
         if (absr(g1 / g_true - 1.0) > 0.005 || !lock) fails++;
         $sformat(msg, "g %.2f -> %.2f against %.2f (%.3f %%), lock=%0d", 341.53, g1, g_true,
                  (g1 / g_true - 1.0) * 100.0, lock);
+      end
+      9: begin : c_ovr
+        integer cnt_on, moved;
+        logic [19:0] w0;
+        cnt_on = 0; moved = 0;
+        fork forever begin @(posedge ckref); if (cnt_en) cnt_on++; end join_none
+        wait (bias_en);
+        wreg(4'h9, {6'd19, 6'd29, 4'b0011});      // band and fine overrides
+        wait_lock(30.0, t_lock);
+        settle_time(0.0, 5.0, t_hop);
+        if (t_lock < 0 || searches != 0 || cnt_on != 0 || c != 6'd29 || absr(ppm) > 40.0) fails++;
+        $sformat(msg, "lock_us=%.2f searches=%0d cnt_en_cycles=%0d ppm=%.2f;", t_lock, searches,
+                 cnt_on, ppm);
+        wreg(4'h9, {6'd19, 6'd29, 4'b1011});      // open loop
+        repeat (4) @(posedge ckdiv);
+        w0 = dut.word;
+        repeat (1000) begin
+          @(posedge ckdiv); #2;
+          if (dut.word != w0) moved++;
+        end
+        if (moved != 0 || dut.st_state != 4'd8) fails++;
+        $sformat(msg, "%s open loop: word moved on %0d of 1000 cycles, state %0d", msg, moved,
+                 dut.st_state);
       end
       default: begin fails++; msg = "no such case"; end
     endcase

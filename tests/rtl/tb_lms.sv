@@ -17,6 +17,11 @@ module tb_lms;
     .hop(hop), .frac_old(frac_old), .frac_new(frac_new), .g_out(g_out), .busy(busy)
   );
   always #5000 clk = ~clk;
+  initial begin                       // watchdog: the whole case takes about 400 us
+    #(2.0e9);
+    $display("RESULT FAIL watchdog: still running at 2 ms");
+    $finish;
+  end
 
   function automatic logic [15:0] chan_frac(input integer ch);
     integer v;

@@ -310,6 +310,13 @@ module tb_logic;
     else            $display("RESULT FAIL %s (cycles with N outside 23..26: %0d)", msg, bad_ratio);
     $finish;
   end
+  // watchdog: every case ends well within 400 us of simulated time; a case waiting on an event
+  // that never comes (a broken design) fails here instead of hanging
+  initial begin
+    #(400.0e6);
+    $display("RESULT FAIL watchdog: case %0d still running at 400 us (%s)", CASE, msg);
+    $finish;
+  end
   // a trace for debugging: -DTRACE
 `ifdef TRACE
   always @(dut.st_state) $display("%.3f us: state %0d c %0d f %0d lock %0d", $realtime * 1e-6, dut.st_state, c, f, lock);

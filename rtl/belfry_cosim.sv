@@ -55,15 +55,26 @@ module belfry_cosim #(
   // sign of the phase error
   logic signed [1:0] s;
 
-  // coarse phase alignment, phase lock-in, then acquisition
+  // phase alignment (divider steps and the DTC trim), the pull-in gear, then acquisition
   logic signed [1:0] step;
   logic              acq, integrate, start;
-  logic [2:0]        kp_shift;
+  logic [2:0]        ki_shift;
+  logic [9:0]        trim_lo, trim_hi;
   logic signed [2:0]  y, y_ahead;
   logic signed [16:0] e, e_ahead;
+  // how far ckdiv leads ref_d (trim 0) when the search starts, against the phase they had as the
+  // logic left reset, in 2^-16 periods of I: three cycles of N = 24 that the MASH's residue does
+  // not count (two in reset_sync, one opened with y at its reset value) where the channel asks
+  // 24 + frac, and the DTC code's offset, from code 0 in reset. Undone by PRE_P steps of +1 and
+  // a trim of PRE_P - PRE / 2^16 periods (0..1).
+  localparam int PRE   = DTC_OFFSET + 3 * FRAC;
+  localparam int PRE_P = (PRE + 65535) / 65536;
+  localparam int PRE_T = ((PRE_P * 65536 - PRE) * (DTC_GAIN / 16)) / (65536 * 16);
   phase_align u_align (
-    .clk(ckdiv), .rst_n(rst_div_n), .early_q(early_q), .y_next(y_ahead), .s(s),
-    .step(step), .acq(acq), .integrate(integrate), .kp_shift(kp_shift), .start(start)
+    .clk(ckdiv), .rst_n(rst_div_n), .early_q(early_q), .y_next(y_ahead),
+    .g_codes(10'(DTC_GAIN / 256)), .pre_periods(3'(PRE_P)), .pre_trim(10'(PRE_T)),
+    .step(step), .trim_lo(trim_lo), .trim_hi(trim_hi), .acq(acq), .integrate(integrate),
+    .ki_shift(ki_shift), .start(start)
   );
   logic              slip;
   logic signed [7:0] dn_rel;
@@ -78,7 +89,7 @@ module belfry_cosim #(
   logic        saturated;
   pi_filter #(.IW(6), .FW(14)) u_pi (
     .clk(ckdiv), .rst_n(rst_div_n), .s(acq ? s : 2'sd0),
-    .kp(20'(KP) << kp_shift), .ki(20'(KI) << kp_shift), .preset({6'(FINE), 14'd0}),
+    .kp(20'(KP)), .ki(20'(KI) << ki_shift), .preset({6'(FINE), 14'd0}),
     .word(word), .acc(acc), .f(f), .saturated(saturated)
   );
 
@@ -96,7 +107,8 @@ module belfry_cosim #(
   // the rising edge, loaded on the falling edge (RV-15)
   logic [9:0] d;
   dtc_code #(.EF(16), .GF(8)) u_dtc (
-    .clk(ckdiv), .rst_n(rst_div_n), .e(e_ahead), .offset(18'(DTC_OFFSET)), .g(18'(DTC_GAIN)), .d(d)
+    .clk(ckdiv), .rst_n(rst_div_n), .e(e_ahead), .offset(18'(DTC_OFFSET)), .g(18'(DTC_GAIN)), .d(d),
+    .trim_lo(trim_lo), .trim_hi(trim_hi), .sel(early)
   );
 
   assign dout = {1'b0, d, p, f, 6'(BAND)};

@@ -6,10 +6,15 @@
 // offset : periods of I, signed 2.EF; 1.0 maps e's range -1..1 onto 0..2 periods, the least
 //          delay (least DTC jitter) that keeps d >= 0.
 // g      : DTC codes per period of I, unsigned 10.GF (register now, sign-sign LMS later).
+// trim   : codes added after the multiply (phase_align's search of ref_d's phase, 0..g), in two
+//          candidates: trim_lo for a reference edge that found ckdiv early, trim_hi otherwise.
 // Timing (RV-15, DR-04): e changes at ckdiv's rising edge k; the multiply has the whole cycle to
-// edge k+1, where the clamped code is registered (code_q); code_q is loaded into d on the falling
-// edge after k+1, half a cycle before reference edge k+2 that the DTC delays, outside the DTC's
-// ramp. No arithmetic lies between a rising and the next falling edge: d takes code_q as it is.
+// edge k+1, where the two clamped codes are registered (code_q with trim_hi, code_lo_q with
+// trim_lo); one of them is loaded into d on the falling edge after k+1, half a cycle before
+// reference edge k+2 that the DTC delays, outside the DTC's ramp: code_lo_q if 'sel' (early of
+// reference edge k+1, which the sampler's latch has held since that edge) is high, else code_q.
+// No arithmetic lies between a rising and the next falling edge: d takes a registered code as
+// it is. With trim_lo = trim_hi the choice is moot and d follows code_q alone.
 module dtc_code #(
   parameter int EF = 16,       // fraction bits of e and offset
   parameter int GF = 8         // fraction bits of g
@@ -19,28 +24,42 @@ module dtc_code #(
   input  logic signed [EF:0]   e,          // s1.EF, one division ahead
   input  logic signed [EF+1:0] offset,     // s2.EF
   input  logic [GF+9:0]        g,          // u10.GF
+  input  logic [9:0]           trim_lo,    // codes, for sel = 1
+  input  logic [9:0]           trim_hi,    // codes, for sel = 0
+  input  logic                 sel,        // early, read on the falling edge
   output logic [9:0]           d
 );
   localparam int PW = (EF + 3) + (GF + 11);           // product width
   logic signed [EF+2:0] x;                            // e + offset, s3.EF
   logic signed [PW-1:0] prod, rounded;
-  logic signed [PW-1:0] code;
-  logic [9:0]           code_q;
+  logic signed [PW-1:0] code, code_lo, code_hi;
+  logic [9:0]           code_q, code_lo_q;
 
   assign x       = $signed(e) + $signed(offset);     // sign-extended to s3.EF
   assign prod    = x * $signed({1'b0, g});
   assign rounded = prod + (PW'(1) <<< (EF + GF - 1));  // round to the nearest code
   assign code    = rounded >>> (EF + GF);
+  assign code_lo = code + $signed({1'b0, trim_lo});
+  assign code_hi = code + $signed({1'b0, trim_hi});
+
+  function automatic logic [9:0] clamp10(input logic signed [PW-1:0] v);
+    if (v < 0)          return '0;
+    else if (v > 1023)  return 10'd1023;
+    else                return v[9:0];
+  endfunction
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)            code_q <= '0;
-    else if (code < 0)     code_q <= '0;
-    else if (code > 1023)  code_q <= 10'd1023;
-    else                   code_q <= code[9:0];
+    if (!rst_n) begin
+      code_q    <= '0;
+      code_lo_q <= '0;
+    end else begin
+      code_q    <= clamp10(code_hi);
+      code_lo_q <= clamp10(code_lo);
+    end
   end
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) d <= '0;
-    else        d <= code_q;
+    else        d <= sel ? code_lo_q : code_q;
   end
 endmodule

@@ -1,134 +1,185 @@
 `timescale 1ps/1fs
-// phase_align: coarse phase alignment of ckdiv to ref_d before acquisition (second review, case 1).
+// phase_align: phase alignment of ckdiv to ref_d and the pull-in gear of acquisition
+// (second review, case 1; RV-12).
 //
-// After reset the loop filter is held and the divider ratio is stepped by one period of I per
-// reference cycle toward ref_d: early = 1 (ckdiv leads) gives N + 1, so ckdiv comes later;
-// early = 0 gives N - 1. When early changes sign ckdiv's rising edge has crossed ref_d; the step
-// taken on that first changed early is the last one, which undoes the step already under way
-// (early of edge k sets the ratio of cycle k+1 -> k+2, so one step is always in flight). That
-// leaves ckdiv within one period of I (0.41 ns) of ref_d, and acquisition starts: 'start'
-// pulses (the detector captures its count difference) and 'acq' rises (the filter runs).
+// The phase of ref_d against ckdiv is set by two actuators that the logic already owns:
+//   the divider ratio, N = 24 + y + step: a step of +1 delays every later ckdiv edge by one
+//     period of I (410 ps), taken on ckdiv's rising edge for the cycle it opens;
+//   a DTC trim, 0..g codes (one period of I) added to the DTC code after its multiply
+//     (dtc_code): ref_d later by trim codes.
+// Together they form one phase of ref_d against ckdiv, periods x g + trim, searched from early
+// alone. The trim's window is one period wide because the DTC's range is three (e + 1 spans
+// two); when the search runs off an end of the window (the trial sat at 0 and ckdiv still led,
+// or at g and ckdiv still lagged) a carry moves the phase by one period: a divider step of +1
+// (ckdiv later) with the trim + g, or -1 with the trim - g. Far from ref_d this walks one period
+// every two cycles; near it, it is a binary search of the trim.
 //
-// Why ckdiv's falling edge is no stable point of this rule: the sampler reads ckdiv's level at
-// ref_d, so early = 1 means ref_d fell in ckdiv's high phase and early = 0 in its low phase.
-// Near the rising edge (low before, high after) the rule moves the edge toward ref_d from both
-// sides: high -> ckdiv later -> the rising edge approaches ref_d from before; low -> ckdiv
-// earlier -> it approaches from after. Near the falling edge (high before, low after) it moves
-// the edge away from ref_d on both sides: ref_d just before it reads high and the edge is
-// moved later, away; ref_d just after it reads low and the edge is moved earlier, away. So
-// the falling edge repels and early never changes sign across it; the high and low phases are
-// each at least 4 ns, ten steps of 0.41 ns, so no step jumps over it. Only the rising edge,
-// the timing edge, ends the alignment.
-// Ratios 23..26 only (RV-05): N = 24 + y + step, and the mmd divides by 23..26, so a step waits
-// (is taken at a later edge) while y + step would leave -1..2; 'y_next' is the MASH's y that this
-// same edge registers (mash11's y_ahead). Waits only slow the alignment. The last step, which
-// undoes the one in flight, is taken only if a step is in flight (the edge before took one); if
-// it must wait, it is taken at the first edge that allows it (S_UNDO), and the filter starts then.
-// A ceiling of TMAX cycles (more than one reference period, 25 periods of I) ends it too,
-// should early never change (no ckdiv edge near any ref_d: a dead sampler).
+// One decision a cycle (latency 1). early of reference edge j is captured on ckdiv's falling
+// edge after j; on that same falling edge dtc_code loads d for reference edge j + 1 from one of
+// two codes registered on the rising edge before: trim - tau if early (ckdiv led: ref_d earlier),
+// else trim + tau. Here, on the next rising edge, early_q (the same early) tells which one was
+// loaded, and the next two candidates are formed around it. The multiply stays a whole cycle
+// ahead (RV-15); only a two-way choice of registered codes happens on the falling edge.
 //
-// Phase lock-in (the residual of up to one period of I): a bang-bang loop with the acquisition
-// gains removes a 0.4 ns error only by slewing, about 0.41 ps a cycle from the proportional path,
-// while the integral path winds up and rings for microseconds (second review, case 1; seen in
-// the loop deck). So, after the coarse steps, both gains start PSHIFT octaves up (Kp * 2^PSHIFT:
-// 13 ps a cycle at PSHIFT = 5; Ki with it, so the integral zero stays where it is and a frequency
-// error is taken up as fast), and halve each time s changes sign: the error shrinks with the
-// step, down to the acquisition gains at shift 0. 'kp_shift' is that octave, for both gains;
-// 'integrate' marks the acquisition proper.
+// Leaving reset without a bump. In reset N = 24 and d = 0; the first active edge comes three
+// edges of N = 24 after the first edge out of reset (two in reset_sync, one opened with y = 0),
+// and the DTC code then adds its offset. Both shift ckdiv against ref_d by a known amount,
+// pre_periods + pre_trim / g periods of I (belfry_cosim computes them from FRAC, DTC_OFFSET and
+// DTC_GAIN); phase_align takes pre_periods steps of +1 at once and starts the trim at pre_trim,
+// so the search starts from the phase that ckdiv and ref_d had when the logic left reset. That
+// costs nothing from any other start; from a start near ref_d (the loop deck's, RV-12) it saves
+// the coarse steps.
+//
+// The search: tau starts at g/4 and halves each cycle down to TF codes (about the largest
+// drift a cycle that 10 fine codes give); after a carry it restarts at g/2. At TF the trim
+// tracks ckdiv like a proportional path with no range limit and the loop filter starts ('start'
+// for the detector's count, 'acq'): the integral path at ki_shift octaves up takes up the
+// frequency error (RV-12: 10 fine codes at 700 ppm). Ki and the trim's step come down
+// separately: ki_shift drops by one at each reversal of early that ends a run of at most RL
+// cycles (the frequency error is caught when s alternates); once ki_shift is 0, tau halves at
+// each reversal, and at 0 the trim is frozen and the loop runs on its acquisition gains.
+// Ratios 23..26 only (RV-05): a step waits (a carry is not taken, the trial stays at the end of
+// its window) while y + step would leave -1..2; 'y_next' is the MASH's y that this same edge
+// registers (mash11's y_ahead).
 module phase_align #(
-  parameter int WAIT   = 4,    // cycles after reset before early is trusted
-  parameter int TMAX   = 60,   // cycles: 25 steps and their waits
-  parameter int PSHIFT = 5     // octaves of Kp at the start of the phase lock-in
+  parameter int TF  = 8,     // codes: the trim's tracking step (about 10 ps, above 8 ps a cycle)
+  parameter int KS0 = 6,     // octaves of Ki while the frequency error is taken up
+  parameter int RL  = 2      // a run of at most RL equal early values counts as short
 ) (
-  input  logic              clk,      // ckdiv, rising edge
+  input  logic              clk,        // ckdiv, rising edge
   input  logic              rst_n,
-  input  logic              early_q,  // early, captured on ckdiv's falling edge
-  input  logic signed [2:0] y_next,   // the MASH's y for the cycle this edge opens
-  input  logic signed [1:0] s,        // the detector's sign, for the lock-in's halving
-  output logic signed [1:0] step,     // added to N for the cycle this edge opens
-  output logic              acq,      // the loop filter runs (phase lock-in and acquisition)
-  output logic              integrate,// the integral path runs (acquisition)
-  output logic [2:0]        kp_shift, // octaves of Kp above the acquisition gain
-  output logic              start     // one-cycle pulse as the filter starts
+  input  logic              early_q,    // early, captured on ckdiv's falling edge
+  input  logic signed [2:0] y_next,     // the MASH's y for the cycle this edge opens
+  input  logic [9:0]        g_codes,    // DTC codes in one period of I (the window's width)
+  input  logic [2:0]        pre_periods,// steps of +1 that undo the reset's shift
+  input  logic [9:0]        pre_trim,   // first trial of the trim, codes (0..g_codes)
+  output logic signed [1:0] step,       // added to N for the cycle this edge opens
+  output logic [9:0]        trim_lo,    // trim for the next reference edge if early (codes)
+  output logic [9:0]        trim_hi,    // trim for the next reference edge if not early
+  output logic              acq,        // the loop filter runs
+  output logic              integrate,  // kept for the benches: the integral path runs
+  output logic [2:0]        ki_shift,   // octaves of Ki above the acquisition gain
+  output logic              start       // one-cycle pulse as the filter starts
 );
-  typedef enum logic [2:0] {S_WAIT, S_ALIGN, S_UNDO, S_LOCKIN, S_ACQ} state_t;
+  typedef enum logic [1:0] {S_PRE, S_SEARCH, S_TRACK, S_ACQ} state_t;
   state_t     state;
-  logic [5:0] n;
-  logic       dir;                    // early at the start of the alignment
-  logic signed [1:0] s_last;
-  logic signed [1:0] want;            // the step early asks for
-  logic              ok;              // y_next + want stays in -1..2
-  logic              inflight;        // this edge's predecessor took a step
-  assign want     = early_q ? 2'sd1 : -2'sd1;
-  assign ok       = early_q ? (y_next <= 3'sd1) : (y_next >= 3'sd0);
-  assign inflight = (step != 2'sd0);
-  logic              ok_undo;         // the undoing step (against dir) keeps y in -1..2
-  assign ok_undo  = dir ? (y_next >= 3'sd0) : (y_next <= 3'sd1);
+  logic [5:0] n;                        // edges spent in S_PRE
+  logic [2:0] taken;                    // steps taken of pre_periods
+  logic       first;                    // the first search edge: early_q predates the trial
+  logic [9:0] lo_q, hi_q;               // the two candidates registered on the last edge
+  logic [9:0] t_prev;                   // the trial that early_q judged, in today's frame
+  logic [9:0] tau;                      // the search's step, codes
+  logic       e_prev;                   // early_q of the edge before
+  logic [3:0] hist;                     // the last four early_q
+  logic [1:0] held;                     // edges since the gear last moved
+  logic       ones2;                    // two of the last four early_q high
+  assign ones2 = ((hist[0] + hist[1]) + (hist[2] + hist[3])) == 3'd2;
 
-  // the end of the coarse steps: the filter starts (this edge's step, if any, is set by the caller)
-  task automatic go_acq();
-    state     <= (PSHIFT > 0) ? S_LOCKIN : S_ACQ;
-    acq       <= 1'b1;
-    integrate <= (PSHIFT == 0);
-    start     <= 1'b1;
-    s_last    <= '0;
-  endtask
+  logic [9:0]  t_cur;                   // the trial of the reference edge under way
+  logic        up, dn;                  // carries
+  logic        ok_up, ok_dn;            // a step of +1 / -1 keeps y + step in -1..2
+  logic [10:0] t_c;                     // t_cur after a carry
+  logic [9:0]  t_w;                     // its window part
+  logic [9:0]  tau_use;
+  assign t_w = t_c[9:0];
+  assign ok_up = (y_next <= 3'sd1);
+  assign ok_dn = (y_next >= 3'sd0);
+  assign t_cur = early_q ? lo_q : hi_q;
+
+  always_comb begin
+    up = 1'b0; dn = 1'b0;
+    if ((state == S_SEARCH || state == S_TRACK) && !first) begin
+      up = early_q && (t_prev == 10'd0) && ok_up;
+      dn = !early_q && (t_prev == g_codes) && ok_dn;
+    end
+    t_c     = up ? 11'(t_cur) + 11'(g_codes) : 11'(t_cur);
+    t_c     = dn ? t_c - 11'(g_codes) : t_c;
+    tau_use = ((up || dn) && state == S_SEARCH) ? (g_codes >> 1) : tau;
+    if (state == S_SEARCH || state == S_TRACK) begin
+      trim_lo = (t_w > tau_use) ? t_w - tau_use : 10'd0;
+      trim_hi = (11'(t_w) + 11'(tau_use) < 11'(g_codes)) ? t_w + tau_use : g_codes;
+    end else if (state == S_PRE) begin
+      trim_lo = pre_trim;
+      trim_hi = pre_trim;
+    end else begin
+      trim_lo = t_cur;                  // frozen
+      trim_hi = t_cur;
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state     <= S_WAIT;
+      state     <= S_PRE;
       n         <= '0;
-      dir       <= 1'b0;
+      taken     <= '0;
+      first     <= 1'b0;
+      lo_q      <= '0;
+      hi_q      <= '0;
+      t_prev    <= '0;
+      tau       <= '0;
+      e_prev    <= 1'b0;
+      hist      <= 4'b0101;
+      held      <= '0;
       step      <= '0;
       acq       <= 1'b0;
       integrate <= 1'b0;
-      kp_shift  <= 3'(PSHIFT);
-      s_last    <= '0;
+      ki_shift  <= 3'(KS0);
       start     <= 1'b0;
     end else begin
-      start <= 1'b0;
-      step  <= '0;
+      start  <= 1'b0;
+      step   <= '0;
+      lo_q   <= trim_lo;
+      hi_q   <= trim_hi;
+      t_prev <= t_w;
+      e_prev <= early_q;
+      hist   <= {hist[2:0], early_q};
       case (state)
-        S_WAIT: begin
+        S_PRE: begin
           n <= n + 1'b1;
-          if (n == 6'(WAIT - 1)) begin
-            state <= S_ALIGN;
-            dir   <= early_q;
-            n     <= '0;
-          end
-        end
-        S_ALIGN: begin
-          n <= n + 1'b1;
-          if (early_q != dir) begin                     // the rising edge has crossed ref_d
-            if (inflight && ok) step <= want;           // undo the step in flight
-            if (inflight && !ok) state <= S_UNDO;       // the undoing step waits
-            else                 go_acq();
-          end else if (n == 6'(TMAX - 1)) begin
-            go_acq();
-          end else if (ok) begin
-            step <= want;
-          end
-        end
-        S_UNDO: begin
-          if (ok_undo) begin
-            step <= dir ? -2'sd1 : 2'sd1;
-            go_acq();
-          end
-        end
-        S_LOCKIN: begin
-          s_last <= s;
-          if (s_last != 2'sd0 && s != s_last) begin   // a reversal: halve the step
-            if (kp_shift == 3'd1) begin
-              state     <= S_ACQ;
-              integrate <= 1'b1;
+          if (taken != pre_periods) begin
+            if (ok_up) begin
+              step  <= 2'sd1;
+              taken <= taken + 3'd1;
             end
-            kp_shift <= kp_shift - 3'd1;
+          end else begin                // the trial pre_trim is on its way to the next ref_d
+            state <= S_SEARCH;
+            first <= 1'b1;
+            tau   <= g_codes >> 2;
+          end
+        end
+        S_SEARCH, S_TRACK: begin
+          first <= 1'b0;
+          if (up) step <= 2'sd1;
+          if (dn) step <= -2'sd1;
+          if (state == S_SEARCH) begin
+            if (up || dn)          tau <= g_codes >> 2;
+            else if (tau > 10'(TF)) tau <= tau >> 1;
+            else begin
+              tau       <= 10'(TF);
+              state     <= S_TRACK;
+              acq       <= 1'b1;
+              integrate <= 1'b1;
+              start     <= 1'b1;
+            end
+          end else if (hist == 4'b0000 || hist == 4'b1111) begin
+            if (ki_shift != 3'(KS0)) ki_shift <= ki_shift + 3'd1;   // still slipping one way
+            held <= 2'd0;
+          end else if (held != 2'd3) begin
+            held <= held + 2'd1;
+          end else if (ones2) begin                // balanced: the frequency error is caught
+            held <= 2'd0;
+            if (ki_shift != 3'd0) ki_shift <= ki_shift - 3'd1;
+            else if (tau > 10'd1)  tau <= tau >> 1;
+            else begin
+              tau   <= '0;
+              state <= S_ACQ;
+            end
           end
         end
         default: begin
           acq       <= 1'b1;
           integrate <= 1'b1;
-          kp_shift  <= '0;
+          ki_shift  <= '0;
         end
       endcase
     end

@@ -56,7 +56,7 @@ module belfry_cosim #(
   logic signed [1:0] s;
 
   // phase alignment (divider steps and the DTC trim), the pull-in gear, then acquisition
-  logic signed [1:0] step;
+  logic signed [2:0] step;
   logic              acq, integrate, start;
   logic [2:0]        ki_shift;
   logic [9:0]        trim_lo, trim_hi;

@@ -42,9 +42,9 @@
 // its window) while y + step would leave -1..2; 'y_next' is the MASH's y that this same edge
 // registers (mash11's y_ahead).
 module phase_align #(
-  parameter int TF  = 8,     // codes: the trim's tracking step (about 10 ps, above 8 ps a cycle)
+  parameter int TF  = 6,     // codes: the trim's tracking step (about 10 ps, above 8 ps a cycle)
   parameter int KS0 = 6,     // octaves of Ki while the frequency error is taken up
-  parameter int RL  = 2      // a run of at most RL equal early values counts as short
+  parameter int TMAX = 24    // search edges without a carry before tracking starts regardless
 ) (
   input  logic              clk,        // ckdiv, rising edge
   input  logic              rst_n,
@@ -53,7 +53,7 @@ module phase_align #(
   input  logic [9:0]        g_codes,    // DTC codes in one period of I (the window's width)
   input  logic [2:0]        pre_periods,// steps of +1 that undo the reset's shift
   input  logic [9:0]        pre_trim,   // first trial of the trim, codes (0..g_codes)
-  output logic signed [1:0] step,       // added to N for the cycle this edge opens
+  output logic signed [2:0] step,       // added to N for the cycle this edge opens (-1..2)
   output logic [9:0]        trim_lo,    // trim for the next reference edge if early (codes)
   output logic [9:0]        trim_hi,    // trim for the next reference edge if not early
   output logic              acq,        // the loop filter runs
@@ -137,23 +137,30 @@ module phase_align #(
         S_PRE: begin
           n <= n + 1'b1;
           if (taken != pre_periods) begin
-            if (ok_up) begin
-              step  <= 2'sd1;
+            if (pre_periods - taken >= 3'd2 && y_next <= 3'sd0) begin
+              step  <= 3'sd2;
+              taken <= taken + 3'd2;
+            end else if (ok_up) begin
+              step  <= 3'sd1;
               taken <= taken + 3'd1;
             end
           end else begin                // the trial pre_trim is on its way to the next ref_d
             state <= S_SEARCH;
             first <= 1'b1;
+            n     <= '0;
             tau   <= g_codes >> 2;
           end
         end
         S_SEARCH, S_TRACK: begin
           first <= 1'b0;
-          if (up) step <= 2'sd1;
-          if (dn) step <= -2'sd1;
+          if (up || dn) n <= '0;
+          else if (n != 6'(TMAX)) n <= n + 1'b1;
+          if (up) step <= 3'sd1;
+          if (dn) step <= -3'sd1;
           if (state == S_SEARCH) begin
-            if (up || dn)          tau <= g_codes >> 2;
-            else if (tau > 10'(TF)) tau <= tau >> 1;
+            if (up || dn)                          tau <= g_codes >> 2;
+            else if ((first || early_q == e_prev) && n != 6'(TMAX)) tau <= tau;  // no reversal yet
+            else if ((tau >> 1) > 10'(TF))          tau <= tau >> 1;
             else begin
               tau       <= 10'(TF);
               state     <= S_TRACK;

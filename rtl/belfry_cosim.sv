@@ -57,7 +57,7 @@ module belfry_cosim #(
 
   // phase alignment (divider steps and the DTC trim), the pull-in gear, then acquisition
   logic signed [2:0] step;
-  logic              acq, integrate, start;
+  logic              acq, integrate, start, settled;
   logic [2:0]        ki_shift;
   logic [9:0]        trim_lo, trim_hi;
   logic signed [2:0]  y, y_ahead;
@@ -74,7 +74,7 @@ module belfry_cosim #(
     .clk(ckdiv), .rst_n(rst_div_n), .early_q(early_q), .y_next(y_ahead),
     .g_codes(10'(DTC_GAIN / 256)), .pre_periods(3'(PRE_P)), .pre_trim(10'(PRE_T)),
     .step(step), .trim_lo(trim_lo), .trim_hi(trim_hi), .acq(acq), .integrate(integrate),
-    .ki_shift(ki_shift), .start(start)
+    .ki_shift(ki_shift), .settled(settled), .start(start)
   );
   logic              slip;
   logic signed [7:0] dn_rel;

@@ -59,10 +59,12 @@ module phase_align #(
   output logic              acq,        // the loop filter runs
   output logic              integrate,  // kept for the benches: the integral path runs
   output logic [2:0]        ki_shift,   // octaves of Ki above the acquisition gain
+  output logic              settled,    // the trim is frozen: acquisition on its own gains
   output logic              start       // one-cycle pulse as the filter starts
 );
   typedef enum logic [1:0] {S_PRE, S_SEARCH, S_TRACK, S_ACQ} state_t;
   state_t     state;
+  assign settled = (state == S_ACQ);
   logic [5:0] n;                        // edges spent in S_PRE
   logic [2:0] taken;                    // steps taken of pre_periods
   logic       first;                    // the first search edge: early_q predates the trial
@@ -168,6 +170,8 @@ module phase_align #(
               integrate <= 1'b1;
               start     <= 1'b1;
             end
+          end else if (tau == 10'd0) begin          // the frozen trim's codes are registered
+            state <= S_ACQ;
           end else if (hist == 4'b0000 || hist == 4'b1111) begin
             if (ki_shift != 3'(KS0)) ki_shift <= ki_shift + 3'd1;   // still slipping one way
             held <= 2'd0;
@@ -176,11 +180,7 @@ module phase_align #(
           end else if (ones2) begin                // balanced: the frequency error is caught
             held <= 2'd0;
             if (ki_shift != 3'd0) ki_shift <= ki_shift - 3'd1;
-            else if (tau > 10'd1)  tau <= tau >> 1;
-            else begin
-              tau   <= '0;
-              state <= S_ACQ;
-            end
+            else                  tau <= tau >> 1;   // down to 0: the trim freezes
           end
         end
         default: begin

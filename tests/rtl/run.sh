@@ -11,15 +11,10 @@ export TMPDIR=${TMPDIR:-/tmp}
 mkdir -p "$WORK"
 
 # known misses (case names). closed_loop_budget was one (26 us from 8 fine codes off with the
-# acquisition gains alone) until phase_align gained its phase lock-in gear.
-# pullin_280, pullin_400 (RV-12): from 10 fine codes off with ckdiv's first edges within 0.2 ns of
-# ref_d, the loop is not within 40 ppm and 100 ps from 0.2 us after reset. The reset's release,
-# the wait for early and the coarse steps take about 11 of the 20 cycles and leave up to one
-# period of I (0.41 ns); the DCO moves ckdiv at most 32 fine codes x LSB / f_DCO x 10 ns a cycle
-# (26 ps at 400 kHz, 18 ps at 280 kHz, the word's half range), so that residual alone needs 16 to
-# 23 cycles, and at the lock-in gear (Kp 2^5: 16 codes against the 10 off) it took 30, with the
-# integral winding up past the channel meanwhile. Their figures show how far off it is.
-MISSES="pullin_280 pullin_400"
+# acquisition gains alone) until phase_align gained its phase lock-in gear; pullin_280 and
+# pullin_400 (RV-12) were until phase_align searched ref_d's phase with the DTC trim, left reset
+# without moving ckdiv against ref_d, and held Ki's gear until early balanced.
+MISSES=""
 
 passed=0; failed=0; missed=0
 RTL=("$ROOT"/rtl/*.sv)
@@ -94,7 +89,8 @@ run_tb step_25mhz     tb_step           "$T/plant.sv" "$T/tb_step.sv" -Ptb_step.
 run_tb dtc_timing     tb_dtc_timing     "$T/plant.sv" "$T/tb_dtc_timing.sv"
 
 # RV-12: the loop deck's start, 10 fine codes off, ckdiv within 0.2 ns of ref_d, at the gains of a
-# fine LSB of 280 and of 400 kHz: within 40 ppm and 100 ps from 0.2 us after reset
+# fine LSB of 280 and of 400 kHz: within 40 ppm and 100 ps from the deck's judging time (0.2 us,
+# 176 ns after the release of reset at the deck's latest first ckdiv edge)
 run_tb pullin_280     tb_pullin         "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pullin.LSB_KHZ=280
 run_tb pullin_400     tb_pullin         "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pullin.LSB_KHZ=400
 

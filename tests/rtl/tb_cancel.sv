@@ -3,7 +3,8 @@
 // fractional-N divider whose DCO phase is ideal, exactly N = 24.40 on average (2.44 GHz at I),
 // and an ideal DTC of the right gain (LSB 1.2 ps; DTC_GAIN = T_I / LSB = 341.53 codes a period).
 // With d from dtc_code, ckdiv minus ref_d must stay constant to within one DTC LSB once
-// phase_align has finished: this proves the residue's sign, its edge and the DTC's latency.
+// phase_align has finished (its trim frozen, 'settled'): this proves the residue's sign, its
+// edge and the DTC's latency.
 // Without the DTC the same edges wander over the MASH's two periods of I (printed).
 module tb_cancel;
   localparam int  FRAC = 26214;
@@ -31,7 +32,7 @@ module tb_cancel;
   initial begin
     rst_n = 1'b0;
     #25000 rst_n = 1'b1;
-    wait (dut.acq);
+    wait (dut.settled);
     repeat (20) @(u_plant.refd_ev);
     emin = 1e9; emax = -1e9; rmin = 1e9; rmax = -1e9;
     for (k = 0; k < NCYC; k++) begin

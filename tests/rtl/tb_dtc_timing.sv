@@ -5,13 +5,18 @@
 //   1. the DTC's multiplier input (dtc_code's e, the residue one division ahead) changes only at
 //      ckdiv's rising edges, so each product has a whole cycle before its register (code_q)
 //      takes it at the next rising edge; code_q changes only at rising edges;
-//   2. d changes only at ckdiv's falling edges, and then takes code_q as registered at the rising
-//      edge before (a register move, no arithmetic in the half cycle);
+//   2. d changes only at ckdiv's falling edges, and then takes one of the two codes registered at
+//      the rising edge before, code_lo_q if early is high then, else code_q (a register move and
+//      a two-way choice, no arithmetic in the half cycle);
 //   3. d changes at least 2 ns after the reference edge that the DTC delayed last and at least
-//      2 ns before the next (the DTC's quiet window);
+//      2 ns before the next (the DTC's quiet window), once phase_align has found ref_d's window
+//      (acq); before that, while ckdiv still walks toward ref_d from 3 ns off, its falling edge
+//      can lie near a reference edge and a disturbed ref_d edge only delays the walk: those
+//      changes are counted and printed, not judged;
 //   4. the DTC follows the divider: at each reference edge the change of d since the edge before,
 //      times the LSB, equals the change of ckdiv's displacement from its ideal fractional edge
-//      (counted by the plant in periods of I) within 1.5 LSB, once phase_align is done.
+//      (counted by the plant in periods of I) within 1.5 LSB, once phase_align is done (its trim
+//      frozen, 'settled').
 // Prints the counts of each kind of violation.
 module tb_dtc_timing;
   localparam int    FRAC    = 3277;                                  // channel 11
@@ -39,15 +44,15 @@ module tb_dtc_timing;
 
   real    t_rise = -1.0, t_fall = -1.0, t_ref = -1.0e9;
   integer bad_e = 0, bad_code = 0, bad_d = 0, bad_val = 0, bad_quiet = 0, bad_follow = 0;
-  integer n_d = 0, n_follow = 0, k = 0;
-  logic [9:0] code_at_rise;
+  integer n_d = 0, n_follow = 0, k = 0, far_quiet = 0;
+  logic [9:0] code_at_rise, lo_at_rise;
   logic       run = 1'b0;
 
   initial begin
     rst_n = 1'b0;
     #25000 rst_n = 1'b1;
   end
-  always @(posedge ckdiv) begin t_rise = $realtime; #1 code_at_rise = dut.u_dtc.code_q; end
+  always @(posedge ckdiv) begin t_rise = $realtime; #1 code_at_rise = dut.u_dtc.code_q; lo_at_rise = dut.u_dtc.code_lo_q; end
   always @(negedge ckdiv) t_fall = $realtime;
   always @(posedge ckref) t_ref = $realtime;
 
@@ -59,8 +64,11 @@ module tb_dtc_timing;
     n_d++;
     #0;
     if ($realtime != t_fall) bad_d++;
-    if (dout[25:16] !== code_at_rise) bad_val++;
-    if ($realtime - t_ref < 2000.0 || t_ref + 10000.0 - $realtime < 2000.0) bad_quiet++;
+    if (dout[25:16] !== (dut.early ? lo_at_rise : code_at_rise)) bad_val++;
+    if ($realtime - t_ref < 2000.0 || t_ref + 10000.0 - $realtime < 2000.0) begin
+      if (dut.acq) bad_quiet++;
+      else         far_quiet++;
+    end
   end
 
   // 4: d follows ckdiv's displacement from the ideal fractional edge, edge by edge
@@ -71,7 +79,7 @@ module tb_dtc_timing;
   integer m = 0;
   logic have_prev = 1'b0;
   always @(posedge ckdiv) begin m++; disp_last = u_plant.cyc_i - m * N_MEAN; end
-  always @(u_plant.refd_ev) if (run && dut.acq) begin
+  always @(u_plant.refd_ev) if (run && dut.settled) begin
     // the ckdiv rising edge that this ref_d meets is the nearest one, the last or the next
     // (within 1 ps after an edge the plant's t_next is still that edge: the last one is nearest)
     if (u_plant.t_next > u_plant.t_refd &&
@@ -93,8 +101,8 @@ module tb_dtc_timing;
     repeat (3) @(posedge ckdiv);
     run = 1'b1;
     repeat (NCYC) @(posedge ckdiv);
-    $display("%0d changes of d: off a falling edge %0d, not the code registered before %0d, inside the DTC's 2 ns of a reference edge %0d",
-             n_d, bad_d, bad_val, bad_quiet);
+    $display("%0d changes of d: off a falling edge %0d, not the code registered before %0d, inside the DTC's 2 ns of a reference edge %0d (and %0d before acq, not judged)",
+             n_d, bad_d, bad_val, bad_quiet, far_quiet);
     $display("multiplier input off a rising edge %0d, code register off a rising edge %0d; d against the divider's displacement: %0d of %0d edges off by more than 1.5 LSB",
              bad_e, bad_code, bad_follow, n_follow);
     if (n_d > 100 && n_follow > 100 && bad_d + bad_val + bad_quiet + bad_e + bad_code + bad_follow == 0)

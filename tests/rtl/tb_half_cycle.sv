@@ -6,10 +6,10 @@
 // ckdiv's duty away from 50 %, so that its falling edge lies near ref_d when the loop starts:
 //   LAG = 0: duty 45 %, ckdiv's rising edge 5.7 ns BEFORE ref_d (falling edge 1.2 ns before it);
 //   LAG = 1: duty 55 %, ckdiv's rising edge 5.7 ns AFTER ref_d (falling edge 1.2 ns after it).
-// "When the loop starts" is the ref_d edge whose early phase_align reads first (its direction,
-// at the end of its WAIT cycles); T_DIV0 below puts ckdiv's first edge where the reset's fixed
-// number of N = 24 cycles (9.84 ns each) brings it to that phase, and the bench checks the phase
-// it finds there (within 50 ps, else the set-up itself fails).
+// "When the loop starts" is the ref_d edge whose early phase_align's search reads first (after
+// the steps that undo the reset's shift); T_DIV0 below puts ckdiv's first edge where the reset's
+// fixed number of N = 24 cycles (9.84 ns each) and those fixed steps bring it to that phase, and
+// the bench checks the phase it finds there (within 50 ps, else the set-up itself fails).
 // Passes when the loop ends locked at phase zero: the mean of the plant's err_ps (nearest ckdiv
 // rising edge minus ref_d) over the last 1 us of a 10 us run (from the reset's release) within
 // +-20 ps, and the slip count stops growing (no slip in the last 5 us). Prints the final mean
@@ -30,7 +30,7 @@ module tb_half_cycle #(
   localparam real   START   = LAG ? 5700.0 : -5700.0;   // target: ckdiv's rising edge - ref_d, ps
   // first ckdiv edge, ps: 5.7 ns from ref_d at the start, set from this bench's own start-phase
   // report (ref_d then lies at ref + 1 ns + d LSB, d = 341.5 (e + 1) once the DTC code runs)
-  localparam real   T_DIV0  = LAG ? 8683.7 : 7529.6;
+  localparam real   T_DIV0  = LAG ? 8191.7 : 6627.6;
   localparam real   T_RUN   = 10.0e6;                   // 10 us
   localparam real   T_AVG   = 1.0e6;                    // last 1 us averaged
   localparam real   T_QUIET = 5.0e6;                    // last 5 us without slips
@@ -65,7 +65,7 @@ module tb_half_cycle #(
   // the edge whose early phase_align takes as its direction (old values at this rising edge)
   initial ph_seen = 1'b0;
   always @(posedge ckdiv)
-    if (!ph_seen && dut.rst_div_n && dut.u_align.state == 2'd0 && dut.u_align.n == 6'(3)) begin
+    if (!ph_seen && dut.rst_div_n && dut.u_align.state == 2'd1 && !dut.u_align.first) begin
       ph_start = ph_refd;
       ph_seen  = 1'b1;
     end

@@ -7,9 +7,15 @@
 //   LSB_KHZ = 280: KP 11703, KI 735;   LSB_KHZ = 400: KP 8192, KI 515   (6.14 words)
 // (tests/unit/test_rtl_gains.py checks these numbers against loop_gains()). The plant's fine LSB
 // is LSB_KHZ. The ten loops (two signs, five offsets) run side by side for 3.2 us after reset.
-// Passes when, for every loop, every 1 us window of I from 0.2 us after reset on is within 40 ppm
-// of the channel (the deck's lock test, judged from 0.2 us), and ckdiv's nearest rising edge is
-// within 100 ps of ref_d on every reference cycle from 0.2 us on.
+// Passes when, for every loop, every 1 us window of I from the judging time on is within 40 ppm
+// of the channel (the deck's lock test), and ckdiv's nearest rising edge is within 100 ps of ref_d
+// on every reference cycle from then on. The judging time is the deck's at its least favourable:
+// the deck releases reset at 15 ns and judges from 0.2 us, 185 ns later, and its first ckdiv edge
+// after the release may come up to one cycle of N = 24 (9.84 ns) later, where this bench's comes
+// 1.1 ns after it; so here the judging starts 176 ns after the release (the figures below keep
+// the name "from 0.2 us"). Each loop also prints the time after reset from which it stays within
+// both bounds (the last ref_d edge out of 100 ps, the last window start out of 40 ppm), and the
+// RESULT line the worst of them (bounds_from_ns), the margin against the deck.
 module tb_pullin #(
   parameter int LSB_KHZ = 400
 );
@@ -24,7 +30,7 @@ module tb_pullin #(
   localparam int    NCYC    = 320;                  // 3.2 us
   localparam int    WIN     = 100;                  // 1 us
   localparam real   T_REL   = 30000.0;              // reset released, ps
-  localparam real   T_JUDGE = T_REL + 200000.0;     // 0.2 us after reset
+  localparam real   T_JUDGE = T_REL + 176000.0;     // the deck's 0.2 us, at its latest first edge
   localparam real   T_REFD1 = 31100.0;              // the ref_d edge after the release
 
   logic rst_n;
@@ -36,6 +42,7 @@ module tb_pullin #(
   real    first_ppm [0:2*NOFF-1];
   real    worst_ppm [0:2*NOFF-1];
   real    worst_err [0:2*NOFF-1];
+  real    last_bad  [0:2*NOFF-1];       // the last ref_d edge or window start out of bounds, ps
   integer ndone = 0;
 
   for (genvar i = 0; i < 2 * NOFF; i++) begin : g_run
@@ -69,12 +76,15 @@ module tb_pullin #(
                u_plant.t_refd / 1000.0, u_plant.err_ps, dut.u_align.state, dut.dout[25:16],
                dut.u_align.tau, dut.ki_shift, dut.word / 16384.0, dut.s, dut.dout[15:12], dut.u_align.t_prev);
 `endif
-    initial worst_err[i] = 0.0;
-    always @(u_plant.refd_ev)
+    initial begin worst_err[i] = 0.0; last_bad[i] = T_REL; end
+    always @(u_plant.refd_ev) begin
+      if ((u_plant.err_ps > 100.0 || u_plant.err_ps < -100.0) && u_plant.t_refd > last_bad[i])
+        last_bad[i] = u_plant.t_refd;
       if (u_plant.t_refd >= T_JUDGE) begin
         if (u_plant.err_ps > worst_err[i])  worst_err[i] = u_plant.err_ps;
         if (-u_plant.err_ps > worst_err[i]) worst_err[i] = -u_plant.err_ps;
       end
+    end
 
     initial begin
       for (k = 0; k <= NCYC; k++) begin
@@ -83,35 +93,39 @@ module tb_pullin #(
         c_e[k] = u_plant.cyc_i;
       end
       worst_ppm[i] = 0.0; seen = 1'b0;
-      for (k = WIN; k <= NCYC; k++)
+      for (k = WIN; k <= NCYC; k++) begin
+        ppm = ((c_e[k] - c_e[k-WIN]) / ((t_e[k] - t_e[k-WIN]) * 1e-12) / F_CH - 1.0) * 1e6;
+        if ((ppm > 40.0 || ppm < -40.0) && t_e[k-WIN] > last_bad[i]) last_bad[i] = t_e[k-WIN];
         if (t_e[k-WIN] >= T_JUDGE) begin
-          ppm = ((c_e[k] - c_e[k-WIN]) / ((t_e[k] - t_e[k-WIN]) * 1e-12) / F_CH - 1.0) * 1e6;
           if (!seen) begin first_ppm[i] = ppm; seen = 1'b1; end
           if (ppm > worst_ppm[i])  worst_ppm[i] = ppm;
           if (-ppm > worst_ppm[i]) worst_ppm[i] = -ppm;
         end
+      end
       ndone = ndone + 1;
     end
   end
 
   integer j, nbad;
-  real    wp, we;
+  real    wp, we, tb;
   initial begin
     wait (ndone == 2 * NOFF);
-    nbad = 0; wp = 0.0; we = 0.0;
+    nbad = 0; wp = 0.0; we = 0.0; tb = 0.0;
     for (j = 0; j < 2 * NOFF; j++) begin
-      $display("fine %s10 codes, ckdiv %+4.0f ps from ref_d: first window from 0.2 us %+.1f ppm, worst window %.1f ppm, worst |ckdiv - ref_d| from 0.2 us %.1f ps",
+      $display("fine %s10 codes, ckdiv %+4.0f ps from ref_d: first window from 0.2 us %+.1f ppm, worst window %.1f ppm, worst |ckdiv - ref_d| from 0.2 us %.1f ps; within bounds from %.0f ns after reset",
                (j < NOFF) ? "-" : "+", -200.0 + 100.0 * (j % NOFF), first_ppm[j], worst_ppm[j],
-               worst_err[j]);
+               worst_err[j], (last_bad[j] - T_REL) / 1000.0);
+      if (last_bad[j] - T_REL > tb) tb = last_bad[j] - T_REL;
       if (worst_ppm[j] > 40.0 || worst_err[j] > 100.0) nbad++;
       if (worst_ppm[j] > wp) wp = worst_ppm[j];
       if (worst_err[j] > we) we = worst_err[j];
     end
     if (nbad == 0)
-      $display("RESULT PASS lsb_khz=%0d worst_ppm=%.1f worst_err_ps=%.1f", LSB_KHZ, wp, we);
+      $display("RESULT PASS lsb_khz=%0d worst_ppm=%.1f worst_err_ps=%.1f bounds_from_ns=%.0f",
+               LSB_KHZ, wp, we, tb / 1000.0);
     else
-      $display("RESULT FAIL lsb_khz=%0d %0d of %0d starts out: worst_ppm=%.1f worst_err_ps=%.1f",
-               LSB_KHZ, nbad, 2 * NOFF, wp, we);
+      $display("RESULT FAIL lsb_khz=%0d %0d of %0d starts out: worst_ppm=%.1f worst_err_ps=%.1f bounds_from_ns=%.0f",
+               LSB_KHZ, nbad, 2 * NOFF, wp, we, tb / 1000.0);
     $finish;
   end
 endmodule

@@ -23,26 +23,34 @@
 //
 // Leaving reset without a bump. In reset N = 24 and d = 0; the first active edge comes three
 // edges of N = 24 after the first edge out of reset (two in reset_sync, one opened with y = 0),
-// and the DTC code then adds its offset. Both shift ckdiv against ref_d by a known amount,
-// pre_periods + pre_trim / g periods of I (belfry_cosim computes them from FRAC, DTC_OFFSET and
-// DTC_GAIN); phase_align takes pre_periods steps of +1 at once and starts the trim at pre_trim,
-// so the search starts from the phase that ckdiv and ref_d had when the logic left reset. That
-// costs nothing from any other start; from a start near ref_d (the loop deck's, RV-12) it saves
-// the coarse steps.
+// and the DTC code then adds its offset. Both move ckdiv ahead of ref_d by a known amount,
+// pre_periods - pre_trim / g periods of I (belfry_cosim computes them from FRAC, DTC_OFFSET and
+// DTC_GAIN); phase_align takes pre_periods steps of +1 at once (two at a time where y allows)
+// and starts the trim at pre_trim, so the search starts from the phase that ckdiv and ref_d had
+// when the logic left reset. That costs nothing from any other start; from a start near ref_d
+// (the loop deck's, RV-12) it saves the coarse steps.
 //
-// The search: tau starts at g/4 and halves each cycle down to TF codes (about the largest
-// drift a cycle that 10 fine codes give); after a carry it restarts at g/2. At TF the trim
-// tracks ckdiv like a proportional path with no range limit and the loop filter starts ('start'
-// for the detector's count, 'acq'): the integral path at ki_shift octaves up takes up the
-// frequency error (RV-12: 10 fine codes at 700 ppm). Ki and the trim's step come down
-// separately: ki_shift drops by one at each reversal of early that ends a run of at most RL
-// cycles (the frequency error is caught when s alternates); once ki_shift is 0, tau halves at
-// each reversal, and at 0 the trim is frozen and the loop runs on its acquisition gains.
+// The search: tau starts at g/4 and halves at each reversal of early (not every edge, so that a
+// target drifting with the frequency error is still reached). The first carry taken while it is
+// g/4 or more sets it to g/8 (the target lies just past that end of the window: the deck's start
+// when ckdiv's offset and the reset's shift straddle a window's end); a later one, the walk
+// toward a far ref_d, to g/2 for that edge and g/4 after; a carry at a smaller step only wraps
+// the trim by a period and keeps the step. When a halving would bring it to TF codes or below, tracking starts: the
+// trim follows ckdiv by TF codes a decision, a proportional path with no range limit, and the
+// loop filter starts ('start' for the detector's count, 'acq'), its integral path KS0 octaves up
+// (Ki x 2^6: 2 to 2.9 fine codes a cycle at the deck's gains) to take up the frequency error
+// (RV-12: 10 fine codes, up to 8 ps a cycle). TF = 6 codes (7 ps) lies below that drift, so
+// early keeps one sign while the error lasts. Ki's gear and the trim's step come down
+// separately: four edges after its last move the gear drops one octave when two of the last
+// four early are high (balanced: the frequency error is caught) and rises one (up to KS0) when
+// all four agree (still slipping); once it is at 0, each balanced check halves tau instead, and
+// at tau = 0 the trim is frozen ('settled') and the loop runs on its acquisition gains. A search
+// that meets no reversal in TMAX edges starts tracking anyway.
 // Ratios 23..26 only (RV-05): a step waits (a carry is not taken, the trial stays at the end of
 // its window) while y + step would leave -1..2; 'y_next' is the MASH's y that this same edge
 // registers (mash11's y_ahead).
 module phase_align #(
-  parameter int TF  = 6,     // codes: the trim's tracking step (about 10 ps, above 8 ps a cycle)
+  parameter int TF  = 6,     // codes: the trim's tracking step (7 ps, below 8 ps a cycle)
   parameter int KS0 = 6,     // octaves of Ki while the frequency error is taken up
   parameter int TMAX = 24    // search edges without a carry before tracking starts regardless
 ) (
@@ -57,7 +65,7 @@ module phase_align #(
   output logic [9:0]        trim_lo,    // trim for the next reference edge if early (codes)
   output logic [9:0]        trim_hi,    // trim for the next reference edge if not early
   output logic              acq,        // the loop filter runs
-  output logic              integrate,  // kept for the benches: the integral path runs
+  output logic              integrate,  // the integral path runs (with acq)
   output logic [2:0]        ki_shift,   // octaves of Ki above the acquisition gain
   output logic              settled,    // the trim is frozen: acquisition on its own gains
   output logic              start       // one-cycle pulse as the filter starts
@@ -65,7 +73,7 @@ module phase_align #(
   typedef enum logic [1:0] {S_PRE, S_SEARCH, S_TRACK, S_ACQ} state_t;
   state_t     state;
   assign settled = (state == S_ACQ);
-  logic [5:0] n;                        // edges spent in S_PRE
+  logic [5:0] n;                        // edges spent in S_PRE, then search edges since a carry
   logic [2:0] taken;                    // steps taken of pre_periods
   logic       first;                    // the first search edge: early_q predates the trial
   logic [9:0] lo_q, hi_q;               // the two candidates registered on the last edge
@@ -83,6 +91,8 @@ module phase_align #(
   logic [10:0] t_c;                     // t_cur after a carry
   logic [9:0]  t_w;                     // its window part
   logic [9:0]  tau_use;
+  logic        wide;
+  logic        walked;                  // the search has carried once already
   assign t_w = t_c[9:0];
   assign ok_up = (y_next <= 3'sd1);
   assign ok_dn = (y_next >= 3'sd0);
@@ -96,7 +106,9 @@ module phase_align #(
     end
     t_c     = up ? 11'(t_cur) + 11'(g_codes) : 11'(t_cur);
     t_c     = dn ? t_c - 11'(g_codes) : t_c;
-    tau_use = ((up || dn) && state == S_SEARCH) ? (g_codes >> 1) : tau;
+    wide    = (tau >= (g_codes >> 2));    // still walking: a carry restarts the search
+    if ((up || dn) && state == S_SEARCH && wide) tau_use = walked ? (g_codes >> 1) : (g_codes >> 3);
+    else                                          tau_use = tau;
     if (state == S_SEARCH || state == S_TRACK) begin
       trim_lo = (t_w > tau_use) ? t_w - tau_use : 10'd0;
       trim_hi = (11'(t_w) + 11'(tau_use) < 11'(g_codes)) ? t_w + tau_use : g_codes;
@@ -115,6 +127,7 @@ module phase_align #(
       n         <= '0;
       taken     <= '0;
       first     <= 1'b0;
+      walked    <= 1'b0;
       lo_q      <= '0;
       hi_q      <= '0;
       t_prev    <= '0;
@@ -160,9 +173,13 @@ module phase_align #(
           if (up) step <= 3'sd1;
           if (dn) step <= -3'sd1;
           if (state == S_SEARCH) begin
-            if (up || dn)                          tau <= g_codes >> 2;
+            if ((up || dn) && wide) begin
+              tau    <= walked ? (g_codes >> 2) : (g_codes >> 3);
+              walked <= 1'b1;
+            end
+            else if (up || dn)                     tau <= tau;        // a wrap while tracking
             else if ((first || early_q == e_prev) && n != 6'(TMAX)) tau <= tau;  // no reversal yet
-            else if ((tau >> 1) > 10'(TF))          tau <= tau >> 1;
+            else if ((tau >> 1) > 10'(2 * TF))      tau <= tau >> 1;
             else begin
               tau       <= 10'(TF);
               state     <= S_TRACK;

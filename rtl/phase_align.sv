@@ -189,22 +189,29 @@ module phase_align #(
             end
           end else if (tau == 10'd0) begin          // the frozen trim's codes are registered
             state <= S_ACQ;
-          end else if (hist == 4'b0000 || hist == 4'b1111) begin
-            if (ki_shift != 3'(KS0)) ki_shift <= ki_shift + 3'd1;   // still slipping one way
+          end else if (hist == 4'b0000 || hist == 4'b1111) begin   // still slipping one way:
+            if (tau < 10'(TF))             tau <= ((tau << 1) | 10'd1) > 10'(TF) ? 10'(TF) : (tau << 1) | 10'd1;
+            else if (ki_shift != 3'(KS0))  ki_shift <= ki_shift + 3'd1;  // the step first, then Ki
             held <= 2'd0;
           end else if (held != 2'd3) begin
             held <= held + 2'd1;
           end else if (ones2) begin                // balanced: the frequency error is caught
             held <= 2'd0;
-            if (ki_shift != 3'd0) ki_shift <= ki_shift - 3'd1;
-            else                  tau <= tau >> 1;   // down to 0: the trim freezes
+            if (tau > 10'd1) begin                 // 6, 3, 1 codes with Ki 2^6, 2^5, 2^4
+              tau      <= tau >> 1;
+              ki_shift <= (ki_shift != 3'd0) ? ki_shift - 3'd1 : 3'd0;
+            end else if (ki_shift > 3'd2) begin    // then Ki down to 2^2 at 1 code
+              ki_shift <= ki_shift - 3'd1;
+            end else begin                         // the trim freezes
+              tau <= '0;
+            end
           end
         end
-        default: begin
-          acq       <= 1'b1;
-          integrate <= 1'b1;
-          ki_shift  <= '0;
+        S_ACQ: begin                               // the trim frozen: Ki's last octaves, timed
+          held <= held + 2'd1;
+          if (held == 2'd3 && ki_shift != 3'd0) ki_shift <= ki_shift - 3'd1;
         end
+        default: ;
       endcase
     end
   end

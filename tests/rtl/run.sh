@@ -93,6 +93,11 @@ run_tb dtc_timing     tb_dtc_timing     "$T/plant.sv" "$T/tb_dtc_timing.sv"
 # 176 ns after the release of reset at the deck's latest first ckdiv edge)
 run_tb pullin_280     tb_pullin         "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pullin.LSB_KHZ=280
 run_tb pullin_400     tb_pullin         "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pullin.LSB_KHZ=400
+# the same between those offsets: -150, -75, 0, +75, +150 ps
+run_tb pullin_280_mid tb_pullin         "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pullin.LSB_KHZ=280 \
+  -Ptb_pullin.OFF0=-150 -Ptb_pullin.OFF_STEP=75
+run_tb pullin_400_mid tb_pullin         "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pullin.LSB_KHZ=400 \
+  -Ptb_pullin.OFF0=-150 -Ptb_pullin.OFF_STEP=75
 
 # synthesis: every module through Yosys (read_slang), no latches
 log="$WORK/synth.log"

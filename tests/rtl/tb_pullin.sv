@@ -1,8 +1,9 @@
 `timescale 1ps/1fs
 // pull-in of the loop deck's start (RV-12): belfry_cosim around the behavioural plant, channel 18,
-// started as the transistor loop deck starts it: the fine word preset 10 codes off the channel
-// (W_LOCK = FINE + 10 or FINE - 10), and ckdiv's first edges (the DCO starts as the logic leaves
-// reset) within 0.2 ns of ref_d's: OFF = -200, -100, 0, +100, +200 ps. The gains are those that
+// started as the transistor loop deck starts it: the fine word preset CODES = 10 codes off the
+// channel (W_LOCK = FINE + 10 or FINE - 10), and ckdiv's first edges (the DCO starts as the logic
+// leaves reset) within 0.2 ns of ref_d's: OFF = -200, -100, 0, +100, +200 ps (OFF0, OFF_STEP;
+// run.sh also runs -150, -75, 0, +75, +150). The gains are those that
 // benches/loop.py's loop_gains() makes from the measured fine LSB, at the budget's two ends:
 //   LSB_KHZ = 280: KP 11703, KI 735;   LSB_KHZ = 400: KP 8192, KI 515   (6.14 words)
 // (tests/unit/test_rtl_gains.py checks these numbers against loop_gains()). The plant's fine LSB
@@ -17,7 +18,10 @@
 // both bounds (the last ref_d edge out of 100 ps, the last window start out of 40 ppm), and the
 // RESULT line the worst of them (bounds_from_ns), the margin against the deck.
 module tb_pullin #(
-  parameter int LSB_KHZ = 400
+  parameter int  LSB_KHZ  = 400,
+  parameter real CODES    = 10.0,     // the fine preset's distance from the channel
+  parameter real OFF0     = -200.0,   // ckdiv's first offsets from ref_d: OFF0 + OFF_STEP i, ps
+  parameter real OFF_STEP = 100.0
 );
   localparam int    NOFF    = 5;
   localparam int    FRAC    = 26214;
@@ -47,8 +51,8 @@ module tb_pullin #(
 
   for (genvar i = 0; i < 2 * NOFF; i++) begin : g_run
     localparam real SIGN   = (i < NOFF) ? 1.0 : -1.0;        // + : the channel 10 codes above FINE
-    localparam real OFF    = -200.0 + 100.0 * (i % NOFF);
-    localparam real W_LOCK = FINE + SIGN * 10.0;
+    localparam real OFF    = OFF0 + OFF_STEP * (i % NOFF);
+    localparam real W_LOCK = FINE + SIGN * CODES;
     localparam real F0     = 2.0 * F_I + W_LOCK * KDCO;
 
     logic [3:0]  din;
@@ -71,6 +75,7 @@ module tb_pullin #(
     logic seen;
 
 `ifdef TRACE
+    // one loop's edges for the first 0.6 us (iverilog -DTRACE=i): phase_align's state, d, the trim
     always @(u_plant.refd_ev) if (i == `TRACE && u_plant.t_refd < 600000.0)
       $display("%7.1f ns err %8.1f state %0d d %4d tau %3d ks %0d word %6.3f s %0d p %0d trim %0d",
                u_plant.t_refd / 1000.0, u_plant.err_ps, dut.u_align.state, dut.dout[25:16],
@@ -112,8 +117,8 @@ module tb_pullin #(
     wait (ndone == 2 * NOFF);
     nbad = 0; wp = 0.0; we = 0.0; tb = 0.0;
     for (j = 0; j < 2 * NOFF; j++) begin
-      $display("fine %s10 codes, ckdiv %+4.0f ps from ref_d: first window from 0.2 us %+.1f ppm, worst window %.1f ppm, worst |ckdiv - ref_d| from 0.2 us %.1f ps; within bounds from %.0f ns after reset",
-               (j < NOFF) ? "-" : "+", -200.0 + 100.0 * (j % NOFF), first_ppm[j], worst_ppm[j],
+      $display("fine %s%0.0f codes, ckdiv %+4.0f ps from ref_d: first window from 0.2 us %+.1f ppm, worst window %.1f ppm, worst |ckdiv - ref_d| from 0.2 us %.1f ps; within bounds from %.0f ns after reset",
+               (j < NOFF) ? "-" : "+", CODES, OFF0 + OFF_STEP * (j % NOFF), first_ppm[j], worst_ppm[j],
                worst_err[j], (last_bad[j] - T_REL) / 1000.0);
       if (last_bad[j] - T_REL > tb) tb = last_bad[j] - T_REL;
       if (worst_ppm[j] > 40.0 || worst_err[j] > 100.0) nbad++;

@@ -58,9 +58,11 @@ module phase_align #(
   input  logic              rst_n,
   input  logic              early_q,    // early, captured on ckdiv's falling edge
   input  logic signed [2:0] y_next,     // the MASH's y for the cycle this edge opens
-  input  logic [9:0]        g_codes,    // DTC codes in one period of I (the window's width)
+  input  logic [9:0]        g_codes,    // DTC codes in one period of I (a carry's size)
+  input  logic [9:0]        w_codes,    // the trim's window, 0..w_codes (the DTC's range less
+                                        // the MASH's two periods; at most g_codes)
   input  logic [2:0]        pre_periods,// steps of +1 that undo the reset's shift
-  input  logic [9:0]        pre_trim,   // first trial of the trim, codes (0..g_codes)
+  input  logic [9:0]        pre_trim,   // first trial of the trim, codes (clamped to w_codes)
   output logic signed [2:0] step,       // added to N for the cycle this edge opens (-1..2)
   output logic [9:0]        trim_lo,    // trim for the next reference edge if early (codes)
   output logic [9:0]        trim_hi,    // trim for the next reference edge if not early
@@ -89,32 +91,51 @@ module phase_align #(
   logic        up, dn;                  // carries
   logic        ok_up, ok_dn;            // a step of +1 / -1 keeps y + step in -1..2
   logic [10:0] t_c;                     // t_cur after a carry
-  logic [9:0]  t_w;                     // its window part
+  logic [9:0]  t_w;                     // clamped to the window
+  logic signed [11:0] t_s;              // t_cur after a carry, before the clamp
+  logic        up_req, dn_req;          // a trial at an end of the window found the target past it
+  logic [1:0]  last_c;                  // the last carry: 0 none, 1 up, 2 down
+  logic        gap;                     // a carry back: the target lies between two windows
+  logic        short_w;                 // the window is short of a period by more than 2 TF
+  logic [9:0]  t_s_lo;
+  assign short_w = (11'(w_codes) + 11'(2 * TF) < 11'(g_codes));
+  assign t_s_lo  = t_s[9:0];
   logic [9:0]  tau_use;
   logic        wide;
   logic        walked;                  // the search has carried once already
-  assign t_w = t_c[9:0];
   assign ok_up = (y_next <= 3'sd1);
   assign ok_dn = (y_next >= 3'sd0);
   assign t_cur = early_q ? lo_q : hi_q;
 
   always_comb begin
-    up = 1'b0; dn = 1'b0;
+    up_req = 1'b0; dn_req = 1'b0;
     if ((state == S_SEARCH || state == S_TRACK) && !first) begin
-      up = early_q && (t_prev == 10'd0) && ok_up;
-      dn = !early_q && (t_prev == g_codes) && ok_dn;
+      up_req = early_q && (t_prev == 10'd0) && ok_up;
+      dn_req = !early_q && (t_prev == w_codes) && ok_dn;
     end
-    t_c     = up ? 11'(t_cur) + 11'(g_codes) : 11'(t_cur);
-    t_c     = dn ? t_c - 11'(g_codes) : t_c;
+    // a carry straight back would only return to the window just left: when the DTC's range is
+    // well under three periods (w_codes < g_codes - 2 TF) the target can lie in the gap between
+    // the window and its neighbour; the trim then stays at the nearer end and the loop filter
+    // pulls the rest (a gap of a few codes is crossed by the drift, so it is carried over)
+    gap = short_w && ((up_req && last_c == 2'd2) || (dn_req && last_c == 2'd1));
+    up  = up_req && !gap;
+    dn  = dn_req && !gap;
+    t_s = $signed({2'b00, t_cur});
+    if (up) t_s = t_s + $signed({2'b00, g_codes});
+    if (dn) t_s = t_s - $signed({2'b00, g_codes});
+    if (t_s < 0)                                 t_w = 10'd0;
+    else if (t_s > $signed({2'b00, w_codes}))    t_w = w_codes;
+    else                                         t_w = t_s_lo;
+    t_c     = 11'(t_w);
     wide    = (tau >= (g_codes >> 2));    // still walking: a carry restarts the search
     if ((up || dn) && state == S_SEARCH && wide) tau_use = walked ? (g_codes >> 1) : (g_codes >> 3);
     else                                          tau_use = tau;
     if (state == S_SEARCH || state == S_TRACK) begin
       trim_lo = (t_w > tau_use) ? t_w - tau_use : 10'd0;
-      trim_hi = (11'(t_w) + 11'(tau_use) < 11'(g_codes)) ? t_w + tau_use : g_codes;
+      trim_hi = (11'(t_w) + 11'(tau_use) < 11'(w_codes)) ? t_w + tau_use : w_codes;
     end else if (state == S_PRE) begin
-      trim_lo = pre_trim;
-      trim_hi = pre_trim;
+      trim_lo = (pre_trim > w_codes) ? w_codes : pre_trim;
+      trim_hi = trim_lo;
     end else begin
       trim_lo = t_cur;                  // frozen
       trim_hi = t_cur;
@@ -128,6 +149,7 @@ module phase_align #(
       taken     <= '0;
       first     <= 1'b0;
       walked    <= 1'b0;
+      last_c    <= '0;
       lo_q      <= '0;
       hi_q      <= '0;
       t_prev    <= '0;
@@ -146,6 +168,9 @@ module phase_align #(
       lo_q   <= trim_lo;
       hi_q   <= trim_hi;
       t_prev <= t_w;
+      if (up)      last_c <= 2'd1;
+      else if (dn) last_c <= 2'd2;
+      else if (t_w > (w_codes >> 3) && t_w < w_codes - (w_codes >> 3)) last_c <= 2'd0;  // well inside
       e_prev <= early_q;
       hist   <= {hist[2:0], early_q};
       case (state)
@@ -173,7 +198,13 @@ module phase_align #(
           if (up) step <= 3'sd1;
           if (dn) step <= -3'sd1;
           if (state == S_SEARCH) begin
-            if ((up || dn) && wide) begin
+            if (gap) begin                          // the target is between two windows
+              tau       <= 10'(TF);
+              state     <= S_TRACK;
+              acq       <= 1'b1;
+              integrate <= 1'b1;
+              start     <= 1'b1;
+            end else if ((up || dn) && wide) begin
               tau    <= walked ? (g_codes >> 2) : (g_codes >> 3);
               walked <= 1'b1;
             end

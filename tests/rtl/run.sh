@@ -14,7 +14,13 @@ mkdir -p "$WORK"
 # acquisition gains alone) until phase_align gained its phase lock-in gear; pullin_280 and
 # pullin_400 (RV-12) were until phase_align searched ref_d's phase with the DTC trim, left reset
 # without moving ckdiv against ref_d, and held Ki's gear until early balanced.
-MISSES=""
+# pullin_280_ff, pullin_400_ff (RV-12 at ff's DTC range, 1.095 ns: 2.67 periods of I): the MASH
+# takes two periods of the DTC's range, so phase_align's trim has a window of 0.63 period (257
+# codes of 383) where tt's and ss's ranges leave a whole one; a target phase in the 0.37 period
+# between one window and the next (up to 150 ps) is left to the loop filter, whose integral path,
+# geared up for the frequency error, winds up while it slews that phase and rings for 0.3 to
+# 0.6 us. Their figures show how far off it is.
+MISSES="pullin_280_ff pullin_400_ff"
 
 passed=0; failed=0; missed=0
 RTL=("$ROOT"/rtl/*.sv)
@@ -98,6 +104,11 @@ run_tb pullin_280_mid tb_pullin         "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pul
   -Ptb_pullin.OFF0=-150 -Ptb_pullin.OFF_STEP=75
 run_tb pullin_400_mid tb_pullin         "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pullin.LSB_KHZ=400 \
   -Ptb_pullin.OFF0=-150 -Ptb_pullin.OFF_STEP=75
+# the same at ff's DTC range (1.095 ns over 1023 codes: 1.07 ps a code, 383 codes a period)
+run_tb pullin_280_ff  tb_pullin         "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pullin.LSB_KHZ=280 \
+  -Ptb_pullin.DTC_LSB=1.0704
+run_tb pullin_400_ff  tb_pullin         "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pullin.LSB_KHZ=400 \
+  -Ptb_pullin.DTC_LSB=1.0704
 
 # synthesis: every module through Yosys (read_slang), no latches
 log="$WORK/synth.log"

@@ -3,7 +3,9 @@
 // started as the transistor loop deck starts it: the fine word preset CODES = 10 codes off the
 // channel (W_LOCK = FINE + 10 or FINE - 10), and ckdiv's first edges (the DCO starts as the logic
 // leaves reset) within 0.2 ns of ref_d's: OFF = -200, -100, 0, +100, +200 ps (OFF0, OFF_STEP;
-// run.sh also runs -150, -75, 0, +75, +150). The gains are those that
+// run.sh also runs -150, -75, 0, +75, +150). The plant's DTC has DTC_LSB ps a code over 1023
+// codes and belfry_cosim gets the matching gain: 1.2 ps (tt's 1.218 ns range) by default, 1.07
+// ps for ff's 1.095 ns. The gains are those that
 // benches/loop.py's loop_gains() makes from the measured fine LSB, at the budget's two ends:
 //   LSB_KHZ = 280: KP 11703, KI 735;   LSB_KHZ = 400: KP 8192, KI 515   (6.14 words)
 // (tests/unit/test_rtl_gains.py checks these numbers against loop_gains()). The plant's fine LSB
@@ -21,7 +23,8 @@ module tb_pullin #(
   parameter int  LSB_KHZ  = 400,
   parameter real CODES    = 10.0,     // the fine preset's distance from the channel
   parameter real OFF0     = -200.0,   // ckdiv's first offsets from ref_d: OFF0 + OFF_STEP i, ps
-  parameter real OFF_STEP = 100.0
+  parameter real OFF_STEP = 100.0,
+  parameter real DTC_LSB  = 1.2       // ps: 1.2 at tt's range (1.218 ns), 1.07 at ff's (1.095 ns)
 );
   localparam int    NOFF    = 5;
   localparam int    FRAC    = 26214;
@@ -31,6 +34,7 @@ module tb_pullin #(
   localparam int    KP      = (LSB_KHZ == 280) ? 11703 : 8192;
   localparam int    KI      = (LSB_KHZ == 280) ? 735 : 515;
   localparam int    FINE    = 32;
+  localparam int    DTC_G   = $rtoi(1.0e12 / F_I / DTC_LSB * 256.0 + 0.5);   // codes a period, 10.8
   localparam int    NCYC    = 320;                  // 3.2 us
   localparam int    WIN     = 100;                  // 1 us
   localparam real   T_REL   = 30000.0;              // reset released, ps
@@ -61,9 +65,9 @@ module tb_pullin #(
     assign din = {rst_n, early, ckdiv, ckref};
 
     belfry_cosim #(.BAND(32), .FINE(FINE), .FRAC(FRAC), .KP(KP), .KI(KI),
-                   .DTC_GAIN(87432), .DTC_OFFSET(65536)) dut (.din(din), .dout(dout));
+                   .DTC_GAIN(DTC_G), .DTC_OFFSET(65536)) dut (.din(din), .dout(dout));
 
-    plant #(.T_REF0(1000.0), .T_DTC0(100.0), .LSB_PS(1.2), .F0_HZ(F0), .KDCO_HZ(KDCO),
+    plant #(.T_REF0(1000.0), .T_DTC0(100.0), .LSB_PS(DTC_LSB), .F0_HZ(F0), .KDCO_HZ(KDCO),
             .T_DIV0(T_REFD1 + OFF))
       u_plant (.ckref(ckref), .ckdiv(ckdiv), .early(early),
                .p(dout[15:12]), .f(dout[11:6]), .d(dout[25:16]));

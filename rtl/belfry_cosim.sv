@@ -71,12 +71,13 @@ module belfry_cosim #(
   localparam int PRE_P = (PRE + 65535) / 65536;
   localparam int PRE_T = ((PRE_P * 65536 - PRE) * (DTC_GAIN / 16)) / (65536 * 16);
   // the trim's window: what the DTC's 1023 codes leave above the MASH's two periods (2 g codes,
-  // rounded up), at most one period: 339 codes at 1.2 ps a code, 256 at ff's 1.095 ns range
+  // rounded up), at most one period: 339 codes at 1.2 ps a code, 257 at ff's 1.095 ns range
   localparam int W_TOP = 1023 - (2 * DTC_GAIN + 255) / 256;
   localparam int W_TRIM = (W_TOP < DTC_GAIN / 256) ? W_TOP : DTC_GAIN / 256;
   phase_align u_align (
     .clk(ckdiv), .rst_n(rst_div_n), .early_q(early_q), .y_next(y_ahead),
-    .g_codes(10'(DTC_GAIN / 256)), .w_codes(10'(W_TRIM)), .pre_periods(3'(PRE_P)), .pre_trim(10'(PRE_T)),
+    .g_codes(10'(DTC_GAIN / 256)), .w_codes(10'(W_TRIM)),
+    .pre_periods(3'(PRE_P)), .pre_trim(10'(PRE_T)),
     .step(step), .trim_lo(trim_lo), .trim_hi(trim_hi), .acq(acq), .integrate(integrate),
     .ki_shift(ki_shift), .settled(settled), .start(start)
   );

@@ -5,13 +5,15 @@
 // The phase of ref_d against ckdiv is set by two actuators that the logic already owns:
 //   the divider ratio, N = 24 + y + step: a step of +1 delays every later ckdiv edge by one
 //     period of I (410 ps), taken on ckdiv's rising edge for the cycle it opens;
-//   a DTC trim, 0..g codes (one period of I) added to the DTC code after its multiply
-//     (dtc_code): ref_d later by trim codes.
-// Together they form one phase of ref_d against ckdiv, periods x g + trim, searched from early
-// alone. The trim's window is one period wide because the DTC's range is three (e + 1 spans
-// two); when the search runs off an end of the window (the trial sat at 0 and ckdiv still led,
-// or at g and ckdiv still lagged) a carry moves the phase by one period: a divider step of +1
-// (ckdiv later) with the trim + g, or -1 with the trim - g. Far from ref_d this walks one period
+//   a DTC trim, 0..w codes added to the DTC code after its multiply (dtc_code): ref_d later by
+//     trim codes.
+// Together they form one phase of ref_d against ckdiv, periods x g + trim (g codes a period),
+// searched from early alone. The trim's window w is what the DTC's 1023 codes leave above the
+// MASH's two periods (e + 1 spans two), at most one period: 339 codes of 341 at tt's 1.2 ps a
+// code, a whole period at ss, 257 of 383 at ff. When the search runs off an end of the window
+// (the trial sat at 0 and ckdiv still led, or at w and ckdiv still lagged) a carry moves the
+// phase by one period: a divider step of +1 (ckdiv later) with the trim + g, or -1 with the
+// trim - g, clamped to the window. Far from ref_d this walks one period
 // every two cycles; near it, it is a binary search of the trim.
 //
 // One decision a cycle (latency 1). early of reference edge j is captured on ckdiv's falling
@@ -35,17 +37,20 @@
 // g/4 or more sets it to g/8 (the target lies just past that end of the window: the deck's start
 // when ckdiv's offset and the reset's shift straddle a window's end); a later one, the walk
 // toward a far ref_d, to g/2 for that edge and g/4 after; a carry at a smaller step only wraps
-// the trim by a period and keeps the step. When a halving would bring it to TF codes or below, tracking starts: the
-// trim follows ckdiv by TF codes a decision, a proportional path with no range limit, and the
-// loop filter starts ('start' for the detector's count, 'acq'), its integral path KS0 octaves up
-// (Ki x 2^6: 2 to 2.9 fine codes a cycle at the deck's gains) to take up the frequency error
-// (RV-12: 10 fine codes, up to 8 ps a cycle). TF = 6 codes (7 ps) lies below that drift, so
-// early keeps one sign while the error lasts. Ki's gear and the trim's step come down
-// separately: four edges after its last move the gear drops one octave when two of the last
-// four early are high (balanced: the frequency error is caught) and rises one (up to KS0) when
-// all four agree (still slipping); once it is at 0, each balanced check halves tau instead, and
-// at tau = 0 the trim is frozen ('settled') and the loop runs on its acquisition gains. A search
-// that meets no reversal in TMAX edges starts tracking anyway.
+// the trim by a period and keeps the step. When a halving would bring it to 2 TF or below,
+// tracking starts: the trim follows ckdiv by TF codes a decision, a proportional path with no
+// range limit, and the loop filter starts ('start' for the detector's count, 'acq'), its
+// integral path KS0 octaves up (Ki x 2^6: 2 to 2.9 fine codes a cycle at the deck's gains) to
+// take up the frequency error (RV-12: 10 fine codes, up to 8 ps a cycle). TF = 6 codes (7 ps)
+// lies below that drift, so early keeps one sign while the error lasts. Every four edges at
+// least the gear is checked
+// against the last four early: two high (balanced: the frequency error is caught) brings the
+// trim's step and Ki down together, 6, 3, 1 codes with Ki x 2^6, 2^5, 2^4 (the step stays some
+// four times Ki's phase a cycle, as Kp must for a bang-bang PI to settle), then Ki to 2^2 at 1
+// code, then the trim freezes ('settled') and the loop runs on Kp and Ki x 2^2, Ki's last two
+// octaves coming off every four edges; four alike (still slipping one way) raises the step
+// (2 tau + 1, up to TF) and, at TF, Ki (up to KS0), so Ki is never high against a small step. A
+// search that meets no reversal in TMAX edges starts tracking anyway.
 // Ratios 23..26 only (RV-05): a step waits (a carry is not taken, the trial stays at the end of
 // its window) while y + step would leave -1..2; 'y_next' is the MASH's y that this same edge
 // registers (mash11's y_ahead).
@@ -170,7 +175,8 @@ module phase_align #(
       t_prev <= t_w;
       if (up)      last_c <= 2'd1;
       else if (dn) last_c <= 2'd2;
-      else if (t_w > (w_codes >> 3) && t_w < w_codes - (w_codes >> 3)) last_c <= 2'd0;  // well inside
+      else if (t_w > (w_codes >> 3) && t_w < w_codes - (w_codes >> 3))
+        last_c <= 2'd0;                        // well inside the window: forget the last carry
       e_prev <= early_q;
       hist   <= {hist[2:0], early_q};
       case (state)
@@ -221,7 +227,8 @@ module phase_align #(
           end else if (tau == 10'd0) begin          // the frozen trim's codes are registered
             state <= S_ACQ;
           end else if (hist == 4'b0000 || hist == 4'b1111) begin   // still slipping one way:
-            if (tau < 10'(TF))             tau <= ((tau << 1) | 10'd1) > 10'(TF) ? 10'(TF) : (tau << 1) | 10'd1;
+            if (tau < 10'(TF))
+              tau <= (((tau << 1) | 10'd1) > 10'(TF)) ? 10'(TF) : ((tau << 1) | 10'd1);
             else if (ki_shift != 3'(KS0))  ki_shift <= ki_shift + 3'd1;  // the step first, then Ki
             held <= 2'd0;
           end else if (held != 2'd3) begin

@@ -17,8 +17,8 @@ band 0 over the top step), swing_vpp (differential peak to peak, c = 32, f = 32)
 largest |v(gate) - v(source, drain or bulk)| over the whole transient, start-up and every code
 change included, of the LV devices whose gate oxide sees the tank: the cross-coupled pair, the
 fine units and the coarse switches; vgs_rating_v is the thin oxide's rating, VGS <= 1.65 V, from
-the kit's "SG13G2 Process Specification" Rev. 1.2, section 2.1; vgs_peak_device names the device
-and terminal in the run folder's dco_vgs.txt). The run folder gets dco_tuning.csv
+the kit's "SG13G2 Process Specification" Rev. 1.2, section 2.1). The run folder gets dco_vgs.txt
+(every device terminal's peak, the worst first) and dco_tuning.csv
 (c, f at fine 0, f at fine 63) for docs/plots/plot_dco.py.
 
 The loop bench chooses its band with the quad on the tank, as in the loop (benches/loop.py,

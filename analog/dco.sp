@@ -18,7 +18,7 @@
 *     swings with the tank through the series MIM: vdd - vb2 + (the node's swing), largest just
 *     after a code change, when the other bits' gates have kicked the node;
 *   coarse switches: on, gate at vdd against nodes near 0 V with little swing; off, gate at 0 V
-*     against the nodes' swing of about 0.9 A: at most about vdd plus a little.
+*     against the nodes' swing of about 0.9 A: about vdd at most.
 * The designer's choice: LV devices everywhere and a lower peak on the oxides, not thick oxide.
 * sg13_hv_nmos needs L >= 0.45 um and has about 0.7 V of threshold: as the pair it would leave the
 * tail no headroom at 1.14 V, and its larger capacitance would eat the tuning range. The bench dco
@@ -41,12 +41,12 @@ ron lb outn 2
 
 * --- cross-coupled pair, gates coupled through MIMs ---------------------------------------------
 * Each gate is driven from the opposite tank node through a 600 fF MIM (20u x 20u, about 5 times
-* the gate's own capacitance: about 85 % of the swing reaches the gate) and held at vb1 by 23 kohm
+* the gate's own capacitance by hand: about 85 % of the swing reaches the gate) and held at vb1 by 23 kohm
 * (rhigh 0.5u x 7u: loads the tank by under 1 %; settles in well under a band's 10 ns). The gate
 * swings about vb1 instead of vdd: its oxide sees vb1 + 0.85 A to the bulk (RV-08), and vb1 leaves
 * the tail about 0.3 V at ss.
-* W 64u in 32 fingers: gm about 15 mS each at 1.7 mA, enough loop gain through the coupling to
-* start at the lowest band at ss (swing there about 0.7 V pp); minimum length for speed
+* W 64u in 32 fingers (48u gave 0.58 V pp at ss with the coupling): enough loop gain to start at
+* the lowest band at ss (0.70 V pp there in a short run); minimum length for speed
 xm1 la g1 cs vss sg13_lv_nmos w=64u l=0.13u ng=32
 xm2 lb g2 cs vss sg13_lv_nmos w=64u l=0.13u ng=32
 xck1 lb g1 cap_cmim w=20u l=20u

@@ -32,7 +32,7 @@
 * to 1): a trade against that budget, for the rows band_low and band_high at every corner.
 .subckt dco vdd vss outp outn la lb ct ibias en c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5
 
-* centre tap fed straight from vdd: a wide metal strap, 0.2 ohm, carries the 3 mA tail current
+* centre tap fed straight from vdd: a wide metal strap, 0.2 ohm, carries the 3.4 mA tail current
 rct ct vdd 0.2
 * quad's clock inputs tied to the tank nodes by the short route to the drawn block (2 ohm each);
 * their DC is the tank's, near vdd, as a CML clock pair wants

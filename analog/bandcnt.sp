@@ -9,6 +9,12 @@
 * Each flop's own output inverter gives the complement that the next bit takes as its second
 * clock phase, so only bit 0 has a clock inverter. 8 x 14 + 2 = 114 devices.
 * Power is drawn only on edges (no static current path but the keepers' short fights on a write).
+* Timing, seen at ss (a 12 ns slice of the bench deck at 5.12 GHz / 4, run by hand): bit 0's
+* complement kb0 settles 240 ps after ckc falls and its master's mb 170 ps after ckc rises, inside
+* the 390 ps half period; ckcb falls 40 ps after ckc rises, before mb moves (no race through).
+* Bench bandcnt (signoff sim signoff/belfry.toml bandcnt --corner tt|ss|ff, commit e334d99):
+* count_error 0.516 (tt), 0.308 (ss), 0.900 (ff): every reading equal to the pulses in the window,
+* which holds ceil(f_DCO / 4 x 1.6 us) whole pulses; power while counting 0.070, 0.061, 0.082 mW.
 * .ic: xb0.s=1 xb1.s=1 xb2.s=1 xb3.s=1 xb4.s=1 xb5.s=1 xb6.s=1 xb7.s=1
 * (the slave nodes high give k = 0 and set every latch for the operating point; any start count
 * serves, as the logic takes differences)

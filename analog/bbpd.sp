@@ -1,4 +1,4 @@
-* bbpd: bang-bang phase detector, sense-amplifier (StrongARM) flip-flop with an SR latch; 25 devices.
+* bbpd: bang-bang phase detector, sense-amplifier (StrongARM) flip-flop with an SR latch; 29 devices.
 * data = ckdiv, clk = ref_d (both rail-to-rail CMOS, 100 MHz). early = 1 when ckdiv rose before
 * ref_d (ckdiv already high at ref_d's rising edge); the latch holds early until the next ref_d.
 * data and clk each see one identical input inverter: matched loads, and the divider and DTC are
@@ -6,11 +6,19 @@
 * where data's edge crosses the pair during the integration (offset: bench bbpd, about -66 ps at tt).
 .subckt bbpd vdd vss data clk early
 * input inverters 1u/2u, identical on both pins: matched loads of about 4 fF
-xmi1n datab data vss vss sg13_lv_nmos w=1u l=0.13u
-xmi1p datab data vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmi1n datab0 data vss vss sg13_lv_nmos w=1u l=0.13u
+xmi1p datab0 data vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmc1n clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
 xmc1p clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u
-* data's second inverter, the same size: datat and datab drive the pair, equal trip points
+* data's delay: two inverters more than the clock's two, so that data crosses the pair about when
+* the StrongARM integrates after ck (without them the flip point sat at -66 ps at tt, -92 ps at ss:
+* ckdiv would lock that far behind ref_d, most of the lock row's 100 ps). l = 0.165u on the first
+* trims the flip point at tt; four devices over the block's 25, traded against the mmd's 31 spare
+xmd1n d1 datab0 vss vss sg13_lv_nmos w=0.5u l=0.165u
+xmd1p d1 datab0 vdd vdd sg13_lv_pmos w=1u l=0.165u
+xmd2n datab d1 vss vss sg13_lv_nmos w=1u l=0.13u
+xmd2p datab d1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+* data's last inverter, the same size: datat and datab drive the pair, equal trip points
 xmi2n datat datab vss vss sg13_lv_nmos w=1u l=0.13u
 xmi2p datat datab vdd vdd sg13_lv_pmos w=2u l=0.13u
 * clock: re-inverted and sized for the tail and four precharge gates (fanout about 1)

@@ -15,8 +15,9 @@ sweep  leads 0 .. 9 ns, one ckdiv period each, from that edge on. Every ckdiv an
        used is measured in this run; the bench stops if a measured lead is more than 2 ps off its
        planned value or a division is not N input periods.
 
-Each decision is read 1 ns after clk's edge (early, and which of the sampler's set and reset
-outputs sn, rn fired) and again just before the next clk edge (early held).
+Each decision is read 1 ns after clk's edge (early, and which of the StrongARM's outputs on, op
+had fallen: on low sets early, op low resets it) and again just before the next clk edge (early
+held).
 
 Figures:
   duty_pct       ckdiv's high time over its period, mean over the sweep's divisions (50 % crossings)
@@ -24,7 +25,7 @@ Figures:
                  edge led; 10 when none does. DR-03 wants this at ckdiv's high time, not near 1 ns:
                  early = 1 is right wherever ckdiv is still high at clk's edge.
   ok_below_ns    the largest lead below which every decision (lead > 0) was right: early above
-                 0.9 vdd at +1 ns and still before the next edge, sn fired and rn did not; 10 when
+                 0.9 vdd at +1 ns and still before the next edge, on fell and op did not; 10 when
                  all are right. Lead 0 is a tie and is not judged.
 Each lead's decision is written to mmd_bbpd_leads.txt in the run's folder.
 """
@@ -125,8 +126,8 @@ def sweep_deck(ic, vdd, rise_plan, clk_plan):
         lines.append(f"meas tran c{k} when v(clk)={h} rise=1 td={c - 0.5e-9:.6e}")
         lines.append(f"meas tran e{k} find v(early) at={c + 1e-9:.6e}")
         lines.append(f"meas tran h{k} find v(early) at={c + 0.85 * (nxt[k] - c):.6e}")
-        lines.append(f"meas tran s{k} max v(xbb.sn) from={c:.6e} to={c + 1e-9:.6e}")
-        lines.append(f"meas tran q{k} max v(xbb.rn) from={c:.6e} to={c + 1e-9:.6e}")
+        lines.append(f"meas tran s{k} find v(xbb.on) at={c + 1e-9:.6e}")
+        lines.append(f"meas tran q{k} find v(xbb.op) at={c + 1e-9:.6e}")
         for m in "rfcehsq":
             lines.append(f'echo "{m}{k} = $&{m}{k}"')
     # the rising edge that ends the last division
@@ -180,7 +181,8 @@ def run(ctx):
             raise RuntimeError(f"mmd_bbpd: lead {lead * 1e9:.2f} ns measured {actual * 1e9:.4f} ns")
         duties.append((f - r) / (r_next - r))
         e, hold = need(fig, f"e{k}"), need(fig, f"h{k}")
-        sn, rn = need(fig, f"s{k}"), need(fig, f"q{k}")
+        # set and reset fired: the StrongARM output on (set) or op (reset) low at +1 ns
+        sn, rn = vdd - need(fig, f"s{k}"), vdd - need(fig, f"q{k}")
         high_at_clk = f > c                    # ckdiv still high at clk's edge
         if e > 0.9 * vdd and hold > 0.9 * vdd and sn > 0.9 * vdd and rn < 0.1 * vdd:
             read = 1
@@ -204,7 +206,7 @@ def run(ctx):
 
     with open(ctx.dir / "mmd_bbpd_leads.txt", "w") as out:
         out.write(f"# corner {ctx.corner}  vdd {vdd}  duty {figures['duty_pct']} %\n")
-        out.write("# lead_ns measured_ns ckdiv_high_ns high_at_clk early_1ns early_hold sn_max rn_max read\n")
+        out.write("# lead_ns measured_ns ckdiv_high_ns high_at_clk early_1ns early_hold set_fired reset_fired read\n")
         for lead, actual, high, hi_clk, e, hold, sn, rn, read in rows:
             out.write(f"{lead * 1e9:6.2f} {actual * 1e9:9.4f} {high * 1e9:8.4f} {int(hi_clk)} "
                       f"{e:6.3f} {hold:6.3f} {sn:6.3f} {rn:6.3f} {'-' if read is None else read}\n")

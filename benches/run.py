@@ -132,9 +132,11 @@ class Context:
             returncode, output = run_with_progress(["ngspice", "-b", path.name], self.dir, tag,
                                                    progress)
         else:
+            # stdout and stderr apart: ngspice's notes on stderr (gmin stepping) were seen cut
+            # into the middle of an echoed figure when both shared one pipe
             done = subprocess.run(["ngspice", "-b", path.name], cwd=self.dir,
-                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-            returncode, output = done.returncode, done.stdout
+                                  stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+            returncode, output = done.returncode, done.stdout + "\n" + done.stderr
         log.write_text(output)
         if returncode != 0:
             raise BenchError(f"{tag}: ngspice exited {returncode}; see {log}")

@@ -247,3 +247,69 @@ starts within 0.2 ns): 8 and 9 of 10 starts still out of the lock test from 0.2 
 leave up to a period of I; the fine word moves ckdiv at most 18-26 ps a cycle, and the integral
 path at the acquisition gain moves 0.036 codes a cycle. Tried: the lock-in's Ki 1 to 3 octaves
 below Kp; d held at g offset during reset; neither helped.
+
+## bbpd: the first 25-device cut had no inner precharge and a latch too weak to set (2026-12-20)
+Seen (the sampler's deck at tt, by hand): data 100 ps early gave early = 0; the outputs hung near
+0.6 V for 200 ps and the wrong side won. Cause: without the x1/x2 precharge the inner nodes kept
+data's last level; the 0.5u set PMOS could not beat a 0.3u/0.13u keeper. Fix: the inner precharge
+kept; the NOR latch and output stage replaced by a four-device latch (set PMOS 0.5u against NMOS
+0.15u/0.3u): resolution 0.2 ps about the flip point at tt, ss and ff (bench bbpd).
+
+## bbpd: resolution judged about lead 0, not about the flip point (2026-12-20)
+Cause: the bench bisected the offset inside +-5 ps and tested leads about 0, so an offset drift
+(-4 ps at ss) read as lost resolution. Fix: a coarse scan brackets the flip, resolution is judged at
+offset +- m after either decision, and the offset is printed at each corner.
+
+## bbpd: without its data delay the flip point sat at -66 ps (2026-12-20)
+Seen (bench bbpd, the 25-device sampler): offset -66 ps (tt), -92 ps (ss), -49 ps (ff): ckdiv would
+lock that far behind ref_d, most of the lock row's 100 ps. A MIM load on the data path (13.5 fF on
+each of datab and datat) moved it only to -53 ps and halved the pair's slope. Fix: two inverters of
+data delay back in (0.165u long on the first, as in the first cut): -0.4 ps at tt (`signoff sim
+signoff/belfry.toml bbpd --corner tt`, 2026-12-20); 29 devices, four over the block's 25, traded
+against the mmd's spare (73 of 110).
+
+## Runner: a note on stderr cut an echoed figure (2026-12-20)
+Seen (bench bbpd at ss): "id1n100 = 9.84754ENote: Starting dynamic gmin stepping": ngspice's note
+on stderr landed inside an echoed number when stdout and stderr shared one pipe, and the figure
+was lost. Fix: benches/run.py reads stdout and stderr apart.
+
+## dco: an all-MIM tank could not hold the band rows at ss and ff with S of 10-11.5 MHz (2026-12-20)
+Cause: with the fixed capacitance all on cap_cmim (RV-08) nothing offsets the MIM's +-10 %: the
+band edges move by about -5 % at ss and +6 % at ff, and band_high at ss (4.945-4.979 GHz) and
+band_low at ff could not both hold. Fix: a wider coarse range, top step S 15.5 MHz (the budget's
+10-11.5 MHz traded for the band rows at every corner, docs/review.md), the fixed MIM re-centred.
+
+## dco: coarse and fine nodes settled slowly, skewing the overlap figure (2026-12-20)
+Cause: a switch leaves its channel charge on its resistor-biased nodes: after a 31 -> 32 change the
+frequency read 1-2 MHz off for 3 ns or more (about 10 % of S); the fine units' series nodes were
+kicked by the other bits' gate edges (1.5 MHz off after 3 ns at ss). Fix: 12 kOhm bias for coarse
+bits 3-5 and 23 kOhm for bit 2, 12 kOhm at 0.14 vdd on the fine nodes; the bench sweeps in two
+passes and settles by the highest bit changed.
+
+## dco: swing at ss with the capacitively coupled pair (2026-12-20)
+Cause: the pair's gates fed through MIM and biased below the tank (so that no oxide sees more than
+its rating) gave 0.58 V pp at ss from a 48u pair at 3.0 mA, the tail at 0.22 V. Fix: gate bias
+0.86 vdd, a 64u pair, a 3.4 mA tail: 0.97 V pp at ss (bench dco).
+
+## dco: binary weights and a measure window (2026-12-20)
+Bits 0 and 1 came 6 % and 4 % low on the settled curve: MIM length trims of +14.4/7.6/3.1/1.7/0.8 %.
+17 periods at 4.25 GHz did not fit the bench's 4 ns window (a failed measure at the end): 4.5 ns.
+
+## bandcnt: bit 0 lost counts at ss (2026-12-20)
+Seen: the first cut (keepers 0.15u/0.5u, gates 0.3u/0.3u, inverters 0.3u/0.6u in every bit) counted
+86 of 129 pulses at ss at the highest band (5.12 GHz / 4) in a 0.1 us window; tt and ff were right.
+Cause: the slave's NMOS keeper held its node against the gate's 0.3u PMOS, so it crawled through
+mid-rail for about 300 ps and bit 0's complement settled after ckc's next edge. Fix: NMOS keepers
+1u long, the gates' PMOS 0.6u, bit 0's inverters twice as wide: counts exact at tt, ss and ff over
+1.6 us (bench bandcnt).
+
+## phase_align: the deck's start pulled in within 0.2 us once the DTC took the leftover phase (2026-12-20)
+Cause of the RV-12 miss above, in steps found on the way: the fine word alone slews 18-26 ps a cycle;
+the reset moves ckdiv against ref_d (three N = 24 cycles and the DTC offset); a search whose step
+halves below the drift never reverses; Ki brought down while a trim acts as a strong proportional
+path stretches its time constant to about 270 cycles. Fix: the alignment searches ref_d's phase as
+whole divider steps plus a DTC trim added after the multiply (one decision a cycle: two codes
+registered on the rise, early picks one on the fall); the reset's known shift undone first; the
+trim's step and Ki come down in pairs. RTL cases pullin_280 and pullin_400 pass (worst 12.4 ppm,
+27.7 ps from 176 ns). Open: ff's shorter DTC range leaves a gap of up to 150 ps that the trim
+cannot reach (pullin_280_ff, pullin_400_ff, listed misses).

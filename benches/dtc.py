@@ -1,7 +1,21 @@
-"""dtc bench: delay against code (range, LSB, offset, INL, DNL), power at mid code, DR-04.
+"""dtc bench: delay against code (range, LSB, offset, INL, DNL, delay at full code), jitter at full
+scale, power at mid code, DR-04.
 
-Decks: benches/dtc_sweep.sp (one code a reference period), benches/dtc_power.sp (code 512),
-benches/dtc_dr04.sp (a code change 0.3 ns and 5 ns after in's edge).
+Decks: benches/dtc_sweep.sp (one code a reference period), benches/dtc_full.sp and
+benches/dtc_noise.sp (jitter at full code), benches/dtc_power.sp (code 512), benches/dtc_dr04.sp
+(a code change 0.5 ns after the output edge and 2 ns before the next input edge).
+
+INL (inl_ps) is over the codes the loop uses: d = g (e + offset) with an offset of one period of I
+spans 0 to two periods of I at the longest period (channel 11, 2 / 2.405 GHz = 831.6 ps), so codes 0
+to round(831.6 ps / LSB) (printed as inl_codes), against the end-point line of those codes; inl_full_ps
+is the same over 0..1023.
+
+Jitter at full scale (jitter_ps) is the rss of two parts from .noise at the trip point (dtc_noise.sp):
+- the ramp current's noise S_I(f) integrated over the ramp's time to the trip T (dtc_full.sp):
+  sigma_Q^2 = int S_I(f) (sin(pi f T) / (pi f))^2 df, jitter_ramp_ps = sigma_Q / I;
+- the threshold stage's output noise at xdut.n1 (ramp held), integrated, over n1's slope at its
+  crossing in the transient: jitter_thr_ps.
+Both from 1 kHz to 100 GHz; the bias block's own noise (ideal 20 uA here) is not included.
 
 The 1024 codes are rebuilt from a coarser transient, and the rebuild is checked in the same run:
 - Every bit is m = 2^k copies of one unit (a gate-switched MOS capacitor, no floating node), and
@@ -11,10 +25,9 @@ The 1024 codes are rebuilt from a coarser transient, and the rebuild is checked 
   There is no bit-boundary structure in a simulation without mismatch, and no memory of the
   previous code (the units hold no state across the reset); DNL from mismatch is a Monte Carlo
   matter.
-- So the sweep measures 65 codes (every 16th, and 1023), one reference period each at 100 MHz and the
-  shared 4 ps step, and a natural cubic spline through them gives all 1024. A full 1024-period
-  transient takes about 25 min a corner at 4 ps (2.6 M steps of 27 PSP devices), past the 15 min
-  limit; the 83 periods here take about 2.5 min.
+- So the sweep measures 33 codes (every 32nd, and 1023), one reference period each at 100 MHz and a
+  2 ps step (see dtc_sweep.sp), and a natural cubic spline through them gives all 1024; the 43
+  periods take a few minutes a corner.
 - The same transient also measures check codes where most bits flip (255/256, 511/512, 767/768)
   and the ends (1, 1022), placed after the others; recon_err_ps is the largest difference between
   them and the spline. It is the rebuild's error, and bounds the error of inl_ps and dnl_lsb.
@@ -23,14 +36,17 @@ docs/plots/plot_dtc.py.
 """
 from pathlib import Path
 
+import numpy as np
+
 BENCHES = Path(__file__).resolve().parent
 PERIOD = 10e-9          # reference period
 FIRST_EDGE = 1e-9       # first rising edge of in
 LOAD_AFTER = 6.5e-9     # a code is loaded this long after the previous edge (in the reset phase)
 EDGE = 10e-12           # edge of the code bits, as the logic's bridges give them
 WARM = 2                # edges at code 0 before the first measured one
-SAMPLES = list(range(0, 1024, 16)) + [1023]
+SAMPLES = list(range(0, 1024, 32)) + [1023]
 CHECKS = [1, 255, 256, 511, 512, 767, 768, 1022]
+SPAN = 2 / 2.405e9      # the modulator's phase error, two periods of I at channel 11 (s)
 
 
 def code_sources(codes):
@@ -103,41 +119,82 @@ def sweep(ctx):
     lsb = rng / 1023
     inl = [full[c] - (d0 + c * lsb) for c in range(1024)]
     dnl = [(full[c + 1] - full[c]) / lsb - 1 for c in range(1023)]
+    n_loop = min(1023, round(SPAN / lsb))
+    lsb_loop = (full[n_loop] - d0) / n_loop
+    inl_loop = [full[c] - (d0 + c * lsb_loop) for c in range(n_loop + 1)]
     with open(ctx.dir / "dtc_delay.csv", "w") as out:
-        out.write(f"# dtc delay against code, corner {ctx.corner}; measured = 1 where simulated, 0 where rebuilt\n")
-        out.write("code,delay_ns,inl_ps,measured\n")
+        out.write(f"# dtc delay against code, corner {ctx.corner}; measured = 1 where simulated, 0 where rebuilt; "
+                  f"inl_ps against the line through codes 0 and 1023, inl_loop_ps through 0 and {n_loop} (the loop's codes)\n")
+        out.write("code,delay_ns,inl_ps,measured,inl_loop_ps\n")
         for c in range(1024):
-            out.write(f"{c},{full[c] * 1e9:.6f},{inl[c] * 1e12:.4f},{int(c in sampled)}\n")
+            loop = f"{inl_loop[c] * 1e12:.4f}" if c <= n_loop else ""
+            out.write(f"{c},{full[c] * 1e9:.6f},{inl[c] * 1e12:.4f},{int(c in sampled)},{loop}\n")
     return {
         "range_ns": rng * 1e9,
         "lsb_ps": lsb * 1e12,
         "offset_ns": d0 * 1e9,
-        "inl_ps": max(abs(v) for v in inl) * 1e12,
+        "delay_full_ns": d1 * 1e9,
+        "inl_ps": max(abs(v) for v in inl_loop) * 1e12,
+        "inl_codes": n_loop,
+        "inl_full_ps": max(abs(v) for v in inl) * 1e12,
         "dnl_lsb": max(abs(v) for v in dnl),
         "recon_err_ps": recon_err * 1e12,
+    }, full
+
+
+def jitter(ctx):
+    """Jitter at full code from .noise at the trip point (see the module's description)."""
+    tr = ctx.ngspice(BENCHES / "dtc_full.sp", "dtc_full")
+    nz = ctx.ngspice(BENCHES / "dtc_noise.sp", "dtc_noise")
+    t_trip = tr["t_trip_ps"] * 1e-12
+    f, a = np.loadtxt(ctx.dir / "dtc_noise_i.txt", unpack=True)
+    window = (np.sin(np.pi * f * t_trip) / (np.pi * f)) ** 2
+    sigma_q = np.sqrt(np.trapezoid(a ** 2 * window, f))
+    ramp = sigma_q / (nz["i_ramp_ua"] * 1e-6)
+    f, a = np.loadtxt(ctx.dir / "dtc_noise_n1.txt", unpack=True)
+    thr = np.sqrt(np.trapezoid(a ** 2, f)) / (tr["n1_slope_vps"] * 1e12)
+    return {
+        "jitter_ps": float(np.hypot(ramp, thr)) * 1e12,
+        "jitter_ramp_ps": float(ramp) * 1e12,
+        "jitter_thr_ps": float(thr) * 1e12,
+        "t_trip_ns": t_trip * 1e9,
+        "v_trip": nz["v_trip"],
     }
 
 
-def dr04(ctx, tchg, tag):
-    """Error of the first out edge after the change against the static delay of its launch code."""
-    fig = ctx.ngspice(BENCHES / "dtc_dr04.sp", tag, extra=f".param tchg={tchg}")
-    edge = {j: fig[f"edge_{j}"] for j in (3, 4, 5, 6)}     # ps
-    static_256, static_768 = edge[3], edge[6]
+def dr04(ctx, code_a, code_b, tchg, tag):
+    """A change from code_a to code_b at tchg after edge 4: (error of the first delay launched at
+    code_b against its static delay, error of edge 4 itself against code_a's static delay)."""
+    extra = code_sources_at([code_a, code_b], 31e-9 + tchg) + f".param tchg={tchg:.6e}"
+    fig = ctx.ngspice(BENCHES / "dtc_dr04.sp", tag, extra=extra)
     if fig.get("glitch", 0) > 0:
         raise RuntimeError(f"{tag}: out rose a 7th time (a glitch from the code change)")
-    if tchg < 1e-9:
-        # the change lands on edge 4's ramp: that edge was launched at 256
-        return edge[4] - static_256, edge[5] - static_768
-    # the change lands in the reset phase: edge 5 is the first one launched at 768
-    return edge[5] - static_768, edge[6] - static_768
+    return fig["edge_5"] - fig["edge_6"], fig["edge_4"] - fig["edge_3"]
+
+
+def code_sources_at(codes, t):
+    """PWL sources vd0..vd9: codes[0] until t, codes[1] after (10 ps edges)."""
+    lines = []
+    for bit in range(10):
+        a, b = (codes[0] >> bit) & 1, (codes[1] >> bit) & 1
+        lines.append(f"vd{bit} d{bit} 0 pwl(0 {{vdd*{a}}} {t:.6e} {{vdd*{a}}} {t + EDGE:.6e} {{vdd*{b}}})")
+    return "\n".join(lines) + "\n"
 
 
 def run(ctx):
-    figures = sweep(ctx)
+    figures, full = sweep(ctx)
+    figures.update(jitter(ctx))
     figures.update(ctx.ngspice(BENCHES / "dtc_power.sp", "dtc_power"))
-    err, after = dr04(ctx, 0.3e-9, "dtc_dr04_0p3ns")
-    figures["dr04_err_0p3ns_ps"] = err
-    figures["dr04_after_0p3ns_ps"] = after
-    err, _ = dr04(ctx, 5e-9, "dtc_dr04_5ns")
-    figures["dr04_err_5ns_ps"] = err
+    # DR-04: the largest change each way; 0.5 ns after the output edge of the launch code, and 2 ns
+    # before the next input edge (8 ns after edge 4)
+    after_out, in_flight, before_in = [], [], []
+    for a, b in ((1023, 0), (0, 1023)):
+        err, flight = dr04(ctx, a, b, full[a] + 0.5e-9, f"dtc_dr04_out_{a}_{b}")
+        after_out.append(err)
+        in_flight.append(flight)
+        err, _ = dr04(ctx, a, b, 8e-9, f"dtc_dr04_in_{a}_{b}")
+        before_in.append(err)
+    figures["dr04_err_after_out_ps"] = max(after_out, key=abs)
+    figures["dr04_err_before_in_ps"] = max(before_in, key=abs)
+    figures["dr04_edge_in_flight_ps"] = max(in_flight, key=abs)
     return figures

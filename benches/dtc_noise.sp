@@ -1,0 +1,44 @@
+dtc: noise at the trip point, full code (1023), in high (the ramp phase)
+* The ramp node (xdut.ramp) is held by vhold at the voltage that puts the threshold inverter's output
+* (xdut.n1) at vdd/2, found by a DC sweep. Two noise runs at that operating point:
+* - v(xdut.n1): the threshold stage's own noise (ramp held), written to dtc_noise_n1.txt (V/rtHz);
+* - v(nz) = 1 Ohm x the current into vhold: the ramp current's noise (source, mirror, bias filter,
+*   switch), written to dtc_noise_i.txt (A/rtHz); i_ramp_ua is that current.
+* benches/dtc.py turns both into jitter at full scale. Default solver (KLU breaks .noise).
+vdd vdd 0 {vdd}
+ib vdd ibias dc 20u
+vin in 0 {vdd}
+xdut vdd 0 in out d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 ibias dtc
+cl out 0 10f
+vd0 d0 0 {vdd}
+vd1 d1 0 {vdd}
+vd2 d2 0 {vdd}
+vd3 d3 0 {vdd}
+vd4 d4 0 {vdd}
+vd5 d5 0 {vdd}
+vd6 d6 0 {vdd}
+vd7 d7 0 {vdd}
+vd8 d8 0 {vdd}
+vd9 d9 0 {vdd}
+vhold xdut.ramp 0 dc 0.5 ac 1
+hsense nz 0 vhold 1
+.control
+set numdgt=10
+dc vhold 0.2 1.0 0.001
+let vh = v(vdd)[0] / 2
+meas dc vtrip when v(xdut.n1)=$&vh
+alter vhold dc = $&vtrip
+op
+let i_ramp_ua = i(vhold) * 1e6
+let v_trip = v(xdut.ramp)
+print v_trip
+print i_ramp_ua
+noise v(xdut.n1) vhold dec 20 1k 100g 1
+setplot previous
+wrdata dtc_noise_n1.txt onoise_spectrum
+setplot const
+noise v(nz) vhold dec 20 1k 100g 1
+setplot previous
+wrdata dtc_noise_i.txt onoise_spectrum
+.endc
+.end

@@ -29,14 +29,16 @@ xmpd pd pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * ramp source: 16 units of the diode; its output resistance does not bend the code curve, since every
 * code sees the same ramp voltage, only stretched in time
 xmps s pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=16
-* --- input inverter: inb drives the source switch, the ramp reset and the output reset
-xmi1 inb in vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmi2 inb in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* --- input inverter: inb drives the source switch, the ramp reset and the output reset (2u/4u for the
+* 16u reset)
+xmi1 inb in vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmi2 inb in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * --- source switch (on while in is high) and reset (on while in is low)
-* switch: 4u keeps the source saturated up to the trip; reset: 4u returns the ramp to vss and absorbs
-* the bank's charge when the code changes in the reset phase (DR-04 figures of the dtc bench)
+* switch: 4u keeps the source saturated up to the trip. reset: 16u: a code change 2 ns before the
+* next edge kicks the ramp by the units' channel charge (0 to 1023: about +0.3 V on 1.7 pF); with 4u
+* (tau about 0.4 ns at ss) the next delay came 2.3 ps (tt) and 11.3 ps (ss) short (bench dtc, DR-04)
 xmsw ramp inb s vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xmrs ramp inb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmrs ramp inb vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 * --- threshold inverter: 4u/4u, strong and loaded only by the output PMOS, trip about 0.57 V at tt,
 * above the units' turn-off at every corner
 xmt1 n1 ramp vss vss sg13_lv_nmos w=4u l=0.13u ng=1

@@ -1,18 +1,18 @@
-* mmd_load: the dummy load on Q, a copy of what the mmd (analog/mmd.sp) presents to ip/in, so that
-* I and Q see the same load: the mmd's first stage, its CML-to-CMOS pair with tail and PMOS mirror,
-* and the inverter after it as the equivalent load of node o (cell 1's clock load hangs behind that
-* inverter and barely reaches the pair). 7 kit devices.
-* ibias takes the mmd's bias node (the gate of its 50 uA diode) as a gate voltage: no diode here,
-* no current drawn from the pin. It burns the copied tail, 200 uA (0.24 mW at 1.2 V), from vdd.
+* mmd_load: the dummy load on Q, an exact copy of the mmd's input buffer (analog/mmd.sp), so that
+* I and Q see the same load: pair, tail and rppd loads, and the buffer's own load, the two
+* cap_cmim couplings onto cell 1's clock pairs, here as one equal cap_cmim a side.
+* ibias takes the mmd's ibias node (the gate of its 50 uA diode) as a gate voltage: no diode here,
+* no current drawn from the pin. It burns the copied tail, 0.4 mA (0.48 mW at 1.2 V). 3 kit MOS.
 .subckt mmd_load vdd vss ip in ibias
-* tail: 4 x the mmd's 2u/0.5u diode, as in the mmd
-xt tail ibias vss vss sg13_lv_nmos w=8u l=0.5u
-* input pair and mirror, as in the mmd
-xi1 a ip tail vss sg13_lv_nmos w=2u l=0.13u
-xi2 o in tail vss sg13_lv_nmos w=2u l=0.13u
-xm1 a a vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xm2 o a vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-* the mmd's ck1 inverter on o, its output left open
-xp y o vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-xn y o vss vss sg13_lv_nmos w=0.8u l=0.13u
+* tail: 8 x the mmd's 2u/0.5u diode, as in the mmd
+xbt bt ibias vss vss sg13_lv_nmos w=16u l=0.5u
+* input pair and loads, as in the mmd
+xbi1 bn ip bt vss sg13_lv_nmos w=4u l=0.13u
+xbi2 bp in bt vss sg13_lv_nmos w=4u l=0.13u
+xrb1 vdd bp vss rppd w=1u l=4.2u
+xrb2 vdd bn vss rppd w=1u l=4.2u
+* the buffer's load in the mmd, about 96 fF of coupling in series with about 18 fF of clock gates
+* (four 2u clock devices a side): 15 fF, here as 3.2u x 3.2u cap_cmim
+xcp bp vss cap_cmim w=3.2u l=3.2u
+xcn bn vss cap_cmim w=3.2u l=3.2u
 .ends mmd_load

@@ -1,55 +1,72 @@
-"""mmd bench: ratios, p timing, duty, delay, edge shift, top frequency, counter, power and input
-capacitance of the divider (analog/mmd.sp) and of its dummy load (analog/mmd_load.sp).
+"""mmd bench: ratios with p changed every division, ckdiv's delay by ratio pair, duty, power, ckc
+and the input capacitance of the divider (analog/mmd.sp) and of its dummy load (analog/mmd_load.sp).
 
 Run through signoff: `signoff sim signoff/belfry.toml mmd --corner tt` (benches/run.py mmd).
-Two decks, both driven by a differential sine, 0.8 V pp differential, common mode vdd - 0.25 V:
+The input is the quad's I as an ideal differential sine at 2.6 GHz (the top of the DCO's range):
+0.8 V pp differential (the quad's least swing into its load, at ss), common mode vdd - 0.27 V (the
+quad's I buffer: 330 Ohm loads, 2 mA tail). An XSPICE d_state machine clocked by ckdiv plays the
+logic: at ckdiv's rising edge k it sets p (and cnt_en) of state k, which rules THE DIVISION THAT
+BEGINS AT EDGE k. Every XSPICE bridge and the state machine have 10 ps or less of delay; the state
+machine is held in reset for the first 8 ns (start-up), so edge 1 is the first after that.
 
-main  2.48 GHz. An XSPICE state machine clocked by ckdiv plays the logic: 2 ns after ckdiv's
-      rising edge k it sets p (and cnt_en) of state k, which must rule THE DIVISION THAT BEGAN AT
-      EDGE k (rising edge k to k+1). Divisions (state k):
-        0 1: 24, start-up (left out);  2: 24 with cnt_en high (count, power with the counter
-        running);  3: 22;  4: 23;  5: 26 (p_change_ok: p went 23 -> 26 2 ns after edge 5);
-        6: 27;  7: 25;  8: 24 (power with the counter idle).
-      mmd_load sits on its own copy of the sine, its ibias on the mmd's ibias node, as in the loop;
-      cin_ff of each is the quadrature part of its ip current's fundamental over 20 ns.
-fmax  N = 23, cnt_en high, the input stepped phase-continuously 2.6 / 2.9 / 3.2 / 3.5 GHz; the
-      highest step up to which every complete ckdiv period inside the step is 23 input periods and
-      counter bit 0 changed 11 times (cell 1's cycles in a division with p0 = 1) in every one.
-The block's .ic list is read from its `* .ic:` line.
+The sequence: two divisions of 24, then 66 divisions in 23..26 as MASH 1-1 changes them: a de
+Bruijn walk that holds every ordered pair of ratios (23 <-> 26 both ways included) and a fixed
+pseudo-random tail (random.Random(7)); then two divisions of 24 with cnt_en high (the band
+search's N held at 24) and one of 24 with cnt_en low. Two decks play it, run side by side:
+  p0   p changes at ckdiv's edge (about 20 ps after it, through the bridges)
+  p3   p changes 3 ns after ckdiv's edge (ckdiv through an ideal 3 ns transmission line)
+Figures:
+  ratio_errors       divisions of both decks that came out other than asked (row mmd_ratios)
+  divisions          divisions judged (both decks)
+  delay_ps           ckdiv's rising edge after the rising zero crossing of I that started it
+                     (through fo1), mean over the p0 deck's body
+  delay_spread_ps    max - min over the ratio pairs (N_k-1, N_k) of the mean delay of the edge
+                     ending division k, pairs of both decks taken apart (RV-16, budget 1 ps)
+  delay_spread_all_ps  max - min over every such edge of both decks
+  duty_min_pct, duty_max_pct, high_min_periods, high_max_periods   ckdiv high time (body, p0)
+  power_mw           the mmd's supply plus its 50 uA bias current, times vdd, over the body (p0)
+  power_load_mw      mmd_load's supply
+  cin_ff, cin_load_ff  input capacitance at ip of the mmd and of mmd_load: the quadrature part of
+                     the ip source's current fundamental over 20 ns, per ip node
+  ckc_counts         ckc's falling edges (fo1's rising edges) in each cnt_en-high division of 24,
+                     the least of the two (12 is right: cell 1's cycles)
+  ckc_ok             1 when both divisions count 12 and ckc did not move while cnt_en was low
+  ckc_idle_edges     ckc crossings while cnt_en was low (0.3 ns after it fell excluded)
+The block's .ic line is read from analog/mmd.sp.
 """
 import math
-import re
+import random
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from run import block_ics
+
 VDD_DEFAULT = 1.2
-SEQ = [24, 24, 24, 22, 23, 26, 27, 25, 24]        # N of division k (edge k to k+1), state k
-EN_STATE = 2                                      # cnt_en high during division 2
-F_MAIN = 2.48e9
-F_STEPS = [(2.6e9, 22e-9), (2.9e9, 19e-9), (3.2e9, 17.5e-9), (3.5e9, 16e-9)]
-N_FMAX = 23
-PORTS = "ip in p0 p1 p2 p3 cnt_en ckdiv k0 k1 k2 k3 k4 k5 k6 k7 ibias"
+F_IN = 2.6e9
+AMP = 0.2                     # each side: 0.8 V pp differential
+CM_DROP = 0.27                # common mode vdd - 0.27 V
+T_RESET = 8e-9                # the state machine held in reset until then
+DELAY_P3 = 3e-9
+QUICK_TAIL = 0
+PORTS = "ip in p0 p1 p2 p3 cnt_en ckdiv ckc ibias"
 
 
-def ic_lines(root):
-    """The block's `* .ic: NODE=VALUE ...` line as .ic statements for instance xdut."""
-    text = (root / "analog" / "mmd.sp").read_text()
-    match = re.search(r"^\*\s*\.ic:(.*)$", text, re.M)
-    if not match:
-        return ""
-    pairs = [item.split("=") for item in match.group(1).split()]
-    return ".ic " + " ".join(f"v(xdut.{n})={v}" for n, v in pairs)
+def sequence():
+    """(N, cnt_en) of each state (division)."""
+    walk = [23, 23, 24, 23, 25, 23, 26, 24, 24, 25, 24, 26, 25, 25, 26, 26, 23]   # all 16 pairs
+    rng = random.Random(7)
+    tail = [rng.choice((23, 24, 25, 26)) for _ in range(QUICK_TAIL)]
+    body = walk + tail
+    seq = [(24, 0), (24, 0)] + [(n, 0) for n in body] + [(24, 1), (24, 1), (24, 0)]
+    return seq, 2, 2 + len(body)          # sequence, first and end index of the body
 
 
-def p_bits(n):
-    p = n - 16
-    return [(p >> i) & 1 for i in range(4)]
-
-
-def state_file(seq, en_state):
+def state_file(seq):
     lines = []
     last = len(seq) - 1
-    for s, n in enumerate(seq):
-        bits = p_bits(n) + [1 if s == en_state else 0]
+    for s, (n, en) in enumerate(seq):
+        p = n - 16
+        bits = [(p >> i) & 1 for i in range(4)] + [en]
         outs = " ".join("1s" if b else "0s" for b in bits)
         nxt = min(s + 1, last)
         lines.append(f"{s} {outs} 0 -> {nxt}")
@@ -57,63 +74,50 @@ def state_file(seq, en_state):
     return "\n".join(lines) + "\n"
 
 
-def main_deck(state_path, stop, ic, load_path):
-    return f"""mmd bench, main: ratios, p timing, counter, power, input capacitance at 2.48 GHz
-.include {load_path}
-vdd vdd 0 {{vdd}}
-ib vdd ibias dc 50u
-vip ip 0 sin({{vdd-0.25}} 0.2 {F_MAIN:g})
-vin in 0 sin({{vdd-0.25}} -0.2 {F_MAIN:g})
-xdut vdd 0 {PORTS} mmd
-* the dummy load, on its own supply and copy of the input, biased from the mmd's ibias node
+def deck(tag, state_path, stop, ic, load_path, delayed):
+    if delayed:
+        clock = f"""* ckdiv through an ideal 3 ns line (matched at both ends) before the state machine's bridge
+eck ckb 0 ckdiv 0 1
+rck1 ckb ckt 50
+tck ckt 0 ckl 0 z0=50 td={DELAY_P3:g}
+rck2 ckl 0 50
+aadc [ckl] [ckd] adcc
+.model adcc adc_bridge(in_low={{0.25*vdd}} in_high={{0.25*vdd}} rise_delay=1e-12 fall_delay=1e-12)"""
+    else:
+        clock = """aadc [ckdiv] [ckd] adcc
+.model adcc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)"""
+    load = ""
+    if not delayed:
+        load = f"""* the dummy load on its own supply and copy of the input, biased from the mmd's ibias node
 vddl vddl 0 {{vdd}}
-vqp qp 0 sin({{vdd-0.25}} 0.2 {F_MAIN:g})
-vqn qn 0 sin({{vdd-0.25}} -0.2 {F_MAIN:g})
-xload vddl 0 qp qn ibias mmd_load
-* the logic: p and cnt_en of state k set 2 ns after ckdiv's rising edge k
-aadc [ckdiv] [ckd] adcb
-.model adcb adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1e-12 fall_delay=1e-12)
-vzero zz 0 dc 0
-azz [zz] [zzd] adcb
-ast [zzd] ckd zzd [d0 d1 d2 d3 den] seq
-.model seq d_state(clk_delay=2e-9 reset_delay=1e-12 state_file="{state_path}" reset_state=0)
-adac [d0 d1 d2 d3 den] [p0 p1 p2 p3 cnt_en] dacb
-.model dacb dac_bridge(out_low=0 out_high={{vdd}} t_rise=20e-12 t_fall=20e-12)
-{ic}
-.control
-let tm = tmax
-tran 1p {stop:g} 0 $&tm
-wrdata main.dat v(ckdiv) v(ip)-v(in) i(vdd) v(cnt_en) v(xdut.q1) v(xdut.ck1) i(vip) i(vqp) v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) v(k7)
-echo "main_done = 1"
-.endc
-"""
-
-
-def fmax_deck(stop, ic):
-    expr, t0, ph = [], 0.0, 0.0
-    for f, dur in F_STEPS:
-        expr.append((t0, t0 + dur, f, ph))
-        ph += 2 * math.pi * f * dur
-        t0 += dur
-    phase = "0"
-    for (ta, tb, f, p0) in reversed(expr):
-        phase = f"(time < {tb:.6e} ? ({p0:.9e} + {2 * math.pi * f:.9e}*(time-{ta:.6e})) : {phase})"
-    bits = p_bits(N_FMAX)
-    vp = "\n".join(f"vp{i} p{i} 0 {'{vdd}' if b else 0}" for i, b in enumerate(bits))
-    return f"""mmd bench, fmax: N = {N_FMAX}, counter on, input stepped 2.6 to 3.5 GHz
+vqp qp 0 sin({{vdd-{CM_DROP}}} {AMP} {F_IN:g})
+vqn qn 0 sin({{vdd-{CM_DROP}}} {-AMP} {F_IN:g})
+xload vddl 0 qp qn ibias mmd_load"""
+    saves = "v(ckdiv) v(xdut.fo1) v(ckc) v(cnt_en) i(vdd)" + (" i(vip) i(vqp) i(vddl)" if not delayed else "")
+    return f"""mmd bench, {tag}: ratios 23..26 at 2.6 GHz, p changed {'3 ns after' if delayed else 'at'} ckdiv's edge
 vdd vdd 0 {{vdd}}
-ib vdd ibias dc 50u
-bip ip 0 v = {{vdd-0.25}} + 0.2*sin({phase})
-bin in 0 v = {{vdd-0.25}} - 0.2*sin({phase})
-{vp}
-ven cnt_en 0 {{vdd}}
+vddb vddb 0 {{vdd}}
+ib vddb ibias dc 50u
+vip ip 0 sin({{vdd-{CM_DROP}}} {AMP} {F_IN:g})
+vin in 0 sin({{vdd-{CM_DROP}}} {-AMP} {F_IN:g})
 xdut vdd 0 {PORTS} mmd
+{load}
+* the logic: p and cnt_en of state k from ckdiv's rising edge k
+{clock}
+vrst rst 0 pwl(0 {{vdd}} {T_RESET:g} {{vdd}} {T_RESET + 10e-12:g} 0)
+vzero zz 0 dc 0
+azz [zz rst] [zzd rstd] adcb
+.model adcb adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1e-12 fall_delay=1e-12)
+ast [zzd] ckd rstd [d0 d1 d2 d3 den] seq
+.model seq d_state(clk_delay=5e-12 reset_delay=5e-12 state_file="{state_path}" reset_state=0)
+adac [d0 d1 d2 d3 den] [p0 p1 p2 p3 cnt_en] dacb
+.model dacb dac_bridge(out_low=0 out_high={{vdd}} t_rise=10e-12 t_fall=10e-12)
 {ic}
 .control
-let tm = tmax
-tran 1p {stop:g} 0 $&tm
-wrdata fmax.dat v(ckdiv) v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) v(k7)
-echo "fmax_done = 1"
+save {saves}
+tran 1p {stop:g} 0 {1 / F_IN / 50:g}
+wrdata {tag}.dat {saves}
+echo "{tag}_done = 1"
 .endc
 """
 
@@ -142,11 +146,6 @@ def crossings(t, v, level, rising=True):
     return out
 
 
-def k_at(t, kb, tq, vdd):
-    i = min(range(len(t)), key=lambda j: abs(t[j] - tq))
-    return sum((1 << b) for b in range(8) if kb[b][i] > vdd / 2)
-
-
 def average(t, v, t0, t1):
     acc = 0.0
     for i in range(1, len(t)):
@@ -158,95 +157,97 @@ def average(t, v, t0, t1):
 def cin(t, i_src, f, t0, t1, amp):
     """Capacitance from the quadrature part of a source's current fundamental (source v = amp sin)."""
     w = 2 * math.pi * f
-    ncyc = math.floor((t1 - t0) * f)
-    t1 = t0 + ncyc / f
+    t1 = t0 + math.floor((t1 - t0) * f) / f
     acc = 0.0
     for i in range(1, len(t)):
         if t0 <= t[i - 1] and t[i] <= t1:
             tm = 0.5 * (t[i] + t[i - 1])
             acc += 0.5 * (i_src[i] + i_src[i - 1]) * math.cos(w * tm) * (t[i] - t[i - 1])
-    i_quad = 2 * acc / (t1 - t0)        # amplitude of the cos part of the current into the source
-    return -i_quad / (w * amp)          # the source's current is the negative of the load's
+    i_quad = 2 * acc / (t1 - t0)
+    return -i_quad / (w * amp)
+
+
+def judge(seq, rise):
+    """Ratio errors over divisions 1..len(seq)-1 (division k from edge k = rise[k-1] to rise[k])."""
+    tin = 1 / F_IN
+    errors, judged = 0, 0
+    for k in range(1, len(seq)):
+        judged += 1
+        if k >= len(rise) or abs((rise[k] - rise[k - 1]) / tin - seq[k][0]) > 0.05:
+            errors += 1
+    return errors, judged
 
 
 def run(ctx):
     vdd = ctx.vdd or VDD_DEFAULT
-    ic = ic_lines(ctx.root)
-    figures = {}
-    tin = 1 / F_MAIN
-
-    # --- main deck -------------------------------------------------------------------------
+    ic = block_ics("mmd", "xdut")
+    tin = 1 / F_IN
+    seq, lo, hi = sequence()
     spath = ctx.dir / "mmd_seq.txt"
-    spath.write_text(state_file(SEQ, EN_STATE))
-    stop = 3e-9 + (sum(SEQ) + 4) * tin
-    ctx.ngspice(main_deck(spath.name, stop, ic, ctx.root / "analog" / "mmd_load.sp"), "mmd_main")
-    t, (ck, vd, ivdd, en, q1, ck1, iip, iqp, *kb) = read(ctx.dir / "main.dat")
-    rise = crossings(t, ck, vdd / 2, True)
-    fall = crossings(t, ck, vdd / 2, False)
-    # edge k (k = 1, 2, ...) is rise[k-1]; division k runs from edge k to k+1 under state k
-    if len(rise) < len(SEQ):
-        raise RuntimeError(f"ckdiv rose {len(rise)} times, {len(SEQ)} wanted")
-    ratio = {k: (rise[k] - rise[k - 1]) / tin for k in range(1, len(SEQ)) if k < len(rise)}
-    by_n = {}
-    for k in range(2, len(SEQ)):
-        by_n.setdefault(SEQ[k], []).append(ratio[k])
-    for n in (22, 23, 24, 25, 26, 27):
-        figures[f"ratio_{n}"] = round(sum(by_n[n]) / len(by_n[n]), 3)
-    figures["seq_ok"] = 1 if all(abs(ratio[k] - SEQ[k]) < 0.05 for k in range(2, len(SEQ))) else 0
-    # p went 23 -> 26 2 ns after edge 5: division 5 must be 26 and division 4 23
-    figures["p_change_ok"] = 1 if abs(ratio[4] - 23) < 0.05 and abs(ratio[5] - 26) < 0.05 else 0
-    # duty over division 8 (N = 24) and over division 3 (N = 22)
-    def duty(k):
-        f1 = [x for x in fall if rise[k - 1] < x < rise[k]][0]
-        return 100 * (f1 - rise[k - 1]) / (rise[k] - rise[k - 1])
-    figures["duty_pct"] = round(duty(8), 2)
-    figures["duty22_pct"] = round(duty(3), 2)
-    # delay: input edge (ip - in falling: ck1 rises) -> ck1 -> Fo1 -> ckdiv rising
-    q1r = crossings(t, q1, vdd / 2, True)
-    ck1r = crossings(t, ck1, vdd / 2, True)
-    inf = crossings(t, vd, 0.0, False)
-    delays = []
-    for r in rise[2:]:
-        a = max(x for x in q1r if x < r)
-        b = max(x for x in ck1r if x < a)
-        c = max(x for x in inf if x < b)
-        delays.append(r - c)
-    figures["tdelay_ns"] = round(delays[-1] * 1e9, 4)
-    # edge shift: spread of that delay over edges 3..9 (N = 22..27, cnt_en on and off)
-    figures["edge_shift_ps"] = round((max(delays) - min(delays)) * 1e12, 2)
-    # power: division 8 (counter idle) and division 2 (counter running)
-    figures["power_mw"] = round(-average(t, ivdd, rise[7], rise[8]) * vdd * 1e3 + 50e-6 * vdd * 1e3, 4)
-    figures["power_count_mw"] = round(-average(t, ivdd, rise[1], rise[2]) * vdd * 1e3 + 50e-6 * vdd * 1e3, 4)
-    # counter over the cnt_en window (division 2, N = 24: 12 cycles of cell 1)
-    en_r = crossings(t, en, vdd / 2, True)[0]
-    en_f = crossings(t, en, vdd / 2, False)[0]
-    k0, k1 = k_at(t, kb, en_r - 0.2e-9, vdd), k_at(t, kb, en_f + 1.5e-9, vdd)
-    counted = (k1 - k0) % 256
-    figures["count"] = counted
-    figures["count_ok"] = 1 if counted == 12 else 0
-    # input capacitance, mmd and load, over 20 ns from division 3 on
-    t0 = rise[2]
-    figures["cin_ff"] = round(cin(t, iip, F_MAIN, t0, t0 + 20e-9, 0.2) * 1e15, 2)
-    figures["cin_load_ff"] = round(cin(t, iqp, F_MAIN, t0, t0 + 20e-9, 0.2) * 1e15, 2)
-    figures["cin_match_pct"] = round(100 * (figures["cin_load_ff"] / figures["cin_ff"] - 1), 2)
+    spath.write_text(state_file(seq))
+    stop = T_RESET + 2e-9 + (sum(n for n, _ in seq) + 1) * tin
+    load_path = ctx.root / "analog" / "mmd_load.sp"
+    decks = [("p0", deck("p0", spath.name, stop, ic, load_path, False)),
+             ("p3", deck("p3", spath.name, stop + DELAY_P3, ic, load_path, True))]
+    with ThreadPoolExecutor(max_workers=2) as pool:           # two ngspice at most
+        list(pool.map(lambda d: ctx.ngspice(d[1], f"mmd_{d[0]}"), decks))
 
-    # --- fmax deck --------------------------------------------------------------------------
-    stop = sum(d for _, d in F_STEPS)
-    ctx.ngspice(fmax_deck(stop, ic), "mmd_fmax")
-    t, (ck, *kb) = read(ctx.dir / "fmax.dat")
-    rise = crossings(t, ck, vdd / 2, True)
-    fmax, t0, good = 0.0, 0.0, True
-    for f, dur in F_STEPS:
-        inside = [(a, b) for a, b in zip(rise, rise[1:]) if max(t0, 4e-9) <= a and b <= t0 + dur]
-        t0 += dur
-        ok = bool(inside) and all(abs((b - a) * f - N_FMAX) < 0.05 for a, b in inside)
-        # the counter: bit 0 must change 11 times a division (cell 1's cycles with p0 = 1); the
-        # upper bits ripple at any time while it runs, so a sampled k proves nothing here
-        k0e = crossings(t, kb[0], vdd / 2, True) + crossings(t, kb[0], vdd / 2, False)
-        ok = ok and all(sum(1 for x in k0e if a <= x < b) == 11 for a, b in inside)
-        if good and ok:
-            fmax = f
-        else:
-            good = False
-    figures["fmax_ghz"] = round(fmax / 1e9, 3)
+    figures = {"ratio_errors": 0, "divisions": 0}
+    by_pair, all_delays = {}, []
+    for tag, _ in decks:
+        t, cols = read(ctx.dir / f"{tag}.dat")
+        ck, fo1, ckc, en, ivdd = cols[:5]
+        shift = DELAY_P3 if tag == "p3" else 0.0
+        rise = [x for x in crossings(t, ck, vdd / 2, True) if x - shift > T_RESET + 20e-12]
+        fall = crossings(t, ck, vdd / 2, False)
+        errors, judged = judge(seq, rise)
+        figures["ratio_errors"] += errors
+        figures["divisions"] += judged
+        # delay of the edge ending division k (rise[k]) from the I edge that started it
+        fo1r = crossings(t, fo1, vdd / 2, True)
+        delays = {}
+        for k in range(lo, min(hi, len(rise) - 1)):
+            r = rise[k]
+            a = max(x for x in fo1r if x < r)
+            t_i = math.floor(a / tin) * tin          # I's rising zero crossings are at n / F_IN
+            delays[k] = r - t_i
+            by_pair.setdefault((tag, seq[k - 1][0], seq[k][0]), []).append(r - t_i)
+            all_delays.append(r - t_i)
+        if tag != "p0":
+            continue
+        figures["delay_ps"] = round(1e12 * sum(delays.values()) / len(delays), 2)
+        duty, high = [], []
+        for k in range(lo, min(hi, len(rise) - 1)):
+            f1 = [x for x in fall if rise[k - 1] < x < rise[k]]
+            if len(f1) != 1:
+                raise RuntimeError(f"mmd: division {k}: {len(f1)} falling edges of ckdiv")
+            high.append((f1[0] - rise[k - 1]) / tin)
+            duty.append(100 * (f1[0] - rise[k - 1]) / (rise[k] - rise[k - 1]))
+        figures["duty_min_pct"] = round(min(duty), 2)
+        figures["duty_max_pct"] = round(max(duty), 2)
+        figures["high_min_periods"] = round(min(high), 3)
+        figures["high_max_periods"] = round(max(high), 3)
+        t0, t1 = rise[lo - 1], rise[hi - 1]
+        figures["power_mw"] = round((-average(t, ivdd, t0, t1) + 50e-6) * vdd * 1e3, 4)
+        iip, iqp = cols[5], cols[6]
+        ta = rise[lo]
+        figures["cin_ff"] = round(cin(t, iip, F_IN, ta, ta + 20e-9, AMP) * 1e15, 2)
+        figures["cin_load_ff"] = round(cin(t, iqp, F_IN, ta, ta + 20e-9, AMP) * 1e15, 2)
+        # ckc: falling edges in the two cnt_en-high divisions; none while cnt_en is low
+        ckc_f = crossings(t, ckc, vdd / 2, False)
+        ckc_all = sorted(ckc_f + crossings(t, ckc, vdd / 2, True))
+        counts = [sum(1 for x in ckc_f if rise[k - 1] <= x < rise[k]) for k in (hi, hi + 1)]
+        en_r = crossings(t, en, vdd / 2, True)
+        en_f = crossings(t, en, vdd / 2, False)
+        if len(en_r) != 1 or len(en_f) != 1:
+            raise RuntimeError(f"mmd: cnt_en rose {len(en_r)} and fell {len(en_f)} times, 1 wanted")
+        idle = sum(1 for x in ckc_all if x < en_r[0] or x > en_f[0] + 0.3e-9)
+        figures["ckc_counts"] = min(counts)
+        figures["ckc_idle_edges"] = idle
+        figures["ckc_ok"] = 1 if counts == [12, 12] and idle == 0 else 0
+        figures["power_load_mw"] = round(-average(t, cols[7], t0, t1) * vdd * 1e3, 4)
+    means = [sum(v) / len(v) for v in by_pair.values()]
+    figures["delay_spread_ps"] = round(1e12 * (max(means) - min(means)), 3)
+    figures["delay_spread_all_ps"] = round(1e12 * (max(all_delays) - min(all_delays)), 3)
+    figures["pairs"] = len(by_pair)
     return figures

@@ -44,7 +44,7 @@ LEADS = [k * STEP for k in range(19)]     # 0 .. 9 ns
 EDGES_STOP = 10e-9            # edges deck: start-up allowance before two ckdiv periods
 CLK_HIGH = 5e-9               # clk's high time
 LEAD_TOL = 2e-12              # measured lead against the planned one
-PORTS = "ip in p0 p1 p2 p3 cnt_en ckdiv k0 k1 k2 k3 k4 k5 k6 k7 ibias"
+PORTS = "ip in p0 p1 p2 p3 cnt_en ckdiv ckc ibias"
 
 
 def circuit(ic, clk_source):

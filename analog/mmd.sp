@@ -7,15 +7,15 @@
 * Vaucher chain of four divide-by-2/3 cells, each  Q <= NOR(Q, M & p),  Mb <= NAND(Q, modin),
 * M = NOT Mb, modin of cell i = M of cell i+1, modin of cell 4 = 1:
 *   cell 1  CML, four latches with rppd loads and rppd tails, clocked by I:
-*           Q1 <= NOR(Q1, S),  S <= Q1 & M2 & p0  (S is cell 1's M & p0, registered; cell 1's own
-*           modout is not needed). The NOR inputs are single-ended against vref, the common mode
+*           Q1 <= NOR(Q1, S) at I's rising edges,  S <= NOT Q1 & M2 & p0 & NOT S at its falling
+*           edges (S holds Q1 low one period more, once a division; cell 1's modout is not needed). The NOR inputs are single-ended against vref, the common mode
 *           of Q1; M2 enters as Mb2 straight from cell 2 (CMOS levels), p0 gates the vref branch.
-*   CML to CMOS: NMOS pair on Q1 with a PMOS mirror and an inverter: fo1, Q1 rail to rail.
+*   CML to CMOS: NMOS pair on Q1 (AC-coupled) with a resistor load and an inverter: fo1.
 *   cells 2-4  TSPC flops (9-device true single-phase flop, ratioless: every node is driven by a
 *           complementary network or held, so levels do not depend on W/L ratios), the logic in the
 *           first stage; the two flops of a cell share the foot of their second stage.
-* ckdiv: zr <= NOT(Q4 | Q3 & M4) on fo1's rising edge, ckdiv = NOT zr: high for 12 periods of I,
-* rising edge = I edge -> cell 1 -> fo1 -> retiming flop -> inverter, whatever p.
+* ckdiv: zr <= NOT(Q4 | Q3 & M4) on fo1's rising edge (from its own inverter, fr1), ckdiv = NOT zr:
+* high for 12 periods of I; rising edge = I edge -> cell 1 -> fr1 -> retiming flop -> inverter.
 * ckc = NAND(fo1, cnt_en): idles high while cnt_en is low; cell 1's cycles (f_DCO/4 at N = 24).
 * No initial condition: the vref inputs make cell 1 asymmetric, so it starts from its operating
 * point (an .ic on Q1 charged the converter's couplings unevenly, 100 ns to settle).
@@ -40,10 +40,12 @@ xcgn bn gn cap_cmim w=8u l=8u
 * 20 kOhm rhigh feeds from vb (corner far below 1 GHz)
 xrgp vb gp vss rhigh w=0.5u l=8u
 xrgn vb gn vss rhigh w=0.5u l=8u
-* vb about 0.75 vdd from an rhigh divider (a ratio): the clock pairs' and the converter's gate bias,
-* leaving about 0.2 V on the tails at the clock's crossing
+* vb about 0.75 vdd from an rhigh divider (a ratio): the clock pairs' gate bias, leaving about
+* 0.2 V on the tails at the clock's crossing; vc below it, the converter's gate bias
 xrv3 vdd vb vss rhigh w=0.5u l=2.1u
-xrv4 vb vss vss rhigh w=0.5u l=6.5u
+xrv4 vb vc vss rhigh w=0.5u l=1.2u
+xrv5 vc vss vss rhigh w=0.5u l=5.3u
+xcvc vc vss cap_cmim w=8u l=8u
 xcvb vb vss cap_cmim w=8u l=8u
 
 * --- cell 1, CML (clock gp high: slaves track; gn high: masters track) --------------------------
@@ -71,12 +73,14 @@ xqs1 q1p q1n hqs vss sg13_lv_nmos w=4u l=0.13u
 xqs2 q1n q1p hqs vss sg13_lv_nmos w=4u l=0.13u
 xrqp vdd q1p vss rppd w=1u l=5.6u
 xrqn vdd q1n vss rppd w=1u l=5.6u
-* master of S: sx = NOR(Q1n, Mb2) = Q1 & M2 while p0 = 1; p0 = 0 cuts the vref side (S = 0)
-xtsm ssm ibias vss vss sg13_lv_nmos w=12u l=0.5u
-xsmt dsm gn ssm vss sg13_lv_nmos w=4u l=0.13u
-xsmh hsm gp ssm vss sg13_lv_nmos w=4u l=0.13u
-xsma sx q1n dsm vss sg13_lv_nmos w=4u l=0.13u
+* master of S, on ck's falling edges (tracks while gp is high): sx = NOR(Q1, Mb2, S) = NOT Q1 &
+* M2 & NOT S while p0 = 1; p0 = 0 cuts the vref side (S = 0). Read half a period after Q1 fell,
+* M2 (through fo1 and cell 2) has 1.5 periods of I to arrive; NOT S keeps S to one period
+xsmt dsm gp ssm vss sg13_lv_nmos w=4u l=0.13u
+xsmh hsm gn ssm vss sg13_lv_nmos w=4u l=0.13u
+xsma sx q1p dsm vss sg13_lv_nmos w=4u l=0.13u
 xsmb sx mb2 dsm vss sg13_lv_nmos w=4u l=0.13u
+xsmc sx sp dsm vss sg13_lv_nmos w=4u l=0.13u
 xsmr sy vref sr vss sg13_lv_nmos w=4u l=0.13u
 * p0 switch: 4u, a few mV in series with the reference side
 xsmp sr p0 dsm vss sg13_lv_nmos w=4u l=0.13u
@@ -84,10 +88,11 @@ xsm1 sx sy hsm vss sg13_lv_nmos w=4u l=0.13u
 xsm2 sy sx hsm vss sg13_lv_nmos w=4u l=0.13u
 xrsx vdd sx vss rppd w=1u l=5.6u
 xrsy vdd sy vss rppd w=1u l=5.6u
-* slave of S: sp = sx sampled
+xtsm ssm ibias vss vss sg13_lv_nmos w=12u l=0.5u
+* slave of S: sp = sx sampled at ck's falling edge (tracks while gn is high)
 xtss sss ibias vss vss sg13_lv_nmos w=12u l=0.5u
-xsst dss gp sss vss sg13_lv_nmos w=4u l=0.13u
-xssh hss gn sss vss sg13_lv_nmos w=4u l=0.13u
+xsst dss gn sss vss sg13_lv_nmos w=4u l=0.13u
+xssh hss gp sss vss sg13_lv_nmos w=4u l=0.13u
 xssa sn sx dss vss sg13_lv_nmos w=4u l=0.13u
 xssb sp sy dss vss sg13_lv_nmos w=4u l=0.13u
 xss1 sp sn hss vss sg13_lv_nmos w=4u l=0.13u
@@ -99,44 +104,55 @@ xrv1 q1p vref vss rhigh w=0.5u l=15u
 xrv2 q1n vref vss rhigh w=0.5u l=15u
 xcv vref vss cap_cmim w=10u l=10u
 
-* --- CML to CMOS: o = NOT Q1 (pair, PMOS mirror), fo1 = NOT o --------------------------------
-* Q1 is coupled onto the pair's gates, biased at the diode's gate (about 0.56 V), so that o falls to
-* about 0.3 V (a pair on Q1's own levels stops 0.6 V above vss). 18u x 18u cap_cmim (about 0.5 pF) and 0.2 MOhm rhigh: 100 ns,
+* --- CML to CMOS: o = NOT Q1 (pair, resistor load), fo1 = NOT o --------------------------------
+* Q1 is coupled onto the pair's gates, biased at vc (about 0.6 vdd), so that o falls to about 0.3 V
+* (a pair on Q1's own levels stops 0.6 V above vss; at the diode's 0.56 V the pair was too weak at
+* ss and fo1's edges moved by up to a period after cell 1's swallow). 18u x 18u cap_cmim (about 0.5 pF) and 0.2 MOhm rhigh: 100 ns,
 * ten divisions, so the offset that Q1's duty (11/23 to 13/26) leaves is averaged over them
 xccp q1p cgp cap_cmim w=18u l=18u
 xccn q1n cgn cap_cmim w=18u l=18u
-xrcp ibias cgp vss rhigh w=0.5u l=75u
-xrcn ibias cgn vss rhigh w=0.5u l=75u
-* tail rppd about 0.15 mA; mirror 2u/0.13u pulls o up within about 50 ps
-xrct ct vss vss rppd w=1u l=6u
-xca da cgn ct vss sg13_lv_nmos w=2u l=0.13u
-xcb o cgp ct vss sg13_lv_nmos w=2u l=0.13u
-xcm1 da da vdd vdd sg13_lv_pmos w=2u l=0.13u
-xcm2 o da vdd vdd sg13_lv_pmos w=2u l=0.13u
-* inverter: drives cell 2's clock, the retiming flop and the ckc gate (about 20 fF)
-xfp fo1 o vdd vdd sg13_lv_pmos w=3u l=0.13u
-xfn fo1 o vss vss sg13_lv_nmos w=1.5u l=0.13u
+xrcp vc cgp vss rhigh w=0.5u l=75u
+xrcn vc cgn vss rhigh w=0.5u l=75u
+* tail 0.35 mA (7 x the diode); pair 8u (low Vgs: o falls to the tail node, near 0.3 V at ss); o's load a 3 kOhm rppd (RC about 50 ps, settled within a
+* period: with 6 kOhm o fell 13 ps late after a swallow at ss): o swings from vdd to
+* near the tail node. No PMOS mirror: its diode node recovered slowly, and after cell 1's swallow
+* (Q1 low for two periods) o fell 31 ps late at ss (a ratio-dependent ckdiv delay)
+xct ct ibias vss vss sg13_lv_nmos w=14u l=0.5u
+xca vdd cgn ct vss sg13_lv_nmos w=8u l=0.13u
+xcb o cgp ct vss sg13_lv_nmos w=8u l=0.13u
+xrco vdd o vss rppd w=1u l=10.5u
+* inverter: drives cell 2's clock and the ckc gate (about 20 fF)
+xfp fo1 o vdd vdd sg13_lv_pmos w=4u l=0.13u
+xfn fo1 o vss vss sg13_lv_nmos w=2u l=0.13u
+* the retiming flop's own clock inverter, so that ckdiv's edge does not see the state-dependent
+* clock load of cell 2 (with one shared inverter ckdiv's delay moved 7 ps with the ratio pair)
+xtp fr1 o vdd vdd sg13_lv_pmos w=2u l=0.13u
+xtn fr1 o vss vss sg13_lv_nmos w=1u l=0.13u
 
 * --- cells 2-4, TSPC ------------------------------------------------------------------------
 * cell 2 on fo1 (1.3 GHz): Q2 <= NOR(Q2, M2 & p1), Mb2 <= NAND(Q2, M3)
 xc2q vdd vss fo1 q2 m2 p1 f2 q2 mmd_aoi
 xc2m vdd vss fo1 q2 m3 f2 mb2 mmd_nand
-xc2f f2 fo1 vss vss sg13_lv_nmos w=1u l=0.13u
+xc2f f2 fo1 vss vss sg13_lv_nmos w=1.5u l=0.13u
 xc2i vdd vss mb2 m2 mmd_inv
 * cell 3 on Q2: Q3 <= NOR(Q3, M3 & p2), Mb3 <= NAND(Q3, M4)
 xc3q vdd vss q2 q3 m3 p2 f3 q3 mmd_aoi
 xc3m vdd vss q2 q3 m4 f3 mb3 mmd_nand
-xc3f f3 q2 vss vss sg13_lv_nmos w=1u l=0.13u
+xc3f f3 q2 vss vss sg13_lv_nmos w=1.5u l=0.13u
 xc3i vdd vss mb3 m3 mmd_inv
 * cell 4 on Q3, modin = 1: Q4 <= NOR(Q4, M4 & p3), Mb4 <= NOT Q4
 xc4q vdd vss q3 q4 m4 p3 f4 q4 mmd_aoi
 xc4m vdd vss q3 q4 f4 mb4 mmd_tinv
-xc4f f4 q3 vss vss sg13_lv_nmos w=1u l=0.13u
-xc4i vdd vss mb4 m4 mmd_inv
+xc4f f4 q3 vss vss sg13_lv_nmos w=1.5u l=0.13u
+* M4 also ends the glitch the retiming flop must ride out: a stronger inverter
+xc4p m4 mb4 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xc4n m4 mb4 vss vss sg13_lv_nmos w=1.2u l=0.13u
 
 * --- ckdiv: zr <= NOT(Q4 | Q3 & M4) on fo1, two input periods after Q4 changed ------------------
-xrt vdd vss fo1 q4 q3 m4 fr zr mmd_aoi
-xrtf fr fo1 vss vss sg13_lv_nmos w=1u l=0.13u
+* stage 1's PMOS 2.5u: x must recover within half a period at ss from the glitch of Q3 & M4 at
+* cell 4's swallow edge (Q3 rises before M4 falls), 1.45 periods after fo1 rose
+xrt vdd vss fr1 q4 q3 m4 fr zr mmd_aoi wp=2.5u
+xrtf fr fr1 vss vss sg13_lv_nmos w=1.5u l=0.13u
 * output inverter: drives the sampler's data input and the loop's bridge
 xop ckdiv zr vdd vdd sg13_lv_pmos w=2u l=0.13u
 xon ckdiv zr vss vss sg13_lv_nmos w=1u l=0.13u
@@ -153,14 +169,14 @@ xkn2 kn cnt_en vss vss sg13_lv_nmos w=0.8u l=0.13u
 * stage 2 precharges y while ck is low and pulls it down through x while ck is high;
 * stage 3 drives z = NOT y while ck is high and holds it while ck is low.
 * AOI flop: f = a | b & c. 12 devices.
-.subckt mmd_aoi vdd vss ck a b c f z
-* stage 1: PMOS 1u (three in series), NMOS 0.5u; the clocked PMOS next to x, so that no charge
+.subckt mmd_aoi vdd vss ck a b c f z wp=1u
+* stage 1: PMOS wp (three in series), NMOS 0.5u; the clocked PMOS next to x, so that no charge
 * of the gate's inner nodes reaches x while ck is high (with it on top, M falling while ck was
 * high raised x and Q4 rose mid-cycle)
-xpa n0 a vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpb n1 b n0 vdd sg13_lv_pmos w=1u l=0.13u
-xpc n1 c n0 vdd sg13_lv_pmos w=1u l=0.13u
-xp0 x ck n1 vdd sg13_lv_pmos w=1u l=0.13u
+xpa n0 a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpb n1 b n0 vdd sg13_lv_pmos w={wp} l=0.13u
+xpc n1 c n0 vdd sg13_lv_pmos w={wp} l=0.13u
+xp0 x ck n1 vdd sg13_lv_pmos w={wp} l=0.13u
 xna x a vss vss sg13_lv_nmos w=0.5u l=0.13u
 xnb x b n2 vss sg13_lv_nmos w=0.7u l=0.13u
 xnc n2 c vss vss sg13_lv_nmos w=0.7u l=0.13u
@@ -188,13 +204,15 @@ xs vdd vss ck x f z mmd_s23
 
 * Stages 2 and 3 of the TSPC flop; f is the foot of stage 2 (its clocked NMOS outside). 5 devices.
 .subckt mmd_s23 vdd vss ck x f z
-* stage 2: precharge 0.6u, evaluate 0.7u over the shared 1u foot: y falls in about 30 ps
-xp2 y ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xn2 y x f vss sg13_lv_nmos w=0.7u l=0.13u
-* stage 3: z rises through 1u PMOS, falls through two 0.7u NMOS; drives about 10 fF
-xp3 z y vdd vdd sg13_lv_pmos w=1u l=0.13u
-xn3 z ck n3 vss sg13_lv_nmos w=0.7u l=0.13u
-xn4 n3 y vss vss sg13_lv_nmos w=0.7u l=0.13u
+* stage 2: precharge 0.8u, evaluate 1u over the shared foot: y falls in about 30 ps
+xp2 y ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xn2 y x f vss sg13_lv_nmos w=1u l=0.13u
+* stage 3: z rises through 2u PMOS, falls through two 1.2u NMOS; Q2 and Q3 clock the next cell
+* (about 20 fF): at ss the chain fo1 -> Q2 -> Q3 -> M4 must settle within 2 periods of I, before
+* the retiming edge (with 1u drivers it took 1.5 periods and the retimer read a glitch of Q3 & M4)
+xp3 z y vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn3 z ck n3 vss sg13_lv_nmos w=1.2u l=0.13u
+xn4 n3 y vss vss sg13_lv_nmos w=1.2u l=0.13u
 .ends mmd_s23
 
 * Inverter. 2 devices.

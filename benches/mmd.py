@@ -9,10 +9,11 @@ logic: at ckdiv's rising edge k it sets p (and cnt_en) of state k, which rules T
 BEGINS AT EDGE k. Every XSPICE bridge and the state machine have 10 ps or less of delay; the state
 machine is held in reset for the first 8 ns (start-up), so edge 1 is the first after that.
 
-The sequence: two divisions of 24, then 66 divisions in 23..26 as MASH 1-1 changes them: a de
+The sequence: two divisions of 24, then 32 divisions in 23..26 as MASH 1-1 changes them: a de
 Bruijn walk that holds every ordered pair of ratios (23 <-> 26 both ways included) and a fixed
 pseudo-random tail (random.Random(7)); then two divisions of 24 with cnt_en high (the band
-search's N held at 24) and one of 24 with cnt_en low. Two decks play it, run side by side:
+search's N held at 24) and one of 24 with cnt_en low. Two decks play it (36 divisions judged in
+each, 72 in all), run side by side:
   p0   p changes at ckdiv's edge (about 20 ps after it, through the bridges)
   p3   p changes 3 ns after ckdiv's edge (ckdiv through an ideal 3 ns transmission line)
 Figures:
@@ -28,7 +29,7 @@ Figures:
   power_load_mw      mmd_load's supply
   cin_ff, cin_load_ff  input capacitance at ip of the mmd and of mmd_load: the quadrature part of
                      the ip source's current fundamental over 20 ns, per ip node
-  ckc_counts         ckc's falling edges (fo1's rising edges) in each cnt_en-high division of 24,
+  ckc_counts         ckc's rising edges (fo1's falling edges) in each cnt_en-high division of 24,
                      the least of the two (12 is right: cell 1's cycles)
   ckc_ok             1 when both divisions count 12 and ckc did not move while cnt_en was low
   ckc_idle_edges     ckc crossings while cnt_en was low (0.3 ns after it fell excluded)
@@ -47,7 +48,7 @@ AMP = 0.2                     # each side: 0.8 V pp differential
 CM_DROP = 0.27                # common mode vdd - 0.27 V
 T_RESET = 8e-9                # the state machine held in reset until then
 DELAY_P3 = 3e-9
-QUICK_TAIL = 0
+TAIL = 15                     # pseudo-random divisions after the de Bruijn walk, per deck
 PORTS = "ip in p0 p1 p2 p3 cnt_en ckdiv ckc ibias"
 
 
@@ -55,7 +56,7 @@ def sequence():
     """(N, cnt_en) of each state (division)."""
     walk = [23, 23, 24, 23, 25, 23, 26, 24, 24, 25, 24, 26, 25, 25, 26, 26, 23]   # all 16 pairs
     rng = random.Random(7)
-    tail = [rng.choice((23, 24, 25, 26)) for _ in range(QUICK_TAIL)]
+    tail = [rng.choice((23, 24, 25, 26)) for _ in range(TAIL)]
     body = walk + tail
     seq = [(24, 0), (24, 0)] + [(n, 0) for n in body] + [(24, 1), (24, 1), (24, 0)]
     return seq, 2, 2 + len(body)          # sequence, first and end index of the body
@@ -112,6 +113,9 @@ ast [zzd] ckd rstd [d0 d1 d2 d3 den] seq
 .model seq d_state(clk_delay=5e-12 reset_delay=5e-12 state_file="{state_path}" reset_state=0)
 adac [d0 d1 d2 d3 den] [p0 p1 p2 p3 cnt_en] dacb
 .model dacb dac_bridge(out_low=0 out_high={{vdd}} t_rise=10e-12 t_fall=10e-12)
+* 1 GOhm from every node to ground: the TSPC cells' dynamic nodes float in the operating point,
+* which failed at ss without it (1 nA moves a 5 fF node 0.4 mV in 2 ns)
+.option rshunt=1e9
 {ic}
 .control
 save {saves}
@@ -234,9 +238,9 @@ def run(ctx):
         figures["cin_ff"] = round(cin(t, iip, F_IN, ta, ta + 20e-9, AMP) * 1e15, 2)
         figures["cin_load_ff"] = round(cin(t, iqp, F_IN, ta, ta + 20e-9, AMP) * 1e15, 2)
         # ckc: falling edges in the two cnt_en-high divisions; none while cnt_en is low
-        ckc_f = crossings(t, ckc, vdd / 2, False)
-        ckc_all = sorted(ckc_f + crossings(t, ckc, vdd / 2, True))
-        counts = [sum(1 for x in ckc_f if rise[k - 1] <= x < rise[k]) for k in (hi, hi + 1)]
+        ckc_r = crossings(t, ckc, vdd / 2, True)
+        ckc_all = sorted(ckc_r + crossings(t, ckc, vdd / 2, False))
+        counts = [sum(1 for x in ckc_r if rise[k - 1] <= x < rise[k]) for k in (hi, hi + 1)]
         en_r = crossings(t, en, vdd / 2, True)
         en_f = crossings(t, en, vdd / 2, False)
         if len(en_r) != 1 or len(en_f) != 1:

@@ -3,13 +3,14 @@
 * I (ip/in: the quad's CML buffer, about 0.8-1.0 V pp differential, common mode vdd - 0.27 V) drives
 * a 3-device CML buffer (pair and tail, rppd loads: the only devices on ip/in; analog/mmd_load.sp
 * copies it for Q). The buffer's output is coupled through cap_cmim onto the clock pairs of cell 1,
-* biased at the ibias diode's gate voltage, so that two-level CML fits in 1.14 V.
+* biased at vb (0.75 vdd), so that two-level CML fits in 1.14 V.
 * Vaucher chain of four divide-by-2/3 cells, each  Q <= NOR(Q, M & p),  Mb <= NAND(Q, modin),
 * M = NOT Mb, modin of cell i = M of cell i+1, modin of cell 4 = 1:
-*   cell 1  CML, four latches with rppd loads and rppd tails, clocked by I:
+*   cell 1  CML, four latches with rppd loads and tails mirrored from ibias, clocked by I:
 *           Q1 <= NOR(Q1, S) at I's rising edges,  S <= NOT Q1 & M2 & p0 & NOT S at its falling
-*           edges (S holds Q1 low one period more, once a division; cell 1's modout is not needed). The NOR inputs are single-ended against vref, the common mode
-*           of Q1; M2 enters as Mb2 straight from cell 2 (CMOS levels), p0 gates the vref branch.
+*           edges (S holds Q1 low one period more, once a division; cell 1's modout is not
+*           needed). The NOR inputs are single-ended against vref, the common mode of Q1; M2
+*           enters as Mb2 straight from cell 2 (CMOS levels); p0 gates the vref branch.
 *   CML to CMOS: NMOS pair on Q1 (AC-coupled) with a resistor load and an inverter: fo1.
 *   cells 2-4  TSPC flops (9-device true single-phase flop, ratioless: every node is driven by a
 *           complementary network or held, so levels do not depend on W/L ratios), the logic in the
@@ -21,7 +22,7 @@
 * point (an .ic on Q1 charged the converter's couplings unevenly, 100 ns to settle).
 .subckt mmd vdd vss ip in p0 p1 p2 p3 cnt_en ckdiv ckc ibias
 * --- bias ---------------------------------------------------------------------------------------
-* diode: 50 uA at W/L 2u/0.5u; its gate (about 0.5 V) also biases cell 1's clock pairs
+* diode: 50 uA at W/L 2u/0.5u; its gate sets every tail
 xmb ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u
 * holds the diode's gate against the clock fed back through the rhigh feeds
 xcdec ibias vss cap_cmim w=8u l=8u
@@ -34,7 +35,7 @@ xbi1 bn ip bt vss sg13_lv_nmos w=4u l=0.13u
 xbi2 bp in bt vss sg13_lv_nmos w=4u l=0.13u
 xrb1 vdd bp vss rppd w=1u l=4.2u
 xrb2 vdd bn vss rppd w=1u l=4.2u
-* coupling onto the clock pairs: 8u x 8u cap_cmim (about 100 fF) against about 15 fF of gates;
+* coupling onto the clock pairs: 8u x 8u cap_cmim (about 100 fF) against about 25 fF of gates
 xcgp bp gp cap_cmim w=8u l=8u
 xcgn bn gn cap_cmim w=8u l=8u
 * 20 kOhm rhigh feeds from vb (corner far below 1 GHz)
@@ -48,7 +49,7 @@ xrv5 vc vss vss rhigh w=0.5u l=5.3u
 xcvc vc vss cap_cmim w=8u l=8u
 xcvb vb vss cap_cmim w=8u l=8u
 
-* --- cell 1, CML (clock gp high: slaves track; gn high: masters track) --------------------------
+* --- cell 1, CML (gp high: Q1's slave and S's master track; gn high: the other two) ------
 * latch tails 0.3 mA (6 x the diode); loads about 1.5 kOhm, 0.45 V swing; data, hold and clock
 * pairs 4u: gm R about 1.8 at the crossing (1.5u gave 0.8: no regeneration)
 * master of Q1: mx = NOR(Q1, S) against vref

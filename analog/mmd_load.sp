@@ -1,6 +1,6 @@
 * mmd_load: the dummy load on Q, an exact copy of the mmd's input buffer (analog/mmd.sp), so that
 * I and Q see the same load: pair, tail and rppd loads, and the buffer's own load, the two
-* cap_cmim couplings onto cell 1's clock pairs, here as one equal cap_cmim a side.
+* cap_cmim couplings onto cell 1's clock pairs, here as one cap_cmim a side.
 * ibias takes the mmd's ibias node (the gate of its 50 uA diode) as a gate voltage: no diode here,
 * no current drawn from the pin. It burns the copied tail, 0.4 mA (0.48 mW at 1.2 V). 3 kit MOS.
 .subckt mmd_load vdd vss ip in ibias
@@ -11,8 +11,9 @@ xbi1 bn ip bt vss sg13_lv_nmos w=4u l=0.13u
 xbi2 bp in bt vss sg13_lv_nmos w=4u l=0.13u
 xrb1 vdd bp vss rppd w=1u l=4.2u
 xrb2 vdd bn vss rppd w=1u l=4.2u
-* the buffer's load in the mmd, about 96 fF of coupling in series with about 18 fF of clock gates
-* (four 2u clock devices a side): 15 fF, here as 3.2u x 3.2u cap_cmim
-xcp bp vss cap_cmim w=3.2u l=3.2u
-xcn bn vss cap_cmim w=3.2u l=3.2u
+* the buffer's load in the mmd, 96 fF of coupling in series with the gates of four 4u clock devices
+* a side: 4.2u x 4.2u cap_cmim, set so that the input capacitance equals the mmd's (by the
+* buffer's Miller gain): at tt 3.2u gave 9.54 fF against the mmd's 9.11, 3.8u 9.30, 4.4u 9.00
+xcp bp vss cap_cmim w=4.2u l=4.2u
+xcn bn vss cap_cmim w=4.2u l=4.2u
 .ends mmd_load

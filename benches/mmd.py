@@ -17,7 +17,8 @@ each, 72 in all), run side by side:
   p0   p changes at ckdiv's edge (about 20 ps after it, through the bridges)
   p3   p changes 3 ns after ckdiv's edge (ckdiv through an ideal 3 ns transmission line)
 Figures:
-  ratio_errors       divisions of both decks that came out other than asked (row mmd_ratios)
+  ratio_errors       divisions of both decks whose length, rounded to whole periods of I, is other
+                     than asked (row mmd_ratios)
   divisions          divisions judged (both decks)
   delay_ps           ckdiv's rising edge after the rising zero crossing of I that started it
                      (through fo1), mean over the p0 deck's body
@@ -177,7 +178,7 @@ def judge(seq, rise):
     errors, judged = 0, 0
     for k in range(1, len(seq)):
         judged += 1
-        if k >= len(rise) or abs((rise[k] - rise[k - 1]) / tin - seq[k][0]) > 0.05:
+        if k >= len(rise) or round((rise[k] - rise[k - 1]) / tin) != seq[k][0]:
             errors += 1
     return errors, judged
 
@@ -195,14 +196,22 @@ def run(ctx):
              ("p3", deck("p3", spath.name, stop + DELAY_P3, ic, load_path, True))]
     with ThreadPoolExecutor(max_workers=2) as pool:           # two ngspice at most
         list(pool.map(lambda d: ctx.ngspice(d[1], f"mmd_{d[0]}"), decks))
+    return analyse(ctx.dir, vdd, seq, lo, hi, [tag for tag, _ in decks])
+
+
+def analyse(folder, vdd, seq, lo, hi, tags):
+    """The figures from the decks' waveforms in folder."""
+    tin = 1 / F_IN
 
     figures = {"ratio_errors": 0, "divisions": 0}
     by_pair, all_delays = {}, []
-    for tag, _ in decks:
-        t, cols = read(ctx.dir / f"{tag}.dat")
+    for tag in tags:
+        t, cols = read(folder / f"{tag}.dat")
         ck, fo1, ckc, en, ivdd = cols[:5]
         shift = DELAY_P3 if tag == "p3" else 0.0
-        rise = [x for x in crossings(t, ck, vdd / 2, True) if x - shift > T_RESET + 20e-12]
+        # edge 1 is the first that reaches the state machine after its reset (the p3 deck's
+        # through the 3 ns line)
+        rise = [x for x in crossings(t, ck, vdd / 2, True) if x + shift > T_RESET + 20e-12]
         fall = crossings(t, ck, vdd / 2, False)
         errors, judged = judge(seq, rise)
         figures["ratio_errors"] += errors

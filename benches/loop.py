@@ -60,7 +60,7 @@ LIMIT_PPM = 40.0
 LIMIT_PHASE_S = 100e-12                            # ckdiv within 100 ps of ref_d on every cycle
 STEP_SETTLE = 0.5e-6                               # cycles after the step left out of the spread
 START_CODES = 10                                   # the fine preset's distance from the channel
-MMD_CIN_FF = 4.3                                   # the mmd's input capacitance at ip (bench mmd)
+MMD_CIN_FF = 9.1                                   # the mmd's input capacitance at ip (bench mmd, tt)
 
 # Loop gains (architecture section 4): the proportional path moves the DCO by beta each reference
 # cycle and the integral path by alpha; in acquisition beta_a is about 150 to 250 kHz at the DCO and
@@ -247,6 +247,9 @@ def bbpd_offset(ctx, bbpdcell, extra, span=160e-12, steps=11):
 LOOP_DECK = """belfry-synth closed loop, channel {channel}, {corner}
 * supplies: the analog blocks on vdda (measured), the reference and bridges on their own
 vdda vdda 0 {{vdd}}
+* the mmd's TSPC cells leave dynamic nodes with no DC path: 1 GOhm from every node to ground gives
+* the operating point one (as the mmd bench does; it failed at ss without)
+.option rshunt=1e9
 {reference}
 vrst rst_n 0 {reset}
 ven en 0 {{vdd}}

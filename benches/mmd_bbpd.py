@@ -54,6 +54,8 @@ def circuit(ic, clk_source):
     wave = f"{AMP / math.tanh(SHAPE):.6f}*tanh({SHAPE}*sin({w:.9e}*time))"
     pins = "\n".join(f"vp{i} p{i} 0 {'{vdd}' if b else 0}" for i, b in enumerate(P_BITS))
     return f"""vdd vdd 0 {{vdd}}
+* the mmd's TSPC cells leave dynamic nodes with no DC path: 1 GOhm from every node to ground
+.option rshunt=1e9
 ib vdd ibias dc 50u
 * CML-like differential input, common mode vdd - 0.25 V
 bip ip 0 v = {{vdd-0.25}} + {wave}

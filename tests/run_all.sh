@@ -34,9 +34,14 @@ for tool in ngspice iverilog yosys sta signoff python3; do
   fi
 done
 
-part "RTL bench" bash tests/rtl/run.sh
+# The RTL bench (a few minutes on one core) runs beside the sign-off run, which is the long part;
+# its output is printed once it has ended.
+bash tests/rtl/run.sh > build/rtl_bench.txt 2>&1 &
+rtl_pid=$!
 part "unit tests" python3 -m unittest discover -s tests/unit -v
 part "sign-off run" signoff_run
+rtl_bench() { wait "$rtl_pid"; local status=$?; cat build/rtl_bench.txt; return $status; }
+part "RTL bench" rtl_bench
 
 echo "=== signoff/pending: what is not met or not built yet"
 cat signoff/pending

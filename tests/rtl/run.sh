@@ -6,7 +6,7 @@
 # (ivlng) for the co-simulation port case, python3. Builds go to $RTL_WORK (not the repository).
 set -u
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
-WORK=${RTL_WORK:-/tmp/work_rtl/run}
+WORK=${RTL_WORK:-$(mktemp -d /tmp/belfry_rtl.XXXXXX)}   # its own folder a run: the sign-off runs planted faults side by side
 export TMPDIR=${TMPDIR:-/tmp}
 mkdir -p "$WORK"
 

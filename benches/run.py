@@ -146,19 +146,19 @@ class Context:
 
 
 def run_with_progress(cmd, folder, tag, t_stop):
-    """Run ngspice, reading its stderr as it comes; ngspice writes 'Reference value : T' there as
+    """Run ngspice, reading its stdout as it comes; ngspice writes 'Reference value : T' there as
     the transient goes. At each tenth of t_stop reached, one line goes to stderr and TAG.progress.
-    stdout is read apart (by a thread), so no note can cut an echoed figure."""
+    stderr is read apart (by a thread), so no note on it can cut an echoed figure."""
     import threading
     import time
     marks = [t_stop * k / 10 for k in range(1, 11)]
     kept, buffer, out = [], "", []
     with subprocess.Popen(cmd, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                           text=True) as proc, open(folder / f"{tag}.progress", "w") as note:
-        reader = threading.Thread(target=lambda: out.append(proc.stdout.read()), daemon=True)
+        reader = threading.Thread(target=lambda: out.append(proc.stderr.read()), daemon=True)
         reader.start()
         while True:
-            chunk = proc.stderr.read(256)
+            chunk = proc.stdout.read(256)
             if not chunk:
                 break
             buffer += chunk
@@ -179,7 +179,7 @@ def run_with_progress(cmd, folder, tag, t_stop):
         proc.wait()
         reader.join()
         kept.append(buffer)
-        return proc.returncode, "".join(out) + "\n" + "\n".join(kept)
+        return proc.returncode, "\n".join(kept) + "\n" + "".join(out)
 
 
 def block_ics(cell, instance):

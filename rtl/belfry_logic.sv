@@ -155,12 +155,59 @@ module belfry_logic #(
     else             early_q <= early;
   end
 
-  logic signed [1:0] s, step;
-  logic              acq, integrate, start;
-  logic [2:0]        kp_shift;
+  logic signed [1:0] s;
+
+  // the DTC's gain and the residue's start as phase_align reads them (quasi-static: frac_div
+  // and g change only while the loop is held, or, g, by the LMS once the trim is frozen):
+  //   g_codes : codes in one period of I (g's integer part);
+  //   w_codes : the trim's window, what the DTC's 1023 codes leave above the MASH's two periods
+  //             (2 g, rounded up), at most one period;
+  //   pre     : how far ckdiv leads ref_d (trim 0) when the search starts, against the phase they
+  //             had as the loop left reset, in 2^-16 periods of I: three cycles of N = 24 that the
+  //             MASH's residue does not count (two in reset_sync, one opened with y at its reset
+  //             value) where the channel asks 24 + frac, and the DTC code's offset, from code 0 in
+  //             reset; undone by pre_periods steps of +1 and a trim of pre_periods - pre / 2^16
+  //             periods (belfry_cosim's PRE, PRE_P and PRE_T, from registers here)
+  logic [17:0] g;
+  logic [9:0]  g_codes, w_codes, pre_trim;
+  logic [2:0]  pre_periods;
+  logic signed [11:0] w_top;
+  logic [19:0] pre;
+  logic [2:0]  pre_p;
+  logic [15:0] pre_rem;
+  logic [29:0] pre_prod;
+  assign w_top    = 12'sd1023 - $signed({2'b00, 10'((({1'b0, g} << 1) + 19'd255) >> 8)});
+  assign pre      = 20'(DTC_OFFSET) + 20'(frac_div) + 20'(frac_div) + 20'(frac_div);
+  assign pre_p    = 3'((pre + 20'd65535) >> 16);
+  assign pre_rem  = 16'(({1'b0, pre_p} << 16) - pre);
+  assign pre_prod = 30'(pre_rem) * 30'(g[17:4]);
+  always_ff @(posedge ckdiv or negedge rst_div_n) begin
+    if (!rst_div_n) begin
+      g_codes     <= '0;
+      w_codes     <= '0;
+      pre_periods <= '0;
+      pre_trim    <= '0;
+    end else begin
+      g_codes     <= g[17:8];
+      if (w_top < 0)                               w_codes <= '0;
+      else if (w_top < $signed({2'b00, g[17:8]}))  w_codes <= w_top[9:0];
+      else                                         w_codes <= g[17:8];
+      pre_periods <= pre_p;
+      pre_trim    <= 10'(pre_prod >> 20);
+    end
+  end
+
+  logic signed [2:0]  step;
+  logic               acq, integrate, start, settled;
+  logic [2:0]         ki_shift;
+  logic [9:0]         trim_lo, trim_hi;
+  logic signed [2:0]  y, y_ahead;
+  logic signed [16:0] e, e_ahead;
   phase_align u_align (
-    .clk(ckdiv), .rst_n(rst_loop_n), .early_q(early_q), .s(s),
-    .step(step), .acq(acq), .integrate(integrate), .kp_shift(kp_shift), .start(start)
+    .clk(ckdiv), .rst_n(rst_loop_n), .early_q(early_q), .y_next(y_ahead),
+    .g_codes(g_codes), .w_codes(w_codes), .pre_periods(pre_periods), .pre_trim(pre_trim),
+    .step(step), .trim_lo(trim_lo), .trim_hi(trim_hi), .acq(acq), .integrate(integrate),
+    .ki_shift(ki_shift), .settled(settled), .start(start)
   );
 
   logic              slip;
@@ -170,9 +217,10 @@ module belfry_logic #(
     .early_q(early_q), .start(start), .s(s), .slip(slip), .dn_rel(dn_rel)
   );
 
+  // the gain set (acquisition, tracking or fixed), Ki raised by the lock-in's octaves
   logic [19:0] kp, ki;
   gear u_gear (
-    .clk(ckdiv), .rst_n(rst_loop_n), .fixed(fixed_mode), .locked(locked), .kp_shift(kp_shift),
+    .clk(ckdiv), .rst_n(rst_loop_n), .fixed(fixed_mode), .locked(locked), .ki_shift(ki_shift),
     .kp_acq(kp_acq), .ki_acq(ki_acq), .kp_trk(kp_trk), .ki_trk(ki_trk),
     .kp_fix(kp_fix), .ki_fix(ki_fix), .kp(kp), .ki(ki), .tracking(tracking)
   );
@@ -185,27 +233,37 @@ module belfry_logic #(
     .word(word), .acc(acc), .f(f), .saturated(saturated)
   );
 
+  // lock and loss of lock from the trim's freeze on (the lock-in's slews are not counted)
   lock_det #(.BOUND(BOUND)) u_lock (
-    .clk(ckdiv), .rst_n(rst_loop_n), .run(integrate && !ol_s), .s(s), .slip(slip),
+    .clk(ckdiv), .rst_n(rst_loop_n), .run(settled && !ol_s), .s(s), .slip(slip),
     .saturated(saturated), .locked(locked), .lol(lol), .lol_sat(lol_sat)
   );
 
-  logic signed [2:0]  y;
-  logic signed [16:0] e;
-  mash11 #(.W(16)) u_mash (.clk(ckdiv), .rst_n(rst_loop_n), .frac(frac_div), .y(y), .e(e));
+  // divider ratio: N = 24 + y + step, p = N - 16, from flops of the rising edge; phase_align
+  // keeps y + step in -1..2 (p 7..10, RV-05)
+  mash11 #(.W(16)) u_mash (.clk(ckdiv), .rst_n(rst_loop_n), .frac(frac_div), .y(y), .e(e),
+                           .y_ahead(y_ahead), .e_ahead(e_ahead));
 
   logic signed [4:0] p_s;
   assign p_s = 5'sd8 + y + step;
   assign p   = p_s[3:0];
 
-  logic [17:0] g;
+  // sign-sign LMS of g. Pairing: e_ahead registered at rising edge k is the residue of edge
+  // k+2; dtc_code makes its code over the cycle, registers it at k+1 and loads d on the falling
+  // edge after k+1 for reference edge k+2; that edge's early is captured on the falling edge
+  // after k+2 and s holds it at k+3, where the update runs. mash11's e registered at k+1 is the
+  // same residue (of edge k+2), and lms_dtc's e_d holds it at k+3: s pairs with e delayed by one
+  // rising edge, as before the MASH ran ahead.
   lms_dtc u_lms (
     .clk(ckdiv), .rst_n(rst_div_n), .run(locked && !ol_s && !ovd_s), .s(s), .e(e), .mu(mu),
     .load(ovd_s || lms_first), .g_load(dtc_gain), .hop(lms_hop && !ovd_s),
     .frac_old(frac_prev), .frac_new(frac_div), .g_out(g), .busy(lms_busy)
   );
 
+  // DTC code from the residue one division ahead, over a whole cycle; registered on the rising
+  // edge, loaded on the falling edge with the trim that early (read there) selects (RV-15)
   dtc_code #(.EF(16), .GF(8)) u_dtc (
-    .clk(ckdiv), .rst_n(rst_loop_n), .e(e), .offset(18'(DTC_OFFSET)), .g(g), .d(d)
+    .clk(ckdiv), .rst_n(rst_loop_n), .e(e_ahead), .offset(18'(DTC_OFFSET)), .g(g), .d(d),
+    .trim_lo(trim_lo), .trim_hi(trim_hi), .sel(early)
   );
 endmodule

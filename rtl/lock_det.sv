@@ -1,8 +1,8 @@
 `timescale 1ps/1fs
 // lock_det: lock and loss of lock on ckdiv (second review, case 2; DR-06).
 //
-// From the start of acquisition proper ('run': phase_align's integrate, after the phase
-// lock-in), in windows of 64 cycles:
+// From the start of acquisition proper ('run': phase_align's settled, the DTC trim frozen after
+// the phase lock-in), in windows of 64 cycles:
 //   locked <- 1 at the end of a window with |sum s| <= 16, no slip, and no run of equal s
 //   longer than 12 cycles (a loop still slewing at a zero crossing has long runs).
 // Once locked (tracking), loss of lock ('lol', held until the loop's reset) on

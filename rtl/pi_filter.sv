@@ -14,18 +14,22 @@
 // second-order shaped: its sum is bounded, so its phase wander stays first-order shaped.
 // All registers on ckdiv's rising edge; s is formed from early captured on the falling edge
 // before it, so f changes one rising edge after the sampler's decision (a fixed latency).
+// The preset is loaded synchronously: the registers reset to constants (the kit's flops have an
+// asynchronous reset but no asynchronous load), and 'live' (low in reset, high from the first
+// edge after it) selects what acc, word and f read: the preset while low, the registers after.
+// The first edge out of reset so registers the step computed from the preset, cycle for cycle
+// what an asynchronous load of the preset gave; while the reset is held f follows the preset.
 module pi_filter #(
   parameter int IW = 6,
   parameter int FW = 14
 ) (
   input  logic                 clk,        // ckdiv, rising edge
-  input  logic                 rst_n,      // acc and word take 'preset' while low
+  input  logic                 rst_n,      // acc, word and f read 'preset' while low
   input  logic signed [1:0]    s,          // +1 or -1; 0 holds acc and drops the Kp term
   input  logic [IW+FW-1:0]     kp,         // proportional gain, fine LSB per s, IW.FW
   input  logic [IW+FW-1:0]     ki,         // integral gain, fine LSB per cycle per s, IW.FW
-  input  logic [IW+FW-1:0]     preset,     // fine word on reset (register override), IW.FW;
-                                           // a constant now: once a register drives it, load
-                                           // it synchronously rather than as a reset value
+  input  logic [IW+FW-1:0]     preset,     // fine word on reset (band search or override),
+                                           // IW.FW; quasi-static: it changes only in reset
   output logic [IW+FW-1:0]     word,       // acc + Kp s, IW.FW
   output logic [IW+FW-1:0]     acc,        // integral path, IW.FW
   output logic [IW-1:0]        f,          // fine code to the DCO's bank
@@ -37,6 +41,14 @@ module pi_filter #(
   // two guard bits: sign and overflow
   logic signed [WW+1:0] acc_raw, word_raw, acc_cl, word_cl;
   logic                 acc_sat, word_sat;
+
+  // the registers, and the preset in their place until the first edge out of reset
+  logic                 live;
+  logic [WW-1:0]        acc_q, word_q;
+  logic [IW-1:0]        f_q;
+  assign acc  = live ? acc_q  : preset;
+  assign word = live ? word_q : preset;
+  assign f    = live ? f_q    : preset[WW-1:FW];
 
   function automatic logic signed [WW+1:0] clamp(input logic signed [WW+1:0] v);
     if (v < 0)        return '0;
@@ -74,23 +86,25 @@ module pi_filter #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      acc       <= preset;
-      word      <= preset;
-      f         <= preset[WW-1:FW];
+      live      <= 1'b0;
+      acc_q     <= '0;
+      word_q    <= '0;
+      f_q       <= '0;
       b1        <= '0;
       b2        <= '0;
       d2_q      <= 1'b0;
       saturated <= 1'b0;
     end else begin
-      acc       <= acc_cl[WW-1:0];
-      word      <= word_cl[WW-1:0];
+      live      <= 1'b1;
+      acc_q     <= acc_cl[WW-1:0];
+      word_q    <= word_cl[WW-1:0];
       b1        <= t1[FW-1:0];
       b2        <= t2[FW-1:0];
       d2_q      <= t2[FW];
       saturated <= acc_sat | word_sat;
-      if (f_raw < 0)                     f <= '0;
-      else if (f_raw > (1 << IW) - 1)    f <= '1;
-      else                               f <= f_raw[IW-1:0];
+      if (f_raw < 0)                     f_q <= '0;
+      else if (f_raw > (1 << IW) - 1)    f_q <= '1;
+      else                               f_q <= f_raw[IW-1:0];
     end
   end
 endmodule

@@ -159,8 +159,13 @@ module tb_logic;
                  t_hop, t_lock, ppm, g0, g1, g1 / g0, c);
       end
       3: begin : c_gear
-        wait (dut.integrate == 1'b1);
-        if (dut.kp != {4'd0, dut.kp_acq} || dut.ki != {4'd0, dut.ki_acq}) fails++;
+        // the acquisition set from the start of integration (Ki raised by the lock-in's octaves),
+        // then as set once the trim is frozen and the octaves are off
+        wait (dut.integrate == 1'b1); #1;
+        if (dut.kp != {4'd0, dut.kp_acq} || dut.ki != ({4'd0, dut.ki_acq} << dut.ki_shift))
+          fails++;
+        wait (dut.settled == 1'b1 && dut.ki_shift == 3'd0); #1;
+        if (dut.locked || dut.kp != {4'd0, dut.kp_acq} || dut.ki != {4'd0, dut.ki_acq}) fails++;
         @(posedge dut.locked);
         acc0 = dut.acc / 16384.0;
         @(posedge ckdiv); #2;
@@ -183,7 +188,8 @@ module tb_logic;
         fork
           forever begin
             @(posedge ckdiv); #2;
-            if (dut.integrate && (dut.kp != {4'd0, dut.kp_fix} || dut.ki != {4'd0, dut.ki_fix}))
+            if (dut.integrate && (dut.kp != {4'd0, dut.kp_fix} ||
+                                  dut.ki != ({4'd0, dut.ki_fix} << dut.ki_shift)))
               wrong_gain++;
             if (dut.tracking) tracked++;
           end

@@ -233,9 +233,11 @@ module belfry_logic #(
     .word(word), .acc(acc), .f(f), .saturated(saturated)
   );
 
-  // lock and loss of lock from the trim's freeze on (the lock-in's slews are not counted)
+  // lock and loss of lock from the trim's freeze on (the lock-in's slews are not counted); a
+  // saturated word before lock from the start of integration (the lock-in included)
   lock_det #(.BOUND(BOUND)) u_lock (
-    .clk(ckdiv), .rst_n(rst_loop_n), .run(settled && !ol_s), .s(s), .slip(slip),
+    .clk(ckdiv), .rst_n(rst_loop_n), .run(settled && !ol_s), .sat_run(integrate && !ol_s),
+    .s(s), .slip(slip),
     .saturated(saturated), .locked(locked), .lol(lol), .lol_sat(lol_sat)
   );
 

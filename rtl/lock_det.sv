@@ -11,8 +11,10 @@
 //   window is shorter than tracking's own sign runs, so it is used for the shift only);
 // and 'lol_sat' (held until the loop's reset), the band being wrong:
 //   in tracking, any saturated cycle of the loop filter;
-//   before lock, SAT_ACQ saturated cycles in a row after the lock-in: the lock-in's few
-//   saturated cycles (up to about 10) are not a band change (second review, case 4).
+//   before lock, SAT_ACQ saturated cycles in a row once the filter integrates ('sat_run':
+//   phase_align's integrate, the lock-in included, so that a band too far for the fine word is
+//   seen while the trim still follows the drift and never freezes): the lock-in's few saturated
+//   cycles (up to about 10) are not a band change (second review, case 4).
 module lock_det #(
   parameter int BOUND   = 1024,       // |sum s| over 4096 cycles in tracking, at most
   parameter int SAT_ACQ = 32          // saturated cycles in a row before lock: a band change
@@ -20,6 +22,7 @@ module lock_det #(
   input  logic              clk,      // ckdiv, rising edge
   input  logic              rst_n,    // the loop's reset
   input  logic              run,      // acquisition proper (after the phase lock-in)
+  input  logic              sat_run,  // the loop filter integrates (the lock-in included)
   input  logic signed [1:0] s,
   input  logic              slip,
   input  logic              saturated,
@@ -57,35 +60,40 @@ module lock_det #(
       locked  <= 1'b0;
       lol     <= 1'b0;
       lol_sat <= 1'b0;
-    end else if (run) begin
-      s_last  <= s;
-      run_len <= run_n;
-      if (!locked) begin
-        // 64-cycle windows for the shift
-        n64 <= n64 + 1'b1;
-        if (n64 == 6'd63) begin
-          if (!bad && !slip && run_n <= 4'd11 && (sum64_n <= 8'sd16 && sum64_n >= -8'sd16))
-            locked <= 1'b1;
-          sum64 <= '0;
-          bad   <= 1'b0;
-        end else begin
-          sum64 <= sum64_n;
-          bad   <= bad | slip | (run_n > 4'd11);
-        end
-        // a saturated word that persists past the lock-in: the band is wrong
+    end else begin
+      // before lock, a saturated word that persists (more than the lock-in's few cycles): the
+      // band is wrong
+      if (sat_run && !locked) begin
         n_sat <= saturated ? ((n_sat == 6'(SAT_ACQ)) ? n_sat : n_sat + 1'b1) : '0;
         if (saturated && n_sat == 6'(SAT_ACQ - 1)) lol_sat <= 1'b1;
-      end else begin
-        // tracking: 4096-cycle windows
-        n4k <= n4k + 1'b1;
-        if (n4k == 12'd4095) begin
-          if (sum4k_n > 14'(BOUND) || sum4k_n < -14'(BOUND)) lol <= 1'b1;
-          sum4k <= '0;
+      end
+      if (run) begin
+        s_last  <= s;
+        run_len <= run_n;
+        if (!locked) begin
+          // 64-cycle windows for the shift
+          n64 <= n64 + 1'b1;
+          if (n64 == 6'd63) begin
+            if (!bad && !slip && run_n <= 4'd11 && (sum64_n <= 8'sd16 && sum64_n >= -8'sd16))
+              locked <= 1'b1;
+            sum64 <= '0;
+            bad   <= 1'b0;
+          end else begin
+            sum64 <= sum64_n;
+            bad   <= bad | slip | (run_n > 4'd11);
+          end
         end else begin
-          sum4k <= sum4k_n;
+          // tracking: 4096-cycle windows
+          n4k <= n4k + 1'b1;
+          if (n4k == 12'd4095) begin
+            if (sum4k_n > 14'(BOUND) || sum4k_n < -14'(BOUND)) lol <= 1'b1;
+            sum4k <= '0;
+          end else begin
+            sum4k <= sum4k_n;
+          end
+          if (slip)      lol     <= 1'b1;
+          if (saturated) lol_sat <= 1'b1;
         end
-        if (slip)      lol     <= 1'b1;
-        if (saturated) lol_sat <= 1'b1;
       end
     end
   end

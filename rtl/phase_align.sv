@@ -87,10 +87,23 @@ module phase_align #(
   logic [9:0] t_prev;                   // the trial that early_q judged, in today's frame
   logic [9:0] tau;                      // the search's step, codes
   logic       e_prev;                   // early_q of the edge before
-  logic [3:0] hist;                     // the last four early_q
+  logic [7:0] hist;                     // the last eight early_q (the gear reads four)
+  logic [3:0] n1;                       // decisions at a trim step of one code, up to 8
   logic [1:0] held;                     // edges since the gear last moved
   logic       ones2;                    // two of the last four early_q high
   assign ones2 = ((hist[0] + hist[1]) + (hist[2] + hist[3])) == 3'd2;
+  // no drift left for the freeze: the last eight decisions all at a step of one code, and at
+  // most five of them alike (a trim that follows a drift of more than a quarter code a
+  // decision, 0.3 ps a cycle, leans further). Two balanced fours can hide a drift of a code a
+  // decision that the trim follows; frozen, only Kp would hold it, and a fixed or tracking Kp
+  // (0.075 LSB, 0.5 ps a cycle) does not.
+  logic [3:0] ones8;
+  logic       level8;
+  always_comb begin
+    ones8 = '0;
+    for (int i = 0; i < 8; i++) ones8 = ones8 + 4'(hist[i]);
+  end
+  assign level8 = (n1 == 4'd8) && (ones8 >= 4'd3) && (ones8 <= 4'd5);
 
   logic [9:0]  t_cur;                   // the trial of the reference edge under way
   logic        up, dn;                  // carries
@@ -160,7 +173,8 @@ module phase_align #(
       t_prev    <= '0;
       tau       <= '0;
       e_prev    <= 1'b0;
-      hist      <= 4'b0101;
+      hist      <= 8'h55;
+      n1        <= '0;
       held      <= '0;
       step      <= '0;
       acq       <= 1'b0;
@@ -178,7 +192,9 @@ module phase_align #(
       else if (t_w > (w_codes >> 3) && t_w < w_codes - (w_codes >> 3))
         last_c <= 2'd0;                        // well inside the window: forget the last carry
       e_prev <= early_q;
-      hist   <= {hist[2:0], early_q};
+      hist   <= {hist[6:0], early_q};
+      if (tau != 10'd1)   n1 <= '0;
+      else if (n1 != 4'd8) n1 <= n1 + 4'd1;
       case (state)
         S_PRE: begin
           n <= n + 1'b1;
@@ -226,7 +242,7 @@ module phase_align #(
             end
           end else if (tau == 10'd0) begin          // the frozen trim's codes are registered
             state <= S_ACQ;
-          end else if (hist == 4'b0000 || hist == 4'b1111) begin   // still slipping one way:
+          end else if (hist[3:0] == 4'b0000 || hist[3:0] == 4'b1111) begin  // slipping one way:
             if (tau < 10'(TF))
               tau <= (((tau << 1) | 10'd1) > 10'(TF)) ? 10'(TF) : ((tau << 1) | 10'd1);
             else if (ki_shift != 3'(KS0))  ki_shift <= ki_shift + 3'd1;  // the step first, then Ki
@@ -240,7 +256,7 @@ module phase_align #(
               ki_shift <= (ki_shift != 3'd0) ? ki_shift - 3'd1 : 3'd0;
             end else if (ki_shift > 3'd2) begin    // then Ki down to 2^2 at 1 code
               ki_shift <= ki_shift - 3'd1;
-            end else begin                         // the trim freezes
+            end else if (level8) begin             // the trim freezes, no drift left
               tau <= '0;
             end
           end

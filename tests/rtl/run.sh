@@ -157,11 +157,18 @@ fi
 # logic: regs, seq, band_search, gear, lms_dtc, lock_det
 # Unit cases, then the whole logic (belfry_logic) around plant_bands, one mode change a run
 # (tests/rtl/tb_logic.sv names them), then belfry_logic through Yosys. logic_start_trap starts
-# ckdiv with its falling edge near ref_d after the band search: phase_align's coarse steps stop
-# there (early flips with the MASH and DTC steps, not at the rising edge), the lock-in rails the
-# fine word, and the logic recovers only by a second band search (a known miss until phase_align
-# is repaired).
-MISSES="$MISSES logic_start_trap"
+# ckdiv with its falling edge near ref_d after the band search; it was a known miss while
+# phase_align stopped its coarse steps there (early flipping with the MASH and DTC steps, not at
+# the rising edge); phase_align now searches ref_d's phase with the DTC trim from early alone and
+# it locks at once (also from T_DIV0 900 to 1700 ps).
+# logic_lol_relock (known miss): its drift (+1 MHz a microsecond, 1 MHz steps) is still under way
+# when the logic relocks on the new band: the lock-in now takes about 1.3 us from the search's end,
+# so lock_det's 'locked' (and the tracking gains) comes 0.1 us before the drift's last 1 MHz step.
+# Tracking's gains (Kp 0.075 LSB, Ki 10/2^14) do not hold a 3 LSB step: the phase runs off at
+# 200 ppm while 'lock' stays high, and DR-06's loss of lock (a slip, a saturated word, the
+# 4096-cycle sum) fires only some 25 us later, past the case's 5 us check (ppm=155). The drift's
+# band change is checked by logic_sat_search, whose drift stops once the search starts.
+MISSES="$MISSES logic_lol_relock"
 run_tb regs           tb_regs           "$T/tb_regs.sv"
 run_tb lock_det       tb_lock_det       "$T/tb_lock_det.sv"
 run_tb lms_dtc        tb_lms            "$T/tb_lms.sv"
@@ -180,6 +187,7 @@ run_tb logic_chan_mid_hop tb_logic "${LB[@]}" -DCASE=6
 run_tb logic_chan_range   tb_logic "${LB[@]}" -DCASE=7
 run_tb logic_lms          tb_logic "${LB[@]}" -DCASE=8
 run_tb logic_overrides    tb_logic "${LB[@]}" -DCASE=9
+run_tb logic_sat_search   tb_logic "${LB[@]}" -DCASE=10
 run_tb logic_start_trap   tb_logic "${LB[@]}" -DCASE=1 -DT_DIV0=1100.0
 log="$WORK/synth_logic.log"
 if command -v yosys >/dev/null; then

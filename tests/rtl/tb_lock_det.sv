@@ -16,7 +16,7 @@ module tb_lock_det;
   logic locked, lol, lol_sat;
 
   lock_det #(.BOUND(1024), .SAT_ACQ(32)) dut (
-    .clk(clk), .rst_n(rst_n), .run(run), .s(s), .slip(slip), .saturated(sat),
+    .clk(clk), .rst_n(rst_n), .run(run), .sat_run(run), .s(s), .slip(slip), .saturated(sat),
     .locked(locked), .lol(lol), .lol_sat(lol_sat)
   );
   always #5000 clk = ~clk;

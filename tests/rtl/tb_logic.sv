@@ -22,6 +22,9 @@
 //                   0.5 % of the true gain
 //   9 overrides     band 29 and fine word 19 by override (as the loop deck starts): no band
 //                   search, cnt_en never high, lock; then open loop: the word holds while s runs
+//  10 sat_search    locked at 18, then a drift of the DCO (+1 MHz a microsecond) until the word
+//                   saturates and the full band search starts (no band +-1), then held: relock
+//                   on another band, one search, no slip once locked
 // Every case checks, at each ckdiv edge, that N = 16 + p stays within 23..26.
 `ifndef CASE
 `define CASE 1
@@ -308,6 +311,28 @@ module tb_logic;
         if (moved != 0 || dut.st_state != 4'd8) fails++;
         $sformat(msg, "%s open loop: word moved on %0d of 1000 cycles, state %0d", msg, moved,
                  dut.st_state);
+      end
+      10: begin : c_sat
+        integer c0, c1, n_mhz;
+        wait_lock(30.0, t_lock);
+        #(5.0e6);
+        c0 = c;
+        srch0 = searches;
+        // drift of +1 MHz a microsecond until the band search starts (at most 30 MHz), then held
+        n_mhz = 0;
+        while (searches == srch0 && n_mhz < 30) begin
+          #(1.0e6);
+          u_plant.df_hz = u_plant.df_hz + 1.0e6;
+          n_mhz++;
+        end
+        wait_lock(40.0, t_lock);
+        slips_locked = 0;                        // (the drift slipped while still tracking)
+        settle_time($realtime, 5.0, t_hop);
+        c1 = c;
+        if (t_lock < 0 || searches != srch0 + 1 || c1 == c0 || absr(ppm) > 40.0 ||
+            slips_locked != 0) fails++;
+        $sformat(msg, "drift +%0d MHz: band %0d -> %0d by %0d full search(es), lock_us=%.2f ppm=%.2f",
+                 n_mhz, c0, c1, searches - srch0, t_lock, ppm);
       end
       default: begin fails++; msg = "no such case"; end
     endcase

@@ -7,9 +7,13 @@
 // So s sign(e) > 0 says g is too large, and the update is
 //   g <- g - mu s sign(e)
 // (the plan's g += mu s sign(e), with e read as the reference edge's lead; here e is mash11's).
-// Which e: e registered at rising edge k sets d for reference edge k+1; the sampler's decision
-// on that edge is captured at the falling edge after ckdiv's edge k+1, and s holds it at rising
-// edge k+2, where the update runs, so the update pairs s with e delayed by one rising edge.
+// Which e (RV-15): mash11 runs one division ahead. Its e_ahead registered at rising edge k is
+// the residue of edge k+2; dtc_code computes the code over the cycle, registers it at k+1 and
+// loads d on the falling edge after k+1 for reference edge k+2. The sampler's decision on that
+// edge is captured on the falling edge after ckdiv's edge k+2, and s holds it at rising edge
+// k+3, where the update runs. mash11's e (e_ahead one edge later) registered at k+1 is that same
+// residue and e_d holds it at k+3: the update pairs s with e (not e_ahead) delayed by one
+// rising edge.
 // sign(0) = 0: no update.
 // g carries 16 fraction bits inside (mu is u0.16 codes); g_out gives dtc_code u10.8, rounded.
 // The update runs only while 'run' (the loop locked); 'load' (the DTC gain override, or the
@@ -24,7 +28,7 @@ module lms_dtc (
   input  logic              rst_n,      // ckdiv domain's reset (not the loop's: g survives hops)
   input  logic              run,        // adapt
   input  logic signed [1:0] s,
-  input  logic signed [16:0] e,         // mash11's residue, s1.16
+  input  logic signed [16:0] e,         // mash11's e (residue of the next rising edge), s1.16
   input  logic [15:0]       mu,         // codes per update, u0.16
   input  logic              load,       // g <- g_load
   input  logic [15:0]       g_load,     // u10.6

@@ -47,10 +47,12 @@
 // against the last four early: two high (balanced: the frequency error is caught) brings the
 // trim's step and Ki down together, 6, 3, 1 codes with Ki x 2^6, 2^5, 2^4 (the step stays some
 // four times Ki's phase a cycle, as Kp must for a bang-bang PI to settle), then Ki to 2^2 at 1
-// code, then the trim freezes ('settled') and the loop runs on Kp and Ki x 2^2, Ki's last two
-// octaves coming off every four edges; four alike (still slipping one way) raises the step
-// (2 tau + 1, up to TF) and, at TF, Ki (up to KS0), so Ki is never high against a small step. A
-// search that meets no reversal in TMAX edges starts tracking anyway.
+// code, then the trim freezes ('settled': only once its last eight decisions, all at one code,
+// lean no more than five to three, so that no drift is left that Kp alone would have to hold;
+// the fixed and tracking sets' Kp is 0.5 ps a cycle) and the loop runs on Kp and Ki x 2^2,
+// Ki's last two octaves coming off every four edges; four alike (still slipping one way) raises
+// the step (2 tau + 1, up to TF) and, at TF, Ki (up to KS0), so Ki is never high against a small
+// step. A search that meets no reversal in TMAX edges starts tracking anyway.
 // Ratios 23..26 only (RV-05): a step waits (a carry is not taken, the trial stays at the end of
 // its window) while y + step would leave -1..2; 'y_next' is the MASH's y that this same edge
 // registers (mash11's y_ahead).

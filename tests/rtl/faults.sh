@@ -8,7 +8,10 @@ ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 WORK=${RTL_WORK:-/tmp/work_rtl/run}/faults
 # patch name : the cases that must fail on it (comma-separated); one run of run.sh a patch
 FAULTS="slip_sign_reversed:detector_sign,step_10mhz count_on_rising_edge:slips
-slip_count_wraps:step_25mhz dtc_code_one_edge_late:dtc_timing align_step_no_wait:start_phase_ch26"
+slip_count_wraps:step_25mhz dtc_code_one_edge_late:dtc_timing align_step_no_wait:start_phase_ch26
+regs_chan_unchecked:regs,logic_chan_range seq_sat_no_search:logic_sat_search
+band_search_no_wraps:band_search gear_no_shift:logic_gear_shift lms_sign_reversed:logic_lms
+lock_det_no_run_rule:lock_det"
 passed=0; failed=0
 for entry in $FAULTS; do
   name=${entry%%:*}; cases=${entry#*:}

@@ -331,8 +331,9 @@ module tb_logic;
         c1 = c;
         if (t_lock < 0 || searches != srch0 + 1 || c1 == c0 || absr(ppm) > 40.0 ||
             slips_locked != 0) fails++;
-        $sformat(msg, "drift +%0d MHz: band %0d -> %0d by %0d full search(es), lock_us=%.2f ppm=%.2f",
-                 n_mhz, c0, c1, searches - srch0, t_lock, ppm);
+        $sformat(msg, "drift +%0d MHz: band %0d -> %0d by %0d full search(es), lock_us=%.2f",
+                 n_mhz, c0, c1, searches - srch0, t_lock);
+        $sformat(msg, "%s ppm=%.2f", msg, ppm);
       end
       default: begin fails++; msg = "no such case"; end
     endcase

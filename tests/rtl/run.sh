@@ -1,5 +1,7 @@
 #!/usr/bin/env bash
-# tests/rtl/run.sh: build and run every RTL case of belfry-synth's logic.
+# tests/rtl/run.sh [CASE...]: build and run every RTL case of belfry-synth's logic, or only the cases
+# named (the sign-off's planted faults each run the case that must catch them; a name that is no
+# case fails).
 # One line a case, PASS / FAIL / MISS with its figure, then exactly "N passed, N failed".
 # A case listed in MISSES below is a known miss: reported as MISS, it does not fail the run.
 # Tools: Icarus Verilog (iverilog -g2012, vvp), Yosys with read_slang, ngspice with d_cosim
@@ -24,6 +26,10 @@ MISSES="pullin_280_ff pullin_400_ff"
 
 passed=0; failed=0; missed=0
 RTL=("$ROOT"/rtl/*.sv)
+SELECT="$*"
+[[ " $SELECT " == *" closed_loop_budget "* ]] && SELECT="$SELECT closed_loop"   # read from its log
+REPORTED=" "
+wanted() { [ -z "$SELECT" ] || [[ " $SELECT " == *" $1 "* ]]; }
 
 report() {   # name status figure
   local name=$1 status=$2 figure=$3
@@ -35,12 +41,14 @@ report() {   # name status figure
     status=FAIL; failed=$((failed + 1))
   fi
   printf '%-4s %-20s %s\n' "$status" "$name" "$figure"
+  REPORTED="$REPORTED$name "
 }
 
 # run_tb NAME TOP [extra sources or iverilog options...]: compile and run one testbench, read its
 # RESULT line
 run_tb() {
   local name=$1 top=$2; shift 2
+  wanted "$name" || return 0
   local log="$WORK/$name.log"
   if ! command -v iverilog >/dev/null || ! command -v vvp >/dev/null; then
     report "$name" FAIL "iverilog/vvp missing"; return
@@ -67,12 +75,14 @@ run_tb cancellation   tb_cancel         "$T/plant.sv" "$T/tb_cancel.sv"
 run_tb closed_loop    tb_closed_loop    "$T/plant.sv" "$T/tb_closed_loop.sv"
 
 # the lock time against the acquisition budget, from the same run
+if wanted closed_loop_budget; then
 line=$(grep -m1 '^BUDGET ' "$WORK/closed_loop.log" 2>/dev/null)
 case "$line" in
   "BUDGET PASS"*) report closed_loop_budget PASS "${line#BUDGET PASS }" ;;
   "BUDGET FAIL"*) report closed_loop_budget FAIL "${line#BUDGET FAIL }" ;;
   *)              report closed_loop_budget FAIL "no BUDGET line" ;;
 esac
+fi
 
 # RV-05: the ends of the MASH's range, channels 11 (N = 24.05) and 26 (N = 24.80), p within 7..10
 run_tb closed_loop_ch11 tb_closed_loop  "$T/plant.sv" "$T/tb_closed_loop.sv" -Ptb_closed_loop.CH=11
@@ -112,7 +122,8 @@ run_tb pullin_400_ff  tb_pullin         "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pul
 
 # synthesis: every module through Yosys (read_slang), no latches
 log="$WORK/synth.log"
-if command -v yosys >/dev/null; then
+if ! wanted synth; then :
+elif command -v yosys >/dev/null; then
   yosys -p "read_slang ${RTL[*]}; synth -top belfry_cosim; stat" >"$log" 2>&1
   rc=$?
   cells=$(grep -E '^ +[0-9]+ cells$' "$log" | tail -1 | awk '{print $1}')
@@ -131,7 +142,8 @@ fi
 # 44 (101100, not a bit palindrome, so a reversed bus shows), fine 21, channel 26 (frac 0.80, where
 # y reaches 2 most often)
 cdir="$WORK/cosim"; mkdir -p "$cdir"; log="$WORK/cosim_ports.log"
-if command -v ngspice >/dev/null && command -v python3 >/dev/null; then
+if ! wanted cosim_ports; then :
+elif command -v ngspice >/dev/null && command -v python3 >/dev/null; then
   if iverilog -g2012 -s belfry_cosim -o "$cdir/belfry.vvp" \
        -P belfry_cosim.BAND=44 -P belfry_cosim.FINE=21 -P belfry_cosim.FRAC=52429 \
        "${RTL[@]}" >"$log" 2>&1; then
@@ -190,7 +202,8 @@ run_tb logic_overrides    tb_logic "${LB[@]}" -DCASE=9
 run_tb logic_sat_search   tb_logic "${LB[@]}" -DCASE=10
 run_tb logic_start_trap   tb_logic "${LB[@]}" -DCASE=1 -DT_DIV0=1100.0
 log="$WORK/synth_logic.log"
-if command -v yosys >/dev/null; then
+if ! wanted synth_logic; then :
+elif command -v yosys >/dev/null; then
   yosys -p "read_slang ${RTL[*]}; synth -top belfry_logic; stat" >"$log" 2>&1
   rc=$?
   cells=$(grep -E '^ +[0-9]+ cells$' "$log" | tail -1 | awk '{print $1}')
@@ -204,6 +217,9 @@ else
   report synth_logic FAIL "yosys missing"
 fi
 
+for name in $SELECT; do     # a case asked for by name and not run is a failure, never a skip
+  [[ "$REPORTED" == *" $name "* ]] || report "$name" FAIL "no such case"
+done
 echo "misses: $missed"
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

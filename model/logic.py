@@ -1,0 +1,421 @@
+"""The loop's logic, bit-true, one class a module.
+
+Part 1 copies rtl/*.sv register for register: each class keeps the module's registers as
+attributes and has clock(...) for the edge that the module's always_ff uses; the inputs are the
+values just before the edge (what the flops sample), the combinational outputs are methods. The
+copies are checked against the RTL on shared vectors (tests/cases/model_vectors/, tests/unit/
+test_model_rtl.py).
+
+Part 2 holds the modules that are not in rtl/ yet (gear, lock_det, lms_dtc, band_search, seq):
+there the model follows the architecture's rules (section 4, DR-05, DR-06, DR-10 and the second
+review's cases 2 and 4) until the RTL lands, and then copies it as part 1 does.
+"""
+from dataclasses import dataclass, field
+
+
+def wrap(value, bits):
+    """value modulo 2^bits, unsigned."""
+    return value & ((1 << bits) - 1)
+
+
+def signed(value, bits):
+    """The two's complement reading of the low `bits` bits of value."""
+    value = wrap(value, bits)
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+# ------------------------------------------------------------------------------------------------
+# Part 1: copies of rtl/
+# ------------------------------------------------------------------------------------------------
+
+class Mash11:
+    """rtl/mash11.sv: y = c1 + c2 - c2(z^-1), e = a2(z^-1) - a2 (periods of I, s1.W)."""
+
+    def __init__(self, width=16):
+        self.w = width
+        self.reset()
+
+    def reset(self):
+        self.a1 = self.a2 = self.c2_q = 0
+        self.y = 0            # N = 24 + y for the cycle the edge opens
+        self.e = 0            # residue of the next rising edge, e / 2^W periods of I
+
+    def clock(self, frac):
+        w, mask = self.w, (1 << self.w) - 1
+        s1 = self.a1 + wrap(frac, w)
+        s2 = self.a2 + (s1 & mask)
+        self.y = (s1 >> w) + (s2 >> w) - self.c2_q
+        self.e = self.a2 - (s2 & mask)
+        self.a1, self.a2, self.c2_q = s1 & mask, s2 & mask, s2 >> w
+
+
+class PiFilter:
+    """rtl/pi_filter.sv: acc += Ki s, word = acc + Kp s (IW.FW, clamped), f = int(word) + MASH 1-1
+    of frac(word)."""
+
+    def __init__(self, iw=6, fw=14, preset=0):
+        self.iw, self.fw, self.ww = iw, fw, iw + fw
+        self.top = (1 << self.ww) - 1
+        self.reset(preset)
+
+    def reset(self, preset):
+        self.acc = self.word = wrap(preset, self.ww)
+        self.f = self.word >> self.fw
+        self.b1 = self.b2 = self.d2_q = 0
+        self.saturated = 0
+
+    def _clamp(self, v):
+        return 0 if v < 0 else self.top if v > self.top else v
+
+    def clock(self, s, kp, ki):
+        kp, ki = wrap(kp, self.ww), wrap(ki, self.ww)
+        acc_raw = self.acc + ki if s == 1 else self.acc - ki if s == -1 else self.acc
+        acc_cl = self._clamp(acc_raw)
+        word_raw = acc_cl + kp if s == 1 else acc_cl - kp if s == -1 else acc_cl
+        word_cl = self._clamp(word_raw)
+        fmask = (1 << self.fw) - 1
+        t1 = self.b1 + (word_cl & fmask)
+        t2 = self.b2 + (t1 & fmask)
+        y_sd = (t1 >> self.fw) + (t2 >> self.fw) - self.d2_q
+        f_raw = (word_cl >> self.fw) + y_sd
+        self.acc, self.word = acc_cl, word_cl
+        self.b1, self.b2, self.d2_q = t1 & fmask, t2 & fmask, t2 >> self.fw
+        self.saturated = int(acc_raw != acc_cl or word_raw != word_cl)
+        self.f = 0 if f_raw < 0 else (1 << self.iw) - 1 if f_raw > (1 << self.iw) - 1 else f_raw
+
+
+def gray(n, bits):
+    n = wrap(n, bits)
+    return n ^ (n >> 1)
+
+
+def gray_to_binary(g, bits):
+    n = 0
+    for i in range(bits):
+        n |= (bin(g >> i).count("1") & 1) << i
+    return n
+
+
+class Detector:
+    """rtl/detector.sv: s from early, or from the cycle-count difference after a slip (DR-02,
+    DR-07, second review case 3). n_ref counts ckref's falling edges; its Gray code crosses to
+    ckdiv through two flops."""
+
+    def __init__(self, cw=8):
+        self.cw = cw
+        self.reset_ref()
+        self.reset_div()
+
+    def reset_ref(self):
+        self.n_ref = self.g_ref = 0
+
+    def reset_div(self):
+        self.g_s1 = self.g_s2 = self.n_div = self.dn = self.dn0 = self.dn_prev = 0
+        self.active = self.cnt_mode = self.cnt_up = self.slip = 0
+
+    def clock_ref_fall(self):
+        self.n_ref = wrap(self.n_ref + 1, self.cw)
+        self.g_ref = gray(self.n_ref, self.cw)
+
+    def dn_rel(self):
+        return signed(self.dn - self.dn0, self.cw)
+
+    def s(self, early_q):
+        rel = self.dn_rel()
+        if self.active and rel != 0:
+            return 1 if rel > 0 else -1
+        if self.active and self.cnt_mode and early_q != self.cnt_up:
+            return 1 if self.cnt_up else -1
+        return 1 if early_q else -1
+
+    def clock_div_rise(self, early_q, start):
+        cw = self.cw
+        rel = self.dn_rel()
+        n_ref_s = gray_to_binary(self.g_s2, cw)
+        new = dict(g_s1=self.g_ref, g_s2=self.g_s1, n_div=wrap(self.n_div + 1, cw),
+                   dn=wrap(self.n_div - n_ref_s, cw), dn_prev=self.dn,
+                   slip=int(self.active and self.dn != self.dn_prev))
+        if start:
+            new.update(active=1, dn0=self.dn, cnt_mode=0)
+        elif self.active:
+            if rel != 0:
+                new.update(cnt_mode=1, cnt_up=int(rel > 0))
+            elif self.cnt_mode and early_q == self.cnt_up:
+                new.update(cnt_mode=0)
+        self.__dict__.update(new)
+
+
+class PhaseAlign:
+    """rtl/phase_align.sv: coarse N steps toward ref_d, then the phase lock-in (gains 2^PSHIFT
+    high, halved at each reversal of s), then acquisition."""
+    WAIT_, ALIGN, LOCKIN, ACQ = 0, 1, 2, 3
+
+    def __init__(self, wait=4, tmax=40, pshift=5):
+        self.wait, self.tmax, self.pshift = wait, tmax, pshift
+        self.reset()
+
+    def reset(self):
+        self.state = self.WAIT_
+        self.n = self.dir = self.step = self.acq = self.integrate = self.start = 0
+        self.kp_shift = wrap(self.pshift, 3)
+        self.s_last = 0
+
+    def clock(self, early_q, s):
+        new = dict(start=0, step=0)
+        if self.state == self.WAIT_:
+            new["n"] = wrap(self.n + 1, 6)
+            if self.n == self.wait - 1:
+                new.update(state=self.ALIGN, dir=early_q, n=0)
+        elif self.state == self.ALIGN:
+            new["n"] = wrap(self.n + 1, 6)
+            new["step"] = 1 if early_q else -1
+            if early_q != self.dir or self.n == self.tmax - 1:
+                new.update(state=self.LOCKIN if self.pshift > 0 else self.ACQ, acq=1,
+                           integrate=int(self.pshift == 0), start=1, s_last=0)
+        elif self.state == self.LOCKIN:
+            new["s_last"] = s
+            if self.s_last != 0 and s != self.s_last:
+                if self.kp_shift == 1:
+                    new.update(state=self.ACQ, integrate=1)
+                new["kp_shift"] = wrap(self.kp_shift - 1, 3)
+        else:
+            new.update(acq=1, integrate=1, kp_shift=0)
+        self.__dict__.update(new)
+
+
+class DtcCode:
+    """rtl/dtc_code.sv: d = round(g (e + offset)), clamped to 0..1023, on ckdiv's falling edge."""
+
+    def __init__(self, ef=16, gf=8):
+        self.ef, self.gf = ef, gf
+        self.d = 0
+
+    def reset(self):
+        self.d = 0
+
+    def code(self, e, offset, g):
+        x = signed(e, self.ef + 1) + signed(offset, self.ef + 2)
+        prod = x * wrap(g, self.gf + 10)
+        return (prod + (1 << (self.ef + self.gf - 1))) >> (self.ef + self.gf)   # arithmetic
+
+    def clock_fall(self, e, offset, g):
+        c = self.code(e, offset, g)
+        self.d = 0 if c < 0 else 1023 if c > 1023 else c
+
+
+class ResetSync:
+    """rtl/reset_sync.sv: asserts at once, releases after two edges of the domain's clock."""
+
+    def __init__(self):
+        self.q1 = self.rst_n = 0
+
+    def assert_(self):
+        self.q1 = self.rst_n = 0
+
+    def clock(self, rst_n_in):
+        if not rst_n_in:
+            self.assert_()
+        else:
+            self.q1, self.rst_n = 1, self.q1
+
+
+@dataclass
+class CosimParams:
+    """belfry_cosim's parameters (the register overrides until regs exists)."""
+    band: int = 32
+    fine: int = 32
+    frac: int = 26214
+    kp: int = 9830
+    ki: int = 617
+    dtc_gain: int = 87432
+    dtc_offset: int = 65536
+
+
+class Cosim:
+    """rtl/belfry_cosim.sv: the modules wired as the co-simulated top wires them.
+
+    div_rise(early) / div_fall(early) / ref_fall() are ckdiv's and ckref's edges; rst_n is the
+    asynchronous reset input. Outputs: c, f, p (N = 16 + p), d."""
+
+    def __init__(self, prm: CosimParams):
+        self.prm = prm
+        self.rs_div, self.rs_ref = ResetSync(), ResetSync()
+        self.pa, self.det = PhaseAlign(), Detector()
+        self.pi = PiFilter(preset=wrap(prm.fine, 6) << 14)
+        self.mash, self.dtc = Mash11(), DtcCode()
+        self.early_q = 0
+        self.rst_n = 0
+
+    # asynchronous reset: every register of both domains back to its reset value
+    def set_reset(self, rst_n):
+        self.rst_n = rst_n
+        if not rst_n:
+            self.rs_div.assert_()
+            self.rs_ref.assert_()
+            self._reset_div()
+            self.det.reset_ref()
+
+    def _reset_div(self):
+        self.pa.reset()
+        self.det.reset_div()
+        self.pi.reset(wrap(self.prm.fine, 6) << 14)
+        self.mash.reset()
+        self.dtc.reset()
+        self.early_q = 0
+
+    def s(self):
+        return self.det.s(self.early_q)
+
+    @property
+    def p(self):
+        return wrap(8 + self.mash.y + self.pa.step, 4)
+
+    @property
+    def n_div(self):
+        return 16 + self.p
+
+    @property
+    def f(self):
+        return self.pi.f
+
+    @property
+    def d(self):
+        return self.dtc.d
+
+    def div_rise(self):
+        was = self.rs_div.rst_n
+        self.rs_div.clock(self.rst_n)
+        if not was:                   # registers of the domain held in reset at this edge
+            return
+        s = self.s()
+        shift = self.pa.kp_shift
+        kp = wrap(wrap(self.prm.kp, 20) << shift, 20)
+        ki = wrap(wrap(self.prm.ki, 20) << shift, 20)
+        pa_start, early_q = self.pa.start, self.early_q
+        self.pi.clock(s if self.pa.acq else 0, kp, ki)
+        self.mash.clock(self.prm.frac)
+        self.det.clock_div_rise(early_q, pa_start)
+        self.pa.clock(early_q, s)
+
+    def div_fall(self, early):
+        if not self.rs_div.rst_n:
+            return
+        self.early_q = int(early)
+        self.dtc.clock_fall(self.mash.e, self.prm.dtc_offset, self.prm.dtc_gain)
+
+    def ref_fall(self):
+        was = self.rs_ref.rst_n
+        self.rs_ref.clock(self.rst_n)
+        if was:
+            self.det.clock_ref_fall()
+
+
+# ------------------------------------------------------------------------------------------------
+# Part 2: the architecture's rules for modules not in rtl/ yet
+# ------------------------------------------------------------------------------------------------
+
+@dataclass
+class GainSet:
+    kp: int          # 6.14 words, fine LSB per s
+    ki: int
+
+
+class Gear:
+    """gear (architecture section 4): acquisition set, tracking set, the shift keeping acc; fixed
+    mode keeps one set."""
+
+    def __init__(self, acq: GainSet, track: GainSet, fixed: GainSet, mode="gear"):
+        self.acq, self.track, self.fixed, self.mode = acq, track, fixed, mode
+        self.tracking = False
+
+    def gains(self):
+        if self.mode == "fixed":
+            return self.fixed
+        return self.track if self.tracking else self.acq
+
+
+class LockDet:
+    """lock_det (architecture section 4, second review case 2, DR-06).
+
+    Shift: over a 64-cycle window |sum s| <= 16, no slip, and no run of equal s longer than 12.
+    Loss of lock in tracking: a slip, a saturated word, or |sum s| over 4096 cycles above bound."""
+
+    def __init__(self, bound=4096, window=64, sum_max=16, run_max=12, long_window=4096):
+        self.bound, self.window, self.sum_max, self.run_max = bound, window, sum_max, run_max
+        self.long_window = long_window
+        self.reset()
+
+    def reset(self):
+        self.n = self.sum = self.run = self.last = 0
+        self.slip_seen = False
+        self.long_n = self.long_sum = 0
+        self.long_max = 0
+
+    def clock_acquire(self, s, slip):
+        """One cycle of acquisition; True when the window's end shows lock."""
+        self.run = self.run + 1 if s == self.last else 1
+        self.last = s
+        self.sum += s
+        self.n += 1
+        self.slip_seen |= bool(slip)
+        ok = None
+        if self.run > self.run_max:
+            self.slip_seen = True              # a long run spoils this window
+        if self.n == self.window:
+            ok = abs(self.sum) <= self.sum_max and not self.slip_seen
+            self.n = self.sum = 0
+            self.slip_seen = False
+        return bool(ok)
+
+    def clock_track(self, s, slip, saturated):
+        """One cycle of tracking; True on loss of lock."""
+        self.long_sum += s
+        self.long_n += 1
+        lost = bool(slip) or bool(saturated)
+        if self.long_n == self.long_window:
+            self.long_max = max(self.long_max, abs(self.long_sum))
+            lost |= abs(self.long_sum) > self.bound
+            self.long_n = self.long_sum = 0
+        return lost
+
+
+class LmsDtc:
+    """lms_dtc (architecture section 4): sign-sign LMS of the DTC gain, g in 10.8 codes a period.
+
+    The decision s_k is taken on the reference edge that d(e_{k-1}) delayed; a gain too small
+    leaves ref_d early when e > 0, ckdiv late, s = -1: so g moves by -mu s sign(e) (the
+    architecture's g += mu s sign(e) with s read as ckdiv late)."""
+
+    def __init__(self, g, mu=1):
+        self.g, self.mu = g, mu
+
+    def clock(self, s, e_used):
+        if e_used > 0:
+            self.g -= self.mu * s
+        elif e_used < 0:
+            self.g += self.mu * s
+        self.g = max(0, min(self.g, (1 << 18) - 1))
+
+    def hop(self, f_old, f_new):
+        """DR-10: on a hop g is preset to g f_old / f_new (the period of I scales)."""
+        self.g = int(round(self.g * f_old / f_new))
+
+
+@dataclass
+class BandSearchRule:
+    """band_search (architecture section 4, DR-05): a binary search of c with N held at 24,
+    counting f_DCO/4 over windows of `windows` reference cycles; the fine word held at
+    `fine_search` while searching; a last window at the chosen band presets the fine word."""
+    windows: tuple = (8, 8, 16, 32, 160, 160)
+    final_window: int = 160
+    fine_search: int = 16
+    overhead_cycles: int = 4        # per window: code settles, count held and read through flops
+
+
+@dataclass
+class SeqRule:
+    """seq (architecture section 4; second review case 4): on a saturated fine word in tracking
+    run the full band search, never band +-1; the lock-in's saturated cycles are no band change."""
+    settle_cycles: int = 0
+    saturation_cycles: int = 64     # a word saturated this long in tracking asks for a search
+    searches: list = field(default_factory=list)

@@ -303,6 +303,12 @@ class Cosim:
         self.early_q = int(early)
         self.dtc.clock_fall(self.mash.e, self.prm.dtc_offset, self.prm.dtc_gain)
 
+    def ref_rise(self):
+        """ckref's rising edge: no register of the top uses it (the DTC does, outside)."""
+
+    def sample(self, early):
+        """The sampler's latch changed early (read at ckdiv's fall)."""
+
     def ref_fall(self):
         was = self.rs_ref.rst_n
         self.rs_ref.clock(self.rst_n)

@@ -95,6 +95,7 @@ class Loop:
     # --- events ----------------------------------------------------------------------------------
     def on_ref_rise(self, t):
         """Reference edge j: the DTC's ramp starts with the code loaded before it."""
+        self.logic.ref_rise()
         code = self.logic.d
         jit = self.dtc.sigma(code) * self.rng.standard_normal() if self.dtc.jitter_fs_s else 0.0
         self.t_refd_next = t + self.dtc.delay_s[code] + jit
@@ -113,6 +114,7 @@ class Loop:
         else:
             early = self.t_rise_next <= t_seen and t_seen < self.t_rise_next + 1e-9
         self.early = int(early)
+        self.logic.sample(self.early)
         rise = self.t_rise_last if (t - self.t_rise_last) < (self.t_rise_next - t) else self.t_rise_next
         self.rec.t.append(t)
         self.rec.err.append(rise - t)

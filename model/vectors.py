@@ -1,0 +1,239 @@
+"""Shared vectors for the bit-true check of model/logic.py against rtl/.
+
+    python3 -m model.vectors            writes tests/cases/model_vectors/*.vec (fixed seeds)
+
+Each vector file drives one module edge by edge (the formats are at the top of each harness in
+tests/unit/model_vectors_tb.sv). replay(name, path) runs the model on a file and returns the lines
+the RTL harness prints for it; tests/unit/test_model_rtl.py compares the two.
+"""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import blocks, logic
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "model_vectors"
+MODULES = ("mash11", "pi_filter", "detector", "phase_align", "dtc_code", "belfry_cosim")
+
+
+# --- writers -------------------------------------------------------------------------------------
+
+def write_mash(rng):
+    lines = ["0 0", "0 26214"]
+    for frac in (3277, 26214, 52429, 1, 65535):              # channels 11, 18, 26 and the ends
+        lines += [f"1 {frac}"] * 300
+    lines += ["0 0"] + [f"1 {int(v)}" for v in rng.integers(0, 2 ** 16, 400)]
+    return lines
+
+
+def write_pi(rng):
+    lines = [f"preset {24 << 14}", "0 0 9830 617"]
+    for _ in range(1500):
+        s = int(rng.choice([-1, 1, 1, -1, 0]))
+        kp = int(rng.choice([9830, 9830 << 5, 1 << 19, int(rng.integers(0, 2 ** 20))]))
+        ki = int(rng.choice([617, 617 << 5, 3, int(rng.integers(0, 2 ** 16))]))
+        lines.append(f"1 {s} {kp} {ki}")
+    # long runs of one sign: both clamps
+    lines += ["1 1 300000 20000"] * 100 + ["1 -1 300000 20000"] * 200 + ["0 0 0 0", "1 1 9830 617"]
+    return lines
+
+
+def write_det(rng):
+    lines = ["R 0", "D 0 0 0"]
+    start_at = 40
+    k = 0
+    for i in range(3000):
+        # mostly one edge of each clock a cycle; runs of two of one kind make slips both ways
+        roll = rng.random()
+        kinds = ["R", "D"] if roll < 0.9 else (["R", "R", "D"] if roll < 0.95 else ["D", "D", "R"])
+        for kind in kinds:
+            if kind == "R":
+                lines.append("R 1")
+            else:
+                k += 1
+                lines.append(f"D 1 {int(rng.random() < 0.5)} {int(k == start_at)}")
+    return lines
+
+
+def write_align(rng):
+    lines = []
+    for run in range(12):
+        lines += ["0 0 0"]
+        early = int(rng.random() < 0.5)
+        flip = int(rng.integers(2, 45))
+        for i in range(120):
+            if i == 4 + flip:
+                early ^= 1
+            s = int(rng.choice([-1, 1])) if i > 4 + flip else (1 if early else -1)
+            lines.append(f"1 {early if i <= 4 + flip else int(s > 0)} {s}")
+    return lines
+
+
+def write_dtc(rng):
+    lines = ["0 0 65536 87432"]
+    for _ in range(2000):
+        e = int(rng.integers(-(2 ** 16) + 1, 2 ** 16))
+        offset = int(rng.choice([65536, 0, -20000, int(rng.integers(-(2 ** 17), 2 ** 17))]))
+        g = int(rng.choice([87432, 1 << 17, int(rng.integers(0, 2 ** 18))]))
+        lines.append(f"1 {e} {offset} {g}")
+    return lines
+
+
+COSIM = dict(band=37, fine=22, frac=26214, kp=10923, ki=686, dtc_gain=87432, dtc_offset=65536)
+
+
+def write_cosim(rng):
+    """din changes of a model closed loop (the deck's scenario with noise on the DCO and sampler,
+    so that the detector's slips and the lock-in's reversals all occur)."""
+    from .loop import Loop
+    prm = logic.CosimParams(**COSIM)
+    top = DinRecorder(logic.Cosim(prm))
+    dco = blocks.LinearDco(2 * 2.44e9 + 10 * 300e3, 300e3, prm.fine)
+    dco.noise = blocks.DcoNoise(white_c=1e2, flicker_c=0.0)   # a noisy DCO, to stir the logic
+    loop = Loop(top, dco, 0, blocks.Dtc.linear(1.2e-12, 1.1e-9), blocks.Sampler(0, 3e-12),
+                blocks.Divider(), seed=7, t_ref0=2e-9, t_div0=5.5e-9, t_reset=30e-9,
+                t_stop=1.5e-6, ref_step=(1.0e-6, 10e-12), f_lo_hz=2.44e9)
+    loop.run()
+    head = "P " + " ".join(str(COSIM[k]) for k in ("band", "fine", "frac", "kp", "ki", "dtc_gain",
+                                                     "dtc_offset"))
+    return [head] + [str(v) for v in top.din_log]
+
+
+class DinRecorder:
+    """A logic top that forwards to Cosim and logs belfry_cosim's din after each change:
+    din[0] ckref, din[1] ckdiv, din[2] early, din[3] rst_n. The loop tells it of every edge."""
+
+    def __init__(self, cosim):
+        self.c = cosim
+        self.din = 0
+        self.din_log = []
+
+    def _set(self, bit, value):
+        new = (self.din & ~(1 << bit)) | (int(value) << bit)
+        if new != self.din:
+            self.din = new
+            self.din_log.append(new)
+
+    def set_reset(self, rst_n):
+        self._set(3, rst_n)
+        self.c.set_reset(rst_n)
+
+    def ref_rise(self):
+        self._set(0, 1)
+
+    def ref_fall(self):
+        self._set(0, 0)
+        self.c.ref_fall()
+
+    def sample(self, early):
+        self._set(2, early)
+
+    def div_rise(self):
+        self._set(1, 1)
+        self.c.div_rise()
+
+    def div_fall(self, early):
+        self._set(2, early)
+        self._set(1, 0)
+        self.c.div_fall(early)
+
+    def __getattr__(self, name):
+        return getattr(self.c, name)
+
+
+WRITERS = {"mash11": write_mash, "pi_filter": write_pi, "detector": write_det,
+           "phase_align": write_align, "dtc_code": write_dtc, "belfry_cosim": write_cosim}
+
+
+def write_all(folder=CASES):
+    folder.mkdir(parents=True, exist_ok=True)
+    for i, name in enumerate(MODULES):
+        rng = np.random.default_rng(1000 + i)
+        (folder / f"{name}.vec").write_text("\n".join(WRITERS[name](rng)) + "\n")
+
+
+# --- the model on a vector file ------------------------------------------------------------------
+
+def replay(name, path):
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    out = []
+    if name == "mash11":
+        m = logic.Mash11()
+        for rst, frac in rows:
+            if rst == "0":
+                m.reset()
+            else:
+                m.clock(int(frac))
+            out.append(f"{m.y} {m.e}")
+    elif name == "pi_filter":
+        preset = int(rows[0][1])
+        f = logic.PiFilter(preset=preset)
+        for rst, s, kp, ki in rows[1:]:
+            if rst == "0":
+                f.reset(preset)
+            else:
+                f.clock(int(s), int(kp), int(ki))
+            out.append(f"{f.acc} {f.word} {f.f} {f.saturated}")
+    elif name == "detector":
+        d = logic.Detector()
+        early_q = 0
+        for row in rows:
+            if row[0] == "R":
+                if row[1] == "0":
+                    d.reset_ref()
+                else:
+                    d.clock_ref_fall()
+            else:
+                rst, early_q, start = int(row[1]), int(row[2]), int(row[3])
+                if not rst:
+                    d.reset_div()
+                else:
+                    d.clock_div_rise(early_q, start)
+            out.append(f"{d.s(early_q)} {d.slip} {d.dn_rel()}")
+    elif name == "phase_align":
+        a = logic.PhaseAlign()
+        for rst, early_q, s in rows:
+            if rst == "0":
+                a.reset()
+            else:
+                a.clock(int(early_q), int(s))
+            out.append(f"{a.step} {a.acq} {a.integrate} {a.kp_shift} {a.start}")
+    elif name == "dtc_code":
+        c = logic.DtcCode()
+        for rst, e, offset, g in rows:
+            if rst == "0":
+                c.reset()
+            else:
+                c.clock_fall(int(e), int(offset), int(g))
+            out.append(f"{c.d}")
+    elif name == "belfry_cosim":
+        keys = ("band", "fine", "frac", "kp", "ki", "dtc_gain", "dtc_offset")
+        prm = logic.CosimParams(**dict(zip(keys, (int(v) for v in rows[0][1:]))))
+        c = logic.Cosim(prm)
+        din = 0
+        for (value,) in rows[1:]:
+            new = int(value)
+            changed = new ^ din
+            early = (new >> 2) & 1
+            if changed & 8:
+                c.set_reset((new >> 3) & 1)
+            if changed & 1 and not new & 1:
+                c.ref_fall()
+            if changed & 2:
+                if new & 2:
+                    c.div_rise()
+                else:
+                    c.div_fall(early)
+            din = new
+            dout = (c.d << 16) | (c.p << 12) | (c.f << 6) | (prm.band & 63)
+            out.append(f"{dout}")
+    else:
+        raise ValueError(name)
+    return out
+
+
+if __name__ == "__main__":
+    write_all()
+    sys.exit(0)

@@ -1,0 +1,156 @@
+`timescale 1ps/1fs
+// Harnesses for the model's bit-true check (tests/unit/test_model_rtl.py): each top reads a vector
+// file of tests/cases/model_vectors/ (+vec=PATH), drives one module of rtl/ edge by edge, and
+// writes the module's registers after each edge to +out=PATH. The model (model/logic.py) reads
+// the same vector file and must print the same lines.
+
+// mash11: lines "rst_n frac"; one rising edge a line; out "y e"
+module tbv_mash;
+  logic clk = 0, rst_n = 0;
+  logic [15:0] frac = 0;
+  logic signed [2:0] y;
+  logic signed [16:0] e;
+  mash11 #(.W(16)) dut (.clk(clk), .rst_n(rst_n), .frac(frac), .y(y), .e(e));
+  integer fi, fo, r, a, b;
+  string vec, out;
+  initial begin
+    void'($value$plusargs("vec=%s", vec));
+    void'($value$plusargs("out=%s", out));
+    fi = $fopen(vec, "r"); fo = $fopen(out, "w");
+    while ($fscanf(fi, "%d %d\n", a, b) == 2) begin
+      rst_n = a[0]; frac = b[15:0];
+      #5 clk = 1; #5 clk = 0;
+      $fdisplay(fo, "%0d %0d", y, e);
+    end
+    $fclose(fo); $finish;
+  end
+endmodule
+
+// pi_filter: first line "preset P"; lines "rst_n s kp ki"; out "acc word f saturated"
+module tbv_pi;
+  logic clk = 0, rst_n = 0;
+  logic signed [1:0] s = 0;
+  logic [19:0] kp = 0, ki = 0, word, acc;
+  logic [5:0] f;
+  logic sat;
+  integer fi, fo, a, b, c, d, preset_v;
+  string vec, out, tag;
+  logic [19:0] preset;
+  pi_filter #(.IW(6), .FW(14)) dut (.clk(clk), .rst_n(rst_n), .s(s), .kp(kp), .ki(ki),
+    .preset(preset), .word(word), .acc(acc), .f(f), .saturated(sat));
+  initial begin
+    void'($value$plusargs("vec=%s", vec));
+    void'($value$plusargs("out=%s", out));
+    fi = $fopen(vec, "r"); fo = $fopen(out, "w");
+    void'($fscanf(fi, "%s %d\n", tag, preset_v));
+    preset = preset_v[19:0];
+    while ($fscanf(fi, "%d %d %d %d\n", a, b, c, d) == 4) begin
+      rst_n = a[0]; s = b[1:0]; kp = c[19:0]; ki = d[19:0];
+      #5 clk = 1; #5 clk = 0;
+      $fdisplay(fo, "%0d %0d %0d %0d", acc, word, f, sat);
+    end
+    $fclose(fo); $finish;
+  end
+endmodule
+
+// detector: lines "R rst_n" (ckref falling edge) or "D rst_n early_q start" (ckdiv rising edge);
+// out after each line "s slip dn_rel" (s with that line's early_q, after the edge)
+module tbv_det;
+  logic ckref = 1, ckdiv = 0, rst_ref_n = 1, rst_div_n = 1, early_q = 0, start = 0;
+  logic signed [1:0] s;
+  logic slip;
+  logic signed [7:0] dn_rel;
+  detector #(.CW(8)) dut (.ckref(ckref), .rst_ref_n(rst_ref_n), .ckdiv(ckdiv),
+    .rst_div_n(rst_div_n), .early_q(early_q), .start(start), .s(s), .slip(slip), .dn_rel(dn_rel));
+  integer fi, fo, a, b, c;
+  string vec, out, kind;
+  initial begin
+    void'($value$plusargs("vec=%s", vec));
+    void'($value$plusargs("out=%s", out));
+    fi = $fopen(vec, "r"); fo = $fopen(out, "w");
+    #1 rst_ref_n = 0; rst_div_n = 0;             // an edge, so both domains start in reset
+    while ($fscanf(fi, "%s", kind) == 1) begin
+      if (kind == "R") begin
+        void'($fscanf(fi, "%d\n", a));
+        rst_ref_n = a[0];
+        #5 ckref = 0; #5 ckref = 1;
+      end else begin
+        void'($fscanf(fi, "%d %d %d\n", a, b, c));
+        rst_div_n = a[0]; early_q = b[0]; start = c[0];
+        #5 ckdiv = 1; #5 ckdiv = 0;
+      end
+      #1 $fdisplay(fo, "%0d %0d %0d", s, slip, dn_rel);
+    end
+    $fclose(fo); $finish;
+  end
+endmodule
+
+// phase_align: lines "rst_n early_q s"; out "step acq integrate kp_shift start"
+module tbv_align;
+  logic clk = 0, rst_n = 0, early_q = 0;
+  logic signed [1:0] s = 0, step;
+  logic acq, integ, start;
+  logic [2:0] kp_shift;
+  phase_align dut (.clk(clk), .rst_n(rst_n), .early_q(early_q), .s(s), .step(step), .acq(acq),
+    .integrate(integ), .kp_shift(kp_shift), .start(start));
+  integer fi, fo, a, b, c;
+  string vec, out;
+  initial begin
+    void'($value$plusargs("vec=%s", vec));
+    void'($value$plusargs("out=%s", out));
+    fi = $fopen(vec, "r"); fo = $fopen(out, "w");
+    while ($fscanf(fi, "%d %d %d\n", a, b, c) == 3) begin
+      rst_n = a[0]; early_q = b[0]; s = c[1:0];
+      #5 clk = 1; #5 clk = 0;
+      $fdisplay(fo, "%0d %0d %0d %0d %0d", step, acq, integ, kp_shift, start);
+    end
+    $fclose(fo); $finish;
+  end
+endmodule
+
+// dtc_code: lines "rst_n e offset g"; one falling edge a line; out "d"
+module tbv_dtc;
+  logic clk = 1, rst_n = 0;
+  logic signed [16:0] e = 0;
+  logic signed [17:0] offset = 0;
+  logic [17:0] g = 0;
+  logic [9:0] d;
+  dtc_code #(.EF(16), .GF(8)) dut (.clk(clk), .rst_n(rst_n), .e(e), .offset(offset), .g(g), .d(d));
+  integer fi, fo, a, b, c, q;
+  string vec, out;
+  initial begin
+    void'($value$plusargs("vec=%s", vec));
+    void'($value$plusargs("out=%s", out));
+    fi = $fopen(vec, "r"); fo = $fopen(out, "w");
+    while ($fscanf(fi, "%d %d %d %d\n", a, b, c, q) == 4) begin
+      rst_n = a[0]; e = b[16:0]; offset = c[17:0]; g = q[17:0];
+      #5 clk = 0; #5 clk = 1;
+      $fdisplay(fo, "%0d", d);
+    end
+    $fclose(fo); $finish;
+  end
+endmodule
+
+// belfry_cosim, the whole co-simulated top: first line "P band fine frac kp ki dtc_gain
+// dtc_offset"; then one line a change of din: "din" (decimal, bits rst_n early ckdiv ckref);
+// out after each change "dout" (decimal)
+module tbv_cosim;
+  logic [3:0] din = 4'b1000;                   // rst_n falls at 1 ps: every register reset
+  logic [26:0] dout;
+  belfry_cosim #(.BAND(`BAND), .FINE(`FINE), .FRAC(`FRAC), .KP(`KP), .KI(`KI),
+                 .DTC_GAIN(`DTC_GAIN), .DTC_OFFSET(`DTC_OFFSET)) dut (.din(din), .dout(dout));
+  integer fi, fo, a;
+  string vec, out, head;
+  initial begin
+    void'($value$plusargs("vec=%s", vec));
+    void'($value$plusargs("out=%s", out));
+    fi = $fopen(vec, "r"); fo = $fopen(out, "w");
+    void'($fgets(head, fi));                     // the P line: the parameters, given with -D
+    #1 din = 4'b0000;
+    while ($fscanf(fi, "%d\n", a) == 1) begin
+      #5 din = a[3:0];
+      #5 $fdisplay(fo, "%0d", dout);
+    end
+    $fclose(fo); $finish;
+  end
+endmodule

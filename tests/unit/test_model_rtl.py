@@ -1,0 +1,88 @@
+"""The model's logic (model/logic.py) against the RTL (rtl/*.sv), bit for bit, on the shared vectors
+of tests/cases/model_vectors/: Icarus runs each module's harness (tests/unit/model_vectors_tb.sv)
+on a vector file, the model replays the same file, and every line must agree. Every module of the
+model's part 1 that exists in rtl/ is checked; a missing Icarus is a failure, not a skip."""
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from model import vectors  # noqa: E402
+
+TB = Path(__file__).resolve().parent / "model_vectors_tb.sv"
+TOPS = {"mash11": "tbv_mash", "pi_filter": "tbv_pi", "detector": "tbv_det",
+        "phase_align": "tbv_align", "dtc_code": "tbv_dtc", "belfry_cosim": "tbv_cosim"}
+
+
+def rtl_lines(name, vec, work):
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        raise AssertionError("iverilog/vvp missing: the model's bit-true check cannot run")
+    defines = []
+    if name == "belfry_cosim":
+        head = vec.read_text().splitlines()[0].split()[1:]
+        keys = ("BAND", "FINE", "FRAC", "KP", "KI", "DTC_GAIN", "DTC_OFFSET")
+        defines = [f"-D{k}={v}" for k, v in zip(keys, head)]
+    exe = work / f"{name}.vvp"
+    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-s", TOPS[name], "-o", str(exe), *defines, *sources,
+                    str(TB)], check=True, capture_output=True, text=True)
+    out = work / f"{name}.out"
+    subprocess.run(["vvp", "-n", str(exe), f"+vec={vec}", f"+out={out}"], check=True,
+                   capture_output=True, text=True, cwd=work)
+    return out.read_text().split("\n")[:-1]
+
+
+class BitTrue(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.tmp = tempfile.TemporaryDirectory()
+        cls.work = Path(cls.tmp.name)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.tmp.cleanup()
+
+    def check(self, name):
+        if not (ROOT / "rtl" / f"{name}.sv").exists():
+            self.fail(f"rtl/{name}.sv is gone: the model's copy has nothing to be checked against")
+        vec = vectors.CASES / f"{name}.vec"
+        rtl = rtl_lines(name, vec, self.work)
+        model = vectors.replay(name, vec)
+        self.assertEqual(len(rtl), len(model), f"{name}: line counts differ")
+        for i, (a, b) in enumerate(zip(rtl, model)):
+            self.assertEqual(a.strip(), b.strip(), f"{name}: vector line {i + 1}: rtl {a!r}, model {b!r}")
+
+    def test_mash11(self):
+        self.check("mash11")
+
+    def test_pi_filter(self):
+        self.check("pi_filter")
+
+    def test_detector(self):
+        self.check("detector")
+
+    def test_phase_align(self):
+        self.check("phase_align")
+
+    def test_dtc_code(self):
+        self.check("dtc_code")
+
+    def test_belfry_cosim(self):
+        self.check("belfry_cosim")
+
+    def test_vectors_are_the_writers(self):
+        """The committed vector files are what model/vectors.py writes (fixed seeds)."""
+        fresh = self.work / "fresh"
+        vectors.write_all(fresh)
+        for name in vectors.MODULES:
+            self.assertEqual((fresh / f"{name}.vec").read_text(),
+                             (vectors.CASES / f"{name}.vec").read_text(), name)
+
+
+if __name__ == "__main__":
+    unittest.main()

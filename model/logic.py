@@ -411,10 +411,15 @@ class LmsDtc:
 class BandSearchRule:
     """band_search (architecture section 4, DR-05): a binary search of c with N held at 24,
     counting f_DCO/4 over windows of `windows` reference cycles; the fine word held at
-    `fine_search` while searching; a last window at the chosen band presets the fine word."""
-    windows: tuple = (8, 8, 16, 32, 160, 160)
+    `fine_search` while searching; a last window at the chosen band presets the fine word, and
+    while that preset falls outside guard..63-guard the band steps by one toward the target and
+    the last window is counted again, at most `corrections` times (a wrong early decision of a
+    short window, off by its resolution 4 / (W T_ref), is mended there: DR-05's band +-1)."""
+    windows: tuple = (16, 16, 32, 64, 160, 160)
     final_window: int = 160
-    fine_search: int = 16
+    fine_search: int = 14
+    guard: int = 1
+    corrections: int = 3
     overhead_cycles: int = 4        # per window: code settles, count held and read through flops
 
 

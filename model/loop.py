@@ -153,7 +153,6 @@ class Loop:
 
     # --- the run ---------------------------------------------------------------------------------
     def run(self, until=None):
-        until = self.t_stop if until is None else until
         handlers = (self.on_ref_rise, self.on_ref_d, self.on_ref_fall, self.on_div_rise,
                     self.on_div_fall)
         while True:
@@ -161,7 +160,7 @@ class Loop:
                      self.t_fall_next)
             i = min(range(5), key=times.__getitem__)
             t = times[i]
-            if t > until:
+            if t > (self.t_stop if until is None else until):     # a hook may end the run early
                 break
             if not self.reset_released and t >= self.t_reset:
                 self.logic.set_reset(1)

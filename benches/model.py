@@ -1,0 +1,393 @@
+"""model: every block at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, then the phase-domain
+model (model/) with those figures.
+
+Run as `python3 benches/run.py model` under signoff (`signoff sim signoff/belfry.toml model --corner
+tt`). Blocks are measured through their ports only, so that a redesigned block drops in:
+  dco   one transient through all 64 bands at fine 0 and 63, with the quad on the tank and 180 fF on
+        each quad output as in the loop: the band table; then, at the band of channel 18, 32 small
+        charge kicks across one cycle in one transient against a run without kicks (the impulse
+        sensitivity h(x) = d phase / d charge), and .noise at the cycle's 32 bias points (the tank
+        nodes held at their voltages by sources whose currents are the noise; the coil's own
+        noise from a .noise of the coil alone): the free-running phase noise.
+  dtc   delay of 65 codes (every 16th and 1023) and 8 check codes, one a reference period.
+  bbpd  the decision against the lead of ckdiv over ref_d, -6 to +6 ps in 0.25 ps steps (ends
+        alternating so that no decision follows its own): the offset.
+The model's parameters go to model_params.json in this run's folder (no cache: written and read in
+this run). Then the model: gains from the self-consistent sigma at the detector, the noise budget,
+the hop at the worst starting phase and count error, the spur sweep, and the review's runs (DR-05,
+DR-06, DR-10, the drift through a band edge).
+"""
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import rawfile
+import run as runner
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+F_REF = 100e6
+CHANNEL = 18
+F_DCO_18 = 2 * (2405 + 5 * (CHANNEL - 11)) * 1e6
+START_NS, SETTLE_NS, MEASURE_NS, PERIODS = 12.0, 3.0, 4.0, 17
+EDGE_NS = 0.02
+KICKS = 32
+KICK_Q = 5e-15                 # 5 fC: about 1 % of the tank's charge swing, small and well above the step's error
+KICK_SPACING_NS = 4.0          # about 6 tank time constants (2 Q / w = 0.65 ns) between kicks
+DTC_CODES = list(range(0, 1024, 16)) + [1023]
+DTC_CHECKS = [1, 255, 256, 511, 512, 767, 768, 1022]
+
+
+def bits(value, width):
+    return [(value >> i) & 1 for i in range(width)]
+
+
+def vdd_of(ctx):
+    if ctx.vdd is not None:
+        return ctx.vdd
+    for line in Path(ctx.header).read_text().splitlines():
+        if line.strip().lower().startswith(".param vdd"):
+            return float(line.split("=")[1])
+    raise runner.BenchError("no vdd in the corner's header")
+
+
+# --- dco: band table ------------------------------------------------------------------------------
+DCO_HEAD = """{title}
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+ib vdd ib 100u
+ibq vdd ibq 100u
+xcoil la lb ct coil
+xdco vdd 0 outp outn la lb ct ib en c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 dco
+* the quad on the tank as in the loop; 180 fF on each of its outputs (the mmd and its load copy)
+xquad vdd 0 outp outn ip in qp qn ibq quad
+cip ip 0 180f
+cin in 0 180f
+cqp qp 0 180f
+cqn qn 0 180f
+{ics}
+* a 10 fC kick starts the oscillation from the balanced operating point
+istart la lb pulse(0 200u 0.1n 20p 20p 50p 1)
+{sources}
+"""
+
+
+def code_pwl(name, levels, begins, vdd):
+    """PWL of one code line: levels[i] (0/1) from begins[i] on, 20 ps edges."""
+    pts = [(0.0, levels[0])]
+    for i in range(1, len(levels)):
+        if levels[i] != levels[i - 1]:
+            pts += [(begins[i], levels[i - 1]), (begins[i] + EDGE_NS, levels[i])]
+    body = " ".join(f"{t:.4f}n {vdd * lv:.4g}" for t, lv in pts)
+    return f"v{name} {name} 0 pwl({body})"
+
+
+def dco_band_table(ctx):
+    vdd = vdd_of(ctx)
+    schedule = [(c, f) for c in range(64) for f in (0, 63)]
+    starts, begins, t = [], [], 0.0
+    for i in range(len(schedule)):
+        begins.append(t)
+        t += START_NS if i == 0 else SETTLE_NS
+        starts.append(t)
+        t += MEASURE_NS
+    lines = []
+    for k in range(6):
+        lines.append(code_pwl(f"c{k}", [(c >> k) & 1 for c, _ in schedule], begins, vdd))
+        lines.append(code_pwl(f"f{k}", [(f >> k) & 1 for _, f in schedule], begins, vdd))
+    meas = []
+    for i in range(len(schedule)):
+        td = f"{starts[i]:.4f}n"
+        meas += [f"meas tran tp{i} trig vd val=0 rise=1 td={td} targ vd val=0 rise={PERIODS + 1} td={td}",
+                 f"let fq{i} = {PERIODS}/tp{i}", f'echo "fq{i} = $&fq{i}"']
+    deck = DCO_HEAD.format(title="model: dco band table with the quad on the tank",
+                           ics=runner.block_ics("quad", "xquad"), sources="\n".join(lines))
+    deck += ".control\nlet tm = tmax\ntran 1p {:.4f}n 0 $&tm\nlet vd = v(la) - v(lb)\n{}\n.endc\n.end\n".format(
+        t, "\n".join(meas))
+    figs = ctx.ngspice(deck, "model_dco_bands")
+    freqs = [figs[f"fq{i}"] for i in range(len(schedule))]
+    f_top = np.array(freqs[0::2])
+    f_bot = np.array(freqs[1::2])
+    if not np.all(f_top > f_bot):
+        raise runner.BenchError("dco: a band whose fine code 63 is not below fine code 0")
+    return f_top, f_bot
+
+
+def band_for(f_top, f_bot, target):
+    """The band whose fine range holds the target nearest its middle, and the fine word there."""
+    best = None
+    for c in range(64):
+        if f_bot[c] <= target <= f_top[c]:
+            word = (f_top[c] - target) / (f_top[c] - f_bot[c]) * 63
+            if best is None or abs(word - 31.5) < abs(best[1] - 31.5):
+                best = (c, word)
+    if best is None:
+        raise runner.BenchError(f"dco: no band holds {target / 1e9:.4f} GHz")
+    return best[0], int(round(best[1]))
+
+
+# --- dco: impulse sensitivity and the noise at the cycle's bias points ----------------------------
+def dco_kick_deck(ctx, c, f, kicks, stop_ns, tag):
+    vdd = vdd_of(ctx)
+    lines = [f"v{n} {n} 0 {vdd * b:.4g}" for n, b in zip(
+        [f"c{k}" for k in range(6)] + [f"f{k}" for k in range(6)], bits(c, 6) + bits(f, 6))]
+    if kicks:
+        # trapezoids 10 ps up, 10 ps flat, 10 ps down: charge = I x 20 ps, into la and out of lb
+        amp = KICK_Q / 20e-12
+        pts = ["0 0"]
+        for tk in kicks:
+            pts += [f"{tk - 15e-12:.6e} 0", f"{tk - 5e-12:.6e} {amp:.6e}", f"{tk + 5e-12:.6e} {amp:.6e}",
+                    f"{tk + 15e-12:.6e} 0"]
+        lines.append("ikick lb la pwl(" + " ".join(pts) + ")")
+    deck = DCO_HEAD.format(title=f"model: dco {tag}", ics=runner.block_ics("quad", "xquad"),
+                           sources="\n".join(lines))
+    deck += (".control\nset filetype=binary\nlet tm = tmax\ntran 1p {:.4f}n 0 $&tm\n"
+             "let vd = v(la) - v(lb)\nwrite {}.raw vd v(la) v(lb)\necho \"done = 1\"\n.endc\n.end\n").format(stop_ns, tag)
+    ctx.ngspice(deck, tag)
+    data = rawfile.read(ctx.dir / f"{tag}.raw")
+    return data
+
+
+def dco_isf(ctx, c, f):
+    """h(x) = d phase (rad at the DCO) / d charge (C) of a differential kick at x of the cycle,
+    and the tank voltages there."""
+    t0_ns = START_NS + 6.0
+    stop = t0_ns + KICKS * KICK_SPACING_NS + 2.0
+    ref = dco_kick_deck(ctx, c, f, [], stop, "model_dco_free")
+    t = ref["time"]
+    cross = rawfile.rising_crossings(t, ref["vd"], 0.0)
+    period = float(np.median(np.diff(cross[cross > t0_ns * 1e-9])))
+    kicks, phases = [], []
+    for i in range(KICKS):
+        x = i / KICKS
+        base = cross[np.searchsorted(cross, (t0_ns + i * KICK_SPACING_NS) * 1e-9)]
+        kicks.append(base + x * period)
+        phases.append(x)
+    kicked = dco_kick_deck(ctx, c, f, kicks, stop, "model_dco_kicked")
+    cross_k = rawfile.rising_crossings(kicked["time"], kicked["vd"], 0.0)
+    n = min(len(cross), len(cross_k))
+    if abs(len(cross) - len(cross_k)) > 1:
+        raise runner.BenchError("dco kicks: the kicked run lost or gained a cycle")
+    shift = cross_k[:n] - cross[:n]
+    tc = cross[:n]
+
+    def plateau(a, b):
+        sel = (tc > a) & (tc < b)
+        if sel.sum() < 3:
+            raise runner.BenchError("dco kicks: too few crossings on a plateau")
+        return float(np.mean(shift[sel]))
+    h = []
+    for i, tk in enumerate(kicks):
+        before = plateau(tk - KICK_SPACING_NS * 1e-9 * 0.45, tk - 0.1e-9)
+        after = plateau(tk + 2.0e-9, tk + KICK_SPACING_NS * 1e-9 - 0.1e-9)
+        dphi = -2 * math.pi * (after - before) / period        # later crossings: phase lag
+        h.append(dphi / KICK_Q)
+    # tank voltages at each phase, from a steady cycle of the free run
+    tm = cross[np.searchsorted(cross, (t0_ns + 10) * 1e-9)]
+    v_la = np.interp([tm + x * period for x in phases], t, ref["la"])
+    v_lb = np.interp([tm + x * period for x in phases], t, ref["lb"])
+    swing = float(np.max(ref["vd"][t > tm]) - np.min(ref["vd"][t > tm]))
+    return np.array(phases), np.array(h), v_la, v_lb, 1 / period, swing
+
+
+NOISE_DECK = """model: dco noise at the cycle's bias points
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+ib vdd ib 100u
+{codes}
+{tank}
+* the tank nodes held at the cycle's voltages; the noise is the current into these sources,
+* differential mode (i_la - i_lb) / 2, read as a voltage of 1 V/A
+va la 0 dc 1.2
+vb lb 0 dc 1.2
+h1 n1 0 va 0.5
+h2 nout n1 vb -0.5
+vdum dum 0 dc 0 ac 1
+rdum dum 0 1k
+.control
+{body}
+.endc
+.end
+"""
+
+
+def dco_noise_sources(ctx, c, f, v_la, v_lb, f_dco, f_off):
+    """Differential noise current PSD (A^2/Hz) of the DCO's devices at each bias point, at the
+    offset (flicker and white) and at the carrier (white), and of the coil at the carrier."""
+    vdd = vdd_of(ctx)
+    codes = "\n".join(f"v{n} {n} 0 {vdd * b:.4g}" for n, b in zip(
+        [f"c{k}" for k in range(6)] + [f"f{k}" for k in range(6)], bits(c, 6) + bits(f, 6)))
+    body = []
+    for i, (a, b) in enumerate(zip(v_la, v_lb)):
+        body += [f"alter va dc = {a:.6f}", f"alter vb dc = {b:.6f}",
+                 f"noise v(nout) vdum lin 2 {f_off:.6e} {f_dco:.6e}",
+                 f"let sa = noise{2 * i + 1}.onoise_spectrum",
+                 f"let s_off = sa[0]^2", f"let s_car = sa[1]^2",
+                 f'echo "soff{i} = $&s_off"', f'echo "scar{i} = $&s_car"']
+    dev = NOISE_DECK.format(codes=codes, tank="xdco vdd 0 outp outn la lb ct ib en c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 dco",
+                            body="\n".join(body))
+    figs = ctx.ngspice(dev, "model_dco_noise")
+    s_off = np.array([figs[f"soff{i}"] for i in range(len(v_la))])
+    s_car = np.array([figs[f"scar{i}"] for i in range(len(v_la))])
+    coil = NOISE_DECK.format(codes="", tank="xcoil la lb ct coil\nvct ct 0 {vdd}",
+                             body="\n".join([f"alter va dc = {vdd:.4f}", f"alter vb dc = {vdd:.4f}",
+                                             f"noise v(nout) vdum lin 2 {f_off:.6e} {f_dco:.6e}",
+                                             "let sa = noise1.onoise_spectrum", "let s_car = sa[1]^2",
+                                             'echo "scoil = $&s_car"']))
+    s_coil = ctx.ngspice(coil, "model_coil_noise")["scoil"]
+    return s_off, s_car, s_coil
+
+
+def dco_phase_noise(h, s_off, s_car, s_coil, f_off):
+    """L at I and Q (free-running DCO / 2), as white_c / f^2 + flicker_c / f^3 (architecture section
+    6): white: mean(h^2 S_white) / (2 w^2); flicker: mean(h sqrt(S_1/f))^2 / (2 w^2), S_1/f the
+    devices' excess at the offset over their carrier-frequency noise."""
+    s_white = s_car + s_coil
+    s_flick = np.maximum(s_off - s_car, 0.0)
+    w = 2 * math.pi * f_off
+    l_white_dco = float(np.mean(h ** 2 * s_white)) / (2 * w ** 2)
+    l_flick_dco = float(np.mean(h * np.sqrt(s_flick))) ** 2 / (2 * w ** 2)
+    # at I and Q: divided by two, -6 dB
+    white_c = l_white_dco / 4 * f_off ** 2
+    flicker_c = l_flick_dco / 4 * f_off ** 3
+    return white_c, flicker_c, l_white_dco, l_flick_dco
+
+
+# --- dtc -------------------------------------------------------------------------------------------
+DTC_DECK = """model: dtc delay against code, one code a reference period
+vdd vdd 0 {{vdd}}
+ib vdd ibias dc 20u
+vin in 0 pulse(0 {{vdd}} 1n 20p 20p 4.98n 10n)
+{sources}
+xdut vdd 0 in out d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 ibias dtc
+* the sampler's clock input and wire
+cl out 0 10f
+.control
+let tm = tmax
+tran 1p {tstop:.6e} 0 $&tm
+let vh = {vh}
+{meas}
+.endc
+.end
+"""
+
+
+def dtc_table(ctx):
+    vdd = vdd_of(ctx)
+    codes = [0, 0] + DTC_CODES + DTC_CHECKS          # two warm-up edges at code 0
+    first, period, load_after = 1e-9, 10e-9, 6.5e-9
+    lines = []
+    for bit in range(10):
+        level = [(c >> bit) & 1 for c in codes]
+        pts = [f"0 {vdd * level[0]:.4g}"]
+        for j in range(1, len(codes)):
+            if level[j] != level[j - 1]:
+                t = first + (j - 1) * period + load_after
+                pts += [f"{t:.6e} {vdd * level[j - 1]:.4g}", f"{t + 10e-12:.6e} {vdd * level[j]:.4g}"]
+        lines.append(f"vd{bit} d{bit} 0 pwl(" + " ".join(pts) + ")")
+    meas = []
+    for j in range(1, len(codes) + 1):
+        meas += [f"meas tran tin{j} when v(in)=vh rise={j}", f"meas tran tout{j} when v(out)=vh rise={j}",
+                 f"let dl{j} = (tout{j} - tin{j}) * 1e12", f'echo "dly{j} = $&dl{j}"']
+    tstop = first + (len(codes) - 1) * period + 4e-9
+    deck = DTC_DECK.format(sources="\n".join(lines), tstop=tstop, vh=f"{vdd / 2:.4f}", meas="\n".join(meas))
+    figs = ctx.ngspice(deck, "model_dtc")
+    delays = {}
+    for j, c in enumerate(codes, start=1):
+        if j > 2:
+            delays.setdefault(c, figs[f"dly{j}"] * 1e-12)
+    xs = np.array(DTC_CODES, dtype=float)
+    ys = np.array([delays[c] for c in DTC_CODES])
+    if not np.all(np.diff(ys) > 0):
+        raise runner.BenchError("dtc: the delay is not monotonic in the code")
+    table = np.interp(np.arange(1024), xs, ys)
+    check_err = max(abs(np.interp(c, xs, ys) - delays[c]) for c in DTC_CHECKS)
+    return table, check_err
+
+
+# --- bbpd ------------------------------------------------------------------------------------------
+def bbpd_offset(ctx):
+    vdd = vdd_of(ctx)
+    edge, period, t0 = 30e-12, 10e-9, 5e-9
+    steps = np.arange(-6.0, 6.0001, 0.25) * 1e-12
+    leads = []
+    for a, b in zip(steps, steps[::-1]):              # ends alternate: each decision differs from the last
+        leads += [a, b]
+    leads = leads[: len(steps)]
+    clk = [t0 + k * period for k in range(len(leads) + 1)]
+    data = [clk[k] - leads[k] for k in range(len(leads))]
+
+    def pulses(rises):
+        pts = [(0.0, 0)]
+        for r in rises:
+            pts += [(r - edge / 2, 0), (r + edge / 2, 1), (r + period / 2 - edge / 2, 1), (r + period / 2 + edge / 2, 0)]
+        return "pwl(" + " ".join(f"{t:.6e} {vdd * lv:.4g}" for t, lv in pts) + ")"
+    meas = []
+    for k in range(len(leads)):
+        meas += [f"meas tran e{k} find v(early) at={clk[k] + 1e-9:.6e}", f'echo "early{k} = $&e{k}"']
+    deck = "\n".join([
+        "model: bbpd decision against the lead",
+        "vdd vdd 0 {vdd}",
+        "rbleed vdd 0 100k",
+        f"vd data 0 {pulses(data)}",
+        f"vc clk 0 {pulses(clk[:-1])}",
+        "xdut vdd 0 data clk early bbpd",
+        "cl early 0 5f",
+        ".control",
+        "let tm = tmax",
+        f"tran 1p {clk[-1]:.6e} 0 $&tm",
+        *meas,
+        ".endc",
+        ".end"])
+    figs = ctx.ngspice(deck, "model_bbpd")
+    pairs = sorted((leads[k], figs[f"early{k}"] > vdd / 2) for k in range(len(leads)))
+    ones = [l for l, e in pairs if e]
+    zeros = [l for l, e in pairs if not e]
+    if not ones or not zeros or max(zeros) > min(ones):
+        raise runner.BenchError(f"bbpd: no single flip point over +-6 ps (zeros to {max(zeros, default=0) * 1e12:.2f} ps, "
+                                f"ones from {min(ones, default=0) * 1e12:.2f} ps)")
+    return (max(zeros) + min(ones)) / 2
+
+
+# --- the whole bench -----------------------------------------------------------------------------
+def run(ctx):
+    from model import bench as mb
+    figures = {}
+    f_top, f_bot = dco_band_table(ctx)
+    c18, w18 = band_for(f_top, f_bot, F_DCO_18)
+    phases, h, v_la, v_lb, f_dco, swing = dco_isf(ctx, c18, w18)
+    f_off = 3.5e6
+    s_off, s_car, s_coil = dco_noise_sources(ctx, c18, w18, v_la, v_lb, f_dco, f_off)
+    white_c, flicker_c, lw, lf = dco_phase_noise(h, s_off, s_car, s_coil, f_off)
+    dtc_delay, dtc_check = dtc_table(ctx)
+    offset = bbpd_offset(ctx)
+    params = {
+        "corner": ctx.corner,
+        "f_top_hz": f_top.tolist(), "f_bot_hz": f_bot.tolist(),
+        "dco_white_c": white_c, "dco_flicker_c": flicker_c,
+        "dtc_delay_s": dtc_delay.tolist(),
+        "bbpd_offset_s": offset,
+    }
+    (ctx.dir / "model_params.json").write_text(json.dumps(params))
+    np.savetxt(ctx.dir / "dco_isf.txt", np.column_stack([phases, h, v_la, v_lb, s_off, s_car]),
+               header="x h_rad_per_c v_la v_lb s_off_a2hz s_car_a2hz")
+    figures.update({
+        "band_c18": c18, "fine_c18": w18, "kdco_khz": (f_top[c18] - f_bot[c18]) / 63 / 1e3,
+        "top_step_mhz": (f_top[0] - f_top[1]) / 1e6,
+        "dco_swing_vpp": swing, "isf_h_rms": float(np.sqrt(np.mean(h ** 2))),
+        "isf_h_mean": float(np.mean(h)),
+        "dco_pn_3p5m_dbc": 10 * math.log10((lw + lf) / 4),
+        "dco_pn_flicker_3p5m_dbc": 10 * math.log10(max(lf / 4, 1e-30)),
+        "coil_noise_pa2hz": s_coil * 1e24,
+        "dtc_lsb_ps": (dtc_delay[-1] - dtc_delay[0]) / 1023 * 1e12,
+        "dtc_range_ns": (dtc_delay[-1] - dtc_delay[0]) * 1e9,
+        "dtc_delay0_ns": dtc_delay[0] * 1e9,
+        "dtc_check_err_ps": dtc_check * 1e12,
+        "bbpd_offset_ps": offset * 1e12,
+    })
+    figures.update(mb.run_all(params, ctx.dir, log=print))
+    return figures

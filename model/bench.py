@@ -1,0 +1,297 @@
+"""The model's part of bench `model` (benches/model.py measures the blocks, then calls run_all).
+
+Every run has a fixed seed; every count (phases, samples, iterations) is fixed. Figures:
+  gains        beta and alpha of the tracking (500 kHz), acquisition (4 MHz) and fixed sets from the
+               self-consistent sigma at the detector (DR-10), and KP, KI as 6.14 words
+  noise        pn_3p5m_dbc (total at I/Q, tracking, channel 18) and each source's part there;
+               jitter_ps (1 kHz to 10 MHz) and each source's part
+  spur         spur_dbc, the worst over channels 11..26 with the DTC gain at the LMS's fixed point
+  hop          hop_gear_us, hop_fixed_us: channel 11 -> 26, the worst of 12 starting phases and count
+               errors -1, 0, +1 (second review, case 1)
+  DR-05        band-search Monte Carlo: targets at each threshold +- 0.5 S, the counter's phase random
+  DR-06        1 ms of tracking with all noise (no loss of lock), and a 100 ppm step (flagged)
+  DR-10        bandwidth from an injected reference phase step and sigma at the detector, for beta
+               of 10 kHz (the first plan's) and the chosen beta
+  drift        a slow drift of the DCO through a band edge: searches and the worst 1 us window
+"""
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import blocks, hop, noise, spur
+from .logic import BandSearchRule, CosimParams, GainSet, Gear, LockDet
+from .loop import Loop, window_errors_ppm
+from .top import Top
+
+CHANNEL = 18
+BW_TRACK, BW_ACQ, BW_FIXED = 500e3, 4e6, 3e6     # fixed set: pulls in from the search's worst count error
+BETA_OLD = 10e3                                   # DR-10: the first plan's tracking beta
+HOP_PHASES = 12
+HOP_ERRORS = (-1, 0, 1)
+MC_SAMPLES = 160
+LONG_S = 1e-3
+
+
+class Corner:
+    """The blocks and the loop's settings at one corner, from the bench's measured parameters."""
+
+    def __init__(self, params):
+        self.params = params
+        p = params
+        self.dco_noise = blocks.DcoNoise(p["dco_white_c"], p["dco_flicker_c"])
+        self.dco = blocks.Dco(p["f_top_hz"], p["f_bot_hz"], self.dco_noise)
+        self.dtc = blocks.Dtc(p["dtc_delay_s"], p.get("dtc_jitter_fs_s", 0.0))
+        self.sampler = blocks.Sampler(p["bbpd_offset_s"], p.get("bbpd_noise_s", 0.0))
+        self.divider = blocks.Divider(high_periods=p.get("mmd_high_periods", 12),
+                                      jitter_s=p.get("mmd_jitter_s", 0.0))
+        self.ref = blocks.ReferenceNoise()
+        self.f_lo = blocks.f_lo(CHANNEL)
+        self.band, self.word = self.band_for(2 * self.f_lo)
+        self.kdco = self.dco.kdco(self.band)
+        self.g0 = int(round(1 / self.f_lo / self.dtc.lsb_s * 256))
+
+    def band_for(self, f):
+        best = None
+        for c in range(64):
+            w = (self.dco.f_top[c] - f) / self.dco.kdco(c)
+            if 0 <= w <= 63 and (best is None or abs(w - 31.5) < abs(best[1] - 31.5)):
+                best = (c, w)
+        return best
+
+    def budget(self, residue_s):
+        return noise.Budget(f_lo=self.f_lo, kdco_hz=self.kdco, dco=self.dco_noise, ref=self.ref,
+                            dtc_lsb_s=self.dtc.lsb_s, dtc_jitter_s=self.dtc.sigma(512),
+                            dtc_residue_s=residue_s, bbpd_noise_s=self.sampler.noise_s,
+                            mmd_jitter_s=self.divider.jitter_s,
+                            quad_floor_dbc=self.params.get("quad_floor_dbc", -math.inf))
+
+    def gainset(self, beta, alpha):
+        return GainSet(int(round(beta / self.kdco * 2 ** 14)), max(1, int(round(alpha / self.kdco * 2 ** 14))))
+
+
+def tracking_run(cr, gains, t_stop, seed, bound=1 << 30, step=None, ref_step=None, noise_on=True,
+                 gear_mode="gear"):
+    """The loop at channel 18 from the logic's reset with the fine word preset at the channel,
+    gear on; step = (time, Hz at the DCO) adds a frequency step."""
+    acq, track, fixed = gains
+    prm = CosimParams(band=cr.band, fine=int(round(cr.word)), frac=blocks.frac_code(CHANNEL),
+                      kp=acq.kp, ki=acq.ki, dtc_gain=cr.g0)
+    top = Top(prm, Gear(acq, track, fixed, mode=gear_mode), LockDet(bound=bound))
+    loop = Loop(top, cr.dco, cr.band, cr.dtc, cr.sampler, cr.divider, seed=seed, t_ref0=0.0,
+                t_div0=0.5e-9 + cr.dtc.delay_s[0], t_reset=5e-9, t_stop=t_stop,
+                ref_noise=cr.ref if noise_on else None, dco_noise=noise_on, f_lo_hz=cr.f_lo,
+                ref_step=ref_step)
+    if step is not None:
+        t_step, df = step
+
+        def hook(lp, t, t_step=t_step, df=df):
+            if t >= t_step and lp.freq_offset == 0.0:
+                lp.freq_offset = df
+        loop.hooks.append(hook)
+    rec = loop.run()
+    return rec, top
+
+
+def dr10_bandwidth(cr, gains, step_s, seeds=8, span=30e-6, t_step=10e-6):
+    """Mean response of ckdiv to a reference phase step (tracking set), and sigma at the detector.
+    The bandwidth is 1 / (2 pi tau), tau where the mean response reaches 1 - 1/e of the step."""
+    acc, sig = None, []
+    for sd in range(seeds):
+        rec, top = tracking_run(cr, gains, t_step + span, seed=100 + sd, ref_step=(t_step, step_s))
+        a = rec.arrays()
+        t, e = a["t_s"], a["ckdiv_minus_refd_s"]
+        pre = (t > t_step - 5e-6) & (t < t_step)
+        post = (t >= t_step) & (t < t_step + span - 1e-6)
+        sig.append(np.std(e[pre]))
+        y = e[post] - np.mean(e[pre]) + step_s          # ckdiv's own move after the step
+        y = y[: int((span - 1e-6) / blocks.T_REF) - 2]
+        acc = y if acc is None else acc[: len(y)] + y[: len(acc)]
+    mean = acc / seeds / step_s
+    # smooth over 5 cycles, then the first crossing of 1 - 1/e
+    sm = np.convolve(mean, np.ones(5) / 5, mode="same")
+    k = int(np.argmax(sm >= 1 - math.exp(-1)))
+    tau = (k + 1) * blocks.T_REF if sm[k] >= 1 - math.exp(-1) else math.inf
+    return 1 / (2 * math.pi * tau), float(np.mean(sig)), mean
+
+
+def drift_run(cr, gains, setup, rate_hz_s, t_stop, start_word=6, seed=11, max_segments=6):
+    """The DCO drifting at rate_hz_s (< 0: falling, as when it warms) through a band edge, tracking
+    at channel 18. It starts in the channel's band with the DCO offset so that the channel's word is
+    start_word (the state an earlier drift left), so the falling frequency drives the word to 0. A
+    word saturated for seq.saturation_cycles asks for a full band search: the loop restarts with the
+    new band and preset, as on a hop. The count of segments is bounded."""
+    acq, track, fixed = gains
+    f_target = 2 * cr.f_lo
+    band, word0 = cr.band, cr.word
+    offset = -(word0 - start_word) * cr.kdco           # Hz at the DCO: the channel's word is start_word
+    word = start_word
+    t0, searches, segments, windows = 0.0, [], 0, []
+    while t0 < t_stop and segments < max_segments:
+        segments += 1
+        prm = CosimParams(band=band, fine=int(round(word)), frac=blocks.frac_code(CHANNEL),
+                          kp=acq.kp, ki=acq.ki, dtc_gain=cr.g0)
+        top = Top(prm, Gear(acq, track, fixed), LockDet(bound=setup.lock_bound))
+        t_ref0 = t0 - (t0 % blocks.T_REF) + blocks.T_REF
+        loop = Loop(top, cr.dco, band, cr.dtc, cr.sampler, cr.divider, seed=seed + segments,
+                    t_ref0=t_ref0, t_div0=t_ref0 + 0.5e-9 + cr.dtc.delay_s[0], t_reset=t_ref0 + 5e-9,
+                    t_stop=t_stop, ref_noise=cr.ref, dco_noise=True, f_lo_hz=cr.f_lo)
+        loop.freq_offset = offset
+        loop.freq_drift = rate_hz_s
+
+        def stop_on_request(lp, t):
+            if lp.logic.search_request:
+                lp.t_stop = t
+        loop.hooks.append(stop_on_request)
+        rec = loop.run()
+        t_end, ppm = window_errors_ppm(rec.t_div, rec.n_i, cr.f_lo)
+        windows.append((t_end, ppm))
+        if not top.search_request:
+            break
+        t_req = rec.t_div[-1]
+        # the search sees the drifted DCO
+        shift = offset + rate_hz_s * t_req
+        shifted = blocks.Dco(cr.dco.f_top + shift, cr.dco.f_bot + shift)
+        res = hop.band_search(shifted, f_target, setup.rule, setup.kdco_reg)
+        searches.append((t_req, band, res.band, res.fine))
+        band, word = res.band, res.fine
+        t0 = t_req + res.duration_s
+    return searches, windows, segments
+
+
+def run_all(params, folder, log=print):
+    folder = Path(folder)
+    cr = Corner(params)
+    fig = {"kdco_ch18_khz": cr.kdco / 1e3, "band_ch18": cr.band}
+
+    # --- spur and the DTC's residue (it enters sigma) ---------------------------------------------
+    b0 = cr.budget(0.0)
+    bt, at, st = b0.gains_for(BW_TRACK)
+    hl = lambda ch: (lambda f: (lambda lg: lg / (1 + lg))(b0.loop_gain(f, noise.k_bb(st), bt, at)))
+    sw = spur.sweep(cr.dtc, hl)
+    residue = sw[CHANNEL]["rms_s"]
+    worst_ch = max(sw, key=lambda ch: sw[ch]["dbc"])
+    fig.update({"spur_dbc": sw[worst_ch]["dbc"], "spur_channel": worst_ch,
+                "spur_offset_mhz": sw[worst_ch]["f_hz"] / 1e6,
+                "dtc_gain_err_pct_worst": max(abs(v["gain_err_pct"]) for v in sw.values()),
+                "dtc_residue_ps": residue * 1e12})
+
+    # --- gains and the noise budget ---------------------------------------------------------------
+    b = cr.budget(residue)
+    bt, at, st = b.gains_for(BW_TRACK)
+    ba, aa, sa = b.gains_for(BW_ACQ)
+    bf, af, sf = b.gains_for(BW_FIXED)
+    g_t, g_a, g_f = cr.gainset(bt, at), cr.gainset(ba, aa), cr.gainset(bf, af)
+    fig.update({"beta_track_khz": bt / 1e3, "alpha_track_hz": at, "sigma_track_ps": st * 1e12,
+                "beta_acq_khz": ba / 1e3, "alpha_acq_khz": aa / 1e3, "sigma_acq_ps": sa * 1e12,
+                "beta_fixed_khz": bf / 1e3, "kp_track": g_t.kp, "ki_track": g_t.ki,
+                "kp_acq": g_a.kp, "ki_acq": g_a.ki, "kp_fixed": g_f.kp, "ki_fixed": g_f.ki})
+    pn = b.by_source(np.array([3.5e6]), bt, at, st)
+    fig["pn_3p5m_dbc"] = float(pn["total"][0])
+    for k, v in pn.items():
+        if k != "total" and v[0] > -250:          # a source not measured (zero) prints nothing
+            fig[f"pn_{k}_dbc"] = float(v[0])
+    jit = b.jitter_s(bt, at, st, by_source=True)
+    fig["jitter_ps"] = jit["total"] * 1e12
+    for k, v in jit.items():
+        if k != "total" and v > 1e-18:
+            fig[f"jitter_{k}_ps"] = v * 1e12
+    f_plot = np.logspace(3, math.log10(50e6), 200)
+    curves = b.by_source(f_plot, bt, at, st)
+    np.savetxt(folder / "pn_by_source.csv", np.column_stack([f_plot] + [curves[k] for k in curves]),
+               delimiter=",", header="f_hz," + ",".join(curves), comments="")
+    log(f"model: gains and noise done: pn {fig['pn_3p5m_dbc']:.1f} dBc/Hz, jitter {fig['jitter_ps']:.2f} ps")
+
+    # --- hop --------------------------------------------------------------------------------------
+    g11 = int(round(1 / blocks.f_lo(11) / cr.dtc.lsb_s * 256))
+    setup = hop.HopSetup(dco=cr.dco, dtc=cr.dtc, sampler=cr.sampler, divider=cr.divider,
+                         ref_noise=cr.ref, gains_acq=g_a, gains_track=g_t, gains_fixed=g_f,
+                         dtc_gain_from=g11, kdco_reg=cr.kdco, rule=BandSearchRule())
+    gains = (g_a, g_t, g_f)
+    hop_traces = {}
+    for mode in ("gear", "fixed"):
+        (t_w, x_w, e_w), times = hop.worst_hop(setup, 11, 26, mode, HOP_PHASES, HOP_ERRORS)
+        fig[f"hop_{mode}_us"] = t_w * 1e6
+        fig[f"hop_{mode}_worst_phase"] = x_w
+        fig[f"hop_{mode}_worst_count_err"] = e_w
+        fig[f"hop_{mode}_median_us"] = float(np.median(times)) * 1e6
+        th, d = hop.hop(setup, 11, 26, mode, start_phase=x_w, count_error=e_w,
+                        seed=1 + int(round(x_w * HOP_PHASES - 0.5)))
+        hop_traces[mode] = d
+        fig[f"hop_{mode}_search_us"] = d["search"].duration_s * 1e6
+    a = hop_traces["gear"]["rec"]
+    np.savetxt(folder / "hop_gear.csv", np.column_stack([hop_traces["gear"]["t_end"], hop_traces["gear"]["ppm"]]),
+               delimiter=",", header="t_window_end_s,err_ppm", comments="")
+    np.savetxt(folder / "hop_fixed.csv", np.column_stack([hop_traces["fixed"]["t_end"], hop_traces["fixed"]["ppm"]]),
+               delimiter=",", header="t_window_end_s,err_ppm", comments="")
+    np.savetxt(folder / "hop_gear_fine.csv", np.column_stack([np.array(a.t_div[:len(a.fine)]) if False else
+               np.array(a.t)[: len(a.fine)], np.array(a.fine)]), delimiter=",", header="t_s,fine", comments="")
+    log(f"model: hop done: gear {fig['hop_gear_us']:.1f} us, fixed {fig['hop_fixed_us']:.1f} us")
+
+    # --- DR-05 ------------------------------------------------------------------------------------
+    mc = hop.search_monte_carlo(setup, samples=MC_SAMPLES, seed=5)
+    fig["dr05_outside"] = mc["outside"]
+    fig["dr05_worst_margin_codes"] = mc["worst_margin_codes"]
+    worst = sorted(mc["results"], key=lambda r: min(r[3], 63 - r[3]))[:4]
+    hops = []
+    for i, (target, band, fine, word) in enumerate(worst):
+        # the hop to that target (as if it were channel 26's frequency): search from the same phase
+        ch_like = 26
+        res = hop.band_search(setup.dco, target, setup.rule, setup.kdco_reg,
+                              rng=np.random.default_rng(50 + i))
+        sdco = blocks.Dco(setup.dco.f_top - (target - 2 * blocks.f_lo(ch_like)),
+                          setup.dco.f_bot - (target - 2 * blocks.f_lo(ch_like)), setup.dco.noise)
+        s2 = hop.HopSetup(**{**setup.__dict__, "dco": sdco})
+        th, _ = hop.hop(s2, 11, ch_like, "gear", start_phase=0.5, seed=60 + i, search=res)
+        hops.append(th)
+    fig["dr05_worst_hop_us"] = max(hops) * 1e6
+    log(f"model: DR-05 done: {mc['outside']} of {MC_SAMPLES} outside, worst hop {fig['dr05_worst_hop_us']:.1f} us")
+
+    # --- DR-06 ------------------------------------------------------------------------------------
+    rec, top = tracking_run(cr, gains, LONG_S, seed=21)
+    bound_from = top.lock.long_max
+    bound = int(2 * max(bound_from, 64))
+    fig["dr06_sum_s_max_4096"] = bound_from
+    fig["dr06_bound"] = bound
+    rec, top = tracking_run(cr, gains, LONG_S, seed=22, bound=bound)
+    losses = [e for e in top.events if e[0] == "loss"]
+    shift = [e for e in top.events if e[0] == "shift"]
+    fig["dr06_loss_events"] = len(losses)
+    fig["dr06_shift_us"] = (shift[0][1] * blocks.T_REF * 1e6) if shift else math.inf
+    rec, top = tracking_run(cr, gains, 0.5e-3, seed=23, bound=bound,
+                            step=(0.2e-3, 100e-6 * 2 * cr.f_lo))
+    flagged = [e for e in top.events if e[0] == "loss" and e[1] * blocks.T_REF >= 0.2e-3]
+    fig["dr06_step_flagged"] = 1 if flagged else 0
+    fig["dr06_step_flag_us"] = (flagged[0][1] * blocks.T_REF - 0.2e-3) * 1e6 if flagged else math.inf
+    log(f"model: DR-06 done: {len(losses)} losses in 1 ms, step flagged {fig['dr06_step_flagged']}")
+
+    # --- DR-10 ------------------------------------------------------------------------------------
+    for tag, beta in (("old", BETA_OLD), ("chosen", bt)):
+        alpha = noise.alpha_for(beta, noise.bandwidth_hz(noise.k_bb(st), beta, b.f_dco))
+        s_lin = b.self_consistent(beta, alpha)
+        g = cr.gainset(beta, alpha)
+        bw, sig, _ = dr10_bandwidth(cr, (g_a, g, g_f), step_s=2 * s_lin)
+        fig[f"dr10_{tag}_beta_khz"] = beta / 1e3
+        fig[f"dr10_{tag}_bw_step_khz"] = bw / 1e3
+        fig[f"dr10_{tag}_bw_linear_khz"] = noise.bandwidth_hz(noise.k_bb(s_lin), beta, b.f_dco) / 1e3
+        fig[f"dr10_{tag}_sigma_ps"] = sig * 1e12
+        fig[f"dr10_{tag}_sigma_linear_ps"] = s_lin * 1e12
+    log("model: DR-10 done")
+
+    # --- drift through a band edge ----------------------------------------------------------------
+    rate = -5e3 / 1e-6          # -5 kHz/us at the DCO: a quarter of the tracking set's slew, alpha f_ref
+    searches, windows, segs = drift_run(cr, gains, setup, rate, 0.7e-3)
+    fig["drift_rate_khz_us"] = rate * 1e-9
+    fig["drift_searches"] = len(searches)
+    fig["drift_band_changes"] = sum(1 for s in searches if s[2] != s[1])
+    back = sum(1 for i in range(1, len(searches)) if searches[i][2] == searches[i - 1][1])
+    fig["drift_band_returns"] = back
+    fig["drift_final_err_ppm"] = float(np.max(np.abs(windows[-1][1][-50:]))) if len(windows[-1][1]) else math.inf
+    if searches:
+        fig["drift_search_at_us"] = searches[0][0] * 1e6
+        fig["drift_relock_err_ppm"] = float(np.max(np.abs(windows[-1][1][windows[-1][0] > windows[-1][0][0] + 20e-6])))
+    log(f"model: drift done: {len(searches)} searches")
+
+    (folder / "model_figures.json").write_text(json.dumps(fig, indent=1, default=float))
+    return {k: float(v) for k, v in fig.items()}

@@ -1,0 +1,61 @@
+"""The whole loop logic as the model runs it: belfry_cosim's bit-true modules (model.logic.Cosim)
+with the architecture's gear, lock_det, lms_dtc and seq around them (model.logic part 2).
+
+Each ckdiv rising edge: the gear gives KP and KI (acquisition, tracking or fixed set); after the
+phase lock-in, lock_det watches s (shift to tracking; loss of lock back to acquisition); lms_dtc
+moves the DTC gain with the sign of the residue that set the decision's DTC code; after the lock-in, a
+fine word saturated for seq.saturation_cycles after the lock-in asks for a full band search (second review, case 4).
+"""
+from collections import deque
+
+from .logic import Cosim, CosimParams, Gear, LmsDtc, LockDet, PhaseAlign, SeqRule
+
+
+class Top(Cosim):
+    def __init__(self, prm: CosimParams, gear: Gear, lock: LockDet, lms_mu=4, seq=None,
+                 lms_on=True):
+        super().__init__(prm)
+        self.gear, self.lock = gear, lock
+        self.lms = LmsDtc(prm.dtc_gain, lms_mu)
+        self.lms_on = lms_on
+        self.seq = seq or SeqRule()
+        self.e_hist = deque(maxlen=2)
+        self.events = []            # (kind, ckdiv edge index): shift, loss, search_request
+        self.k = 0
+        self.sat_run = 0
+        self.search_request = False
+        self.s_hist = []            # s as used at each rising edge once acquisition runs
+        self.lock_in_done = False
+
+    def div_rise(self):
+        if not self.rs_div.rst_n:
+            super().div_rise()
+            return
+        self.k += 1
+        g = self.gear.gains()
+        self.prm.kp, self.prm.ki = g.kp, g.ki
+        s = self.s()
+        slip = self.det.slip
+        self.e_hist.append(self.mash.e)
+        integrating = self.pa.state == PhaseAlign.ACQ
+        if integrating:
+            self.s_hist.append(s)
+            if self.lms_on and len(self.e_hist) == 2:
+                self.lms.clock(s, self.e_hist[0])
+                self.prm.dtc_gain = self.lms.g
+            if not self.gear.tracking:
+                if self.gear.mode == "gear" and self.lock.clock_acquire(s, slip):
+                    self.gear.tracking = True
+                    self.events.append(("shift", self.k))
+            else:
+                if self.lock.clock_track(s, slip, self.pi.saturated):
+                    self.events.append(("loss", self.k))
+                    self.gear.tracking = False
+                    self.lock.n = self.lock.sum = 0
+            # after the lock-in (whose saturated cycles are no band change), in acquisition or
+            # tracking: a word saturated this long asks seq for a full band search
+            self.sat_run = self.sat_run + 1 if self.pi.saturated else 0
+            if self.sat_run >= self.seq.saturation_cycles and not self.search_request:
+                self.search_request = True
+                self.events.append(("search_request", self.k))
+        super().div_rise()

@@ -33,7 +33,8 @@ sys.path.insert(0, str(ROOT))
 F_REF = 100e6
 CHANNEL = 18
 F_DCO_18 = 2 * (2405 + 5 * (CHANNEL - 11)) * 1e6
-START_NS, SETTLE_NS, MEASURE_NS, PERIODS = 12.0, 3.0, 4.0, 17
+START_NS, SETTLE_NS, MEASURE_NS, PERIODS = 12.0, 3.0, 4.5, 17
+TAIL_NS = 1.0                  # after the last segment, so that its 18th rise is inside the run
 EDGE_NS = 0.02
 KICKS = 32
 KICK_Q = 5e-15                 # 5 fC: about 1 % of the tank's charge swing, small and well above the step's error
@@ -107,7 +108,7 @@ def dco_band_table(ctx):
     deck = DCO_HEAD.format(title="model: dco band table with the quad on the tank",
                            ics=runner.block_ics("quad", "xquad"), sources="\n".join(lines))
     deck += ".control\nlet tm = tmax\ntran 1p {:.4f}n 0 $&tm\nlet vd = v(la) - v(lb)\n{}\n.endc\n.end\n".format(
-        t, "\n".join(meas))
+        t + TAIL_NS, "\n".join(meas))
     figs = ctx.ngspice(deck, "model_dco_bands")
     freqs = [figs[f"fq{i}"] for i in range(len(schedule))]
     f_top = np.array(freqs[0::2])

@@ -72,13 +72,13 @@ class Corner:
 
 
 def tracking_run(cr, gains, t_stop, seed, bound=1 << 30, step=None, ref_step=None, noise_on=True,
-                 gear_mode="gear"):
+                 gear_mode="gear", lms=True, lms_hold_at=None):
     """The loop at channel 18 from the logic's reset with the fine word preset at the channel,
     gear on; step = (time, Hz at the DCO) adds a frequency step."""
     acq, track, fixed = gains
     prm = CosimParams(band=cr.band, fine=int(round(cr.word)), frac=blocks.frac_code(CHANNEL),
                       kp=acq.kp, ki=acq.ki, dtc_gain=cr.g0)
-    top = Top(prm, Gear(acq, track, fixed, mode=gear_mode), LockDet(bound=bound))
+    top = Top(prm, Gear(acq, track, fixed, mode=gear_mode), LockDet(bound=bound), lms_on=lms)
     loop = Loop(top, cr.dco, cr.band, cr.dtc, cr.sampler, cr.divider, seed=seed, t_ref0=0.0,
                 t_div0=0.5e-9 + cr.dtc.delay_s[0], t_reset=5e-9, t_stop=t_stop,
                 ref_noise=cr.ref if noise_on else None, dco_noise=noise_on, f_lo_hz=cr.f_lo,
@@ -90,30 +90,48 @@ def tracking_run(cr, gains, t_stop, seed, bound=1 << 30, step=None, ref_step=Non
             if t >= t_step and lp.freq_offset == 0.0:
                 lp.freq_offset = df
         loop.hooks.append(hook)
+    if lms_hold_at is not None:
+        def hold(lp, t):
+            if t >= lms_hold_at:
+                lp.logic.lms_on = False
+        loop.hooks.append(hold)
     rec = loop.run()
     return rec, top
 
 
-def dr10_bandwidth(cr, gains, step_s, seeds=8, span=30e-6, t_step=10e-6):
-    """Mean response of ckdiv to a reference phase step (tracking set), and sigma at the detector.
-    The bandwidth is 1 / (2 pi tau), tau where the mean response reaches 1 - 1/e of the step."""
+def dr10_bandwidth(cr, gains, step_s, budget, beta, alpha, seeds=16, span=20e-6, t_step=10e-6,
+                   fit_cycles=300):
+    """DR-10: the mean response of ckdiv to a reference phase step (tracking set, all noise) over
+    `seeds` runs, each less its twin run without the step (the same seed: the same noise and the
+    same residue pattern, which would not average out), and sigma at the detector before the
+    step. The LMS is held from 1 us before the step (its gain dither, a code now and then, would
+    differ between the twins and is no part of the loop's dynamics). The bandwidth is read by fitting the
+    linearised loop's step response to the mean over its first fit_cycles: the detector gain k that
+    fits best (a bounded scan), then bandwidth_hz(k, beta, f_dco)."""
     acc, sig = None, []
     for sd in range(seeds):
-        rec, top = tracking_run(cr, gains, t_step + span, seed=100 + sd, ref_step=(t_step, step_s))
-        a = rec.arrays()
-        t, e = a["t_s"], a["ckdiv_minus_refd_s"]
+        rec, top = tracking_run(cr, gains, t_step + span, seed=100 + sd, ref_step=(t_step, step_s),
+                                lms_hold_at=t_step - 1e-6)
+        twin, _ = tracking_run(cr, gains, t_step + span, seed=100 + sd, lms_hold_at=t_step - 1e-6)
+        a, z = rec.arrays(), twin.arrays()
+        n = min(len(a["t_s"]), len(z["t_s"]))
+        t, e = a["t_s"][:n], a["ckdiv_minus_refd_s"][:n] - z["ckdiv_minus_refd_s"][:n]
         pre = (t > t_step - 5e-6) & (t < t_step)
-        post = (t >= t_step) & (t < t_step + span - 1e-6)
-        sig.append(np.std(e[pre]))
-        y = e[post] - np.mean(e[pre]) + step_s          # ckdiv's own move after the step
-        y = y[: int((span - 1e-6) / blocks.T_REF) - 2]
-        acc = y if acc is None else acc[: len(y)] + y[: len(acc)]
+        post = t >= t_step + 2.6e-9      # from the first edge sure to be stepped (its ref_d is
+                                          # 1.1 to 2.3 ns after the ref edge): cycle 1 of the step
+        sig.append(np.std(a["ckdiv_minus_refd_s"][:n][pre]))
+        y = (e[post] + step_s)[:fit_cycles]                      # ckdiv's own move after the step
+        acc = y if acc is None else acc + y
     mean = acc / seeds / step_s
-    # smooth over 5 cycles, then the first crossing of 1 - 1/e
-    sm = np.convolve(mean, np.ones(5) / 5, mode="same")
-    k = int(np.argmax(sm >= 1 - math.exp(-1)))
-    tau = (k + 1) * blocks.T_REF if sm[k] >= 1 - math.exp(-1) else math.inf
-    return 1 / (2 * math.pi * tau), float(np.mean(sig)), mean
+    k0 = noise.k_bb(float(np.mean(sig)))
+    best = None
+    for k in k0 * np.logspace(-0.7, 0.7, 57):
+        sigma_k = math.sqrt(2 / math.pi) / k
+        lin = budget.step_response(beta, alpha, sigma_k, fit_cycles + 1)[1:]
+        err = float(np.sum((lin - mean) ** 2))
+        if best is None or err < best[0]:
+            best = (err, k)
+    return noise.bandwidth_hz(best[1], beta, budget.f_dco), float(np.mean(sig)), mean
 
 
 def drift_run(cr, gains, setup, rate_hz_s, t_stop, start_word=6, seed=11, max_segments=6):
@@ -212,10 +230,13 @@ def run_all(params, folder, log=print):
     hop_traces = {}
     for mode in ("gear", "fixed"):
         (t_w, x_w, e_w), times = hop.worst_hop(setup, 11, 26, mode, HOP_PHASES, HOP_ERRORS)
-        fig[f"hop_{mode}_us"] = t_w * 1e6
+        run_us = (40e-6 if mode == "gear" else 130e-6) * 1e6
+        # a hop that never settled prints the run's length (a lower bound) and settled = 0
+        fig[f"hop_{mode}_settled"] = 0 if math.isinf(t_w) else 1
+        fig[f"hop_{mode}_us"] = run_us if math.isinf(t_w) else t_w * 1e6
         fig[f"hop_{mode}_worst_phase"] = x_w
         fig[f"hop_{mode}_worst_count_err"] = e_w
-        fig[f"hop_{mode}_median_us"] = float(np.median(times)) * 1e6
+        fig[f"hop_{mode}_median_us"] = float(np.median(np.minimum(times, run_us * 1e-6))) * 1e6
         th, d = hop.hop(setup, 11, 26, mode, start_phase=x_w, count_error=e_w,
                         seed=1 + int(round(x_w * HOP_PHASES - 0.5)))
         hop_traces[mode] = d
@@ -258,12 +279,15 @@ def run_all(params, folder, log=print):
     losses = [e for e in top.events if e[0] == "loss"]
     shift = [e for e in top.events if e[0] == "shift"]
     fig["dr06_loss_events"] = len(losses)
-    fig["dr06_shift_us"] = (shift[0][1] * blocks.T_REF * 1e6) if shift else math.inf
+    fig["dr06_shifted"] = 1 if shift else 0
+    if shift:
+        fig["dr06_shift_us"] = shift[0][1] * blocks.T_REF * 1e6
     rec, top = tracking_run(cr, gains, 0.5e-3, seed=23, bound=bound,
                             step=(0.2e-3, 100e-6 * 2 * cr.f_lo))
     flagged = [e for e in top.events if e[0] == "loss" and e[1] * blocks.T_REF >= 0.2e-3]
     fig["dr06_step_flagged"] = 1 if flagged else 0
-    fig["dr06_step_flag_us"] = (flagged[0][1] * blocks.T_REF - 0.2e-3) * 1e6 if flagged else math.inf
+    if flagged:
+        fig["dr06_step_flag_us"] = (flagged[0][1] * blocks.T_REF - 0.2e-3) * 1e6
     log(f"model: DR-06 done: {len(losses)} losses in 1 ms, step flagged {fig['dr06_step_flagged']}")
 
     # --- DR-10 ------------------------------------------------------------------------------------
@@ -271,7 +295,7 @@ def run_all(params, folder, log=print):
         alpha = noise.alpha_for(beta, noise.bandwidth_hz(noise.k_bb(st), beta, b.f_dco))
         s_lin = b.self_consistent(beta, alpha)
         g = cr.gainset(beta, alpha)
-        bw, sig, _ = dr10_bandwidth(cr, (g_a, g, g_f), step_s=2 * s_lin)
+        bw, sig, _ = dr10_bandwidth(cr, (g_a, g, g_f), step_s=s_lin, budget=b, beta=beta, alpha=alpha)
         fig[f"dr10_{tag}_beta_khz"] = beta / 1e3
         fig[f"dr10_{tag}_bw_step_khz"] = bw / 1e3
         fig[f"dr10_{tag}_bw_linear_khz"] = noise.bandwidth_hz(noise.k_bb(s_lin), beta, b.f_dco) / 1e3
@@ -287,11 +311,14 @@ def run_all(params, folder, log=print):
     fig["drift_band_changes"] = sum(1 for s in searches if s[2] != s[1])
     back = sum(1 for i in range(1, len(searches)) if searches[i][2] == searches[i - 1][1])
     fig["drift_band_returns"] = back
-    fig["drift_final_err_ppm"] = float(np.max(np.abs(windows[-1][1][-50:]))) if len(windows[-1][1]) else math.inf
+    fig["drift_final_err_ppm"] = float(np.max(np.abs(windows[-1][1][-50:])))
     if searches:
         fig["drift_search_at_us"] = searches[0][0] * 1e6
         fig["drift_relock_err_ppm"] = float(np.max(np.abs(windows[-1][1][windows[-1][0] > windows[-1][0][0] + 20e-6])))
     log(f"model: drift done: {len(searches)} searches")
 
     (folder / "model_figures.json").write_text(json.dumps(fig, indent=1, default=float))
+    bad = [k for k, v in fig.items() if not math.isfinite(float(v))]
+    if bad:
+        raise ValueError("model: figures not finite: " + ", ".join(bad))
     return {k: float(v) for k, v in fig.items()}

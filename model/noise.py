@@ -144,3 +144,21 @@ class Budget:
         if by_source:
             return {k: conv(v) for k, v in db.items()}
         return conv(db["total"])
+
+    def step_response(self, beta, alpha, sigma_s, cycles=3000):
+        """The linearised loop's output (ckdiv's timing) after a unit step of the reference's phase,
+        one value a reference cycle: y(k+2) = y(k+1) + c (beta s(k) + alpha sum s), s = -k_bb (y - r)."""
+        c, k = T_REF / self.f_dco, k_bb(sigma_s)
+        y = np.zeros(cycles + 2)
+        acc = 0.0
+        for n in range(cycles):
+            s = -k * (y[n] - 1.0)
+            acc += alpha * s
+            y[n + 2] = y[n + 1] + c * (beta * s + acc)
+        return y[:cycles]
+
+
+def bandwidth_from_step(y, t_ref=T_REF):
+    """1 / (2 pi tau), tau the first time the step response reaches 1 - 1/e."""
+    above = np.nonzero(np.asarray(y) >= 1 - math.exp(-1))[0]
+    return 1 / (2 * math.pi * (above[0] + 1) * t_ref) if len(above) else 0.0

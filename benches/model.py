@@ -240,6 +240,8 @@ def dco_noise_sources(ctx, c, f, v_la, v_lb, f_dco, f_off):
                                              "let sa = noise1.onoise_spectrum", "let s_car = sa[1]^2",
                                              'echo "scoil = $&s_car"']))
     s_coil = ctx.ngspice(coil, "model_coil_noise")["scoil"]
+    if not (np.all(s_off > 0) and np.all(s_car > 0) and s_coil > 0):
+        raise runner.BenchError("dco noise: a noise density of zero (the noise analysis gave nothing)")
     return s_off, s_car, s_coil
 
 

@@ -72,23 +72,25 @@ class Corner:
 
 
 def tracking_run(cr, gains, t_stop, seed, bound=1 << 30, step=None, ref_step=None, noise_on=True,
-                 gear_mode="gear", lms=True, lms_hold_at=None):
+                 gear_mode="gear", lms=True, lms_hold_at=None, offset_hz=0.0, preset=None):
     """The loop at channel 18 from the logic's reset with the fine word preset at the channel,
-    gear on; step = (time, Hz at the DCO) adds a frequency step."""
+    gear on; step = (time, Hz at the DCO) adds a frequency step; offset_hz starts the DCO off."""
     acq, track, fixed = gains
-    prm = CosimParams(band=cr.band, fine=int(round(cr.word)), frac=blocks.frac_code(CHANNEL),
-                      kp=acq.kp, ki=acq.ki, dtc_gain=cr.g0)
+    prm = CosimParams(band=cr.band, fine=int(round(cr.word if preset is None else preset)),
+                      frac=blocks.frac_code(CHANNEL), kp=acq.kp, ki=acq.ki, dtc_gain=cr.g0)
     top = Top(prm, Gear(acq, track, fixed, mode=gear_mode), LockDet(bound=bound), lms_on=lms)
     loop = Loop(top, cr.dco, cr.band, cr.dtc, cr.sampler, cr.divider, seed=seed, t_ref0=0.0,
                 t_div0=0.5e-9 + cr.dtc.delay_s[0], t_reset=5e-9, t_stop=t_stop,
                 ref_noise=cr.ref if noise_on else None, dco_noise=noise_on, f_lo_hz=cr.f_lo,
                 ref_step=ref_step)
+    loop.freq_offset = offset_hz
     if step is not None:
         t_step, df = step
 
         def hook(lp, t, t_step=t_step, df=df):
-            if t >= t_step and lp.freq_offset == 0.0:
-                lp.freq_offset = df
+            if t >= t_step and not getattr(lp, "stepped", False):
+                lp.freq_offset += df
+                lp.stepped = True
         loop.hooks.append(hook)
     if lms_hold_at is not None:
         def hold(lp, t):
@@ -289,6 +291,19 @@ def run_all(params, folder, log=print):
     if flagged:
         fig["dr06_step_flag_us"] = (flagged[0][1] * blocks.T_REF - 0.2e-3) * 1e6
     log(f"model: DR-06 done: {len(losses)} losses in 1 ms, step flagged {fig['dr06_step_flagged']}")
+
+    # --- DR-02 and DR-03: pull-in from +-10 MHz and from +-4 MHz (at the DCO, the DCO fast for +) -----
+    # the DCO offset so that the channel's word is 32, the preset word off by the frequency error
+    to_mid = (32 - cr.word) * cr.kdco
+    for tag, df in (("dr02_plus10mhz", 10e6), ("dr02_minus10mhz", -10e6), ("dr03_plus4mhz", 4e6),
+                    ("dr03_minus4mhz", -4e6)):
+        rec, top = tracking_run(cr, gains, 40e-6, seed=31, offset_hz=to_mid,
+                                preset=32 - df / cr.kdco)
+        t_end, ppm = window_errors_ppm(rec.t_div, rec.n_i, cr.f_lo)
+        t_in = hop.settle_time(t_end, ppm)
+        fig[f"{tag}_settled"] = 0 if math.isinf(t_in) else 1
+        fig[f"{tag}_us"] = 40.0 if math.isinf(t_in) else t_in * 1e6
+    log("model: DR-02, DR-03 done")
 
     # --- DR-10 ------------------------------------------------------------------------------------
     for tag, beta in (("old", BETA_OLD), ("chosen", bt)):

@@ -21,7 +21,7 @@ import numpy as np
 
 from . import blocks
 from .logic import BandSearchRule, CosimParams, GainSet, Gear, LockDet
-from .loop import Loop, settle_time, window_errors_ppm
+from .loop import Loop, settle_time, window_errors_ppm  # noqa: F401 (settle_time for bench)
 from .top import Top
 
 

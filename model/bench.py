@@ -252,6 +252,15 @@ def run_all(params, folder, log=print):
                np.array(a.t)[: len(a.fine)], np.array(a.fine)]), delimiter=",", header="t_s,fine", comments="")
     log(f"model: hop done: gear {fig['hop_gear_us']:.1f} us, fixed {fig['hop_fixed_us']:.1f} us")
 
+    # --- start-up: from reset, band search included, to channel 18 (the DTC gain at its nominal
+    # value from the bench's LSB; the worst of the starting phases, count error 0) -------------
+    setup_18 = hop.HopSetup(**{**setup.__dict__, "dtc_gain_from": cr.g0})
+    starts = [hop.hop(setup_18, CHANNEL, CHANNEL, "gear", start_phase=(i + 0.5) / 4, seed=40 + i)[0]
+              for i in range(4)]
+    fig["startup_settled"] = 0 if any(math.isinf(t) for t in starts) else 1
+    fig["startup_us"] = 40.0 if fig["startup_settled"] == 0 else max(starts) * 1e6
+    log(f"model: start-up done: {fig['startup_us']:.1f} us")
+
     # --- DR-05 ------------------------------------------------------------------------------------
     mc = hop.search_monte_carlo(setup, samples=MC_SAMPLES, seed=5)
     fig["dr05_outside"] = mc["outside"]

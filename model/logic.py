@@ -29,7 +29,10 @@ def signed(value, bits):
 # ------------------------------------------------------------------------------------------------
 
 class Mash11:
-    """rtl/mash11.sv: y = c1 + c2 - c2(z^-1), e = a2(z^-1) - a2 (periods of I, s1.W)."""
+    """rtl/mash11.sv, one division ahead (RV-15): the accumulators register y_ahead (the ratio of
+    the cycle the next edge opens) and e_ahead (the residue of the edge after next); y and e are
+    those one edge later: y = c1 + c2 - c2(z^-1) for the cycle this edge opens, e = a2(z^-1) - a2
+    the residue of the next rising edge (periods of I, s1.W)."""
 
     def __init__(self, width=16):
         self.w = width
@@ -37,6 +40,7 @@ class Mash11:
 
     def reset(self):
         self.a1 = self.a2 = self.c2_q = 0
+        self.y_ahead = self.e_ahead = 0
         self.y = 0            # N = 24 + y for the cycle the edge opens
         self.e = 0            # residue of the next rising edge, e / 2^W periods of I
 
@@ -44,8 +48,9 @@ class Mash11:
         w, mask = self.w, (1 << self.w) - 1
         s1 = self.a1 + wrap(frac, w)
         s2 = self.a2 + (s1 & mask)
-        self.y = (s1 >> w) + (s2 >> w) - self.c2_q
-        self.e = self.a2 - (s2 & mask)
+        self.y, self.e = self.y_ahead, self.e_ahead
+        self.y_ahead = (s1 >> w) + (s2 >> w) - self.c2_q
+        self.e_ahead = self.a2 - (s2 & mask)
         self.a1, self.a2, self.c2_q = s1 & mask, s2 & mask, s2 >> w
 
 
@@ -98,46 +103,61 @@ def gray_to_binary(g, bits):
 
 class Detector:
     """rtl/detector.sv: s from early, or from the cycle-count difference after a slip (DR-02,
-    DR-07, second review case 3). n_ref counts ckref's falling edges; its Gray code crosses to
-    ckdiv through two flops."""
+    DR-07, second review case 3); dn_rel saturates at +-(2^(CW-1) - 1) (RV-06). n_ref counts
+    ckref's falling edges; its Gray code reaches the synchroniser t_settle after the edge (the
+    RTL's modelled clock-to-q, RV-07), then crosses to ckdiv through two flops. Times in s."""
 
-    def __init__(self, cw=8):
-        self.cw = cw
+    def __init__(self, cw=8, t_settle=500e-12):
+        self.cw, self.t_settle = cw, t_settle
+        self.dmax = (1 << (cw - 1)) - 1
         self.reset_ref()
         self.reset_div()
+        self.g_seen = 0
+        self.pending = []                 # (time the synchroniser sees it, Gray count)
 
-    def reset_ref(self):
+    def reset_ref(self, t=None):
+        if t is not None and self.g_ref != 0:
+            self.pending.append((t + self.t_settle, 0))
         self.n_ref = self.g_ref = 0
 
     def reset_div(self):
-        self.g_s1 = self.g_s2 = self.n_div = self.dn = self.dn0 = self.dn_prev = 0
+        self.g_s1 = self.g_s2 = self.n_div = self.dn = self.dn_rel_q = self.dn_prev = 0
         self.active = self.cnt_mode = self.cnt_up = self.slip = 0
 
-    def clock_ref_fall(self):
+    def clock_ref_fall(self, t=0.0):
         self.n_ref = wrap(self.n_ref + 1, self.cw)
         self.g_ref = gray(self.n_ref, self.cw)
+        self.pending.append((t + self.t_settle, self.g_ref))
+
+    def seen(self, t):
+        while self.pending and self.pending[0][0] <= t:
+            self.g_seen = self.pending.pop(0)[1]
+        return self.g_seen
 
     def dn_rel(self):
-        return signed(self.dn - self.dn0, self.cw)
+        return self.dn_rel_q
 
     def s(self, early_q):
-        rel = self.dn_rel()
+        rel = self.dn_rel_q
         if self.active and rel != 0:
             return 1 if rel > 0 else -1
         if self.active and self.cnt_mode and early_q != self.cnt_up:
             return 1 if self.cnt_up else -1
         return 1 if early_q else -1
 
-    def clock_div_rise(self, early_q, start):
+    def clock_div_rise(self, early_q, start, t=0.0):
         cw = self.cw
-        rel = self.dn_rel()
+        rel = self.dn_rel_q
         n_ref_s = gray_to_binary(self.g_s2, cw)
-        new = dict(g_s1=self.g_ref, g_s2=self.g_s1, n_div=wrap(self.n_div + 1, cw),
+        dstep = signed(self.n_div - n_ref_s - self.dn, cw)
+        new = dict(g_s1=self.seen(t), g_s2=self.g_s1, n_div=wrap(self.n_div + 1, cw),
                    dn=wrap(self.n_div - n_ref_s, cw), dn_prev=self.dn,
                    slip=int(self.active and self.dn != self.dn_prev))
         if start:
-            new.update(active=1, dn0=self.dn, cnt_mode=0)
+            new.update(active=1, dn_rel_q=dstep, cnt_mode=0)
         elif self.active:
+            dsum = rel + dstep
+            new["dn_rel_q"] = max(-self.dmax, min(self.dmax, dsum))
             if rel != 0:
                 new.update(cnt_mode=1, cnt_up=int(rel > 0))
             elif self.cnt_mode and early_q == self.cnt_up:
@@ -146,11 +166,12 @@ class Detector:
 
 
 class PhaseAlign:
-    """rtl/phase_align.sv: coarse N steps toward ref_d, then the phase lock-in (gains 2^PSHIFT
-    high, halved at each reversal of s), then acquisition."""
-    WAIT_, ALIGN, LOCKIN, ACQ = 0, 1, 2, 3
+    """rtl/phase_align.sv: coarse N steps toward ref_d, each waiting while y_next + step would
+    leave -1..2 (RV-05); the step in flight undone (at once, or in S_UNDO when it must wait); then
+    the phase lock-in (gains 2^PSHIFT high, halved at each reversal of s), then acquisition."""
+    WAIT_, ALIGN, UNDO, LOCKIN, ACQ = 0, 1, 2, 3, 4
 
-    def __init__(self, wait=4, tmax=40, pshift=5):
+    def __init__(self, wait=4, tmax=60, pshift=5):
         self.wait, self.tmax, self.pshift = wait, tmax, pshift
         self.reset()
 
@@ -160,7 +181,15 @@ class PhaseAlign:
         self.kp_shift = wrap(self.pshift, 3)
         self.s_last = 0
 
-    def clock(self, early_q, s):
+    def _go_acq(self, new):
+        new.update(state=self.LOCKIN if self.pshift > 0 else self.ACQ, acq=1,
+                   integrate=int(self.pshift == 0), start=1, s_last=0)
+
+    def clock(self, early_q, s, y_next=0):
+        want = 1 if early_q else -1
+        ok = (y_next <= 1) if early_q else (y_next >= 0)
+        inflight = self.step != 0
+        ok_undo = (y_next >= 0) if self.dir else (y_next <= 1)
         new = dict(start=0, step=0)
         if self.state == self.WAIT_:
             new["n"] = wrap(self.n + 1, 6)
@@ -168,10 +197,21 @@ class PhaseAlign:
                 new.update(state=self.ALIGN, dir=early_q, n=0)
         elif self.state == self.ALIGN:
             new["n"] = wrap(self.n + 1, 6)
-            new["step"] = 1 if early_q else -1
-            if early_q != self.dir or self.n == self.tmax - 1:
-                new.update(state=self.LOCKIN if self.pshift > 0 else self.ACQ, acq=1,
-                           integrate=int(self.pshift == 0), start=1, s_last=0)
+            if early_q != self.dir:
+                if inflight and ok:
+                    new["step"] = want
+                if inflight and not ok:
+                    new["state"] = self.UNDO
+                else:
+                    self._go_acq(new)
+            elif self.n == self.tmax - 1:
+                self._go_acq(new)
+            elif ok:
+                new["step"] = want
+        elif self.state == self.UNDO:
+            if ok_undo:
+                new["step"] = -1 if self.dir else 1
+                self._go_acq(new)
         elif self.state == self.LOCKIN:
             new["s_last"] = s
             if self.s_last != 0 and s != self.s_last:
@@ -184,23 +224,28 @@ class PhaseAlign:
 
 
 class DtcCode:
-    """rtl/dtc_code.sv: d = round(g (e + offset)), clamped to 0..1023, on ckdiv's falling edge."""
+    """rtl/dtc_code.sv: code = round(g (e + offset)) clamped to 0..1023 from the residue one
+    division ahead, registered on ckdiv's rising edge (code_q), loaded into d on the falling edge
+    (RV-15, DR-04)."""
 
     def __init__(self, ef=16, gf=8):
         self.ef, self.gf = ef, gf
-        self.d = 0
+        self.d = self.code_q = 0
 
     def reset(self):
-        self.d = 0
+        self.d = self.code_q = 0
 
     def code(self, e, offset, g):
         x = signed(e, self.ef + 1) + signed(offset, self.ef + 2)
         prod = x * wrap(g, self.gf + 10)
         return (prod + (1 << (self.ef + self.gf - 1))) >> (self.ef + self.gf)   # arithmetic
 
-    def clock_fall(self, e, offset, g):
+    def clock_rise(self, e, offset, g):
         c = self.code(e, offset, g)
-        self.d = 0 if c < 0 else 1023 if c > 1023 else c
+        self.code_q = 0 if c < 0 else 1023 if c > 1023 else c
+
+    def clock_fall(self):
+        self.d = self.code_q
 
 
 class ResetSync:
@@ -234,8 +279,9 @@ class CosimParams:
 class Cosim:
     """rtl/belfry_cosim.sv: the modules wired as the co-simulated top wires them.
 
-    div_rise(early) / div_fall(early) / ref_fall() are ckdiv's and ckref's edges; rst_n is the
-    asynchronous reset input. Outputs: c, f, p (N = 16 + p), d."""
+    div_rise(t) / div_fall(early) / ref_fall(t) are ckdiv's and ckref's edges (t in s, for the
+    detector's modelled settling); set_reset(rst_n, t) is the asynchronous reset input. Outputs:
+    c, f, p (N = 16 + p), d."""
 
     def __init__(self, prm: CosimParams):
         self.prm = prm
@@ -247,13 +293,13 @@ class Cosim:
         self.rst_n = 0
 
     # asynchronous reset: every register of both domains back to its reset value
-    def set_reset(self, rst_n):
+    def set_reset(self, rst_n, t=None):
         self.rst_n = rst_n
         if not rst_n:
             self.rs_div.assert_()
             self.rs_ref.assert_()
             self._reset_div()
-            self.det.reset_ref()
+            self.det.reset_ref(t)
 
     def _reset_div(self):
         self.pa.reset()
@@ -282,7 +328,7 @@ class Cosim:
     def d(self):
         return self.dtc.d
 
-    def div_rise(self):
+    def div_rise(self, t=0.0):
         was = self.rs_div.rst_n
         self.rs_div.clock(self.rst_n)
         if not was:                   # registers of the domain held in reset at this edge
@@ -291,17 +337,18 @@ class Cosim:
         shift = self.pa.kp_shift
         kp = wrap(wrap(self.prm.kp, 20) << shift, 20)
         ki = wrap(wrap(self.prm.ki, 20) << shift, 20)
-        pa_start, early_q = self.pa.start, self.early_q
+        pa_start, early_q, y_ahead, e_ahead = self.pa.start, self.early_q, self.mash.y_ahead, self.mash.e_ahead
         self.pi.clock(s if self.pa.acq else 0, kp, ki)
+        self.dtc.clock_rise(e_ahead, self.prm.dtc_offset, self.prm.dtc_gain)
         self.mash.clock(self.prm.frac)
-        self.det.clock_div_rise(early_q, pa_start)
-        self.pa.clock(early_q, s)
+        self.det.clock_div_rise(early_q, pa_start, t)
+        self.pa.clock(early_q, s, y_ahead)
 
     def div_fall(self, early):
         if not self.rs_div.rst_n:
             return
         self.early_q = int(early)
-        self.dtc.clock_fall(self.mash.e, self.prm.dtc_offset, self.prm.dtc_gain)
+        self.dtc.clock_fall()
 
     def ref_rise(self):
         """ckref's rising edge: no register of the top uses it (the DTC does, outside)."""
@@ -309,11 +356,11 @@ class Cosim:
     def sample(self, early):
         """The sampler's latch changed early (read at ckdiv's fall)."""
 
-    def ref_fall(self):
+    def ref_fall(self, t=0.0):
         was = self.rs_ref.rst_n
         self.rs_ref.clock(self.rst_n)
         if was:
-            self.det.clock_ref_fall()
+            self.det.clock_ref_fall(t)
 
 
 # ------------------------------------------------------------------------------------------------

@@ -123,7 +123,7 @@ class Loop:
         self.t_refd_next = math.inf
 
     def on_ref_fall(self, t):
-        self.logic.ref_fall()
+        self.logic.ref_fall(t)
         self.t_reff_next = t + blocks.T_REF
 
     def on_div_rise(self, t):
@@ -131,7 +131,7 @@ class Loop:
         self.t_rise_last = t
         for hook in self.hooks:
             hook(self, t)
-        self.logic.div_rise()
+        self.logic.div_rise(t)
         n = self.logic.n_div
         f = self.f_dco(t) * (1 + self.dco_y[min(self.k_div, len(self.dco_y) - 1)])
         t_i = 2 / f                                       # a period of I
@@ -163,7 +163,7 @@ class Loop:
             if t > (self.t_stop if until is None else until):     # a hook may end the run early
                 break
             if not self.reset_released and t >= self.t_reset:
-                self.logic.set_reset(1)
+                self.logic.set_reset(1, self.t_reset)
                 self.reset_released = True
             handlers[i](t)
         return self.rec

@@ -27,9 +27,9 @@ class Top(Cosim):
         self.s_hist = []            # s as used at each rising edge once acquisition runs
         self.lock_in_done = False
 
-    def div_rise(self):
+    def div_rise(self, t=0.0):
         if not self.rs_div.rst_n:
-            super().div_rise()
+            super().div_rise(t)
             return
         self.k += 1
         g = self.gear.gains()
@@ -58,4 +58,4 @@ class Top(Cosim):
             if self.sat_run >= self.seq.saturation_cycles and not self.search_request:
                 self.search_request = True
                 self.events.append(("search_request", self.k))
-        super().div_rise()
+        super().div_rise(t)

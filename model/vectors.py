@@ -41,43 +41,49 @@ def write_pi(rng):
 
 
 def write_det(rng):
-    lines = ["R 0", "D 0 0 0"]
-    start_at = 40
-    k = 0
-    for i in range(3000):
-        # mostly one edge of each clock a cycle; runs of two of one kind make slips both ways
-        roll = rng.random()
-        kinds = ["R", "D"] if roll < 0.9 else (["R", "R", "D"] if roll < 0.95 else ["D", "D", "R"])
-        for kind in kinds:
-            if kind == "R":
-                lines.append("R 1")
-            else:
-                k += 1
-                lines.append(f"D 1 {int(rng.random() < 0.5)} {int(k == start_at)}")
+    """Reference falls every 10 ns; ckdiv rises with its own period, 10 ns plus a drift that
+    changes by segments (slips both ways, enough of one sign to saturate the count difference,
+    RV-06), some edges inside the count's 0.5 ns settling after a fall (RV-07)."""
+    lines = ["R 500 0", "D 1500 0 0 0"]
+    t_ref, t_div, k = 10000, 13000, 0
+    segments = [(0, 200), (1500, 1500), (-1500, 700), (37, 300), (-900, 400), (0, 300)]
+    for drift, count in segments:
+        for _ in range(count):
+            period = 10000 + drift + int(rng.normal(0, 40))
+            while t_ref < t_div:                           # reference edges before this ckdiv edge
+                lines.append(f"R {t_ref} 1")
+                t_ref += 10000
+            if t_div - (t_ref - 10000) < 50:               # no tie with the reference's edge
+                t_div = t_ref - 10000 + 60
+            k += 1
+            lines.append(f"D {t_div} 1 {int(rng.random() < 0.5)} {int(k == 40)}")
+            t_div += max(period, 2000)
     return lines
 
 
 def write_align(rng):
     lines = []
-    for run in range(12):
-        lines += ["0 0 0"]
+    for run in range(16):
+        lines += ["0 0 0 0"]
         early = int(rng.random() < 0.5)
-        flip = int(rng.integers(2, 45))
-        for i in range(120):
+        flip = int(rng.integers(2, 70))
+        for i in range(140):
             if i == 4 + flip:
                 early ^= 1
+            y_next = int(rng.choice([-1, 0, 1, 2]))
             s = int(rng.choice([-1, 1])) if i > 4 + flip else (1 if early else -1)
-            lines.append(f"1 {early if i <= 4 + flip else int(s > 0)} {s}")
+            lines.append(f"1 {early if i <= 4 + flip else int(s > 0)} {y_next} {s}")
     return lines
 
 
 def write_dtc(rng):
-    lines = ["0 0 65536 87432"]
-    for _ in range(2000):
+    lines = ["E 0 0 65536 87432", "F 0"]
+    for i in range(2000):
         e = int(rng.integers(-(2 ** 16) + 1, 2 ** 16))
         offset = int(rng.choice([65536, 0, -20000, int(rng.integers(-(2 ** 17), 2 ** 17))]))
         g = int(rng.choice([87432, 1 << 17, int(rng.integers(0, 2 ** 18))]))
-        lines.append(f"1 {e} {offset} {g}")
+        lines.append(f"E {int(i != 1000)} {e} {offset} {g}")
+        lines.append(f"F {int(i != 1000)}")
     return lines
 
 
@@ -98,45 +104,47 @@ def write_cosim(rng):
     loop.run()
     head = "P " + " ".join(str(COSIM[k]) for k in ("band", "fine", "frac", "kp", "ki", "dtc_gain",
                                                      "dtc_offset"))
-    return [head] + [str(v) for v in top.din_log]
+    return [head] + [f"{t} {v}" for t, v in top.din_log]
 
 
 class DinRecorder:
-    """A logic top that forwards to Cosim and logs belfry_cosim's din after each change:
-    din[0] ckref, din[1] ckdiv, din[2] early, din[3] rst_n. The loop tells it of every edge."""
+    """A logic top that forwards to Cosim and logs belfry_cosim's din after each change, with its
+    time in whole ps (at least 2 ps after the last): din[0] ckref, din[1] ckdiv, din[2] early,
+    din[3] rst_n. The loop tells it of every edge; times come from the loop (self.t)."""
 
     def __init__(self, cosim):
         self.c = cosim
         self.din = 0
         self.din_log = []
+        self.t_ps = 0
 
-    def _set(self, bit, value):
+    def _set(self, bit, value, t):
         new = (self.din & ~(1 << bit)) | (int(value) << bit)
         if new != self.din:
             self.din = new
-            self.din_log.append(new)
+            self.t_ps = max(int(round(t * 1e12)), self.t_ps + 2)
+            self.din_log.append((self.t_ps, new))
+        return self.t_ps * 1e-12
 
-    def set_reset(self, rst_n):
-        self._set(3, rst_n)
-        self.c.set_reset(rst_n)
+    def set_reset(self, rst_n, t=0.0):
+        t = self._set(3, rst_n, t if t is not None else 0.0)
+        self.c.set_reset(rst_n, t)
 
-    def ref_rise(self):
-        self._set(0, 1)
+    def ref_rise(self, t=0.0):
+        self._set(0, 1, t)
 
-    def ref_fall(self):
-        self._set(0, 0)
-        self.c.ref_fall()
+    def ref_fall(self, t=0.0):
+        self.c.ref_fall(self._set(0, 0, t))
 
-    def sample(self, early):
-        self._set(2, early)
+    def sample(self, early, t=0.0):
+        self._set(2, early, t)
 
-    def div_rise(self):
-        self._set(1, 1)
-        self.c.div_rise()
+    def div_rise(self, t=0.0):
+        self.c.div_rise(self._set(1, 1, t))
 
-    def div_fall(self, early):
-        self._set(2, early)
-        self._set(1, 0)
+    def div_fall(self, early, t=0.0):
+        self._set(2, early, t)
+        self._set(1, 0, t)
         self.c.div_fall(early)
 
     def __getattr__(self, name):
@@ -166,7 +174,7 @@ def replay(name, path):
                 m.reset()
             else:
                 m.clock(int(frac))
-            out.append(f"{m.y} {m.e}")
+            out.append(f"{m.y} {m.e} {m.y_ahead} {m.e_ahead}")
     elif name == "pi_filter":
         preset = int(rows[0][1])
         f = logic.PiFilter(preset=preset)
@@ -178,52 +186,58 @@ def replay(name, path):
             out.append(f"{f.acc} {f.word} {f.f} {f.saturated}")
     elif name == "detector":
         d = logic.Detector()
+        d.reset_ref(1e-12)                # the harness's reset edge at 1 ps
         early_q = 0
         for row in rows:
+            t = int(row[1]) * 1e-12
             if row[0] == "R":
-                if row[1] == "0":
-                    d.reset_ref()
+                if row[2] == "0":
+                    d.reset_ref(t)
                 else:
-                    d.clock_ref_fall()
+                    d.clock_ref_fall(t)
             else:
-                rst, early_q, start = int(row[1]), int(row[2]), int(row[3])
+                rst, early_q, start = int(row[2]), int(row[3]), int(row[4])
                 if not rst:
                     d.reset_div()
                 else:
-                    d.clock_div_rise(early_q, start)
+                    d.clock_div_rise(early_q, start, t)
             out.append(f"{d.s(early_q)} {d.slip} {d.dn_rel()}")
     elif name == "phase_align":
         a = logic.PhaseAlign()
-        for rst, early_q, s in rows:
+        for rst, early_q, y_next, s in rows:
             if rst == "0":
                 a.reset()
             else:
-                a.clock(int(early_q), int(s))
+                a.clock(int(early_q), int(s), int(y_next))
             out.append(f"{a.step} {a.acq} {a.integrate} {a.kp_shift} {a.start}")
     elif name == "dtc_code":
         c = logic.DtcCode()
-        for rst, e, offset, g in rows:
-            if rst == "0":
+        for row in rows:
+            if row[1] == "0":
                 c.reset()
+            elif row[0] == "E":
+                c.clock_rise(int(row[2]), int(row[3]), int(row[4]))
             else:
-                c.clock_fall(int(e), int(offset), int(g))
+                c.clock_fall()
             out.append(f"{c.d}")
     elif name == "belfry_cosim":
         keys = ("band", "fine", "frac", "kp", "ki", "dtc_gain", "dtc_offset")
         prm = logic.CosimParams(**dict(zip(keys, (int(v) for v in rows[0][1:]))))
         c = logic.Cosim(prm)
+        c.set_reset(1, 0.0)               # the harness starts with rst_n high, then low at 1 ps
+        c.set_reset(0, 1e-12)
         din = 0
-        for (value,) in rows[1:]:
-            new = int(value)
+        for t_ps, value in rows[1:]:
+            t, new = int(t_ps) * 1e-12, int(value)
             changed = new ^ din
             early = (new >> 2) & 1
             if changed & 8:
-                c.set_reset((new >> 3) & 1)
+                c.set_reset((new >> 3) & 1, t)
             if changed & 1 and not new & 1:
-                c.ref_fall()
+                c.ref_fall(t)
             if changed & 2:
                 if new & 2:
-                    c.div_rise()
+                    c.div_rise(t)
                 else:
                     c.div_fall(early)
             din = new

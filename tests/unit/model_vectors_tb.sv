@@ -4,13 +4,14 @@
 // writes the module's registers after each edge to +out=PATH. The model (model/logic.py) reads
 // the same vector file and must print the same lines.
 
-// mash11: lines "rst_n frac"; one rising edge a line; out "y e"
+// mash11: lines "rst_n frac"; one rising edge a line; out "y e y_ahead e_ahead"
 module tbv_mash;
   logic clk = 0, rst_n = 0;
   logic [15:0] frac = 0;
-  logic signed [2:0] y;
-  logic signed [16:0] e;
-  mash11 #(.W(16)) dut (.clk(clk), .rst_n(rst_n), .frac(frac), .y(y), .e(e));
+  logic signed [2:0] y, y_ahead;
+  logic signed [16:0] e, e_ahead;
+  mash11 #(.W(16)) dut (.clk(clk), .rst_n(rst_n), .frac(frac), .y(y), .e(e), .y_ahead(y_ahead),
+                        .e_ahead(e_ahead));
   integer fi, fo, r, a, b;
   string vec, out;
   initial begin
@@ -20,7 +21,7 @@ module tbv_mash;
     while ($fscanf(fi, "%d %d\n", a, b) == 2) begin
       rst_n = a[0]; frac = b[15:0];
       #5 clk = 1; #5 clk = 0;
-      $fdisplay(fo, "%0d %0d", y, e);
+      $fdisplay(fo, "%0d %0d %0d %0d", y, e, y_ahead, e_ahead);
     end
     $fclose(fo); $finish;
   end
@@ -53,8 +54,9 @@ module tbv_pi;
   end
 endmodule
 
-// detector: lines "R rst_n" (ckref falling edge) or "D rst_n early_q start" (ckdiv rising edge);
-// out after each line "s slip dn_rel" (s with that line's early_q, after the edge)
+// detector: lines "R t rst_n" (ckref falls at t ps, rises 1 ns later) or "D t rst_n early_q start"
+// (ckdiv rises at t ps, falls 1 ns later); resets are applied at t, before the edge; out 1 ps
+// after each edge "s slip dn_rel". The detector keeps its modelled settling (T_SETTLE).
 module tbv_det;
   logic ckref = 1, ckdiv = 0, rst_ref_n = 1, rst_div_n = 1, early_q = 0, start = 0;
   logic signed [1:0] s;
@@ -62,22 +64,23 @@ module tbv_det;
   logic signed [7:0] dn_rel;
   detector #(.CW(8)) dut (.ckref(ckref), .rst_ref_n(rst_ref_n), .ckdiv(ckdiv),
     .rst_div_n(rst_div_n), .early_q(early_q), .start(start), .s(s), .slip(slip), .dn_rel(dn_rel));
-  integer fi, fo, a, b, c;
+  integer fi, fo, a, b, c, t;
   string vec, out, kind;
   initial begin
     void'($value$plusargs("vec=%s", vec));
     void'($value$plusargs("out=%s", out));
     fi = $fopen(vec, "r"); fo = $fopen(out, "w");
     #1 rst_ref_n = 0; rst_div_n = 0;             // an edge, so both domains start in reset
-    while ($fscanf(fi, "%s", kind) == 1) begin
+    while ($fscanf(fi, "%s %d", kind, t) == 2) begin
+      #(t - $realtime);
       if (kind == "R") begin
         void'($fscanf(fi, "%d\n", a));
         rst_ref_n = a[0];
-        #5 ckref = 0; #5 ckref = 1;
+        ckref = 0; ckref <= #1000 1'b1;
       end else begin
         void'($fscanf(fi, "%d %d %d\n", a, b, c));
         rst_div_n = a[0]; early_q = b[0]; start = c[0];
-        #5 ckdiv = 1; #5 ckdiv = 0;
+        ckdiv = 1; ckdiv <= #1000 1'b0;
       end
       #1 $fdisplay(fo, "%0d %0d %0d", s, slip, dn_rel);
     end
@@ -85,22 +88,23 @@ module tbv_det;
   end
 endmodule
 
-// phase_align: lines "rst_n early_q s"; out "step acq integrate kp_shift start"
+// phase_align: lines "rst_n early_q y_next s"; out "step acq integrate kp_shift start"
 module tbv_align;
   logic clk = 0, rst_n = 0, early_q = 0;
   logic signed [1:0] s = 0, step;
+  logic signed [2:0] y_next = 0;
   logic acq, integ, start;
   logic [2:0] kp_shift;
-  phase_align dut (.clk(clk), .rst_n(rst_n), .early_q(early_q), .s(s), .step(step), .acq(acq),
-    .integrate(integ), .kp_shift(kp_shift), .start(start));
-  integer fi, fo, a, b, c;
+  phase_align dut (.clk(clk), .rst_n(rst_n), .early_q(early_q), .y_next(y_next), .s(s),
+    .step(step), .acq(acq), .integrate(integ), .kp_shift(kp_shift), .start(start));
+  integer fi, fo, a, b, c, q;
   string vec, out;
   initial begin
     void'($value$plusargs("vec=%s", vec));
     void'($value$plusargs("out=%s", out));
     fi = $fopen(vec, "r"); fo = $fopen(out, "w");
-    while ($fscanf(fi, "%d %d %d\n", a, b, c) == 3) begin
-      rst_n = a[0]; early_q = b[0]; s = c[1:0];
+    while ($fscanf(fi, "%d %d %d %d\n", a, b, q, c) == 4) begin
+      rst_n = a[0]; early_q = b[0]; y_next = q[2:0]; s = c[1:0];
       #5 clk = 1; #5 clk = 0;
       $fdisplay(fo, "%0d %0d %0d %0d %0d", step, acq, integ, kp_shift, start);
     end
@@ -108,38 +112,46 @@ module tbv_align;
   end
 endmodule
 
-// dtc_code: lines "rst_n e offset g"; one falling edge a line; out "d"
+// dtc_code: lines "E rst_n e offset g" (a rising edge) or "F rst_n" (a falling edge); out "d"
 module tbv_dtc;
-  logic clk = 1, rst_n = 0;
+  logic clk = 0, rst_n = 1;
   logic signed [16:0] e = 0;
   logic signed [17:0] offset = 0;
   logic [17:0] g = 0;
   logic [9:0] d;
   dtc_code #(.EF(16), .GF(8)) dut (.clk(clk), .rst_n(rst_n), .e(e), .offset(offset), .g(g), .d(d));
   integer fi, fo, a, b, c, q;
-  string vec, out;
+  string vec, out, kind;
   initial begin
     void'($value$plusargs("vec=%s", vec));
     void'($value$plusargs("out=%s", out));
     fi = $fopen(vec, "r"); fo = $fopen(out, "w");
-    while ($fscanf(fi, "%d %d %d %d\n", a, b, c, q) == 4) begin
-      rst_n = a[0]; e = b[16:0]; offset = c[17:0]; g = q[17:0];
-      #5 clk = 0; #5 clk = 1;
-      $fdisplay(fo, "%0d", d);
+    #1 rst_n = 0;                                // an edge: the registers start in reset
+    while ($fscanf(fi, "%s", kind) == 1) begin
+      if (kind == "E") begin
+        void'($fscanf(fi, "%d %d %d %d\n", a, b, c, q));
+        rst_n = a[0]; e = b[16:0]; offset = c[17:0]; g = q[17:0];
+        #5 clk = 1;
+      end else begin
+        void'($fscanf(fi, "%d\n", a));
+        rst_n = a[0];
+        #5 clk = 0;
+      end
+      #5 $fdisplay(fo, "%0d", d);
     end
     $fclose(fo); $finish;
   end
 endmodule
 
 // belfry_cosim, the whole co-simulated top: first line "P band fine frac kp ki dtc_gain
-// dtc_offset"; then one line a change of din: "din" (decimal, bits rst_n early ckdiv ckref);
-// out after each change "dout" (decimal)
+// dtc_offset"; then one line a change of din: "t din" (t in ps; din decimal, bits rst_n early
+// ckdiv ckref); out 1 ps after each change "dout" (decimal)
 module tbv_cosim;
   logic [3:0] din = 4'b1000;                   // rst_n falls at 1 ps: every register reset
   logic [26:0] dout;
   belfry_cosim #(.BAND(`BAND), .FINE(`FINE), .FRAC(`FRAC), .KP(`KP), .KI(`KI),
                  .DTC_GAIN(`DTC_GAIN), .DTC_OFFSET(`DTC_OFFSET)) dut (.din(din), .dout(dout));
-  integer fi, fo, a;
+  integer fi, fo, a, t;
   string vec, out, head;
   initial begin
     void'($value$plusargs("vec=%s", vec));
@@ -147,9 +159,9 @@ module tbv_cosim;
     fi = $fopen(vec, "r"); fo = $fopen(out, "w");
     void'($fgets(head, fi));                     // the P line: the parameters, given with -D
     #1 din = 4'b0000;
-    while ($fscanf(fi, "%d\n", a) == 1) begin
-      #5 din = a[3:0];
-      #5 $fdisplay(fo, "%0d", dout);
+    while ($fscanf(fi, "%d %d\n", t, a) == 2) begin
+      #(t - $realtime) din = a[3:0];
+      #1 $fdisplay(fo, "%0d", dout);
     end
     $fclose(fo); $finish;
   end

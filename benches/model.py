@@ -358,7 +358,6 @@ def bbpd_offset(ctx):
 
 # --- the whole bench -----------------------------------------------------------------------------
 def run(ctx):
-    from model import bench as mb
     figures = {}
     f_top, f_bot = dco_band_table(ctx)
     c18, w18 = band_for(f_top, f_bot, F_DCO_18)
@@ -392,5 +391,6 @@ def run(ctx):
         "dtc_check_err_ps": dtc_check * 1e12,
         "bbpd_offset_ps": offset * 1e12,
     })
+    from model import bench as mb
     figures.update(mb.run_all(params, ctx.dir, log=print))
     return figures

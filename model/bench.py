@@ -225,9 +225,15 @@ def run_all(params, folder, log=print):
 
     # --- hop --------------------------------------------------------------------------------------
     g11 = int(round(1 / blocks.f_lo(11) / cr.dtc.lsb_s * 256))
+    # the search's per-corner settings: a band step near the channels, half of it, and the fine
+    # codes a count of a 160-cycle window at the channel's fine LSB
+    near = [c for c in range(63) if 4.78e9 <= cr.dco.freq(c, 32) <= 4.99e9]
+    s_hz = float(np.mean([cr.dco.freq(c, 32) - cr.dco.freq(c + 1, 32) for c in near]))
+    rule = BandSearchRule(s_hz=s_hz, h_hz=s_hz / 2, kf=4 / (160 * blocks.T_REF) / cr.kdco)
+    fig.update({"search_s_mhz": s_hz / 1e6, "search_kf": rule.kf})
     setup = hop.HopSetup(dco=cr.dco, dtc=cr.dtc, sampler=cr.sampler, divider=cr.divider,
                          ref_noise=cr.ref, gains_acq=g_a, gains_track=g_t, gains_fixed=g_f,
-                         dtc_gain_from=g11, kdco_reg=cr.kdco, rule=BandSearchRule())
+                         dtc_gain_from=g11, kdco_reg=cr.kdco, rule=rule)
     gains = (g_a, g_t, g_f)
     hop_traces = {}
     for mode in ("gear", "fixed"):

@@ -3,11 +3,10 @@
 The band search (model.logic.BandSearchRule): N held at 24, the counter counts f_DCO/4 over a window
 of W reference cycles, so a count is
     k = floor(phi0 + f_dco / 4 * W * T_ref) - floor(phi0)          (phi0: the counter's phase)
-and the search keeps a bit of c while k >= the channel's target count (a higher c lowers f). The
-last window, at the chosen band, presets the fine word:
-    fine = fine_search + (k - k_target) * (4 / (W T_ref)) / kdco_reg
-with kdco_reg the fine LSB the register holds. A count error (the phase phi0, or +-1 forced) moves
-the preset by 4 / (W T_ref kdco) codes: the hop rows are judged at the worst of them.
+and the rule's binary steps, jump to the nearest band and last count give c and the fine preset
+    fine = 32 + (k - k_target) kf,   kf = (4 / (W T_ref)) / kdco
+A count error (the phase phi0, or +-1 forced on the last count) moves the preset by kf codes: the
+hop rows are judged at the worst of them.
 
 The hop: the search, then the loop from the logic's restart with the new band, fine preset,
 fraction and DTC gain g f_old / f_new (DR-10), ckdiv's first edge at a starting phase swept over
@@ -39,36 +38,30 @@ def count(f_dco, window, phi0, error=0):
     return math.floor(phi0 + x) - math.floor(phi0) + error
 
 
-def band_search(dco, f_target, rule: BandSearchRule, kdco_reg, rng=None, count_error=0,
+def band_search(dco, f_target, rule: BandSearchRule, kdco_reg=None, rng=None, count_error=0,
                 phi0=None):
-    """c by successive approximation, then the fine preset from the last window's count."""
+    """The search of model.logic.BandSearchRule; count_error is added to the last count (the
+    one that presets the fine word). kdco_reg is unused (the rule's kf holds it)."""
     draw = (lambda: rng.random()) if rng is not None else (lambda: 0.5 if phi0 is None else phi0)
+    per_count = lambda w: 4 / (w * blocks.T_REF)              # Hz at the DCO a count
+    target = lambda w: f_target / per_count(w)
     c, counts = 0, []
-    for i, w in enumerate(rule.windows):
-        bit = 1 << (5 - i)
-        trial = c | bit
-        target = round(f_target / 4 * w * blocks.T_REF)
+    for i, w in enumerate(rule.binary_windows):
+        trial = c | (1 << (5 - i))
         k = count(dco.freq(trial, rule.fine_search), w, draw())
         counts.append(k)
-        if k >= target:
+        if k >= target(w) - rule.h_hz / per_count(w):
             c = trial
-    w = rule.final_window
-    target = round(f_target / 4 * w * blocks.T_REF)
-    windows = list(rule.windows)
-    for extra in range(rule.corrections + 1):
-        k = count(dco.freq(c, rule.fine_search), w, draw(), count_error)
-        counts.append(k)
-        windows.append(w)
-        fine_exact = rule.fine_search + (k - target) * (4 / (w * blocks.T_REF)) / kdco_reg
-        if fine_exact < rule.guard and c > 0:             # the band is too slow: one band up in f
-            c -= 1
-        elif fine_exact > 63 - rule.guard and c < 63:      # too fast: one band down
-            c += 1
-        else:
-            break
+    w = rule.window
+    mid = c | 2
+    k = count(dco.freq(mid, rule.fine_search), w, draw())
+    counts.append(k)
+    c = int(min(63, max(0, mid + round((k - target(w)) / (rule.s_hz / per_count(w))))))
+    k = count(dco.freq(c, rule.fine_search), w, draw(), count_error)
+    counts.append(k)
+    fine_exact = rule.fine_search + (k - target(w)) * rule.kf
     fine = int(min(63, max(0, round(fine_exact))))
-    duration = (sum(windows) + rule.overhead_cycles * len(windows)) * blocks.T_REF
-    return SearchResult(c, fine, duration, counts, fine_exact)
+    return SearchResult(c, fine, rule.cycles * blocks.T_REF, counts, fine_exact)
 
 
 @dataclass

@@ -456,18 +456,21 @@ class LmsDtc:
 
 @dataclass
 class BandSearchRule:
-    """band_search (architecture section 4, DR-05): a binary search of c with N held at 24,
-    counting f_DCO/4 over windows of `windows` reference cycles; the fine word held at
-    `fine_search` while searching; a last window at the chosen band presets the fine word, and
-    while that preset falls outside guard..63-guard the band steps by one toward the target and
-    the last window is counted again, at most `corrections` times (a wrong early decision of a
-    short window, off by its resolution 4 / (W T_ref), is mended there: DR-05's band +-1)."""
-    windows: tuple = (16, 16, 32, 64, 160, 160)
-    final_window: int = 160
-    fine_search: int = 14
-    guard: int = 1
-    corrections: int = 3
-    overhead_cycles: int = 4        # per window: code settles, count held and read through flops
+    """band_search (architecture section 4, DR-05), the algorithm of the logic's band_search.sv
+    (branch h/logic, not in this tree yet): N held at 24, the fine word at 32, the counter
+    counting f_DCO/4. Bits 5..2 binary over windows of 12, 20, 40 and 80 reference cycles, a bit
+    kept while the count is at least the target less half a band step (h_hz); then the band with
+    bit 1 set is counted over 160 cycles and c moves by round((count - target) / S) bands (s_hz a
+    band step near the channels); that band is counted over 160 cycles again and the count
+    presets the fine word: 32 + (count - target) kf, kf fine codes a count. h_hz, s_hz and kf are
+    the corner's (the model sets them from the measured band table and fine LSB)."""
+    s_hz: float = 10e6
+    h_hz: float = 5e6
+    kf: float = 7.0
+    binary_windows: tuple = (12, 20, 40, 80)
+    window: int = 160
+    fine_search: int = 32
+    cycles: int = 499                # 3 before the first window, 4 after each (the RTL's count)
 
 
 @dataclass

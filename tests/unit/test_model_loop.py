@@ -61,11 +61,14 @@ class Linearised(unittest.TestCase):
 
 
 class BandSearch(unittest.TestCase):
+    def rule(self):
+        return BandSearchRule(s_hz=10.5e6, h_hz=5.25e6, kf=2.5e6 / 340e3)
+
     def test_the_chosen_band_holds_every_channel(self):
         dco = synthetic_dco()
         for ch in range(11, 27):
             target = 2 * blocks.f_lo(ch)
-            res = hop.band_search(dco, target, BandSearchRule(), 340e3)
+            res = hop.band_search(dco, target, self.rule(), 340e3)
             word = (dco.f_top[res.band] - target) / dco.kdco(res.band)
             self.assertTrue(0 <= word <= 63, f"channel {ch}: word {word:.1f} in band {res.band}")
             self.assertLess(abs(res.fine_exact - word), 6, f"channel {ch}")
@@ -73,13 +76,25 @@ class BandSearch(unittest.TestCase):
     def test_a_count_error_moves_the_preset_by_its_weight(self):
         dco = synthetic_dco()
         target = 2 * blocks.f_lo(26)
-        a = hop.band_search(dco, target, BandSearchRule(), 340e3, count_error=0)
-        b = hop.band_search(dco, target, BandSearchRule(), 340e3, count_error=1)
+        a = hop.band_search(dco, target, self.rule(), 340e3, count_error=0)
+        b = hop.band_search(dco, target, self.rule(), 340e3, count_error=1)
         self.assertAlmostEqual(b.fine_exact - a.fine_exact, 4 / (160 * 10e-9) / 340e3, places=6)
 
     def test_search_fits_its_budget(self):
-        res = hop.band_search(synthetic_dco(), 2 * blocks.f_lo(18), BandSearchRule(), 340e3)
-        self.assertLess(res.duration_s, 10e-6)
+        res = hop.band_search(synthetic_dco(), 2 * blocks.f_lo(18), self.rule(), 340e3)
+        self.assertLessEqual(res.duration_s, 5e-6)
+
+    def test_targets_near_every_threshold(self):
+        """DR-05: targets at each band's frequency +- half a step land inside the chosen band's
+        fine range, whatever the counter's phase."""
+        dco = synthetic_dco()
+        rng = np.random.default_rng(3)
+        for c in range(20, 40):
+            for u in (-0.5, -0.25, 0.0, 0.25, 0.5):
+                target = dco.freq(c, 32) + u * (dco.freq(c - 1, 32) - dco.freq(c, 32))
+                res = hop.band_search(dco, target, self.rule(), 340e3, rng=rng)
+                word = (dco.f_top[res.band] - target) / dco.kdco(res.band)
+                self.assertTrue(0 <= word <= 63, f"band {c}, {u:+.2f} S: word {word:.1f}")
 
 
 class Rules(unittest.TestCase):

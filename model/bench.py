@@ -27,6 +27,11 @@ from .top import Top
 
 CHANNEL = 18
 BW_TRACK, BW_ACQ, BW_FIXED = 500e3, 4e6, 3e6     # fixed set: pulls in from the search's worst count error
+# The PI zero: a quarter of the bandwidth in tracking (the plan); an eighth in acquisition and in
+# the fixed set, where a quarter left the hop ringing for over 10 us after a start with the DCO
+# fast (tt, the worst of 12 phases and 3 count errors: 18.0 us at a quarter, 7.6 us at an eighth;
+# fixed set 32.5 us and 9.9 us; model runs on the tt bench's parameters)
+ZERO_TRACK, ZERO_ACQ = 0.25, 0.125
 BETA_OLD = 10e3                                   # DR-10: the first plan's tracking beta
 HOP_PHASES = 12
 HOP_ERRORS = (-1, 0, 1)
@@ -199,9 +204,9 @@ def run_all(params, folder, log=print):
 
     # --- gains and the noise budget ---------------------------------------------------------------
     b = cr.budget(residue)
-    bt, at, st = b.gains_for(BW_TRACK)
-    ba, aa, sa = b.gains_for(BW_ACQ)
-    bf, af, sf = b.gains_for(BW_FIXED)
+    bt, at, st = b.gains_for(BW_TRACK, ZERO_TRACK)
+    ba, aa, sa = b.gains_for(BW_ACQ, ZERO_ACQ)
+    bf, af, sf = b.gains_for(BW_FIXED, ZERO_ACQ)
     g_t, g_a, g_f = cr.gainset(bt, at), cr.gainset(ba, aa), cr.gainset(bf, af)
     fig.update({"beta_track_khz": bt / 1e3, "alpha_track_hz": at, "sigma_track_ps": st * 1e12,
                 "beta_acq_khz": ba / 1e3, "alpha_acq_khz": aa / 1e3, "sigma_acq_ps": sa * 1e12,

@@ -35,8 +35,9 @@ def bandwidth_hz(k, beta_hz, f_dco):
     return k * beta_hz / (2 * math.pi * f_dco)
 
 
-def alpha_for(beta_hz, bw_hz):
-    return beta_hz * 2 * math.pi * (bw_hz / 4) / F_REF
+def alpha_for(beta_hz, bw_hz, zero=0.25):
+    """alpha with the PI zero at `zero` times the bandwidth (a quarter in the plan)."""
+    return beta_hz * 2 * math.pi * (bw_hz * zero) / F_REF
 
 
 @dataclass
@@ -105,20 +106,21 @@ class Budget:
             s = math.sqrt(s * new)
         return s
 
-    def gains_for(self, bw_hz, iterations=40):
-        """beta and alpha (Hz at the DCO a cycle) that give bw_hz with the self-consistent sigma."""
+    def gains_for(self, bw_hz, zero=0.25, iterations=40):
+        """beta and alpha (Hz at the DCO a cycle) that give bw_hz with the self-consistent sigma,
+        the PI zero at `zero` times the bandwidth."""
         sigma = 2e-12
         beta = alpha = 0.0
         for _ in range(iterations):
             beta = bw_hz * 2 * math.pi * self.f_dco / k_bb(sigma)
-            alpha = alpha_for(beta, bw_hz)
+            alpha = alpha_for(beta, bw_hz, zero)
             new = self.self_consistent(beta, alpha, sigma)
             if abs(new - sigma) < 1e-4 * sigma:
                 sigma = new
                 break
             sigma = new
         beta = bw_hz * 2 * math.pi * self.f_dco / k_bb(sigma)
-        return beta, alpha_for(beta, bw_hz), sigma
+        return beta, alpha_for(beta, bw_hz, zero), sigma
 
     # --- phase noise at I and Q ------------------------------------------------------------------
     def by_source(self, f, beta, alpha, sigma_s):

@@ -10,8 +10,10 @@ tt`). Blocks are measured through their ports only, so that a redesigned block d
         nodes held at their voltages by sources whose currents are the noise; the coil's own
         noise from a .noise of the coil alone): the free-running phase noise.
   dtc   delay of 65 codes (every 16th and 1023) and 8 check codes, one a reference period.
-  bbpd  the decision against the lead of ckdiv over ref_d, -6 to +6 ps in 0.25 ps steps (ends
-        alternating so that no decision follows its own): the offset.
+  bbpd  the decision against the lead of ckdiv over ref_d, -10 to +10 ps in 0.5 ps steps (ends
+        alternating, so that each decision follows the other one): the offset, the middle of the
+        leads between the last 0 and the first 1, and its memory, the width over which the
+        decision depended on the one before (over 5 ps fails the bench).
 The model's parameters go to model_params.json in this run's folder (no cache: written and read in
 this run). Then the model: gains from the self-consistent sigma at the detector, the noise budget,
 the hop at the worst starting phase and count error, the spur sweep, and the review's runs (DR-05,
@@ -316,7 +318,7 @@ def dtc_table(ctx):
 def bbpd_offset(ctx):
     vdd = vdd_of(ctx)
     edge, period, t0 = 30e-12, 10e-9, 5e-9
-    steps = np.arange(-6.0, 6.0001, 0.25) * 1e-12
+    steps = np.arange(-10.0, 10.0001, 0.5) * 1e-12
     leads = []
     for a, b in zip(steps, steps[::-1]):              # ends alternate: each decision differs from the last
         leads += [a, b]
@@ -350,10 +352,14 @@ def bbpd_offset(ctx):
     pairs = sorted((leads[k], figs[f"early{k}"] > vdd / 2) for k in range(len(leads)))
     ones = [l for l, e in pairs if e]
     zeros = [l for l, e in pairs if not e]
-    if not ones or not zeros or max(zeros) > min(ones):
-        raise runner.BenchError(f"bbpd: no single flip point over +-6 ps (zeros to {max(zeros, default=0) * 1e12:.2f} ps, "
-                                f"ones from {min(ones, default=0) * 1e12:.2f} ps)")
-    return (max(zeros) + min(ones)) / 2
+    # the flip point, and the width over which the decision depends on the one before (memory)
+    if not ones or not zeros:
+        raise runner.BenchError("bbpd: early never flips over +-10 ps")
+    hysteresis = max(0.0, max(zeros) - min(ones))
+    if hysteresis > 5e-12:
+        raise runner.BenchError(f"bbpd: the decision depends on the last one over {hysteresis * 1e12:.1f} ps "
+                                f"(zeros to {max(zeros) * 1e12:.2f} ps, ones from {min(ones) * 1e12:.2f} ps)")
+    return (max(zeros) + min(ones)) / 2, hysteresis
 
 
 # --- the whole bench -----------------------------------------------------------------------------
@@ -366,7 +372,7 @@ def run(ctx):
     s_off, s_car, s_coil = dco_noise_sources(ctx, c18, w18, v_la, v_lb, f_dco, f_off)
     white_c, flicker_c, lw, lf = dco_phase_noise(h, s_off, s_car, s_coil, f_off)
     dtc_delay, dtc_check = dtc_table(ctx)
-    offset = bbpd_offset(ctx)
+    offset, hysteresis = bbpd_offset(ctx)
     params = {
         "corner": ctx.corner,
         "f_top_hz": f_top.tolist(), "f_bot_hz": f_bot.tolist(),
@@ -390,6 +396,7 @@ def run(ctx):
         "dtc_delay0_ns": dtc_delay[0] * 1e9,
         "dtc_check_err_ps": dtc_check * 1e12,
         "bbpd_offset_ps": offset * 1e12,
+        "bbpd_memory_ps": hysteresis * 1e12,
     })
     from model import bench as mb
     figures.update(mb.run_all(params, ctx.dir, log=print))

@@ -34,6 +34,7 @@ for mode, color in (("gear", "tab:blue"), ("fixed", "tab:orange")):
     ax.axvline(figs[f"hop_{mode}_us"], color=color, ls=":", lw=0.8)
 ax.axhspan(-40, 40, color="tab:green", alpha=0.15, label="+-40 ppm")
 ax.set_ylim(-400, 400)
+ax.set_xlim(0, 40)
 ax.set_xlabel("end of the 1 us window, from the hop request (us)")
 ax.set_ylabel("frequency error of I (ppm)")
 ax.set_title(f"hop 11 -> 26, band search included, {folder.name} (model)", fontsize=10)

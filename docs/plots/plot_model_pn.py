@@ -25,11 +25,13 @@ corner = src.parent.name
 rows = list(csv.DictReader(open(src)))
 f = [float(r["f_hz"]) for r in rows]
 fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+left_out = []
 for name in rows[0]:
     if name == "f_hz":
         continue
     y = [float(r[name]) for r in rows]
     if max(y) < -250:
+        left_out.append(name.replace("_", " "))
         continue
     style = dict(color="black", lw=2.0) if name == "total" else dict(lw=1.0)
     ax.semilogx(f, y, label=name.replace("_", " "), **style)
@@ -42,6 +44,9 @@ ax.set_ylabel("L(f) at I and Q (dBc/Hz)")
 ax.set_title(f"phase noise by source, tracking, channel 18, {corner} (model)", fontsize=10)
 ax.grid(True, which="both", lw=0.3)
 ax.legend(fontsize=7, ncol=2, loc="lower left")
+if left_out:
+    ax.text(0.99, 0.97, "not measured: " + ", ".join(left_out), transform=ax.transAxes, ha="right",
+            va="top", fontsize=7)
 fig.tight_layout()
 fig.savefig(dst)
 print(f"wrote {dst}")

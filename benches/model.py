@@ -75,6 +75,9 @@ cqn qn 0 180f
 {ics}
 * a 10 fC kick starts the oscillation from the balanced operating point
 istart la lb pulse(0 200u 0.1n 20p 20p 50p 1)
+* 1 TOhm from every node to ground: at ff the operating point under the quad's .ic met a singular
+* matrix at an internal node of its rhigh divider; 1 pA of leakage moves no frequency
+.option rshunt=1e12
 {sources}
 """
 

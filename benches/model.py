@@ -214,6 +214,9 @@ h1 n1 0 va 0.5
 h2 nout n1 vb -0.5
 vdum dum 0 dc 0 ac 1
 rdum dum 0 1k
+* 1 TOhm from every node to ground: at ff the operating point met a singular matrix at the
+* dco's node ngt (not run since)
+.option rshunt=1e12
 .control
 {body}
 .endc

@@ -20,8 +20,12 @@ Run as `benches/run.py loop` under signoff. Steps, all at this corner (architect
     over every 1 us window inside the last 2 us, its largest error in ppm; ckdiv - ref_d on every
     reference cycle of the last 2 us, its largest magnitude and the slips (over 100 ps); locked = 1
     when both hold; the spread of ckdiv - ref_d about its mean outside the step; the phase-step
-    response; cnt_en must stay low throughout (the band counter is not in the deck, RV-01); the
-    analog supply power over the last 2 us plus the logic's; the deck's cost by count: PSP
+    response and its difference from the model's (model/deck.py: the same scenario, the same
+    measured block figures and gains, the logic bit-true, noise off): step_error_pct, the largest
+    difference of the two responses over the microsecond after the step, each averaged over
+    STEP_AVG reference cycles (the bang-bang dither is not a response to the step), as a share of
+    the 10 ps step; cnt_en must stay low throughout (the band counter is not in the deck, RV-01);
+    the analog supply power over the last 2 us plus the logic's; the deck's cost by count: PSP
     instances (flattened), time points and Newton iterations (ngspice's rusage).
 
 No figure or stop depends on seconds: the deck's length is a count (T_STOP at the shared maximum
@@ -33,11 +37,15 @@ with BELFRY_BEHAVIOURAL=dco,quad,... (or all); signoff never sets it.
 import math
 import os
 import re
+import sys
 
 import numpy as np
 
 import rawfile
 import run as runner
+
+sys.path.insert(0, str(runner.ROOT))
+from model import deck as model_deck       # noqa: E402  (the model's run of this deck's scenario)
 
 BLOCKS = ("bias", "dco", "quad", "mmd", "dtc", "bbpd")
 F_REF = 100e6
@@ -60,6 +68,8 @@ LIMIT_PPM = 40.0
 LIMIT_PHASE_S = 100e-12                            # ckdiv within 100 ps of ref_d on every cycle
 STEP_SETTLE = 0.5e-6                               # cycles after the step left out of the spread
 START_CODES = 10                                   # the fine preset's distance from the channel
+STEP_AVG = 4                                       # cycles averaged in the step comparison
+STEP_SPAN = 1.0e-6                                 # the step response compared over 1 us
 MMD_CIN_FF = 9.1                                   # the mmd's input capacitance at ip (bench mmd, tt)
 
 # Loop gains (architecture section 4): the proportional path moves the DCO by beta each reference
@@ -449,6 +459,26 @@ def step_response(t_refd, t_ckdiv, t_step=T_STEP, before=0.3e-6, after=0.6e-6):
     return t, err - np.mean(err[t < t_step])
 
 
+def moving_average(x, n):
+    """Mean of each n consecutive values (len(x) - n + 1 of them)."""
+    if len(x) < n:
+        raise RuntimeError(f"{len(x)} values to average over {n}")
+    c = np.cumsum(np.insert(np.asarray(x, float), 0, 0.0))
+    return (c[n:] - c[:-n]) / n
+
+
+def step_error_pct(t_loop, r_loop, t_model, r_model, step=STEP_S, n=STEP_AVG):
+    """The largest difference of the two step responses (each ckdiv - ref_d per reference cycle
+    from the step on, less its mean before it), averaged over n cycles, as a share of the step."""
+    k = min(len(r_loop), len(r_model))
+    if k < 50:
+        raise RuntimeError(f"step comparison: only {k} reference cycles after the step")
+    if np.max(np.abs(np.asarray(t_loop[:k]) - np.asarray(t_model[:k]))) > T_REF / 2:
+        raise RuntimeError("step comparison: the loop's and the model's cycles do not line up")
+    diff = moving_average(np.asarray(r_loop[:k]) - np.asarray(r_model[:k]), n)
+    return 100 * float(np.max(np.abs(diff))) / step
+
+
 def run(ctx):
     beh = behavioural()
     extra = includes(ctx, beh)
@@ -505,6 +535,21 @@ def run(ctx):
     figures["locked"] = 1.0 if worst <= LIMIT_PPM and cycles["slips"] == 0 else 0.0
     t_s, r_s = step_response(t_refd, t_ckdiv)
     figures["step_peak_ps"] = float(np.max(r_s)) * 1e12
+    # the model through the same scenario (model/deck.py), from this run's own figures
+    f_preset = band["f_top"] - (band["f_top"] - band["f_bot"]) / 63 * fine
+    model_out = model_deck.simulate({
+        "kdco_hz": band["kdco_hz"], "f_dco_hz": f_preset, "fine_preset": fine, "band": band["c"],
+        "dtc_lsb_s": lsb, "dtc_gain": round(dtc_gain * 2 ** 8), "bbpd_offset_s": offset,
+        "kp": kp, "ki": ki, "frac": FRAC_CODE, "dtc_delay0_s": d_0, "t_ref0_s": float(edges[0]),
+        "t_div0_s": float(ck_pre[0]), "t_reset_s": T_RST, "t_step_s": T_STEP, "step_s": STEP_S,
+        "t_stop_s": T_STOP})
+    # one definition of the response for both: model/deck.py's step_response
+    loop_out = {"t_s": t_refd[:-1], "ckdiv_minus_refd_s": phase_errors(t_refd[:-1], t_ckdiv)}
+    t_l, r_l = model_deck.step_response(loop_out, T_STEP, STEP_SPAN)
+    t_m, r_m = model_deck.step_response(model_out, T_STEP, STEP_SPAN)
+    figures["step_error_pct"] = step_error_pct(t_l, r_l, t_m, r_m)
+    np.savetxt(ctx.dir / "step_response_model.txt", np.column_stack([t_m + T_STEP, r_m]),
+               header="t_ref_d_s response_s (model)")
     np.savetxt(ctx.dir / "window_errors_ppm.txt", errors)
     np.savetxt(ctx.dir / "phase_per_cycle.txt",
                np.column_stack([t_refd[:-1], phase_errors(t_refd[:-1], t_ckdiv)]),

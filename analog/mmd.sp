@@ -15,8 +15,8 @@
 *   cells 2-4  TSPC flops (9-device true single-phase flop, ratioless: every node is driven by a
 *           complementary network or held, so levels do not depend on W/L ratios), the logic in the
 *           first stage; the two flops of a cell share the foot of their second stage.
-* ckdiv: zr <= NOT(Q4 | Q3 & M4) on fo1's rising edge (from its own inverter, fr1), ckdiv = NOT zr:
-* high for 12 periods of I; rising edge = I edge -> cell 1 -> fr1 -> retiming flop -> inverter.
+* ckdiv: zr <= NOT(Q4 | Q3 & M4) on fo1's rising edge (stage 2's foot shared with cell 2), ckdiv =
+* NOT zr: high for 12 periods of I; rising edge = I edge -> cell 1 -> fo1 -> retiming flop -> inverter.
 * ckc = NAND(fo1, cnt_en): idles high while cnt_en is low; cell 1's cycles (f_DCO/4 at N = 24).
 * No initial condition: the vref inputs make cell 1 asymmetric, so it starts from its operating
 * point (an .ic on Q1 charged the converter's couplings unevenly, 100 ns to settle).
@@ -125,16 +125,12 @@ xrco vdd o vss rppd w=1u l=10.5u
 * inverter: drives cell 2's clock and the ckc gate (about 20 fF)
 xfp fo1 o vdd vdd sg13_lv_pmos w=4u l=0.13u
 xfn fo1 o vss vss sg13_lv_nmos w=2u l=0.13u
-* the retiming flop's own clock inverter, so that ckdiv's edge does not see the state-dependent
-* clock load of cell 2 (with one shared inverter ckdiv's delay moved 7 ps with the ratio pair)
-xtp fr1 o vdd vdd sg13_lv_pmos w=2u l=0.13u
-xtn fr1 o vss vss sg13_lv_nmos w=1u l=0.13u
-
 * --- cells 2-4, TSPC ------------------------------------------------------------------------
 * cell 2 on fo1 (1.3 GHz): Q2 <= NOR(Q2, M2 & p1), Mb2 <= NAND(Q2, M3)
 xc2q vdd vss fo1 q2 m2 p1 f2 q2 mmd_aoi
 xc2m vdd vss fo1 q2 m3 f2 mb2 mmd_nand
-xc2f f2 fo1 vss vss sg13_lv_nmos w=1.5u l=0.13u
+* the foot is shared by cell 2's two flops and the retiming flop (all on fo1): 2u for three
+xc2f f2 fo1 vss vss sg13_lv_nmos w=2u l=0.13u
 xc2i vdd vss mb2 m2 mmd_inv
 * cell 3 on Q2: Q3 <= NOR(Q3, M3 & p2), Mb3 <= NAND(Q3, M4)
 xc3q vdd vss q2 q3 m3 p2 f3 q3 mmd_aoi
@@ -150,10 +146,10 @@ xc4p m4 mb4 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xc4n m4 mb4 vss vss sg13_lv_nmos w=1.2u l=0.13u
 
 * --- ckdiv: zr <= NOT(Q4 | Q3 & M4) on fo1, two input periods after Q4 changed ------------------
+* clocked by fo1 itself with cell 2's foot f2 (its own clock inverter and foot cost 3 devices)
 * stage 1's PMOS 2.5u: x must recover within half a period at ss from the glitch of Q3 & M4 at
 * cell 4's swallow edge (Q3 rises before M4 falls), 1.45 periods after fo1 rose
-xrt vdd vss fr1 q4 q3 m4 fr zr mmd_aoi wp=2.5u
-xrtf fr fr1 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xrt vdd vss fo1 q4 q3 m4 f2 zr mmd_aoi wp=2.5u
 * output inverter: drives the sampler's data input and the loop's bridge
 xop ckdiv zr vdd vdd sg13_lv_pmos w=2u l=0.13u
 xon ckdiv zr vss vss sg13_lv_nmos w=1u l=0.13u

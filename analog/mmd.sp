@@ -22,7 +22,7 @@
 * point (an .ic on Q1 charged the converter's couplings unevenly, 100 ns to settle).
 .subckt mmd vdd vss ip in p0 p1 p2 p3 cnt_en ckdiv ckc ibias
 * --- bias ---------------------------------------------------------------------------------------
-* diode: 50 uA at W/L 2u/0.5u; its gate sets every tail
+* diode: 50 uA at W/L 2u/0.5u; its gate sets the input buffer's tail (and mmd_load's)
 xmb ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u
 * holds the diode's gate against the clock fed back through the rhigh feeds
 xcdec ibias vss cap_cmim w=8u l=8u
@@ -50,10 +50,12 @@ xcvc vc vss cap_cmim w=8u l=8u
 xcvb vb vss cap_cmim w=8u l=8u
 
 * --- cell 1, CML (gp high: Q1's slave and S's master track; gn high: the other two) ------
-* latch tails 0.3 mA (6 x the diode); loads about 1.5 kOhm, 0.45 V swing; data, hold and clock
+* latch tails rppd resistors (a device each saved): 0.3 mA at ss, more at ff (Q1 swings 0.36 V
+* at ss, 0.58 V at ff); loads about 1.5 kOhm; data, hold and clock
 * pairs 4u: gm R about 1.8 at the crossing (1.5u gave 0.8: no regeneration)
 * master of Q1: mx = NOR(Q1, S) against vref
-xtqm sqm ibias vss vss sg13_lv_nmos w=12u l=0.5u
+* tail: a 2u x 3u rppd (about 0.45 kOhm) from the tail node, 0.13 V at ss and 0.19 V at ff: no device
+xtqm sqm vss vss rppd w=2u l=3u
 xqmt dqm gn sqm vss sg13_lv_nmos w=4u l=0.13u
 xqmh hqm gp sqm vss sg13_lv_nmos w=4u l=0.13u
 xqma mx q1p dqm vss sg13_lv_nmos w=4u l=0.13u
@@ -65,7 +67,8 @@ xqm2 my mx hqm vss sg13_lv_nmos w=4u l=0.13u
 xrmx vdd mx vss rppd w=1u l=5.6u
 xrmy vdd my vss rppd w=1u l=5.6u
 * slave of Q1: q1p = mx sampled
-xtqs sqs ibias vss vss sg13_lv_nmos w=12u l=0.5u
+* tail: rppd as the master's
+xtqs sqs vss vss rppd w=2u l=3u
 xqst dqs gp sqs vss sg13_lv_nmos w=4u l=0.13u
 xqsh hqs gn sqs vss sg13_lv_nmos w=4u l=0.13u
 xqsa q1n mx dqs vss sg13_lv_nmos w=4u l=0.13u
@@ -89,9 +92,11 @@ xsm1 sx sy hsm vss sg13_lv_nmos w=4u l=0.13u
 xsm2 sy sx hsm vss sg13_lv_nmos w=4u l=0.13u
 xrsx vdd sx vss rppd w=1u l=5.6u
 xrsy vdd sy vss rppd w=1u l=5.6u
-xtsm ssm ibias vss vss sg13_lv_nmos w=12u l=0.5u
+* tail: rppd as Q1's
+xtsm ssm vss vss rppd w=2u l=3u
 * slave of S: sp = sx sampled at ck's falling edge (tracks while gn is high)
-xtss sss ibias vss vss sg13_lv_nmos w=12u l=0.5u
+* tail: rppd as Q1's
+xtss sss vss vss rppd w=2u l=3u
 xsst dss gn sss vss sg13_lv_nmos w=4u l=0.13u
 xssh hss gp sss vss sg13_lv_nmos w=4u l=0.13u
 xssa sn sx dss vss sg13_lv_nmos w=4u l=0.13u
@@ -114,11 +119,12 @@ xccp q1p cgp cap_cmim w=18u l=18u
 xccn q1n cgn cap_cmim w=18u l=18u
 xrcp vc cgp vss rhigh w=0.5u l=75u
 xrcn vc cgn vss rhigh w=0.5u l=75u
-* tail 0.35 mA (7 x the diode); pair 8u (low Vgs: o falls to the tail node, near 0.3 V at ss); o's load a 3 kOhm rppd (RC about 50 ps, settled within a
+* tail a resistor (was 7 x the diode); pair 8u (low Vgs: o falls to the tail node, near 0.3 V at ss); o's load a 3 kOhm rppd (RC about 50 ps, settled within a
 * period: with 6 kOhm o fell 13 ps late after a swallow at ss): o swings from vdd to
 * near the tail node. No PMOS mirror: its diode node recovered slowly, and after cell 1's swallow
 * (Q1 low for two periods) o fell 31 ps late at ss (a ratio-dependent ckdiv delay)
-xct ct ibias vss vss sg13_lv_nmos w=14u l=0.5u
+* tail: a 2u x 2.6u rppd (about 0.4 kOhm): o falls to 0.30 V at ss, 0.20 V at ff
+xct ct vss vss rppd w=2u l=2.6u
 xca vdd cgn ct vss sg13_lv_nmos w=8u l=0.13u
 xcb o cgp ct vss sg13_lv_nmos w=8u l=0.13u
 xrco vdd o vss rppd w=1u l=10.5u

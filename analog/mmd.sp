@@ -6,7 +6,7 @@
 * biased at vb (0.75 vdd), so that two-level CML fits in 1.14 V.
 * Vaucher chain of four divide-by-2/3 cells, each  Q <= NOR(Q, M & p),  Mb <= NAND(Q, modin),
 * M = NOT Mb, modin of cell i = M of cell i+1, modin of cell 4 = 1:
-*   cell 1  CML, four latches with rppd loads and tails mirrored from ibias, clocked by I:
+*   cell 1  CML, four latches with rppd loads and rppd tails, clocked by I:
 *           Q1 <= NOR(Q1, S) at I's rising edges,  S <= NOT Q1 & M2 & p0 & NOT S at its falling
 *           edges (S holds Q1 low one period more, once a division; cell 1's modout is not
 *           needed). The NOR inputs are single-ended against vref, the common mode of Q1; M2
@@ -18,6 +18,9 @@
 * ckdiv: zr <= NOT(Q4 | Q3 & M4) on fo1's rising edge (stage 2's foot shared with cell 2), ckdiv =
 * NOT zr: high for 12 periods of I; rising edge = I edge -> cell 1 -> fo1 -> retiming flop -> inverter.
 * ckc = NAND(fo1, cnt_en): idles high while cnt_en is low; cell 1's cycles (f_DCO/4 at N = 24).
+* 127 PSP instances (the loop deck's cost; budget 110, not met yet): buffer 3, diode 1, cell 1 28, converter 2 + fo1 2,
+* cells 2, 3, 4: 25, 25, 23 (cell 2's foot shared with the retiming flop), retiming flop 12 +
+* inverter 2, ckc 4.
 * No initial condition: the vref inputs make cell 1 asymmetric, so it starts from its operating
 * point (an .ic on Q1 charged the converter's couplings unevenly, 100 ns to settle).
 .subckt mmd vdd vss ip in p0 p1 p2 p3 cnt_en ckdiv ckc ibias

@@ -6,7 +6,7 @@
 * biased at vb (0.75 vdd), so that two-level CML fits in 1.14 V.
 * Vaucher chain of four divide-by-2/3 cells, each  Q <= NOR(Q, M & p),  Mb <= NAND(Q, modin),
 * M = NOT Mb, modin of cell i = M of cell i+1, modin of cell 4 = 1:
-*   cell 1  CML, four latches with rppd loads and tails mirrored from ibias, clocked by I:
+*   cell 1  CML, four latches with rppd loads and rppd tails, clocked by I:
 *           Q1 <= NOR(Q1, S) at I's rising edges,  S <= NOT Q1 & M2 & p0 & NOT S at its falling
 *           edges (S holds Q1 low one period more, once a division; cell 1's modout is not
 *           needed). The NOR inputs are single-ended against vref, the common mode of Q1; M2
@@ -15,14 +15,17 @@
 *   cells 2-4  TSPC flops (9-device true single-phase flop, ratioless: every node is driven by a
 *           complementary network or held, so levels do not depend on W/L ratios), the logic in the
 *           first stage; the two flops of a cell share the foot of their second stage.
-* ckdiv: zr <= NOT(Q4 | Q3 & M4) on fo1's rising edge (from its own inverter, fr1), ckdiv = NOT zr:
-* high for 12 periods of I; rising edge = I edge -> cell 1 -> fr1 -> retiming flop -> inverter.
+* ckdiv: zr <= NOT(Q4 | Q3 & M4) on fo1's rising edge (stage 2's foot shared with cell 2), ckdiv =
+* NOT zr: high for 12 periods of I; rising edge = I edge -> cell 1 -> fo1 -> retiming flop -> inverter.
 * ckc = NAND(fo1, cnt_en): idles high while cnt_en is low; cell 1's cycles (f_DCO/4 at N = 24).
+* 127 PSP instances (the loop deck's cost; budget 110, not met yet): buffer 3, diode 1, cell 1 28, converter 2 + fo1 2,
+* cells 2, 3, 4: 25, 25, 23 (cell 2's foot shared with the retiming flop), retiming flop 12 +
+* inverter 2, ckc 4.
 * No initial condition: the vref inputs make cell 1 asymmetric, so it starts from its operating
 * point (an .ic on Q1 charged the converter's couplings unevenly, 100 ns to settle).
 .subckt mmd vdd vss ip in p0 p1 p2 p3 cnt_en ckdiv ckc ibias
 * --- bias ---------------------------------------------------------------------------------------
-* diode: 50 uA at W/L 2u/0.5u; its gate sets every tail
+* diode: 50 uA at W/L 2u/0.5u; its gate sets the input buffer's tail (and mmd_load's)
 xmb ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u
 * holds the diode's gate against the clock fed back through the rhigh feeds
 xcdec ibias vss cap_cmim w=8u l=8u
@@ -50,10 +53,12 @@ xcvc vc vss cap_cmim w=8u l=8u
 xcvb vb vss cap_cmim w=8u l=8u
 
 * --- cell 1, CML (gp high: Q1's slave and S's master track; gn high: the other two) ------
-* latch tails 0.3 mA (6 x the diode); loads about 1.5 kOhm, 0.45 V swing; data, hold and clock
+* latch tails rppd resistors (a device each saved): 0.3 mA at ss, more at ff (Q1 swings 0.36 V
+* at ss, 0.58 V at ff); loads about 1.5 kOhm; data, hold and clock
 * pairs 4u: gm R about 1.8 at the crossing (1.5u gave 0.8: no regeneration)
 * master of Q1: mx = NOR(Q1, S) against vref
-xtqm sqm ibias vss vss sg13_lv_nmos w=12u l=0.5u
+* tail: a 2u x 3u rppd (about 0.45 kOhm) from the tail node, 0.13 V at ss and 0.19 V at ff: no device
+xtqm sqm vss vss rppd w=2u l=3u
 xqmt dqm gn sqm vss sg13_lv_nmos w=4u l=0.13u
 xqmh hqm gp sqm vss sg13_lv_nmos w=4u l=0.13u
 xqma mx q1p dqm vss sg13_lv_nmos w=4u l=0.13u
@@ -65,7 +70,8 @@ xqm2 my mx hqm vss sg13_lv_nmos w=4u l=0.13u
 xrmx vdd mx vss rppd w=1u l=5.6u
 xrmy vdd my vss rppd w=1u l=5.6u
 * slave of Q1: q1p = mx sampled
-xtqs sqs ibias vss vss sg13_lv_nmos w=12u l=0.5u
+* tail: rppd as the master's
+xtqs sqs vss vss rppd w=2u l=3u
 xqst dqs gp sqs vss sg13_lv_nmos w=4u l=0.13u
 xqsh hqs gn sqs vss sg13_lv_nmos w=4u l=0.13u
 xqsa q1n mx dqs vss sg13_lv_nmos w=4u l=0.13u
@@ -89,9 +95,11 @@ xsm1 sx sy hsm vss sg13_lv_nmos w=4u l=0.13u
 xsm2 sy sx hsm vss sg13_lv_nmos w=4u l=0.13u
 xrsx vdd sx vss rppd w=1u l=5.6u
 xrsy vdd sy vss rppd w=1u l=5.6u
-xtsm ssm ibias vss vss sg13_lv_nmos w=12u l=0.5u
+* tail: rppd as Q1's
+xtsm ssm vss vss rppd w=2u l=3u
 * slave of S: sp = sx sampled at ck's falling edge (tracks while gn is high)
-xtss sss ibias vss vss sg13_lv_nmos w=12u l=0.5u
+* tail: rppd as Q1's
+xtss sss vss vss rppd w=2u l=3u
 xsst dss gn sss vss sg13_lv_nmos w=4u l=0.13u
 xssh hss gp sss vss sg13_lv_nmos w=4u l=0.13u
 xssa sn sx dss vss sg13_lv_nmos w=4u l=0.13u
@@ -114,27 +122,24 @@ xccp q1p cgp cap_cmim w=18u l=18u
 xccn q1n cgn cap_cmim w=18u l=18u
 xrcp vc cgp vss rhigh w=0.5u l=75u
 xrcn vc cgn vss rhigh w=0.5u l=75u
-* tail 0.35 mA (7 x the diode); pair 8u (low Vgs: o falls to the tail node, near 0.3 V at ss); o's load a 3 kOhm rppd (RC about 50 ps, settled within a
+* tail a resistor (was 7 x the diode); pair 8u (low Vgs: o falls to the tail node, near 0.3 V at ss); o's load a 3 kOhm rppd (RC about 50 ps, settled within a
 * period: with 6 kOhm o fell 13 ps late after a swallow at ss): o swings from vdd to
 * near the tail node. No PMOS mirror: its diode node recovered slowly, and after cell 1's swallow
 * (Q1 low for two periods) o fell 31 ps late at ss (a ratio-dependent ckdiv delay)
-xct ct ibias vss vss sg13_lv_nmos w=14u l=0.5u
+* tail: a 2u x 2.6u rppd (about 0.4 kOhm): o falls to 0.30 V at ss, 0.20 V at ff
+xct ct vss vss rppd w=2u l=2.6u
 xca vdd cgn ct vss sg13_lv_nmos w=8u l=0.13u
 xcb o cgp ct vss sg13_lv_nmos w=8u l=0.13u
 xrco vdd o vss rppd w=1u l=10.5u
 * inverter: drives cell 2's clock and the ckc gate (about 20 fF)
 xfp fo1 o vdd vdd sg13_lv_pmos w=4u l=0.13u
 xfn fo1 o vss vss sg13_lv_nmos w=2u l=0.13u
-* the retiming flop's own clock inverter, so that ckdiv's edge does not see the state-dependent
-* clock load of cell 2 (with one shared inverter ckdiv's delay moved 7 ps with the ratio pair)
-xtp fr1 o vdd vdd sg13_lv_pmos w=2u l=0.13u
-xtn fr1 o vss vss sg13_lv_nmos w=1u l=0.13u
-
 * --- cells 2-4, TSPC ------------------------------------------------------------------------
 * cell 2 on fo1 (1.3 GHz): Q2 <= NOR(Q2, M2 & p1), Mb2 <= NAND(Q2, M3)
 xc2q vdd vss fo1 q2 m2 p1 f2 q2 mmd_aoi
 xc2m vdd vss fo1 q2 m3 f2 mb2 mmd_nand
-xc2f f2 fo1 vss vss sg13_lv_nmos w=1.5u l=0.13u
+* the foot is shared by cell 2's two flops and the retiming flop (all on fo1): 2u for three
+xc2f f2 fo1 vss vss sg13_lv_nmos w=2u l=0.13u
 xc2i vdd vss mb2 m2 mmd_inv
 * cell 3 on Q2: Q3 <= NOR(Q3, M3 & p2), Mb3 <= NAND(Q3, M4)
 xc3q vdd vss q2 q3 m3 p2 f3 q3 mmd_aoi
@@ -150,10 +155,10 @@ xc4p m4 mb4 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xc4n m4 mb4 vss vss sg13_lv_nmos w=1.2u l=0.13u
 
 * --- ckdiv: zr <= NOT(Q4 | Q3 & M4) on fo1, two input periods after Q4 changed ------------------
+* clocked by fo1 itself with cell 2's foot f2 (its own clock inverter and foot cost 3 devices)
 * stage 1's PMOS 2.5u: x must recover within half a period at ss from the glitch of Q3 & M4 at
 * cell 4's swallow edge (Q3 rises before M4 falls), 1.45 periods after fo1 rose
-xrt vdd vss fr1 q4 q3 m4 fr zr mmd_aoi wp=2.5u
-xrtf fr fr1 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xrt vdd vss fo1 q4 q3 m4 f2 zr mmd_aoi wp=2.5u
 * output inverter: drives the sampler's data input and the loop's bridge
 xop ckdiv zr vdd vdd sg13_lv_pmos w=2u l=0.13u
 xon ckdiv zr vss vss sg13_lv_nmos w=1u l=0.13u

@@ -162,7 +162,7 @@ def run(ctx):
     for name, (c, f) in BANDS.items():
         f_dco = dco_frequency(ctx, c, f)
         deck, pulses = count_deck(ctx, f_dco, ckc_idle_high=(name == "high"))
-        figs = ctx.ngspice(deck, f"count_{name}", timeout=3 * 3600)
+        figs = ctx.ngspice(deck, f"count_{name}")
         before, clean_b = reading(figs, "b", ctx.vdd)
         after, clean_a = reading(figs, "a", ctx.vdd)
         held, clean_h = reading(figs, "h", ctx.vdd)

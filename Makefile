@@ -33,3 +33,5 @@ plots:
 	python3 docs/plots/plot_dco.py
 	python3 docs/plots/plot_dtc.py
 	python3 docs/plots/plot_lock.py
+	python3 docs/plots/plot_model_pn.py build/signoff/belfry/spec/model/ss/pn_by_source.csv
+	python3 docs/plots/plot_model_hop.py

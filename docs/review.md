@@ -16,24 +16,50 @@ Runs named below:
 | DR-01 lock test per reference period fails under dither | loop bench averages the frequency of I over every 1 us window inside the last 2 us and prints the largest error, `loop.max_window_err_ppm`, beside `loop.locked` | built; in the loop run with the behavioural mmd (docs/failures.md) the windows from 0.3 us on were within 14 ppm; the whole transistor loop is not run in CI yet (DR-12) |
 | DR-02 sampler and slip count had opposite signs | RTL case `detector_sign`: ckdiv leading gives early = 1 and s = +1, and a count difference from ckdiv running ahead gives s = +1, also on cycles where the sampler reads 0; the loop deck pulls in from its preset; planted fault slip_sign_reversed (the slip count's sign reversed) must fail the RTL bench | RTL case passes; the planted fault is caught (sign-off faults check); the loop with the behavioural mmd pulled in from its preset at tt. The pull-in from +-10 MHz belongs to the model and is open (model not built) |
 | DR-03 narrow ckdiv pulse reads late for leads over 1 ns | mmd bench prints ckdiv's duty (`mmd.duty_pct`); bench mmd_bbpd drives the bbpd from the transistor mmd (N = 24 at 2.44 GHz) and sweeps the lead of ckdiv over the sampler's clock from 0 to 9 ns in 0.5 ns steps, printing where early is first wrong; the bbpd bench does the same with an ideal ckdiv of 45 % and 55 % duty | built: with the transistor mmd (duty 50.6 %, 50.8 %, 50.4 %) early is right for every lead up to ckdiv's high time and first wrong at 5.0 ns (tt), 5.5 ns (ss), 5.0 ns (ff) (`signoff sim signoff/belfry.toml mmd_bbpd --corner C`, 2026-12-20); with the ideal ckdiv at 5.0 ns (45 %) and 6.0 ns (55 %) at every corner (bench bbpd by hand, 2026-12-20). Slips cover leads past ckdiv's high time. The model hop with a 4 MHz residual is open (model not built) |
-| DR-04 early and d taken on ckdiv's rising edge | RTL: early captured and d loaded on ckdiv's falling edge (belfry_cosim, RTL case `cosim_ports` checks d changes only after ckdiv falls); dtc bench changes the code 0.3 ns and 5 ns after its input edge and prints the next delay's error (`dtc.dr04_err_0p3ns_ps`, `dtc.dr04_err_5ns_ps`) | built: at tt (bench dtc in the clean-clone CI run of commit aaa990e) the edge in flight moves -712 ps when the code changes 0.3 ns after its input edge, the next edge is unhurt, and a change 5 ns after the edge gives 0 ps. The open-loop sweep of 1 to 50 ps logging each decision is not built yet (open) |
-| DR-05 band search on f_DCO/8 too slow | model Monte Carlo of the band search | open: band search and model not built; the mmd's counter on f_DCO/4 exists (`mmd.count_ok`) |
-| DR-06 64-cycle lock window shorter than tracking's sign runs | model with all noise, 1 ms of tracking | open: lock detection and model not built |
+| DR-04 early and d taken on ckdiv's rising edge | RTL: early captured and d loaded on ckdiv's falling edge, the code registered on the rise (RV-15; RTL case dtc_timing); dtc bench changes the code 0.5 ns after its output edge and 2 ns before its next input edge, both ways between 0 and 1023, and prints dtc.dr04_err_after_out_ps and dtc.dr04_err_before_in_ps | built: both 0 ps at tt, ss and ff (bench dtc by corner, commit 78707d5). The open-loop sweep of 1 to 50 ps logging each decision is not built yet (pending DR-04-sweep) |
+| DR-05 band search on f_DCO/8 too slow | bandcnt counts f_DCO/4 (row band_count); band_search: binary search of bits 5..2, then a 160-cycle count and a step to the nearest band, then the last count presets the fine word (RTL cases band_search, _s85, _s115: 0 of 160 wrong); model Monte Carlo of the search with targets at each threshold +- 0.5 S | model: 0 of 160 outside the fine range at tt, ss and ff; worst margin 7.4 / 3.1 / 11.4 codes; worst hop 7.0 / 8.6 / 7.5 us (model bench at tt, ss, ff (`signoff sim signoff/belfry.toml model --corner C`, main at 2026-12-20 22:49, the merged blocks; its logic copy predates the pull-in repair, pending model_logic_copy)) |
+| DR-06 64-cycle lock window shorter than tracking's sign runs | lock_det: 64 cycles only for the shift; in tracking a slip, a saturated word or the 4096-cycle sum above a bound (RTL case lock_det); model with all noise, 1 ms of tracking, and a 100 ppm step | model: 0 loss-of-lock events in 1 ms at tt, ss and ff; the step flagged after 7.1 / 7.1 / 7.2 us; bound (twice the largest 4096-cycle sum) 268 / 320 / 188 (model bench at tt, ss, ff (`signoff sim signoff/belfry.toml model --corner C`, main at 2026-12-20 22:49, the merged blocks; its logic copy predates the pull-in repair, pending model_logic_copy)); the RTL keeps one bound (pending logic_model_settings) |
 | DR-07 ref cycle count read while it changed | RTL case `slips`: ckdiv = ref delayed by the DTC pattern of channels 11 and 26 for 1e5 cycles gives no slip; a forced 10 ns step gives exactly one | passes (0 slips in 1e5 cycles on each channel, 1 slip for the step) |
-| DR-08 band overlap fails at ss | dco bench at tt, ss and ff over all 63 adjacent pairs (`dco.overlap_pct`, rows band_*) | met: overlap 55.0 % (tt), 46.4 % (ss), 62.7 % (ff); fine range 2.21 S, 1.85 S, 2.66 S (clean-clone CI run of aaa990e) |
+| DR-08 band overlap fails at ss | dco bench at tt, ss and ff over all 63 adjacent pairs (`dco.overlap_pct`, rows band_*) | met: overlap 42.9 % (tt), 33.4 % (ss), 50.6 % (ff); fine range 1.78 S, 1.55 S, 2.01 S (bench dco by corner, commit 907d1f7) |
 | DR-09 8 fraction bits round the tracking integral to zero | RTL case `integrator`: Ki = 16/2^14 moves the accumulator by exactly 16000/2^14 in 1000 cycles; a frequency step in tracking leaves no static phase error | passes (0.00 ps static error) |
-| DR-10 tracking gains assumed 0.5 ps at the detector | model at ss, bandwidth from an injected step and sigma logged | open: model and LMS not built |
-| DR-11 DTC range margin at ff | dtc bench at tt, ss and ff (row dtc_range) | met: 1.218 ns (tt), 1.429 ns (ss), 1.095 ns (ff) (clean-clone CI run of aaa990e) |
+| DR-10 tracking gains assumed 0.5 ps at the detector | model at every corner: bandwidth from an injected step and sigma at the detector, for the old beta (10 kHz) and the chosen one; lms_dtc (sign-sign LMS, hop preset g f_old / f_new: RTL cases lms_dtc, logic_lms: g within 0.16 %) | model: chosen beta 12.0 / 13.0 / 11.3 kHz gives 598 / 770 / 490 kHz from the step against 500 kHz linear, sigma 0.55 / 0.52 / 0.50 ps; old beta 461 / 564 / 472 kHz (model bench at tt, ss, ff (`signoff sim signoff/belfry.toml model --corner C`, main at 2026-12-20 22:49, the merged blocks; its logic copy predates the pull-in repair, pending model_logic_copy)) |
+| DR-11 DTC range margin at ff | dtc bench at tt, ss and ff (row dtc_range) | met: 1.170 ns (tt), 1.288 ns (ss), 1.126 ns (ff) (bench dtc by corner, commit 78707d5) |
 | DR-12 transistor loop too long for CI; trap steps shift the DCO | the dco bench and the loop deck take their maximum step from one file, benches/timestep.inc (4 ps); the loop deck starts at its operating point with band and fine word preset; a 100 ns slice timed | see "Loop deck time" below |
 
 ## Second review of the plan
 
 | case | what was done | status |
 |---|---|---|
-| 1 acquisition from an arbitrary divider phase takes tens of microseconds | phase_align: coarse N steps of one period of I toward ref_d, then a phase lock-in that starts Kp and Ki 2^5 high and halves them at each reversal of s. RTL case `closed_loop` starts 3 ns off and 8 fine codes off; RTL case `start_phase` starts from ten phases across the reference period at the right frequency | fixed in the RTL: `closed_loop` locks at 1.70 us (26 us before the lock-in), `start_phase` at 1.79 us in the worst of ten phases, no slip. The lock-in drives the fine word to its limit for up to 10 cycles when 150 ps or more is left after the coarse steps: seq, when built, must not take that saturation for a band change (listed in signoff/pending). The hop rows at the worst starting phase and count error belong to the model (not built yet, listed in signoff/pending) |
-| 2 the lock test shifts gear at a zero crossing while the frequency is still wrong | rule for lock_det: shift only when the 64-cycle window has abs(sum of s) <= 16, no slip, and no run of equal s longer than 12 cycles | not built yet (lock_det), listed in signoff/pending with the rule |
+| 1 acquisition from an arbitrary divider phase takes tens of microseconds | phase_align: divider steps plus a DTC trim search for ref_d's phase, then the loop (RV-12); RTL cases closed_loop, start_phase at channels 11, 18, 26; the hop rows judged in the model at the worst of 12 starting phases and count errors +-1 | RTL: start_phase worst 1.00 us over ten offsets at each channel. Model: hop_gear 9.2 / 8.2 / 7.6 us, hop_fixed 22.2 / 11.7 / 9.7 us at tt / ss / ff (model bench at tt, ss, ff (`signoff sim signoff/belfry.toml model --corner C`, main at 2026-12-20 22:49, the merged blocks; its logic copy predates the pull-in repair, pending model_logic_copy)) |
+| 2 the lock test shifts gear at a zero crossing while the frequency is still wrong | lock_det: shift only when the 64-cycle window has abs(sum of s) <= 16, no slip, and no run of equal s longer than 12 cycles | built: RTL case lock_det (runs of 13 never lock, runs of 12 lock); planted fault lock_det_no_run_rule caught |
 | 3 detector and cycle count disagree near half a cycle | detector: once the count difference has set s it keeps that sign until the count is back at its starting value and early agrees; the count's baseline is taken after phase_align. RTL cases `half_cycle` (duty 45 %, ref to ref_d 1 ns, acquisition starting with ckdiv 5.7 ns ahead) and `half_cycle_lag` (duty 55 %, 5.7 ns behind) | fixed in the RTL: both end locked at phase zero (mean -0.07 ps and +0.05 ps over the last 1 us) with no slip; `detector_sign` checks the hold and the hand-back. The plant is noiseless, so a trap that needs sampler noise near the decision is not covered |
-| 4 a saturated fine word hunts between two bands | rule for seq: on saturation run the full band search, which presets the fine word, instead of band +-1; the model's runs get a slow temperature drift through a band edge | not built yet (seq, band search, model), listed in signoff/pending with the rule |
+| 4 a saturated fine word hunts between two bands | seq: on saturation the full band search, which presets the fine word; the model drifts the DCO -5 kHz/us through a band edge | built: RTL case logic_sat_search (+22 MHz drift: one full search, band 29 -> 31, relock); planted fault seq_sat_no_search caught. Model: one search, no return to the old band, 2.7 / 3.3 / 2.0 ppm after relock (model bench at tt, ss, ff (`signoff sim signoff/belfry.toml model --corner C`, main at 2026-12-20 22:49, the merged blocks; its logic copy predates the pull-in repair, pending model_logic_copy)). RTL case logic_lol_relock is a listed miss (pending logic_lol_relock) |
+
+## Review of the first closed loop and of the revised plan (RV-01 to RV-16)
+
+Runs named below as in the lists above; "the int run" is the whole transistor loop at tt run by hand
+through the sign-off (`signoff sim signoff/belfry.toml loop --corner tt`) on a merge of the blocks of
+this issue (worktree h/int, 2026-12-20, from 22:00); "CI" is the clean-clone run of `bash .ci/run`
+named in README.
+
+| finding | test or run | status |
+|---|---|---|
+| RV-01 the whole transistor loop costs 126 min a corner | the loop bench prints loop.psp_instances (flattened from the deck), loop.timepoints and loop.newton_iterations (ngspice's rusage) at every corner; the band counter is its own cell (bandcnt), out of the deck; the logic holds cnt_en low and the bench fails if cnt_en ever rises | built. 237 PSP instances against the 220 budget: mmd 127 (110), bbpd 29 (25, four traded for its offset trim), dco 23, quad 21, dtc 22, bias 12, mmd_load 3 (`before-stop` count of analog/, 2026-12-20). Cost by block below ("Loop deck cost") |
+| RV-02 the loop bench was gated by seconds | no timing code in benches/loop.py or benches/run.py; the bench's `minutes` (90) is its only time stop; progress lines are shown, never used | done |
+| RV-03 the lock test passed with the logic idle | the deck starts 10 fine codes off the channel; locked also needs no slip and ckdiv within 100 ps of ref_d on every reference cycle of the last 2 us; recorded runs with the logic held in reset and with the DTC gain 10 % high (tests/loop_faults.sh, patches in tests/faults/) | built. With behavioural blocks at tt (tests/loop_faults.sh with BELFRY_BEHAVIOURAL=all, 2026-12-20): logic in reset: locked 0 (698 ppm, 200 slips); DTC gain +10 %: locked 0 (623 ppm, 166 slips, spread 776 ps). The same runs on the transistor loop: see "Loop runs" below |
+| RV-04 the mmd failed at ss, its counter at ss and ff | mmd rebuilt: CML input buffer and cell 1, TSPC cells 2-4; rows mmd_ratios (bench mmd) and band_count (bench bandcnt) at every corner | mmd_ratios met: 0 of 72 divisions wrong at tt, ss and ff (bench mmd, `signoff sim signoff/belfry.toml mmd --corner C`, commit 6bde005). band_count: see signoff/pending or README for the CI figures |
+| RV-05 phase alignment asked for ratios 22 and 27 | a step waits while y + step would leave -1..2 (MASH one division ahead); RTL cases closed_loop and start_phase at channels 11, 18, 26 check p 7..10 every cycle; cosim check accepts p 7..10 only, band 44 (not a palindrome); planted fault align_step_no_wait | fixed; cases pass; the fault fails start_phase_ch26 (RTL bench) |
+| RV-06 the slip count wrapped | saturating difference; RTL case step_25mhz; planted fault slip_count_wraps | fixed; s = +1 on all 49,892 counted cycles; the fault fails step_25mhz |
+| RV-07 the DR-07 and DR-02 cases could not fail | a 0.5 ns clock-to-q model on the reference count; ckdiv at ref_d in tb_slips; step_10mhz; planted faults count_on_rising_edge and slip_sign_reversed | fixed; each fault fails its case (tests/rtl/faults.sh, run once: 13 passed, 0 failed; and as the sign-off's faults) |
+| RV-08 the tank's thin-oxide devices were overstressed | fixed tank capacitance all on cap_cmim; the pair's gates fed through MIM and biased at 0.86 vdd; the fine units' gates on the f lines behind a series MIM; the dco bench prints dco.vgs_peak_v against the rating of the kit's process specification (SG13G2 Process Specification, section 2.1: VGS <= 1.65 V) | met: 1.425 V (tt), 1.302 V (ss), 1.509 V (ff) (bench dco by corner, commit 907d1f7). Trade: the top coarse step S is 15.5 MHz against the 10-11.5 MHz budget, and the fine LSB 404 kHz at ff against 400, to hold the band rows at every corner with an all-MIM tank (docs/failures.md) |
+| RV-09 the I/Q row is met with 0.46 degrees to spare | belongs to the drawn quad (issue "The drawn block") | open, not in this issue |
+| RV-10 the DTC's ramp was slow at its threshold | thick-oxide bank units that turn off below 0.5 V, so the ramp crosses the trip point with one slope at every code; the dtc bench prints inl_ps over the loop's codes and jitter_ps at full scale (.noise at the trip point) | INL met: 0.46 (tt), 0.59 (ss), 0.11 (ff) ps over codes 0 to two periods of I at channel 11. Jitter not met: 2.37 / 2.34 / 2.69 ps rms against 0.7, from the ramp mirror's noise (bench dtc by corner, commit 78707d5; signoff/pending dtc_jitter) |
+| RV-11 the documents claimed a lock the bench read as 0 | README and datasheet figures quoted as the bench printed them, each with its run | see README |
+| RV-12 the deck could not pull in within 0.5 us | pre-run with the logic in reset finds ckdiv's first edges, the PWL reference places ref_d on the first after reset (within a few ps); phase_align searches ref_d's phase as divider steps plus a DTC trim; RTL cases pullin_280, pullin_400 (+-10 codes, ten starts within 0.2 ns) | RTL: pull-in within 111-132 ns at 280 and 400 kHz LSB (pass); at ff's shorter DTC range 3 and 5 of 10 starts fail (pullin_280_ff, pullin_400_ff, listed misses). Behavioural loop deck at tt: locked 1, 14 ppm worst window, 12 ps worst cycle (2026-12-20) |
+| RV-13 the DTC's jitter budget misread | budget 0.7 ps rms at full scale | measured 2.3-2.7 ps (RV-10 row): not met |
+| RV-14 the split of 200 PSP could not hold the blocks; the loop bench's prelude ran past CI | 220 PSP split; bench loop measures only the band, fine LSB, DTC gain and delay at code 0, the sampler's offset, then the deck; the model's run of the same scenario for the step comparison | prelude about 2 min at tt (int run). Split not met: 237 (RV-01 row) |
+| RV-15 d changed inside the DTC's quiet window | ckdiv high for a fixed 12 periods of I (mmd: 12.05-12.09 at every corner); MASH one division ahead, code registered on the rise, loaded on the fall; the DTC's delay at full code | fixed in RTL (case dtc_timing; fault dtc_code_one_edge_late); delay at full code 2.02 / 2.42 / 1.79 ns, within 3 ns (bench dtc) |
+| RV-16 fixed timing errors under 100 ps escaped every row | the mmd bench prints delay_spread_ps for each pair of consecutive ratios, p changed at 0 and 3 ns; the loop bench prints spread_ps of ckdiv - ref_d outside the step; the DTC-gain run above | mmd delay spread not met: 4.2 (tt), 11.0 (ss), 3.6 (ff) ps against 1 ps (bench mmd, commit 6bde005); loop spread: see "Loop runs" |
 
 ## Loop deck time (DR-12)
 

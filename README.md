@@ -55,13 +55,15 @@ docs/plots/dco_tuning_tt.png and the DTC's delay and INL at tt docs/plots/dtc_tt
 ## Commands
 
 - `make`: the main job, the closed transistor loop at tt (`signoff sim signoff/belfry.toml loop
-  --corner tt`, a few hours on one core: see docs/review.md, DR-12) and the table of results from it
-  (`docs/results.py`).
-- `make test`: the tests, as CI runs them (`.ci/run` calls it): the RTL bench (tests/rtl/run.sh),
-  the unit tests (tests/unit/), the whole sign-off run `signoff run signoff/belfry.toml` (the
-  benches the specification's rows use, at tt, ss and ff: dco, dtc, quad with its 30 mismatch
-  samples at tt, and the loop, which stops after its timed slice; and the planted fault), then
-  the list of what is not met or not built yet, signoff/pending.
+  --corner tt`, about 85 min on one core; progress lines show the simulated time reached) and the
+  table of results from it (`docs/results.py`).
+- `make test`: the tests, as CI runs them (`.ci/run` calls it): the unit tests (tests/unit/), the
+  whole sign-off run `signoff run signoff/belfry.toml` (every bench the specification's rows use,
+  at tt, ss and ff: dco, dtc, quad with its 30 mismatch samples at tt, mmd, bandcnt, model and the
+  whole transistor loop; then the planted faults), the RTL bench (tests/rtl/run.sh, beside the
+  sign-off run), then the list of what is not met or not built yet, signoff/pending. It takes
+  about 100 min on 8 cores, most of it the loop decks of the three corners.
+- `make plots`: the plots of docs/plots/ from the runs the two commands above leave in build/.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off), ngspice 45 with
 the IHP SG13G2 models under $PDK_ROOT/ihp-sg13g2, Icarus Verilog 13, Yosys with read_slang, OpenSTA
@@ -73,24 +75,33 @@ signoff/pending with its reason, and this release is OPEN.
 
 | folder | what |
 |---|---|
-| analog/ | one block a file, hand-written SPICE: coil, dco, quad, mmd, mmd_load, dtc, bbpd, bias; analog/behavioural/ holds the behavioural versions used to close the loop first |
-| rtl/ | the loop's logic, one module a file: mash11, pi_filter, detector, dtc_code, phase_align, reset_sync, and belfry_cosim, the top co-simulated by ngspice |
-| benches/ | run.py runs a bench under signoff; one bench a block (dco, quad, mmd, dtc, bbpd, bias) and loop, the closed loop |
-| tests/ | rtl/ (the RTL bench), unit/ (Python unit tests), cases/, fixtures/, faults/ |
-| signoff/ | belfry.toml (the configuration), belfry.limits.toml (the locked copy of the specification's rows), pending |
+| analog/ | one block a file, hand-written SPICE: coil, dco, quad, mmd, mmd_load, bandcnt, dtc, bbpd, bias; analog/behavioural/ holds behavioural versions for developing the loop (never used by the sign-off) |
+| rtl/ | the loop's logic, one module a file: regs, seq, band_search, gear, pi_filter, detector, mash11, phase_align, dtc_code, lms_dtc, lock_det, reset_sync; belfry_logic, the whole logic as one top; belfry_cosim, the loop deck's co-simulated top (the loop's modules, the register values as parameters) |
+| model/ | the phase-domain model in Python: blocks from the benches' figures, the bit-true logic, the event loop, the noise budget, the hop, the spur sweep, the loop deck's scenario |
+| benches/ | run.py runs a bench under signoff; a bench a block (dco, quad, mmd, bandcnt, dtc, bbpd, bias, mmd_bbpd), model and loop |
+| tests/ | rtl/ (the RTL bench and its fault runner), unit/ (Python unit tests), cases/ (the model's shared vectors), faults/ (planted faults), loop_faults.sh (the loop's recorded fault runs) |
+| signoff/ | belfry.toml (the configuration), belfry.limits.toml and quad.limits.toml (the locked copies of the specification's rows), pending |
 | flow/ | logic_power.sh: the logic's power (Yosys netlist, kit Liberty, OpenSTA with the RTL bench's activity) |
-| docs/ | datasheet.md, review.md (the review table), failures.md, plots/ |
+| docs/ | datasheet.md, review.md (the review table), failures.md, plots/ (each PNG with its generator) |
 
 ## How the loop is measured
 
-The loop bench (benches/loop.py) works at one corner: it finds the band and fine word for channel
-18 (N = 24.40, 4.880 GHz at the DCO) by a binary search in that corner's own DCO simulation with the
-quad on the tank, measures the DTC's LSB at two codes, works out the loop gains from the measured
-fine LSB (beta 200 kHz at the DCO a cycle, integral zero at 1 MHz), compiles the logic with those as
-its register overrides, and runs every block as transistors with the logic through d_cosim
-(XSPICE bridges with 10 ps edges) from the DC operating point. loop.locked is 1 when the frequency
-of I averaged over every 1 us window inside the last 2 us is within 40 ppm of 2.440 GHz
-(loop.max_window_err_ppm is the largest such error). loop.power_mw is the analog supply's mean
-power over the last 2 us plus the logic's power from flow/logic_power.sh: Yosys maps the RTL onto
-the kit's standard cells, Icarus runs the RTL bench's closed-loop case on that netlist, and OpenSTA
-reads its activity (VCD) and the typical Liberty (1.2 V, 25 C).
+The loop bench (benches/loop.py, architecture section 6) works at one corner: it finds the band and
+fine word for channel 18 (N = 24.40, 4.880 GHz at the DCO) by a binary search in that corner's own
+DCO simulation with the quad on its tank, measures the DTC's LSB and its delay at code 0 and the
+sampler's offset, works out the loop gains from the measured fine LSB (beta 200 kHz at the DCO a
+cycle, integral zero at 1 MHz), and compiles the logic with those as its register overrides and the
+fine word preset 10 codes off the channel's. A pre-run with the logic held in reset finds ckdiv's
+first rising edges; the reference (a PWL source) is placed so that ref_d meets the first of them
+after reset, the logic not told. Then the whole deck runs for 2.2 us: every block as transistors
+(coil, dco, quad, mmd with mmd_load on Q, dtc, bbpd, bias), the logic through d_cosim with XSPICE
+bridges of 10 ps edges, from the DC operating point, with a 10 ps step of the reference's phase at
+1.0 us. loop.locked is 1 when, over the last 2 us, the frequency of I averaged over every 1 us
+window is within 40 ppm of 2.440 GHz (loop.max_window_err_ppm is the largest error) and ckdiv is
+within 100 ps of ref_d on every reference cycle (loop.slips counts the cycles that are not). It
+also prints the spread of ckdiv - ref_d outside the step, the step response's difference from the
+model's run of the same scenario (loop.step_error_pct), the deck's PSP instances, time points and
+Newton iterations, and fails if cnt_en ever rises. loop.power_mw is the analog supply's mean power
+over the last 2 us plus the logic's power from flow/logic_power.sh: Yosys maps the RTL onto the
+kit's standard cells, Icarus runs the RTL bench's closed-loop case on that netlist, and OpenSTA reads
+its activity (VCD) and the typical Liberty (1.2 V, 25 C).

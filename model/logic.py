@@ -18,6 +18,12 @@ def wrap(value, bits):
     return value & ((1 << bits) - 1)
 
 
+def _div(a, b):
+    """SystemVerilog's integer division: the quotient truncated toward zero."""
+    q = abs(a) // abs(b)
+    return q if (a >= 0) == (b >= 0) else -q
+
+
 def signed(value, bits):
     """The two's complement reading of the low `bits` bits of value."""
     value = wrap(value, bits)
@@ -166,86 +172,173 @@ class Detector:
 
 
 class PhaseAlign:
-    """rtl/phase_align.sv: coarse N steps toward ref_d, each waiting while y_next + step would
-    leave -1..2 (RV-05); the step in flight undone (at once, or in S_UNDO when it must wait); then
-    the phase lock-in (gains 2^PSHIFT high, halved at each reversal of s), then acquisition."""
-    WAIT_, ALIGN, UNDO, LOCKIN, ACQ = 0, 1, 2, 3, 4
+    """rtl/phase_align.sv: ref_d's phase searched as whole divider steps plus a DTC trim (RV-12).
 
-    def __init__(self, wait=4, tmax=60, pshift=5):
-        self.wait, self.tmax, self.pshift = wait, tmax, pshift
+    S_PRE takes pre_periods steps of +1 (two at a time where y_next <= 0) that undo the reset's
+    shift, with the trim at pre_trim; S_SEARCH searches the trim (tau from g/4, halved at each
+    reversal of early), a trial at an end of the window 0..w that still finds the target past it
+    carrying a divider step of +-1 with the trim -+ g; S_TRACK follows ckdiv by tau codes a
+    decision while the gear brings tau and Ki's octaves (ki_shift) down; S_ACQ ('settled') holds
+    the trim frozen and takes Ki's last octaves off every four edges. Steps keep y_next + step in
+    -1..2 (RV-05). The trims are combinational (comb()), of the registers and this edge's inputs."""
+    PRE, SEARCH, TRACK, ACQ = 0, 1, 2, 3
+
+    def __init__(self, tf=6, ks0=6, tmax=24):
+        self.tf, self.ks0, self.tmax = tf, ks0, tmax
         self.reset()
 
     def reset(self):
-        self.state = self.WAIT_
-        self.n = self.dir = self.step = self.acq = self.integrate = self.start = 0
-        self.kp_shift = wrap(self.pshift, 3)
-        self.s_last = 0
+        self.state = self.PRE
+        self.n = self.taken = self.first = self.walked = self.last_c = 0
+        self.lo_q = self.hi_q = self.t_prev = self.tau = self.e_prev = 0
+        self.hist = 0x55
+        self.n1 = self.held = self.step = self.acq = self.integrate = self.start = 0
+        self.ki_shift = wrap(self.ks0, 3)
 
-    def _go_acq(self, new):
-        new.update(state=self.LOCKIN if self.pshift > 0 else self.ACQ, acq=1,
-                   integrate=int(self.pshift == 0), start=1, s_last=0)
+    @property
+    def settled(self):
+        return int(self.state == self.ACQ)
 
-    def clock(self, early_q, s, y_next=0):
-        want = 1 if early_q else -1
-        ok = (y_next <= 1) if early_q else (y_next >= 0)
-        inflight = self.step != 0
-        ok_undo = (y_next >= 0) if self.dir else (y_next <= 1)
-        new = dict(start=0, step=0)
-        if self.state == self.WAIT_:
-            new["n"] = wrap(self.n + 1, 6)
-            if self.n == self.wait - 1:
-                new.update(state=self.ALIGN, dir=early_q, n=0)
-        elif self.state == self.ALIGN:
-            new["n"] = wrap(self.n + 1, 6)
-            if early_q != self.dir:
-                if inflight and ok:
-                    new["step"] = want
-                if inflight and not ok:
-                    new["state"] = self.UNDO
-                else:
-                    self._go_acq(new)
-            elif self.n == self.tmax - 1:
-                self._go_acq(new)
-            elif ok:
-                new["step"] = want
-        elif self.state == self.UNDO:
-            if ok_undo:
-                new["step"] = -1 if self.dir else 1
-                self._go_acq(new)
-        elif self.state == self.LOCKIN:
-            new["s_last"] = s
-            if self.s_last != 0 and s != self.s_last:
-                if self.kp_shift == 1:
-                    new.update(state=self.ACQ, integrate=1)
-                new["kp_shift"] = wrap(self.kp_shift - 1, 3)
+    def comb(self, early_q, y_next, g, w, pre_trim):
+        """The module's always_comb: carries, the trial after them (t_w) and the two trims."""
+        tf = self.tf
+        t_cur = self.lo_q if early_q else self.hi_q
+        ok_up, ok_dn = y_next <= 1, y_next >= 0
+        up_req = dn_req = False
+        if self.state in (self.SEARCH, self.TRACK) and not self.first:
+            up_req = bool(early_q) and self.t_prev == 0 and ok_up
+            dn_req = (not early_q) and self.t_prev == w and ok_dn
+        short_w = w + 2 * tf < g
+        gap = short_w and ((up_req and self.last_c == 2) or (dn_req and self.last_c == 1))
+        up, dn = up_req and not gap, dn_req and not gap
+        t_s = t_cur + (g if up else 0) - (g if dn else 0)
+        t_w = 0 if t_s < 0 else w if t_s > w else t_s
+        wide = self.tau >= (g >> 2)
+        if (up or dn) and self.state == self.SEARCH and wide:
+            tau_use = (g >> 1) if self.walked else (g >> 3)
         else:
-            new.update(acq=1, integrate=1, kp_shift=0)
+            tau_use = self.tau
+        if self.state in (self.SEARCH, self.TRACK):
+            lo = t_w - tau_use if t_w > tau_use else 0
+            hi = t_w + tau_use if t_w + tau_use < w else w
+        elif self.state == self.PRE:
+            lo = hi = w if pre_trim > w else pre_trim
+        else:
+            lo = hi = t_cur
+        return dict(up=up, dn=dn, gap=gap, t_w=t_w, wide=wide, ok_up=ok_up, trim_lo=lo, trim_hi=hi)
+
+    def trims(self, early_q, y_next, g, w, pre_trim):
+        c = self.comb(early_q, y_next, g, w, pre_trim)
+        return c["trim_lo"], c["trim_hi"]
+
+    def _ones(self, k):
+        return bin(self.hist & ((1 << k) - 1)).count("1")
+
+    def clock(self, early_q, y_next, g, w, pre_periods, pre_trim):
+        tf, c = self.tf, self.comb(early_q, y_next, g, w, pre_trim)
+        up, dn, t_w = c["up"], c["dn"], c["t_w"]
+        h4 = self.hist & 0xF
+        ones2 = self._ones(4) == 2
+        level8 = self.n1 == 8 and 3 <= self._ones(8) <= 5
+        new = dict(start=0, step=0, lo_q=c["trim_lo"], hi_q=c["trim_hi"], t_prev=t_w,
+                   e_prev=early_q, hist=wrap((self.hist << 1) | early_q, 8))
+        if up:
+            new["last_c"] = 1
+        elif dn:
+            new["last_c"] = 2
+        elif (w >> 3) < t_w < w - (w >> 3):
+            new["last_c"] = 0
+        if self.tau != 1:
+            new["n1"] = 0
+        elif self.n1 != 8:
+            new["n1"] = self.n1 + 1
+        go_track = dict(tau=wrap(tf, 10), state=self.TRACK, acq=1, integrate=1, start=1)
+        if self.state == self.PRE:
+            new["n"] = wrap(self.n + 1, 6)
+            if self.taken != pre_periods:
+                if wrap(pre_periods - self.taken, 3) >= 2 and y_next <= 0:
+                    new.update(step=2, taken=wrap(self.taken + 2, 3))
+                elif c["ok_up"]:
+                    new.update(step=1, taken=wrap(self.taken + 1, 3))
+            else:
+                new.update(state=self.SEARCH, first=1, n=0, tau=g >> 2)
+        elif self.state in (self.SEARCH, self.TRACK):
+            new["first"] = 0
+            if up or dn:
+                new["n"] = 0
+            elif self.n != self.tmax:
+                new["n"] = wrap(self.n + 1, 6)
+            if up:
+                new["step"] = 1
+            if dn:
+                new["step"] = -1
+            if self.state == self.SEARCH:
+                if c["gap"]:
+                    new.update(go_track)
+                elif (up or dn) and c["wide"]:
+                    new.update(tau=(g >> 2) if self.walked else (g >> 3), walked=1)
+                elif up or dn:
+                    pass
+                elif (self.first or early_q == self.e_prev) and self.n != self.tmax:
+                    pass
+                elif (self.tau >> 1) > 2 * tf:
+                    new["tau"] = self.tau >> 1
+                else:
+                    new.update(go_track)
+            elif self.tau == 0:
+                new["state"] = self.ACQ
+            elif h4 in (0, 0xF):
+                if self.tau < tf:
+                    new["tau"] = min(tf, wrap((self.tau << 1) | 1, 10))
+                elif self.ki_shift != wrap(self.ks0, 3):
+                    new["ki_shift"] = wrap(self.ki_shift + 1, 3)
+                new["held"] = 0
+            elif self.held != 3:
+                new["held"] = self.held + 1
+            elif ones2:
+                new["held"] = 0
+                if self.tau > 1:
+                    new.update(tau=self.tau >> 1, ki_shift=max(self.ki_shift - 1, 0))
+                elif self.ki_shift > 2:
+                    new["ki_shift"] = self.ki_shift - 1
+                elif level8:
+                    new["tau"] = 0
+        else:
+            new["held"] = wrap(self.held + 1, 2)
+            if self.held == 3 and self.ki_shift != 0:
+                new["ki_shift"] = self.ki_shift - 1
         self.__dict__.update(new)
 
 
 class DtcCode:
-    """rtl/dtc_code.sv: code = round(g (e + offset)) clamped to 0..1023 from the residue one
-    division ahead, registered on ckdiv's rising edge (code_q), loaded into d on the falling edge
-    (RV-15, DR-04)."""
+    """rtl/dtc_code.sv: code = round(g (e + offset)) from the residue one division ahead, plus the
+    trim after the multiply, in two candidates clamped to 0..1023 and registered on ckdiv's rising
+    edge (code_q with trim_hi, code_lo_q with trim_lo); d loads one of them on the falling edge:
+    code_lo_q if sel (early of the reference edge before) else code_q (RV-15, DR-04)."""
 
     def __init__(self, ef=16, gf=8):
         self.ef, self.gf = ef, gf
-        self.d = self.code_q = 0
+        self.reset()
 
     def reset(self):
-        self.d = self.code_q = 0
+        self.d = self.code_q = self.code_lo_q = 0
 
     def code(self, e, offset, g):
         x = signed(e, self.ef + 1) + signed(offset, self.ef + 2)
         prod = x * wrap(g, self.gf + 10)
         return (prod + (1 << (self.ef + self.gf - 1))) >> (self.ef + self.gf)   # arithmetic
 
-    def clock_rise(self, e, offset, g):
-        c = self.code(e, offset, g)
-        self.code_q = 0 if c < 0 else 1023 if c > 1023 else c
+    @staticmethod
+    def _clamp(c):
+        return 0 if c < 0 else 1023 if c > 1023 else c
 
-    def clock_fall(self):
-        self.d = self.code_q
+    def clock_rise(self, e, offset, g, trim_lo=0, trim_hi=0):
+        c = self.code(e, offset, g)
+        self.code_q = self._clamp(c + wrap(trim_hi, 10))
+        self.code_lo_q = self._clamp(c + wrap(trim_lo, 10))
+
+    def clock_fall(self, sel=0):
+        self.d = self.code_lo_q if sel else self.code_q
 
 
 class ResetSync:
@@ -328,27 +421,41 @@ class Cosim:
     def d(self):
         return self.dtc.d
 
+    def align_inputs(self):
+        """phase_align's constant inputs as belfry_cosim computes them from its parameters: g
+        (codes a period), the trim's window w, and the reset's shift undone (PRE_P steps, PRE_T
+        codes), in the RTL's integer arithmetic (all terms positive at the channels)."""
+        prm = self.prm
+        pre = prm.dtc_offset + 3 * prm.frac
+        pre_p = _div(pre + 65535, 65536)
+        pre_t = _div((pre_p * 65536 - pre) * _div(prm.dtc_gain, 16), 65536 * 16)
+        w_top = 1023 - _div(2 * prm.dtc_gain + 255, 256)
+        w_trim = min(w_top, _div(prm.dtc_gain, 256))
+        return (wrap(_div(prm.dtc_gain, 256), 10), wrap(w_trim, 10), wrap(pre_p, 3),
+                wrap(pre_t, 10))
+
     def div_rise(self, t=0.0):
         was = self.rs_div.rst_n
         self.rs_div.clock(self.rst_n)
         if not was:                   # registers of the domain held in reset at this edge
             return
         s = self.s()
-        shift = self.pa.kp_shift
-        kp = wrap(wrap(self.prm.kp, 20) << shift, 20)
-        ki = wrap(wrap(self.prm.ki, 20) << shift, 20)
+        g_codes, w_codes, pre_p, pre_t = self.align_inputs()
+        kp = wrap(self.prm.kp, 20)
+        ki = wrap(wrap(self.prm.ki, 20) << self.pa.ki_shift, 20)
         pa_start, early_q, y_ahead, e_ahead = self.pa.start, self.early_q, self.mash.y_ahead, self.mash.e_ahead
+        trim_lo, trim_hi = self.pa.trims(early_q, y_ahead, g_codes, w_codes, pre_t)
         self.pi.clock(s if self.pa.acq else 0, kp, ki)
-        self.dtc.clock_rise(e_ahead, self.prm.dtc_offset, self.prm.dtc_gain)
+        self.dtc.clock_rise(e_ahead, self.prm.dtc_offset, self.prm.dtc_gain, trim_lo, trim_hi)
         self.mash.clock(self.prm.frac)
         self.det.clock_div_rise(early_q, pa_start, t)
-        self.pa.clock(early_q, s, y_ahead)
+        self.pa.clock(early_q, y_ahead, g_codes, w_codes, pre_p, pre_t)
 
     def div_fall(self, early):
         if not self.rs_div.rst_n:
             return
         self.early_q = int(early)
-        self.dtc.clock_fall()
+        self.dtc.clock_fall(int(early))     # sel: early as the falling edge reads it
 
     def ref_rise(self):
         """ckref's rising edge: no register of the top uses it (the DTC does, outside)."""

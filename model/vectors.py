@@ -62,28 +62,50 @@ def write_det(rng):
 
 
 def write_align(rng):
+    """Runs of a rough closed loop around the model's phase_align (the stimulus only: the check
+    is the RTL against the model on these lines): ref_d leads ckdiv by target + trim - periods g
+    codes, early when that is positive, with a drift (the frequency error, codes a cycle) and
+    noise; y_next random over -1..2 so that steps wait (RV-05). The windows: tt's (339 of 341),
+    a whole period (ss) and ff's short one (257 of 383, the gap between windows); some runs flip
+    early at random, to reach the gear's corners."""
     lines = []
-    for run in range(16):
-        lines += ["0 0 0 0"]
-        early = int(rng.random() < 0.5)
-        flip = int(rng.integers(2, 70))
-        for i in range(140):
-            if i == 4 + flip:
-                early ^= 1
+    windows = [(341, 339), (341, 341), (383, 257), (300, 300)]
+    for run in range(24):
+        g, w = windows[run % len(windows)]
+        pre_p, pre_t = int(rng.integers(0, 5)), int(rng.integers(0, 1024))
+        target = float(rng.uniform(-3 * g, 3 * g))
+        drift = float(rng.choice([0.0, 0.3, -0.3, 2.0, -2.0, 8.0, -8.0]))
+        sigma = float(rng.choice([0.0, 0.5, 3.0]))
+        wild = run % 6 == 5
+        a = logic.PhaseAlign()
+        lines.append(f"0 0 0 {g} {w} {pre_p} {pre_t}")
+        periods, trim, early_q = 0, 0, 0
+        for i in range(400):
             y_next = int(rng.choice([-1, 0, 1, 2]))
-            s = int(rng.choice([-1, 1])) if i > 4 + flip else (1 if early else -1)
-            lines.append(f"1 {early if i <= 4 + flip else int(s > 0)} {y_next} {s}")
+            lines.append(f"1 {early_q} {y_next} {g} {w} {pre_p} {pre_t}")
+            lo, hi = a.trims(early_q, y_next, g, w, pre_t)
+            a.clock(early_q, y_next, g, w, pre_p, pre_t)
+            periods += a.step
+            target += drift
+            lead = target + trim - periods * g + sigma * rng.standard_normal()
+            early = int(lead > 0) if not wild or rng.random() < 0.5 else int(rng.random() < 0.5)
+            trim = lo if early else hi
+            early_q = early
     return lines
 
 
 def write_dtc(rng):
-    lines = ["E 0 0 65536 87432", "F 0"]
+    """Rising edges with the two trims (random, the window's ends, and equal), falling edges with
+    sel of either value; the clamps at both ends."""
+    lines = ["E 0 0 65536 87432 0 0", "F 0 0"]
     for i in range(2000):
         e = int(rng.integers(-(2 ** 16) + 1, 2 ** 16))
         offset = int(rng.choice([65536, 0, -20000, int(rng.integers(-(2 ** 17), 2 ** 17))]))
         g = int(rng.choice([87432, 1 << 17, int(rng.integers(0, 2 ** 18))]))
-        lines.append(f"E {int(i != 1000)} {e} {offset} {g}")
-        lines.append(f"F {int(i != 1000)}")
+        lo = int(rng.choice([0, 339, int(rng.integers(0, 1024))]))
+        hi = int(rng.choice([lo, 341, 1023, int(rng.integers(0, 1024))]))
+        lines.append(f"E {int(i != 1000)} {e} {offset} {g} {lo} {hi}")
+        lines.append(f"F {int(i != 1000)} {int(rng.random() < 0.5)}")
     return lines
 
 
@@ -204,21 +226,24 @@ def replay(name, path):
             out.append(f"{d.s(early_q)} {d.slip} {d.dn_rel()}")
     elif name == "phase_align":
         a = logic.PhaseAlign()
-        for rst, early_q, y_next, s in rows:
-            if rst == "0":
+        for row in rows:
+            rst, early_q, y_next, g, w, pre_p, pre_t = (int(v) for v in row)
+            if not rst:
                 a.reset()
             else:
-                a.clock(int(early_q), int(s), int(y_next))
-            out.append(f"{a.step} {a.acq} {a.integrate} {a.kp_shift} {a.start}")
+                a.clock(early_q, y_next, g, w, pre_p, pre_t)
+            lo, hi = a.trims(early_q, y_next, g, w, pre_t)
+            out.append(f"{a.step} {lo} {hi} {a.acq} {a.integrate} {a.ki_shift} {a.settled} "
+                       f"{a.start}")
     elif name == "dtc_code":
         c = logic.DtcCode()
         for row in rows:
             if row[1] == "0":
                 c.reset()
             elif row[0] == "E":
-                c.clock_rise(int(row[2]), int(row[3]), int(row[4]))
+                c.clock_rise(*(int(v) for v in row[2:7]))
             else:
-                c.clock_fall()
+                c.clock_fall(int(row[2]))
             out.append(f"{c.d}")
     elif name == "belfry_cosim":
         keys = ("band", "fine", "frac", "kp", "ki", "dtc_gain", "dtc_offset")

@@ -88,39 +88,46 @@ module tbv_det;
   end
 endmodule
 
-// phase_align: lines "rst_n early_q y_next s"; out "step acq integrate kp_shift start"
+// phase_align: lines "rst_n early_q y_next g_codes w_codes pre_periods pre_trim"; out "step trim_lo
+// trim_hi acq integrate ki_shift settled start" (the trims with the line's inputs, after the edge)
 module tbv_align;
   logic clk = 0, rst_n = 0, early_q = 0;
-  logic signed [1:0] s = 0, step;
-  logic signed [2:0] y_next = 0;
-  logic acq, integ, start;
-  logic [2:0] kp_shift;
-  phase_align dut (.clk(clk), .rst_n(rst_n), .early_q(early_q), .y_next(y_next), .s(s),
-    .step(step), .acq(acq), .integrate(integ), .kp_shift(kp_shift), .start(start));
-  integer fi, fo, a, b, c, q;
+  logic signed [2:0] y_next = 0, step;
+  logic [9:0] g_codes = 0, w_codes = 0, pre_trim = 0, trim_lo, trim_hi;
+  logic [2:0] pre_periods = 0, ki_shift;
+  logic acq, integ, settled, start;
+  phase_align dut (.clk(clk), .rst_n(rst_n), .early_q(early_q), .y_next(y_next),
+    .g_codes(g_codes), .w_codes(w_codes), .pre_periods(pre_periods), .pre_trim(pre_trim),
+    .step(step), .trim_lo(trim_lo), .trim_hi(trim_hi), .acq(acq), .integrate(integ),
+    .ki_shift(ki_shift), .settled(settled), .start(start));
+  integer fi, fo, a, b, q, g, w, pp, pt;
   string vec, out;
   initial begin
     void'($value$plusargs("vec=%s", vec));
     void'($value$plusargs("out=%s", out));
     fi = $fopen(vec, "r"); fo = $fopen(out, "w");
-    while ($fscanf(fi, "%d %d %d %d\n", a, b, q, c) == 4) begin
-      rst_n = a[0]; early_q = b[0]; y_next = q[2:0]; s = c[1:0];
+    while ($fscanf(fi, "%d %d %d %d %d %d %d\n", a, b, q, g, w, pp, pt) == 7) begin
+      rst_n = a[0]; early_q = b[0]; y_next = q[2:0]; g_codes = g[9:0]; w_codes = w[9:0];
+      pre_periods = pp[2:0]; pre_trim = pt[9:0];
       #5 clk = 1; #5 clk = 0;
-      $fdisplay(fo, "%0d %0d %0d %0d %0d", step, acq, integ, kp_shift, start);
+      $fdisplay(fo, "%0d %0d %0d %0d %0d %0d %0d %0d", step, trim_lo, trim_hi, acq, integ, ki_shift,
+                settled, start);
     end
     $fclose(fo); $finish;
   end
 endmodule
 
-// dtc_code: lines "E rst_n e offset g" (a rising edge) or "F rst_n" (a falling edge); out "d"
+// dtc_code: lines "E rst_n e offset g trim_lo trim_hi" (a rising edge) or "F rst_n sel" (a falling
+// edge); out "d"
 module tbv_dtc;
-  logic clk = 0, rst_n = 1;
+  logic clk = 0, rst_n = 1, sel = 0;
   logic signed [16:0] e = 0;
   logic signed [17:0] offset = 0;
   logic [17:0] g = 0;
-  logic [9:0] d;
-  dtc_code #(.EF(16), .GF(8)) dut (.clk(clk), .rst_n(rst_n), .e(e), .offset(offset), .g(g), .d(d));
-  integer fi, fo, a, b, c, q;
+  logic [9:0] trim_lo = 0, trim_hi = 0, d;
+  dtc_code #(.EF(16), .GF(8)) dut (.clk(clk), .rst_n(rst_n), .e(e), .offset(offset), .g(g),
+    .trim_lo(trim_lo), .trim_hi(trim_hi), .sel(sel), .d(d));
+  integer fi, fo, a, b, c, q, l, h;
   string vec, out, kind;
   initial begin
     void'($value$plusargs("vec=%s", vec));
@@ -129,12 +136,13 @@ module tbv_dtc;
     #1 rst_n = 0;                                // an edge: the registers start in reset
     while ($fscanf(fi, "%s", kind) == 1) begin
       if (kind == "E") begin
-        void'($fscanf(fi, "%d %d %d %d\n", a, b, c, q));
-        rst_n = a[0]; e = b[16:0]; offset = c[17:0]; g = q[17:0];
+        void'($fscanf(fi, "%d %d %d %d %d %d\n", a, b, c, q, l, h));
+        rst_n = a[0]; e = b[16:0]; offset = c[17:0]; g = q[17:0]; trim_lo = l[9:0];
+        trim_hi = h[9:0];
         #5 clk = 1;
       end else begin
-        void'($fscanf(fi, "%d\n", a));
-        rst_n = a[0];
+        void'($fscanf(fi, "%d %d\n", a, b));
+        rst_n = a[0]; sel = b[0];
         #5 clk = 0;
       end
       #5 $fdisplay(fo, "%0d", d);

@@ -37,10 +37,9 @@ def rtl_lines(name, vec, work):
     return out.read_text().split("\n")[:-1]
 
 
-# Listed misses (they run, and fail, without failing the suite): the model's copies of phase_align,
-# dtc_code and belfry_cosim follow the RTL from before the pull-in repair (the DTC trim search of
-# RV-12); the RTL changed after the copies were made. Each comes off this list once its copy agrees.
-MISSES = {"phase_align", "dtc_code", "belfry_cosim"}
+# Listed misses (they run, and fail, without failing the suite), each with its reason; a copy comes
+# off this list once it agrees with the RTL. None at present.
+MISSES = set()
 
 
 def listed_miss(name):

@@ -357,6 +357,89 @@ class ResetSync:
             self.q1, self.rst_n = 1, self.q1
 
 
+class GearRtl:
+    """rtl/gear.sv: the gain set registered on ckdiv (acquisition until 'locked', then tracking;
+    'fixed', two flops from ckref, keeps the fixed set), Kp as set and Ki << ki_shift held at the
+    6.14 word's top. The set's words are 16 bits."""
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.fixed_s1 = self.fixed_s = self.tracking = self.kp_set = self.ki_set = 0
+
+    def clock(self, fixed, locked, kp_acq, ki_acq, kp_trk, ki_trk, kp_fix, ki_fix):
+        if self.fixed_s:
+            kp, ki = kp_fix, ki_fix
+        elif locked:
+            kp, ki = kp_trk, ki_trk
+        else:
+            kp, ki = kp_acq, ki_acq
+        self.tracking = int(bool(locked) and not self.fixed_s)
+        self.fixed_s1, self.fixed_s = int(fixed), self.fixed_s1
+        self.kp_set, self.ki_set = wrap(kp, 16), wrap(ki, 16)
+
+    def kp(self):
+        return self.kp_set
+
+    def ki(self, ki_shift):
+        up = wrap(self.ki_set << wrap(ki_shift, 3), 23)
+        return (1 << 20) - 1 if up >> 20 else up
+
+
+class LmsDtcRtl:
+    """rtl/lms_dtc.sv: sign-sign LMS of the DTC gain, g <- g - mu s sign(e_d) while 'run' (e_d: e
+    one rising edge late, the residue that set the decision's code), g u10.16 inside, u10.8 out
+    (rounded, saturating); 'load' sets g_load (u10.6); 'hop' scales g by N_old / N_new with a
+    shift-and-add multiply (22 edges) and a restoring division (26 edges) on one 49-bit register,
+    'busy' meanwhile."""
+    GW = 26
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.g = self.e_d = self.pr = self.cnt = self.mul = self.busy = 0
+        self.den = 1
+
+    def clock(self, run, s, e, mu, load, g_load, hop, frac_old, frac_new):
+        gw, gmax = self.GW, (1 << self.GW) - 1
+        pr = self.pr
+        total = (pr >> 22) + (self.g if pr & 1 else 0)                  # sum, 27 bits
+        diff = wrap((((pr >> 26) & ((1 << 22) - 1)) << 1 | (pr >> 25) & 1) - self.den, 24)
+        borrow = diff >> 23
+        new = dict(e_d=signed(e, 17))
+        if load:
+            new.update(g=wrap(g_load, 16) << 10, busy=0)
+        elif hop:
+            new.update(pr=24 * 65536 + wrap(frac_old, 16), den=24 * 65536 + wrap(frac_new, 16),
+                       cnt=21, mul=1, busy=1)
+        elif self.busy and self.mul:
+            new.update(pr=(wrap(total, 27) << 21) | ((pr >> 1) & ((1 << 21) - 1)),
+                       cnt=wrap(self.cnt - 1, 5))
+            if self.cnt == 0:
+                new.update(mul=0, cnt=gw - 1)
+        elif self.busy:
+            rem = ((pr >> 26) & ((1 << 21) - 1)) << 1 | (pr >> 25) & 1 if borrow \
+                else diff & ((1 << 22) - 1)
+            low = wrap((pr & ((1 << 25) - 1)) << 1 | (1 - borrow), 26)
+            new.update(pr=(pr & (1 << 48)) | rem << 26 | low, cnt=wrap(self.cnt - 1, 5))
+            if self.cnt == 0:
+                new.update(busy=0, g=low)
+        elif run and s != 0 and self.e_d != 0:
+            mu = wrap(mu, 16)
+            if (s > 0) == (self.e_d > 0):
+                new["g"] = self.g - mu if self.g > mu else 0
+            else:
+                new["g"] = self.g + mu if self.g < gmax - mu else gmax
+        self.__dict__.update(new)
+
+    @property
+    def g_out(self):
+        r = self.g + 128
+        return (1 << 18) - 1 if r >> self.GW else (r >> 8) & ((1 << 18) - 1)
+
+
 @dataclass
 class CosimParams:
     """belfry_cosim's parameters (the register overrides until regs exists)."""

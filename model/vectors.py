@@ -15,7 +15,8 @@ from . import blocks, logic
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model_vectors"
-MODULES = ("mash11", "pi_filter", "detector", "phase_align", "dtc_code", "belfry_cosim")
+MODULES = ("mash11", "pi_filter", "detector", "phase_align", "dtc_code", "belfry_cosim", "gear",
+           "lms_dtc")
 
 
 # --- writers -------------------------------------------------------------------------------------
@@ -79,18 +80,19 @@ def write_align(rng):
         wild = run % 6 == 5
         a = logic.PhaseAlign()
         lines.append(f"0 0 0 {g} {w} {pre_p} {pre_t}")
-        periods, trim, early_q = 0, 0, 0
+        periods, early_q, early_r = 0, 0, 0
         for i in range(400):
+            # rising edge k with early_q of reference edge k-1; the falling edge after it picks
+            # the trim of reference edge k+1 with early of edge k
             y_next = int(rng.choice([-1, 0, 1, 2]))
             lines.append(f"1 {early_q} {y_next} {g} {w} {pre_p} {pre_t}")
-            lo, hi = a.trims(early_q, y_next, g, w, pre_t)
             a.clock(early_q, y_next, g, w, pre_p, pre_t)
             periods += a.step
+            trim = a.lo_q if early_r else a.hi_q
+            early_q = early_r
             target += drift
             lead = target + trim - periods * g + sigma * rng.standard_normal()
-            early = int(lead > 0) if not wild or rng.random() < 0.5 else int(rng.random() < 0.5)
-            trim = lo if early else hi
-            early_q = early
+            early_r = int(lead > 0) if not wild or rng.random() < 0.5 else int(rng.random() < 0.5)
     return lines
 
 
@@ -127,6 +129,49 @@ def write_cosim(rng):
     head = "P " + " ".join(str(COSIM[k]) for k in ("band", "fine", "frac", "kp", "ki", "dtc_gain",
                                                      "dtc_offset"))
     return [head] + [f"{t} {v}" for t, v in top.din_log]
+
+
+def write_gear(rng):
+    """locked and fixed toggled in runs (fixed through its two flops), ki_shift over 0..7 with
+    gains up to the 16-bit top (Ki's saturation at the 6.14 word's top)."""
+    lines = ["0 0 0 0 9830 617 1638 103 3000 200"]
+    fixed = locked = 0
+    for i in range(1200):
+        if rng.random() < 0.05:
+            locked ^= 1
+        if rng.random() < 0.03:
+            fixed ^= 1
+        sets = [int(v) for v in rng.integers(0, 2 ** 16, 6)] if rng.random() < 0.3 else \
+            [9830, 617, 1638, 103, 3000, 200]
+        rst = int(not (i % 400 == 399))
+        lines.append(f"{rst} {fixed} {locked} {int(rng.integers(0, 8))} " + " ".join(map(str, sets)))
+    return lines
+
+
+def write_lms(rng):
+    """Loads, hops between channels 11, 18 and 26 (and random fractions), each followed by its 48
+    busy edges, then adaptation runs with s and e random (e = 0 at times) and mu from 1 to the
+    clamps at both ends of g."""
+    lines = ["0 0 1 0 256 0 0 0 0 0", "1 0 1 0 256 1 21858 0 0 0"]
+    fracs = [3277, 26214, 52429]
+    frac_old = 26214
+    for k in range(30):
+        if k % 5 == 0:
+            g_load = int(rng.choice([21858, 0, 65535, int(rng.integers(0, 2 ** 16))]))
+            lines.append(f"1 0 1 0 256 1 {g_load} 0 0 0")
+        frac_new = int(rng.choice(fracs + [int(rng.integers(0, 2 ** 16))]))
+        lines.append(f"1 0 1 0 256 0 0 1 {frac_old} {frac_new}")
+        for _ in range(50):
+            lines.append(f"1 {int(rng.random() < 0.2)} 1 5 256 0 0 0 {frac_old} {frac_new}")
+        frac_old = frac_new
+        mu = int(rng.choice([1, 256, 4096, 65535]))
+        run_len = int(rng.integers(50, 400))
+        for _ in range(run_len):
+            s = int(rng.choice([-1, 1, 1, -1, 0]))
+            e = 0 if rng.random() < 0.1 else int(rng.integers(-(2 ** 16) + 1, 2 ** 16))
+            lines.append(f"1 {int(rng.random() < 0.9)} {s} {e} {mu} 0 0 0 {frac_old} {frac_old}")
+    lines.append("0 1 1 100 256 0 0 0 0 0")
+    return lines
 
 
 class DinRecorder:
@@ -174,7 +219,8 @@ class DinRecorder:
 
 
 WRITERS = {"mash11": write_mash, "pi_filter": write_pi, "detector": write_det,
-           "phase_align": write_align, "dtc_code": write_dtc, "belfry_cosim": write_cosim}
+           "phase_align": write_align, "dtc_code": write_dtc, "belfry_cosim": write_cosim,
+           "gear": write_gear, "lms_dtc": write_lms}
 
 
 def write_all(folder=CASES):
@@ -268,6 +314,24 @@ def replay(name, path):
             din = new
             dout = (c.d << 16) | (c.p << 12) | (c.f << 6) | (prm.band & 63)
             out.append(f"{dout}")
+    elif name == "gear":
+        gr = logic.GearRtl()
+        for row in rows:
+            rst, fixed, locked, ki_shift, *sets = (int(v) for v in row)
+            if not rst:
+                gr.reset()
+            else:
+                gr.clock(fixed, locked, *sets)
+            out.append(f"{gr.kp()} {gr.ki(ki_shift)} {gr.tracking}")
+    elif name == "lms_dtc":
+        m = logic.LmsDtcRtl()
+        for row in rows:
+            rst, run, s, e, mu, load, g_load, hop, frac_old, frac_new = (int(v) for v in row)
+            if not rst:
+                m.reset()
+            else:
+                m.clock(run, s, e, mu, load, g_load, hop, frac_old, frac_new)
+            out.append(f"{m.g_out} {m.busy}")
     else:
         raise ValueError(name)
     return out

@@ -151,6 +151,61 @@ module tbv_dtc;
   end
 endmodule
 
+// gear: lines "rst_n fixed locked ki_shift kp_acq ki_acq kp_trk ki_trk kp_fix ki_fix"; out "kp ki
+// tracking" (ki with the line's ki_shift, after the edge)
+module tbv_gear;
+  logic clk = 0, rst_n = 0, fixed = 0, locked = 0, tracking;
+  logic [2:0] ki_shift = 0;
+  logic [15:0] kp_acq = 0, ki_acq = 0, kp_trk = 0, ki_trk = 0, kp_fix = 0, ki_fix = 0;
+  logic [19:0] kp, ki;
+  gear dut (.clk(clk), .rst_n(rst_n), .fixed(fixed), .locked(locked), .ki_shift(ki_shift),
+    .kp_acq(kp_acq), .ki_acq(ki_acq), .kp_trk(kp_trk), .ki_trk(ki_trk), .kp_fix(kp_fix),
+    .ki_fix(ki_fix), .kp(kp), .ki(ki), .tracking(tracking));
+  integer fi, fo, a, b, c, q, v0, v1, v2, v3, v4, v5;
+  string vec, out;
+  initial begin
+    void'($value$plusargs("vec=%s", vec));
+    void'($value$plusargs("out=%s", out));
+    fi = $fopen(vec, "r"); fo = $fopen(out, "w");
+    while ($fscanf(fi, "%d %d %d %d %d %d %d %d %d %d\n", a, b, c, q, v0, v1, v2, v3, v4, v5)
+           == 10) begin
+      rst_n = a[0]; fixed = b[0]; locked = c[0]; ki_shift = q[2:0];
+      kp_acq = v0[15:0]; ki_acq = v1[15:0]; kp_trk = v2[15:0]; ki_trk = v3[15:0];
+      kp_fix = v4[15:0]; ki_fix = v5[15:0];
+      #5 clk = 1; #5 clk = 0;
+      $fdisplay(fo, "%0d %0d %0d", kp, ki, tracking);
+    end
+    $fclose(fo); $finish;
+  end
+endmodule
+
+// lms_dtc: lines "rst_n run s e mu load g_load hop frac_old frac_new"; out "g_out busy"
+module tbv_lms;
+  logic clk = 0, rst_n = 0, run = 0, load = 0, hop = 0, busy;
+  logic signed [1:0] s = 0;
+  logic signed [16:0] e = 0;
+  logic [15:0] mu = 0, g_load = 0, frac_old = 0, frac_new = 0;
+  logic [17:0] g_out;
+  lms_dtc dut (.clk(clk), .rst_n(rst_n), .run(run), .s(s), .e(e), .mu(mu), .load(load),
+    .g_load(g_load), .hop(hop), .frac_old(frac_old), .frac_new(frac_new), .g_out(g_out),
+    .busy(busy));
+  integer fi, fo, a, b, c, q, m, l, gl, h, fo_, fn;
+  string vec, out;
+  initial begin
+    void'($value$plusargs("vec=%s", vec));
+    void'($value$plusargs("out=%s", out));
+    fi = $fopen(vec, "r"); fo = $fopen(out, "w");
+    while ($fscanf(fi, "%d %d %d %d %d %d %d %d %d %d\n", a, b, c, q, m, l, gl, h, fo_, fn)
+           == 10) begin
+      rst_n = a[0]; run = b[0]; s = c[1:0]; e = q[16:0]; mu = m[15:0]; load = l[0];
+      g_load = gl[15:0]; hop = h[0]; frac_old = fo_[15:0]; frac_new = fn[15:0];
+      #5 clk = 1; #5 clk = 0;
+      $fdisplay(fo, "%0d %0d", g_out, busy);
+    end
+    $fclose(fo); $finish;
+  end
+endmodule
+
 // belfry_cosim, the whole co-simulated top: first line "P band fine frac kp ki dtc_gain
 // dtc_offset"; then one line a change of din: "t din" (t in ps; din decimal, bits rst_n early
 // ckdiv ckref); out 1 ps after each change "dout" (decimal)

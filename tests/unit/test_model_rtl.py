@@ -16,7 +16,8 @@ from model import vectors  # noqa: E402
 
 TB = Path(__file__).resolve().parent / "model_vectors_tb.sv"
 TOPS = {"mash11": "tbv_mash", "pi_filter": "tbv_pi", "detector": "tbv_det",
-        "phase_align": "tbv_align", "dtc_code": "tbv_dtc", "belfry_cosim": "tbv_cosim"}
+        "phase_align": "tbv_align", "dtc_code": "tbv_dtc", "belfry_cosim": "tbv_cosim",
+        "gear": "tbv_gear", "lms_dtc": "tbv_lms"}
 
 
 def rtl_lines(name, vec, work):
@@ -86,6 +87,12 @@ class BitTrue(unittest.TestCase):
     @listed_miss("belfry_cosim")
     def test_belfry_cosim(self):
         self.check("belfry_cosim")
+
+    def test_gear(self):
+        self.check("gear")
+
+    def test_lms_dtc(self):
+        self.check("lms_dtc")
 
     def test_vectors_are_the_writers(self):
         """The committed vector files are what model/vectors.py writes (fixed seeds)."""

@@ -517,6 +517,11 @@ class Cosim:
         return (wrap(_div(prm.dtc_gain, 256), 10), wrap(w_trim, 10), wrap(pre_p, 3),
                 wrap(pre_t, 10))
 
+    def gains(self):
+        """pi_filter's kp and ki: KP as set, 20'(KI) << ki_shift (belfry_cosim keeps the low 20
+        bits)."""
+        return wrap(self.prm.kp, 20), wrap(wrap(self.prm.ki, 20) << self.pa.ki_shift, 20)
+
     def div_rise(self, t=0.0):
         was = self.rs_div.rst_n
         self.rs_div.clock(self.rst_n)
@@ -524,8 +529,7 @@ class Cosim:
             return
         s = self.s()
         g_codes, w_codes, pre_p, pre_t = self.align_inputs()
-        kp = wrap(self.prm.kp, 20)
-        ki = wrap(wrap(self.prm.ki, 20) << self.pa.ki_shift, 20)
+        kp, ki = self.gains()
         pa_start, early_q, y_ahead, e_ahead = self.pa.start, self.early_q, self.mash.y_ahead, self.mash.e_ahead
         trim_lo, trim_hi = self.pa.trims(early_q, y_ahead, g_codes, w_codes, pre_t)
         self.pi.clock(s if self.pa.acq else 0, kp, ki)
@@ -666,7 +670,9 @@ class BandSearchRule:
 @dataclass
 class SeqRule:
     """seq (architecture section 4; second review case 4): on a saturated fine word in tracking
-    run the full band search, never band +-1; the lock-in's saturated cycles are no band change."""
+    run the full band search, never band +-1; the lock-in's saturated cycles are no band change.
+    As rtl/lock_det.sv's lol_sat: before lock, saturation_cycles in a row once the filter
+    integrates (SAT_ACQ); in tracking, any saturated cycle."""
     settle_cycles: int = 0
-    saturation_cycles: int = 64     # a word saturated this long in tracking asks for a search
+    saturation_cycles: int = 32     # SAT_ACQ: a word saturated this long before lock
     searches: list = field(default_factory=list)

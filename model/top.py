@@ -1,14 +1,18 @@
 """The whole loop logic as the model runs it: belfry_cosim's bit-true modules (model.logic.Cosim)
-with the architecture's gear, lock_det, lms_dtc and seq around them (model.logic part 2).
+with the architecture's gear, lock_det, lms_dtc and seq around them (model.logic part 2), wired as
+rtl/belfry_logic.sv wires them.
 
-Each ckdiv rising edge: the gear gives KP and KI (acquisition, tracking or fixed set); after the
-phase lock-in, lock_det watches s (shift to tracking; loss of lock back to acquisition); lms_dtc
-moves the DTC gain with the sign of the residue that set the decision's DTC code; after the lock-in, a
-fine word saturated for seq.saturation_cycles after the lock-in asks for a full band search (second review, case 4).
+Each ckdiv rising edge: the gear gives KP and KI (acquisition, tracking or fixed set), Ki raised by
+phase_align's ki_shift and held at the 6.14 word's top (gear.sv); once the trim is frozen
+(phase_align's settled), lock_det watches s (shift to tracking; loss of lock back to acquisition);
+lms_dtc moves the DTC gain, only while locked (tracking), with the sign of the residue that set the
+decision's DTC code; a fine word saturated for seq.saturation_cycles in a row once the filter
+integrates (the lock-in included) before lock, or any saturated cycle in tracking, asks for a full
+band search (lock_det's lol_sat; second review, case 4).
 """
 from collections import deque
 
-from .logic import Cosim, CosimParams, Gear, LmsDtc, LockDet, PhaseAlign, SeqRule
+from .logic import Cosim, CosimParams, Gear, LmsDtc, LockDet, PhaseAlign, SeqRule, wrap
 
 
 class Top(Cosim):
@@ -40,7 +44,7 @@ class Top(Cosim):
         integrating = self.pa.state == PhaseAlign.ACQ
         if integrating:
             self.s_hist.append(s)
-            if self.lms_on and len(self.e_hist) == 2:
+            if self.lms_on and self.gear.tracking and len(self.e_hist) == 2:
                 self.lms.clock(s, self.e_hist[0])
                 self.prm.dtc_gain = self.lms.g
             if not self.gear.tracking:
@@ -52,10 +56,19 @@ class Top(Cosim):
                     self.events.append(("loss", self.k))
                     self.gear.tracking = False
                     self.lock.n = self.lock.sum = 0
-            # after the lock-in (whose saturated cycles are no band change), in acquisition or
-            # tracking: a word saturated this long asks seq for a full band search
+        # lol_sat: before lock, a word saturated saturation_cycles in a row once the filter
+        # integrates (the lock-in's few saturated cycles are no band change); in tracking, any
+        # saturated cycle; either asks seq for a full band search
+        if self.pa.integrate:
             self.sat_run = self.sat_run + 1 if self.pi.saturated else 0
-            if self.sat_run >= self.seq.saturation_cycles and not self.search_request:
+            tracking = integrating and self.gear.tracking
+            if ((tracking and self.pi.saturated) or self.sat_run >= self.seq.saturation_cycles) \
+                    and not self.search_request:
                 self.search_request = True
                 self.events.append(("search_request", self.k))
         super().div_rise(t)
+
+    def gains(self):
+        """gear.sv: Kp as set, Ki << ki_shift held at the 6.14 word's top."""
+        up = wrap(self.prm.ki, 16) << self.pa.ki_shift
+        return wrap(self.prm.kp, 16), (1 << 20) - 1 if up >> 20 else up

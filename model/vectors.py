@@ -116,7 +116,8 @@ COSIM = dict(band=37, fine=22, frac=26214, kp=10923, ki=686, dtc_gain=87432, dtc
 
 def write_cosim(rng):
     """din changes of a model closed loop (the deck's scenario with noise on the DCO and sampler,
-    so that the detector's slips and the lock-in's reversals all occur)."""
+    so that the detector's slips occur; the run passes through every state of phase_align: the
+    reset's steps, the search, tracking down the gear's octaves, and the frozen trim)."""
     from .loop import Loop
     prm = logic.CosimParams(**COSIM)
     top = DinRecorder(logic.Cosim(prm))

@@ -6,9 +6,12 @@ values just before the edge (what the flops sample), the combinational outputs a
 copies are checked against the RTL on shared vectors (tests/cases/model_vectors/, tests/unit/
 test_model_rtl.py).
 
-Part 2 holds the modules that are not in rtl/ yet (gear, lock_det, lms_dtc, band_search, seq):
-there the model follows the architecture's rules (section 4, DR-05, DR-06, DR-10 and the second
-review's cases 2 and 4) until the RTL lands, and then copies it as part 1 does.
+Part 1 also holds bit-true copies of gear and lms_dtc (GearRtl, LmsDtcRtl), checked the same way,
+not yet wired into the model's top.
+
+Part 2 holds the rules that model/top.py runs for the modules around belfry_cosim (gear, lock_det,
+lms_dtc, band_search, seq; rtl/ has them now in belfry_logic): the architecture's rules (section 4,
+DR-05, DR-06, DR-10 and the second review's cases 2 and 4), until each is replaced by its copy.
 """
 from dataclasses import dataclass, field
 
@@ -558,7 +561,7 @@ class Cosim:
 
 
 # ------------------------------------------------------------------------------------------------
-# Part 2: the architecture's rules for modules not in rtl/ yet
+# Part 2: the architecture's rules that the model's top still runs
 # ------------------------------------------------------------------------------------------------
 
 @dataclass

@@ -15,7 +15,8 @@ from . import blocks, logic
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model_vectors"
-MODULES = ("mash11", "pi_filter", "detector", "phase_align", "dtc_code", "belfry_cosim")
+MODULES = ("mash11", "pi_filter", "detector", "phase_align", "dtc_code", "belfry_cosim", "gear",
+           "lms_dtc")
 
 
 # --- writers -------------------------------------------------------------------------------------
@@ -62,28 +63,51 @@ def write_det(rng):
 
 
 def write_align(rng):
+    """Runs of a rough closed loop around the model's phase_align (the stimulus only: the check
+    is the RTL against the model on these lines): ref_d leads ckdiv by target + trim - periods g
+    codes, early when that is positive, with a drift (the frequency error, codes a cycle) and
+    noise; y_next random over -1..2 so that steps wait (RV-05). The windows: tt's (339 of 341),
+    a whole period (ss) and ff's short one (257 of 383, the gap between windows); some runs flip
+    early at random, to reach the gear's corners."""
     lines = []
-    for run in range(16):
-        lines += ["0 0 0 0"]
-        early = int(rng.random() < 0.5)
-        flip = int(rng.integers(2, 70))
-        for i in range(140):
-            if i == 4 + flip:
-                early ^= 1
+    windows = [(341, 339), (341, 341), (383, 257), (300, 300)]
+    for run in range(24):
+        g, w = windows[run % len(windows)]
+        pre_p, pre_t = int(rng.integers(0, 5)), int(rng.integers(0, 1024))
+        target = float(rng.uniform(-3 * g, 3 * g))
+        drift = float(rng.choice([0.0, 0.3, -0.3, 2.0, -2.0, 8.0, -8.0]))
+        sigma = float(rng.choice([0.0, 0.5, 3.0]))
+        wild = run % 6 == 5
+        a = logic.PhaseAlign()
+        lines.append(f"0 0 0 {g} {w} {pre_p} {pre_t}")
+        periods, early_q, early_r = 0, 0, 0
+        for i in range(400):
+            # rising edge k with early_q of reference edge k-1; the falling edge after it picks
+            # the trim of reference edge k+1 with early of edge k
             y_next = int(rng.choice([-1, 0, 1, 2]))
-            s = int(rng.choice([-1, 1])) if i > 4 + flip else (1 if early else -1)
-            lines.append(f"1 {early if i <= 4 + flip else int(s > 0)} {y_next} {s}")
+            lines.append(f"1 {early_q} {y_next} {g} {w} {pre_p} {pre_t}")
+            a.clock(early_q, y_next, g, w, pre_p, pre_t)
+            periods += a.step
+            trim = a.lo_q if early_r else a.hi_q
+            early_q = early_r
+            target += drift
+            lead = target + trim - periods * g + sigma * rng.standard_normal()
+            early_r = int(lead > 0) if not wild or rng.random() < 0.5 else int(rng.random() < 0.5)
     return lines
 
 
 def write_dtc(rng):
-    lines = ["E 0 0 65536 87432", "F 0"]
+    """Rising edges with the two trims (random, the window's ends, and equal), falling edges with
+    sel of either value; the clamps at both ends."""
+    lines = ["E 0 0 65536 87432 0 0", "F 0 0"]
     for i in range(2000):
         e = int(rng.integers(-(2 ** 16) + 1, 2 ** 16))
         offset = int(rng.choice([65536, 0, -20000, int(rng.integers(-(2 ** 17), 2 ** 17))]))
         g = int(rng.choice([87432, 1 << 17, int(rng.integers(0, 2 ** 18))]))
-        lines.append(f"E {int(i != 1000)} {e} {offset} {g}")
-        lines.append(f"F {int(i != 1000)}")
+        lo = int(rng.choice([0, 339, int(rng.integers(0, 1024))]))
+        hi = int(rng.choice([lo, 341, 1023, int(rng.integers(0, 1024))]))
+        lines.append(f"E {int(i != 1000)} {e} {offset} {g} {lo} {hi}")
+        lines.append(f"F {int(i != 1000)} {int(rng.random() < 0.5)}")
     return lines
 
 
@@ -92,7 +116,8 @@ COSIM = dict(band=37, fine=22, frac=26214, kp=10923, ki=686, dtc_gain=87432, dtc
 
 def write_cosim(rng):
     """din changes of a model closed loop (the deck's scenario with noise on the DCO and sampler,
-    so that the detector's slips and the lock-in's reversals all occur)."""
+    so that the detector's slips occur; the run passes through every state of phase_align: the
+    reset's steps, the search, tracking down the gear's octaves, and the frozen trim)."""
     from .loop import Loop
     prm = logic.CosimParams(**COSIM)
     top = DinRecorder(logic.Cosim(prm))
@@ -105,6 +130,49 @@ def write_cosim(rng):
     head = "P " + " ".join(str(COSIM[k]) for k in ("band", "fine", "frac", "kp", "ki", "dtc_gain",
                                                      "dtc_offset"))
     return [head] + [f"{t} {v}" for t, v in top.din_log]
+
+
+def write_gear(rng):
+    """locked and fixed toggled in runs (fixed through its two flops), ki_shift over 0..7 with
+    gains up to the 16-bit top (Ki's saturation at the 6.14 word's top)."""
+    lines = ["0 0 0 0 9830 617 1638 103 3000 200"]
+    fixed = locked = 0
+    for i in range(1200):
+        if rng.random() < 0.05:
+            locked ^= 1
+        if rng.random() < 0.03:
+            fixed ^= 1
+        sets = [int(v) for v in rng.integers(0, 2 ** 16, 6)] if rng.random() < 0.3 else \
+            [9830, 617, 1638, 103, 3000, 200]
+        rst = int(not (i % 400 == 399))
+        lines.append(f"{rst} {fixed} {locked} {int(rng.integers(0, 8))} " + " ".join(map(str, sets)))
+    return lines
+
+
+def write_lms(rng):
+    """Loads, hops between channels 11, 18 and 26 (and random fractions), each followed by its 48
+    busy edges, then adaptation runs with s and e random (e = 0 at times) and mu from 1 to the
+    clamps at both ends of g."""
+    lines = ["0 0 1 0 256 0 0 0 0 0", "1 0 1 0 256 1 21858 0 0 0"]
+    fracs = [3277, 26214, 52429]
+    frac_old = 26214
+    for k in range(30):
+        if k % 5 == 0:
+            g_load = int(rng.choice([21858, 0, 65535, int(rng.integers(0, 2 ** 16))]))
+            lines.append(f"1 0 1 0 256 1 {g_load} 0 0 0")
+        frac_new = int(rng.choice(fracs + [int(rng.integers(0, 2 ** 16))]))
+        lines.append(f"1 0 1 0 256 0 0 1 {frac_old} {frac_new}")
+        for _ in range(50):
+            lines.append(f"1 {int(rng.random() < 0.2)} 1 5 256 0 0 0 {frac_old} {frac_new}")
+        frac_old = frac_new
+        mu = int(rng.choice([1, 256, 4096, 65535]))
+        run_len = int(rng.integers(50, 400))
+        for _ in range(run_len):
+            s = int(rng.choice([-1, 1, 1, -1, 0]))
+            e = 0 if rng.random() < 0.1 else int(rng.integers(-(2 ** 16) + 1, 2 ** 16))
+            lines.append(f"1 {int(rng.random() < 0.9)} {s} {e} {mu} 0 0 0 {frac_old} {frac_old}")
+    lines.append("0 1 1 100 256 0 0 0 0 0")
+    return lines
 
 
 class DinRecorder:
@@ -152,7 +220,8 @@ class DinRecorder:
 
 
 WRITERS = {"mash11": write_mash, "pi_filter": write_pi, "detector": write_det,
-           "phase_align": write_align, "dtc_code": write_dtc, "belfry_cosim": write_cosim}
+           "phase_align": write_align, "dtc_code": write_dtc, "belfry_cosim": write_cosim,
+           "gear": write_gear, "lms_dtc": write_lms}
 
 
 def write_all(folder=CASES):
@@ -204,21 +273,24 @@ def replay(name, path):
             out.append(f"{d.s(early_q)} {d.slip} {d.dn_rel()}")
     elif name == "phase_align":
         a = logic.PhaseAlign()
-        for rst, early_q, y_next, s in rows:
-            if rst == "0":
+        for row in rows:
+            rst, early_q, y_next, g, w, pre_p, pre_t = (int(v) for v in row)
+            if not rst:
                 a.reset()
             else:
-                a.clock(int(early_q), int(s), int(y_next))
-            out.append(f"{a.step} {a.acq} {a.integrate} {a.kp_shift} {a.start}")
+                a.clock(early_q, y_next, g, w, pre_p, pre_t)
+            lo, hi = a.trims(early_q, y_next, g, w, pre_t)
+            out.append(f"{a.step} {lo} {hi} {a.acq} {a.integrate} {a.ki_shift} {a.settled} "
+                       f"{a.start}")
     elif name == "dtc_code":
         c = logic.DtcCode()
         for row in rows:
             if row[1] == "0":
                 c.reset()
             elif row[0] == "E":
-                c.clock_rise(int(row[2]), int(row[3]), int(row[4]))
+                c.clock_rise(*(int(v) for v in row[2:7]))
             else:
-                c.clock_fall()
+                c.clock_fall(int(row[2]))
             out.append(f"{c.d}")
     elif name == "belfry_cosim":
         keys = ("band", "fine", "frac", "kp", "ki", "dtc_gain", "dtc_offset")
@@ -243,6 +315,24 @@ def replay(name, path):
             din = new
             dout = (c.d << 16) | (c.p << 12) | (c.f << 6) | (prm.band & 63)
             out.append(f"{dout}")
+    elif name == "gear":
+        gr = logic.GearRtl()
+        for row in rows:
+            rst, fixed, locked, ki_shift, *sets = (int(v) for v in row)
+            if not rst:
+                gr.reset()
+            else:
+                gr.clock(fixed, locked, *sets)
+            out.append(f"{gr.kp()} {gr.ki(ki_shift)} {gr.tracking}")
+    elif name == "lms_dtc":
+        m = logic.LmsDtcRtl()
+        for row in rows:
+            rst, run, s, e, mu, load, g_load, hop, frac_old, frac_new = (int(v) for v in row)
+            if not rst:
+                m.reset()
+            else:
+                m.clock(run, s, e, mu, load, g_load, hop, frac_old, frac_new)
+            out.append(f"{m.g_out} {m.busy}")
     else:
         raise ValueError(name)
     return out

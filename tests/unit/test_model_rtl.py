@@ -16,7 +16,8 @@ from model import vectors  # noqa: E402
 
 TB = Path(__file__).resolve().parent / "model_vectors_tb.sv"
 TOPS = {"mash11": "tbv_mash", "pi_filter": "tbv_pi", "detector": "tbv_det",
-        "phase_align": "tbv_align", "dtc_code": "tbv_dtc", "belfry_cosim": "tbv_cosim"}
+        "phase_align": "tbv_align", "dtc_code": "tbv_dtc", "belfry_cosim": "tbv_cosim",
+        "gear": "tbv_gear", "lms_dtc": "tbv_lms"}
 
 
 def rtl_lines(name, vec, work):
@@ -37,10 +38,9 @@ def rtl_lines(name, vec, work):
     return out.read_text().split("\n")[:-1]
 
 
-# Listed misses (they run, and fail, without failing the suite): the model's copies of phase_align,
-# dtc_code and belfry_cosim follow the RTL from before the pull-in repair (the DTC trim search of
-# RV-12); the RTL changed after the copies were made. Each comes off this list once its copy agrees.
-MISSES = {"phase_align", "dtc_code", "belfry_cosim"}
+# Listed misses (they run, and fail, without failing the suite), each with its reason; a copy comes
+# off this list once it agrees with the RTL. None at present.
+MISSES = set()
 
 
 def listed_miss(name):
@@ -87,6 +87,12 @@ class BitTrue(unittest.TestCase):
     @listed_miss("belfry_cosim")
     def test_belfry_cosim(self):
         self.check("belfry_cosim")
+
+    def test_gear(self):
+        self.check("gear")
+
+    def test_lms_dtc(self):
+        self.check("lms_dtc")
 
     def test_vectors_are_the_writers(self):
         """The committed vector files are what model/vectors.py writes (fixed seeds)."""

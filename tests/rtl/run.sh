@@ -120,23 +120,25 @@ run_tb pullin_280_ff  tb_pullin         "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pul
 run_tb pullin_400_ff  tb_pullin         "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pullin.LSB_KHZ=400 \
   -Ptb_pullin.DTC_LSB=1.0704
 
-# synthesis: every module through Yosys (read_slang), no latches
-log="$WORK/synth.log"
-if ! wanted synth; then :
-elif command -v yosys >/dev/null; then
-  yosys -p "read_slang ${RTL[*]}; synth -top belfry_cosim; stat" >"$log" 2>&1
+# synth_case NAME TOP: every module through Yosys (read_slang) with TOP as the top; no latches
+synth_case() {
+  local name=$1 top=$2 log="$WORK/$1.log" rc cells latches
+  wanted "$name" || return 0
+  if ! command -v yosys >/dev/null; then
+    report "$name" FAIL "yosys missing"; return
+  fi
+  yosys -p "read_slang ${RTL[*]}; synth -top $top; stat" >"$log" 2>&1
   rc=$?
   cells=$(grep -E '^ +[0-9]+ cells$' "$log" | tail -1 | awk '{print $1}')
   # latches would show as cells in the final statistics
   latches=$(sed -n '/^[0-9.]* *Printing statistics/,$p' "$log" | grep -cE '\$_DLATCH|\$dlatch|\$_SR_')
   if [ $rc -eq 0 ] && grep -q 'Found and reported 0 problems' "$log" && [ "$latches" -eq 0 ]; then
-    report synth PASS "cells=$cells"
+    report "$name" PASS "cells=$cells"
   else
-    report synth FAIL "yosys rc=$rc, see $log"
+    report "$name" FAIL "yosys rc=$rc, see $log"
   fi
-else
-  report synth FAIL "yosys missing"
-fi
+}
+synth_case synth belfry_cosim
 
 # co-simulation ports: the top compiled as for the loop deck, run inside ngspice's d_cosim; band
 # 44 (101100, not a bit palindrome, so a reversed bus shows), fine 21, channel 26 (frac 0.80, where
@@ -201,21 +203,7 @@ run_tb logic_lms          tb_logic "${LB[@]}" -DCASE=8
 run_tb logic_overrides    tb_logic "${LB[@]}" -DCASE=9
 run_tb logic_sat_search   tb_logic "${LB[@]}" -DCASE=10
 run_tb logic_start_trap   tb_logic "${LB[@]}" -DCASE=1 -DT_DIV0=1100.0
-log="$WORK/synth_logic.log"
-if ! wanted synth_logic; then :
-elif command -v yosys >/dev/null; then
-  yosys -p "read_slang ${RTL[*]}; synth -top belfry_logic; stat" >"$log" 2>&1
-  rc=$?
-  cells=$(grep -E '^ +[0-9]+ cells$' "$log" | tail -1 | awk '{print $1}')
-  latches=$(sed -n '/^[0-9.]* *Printing statistics/,$p' "$log" | grep -cE '\$_DLATCH|\$dlatch|\$_SR_')
-  if [ $rc -eq 0 ] && grep -q 'Found and reported 0 problems' "$log" && [ "$latches" -eq 0 ]; then
-    report synth_logic PASS "cells=$cells"
-  else
-    report synth_logic FAIL "yosys rc=$rc, see $log"
-  fi
-else
-  report synth_logic FAIL "yosys missing"
-fi
+synth_case synth_logic belfry_logic
 
 for name in $SELECT; do     # a case asked for by name and not run is a failure, never a skip
   [[ "$REPORTED" == *" $name "* ]] || report "$name" FAIL "no such case"

@@ -313,3 +313,90 @@ registered on the rise, early picks one on the fall); the reset's known shift un
 trim's step and Ki come down in pairs. RTL cases pullin_280 and pullin_400 pass (worst 12.4 ppm,
 27.7 ps from 176 ns). Open: ff's shorter DTC range leaves a gap of up to 150 ps that the trim
 cannot reach (pullin_280_ff, pullin_400_ff, listed misses).
+
+## mmd: CML latches would not regenerate (2026-12-20)
+Cause: 1.5u/0.13u pairs gave gm R of 0.8, and at the diode's 0.56 V the clock pairs left the tails in
+triode. Fix: 4u pairs and 0.3 mA tails; the clock pairs biased at 0.75 vdd.
+
+## mmd: divided by 17 instead of 25 at tt (2026-12-20)
+Cause: the TSPC first stage's clocked PMOS sat at the top of the stack, so M falling while the clock
+was high shared charge onto x and Q4 rose mid-cycle. Fix: the clocked PMOS next to x.
+
+## mmd: cell 1 missed its swallow, 23 gave 22 (2026-12-20)
+Cause: M2 arrives through the converter and cell 2 about 200 ps after Q1 rises, after S had sampled
+it. Fix: S sampled on I's falling edge, 1.5 periods later, with NOT S in the NOR so that it lasts one
+period.
+
+## mmd: wrong ratios at ss with p3 = 1 (2026-12-20)
+Cause: the retiming flop read a glitch of Q3 & M4 at cell 4's swallow edge. Fix: a stronger TSPC
+third stage, a 2.5u first-stage PMOS in the retiming flop, a stronger M4 inverter.
+
+## mmd: the converter's output stayed at 0.6 V, then remembered the last cycle (2026-12-20)
+Cause: a DC-coupled NMOS pair on Q1's levels cannot pull its output low; with AC coupling, the PMOS
+mirror's diode node recovered slowly, so the output fell 31 ps late at ss after a swallow. Fix: AC
+coupling onto a pair biased near 0.6 vdd, a 3 kOhm resistor load; about 10 ps of memory remains with
+cell 1's own share (pending mmd_spread).
+
+## mmd: 135 devices, over its 110 (2026-12-20, open)
+Fully complementary static TSPC Vaucher cells cost about 25 devices each. Cut to 127: the retiming
+flop clocked from fo1 sharing cell 2's foot, rppd resistor tails in cell 1 and the converter (bench
+mmd: 0 of 72 divisions wrong at tt, ss, ff). A 3-device ckc gate was rejected: with cnt_en falling
+while fo1 is high, ckc would rise 200-330 ps late, an idle edge. No version under 127 was simulated
+(pending loop_cost).
+
+## dtc: INL 4.3 ps from the threshold stage's lag (2026-12-20)
+Cause: thin-oxide bank units stayed inverted up to 0.7-0.8 V, past the trip point, so the ramp's
+slope at the trip changed with code. Fix: thick-oxide units (sg13_hv_nmos 0.3u/0.9u) that turn off
+below 0.5 V: one slope at the trip at every code; INL over the loop's codes 0.46 / 0.59 / 0.11 ps at
+tt / ss / ff (bench dtc, commit 78707d5).
+
+## dtc: the bench's own timing error, and timestep too small at 1 ps (2026-12-20)
+Cause: the shared 4 ps step moved single delays by up to 0.3 ps with the phase of the time grid, and
+measures stored with 7 digits were 0.1 ps late in the run; a 1 ps step stopped with "timestep too
+small" at the 736 -> 768 code load. Fix: a 2 ps step in the DTC bench, trig/targ measures and
+10-digit printing.
+
+## dtc: reset too weak for a code change 2 ns before the edge (2026-12-20)
+Cause: the units' channel charge kicks the ramp by about +0.3 V on 1.7 pF; with a 4u reset the next
+delay was 2.3 ps short at tt and 11.3 ps at ss. Fix: a 16u reset: 0 ps at every corner.
+
+## dtc: a long-channel mirror traded jitter for a code memory (2026-12-20, open)
+Tried: a 4u/2u NMOS, 8u/1u PMOS mirror with a 100 uA diode cut the ramp current's jitter from 2.3 to
+0.9 ps at tt, but left DR-04 errors of -1.6 and -3.5 ps and INL 2.5 ps; a 200 uA variant lost its
+bias at ss. Not adopted: jitter stays 2.3-2.7 ps against 0.7 (pending dtc_jitter).
+
+## model: a plain binary band search ended up to 5 bands off (2026-12-20)
+Fix: the logic's rule, a binary search and then a 160-cycle count that steps to the nearest band.
+
+## model: the hop rang with the PI zero at a quarter of the bandwidth (2026-12-20)
+Seen: after a start with the DCO fast the worst hop took 18.0 us (gear) and 32.5 us (fixed) at tt.
+Fix (in the model's gains): the zero at an eighth.
+
+## model: the DR-10 step read biased by the DTC's residue pattern (2026-12-20)
+Cause: the residue pattern is the same in every seed, and the first crossing of the mean response
+read it. Fix: each run paired with a twin without the step, and a fit of the linearised response.
+
+## model: band table, sampler sweep and operating points at ss and ff (2026-12-20)
+The ss band table's last 18th rising edge fell after the run ended (fix: a 1 ns tail); the ss
+sampler's decision depended on the previous one between -6 and -4 ps (fix: a sweep over +-10 ps,
+the middle taken, the memory printed, over 5 ps fails); the ff operating points met singular
+matrices at a quad rhigh node and the dco's ngt (fix: rshunt 1e12 in the model's decks).
+
+## model: the trim applied one reference edge late in the bit-true stimulus (2026-12-20)
+Cause: the first phase_align vector writer used the trim picked on the fall for the reference edge
+already judged. Fix: at rising edge k early of edge k-1; the fall after k picks the trim for k+1.
+
+## logic: fixed mode did not lock, a hop took 118 us (2026-12-20)
+Cause: phase_align froze the trim after two balanced groups of four decisions while it still
+followed about 1.2 codes a decision of drift, which the fixed set's Kp could not hold. Fix: freeze
+only after eight decisions at one code with 3 to 5 of them early: the hop 55.9 us (RTL case
+logic_fixed_mode).
+
+## logic: a band too far for the fine word missed during the lock-in (2026-12-20)
+Cause: lock_det counted saturation only from settled. Fix: its input sat_run counts saturated
+cycles from integrate (RTL case logic_sat_search).
+
+## logic: the fine word's preset needed flops with an asynchronous load (2026-12-20)
+Cause: pi_filter's preset came in through the asynchronous reset; the kit's cells have no
+asynchronous load. Fix: registers reset to constants; a live flag selects the preset until the
+first edge.

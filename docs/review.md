@@ -61,7 +61,49 @@ named in README.
 | RV-15 d changed inside the DTC's quiet window | ckdiv high for a fixed 12 periods of I (mmd: 12.05-12.09 at every corner); MASH one division ahead, code registered on the rise, loaded on the fall; the DTC's delay at full code | fixed in RTL (case dtc_timing; fault dtc_code_one_edge_late); delay at full code 2.02 / 2.42 / 1.79 ns, within 3 ns (bench dtc) |
 | RV-16 fixed timing errors under 100 ps escaped every row | the mmd bench prints delay_spread_ps for each pair of consecutive ratios, p changed at 0 and 3 ns; the loop bench prints spread_ps of ckdiv - ref_d outside the step; the DTC-gain run above | mmd delay spread not met: 4.2 (tt), 11.0 (ss), 3.6 (ff) ps against 1 ps (bench mmd, commit 6bde005); loop spread: see "Loop runs" |
 
-## Loop deck time (DR-12)
+## Loop runs (the whole transistor loop)
+
+The int run: `signoff sim signoff/belfry.toml loop --corner tt` on the worktree h/int at commit
+5452de8 (the blocks of this issue merged, the mmd at its 135-device step, the logic with the pull-in
+repair), started 22:00 on 2026-12-20 on a host loaded by other simulations. Every block
+transistors, the logic through d_cosim.
+- Set-up from its own runs: band 28, fine word at the channel 18, preset 28 (10 codes off), fine LSB
+  354.4 kHz, DTC LSB 1.143 ps (358.5 codes a period of I), DTC delay at code 0 838.5 ps, sampler
+  offset -2.9 ps, ckdiv's first edge after reset 15.13 ns.
+- Cost: 245 PSP instances, 560,408 time points, 1,746,150 Newton iterations (3.12 a point), 5,457 s
+  of transient (3.1 ms an iteration, on the loaded host); with its prelude (band search, DTC, sampler,
+  pre-run) about 96 min.
+- Lock: locked = 0. No slip: every reference cycle of the last 2 us had ckdiv within 77.3 ps of
+  ref_d. The windows of the last 2 us: 117.5, 16.6, -12.4, -3.3, -1.1, -4.8, -8.0, -8.3, -10.6, -5.8,
+  0.3 ppm (the first, 0.2 to 1.2 us, over 40 ppm). The phase error held near +78 ps from 0.12 to
+  0.2 us and came back to within +-20 ps at 0.3 us: the pull-in took about 0.3 us after reset against
+  RV-12's 0.2 us (the RTL's ideal plant pulls in by 0.11 to 0.13 us).
+- Spread of ckdiv - ref_d (spread_ps, every cycle of the last 2 us outside 1.0 to 1.5 us): 97.8 ps,
+  the pull-in's tail included; from 0.5 to 1.0 us 16.4 ps peak to peak, from 1.5 us on 6.0 ps
+  (RV-16's budget 10 ps); mean +4.3 ps.
+- The 10 ps reference step at 1.0 us: peak response 8.5 ps, back within the spread by about 1.2 us
+  (docs/plots/lock_tt.png, from this run's own output). The model comparison (step_error_pct) was
+  added to the bench after this run started; it printed none.
+- Power: analog 13.72 mW over the last 2 us, logic 2.58 mW (flow/logic_power.sh), 16.30 mW against
+  the power row's 22 mW.
+- Not run on the transistor loop yet: ss and ff to their end; the recorded fault runs of RV-03 and
+  RV-16 (tests/loop_faults.sh), which cost a whole loop run each (run with behavioural blocks only,
+  RV-03 row above).
+
+## Loop deck cost
+
+Architecture section 5 budgets 220 PSP instances, 2.2 us and about 3.2 Newton iterations a point:
+about 75 min a corner. Now: 237 instances (bias 12, dco 23, quad 21, mmd 127, mmd_load 3, dtc 22,
+bbpd 29), 2.2 us, 3.12 iterations a point (the int run). At about 10 us an instance an iteration and
+0.4 ms of ngspice's own, 2.8 ms an iteration: about 82 min of deck a corner unloaded, plus about 4
+min of prelude. The sign-off starts the loop decks after the runs of every row before them in the
+limits file (dco, dtc, quad's 32 runs, mmd, bandcnt, model): 13 min (tt) to about 30 min (ff) into
+the clean-clone CI run of 2026-12-20, so the bench's 75 min is what CI's 120 min leave; the decks
+are stopped before their end in CI until the cost budget is met (signoff/pending, loop_cost).
+
+## Loop deck time (DR-12), first closed loop
+
+From the first closed loop (its own session), kept as run:
 
 All figures at tt on this machine (8 cores, other simulations running beside them).
 - A 100 ns slice of the loop deck with every block as transistors but the mmd (behavioural): 166 s,

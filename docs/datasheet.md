@@ -1,62 +1,103 @@
-# belfry-synth datasheet (first cut)
+# belfry-synth datasheet (second cut, not signed off)
 
 Quadrature LO synthesizer for a 2.4 GHz IEEE 802.15.4 transceiver, IHP SG13G2, 1.2 V +-5 %,
--40 to 85 C. Fractional-N bang-bang digital PLL, 100 MHz reference, DTC in the reference path, LC
-DCO at 4.81 to 4.96 GHz, CML divide-by-two to I and Q at 2.405 to 2.480 GHz (channels 11 to 26).
+-40 to 85 C. Fractional-N bang-bang digital PLL, 100 MHz reference, 10-bit DTC in the reference
+path, LC DCO at 4.81 to 4.96 GHz, CML divide-by-two to I and Q at 2.405 to 2.480 GHz (channels 11
+to 26), gear shifting from a 4 MHz acquisition to a 500 kHz tracking bandwidth.
 
-Every figure below is from one run, unless it says otherwise: `bash .ci/run` on a clean clone of
-commit aaa990e (2026-12-20), which runs `signoff run signoff/belfry.toml`; each block bench ran
-through benches/run.py at tt (1.20 V, 27 C, coil Q 11), ss (1.14 V, 85 C, coil Q 10, L +2 %) and ff
-(1.26 V, -40 C, coil Q 12, L -2 %), on the schematic netlists (nothing is drawn yet). This is a
-first cut: it is not signed off (the sign-off ends SIGNOFF OPEN; see signoff/pending).
+Where the figures come from:
+- The block and model figures: the clean-clone CI run of commit 78f54ae (`bash .ci/run`,
+  2026-12-20, from 23:13), which runs `signoff run signoff/belfry.toml`; each bench ran through
+  benches/run.py at tt (1.20 V, 27 C, coil Q 11), ss (1.14 V, 85 C, coil Q 10, L +2 %, MIM,
+  resistors and bipolars at their worst case) and ff (1.26 V, -40 C, coil Q 12, L -2 %, best case),
+  on the schematic netlists (nothing is drawn yet). The tables are `python3 docs/figures.py` on that
+  run's build folder, a few figures left out.
+- The whole transistor loop: the int run (docs/review.md, "Loop runs"): `signoff sim
+  signoff/belfry.toml loop --corner tt` on the merged blocks (mmd at its 135-device step),
+  2026-12-20. In CI the loop decks are stopped at the bench's 75 min before their end
+  (signoff/pending, loop_cost).
+- Not signed off: the sign-off ends SIGNOFF OPEN; everything not met is in signoff/pending.
 
 ## Specification rows
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| band_low (dco.band_low_ghz) | <= 4.78 GHz | 4.585 | 4.470 | 4.690 | met |
-| band_high (dco.band_high_ghz) | >= 4.99 GHz | 5.189 | 5.124 | 5.236 | met |
-| band_overlap (dco.overlap_pct) | >= 30 % | 55.0 | 46.4 | 62.7 | met |
-| dtc_range (dtc.range_ns) | >= 0.88 ns | 1.218 | 1.429 | 1.095 | met |
-| iq_error (quad.iq_error_deg, 30 mismatch samples at tt, mean +- 3 sigma) | +-3 deg | -2.49 to +2.54 | | | met (on the schematic) |
-| iq_error_corners (quad.iq_error_deg) | +-3 deg | -0.011 | -0.012 | -0.006 | met (on the schematic) |
-| lock_typical, lock (loop.locked) | 1 | not measured | not measured | not measured | open: the whole transistor loop is over its time budget (DR-12) |
-| power (loop.power_mw) | <= 22 mW at tt | not measured | | | open (see below for the parts) |
-| hop_gear, hop_fixed, phase_noise, jitter, spur, model_agreement | | | | | open: the model is not built yet |
+| band_low (dco.band_low_ghz) | <= 4.78 GHz | 4.485 | 4.239 | 4.756 | met |
+| band_high (dco.band_high_ghz) | >= 4.99 GHz | 5.274 | 5.013 | 5.554 | met |
+| band_overlap (dco.overlap_pct) | >= 30 % | 42.9 | 33.4 | 50.6 | met |
+| dtc_range (dtc.range_ns) | >= 0.88 ns | 1.170 | 1.288 | 1.126 | met |
+| iq_error_corners (quad.iq_error_deg) | +-3 deg | -0.011 | -0.012 | -0.006 | met on the schematic |
+| iq_error (30 mismatch samples at tt, mean +- 3 sigma) | +-3 deg | see README | | | met on the schematic |
+| mmd_ratios (mmd.ratio_errors, 72 divisions at 2.6 GHz, p changed every division) | 0 | 0 | 0 | 0 | met |
+| band_count (bandcnt.count_error, 160-cycle window, lowest and highest band) | <= 1 | 0.90 | 0.92 | 0.62 | met (every count exact; the error is the window's rounding) |
+| hop_gear (model.hop_gear_us, worst of 12 phases x count error +-1) | <= 20 us | 7.60 | 7.57 | see README | met at tt and ss |
+| hop_fixed (model.hop_fixed_us) | <= 100 us | 9.95 | 9.85 | see README | met at tt and ss |
+| phase_noise (model.pn_3p5m_dbc) | <= -110 dBc/Hz | -130.8 | -129.3 | see README | met at tt and ss (sources not all measured: pending model_noise_sources) |
+| jitter (model.jitter_ps, 1 kHz-10 MHz) | <= 3 ps | 0.219 | 0.263 | see README | met at tt and ss (the same caveat) |
+| spur (model.spur_dbc, channels 11-26) | <= -40 dBc | -52.8 | -49.3 | see README | met at tt and ss |
+| lock_typical, lock (loop.locked) | 1 | 0 (int run) | not run to its end | not run to its end | not met: pull-in 0.3 us against 0.2 us (first window 117.5 ppm, then within 17 ppm; no slip) |
+| power (loop.power_mw) | <= 22 mW at tt | 16.30 (int run) | | | met in the run by hand; not printed in CI (the deck is stopped at 75 min) |
+| model_agreement (loop.step_error_pct) | <= 20 % | not measured | | | open |
+| logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | | | | | the logic's flow is not built yet |
 
-## Blocks (the same run)
+## Blocks
 
 | block | figure | tt | ss | ff | budget |
 |---|---|---|---|---|---|
-| dco | top coarse step S (MHz) | 11.23 | 12.54 | 9.88 | 10-11.5 |
-| dco | fine LSB at c = 32 (kHz) | 296.5 | 283.5 | 305.7 | 280-400 |
-| dco | fine range / S | 2.21 | 1.85 | 2.66 | >= 1.75 tt, >= 1.45 ss, ff |
-| dco | swing, differential (V pp) | 1.31 | 1.11 | 1.47 | >= 0.8 at ss |
-| dco | power, bias input included (mW) | 4.39 | 4.02 | 4.77 | 4.8 |
+| dco | PSP instances | 23 | | | 24 |
+| dco | top coarse step S (MHz) | 15.55 | 15.53 | 15.51 | 10-11.5 (not met: traded for the band rows with an all-MIM tank) |
+| dco | fine LSB (kHz) | 346.7 | 293.0 | 404.1 | 280-400 (ff 1 % over) |
+| dco | fine range / S | 1.78 | 1.55 | 2.01 | >= 1.75 tt, >= 1.45 ss, ff |
+| dco | swing, differential (V pp) | 1.35 | 0.97 | 1.71 | >= 0.8 at ss |
+| dco | largest gate-oxide voltage on the tank (V) | 1.425 | 1.302 | 1.509 | <= 1.65 (SG13G2 Process Specification, section 2.1) |
+| dco | power (mW) | 4.21 | 3.79 | 4.63 | 4.8 |
+| dco | phase noise at I/Q at 3.5 MHz, free running (dBc/Hz, model bench) | -133.2 | -131.2 | | -116 at ss |
 | quad | swing of I / Q into 180 fF (V pp) | 0.971 | 0.879 | 1.000 | >= 0.8 at ss |
-| quad | power (mW) | 5.61 | 4.68 | 6.34 | 6.0 at tt |
-| quad | divides from / to (GHz, ends of the swept list) | 3.5 / 6.4 | 3.5 / 6.4 | 3.5 / 6.4 | 4.6-5.2 |
-| dtc | LSB (ps) | 1.191 | 1.396 | 1.070 | about 1.2 |
-| dtc | INL (ps) | 4.31 | 5.16 | 3.55 | <= 2 (not met) |
-| dtc | delay at code 0 (ns) | 1.099 | 1.479 | 0.855 | |
-| dtc | power at 100 MHz (mW) | 0.214 | 0.191 | 0.240 | 0.4 |
+| quad | power (mW) | 5.61 | 4.68 | 6.34 | 6.0 |
+| mmd | PSP instances (mmd / mmd_load) | 127 / 3 | | | 110 / 4 (mmd not met) |
+| mmd | ckdiv high (periods of I) | 12.07 | 12.08-12.09 | 12.05 | 11 or 12 fixed |
+| mmd | delay spread over ratio pairs (ps) | 4.24 | 10.96 | 3.58 | 1 (not met) |
+| mmd | power (mW) | 3.33 | 2.43 | 4.32 | 2.4 (not met at tt) |
+| mmd | input capacitance mmd / mmd_load (fF) | 9.14 / 9.13 | 8.44 / 8.32 | 9.70 / 9.81 | equal |
+| bandcnt | power while counting (mW) | 0.072 | 0.059 | 0.087 | 0.3 |
+| dtc | PSP instances | 22 | | | 22 |
+| dtc | LSB (ps) | 1.143 | 1.259 | 1.101 | about 1.2 |
+| dtc | INL over the loop's codes (ps) | 0.46 | 0.59 | 0.11 | <= 2 |
+| dtc | delay at full code (ns) | 2.02 | 2.43 | 1.79 | <= 3 |
+| dtc | jitter at full scale (ps rms) | 2.37 | 2.34 | 2.69 | 0.7 (not met) |
+| dtc | DR-04 errors after a code change (ps) | 0 | 0 | 0 | 0 |
+| dtc | power (mW) | 0.187 | 0.167 | 0.209 | 0.4 |
+| bbpd | PSP instances | 29 | | | 25 (four traded for its offset trim) |
+| bbpd | offset (ps) / resolution about it (ps) | -0.41 / 0.2 | -3.98 / 0.2 | -0.34 / 0.5 | resolves 1 ps |
+| bbpd | input noise (ps rms) | 0.055 | 0.116 | 0.055 | 0.3 |
 
-The sign-off run does not run the mmd, bbpd and bias benches (no row of the specification uses
-their figures); their figures from their own bench runs (`signoff sim signoff/belfry.toml BENCH --corner
-C`, 2026-12-20) are in docs/failures.md and docs/review.md: mmd at tt every ratio 22 to 27 right,
-1.31 mW; at ss the odd ratios come out one high and the counter miscounts at ss and ff (open); bbpd resolution 0.5 ps at tt and ff, 5 ps at ss, 0.016 mW at tt;
-bias currents within -5.5 % to +6.2 % of nominal at every corner, 0.36 mW at tt.
+The bbpd's figures are from its own bench runs by hand (`signoff sim signoff/belfry.toml bbpd
+--corner C`, 2026-12-20; no row runs it in CI); the bias block is unchanged since the first cut
+(currents within -5.5 % to +6.2 % at every corner, 0.36 mW at tt).
+
+## Loop at tt (the int run)
+
+Band 28, fine word 18 at channel 18, preset 28; fine LSB 354 kHz; DTC 358.5 codes a period of I;
+the loop gains from them (beta 200 kHz at the DCO a cycle in acquisition). Every reference cycle of
+the last 2 us within 77 ps of ref_d; 1 us windows from 0.3 us on within 17 ppm; the first window,
+0.2 to 1.2 us, 117.5 ppm (the pull-in's tail): locked = 0. After the pull-in, ckdiv - ref_d spread
+6.0 ps peak to peak from 1.5 us on (budget 10). Power 16.30 mW (analog 13.72 mW, logic 2.58 mW).
+The lock transient is docs/plots/lock_tt.png.
 
 ## Logic
 
-The loop's logic (rtl/) synthesises to about 1,880 generic cells (Yosys). Its power at tt, 2.07 mW,
-is from flow/logic_power.sh: Yosys maps the RTL onto the kit's standard cells
-(sg13g2_stdcell_typ_1p20V_25C), Icarus runs the RTL bench's closed-loop case on that netlist over
-its locked part, and OpenSTA reads the activity (VCD) and reports power (run inside the loop bench,
-2026-12-20; pre-layout, zero delay, no wires).
+regs, seq, band_search, gear, pi_filter, detector, mash11, phase_align, dtc_code, lms_dtc, lock_det:
+40 RTL cases pass, 3 listed misses (tests/rtl/run.sh); belfry_logic synthesises to about 10,100
+generic cells with Yosys (no latch). Its power at tt, 2.58 mW, is from flow/logic_power.sh on the
+co-simulated top (belfry_cosim): Yosys maps it onto the kit's standard cells
+(sg13g2_stdcell_typ_1p20V_25C), Icarus runs the RTL bench's closed-loop case on that netlist, and
+OpenSTA reads the activity (pre-layout, zero delay, no wires). Area and the routed figures come with
+the logic's flow (not built yet).
 
-## Loop
+## Plots
 
-With every block as transistors but the mmd (behavioural), the loop locked at tt in a 2.1 us run
-(docs/failures.md, "Swapping blocks into the loop"). The whole transistor loop's run and its lock
-transient are not in this datasheet yet: see signoff/pending and docs/review.md (DR-12).
+Each has its generator beside it in docs/plots/. dco_tuning_tt.png (the DCO's tuning curves at tt),
+model_pn_ss.png (phase noise by source at ss) and model_hop_tt.png (the hop 11 to 26 at tt): drawn
+from the CI run above (`make plots`' commands on its build folder). dtc_tt.png (the DTC's delay and
+INL at tt): from the DTC's own bench run by hand on the same netlist (2026-12-20). lock_tt.png: the
+int run.

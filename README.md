@@ -22,35 +22,41 @@ DCO at 4.9 GHz, and a CML divide-by-two for I/Q, from a 100 MHz reference.
 
 ## Results
 
-Status: first cut, not signed off. The sign-off ends `SIGNOFF OPEN`: every row not met and every
-part not built yet stands in signoff/pending with its reason. Figures from `bash .ci/run` on a clean
-clone of commit aaa990e (2026-12-20), schematic netlists (nothing is drawn yet); the block figures
-behind them are in docs/datasheet.md.
+Status: second cut, not signed off. The sign-off ends `SIGNOFF OPEN`: every row not met and every
+part not built yet stands in signoff/pending with its reason. Block and model figures from the
+clean-clone CI run of commit 78f54ae (`bash .ci/run`, 2026-12-20), on the schematic netlists
+(nothing is drawn yet); the loop's from the int run, the whole transistor loop at tt run by hand
+through the sign-off (`signoff sim signoff/belfry.toml loop --corner tt`, docs/review.md, "Loop
+runs"), since in CI the loop decks are stopped at the bench's 75 min, before their end. The block
+figures behind them are in docs/datasheet.md.
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
-| band_low | dco.band_low_ghz | <= 4.78 GHz | 4.585 | 4.470 | 4.690 | met |
-| band_high | dco.band_high_ghz | >= 4.99 GHz | 5.189 | 5.124 | 5.236 | met |
-| band_overlap | dco.overlap_pct | >= 30 % | 55.0 | 46.4 | 62.7 | met |
-| dtc_range | dtc.range_ns | >= 0.88 ns | 1.218 | 1.429 | 1.095 | met |
+| band_low | dco.band_low_ghz | <= 4.78 GHz | 4.485 | 4.239 | 4.756 | met |
+| band_high | dco.band_high_ghz | >= 4.99 GHz | 5.274 | 5.013 | 5.554 | met |
+| band_overlap | dco.overlap_pct | >= 30 % | 42.9 | 33.4 | 50.6 | met |
+| dtc_range | dtc.range_ns | >= 0.88 ns | 1.170 | 1.288 | 1.126 | met |
 | iq_error | quad.iq_error_deg, 30 mismatch samples, mean +- 3 sigma | +-3 deg | -2.49 to +2.54 | | | met on the schematic |
 | iq_error_corners | quad.iq_error_deg | +-3 deg | -0.011 | -0.012 | -0.006 | met on the schematic |
-| lock_typical, lock | loop.locked | 1 | | | | open: the whole transistor loop projects to 255 min at tt against the bench's 60 min budget (DR-12) |
-| power | loop.power_mw | <= 22 mW at tt | | | | open: needs the whole loop run; its parts are below |
-| hop_gear, hop_fixed, phase_noise, jitter, spur, model_agreement | model.*, loop.step_error_pct | | | | | open: the model is not built yet |
+| mmd_ratios | mmd.ratio_errors | 0 | 0 | 0 | 0 | met |
+| band_count | bandcnt.count_error | <= 1 | 0.90 | 0.92 | 0.62 | met |
+| hop_gear | model.hop_gear_us | <= 20 us | 7.60 | 7.57 | | met at tt, ss |
+| hop_fixed | model.hop_fixed_us | <= 100 us | 9.95 | 9.85 | | met at tt, ss |
+| phase_noise | model.pn_3p5m_dbc | <= -110 dBc/Hz | -130.8 | -129.3 | | met at tt, ss; some sources not in the model yet |
+| jitter | model.jitter_ps | <= 3 ps | 0.219 | 0.263 | | met at tt, ss; the same caveat |
+| spur | model.spur_dbc | <= -40 dBc | -52.8 | -49.3 | | met at tt, ss |
+| lock_typical, lock | loop.locked | 1 | 0 | | | not met: the pull-in takes 0.3 us, so the first 1 us window reads 117.5 ppm; no slip, later windows within 17 ppm (int run) |
+| power | loop.power_mw | <= 22 mW at tt | 16.30 | | | met in the int run; not printed in CI |
+| model_agreement | loop.step_error_pct | <= 20 % | | | | open |
+| logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | flow.* | | | | | the logic's flow is not built yet |
 
-Power parts at tt (not the row's figure, which needs the whole loop): dco 4.39 mW, quad 5.61 mW
-and dtc 0.21 mW (the run above), mmd 1.31 mW, bbpd 0.016 mW and bias 0.36 mW (their own bench runs,
-`signoff sim signoff/belfry.toml BENCH --corner tt`, 2026-12-20), logic 2.07 mW
-(flow/logic_power.sh, inside the loop bench): 13.96 mW in all, against 22 mW (each bench counts
-its own bias current, which the bias bench counts again). In the loop run with the behavioural mmd
-below, the analog supply drew 10.57 mW over its last 2 us (every block but the mmd, the bias block
-included).
-
-The loop with every block as transistors but the mmd (behavioural) locked at tt: every 1 us window
-from 0.3 us on within 14 ppm, from 0.6 us on within 1.2 ppm (a run by hand, docs/failures.md).
-Its lock transient is docs/plots/lock_tt.png; the DCO's tuning curves at tt are
-docs/plots/dco_tuning_tt.png and the DTC's delay and INL at tt docs/plots/dtc_tt.png.
+The loop deck has 237 PSP instances against its 220 budget (mmd 127 of 110), so it needs about 85
+to 90 min a corner here, more than CI leaves it (signoff/pending, loop_cost). The DTC's jitter
+(2.4 ps against 0.7) and the mmd's ratio-dependent delay (4 to 11 ps against 1) are over their
+budgets and not in the model's noise figures yet (model_noise_sources). The lock transient of the
+int run is docs/plots/lock_tt.png; the DCO's tuning curves docs/plots/dco_tuning_tt.png; the DTC's
+delay and INL docs/plots/dtc_tt.png; the model's phase noise by source at ss
+docs/plots/model_pn_ss.png and its hop docs/plots/model_hop_tt.png.
 
 ## Commands
 

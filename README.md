@@ -40,11 +40,11 @@ figures behind them are in docs/datasheet.md.
 | iq_error_corners | quad.iq_error_deg | +-3 deg | -0.011 | -0.012 | -0.006 | met on the schematic |
 | mmd_ratios | mmd.ratio_errors | 0 | 0 | 0 | 0 | met |
 | band_count | bandcnt.count_error | <= 1 | 0.90 | 0.92 | 0.62 | met |
-| hop_gear | model.hop_gear_us | <= 20 us | 7.60 | 7.57 | | met at tt, ss |
-| hop_fixed | model.hop_fixed_us | <= 100 us | 9.95 | 9.85 | | met at tt, ss |
-| phase_noise | model.pn_3p5m_dbc | <= -110 dBc/Hz | -130.8 | -129.3 | | met at tt, ss; some sources not in the model yet |
-| jitter | model.jitter_ps | <= 3 ps | 0.219 | 0.263 | | met at tt, ss; the same caveat |
-| spur | model.spur_dbc | <= -40 dBc | -52.8 | -49.3 | | met at tt, ss |
+| hop_gear | model.hop_gear_us | <= 20 us | 7.60 | 7.57 | 7.76 | met |
+| hop_fixed | model.hop_fixed_us | <= 100 us | 9.95 | 9.85 | 11.94 | met |
+| phase_noise | model.pn_3p5m_dbc | <= -110 dBc/Hz | -130.8 | -129.3 | -132.5 | met; some sources not in the model yet |
+| jitter | model.jitter_ps | <= 3 ps | 0.219 | 0.263 | 0.164 | met; the same caveat |
+| spur | model.spur_dbc | <= -40 dBc | -52.8 | -49.3 | -50.7 | met |
 | lock_typical, lock | loop.locked | 1 | 0 | | | not met: the pull-in takes 0.3 us, so the first 1 us window reads 117.5 ppm; no slip, later windows within 17 ppm (int run) |
 | power | loop.power_mw | <= 22 mW at tt | 16.30 | | | met in the int run; not printed in CI |
 | model_agreement | loop.step_error_pct | <= 20 % | | | | open |

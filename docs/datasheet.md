@@ -27,14 +27,14 @@ Where the figures come from:
 | band_overlap (dco.overlap_pct) | >= 30 % | 42.9 | 33.4 | 50.6 | met |
 | dtc_range (dtc.range_ns) | >= 0.88 ns | 1.170 | 1.288 | 1.126 | met |
 | iq_error_corners (quad.iq_error_deg) | +-3 deg | -0.011 | -0.012 | -0.006 | met on the schematic |
-| iq_error (30 mismatch samples at tt, mean +- 3 sigma) | +-3 deg | see README | | | met on the schematic |
+| iq_error (30 mismatch samples at tt, mean +- 3 sigma) | +-3 deg | -2.49 to +2.54 | | | met on the schematic |
 | mmd_ratios (mmd.ratio_errors, 72 divisions at 2.6 GHz, p changed every division) | 0 | 0 | 0 | 0 | met |
 | band_count (bandcnt.count_error, 160-cycle window, lowest and highest band) | <= 1 | 0.90 | 0.92 | 0.62 | met (every count exact; the error is the window's rounding) |
-| hop_gear (model.hop_gear_us, worst of 12 phases x count error +-1) | <= 20 us | 7.60 | 7.57 | see README | met at tt and ss |
-| hop_fixed (model.hop_fixed_us) | <= 100 us | 9.95 | 9.85 | see README | met at tt and ss |
-| phase_noise (model.pn_3p5m_dbc) | <= -110 dBc/Hz | -130.8 | -129.3 | see README | met at tt and ss (sources not all measured: pending model_noise_sources) |
-| jitter (model.jitter_ps, 1 kHz-10 MHz) | <= 3 ps | 0.219 | 0.263 | see README | met at tt and ss (the same caveat) |
-| spur (model.spur_dbc, channels 11-26) | <= -40 dBc | -52.8 | -49.3 | see README | met at tt and ss |
+| hop_gear (model.hop_gear_us, worst of 12 phases x count error +-1) | <= 20 us | 7.60 | 7.57 | 7.76 | met |
+| hop_fixed (model.hop_fixed_us) | <= 100 us | 9.95 | 9.85 | 11.94 | met |
+| phase_noise (model.pn_3p5m_dbc) | <= -110 dBc/Hz | -130.8 | -129.3 | -132.5 | met (sources not all measured: pending model_noise_sources) |
+| jitter (model.jitter_ps, 1 kHz-10 MHz) | <= 3 ps | 0.219 | 0.263 | 0.164 | met (the same caveat) |
+| spur (model.spur_dbc, channels 11-26) | <= -40 dBc | -52.8 | -49.3 | -50.7 | met |
 | lock_typical, lock (loop.locked) | 1 | 0 (int run) | not run to its end | not run to its end | not met: pull-in 0.3 us against 0.2 us (first window 117.5 ppm, then within 17 ppm; no slip) |
 | power (loop.power_mw) | <= 22 mW at tt | 16.30 (int run) | | | met in the run by hand; not printed in CI (the deck is stopped at 75 min) |
 | model_agreement (loop.step_error_pct) | <= 20 % | not measured | | | open |
@@ -51,7 +51,7 @@ Where the figures come from:
 | dco | swing, differential (V pp) | 1.35 | 0.97 | 1.71 | >= 0.8 at ss |
 | dco | largest gate-oxide voltage on the tank (V) | 1.425 | 1.302 | 1.509 | <= 1.65 (SG13G2 Process Specification, section 2.1) |
 | dco | power (mW) | 4.21 | 3.79 | 4.63 | 4.8 |
-| dco | phase noise at I/Q at 3.5 MHz, free running (dBc/Hz, model bench) | -133.2 | -131.2 | | -116 at ss |
+| dco | phase noise at I/Q at 3.5 MHz, free running (dBc/Hz, model bench) | -133.2 | -131.2 | -135.8 | -116 at ss |
 | quad | swing of I / Q into 180 fF (V pp) | 0.971 | 0.879 | 1.000 | >= 0.8 at ss |
 | quad | power (mW) | 5.61 | 4.68 | 6.34 | 6.0 |
 | mmd | PSP instances (mmd / mmd_load) | 127 / 3 | | | 110 / 4 (mmd not met) |

@@ -15,14 +15,14 @@ Runs named below:
 |---|---|---|
 | DR-01 lock test per reference period fails under dither | loop bench averages the frequency of I over every 1 us window inside the last 2 us and prints the largest error, `loop.max_window_err_ppm`, beside `loop.locked` | built; in the loop run with the behavioural mmd (docs/failures.md) the windows from 0.3 us on were within 14 ppm; the whole transistor loop is not run in CI yet (DR-12) |
 | DR-02 sampler and slip count had opposite signs | RTL case `detector_sign`: ckdiv leading gives early = 1 and s = +1, and a count difference from ckdiv running ahead gives s = +1, also on cycles where the sampler reads 0; the loop deck pulls in from its preset; planted fault slip_sign_reversed (the slip count's sign reversed) must fail the RTL bench | RTL case passes; the planted fault is caught (sign-off faults check); the loop with the behavioural mmd pulled in from its preset at tt. The pull-in from +-10 MHz belongs to the model and is open (model not built) |
-| DR-03 narrow ckdiv pulse reads late for leads over 1 ns | mmd bench prints ckdiv's duty (`mmd.duty_pct`); bench mmd_bbpd drives the bbpd from the transistor mmd (N = 24 at 2.44 GHz) and sweeps the lead of ckdiv over the sampler's clock from 0 to 9 ns in 0.5 ns steps, printing where early is first wrong; the bbpd bench does the same with an ideal ckdiv of 45 % and 55 % duty | with the rebuilt bbpd (29 devices) and an ideal ckdiv of 45 % and 55 % duty, early is right for every lead below ckdiv's high time and first wrong at 5.0 ns and 6.0 ns (bench bbpd at tt, 2026-12-20; at ss and ff the same sweep printed 4.5/5.5 on the 25-device cut); the mmd_bbpd bench has not been run on the rebuilt mmd and bbpd (open). The mmd's ckdiv is high for 12.05 to 12.09 periods of I at every corner (bench mmd). The model's pull-in from a 4 MHz residual: 3.7 / 3.2 / 3.9 us (+4 MHz) and 2.1 / 1.7 / 1.8 us (-4 MHz) at tt / ss / ff (model bench) |
+| DR-03 narrow ckdiv pulse reads late for leads over 1 ns | mmd bench prints ckdiv's duty (`mmd.duty_pct`); bench mmd_bbpd drives the bbpd from the transistor mmd (N = 24 at 2.44 GHz) and sweeps the lead of ckdiv over the sampler's clock from 0 to 9 ns in 0.5 ns steps, printing where early is first wrong; the bbpd bench does the same with an ideal ckdiv of 45 % and 55 % duty | with the rebuilt bbpd (29 devices) and an ideal ckdiv of 45 % and 55 % duty, early is right for every lead below ckdiv's high time and first wrong at 5.0 ns and 6.0 ns (bench bbpd at tt, 2026-12-20; at ss and ff the same sweep printed 4.5/5.5 on the 25-device cut); the mmd_bbpd bench has not been run on the rebuilt mmd and bbpd (open). The mmd's ckdiv is high for 12.05 to 12.09 periods of I at every corner (bench mmd). The model's pull-in from a 4 MHz residual: 1.32 / 1.35 / 1.24 us (+4 MHz) and 1.90 / 1.39 / 1.94 us (-4 MHz), from 10 MHz: 2.01 / 2.06 / 2.16 us (+) and 2.11 / 2.11 / 2.06 us (-) at tt / ss / ff (bench model in the CI run of 78f54ae) |
 | DR-04 early and d taken on ckdiv's rising edge | RTL: early captured and d loaded on ckdiv's falling edge, the code registered on the rise (RV-15; RTL case dtc_timing); dtc bench changes the code 0.5 ns after its output edge and 2 ns before its next input edge, both ways between 0 and 1023, and prints dtc.dr04_err_after_out_ps and dtc.dr04_err_before_in_ps | built: both 0 ps at tt, ss and ff (bench dtc by corner, commit 78707d5). The open-loop sweep of 1 to 50 ps logging each decision is not built yet (pending DR-04-sweep) |
-| DR-05 band search on f_DCO/8 too slow | bandcnt counts f_DCO/4 (row band_count); band_search: binary search of bits 5..2, then a 160-cycle count and a step to the nearest band, then the last count presets the fine word (RTL cases band_search, _s85, _s115: 0 of 160 wrong); model Monte Carlo of the search with targets at each threshold +- 0.5 S | model: 0 of 160 outside the fine range at tt, ss and ff; worst margin 7.4 / 3.1 / 11.4 codes; worst hop 7.0 / 8.6 / 7.5 us (model bench at tt, ss, ff (`signoff sim signoff/belfry.toml model --corner C`, main at 2026-12-20 22:49, the merged blocks; its logic copy predates the pull-in repair, pending model_logic_copy)) |
-| DR-06 64-cycle lock window shorter than tracking's sign runs | lock_det: 64 cycles only for the shift; in tracking a slip, a saturated word or the 4096-cycle sum above a bound (RTL case lock_det); model with all noise, 1 ms of tracking, and a 100 ppm step | model: 0 loss-of-lock events in 1 ms at tt, ss and ff; the step flagged after 7.1 / 7.1 / 7.2 us; bound (twice the largest 4096-cycle sum) 268 / 320 / 188 (model bench at tt, ss, ff (`signoff sim signoff/belfry.toml model --corner C`, main at 2026-12-20 22:49, the merged blocks; its logic copy predates the pull-in repair, pending model_logic_copy)); the RTL keeps one bound (pending logic_model_settings) |
+| DR-05 band search on f_DCO/8 too slow | bandcnt counts f_DCO/4 (row band_count); band_search: binary search of bits 5..2, then a 160-cycle count and a step to the nearest band, then the last count presets the fine word (RTL cases band_search, _s85, _s115: 0 of 160 wrong); model Monte Carlo of the search with targets at each threshold +- 0.5 S | model: 0 of 160 outside the fine range at tt, ss and ff; worst margin 7.4 / 3.1 / 11.4 codes; worst hop 7.4 / 7.0 / 7.1 us (bench model in the clean-clone CI run of commit 78f54ae) |
+| DR-06 64-cycle lock window shorter than tracking's sign runs | lock_det: 64 cycles only for the shift; in tracking a slip, a saturated word or the 4096-cycle sum above a bound (RTL case lock_det); model with all noise, 1 ms of tracking, and a 100 ppm step | model: 0 loss-of-lock events in 1 ms at tt, ss and ff; the step flagged after 6.6 / 6.6 / 5.9 us; bound (twice the largest 4096-cycle sum) 268 / 316 / 196 (bench model in the clean-clone CI run of commit 78f54ae); the RTL keeps one bound (pending logic_model_settings) |
 | DR-07 ref cycle count read while it changed | RTL case `slips`: ckdiv = ref delayed by the DTC pattern of channels 11 and 26 for 1e5 cycles gives no slip; a forced 10 ns step gives exactly one | passes (0 slips in 1e5 cycles on each channel, 1 slip for the step) |
 | DR-08 band overlap fails at ss | dco bench at tt, ss and ff over all 63 adjacent pairs (`dco.overlap_pct`, rows band_*) | met: overlap 42.9 % (tt), 33.4 % (ss), 50.6 % (ff); fine range 1.78 S, 1.55 S, 2.01 S (bench dco by corner, commit 907d1f7) |
 | DR-09 8 fraction bits round the tracking integral to zero | RTL case `integrator`: Ki = 16/2^14 moves the accumulator by exactly 16000/2^14 in 1000 cycles; a frequency step in tracking leaves no static phase error | passes (0.00 ps static error) |
-| DR-10 tracking gains assumed 0.5 ps at the detector | model at every corner: bandwidth from an injected step and sigma at the detector, for the old beta (10 kHz) and the chosen one; lms_dtc (sign-sign LMS, hop preset g f_old / f_new: RTL cases lms_dtc, logic_lms: g within 0.16 %) | model: chosen beta 12.0 / 13.0 / 11.3 kHz gives 598 / 770 / 490 kHz from the step against 500 kHz linear, sigma 0.55 / 0.52 / 0.50 ps; old beta 461 / 564 / 472 kHz (model bench at tt, ss, ff (`signoff sim signoff/belfry.toml model --corner C`, main at 2026-12-20 22:49, the merged blocks; its logic copy predates the pull-in repair, pending model_logic_copy)) |
+| DR-10 tracking gains assumed 0.5 ps at the detector | model at every corner: bandwidth from an injected step and sigma at the detector, for the old beta (10 kHz) and the chosen one; lms_dtc (sign-sign LMS, hop preset g f_old / f_new: RTL cases lms_dtc, logic_lms: g within 0.16 %) | model: chosen beta 12.0 / 13.0 / 11.3 kHz gives 545 / 490 / 509 kHz from the step against 500 kHz linear, sigma 0.51 / 0.58 / 0.51 ps; the old beta (10 kHz) 421 / 368 / 426 kHz (bench model in the clean-clone CI run of commit 78f54ae) |
 | DR-11 DTC range margin at ff | dtc bench at tt, ss and ff (row dtc_range) | met: 1.170 ns (tt), 1.288 ns (ss), 1.126 ns (ff) (bench dtc by corner, commit 78707d5) |
 | DR-12 transistor loop too long for CI; trap steps shift the DCO | the dco bench and the loop deck take their maximum step from one file, benches/timestep.inc (4 ps); the loop deck starts at its operating point with band and fine word preset; a 100 ns slice timed | see "Loop deck time" below |
 
@@ -30,10 +30,10 @@ Runs named below:
 
 | case | what was done | status |
 |---|---|---|
-| 1 acquisition from an arbitrary divider phase takes tens of microseconds | phase_align: divider steps plus a DTC trim search for ref_d's phase, then the loop (RV-12); RTL cases closed_loop, start_phase at channels 11, 18, 26; the hop rows judged in the model at the worst of 12 starting phases and count errors +-1 | RTL: start_phase worst 1.00 us over ten offsets at each channel. Model: hop_gear 9.2 / 8.2 / 7.6 us, hop_fixed 22.2 / 11.7 / 9.7 us at tt / ss / ff (model bench at tt, ss, ff (`signoff sim signoff/belfry.toml model --corner C`, main at 2026-12-20 22:49, the merged blocks; its logic copy predates the pull-in repair, pending model_logic_copy)) |
+| 1 acquisition from an arbitrary divider phase takes tens of microseconds | phase_align: divider steps plus a DTC trim search for ref_d's phase, then the loop (RV-12); RTL cases closed_loop, start_phase at channels 11, 18, 26; the hop rows judged in the model at the worst of 12 starting phases and count errors +-1 | RTL: start_phase worst 1.00 us over ten offsets at each channel. Model: hop_gear 7.60 / 7.57 / 7.76 us, hop_fixed 9.95 / 9.85 / 11.94 us at tt / ss / ff (bench model in the clean-clone CI run of commit 78f54ae) |
 | 2 the lock test shifts gear at a zero crossing while the frequency is still wrong | lock_det: shift only when the 64-cycle window has abs(sum of s) <= 16, no slip, and no run of equal s longer than 12 cycles | built: RTL case lock_det (runs of 13 never lock, runs of 12 lock); planted fault lock_det_no_run_rule caught |
 | 3 detector and cycle count disagree near half a cycle | detector: once the count difference has set s it keeps that sign until the count is back at its starting value and early agrees; the count's baseline is taken after phase_align. RTL cases `half_cycle` (duty 45 %, ref to ref_d 1 ns, acquisition starting with ckdiv 5.7 ns ahead) and `half_cycle_lag` (duty 55 %, 5.7 ns behind) | fixed in the RTL: both end locked at phase zero (mean -0.07 ps and +0.05 ps over the last 1 us) with no slip; `detector_sign` checks the hold and the hand-back. The plant is noiseless, so a trap that needs sampler noise near the decision is not covered |
-| 4 a saturated fine word hunts between two bands | seq: on saturation the full band search, which presets the fine word; the model drifts the DCO -5 kHz/us through a band edge | built: RTL case logic_sat_search (+22 MHz drift: one full search, band 29 -> 31, relock); planted fault seq_sat_no_search caught. Model: one search, no return to the old band, 2.7 / 3.3 / 2.0 ppm after relock (model bench at tt, ss, ff (`signoff sim signoff/belfry.toml model --corner C`, main at 2026-12-20 22:49, the merged blocks; its logic copy predates the pull-in repair, pending model_logic_copy)). RTL case logic_lol_relock is a listed miss (pending logic_lol_relock) |
+| 4 a saturated fine word hunts between two bands | seq: on saturation the full band search, which presets the fine word; the model drifts the DCO -5 kHz/us through a band edge | built: RTL case logic_sat_search (+22 MHz drift: one full search, band 29 -> 31, relock); planted fault seq_sat_no_search caught. Model: one search, no return to the old band, 2.3 / 2.8 / 2.3 ppm after relock (bench model in the clean-clone CI run of commit 78f54ae). RTL case logic_lol_relock is a listed miss (pending logic_lol_relock) |
 
 ## Review of the first closed loop and of the revised plan (RV-01 to RV-16)
 

@@ -51,7 +51,12 @@ figures behind them are in docs/datasheet.md.
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | flow.* | | | | | the logic's flow is not built yet |
 
 The loop deck has 237 PSP instances against its 220 budget (mmd 127 of 110), so it needs about 85
-to 90 min a corner here, more than CI leaves it (signoff/pending, loop_cost). The DTC's jitter
+to 95 min a corner here, more than CI leaves it (signoff/pending, loop_cost). The clean-clone CI run
+of 78f54ae (the loop bench's minutes then 90; four loop runs by hand beside it) took 114 min: the
+sign-off started the loop decks 13, 14 and 23 min in, the tt deck reached 1.98 us of 2.2 before its
+90 min ran out, every other row's figure was printed, the 11 planted faults were caught, and it
+ended SIGNOFF FAIL, the loop's rows not yet pending in that commit. The loop bench's minutes is 75
+since (about 100 min of CI in all), and the loop's rows are pending. The DTC's jitter
 (2.4 ps against 0.7) and the mmd's ratio-dependent delay (4 to 11 ps against 1) are over their
 budgets and not in the model's noise figures yet (model_noise_sources). The lock transient of the
 int run is docs/plots/lock_tt.png; the DCO's tuning curves docs/plots/dco_tuning_tt.png; the DTC's

@@ -46,7 +46,7 @@ named in README.
 |---|---|---|
 | RV-01 the whole transistor loop costs 126 min a corner | the loop bench prints loop.psp_instances (flattened from the deck), loop.timepoints and loop.newton_iterations (ngspice's rusage) at every corner; the band counter is its own cell (bandcnt), out of the deck; the logic holds cnt_en low and the bench fails if cnt_en ever rises | built. 237 PSP instances against the 220 budget: mmd 127 (110), bbpd 29 (25, four traded for its offset trim), dco 23, quad 21, dtc 22, bias 12, mmd_load 3 (`before-stop` count of analog/, 2026-12-20). Cost by block below ("Loop deck cost") |
 | RV-02 the loop bench was gated by seconds | no timing code in benches/loop.py or benches/run.py; the bench's `minutes` (90) is its only time stop; progress lines are shown, never used | done |
-| RV-03 the lock test passed with the logic idle | the deck starts 10 fine codes off the channel; locked also needs no slip and ckdiv within 100 ps of ref_d on every reference cycle of the last 2 us; recorded runs with the logic held in reset and with the DTC gain 10 % high (tests/loop_faults.sh, patches in tests/faults/) | built. With behavioural blocks at tt (tests/loop_faults.sh with BELFRY_BEHAVIOURAL=all, 2026-12-20): logic in reset: locked 0 (698 ppm, 200 slips); DTC gain +10 %: locked 0 (623 ppm, 166 slips, spread 776 ps). The same runs on the transistor loop: see "Loop runs" below |
+| RV-03 the lock test passed with the logic idle | the deck starts 10 fine codes off the channel; locked also needs no slip and ckdiv within 100 ps of ref_d on every reference cycle of the last 2 us; recorded runs with the logic held in reset and with the DTC gain 10 % high (tests/loop_faults.sh, patches in tests/faults/) | built. With behavioural blocks at tt (tests/loop_faults.sh with BELFRY_BEHAVIOURAL=all, 2026-12-20): logic in reset: locked 0 (698 ppm, 200 slips); DTC gain +10 %: locked 0 (623 ppm, 166 slips, spread 776 ps). On the transistor loop at tt ("Loop runs" below): logic in reset locked 0 (836 ppm, 199 slips); DTC gain +10 %: locked 0, spread 136.8 ps |
 | RV-04 the mmd failed at ss, its counter at ss and ff | mmd rebuilt: CML input buffer and cell 1, TSPC cells 2-4; rows mmd_ratios (bench mmd) and band_count (bench bandcnt) at every corner | mmd_ratios met: 0 of 72 divisions wrong at tt, ss and ff (bench mmd, `signoff sim signoff/belfry.toml mmd --corner C`, commit 6bde005). band_count: see signoff/pending or README for the CI figures |
 | RV-05 phase alignment asked for ratios 22 and 27 | a step waits while y + step would leave -1..2 (MASH one division ahead); RTL cases closed_loop and start_phase at channels 11, 18, 26 check p 7..10 every cycle; cosim check accepts p 7..10 only, band 44 (not a palindrome); planted fault align_step_no_wait | fixed; cases pass; the fault fails start_phase_ch26 (RTL bench) |
 | RV-06 the slip count wrapped | saturating difference; RTL case step_25mhz; planted fault slip_count_wraps | fixed; s = +1 on all 49,892 counted cycles; the fault fails step_25mhz |
@@ -59,7 +59,7 @@ named in README.
 | RV-13 the DTC's jitter budget misread | budget 0.7 ps rms at full scale | measured 2.3-2.7 ps (RV-10 row): not met |
 | RV-14 the split of 200 PSP could not hold the blocks; the loop bench's prelude ran past CI | 220 PSP split; bench loop measures only the band, fine LSB, DTC gain and delay at code 0, the sampler's offset, then the deck; the model's run of the same scenario for the step comparison | prelude about 2 min at tt (int run). Split not met: 237 (RV-01 row) |
 | RV-15 d changed inside the DTC's quiet window | ckdiv high for a fixed 12 periods of I (mmd: 12.05-12.09 at every corner); MASH one division ahead, code registered on the rise, loaded on the fall; the DTC's delay at full code | fixed in RTL (case dtc_timing; fault dtc_code_one_edge_late); delay at full code 2.02 / 2.42 / 1.79 ns, within 3 ns (bench dtc) |
-| RV-16 fixed timing errors under 100 ps escaped every row | the mmd bench prints delay_spread_ps for each pair of consecutive ratios, p changed at 0 and 3 ns; the loop bench prints spread_ps of ckdiv - ref_d outside the step; the DTC-gain run above | mmd delay spread not met: 4.2 (tt), 11.0 (ss), 3.6 (ff) ps against 1 ps (bench mmd, commit 6bde005); loop spread: see "Loop runs" |
+| RV-16 fixed timing errors under 100 ps escaped every row | the mmd bench prints delay_spread_ps for each pair of consecutive ratios, p changed at 0 and 3 ns; the loop bench prints spread_ps of ckdiv - ref_d outside the step; the DTC-gain run above | mmd delay spread not met: 4.2 (tt), 11.0 (ss), 3.6 (ff) ps against 1 ps (bench mmd, commit 6bde005); loop spread at tt 6.0 ps from 1.5 us on (the int run), and 136.8 ps with the DTC gain 10 % high: the figure fails as it must ("Loop runs") |
 
 ## Loop runs (the whole transistor loop)
 
@@ -86,9 +86,14 @@ transistors, the logic through d_cosim.
   added to the bench after this run started; it printed none.
 - Power: analog 13.72 mW over the last 2 us, logic 2.58 mW (flow/logic_power.sh), 16.30 mW against
   the power row's 22 mW.
-- Not run on the transistor loop yet: ss and ff to their end; the recorded fault runs of RV-03 and
-  RV-16 (tests/loop_faults.sh), which cost a whole loop run each (run with behavioural blocks only,
-  RV-03 row above).
+- The recorded fault runs of RV-03 and RV-16 on the whole transistor loop at tt: `bash
+  tests/loop_faults.sh` on a checkout of commit ac3f3d5 (the mmd at 127 devices) with the loop
+  bench's minutes raised to 200 for the run, 2026-12-20 from 23:45. Logic held in reset: locked 0,
+  836 ppm, 199 slips, ckdiv up to 4.9 ns off. DTC gain 10 % high: locked 0, no slip, ckdiv within
+  98 ps on every cycle, windows up to 135.6 ppm, spread 136.8 ps against the 10 ps budget (caught),
+  step_error_pct 128.6. Both: 553,000-561,000 time points, 3.12 iterations a point, power 16.8 mW.
+- Not run to their end on the transistor loop: ss and ff (started by hand beside the runs above;
+  not finished when this was written).
 
 ## Loop deck cost
 

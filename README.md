@@ -45,7 +45,7 @@ figures behind them are in docs/datasheet.md.
 | phase_noise | model.pn_3p5m_dbc | <= -110 dBc/Hz | -130.8 | -129.3 | -132.5 | met; some sources not in the model yet |
 | jitter | model.jitter_ps | <= 3 ps | 0.219 | 0.263 | 0.164 | met; the same caveat |
 | spur | model.spur_dbc | <= -40 dBc | -52.8 | -49.3 | -50.7 | met |
-| lock_typical, lock | loop.locked | 1 | 0 | | | not met: the pull-in takes 0.3 us, so the first 1 us window reads 117.5 ppm; no slip, later windows within 17 ppm (int run) |
+| lock_typical, lock | loop.locked | 1 | 0 | 1 | 0 | not met: at tt the pull-in takes 0.3 us, so the first 1 us window reads 117.5 ppm (no slip, later windows within 17 ppm, int run); ss locked; ff 3 slips (runs by hand, docs/review.md) |
 | power | loop.power_mw | <= 22 mW at tt | 16.30 | | | met in the int run; not printed in CI |
 | model_agreement | loop.step_error_pct | <= 20 % | | | | open |
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | flow.* | | | | | the logic's flow is not built yet |

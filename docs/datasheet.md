@@ -35,7 +35,7 @@ Where the figures come from:
 | phase_noise (model.pn_3p5m_dbc) | <= -110 dBc/Hz | -130.8 | -129.3 | -132.5 | met (sources not all measured: pending model_noise_sources) |
 | jitter (model.jitter_ps, 1 kHz-10 MHz) | <= 3 ps | 0.219 | 0.263 | 0.164 | met (the same caveat) |
 | spur (model.spur_dbc, channels 11-26) | <= -40 dBc | -52.8 | -49.3 | -50.7 | met |
-| lock_typical, lock (loop.locked) | 1 | 0 (int run) | not run to its end | not run to its end | not met: pull-in 0.3 us against 0.2 us (first window 117.5 ppm, then within 17 ppm; no slip) |
+| lock_typical, lock (loop.locked) | 1 | 0 (int run) | 1 (by hand) | 0 (by hand) | not met: at tt the pull-in takes 0.3 us against 0.2 us (first window 117.5 ppm, then within 17 ppm; no slip); ff 3 slips |
 | power (loop.power_mw) | <= 22 mW at tt | 16.30 (int run) | | | met in the run by hand; not printed in CI (the deck is stopped at 75 min) |
 | model_agreement (loop.step_error_pct) | <= 20 % | not measured | | | open |
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | | | | | the logic's flow is not built yet |

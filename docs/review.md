@@ -92,8 +92,11 @@ transistors, the logic through d_cosim.
   836 ppm, 199 slips, ckdiv up to 4.9 ns off. DTC gain 10 % high: locked 0, no slip, ckdiv within
   98 ps on every cycle, windows up to 135.6 ppm, spread 136.8 ps against the 10 ps budget (caught),
   step_error_pct 128.6. Both: 553,000-561,000 time points, 3.12 iterations a point, power 16.8 mW.
-- Not run to their end on the transistor loop: ss and ff (started by hand beside the runs above;
-  not finished when this was written).
+- ss and ff to their end, the same checkout and command with `--corner ss` / `--corner ff`: ss
+  locked 1 (band 8, preset 26, fine LSB 352.7 kHz, sampler offset -7.9 ps; windows within 26.7 ppm,
+  every cycle within 17.9 ps, no slip, spread 16.8 ps, step_error_pct 29.9, power 14.1 mW); ff locked
+  0 (band 52, preset 37; 3 slips, ckdiv up to 126.7 ps off, windows up to 176.8 ppm, spread 197 ps,
+  power 19.6 mW). 561,000 time points and 1.73 and 1.80 million Newton iterations.
 
 ## Loop deck cost
 

@@ -192,6 +192,9 @@ xs vdd vss ck x f z mmd_s23
 
 * NAND flop: f = a & b. 10 devices.
 .subckt mmd_nand vdd vss ck a b f z
+* stage 1: parallel PMOS 0.8u pull x up while ck is low (two in parallel: each as the aoi's);
+* the clocked PMOS 1u next to x (at the top it shared charge onto x, docs/failures.md); the series
+* NMOS pair 0.7u pulls x down within half a cell-2 period at ss
 xpa n0 a vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xpb n0 b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xp0 x ck n0 vdd sg13_lv_pmos w=1u l=0.13u
@@ -202,6 +205,8 @@ xs vdd vss ck x f z mmd_s23
 
 * Inverting flop: f = a. 8 devices.
 .subckt mmd_tinv vdd vss ck a f z
+* stage 1: one input, so 1u PMOS above the 1u clocked PMOS next to x, and a single 0.5u NMOS,
+* which alone pulls x down as fast as the nand's series pair
 xpa n0 a vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp0 x ck n0 vdd sg13_lv_pmos w=1u l=0.13u
 xna x a vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -223,6 +228,7 @@ xn4 n3 y vss vss sg13_lv_nmos w=1.2u l=0.13u
 
 * Inverter. 2 devices.
 .subckt mmd_inv vdd vss a y
+* 0.8u/0.4u: a 2:1 ratio for equal edges, small since each drives one or two gates
 xp y a vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xn y a vss vss sg13_lv_nmos w=0.4u l=0.13u
 .ends mmd_inv

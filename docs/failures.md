@@ -400,3 +400,20 @@ cycles from integrate (RTL case logic_sat_search).
 Cause: pi_filter's preset came in through the asynchronous reset; the kit's cells have no
 asynchronous load. Fix: registers reset to constants; a live flag selects the preset until the
 first edge.
+
+## The whole transistor loop at tt pulled in in 0.3 us, not 0.2 us (2026-12-20, open)
+Seen (the int run, docs/review.md "Loop runs"): after reset the phase error held near +78 ps from
+0.12 to 0.2 us and came within +-20 ps at 0.3 us, so the first judged window read 117.5 ppm:
+locked 0, with no slip and later windows within 17 ppm. The RTL's ideal plant pulls in by 0.13 us.
+Cause not found yet (the transistor DTC, DCO and sampler against the ideal plant). No fix yet.
+
+## The whole transistor loop at ff slipped (2026-12-20, open)
+Seen (run by hand to its end, `signoff sim ... loop --corner ff` with the minutes raised): 3 slips,
+ckdiv up to 126.7 ps off, windows up to 176.8 ppm. The RTL's pull-in cases at ff's shorter DTC
+range miss too (pullin_280_ff, pullin_400_ff). No fix yet.
+
+## The loop deck over CI's time (2026-12-20, open)
+Seen (clean-clone CI run of 78f54ae): the sign-off started the loop decks 13 to 23 min into the run
+and the tt deck reached 1.98 of 2.2 us in 90 min; CI took 114 min. Cause: 237 PSP instances against
+220 (the mmd's 127) and the benches before the loop in the rows' order. Fix so far: the bench's
+minutes 75, so CI ends in time; the loop's rows pending until the deck is within its budget.

@@ -183,11 +183,14 @@ class PhaseAlign:
     carrying a divider step of +-1 with the trim -+ g; S_TRACK follows ckdiv by tau codes a
     decision while the gear brings tau and Ki's octaves (ki_shift) down; S_ACQ ('settled') holds
     the trim frozen and takes Ki's last octaves off every four edges. Steps keep y_next + step in
-    -1..2 (RV-05). The trims are combinational (comb()), of the registers and this edge's inputs."""
+    -1..2 (RV-05). With a short window (w + 2 tf < g) the search leaves the trim at an end once
+    tau < g/8, and tracking takes no carry: while the target is past the held end, 'slew' raises
+    the filter's Kp by 2^kb. The trims are combinational (comb()), of the registers and this
+    edge's inputs."""
     PRE, SEARCH, TRACK, ACQ = 0, 1, 2, 3
 
-    def __init__(self, tf=6, ks0=6, tmax=24):
-        self.tf, self.ks0, self.tmax = tf, ks0, tmax
+    def __init__(self, tf=6, ks0=6, tmax=24, kb=6):
+        self.tf, self.ks0, self.tmax, self.kb = tf, ks0, tmax, kb
         self.reset()
 
     def reset(self):
@@ -212,8 +215,12 @@ class PhaseAlign:
             up_req = bool(early_q) and self.t_prev == 0 and ok_up
             dn_req = (not early_q) and self.t_prev == w and ok_dn
         short_w = w + 2 * tf < g
-        gap = short_w and ((up_req and self.last_c == 2) or (dn_req and self.last_c == 1))
-        up, dn = up_req and not gap, dn_req and not gap
+        gap = short_w and ((up_req and self.last_c == 2) or (dn_req and self.last_c == 1)
+                           or (self.state == self.SEARCH and self.tau < (g >> 3)
+                               and (up_req or dn_req)))
+        pin = (short_w and self.state == self.TRACK and not self.first
+               and ((bool(early_q) and self.t_prev == 0) or (not early_q and self.t_prev == w)))
+        up, dn = up_req and not gap and not pin, dn_req and not gap and not pin
         t_s = t_cur + (g if up else 0) - (g if dn else 0)
         t_w = 0 if t_s < 0 else w if t_s > w else t_s
         wide = self.tau >= (g >> 2)
@@ -228,7 +235,8 @@ class PhaseAlign:
             lo = hi = w if pre_trim > w else pre_trim
         else:
             lo = hi = t_cur
-        return dict(up=up, dn=dn, gap=gap, t_w=t_w, wide=wide, ok_up=ok_up, trim_lo=lo, trim_hi=hi)
+        return dict(up=up, dn=dn, gap=gap, slew=int(pin), t_w=t_w, wide=wide, ok_up=ok_up,
+                    trim_lo=lo, trim_hi=hi)
 
     def trims(self, early_q, y_next, g, w, pre_trim):
         c = self.comb(early_q, y_next, g, w, pre_trim)
@@ -534,7 +542,10 @@ class Cosim:
         g_codes, w_codes, pre_p, pre_t = self.align_inputs()
         kp, ki = self.gains()
         pa_start, early_q, y_ahead, e_ahead = self.pa.start, self.early_q, self.mash.y_ahead, self.mash.e_ahead
-        trim_lo, trim_hi = self.pa.trims(early_q, y_ahead, g_codes, w_codes, pre_t)
+        pa_c = self.pa.comb(early_q, y_ahead, g_codes, w_codes, pre_t)
+        trim_lo, trim_hi = pa_c["trim_lo"], pa_c["trim_hi"]
+        if pa_c["slew"]:              # Kp x 2^KB while the DCO's phase slews to the trim's end
+            kp = min(kp << self.pa.kb, (1 << 20) - 1)
         self.pi.clock(s if self.pa.acq else 0, kp, ki)
         self.dtc.clock_rise(e_ahead, self.prm.dtc_offset, self.prm.dtc_gain, trim_lo, trim_hi)
         self.mash.clock(self.prm.frac)

@@ -111,7 +111,9 @@ def write_dtc(rng):
     return lines
 
 
-COSIM = dict(band=37, fine=22, frac=26214, kp=10923, ki=686, dtc_gain=87432, dtc_offset=65536)
+# dtc_gain: 358.55 codes a period (1.143 ps a code, the loop bench's tt figure): a trim window short
+# of a period, so that the run holds phase_align's pin and the filter's Kp boost (slew)
+COSIM = dict(band=37, fine=22, frac=26214, kp=10923, ki=686, dtc_gain=91789, dtc_offset=65536)
 
 
 def write_cosim(rng):
@@ -123,7 +125,7 @@ def write_cosim(rng):
     top = DinRecorder(logic.Cosim(prm))
     dco = blocks.LinearDco(2 * 2.44e9 + 10 * 300e3, 300e3, prm.fine)
     dco.noise = blocks.DcoNoise(white_c=1e2, flicker_c=0.0)   # a noisy DCO, to stir the logic
-    loop = Loop(top, dco, 0, blocks.Dtc.linear(1.2e-12, 1.1e-9), blocks.Sampler(0, 3e-12),
+    loop = Loop(top, dco, 0, blocks.Dtc.linear(1.143e-12, 1.1e-9), blocks.Sampler(0, 3e-12),
                 blocks.Divider(), seed=7, t_ref0=2e-9, t_div0=5.5e-9, t_reset=30e-9,
                 t_stop=1.5e-6, ref_step=(1.0e-6, 10e-12), f_lo_hz=2.44e9)
     loop.run()
@@ -279,9 +281,9 @@ def replay(name, path):
                 a.reset()
             else:
                 a.clock(early_q, y_next, g, w, pre_p, pre_t)
-            lo, hi = a.trims(early_q, y_next, g, w, pre_t)
-            out.append(f"{a.step} {lo} {hi} {a.acq} {a.integrate} {a.ki_shift} {a.settled} "
-                       f"{a.start}")
+            c = a.comb(early_q, y_next, g, w, pre_t)
+            out.append(f"{a.step} {c['trim_lo']} {c['trim_hi']} {a.acq} {a.integrate} "
+                       f"{a.ki_shift} {a.settled} {a.start} {c['slew']}")
     elif name == "dtc_code":
         c = logic.DtcCode()
         for row in rows:

@@ -57,7 +57,7 @@ module belfry_cosim #(
 
   // phase alignment (divider steps and the DTC trim), the pull-in gear, then acquisition
   logic signed [2:0] step;
-  logic              acq, integrate, start, settled;
+  logic              acq, integrate, start, settled, slew;
   logic [2:0]        ki_shift;
   logic [9:0]        trim_lo, trim_hi;
   logic signed [2:0]  y, y_ahead;
@@ -79,7 +79,7 @@ module belfry_cosim #(
     .g_codes(10'(DTC_GAIN / 256)), .w_codes(10'(W_TRIM)),
     .pre_periods(3'(PRE_P)), .pre_trim(10'(PRE_T)),
     .step(step), .trim_lo(trim_lo), .trim_hi(trim_hi), .acq(acq), .integrate(integrate),
-    .ki_shift(ki_shift), .settled(settled), .start(start)
+    .ki_shift(ki_shift), .settled(settled), .slew(slew), .start(start)
   );
   logic              slip;
   logic signed [7:0] dn_rel;
@@ -89,12 +89,18 @@ module belfry_cosim #(
   );
 
   // loop filter, held until acquisition
+  // while phase_align slews the DCO's phase to the trim's held end: Kp x 2^6 (phase_align's KB),
+  // clamped to the 6.14 word's top
   logic [19:0] word, acc;
   logic [5:0]  f;
   logic        saturated;
+  logic [24:0] kp_slew;
+  logic [19:0] kp_use;
+  assign kp_slew = 25'(KP) << 6;
+  assign kp_use  = !slew ? 20'(KP) : (kp_slew[24:20] != 5'd0) ? 20'hfffff : kp_slew[19:0];
   pi_filter #(.IW(6), .FW(14)) u_pi (
     .clk(ckdiv), .rst_n(rst_div_n), .s(acq ? s : 2'sd0),
-    .kp(20'(KP)), .ki(20'(KI) << ki_shift), .preset({6'(FINE), 14'd0}),
+    .kp(kp_use), .ki(20'(KI) << ki_shift), .preset({6'(FINE), 14'd0}),
     .word(word), .acc(acc), .f(f), .saturated(saturated)
   );
 

@@ -198,7 +198,7 @@ module belfry_logic #(
   end
 
   logic signed [2:0]  step;
-  logic               acq, integrate, start, settled;
+  logic               acq, integrate, start, settled, slew;
   logic [2:0]         ki_shift;
   logic [9:0]         trim_lo, trim_hi;
   logic signed [2:0]  y, y_ahead;
@@ -207,7 +207,7 @@ module belfry_logic #(
     .clk(ckdiv), .rst_n(rst_loop_n), .early_q(early_q), .y_next(y_ahead),
     .g_codes(g_codes), .w_codes(w_codes), .pre_periods(pre_periods), .pre_trim(pre_trim),
     .step(step), .trim_lo(trim_lo), .trim_hi(trim_hi), .acq(acq), .integrate(integrate),
-    .ki_shift(ki_shift), .settled(settled), .start(start)
+    .ki_shift(ki_shift), .settled(settled), .slew(slew), .start(start)
   );
 
   logic              slip;
@@ -225,11 +225,17 @@ module belfry_logic #(
     .kp_fix(kp_fix), .ki_fix(ki_fix), .kp(kp), .ki(ki), .tracking(tracking)
   );
 
+  // while phase_align slews the DCO's phase to the trim's held end: Kp x 2^6 (phase_align's KB),
+  // clamped to the 6.14 word's top
   logic [19:0] word, acc;
   logic        saturated;
+  logic [25:0] kp_slew;
+  logic [19:0] kp_use;
+  assign kp_slew = 26'(kp) << 6;
+  assign kp_use  = !slew ? kp : (kp_slew[25:20] != 6'd0) ? 20'hfffff : kp_slew[19:0];
   pi_filter #(.IW(6), .FW(14)) u_pi (
     .clk(ckdiv), .rst_n(rst_loop_n), .s((acq && !ol_s) ? s : 2'sd0),
-    .kp(kp), .ki(ki), .preset(preset),
+    .kp(kp_use), .ki(ki), .preset(preset),
     .word(word), .acc(acc), .f(f), .saturated(saturated)
   );
 

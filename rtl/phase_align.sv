@@ -57,6 +57,7 @@
 // its window) while y + step would leave -1..2; 'y_next' is the MASH's y that this same edge
 // registers (mash11's y_ahead).
 module phase_align #(
+  parameter int KB  = 6,     // octaves of Kp while the DCO slews the phase across the gap
   parameter int TF  = 6,     // codes: the trim's tracking step (7 ps, below 8 ps a cycle)
   parameter int KS0 = 6,     // octaves of Ki while the frequency error is taken up
   parameter int TMAX = 24    // search edges without a carry before tracking starts regardless
@@ -77,6 +78,8 @@ module phase_align #(
   output logic              integrate,  // the integral path runs (with acq)
   output logic [2:0]        ki_shift,   // octaves of Ki above the acquisition gain
   output logic              settled,    // the trim is frozen: acquisition on its own gains
+  output logic              slew,       // the trim is held at an end of its window with the
+                                        // target past it: the filter's Kp x 2^KB
   output logic              start       // one-cycle pulse as the filter starts
 );
   typedef enum logic [1:0] {S_PRE, S_SEARCH, S_TRACK, S_ACQ} state_t;
@@ -116,6 +119,7 @@ module phase_align #(
   logic        up_req, dn_req;          // a trial at an end of the window found the target past it
   logic [1:0]  last_c;                  // the last carry: 0 none, 1 up, 2 down
   logic        gap;                     // a carry back: the target lies between two windows
+  logic        pin;                     // tracking, the trim at an end, the target past it
   logic        short_w;                 // the window is short of a period by more than 2 TF
   logic [9:0]  t_s_lo;
   assign short_w = (11'(w_codes) + 11'(2 * TF) < 11'(g_codes));
@@ -133,13 +137,20 @@ module phase_align #(
       up_req = early_q && (t_prev == 10'd0) && ok_up;
       dn_req = !early_q && (t_prev == w_codes) && ok_dn;
     end
-    // a carry straight back would only return to the window just left: when the DTC's range is
-    // well under three periods (w_codes < g_codes - 2 TF) the target can lie in the gap between
-    // the window and its neighbour; the trim then stays at the nearer end and the loop filter
-    // pulls the rest (a gap of a few codes is crossed by the drift, so it is carried over)
-    gap = short_w && ((up_req && last_c == 2'd2) || (dn_req && last_c == 2'd1));
-    up  = up_req && !gap;
-    dn  = dn_req && !gap;
+    // a short window (the DTC's range well under three periods, w_codes < g_codes - 2 TF) leaves
+    // a gap between the window and its neighbour where the target can lie. A carry straight back
+    // would only return to the window just left, and once the search has narrowed (tau below
+    // g/4) a carry would put a target just past one end at the far side of the gap: in both the
+    // trim stays at the end and tracking starts there, the DCO's phase slewed to it (pin, slew)
+    gap = short_w && ((up_req && last_c == 2'd2) || (dn_req && last_c == 2'd1) ||
+                      (state == S_SEARCH && tau < (g_codes >> 3) && (up_req || dn_req)));
+    // tracking with a short window takes no carry: the trim is held at the end it reached and
+    // the DCO's phase is slewed to it, Kp x 2^KB while the target is past the end
+    pin = short_w && (state == S_TRACK) && !first &&
+          ((early_q && t_prev == 10'd0) || (!early_q && t_prev == w_codes));
+    up  = up_req && !gap && !pin;
+    dn  = dn_req && !gap && !pin;
+    slew = pin;
     t_s = $signed({2'b00, t_cur});
     if (up) t_s = t_s + $signed({2'b00, g_codes});
     if (dn) t_s = t_s - $signed({2'b00, g_codes});

@@ -22,7 +22,7 @@ mkdir -p "$WORK"
 # between one window and the next (up to 150 ps) is left to the loop filter, whose integral path,
 # geared up for the frequency error, winds up while it slews that phase and rings for 0.3 to
 # 0.6 us. Their figures show how far off it is.
-MISSES="pullin_280_ff pullin_400_ff"
+MISSES="pullin_280_ff pullin_400_ff pullin_400_ffl"
 
 passed=0; failed=0; missed=0
 RTL=("$ROOT"/rtl/*.sv)
@@ -119,6 +119,17 @@ run_tb pullin_280_ff  tb_pullin         "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pul
   -Ptb_pullin.DTC_LSB=1.0704
 run_tb pullin_400_ff  tb_pullin         "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pullin.LSB_KHZ=400 \
   -Ptb_pullin.DTC_LSB=1.0704
+# the same at the DTC gains that the loop bench measured at each corner (two codes, 256 and 768;
+# runs by hand of the whole transistor loop, docs/review.md): tt 1.143, ss 1.2586, ff 1.101 ps a
+# code. tt's and ff's ranges leave the trim a window short of a period (the gap that phase_align
+# slews the DCO's phase across)
+for c in "tt 1.143" "ss 1.2586" "ffl 1.101"; do
+  set -- $c
+  for k in 280 400; do
+    run_tb pullin_${k}_$1 tb_pullin "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pullin.LSB_KHZ=$k \
+      -Ptb_pullin.DTC_LSB=$2
+  done
+done
 
 # synth_case NAME TOP: every module through Yosys (read_slang) with TOP as the top; no latches
 synth_case() {

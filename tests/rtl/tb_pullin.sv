@@ -81,9 +81,9 @@ module tb_pullin #(
 `ifdef TRACE
     // one loop's edges for the first 0.6 us (iverilog -DTRACE=i): phase_align's state, d, the trim
     always @(u_plant.refd_ev) if (i == `TRACE && u_plant.t_refd < 600000.0)
-      $display("%7.1f ns err %8.1f state %0d d %4d tau %3d ks %0d word %6.3f s %0d p %0d trim %0d",
+      $display("%7.1f ns err %8.1f state %0d d %4d tau %3d ks %0d word %6.3f s %0d p %0d trim %0d slew %0d",
                u_plant.t_refd / 1000.0, u_plant.err_ps, dut.u_align.state, dut.dout[25:16],
-               dut.u_align.tau, dut.ki_shift, dut.word / 16384.0, dut.s, dut.dout[15:12], dut.u_align.t_prev);
+               dut.u_align.tau, dut.ki_shift, dut.word / 16384.0, dut.s, dut.dout[15:12], dut.u_align.t_prev, dut.slew);
 `endif
     initial begin worst_err[i] = 0.0; last_bad[i] = T_REL; end
     always @(u_plant.refd_ev) begin

@@ -89,17 +89,18 @@ module tbv_det;
 endmodule
 
 // phase_align: lines "rst_n early_q y_next g_codes w_codes pre_periods pre_trim"; out "step trim_lo
-// trim_hi acq integrate ki_shift settled start" (the trims with the line's inputs, after the edge)
+// trim_hi acq integrate ki_shift settled start slew" (the trims and slew with the line's inputs,
+// after the edge)
 module tbv_align;
   logic clk = 0, rst_n = 0, early_q = 0;
   logic signed [2:0] y_next = 0, step;
   logic [9:0] g_codes = 0, w_codes = 0, pre_trim = 0, trim_lo, trim_hi;
   logic [2:0] pre_periods = 0, ki_shift;
-  logic acq, integ, settled, start;
+  logic acq, integ, settled, start, slew;
   phase_align dut (.clk(clk), .rst_n(rst_n), .early_q(early_q), .y_next(y_next),
     .g_codes(g_codes), .w_codes(w_codes), .pre_periods(pre_periods), .pre_trim(pre_trim),
     .step(step), .trim_lo(trim_lo), .trim_hi(trim_hi), .acq(acq), .integrate(integ),
-    .ki_shift(ki_shift), .settled(settled), .start(start));
+    .ki_shift(ki_shift), .settled(settled), .slew(slew), .start(start));
   integer fi, fo, a, b, q, g, w, pp, pt;
   string vec, out;
   initial begin
@@ -110,8 +111,8 @@ module tbv_align;
       rst_n = a[0]; early_q = b[0]; y_next = q[2:0]; g_codes = g[9:0]; w_codes = w[9:0];
       pre_periods = pp[2:0]; pre_trim = pt[9:0];
       #5 clk = 1; #5 clk = 0;
-      $fdisplay(fo, "%0d %0d %0d %0d %0d %0d %0d %0d", step, trim_lo, trim_hi, acq, integ, ki_shift,
-                settled, start);
+      $fdisplay(fo, "%0d %0d %0d %0d %0d %0d %0d %0d %0d", step, trim_lo, trim_hi, acq, integ,
+                ki_shift, settled, start, slew);
     end
     $fclose(fo); $finish;
   end

@@ -16,12 +16,12 @@ mkdir -p "$WORK"
 # acquisition gains alone) until phase_align gained its phase lock-in gear; pullin_280 and
 # pullin_400 (RV-12) were until phase_align searched ref_d's phase with the DTC trim, left reset
 # without moving ckdiv against ref_d, and held Ki's gear until early balanced.
-# pullin_280_ff, pullin_400_ff (RV-12 at ff's DTC range, 1.095 ns: 2.67 periods of I): the MASH
-# takes two periods of the DTC's range, so phase_align's trim has a window of 0.63 period (257
-# codes of 383) where tt's and ss's ranges leave a whole one; a target phase in the 0.37 period
-# between one window and the next (up to 150 ps) is left to the loop filter, whose integral path,
-# geared up for the frequency error, winds up while it slews that phase and rings for 0.3 to
-# 0.6 us. Their figures show how far off it is.
+# pullin_280_ff, pullin_400_ff (RV-12 at ff's DTC range, 1.095 ns: 2.67 periods of I) and
+# pullin_400_ffl (the loop bench's ff gain, 1.101 ps a code): the MASH takes two periods of the
+# DTC's range, so phase_align's trim has a window of 0.63 period (257 codes of 383); a target phase
+# in the gap between one window and the next (up to 135 ps) is reached by slewing the DCO's phase
+# with Kp x 64, which the fine word's range (0..63) limits: 1, 3 and 1 of 10 starts are still
+# outside the lock test from 0.2 us. Their figures show how far off it is.
 MISSES="pullin_280_ff pullin_400_ff pullin_400_ffl"
 
 passed=0; failed=0; missed=0
@@ -221,4 +221,6 @@ for name in $SELECT; do     # a case asked for by name and not run is a failure,
 done
 echo "misses: $missed"
 echo "$passed passed, $failed failed"
+# the build folder of a run that failed nothing goes (a failing run keeps it for its logs)
+if [ "$failed" -eq 0 ] && [ -z "${RTL_WORK:-}" ]; then rm -rf "$WORK"; fi
 [ "$failed" -eq 0 ]

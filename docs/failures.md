@@ -401,16 +401,29 @@ Cause: pi_filter's preset came in through the asynchronous reset; the kit's cell
 asynchronous load. Fix: registers reset to constants; a live flag selects the preset until the
 first edge.
 
-## The whole transistor loop at tt pulled in in 0.3 us, not 0.2 us (2026-12-20, open)
+## The whole transistor loop at tt pulled in in 0.3 us, not 0.2 us (2026-12-20)
 Seen (the int run, docs/review.md "Loop runs"): after reset the phase error held near +78 ps from
 0.12 to 0.2 us and came within +-20 ps at 0.3 us, so the first judged window read 117.5 ppm:
 locked 0, with no slip and later windows within 17 ppm. The RTL's ideal plant pulls in by 0.13 us.
-Cause not found yet (the transistor DTC, DCO and sampler against the ideal plant). No fix yet.
+Cause (found 2026-12-21): the transistor DTC's range at tt, 1.17 ns (1.143 ps a code in the loop
+bench), is short of three periods of I, so phase_align's trim window (what the 1023 codes leave above
+the MASH's two periods, 305 codes) falls 53 codes (60 ps) short of a period; the search carried the
+target into that gap and the loop filter pulled the rest with Ki x 64 winding up. The RTL's pull-in
+cases ran at 1.2 ps a code (a whole window): at 1.17 and 1.143 ps they failed 1 to 3 of 10 starts
+(up to 166 ppm). Fix (commit edc9467): with a short window the search stops carrying once narrowed
+(tau < g/8) and tracking takes no carry; the trim is held at the end and, while the target is past
+it, the filter's Kp is raised 2^6 (12.8 MHz at the DCO, about 26 ps a cycle less the drift) to slew
+the DCO's phase there (phase_align's slew). RTL cases at the loop bench's DTC gains: tt (1.143 ps)
+and ss (1.2586) pass at 280 and 400 kHz; ff (1.101) passes at 280 and misses 1 of 10 starts at 400
+(46 ppm, pullin_400_ffl). The transistor loop with the fix: "Loop runs" in docs/review.md.
 
 ## The whole transistor loop at ff slipped (2026-12-20, open)
 Seen (run by hand to its end, `signoff sim ... loop --corner ff` with the minutes raised): 3 slips,
 ckdiv up to 126.7 ps off, windows up to 176.8 ppm. The RTL's pull-in cases at ff's shorter DTC
-range miss too (pullin_280_ff, pullin_400_ff). No fix yet.
+range miss too (pullin_280_ff, pullin_400_ff). Cause as at tt above, with a wider gap (126 codes,
+135 ps at the DTC bench's 1.095 ns range). Fix so far: the slew above (commit edc9467): the RTL's
+starts out of the lock test at ff's range went from 3 and 5 of 10 to 1 and 3 of 10 (listed misses);
+where the target lies deep in the gap the word's range (0..63) limits the slew.
 
 ## The loop deck over CI's time (2026-12-20, open)
 Seen (clean-clone CI run of 78f54ae): the sign-off started the loop decks 13 to 23 min into the run

@@ -109,6 +109,14 @@ limits file (dco, dtc, quad's 32 runs, mmd, bandcnt, model): 13 min (tt) to abou
 the clean-clone CI run of 2026-12-20, so the bench's 75 min is what CI's 120 min leave; the decks
 are stopped before their end in CI until the cost budget is met (signoff/pending, loop_cost).
 
+Where an iteration goes (2026-12-21, commit d5e49c5, tt, the loop bench's deck cut to 60 ns and to
+12 ns, run by hand on an otherwise idle host): 1,340 circuit equations; 47,364 Newton iterations
+and 15,211 time points for 60 ns in 124 s of transient, 108 s of it loading the matrix (2.6 ms an
+iteration); `perf record` of the 12 ns run: psp103.osdi 54 %, libm (its pow, log, exp) 17 %,
+ngspice itself 20 %, r3_cmc.osdi (the kit's resistors) 2.7 %, the logic's co-simulation (libvvp,
+digital.cm) 0.2 %. Scaled to 2.2 us (1.75 million iterations), about 76 min of deck on an idle
+host: the cost is the PSP instances' evaluation, so the deck's time follows their count.
+
 ## Loop deck time (DR-12), first closed loop
 
 From the first closed loop (its own session), kept as run:

@@ -3,20 +3,25 @@
 Run as `benches/run.py bandcnt` under signoff (cells coil, dco, bandcnt). Steps, all at this corner:
  1. the DCO's lowest and highest band frequencies from two short transients of coil and dco (the
     codes are set in BANDS below, the one place that names them);
- 2. for each of the two, ckc at f_DCO / 4 (the mmd's cell-1 output with N held at 24) for exactly
-    the window of 160 reference cycles (1.6 us): a PWL pulse source with 20 ps edges through one
-    inverter sized like the kit's sg13g2_inv_2 (ckc's edges about 17 to 27 ps), standing for the
-    mmd's cnt_en gate. Before and after the window ckc is still; the lowest band's run leaves ckc
-    idle low, the highest band's idle high, so both held levels are tried. k is read 1 ns before the window, 5 ns after it and 50 ns after
-    it (held);
+ 2. for each of the two, ckc at f_DCO / 4 (the mmd's cell-1 output with N held at 24, gated by
+    cnt_en) for exactly the window of 160 reference cycles (1.6 us): whole pulses with linear edges
+    of EDGE (0 to 100 %; 20 ps 10-90 %, inside the 17 to 27 ps of the mmd's gate), written as a
+    B-source of time, so that the edges' corners set no breakpoints; a PWL that drives nothing puts
+    one breakpoint at each edge's start, where ngspice then takes a step of a tenth of the last
+    one. So each edge costs one short-step ramp instead of two, and the deck's maximum step
+    (TMAX_COUNT) applies only where ckc is flat. Before and after the window ckc is still; the
+    lowest band's run leaves ckc idle low, the highest band's idle high, so both held levels are
+    tried. k is read 1 ns before the window, 5 ns after it and 50 ns after it (held);
  3. figures: count_error, the larger over the two runs of |(reading - f_DCO / 4 x window) mod 256|
     taken into -128..127 (row band_count, max 1; the gated window holds ceil(window x f / 4) whole
     pulses, so a right counter is under 1 off); power_mw, the counter's own supply while counting at
-    the highest band (the driving inverter has its own supply); hold_ok = 1 when every bit read at
-    a rail (within 20 % of vdd) and the two held readings agree in both runs; ckc_rise_ps, ckc's
-    10-90 % rise time; the two frequencies and readings.
+    the highest band; hold_ok = 1 when every bit read at a rail (within 20 % of vdd) and the two
+    held readings agree in both runs; ckc_rise_ps, ckc's 10-90 % rise time as simulated; the two
+    frequencies and readings; the bench's cost by count, timepoints and newton_iterations summed
+    over its four decks (ngspice's rusage), and each count deck's own.
 """
 import math
+import re
 
 # ===== DCO codes of the two bands the counter is checked at ==============================
 # The dco is being redesigned and its fine lines may change polarity: set these here only.
@@ -37,11 +42,10 @@ T_START = 3e-9              # the first pulse of the window
 READ_BEFORE = 1e-9          # k read this long before the window
 READ_AFTER = 5e-9           # ... this long after it
 READ_HELD = 50e-9           # ... and again this long after it (and the deck stops there)
-EDGE = 20e-12               # the PWL source's edges, before the driving inverter
+EDGE = 25e-12               # ckc's edges, 0 to 100 % (10-90 %: 20 ps)
 K_LOAD_FF = 5               # each k: a synchroniser flop's input and its wire
-CKC_WIRE_FF = 3             # ckc's wire from the mmd
-TMAX_COUNT = 20e-12         # the counter deck's maximum step: a PWL clock, no oscillator; the error
-                            # control shortens it at every edge (10 ps gave the same counts at tt)
+TMAX_COUNT = 100e-12        # the counter deck's maximum step, taken only where ckc is flat: each
+                            # edge starts at a breakpoint, after which the step is at most 10 ps
 
 DCO_DECK = """bandcnt bench: dco frequency at c = {c}, f = {f}
 * the coil and the dco as in the dco bench: 40 fF a tank node for the quad's clock input
@@ -57,6 +61,7 @@ ikick outp outn pulse(0 500u 0.1n 20p 20p 100p 1)
 .control
 let tm = tmax
 tran 1p 16n 0 $&tm
+rusage all
 let vd = v(outp) - v(outn)
 meas tran tp trig vd val=0 rise=1 td=10n targ vd val=0 rise=21 td=10n
 let fghz = 20/tp/1e9
@@ -66,21 +71,22 @@ echo "fghz = $&fghz"
 """
 
 COUNT_DECK = """bandcnt bench: counting ckc at {fghz:.4f} GHz / 4 over 1.6 us
-* vdd feeds the counter alone (measured); vdrv the inverter that stands for the mmd's cnt_en gate
+* vdd feeds the counter alone (measured)
 vdd vdd 0 {{vdd}}
-vdrv vdrv 0 {{vdd}}
-vsrc a 0 pwl(
-{pwl}
+* ckc: {pulses} whole pulses from {t0:.6e} s, period {period:.6e} s, edges {edge:.3e} s (u: the time
+* into the pulse; the pulse is active for half a period), at rest outside the window
+bckc ckc 0 v = (time > {t0:.6e} && time < {t1:.6e}) ? {rest} + ({swing}) * {shape} : {rest}
+* breakpoints only: one corner at the start of every edge of ckc; vbrk drives nothing but rbrk
+vbrk brk 0 pwl(
+{brk}
 + )
-* the mmd's gate: an inverter of the kit's sg13g2_inv_2 sizes into ckc's wire and the counter
-xdn ckc a 0 0 sg13_lv_nmos w=1.48u l=0.13u
-xdp ckc a vdrv vdrv sg13_lv_pmos w=2.24u l=0.13u
-cckc ckc 0 {ckc_wire}f
+rbrk brk 0 1k
 xdut vdd 0 ckc k0 k1 k2 k3 k4 k5 k6 k7 bandcnt
 {kload}
 {ic}
 .control
 tran 1p {tstop:.6e} 0 {tmax:.3e}
+rusage all
 {reads}
 meas tran ivdd avg i(vdd) from={w0:.6e} to={w1:.6e}
 let pmw = -ivdd * {vdd} * 1e3
@@ -92,37 +98,53 @@ echo "ckc_rise_ps = $&trps"
 .end
 """
 
-
 def bits(value, width):
     return [(value >> i) & 1 for i in range(width)]
+
+
+def rusage(ctx, tag):
+    """Time points and Newton iterations of the deck's transient, from ngspice's `rusage all`."""
+    text = (ctx.dir / f"{tag}.log").read_text()
+    found = []
+    for key in ("Transient timepoints", "Transient iterations"):
+        match = re.search(rf"^{key} = (\d+)\s*$", text, re.MULTILINE)
+        if not match:
+            raise ValueError(f"{tag}: ngspice's rusage printed no '{key}'")
+        found.append(int(match.group(1)))
+    return found
 
 
 def dco_frequency(ctx, c, f):
     names = [f"c{i}" for i in range(6)] + [f"f{i}" for i in range(6)]
     levels = ["{vdd}" if b else "0" for b in bits(c, 6) + bits(f, 6)]
     sources = "\n".join(f"v{n} {n} 0 {lv}" for n, lv in zip(names, levels))
-    figs = ctx.ngspice(DCO_DECK.format(c=c, f=f, sources=sources), f"dco_c{c}_f{f}")
-    return figs["fghz"] * 1e9
+    tag = f"dco_c{c}_f{f}"
+    figs = ctx.ngspice(DCO_DECK.format(c=c, f=f, sources=sources), tag)
+    return figs["fghz"] * 1e9, rusage(ctx, tag)
 
 
-def pwl_points(period, pulses, vdd, ckc_idle_high):
-    """The source before the inverter (ckc is its complement): `pulses` whole pulses from T_START,
-    then still."""
-    rest, active = (0.0, vdd) if ckc_idle_high else (vdd, 0.0)
-    pts = [(0.0, rest)]
+def ckc_shape(period):
+    """ckc's pulse, 0 at rest and 1 active, as a function of the time u into its period: an edge of
+    EDGE at u = 0, active to u = period / 2, an edge back of EDGE. No corner of it is a breakpoint."""
+    u = f"(time - {T_START:.6e} - {period:.6e} * floor((time - {T_START:.6e}) / {period:.6e}))"
+    return (f"max(0, min(1, min({u} / {EDGE:.4e}, 1 - ({u} - {period / 2:.6e}) / {EDGE:.4e})))")
+
+
+def breakpoints(period, pulses):
+    """A PWL whose corners are the starts of ckc's edges: t = T_START + n x period (+ period / 2)."""
+    pts = [(0.0, 0)]
     for n in range(pulses):
         t = T_START + n * period
-        pts += [(t, rest), (t + EDGE, active), (t + period / 2, active), (t + period / 2 + EDGE, rest)]
-    return pts
+        pts += [(t, 1), (t + period / 2, 0)]
+    return "\n".join("+ " + " ".join(f"{t:.6e} {v}" for t, v in pts[i:i + 4])
+                     for i in range(0, len(pts), 4))
 
 
 def count_deck(ctx, f_dco, ckc_idle_high):
     vdd = ctx.vdd
     period = 4.0 / f_dco
     pulses = math.ceil(WINDOW / period)           # pulses that start inside the window
-    pts = pwl_points(period, pulses, vdd, ckc_idle_high)
-    pwl = "\n".join("+ " + " ".join(f"{t:.6e} {v:.4g}" for t, v in pts[i:i + 4])
-                    for i in range(0, len(pts), 4))
+    rest, active = (vdd, 0.0) if ckc_idle_high else (0.0, vdd)
     t_end = T_START + WINDOW
     reads = []
     for tag, t in (("b", T_START - READ_BEFORE), ("a", t_end + READ_AFTER), ("h", t_end + READ_HELD)):
@@ -132,7 +154,9 @@ def count_deck(ctx, f_dco, ckc_idle_high):
     kload = "\n".join(f"ck{i} k{i} 0 {K_LOAD_FF}f" for i in range(8))
     from run import block_ics
     deck = COUNT_DECK.format(
-        fghz=f_dco / 1e9, pwl=pwl, ckc_wire=CKC_WIRE_FF, kload=kload, ic=block_ics("bandcnt", "xdut"),
+        fghz=f_dco / 1e9, pulses=pulses, t0=T_START, t1=T_START + pulses * period, period=period,
+        edge=EDGE, rest=f"{rest:.4g}", swing=f"{active - rest:.4g}", shape=ckc_shape(period),
+        brk=breakpoints(period, pulses), kload=kload, ic=block_ics("bandcnt", "xdut"),
         tstop=t_end + READ_HELD, tmax=TMAX_COUNT, reads="\n".join(reads), w0=T_START, w1=t_end,
         vdd=vdd, v10=0.1 * vdd, v90=0.9 * vdd)
     return deck, pulses
@@ -159,10 +183,16 @@ def run(ctx):
     if ctx.vdd is None:
         raise ValueError("SIGNOFF_VDD is not set")
     figures, errors, hold_ok = {}, [], 1
+    points, iterations = 0, 0
     for name, (c, f) in BANDS.items():
-        f_dco = dco_frequency(ctx, c, f)
+        f_dco, (p_dco, i_dco) = dco_frequency(ctx, c, f)
         deck, pulses = count_deck(ctx, f_dco, ckc_idle_high=(name == "high"))
         figs = ctx.ngspice(deck, f"count_{name}")
+        p_count, i_count = rusage(ctx, f"count_{name}")
+        points += p_dco + p_count
+        iterations += i_dco + i_count
+        figures[f"timepoints_{name}"] = p_count
+        figures[f"newton_iterations_{name}"] = i_count
         before, clean_b = reading(figs, "b", ctx.vdd)
         after, clean_a = reading(figs, "a", ctx.vdd)
         held, clean_h = reading(figs, "h", ctx.vdd)
@@ -182,4 +212,6 @@ def run(ctx):
             figures["ckc_rise_ps"] = figs["ckc_rise_ps"]
     figures["hold_ok"] = hold_ok
     figures["count_error"] = max(errors)
+    figures["timepoints"] = points                  # every deck of the bench: two dco, two count
+    figures["newton_iterations"] = iterations
     return figures

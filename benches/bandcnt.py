@@ -5,8 +5,9 @@ Run as `benches/run.py bandcnt` under signoff (cells coil, dco, bandcnt). Steps,
     codes are set in BANDS below, the one place that names them);
  2. for each of the two, ckc at f_DCO / 4 (the mmd's cell-1 output with N held at 24, gated by
     cnt_en) for exactly the window of 160 reference cycles (1.6 us): whole pulses with linear edges
-    of EDGE (0 to 100 %; 20 ps 10-90 %, inside the 17 to 27 ps of the mmd's gate), written as a
-    B-source of time, so that the edges' corners set no breakpoints; a PWL that drives nothing puts
+    of EDGE (20 ps 10-90 %; the inverter that stood for the mmd's gate before gave 22 to 38 ps over
+    the corners, and 40 ps edges counted right in a 100 ns slice at ss), written as a B-source of
+    time, so that the edges' corners set no breakpoints; a PWL that drives nothing puts
     one breakpoint at each edge's start, where ngspice then takes a step of a tenth of the last
     one. So each edge costs one short-step ramp instead of two, and the deck's maximum step
     (TMAX_COUNT) applies only where ckc is flat. Before and after the window ckc is still; the

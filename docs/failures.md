@@ -417,3 +417,26 @@ Seen (clean-clone CI run of 78f54ae): the sign-off started the loop decks 13 to 
 and the tt deck reached 1.98 of 2.2 us in 90 min; CI took 114 min. Cause: 237 PSP instances against
 220 (the mmd's 127) and the benches before the loop in the rows' order. Fix so far: the bench's
 minutes 75, so CI ends in time; the loop's rows pending until the deck is within its budget.
+
+## bandcnt bench: a larger maximum step cut its cost by a third, not a half (2026-12-21)
+Seen (60 ns slices of the count deck at 5.27 GHz / 4, tt, run by hand): TMAX_COUNT 20 to 400 ps took
+the Newton iterations from 14,700 only to 10,200-10,900, counts unchanged. Cause: ngspice cuts the
+step to a tenth at every breakpoint and grows it at most twofold a step; the PWL put four
+breakpoints in each pulse (both ends of each edge), and the inverter-driven ckc node rang under trap
+after each edge; the source and inverter alone, with no counter, took 31 points a period. Gear
+integration did not help, longer edges little. Fix: ckc as a B-source of time (its corners set no
+breakpoints) with one breakpoint at each edge's start from a PWL that drives nothing, no inverter,
+TMAX_COUNT 100 ps: count_low at tt 156,185 iterations against 354,070 (bench bandcnt).
+
+## bandcnt bench: edges with no breakpoint at all were stepped over (2026-12-21)
+Seen (a tanh-shaped B-source through the inverter, no breakpoint, by hand at tt): at a 100 ps
+maximum step ckc's 10-90 % rise read 131 ps for 16 ps edges, and at 300 ps the count came 2 short.
+Cause: nothing bounds the step at an edge that sets no breakpoint. Fix: one breakpoint at each
+edge's start, after which the step is at most a tenth of the maximum (ckc's rise then reads 24 ps).
+
+## bandcnt: a toggle flop without its qb inverter did not toggle (2026-12-21)
+Seen (12 devices a flop for bits 1 to 7, the master's input and the next bit's second clock phase
+taken from the slave's storage node s; 100 ns at ss, 5.01 GHz / 4, by hand): bit 1 never toggled,
+k1 crawled to mid-rail and back. Cause: the master's transmission gate then joined two nodes held
+only by weak keepers (s and m), which met mid-rail; the gate needs a driven input. Fix: none taken;
+the 14-device flop stays.

@@ -12,9 +12,10 @@
 * Timing, seen at ss (a 12 ns slice of the bench deck at 5.12 GHz / 4, run by hand): bit 0's
 * complement kb0 settles 240 ps after ckc falls and its master's mb 170 ps after ckc rises, inside
 * the 390 ps half period; ckcb falls 40 ps after ckc rises, before mb moves (no race through).
-* Bench bandcnt (signoff sim signoff/belfry.toml bandcnt --corner tt|ss|ff, commit e334d99):
-* count_error 0.516 (tt), 0.308 (ss), 0.900 (ff): every reading equal to the pulses in the window,
-* which holds ceil(f_DCO / 4 x 1.6 us) whole pulses; power while counting 0.070, 0.061, 0.082 mW.
+* Bench bandcnt (signoff sim signoff/belfry.toml bandcnt --corner tt|ss|ff, commit 7c09a82, ckc
+* from an ideal source with 20 ps edges): count_error 0.904 (tt), 0.916 (ss), 0.620 (ff): every
+* reading equal to the pulses in the window, which holds ceil(f_DCO / 4 x 1.6 us) whole pulses;
+* held readings at the rails and unchanged (hold_ok 1); power while counting 0.072, 0.060, 0.086 mW.
 * .ic: xb0.s=1 xb1.s=1 xb2.s=1 xb3.s=1 xb4.s=1 xb5.s=1 xb6.s=1 xb7.s=1
 * (the slave nodes high give k = 0 and set every latch for the operating point; any start count
 * serves, as the logic takes differences)

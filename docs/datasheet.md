@@ -59,7 +59,7 @@ Where the figures come from:
 | mmd | delay spread over ratio pairs (ps) | 4.24 | 10.96 | 3.58 | 1 (not met) |
 | mmd | power (mW) | 3.33 | 2.43 | 4.32 | 2.4 (not met at tt) |
 | mmd | input capacitance mmd / mmd_load (fF) | 9.14 / 9.13 | 8.44 / 8.32 | 9.70 / 9.81 | equal |
-| bandcnt | power while counting (mW) | 0.072 | 0.059 | 0.087 | 0.3 |
+| bandcnt | power while counting (mW; bench bandcnt with an ideal 20 ps ckc, commit 4464032) | 0.072 | 0.060 | 0.086 | 0.3 |
 | dtc | PSP instances | 22 | | | 22 |
 | dtc | LSB (ps) | 1.143 | 1.259 | 1.101 | about 1.2 |
 | dtc | INL over the loop's codes (ps) | 0.46 | 0.59 | 0.11 | <= 2 |

@@ -25,14 +25,16 @@
 * point (an .ic on Q1 charged the converter's couplings unevenly, 100 ns to settle).
 .subckt mmd vdd vss ip in p0 p1 p2 p3 cnt_en ckdiv ckc ibias
 * --- bias ---------------------------------------------------------------------------------------
-* diode: 50 uA at W/L 2u/0.5u; its gate sets the input buffer's tail (and mmd_load's)
-xmb ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u
-* holds the diode's gate against the clock fed back through the rhigh feeds
-xcdec ibias vss cap_cmim w=8u l=8u
+* ibias (50 uA from the bias block) ends in a 11 kOhm rhigh, about 0.55 V as the diode it replaced:
+* the buffer's tail is a resistor, so no mirror needs the current (a device less here and in
+* mmd_load)
+xrib ibias vss vss rhigh w=0.5u l=3.3u
 
 * --- input buffer (the only devices on ip/in) --------------------------------------------------
-* tail: 8 x the diode, 0.4 mA; with 1.25 kOhm loads about 0.5 V a side, fully switched
-xbt bt ibias vss vss sg13_lv_nmos w=16u l=0.5u
+* tail: a 2u x 3.3u rppd (about 0.5 kOhm) from the tail node, 0.4 mA at tt with the tail node at
+* 0.21 V (the mirror it replaced held the same): 1.25 kOhm loads over it keep the swing a ratio of
+* resistors times the tail node's voltage
+xbt bt vss vss rppd w=2u l=3.3u
 * pair: 4u switches fully on 0.4 V pp differential at about 5 fF a gate
 xbi1 bn ip bt vss sg13_lv_nmos w=4u l=0.13u
 xbi2 bp in bt vss sg13_lv_nmos w=4u l=0.13u
@@ -163,11 +165,14 @@ xrt vdd vss fo1 q4 q3 m4 f2 zr mmd_aoi wp=2.5u
 xop ckdiv zr vdd vdd sg13_lv_pmos w=2u l=0.13u
 xon ckdiv zr vss vss sg13_lv_nmos w=1u l=0.13u
 
-* --- ckc = NAND(fo1, cnt_en), for bandcnt ----------------------------------------------------
+* --- ckc = NAND(fo1, cnt_en) = o | NOT cnt_en, for bandcnt ---------------------------------------
+* three devices: with cnt_en high the NMOS passes o's low (0.2-0.3 V) and the PMOS on fo1 restores
+* the high; with cnt_en low the NMOS is off (its source o sits at or above 0.2 V) and the PMOS on
+* cnt_en holds ckc high at once, so no idle edge comes late when cnt_en falls (the 3-device NAND
+* without that PMOS gave one, docs/failures.md). 0.8u: ckc drives bandcnt's first flop only
 xkp1 ckc fo1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xkp2 ckc cnt_en vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xkn1 ckc fo1 kn vss sg13_lv_nmos w=0.8u l=0.13u
-xkn2 kn cnt_en vss vss sg13_lv_nmos w=0.8u l=0.13u
+xkn1 ckc cnt_en o vss sg13_lv_nmos w=0.8u l=0.13u
 .ends mmd
 
 * --- TSPC helpers: z <= NOT f(inputs) at ck's rising edge; stage 2's foot f is shared ----------

@@ -4,8 +4,8 @@
 * ibias takes the mmd's ibias node (the gate of its 50 uA diode) as a gate voltage: no diode here,
 * no current drawn from the pin. It burns the copied tail, 0.4 mA (0.48 mW at 1.2 V). 3 kit MOS.
 .subckt mmd_load vdd vss ip in ibias
-* tail: 8 x the mmd's 2u/0.5u diode, as in the mmd
-xbt bt ibias vss vss sg13_lv_nmos w=16u l=0.5u
+* tail: the rppd of the mmd's buffer
+xbt bt vss vss rppd w=2u l=3.3u
 * input pair and loads, as in the mmd
 xbi1 bn ip bt vss sg13_lv_nmos w=4u l=0.13u
 xbi2 bp in bt vss sg13_lv_nmos w=4u l=0.13u

@@ -21,8 +21,12 @@
 * 127 PSP instances (the loop deck's cost; budget 110, not met yet): buffer 3, diode 1, cell 1 28, converter 2 + fo1 2,
 * cells 2, 3, 4: 25, 25, 23 (cell 2's foot shared with the retiming flop), retiming flop 12 +
 * inverter 2, ckc 4.
-* No initial condition: the vref inputs make cell 1 asymmetric, so it starts from its operating
-* point (an .ic on Q1 charged the converter's couplings unevenly, 100 ns to settle).
+* No initial condition in cell 1: the vref inputs make it asymmetric, so it starts from its
+* operating point (an .ic on Q1 charged the converter's couplings unevenly, 100 ns to settle).
+* The converter's output o starts mid-rail: with a single NMOS it sits near 0.2 V in the operating
+* point, fo1 holds cell 2's flops in evaluation, and the operating point failed at tt for p = 8 and
+* 9 ("timestep too small"); o has no coupling to settle, so the .ic lets go within its 50 ps RC.
+* .ic: o=0.7
 .subckt mmd vdd vss ip in p0 p1 p2 p3 cnt_en ckdiv ckc ibias
 * --- bias ---------------------------------------------------------------------------------------
 * ibias (50 uA from the bias block) ends in a 11 kOhm rhigh, about 0.55 V as the diode it replaced:
@@ -115,22 +119,23 @@ xrv1 q1p vref vss rhigh w=0.5u l=15u
 xrv2 q1n vref vss rhigh w=0.5u l=15u
 xcv vref vss cap_cmim w=10u l=10u
 
-* --- CML to CMOS: o = NOT Q1 (pair, resistor load), fo1 = NOT o --------------------------------
-* Q1 is coupled onto the pair's gates, biased at vc (about 0.6 vdd), so that o falls to about 0.3 V
+* --- CML to CMOS: o = NOT Q1 (one NMOS, resistor load), fo1 = NOT o ------------------------------
+* Q1 is coupled onto the NMOS's gate, biased at vc (about 0.6 vdd), so that o falls to about 0.3 V
 * (a pair on Q1's own levels stops 0.6 V above vss; at the diode's 0.56 V the pair was too weak at
-* ss and fo1's edges moved by up to a period after cell 1's swallow). 18u x 18u cap_cmim (about 0.5 pF) and 0.2 MOhm rhigh: 100 ns,
-* ten divisions, so the offset that Q1's duty (11/23 to 13/26) leaves is averaged over them
+* ss and fo1's edges moved by up to a period after cell 1's swallow). 18u x 18u cap_cmim (about
+* 0.5 pF) and 0.2 MOhm rhigh: 100 ns, ten divisions, so the offset that Q1's duty (11/23 to 13/26)
+* leaves is averaged over them
 xccp q1p cgp cap_cmim w=18u l=18u
-xccn q1n cgn cap_cmim w=18u l=18u
 xrcp vc cgp vss rhigh w=0.5u l=75u
-xrcn vc cgn vss rhigh w=0.5u l=75u
-* tail a resistor (was 7 x the diode); pair 8u (low Vgs: o falls to the tail node, near 0.3 V at ss); o's load a 3 kOhm rppd (RC about 50 ps, settled within a
-* period: with 6 kOhm o fell 13 ps late after a swallow at ss): o swings from vdd to
-* near the tail node. No PMOS mirror: its diode node recovered slowly, and after cell 1's swallow
-* (Q1 low for two periods) o fell 31 ps late at ss (a ratio-dependent ckdiv delay)
-* tail: a 2u x 2.6u rppd (about 0.4 kOhm): o falls to 0.30 V at ss, 0.20 V at ff
+* one NMOS, no pair: its other half only carried the tail current while Q1 was low. Alone, it
+* conducts while cgp is high and is nearly off (gate vc - 0.2 V over a source near vss) while low:
+* o swings 0.19-1.14 V at tt, 0.26-1.05 V at ss, 0.18-1.21 V at ff (short decks, N = 23, run by
+* hand), and the converter draws about half the pair's current. 8u at low Vgs: o falls to the
+* tail node; o's load a 3 kOhm rppd (RC about 50 ps, settled within a period: with 6 kOhm o fell
+* 13 ps late after a swallow at ss). No PMOS mirror: its diode node recovered slowly, and after
+* cell 1's swallow (Q1 low for two periods) o fell 31 ps late at ss (a ratio-dependent ckdiv delay)
+* tail: a 2u x 2.6u rppd (about 0.4 kOhm)
 xct ct vss vss rppd w=2u l=2.6u
-xca vdd cgn ct vss sg13_lv_nmos w=8u l=0.13u
 xcb o cgp ct vss sg13_lv_nmos w=8u l=0.13u
 xrco vdd o vss rppd w=1u l=10.5u
 * inverter: drives cell 2's clock and the ckc gate (about 20 fF)

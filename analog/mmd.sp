@@ -26,7 +26,7 @@
 * The converter's output o starts mid-rail: with a single NMOS it sits near 0.2 V in the operating
 * point, fo1 holds cell 2's flops in evaluation, and the operating point failed at tt for p = 8 and
 * 9 ("timestep too small"); o has no coupling to settle, so the .ic lets go within its 50 ps RC.
-* .ic: o=0.7
+* .ic: fo1=0
 .subckt mmd vdd vss ip in p0 p1 p2 p3 cnt_en ckdiv ckc ibias
 * --- bias ---------------------------------------------------------------------------------------
 * ibias (50 uA from the bias block) ends in a 11 kOhm rhigh, about 0.55 V as the diode it replaced:
@@ -53,8 +53,8 @@ xrgn vb gn vss rhigh w=0.5u l=8u
 * vb about 0.75 vdd from an rhigh divider (a ratio): the clock pairs' gate bias, leaving about
 * 0.2 V on the tails at the clock's crossing; vc below it, the converter's gate bias
 xrv3 vdd vb vss rhigh w=0.5u l=2.1u
-xrv4 vb vc vss rhigh w=0.5u l=1.2u
-xrv5 vc vss vss rhigh w=0.5u l=5.3u
+xrv4 vb vc vss rhigh w=0.5u l=2.1u
+xrv5 vc vss vss rhigh w=0.5u l=4.4u
 xcvc vc vss cap_cmim w=8u l=8u
 xcvb vb vss cap_cmim w=8u l=8u
 
@@ -119,28 +119,18 @@ xrv1 q1p vref vss rhigh w=0.5u l=15u
 xrv2 q1n vref vss rhigh w=0.5u l=15u
 xcv vref vss cap_cmim w=10u l=10u
 
-* --- CML to CMOS: o = NOT Q1 (one NMOS, resistor load), fo1 = NOT o ------------------------------
-* Q1 is coupled onto the NMOS's gate, biased at vc (about 0.6 vdd), so that o falls to about 0.3 V
-* (a pair on Q1's own levels stops 0.6 V above vss; at the diode's 0.56 V the pair was too weak at
-* ss and fo1's edges moved by up to a period after cell 1's swallow). 18u x 18u cap_cmim (about
+* --- CML to CMOS: fo1 = NOT Q1n, one inverter on Q1's other side, AC-coupled ----------------------
+* q1n is coupled onto the inverter's input, biased at vc = 0.51 vdd, the inverter's switching point
+* (0.611 V at tt, 0.575 at ss, 0.648 at ff: 0.509, 0.504, 0.514 vdd; a dc sweep, run by hand), so
+* Q1's swing (0.36 V pp at ss, 0.7 at ff) switches it fully either way. 18u x 18u cap_cmim (about
 * 0.5 pF) and 0.2 MOhm rhigh: 100 ns, ten divisions, so the offset that Q1's duty (11/23 to 13/26)
-* leaves is averaged over them
-xccp q1p cgp cap_cmim w=18u l=18u
-xrcp vc cgp vss rhigh w=0.5u l=75u
-* one NMOS, no pair: its other half only carried the tail current while Q1 was low. Alone, it
-* conducts while cgp is high and is nearly off (gate vc - 0.2 V over a source near vss) while low:
-* o swings 0.19-1.14 V at tt, 0.26-1.05 V at ss, 0.18-1.21 V at ff (short decks, N = 23, run by
-* hand), and the converter draws about half the pair's current. 8u at low Vgs: o falls to the
-* tail node; o's load a 3 kOhm rppd (RC about 50 ps, settled within a period: with 6 kOhm o fell
-* 13 ps late after a swallow at ss). No PMOS mirror: its diode node recovered slowly, and after
-* cell 1's swallow (Q1 low for two periods) o fell 31 ps late at ss (a ratio-dependent ckdiv delay)
-* tail: a 2u x 2.6u rppd (about 0.4 kOhm)
-xct ct vss vss rppd w=2u l=2.6u
-xcb o cgp ct vss sg13_lv_nmos w=8u l=0.13u
-xrco vdd o vss rppd w=1u l=10.5u
-* inverter: drives cell 2's clock and the ckc gate (about 20 fF)
-xfp fo1 o vdd vdd sg13_lv_pmos w=4u l=0.13u
-xfn fo1 o vss vss sg13_lv_nmos w=2u l=0.13u
+* leaves is averaged over them. (Was an NMOS with a resistor load and tail, then the inverter: one
+* device and two resistors more, and the NMOS's current.)
+xccn q1n cgn cap_cmim w=18u l=18u
+xrcn vc cgn vss rhigh w=0.5u l=75u
+* inverter 4u/2u: drives cell 2's clock and the ckc gate (about 20 fF)
+xfp fo1 cgn vdd vdd sg13_lv_pmos w=4u l=0.13u
+xfn fo1 cgn vss vss sg13_lv_nmos w=2u l=0.13u
 * --- cells 2-4, TSPC ------------------------------------------------------------------------
 * cell 2 on fo1 (1.3 GHz): Q2 <= NOR(Q2, M2 & p1), Mb2 <= NAND(Q2, M3)
 xc2q vdd vss fo1 q2 m2 p1 f2 q2 mmd_aoi
@@ -177,7 +167,7 @@ xon ckdiv zr vss vss sg13_lv_nmos w=1u l=0.13u
 * without that PMOS gave one, docs/failures.md). 0.8u: ckc drives bandcnt's first flop only
 xkp1 ckc fo1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xkp2 ckc cnt_en vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xkn1 ckc cnt_en o vss sg13_lv_nmos w=0.8u l=0.13u
+xkn1 ckc cnt_en f2 vss sg13_lv_nmos w=0.8u l=0.13u
 .ends mmd
 
 * --- TSPC helpers: z <= NOT f(inputs) at ck's rising edge; stage 2's foot f is shared ----------

@@ -1,7 +1,7 @@
 * mmd: multi-modulus divider, N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 (the loop uses 23..26).
 *
 * I (ip/in: the quad's CML buffer, about 0.8-1.0 V pp differential, common mode vdd - 0.27 V) drives
-* a 3-device CML buffer (pair and tail, rppd loads: the only devices on ip/in; analog/mmd_load.sp
+* a 2-device CML buffer (pair, rppd tail and loads: the only devices on ip/in; analog/mmd_load.sp
 * copies it for Q). The buffer's output is coupled through cap_cmim onto the clock pairs of cell 1,
 * biased at vb (0.75 vdd), so that two-level CML fits in 1.14 V.
 * Vaucher chain of four divide-by-2/3 cells, each  Q <= NOR(Q, M & p),  Mb <= NAND(Q, modin),
@@ -11,25 +11,25 @@
 *           edges (S holds Q1 low one period more, once a division; cell 1's modout is not
 *           needed). The NOR inputs are single-ended against vref, the common mode of Q1; M2
 *           enters as Mb2 straight from cell 2 (CMOS levels); p0 gates the vref branch.
-*   CML to CMOS: NMOS pair on Q1 (AC-coupled) with a resistor load and an inverter: fo1.
+*   CML to CMOS: one inverter on Q1n, AC-coupled and biased at its switching point: fo1 = Q1.
 *   cells 2-4  TSPC flops (9-device true single-phase flop, ratioless: every node is driven by a
 *           complementary network or held, so levels do not depend on W/L ratios), the logic in the
 *           first stage; the two flops of a cell share the foot of their second stage.
 * ckdiv: zr <= NOT(Q4 | Q3 & M4) on fo1's rising edge (stage 2's foot shared with cell 2), ckdiv =
 * NOT zr: high for 12 periods of I; rising edge = I edge -> cell 1 -> fo1 -> retiming flop -> inverter.
 * ckc = NAND(fo1, cnt_en): idles high while cnt_en is low; cell 1's cycles (f_DCO/4 at N = 24).
-* 127 PSP instances (the loop deck's cost; budget 110, not met yet): buffer 3, diode 1, cell 1 28, converter 2 + fo1 2,
-* cells 2, 3, 4: 25, 25, 23 (cell 2's foot shared with the retiming flop), retiming flop 12 +
-* inverter 2, ckc 4.
+* 122 PSP instances (the loop deck's cost; budget 110, not met): buffer 2, cell 1 28, converter 2,
+* cells 2, 3, 4: 25, 25, 23 (cell 2's foot shared with the retiming flop and the ckc gate),
+* retiming flop 12 + inverter 2, ckc 3; and 24 rppd/rhigh resistors (about 0.15 of a MOS each).
 * No initial condition in cell 1: the vref inputs make it asymmetric, so it starts from its
 * operating point (an .ic on Q1 charged the converter's couplings unevenly, 100 ns to settle).
-* The converter's output o starts mid-rail: with a single NMOS it sits near 0.2 V in the operating
-* point, fo1 holds cell 2's flops in evaluation, and the operating point failed at tt for p = 8 and
-* 9 ("timestep too small"); o has no coupling to settle, so the .ic lets go within its 50 ps RC.
+* fo1 starts low: with the inverter's input at its switching point in the operating point, the
+* operating point failed ("timestep too small") at tt, ss and ff; fo1 is no coupled node, so the
+* .ic lets go at once. (A single-NMOS converter failed likewise for p = 8 and 9 at tt.)
 * .ic: fo1=0
 .subckt mmd vdd vss ip in p0 p1 p2 p3 cnt_en ckdiv ckc ibias
 * --- bias ---------------------------------------------------------------------------------------
-* ibias (50 uA from the bias block) ends in a 11 kOhm rhigh, about 0.55 V as the diode it replaced:
+* ibias (50 uA from the bias block) ends in an 11 kOhm rhigh, about 0.55 V as the diode it replaced:
 * the buffer's tail is a resistor, so no mirror needs the current (a device less here and in
 * mmd_load)
 xrib ibias vss vss rhigh w=0.5u l=3.3u
@@ -51,7 +51,7 @@ xcgn bn gn cap_cmim w=8u l=8u
 xrgp vb gp vss rhigh w=0.5u l=8u
 xrgn vb gn vss rhigh w=0.5u l=8u
 * vb about 0.75 vdd from an rhigh divider (a ratio): the clock pairs' gate bias, leaving about
-* 0.2 V on the tails at the clock's crossing; vc below it, the converter's gate bias
+* 0.2 V on the tails at the clock's crossing; vc = 0.51 vdd below it, the converter's input bias
 xrv3 vdd vb vss rhigh w=0.5u l=2.1u
 xrv4 vb vc vss rhigh w=0.5u l=2.1u
 xrv5 vc vss vss rhigh w=0.5u l=4.4u
@@ -128,14 +128,16 @@ xcv vref vss cap_cmim w=10u l=10u
 * device and two resistors more, and the NMOS's current.)
 xccn q1n cgn cap_cmim w=18u l=18u
 xrcn vc cgn vss rhigh w=0.5u l=75u
-* inverter 4u/2u: drives cell 2's clock and the ckc gate (about 20 fF)
-xfp fo1 cgn vdd vdd sg13_lv_pmos w=4u l=0.13u
-xfn fo1 cgn vss vss sg13_lv_nmos w=2u l=0.13u
+* inverter 8u/4u: drives cell 2's clock, feet and the ckc gate (about 20 fF) from a gate swing of only
+* +-0.18 V about its switching point at ss; at 4u/2u its slow edges at ss delayed cells 2-4, and the
+* retiming flop read the glitch of Q3 & M4 at N = 25 (a division split 17 + 8)
+xfp fo1 cgn vdd vdd sg13_lv_pmos w=8u l=0.13u
+xfn fo1 cgn vss vss sg13_lv_nmos w=4u l=0.13u
 * --- cells 2-4, TSPC ------------------------------------------------------------------------
 * cell 2 on fo1 (1.3 GHz): Q2 <= NOR(Q2, M2 & p1), Mb2 <= NAND(Q2, M3)
 xc2q vdd vss fo1 q2 m2 p1 f2 q2 mmd_aoi
 xc2m vdd vss fo1 q2 m3 f2 mb2 mmd_nand
-* the foot is shared by cell 2's two flops and the retiming flop (all on fo1): 2u for three
+* the foot is shared by cell 2's two flops, the retiming flop (all on fo1) and the ckc gate: 2u
 xc2f f2 fo1 vss vss sg13_lv_nmos w=2u l=0.13u
 xc2i vdd vss mb2 m2 mmd_inv
 * cell 3 on Q2: Q3 <= NOR(Q3, M3 & p2), Mb3 <= NAND(Q3, M4)
@@ -160,11 +162,13 @@ xrt vdd vss fo1 q4 q3 m4 f2 zr mmd_aoi wp=2.5u
 xop ckdiv zr vdd vdd sg13_lv_pmos w=2u l=0.13u
 xon ckdiv zr vss vss sg13_lv_nmos w=1u l=0.13u
 
-* --- ckc = NAND(fo1, cnt_en) = o | NOT cnt_en, for bandcnt ---------------------------------------
-* three devices: with cnt_en high the NMOS passes o's low (0.2-0.3 V) and the PMOS on fo1 restores
-* the high; with cnt_en low the NMOS is off (its source o sits at or above 0.2 V) and the PMOS on
-* cnt_en holds ckc high at once, so no idle edge comes late when cnt_en falls (the 3-device NAND
-* without that PMOS gave one, docs/failures.md). 0.8u: ckc drives bandcnt's first flop only
+* --- ckc = NAND(fo1, cnt_en), for bandcnt -----------------------------------------------------
+* three devices: its pull-down is cell 2's clocked foot f2 (on while fo1 is high) under one NMOS on
+* cnt_en, and the PMOS on fo1 pulls ckc up while fo1 is low; with cnt_en low the NMOS is off and
+* the PMOS on cnt_en holds ckc high at once, so no idle edge comes late when cnt_en falls (the
+* 3-device NAND without that PMOS gave one, docs/failures.md). While cnt_en is high ckc charges f2
+* to about 0.9 V each low half of fo1, which the foot takes back as fo1 rises (band search only;
+* the loop holds cnt_en low). 0.8u: ckc drives bandcnt's first flop only
 xkp1 ckc fo1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xkp2 ckc cnt_en vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xkn1 ckc cnt_en f2 vss sg13_lv_nmos w=0.8u l=0.13u

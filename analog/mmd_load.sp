@@ -1,8 +1,8 @@
 * mmd_load: the dummy load on Q, an exact copy of the mmd's input buffer (analog/mmd.sp), so that
-* I and Q see the same load: pair, tail and rppd loads, and the buffer's own load, the two
+* I and Q see the same load: pair, rppd tail and rppd loads, and the buffer's own load, the two
 * cap_cmim couplings onto cell 1's clock pairs, here as one cap_cmim a side.
-* ibias takes the mmd's ibias node (the gate of its 50 uA diode) as a gate voltage: no diode here,
-* no current drawn from the pin. It burns the copied tail, 0.4 mA (0.48 mW at 1.2 V). 3 kit MOS.
+* ibias is not used (the tail is a resistor, as in the mmd); the port stays for the deck's wiring.
+* It burns the copied tail, about 0.4 mA at tt (0.59 mW at 1.2 V). 2 kit MOS.
 .subckt mmd_load vdd vss ip in ibias
 * tail: the rppd of the mmd's buffer
 xbt bt vss vss rppd w=2u l=3.3u

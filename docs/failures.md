@@ -417,3 +417,18 @@ Seen (clean-clone CI run of 78f54ae): the sign-off started the loop decks 13 to 
 and the tt deck reached 1.98 of 2.2 us in 90 min; CI took 114 min. Cause: 237 PSP instances against
 220 (the mmd's 127) and the benches before the loop in the rows' order. Fix so far: the bench's
 minutes 75, so CI ends in time; the loop's rows pending until the deck is within its budget.
+
+## mmd: the operating point failed once the converter lost its pair (2026-12-21)
+Cause: with one NMOS (then one inverter) on Q1's coupling in place of the pair, o (then fo1's
+input) sat at a level that held cell 2's TSPC flops in evaluation; the transient operating point
+stopped with "timestep too small" (single NMOS: tt with p = 8 and 9; inverter: tt, ss and ff).
+Fix: `* .ic: fo1=0` in analog/mmd.sp (the inverter's output, no coupled node, so it lets go at
+once). Short decks at each corner with p = 7, 8, 9, 10, run by hand.
+
+## mmd: a division split 17 + 8 at ss with the inverter converter (2026-12-21)
+Seen (`signoff sim signoff/belfry.toml mmd --corner ss`, commit of the 4u/2u inverter): 24 of 72
+divisions wrong, every N = 25 came out as 16.97 + 8.07 periods, ckc counted 4; tt was right with
+a delay spread of 1.26 ps. Cause: the inverter's input swings only +-0.18 V about its switching
+point at ss, so a 4u/2u inverter gave slow fo1 edges; cells 2-4 answered later and the retiming
+flop read the glitch of Q3 & M4 at cell 4's swallow edge. A wider retiming first stage (wp 4u) did
+not help. Fix: inverter 8u/4u (N = 23, 24, 25, 26 right in short decks at ss and ff).

@@ -21,6 +21,10 @@
 * 122 PSP instances (the loop deck's cost; budget 110, not met): buffer 2, cell 1 28, converter 2,
 * cells 2, 3, 4: 25, 25, 23 (cell 2's foot shared with the retiming flop and the ckc gate),
 * retiming flop 12 + inverter 2, ckc 3; and 24 rppd/rhigh resistors (about 0.15 of a MOS each).
+* Bench mmd (`signoff sim signoff/belfry.toml mmd --corner tt|ss|ff`, commit bbebe7c): ratio_errors
+* 0, 0, 0 of 72; delay_spread_ps 0.95, 9.60, 1.32; power 2.82, 2.02, 3.77 mW; ckdiv high 12.05 to
+* 12.08 periods (duty 46.3-52.5 %); cin 9.29, 8.32, 10.39 fF (mmd_load 9.29, 8.21, 10.51); ckc 12
+* counts, no idle edge.
 * No initial condition in cell 1: the vref inputs make it asymmetric, so it starts from its
 * operating point (an .ic on Q1 charged the converter's couplings unevenly, 100 ns to settle).
 * fo1 starts low: with the inverter's input at its switching point in the operating point, the
@@ -121,7 +125,7 @@ xcv vref vss cap_cmim w=10u l=10u
 
 * --- CML to CMOS: fo1 = NOT Q1n, one inverter on Q1's other side, AC-coupled ----------------------
 * q1n is coupled onto the inverter's input, biased at vc = 0.51 vdd, the inverter's switching point
-* (0.611 V at tt, 0.575 at ss, 0.648 at ff: 0.509, 0.504, 0.514 vdd; a dc sweep, run by hand), so
+* (0.611 V at tt, 0.575 at ss, 0.648 at ff: 0.509, 0.504, 0.514 vdd; a dc sweep of the 2:1 inverter, run by hand), so
 * Q1's swing (0.36 V pp at ss, 0.7 at ff) switches it fully either way. 18u x 18u cap_cmim (about
 * 0.5 pF) and 0.2 MOhm rhigh: 100 ns, ten divisions, so the offset that Q1's duty (11/23 to 13/26)
 * leaves is averaged over them. (Was an NMOS with a resistor load and tail, then the inverter: one
@@ -167,7 +171,7 @@ xon ckdiv zr vss vss sg13_lv_nmos w=1u l=0.13u
 * cnt_en, and the PMOS on fo1 pulls ckc up while fo1 is low; with cnt_en low the NMOS is off and
 * the PMOS on cnt_en holds ckc high at once, so no idle edge comes late when cnt_en falls (the
 * 3-device NAND without that PMOS gave one, docs/failures.md). While cnt_en is high ckc charges f2
-* to about 0.9 V each low half of fo1, which the foot takes back as fo1 rises (band search only;
+* to 0.8-0.95 V each low half of fo1, which the foot takes back as fo1 rises (band search only;
 * the loop holds cnt_en low). 0.8u: ckc drives bandcnt's first flop only
 xkp1 ckc fo1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xkp2 ckc cnt_en vdd vdd sg13_lv_pmos w=0.8u l=0.13u

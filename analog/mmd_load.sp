@@ -13,7 +13,9 @@ xrb1 vdd bp vss rppd w=1u l=4.2u
 xrb2 vdd bn vss rppd w=1u l=4.2u
 * the buffer's load in the mmd, 96 fF of coupling in series with the gates of four 4u clock devices
 * a side: 4.2u x 4.2u cap_cmim, set so that the input capacitance equals the mmd's (by the
-* buffer's Miller gain): at tt 3.2u gave 9.54 fF against the mmd's 9.11, 3.8u 9.30, 4.4u 9.00
+* buffer's Miller gain): at tt 3.2u gave 9.54 fF against the mmd's 9.11, 3.8u 9.30, 4.4u 9.00 (the
+* mirror tail); with the resistor tails 9.29 against 9.29 at tt, 8.21 against 8.32 at ss,
+* 10.51 against 10.39 at ff (bench mmd)
 xcp bp vss cap_cmim w=4.2u l=4.2u
 xcn bn vss cap_cmim w=4.2u l=4.2u
 .ends mmd_load

@@ -432,3 +432,23 @@ a delay spread of 1.26 ps. Cause: the inverter's input swings only +-0.18 V abou
 point at ss, so a 4u/2u inverter gave slow fo1 edges; cells 2-4 answered later and the retiming
 flop read the glitch of Q3 & M4 at cell 4's swallow edge. A wider retiming first stage (wp 4u) did
 not help. Fix: inverter 8u/4u (N = 23, 24, 25, 26 right in short decks at ss and ff).
+
+## mmd: a resistor tail and a single-NMOS converter moved ckdiv's delay spread (2026-12-21)
+Seen (bench mmd): the buffer's resistor tail drew 3.36 mW at tt against 3.33 with the mirror (the
+tail node follows the larger input); a single NMOS in place of the converter's pair gave
+delay_spread_ps 4.81, 10.30, 4.45 at tt, ss, ff against 4.2, 11.0, 3.6 with the pair. Fix: the
+converter as one AC-coupled inverter at its switching point, no NMOS stage before it: 0.95, 9.60,
+1.32 ps and 2.82 mW at tt (commit bbebe7c). In a 160 ns short deck at ff with N = 24 held, ckdiv's
+delay moved +1.7 ps while the coupling settled, against -5.4 ps with the pair (run by hand).
+
+## mmd: 122 kit MOS, not 110 (2026-12-21, open)
+Cut from 127 with every row kept at tt, ss and ff (bench mmd, commit bbebe7c): the buffer's mirror
+tail and the bias diode (an rppd tail; ibias ends in an rhigh), the converter's pair, its resistors
+and the separate inverter (one AC-coupled inverter), one device of the ckc gate (its pull-down
+through cell 2's clocked foot); mmd_load 3 -> 2. Twelve more were not found. A behavioural model
+of the chain (Python, run by hand over 23..26 and 16..31 with p changed at 0 and at 7.8 periods)
+found no retiming input of one or two signals (Q2..Q4, M2..M4, Mb2..Mb4 and the flops' first-stage
+nodes) that keeps ckdiv high a fixed 11-12 periods, and none that gives ckdiv without the output
+inverter; M2's rise is the only once-a-division edge of cell 2, 12 periods after ckdiv, where
+cells 1 and 2 read p0 and p1, so it cannot be ckdiv's edge. Next: a cell 1 of fewer than four CML
+latches, or cells 3-4 on fewer than four 9-device flops; listed in signoff/pending (loop_cost).

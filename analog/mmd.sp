@@ -29,11 +29,14 @@
 * operating point (an .ic on Q1 charged the converter's couplings unevenly, 100 ns to settle).
 * fo1 starts low: with the inverter's input at its switching point in the operating point, the
 * operating point failed ("timestep too small") at tt, ss and ff; fo1 is no coupled node, so the
-* .ic lets go at once. (A single-NMOS converter failed likewise for p = 8 and 9 at tt.)
+* .ic lets go at once; with it the operating point converges at tt, ss and ff with p = 0 and 8, for
+* the bench's sine input and for equal dc levels on ip and in (short decks, run by hand). (A
+* single-NMOS converter failed likewise for p = 8 and 9 at tt.)
 * .ic: fo1=0
 .subckt mmd vdd vss ip in p0 p1 p2 p3 cnt_en ckdiv ckc ibias
 * --- bias ---------------------------------------------------------------------------------------
-* ibias (50 uA from the bias block) ends in an 11 kOhm rhigh, about 0.55 V as the diode it replaced:
+* ibias (50 uA from the bias block) ends in an 11 kOhm rhigh: 0.55, 0.60, 0.48 V at tt, ss, ff
+* (the diode it replaced held 0.56, 0.62, 0.51; operating points run by hand):
 * the buffer's tail is a resistor, so no mirror needs the current (a device less here and in
 * mmd_load)
 xrib ibias vss vss rhigh w=0.5u l=3.3u

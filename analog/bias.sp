@@ -2,7 +2,8 @@
 * I0 = dVBE/R1 + VBE/R2 = 10 uA a core branch, PTAT-heavy so that it rises about +0.1 %/K: that
 * cancels most of the rppd sheet spread at the corners (ss: +10 % R at 85 C, ff: -10 % R at -40 C).
 * The OTA holds va = vb; pg sets every PMOS of the core and of the outputs, which source into each
-* block's NMOS diode: ibias_dco 100 uA, ibias_quad 100 uA, ibias_mmd 50 uA, ibias_dtc 20 uA.
+* block's NMOS diode (the mmd's ends in an 11 kOhm rhigh at 0.48-0.60 V): ibias_dco 100 uA,
+* ibias_quad 100 uA, ibias_mmd 50 uA, ibias_dtc 20 uA.
 * en high enables; en low pulls pg to vdd (every current zero) and takes the start-up's supply away.
 .subckt bias vdd vss en ibias_dco ibias_quad ibias_mmd ibias_dtc
 * disable: en low pulls pg to vdd; 1u/0.13u overpowers the OTA's output at once

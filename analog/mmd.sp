@@ -1,7 +1,7 @@
 * mmd: multi-modulus divider, N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 (the loop uses 23..26).
 *
 * I (ip/in: the quad's CML buffer, about 0.8-1.0 V pp differential, common mode vdd - 0.27 V) drives
-* a 3-device CML buffer (pair and tail, rppd loads: the only devices on ip/in; analog/mmd_load.sp
+* a 2-device CML buffer (pair, rppd tail and loads: the only devices on ip/in; analog/mmd_load.sp
 * copies it for Q). The buffer's output is coupled through cap_cmim onto the clock pairs of cell 1,
 * biased at vb (0.75 vdd), so that two-level CML fits in 1.14 V.
 * Vaucher chain of four divide-by-2/3 cells, each  Q <= NOR(Q, M & p),  Mb <= NAND(Q, modin),
@@ -11,28 +11,41 @@
 *           edges (S holds Q1 low one period more, once a division; cell 1's modout is not
 *           needed). The NOR inputs are single-ended against vref, the common mode of Q1; M2
 *           enters as Mb2 straight from cell 2 (CMOS levels); p0 gates the vref branch.
-*   CML to CMOS: NMOS pair on Q1 (AC-coupled) with a resistor load and an inverter: fo1.
+*   CML to CMOS: one inverter on Q1n, AC-coupled and biased at its switching point: fo1 = Q1.
 *   cells 2-4  TSPC flops (9-device true single-phase flop, ratioless: every node is driven by a
 *           complementary network or held, so levels do not depend on W/L ratios), the logic in the
 *           first stage; the two flops of a cell share the foot of their second stage.
 * ckdiv: zr <= NOT(Q4 | Q3 & M4) on fo1's rising edge (stage 2's foot shared with cell 2), ckdiv =
 * NOT zr: high for 12 periods of I; rising edge = I edge -> cell 1 -> fo1 -> retiming flop -> inverter.
 * ckc = NAND(fo1, cnt_en): idles high while cnt_en is low; cell 1's cycles (f_DCO/4 at N = 24).
-* 127 PSP instances (the loop deck's cost; budget 110, not met yet): buffer 3, diode 1, cell 1 28, converter 2 + fo1 2,
-* cells 2, 3, 4: 25, 25, 23 (cell 2's foot shared with the retiming flop), retiming flop 12 +
-* inverter 2, ckc 4.
-* No initial condition: the vref inputs make cell 1 asymmetric, so it starts from its operating
-* point (an .ic on Q1 charged the converter's couplings unevenly, 100 ns to settle).
+* 122 PSP instances (the loop deck's cost; budget 110, not met): buffer 2, cell 1 28, converter 2,
+* cells 2, 3, 4: 25, 25, 23 (cell 2's foot shared with the retiming flop and the ckc gate),
+* retiming flop 12 + inverter 2, ckc 3; and 24 rppd/rhigh resistors (about 0.15 of a MOS each).
+* Bench mmd (`signoff sim signoff/belfry.toml mmd --corner tt|ss|ff`, commit bbebe7c): ratio_errors
+* 0, 0, 0 of 72; delay_spread_ps 0.95, 9.60, 1.32; power 2.82, 2.02, 3.77 mW; ckdiv high 12.05 to
+* 12.08 periods (duty 46.3-52.5 %); cin 9.29, 8.32, 10.39 fF (mmd_load 9.29, 8.21, 10.51); ckc 12
+* counts, no idle edge.
+* No initial condition in cell 1: the vref inputs make it asymmetric, so it starts from its
+* operating point (an .ic on Q1 charged the converter's couplings unevenly, 100 ns to settle).
+* fo1 starts low: with the inverter's input at its switching point in the operating point, the
+* operating point failed ("timestep too small") at tt, ss and ff; fo1 is no coupled node, so the
+* .ic lets go at once; with it the operating point converges at tt, ss and ff with p = 0 and 8, for
+* the bench's sine input and for equal dc levels on ip and in (short decks, run by hand). (A
+* single-NMOS converter failed likewise for p = 8 and 9 at tt.)
+* .ic: fo1=0
 .subckt mmd vdd vss ip in p0 p1 p2 p3 cnt_en ckdiv ckc ibias
 * --- bias ---------------------------------------------------------------------------------------
-* diode: 50 uA at W/L 2u/0.5u; its gate sets the input buffer's tail (and mmd_load's)
-xmb ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u
-* holds the diode's gate against the clock fed back through the rhigh feeds
-xcdec ibias vss cap_cmim w=8u l=8u
+* ibias (50 uA from the bias block) ends in an 11 kOhm rhigh: 0.55, 0.60, 0.48 V at tt, ss, ff
+* (the diode it replaced held 0.56, 0.62, 0.51; operating points run by hand):
+* the buffer's tail is a resistor, so no mirror needs the current (a device less here and in
+* mmd_load)
+xrib ibias vss vss rhigh w=0.5u l=3.3u
 
 * --- input buffer (the only devices on ip/in) --------------------------------------------------
-* tail: 8 x the diode, 0.4 mA; with 1.25 kOhm loads about 0.5 V a side, fully switched
-xbt bt ibias vss vss sg13_lv_nmos w=16u l=0.5u
+* tail: a 2u x 3.3u rppd (about 0.5 kOhm) from the tail node, 0.4 mA at tt with the tail node at
+* 0.21 V (the mirror it replaced held the same): 1.25 kOhm loads over it keep the swing a ratio of
+* resistors times the tail node's voltage
+xbt bt vss vss rppd w=2u l=3.3u
 * pair: 4u switches fully on 0.4 V pp differential at about 5 fF a gate
 xbi1 bn ip bt vss sg13_lv_nmos w=4u l=0.13u
 xbi2 bp in bt vss sg13_lv_nmos w=4u l=0.13u
@@ -45,10 +58,10 @@ xcgn bn gn cap_cmim w=8u l=8u
 xrgp vb gp vss rhigh w=0.5u l=8u
 xrgn vb gn vss rhigh w=0.5u l=8u
 * vb about 0.75 vdd from an rhigh divider (a ratio): the clock pairs' gate bias, leaving about
-* 0.2 V on the tails at the clock's crossing; vc below it, the converter's gate bias
+* 0.2 V on the tails at the clock's crossing; vc = 0.51 vdd below it, the converter's input bias
 xrv3 vdd vb vss rhigh w=0.5u l=2.1u
-xrv4 vb vc vss rhigh w=0.5u l=1.2u
-xrv5 vc vss vss rhigh w=0.5u l=5.3u
+xrv4 vb vc vss rhigh w=0.5u l=2.1u
+xrv5 vc vss vss rhigh w=0.5u l=4.4u
 xcvc vc vss cap_cmim w=8u l=8u
 xcvb vb vss cap_cmim w=8u l=8u
 
@@ -113,32 +126,25 @@ xrv1 q1p vref vss rhigh w=0.5u l=15u
 xrv2 q1n vref vss rhigh w=0.5u l=15u
 xcv vref vss cap_cmim w=10u l=10u
 
-* --- CML to CMOS: o = NOT Q1 (pair, resistor load), fo1 = NOT o --------------------------------
-* Q1 is coupled onto the pair's gates, biased at vc (about 0.6 vdd), so that o falls to about 0.3 V
-* (a pair on Q1's own levels stops 0.6 V above vss; at the diode's 0.56 V the pair was too weak at
-* ss and fo1's edges moved by up to a period after cell 1's swallow). 18u x 18u cap_cmim (about 0.5 pF) and 0.2 MOhm rhigh: 100 ns,
-* ten divisions, so the offset that Q1's duty (11/23 to 13/26) leaves is averaged over them
-xccp q1p cgp cap_cmim w=18u l=18u
+* --- CML to CMOS: fo1 = NOT Q1n, one inverter on Q1's other side, AC-coupled ----------------------
+* q1n is coupled onto the inverter's input, biased at vc = 0.51 vdd, the inverter's switching point
+* (0.611 V at tt, 0.575 at ss, 0.648 at ff: 0.509, 0.504, 0.514 vdd; a dc sweep of the 2:1 inverter, run by hand), so
+* Q1's swing (0.36 V pp at ss, 0.7 at ff) switches it fully either way. 18u x 18u cap_cmim (about
+* 0.5 pF) and 0.2 MOhm rhigh: 100 ns, ten divisions, so the offset that Q1's duty (11/23 to 13/26)
+* leaves is averaged over them. (Was an NMOS with a resistor load and tail, then the inverter: one
+* device and two resistors more, and the NMOS's current.)
 xccn q1n cgn cap_cmim w=18u l=18u
-xrcp vc cgp vss rhigh w=0.5u l=75u
 xrcn vc cgn vss rhigh w=0.5u l=75u
-* tail a resistor (was 7 x the diode); pair 8u (low Vgs: o falls to the tail node, near 0.3 V at ss); o's load a 3 kOhm rppd (RC about 50 ps, settled within a
-* period: with 6 kOhm o fell 13 ps late after a swallow at ss): o swings from vdd to
-* near the tail node. No PMOS mirror: its diode node recovered slowly, and after cell 1's swallow
-* (Q1 low for two periods) o fell 31 ps late at ss (a ratio-dependent ckdiv delay)
-* tail: a 2u x 2.6u rppd (about 0.4 kOhm): o falls to 0.30 V at ss, 0.20 V at ff
-xct ct vss vss rppd w=2u l=2.6u
-xca vdd cgn ct vss sg13_lv_nmos w=8u l=0.13u
-xcb o cgp ct vss sg13_lv_nmos w=8u l=0.13u
-xrco vdd o vss rppd w=1u l=10.5u
-* inverter: drives cell 2's clock and the ckc gate (about 20 fF)
-xfp fo1 o vdd vdd sg13_lv_pmos w=4u l=0.13u
-xfn fo1 o vss vss sg13_lv_nmos w=2u l=0.13u
+* inverter 8u/4u: drives cell 2's clock, feet and the ckc gate (about 20 fF) from a gate swing of only
+* +-0.18 V about its switching point at ss; at 4u/2u its slow edges at ss delayed cells 2-4, and the
+* retiming flop read the glitch of Q3 & M4 at N = 25 (a division split 17 + 8)
+xfp fo1 cgn vdd vdd sg13_lv_pmos w=8u l=0.13u
+xfn fo1 cgn vss vss sg13_lv_nmos w=4u l=0.13u
 * --- cells 2-4, TSPC ------------------------------------------------------------------------
 * cell 2 on fo1 (1.3 GHz): Q2 <= NOR(Q2, M2 & p1), Mb2 <= NAND(Q2, M3)
 xc2q vdd vss fo1 q2 m2 p1 f2 q2 mmd_aoi
 xc2m vdd vss fo1 q2 m3 f2 mb2 mmd_nand
-* the foot is shared by cell 2's two flops and the retiming flop (all on fo1): 2u for three
+* the foot is shared by cell 2's two flops, the retiming flop (all on fo1) and the ckc gate: 2u
 xc2f f2 fo1 vss vss sg13_lv_nmos w=2u l=0.13u
 xc2i vdd vss mb2 m2 mmd_inv
 * cell 3 on Q2: Q3 <= NOR(Q3, M3 & p2), Mb3 <= NAND(Q3, M4)
@@ -163,11 +169,16 @@ xrt vdd vss fo1 q4 q3 m4 f2 zr mmd_aoi wp=2.5u
 xop ckdiv zr vdd vdd sg13_lv_pmos w=2u l=0.13u
 xon ckdiv zr vss vss sg13_lv_nmos w=1u l=0.13u
 
-* --- ckc = NAND(fo1, cnt_en), for bandcnt ----------------------------------------------------
+* --- ckc = NAND(fo1, cnt_en), for bandcnt -----------------------------------------------------
+* three devices: its pull-down is cell 2's clocked foot f2 (on while fo1 is high) under one NMOS on
+* cnt_en, and the PMOS on fo1 pulls ckc up while fo1 is low; with cnt_en low the NMOS is off and
+* the PMOS on cnt_en holds ckc high at once, so no idle edge comes late when cnt_en falls (the
+* 3-device NAND without that PMOS gave one, docs/failures.md). While cnt_en is high ckc charges f2
+* to 0.8-0.95 V each low half of fo1, which the foot takes back as fo1 rises (band search only;
+* the loop holds cnt_en low). 0.8u: ckc drives bandcnt's first flop only
 xkp1 ckc fo1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xkp2 ckc cnt_en vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xkn1 ckc fo1 kn vss sg13_lv_nmos w=0.8u l=0.13u
-xkn2 kn cnt_en vss vss sg13_lv_nmos w=0.8u l=0.13u
+xkn1 ckc cnt_en f2 vss sg13_lv_nmos w=0.8u l=0.13u
 .ends mmd
 
 * --- TSPC helpers: z <= NOT f(inputs) at ck's rising edge; stage 2's foot f is shared ----------

@@ -54,11 +54,11 @@ Where the figures come from:
 | dco | phase noise at I/Q at 3.5 MHz, free running (dBc/Hz, model bench) | -133.2 | -131.2 | -135.8 | -116 at ss |
 | quad | swing of I / Q into 180 fF (V pp) | 0.971 | 0.879 | 1.000 | >= 0.8 at ss |
 | quad | power (mW) | 5.61 | 4.68 | 6.34 | 6.0 |
-| mmd | PSP instances (mmd / mmd_load) | 127 / 3 | | | 110 / 4 (mmd not met) |
-| mmd | ckdiv high (periods of I) | 12.07 | 12.08-12.09 | 12.05 | 11 or 12 fixed |
-| mmd | delay spread over ratio pairs (ps) | 4.24 | 10.96 | 3.58 | 1 (not met) |
-| mmd | power (mW) | 3.33 | 2.43 | 4.32 | 2.4 (not met at tt) |
-| mmd | input capacitance mmd / mmd_load (fF) | 9.14 / 9.13 | 8.44 / 8.32 | 9.70 / 9.81 | equal |
+| mmd | PSP instances (mmd / mmd_load) | 122 / 2 | | | 110 / 4 (mmd not met) |
+| mmd | ckdiv high (periods of I) | 12.07 | 12.06-12.08 | 12.05 | 11 or 12 fixed |
+| mmd | delay spread over ratio pairs (ps) | 0.95 | 9.60 | 1.32 | 1 (not met at ss, ff) |
+| mmd | power (mW) | 2.82 | 2.02 | 3.77 | 2.4 (not met at tt) |
+| mmd | input capacitance mmd / mmd_load (fF) | 9.29 / 9.29 | 8.32 / 8.21 | 10.39 / 10.51 | equal |
 | bandcnt | power while counting (mW; bench bandcnt with an ideal 20 ps ckc, commit 4464032) | 0.072 | 0.060 | 0.086 | 0.3 |
 | dtc | PSP instances | 22 | | | 22 |
 | dtc | LSB (ps) | 1.143 | 1.259 | 1.101 | about 1.2 |

@@ -415,15 +415,26 @@ cases ran at 1.2 ps a code (a whole window): at 1.17 and 1.143 ps they failed 1 
 it, the filter's Kp is raised 2^6 (12.8 MHz at the DCO, about 26 ps a cycle less the drift) to slew
 the DCO's phase there (phase_align's slew). RTL cases at the loop bench's DTC gains: tt (1.143 ps)
 and ss (1.2586) pass at 280 and 400 kHz; ff (1.101) passes at 280 and misses 1 of 10 starts at 400
-(46 ppm, pullin_400_ffl). The transistor loop with the fix: "Loop runs" in docs/review.md.
+(46 ppm, pullin_400_ffl). The whole transistor loop with the fix, run by hand to its end at tt:
+locked 1, windows within 19.6 ppm, every cycle within 30.6 ps (docs/review.md, "Loop runs").
 
-## The whole transistor loop at ff slipped (2026-12-20, open)
+## The whole transistor loop at ff slipped (2026-12-20)
 Seen (run by hand to its end, `signoff sim ... loop --corner ff` with the minutes raised): 3 slips,
 ckdiv up to 126.7 ps off, windows up to 176.8 ppm. The RTL's pull-in cases at ff's shorter DTC
 range miss too (pullin_280_ff, pullin_400_ff). Cause as at tt above, with a wider gap (126 codes,
 135 ps at the DTC bench's 1.095 ns range). Fix so far: the slew above (commit edc9467): the RTL's
 starts out of the lock test at ff's range went from 3 and 5 of 10 to 1 and 3 of 10 (listed misses);
-where the target lies deep in the gap the word's range (0..63) limits the slew.
+where the target lies deep in the gap the word's range (0..63) limits the slew. The whole
+transistor loop at ff with it, run by hand to its end: locked 1, no slip, windows within 17.8 ppm,
+every cycle within 32.3 ps (docs/review.md, "Loop runs").
+
+## The transistor loop at ff: a pattern of the channel's fraction in ckdiv - ref_d (2026-12-21, open)
+Seen (the fix run at ff, docs/review.md "Loop runs"): ckdiv - ref_d repeats every five reference
+cycles (channel 18's fraction 0.4) with +-9 ps, against +-2 at tt and +-3 at ss; spread 43.5 ps
+(budget 10), and the step comparison with the model 98.6 % (limit 20), the model having no such
+pattern. Cause not found: the DTC's cancellation (its gain measured at codes 256 and 768, while
+the trim takes the loop's codes up to 1023, past the range the DTC bench's INL covers) or the mmd's
+ratio-dependent delay (3.6 ps at ff in that run's mmd). No fix yet (pending model_agreement).
 
 ## The loop deck over CI's time (2026-12-20, open)
 Seen (clean-clone CI run of 78f54ae): the sign-off started the loop decks 13 to 23 min into the run

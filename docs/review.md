@@ -55,7 +55,7 @@ named in README.
 | RV-09 the I/Q row is met with 0.46 degrees to spare | belongs to the drawn quad (issue "The drawn block") | open, not in this issue |
 | RV-10 the DTC's ramp was slow at its threshold | thick-oxide bank units that turn off below 0.5 V, so the ramp crosses the trip point with one slope at every code; the dtc bench prints inl_ps over the loop's codes and jitter_ps at full scale (.noise at the trip point) | INL met: 0.46 (tt), 0.59 (ss), 0.11 (ff) ps over codes 0 to two periods of I at channel 11. Jitter not met: 2.37 / 2.34 / 2.69 ps rms against 0.7, from the ramp mirror's noise (bench dtc by corner, commit 78707d5; signoff/pending dtc_jitter) |
 | RV-11 the documents claimed a lock the bench read as 0 | README and datasheet figures quoted as the bench printed them, each with its run | see README |
-| RV-12 the deck could not pull in within 0.5 us | pre-run with the logic in reset finds ckdiv's first edges, the PWL reference places ref_d on the first after reset (within a few ps); phase_align searches ref_d's phase as divider steps plus a DTC trim; RTL cases pullin_280, pullin_400 (+-10 codes, ten starts within 0.2 ns) | RTL: pull-in within 111-132 ns at 280 and 400 kHz LSB (pass); at ff's shorter DTC range 3 and 5 of 10 starts fail (pullin_280_ff, pullin_400_ff, listed misses). Behavioural loop deck at tt: locked 1, 14 ppm worst window, 12 ps worst cycle (2026-12-20) |
+| RV-12 the deck could not pull in within 0.5 us | pre-run with the logic in reset finds ckdiv's first edges, the PWL reference places ref_d on the first after reset (within a few ps); phase_align searches ref_d's phase as divider steps plus a DTC trim, and with a trim window short of a period holds the trim at its end and slews the DCO's phase there (Kp x 64); RTL cases pullin_280, pullin_400 (+-10 codes, ten starts within 0.2 ns) and the same at the loop bench's DTC gains of each corner | RTL (tests/rtl/run.sh, commit edc9467): pullin_280/400 at 1.2 ps a code and at tt's 1.143 and ss's 1.2586 pass (worst 36 ppm from 0.2 us); at ff's 1.101 ps 280 passes, 400 misses 1 of 10 starts (46 ppm, pullin_400_ffl); at the DTC bench's ff range (1.0704 ps) 1 and 3 of 10 miss (pullin_280_ff, pullin_400_ff, listed misses). Whole transistor loop: locked 1 at tt, ss and ff ("Loop runs", the fix runs) |
 | RV-13 the DTC's jitter budget misread | budget 0.7 ps rms at full scale | measured 2.3-2.7 ps (RV-10 row): not met |
 | RV-14 the split of 200 PSP could not hold the blocks; the loop bench's prelude ran past CI | 220 PSP split; bench loop measures only the band, fine LSB, DTC gain and delay at code 0, the sampler's offset, then the deck; the model's run of the same scenario for the step comparison | prelude about 2 min at tt (int run). Split not met: 237 (RV-01 row) |
 | RV-15 d changed inside the DTC's quiet window | ckdiv high for a fixed 12 periods of I (mmd: 12.05-12.09 at every corner); MASH one division ahead, code registered on the rise, loaded on the fall; the DTC's delay at full code | fixed in RTL (case dtc_timing; fault dtc_code_one_edge_late); delay at full code 2.02 / 2.42 / 1.79 ns, within 3 ns (bench dtc) |
@@ -97,6 +97,28 @@ transistors, the logic through d_cosim.
   every cycle within 17.9 ps, no slip, spread 16.8 ps, step_error_pct 29.9, power 14.1 mW); ff locked
   0 (band 52, preset 37; 3 slips, ckdiv up to 126.7 ps off, windows up to 176.8 ppm, spread 197 ps,
   power 19.6 mW). 561,000 time points and 1.73 and 1.80 million Newton iterations.
+
+- The fix runs (attempt 3 at lock, after the cause above was found: a trim window short of a
+  period at tt's and ff's DTC range): `signoff sim signoff/belfry.toml loop --corner C --out
+  /tmp/run/C` for C = tt, ss, ff side by side, on a checkout of commit edc9467 (the slew in
+  phase_align; mmd at 127 devices) with the loop bench's minutes raised to 200 for the runs,
+  2026-12-21 from 03:18, beside two block benches of other work (load about 6 on 8 cores).
+  Every corner locked 1, no slip:
+  - tt: band 28, preset 28 (channel 18); windows 6.7, -19.6, -13.8, -9.6, -10.1, -10.2, -8.6,
+    -10.7, -9.9, -4.4, 1.9 ppm (worst 19.6); every cycle within 30.6 ps; spread 34.8 ps (outside
+    1.0 to 1.5 us, from 0.2 us on); step_error_pct 18.9 (model_agreement met at tt); power 16.83 mW
+    (analog 14.19, logic 2.65); 560,630 points, 1,748,025 iterations; bench 98 min (deck 94 min).
+    The lock transient: docs/plots/lock_tt.png, from this run's own output.
+  - ss: the same figures as the ss run of ac3f3d5 above (its whole trim window never needs the
+    slew): windows within 26.7 ppm, every cycle within 17.9 ps, spread 16.8 ps, step_error_pct
+    29.9, 14.10 mW; bench 96 min.
+  - ff: band 52, preset 37 (channel 27); windows within 17.8 ppm; every cycle within 32.3 ps;
+    spread 43.5 ps; step_error_pct 98.6; 19.60 mW; bench 100 min. ckdiv - ref_d carries a pattern
+    of the channel's fraction (period five cycles, +-9 ps, against +-2 at tt and +-3 at ss) that
+    the model has not: the DTC's cancellation at ff is off (its gain is measured at codes 256 and
+    768, while the trim takes the codes up to 1023, beyond the DTC bench's INL range), or the
+    mmd's ratio-dependent delay (3.6 ps at ff then); not found yet. It sets the step comparison's
+    98.6 % and the spread.
 
 ## Loop deck cost
 

@@ -6,17 +6,18 @@ fractional-N bang-bang digital PLL with a 10-bit DTC in the reference path and g
 DCO at 4.9 GHz, and a CML divide-by-two for I/Q, from a 100 MHz reference.
 
 ```
- ref 100 MHz --->[dtc 10b]-- ref_d -->[bbpd]<-- ckdiv (40-60 % duty) -----------+
-                    ^ d[9:0]            | early                                  |
-                    |                   v                                        |
-   +-------------- logic (SystemVerilog, rtl/) ---------------------------+     |
-   | ckref: reference cycle count (falling edge)                          |     |
-   | ckdiv: phase_align, PI filter + sigma-delta dither, detector, MASH,  |     |
-   |        DTC code                                                      |     |
-   +--+ c[5:0] ---+ f[5:0] ------------+ p[3:0] ----- cnt_en / k[7:0] <---+-----+
-      v           v                    v                                  |     |
- [coil]=[dco 4.9 GHz]== outp/outn ==>[quad: /2 + I/Q buffers]== I ==>[mmd /22..27 + counter]
-                                          \== Q ==> mmd_load (copy of the mmd's input)
+ ref 100 MHz --->[dtc 10b]-- ref_d -->[bbpd]<-- ckdiv (44-52 % duty) ------------------+
+                    ^ d[9:0]            | early                                         |
+                    |                   v                                               |
+   +-------------- logic (SystemVerilog, rtl/) -----------------------------+          |
+   | ckdiv: phase_align, PI filter + sigma-delta dither, detector, MASH,    |          |
+   |        DTC code, gear, LMS of the DTC gain, lock detection             |          |
+   | ckref: reference cycle count, regs, seq, band search                   |<- k[7:0] |---+
+   +--+ c[5:0] ---+ f[5:0] ------------+ p[3:0], cnt_en --------------------+          |   |
+      v           v                    v                                               |   |
+ [coil]=[dco 4.9 GHz]== outp/outn ==>[quad: /2 + I/Q buffers]== I ==>[mmd /23..26]-----+   |
+                                          \== Q ==> mmd_load             | ckc             |
+                                                                         +-->[bandcnt 8b]--+
  [bias: bandgap -> dco tail, CML tails, mmd, dtc]
 ```
 

@@ -59,7 +59,7 @@ named in README.
 | RV-13 the DTC's jitter budget misread | budget 0.7 ps rms at full scale | measured 2.3-2.7 ps (RV-10 row): not met |
 | RV-14 the split of 200 PSP could not hold the blocks; the loop bench's prelude ran past CI | 220 PSP split; bench loop measures only the band, fine LSB, DTC gain and delay at code 0, the sampler's offset, then the deck; the model's run of the same scenario for the step comparison | prelude about 2 min at tt (int run). Split not met: 237 (RV-01 row) |
 | RV-15 d changed inside the DTC's quiet window | ckdiv high for a fixed 12 periods of I (mmd: 12.05-12.09 at every corner); MASH one division ahead, code registered on the rise, loaded on the fall; the DTC's delay at full code | fixed in RTL (case dtc_timing; fault dtc_code_one_edge_late); delay at full code 2.02 / 2.42 / 1.79 ns, within 3 ns (bench dtc) |
-| RV-16 fixed timing errors under 100 ps escaped every row | the mmd bench prints delay_spread_ps for each pair of consecutive ratios, p changed at 0 and 3 ns; the loop bench prints spread_ps of ckdiv - ref_d outside the step; the DTC-gain run above | mmd delay spread not met: 4.2 (tt), 11.0 (ss), 3.6 (ff) ps against 1 ps (bench mmd, commit 6bde005); loop spread at tt 6.0 ps from 1.5 us on (the int run), and 136.8 ps with the DTC gain 10 % high: the figure fails as it must ("Loop runs") |
+| RV-16 fixed timing errors under 100 ps escaped every row | the mmd bench prints delay_spread_ps for each pair of consecutive ratios, p changed at 0 and 3 ns; the loop bench prints spread_ps of ckdiv - ref_d outside the step; the DTC-gain run above | mmd delay spread: 0.95 (tt, met), 9.6 (ss), 1.32 (ff) ps against 1 ps with the 122-device mmd (bench mmd, commit bbebe7c; 4.2 / 11.0 / 3.6 ps before, commit 6bde005); loop spread at tt 6.0 ps from 1.5 us on (the int run), and 136.8 ps with the DTC gain 10 % high: the figure fails as it must ("Loop runs") |
 
 ## Loop runs (the whole transistor loop)
 

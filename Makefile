@@ -10,9 +10,16 @@ export TMPDIR := /tmp
 
 all: loop table
 
+# the loop bench's minutes in $(CONFIG) stop the decks in CI before their end (signoff/pending,
+# loop_cost); the main job runs the deck to its end from a copy with that stop at 200 min
+MAIN    := build/belfry_main.toml
+
 loop:
 	mkdir -p build
-	python3 benches/follow.py build/signoff/belfry.sim.loop -- signoff sim $(CONFIG) loop --corner tt | tee build/loop_tt.txt
+	awk '/^name = "loop"/ {l = 1} l && /^minutes =/ {print "minutes = 200"; l = 0; next} {print}' \
+	  $(CONFIG) > $(MAIN)
+	grep -q '^minutes = 200$$' $(MAIN)
+	python3 benches/follow.py build/signoff/belfry_main.sim.loop -- signoff sim $(MAIN) loop --corner tt | tee build/loop_tt.txt
 
 table:
 	python3 docs/results.py build/signoff

@@ -4,7 +4,7 @@
     python3 docs/plots/plot_lock.py [RUN_FOLDER [WHAT]]
 
 RUN_FOLDER is the loop bench's run folder (default: the one `make loop` leaves,
-build/signoff/belfry.sim.loop/spec/loop/tt); the bench writes there crossings.npy, the times of
+build/signoff/belfry_main.sim.loop/spec/loop/tt); the bench writes there crossings.npy, the times of
 I's rising zero crossings, and phase_per_cycle.txt, ckdiv - ref_d at each ref_d edge. The upper
 plot shows the frequency error of I against 2.440 GHz averaged over 100 ns and over 1 us, with the
 +-40 ppm lock limit; the lower one ckdiv - ref_d on every reference cycle, with the +-100 ps limit
@@ -35,7 +35,8 @@ def averaged(crossings, window, step):
 
 
 def main(argv):
-    folder = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/belfry.sim.loop/spec/loop/tt"
+    folder = (Path(argv[1]) if len(argv) > 1
+              else ROOT / "build/signoff/belfry_main.sim.loop/spec/loop/tt")
     crossings = np.load(folder / "crossings.npy")
     phase = np.loadtxt(folder / "phase_per_cycle.txt")
     fig, (ax, bx) = plt.subplots(2, 1, figsize=(6.4, 6.0), dpi=100, sharex=True)

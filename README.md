@@ -66,15 +66,18 @@ docs/plots/model_pn_ss.png and its hop docs/plots/model_hop_tt.png.
 
 ## Commands
 
-- `make`: the main job, the closed transistor loop at tt (`signoff sim signoff/belfry.toml loop
-  --corner tt`, about 85 min on one core; progress lines show the simulated time reached) and the
-  table of results from it (`docs/results.py`).
+- `make`: the main job, the closed transistor loop at tt run to its end (`signoff sim` of the loop
+  bench from a copy of signoff/belfry.toml whose loop stop is 200 min, build/belfry_main.toml; about
+  100 min on one core; progress lines show the simulated time reached) and the table of results
+  from it (`docs/results.py`).
 - `make test`: the tests, as CI runs them (`.ci/run` calls it): the unit tests (tests/unit/), the
   whole sign-off run `signoff run signoff/belfry.toml` (every bench the specification's rows use,
   at tt, ss and ff: dco, dtc, quad with its 30 mismatch samples at tt, mmd, bandcnt, model and the
-  whole transistor loop; then the planted faults), the RTL bench (tests/rtl/run.sh, beside the
-  sign-off run), then the list of what is not met or not built yet, signoff/pending. It takes
-  about 100 min on 8 cores, most of it the loop decks of the three corners.
+  whole transistor loop, whose decks the loop bench's 60 min stop before their end; then the
+  planted faults), the RTL bench (tests/rtl/run.sh, beside the sign-off run), then the list of what
+  is not met or not built yet, signoff/pending. About 80 min on 8 cores, by count: the sign-off
+  started the loop decks 11 to 13 min in (the rehearsal of 2026-12-21), and stops them 60 min
+  later; not yet run with this stop.
 - `make plots`: the plots of docs/plots/ from the runs the two commands above leave in build/.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off), ngspice 45 with

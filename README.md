@@ -24,12 +24,13 @@ DCO at 4.9 GHz, and a CML divide-by-two for I/Q, from a 100 MHz reference.
 ## Results
 
 Status: second cut, not signed off. The sign-off ends `SIGNOFF OPEN`: every row not met and every
-part not built yet stands in signoff/pending with its reason. Block and model figures from the
-clean-clone CI run of commit 78f54ae (`bash .ci/run`, 2026-12-20), on the schematic netlists
-(nothing is drawn yet); the loop's from the int run, the whole transistor loop at tt run by hand
-through the sign-off (`signoff sim signoff/belfry.toml loop --corner tt`, docs/review.md, "Loop
-runs"), since in CI the loop decks are stopped at the bench's 75 min, before their end. The block
-figures behind them are in docs/datasheet.md.
+part not built yet stands in signoff/pending with its reason. The figures below are from the
+clean-clone rehearsal of commit e16eee3 (`bash .ci/run` with a copy of shared/ beside it and an
+empty HOME, 2026-12-21, from 04:56), on the schematic netlists (nothing is drawn yet), with one
+change in the clone: the loop bench's stop raised from 75 to 200 min so that the whole transistor
+loop ran to its end at every corner. In CI the loop bench stops the decks at 60 min, before their
+end (signoff/pending, loop_cost), so the loop's rows stay pending there. The block figures behind
+them are in docs/datasheet.md.
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
@@ -41,27 +42,29 @@ figures behind them are in docs/datasheet.md.
 | iq_error_corners | quad.iq_error_deg | +-3 deg | -0.011 | -0.012 | -0.006 | met on the schematic |
 | mmd_ratios | mmd.ratio_errors | 0 | 0 | 0 | 0 | met |
 | band_count | bandcnt.count_error | <= 1 | 0.90 | 0.92 | 0.62 | met |
-| hop_gear | model.hop_gear_us | <= 20 us | 7.60 | 7.57 | 7.76 | met |
-| hop_fixed | model.hop_fixed_us | <= 100 us | 9.95 | 9.85 | 11.94 | met |
+| hop_gear | model.hop_gear_us | <= 20 us | 7.60 | 7.57 | 9.62 | met |
+| hop_fixed | model.hop_fixed_us | <= 100 us | 23.2 | 9.85 | 24.9 | met |
 | phase_noise | model.pn_3p5m_dbc | <= -110 dBc/Hz | -130.8 | -129.3 | -132.5 | met; some sources not in the model yet |
 | jitter | model.jitter_ps | <= 3 ps | 0.219 | 0.263 | 0.164 | met; the same caveat |
 | spur | model.spur_dbc | <= -40 dBc | -52.8 | -49.3 | -50.7 | met |
-| lock_typical, lock | loop.locked | 1 | 0 | 1 | 0 | not met: at tt the pull-in takes 0.3 us, so the first 1 us window reads 117.5 ppm (no slip, later windows within 17 ppm, int run); ss locked; ff 3 slips (runs by hand, docs/review.md) |
-| power | loop.power_mw | <= 22 mW at tt | 16.30 | | | met in the int run; not printed in CI |
-| model_agreement | loop.step_error_pct | <= 20 % | | | | open |
+| lock_typical, lock | loop.locked | 1 | 1 | 1 | 1 | met with the decks run to their end (windows within 20.0 / 12.1 / 19.8 ppm, every cycle within 46.7 / 16.0 / 40.7 ps, no slip); not in CI, whose 120 min cannot hold the decks (pending) |
+| power | loop.power_mw | <= 22 mW at tt | 16.33 | | | met with the deck run to its end; not in CI (pending) |
+| model_agreement | loop.step_error_pct | <= 20 % | 24.8 | 33.6 | 92.0 | not met (pending) |
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | flow.* | | | | | the logic's flow is not built yet |
 
-The loop deck has 237 PSP instances against its 220 budget (mmd 127 of 110), so it needs about 85
-to 95 min a corner here, more than CI leaves it (signoff/pending, loop_cost). The clean-clone CI run
-of 78f54ae (the loop bench's minutes then 90; four loop runs by hand beside it) took 114 min: the
-sign-off started the loop decks 13, 14 and 23 min in, the tt deck reached 1.98 us of 2.2 before its
-90 min ran out, every other row's figure was printed, the 11 planted faults were caught, and it
-ended SIGNOFF FAIL, the loop's rows not yet pending in that commit. The loop bench's minutes is 75
-since (about 100 min of CI in all), and the loop's rows are pending. The DTC's jitter
-(2.4 ps against 0.7) and the mmd's ratio-dependent delay (4 to 11 ps against 1) are over their
-budgets and not in the model's noise figures yet (model_noise_sources). The lock transient of the
-int run is docs/plots/lock_tt.png; the DCO's tuning curves docs/plots/dco_tuning_tt.png; the DTC's
-delay and INL docs/plots/dtc_tt.png; the model's phase noise by source at ss
+The loop deck has 231 PSP instances against its 220 budget (mmd 122 of 110, bbpd 29 of 25). In the
+rehearsal the sign-off started the loop decks 11 to 13 min in and each loop bench took 104 to 109
+min, so CI took about 123 min in all: more than its 120 (signoff/pending, loop_cost). Hence the
+60 min stop in CI and the pending loop rows. The rehearsal's sign-off ended SIGNOFF FAIL for that
+reason alone: lock_typical, lock and power were met under rows still pending; every other row
+printed as the table says, and the 11 planted faults were caught. The pull-in that the lock rows
+needed (phase_align's slew across the DTC trim's gap, docs/failures.md) is in commit edc9467. The
+DTC's jitter (2.4 ps against 0.7) and the mmd's ratio-dependent delay (9.6 ps at ss against 1) are
+over their budgets and not in the model's noise figures yet (model_noise_sources); at ff the
+transistor loop carries a pattern of the channel's fraction that the model has not
+(model_agreement). The lock transient at tt is docs/plots/lock_tt.png (the fix run of commit
+edc9467, docs/review.md "Loop runs"); the DCO's tuning curves docs/plots/dco_tuning_tt.png; the
+DTC's delay and INL docs/plots/dtc_tt.png; the model's phase noise by source at ss
 docs/plots/model_pn_ss.png and its hop docs/plots/model_hop_tt.png.
 
 ## Commands

@@ -6,16 +6,15 @@ path, LC DCO at 4.81 to 4.96 GHz, CML divide-by-two to I and Q at 2.405 to 2.480
 to 26), gear shifting from a 4 MHz acquisition to a 500 kHz tracking bandwidth.
 
 Where the figures come from:
-- The block and model figures: the clean-clone CI run of commit 78f54ae (`bash .ci/run`,
-  2026-12-20, from 23:13), which runs `signoff run signoff/belfry.toml`; each bench ran through
-  benches/run.py at tt (1.20 V, 27 C, coil Q 11), ss (1.14 V, 85 C, coil Q 10, L +2 %, MIM,
-  resistors and bipolars at their worst case) and ff (1.26 V, -40 C, coil Q 12, L -2 %, best case),
-  on the schematic netlists (nothing is drawn yet). The tables are `python3 docs/figures.py` on that
-  run's build folder, a few figures left out.
-- The whole transistor loop: the int run (docs/review.md, "Loop runs"): `signoff sim
-  signoff/belfry.toml loop --corner tt` on the merged blocks (mmd at its 135-device step),
-  2026-12-20. In CI the loop decks are stopped at the bench's 75 min before their end
-  (signoff/pending, loop_cost).
+- Rows, block and model figures: the clean-clone rehearsal of commit e16eee3 (`bash .ci/run` with
+  an empty HOME, 2026-12-21, from 04:56), which runs `signoff run signoff/belfry.toml`; each bench
+  ran through benches/run.py at tt (1.20 V, 27 C, coil Q 11), ss (1.14 V, 85 C, coil Q 10, L +2 %,
+  MIM, resistors and bipolars at their worst case) and ff (1.26 V, -40 C, coil Q 12, L -2 %, best
+  case), on the schematic netlists (nothing is drawn yet). One change in the clone: the loop
+  bench's stop raised from 75 to 200 min, so that the whole transistor loop ran to its end at every
+  corner (in CI it is stopped at 60 min: signoff/pending, loop_cost). The block tables are `python3
+  docs/figures.py` on that run's build folder, a few figures left out; the bbpd's are from runs by
+  hand (below).
 - Not signed off: the sign-off ends SIGNOFF OPEN; everything not met is in signoff/pending.
 
 ## Specification rows
@@ -30,14 +29,14 @@ Where the figures come from:
 | iq_error (30 mismatch samples at tt, mean +- 3 sigma) | +-3 deg | -2.49 to +2.54 | | | met on the schematic |
 | mmd_ratios (mmd.ratio_errors, 72 divisions at 2.6 GHz, p changed every division) | 0 | 0 | 0 | 0 | met |
 | band_count (bandcnt.count_error, 160-cycle window, lowest and highest band) | <= 1 | 0.90 | 0.92 | 0.62 | met (every count exact; the error is the window's rounding) |
-| hop_gear (model.hop_gear_us, worst of 12 phases x count error +-1) | <= 20 us | 7.60 | 7.57 | 7.76 | met |
-| hop_fixed (model.hop_fixed_us) | <= 100 us | 9.95 | 9.85 | 11.94 | met |
+| hop_gear (model.hop_gear_us, worst of 12 phases x count error +-1) | <= 20 us | 7.60 | 7.57 | 9.62 | met |
+| hop_fixed (model.hop_fixed_us) | <= 100 us | 23.2 | 9.85 | 24.9 | met (median 7.0 / 7.2 / 6.9 us; the worst phase's slew across the trim's gap at the fixed set's Kp) |
 | phase_noise (model.pn_3p5m_dbc) | <= -110 dBc/Hz | -130.8 | -129.3 | -132.5 | met (sources not all measured: pending model_noise_sources) |
 | jitter (model.jitter_ps, 1 kHz-10 MHz) | <= 3 ps | 0.219 | 0.263 | 0.164 | met (the same caveat) |
 | spur (model.spur_dbc, channels 11-26) | <= -40 dBc | -52.8 | -49.3 | -50.7 | met |
-| lock_typical, lock (loop.locked) | 1 | 0 (int run) | 1 (by hand) | 0 (by hand) | not met: at tt the pull-in takes 0.3 us against 0.2 us (first window 117.5 ppm, then within 17 ppm; no slip); ff 3 slips |
-| power (loop.power_mw) | <= 22 mW at tt | 16.30 (int run) | | | met in the run by hand; not printed in CI (the deck is stopped at 75 min) |
-| model_agreement (loop.step_error_pct) | <= 20 % | not measured | | | open |
+| lock_typical, lock (loop.locked) | 1 | 1 | 1 | 1 | met with the decks run to their end (windows within 20.0 / 12.1 / 19.8 ppm, every cycle within 46.7 / 16.0 / 40.7 ps, no slip); in CI the decks are stopped at 60 min (pending) |
+| power (loop.power_mw) | <= 22 mW at tt | 16.33 | | | met with the deck run to its end (analog 13.68, logic 2.65 mW); not printed in CI (pending) |
+| model_agreement (loop.step_error_pct) | <= 20 % | 24.8 | 33.6 | 92.0 | not met (pending; at ff a pattern of the channel's fraction the model has not) |
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | | | | | the logic's flow is not built yet |
 
 ## Blocks
@@ -75,20 +74,28 @@ The bbpd's figures are from its own bench runs by hand (`signoff sim signoff/bel
 --corner C`, 2026-12-20; no row runs it in CI); the bias block is unchanged since the first cut
 (currents within -5.5 % to +6.2 % at every corner, 0.36 mW at tt).
 
-## Loop at tt (the int run)
+## The whole transistor loop (the rehearsal above)
 
-Band 28, fine word 18 at channel 18, preset 28; fine LSB 354 kHz; DTC 358.5 codes a period of I;
-the loop gains from them (beta 200 kHz at the DCO a cycle in acquisition). Every reference cycle of
-the last 2 us within 77 ps of ref_d; 1 us windows from 0.3 us on within 17 ppm; the first window,
-0.2 to 1.2 us, 117.5 ppm (the pull-in's tail): locked = 0. After the pull-in, ckdiv - ref_d spread
-6.0 ps peak to peak from 1.5 us on (budget 10). Power 16.30 mW (analog 13.72 mW, logic 2.58 mW).
-The lock transient is docs/plots/lock_tt.png.
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band, fine word at channel 18, preset | 28, 18, 28 | 8, 36, 26 | 52, 27, 37 |
+| fine LSB at the channel (kHz) / DTC LSB (ps) / sampler offset (ps) | 354.4 / 1.143 / -2.9 | 352.7 / 1.259 / -7.9 | 354.8 / 1.101 / -2.0 |
+| locked; largest 1 us window error (ppm); largest ckdiv - ref_d (ps); slips | 1; 20.0; 46.7; 0 | 1; 12.1; 16.0; 0 | 1; 19.8; 40.7; 0 |
+| spread of ckdiv - ref_d outside the step (ps, budget 10) | 49.0 | 12.5 | 65.1 |
+| step_error_pct (limit 20) | 24.8 | 33.6 | 92.0 |
+| power: analog + logic (mW) | 13.68 + 2.65 | 11.04 + 2.65 | 16.47 + 2.65 |
+| PSP instances; time points; Newton iterations | 231; 560,769; 1,743,990 | 231; 561,038; 1,727,410 | 231; 561,248; 1,792,750 |
+| bench time beside the other corners (min) | 106 | 104 | 109 |
+
+The spread includes the pull-in's tail from 0.2 us on. The lock transient at tt is
+docs/plots/lock_tt.png, from the fix run of commit edc9467 (mmd 127; docs/review.md "Loop runs").
 
 ## Logic
 
 regs, seq, band_search, gear, pi_filter, detector, mash11, phase_align, dtc_code, lms_dtc, lock_det:
-40 RTL cases pass, 3 listed misses (tests/rtl/run.sh); belfry_logic synthesises to about 10,100
-generic cells with Yosys (no latch). Its power at tt, 2.58 mW, is from flow/logic_power.sh on the
+45 RTL cases pass, 4 listed misses (tests/rtl/run.sh, in the rehearsal above); belfry_logic
+synthesises to about 10,100 generic cells with Yosys (no latch). Its power at tt, 2.65 mW (the
+loop bench's logic_power_mw in the rehearsal), is from flow/logic_power.sh on the
 co-simulated top (belfry_cosim): Yosys maps it onto the kit's standard cells
 (sg13g2_stdcell_typ_1p20V_25C), Icarus runs the RTL bench's closed-loop case on that netlist, and
 OpenSTA reads the activity (pre-layout, zero delay, no wires). Area and the routed figures come with
@@ -98,6 +105,6 @@ the logic's flow (not built yet).
 
 Each has its generator beside it in docs/plots/. dco_tuning_tt.png (the DCO's tuning curves at tt),
 model_pn_ss.png (phase noise by source at ss) and model_hop_tt.png (the hop 11 to 26 at tt): drawn
-from the CI run above (`make plots`' commands on its build folder). dtc_tt.png (the DTC's delay and
-INL at tt): from the DTC's own bench run by hand on the same netlist (2026-12-20). lock_tt.png: the
-int run.
+from the rehearsal above (`make plots`' commands on its build folder). dtc_tt.png (the DTC's delay
+and INL at tt): from the DTC's own bench run by hand on the same netlist (2026-12-20). lock_tt.png:
+the fix run of commit edc9467 at tt.

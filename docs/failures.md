@@ -434,13 +434,22 @@ cycles (channel 18's fraction 0.4) with +-9 ps, against +-2 at tt and +-3 at ss;
 (budget 10), and the step comparison with the model 98.6 % (limit 20), the model having no such
 pattern. Cause not found: the DTC's cancellation (its gain measured at codes 256 and 768, while
 the trim takes the loop's codes up to 1023, past the range the DTC bench's INL covers) or the mmd's
-ratio-dependent delay (3.6 ps at ff in that run's mmd). No fix yet (pending model_agreement).
+ratio-dependent delay (3.6 ps at ff in that run's mmd). Ruled out since: the DTC's static curve (the
+DTC bench's 1024 codes at ff lie within -0.26 to +0.10 ps of the line through codes 256 and 768,
+over every code to 1023), and the mmd (the rehearsal with the 122-device mmd, 1.3 ps at ff, shows
+the same pattern, spread 65.1 ps). Left: the DTC's behaviour in the loop (its code loaded while the
+mmd and the DCO switch, the bias it shares with them) and the sampler. No fix yet (pending
+model_agreement).
 
 ## The loop deck over CI's time (2026-12-20, open)
 Seen (clean-clone CI run of 78f54ae): the sign-off started the loop decks 13 to 23 min into the run
 and the tt deck reached 1.98 of 2.2 us in 90 min; CI took 114 min. Cause: 237 PSP instances against
 220 (the mmd's 127) and the benches before the loop in the rows' order. Fix so far: the bench's
 minutes 75, so CI ends in time; the loop's rows pending until the deck is within its budget.
+Since (2026-12-21): the mmd at 122 devices and a cheaper bandcnt bench brought the decks' start to
+11 to 13 min, but each deck with its prelude took 104 to 109 min in the rehearsal: CI about 123
+min. The stop is 60 min (the decks need at least about 78 even on an idle host, so CI's outcome
+does not depend on the host's speed); the loop's rows are judged on runs to their end.
 
 ## bandcnt bench: a larger maximum step cut its cost by a third, not a half (2026-12-21)
 Seen (60 ns slices of the count deck at 5.27 GHz / 4, tt, run by hand): TMAX_COUNT 20 to 400 ps took

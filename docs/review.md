@@ -44,7 +44,7 @@ named in README.
 
 | finding | test or run | status |
 |---|---|---|
-| RV-01 the whole transistor loop costs 126 min a corner | the loop bench prints loop.psp_instances (flattened from the deck), loop.timepoints and loop.newton_iterations (ngspice's rusage) at every corner; the band counter is its own cell (bandcnt), out of the deck; the logic holds cnt_en low and the bench fails if cnt_en ever rises | built. 237 PSP instances against the 220 budget: mmd 127 (110), bbpd 29 (25, four traded for its offset trim), dco 23, quad 21, dtc 22, bias 12, mmd_load 3 (`before-stop` count of analog/, 2026-12-20). Cost by block below ("Loop deck cost") |
+| RV-01 the whole transistor loop costs 126 min a corner | the loop bench prints loop.psp_instances (flattened from the deck), loop.timepoints and loop.newton_iterations (ngspice's rusage) at every corner; the band counter is its own cell (bandcnt), out of the deck; the logic holds cnt_en low and the bench fails if cnt_en ever rises | built. 231 PSP instances against the 220 budget (loop.psp_instances in the rehearsal of 2026-12-21): mmd 122 (110), bbpd 29 (25, four traded for its offset trim), dco 23, quad 21, dtc 22, bias 12, mmd_load 2. 561,000 time points and 1.73 to 1.79 million Newton iterations a corner; each bench 104 to 109 min beside the other corners, more than CI holds ("Loop deck cost") |
 | RV-02 the loop bench was gated by seconds | no timing code in benches/loop.py or benches/run.py; the bench's `minutes` (90) is its only time stop; progress lines are shown, never used | done |
 | RV-03 the lock test passed with the logic idle | the deck starts 10 fine codes off the channel; locked also needs no slip and ckdiv within 100 ps of ref_d on every reference cycle of the last 2 us; recorded runs with the logic held in reset and with the DTC gain 10 % high (tests/loop_faults.sh, patches in tests/faults/) | built. With behavioural blocks at tt (tests/loop_faults.sh with BELFRY_BEHAVIOURAL=all, 2026-12-20): logic in reset: locked 0 (698 ppm, 200 slips); DTC gain +10 %: locked 0 (623 ppm, 166 slips, spread 776 ps). On the transistor loop at tt ("Loop runs" below): logic in reset locked 0 (836 ppm, 199 slips); DTC gain +10 %: locked 0, spread 136.8 ps |
 | RV-04 the mmd failed at ss, its counter at ss and ff | mmd rebuilt: CML input buffer and cell 1, TSPC cells 2-4; rows mmd_ratios (bench mmd) and band_count (bench bandcnt) at every corner | mmd_ratios met: 0 of 72 divisions wrong at tt, ss and ff (bench mmd, `signoff sim signoff/belfry.toml mmd --corner C`, commit 6bde005). band_count: see signoff/pending or README for the CI figures |
@@ -57,7 +57,7 @@ named in README.
 | RV-11 the documents claimed a lock the bench read as 0 | README and datasheet figures quoted as the bench printed them, each with its run | see README |
 | RV-12 the deck could not pull in within 0.5 us | pre-run with the logic in reset finds ckdiv's first edges, the PWL reference places ref_d on the first after reset (within a few ps); phase_align searches ref_d's phase as divider steps plus a DTC trim, and with a trim window short of a period holds the trim at its end and slews the DCO's phase there (Kp x 64); RTL cases pullin_280, pullin_400 (+-10 codes, ten starts within 0.2 ns) and the same at the loop bench's DTC gains of each corner | RTL (tests/rtl/run.sh, commit edc9467): pullin_280/400 at 1.2 ps a code and at tt's 1.143 and ss's 1.2586 pass (worst 36 ppm from 0.2 us); at ff's 1.101 ps 280 passes, 400 misses 1 of 10 starts (46 ppm, pullin_400_ffl); at the DTC bench's ff range (1.0704 ps) 1 and 3 of 10 miss (pullin_280_ff, pullin_400_ff, listed misses). Whole transistor loop: locked 1 at tt, ss and ff ("Loop runs", the fix runs) |
 | RV-13 the DTC's jitter budget misread | budget 0.7 ps rms at full scale | measured 2.3-2.7 ps (RV-10 row): not met |
-| RV-14 the split of 200 PSP could not hold the blocks; the loop bench's prelude ran past CI | 220 PSP split; bench loop measures only the band, fine LSB, DTC gain and delay at code 0, the sampler's offset, then the deck; the model's run of the same scenario for the step comparison | prelude about 2 min at tt (int run). Split not met: 237 (RV-01 row) |
+| RV-14 the split of 200 PSP could not hold the blocks; the loop bench's prelude ran past CI | 220 PSP split; bench loop measures only the band, fine LSB, DTC gain and delay at code 0, the sampler's offset, then the deck; the model's run of the same scenario for the step comparison | prelude about 5 min a corner in the rehearsal (band search 2 min, pre-run 2 min). Split not met: 231 (RV-01 row) |
 | RV-15 d changed inside the DTC's quiet window | ckdiv high for a fixed 12 periods of I (mmd: 12.05-12.09 at every corner); MASH one division ahead, code registered on the rise, loaded on the fall; the DTC's delay at full code | fixed in RTL (case dtc_timing; fault dtc_code_one_edge_late); delay at full code 2.02 / 2.42 / 1.79 ns, within 3 ns (bench dtc) |
 | RV-16 fixed timing errors under 100 ps escaped every row | the mmd bench prints delay_spread_ps for each pair of consecutive ratios, p changed at 0 and 3 ns; the loop bench prints spread_ps of ckdiv - ref_d outside the step; the DTC-gain run above | mmd delay spread: 0.95 (tt, met), 9.6 (ss), 1.32 (ff) ps against 1 ps with the 122-device mmd (bench mmd, commit bbebe7c; 4.2 / 11.0 / 3.6 ps before, commit 6bde005); loop spread at tt 6.0 ps from 1.5 us on (the int run), and 136.8 ps with the DTC gain 10 % high: the figure fails as it must ("Loop runs") |
 
@@ -119,17 +119,36 @@ transistors, the logic through d_cosim.
     768, while the trim takes the codes up to 1023, beyond the DTC bench's INL range), or the
     mmd's ratio-dependent delay (3.6 ps at ff then); not found yet. It sets the step comparison's
     98.6 % and the spread.
+- The rehearsal (attempt 4, the final blocks): a clean clone of commit e16eee3 (the slew; mmd 122,
+  mmd_load 2; the cheaper bandcnt bench), `bash .ci/run` with a copy of shared/ beside it and an
+  empty HOME, 2026-12-21 from 04:56, with one change in the clone: the loop bench's stop raised from
+  75 to 200 min. The sign-off started the loop decks 11.4 (tt), 12.4 (ss) and 12.5 (ff) min in;
+  each bench's prelude took about 5 min. Every corner locked 1, no slip:
+  - tt: windows 20.0, -12.3, -14.2, -11.1, -9.3, -9.6, -9.6, -10.2, -9.9, -4.3, 1.6 ppm; every cycle
+    within 46.7 ps; spread 49.0 ps; step_error_pct 24.8; power 16.33 mW (analog 13.68, logic 2.65);
+    231 PSP instances, 560,769 points, 1,743,990 iterations; bench 106 min.
+  - ss: windows within 12.1 ppm; every cycle within 16.0 ps; spread 12.5 ps; step_error_pct 33.6;
+    13.69 mW; 1,727,410 iterations; bench 104 min.
+  - ff: windows within 19.8 ppm; every cycle within 40.7 ps; spread 65.1 ps; step_error_pct 92.0;
+    19.12 mW; 1,792,750 iterations; bench 109 min. The +-9 ps pattern of the channel's fraction is
+    still there with the 122-device mmd (its ratio-pair spread 1.3 ps at ff): the mmd is not its
+    cause.
+  - The sign-off's spec check took 7,284 s; it ended SIGNOFF FAIL only because lock_typical, lock and
+    power were met under rows still pending; model_agreement failed (pending); every other row as
+    in the README's table; 11 of 11 planted faults caught; the RTL bench 45 passed, 0 failed, 4
+    listed misses. With the decks to their end CI would take about 123 min, more than its 120: the
+    loop bench's stop is 60 min since (signoff/belfry.toml), and the loop's rows stay pending.
 
 ## Loop deck cost
 
 Architecture section 5 budgets 220 PSP instances, 2.2 us and about 3.2 Newton iterations a point:
-about 75 min a corner. Now: 237 instances (bias 12, dco 23, quad 21, mmd 127, mmd_load 3, dtc 22,
-bbpd 29), 2.2 us, 3.12 iterations a point (the int run). At about 10 us an instance an iteration and
-0.4 ms of ngspice's own, 2.8 ms an iteration: about 82 min of deck a corner unloaded, plus about 4
-min of prelude. The sign-off starts the loop decks after the runs of every row before them in the
-limits file (dco, dtc, quad's 32 runs, mmd, bandcnt, model): 13 min (tt) to about 30 min (ff) into
-the clean-clone CI run of 2026-12-20, so the bench's 75 min is what CI's 120 min leave; the decks
-are stopped before their end in CI until the cost budget is met (signoff/pending, loop_cost).
+about 75 min a corner. Now: 231 instances (bias 12, dco 23, quad 21, mmd 122, mmd_load 2, dtc 22,
+bbpd 29), 2.2 us, 3.1 iterations a point (the rehearsal). The three corners' benches took 104 to
+109 min side by side in the rehearsal (5 min of prelude each, the rest the deck; the first 25 min
+beside the other benches on all 8 cores), and the sign-off starts them only after the runs of every
+row before them in the limits file (dco, dtc, quad's 33 runs, mmd, bandcnt, model): 11 to 13 min
+into the run. CI with the decks to their end: about 123 min. So the bench stops them at 60 min in
+CI, and the loop's rows are judged on runs to their end (signoff/pending, loop_cost).
 
 Where an iteration goes (2026-12-21, commit d5e49c5, tt, the loop bench's deck cut to 60 ns and to
 12 ns, run by hand on an otherwise idle host): 1,340 circuit equations; 47,364 Newton iterations

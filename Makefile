@@ -19,7 +19,8 @@ loop:
 	awk '/^name = "loop"/ {l = 1} l && /^minutes =/ {print "minutes = 200"; l = 0; next} {print}' \
 	  $(CONFIG) > $(MAIN)
 	grep -q '^minutes = 200$$' $(MAIN)
-	python3 benches/follow.py build/signoff/belfry_main.sim.loop -- signoff sim $(MAIN) loop --corner tt | tee build/loop_tt.txt
+	python3 benches/follow.py build/signoff/belfry_main.sim.loop -- \
+	  signoff sim $(MAIN) loop --corner tt | tee build/loop_tt.txt
 
 table:
 	python3 docs/results.py build/signoff

@@ -128,7 +128,8 @@ xcv vref vss cap_cmim w=10u l=10u
 
 * --- CML to CMOS: fo1 = NOT Q1n, one inverter on Q1's other side, AC-coupled ----------------------
 * q1n is coupled onto the inverter's input, biased at vc = 0.51 vdd, the inverter's switching point
-* (0.611 V at tt, 0.575 at ss, 0.648 at ff: 0.509, 0.504, 0.514 vdd; a dc sweep of the 2:1 inverter, run by hand), so
+* (0.611 V at tt, 0.575 at ss, 0.648 at ff: 0.509, 0.504, 0.514 vdd; a dc sweep of the 2:1
+* inverter, run by hand), so
 * Q1's swing (0.36 V pp at ss, 0.7 at ff) switches it fully either way. 18u x 18u cap_cmim (about
 * 0.5 pF) and 0.2 MOhm rhigh: 100 ns, ten divisions, so the offset that Q1's duty (11/23 to 13/26)
 * leaves is averaged over them. (Was an NMOS with a resistor load and tail, then the inverter: one

@@ -70,7 +70,9 @@ STEP_SETTLE = 0.5e-6                               # cycles after the step left 
 START_CODES = 10                                   # the fine preset's distance from the channel
 STEP_AVG = 4                                       # cycles averaged in the step comparison
 STEP_SPAN = 1.0e-6                                 # the step response compared over 1 us
-MMD_CIN_FF = 9.3                                   # fF, the mmd's input at ip (bench mmd, tt, bbebe7c)
+# fF, the mmd's input capacitance at ip, typed in from bench mmd at tt (commit bbebe7c; 8.32 at ss,
+# 10.39 at ff): not yet measured at the corner by this bench (signoff/pending, loop_mmd_cin)
+MMD_CIN_FF = 9.3
 
 # Loop gains (architecture section 4): the proportional path moves the DCO by beta each reference
 # cycle and the integral path by alpha; in acquisition beta_a is about 150 to 250 kHz at the DCO and

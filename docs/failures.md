@@ -418,6 +418,17 @@ and ss (1.2586) pass at 280 and 400 kHz; ff (1.101) passes at 280 and misses 1 o
 (46 ppm, pullin_400_ffl). The whole transistor loop with the fix, run by hand to its end at tt:
 locked 1, windows within 19.6 ppm, every cycle within 30.6 ps (docs/review.md, "Loop runs").
 
+## phase_align's slew: a limit cycle with the integral path held, and a walk cut short (2026-12-21)
+Seen (RTL pull-in cases at 1.143 and 1.0704 ps a code, while building the slew of commit edc9467):
+with the integral path held while the DCO's phase slewed to the trim's end, the loop at 10 codes off
+settled into a cycle at the window's end (pinned, released, pinned again: 1 to 4 of 10 starts
+never within bounds, up to 2.1 us); Kp x 32 slewed only 5 ps a cycle against the drift. Cause: the
+frequency error was learnt only in the few cycles off the end. Fix: the integral path runs during
+the slew and Kp x 64. Then, with the search's carries stopped once tau < g/4, case dtc_timing
+failed (16 code loads inside the DTC's quiet window): the first carry already sets tau to g/8, so
+the walk toward a ref_d 3 ns away stopped and tracking began far off. Fix: stop carrying only once
+tau < g/8 (after a halving).
+
 ## The whole transistor loop at ff slipped (2026-12-20)
 Seen (run by hand to its end, `signoff sim ... loop --corner ff` with the minutes raised): 3 slips,
 ckdiv up to 126.7 ps off, windows up to 176.8 ppm. The RTL's pull-in cases at ff's shorter DTC

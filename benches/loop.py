@@ -59,7 +59,9 @@ T_I = 1 / F_LO                                     # a period of I, 410 ps
 
 T_STOP = 2.2e-6                                    # the deck's length (architecture section 5)
 T_RST = 15e-9                                      # the logic leaves reset here
-T_PRE = 45e-9                                      # the pre-run, logic held in reset
+# the pre-run, logic held in reset: ckdiv's first rising edge after T_RST came at 24.2 to 24.6 ns
+# at tt, ss and ff (the rehearsal's pre-runs of 2026-12-21); 3.4 ns of margin past it
+T_PRE = 28e-9
 T_STEP = 1.0e-6                                    # the reference's phase step ...
 STEP_S = 10e-12                                    # ... of 10 ps, ref delayed
 SPAN = 2e-6                                        # lock judged over the last 2 us

@@ -2,9 +2,11 @@
 
 Run as `benches/run.py loop` under signoff. Steps, all at this corner (architecture, section 6):
  1. the DCO's band and fine word for channel 18 (f_DCO = 4.88 GHz) from this corner's own DCO
-    simulation with the quad on its tank (a binary search over c at mid fine word, then the fine
-    word by interpolation); kdco, the fine LSB there, from the same runs;
- 2. the DTC's gain in codes per period of I and its delay at code 0, from this corner's DTC;
+    simulation with the quad on its tank, both biased by the bias block as in the loop (a binary
+    search over c at mid fine word, then the fine word by interpolation); kdco, the fine LSB
+    there, from the same runs;
+ 2. the DTC's gain in codes per period of I and its delay at code 0, from this corner's DTC biased
+    by the bias block, as in the loop (its gain follows the current);
  3. the sampler's offset, from this corner's bbpd (a binary search of the lead of data over clk);
  4. the loop gains from the measured kdco (derivation below), and the logic (rtl/*.sv) compiled by
     Icarus with those and the band as its register overrides; the fine word is preset START_CODES
@@ -132,8 +134,11 @@ def bits(value, width):
 DCO_DECK = """dco frequency at one setting, loaded by the quad as in the loop
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-ib vdd ib 100u
-ibq vdd ibq 100u
+* the DCO's and the quad's currents from the bias block, as in the loop (its mmd and DTC outputs
+* held at about their loads' levels)
+xbias vdd 0 en ib ibq ibm ibd {bias}
+vbm ibm 0 0.55
+vbd ibd 0 0.55
 {sources}
 xcoil la lb ct coil
 xdco vdd 0 outp outn la lb ct ib en {codes} {dco}
@@ -160,7 +165,7 @@ def dco_frequency(ctx, cells, extra, c, f):
     names = [f"c{i}" for i in range(6)] + [f"f{i}" for i in range(6)]
     sources = "\n".join(f"v{n} {n} 0 {lv}" for n, lv in zip(names, levels))
     deck = DCO_DECK.format(codes=" ".join(names), dco=cells["dco"], quad=cells["quad"],
-                           sources=sources)
+                           bias=cells["bias"], sources=sources)
     figs = ctx.ngspice(deck, f"dco_c{c}_f{f}", extra=extra)
     return figs["fghz"] * 1e9
 
@@ -196,7 +201,13 @@ def choose_band(ctx, cells, extra, target):
 # --- 2. the DTC at this corner ----------------------------------------------------------------
 DTC_DECK = """dtc delay at one code
 vdd vdd 0 {{vdd}}
-ib vdd ib 20u
+* the DTC's current from the bias block, as in the loop: its gain follows the current (at ff the
+* block's 20 uA is about 6 % high, the DTC's LSB 3.7 % low; docs/failures.md)
+ven en 0 {{vdd}}
+xbias vdd 0 en ibc ibq ibm ib {bias}
+vbc ibc 0 0.55
+vbq ibq 0 0.55
+vbm ibm 0 0.55
 vin in 0 pulse(0 {{vdd}} 1n 20p 20p 4.98n 10n)
 {sources}
 xdtc vdd 0 in out {codes} ib {dtc}
@@ -213,10 +224,10 @@ echo "delay_ps = $&dps"
 """
 
 
-def dtc_delay(ctx, dtccell, extra, code):
+def dtc_delay(ctx, dtccell, biascell, extra, code):
     names = [f"d{i}" for i in range(10)]
     sources = "\n".join(f"v{n} {n} 0 {'{vdd}' if b else '0'}" for n, b in zip(names, bits(code, 10)))
-    deck = DTC_DECK.format(sources=sources, codes=" ".join(names), dtc=dtccell,
+    deck = DTC_DECK.format(sources=sources, codes=" ".join(names), dtc=dtccell, bias=biascell,
                            vdd_half=f"{ctx.vdd / 2:.4f}")
     return ctx.ngspice(deck, f"dtc_code{code}", extra=extra)["delay_ps"] * 1e-12
 
@@ -486,10 +497,12 @@ def step_error_pct(t_loop, r_loop, t_model, r_model, step=STEP_S, n=STEP_AVG):
 def run(ctx):
     beh = behavioural()
     extra = includes(ctx, beh)
-    band = choose_band(ctx, {"dco": cell("dco", beh), "quad": cell("quad", beh)}, extra, F_DCO)
+    band = choose_band(ctx, {"dco": cell("dco", beh), "quad": cell("quad", beh),
+                             "bias": cell("bias", beh)}, extra, F_DCO)
     fine = fine_start(band["f_word"])
-    d_0 = dtc_delay(ctx, cell("dtc", beh), extra, 0)
-    d_lo, d_hi = dtc_delay(ctx, cell("dtc", beh), extra, 256), dtc_delay(ctx, cell("dtc", beh), extra, 768)
+    dtc, bias = cell("dtc", beh), cell("bias", beh)
+    d_0 = dtc_delay(ctx, dtc, bias, extra, 0)
+    d_lo, d_hi = dtc_delay(ctx, dtc, bias, extra, 256), dtc_delay(ctx, dtc, bias, extra, 768)
     lsb = (d_hi - d_lo) / 512
     dtc_gain = T_I / lsb                                  # codes per period of I
     offset = bbpd_offset(ctx, cell("bbpd", beh), extra)

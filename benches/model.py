@@ -4,12 +4,13 @@ model (model/) with those figures.
 Run as `python3 benches/run.py model` under signoff (`signoff sim signoff/belfry.toml model --corner
 tt`). Blocks are measured through their ports only, so that a redesigned block drops in:
   dco   one transient through all 64 bands at fine 0 and 63, with the quad on the tank and 180 fF on
-        each quad output as in the loop: the band table; then, at the band of channel 18, 32 small
+        each quad output, both biased by the bias block, as in the loop: the band table; then, at the band of channel 18, 32 small
         charge kicks across one cycle in one transient against a run without kicks (the impulse
         sensitivity h(x) = d phase / d charge), and .noise at the cycle's 32 bias points (the tank
         nodes held at their voltages by sources whose currents are the noise; the coil's own
         noise from a .noise of the coil alone): the free-running phase noise.
-  dtc   delay of 65 codes (every 16th and 1023) and 8 check codes, one a reference period.
+  dtc   delay of 65 codes (every 16th and 1023) and 8 check codes, one a reference period, biased
+        by the bias block as in the loop.
   bbpd  the decision against the lead of ckdiv over ref_d, -10 to +10 ps in 0.5 ps steps (ends
         alternating, so that each decision follows the other one): the offset, the middle of the
         leads between the last 0 and the first 1, and its memory, the width over which the
@@ -62,8 +63,11 @@ def vdd_of(ctx):
 DCO_HEAD = """{title}
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-ib vdd ib 100u
-ibq vdd ibq 100u
+* the DCO's and the quad's currents from the bias block, as in the loop (its mmd and DTC outputs
+* held at about their loads' levels)
+xbias vdd 0 en ib ibq ibm ibd bias
+vbm ibm 0 0.55
+vbd ibd 0 0.55
 xcoil la lb ct coil
 xdco vdd 0 outp outn la lb ct ib en c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 dco
 * the quad on the tank as in the loop; 180 fF on each of its outputs (the mmd and its load copy)
@@ -271,7 +275,12 @@ def dco_phase_noise(h, s_off, s_car, s_coil, f_off):
 # --- dtc -------------------------------------------------------------------------------------------
 DTC_DECK = """model: dtc delay against code, one code a reference period
 vdd vdd 0 {{vdd}}
-ib vdd ibias dc 20u
+* the DTC's current from the bias block, as in the loop: its gain follows the current
+ven en 0 {{vdd}}
+xbias vdd 0 en ibc ibq ibm ibias bias
+vbc ibc 0 0.55
+vbq ibq 0 0.55
+vbm ibm 0 0.55
 vin in 0 pulse(0 {{vdd}} 1n 20p 20p 4.98n 10n)
 {sources}
 xdut vdd 0 in out d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 ibias dtc

@@ -439,7 +439,7 @@ where the target lies deep in the gap the word's range (0..63) limits the slew. 
 transistor loop at ff with it, run by hand to its end: locked 1, no slip, windows within 17.8 ppm,
 every cycle within 32.3 ps (docs/review.md, "Loop runs").
 
-## The transistor loop at ff: a pattern of the channel's fraction in ckdiv - ref_d (2026-12-21, open)
+## The transistor loop at ff: a pattern of the channel's fraction in ckdiv - ref_d (2026-12-21)
 Seen (the fix run at ff, docs/review.md "Loop runs"): ckdiv - ref_d repeats every five reference
 cycles (channel 18's fraction 0.4) with +-9 ps, against +-2 at tt and +-3 at ss; spread 43.5 ps
 (budget 10), and the step comparison with the model 98.6 % (limit 20), the model having no such
@@ -449,8 +449,19 @@ ratio-dependent delay (3.6 ps at ff in that run's mmd). Ruled out since: the DTC
 DTC bench's 1024 codes at ff lie within -0.26 to +0.10 ps of the line through codes 256 and 768,
 over every code to 1023), and the mmd (the rehearsal with the 122-device mmd, 1.3 ps at ff, shows
 the same pattern, spread 65.1 ps). Left: the DTC's behaviour in the loop (its code loaded while the
-mmd and the DCO switch, the bias it shares with them) and the sampler. No fix yet (pending
-model_agreement).
+mmd and the DCO switch, the bias it shares with them) and the sampler.
+Cause: the DTC's gain in the loop was not the gain the logic was given. The loop bench measured
+the DTC (and the DCO) from ideal currents, 20 uA into the DTC; in the loop the bias block feeds
+it, about 6 % high at ff. DTC decks run by hand at ff (codes 0, 512 and 1000 in a sequence of 20
+reference cycles, code changes 5 ns before the edge): 1.1013 ps a code from 20 uA, 1.0610 from the
+bias block (-3.7 %); tt -0.8 %, ss +1.2 %. The residue g_err x e of the MASH's error e, about a
+period of I, is a pattern of the fraction's period of about +-8 ps at ff. The same decks showed no
+code memory: every code's delay within 0.1 ps whatever came before. Fix: the loop bench (commit
+90a673e) and the model bench measure the DTC and the DCO with the bias block's currents, as in the
+loop. The model bench then printed, at tt / ss / ff (runs by hand, `signoff sim
+signoff/belfry.toml model --corner C`, 2026-12-21): hop_gear 7.33 / 7.62 / 7.19 us, hop_fixed 29.3
+/ 9.43 / 23.3 us, phase noise -131.1 / -129.0 / -132.9 dBc/Hz, jitter 0.194 / 0.276 / 0.152 ps,
+spur -51.4 / -59.9 / -50.9 dBc: every row met, as before.
 
 ## The loop deck over CI's time (2026-12-20, open)
 Seen (clean-clone CI run of 78f54ae): the sign-off started the loop decks 13 to 23 min into the run

@@ -1,30 +1,37 @@
-* mmd: multi-modulus divider, N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 (the loop uses 23..26).
+* mmd: multi-modulus divider, N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 over the loop's 23..26 (p = 7..10;
+* the logic clamps N there). Within that range p3 = NOT p2, so p3 is not read: N = 24 - 4 p2 + 2 p1
+* + p0 for any p.
 *
 * I (ip/in: the quad's CML buffer, about 0.8-1.0 V pp differential, common mode vdd - 0.27 V) drives
 * a 2-device CML buffer (pair, rppd tail and loads: the only devices on ip/in; analog/mmd_load.sp
 * copies it for Q). The buffer's output is coupled through cap_cmim onto the clock pairs of cell 1,
 * biased at vb (0.75 vdd), so that two-level CML fits in 1.14 V.
-* Vaucher chain of four divide-by-2/3 cells, each  Q <= NOR(Q, M & p),  Mb <= NAND(Q, modin),
-* M = NOT Mb, modin of cell i = M of cell i+1, modin of cell 4 = 1:
+* Two divide-by-2/3 cells of a Vaucher chain,  Q <= NOR(Q, M & p),  Mb <= NAND(Q, modin),  M = NOT
+* Mb, modin of cell 1 = M2, then a divide-by-5/6 counter as cell 2's modin (M3), N = 2 (2 K + p1) +
+* p0 with K = 6 - p2:
 *   cell 1  CML, four latches with rppd loads and rppd tails, clocked by I:
 *           Q1 <= NOR(Q1, S) at I's rising edges,  S <= NOT Q1 & M2 & p0 & NOT S at its falling
 *           edges (S holds Q1 low one period more, once a division; cell 1's modout is not
 *           needed). The NOR inputs are single-ended against vref, the common mode of Q1; M2
 *           enters as Mb2 straight from cell 2 (CMOS levels); p0 gates the vref branch.
 *   CML to CMOS: one inverter on Q1n, AC-coupled and biased at its switching point: fo1 = Q1.
-*   cells 2-4  TSPC flops (9-device true single-phase flop, ratioless: every node is driven by a
+*   cell 2  on fo1; its modin M3 = NOT A & NOT B from the counter.
+*   counter three flops A, B, C on Q2 (in place of the Vaucher cells 3 and 4, whose four flops and
+*           two inverters took 48 devices): A <= NOT B, B <= NOT(C | NOT A & NOT B),
+*           C <= NOT(A | NOT B & p2); six states, five at p2 = 1; no lock-up state.
+*   TSPC flops (9-device true single-phase flop, ratioless: every node is driven by a
 *           complementary network or held, so levels do not depend on W/L ratios), the logic in the
-*           first stage; the two flops of a cell share the foot of their second stage.
-* ckdiv: zr <= NOT(Q4 | Q3 & M4) on fo1's rising edge (stage 2's foot shared with cell 2), ckdiv =
-* NOT zr: high for 12 periods of I; rising edge = I edge -> cell 1 -> fo1 -> retiming flop -> inverter.
+*           first stage; the flops on one clock share the foot of their second stage.
+* ckdiv: zr <= NOT B on fo1's rising edge (stage 2's foot shared with cell 2), ckdiv = NOT zr: high
+* for 12 periods of I; rising edge = I edge -> cell 1 -> fo1 -> retiming flop -> inverter.
 * ckc = NAND(fo1, cnt_en): idles high while cnt_en is low; cell 1's cycles (f_DCO/4 at N = 24).
-* 122 PSP instances (the loop deck's cost; budget 110, not met): buffer 2, cell 1 28, converter 2,
-* cells 2, 3, 4: 25, 25, 23 (cell 2's foot shared with the retiming flop and the ckc gate),
-* retiming flop 12 + inverter 2, ckc 3; and 24 rppd/rhigh resistors (about 0.15 of a MOS each).
-* Bench mmd (`signoff sim signoff/belfry.toml mmd --corner tt|ss|ff`, commit bbebe7c): ratio_errors
-* 0, 0, 0 of 72; delay_spread_ps 0.95, 9.60, 1.32; power 2.82, 2.02, 3.77 mW; ckdiv high 12.05 to
-* 12.08 periods (duty 46.3-52.5 %); cin 9.29, 8.32, 10.39 fF (mmd_load 9.29, 8.21, 10.51); ckc 12
-* counts, no idle edge.
+* 109 PSP instances (the loop deck's cost; budget 110): buffer 2, cell 1 28, converter 2, cell 2 27
+* (its foot shared with the retiming flop and the ckc gate), counter 37 (its two inverters and foot
+* included), retiming flop 8 + inverter 2, ckc 3; and 24 rppd/rhigh resistors (about 0.15 of a MOS
+* each).
+* Bench mmd (`signoff sim signoff/belfry.toml mmd --corner tt`): ratio_errors 0 of 72;
+* delay_spread_ps 0.963; power 2.80 mW; ckdiv high 12.00 periods (duty 46.2-52.2 %); cin 9.29 fF
+* (mmd_load 9.29); ckc 12 counts, no idle edge.
 * No initial condition in cell 1: the vref inputs make it asymmetric, so it starts from its
 * operating point (an .ic on Q1 charged the converter's couplings unevenly, 100 ns to settle).
 * fo1 starts low: with the inverter's input at its switching point in the operating point, the
@@ -141,31 +148,34 @@ xrcn vc cgn vss rhigh w=0.5u l=75u
 * retiming flop read the glitch of Q3 & M4 at N = 25 (a division split 17 + 8)
 xfp fo1 cgn vdd vdd sg13_lv_pmos w=8u l=0.13u
 xfn fo1 cgn vss vss sg13_lv_nmos w=4u l=0.13u
-* --- cells 2-4, TSPC ------------------------------------------------------------------------
-* cell 2 on fo1 (1.3 GHz): Q2 <= NOR(Q2, M2 & p1), Mb2 <= NAND(Q2, M3)
+* --- cell 2 and the 5/6 counter, TSPC ---------------------------------------------------------
+* cell 2 on fo1 (1.3 GHz): Q2 <= NOR(Q2, M2 & p1), Mb2 <= NAND(Q2, M3), M3 = NOT A & NOT B
 xc2q vdd vss fo1 q2 m2 p1 f2 q2 mmd_aoi
-xc2m vdd vss fo1 q2 m3 f2 mb2 mmd_nand
+xc2m vdd vss fo1 q2 can cbn f2 mb2 mmd_nand3
 * the foot is shared by cell 2's two flops, the retiming flop (all on fo1) and the ckc gate: 2u
 xc2f f2 fo1 vss vss sg13_lv_nmos w=2u l=0.13u
 xc2i vdd vss mb2 m2 mmd_inv
-* cell 3 on Q2: Q3 <= NOR(Q3, M3 & p2), Mb3 <= NAND(Q3, M4)
-xc3q vdd vss q2 q3 m3 p2 f3 q3 mmd_aoi
-xc3m vdd vss q2 q3 m4 f3 mb3 mmd_nand
-xc3f f3 q2 vss vss sg13_lv_nmos w=1.5u l=0.13u
-xc3i vdd vss mb3 m3 mmd_inv
-* cell 4 on Q3, modin = 1: Q4 <= NOR(Q4, M4 & p3), Mb4 <= NOT Q4
-xc4q vdd vss q3 q4 m4 p3 f4 q4 mmd_aoi
-xc4m vdd vss q3 q4 f4 mb4 mmd_tinv
-xc4f f4 q3 vss vss sg13_lv_nmos w=1.5u l=0.13u
-* M4 also ends the glitch the retiming flop must ride out: a stronger inverter
-xc4p m4 mb4 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xc4n m4 mb4 vss vss sg13_lv_nmos w=1.2u l=0.13u
+* counter on Q2 (650 MHz), three flops A, B, C in place of cells 3 and 4:
+*   A <= NOT B,  B <= NOT(C | NOT A & NOT B),  C <= NOT(A | NOT B & p2)
+* p2 = 0 (N = 24..26): ABC 001 101 100 110 010 011, six Q2 cycles; p2 = 1 (N = 23): 001 100 110
+* 010 011, five (101 skipped). 000 and 111 lead into the cycle at either p2: it starts by itself.
+* M3 = NOT A & NOT B in 001 only, once a division; B high in 110 010 011, three Q2 cycles of four
+* periods of I (cell 1 swallows in 001, cell 2 in the state after it): ckdiv high 12 periods.
+* p2 is read at the Q2 edge that ends 001 (with cell 2's p1), about 15 periods after ckdiv rose.
+xca vdd vss q2 cb fc ca mmd_tinv
+xcb vdd vss q2 cc can cbn fc cb mmd_aoi
+xcc vdd vss q2 ca cbn p2 fc cc mmd_aoi
+* the counter's foot, on Q2: 1.5u (as the cells' it replaced)
+xcf fc q2 vss vss sg13_lv_nmos w=1.5u l=0.13u
+* NOT A and NOT B: the B and C gates and cell 2's M3
+xcia vdd vss ca can mmd_inv
+xcib vdd vss cb cbn mmd_inv
 
-* --- ckdiv: zr <= NOT(Q4 | Q3 & M4) on fo1, two input periods after Q4 changed ------------------
-* clocked by fo1 itself with cell 2's foot f2 (its own clock inverter and foot cost 3 devices)
-* stage 1's PMOS 2.5u: x must recover within half a period at ss from the glitch of Q3 & M4 at
-* cell 4's swallow edge (Q3 rises before M4 falls), 1.45 periods after fo1 rose
-xrt vdd vss fo1 q4 q3 m4 f2 zr mmd_aoi wp=2.5u
+* --- ckdiv: zr <= NOT B on fo1's rising edge (stage 2's foot shared with cell 2), ckdiv = NOT zr --
+* B is one flop's output, settled a Q2 edge and a flop after fo1's edge, a period of fo1 before
+* the retiming edge reads it: no glitch to ride out (the AOI of Q4 | Q3 & M4 it replaces read one
+* at cell 4's swallow edge)
+xrt vdd vss fo1 cb f2 zr mmd_tinv wn3=0.6u
 * output inverter: drives the sampler's data input and the loop's bridge
 xop ckdiv zr vdd vdd sg13_lv_pmos w=2u l=0.13u
 xon ckdiv zr vss vss sg13_lv_nmos w=1u l=0.13u
@@ -202,40 +212,41 @@ xnc n2 c vss vss sg13_lv_nmos w=0.7u l=0.13u
 xs vdd vss ck x f z mmd_s23
 .ends mmd_aoi
 
-* NAND flop: f = a & b. 10 devices.
-.subckt mmd_nand vdd vss ck a b f z
-* stage 1: parallel PMOS 0.8u pull x up while ck is low (two in parallel: each as the aoi's);
-* the clocked PMOS 1u next to x (at the top it shared charge onto x, docs/failures.md); the series
-* NMOS pair 0.7u pulls x down within half a cell-2 period at ss
+* NAND3 flop: f = a & b & c. 12 devices.
+.subckt mmd_nand3 vdd vss ck a b c f z
+* stage 1: three parallel 0.8u PMOS pull x up while ck is low, the clocked PMOS 1u next to x (as the
+* nand's); the three series NMOS 1u (the nand's pair 0.7u, times 3/2 for a third in series)
 xpa n0 a vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xpb n0 b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xpc n0 c vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xp0 x ck n0 vdd sg13_lv_pmos w=1u l=0.13u
-xna x a n2 vss sg13_lv_nmos w=0.7u l=0.13u
-xnb n2 b vss vss sg13_lv_nmos w=0.7u l=0.13u
+xna x a n2 vss sg13_lv_nmos w=1u l=0.13u
+xnb n2 b n3 vss sg13_lv_nmos w=1u l=0.13u
+xnc n3 c vss vss sg13_lv_nmos w=1u l=0.13u
 xs vdd vss ck x f z mmd_s23
-.ends mmd_nand
+.ends mmd_nand3
 
 * Inverting flop: f = a. 8 devices.
-.subckt mmd_tinv vdd vss ck a f z
+.subckt mmd_tinv vdd vss ck a f z wp=1u wn2=1u wn3=1.2u
 * stage 1: one input, so 1u PMOS above the 1u clocked PMOS next to x, and a single 0.5u NMOS,
 * which alone pulls x down as fast as the nand's series pair
-xpa n0 a vdd vdd sg13_lv_pmos w=1u l=0.13u
-xp0 x ck n0 vdd sg13_lv_pmos w=1u l=0.13u
+xpa n0 a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xp0 x ck n0 vdd sg13_lv_pmos w={wp} l=0.13u
 xna x a vss vss sg13_lv_nmos w=0.5u l=0.13u
-xs vdd vss ck x f z mmd_s23
+xs vdd vss ck x f z mmd_s23 wn2={wn2} wn3={wn3}
 .ends mmd_tinv
 
 * Stages 2 and 3 of the TSPC flop; f is the foot of stage 2 (its clocked NMOS outside). 5 devices.
-.subckt mmd_s23 vdd vss ck x f z
+.subckt mmd_s23 vdd vss ck x f z wn2=1u wn3=1.2u
 * stage 2: precharge 0.8u, evaluate 1u over the shared foot: y falls in about 30 ps
 xp2 y ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xn2 y x f vss sg13_lv_nmos w=1u l=0.13u
+xn2 y x f vss sg13_lv_nmos w={wn2} l=0.13u
 * stage 3: z rises through 2u PMOS, falls through two 1.2u NMOS; Q2 and Q3 clock the next cell
 * (about 20 fF): at ss the chain fo1 -> Q2 -> Q3 -> M4 must settle within 2 periods of I, before
 * the retiming edge (with 1u drivers it took 1.5 periods and the retimer read a glitch of Q3 & M4)
 xp3 z y vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn3 z ck n3 vss sg13_lv_nmos w=1.2u l=0.13u
-xn4 n3 y vss vss sg13_lv_nmos w=1.2u l=0.13u
+xn3 z ck n3 vss sg13_lv_nmos w={wn3} l=0.13u
+xn4 n3 y vss vss sg13_lv_nmos w={wn3} l=0.13u
 .ends mmd_s23
 
 * Inverter. 2 devices.

@@ -519,3 +519,36 @@ nodes) that keeps ckdiv high a fixed 11-12 periods, and none that gives ckdiv wi
 inverter; M2's rise is the only once-a-division edge of cell 2, 12 periods after ckdiv, where
 cells 1 and 2 read p0 and p1, so it cannot be ckdiv's edge. Next: a cell 1 of fewer than four CML
 latches, or cells 3-4 on fewer than four 9-device flops; listed in signoff/pending (loop_cost).
+
+## mmd: a counter node named as the input buffer's output (2026-12-21)
+Seen (`signoff sim signoff/belfry.toml mmd --corner tt`, first cut of the divide-by-5/6 counter): 72
+of 72 divisions wrong, ckc counted 2, cin 8.80 fF against 9.29. Cause: the counter's NOT B was
+named bn, the input buffer's output node, so its inverter drove the buffer's load. Fix: the
+counter's complements named can and cbn.
+
+## mmd: the retiming flop's output dipped at fo1's edges (2026-12-21)
+Seen (a 60 ns deck of bench mmd's p0 deck at tt, run by hand): the counter stepped right, but
+ckdiv rose after 14, 10, 17 and 6 periods: zr, while high, dipped to 0.49 V at each rise of fo1 and
+ckdiv's inverter passed it. Cause: the TSPC third stage's race: as the clock rises its NMOS pulls z
+down until the second stage's y (precharged, falling through the foot f2 that cell 2's flops and
+the ckc gate share and charge while fo1 is low) falls. The 12-device AOI retiming flop it replaced
+dipped to 0.59 V in the same deck. Tried (same deck): first stage 2.5u, 0.567 V; second stage 2u,
+0.50 V; its own 1.5u foot (a device more), 0.666 V; own 2u foot and 2u second stage, 0.715 V.
+Fix: the retiming flop's third-stage NMOS 0.6u (1.2u elsewhere): 0.845, 0.820, 0.879 V at tt,
+ss, ff (same deck), and bench mmd met at the three corners.
+
+## mmd: 109 kit MOS (2026-12-21, closes "mmd: 122 kit MOS, not 110")
+Cells 3 and 4 (four flops, two inverters and two feet, 48 devices) and the AOI retiming flop (12)
+gave way to a divide-by-5/6 counter of three TSPC flops on Q2 (A <= NOT B, B <= NOT(C | NOT A &
+NOT B), C <= NOT(A | NOT B & p2); 37 devices with its two inverters and foot), cell 2's M3 = NOT A
+& NOT B (its NAND flop one input more, +2) and an 8-device retiming flop on B alone: 122 -> 109.
+Over 23..26 p3 = NOT p2, so p3 is not read. Found by an exhaustive search (run by hand) over three
+flops whose first stages are an inverter, NAND2, NOR2, AOI21 or OAI21 of A, B, C, their
+complements (an inverter each) and p2 or p3: none with a unique six-state cycle at p2 = 0 and
+five-state at p2 = 1 uses no complement; none has a single flop output high in one state (M3);
+the least is 38 devices with M3 an AND of two. The chosen counter kept every division right in an
+event-driven model of the whole divider (delays 0.3 to 5.25 times tt's guesses, p changed up to
+12.75 periods after ckdiv rose, any start state). Bench mmd, commit 24f0727: ratio_errors 0, 0, 0;
+delay_spread_ps 0.963, 3.485, 0.893 (was 0.95, 9.60, 1.32); power 2.80, 2.01, 3.74 mW; ckdiv high
+11.97 to 12.00 periods; cin 9.29, 8.31, 10.40 fF (mmd_load 9.29, 8.20, 10.52); ckc 12, no idle
+edge. A cell 1 of fewer latches was not simulated.

@@ -176,6 +176,8 @@ xcib vdd vss cb cbn mmd_inv
 * B is one flop's output, settled a Q2 edge and a flop after fo1's edge, a period of fo1 before
 * the retiming edge reads it: no glitch to ride out (the AOI of Q4 | Q3 & M4 it replaces read one
 * at cell 4's swallow edge)
+* third-stage NMOS 0.6u: zr, high, dips to 0.85, 0.82, 0.88 V at tt, ss, ff as fo1 rises (1.2u:
+* 0.49 V at tt; a 60 ns deck of the bench's, run by hand)
 xrt vdd vss fo1 cb f2 zr mmd_tinv wn3=0.6u
 * output inverter: drives the sampler's data input and the loop's bridge
 xop ckdiv zr vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -215,8 +217,9 @@ xs vdd vss ck x f z mmd_s23
 
 * NAND3 flop: f = a & b & c. 12 devices.
 .subckt mmd_nand3 vdd vss ck a b c f z
-* stage 1: three parallel 0.8u PMOS pull x up while ck is low, the clocked PMOS 1u next to x (as the
-* nand's); the three series NMOS 1u (the nand's pair 0.7u, times 3/2 for a third in series)
+* stage 1: three parallel 0.8u PMOS pull x up while ck is low; the clocked PMOS 1u next to x (at the
+* top it shared charge onto x, docs/failures.md); the three series NMOS 1u pull x down within half
+* a cell-2 period (a two-input stack of 0.7u did at ss; 3/2 of it for a third in series)
 xpa n0 a vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xpb n0 b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xpc n0 c vdd vdd sg13_lv_pmos w=0.8u l=0.13u
@@ -228,23 +231,25 @@ xs vdd vss ck x f z mmd_s23
 .ends mmd_nand3
 
 * Inverting flop: f = a. 8 devices.
-.subckt mmd_tinv vdd vss ck a f z wp=1u wn2=1u wn3=1.2u
+.subckt mmd_tinv vdd vss ck a f z wn3=1.2u
 * stage 1: one input, so 1u PMOS above the 1u clocked PMOS next to x, and a single 0.5u NMOS,
-* which alone pulls x down as fast as the nand's series pair
-xpa n0 a vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xp0 x ck n0 vdd sg13_lv_pmos w={wp} l=0.13u
+* which alone pulls x down as fast as a series pair of 0.7u
+xpa n0 a vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp0 x ck n0 vdd sg13_lv_pmos w=1u l=0.13u
 xna x a vss vss sg13_lv_nmos w=0.5u l=0.13u
-xs vdd vss ck x f z mmd_s23 wn2={wn2} wn3={wn3}
+xs vdd vss ck x f z mmd_s23 wn3={wn3}
 .ends mmd_tinv
 
 * Stages 2 and 3 of the TSPC flop; f is the foot of stage 2 (its clocked NMOS outside). 5 devices.
-.subckt mmd_s23 vdd vss ck x f z wn2=1u wn3=1.2u
+.subckt mmd_s23 vdd vss ck x f z wn3=1.2u
 * stage 2: precharge 0.8u, evaluate 1u over the shared foot: y falls in about 30 ps
 xp2 y ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xn2 y x f vss sg13_lv_nmos w={wn2} l=0.13u
-* stage 3: z rises through 2u PMOS, falls through two 1.2u NMOS; Q2 and Q3 clock the next cell
-* (about 20 fF): at ss the chain fo1 -> Q2 -> Q3 -> M4 must settle within 2 periods of I, before
-* the retiming edge (with 1u drivers it took 1.5 periods and the retimer read a glitch of Q3 & M4)
+xn2 y x f vss sg13_lv_nmos w=1u l=0.13u
+* stage 3: z rises through 2u PMOS, falls through two NMOS of wn3, 1.2u: Q2 clocks the counter's
+* three flops and foot, and fo1 -> Q2 -> counter must settle within 2 periods of I, before the
+* retiming edge (with 1u drivers the Vaucher chain it replaced took 1.5 periods at ss). As the
+* clock rises these NMOS pull z down until y falls: 0.6u in the retiming flop, whose zr dipped to
+* 0.49 V at 1.2u (docs/failures.md)
 xp3 z y vdd vdd sg13_lv_pmos w=2u l=0.13u
 xn3 z ck n3 vss sg13_lv_nmos w={wn3} l=0.13u
 xn4 n3 y vss vss sg13_lv_nmos w={wn3} l=0.13u

@@ -29,10 +29,13 @@
 * (its foot shared with the retiming flop and the ckc gate), counter 37 (its two inverters and foot
 * included), retiming flop 8 + inverter 2, ckc 3; and 24 rppd/rhigh resistors (about 0.15 of a MOS
 * each).
-* Bench mmd (`signoff sim signoff/belfry.toml mmd --corner tt|ss|ff`, commit 24f0727): ratio_errors
-* 0, 0, 0 of 72; delay_spread_ps 0.963, 3.485, 0.893; power 2.80, 2.01, 3.74 mW; ckdiv high 11.97
-* to 12.00 periods (duty 46.0-52.2 %); cin 9.29, 8.31, 10.40 fF (mmd_load 9.29, 8.20, 10.52); ckc
-* 12 counts, no idle edge.
+* Bench mmd (`signoff sim signoff/belfry.toml mmd --corner tt|ss|ff`, commits 24f0727 and ed03d7a,
+* the same figures): ratio_errors 0, 0, 0 of 72; delay_spread_ps 0.963, 3.485, 0.893; power 2.80,
+* 2.01, 3.74 mW; ckdiv high 11.97 to 12.00 periods (duty 46.0-52.2 %); cin 9.29, 8.31, 10.40 fF
+* (mmd_load 9.29, 8.20, 10.52); ckc 12 counts, no idle edge. At ss ckdiv's delay falls 8.4 ps over
+* the bench's body as the converter's coupling settles from the operating point (its p0 deck with
+* more nodes saved, by hand); the same deck at 2.4 GHz at ss: 0 of 36 divisions wrong, ckdiv high
+* 11.98 to 12.01 periods.
 * No initial condition in cell 1: the vref inputs make it asymmetric, so it starts from its
 * operating point (an .ic on Q1 charged the converter's couplings unevenly, 100 ns to settle).
 * fo1 starts low: with the inverter's input at its switching point in the operating point, the

@@ -552,3 +552,19 @@ event-driven model of the whole divider (delays 0.3 to 5.25 times tt's guesses, 
 delay_spread_ps 0.963, 3.485, 0.893 (was 0.95, 9.60, 1.32); power 2.80, 2.01, 3.74 mW; ckdiv high
 11.97 to 12.00 periods; cin 9.29, 8.31, 10.40 fF (mmd_load 9.29, 8.20, 10.52); ckc 12, no idle
 edge. A cell 1 of fewer latches was not simulated.
+
+## mmd: ckdiv's delay drifts 8.4 ps at ss while the converter's coupling settles (2026-12-21, open)
+Seen (bench mmd's p0 deck at ss with the converter's input saved, run by hand, commit ed03d7a):
+ckdiv's delay fell from 374.7 to 366.3 ps over the 32 divisions of the body, nearly monotonic,
+with the inverter's input at I's edge from 0.703 to 0.693 V; at tt it stays within 251.3-252.5 ps.
+Cause: the AC coupling (0.2 MOhm, 0.5 pF) starts from the operating point and settles over about
+100 ns to the average of Q1's levels over the ratio mix; at ss, with 0.36 V of swing, that moves
+the inverter's switching time. The bench's delay_spread_ps (3.485 at ss) takes it for a ratio
+dependence, since its pairs come early and late in the run. No fix yet (pending mmd_spread).
+
+## mmd_bbpd: the bench stopped at its lead check on both mmds (2026-12-21, open)
+Seen (`signoff sim signoff/belfry.toml mmd_bbpd --corner tt`, on 267294d's 122-device mmd and on
+24f0727's 109-device one): "lead 3.00 ns measured 2.9980 ns", the bench's 2 ps tolerance. Cause:
+the sweep plans ckdiv's edges as exactly periodic from the first ones, while ckdiv's delay moves by
+about 2 ps in the first 60 ns as the converter's coupling settles. No fix taken (the bench is not
+the mmd's); a change is proposed with the hand-back of this work.

@@ -1,6 +1,6 @@
 * mmd: multi-modulus divider, N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 over the loop's 23..26 (p = 7..10;
-* the logic clamps N there). Within that range p3 = NOT p2, so p3 is not read: N = 24 - 4 p2 + 2 p1
-* + p0 for any p.
+* the logic clamps N there). Within that range p3 = NOT p2, so p3 is not read: by the equations
+* below N = 24 - 4 p2 + 2 p1 + p0 for any p.
 *
 * I (ip/in: the quad's CML buffer, about 0.8-1.0 V pp differential, common mode vdd - 0.27 V) drives
 * a 2-device CML buffer (pair, rppd tail and loads: the only devices on ip/in; analog/mmd_load.sp
@@ -16,8 +16,8 @@
 *           enters as Mb2 straight from cell 2 (CMOS levels); p0 gates the vref branch.
 *   CML to CMOS: one inverter on Q1n, AC-coupled and biased at its switching point: fo1 = Q1.
 *   cell 2  on fo1; its modin M3 = NOT A & NOT B from the counter.
-*   counter three flops A, B, C on Q2 (in place of the Vaucher cells 3 and 4, whose four flops and
-*           two inverters took 48 devices): A <= NOT B, B <= NOT(C | NOT A & NOT B),
+*   counter three flops A, B, C on Q2 (in place of the Vaucher cells 3 and 4, whose four flops, two
+*           inverters and two feet took 48 devices): A <= NOT B, B <= NOT(C | NOT A & NOT B),
 *           C <= NOT(A | NOT B & p2); six states, five at p2 = 1; no lock-up state.
 *   TSPC flops (9-device true single-phase flop, ratioless: every node is driven by a
 *           complementary network or held, so levels do not depend on W/L ratios), the logic in the
@@ -41,8 +41,8 @@
 * fo1 starts low: with the inverter's input at its switching point in the operating point, the
 * operating point failed ("timestep too small") at tt, ss and ff; fo1 is no coupled node, so the
 * .ic lets go at once; with it the operating point converges at tt, ss and ff with p = 0 and 8, for
-* the bench's sine input and for equal dc levels on ip and in (short decks, run by hand). (A
-* single-NMOS converter failed likewise for p = 8 and 9 at tt.)
+* the bench's sine input and for equal dc levels on ip and in (short decks, run by hand; again with
+* the counter, commit 24f0727). (A single-NMOS converter failed likewise for p = 8 and 9 at tt.)
 * .ic: fo1=0
 .subckt mmd vdd vss ip in p0 p1 p2 p3 cnt_en ckdiv ckc ibias
 * --- bias ---------------------------------------------------------------------------------------
@@ -148,8 +148,9 @@ xcv vref vss cap_cmim w=10u l=10u
 xccn q1n cgn cap_cmim w=18u l=18u
 xrcn vc cgn vss rhigh w=0.5u l=75u
 * inverter 8u/4u: drives cell 2's clock, feet and the ckc gate (about 20 fF) from a gate swing of only
-* +-0.18 V about its switching point at ss; at 4u/2u its slow edges at ss delayed cells 2-4, and the
-* retiming flop read the glitch of Q3 & M4 at N = 25 (a division split 17 + 8)
+* +-0.18 V about its switching point at ss; at 4u/2u its slow edges at ss delayed the cells after
+* it, and the Vaucher chain's retiming flop then read the glitch of Q3 & M4 at N = 25 (a division
+* split 17 + 8)
 xfp fo1 cgn vdd vdd sg13_lv_pmos w=8u l=0.13u
 xfn fo1 cgn vss vss sg13_lv_nmos w=4u l=0.13u
 * --- cell 2 and the 5/6 counter, TSPC ---------------------------------------------------------

@@ -577,5 +577,6 @@ dependence, since its pairs come early and late in the run. No fix yet (pending 
 Seen (`signoff sim signoff/belfry.toml mmd_bbpd --corner tt`, on 267294d's 122-device mmd and on
 24f0727's 109-device one): "lead 3.00 ns measured 2.9980 ns", the bench's 2 ps tolerance. Cause:
 the sweep plans ckdiv's edges as exactly periodic from the first ones, while ckdiv's delay moves by
-about 2 ps in the first 60 ns as the converter's coupling settles. No fix taken (the bench is not
-the mmd's); a change is proposed with the hand-back of this work.
+about 2 ps in the first 60 ns as the converter's coupling settles. No fix taken yet: the one
+proposed, clk placed on ckdiv's measured edges, is neither applied nor run (pending
+mmd_bbpd_bench).

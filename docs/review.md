@@ -138,6 +138,29 @@ transistors, the logic through d_cosim.
     in the README's table; 11 of 11 planted faults caught; the RTL bench 45 passed, 0 failed, 4
     listed misses. With the decks to their end CI would take about 123 min, more than its 120: the
     loop bench's stop is 60 min since (signoff/belfry.toml), and the loop's rows stay pending.
+- The bias runs (attempt 5 at model_agreement, after the ff pattern's cause was found: the loop
+  bench measured the DTC's gain from an ideal 20 uA while the bias block feeds the loop's DTC, 6 %
+  high at ff, docs/failures.md): `signoff sim build/belfry_200.toml loop --corner C --out DIR`
+  (the configuration with the loop's stop at 200 min) for tt and ss, and `signoff sim
+  signoff/belfry.toml loop --corner ff --out DIR` (stop 106 min), side by side on the tree of commit
+  90a673e (mmd 122; the DCO's band and the DTC's gain measured with the bias block's currents),
+  2026-12-21 from 08:43, beside a helper's block benches and the model bench (load 5 to 7 on 8
+  cores). Every corner locked 1, no slip, and model_agreement met at every corner:
+  - tt: band 28, preset 30 (channel 20), fine LSB 354.1 kHz, DTC LSB 1.1342 ps (was 1.143 from 20
+    uA), sampler offset -2.9 ps; windows within 11.9 ppm; every cycle within 29.3 ps; spread 32.6
+    ps; step_error_pct 15.96; power 16.33 mW (analog 13.68, logic 2.65); 560,800 points, 1,744,200
+    iterations; deck 4,755 s (2.73 ms an iteration), bench 83 min.
+  - ss: band 8, preset 24, DTC LSB 1.2741 ps (1.259), offset -7.9 ps; windows within 20.0 ppm;
+    every cycle within 12.1 ps; spread 10.2 ps; step_error_pct 16.86; 13.69 mW; 1,726,700
+    iterations; deck 4,708 s, bench 82 min.
+  - ff: band 52, preset 39 (channel 29), DTC LSB 1.0610 ps (1.101), offset -2.0 ps; windows within
+    25.8 ppm; every cycle within 30.3 ps; spread 36.4 ps (was 65.1); step_error_pct 15.27 (was
+    92.0); 19.12 mW; 1,792,700 iterations; deck 5,000 s (2.79 ms an iteration), bench 87 min.
+  The fraction's pattern is gone: ckdiv - ref_d averaged by its place in the five-cycle period
+  over 1.6 to 2.19 us spans 0.90 / 1.06 / 0.76 ps at ff / tt / ss, against 18.1 / 4.5 / 6.4 ps in
+  the fix runs of edc9467 (phase_per_cycle.txt of each run, read by hand). The spread over RV-16's
+  10 ps at tt and ff is the pull-in's tail: from 0.5 us on ckdiv - ref_d spans 2.5 to 5.9 ps
+  peak to peak at tt and ff, from 0.2 to 0.5 us 32.6 and 36.4 ps.
 
 ## Loop deck cost
 

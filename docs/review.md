@@ -165,13 +165,24 @@ transistors, the logic through d_cosim.
 ## Loop deck cost
 
 Architecture section 5 budgets 220 PSP instances, 2.2 us and about 3.2 Newton iterations a point:
-about 75 min a corner. Now: 231 instances (bias 12, dco 23, quad 21, mmd 122, mmd_load 2, dtc 22,
-bbpd 29), 2.2 us, 3.1 iterations a point (the rehearsal). The three corners' benches took 104 to
-109 min side by side in the rehearsal (5 min of prelude each, the rest the deck; the first 25 min
-beside the other benches on all 8 cores), and the sign-off starts them only after the runs of every
-row before them in the limits file (dco, dtc, quad's 33 runs, mmd, bandcnt, model): 11 to 13 min
-into the run. CI with the decks to their end: about 123 min. So the bench stops them at 60 min in
-CI, and the loop's rows are judged on runs to their end (signoff/pending, loop_cost).
+about 75 min a corner. Now: 218 instances (bias 12, dco 23, quad 21, mmd 109, mmd_load 2, dtc 22,
+bbpd 29; the bbpd over its 25), 2.2 us, 3.1 iterations a point. The sign-off starts the loop decks
+only after the runs of every row before them in the limits file (dco, dtc, quad's 33 runs, mmd,
+bandcnt, model): 11 to 13 min into the rehearsal of e16eee3.
+
+What an iteration costs here moves with the host's load: 2.6 ms (d5e49c5's 60 ns slice on an idle
+host, below), 3.0 ms (100 ns slices of the rehearsal's tt deck at 231 instances, 2026-12-21 08:20,
+alone and three side by side: 239 s for 79,346 iterations alone, 230 s three at once), 2.73 to 2.79
+ms (the bias runs, "Loop runs", load 5 to 7 on 8 cores), 3.47 to 3.49 ms (the rehearsal of e16eee3,
+beside other simulations of that session). So at 231 instances a deck took 79 to 104 min; the
+benches of the rehearsal 104 to 109 min, of the bias runs 82 to 87. The loop bench's stop is 106
+min (signoff/belfry.toml), so that CI, with the decks starting 10 to 13 min in, ends within 120;
+the 109-device mmd takes the deck 6 % lower.
+
+Where the extra Newton iterations come from (2026-12-21, 60 ns slices of the rehearsal's tt deck,
+six side by side, one block at a time swapped for its behavioural model): 3.13 iterations a point
+with every block transistors; 3.08 with the DCO behavioural, 3.14 with the quad, 3.13 with the
+DTC, the bbpd or the bias: no block sets them; they are the circuit's (tooling: typically 3).
 
 Where an iteration goes (2026-12-21, commit d5e49c5, tt, the loop bench's deck cut to 60 ns and to
 12 ns, run by hand on an otherwise idle host): 1,340 circuit equations; 47,364 Newton iterations

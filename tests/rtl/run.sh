@@ -21,8 +21,10 @@ mkdir -p "$WORK"
 # DTC's range, so phase_align's trim has a window of 0.63 period (257 codes of 383); a target phase
 # in the gap between one window and the next (up to 135 ps) is reached by slewing the DCO's phase
 # with Kp x 64, which the fine word's range (0..63) limits: 1, 3 and 1 of 10 starts are still
-# outside the lock test from 0.2 us. Their figures show how far off it is.
-MISSES="pullin_280_ff pullin_400_ff pullin_400_ffl"
+# outside the lock test from 0.2 us. Their figures show how far off it is. pullin_280_ffb and
+# pullin_400_ffb, at the ff gain the loop bench measures from the bias block (1.0610 ps a code, a
+# window of 0.59 period), missed 1 and 4 of 10 starts when added (2026-12-21).
+MISSES="pullin_280_ff pullin_400_ff pullin_400_ffl pullin_280_ffb pullin_400_ffb"
 
 passed=0; failed=0; missed=0
 RTL=("$ROOT"/rtl/*.sv)
@@ -124,6 +126,15 @@ run_tb pullin_400_ff  tb_pullin         "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pul
 # code. tt's and ff's ranges leave the trim a window short of a period (the gap that phase_align
 # slews the DCO's phase across)
 for c in "tt 1.143" "ss 1.2586" "ffl 1.101"; do
+  set -- $c
+  for k in 280 400; do
+    run_tb pullin_${k}_$1 tb_pullin "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pullin.LSB_KHZ=$k \
+      -Ptb_pullin.DTC_LSB=$2
+  done
+done
+# and at the gains the loop bench measures since it biases the DTC from the bias block (commit
+# 90a673e; the bias runs, docs/review.md): tt 1.1342, ss 1.2741, ff 1.0610 ps a code
+for c in "ttb 1.1342" "ssb 1.2741" "ffb 1.0610"; do
   set -- $c
   for k in 280 400; do
     run_tb pullin_${k}_$1 tb_pullin "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pullin.LSB_KHZ=$k \

@@ -23,14 +23,14 @@ DCO at 4.9 GHz, and a CML divide-by-two for I/Q, from a 100 MHz reference.
 
 ## Results
 
-Status: second cut, not signed off. The sign-off ends `SIGNOFF OPEN`: every row not met and every
-part not built yet stands in signoff/pending with its reason. The figures below are from the
-clean-clone rehearsal of commit e16eee3 (`bash .ci/run` with a copy of shared/ beside it and an
-empty HOME, 2026-12-21, from 04:56), on the schematic netlists (nothing is drawn yet), with one
-change in the clone: the loop bench's stop raised from 75 to 200 min so that the whole transistor
-loop ran to its end at every corner. In CI the loop bench stops the decks at 60 min, before their
-end (signoff/pending, loop_cost), so the loop's rows stay pending there. The block figures behind
-them are in docs/datasheet.md.
+Status: second cut, not signed off. Every row not met and every part not built yet stands in
+signoff/pending with its reason. The figures below are from the clean-clone CI run of commit
+7ad9c89 (`bash .ci/run` with a copy of shared/ beside it and an empty HOME, 2026-12-21, 10:14 to
+11:59, nothing changed in the clone), on the schematic netlists (nothing is drawn yet). The whole
+transistor loop ran to its end at tt, ss and ff inside that run, and lock_typical, lock and power
+were met there. Its sign-off ended SIGNOFF FAIL for one reason: model_agreement at tt read 20.85 %
+against 20 while the row was off the pending list at that commit; commit 38a514a lists it again,
+and no run has been made since. The block figures behind the rows are in docs/datasheet.md.
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
@@ -42,45 +42,45 @@ them are in docs/datasheet.md.
 | iq_error_corners | quad.iq_error_deg | +-3 deg | -0.011 | -0.012 | -0.006 | met on the schematic |
 | mmd_ratios | mmd.ratio_errors | 0 | 0 | 0 | 0 | met |
 | band_count | bandcnt.count_error | <= 1 | 0.90 | 0.92 | 0.62 | met |
-| hop_gear | model.hop_gear_us | <= 20 us | 7.60 | 7.57 | 9.62 | met |
-| hop_fixed | model.hop_fixed_us | <= 100 us | 23.2 | 9.85 | 24.9 | met |
-| phase_noise | model.pn_3p5m_dbc | <= -110 dBc/Hz | -130.8 | -129.3 | -132.5 | met; some sources not in the model yet |
-| jitter | model.jitter_ps | <= 3 ps | 0.219 | 0.263 | 0.164 | met; the same caveat |
-| spur | model.spur_dbc | <= -40 dBc | -52.8 | -49.3 | -50.7 | met |
-| lock_typical, lock | loop.locked | 1 | 1 | 1 | 1 | met with the decks run to their end (windows within 20.0 / 12.1 / 19.8 ppm, every cycle within 46.7 / 16.0 / 40.7 ps, no slip); not in CI, whose 120 min cannot hold the decks (pending) |
-| power | loop.power_mw | <= 22 mW at tt | 16.33 | | | met with the deck run to its end; not in CI (pending) |
-| model_agreement | loop.step_error_pct | <= 20 % | 24.8 | 33.6 | 92.0 | not met (pending) |
+| hop_gear | model.hop_gear_us | <= 20 us | 7.33 | 7.62 | 7.19 | met |
+| hop_fixed | model.hop_fixed_us | <= 100 us | 29.3 | 9.43 | 23.3 | met |
+| phase_noise | model.pn_3p5m_dbc | <= -110 dBc/Hz | -131.1 | -129.0 | -132.9 | met; some sources not in the model yet |
+| jitter | model.jitter_ps | <= 3 ps | 0.194 | 0.277 | 0.152 | met; the same caveat |
+| spur | model.spur_dbc | <= -40 dBc | -51.4 | -59.9 | -50.9 | met |
+| lock_typical, lock | loop.locked | 1 | 1 | 1 | 1 | met (windows within 11.2 / 19.9 / 20.1 ppm, every cycle within 29.4 / 7.4 / 30.3 ps, no slip) |
+| power | loop.power_mw | <= 22 mW at tt | 16.31 | | | met (analog 13.66, logic 2.65 mW) |
+| model_agreement | loop.step_error_pct | <= 20 % | 20.85 | 11.07 | 17.51 | not met at tt (pending) |
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | flow.* | | | | | the logic's flow is not built yet |
 
-The loop deck has 231 PSP instances against its 220 budget (mmd 122 of 110, bbpd 29 of 25). In the
-rehearsal the sign-off started the loop decks 11 to 13 min in and each loop bench took 104 to 109
-min, so CI took about 123 min in all: more than its 120 (signoff/pending, loop_cost). Hence the
-60 min stop in CI and the pending loop rows. The rehearsal's sign-off ended SIGNOFF FAIL for that
-reason alone: lock_typical, lock and power were met under rows still pending; every other row
-printed as the table says, and the 11 planted faults were caught. The pull-in that the lock rows
-needed (phase_align's slew across the DTC trim's gap, docs/failures.md) is in commit edc9467. The
-DTC's jitter (2.4 ps against 0.7) and the mmd's ratio-dependent delay (9.6 ps at ss against 1) are
-over their budgets and not in the model's noise figures yet (model_noise_sources); at ff the
-transistor loop carries a pattern of the channel's fraction that the model has not
-(model_agreement). The lock transient at tt is docs/plots/lock_tt.png (the fix run of commit
-edc9467, docs/review.md "Loop runs"); the DCO's tuning curves docs/plots/dco_tuning_tt.png; the
-DTC's delay and INL docs/plots/dtc_tt.png; the model's phase noise by source at ss
-docs/plots/model_pn_ss.png and its hop docs/plots/model_hop_tt.png.
+The loop deck has 218 PSP instances, within its 220 budget (mmd 109 of 110; the bbpd 29 of its 25).
+In that run the sign-off started the loop decks 8 to 10 min in; each deck took 89 to 91 min (1.73
+to 1.78 million Newton iterations at 3.06 to 3.14 ms), each loop bench 93 to 95 min of its 106 min
+stop, and CI 105 min, within its 120 but over the architecture's 100 (signoff/pending, loop_cost).
+Two changes of this issue's last steps made the loop's figures: the loop and model benches measure
+the DTC and the DCO with the bias block's currents, as the loop runs them (the DTC's gain had been
+3.7 % off the logic's at ff, the cause of a pattern of the channel's fraction in ckdiv - ref_d,
+docs/failures.md), and the mmd became 109 devices (a three-flop counter for cells 3 and 4). With the
+122-device mmd the same loop gave step_error_pct 15.96 / 16.86 / 15.27 (runs by hand, docs/review.md
+"Loop runs"); with the 109-device one tt reads 20.85. The DTC's jitter (2.4 ps against 0.7) and the
+mmd's ratio-dependent delay at ss (3.5 ps against 1) are over their budgets and not in the model's
+noise figures yet (model_noise_sources); a quieter DTC and a 25-device bbpd wait on branches for a
+loop run (signoff/pending, dtc_jitter and loop_cost). The lock transient at tt is
+docs/plots/lock_tt.png (from that run's tt deck); the DCO's tuning curves docs/plots/dco_tuning_tt.png;
+the DTC's delay and INL docs/plots/dtc_tt.png; the model's phase noise by source at ss
+docs/plots/model_pn_ss.png and its hop docs/plots/model_hop_tt.png (both from that run).
 
 ## Commands
 
 - `make`: the main job, the closed transistor loop at tt run to its end (`signoff sim` of the loop
   bench from a copy of signoff/belfry.toml whose loop stop is 200 min, build/belfry_main.toml; about
-  100 min on one core; progress lines show the simulated time reached) and the table of results
+  95 min on one core; progress lines show the simulated time reached) and the table of results
   from it (`docs/results.py`).
 - `make test`: the tests, as CI runs them (`.ci/run` calls it): the unit tests (tests/unit/), the
   whole sign-off run `signoff run signoff/belfry.toml` (every bench the specification's rows use,
   at tt, ss and ff: dco, dtc, quad with its 30 mismatch samples at tt, mmd, bandcnt, model and the
-  whole transistor loop, whose decks the loop bench's 60 min stop before their end; then the
-  planted faults), the RTL bench (tests/rtl/run.sh, beside the sign-off run), then the list of what
-  is not met or not built yet, signoff/pending. About 80 min on 8 cores, by count: the sign-off
-  started the loop decks 11 to 13 min in (the rehearsal of 2026-12-21), and stops them 60 min
-  later; not yet run with this stop.
+  whole transistor loop to its end; then the planted faults), the RTL bench (tests/rtl/run.sh,
+  beside the sign-off run), then the list of what is not met or not built yet, signoff/pending.
+  105 min on 8 cores in the CI run above; the loop bench's stop is 106 min.
 - `make plots`: the plots of docs/plots/ from the runs the two commands above leave in build/.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off), ngspice 45 with

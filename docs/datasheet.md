@@ -6,16 +6,16 @@ path, LC DCO at 4.81 to 4.96 GHz, CML divide-by-two to I and Q at 2.405 to 2.480
 to 26), gear shifting from a 4 MHz acquisition to a 500 kHz tracking bandwidth.
 
 Where the figures come from:
-- Rows, block and model figures: the clean-clone rehearsal of commit e16eee3 (`bash .ci/run` with
-  an empty HOME, 2026-12-21, from 04:56), which runs `signoff run signoff/belfry.toml`; each bench
-  ran through benches/run.py at tt (1.20 V, 27 C, coil Q 11), ss (1.14 V, 85 C, coil Q 10, L +2 %,
-  MIM, resistors and bipolars at their worst case) and ff (1.26 V, -40 C, coil Q 12, L -2 %, best
-  case), on the schematic netlists (nothing is drawn yet). One change in the clone: the loop
-  bench's stop raised from 75 to 200 min, so that the whole transistor loop ran to its end at every
-  corner (in CI it is stopped at 60 min: signoff/pending, loop_cost). The block tables are `python3
-  docs/figures.py` on that run's build folder, a few figures left out; the bbpd's are from runs by
-  hand (below).
-- Not signed off: the sign-off ends SIGNOFF OPEN; everything not met is in signoff/pending.
+- Rows, block and model figures: the clean-clone CI run of commit 7ad9c89 (`bash .ci/run` with an
+  empty HOME, 2026-12-21, 10:14 to 11:59, nothing changed in the clone), which runs `signoff run
+  signoff/belfry.toml`; each bench ran through benches/run.py at tt (1.20 V, 27 C, coil Q 11), ss
+  (1.14 V, 85 C, coil Q 10, L +2 %, MIM, resistors and bipolars at their worst case) and ff (1.26 V,
+  -40 C, coil Q 12, L -2 %, best case), on the schematic netlists (nothing is drawn yet); the whole
+  transistor loop ran to its end at every corner. The block tables are `python3 docs/figures.py` on
+  that run's build folder, a few figures left out; the bbpd's are from runs by hand (below).
+- Not signed off: that run's sign-off ended SIGNOFF FAIL for model_agreement at tt alone (20.85 %,
+  off the pending list at that commit; listed again since); everything not met is in
+  signoff/pending.
 
 ## Specification rows
 
@@ -29,14 +29,14 @@ Where the figures come from:
 | iq_error (30 mismatch samples at tt, mean +- 3 sigma) | +-3 deg | -2.49 to +2.54 | | | met on the schematic |
 | mmd_ratios (mmd.ratio_errors, 72 divisions at 2.6 GHz, p changed every division) | 0 | 0 | 0 | 0 | met |
 | band_count (bandcnt.count_error, 160-cycle window, lowest and highest band) | <= 1 | 0.90 | 0.92 | 0.62 | met (every count exact; the error is the window's rounding) |
-| hop_gear (model.hop_gear_us, worst of 12 phases x count error +-1) | <= 20 us | 7.60 | 7.57 | 9.62 | met |
-| hop_fixed (model.hop_fixed_us) | <= 100 us | 23.2 | 9.85 | 24.9 | met (median 7.0 / 7.2 / 6.9 us; the worst phase's slew across the trim's gap at the fixed set's Kp) |
-| phase_noise (model.pn_3p5m_dbc) | <= -110 dBc/Hz | -130.8 | -129.3 | -132.5 | met (sources not all measured: pending model_noise_sources) |
-| jitter (model.jitter_ps, 1 kHz-10 MHz) | <= 3 ps | 0.219 | 0.263 | 0.164 | met (the same caveat) |
-| spur (model.spur_dbc, channels 11-26) | <= -40 dBc | -52.8 | -49.3 | -50.7 | met |
-| lock_typical, lock (loop.locked) | 1 | 1 | 1 | 1 | met with the decks run to their end (windows within 20.0 / 12.1 / 19.8 ppm, every cycle within 46.7 / 16.0 / 40.7 ps, no slip); in CI the decks are stopped at 60 min (pending) |
-| power (loop.power_mw) | <= 22 mW at tt | 16.33 | | | met with the deck run to its end (analog 13.68, logic 2.65 mW); not printed in CI (pending) |
-| model_agreement (loop.step_error_pct) | <= 20 % | 24.8 | 33.6 | 92.0 | not met (pending; at ff a pattern of the channel's fraction the model has not) |
+| hop_gear (model.hop_gear_us, worst of 12 phases x count error +-1) | <= 20 us | 7.33 | 7.62 | 7.19 | met |
+| hop_fixed (model.hop_fixed_us) | <= 100 us | 29.3 | 9.43 | 23.3 | met (the worst phase's slew across the trim's gap at the fixed set's Kp) |
+| phase_noise (model.pn_3p5m_dbc) | <= -110 dBc/Hz | -131.1 | -129.0 | -132.9 | met (sources not all measured: pending model_noise_sources) |
+| jitter (model.jitter_ps, 1 kHz-10 MHz) | <= 3 ps | 0.194 | 0.277 | 0.152 | met (the same caveat) |
+| spur (model.spur_dbc, channels 11-26) | <= -40 dBc | -51.4 | -59.9 | -50.9 | met |
+| lock_typical, lock (loop.locked) | 1 | 1 | 1 | 1 | met (windows within 11.2 / 19.9 / 20.1 ppm, every cycle within 29.4 / 7.4 / 30.3 ps, no slip) |
+| power (loop.power_mw) | <= 22 mW at tt | 16.31 | | | met (analog 13.66, logic 2.65 mW) |
+| model_agreement (loop.step_error_pct) | <= 20 % | 20.85 | 11.07 | 17.51 | not met at tt (pending) |
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | | | | | the logic's flow is not built yet |
 
 ## Blocks
@@ -50,14 +50,14 @@ Where the figures come from:
 | dco | swing, differential (V pp) | 1.35 | 0.97 | 1.71 | >= 0.8 at ss |
 | dco | largest gate-oxide voltage on the tank (V) | 1.425 | 1.302 | 1.509 | <= 1.65 (SG13G2 Process Specification, section 2.1) |
 | dco | power (mW) | 4.21 | 3.79 | 4.63 | 4.8 |
-| dco | phase noise at I/Q at 3.5 MHz, free running (dBc/Hz, model bench) | -133.2 | -131.2 | -135.8 | -116 at ss |
+| dco | phase noise at I/Q at 3.5 MHz, free running (dBc/Hz, model bench) | -133.7 | -130.8 | -136.4 | -116 at ss |
 | quad | swing of I / Q into 180 fF (V pp) | 0.971 | 0.879 | 1.000 | >= 0.8 at ss |
 | quad | power (mW) | 5.61 | 4.68 | 6.34 | 6.0 |
-| mmd | PSP instances (mmd / mmd_load) | 122 / 2 | | | 110 / 4 (mmd not met) |
-| mmd | ckdiv high (periods of I) | 12.07 | 12.06-12.08 | 12.05 | 11 or 12 fixed |
-| mmd | delay spread over ratio pairs (ps) | 0.95 | 9.60 | 1.32 | 1 (not met at ss, ff) |
-| mmd | power (mW) | 2.82 | 2.02 | 3.77 | 2.4 (not met at tt) |
-| mmd | input capacitance mmd / mmd_load (fF) | 9.29 / 9.29 | 8.32 / 8.21 | 10.39 / 10.51 | equal |
+| mmd | PSP instances (mmd / mmd_load) | 109 / 2 | | | 110 / 4 |
+| mmd | ckdiv high (periods of I) | 12.00 | 11.97 | 12.00 | 11 or 12 fixed |
+| mmd | delay spread over ratio pairs (ps) | 0.963 | 3.485 | 0.893 | 1 (not met at tt by 0.013, and at ss) |
+| mmd | power (mW) | 2.80 | 2.01 | 3.74 | 2.4 (not met at tt) |
+| mmd | input capacitance mmd / mmd_load (fF) | 9.29 / 9.29 | 8.31 / 8.20 | 10.40 / 10.52 | equal |
 | bandcnt | power while counting (mW; bench bandcnt with an ideal 20 ps ckc, commit 4464032) | 0.072 | 0.060 | 0.086 | 0.3 |
 | dtc | PSP instances | 22 | | | 22 |
 | dtc | LSB (ps) | 1.143 | 1.259 | 1.101 | about 1.2 |
@@ -74,28 +74,31 @@ The bbpd's figures are from its own bench runs by hand (`signoff sim signoff/bel
 --corner C`, 2026-12-20; no row runs it in CI); the bias block is unchanged since the first cut
 (currents within -5.5 % to +6.2 % at every corner, 0.36 mW at tt).
 
-## The whole transistor loop (the rehearsal above)
+## The whole transistor loop (the CI run above)
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, fine word at channel 18, preset | 28, 18, 28 | 8, 36, 26 | 52, 27, 37 |
-| fine LSB at the channel (kHz) / DTC LSB (ps) / sampler offset (ps) | 354.4 / 1.143 / -2.9 | 352.7 / 1.259 / -7.9 | 354.8 / 1.101 / -2.0 |
-| locked; largest 1 us window error (ppm); largest ckdiv - ref_d (ps); slips | 1; 20.0; 46.7; 0 | 1; 12.1; 16.0; 0 | 1; 19.8; 40.7; 0 |
-| spread of ckdiv - ref_d outside the step (ps, budget 10) | 49.0 | 12.5 | 65.1 |
-| step_error_pct (limit 20) | 24.8 | 33.6 | 92.0 |
-| power: analog + logic (mW) | 13.68 + 2.65 | 11.04 + 2.65 | 16.47 + 2.65 |
-| PSP instances; time points; Newton iterations | 231; 560,769; 1,743,990 | 231; 561,038; 1,727,410 | 231; 561,248; 1,792,750 |
-| bench time beside the other corners (min) | 106 | 104 | 109 |
+| band, fine word at channel 18, preset | 28, 20, 30 | 8, 34, 24 | 52, 29, 39 |
+| fine LSB at the channel (kHz) / DTC LSB (ps) / sampler offset (ps) | 354.1 / 1.134 / -2.9 | 353.2 / 1.274 / -7.9 | 354.0 / 1.061 / -2.0 |
+| locked; largest 1 us window error (ppm); largest ckdiv - ref_d (ps); slips | 1; 11.2; 29.4; 0 | 1; 19.9; 7.4; 0 | 1; 20.1; 30.3; 0 |
+| spread of ckdiv - ref_d outside the step (ps, budget 10) | 36.7 | 5.5 | 36.4 |
+| step_error_pct (limit 20) | 20.85 | 11.07 | 17.51 |
+| power: analog + logic (mW) | 13.66 + 2.65 | 11.02 + 2.65 | 16.44 + 2.65 |
+| PSP instances; time points; Newton iterations | 218; 560,625; 1,740,420 | 218; 561,016; 1,724,950 | 218; 561,350; 1,779,590 |
+| deck; bench beside the other corners (min) | 91; 95 | 89; 93 | 91; 95 |
 
-The spread includes the pull-in's tail from 0.2 us on. The lock transient at tt is
-docs/plots/lock_tt.png, from the fix run of commit edc9467 (mmd 127; docs/review.md "Loop runs").
+The DCO's band and the DTC's gain are measured with the bias block's currents, as the loop runs
+them. The spread includes the pull-in's tail from 0.2 us on (in the bias runs of docs/review.md,
+2.5 to 5.9 ps peak to peak from 0.5 us on). The lock transient at tt is docs/plots/lock_tt.png,
+from this run's tt deck.
 
 ## Logic
 
 regs, seq, band_search, gear, pi_filter, detector, mash11, phase_align, dtc_code, lms_dtc, lock_det:
-45 RTL cases pass, 4 listed misses (tests/rtl/run.sh, in the rehearsal above); belfry_logic
+45 RTL cases pass, 4 listed misses (tests/rtl/run.sh, in the CI run above; 49 and 6 since the
+cases at the bias block's DTC gains, run by hand); belfry_logic
 synthesises to about 10,100 generic cells with Yosys (no latch). Its power at tt, 2.65 mW (the
-loop bench's logic_power_mw in the rehearsal), is from flow/logic_power.sh on the
+loop bench's logic_power_mw in the CI run), is from flow/logic_power.sh on the
 co-simulated top (belfry_cosim): Yosys maps it onto the kit's standard cells
 (sg13g2_stdcell_typ_1p20V_25C), Icarus runs the RTL bench's closed-loop case on that netlist, and
 OpenSTA reads the activity (pre-layout, zero delay, no wires). Area and the routed figures come with
@@ -104,7 +107,8 @@ the logic's flow (not built yet).
 ## Plots
 
 Each has its generator beside it in docs/plots/. dco_tuning_tt.png (the DCO's tuning curves at tt),
-model_pn_ss.png (phase noise by source at ss) and model_hop_tt.png (the hop 11 to 26 at tt): drawn
-from the rehearsal above (`make plots`' commands on its build folder). dtc_tt.png (the DTC's delay
-and INL at tt): from the DTC's own bench run by hand on the same netlist (2026-12-20). lock_tt.png:
-the fix run of commit edc9467 at tt.
+model_pn_ss.png (phase noise by source at ss), model_hop_tt.png (the hop 11 to 26 at tt) and
+lock_tt.png (the whole transistor loop at tt): drawn from the CI run above (`make plots`' commands
+on its build folder; dco_tuning_tt.png from the rehearsal of e16eee3, whose dco is the same).
+dtc_tt.png (the DTC's delay and INL at tt): from the DTC's own bench run by hand on the same netlist
+(2026-12-20).

@@ -472,6 +472,20 @@ Since (2026-12-21): the mmd at 122 devices and a cheaper bandcnt bench brought t
 11 to 13 min, but each deck with its prelude took 104 to 109 min in the rehearsal: CI about 123
 min. The stop is 60 min (the decks need at least about 78 even on an idle host, so CI's outcome
 does not depend on the host's speed); the loop's rows are judged on runs to their end.
+Since (2026-12-21, later): the rehearsal's pace, 3.47 to 3.49 ms an iteration, came from other
+simulations of that session beside it; 100 ns slices alone and three side by side took 2.9 to 3.0
+ms. With the stop at 106 min, the pre-run cut to 28 ns and the 109-device mmd (218 PSP instances,
+its bench 5 min where it was 8), the CI run of 7ad9c89 started the decks 8 to 10 min in, each bench
+took 93 to 95 min and CI 105 min: the loop's rows are judged in CI. Still open: 105 min is over the
+architecture's 100, and a host 12 % slower an iteration would meet the stop (pending loop_cost).
+
+## model_agreement at tt: 20.85 % with the 109-device mmd (2026-12-21, open)
+Seen (the CI run of 7ad9c89): step_error_pct 20.85 / 11.07 / 17.51 at tt / ss / ff, where the same
+loop with the 122-device mmd gave 15.96 / 16.86 / 15.27 (the bias runs, docs/review.md). The
+comparison takes the largest difference of two 4-cycle averages of bang-bang loops whose dither
+differs; at tt that is 2.1 ps of the 10 ps step. Cause not found; the mmd's delay from I differs
+(251.9 ps at tt, with its own ratio-pair spread) and the sampler's offset sets where each loop
+dithers. No fix yet (pending model_agreement).
 
 ## bandcnt bench: a larger maximum step cut its cost by a third, not a half (2026-12-21)
 Seen (60 ns slices of the count deck at 5.27 GHz / 4, tt, run by hand): TMAX_COUNT 20 to 400 ps took

@@ -44,7 +44,7 @@ named in README.
 
 | finding | test or run | status |
 |---|---|---|
-| RV-01 the whole transistor loop costs 126 min a corner | the loop bench prints loop.psp_instances (flattened from the deck), loop.timepoints and loop.newton_iterations (ngspice's rusage) at every corner; the band counter is its own cell (bandcnt), out of the deck; the logic holds cnt_en low and the bench fails if cnt_en ever rises | built. 231 PSP instances against the 220 budget (loop.psp_instances in the rehearsal of 2026-12-21): mmd 122 (110), bbpd 29 (25, four traded for its offset trim), dco 23, quad 21, dtc 22, bias 12, mmd_load 2. 561,000 time points and 1.73 to 1.79 million Newton iterations a corner; each bench 104 to 109 min beside the other corners, more than CI holds ("Loop deck cost") |
+| RV-01 the whole transistor loop costs 126 min a corner | the loop bench prints loop.psp_instances (flattened from the deck), loop.timepoints and loop.newton_iterations (ngspice's rusage) at every corner; the band counter is its own cell (bandcnt), out of the deck; the logic holds cnt_en low and the bench fails if cnt_en ever rises | built. 218 PSP instances, within the 220 budget (loop.psp_instances in the CI run of 7ad9c89): mmd 109 (110), bbpd 29 (25, four traded for its offset trim; a 25-device one waits on branch h/bbpd-3), dco 23, quad 21, dtc 22, bias 12, mmd_load 2. 561,000 time points and 1.72 to 1.78 million Newton iterations a corner; the decks ran to their end in that CI run, 89 to 91 min each, over the architecture's 75 ("Loop deck cost") |
 | RV-02 the loop bench was gated by seconds | no timing code in benches/loop.py or benches/run.py; the bench's `minutes` (90) is its only time stop; progress lines are shown, never used | done |
 | RV-03 the lock test passed with the logic idle | the deck starts 10 fine codes off the channel; locked also needs no slip and ckdiv within 100 ps of ref_d on every reference cycle of the last 2 us; recorded runs with the logic held in reset and with the DTC gain 10 % high (tests/loop_faults.sh, patches in tests/faults/) | built. With behavioural blocks at tt (tests/loop_faults.sh with BELFRY_BEHAVIOURAL=all, 2026-12-20): logic in reset: locked 0 (698 ppm, 200 slips); DTC gain +10 %: locked 0 (623 ppm, 166 slips, spread 776 ps). On the transistor loop at tt ("Loop runs" below): logic in reset locked 0 (836 ppm, 199 slips); DTC gain +10 %: locked 0, spread 136.8 ps |
 | RV-04 the mmd failed at ss, its counter at ss and ff | mmd rebuilt: CML input buffer and cell 1, TSPC cells 2-4; rows mmd_ratios (bench mmd) and band_count (bench bandcnt) at every corner | mmd_ratios met: 0 of 72 divisions wrong at tt, ss and ff (bench mmd, `signoff sim signoff/belfry.toml mmd --corner C`, commit 6bde005). band_count: see signoff/pending or README for the CI figures |
@@ -57,9 +57,9 @@ named in README.
 | RV-11 the documents claimed a lock the bench read as 0 | README and datasheet figures quoted as the bench printed them, each with its run | see README |
 | RV-12 the deck could not pull in within 0.5 us | pre-run with the logic in reset finds ckdiv's first edges, the PWL reference places ref_d on the first after reset (within a few ps); phase_align searches ref_d's phase as divider steps plus a DTC trim, and with a trim window short of a period holds the trim at its end and slews the DCO's phase there (Kp x 64); RTL cases pullin_280, pullin_400 (+-10 codes, ten starts within 0.2 ns) and the same at the loop bench's DTC gains of each corner | RTL (tests/rtl/run.sh, commit edc9467): pullin_280/400 at 1.2 ps a code and at tt's 1.143 and ss's 1.2586 pass (worst 36 ppm from 0.2 us); at ff's 1.101 ps 280 passes, 400 misses 1 of 10 starts (46 ppm, pullin_400_ffl); at the DTC bench's ff range (1.0704 ps) 1 and 3 of 10 miss (pullin_280_ff, pullin_400_ff, listed misses). Whole transistor loop: locked 1 at tt, ss and ff ("Loop runs", the fix runs) |
 | RV-13 the DTC's jitter budget misread | budget 0.7 ps rms at full scale | measured 2.3-2.7 ps (RV-10 row): not met |
-| RV-14 the split of 200 PSP could not hold the blocks; the loop bench's prelude ran past CI | 220 PSP split; bench loop measures only the band, fine LSB, DTC gain and delay at code 0, the sampler's offset, then the deck; the model's run of the same scenario for the step comparison | prelude about 5 min a corner in the rehearsal (band search 2 min, pre-run 2 min). Split not met: 231 (RV-01 row) |
+| RV-14 the split of 200 PSP could not hold the blocks; the loop bench's prelude ran past CI | 220 PSP split; bench loop measures only the band, fine LSB, DTC gain and delay at code 0, the sampler's offset, then the deck; the model's run of the same scenario for the step comparison | prelude 3.4 min at tt in the CI run of 7ad9c89 (band search 2.2 min with the bias block, DTC and sampler 0.4, pre-run to 28 ns 0.8). Split met in total (218 of 220), not by the bbpd (29 of 25) (RV-01 row) |
 | RV-15 d changed inside the DTC's quiet window | ckdiv high for a fixed 12 periods of I (mmd: 12.05-12.09 at every corner); MASH one division ahead, code registered on the rise, loaded on the fall; the DTC's delay at full code | fixed in RTL (case dtc_timing; fault dtc_code_one_edge_late); delay at full code 2.02 / 2.42 / 1.79 ns, within 3 ns (bench dtc) |
-| RV-16 fixed timing errors under 100 ps escaped every row | the mmd bench prints delay_spread_ps for each pair of consecutive ratios, p changed at 0 and 3 ns; the loop bench prints spread_ps of ckdiv - ref_d outside the step; the DTC-gain run above | mmd delay spread: 0.95 (tt, met), 9.6 (ss), 1.32 (ff) ps against 1 ps with the 122-device mmd (bench mmd, commit bbebe7c; 4.2 / 11.0 / 3.6 ps before, commit 6bde005); loop spread at tt 6.0 ps from 1.5 us on (the int run), and 136.8 ps with the DTC gain 10 % high: the figure fails as it must ("Loop runs") |
+| RV-16 fixed timing errors under 100 ps escaped every row | the mmd bench prints delay_spread_ps for each pair of consecutive ratios, p changed at 0 and 3 ns; the loop bench prints spread_ps of ckdiv - ref_d outside the step; the DTC-gain run above | mmd delay spread: 0.963 (tt), 3.485 (ss), 0.893 (ff) ps against 1 ps with the 109-device mmd (bench mmd in the CI run of 7ad9c89; at ss mostly the converter's coupling settling over the run, docs/failures.md); loop spread 36.7 / 5.5 / 36.4 ps in that run, the pull-in's tail from 0.2 us in it (2.5 to 5.9 ps peak to peak from 0.5 us on in the bias runs); 136.8 ps with the DTC gain 10 % high: the figure fails as it must ("Loop runs") |
 
 ## Loop runs (the whole transistor loop)
 
@@ -161,6 +161,17 @@ transistors, the logic through d_cosim.
   the fix runs of edc9467 (phase_per_cycle.txt of each run, read by hand). The spread over RV-16's
   10 ps at tt and ff is the pull-in's tail: from 0.5 us on ckdiv - ref_d spans 2.5 to 5.9 ps
   peak to peak at tt and ff, from 0.2 to 0.5 us 32.6 and 36.4 ps.
+- The CI run of commit 7ad9c89 (attempt 6; the 109-device mmd merged on the bias runs' benches):
+  a clean clone, `bash .ci/run` with a copy of shared/ beside it and an empty HOME, 2026-12-21
+  10:14 to 11:59, nothing changed in the clone, beside two helpers' block benches (one ngspice each).
+  The sign-off started the loop decks 8.0 (tt), 8.2 (ss) and 9.7 (ff) min in. Every corner locked 1,
+  no slip: tt windows within 11.2 ppm, every cycle within 29.4 ps, spread 36.7 ps, step_error_pct
+  20.85, power 16.31 mW (analog 13.66, logic 2.65); ss 19.9 ppm, 7.4 ps, 5.5 ps, 11.07; ff 20.1 ppm,
+  30.3 ps, 36.4 ps, 17.51. 218 PSP instances; 560,600 to 561,400 points; 1.72 to 1.78 million
+  iterations at 3.06 to 3.14 ms; decks 89 to 91 min, benches 93 to 95 min of their 106 min stop;
+  CI 105 min. The sign-off ended SIGNOFF FAIL only for model_agreement at tt, which that commit had
+  taken off the pending list after the bias runs (15.96 % at tt with the 122-device mmd); 11 of 11
+  planted faults caught; RTL bench 45 passed, 0 failed, 4 listed misses.
 
 ## Loop deck cost
 

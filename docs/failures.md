@@ -483,9 +483,8 @@ architecture's 100, and a host 12 % slower an iteration would meet the stop (pen
 Seen (the CI run of 7ad9c89): step_error_pct 20.85 / 11.07 / 17.51 at tt / ss / ff, where the same
 loop with the 122-device mmd gave 15.96 / 16.86 / 15.27 (the bias runs, docs/review.md). The
 comparison takes the largest difference of two 4-cycle averages of bang-bang loops whose dither
-differs; at tt that is 2.1 ps of the 10 ps step. Cause not found; the mmd's delay from I differs
-(251.9 ps at tt, with its own ratio-pair spread) and the sampler's offset sets where each loop
-dithers. No fix yet (pending model_agreement).
+differs; at tt that is 2.1 ps of the 10 ps step. Cause not looked into yet (the run ended late in
+the session). No fix yet (pending model_agreement).
 
 ## bandcnt bench: a larger maximum step cut its cost by a third, not a half (2026-12-21)
 Seen (60 ns slices of the count deck at 5.27 GHz / 4, tt, run by hand): TMAX_COUNT 20 to 400 ps took

@@ -9,8 +9,10 @@ growing by 0.5 ns an edge, so that clk runs at 10.34 ns a period (97 MHz).
 
 Two decks, both the same circuit (ckdiv does not see clk: the sampler's data and clock pins meet
 only inside the StrongARM, behind two inverters each, and the supply is ideal):
-edges  clk held low, 10 ns plus two divisions: the start-up leaves glitches on ckdiv, so the sweep
-       starts at the middle rising edge of the first two successive divisions of N input periods.
+edges  clk held low, through the sweep: the start-up leaves glitches on ckdiv, so the sweep starts
+       at the middle rising edge of the first two successive divisions of N input periods, and
+       each clk edge is placed on ckdiv's edge as this deck measured it (the converter's coupling
+       moves ckdiv's edges by about 2 ps in the first 60 ns).
 sweep  leads 0 .. 9 ns, one ckdiv period each, from that edge on. Every ckdiv and clk crossing
        used is measured in this run; the bench stops if a measured lead is more than 2 ps off its
        planned value or a division is not N input periods.
@@ -153,19 +155,21 @@ def run(ctx):
     tdiv = N / F_IN
     figures = {}
 
-    # 1. ckdiv's first edges: the start-up leaves glitches on ckdiv (at tt rising edges at 0.14
-    #    and 0.90 ns, the second N input periods before the next), so the sweep starts at the
-    #    middle edge of the first two successive divisions of N input periods
-    stop = EDGES_STOP + 2 * tdiv
+    # 1. ckdiv's edges with clk held low, through the whole sweep: the start-up leaves glitches on
+    #    ckdiv (at tt rising edges at 0.14 and 0.90 ns, the second N input periods before the
+    #    next), and the converter's coupling moves ckdiv's edges by about 2 ps in the first 60 ns,
+    #    so clk's edges are placed on ckdiv's measured edges from the middle edge of the first two
+    #    successive divisions of N input periods
+    stop = EDGES_STOP + (len(LEADS) + 4) * tdiv
     ctx.ngspice(edges_deck(ic, stop), "mmd_bbpd_edges")
     ra = rising(ctx.dir / "edges.dat", vdd / 2)
     is_n = [abs((b - a) / tdiv - 1) < 0.05 / N for a, b in zip(ra, ra[1:])]
-    base = next((ra[i + 1] for i in range(len(is_n) - 1) if is_n[i] and is_n[i + 1]), None)
-    if base is None:
-        raise RuntimeError(f"mmd_bbpd: no division of {N} input periods in the first "
-                           f"{stop * 1e9:.1f} ns (ckdiv rose at {[round(x * 1e9, 3) for x in ra]} ns)")
+    first = next((i + 1 for i in range(len(is_n) - 1) if is_n[i] and is_n[i + 1]), None)
+    if first is None or first + len(LEADS) > len(ra):
+        raise RuntimeError(f"mmd_bbpd: too few divisions of {N} input periods "
+                           f"(ckdiv rose at {[round(x * 1e9, 3) for x in ra]} ns)")
     leads = LEADS
-    rise_plan = [base + k * tdiv for k in range(len(leads))]
+    rise_plan = ra[first:first + len(leads)]
     clk_plan = [r + lead for r, lead in zip(rise_plan, leads)]
 
     # 2. the sweep

@@ -586,10 +586,13 @@ Cause: the AC coupling (0.2 MOhm, 0.5 pF) starts from the operating point and se
 the inverter's switching time. The bench's delay_spread_ps (3.485 at ss) takes it for a ratio
 dependence, since its pairs come early and late in the run. No fix yet (pending mmd_spread).
 
-## mmd_bbpd: the bench stopped at its lead check on both mmds (2026-12-21, open)
+## mmd_bbpd: the bench stopped at its lead check on both mmds (2026-12-21)
 Seen (`signoff sim signoff/belfry.toml mmd_bbpd --corner tt`, on 267294d's 122-device mmd and on
 24f0727's 109-device one): "lead 3.00 ns measured 2.9980 ns", the bench's 2 ps tolerance. Cause:
 the sweep plans ckdiv's edges as exactly periodic from the first ones, while ckdiv's delay moves by
-about 2 ps in the first 60 ns as the converter's coupling settles. No fix taken yet: the one
-proposed, clk placed on ckdiv's measured edges, is neither applied nor run (pending
-mmd_bbpd_bench).
+about 2 ps in the first 60 ns as the converter's coupling settles. Fix: the edges deck runs
+through the whole sweep with clk held low, and each clk edge is placed on ckdiv's edge as that deck
+measured it. Bench mmd_bbpd with the 109-device mmd and the 29-device bbpd (`signoff sim
+signoff/belfry.toml mmd_bbpd --corner C`, 2026-12-21, runs by hand): every lead right below ckdiv's
+high time (4.91 ns at tt), wrong_from_ns and ok_below_ns 5 at tt, ss and ff, duty 49.96 / 49.89 /
+49.98 %, every measured lead within 1 ps of its plan.

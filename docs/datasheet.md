@@ -55,7 +55,7 @@ Where the figures come from:
 | quad | power (mW) | 5.61 | 4.68 | 6.34 | 6.0 |
 | mmd | PSP instances (mmd / mmd_load) | 109 / 2 | | | 110 / 4 |
 | mmd | ckdiv high (periods of I) | 12.00 | 11.97 | 12.00 | 11 or 12 fixed |
-| mmd | delay spread over ratio pairs (ps) | 0.963 | 3.485 | 0.893 | 1 (not met at tt by 0.013, and at ss) |
+| mmd | delay spread over ratio pairs (ps) | 0.963 | 3.485 | 0.893 | 1 (not met at ss) |
 | mmd | power (mW) | 2.80 | 2.01 | 3.74 | 2.4 (not met at tt) |
 | mmd | input capacitance mmd / mmd_load (fF) | 9.29 / 9.29 | 8.31 / 8.20 | 10.40 / 10.52 | equal |
 | bandcnt | power while counting (mW; bench bandcnt with an ideal 20 ps ckc, commit 4464032) | 0.072 | 0.060 | 0.086 | 0.3 |

@@ -188,7 +188,8 @@ ms (the bias runs, "Loop runs", load 5 to 7 on 8 cores), 3.47 to 3.49 ms (the re
 beside other simulations of that session). So at 231 instances a deck took 79 to 104 min; the
 benches of the rehearsal 104 to 109 min, of the bias runs 82 to 87. The loop bench's stop is 106
 min (signoff/belfry.toml), so that CI, with the decks starting 10 to 13 min in, ends within 120;
-the 109-device mmd takes the deck 6 % lower.
+the 109-device mmd takes 13 instances (6 %) off the deck; in the CI run of 7ad9c89, at 218
+instances, the decks took 89 to 91 min at 3.06 to 3.14 ms an iteration.
 
 Where the extra Newton iterations come from (2026-12-21, 60 ns slices of the rehearsal's tt deck,
 six side by side, one block at a time swapped for its behavioural model): 3.13 iterations a point

@@ -27,10 +27,13 @@ Status: second cut, not signed off. Every row not met and every part not built y
 signoff/pending with its reason. The figures below are from the clean-clone CI run of commit
 7ad9c89 (`bash .ci/run` with a copy of shared/ beside it and an empty HOME, 2026-12-21, 10:14 to
 11:59, nothing changed in the clone), on the schematic netlists (nothing is drawn yet). The whole
-transistor loop ran to its end at tt, ss and ff inside that run, and lock_typical, lock and power
-were met there. Its sign-off ended SIGNOFF FAIL for one reason: model_agreement at tt read 20.85 %
-against 20 while the row was off the pending list at that commit; commit 38a514a lists it again,
-and no run has been made since. The block figures behind the rows are in docs/datasheet.md.
+transistor loop ran to its end at tt, ss and ff inside that run, whose loop stop was 106 min, and
+lock_typical, lock and power were met there; model_agreement was not (20.85 % at tt). The CI run of
+the next submission (commit 2a412a6, the same decks) ended after 7129 s with a part failed, and on
+the host of the session after it three decks side by side ran at about two thirds of one deck's pace alone. So
+the loop bench now stops the decks at 50 min, before their end, and lock_typical, lock, power and
+model_agreement stand pending with the figures of the 7ad9c89 run (signoff/pending, loop_cost).
+The block figures behind the rows are in docs/datasheet.md.
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
@@ -47,15 +50,17 @@ and no run has been made since. The block figures behind the rows are in docs/da
 | phase_noise | model.pn_3p5m_dbc | <= -110 dBc/Hz | -131.1 | -129.0 | -132.9 | met; some sources not in the model yet |
 | jitter | model.jitter_ps | <= 3 ps | 0.194 | 0.277 | 0.152 | met; the same caveat |
 | spur | model.spur_dbc | <= -40 dBc | -51.4 | -59.9 | -50.9 | met |
-| lock_typical, lock | loop.locked | 1 | 1 | 1 | 1 | met (windows within 11.2 / 19.9 / 20.1 ppm, every cycle within 29.4 / 7.4 / 30.3 ps, no slip) |
-| power | loop.power_mw | <= 22 mW at tt | 16.31 | | | met (analog 13.66, logic 2.65 mW) |
+| lock_typical, lock | loop.locked | 1 | 1 | 1 | 1 | met in that run (windows within 11.2 / 19.9 / 20.1 ppm, every cycle within 29.4 / 7.4 / 30.3 ps, no slip); pending in CI, whose decks stop at 50 min |
+| power | loop.power_mw | <= 22 mW at tt | 16.31 | | | met in that run (analog 13.66, logic 2.65 mW); pending in CI |
 | model_agreement | loop.step_error_pct | <= 20 % | 20.85 | 11.07 | 17.51 | not met at tt (pending) |
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | flow.* | | | | | the logic's flow is not built yet |
 
 The loop deck has 218 PSP instances, within its 220 budget (mmd 109 of 110; the bbpd 29 of its 25).
 In that run the sign-off started the loop decks 8 to 10 min in; each deck took 89 to 91 min (1.73
 to 1.78 million Newton iterations at 3.06 to 3.14 ms), each loop bench 93 to 95 min of its 106 min
-stop, and CI 105 min, within its 120 but over the architecture's 100 (signoff/pending, loop_cost).
+stop, and CI 105 min, within its 120 but over the architecture's 100. On a host that runs three
+decks at two thirds of the pace that does not hold, and a deck that runs in CI on such a host must
+cost about half as much (signoff/pending, loop_cost).
 Two changes of this issue's last steps made the loop's figures: the loop and model benches measure
 the DTC and the DCO with the bias block's currents, as the loop runs them (the DTC's gain had been
 3.7 % off the logic's at ff, the cause of a pattern of the channel's fraction in ckdiv - ref_d,
@@ -78,9 +83,9 @@ docs/plots/model_pn_ss.png and its hop docs/plots/model_hop_tt.png (both from th
 - `make test`: the tests, as CI runs them (`.ci/run` calls it): the unit tests (tests/unit/), the
   whole sign-off run `signoff run signoff/belfry.toml` (every bench the specification's rows use,
   at tt, ss and ff: dco, dtc, quad with its 30 mismatch samples at tt, mmd, bandcnt, model and the
-  whole transistor loop to its end; then the planted faults), the RTL bench (tests/rtl/run.sh,
-  beside the sign-off run), then the list of what is not met or not built yet, signoff/pending.
-  105 min on 8 cores in the CI run above; the loop bench's stop is 106 min.
+  whole transistor loop, stopped at 50 min before its end; then the planted faults), the RTL bench
+  (tests/rtl/run.sh, beside the sign-off run), then the list of what is not met or not built yet,
+  signoff/pending.
 - `make plots`: the plots of docs/plots/ from the runs the two commands above leave in build/.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off), ngspice 45 with

@@ -479,6 +479,17 @@ its bench 5 min where it was 8), the CI run of 7ad9c89 started the decks 8 to 10
 took 93 to 95 min and CI 105 min: the loop's rows are judged in CI. Still open: 105 min is over the
 architecture's 100, and a host 12 % slower an iteration would meet the stop (pending loop_cost).
 
+Since (2026-12-21, afternoon): the CI run of the next submission (commit 2a412a6, the decks of
+7ad9c89) ended after 7129 s, exit 2, with one of its three parts failed; the part of its output on
+record shows only the pending list and "2 passed, 1 failed", so which part failed was not seen.
+Measured after it on the host of the session that followed: the tt deck's first 40 ns (31,400 Newton iterations) took
+106 s alone (99 s of user time) and 155 s each with three side by side (105 s of user time); in a
+like run of three 24 ns slices the kernel counted 103 s of the three's 290 s as stolen. Two side
+by side lost 12 %. Three decks side by side would need about 130 min on such a host. Fix for CI's
+verdict: the stop is 50 min, which no host seen here runs a deck in, and the loop's rows stand
+pending with the runs to their end. Still open: a deck that runs in CI on such a host must cost
+about half of today's (pending loop_cost).
+
 ## model_agreement at tt: 20.85 % with the 109-device mmd (2026-12-21, open)
 Seen (the CI run of 7ad9c89): step_error_pct 20.85 / 11.07 / 17.51 at tt / ss / ff, where the same
 loop with the 122-device mmd gave 15.96 / 16.86 / 15.27 (the bias runs, docs/review.md). The

@@ -44,7 +44,7 @@ named in README.
 
 | finding | test or run | status |
 |---|---|---|
-| RV-01 the whole transistor loop costs 126 min a corner | the loop bench prints loop.psp_instances (flattened from the deck), loop.timepoints and loop.newton_iterations (ngspice's rusage) at every corner; the band counter is its own cell (bandcnt), out of the deck; the logic holds cnt_en low and the bench fails if cnt_en ever rises | built. 218 PSP instances, within the 220 budget (loop.psp_instances in the CI run of 7ad9c89): mmd 109 (110), bbpd 29 (25, four traded for its offset trim; a 25-device one waits on branch h/bbpd-3), dco 23, quad 21, dtc 22, bias 12, mmd_load 2. 561,000 time points and 1.72 to 1.78 million Newton iterations a corner; the decks ran to their end in that CI run, 89 to 91 min each, over the architecture's 75 ("Loop deck cost") |
+| RV-01 the whole transistor loop costs 126 min a corner | the loop bench prints loop.psp_instances (flattened from the deck), loop.timepoints and loop.newton_iterations (ngspice's rusage) at every corner; the band counter is its own cell (bandcnt), out of the deck; the logic holds cnt_en low and the bench fails if cnt_en ever rises | built. 218 PSP instances, within the 220 budget (loop.psp_instances in the CI run of 7ad9c89): mmd 109 (110), bbpd 29 (25, four traded for its offset trim; a 25-device one waits on branch h/bbpd-3), dco 23, quad 21, dtc 22, bias 12, mmd_load 2. 561,000 time points and 1.72 to 1.78 million Newton iterations a corner; the decks ran to their end in that CI run, 89 to 91 min each, over the architecture's 75; CI now stops them at 50 min, since on a host that runs three decks at two thirds of the pace they do not fit ("Loop deck cost") |
 | RV-02 the loop bench was gated by seconds | no timing code in benches/loop.py or benches/run.py; the bench's `minutes` (90) is its only time stop; progress lines are shown, never used | done |
 | RV-03 the lock test passed with the logic idle | the deck starts 10 fine codes off the channel; locked also needs no slip and ckdiv within 100 ps of ref_d on every reference cycle of the last 2 us; recorded runs with the logic held in reset and with the DTC gain 10 % high (tests/loop_faults.sh, patches in tests/faults/) | built. With behavioural blocks at tt (tests/loop_faults.sh with BELFRY_BEHAVIOURAL=all, 2026-12-20): logic in reset: locked 0 (698 ppm, 200 slips); DTC gain +10 %: locked 0 (623 ppm, 166 slips, spread 776 ps). On the transistor loop at tt ("Loop runs" below): logic in reset locked 0 (836 ppm, 199 slips); DTC gain +10 %: locked 0, spread 136.8 ps |
 | RV-04 the mmd failed at ss, its counter at ss and ff | mmd rebuilt: CML input buffer and cell 1, TSPC cells 2-4; rows mmd_ratios (bench mmd) and band_count (bench bandcnt) at every corner | mmd_ratios met: 0 of 72 divisions wrong at tt, ss and ff (bench mmd, `signoff sim signoff/belfry.toml mmd --corner C`, commit 6bde005). band_count: see signoff/pending or README for the CI figures |
@@ -186,10 +186,22 @@ host, below), 3.0 ms (100 ns slices of the rehearsal's tt deck at 231 instances,
 alone and three side by side: 239 s for 79,346 iterations alone, 230 s three at once), 2.73 to 2.79
 ms (the bias runs, "Loop runs", load 5 to 7 on 8 cores), 3.47 to 3.49 ms (the rehearsal of e16eee3,
 beside other simulations of that session). So at 231 instances a deck took 79 to 104 min; the
-benches of the rehearsal 104 to 109 min, of the bias runs 82 to 87. The loop bench's stop is 106
-min (signoff/belfry.toml), so that CI, with the decks starting 10 to 13 min in, ends within 120;
-the 109-device mmd takes 13 instances (6 %) off the deck; in the CI run of 7ad9c89, at 218
-instances, the decks took 89 to 91 min at 3.06 to 3.14 ms an iteration.
+benches of the rehearsal 104 to 109 min, of the bias runs 82 to 87. The 109-device mmd took 13
+instances (6 %) off the deck; in the CI run of 7ad9c89, at 218 instances, the decks took 89 to 91
+min at 3.06 to 3.14 ms an iteration, with the loop bench's stop at 106 min. The CI run after it
+(of 2a412a6) ended after 7129 s with a part failed, and on the next session's host (2026-12-21,
+15:00, the tt deck of that run cut to 40 ns, 31,400 iterations) one slice alone took 106 s (3.4
+ms an iteration) and three side by side 155 s each (4.9 ms), the kernel counting about a third of
+their time as stolen. The loop bench's stop is now 50 min and the loop's rows stand pending with
+the runs to their end (docs/failures.md "The loop deck over CI's time").
+
+Tolerances do not buy iterations (2026-12-21, the same 100 ns slice of the tt deck, four side by
+side): 78,718 iterations with the defaults, 77,527 with reltol 2e-3, 77,754 with vntol 1e-5 and
+abstol 1e-10, 76,418 with all three (reltol 3e-3): 3 % at most, and the default tolerances stay
+(issue "The loop within its cost"). On the DCO bench's deck (bias, dco and quad, 24 ns) reltol
+1e-2 gave 2.97 iterations a point against 3.07. Where the time goes (perf on a 24 ns slice of the
+tt deck): PSP's evaluation 54 % and the maths library under it 16 %, r3_cmc 3 %, ngspice's own
+work about 20 %.
 
 Where the extra Newton iterations come from (2026-12-21, 60 ns slices of the rehearsal's tt deck,
 six side by side, one block at a time swapped for its behavioural model): 3.13 iterations a point

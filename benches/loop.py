@@ -23,12 +23,16 @@ Run as `benches/run.py loop` under signoff. Steps, all at this corner (architect
     reference cycle of the last 2 us, its largest magnitude and the slips (over 100 ps); locked = 1
     when both hold; the spread of ckdiv - ref_d about its mean outside the step; the phase-step
     response and its difference from the model's (model/deck.py: the same scenario, the same
-    measured block figures and gains, the logic bit-true, noise off): step_error_pct, the largest
-    difference of the two responses over the microsecond after the step, each averaged over
-    STEP_AVG reference cycles (the bang-bang dither is not a response to the step), as a share of
-    the 10 ps step; cnt_en must stay low throughout (the band counter is not in the deck, RV-01);
-    the analog supply power over the last 2 us plus the logic's; the deck's cost by count: PSP
-    instances (flattened), time points and Newton iterations (ngspice's rusage).
+    measured block figures and gains, the logic bit-true, noise off; the model's response is the
+    mean of its runs from 16 reference placements 0.5 ps apart, model/deck.py
+    mean_step_response): step_error_pct, the largest difference of the two responses over the
+    microsecond after the step, each averaged over STEP_AVG reference cycles (the bang-bang dither
+    is not a response to the step), as a share of the 10 ps step; beside it, for the record, the
+    same against the one model run at the deck's own placement (step_error_single_pct) and the
+    largest of the model's runs against their mean (step_model_spread_pct); cnt_en must stay low
+    throughout (the band counter is not in the deck, RV-01); the analog supply power over the
+    last 2 us plus the logic's; the deck's cost by count: PSP instances (flattened), time points
+    and Newton iterations (ngspice's rusage).
 
 No figure or stop depends on seconds: the deck's length is a count (T_STOP at the shared maximum
 step), and the bench's `minutes` in signoff/belfry.toml is the only time stop (RV-02).
@@ -554,19 +558,26 @@ def run(ctx):
     figures["step_peak_ps"] = float(np.max(r_s)) * 1e12
     # the model through the same scenario (model/deck.py), from this run's own figures
     f_preset = band["f_top"] - (band["f_top"] - band["f_bot"]) / 63 * fine
-    model_out = model_deck.simulate({
+    model_params = {
         "kdco_hz": band["kdco_hz"], "f_dco_hz": f_preset, "fine_preset": fine, "band": band["c"],
         "dtc_lsb_s": lsb, "dtc_gain": round(dtc_gain * 2 ** 8), "bbpd_offset_s": offset,
         "kp": kp, "ki": ki, "frac": FRAC_CODE, "dtc_delay0_s": d_0, "t_ref0_s": float(edges[0]),
         "t_div0_s": float(ck_pre[0]), "t_reset_s": T_RST, "t_step_s": T_STEP, "step_s": STEP_S,
-        "t_stop_s": T_STOP})
-    # one definition of the response for both: model/deck.py's step_response
+        "t_stop_s": T_STOP}
+    model_out = model_deck.simulate(model_params)
+    # one definition of the response for both: model/deck.py's step_response; the model's side is
+    # the mean over model_deck.ENSEMBLE start placements (its dither at the step is not a response)
     loop_out = {"t_s": t_refd[:-1], "ckdiv_minus_refd_s": phase_errors(t_refd[:-1], t_ckdiv)}
     t_l, r_l = model_deck.step_response(loop_out, T_STEP, STEP_SPAN)
-    t_m, r_m = model_deck.step_response(model_out, T_STEP, STEP_SPAN)
+    t_m, r_m, members = model_deck.mean_step_response(model_params, span_s=STEP_SPAN)
     figures["step_error_pct"] = step_error_pct(t_l, r_l, t_m, r_m)
+    # for the record: against the one model run at the deck's own placement (the figure's earlier
+    # definition), and the largest of the model's own runs against their mean
+    t_1, r_1 = model_deck.step_response(model_out, T_STEP, STEP_SPAN)
+    figures["step_error_single_pct"] = step_error_pct(t_l, r_l, t_1, r_1)
+    figures["step_model_spread_pct"] = max(step_error_pct(t_m, r, t_m, r_m) for r in members)
     np.savetxt(ctx.dir / "step_response_model.txt", np.column_stack([t_m + T_STEP, r_m]),
-               header="t_ref_d_s response_s (model)")
+               header="t_ref_d_s response_s (model, the mean of its runs)")
     np.savetxt(ctx.dir / "window_errors_ppm.txt", errors)
     np.savetxt(ctx.dir / "phase_per_cycle.txt",
                np.column_stack([t_refd[:-1], phase_errors(t_refd[:-1], t_ckdiv)]),

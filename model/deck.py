@@ -34,6 +34,15 @@ and the scalars n_div_edges and f_i_end_hz (the frequency of I over the last 1 u
 The model here is the bit-true logic (model.logic.Cosim, the copy of rtl/belfry_cosim.sv) around an
 ideal linear DCO (f = f_dco_hz - kdco_hz (fine - fine_preset)), a linear DTC, an ideal divider
 and a sampler with its offset: the same scenario as the transistor deck, without noise.
+
+    t, mean, members = deck.mean_step_response(params)
+
+is the model's phase-step response as the loop bench compares it: the mean over ENSEMBLE runs whose
+reference starts ENSEMBLE_SPACING_S apart about params' own placement. Without noise the model is
+still a bang-bang loop: its ckdiv - ref_d dithers, and where that dither stands at the step moves
+with a sub-ps change of the start (the deck places ref_d on ckdiv's first edge within a few ps,
+RV-12). Two such runs, 0.5 ps apart, differ by 8 to 30 % of the step in the bench's 4-cycle
+comparison (docs/failures.md "model_agreement"); their mean is the loop's expected response.
 """
 import numpy as np
 
@@ -41,6 +50,8 @@ from . import blocks
 from .logic import Cosim, CosimParams
 from .loop import Loop, window_errors_ppm
 
+ENSEMBLE = 16                 # runs in the model's mean step response
+ENSEMBLE_SPACING_S = 0.5e-12  # their reference placements: -4.0 .. +3.5 ps about the deck's own
 REQUIRED = ("kdco_hz", "f_dco_hz", "fine_preset", "dtc_lsb_s", "dtc_gain", "bbpd_offset_s", "kp", "ki")
 
 
@@ -78,3 +89,28 @@ def step_response(out, t_step_s=1.0e-6, span_s=1.0e-6, pre_s=0.1e-6):
     before = (t > t_step_s - pre_s) & (t < t_step_s)
     after = (t >= t_step_s) & (t < t_step_s + span_s)
     return t[after] - t_step_s, e[after] - np.mean(e[before])
+
+
+def mean_step_response(params, members=ENSEMBLE, spacing_s=ENSEMBLE_SPACING_S, t_step_s=None,
+                       span_s=1.0e-6):
+    """The mean of step_response over `members` runs of simulate(params), the reference's first
+    edge moved by (k - members / 2) spacing_s in run k. Returns the times after the step, the mean
+    response and the list of each run's response (all cut to the shortest)."""
+    if members < 1:
+        raise ValueError("mean_step_response: at least one member")
+    t_step = params.get("t_step_s", 1.0e-6) if t_step_s is None else t_step_s
+    t0 = params.get("t_ref0_s", 2e-9)
+    base = dict(params)
+    if "t_div0_s" not in base:     # the divider's start stays where the unmoved reference puts it
+        base["t_div0_s"] = t0 + base.get("dtc_delay0_s", 0.0)
+    runs = []
+    for k in range(members):
+        p = dict(base)
+        p["t_ref0_s"] = t0 + (k - members // 2) * spacing_s
+        runs.append(step_response(simulate(p), t_step, span_s))
+    n = min(len(r) for _, r in runs)
+    if n == 0:
+        raise RuntimeError("mean_step_response: no reference cycle after the step")
+    t = runs[0][0][:n]
+    each = [r[:n] for _, r in runs]
+    return t, np.mean(each, axis=0), each

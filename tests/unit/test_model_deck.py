@@ -48,6 +48,29 @@ class Deck(unittest.TestCase):
         self.assertLess(e[0], -7e-12)
         self.assertLess(abs(float(np.mean(e[-20:]))), 3e-12)
 
+    def test_mean_response_is_the_mean_of_its_runs(self):
+        p = params(codes_off=0)
+        t, mean, each = deck.mean_step_response(p, members=4, spacing_s=0.5e-12)
+        self.assertEqual(len(each), 4)
+        self.assertTrue(all(len(r) == len(t) for r in each))
+        np.testing.assert_allclose(mean, np.mean(each, axis=0))
+        # run 2 of 4 is the one at params' own placement
+        own = dict(p, t_div0_s=2e-9 + p["dtc_delay0_s"])   # simulate's default placement
+        t2, e2 = deck.step_response(deck.simulate(own))
+        np.testing.assert_allclose(each[2], e2[:len(t)])
+        self.assertLess(mean[0], -7e-12)
+
+    def test_mean_response_moves_only_the_reference(self):
+        p = params(codes_off=0)
+        _, _, each = deck.mean_step_response(p, members=2, spacing_s=3e-12)
+        # 3 ps between the two starts: the dither at the step differs, the step does not
+        self.assertGreater(float(np.max(np.abs(each[0] - each[1]))), 0.1e-12)
+        self.assertLess(abs(float(np.mean(each[0][:5]) - np.mean(each[1][:5]))), 3e-12)
+
+    def test_mean_response_needs_a_member(self):
+        with self.assertRaises(ValueError):
+            deck.mean_step_response(params(), members=0)
+
     def test_offset_moves_the_lock_point(self):
         a = deck.simulate(params(offset=0.0))
         b = deck.simulate(params(offset=5e-12))

@@ -52,7 +52,7 @@ The block figures behind the rows are in docs/datasheet.md.
 | spur | model.spur_dbc | <= -40 dBc | -51.4 | -59.9 | -50.9 | met |
 | lock_typical, lock | loop.locked | 1 | 1 | 1 | 1 | met in that run (windows within 11.2 / 19.9 / 20.1 ppm, every cycle within 29.4 / 7.4 / 30.3 ps, no slip); pending in CI, whose decks stop at 50 min |
 | power | loop.power_mw | <= 22 mW at tt | 16.31 | | | met in that run (analog 13.66, logic 2.65 mW); pending in CI |
-| model_agreement | loop.step_error_pct | <= 20 % | 20.85 | 11.07 | 17.51 | not met at tt (pending) |
+| model_agreement | loop.step_error_pct | <= 20 % | 20.85 | 11.07 | 17.51 | not met at tt on the one-run model response; 17.68 / 10.84 / 10.22 with the model's mean response over 16 starts (its definition since, re-run by a script from that run's folders, docs/failures.md); pending |
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | flow.* | | | | | the logic's flow is not built yet |
 
 The loop deck has 218 PSP instances, within its 220 budget (mmd 109 of 110; the bbpd 29 of its 25).

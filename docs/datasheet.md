@@ -12,8 +12,9 @@ Where the figures come from:
   (1.14 V, 85 C, coil Q 10, L +2 %, MIM, resistors and bipolars at their worst case) and ff (1.26 V,
   -40 C, coil Q 12, L -2 %, best case), on the schematic netlists (nothing is drawn yet); the whole
   transistor loop ran to its end at every corner (loop stop 106 min; CI now stops the decks at 50
-  min, before their end, and the loop's rows stand pending, signoff/pending loop_cost). The block tables are `python3 docs/figures.py` on
-  that run's build folder, a few figures left out; the bbpd's are from runs by hand (below).
+  min, before their end, and the loop's rows stand pending, signoff/pending loop_cost). The block
+  tables are `python3 docs/figures.py` on that run's build folder, a few figures left out; the
+  bbpd's are from runs by hand (below).
 - Not signed off: that run's sign-off ended SIGNOFF FAIL for model_agreement at tt alone (20.85 %,
   off the pending list at that commit; listed again since); everything not met is in
   signoff/pending.
@@ -37,7 +38,7 @@ Where the figures come from:
 | spur (model.spur_dbc, channels 11-26) | <= -40 dBc | -51.4 | -59.9 | -50.9 | met |
 | lock_typical, lock (loop.locked) | 1 | 1 | 1 | 1 | met in that run (windows within 11.2 / 19.9 / 20.1 ppm, every cycle within 29.4 / 7.4 / 30.3 ps, no slip); pending in CI |
 | power (loop.power_mw) | <= 22 mW at tt | 16.31 | | | met in that run (analog 13.66, logic 2.65 mW); pending in CI |
-| model_agreement (loop.step_error_pct) | <= 20 % | 20.85 | 11.07 | 17.51 | not met at tt (pending) |
+| model_agreement (loop.step_error_pct) | <= 20 % | 20.85 | 11.07 | 17.51 | not met at tt on the one-run model response; 17.68 / 10.84 / 10.22 with the model's mean response (16 starts), re-run by a script from that run's folders; pending |
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | | | | | the logic's flow is not built yet |
 
 ## Blocks

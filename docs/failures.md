@@ -490,12 +490,34 @@ verdict: the stop is 50 min, which no host seen here runs a deck in, and the loo
 pending with the runs to their end. Still open: a deck that runs in CI on such a host must cost
 about half of today's (pending loop_cost).
 
-## model_agreement at tt: 20.85 % with the 109-device mmd (2026-12-21, open)
+## model_agreement at tt: 20.85 % with the 109-device mmd (2026-12-21)
 Seen (the CI run of 7ad9c89): step_error_pct 20.85 / 11.07 / 17.51 at tt / ss / ff, where the same
 loop with the 122-device mmd gave 15.96 / 16.86 / 15.27 (the bias runs, docs/review.md). The
 comparison takes the largest difference of two 4-cycle averages of bang-bang loops whose dither
-differs; at tt that is 2.1 ps of the 10 ps step. Cause not looked into yet (the run ended late in
-the session). No fix yet (pending model_agreement).
+differs; at tt that is 2.1 ps of the 10 ps step.
+Cause (the model's side re-run by a script from that run's folders, its inputs rebuilt from the
+logs; it gives back 20.85 / 11.07 / 17.51 exactly): the two responses agree within about 1 ps over
+the step's first 20 cycles at every corner; the largest differences come later, in the settled
+dither. Without noise the model is still a bang-bang loop, and where its dither stands at the step
+moves with sub-ps changes: 0.1 ps on the sampler's offset, 1 ps on the reference's start or 1 kHz on
+kdco moved the figure over 12.8 to 24.2 % at tt, 10.8 to 24.0 at ss, 9.2 to 23.0 at ff. The model
+against itself, 12 runs with the reference's start 0.5 ps apart, pair by pair: 8.1 to 30.1 %, mean
+14 to 15 at each corner. A perfect model would fail the figure about one time in four. The DTC
+bench's INL (0.36 to 0.97 ps peak to peak), added to the model's DTC, left the mean over those
+starts where it was (18.3 to 18.2 at tt).
+Fix: the model's response is the mean of 16 runs whose reference starts 0.5 ps apart, -4 to +3.5 ps
+about the deck's own placement (the deck places ref_d on ckdiv's first edge within a few ps, RV-12;
+model/deck.py mean_step_response); the loop's one run and the 4-cycle average stay. The spread of
+starts is the placement's few ps; the number and the spacing matter little (chosen after these runs
+were seen): 8 to 32 runs at 0.25 to 2 ps gave 13.4 to 17.7 at tt, 8.7 to 10.8 at ss and 9.2 to 11.1
+at ff on the same run. The same script on the saved runs: CI run of 7ad9c89 17.68 / 10.84 / 10.22;
+bias runs of 90a673e 12.86 / 13.36 at tt / ss (ff's folder not kept); fix runs of edc9467, whose ff
+deck carried the fraction's pattern, 20.10 / 27.33 / 97.59: a real difference still fails. A model
+with 1.5 times or two thirds of the loop's KP read 18.4 to 30.4 (at ss 1.5 times read 18.4, under
+the limit: the figure is weak on the gain). The bench prints the earlier figure beside it
+(step_error_single_pct) and the largest of the model's own runs against their mean
+(step_model_spread_pct: 12.2 / 13.8 / 16.5 on the CI run). Not yet printed by the loop bench itself
+in a run to the deck's end (pending model_agreement).
 
 ## bandcnt bench: a larger maximum step cut its cost by a third, not a half (2026-12-21)
 Seen (60 ns slices of the count deck at 5.27 GHz / 4, tt, run by hand): TMAX_COUNT 20 to 400 ps took

@@ -172,6 +172,12 @@ transistors, the logic through d_cosim.
   CI 105 min. The sign-off ended SIGNOFF FAIL only for model_agreement at tt, which that commit had
   taken off the pending list after the bias runs (15.96 % at tt with the 122-device mmd); 11 of 11
   planted faults caught; RTL bench 45 passed, 0 failed, 4 listed misses.
+- The step comparison's model side, re-run by a script on the saved folders (2026-12-21, 15:30;
+  no deck run): the model against itself, 12 runs whose reference starts 0.5 ps apart, read 8.1 to
+  30.1 % pair by pair on the one-run figure. With the model's response the mean of 16 such runs
+  (model/deck.py mean_step_response, now the loop bench's): CI run of 7ad9c89 17.68 / 10.84 /
+  10.22 % at tt / ss / ff; bias runs of 90a673e 12.86 / 13.36 (tt, ss); fix runs of edc9467 20.10
+  / 27.33 / 97.59 (ff's fraction pattern still fails). docs/failures.md "model_agreement".
 
 ## Loop deck cost
 

@@ -31,7 +31,7 @@ transistor loop ran to its end at tt, ss and ff inside that run, whose loop stop
 lock_typical, lock and power were met there; model_agreement was not (20.85 % at tt). The CI run of
 the next submission (commit 2a412a6, the same decks) ended after 7129 s with a part failed, and on
 the host of the session after it three decks side by side ran at about two thirds of one deck's pace alone. So
-the loop bench now stops the decks at 50 min, before their end, and lock_typical, lock, power and
+the loop bench now stops the decks at 15 min, before their end, and lock_typical, lock, power and
 model_agreement stand pending with the figures of the 7ad9c89 run (signoff/pending, loop_cost).
 The block figures behind the rows are in docs/datasheet.md.
 
@@ -50,7 +50,7 @@ The block figures behind the rows are in docs/datasheet.md.
 | phase_noise | model.pn_3p5m_dbc | <= -110 dBc/Hz | -131.1 | -129.0 | -132.9 | met; some sources not in the model yet |
 | jitter | model.jitter_ps | <= 3 ps | 0.194 | 0.277 | 0.152 | met; the same caveat |
 | spur | model.spur_dbc | <= -40 dBc | -51.4 | -59.9 | -50.9 | met |
-| lock_typical, lock | loop.locked | 1 | 1 | 1 | 1 | met in that run (windows within 11.2 / 19.9 / 20.1 ppm, every cycle within 29.4 / 7.4 / 30.3 ps, no slip); pending in CI, whose decks stop at 50 min |
+| lock_typical, lock | loop.locked | 1 | 1 | 1 | 1 | met in that run (windows within 11.2 / 19.9 / 20.1 ppm, every cycle within 29.4 / 7.4 / 30.3 ps, no slip); pending in CI, whose decks stop at 15 min |
 | power | loop.power_mw | <= 22 mW at tt | 16.31 | | | met in that run (analog 13.66, logic 2.65 mW); pending in CI |
 | model_agreement | loop.step_error_pct | <= 20 % | 20.85 | 11.07 | 17.51 | not met at tt on the one-run model response; 17.68 / 10.84 / 10.22 with the model's mean response over 16 starts (its definition since, re-run by a script from that run's folders, docs/failures.md); pending |
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | flow.* | | | | | the logic's flow is not built yet |
@@ -83,7 +83,7 @@ docs/plots/model_pn_ss.png and its hop docs/plots/model_hop_tt.png (both from th
 - `make test`: the tests, as CI runs them (`.ci/run` calls it): the unit tests (tests/unit/), the
   whole sign-off run `signoff run signoff/belfry.toml` (every bench the specification's rows use,
   at tt, ss and ff: dco, dtc, quad with its 30 mismatch samples at tt, mmd, bandcnt, model and the
-  whole transistor loop, stopped at 50 min before its end; then the planted faults), the RTL bench
+  whole transistor loop, stopped at 15 min before its end; then the planted faults), the RTL bench
   (tests/rtl/run.sh, beside the sign-off run), then the list of what is not met or not built yet,
   signoff/pending.
 - `make plots`: the plots of docs/plots/ from the runs the two commands above leave in build/.

@@ -11,7 +11,7 @@ Where the figures come from:
   signoff/belfry.toml`; each bench ran through benches/run.py at tt (1.20 V, 27 C, coil Q 11), ss
   (1.14 V, 85 C, coil Q 10, L +2 %, MIM, resistors and bipolars at their worst case) and ff (1.26 V,
   -40 C, coil Q 12, L -2 %, best case), on the schematic netlists (nothing is drawn yet); the whole
-  transistor loop ran to its end at every corner (loop stop 106 min; CI now stops the decks at 50
+  transistor loop ran to its end at every corner (loop stop 106 min; CI now stops the decks at 15
   min, before their end, and the loop's rows stand pending, signoff/pending loop_cost). The block
   tables are `python3 docs/figures.py` on that run's build folder, a few figures left out; the
   bbpd's are from runs by hand (below).

@@ -482,12 +482,14 @@ architecture's 100, and a host 12 % slower an iteration would meet the stop (pen
 Since (2026-12-21, afternoon): the CI run of the next submission (commit 2a412a6, the decks of
 7ad9c89) ended after 7129 s, exit 2, with one of its three parts failed; the part of its output on
 record shows only the pending list and "2 passed, 1 failed", so which part failed was not seen.
-Measured after it on the host of the session that followed: the tt deck's first 40 ns (31,400 Newton iterations) took
-106 s alone (99 s of user time) and 155 s each with three side by side (105 s of user time); in a
-like run of three 24 ns slices the kernel counted 103 s of the three's 290 s as stolen. Two side
-by side lost 12 %. Three decks side by side would need about 130 min on such a host. Fix for CI's
-verdict: the stop is 50 min, which no host seen here runs a deck in, and the loop's rows stand
-pending with the runs to their end. Still open: a deck that runs in CI on such a host must cost
+Measured after it on the host of the session that followed: the tt deck's first 40 ns (31,400 Newton
+iterations) took 106 s alone (99 s of user time) and 155 s each with three side by side (105 s of
+user time); in a like run of three 24 ns slices the kernel counted 103 s of the three's 290 s as
+stolen. Two side by side lost 12 %. Three decks side by side would need about 130 min on such a
+host. Fix for CI's verdict: the stop is 15 min, which no host seen here runs a deck in, and the
+loop's rows stand pending with the runs to their end; 15 and not more, since on a machine of two
+cores, the least this workplace gives, the benches of every other row (about 120 core-minutes in the
+CI run of 7ad9c89) take about an hour. Still open: a deck that runs in CI on such a host must cost
 about half of today's (pending loop_cost).
 
 ## model_agreement at tt: 20.85 % with the 109-device mmd (2026-12-21)

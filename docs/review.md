@@ -44,7 +44,7 @@ named in README.
 
 | finding | test or run | status |
 |---|---|---|
-| RV-01 the whole transistor loop costs 126 min a corner | the loop bench prints loop.psp_instances (flattened from the deck), loop.timepoints and loop.newton_iterations (ngspice's rusage) at every corner; the band counter is its own cell (bandcnt), out of the deck; the logic holds cnt_en low and the bench fails if cnt_en ever rises | built. 218 PSP instances, within the 220 budget (loop.psp_instances in the CI run of 7ad9c89): mmd 109 (110), bbpd 29 (25, four traded for its offset trim; a 25-device one waits on branch h/bbpd-3), dco 23, quad 21, dtc 22, bias 12, mmd_load 2. 561,000 time points and 1.72 to 1.78 million Newton iterations a corner; the decks ran to their end in that CI run, 89 to 91 min each, over the architecture's 75; CI now stops them at 50 min, since on a host that runs three decks at two thirds of the pace they do not fit ("Loop deck cost") |
+| RV-01 the whole transistor loop costs 126 min a corner | the loop bench prints loop.psp_instances (flattened from the deck), loop.timepoints and loop.newton_iterations (ngspice's rusage) at every corner; the band counter is its own cell (bandcnt), out of the deck; the logic holds cnt_en low and the bench fails if cnt_en ever rises | built. 218 PSP instances, within the 220 budget (loop.psp_instances in the CI run of 7ad9c89): mmd 109 (110), bbpd 29 (25, four traded for its offset trim; a 25-device one waits on branch h/bbpd-3), dco 23, quad 21, dtc 22, bias 12, mmd_load 2. 561,000 time points and 1.72 to 1.78 million Newton iterations a corner; the decks ran to their end in that CI run, 89 to 91 min each, over the architecture's 75; CI now stops them at 15 min, since on a host that runs three decks at two thirds of the pace they do not fit ("Loop deck cost") |
 | RV-02 the loop bench was gated by seconds | no timing code in benches/loop.py or benches/run.py; the bench's `minutes` (90) is its only time stop; progress lines are shown, never used | done |
 | RV-03 the lock test passed with the logic idle | the deck starts 10 fine codes off the channel; locked also needs no slip and ckdiv within 100 ps of ref_d on every reference cycle of the last 2 us; recorded runs with the logic held in reset and with the DTC gain 10 % high (tests/loop_faults.sh, patches in tests/faults/) | built. With behavioural blocks at tt (tests/loop_faults.sh with BELFRY_BEHAVIOURAL=all, 2026-12-20): logic in reset: locked 0 (698 ppm, 200 slips); DTC gain +10 %: locked 0 (623 ppm, 166 slips, spread 776 ps). On the transistor loop at tt ("Loop runs" below): logic in reset locked 0 (836 ppm, 199 slips); DTC gain +10 %: locked 0, spread 136.8 ps |
 | RV-04 the mmd failed at ss, its counter at ss and ff | mmd rebuilt: CML input buffer and cell 1, TSPC cells 2-4; rows mmd_ratios (bench mmd) and band_count (bench bandcnt) at every corner | mmd_ratios met: 0 of 72 divisions wrong at tt, ss and ff (bench mmd, `signoff sim signoff/belfry.toml mmd --corner C`, commit 6bde005). band_count: see signoff/pending or README for the CI figures |
@@ -198,7 +198,7 @@ min at 3.06 to 3.14 ms an iteration, with the loop bench's stop at 106 min. The 
 (of 2a412a6) ended after 7129 s with a part failed, and on the next session's host (2026-12-21,
 15:00, the tt deck of that run cut to 40 ns, 31,400 iterations) one slice alone took 106 s (3.4
 ms an iteration) and three side by side 155 s each (4.9 ms), the kernel counting about a third of
-their time as stolen. The loop bench's stop is now 50 min and the loop's rows stand pending with
+their time as stolen. The loop bench's stop is now 15 min and the loop's rows stand pending with
 the runs to their end (docs/failures.md "The loop deck over CI's time").
 
 Tolerances do not buy iterations (2026-12-21, the same 100 ns slice of the tt deck, four side by

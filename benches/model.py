@@ -11,6 +11,9 @@ tt`). Blocks are measured through their ports only, so that a redesigned block d
         noise from a .noise of the coil alone): the free-running phase noise.
   dtc   delay of 65 codes (every 16th and 1023) and 8 check codes, one a reference period, biased
         by the bias block as in the loop.
+  dtc jitter at full code: bench dtc's .noise at the trip point (benches/dtc.py jitter, its decks
+        dtc_full.sp and dtc_noise.sp, the DTC on an ideal 20 uA), the model's DTC sigma at each
+        code scaled by the square root of its delay over the full-code delay.
   bbpd  the decision against the lead of ckdiv over ref_d, -10 to +10 ps in 0.5 ps steps (ends
         alternating, so that each decision follows the other one): the offset, the middle of the
         leads between the last 0 and the first 1, and its memory, the width over which the
@@ -387,12 +390,15 @@ def run(ctx):
     s_off, s_car, s_coil = dco_noise_sources(ctx, c18, w18, v_la, v_lb, f_dco, f_off)
     white_c, flicker_c, lw, lf = dco_phase_noise(h, s_off, s_car, s_coil, f_off)
     dtc_delay, dtc_check = dtc_table(ctx)
+    import dtc as dtc_bench                         # benches/dtc.py: the same decks, this corner
+    dtc_noise = dtc_bench.jitter(ctx)
     offset, hysteresis = bbpd_offset(ctx)
     params = {
         "corner": ctx.corner,
         "f_top_hz": f_top.tolist(), "f_bot_hz": f_bot.tolist(),
         "dco_white_c": white_c, "dco_flicker_c": flicker_c,
         "dtc_delay_s": dtc_delay.tolist(),
+        "dtc_jitter_fs_s": dtc_noise["jitter_ps"] * 1e-12,
         "bbpd_offset_s": offset,
     }
     (ctx.dir / "model_params.json").write_text(json.dumps(params))
@@ -410,6 +416,7 @@ def run(ctx):
         "dtc_range_ns": (dtc_delay[-1] - dtc_delay[0]) * 1e9,
         "dtc_delay0_ns": dtc_delay[0] * 1e9,
         "dtc_check_err_ps": dtc_check * 1e12,
+        "dtc_jitter_ps": dtc_noise["jitter_ps"],
         "bbpd_offset_ps": offset * 1e12,
         "bbpd_memory_ps": hysteresis * 1e12,
     })

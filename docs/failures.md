@@ -631,3 +631,13 @@ measured it. Bench mmd_bbpd with the 109-device mmd and the 29-device bbpd (`sig
 signoff/belfry.toml mmd_bbpd --corner C`, 2026-12-21, runs by hand): every lead right below ckdiv's
 high time (4.91 ns at tt), wrong_from_ns and ok_below_ns 5 at tt, ss and ff, duty 49.96 / 49.89 /
 49.98 %, every measured lead within 1 ps of its plan.
+
+## The loop bench's sampler offset is not the offset the sampler works at (2026-12-21, open)
+Seen (bench dr04 at tt, ss and ff, runs by hand): with one decision a reference cycle, each of the
+other sign, the 29-device bbpd flips between leads of -1 and +1 ps at tt and ff and between -5
+and -3 ps at ss, where the loop bench's search (one decision a deck, from the operating point)
+reads -2.89 / -7.89 / -1.95 ps; the whole loop at tt settled with ckdiv 1.67 ps after ref_d on
+average (CI run of 7ad9c89). Cause: the first decision from the operating point is not one of a
+running sampler's. Effect: the model's lock point, which the step comparison subtracts, is off by
+up to 3 ps; no row reads it. No fix yet: the loop and model benches still take the offset from
+single decisions.

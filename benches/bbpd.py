@@ -131,8 +131,9 @@ def noise_decks(vdd, vm):
 
     path1: data and clk at the trip point vm of their input inverters; input-referred density of
     each first stage at its pin (out: datab, clkb).
-    path2: datab and clkb held at vm by sources (the first stages' noise goes into them); input-
-    referred density of each second stage at its input (out: datat, ck).
+    path2: datat and clkb held at vm by sources (the stages before them go into them); input-
+    referred density of the last stage of each path at its input (out: datab, ck; in the cell
+    datat drives datab, and the path1 deck's chain from data to datab holds the stages before).
     sa: datat and datab held at vm, ck high, on and op held at 0.85 vdd, inside their integration
     swing: the pair in saturation, as while it integrates. Input-referred density at datat (the
     differential pair's input), output across the pair's drains."""
@@ -155,11 +156,11 @@ def noise_decks(vdd, vm):
         "bbpd noise: second stages at their trip point", *head,
         "vd data 0 dc 0",
         "vc clk 0 dc 0",
-        f"vsb xdut.datab 0 dc {vm:.6f} ac 1",
+        f"vst xdut.datat 0 dc {vm:.6f} ac 1",
         f"vcb xdut.clkb 0 dc {vm:.6f} ac 1",
         ".control",
         "op",
-        f"noise v(xdut.datat) vsb {band}", *spectrum_lines("id2"),
+        f"noise v(xdut.datab) vst {band}", *spectrum_lines("id2"),
         f"noise v(xdut.ck) vcb {band}", *spectrum_lines("ic2", "noise3"),
         ".endc", ".end",
     ])
@@ -202,7 +203,7 @@ def noise(ctx, vdd, t_int, slopes):
     """noise_ps: the sampler's input-referred timing noise, rms. Each stage's input-referred noise
     density at its bias of the decision instant (noise_decks), through the integrating window of
     the StrongARM (t_int) from 1 kHz, over the slope of that stage's input at the flip point in this
-    corner's transient (slopes: data, clk, datab, clkb, pair), summed in power."""
+    corner's transient (slopes: data, clk, datat, clkb, pair), summed in power."""
     path1, _, _ = noise_decks(vdd, 0)
     f1 = ctx.ngspice(path1, "bbpd_noise_1", extra=".option sparse")    # KLU breaks .noise
     _, path2, sa = noise_decks(vdd, f1["vm"])
@@ -211,7 +212,7 @@ def noise(ctx, vdd, t_int, slopes):
     if abs(fsa["imbalance_v"]) > 0.01:
         raise RuntimeError(f"bbpd noise: the pair is off balance ({fsa['imbalance_v']} V)")
     parts = {
-        "data": windowed(f1, "id1", t_int) / slopes["data"] ** 2 + windowed(f2, "id2", t_int) / slopes["datab"] ** 2,
+        "data": windowed(f1, "id1", t_int) / slopes["data"] ** 2 + windowed(f2, "id2", t_int) / slopes["datat"] ** 2,
         "clk": windowed(f1, "ic1", t_int) / slopes["clk"] ** 2 + windowed(f2, "ic2", t_int) / slopes["clkb"] ** 2,
         "sa": windowed(fsa, "isa", t_int) / slopes["pair"] ** 2,
     }
@@ -343,7 +344,7 @@ def run(ctx):
     slopes = {
         "data": vdd / EDGE,
         "clk": vdd / EDGE,
-        "datab": 0.4 * vdd / (fig["sdatab30"] - fig["sdatab70"]),
+        "datat": 0.4 * vdd / (fig["sdatat70"] - fig["sdatat30"]),
         "clkb": 0.4 * vdd / (fig["sckb30"] - fig["sckb70"]),
         "pair": slope,
     }

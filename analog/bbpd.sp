@@ -34,8 +34,12 @@ xm6 op on vdd vdd sg13_lv_pmos w=1u l=0.13u
 * shorting device, always on, 0.3u: a DC path between the pair's drains. When data swings during
 * the evaluation and one pair input turns off, that side still reaches the tail through it (else
 * the outputs hang half-way); while ck is low it equalises x1 and x2 (no memory of the last
-* decision). Small against the pair's gm, so the integration keeps its differential
+* decision, slowly: see xme). Small against the pair's gm, so the integration keeps its differential
 xms x1 vdd x2 vss sg13_lv_nmos w=0.3u l=0.13u
+* x1-x2 equaliser while ck is low, PMOS 0.3u: the shorting device alone sits near its threshold
+* there (x1 and x2 precharge through xm3 and xm4 to about vdd - vt), and the last decision's
+* imbalance stayed on x1 and x2 (42 mV, 0.9 ps of hysteresis at ff)
+xme x1 ck x2 vdd sg13_lv_pmos w=0.3u l=0.13u
 * precharge of the outputs while ck is low, 0.3u: clears the last decision
 xm7 on ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xm8 op ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u

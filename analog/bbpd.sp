@@ -1,24 +1,29 @@
-* bbpd: bang-bang phase detector, sense-amplifier (StrongARM) flip-flop with an SR latch; 24 devices.
+* bbpd: bang-bang phase detector, sense-amplifier (StrongARM) flip-flop with an SR latch; 25 devices.
 * data = ckdiv, clk = ref_d (both rail-to-rail CMOS, 100 MHz). early = 1 when ckdiv rose before
 * ref_d (ckdiv already high at ref_d's rising edge); the latch holds early until the next ref_d.
 * data and clk each see one identical input inverter: matched loads, and the divider and DTC are
-* kept off the sampler's kickback. Data's inverter drives a MIM load, so that data crosses the pair
-* about when the StrongARM integrates after ck (offset: bench bbpd).
+* kept off the sampler's kickback. Data then has a MIM load and two inverters against the clock's
+* one, so that data crosses the pair about when the StrongARM integrates after ck. Bench bbpd
+* (`signoff sim signoff/belfry.toml bbpd --corner C`, 2026-12-21), tt / ss / ff: offset -0.70 /
+* +1.50 / -2.20 ps, hysteresis 0.14 / 0.14 / 0.12 ps, resolution 0.2 ps, noise 0.075 / 0.115 /
+* 0.047 ps rms, 0.013 / 0.011 / 0.014 mW.
 .subckt bbpd vdd vss data clk early
 * input inverters 1u/2u, identical on both pins: matched loads of about 4 fF
 xmi1n d0 data vss vss sg13_lv_nmos w=1u l=0.13u
 xmi1p d0 data vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmc1n clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
 xmc1p clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u
-* data's delay: a MIM load on the input inverter's output. The delay is this load over the
-* inverter's current, so it follows the clock path's stages across the corners
-xcd d0 vss cap_cmim w=1.4u l=1.4u
+* data's delay: a MIM load, 4 fF, on the input inverter's output. Its delay is this load over the
+* inverter's current, slower at ss and faster at ff like the clock path's stages. Before xme was
+* added, scans by hand put the flip point at about -7 / -15 / -5 ps (tt / ss / ff) without it and
+* +6 / +14 / +2 ps with 6 fF; 45 fF gave +99 ps and 0.26 ps rms of noise at tt (bench bbpd)
+xcd d0 vss cap_cmim w=1.6u l=1.6u
 * two inverters 1u/2u restore a sharp edge: datat (true) drives datab, both drive the pair
 xmi2n datat d0 vss vss sg13_lv_nmos w=1u l=0.13u
 xmi2p datat d0 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmi3n datab datat vss vss sg13_lv_nmos w=1u l=0.13u
 xmi3p datab datat vdd vdd sg13_lv_pmos w=2u l=0.13u
-* clock: re-inverted and sized for the tail and two precharge gates (fanout about 1)
+* clock: re-inverted and sized for the tail, two precharge gates and xme (fanout about 1)
 xmc2n ck clkb vss vss sg13_lv_nmos w=2u l=0.13u
 xmc2p ck clkb vdd vdd sg13_lv_pmos w=4u l=0.13u
 * StrongARM: tail 4u for a short integration; pair 2u/0.13u, gm sets the resolution well under
@@ -32,9 +37,10 @@ xm4 op on x2 vss sg13_lv_nmos w=1u l=0.13u
 xm5 on op vdd vdd sg13_lv_pmos w=1u l=0.13u
 xm6 op on vdd vdd sg13_lv_pmos w=1u l=0.13u
 * shorting device, always on, 0.3u: a DC path between the pair's drains. When data swings during
-* the evaluation and one pair input turns off, that side still reaches the tail through it (else
-* the outputs hang half-way); while ck is low it equalises x1 and x2 (no memory of the last
-* decision, slowly: see xme). Small against the pair's gm, so the integration keeps its differential
+* the evaluation and one pair input turns off, that side still reaches the tail through it (the
+* half-way hang that the 29-device cut's assist pair cured; one device in place of that pair and of
+* the two inner precharge devices). Small against the pair's gm: the integration keeps its
+* differential
 xms x1 vdd x2 vss sg13_lv_nmos w=0.3u l=0.13u
 * x1-x2 equaliser while ck is low, PMOS 0.3u: the shorting device alone sits near its threshold
 * there (x1 and x2 precharge through xm3 and xm4 to about vdd - vt), and the last decision's

@@ -133,7 +133,8 @@ def noise_decks(vdd, vm):
     each first stage at its pin (out: datab, clkb).
     path2: datat and clkb held at vm by sources (the stages before them go into them); input-
     referred density of the last stage of each path at its input (out: datab, ck; in the cell
-    datat drives datab, and the path1 deck's chain from data to datab holds the stages before).
+    datat drives datab). path1's chain from data to datab holds all three data stages, so the last
+    one is counted twice: a slight overestimate of noise_data_ps.
     sa: datat and datab held at vm, ck high, on and op held at 0.85 vdd, inside their integration
     swing: the pair in saturation, as while it integrates. Input-referred density at datat (the
     differential pair's input), output across the pair's drains."""

@@ -580,3 +580,32 @@ the sweep plans ckdiv's edges as exactly periodic from the first ones, while ckd
 about 2 ps in the first 60 ns as the converter's coupling settles. No fix taken yet: the one
 proposed, clk placed on ckdiv's measured edges, is neither applied nor run (pending
 mmd_bbpd_bench).
+
+## bbpd: a MIM on the pair's own input lost resolution and held memory (2026-12-21)
+Seen (bench bbpd at tt, 25 devices: the two-inverter data path with 61 fF on datab): offset -7.5 ps,
+but hysteresis 2.15 ps, resolution 2 ps, pair slope 17.7 mV/ps (55 before). Cause: the loaded datab
+drove the pair with a slow edge. Fix: the load moved onto the input inverter's output, in front of
+two inverters that restore a sharp edge (datat, then datab); the pair slope is back to 49 mV/ps.
+
+## bbpd: the shorting device wired with its gate on x2 (2026-12-21)
+Seen (bench bbpd at tt): "meas tran ton70 ... failed"; by hand, op hung at 0.53 V and every decision
+after the 22nd read 0. Cause: the PSP pin order is d g s b, and `xms x1 x2 vdd` put the gate on x2
+and the source on vdd. Fix: `xms x1 vdd x2`.
+
+## bbpd: the data delay's MIM sized from the wrong path (2026-12-21)
+Seen (bench bbpd at tt): 45 fF on the input inverter's output gave +99 ps of offset and 0.26 ps rms
+of noise (the slow node's inverter). Cause: with the three-inverter path the MIM only trims; scans by
+hand gave about 2.2 / 4.8 / 1.2 ps a fF at tt / ss / ff against -7 / -15 / -5 ps without it. Fix: 4 fF
+(1.6u x 1.6u): -0.70 / +1.50 / -2.20 ps at tt / ss / ff.
+
+## bbpd: the shorting device alone left 0.9 ps of hysteresis at ff (2026-12-21)
+Seen (bench bbpd, 24 devices, no inner precharge): hysteresis 0.49 / 0.27 / 0.86 ps at tt / ss / ff;
+set PMOS of 0.3u in place of 0.5u made ff 0.92 ps. Cause: x1 and x2 precharge through xm3 and xm4 to
+about vdd - vt, where the always-on NMOS is near its threshold, so the last decision's imbalance
+stayed on them (42 mV at the next edge at ff, by hand). Fix: a 0.3u PMOS equaliser between x1 and x2
+while ck is low (25 devices): 0.14 / 0.14 / 0.12 ps.
+
+## bbpd: 25 devices, the DR-03 tie now reads late (2026-12-21, note)
+Bench bbpd at tt, ss and ff: dr03_wrong_from_ns_45 / _55 are 4.5 / 5.5 ns (5 / 6 with the 29-device
+cut): at a lead equal to ckdiv's high time its falling edge meets ref_d's rising one, a tie, and the
+new sampler reads it as 0. Every lead below the high time still reads 1.

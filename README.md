@@ -55,10 +55,12 @@ The block figures behind the rows are in docs/datasheet.md.
 | model_agreement | loop.step_error_pct | <= 20 % | 20.85 | 11.07 | 17.51 | not met at tt on the one-run model response; 17.68 / 10.84 / 10.22 with the model's mean response over 16 starts (its definition since, re-run by a script from that run's folders, docs/failures.md); pending |
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | flow.* | | | | | the logic's flow is not built yet |
 
-The loop deck has 218 PSP instances, within its 220 budget (mmd 109 of 110; the bbpd 29 of its 25).
-In that run the sign-off started the loop decks 8 to 10 min in; each deck took 89 to 91 min (1.73
-to 1.78 million Newton iterations at 3.06 to 3.14 ms), each loop bench 93 to 95 min of its 106 min
-stop, and CI 105 min, within its 120 but over the architecture's 100. On a host that runs three
+The loop deck has 214 PSP instances, within its 220 budget, each block within its own since the
+25-device bbpd (mmd 109 of 110, bbpd 25 of 25); with it the whole loop locked at tt, ss and ff in
+runs by hand to the deck's end (commit bb04f3c, docs/review.md "Loop runs").
+In the CI run of 7ad9c89 (218 instances) the sign-off started the loop decks 8 to 10 min in; each
+deck took 89 to 91 min (1.73 to 1.78 million Newton iterations at 3.06 to 3.14 ms), each loop
+bench 93 to 95 min of its 106 min stop, and CI 105 min, within its 120 but over the architecture's 100. On a host that runs three
 decks at two thirds of the pace that does not hold, and a deck that runs in CI on such a host must
 cost about half as much (signoff/pending, loop_cost).
 Two changes of this issue's last steps made the loop's figures: the loop and model benches measure

@@ -68,31 +68,38 @@ Where the figures come from:
 | dtc | jitter at full scale (ps rms) | 2.37 | 2.34 | 2.69 | 0.7 (not met) |
 | dtc | DR-04 errors after a code change (ps) | 0 | 0 | 0 | 0 |
 | dtc | power (mW) | 0.187 | 0.167 | 0.209 | 0.4 |
-| bbpd | PSP instances | 29 | | | 25 (four traded for its offset trim) |
-| bbpd | offset (ps) / resolution about it (ps) | -0.41 / 0.2 | -3.98 / 0.2 | -0.34 / 0.5 | resolves 1 ps |
-| bbpd | input noise (ps rms) | 0.055 | 0.116 | 0.055 | 0.3 |
+| bbpd | PSP instances | 25 | | | 25 |
+| bbpd | offset (ps) / resolution about it (ps) / hysteresis (ps) | -0.70 / 0.2 / 0.14 | +1.50 / 0.2 / 0.14 | -2.20 / 0.2 / 0.12 | resolves 1 ps |
+| bbpd | input noise (ps rms) | 0.075 | 0.115 | 0.047 | 0.3 |
 
-The bbpd's figures are from its own bench runs by hand (`signoff sim signoff/belfry.toml bbpd
---corner C`, 2026-12-20; no row runs it in CI); the bias block is unchanged since the first cut
+The bbpd's figures are from its own bench runs by hand on the 25-device sampler (`signoff sim
+signoff/belfry.toml bbpd --corner C`, 2026-12-21, branch h/bbpd-3 commit 8dc8342, merged in
+bdc55b4; no row runs it in CI); the bias block is unchanged since the first cut
 (currents within -5.5 % to +6.2 % at every corner, 0.36 mW at tt).
 
-## The whole transistor loop (the CI run above)
+## The whole transistor loop
+
+Runs by hand to the deck's end of commit bb04f3c, the 25-device bbpd (`signoff sim
+build/belfry_200.toml loop --corner C`, the loop stop 200 min, three side by side on a shared host,
+2026-12-21 15:06 to 17:00); the CI run of 7ad9c89 (29-device bbpd, 218 instances) beside it.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | band, fine word at channel 18, preset | 28, 20, 30 | 8, 34, 24 | 52, 29, 39 |
-| fine LSB at the channel (kHz) / DTC LSB (ps) / sampler offset (ps) | 354.1 / 1.134 / -2.9 | 353.2 / 1.274 / -7.9 | 354.0 / 1.061 / -2.0 |
-| locked; largest 1 us window error (ppm); largest ckdiv - ref_d (ps); slips | 1; 11.2; 29.4; 0 | 1; 19.9; 7.4; 0 | 1; 20.1; 30.3; 0 |
-| spread of ckdiv - ref_d outside the step (ps, budget 10) | 36.7 | 5.5 | 36.4 |
-| step_error_pct (limit 20) | 20.85 | 11.07 | 17.51 |
+| fine LSB at the channel (kHz) / DTC LSB (ps) / sampler offset, one-decision search (ps) | 354.1 / 1.134 / -5.1 | 353.2 / 1.274 / -5.4 | 354.0 / 1.061 / -5.2 |
+| locked; largest 1 us window error (ppm); largest ckdiv - ref_d (ps); slips | 1; 11.0; 29.3; 0 | 1; 16.2; 12.9; 0 | 1; 14.3; 30.3; 0 |
+| the same in the CI run of 7ad9c89 | 1; 11.2; 29.4; 0 | 1; 19.9; 7.4; 0 | 1; 20.1; 30.3; 0 |
+| spread of ckdiv - ref_d outside the step (ps, budget 10) | 36.7 | 8.6 | 36.4 |
+| step_error_pct (limit 20): the commit's one-run model; the mean of 16 runs (script, same folders) | 14.64; 8.73 | 17.07; 13.29 | 14.04; 7.33 |
 | power: analog + logic (mW) | 13.66 + 2.65 | 11.02 + 2.65 | 16.44 + 2.65 |
-| PSP instances; time points; Newton iterations | 218; 560,625; 1,740,420 | 218; 561,016; 1,724,950 | 218; 561,350; 1,779,590 |
-| deck; bench beside the other corners (min) | 91; 95 | 89; 93 | 91; 95 |
+| PSP instances; time points; Newton iterations | 214; 560,650; 1,739,906 | 214; 560,832; 1,724,402 | 214; 561,305; 1,778,410 |
+| deck (min): these runs; the CI run of 7ad9c89 | 108; 91 | 106; 89 | 108; 91 |
 
 The DCO's band and the DTC's gain are measured with the bias block's currents, as the loop runs
 them. The spread includes the pull-in's tail from 0.2 us on (in the bias runs of docs/review.md,
 2.5 to 5.9 ps peak to peak from 0.5 us on). The lock transient at tt is docs/plots/lock_tt.png,
-from this run's tt deck.
+from the CI run of 7ad9c89's tt deck. In CI the loop bench stops the decks at 15 min, before
+their end (signoff/pending, loop_cost).
 
 ## Logic
 

@@ -44,7 +44,7 @@ named in README.
 
 | finding | test or run | status |
 |---|---|---|
-| RV-01 the whole transistor loop costs 126 min a corner | the loop bench prints loop.psp_instances (flattened from the deck), loop.timepoints and loop.newton_iterations (ngspice's rusage) at every corner; the band counter is its own cell (bandcnt), out of the deck; the logic holds cnt_en low and the bench fails if cnt_en ever rises | built. 218 PSP instances, within the 220 budget (loop.psp_instances in the CI run of 7ad9c89): mmd 109 (110), bbpd 29 (25, four traded for its offset trim; a 25-device one waits on branch h/bbpd-3), dco 23, quad 21, dtc 22, bias 12, mmd_load 2. 561,000 time points and 1.72 to 1.78 million Newton iterations a corner; the decks ran to their end in that CI run, 89 to 91 min each, over the architecture's 75; CI now stops them at 15 min, since on a host that runs three decks at two thirds of the pace they do not fit ("Loop deck cost") |
+| RV-01 the whole transistor loop costs 126 min a corner | the loop bench prints loop.psp_instances (flattened from the deck), loop.timepoints and loop.newton_iterations (ngspice's rusage) at every corner; the band counter is its own cell (bandcnt), out of the deck; the logic holds cnt_en low and the bench fails if cnt_en ever rises | built. 214 PSP instances, within the 220 budget, each block within its own since the 25-device bbpd (commit bdc55b4; loop.psp_instances in the runs by hand of bb04f3c): mmd 109 (110), bbpd 25 (25), dco 23, quad 21, dtc 22, bias 12, mmd_load 2. About 561,000 time points and 1.72 to 1.78 million Newton iterations a corner; the decks took 89 to 91 min each in the CI run of 7ad9c89 (218 instances), over the architecture's 75; CI now stops them at 15 min, since on a host that runs three decks at two thirds of the pace they do not fit ("Loop deck cost") |
 | RV-02 the loop bench was gated by seconds | no timing code in benches/loop.py or benches/run.py; the bench's `minutes` (90) is its only time stop; progress lines are shown, never used | done |
 | RV-03 the lock test passed with the logic idle | the deck starts 10 fine codes off the channel; locked also needs no slip and ckdiv within 100 ps of ref_d on every reference cycle of the last 2 us; recorded runs with the logic held in reset and with the DTC gain 10 % high (tests/loop_faults.sh, patches in tests/faults/) | built. With behavioural blocks at tt (tests/loop_faults.sh with BELFRY_BEHAVIOURAL=all, 2026-12-20): logic in reset: locked 0 (698 ppm, 200 slips); DTC gain +10 %: locked 0 (623 ppm, 166 slips, spread 776 ps). On the transistor loop at tt ("Loop runs" below): logic in reset locked 0 (836 ppm, 199 slips); DTC gain +10 %: locked 0, spread 136.8 ps |
 | RV-04 the mmd failed at ss, its counter at ss and ff | mmd rebuilt: CML input buffer and cell 1, TSPC cells 2-4; rows mmd_ratios (bench mmd) and band_count (bench bandcnt) at every corner | mmd_ratios met: 0 of 72 divisions wrong at tt, ss and ff (bench mmd, `signoff sim signoff/belfry.toml mmd --corner C`, commit 6bde005). band_count: see signoff/pending or README for the CI figures |
@@ -57,7 +57,7 @@ named in README.
 | RV-11 the documents claimed a lock the bench read as 0 | README and datasheet figures quoted as the bench printed them, each with its run | see README |
 | RV-12 the deck could not pull in within 0.5 us | pre-run with the logic in reset finds ckdiv's first edges, the PWL reference places ref_d on the first after reset (within a few ps); phase_align searches ref_d's phase as divider steps plus a DTC trim, and with a trim window short of a period holds the trim at its end and slews the DCO's phase there (Kp x 64); RTL cases pullin_280, pullin_400 (+-10 codes, ten starts within 0.2 ns) and the same at the loop bench's DTC gains of each corner | RTL (tests/rtl/run.sh, commit edc9467): pullin_280/400 at 1.2 ps a code and at tt's 1.143 and ss's 1.2586 pass (worst 36 ppm from 0.2 us); at ff's 1.101 ps 280 passes, 400 misses 1 of 10 starts (46 ppm, pullin_400_ffl); at the DTC bench's ff range (1.0704 ps) 1 and 3 of 10 miss (pullin_280_ff, pullin_400_ff, listed misses). Whole transistor loop: locked 1 at tt, ss and ff ("Loop runs", the fix runs) |
 | RV-13 the DTC's jitter budget misread | budget 0.7 ps rms at full scale | measured 2.3-2.7 ps (RV-10 row): not met |
-| RV-14 the split of 200 PSP could not hold the blocks; the loop bench's prelude ran past CI | 220 PSP split; bench loop measures only the band, fine LSB, DTC gain and delay at code 0, the sampler's offset, then the deck; the model's run of the same scenario for the step comparison | prelude 3.4 min at tt in the CI run of 7ad9c89 (band search 2.2 min with the bias block, DTC and sampler 0.4, pre-run to 28 ns 0.8). Split met in total (218 of 220), not by the bbpd (29 of 25) (RV-01 row) |
+| RV-14 the split of 200 PSP could not hold the blocks; the loop bench's prelude ran past CI | 220 PSP split; bench loop measures only the band, fine LSB, DTC gain and delay at code 0, the sampler's offset, then the deck; the model's run of the same scenario for the step comparison | prelude 3.4 min at tt in the CI run of 7ad9c89 (band search 2.2 min with the bias block, DTC and sampler 0.4, pre-run to 28 ns 0.8). Split met in total (214 of 220) and by every block since the 25-device bbpd (RV-01 row) |
 | RV-15 d changed inside the DTC's quiet window | ckdiv high for a fixed 12 periods of I (mmd: 12.05-12.09 at every corner); MASH one division ahead, code registered on the rise, loaded on the fall; the DTC's delay at full code | fixed in RTL (case dtc_timing; fault dtc_code_one_edge_late); delay at full code 2.02 / 2.42 / 1.79 ns, within 3 ns (bench dtc) |
 | RV-16 fixed timing errors under 100 ps escaped every row | the mmd bench prints delay_spread_ps for each pair of consecutive ratios, p changed at 0 and 3 ns; the loop bench prints spread_ps of ckdiv - ref_d outside the step; the DTC-gain run above | mmd delay spread: 0.963 (tt), 3.485 (ss), 0.893 (ff) ps against 1 ps with the 109-device mmd (bench mmd in the CI run of 7ad9c89; at ss mostly the converter's coupling settling over the run, docs/failures.md); loop spread 36.7 / 5.5 / 36.4 ps in that run, the pull-in's tail from 0.2 us in it (2.5 to 5.9 ps peak to peak from 0.5 us on in the bias runs); 136.8 ps with the DTC gain 10 % high: the figure fails as it must ("Loop runs") |
 
@@ -172,6 +172,17 @@ transistors, the logic through d_cosim.
   CI 105 min. The sign-off ended SIGNOFF FAIL only for model_agreement at tt, which that commit had
   taken off the pending list after the bias runs (15.96 % at tt with the 122-device mmd); 11 of 11
   planted faults caught; RTL bench 45 passed, 0 failed, 4 listed misses.
+- The 25-device bbpd in the whole loop (commit bb04f3c: main at 2a412a6 with branch h/bbpd-3 merged;
+  `signoff sim build/belfry_200.toml loop --corner C`, loop stop 200 min, tt, ss and ff side by
+  side, 2026-12-21 15:06 to 17:00, beside the model bench at three corners and bench dr04 by hand):
+  214 PSP instances. Every corner locked 1, no slip: tt windows within 11.0 ppm, every cycle
+  within 29.3 ps, spread 36.7 ps, power 16.31 mW (analog 13.66, logic 2.65); ss 16.2 ppm, 12.9 ps,
+  8.6 ps, 13.67 mW; ff 14.3 ppm, 30.3 ps, 36.4 ps, 19.09 mW. step_error_pct (that commit's one-run
+  model) 14.64 / 17.07 / 14.04; the mean-of-16 figure from the same folders by the script 8.73 /
+  13.29 / 7.33. 560,650 to 561,305 points, 1.72 to 1.78 million iterations, decks 106 to 108 min
+  (3.7 ms an iteration on the shared host). The sampler's offset by the loop bench's one-decision
+  search: -5.08 / -5.39 / -5.23 ps (bench bbpd, alternating decisions: -0.70 / +1.50 / -2.20);
+  ckdiv - ref_d's mean 1.01 / -2.08 / 2.48 ps.
 - The step comparison's model side, re-run by a script on the saved folders (2026-12-21, 15:30;
   no deck run): the model against itself, 12 runs whose reference starts 0.5 ps apart, read 8.1 to
   30.1 % pair by pair on the one-run figure. With the model's response the mean of 16 such runs
@@ -182,8 +193,8 @@ transistors, the logic through d_cosim.
 ## Loop deck cost
 
 Architecture section 5 budgets 220 PSP instances, 2.2 us and about 3.2 Newton iterations a point:
-about 75 min a corner. Now: 218 instances (bias 12, dco 23, quad 21, mmd 109, mmd_load 2, dtc 22,
-bbpd 29; the bbpd over its 25), 2.2 us, 3.1 iterations a point. The sign-off starts the loop decks
+about 75 min a corner. Now: 214 instances (bias 12, dco 23, quad 21, mmd 109, mmd_load 2, dtc 22,
+bbpd 25), 2.2 us, 3.1 iterations a point. The sign-off starts the loop decks
 only after the runs of every row before them in the limits file (dco, dtc, quad's 33 runs, mmd,
 bandcnt, model): 11 to 13 min into the rehearsal of e16eee3.
 

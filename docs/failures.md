@@ -665,8 +665,8 @@ new sampler reads it as 0. Every lead below the high time still reads 1.
 Seen (bench dr04 at tt, ss and ff, runs by hand): with one decision a reference cycle, each of the
 other sign, the 29-device bbpd flips between leads of -1 and +1 ps at tt and ff and between -5
 and -3 ps at ss, where the loop bench's search (one decision a deck, from the operating point)
-reads -2.89 / -7.89 / -1.95 ps; the whole loop at tt settled with ckdiv 1.67 ps after ref_d on
-average (CI run of 7ad9c89). Cause: the first decision from the operating point is not one of a
-running sampler's. Effect: the model's lock point, which the step comparison subtracts, is off by
-up to 3 ps; no row reads it. No fix yet: the loop and model benches still take the offset from
-single decisions.
+reads -2.89 / -7.89 / -1.95 ps; the 25-device bbpd flips between -1 and +1, +1 and +2, -3 and -2
+ps (its bench, alternating decisions: -0.70 / +1.50 / -2.20) where the search reads -5.08 /
+-5.39 / -5.23. Cause: the first decision from the operating point is not one of a running
+sampler's. Effect: the model's lock point, which the step comparison subtracts, is off by up to 7
+ps; no row reads it. No fix yet: the loop bench still takes the offset from single decisions.

@@ -24,16 +24,15 @@ DCO at 4.9 GHz, and a CML divide-by-two for I/Q, from a 100 MHz reference.
 ## Results
 
 Status: second cut, not signed off. Every row not met and every part not built yet stands in
-signoff/pending with its reason. The figures below are from the clean-clone CI run of commit
-7ad9c89 (`bash .ci/run` with a copy of shared/ beside it and an empty HOME, 2026-12-21, 10:14 to
-11:59, nothing changed in the clone), on the schematic netlists (nothing is drawn yet). The whole
-transistor loop ran to its end at tt, ss and ff inside that run, whose loop stop was 106 min, and
-lock_typical, lock and power were met there; model_agreement was not (20.85 % at tt). The CI run of
-the next submission (commit 2a412a6, the same decks) ended after 7129 s with a part failed, and on
-the host of the session after it three decks side by side ran at about two thirds of one deck's pace alone. So
-the loop bench now stops the decks at 15 min, before their end, and lock_typical, lock, power and
-model_agreement stand pending with the figures of the 7ad9c89 run (signoff/pending, loop_cost).
-The block figures behind the rows are in docs/datasheet.md.
+signoff/pending with its reason. The rows' figures below are from the clean-clone CI run of commit
+ff2c61f (`bash .ci/run` with a copy of shared/ beside it and an empty HOME, 2026-12-21, 17:05 to
+17:35, nothing changed in the clone; SIGNOFF OPEN, 11 of 11 planted faults caught, RTL bench 49
+passed, 0 failed, 6 listed misses), on the schematic netlists (nothing is drawn yet). In CI the
+loop bench stops the whole transistor loop at 15 min, before the deck's end, so the loop's rows
+come from runs by hand to the deck's end of commit bb04f3c (the same circuits; `signoff sim
+build/belfry_200.toml loop --corner C`, loop stop 200 min, 2026-12-21 15:06 to 17:00, docs/review.md
+"Loop runs") and stand pending in CI (signoff/pending, loop_cost). The block figures behind the
+rows are in docs/datasheet.md.
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
@@ -45,36 +44,36 @@ The block figures behind the rows are in docs/datasheet.md.
 | iq_error_corners | quad.iq_error_deg | +-3 deg | -0.011 | -0.012 | -0.006 | met on the schematic |
 | mmd_ratios | mmd.ratio_errors | 0 | 0 | 0 | 0 | met |
 | band_count | bandcnt.count_error | <= 1 | 0.90 | 0.92 | 0.62 | met |
-| hop_gear | model.hop_gear_us | <= 20 us | 7.33 | 7.62 | 7.19 | met |
-| hop_fixed | model.hop_fixed_us | <= 100 us | 29.3 | 9.43 | 23.3 | met |
-| phase_noise | model.pn_3p5m_dbc | <= -110 dBc/Hz | -131.1 | -129.0 | -132.9 | met; some sources not in the model yet |
-| jitter | model.jitter_ps | <= 3 ps | 0.194 | 0.277 | 0.152 | met; the same caveat |
+| hop_gear | model.hop_gear_us | <= 20 us | 7.31 | 7.41 | 7.02 | met |
+| hop_fixed | model.hop_fixed_us | <= 100 us | 8.42 | 7.43 | 7.06 | met |
+| phase_noise | model.pn_3p5m_dbc | <= -110 dBc/Hz | -123.9 | -123.3 | -123.3 | met; the DTC's jitter is in the model, some sources not yet |
+| jitter | model.jitter_ps | <= 3 ps | 0.406 | 0.453 | 0.426 | met; the same caveat |
 | spur | model.spur_dbc | <= -40 dBc | -51.4 | -59.9 | -50.9 | met |
-| lock_typical, lock | loop.locked | 1 | 1 | 1 | 1 | met in that run (windows within 11.2 / 19.9 / 20.1 ppm, every cycle within 29.4 / 7.4 / 30.3 ps, no slip); pending in CI, whose decks stop at 15 min |
-| power | loop.power_mw | <= 22 mW at tt | 16.31 | | | met in that run (analog 13.66, logic 2.65 mW); pending in CI |
-| model_agreement | loop.step_error_pct | <= 20 % | 20.85 | 11.07 | 17.51 | not met at tt on the one-run model response; 17.68 / 10.84 / 10.22 with the model's mean response over 16 starts (its definition since, re-run by a script from that run's folders, docs/failures.md); pending |
+| lock_typical, lock | loop.locked | 1 | 1 | 1 | 1 | met in the runs by hand (windows within 11.0 / 16.2 / 14.3 ppm, every cycle within 29.3 / 12.9 / 30.3 ps, no slip); pending in CI |
+| power | loop.power_mw | <= 22 mW at tt | 16.31 | | | met in the runs by hand (analog 13.66, logic 2.65 mW); pending in CI |
+| model_agreement | loop.step_error_pct | <= 20 % | 8.73 | 13.29 | 7.33 | met in the runs by hand, with the model's response the mean of 16 starts (re-run by a script from their folders; 14.64 / 17.07 / 14.04 on the one-run response that commit's bench printed); pending in CI |
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | flow.* | | | | | the logic's flow is not built yet |
 
 The loop deck has 214 PSP instances, within its 220 budget, each block within its own since the
-25-device bbpd (mmd 109 of 110, bbpd 25 of 25); with it the whole loop locked at tt, ss and ff in
-runs by hand to the deck's end (commit bb04f3c, docs/review.md "Loop runs").
-In the CI run of 7ad9c89 (218 instances) the sign-off started the loop decks 8 to 10 min in; each
-deck took 89 to 91 min (1.73 to 1.78 million Newton iterations at 3.06 to 3.14 ms), each loop
-bench 93 to 95 min of its 106 min stop, and CI 105 min, within its 120 but over the architecture's 100. On a host that runs three
-decks at two thirds of the pace that does not hold, and a deck that runs in CI on such a host must
-cost about half as much (signoff/pending, loop_cost).
-Two changes of this issue's last steps made the loop's figures: the loop and model benches measure
-the DTC and the DCO with the bias block's currents, as the loop runs them (the DTC's gain had been
-3.7 % off the logic's at ff, the cause of a pattern of the channel's fraction in ckdiv - ref_d,
-docs/failures.md), and the mmd became 109 devices (a three-flop counter for cells 3 and 4). With the
-122-device mmd the same loop gave step_error_pct 15.96 / 16.86 / 15.27 (runs by hand, docs/review.md
-"Loop runs"); with the 109-device one tt reads 20.85. The DTC's jitter (2.4 ps against 0.7) and the
-mmd's ratio-dependent delay at ss (3.5 ps against 1) are over their budgets and not in the model's
-noise figures yet (model_noise_sources); a quieter DTC and a 25-device bbpd wait on branches for a
-loop run (signoff/pending, dtc_jitter and loop_cost). The lock transient at tt is
-docs/plots/lock_tt.png (from that run's tt deck); the DCO's tuning curves docs/plots/dco_tuning_tt.png;
+25-device bbpd (mmd 109 of 110, bbpd 25 of 25). A deck is about 561,000 time points and 1.72 to
+1.78 million Newton iterations: 89 to 91 min at 3.06 to 3.14 ms an iteration in the CI run of
+7ad9c89 (218 instances; CI took 105 min with a 106 min loop stop), 106 to 108 min at 3.7 ms in the
+runs by hand above. The CI run of the next submission, of 2a412a6, ended after 7129 s with a part
+failed, and on the host of the session after it three decks side by side ran at about two thirds
+of one deck's pace alone; a machine of two cores runs at most two at once. So CI stops the decks
+at 15 min, and a deck that runs in CI on such hosts must cost about half as much (signoff/pending,
+loop_cost; docs/failures.md "The loop deck over CI's time").
+
+The model takes the DTC's measured jitter (2.37 / 2.34 / 2.69 ps rms at full scale): sigma at the
+detector in tracking is 2.1 to 2.3 ps, the tracking gain is set from it (DR-10), and the DTC gives
+-126.7 / -126.7 / -125.8 dBc/Hz of the phase noise at 3.5 MHz. A quiet DTC (0.57 to 0.69 ps, LSB
+1.24 to 1.40 ps) waits on branch h/dtc-4 for a whole-loop run (signoff/pending, dtc_jitter); the
+mmd's ratio-dependent delay at ss (3.5 ps against 1) is over its budget and not in the model yet
+(model_noise_sources). The lock transient at tt is docs/plots/lock_tt.png (from the tt deck of
+the CI run of 7ad9c89, the 29-device bbpd); the DCO's tuning curves docs/plots/dco_tuning_tt.png;
 the DTC's delay and INL docs/plots/dtc_tt.png; the model's phase noise by source at ss
-docs/plots/model_pn_ss.png and its hop docs/plots/model_hop_tt.png (both from that run).
+docs/plots/model_pn_ss.png and its hop docs/plots/model_hop_tt.png (both from the CI run of
+ff2c61f).
 
 ## Commands
 
@@ -87,7 +86,7 @@ docs/plots/model_pn_ss.png and its hop docs/plots/model_hop_tt.png (both from th
   at tt, ss and ff: dco, dtc, quad with its 30 mismatch samples at tt, mmd, bandcnt, model and the
   whole transistor loop, stopped at 15 min before its end; then the planted faults), the RTL bench
   (tests/rtl/run.sh, beside the sign-off run), then the list of what is not met or not built yet,
-  signoff/pending.
+  signoff/pending. 30 min on 8 cores in the CI run of ff2c61f above.
 - `make plots`: the plots of docs/plots/ from the runs the two commands above leave in build/.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off), ngspice 45 with

@@ -6,17 +6,17 @@ path, LC DCO at 4.81 to 4.96 GHz, CML divide-by-two to I and Q at 2.405 to 2.480
 to 26), gear shifting from a 4 MHz acquisition to a 500 kHz tracking bandwidth.
 
 Where the figures come from:
-- Rows, block and model figures: the clean-clone CI run of commit 7ad9c89 (`bash .ci/run` with an
-  empty HOME, 2026-12-21, 10:14 to 11:59, nothing changed in the clone), which runs `signoff run
+- Rows, block and model figures: the clean-clone CI run of commit ff2c61f (`bash .ci/run` with an
+  empty HOME, 2026-12-21, 17:05 to 17:35, nothing changed in the clone), which runs `signoff run
   signoff/belfry.toml`; each bench ran through benches/run.py at tt (1.20 V, 27 C, coil Q 11), ss
   (1.14 V, 85 C, coil Q 10, L +2 %, MIM, resistors and bipolars at their worst case) and ff (1.26 V,
-  -40 C, coil Q 12, L -2 %, best case), on the schematic netlists (nothing is drawn yet); the whole
-  transistor loop ran to its end at every corner (loop stop 106 min; CI now stops the decks at 15
-  min, before their end, and the loop's rows stand pending, signoff/pending loop_cost). The block
+  -40 C, coil Q 12, L -2 %, best case), on the schematic netlists (nothing is drawn yet). The block
   tables are `python3 docs/figures.py` on that run's build folder, a few figures left out; the
   bbpd's are from runs by hand (below).
-- Not signed off: that run's sign-off ended SIGNOFF FAIL for model_agreement at tt alone (20.85 %,
-  off the pending list at that commit; listed again since); everything not met is in
+- The whole transistor loop: CI stops its decks at 15 min, before their end (signoff/pending,
+  loop_cost); its figures are from runs by hand to the deck's end of commit bb04f3c, the same
+  circuits (below).
+- Not signed off: that run's sign-off ended SIGNOFF OPEN; everything not met is in
   signoff/pending.
 
 ## Specification rows
@@ -31,14 +31,14 @@ Where the figures come from:
 | iq_error (30 mismatch samples at tt, mean +- 3 sigma) | +-3 deg | -2.49 to +2.54 | | | met on the schematic |
 | mmd_ratios (mmd.ratio_errors, 72 divisions at 2.6 GHz, p changed every division) | 0 | 0 | 0 | 0 | met |
 | band_count (bandcnt.count_error, 160-cycle window, lowest and highest band) | <= 1 | 0.90 | 0.92 | 0.62 | met (every count exact; the error is the window's rounding) |
-| hop_gear (model.hop_gear_us, worst of 12 phases x count error +-1) | <= 20 us | 7.33 | 7.62 | 7.19 | met |
-| hop_fixed (model.hop_fixed_us) | <= 100 us | 29.3 | 9.43 | 23.3 | met (the worst phase's slew across the trim's gap at the fixed set's Kp) |
-| phase_noise (model.pn_3p5m_dbc) | <= -110 dBc/Hz | -131.1 | -129.0 | -132.9 | met (sources not all measured: pending model_noise_sources) |
-| jitter (model.jitter_ps, 1 kHz-10 MHz) | <= 3 ps | 0.194 | 0.277 | 0.152 | met (the same caveat) |
+| hop_gear (model.hop_gear_us, worst of 12 phases x count error +-1) | <= 20 us | 7.31 | 7.41 | 7.02 | met |
+| hop_fixed (model.hop_fixed_us) | <= 100 us | 8.42 | 7.43 | 7.06 | met |
+| phase_noise (model.pn_3p5m_dbc) | <= -110 dBc/Hz | -123.9 | -123.3 | -123.3 | met (the DTC's jitter in the model, -126.7 / -126.7 / -125.8 of it; other sources not all measured: pending model_noise_sources) |
+| jitter (model.jitter_ps, 1 kHz-10 MHz) | <= 3 ps | 0.406 | 0.453 | 0.426 | met (the same caveat) |
 | spur (model.spur_dbc, channels 11-26) | <= -40 dBc | -51.4 | -59.9 | -50.9 | met |
-| lock_typical, lock (loop.locked) | 1 | 1 | 1 | 1 | met in that run (windows within 11.2 / 19.9 / 20.1 ppm, every cycle within 29.4 / 7.4 / 30.3 ps, no slip); pending in CI |
-| power (loop.power_mw) | <= 22 mW at tt | 16.31 | | | met in that run (analog 13.66, logic 2.65 mW); pending in CI |
-| model_agreement (loop.step_error_pct) | <= 20 % | 20.85 | 11.07 | 17.51 | not met at tt on the one-run model response; 17.68 / 10.84 / 10.22 with the model's mean response (16 starts), re-run by a script from that run's folders; pending |
+| lock_typical, lock (loop.locked) | 1 | 1 | 1 | 1 | met in the runs by hand of bb04f3c (windows within 11.0 / 16.2 / 14.3 ppm, every cycle within 29.3 / 12.9 / 30.3 ps, no slip); pending in CI |
+| power (loop.power_mw) | <= 22 mW at tt | 16.31 | | | met in those runs (analog 13.66, logic 2.65 mW); pending in CI |
+| model_agreement (loop.step_error_pct) | <= 20 % | 8.73 | 13.29 | 7.33 | met in those runs with the model's response the mean of 16 starts (re-run by a script from their folders; the one-run response that commit's bench printed: 14.64 / 17.07 / 14.04); pending in CI |
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | | | | | the logic's flow is not built yet |
 
 ## Blocks
@@ -104,10 +104,9 @@ their end (signoff/pending, loop_cost).
 ## Logic
 
 regs, seq, band_search, gear, pi_filter, detector, mash11, phase_align, dtc_code, lms_dtc, lock_det:
-45 RTL cases pass, 4 listed misses (tests/rtl/run.sh, in the CI run above; 49 and 6 since the
-cases at the bias block's DTC gains, run by hand); belfry_logic
+49 RTL cases pass, 6 listed misses (tests/rtl/run.sh, in the CI run above); belfry_logic
 synthesises to about 10,100 generic cells with Yosys (no latch). Its power at tt, 2.65 mW (the
-loop bench's logic_power_mw in the CI run), is from flow/logic_power.sh on the
+loop bench's logic_power_mw in the runs by hand of bb04f3c), is from flow/logic_power.sh on the
 co-simulated top (belfry_cosim): Yosys maps it onto the kit's standard cells
 (sg13g2_stdcell_typ_1p20V_25C), Icarus runs the RTL bench's closed-loop case on that netlist, and
 OpenSTA reads the activity (pre-layout, zero delay, no wires). Area and the routed figures come with
@@ -116,8 +115,9 @@ the logic's flow (not built yet).
 ## Plots
 
 Each has its generator beside it in docs/plots/. dco_tuning_tt.png (the DCO's tuning curves at tt),
-model_pn_ss.png (phase noise by source at ss), model_hop_tt.png (the hop 11 to 26 at tt) and
-lock_tt.png (the whole transistor loop at tt): drawn from the CI run above (`make plots`' commands
-on its build folder; dco_tuning_tt.png from the rehearsal of e16eee3, whose dco is the same).
+model_pn_ss.png (phase noise by source at ss) and model_hop_tt.png (the hop 11 to 26 at tt): drawn
+from the CI run above (`make plots`' commands on its build folder); lock_tt.png (the whole
+transistor loop at tt): from the tt deck of the CI run of 7ad9c89 (the 29-device bbpd);
+dco_tuning_tt.png from the rehearsal of e16eee3, whose dco is the same.
 dtc_tt.png (the DTC's delay and INL at tt): from the DTC's own bench run by hand on the same netlist
 (2026-12-20).

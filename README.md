@@ -70,7 +70,7 @@ detector in tracking is 2.1 to 2.3 ps, the tracking gain is set from it (DR-10),
 1.24 to 1.40 ps) waits on branch h/dtc-4 for a whole-loop run (signoff/pending, dtc_jitter); the
 mmd's ratio-dependent delay at ss (3.5 ps against 1) is over its budget and not in the model yet
 (model_noise_sources). The lock transient at tt is docs/plots/lock_tt.png (from the tt deck of
-the CI run of 7ad9c89, the 29-device bbpd); the DCO's tuning curves docs/plots/dco_tuning_tt.png;
+the runs by hand of bb04f3c); the DCO's tuning curves docs/plots/dco_tuning_tt.png;
 the DTC's delay and INL docs/plots/dtc_tt.png; the model's phase noise by source at ss
 docs/plots/model_pn_ss.png and its hop docs/plots/model_hop_tt.png (both from the CI run of
 ff2c61f).

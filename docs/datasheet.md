@@ -98,7 +98,7 @@ build/belfry_200.toml loop --corner C`, the loop stop 200 min, three side by sid
 The DCO's band and the DTC's gain are measured with the bias block's currents, as the loop runs
 them. The spread includes the pull-in's tail from 0.2 us on (in the bias runs of docs/review.md,
 2.5 to 5.9 ps peak to peak from 0.5 us on). The lock transient at tt is docs/plots/lock_tt.png,
-from the CI run of 7ad9c89's tt deck. In CI the loop bench stops the decks at 15 min, before
+from these runs' tt deck. In CI the loop bench stops the decks at 15 min, before
 their end (signoff/pending, loop_cost).
 
 ## Logic
@@ -117,7 +117,7 @@ the logic's flow (not built yet).
 Each has its generator beside it in docs/plots/. dco_tuning_tt.png (the DCO's tuning curves at tt),
 model_pn_ss.png (phase noise by source at ss) and model_hop_tt.png (the hop 11 to 26 at tt): drawn
 from the CI run above (`make plots`' commands on its build folder); lock_tt.png (the whole
-transistor loop at tt): from the tt deck of the CI run of 7ad9c89 (the 29-device bbpd);
+transistor loop at tt): from the tt deck of the runs by hand of bb04f3c (the 25-device bbpd);
 dco_tuning_tt.png from the rehearsal of e16eee3, whose dco is the same.
 dtc_tt.png (the DTC's delay and INL at tt): from the DTC's own bench run by hand on the same netlist
 (2026-12-20).

@@ -233,6 +233,18 @@ ngspice itself 20 %, r3_cmc.osdi (the kit's resistors) 2.7 %, the logic's co-sim
 digital.cm) 0.2 %. Scaled to 2.2 us (1.75 million iterations), about 76 min of deck on an idle
 host: the cost is the PSP instances' evaluation, so the deck's time follows their count.
 
+What CI can hold (2026-12-21, from the figures above; nothing here is a run): CI runs on the
+submitting session's machine, which may have two cores. The benches of every other row took
+about 120 core-minutes in the CI run of 7ad9c89 (dco 14, dtc 9, mmd 15, bandcnt 22, model 54,
+the rest small), about an hour on two cores. Three decks of 1.75 million iterations at 3.1 ms are
+about 270 core-minutes more: 135 min on two cores at best. Within CI's 120 min on two cores the
+three decks would have to cost about 60 core-minutes together, a fifth of today's; on eight cores
+of a host that steals a third of the time, about half. Nothing within the architecture's split
+(220 PSP instances, 2.2 us, the 4 ps step) comes near a fifth: the lock row's last 2 us and the
+4 ps step fix the points, the Newton iterations stay at 3.1 a point (above), and the mmd alone is
+109 instances. So the loop's rows stay pending in CI until the plan for CI changes (a smaller
+split, or the loop's rows judged on runs outside CI).
+
 ## Loop deck time (DR-12), first closed loop
 
 From the first closed loop (its own session), kept as run:

@@ -61,7 +61,8 @@ The loop deck has 214 PSP instances, within its 220 budget, each block within it
 runs by hand above. The CI run of the next submission, of 2a412a6, ended after 7129 s with a part
 failed, and on the host of the session after it three decks side by side ran at about two thirds
 of one deck's pace alone; a machine of two cores runs at most two at once. So CI stops the decks
-at 15 min, and a deck that runs in CI on such hosts must cost about half as much (signoff/pending,
+at 15 min; to run in CI three decks must cost about two thirds of today's on such a host and a fifth
+on a machine of two cores (signoff/pending,
 loop_cost; docs/failures.md "The loop deck over CI's time").
 
 The model takes the DTC's measured jitter (2.37 / 2.34 / 2.69 ps rms at full scale): sigma at the

@@ -489,8 +489,8 @@ stolen. Two side by side lost 12 %. Three decks side by side would need about 13
 host. Fix for CI's verdict: the stop is 15 min, which no host seen here runs a deck in, and the
 loop's rows stand pending with the runs to their end; 15 and not more, since on a machine of two
 cores, the least this workplace gives, the benches of every other row (about 120 core-minutes in the
-CI run of 7ad9c89) take about an hour. Still open: a deck that runs in CI on such a host must cost
-about half of today's (pending loop_cost).
+CI run of 7ad9c89) take about an hour. Still open: to run in CI the three decks must cost about two
+thirds of today's on such a host and a fifth on two cores (pending loop_cost).
 
 ## model_agreement at tt: 20.85 % with the 109-device mmd (2026-12-21)
 Seen (the CI run of 7ad9c89): step_error_pct 20.85 / 11.07 / 17.51 at tt / ss / ff, where the same

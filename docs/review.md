@@ -239,7 +239,8 @@ about 120 core-minutes in the CI run of 7ad9c89 (dco 14, dtc 9, mmd 15, bandcnt 
 the rest small), about an hour on two cores. Three decks of 1.75 million iterations at 3.1 ms are
 about 270 core-minutes more: 135 min on two cores at best. Within CI's 120 min on two cores the
 three decks would have to cost about 60 core-minutes together, a fifth of today's; on eight cores
-of a host that steals a third of the time, about half. Nothing within the architecture's split
+of a host that steals a third of the time, about two thirds (each deck within about 90 min at
+that pace). Nothing within the architecture's split
 (220 PSP instances, 2.2 us, the 4 ps step) comes near a fifth: the lock row's last 2 us and the
 4 ps step fix the points, the Newton iterations stay at 3.1 a point (above), and the mmd alone is
 109 instances. So the loop's rows stay pending in CI until the plan for CI changes (a smaller

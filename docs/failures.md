@@ -670,3 +670,14 @@ ps (its bench, alternating decisions: -0.70 / +1.50 / -2.20) where the search re
 -5.39 / -5.23. Cause: the first decision from the operating point is not one of a running
 sampler's. Effect: the model's lock point, which the step comparison subtracts, is off by up to 7
 ps; no row reads it. No fix yet: the loop bench still takes the offset from single decisions.
+
+## The quiet DTC in CI: the model bench's DTC deck stopped at ff (2026-12-21, open)
+Seen (the clean-clone CI rehearsal of commit 2ceca67, main with branch h/dtc-4 merged; not on
+main): SIGNOFF FAIL, the model bench at ff exited at its DTC deck (model_dtc: the bias block
+feeding the DTC, 65 codes one a reference period): "Timestep too small; time = 4.1e-08 ... trouble
+with node ven#branch", at in's fifth rising edge; with in's edges at 25 ps in place of 20 the same
+instant names the bias block's pnp collector node. The same deck cut to 60 ns runs through with
+method=gear or with reltol 1e-4 (runs by hand), so the trapezoidal step rings there; the loop
+bench's own DTC decks (codes 0, 256, 768, bias block too) and the whole loop at ff ran. Cause not
+found yet; h/dtc-4 stays unmerged (pending dtc_jitter). Every other row of that rehearsal was as on
+main, with bench dtc at tt / ss / ff: jitter 0.641 / 0.686 / 0.573 ps, LSB 1.329 / 1.239 / 1.398 ps.

@@ -183,6 +183,16 @@ transistors, the logic through d_cosim.
   (3.7 ms an iteration on the shared host). The sampler's offset by the loop bench's one-decision
   search: -5.08 / -5.39 / -5.23 ps (bench bbpd, alternating decisions: -0.70 / +1.50 / -2.20);
   ckdiv - ref_d's mean 1.01 / -2.08 / 2.48 ps.
+- The quiet DTC in the whole loop (commit 87861c4: main with branch h/dtc-4 merged, not on main;
+  `signoff sim build/belfry_200.toml loop --corner C`, loop stop 200 min, tt, ss and ff side by
+  side, 2026-12-21 17:36 to 19:08, beside a CI rehearsal): DTC LSB in the loop 1.315 / 1.272 /
+  1.345 ps. Every corner locked 1, no slip: windows within 28.2 / 32.6 / 21.8 ppm, every cycle
+  within 42.5 / 38.8 / 32.0 ps, spread 22.6 / 12.4 / 13.8 ps, power 16.47 / 13.80 / 19.29 mW.
+  step_error_pct (mean of 16) 11.01 / 12.32 / 21.86, not met at ff (one-run 14.21 / 13.02 /
+  26.85; the model's own spread 12.1 / 26.9 / 21.2). ckdiv - ref_d's mean 28.7 / 33.7 / 25.2 ps,
+  against 1.0 / -2.1 / 2.5 with the first-cut DTC: not looked into yet. 1.73 to 1.78 million
+  iterations. The RTL pull-in case at the loop's LSBs (1.3154, 1.2724, 1.3453 ps; 280 and 400 kHz,
+  by hand): all pass.
 - The step comparison's model side, re-run by a script on the saved folders (2026-12-21, 15:30;
   no deck run): the model against itself, 12 runs whose reference starts 0.5 ps apart, read 8.1 to
   30.1 % pair by pair on the one-run figure. With the model's response the mean of 16 such runs

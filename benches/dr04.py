@@ -45,7 +45,8 @@ T0 = 20e-9                      # first ckdiv rising edge
 HIGH_CK = 4.9e-9
 HIGH_REF = 5e-9
 EDGE = 25e-12
-CKREF_EARLY = 1.1e-9            # ckref before ref_d (the DTC's delay at code 0 is 0.8 to 1.1 ns)
+CKREF_EARLY = 1.1e-9            # ckref before ref_d, about the DTC's delay at code 0 (0.83 ns at tt,
+                                # loop bench); only the detector's reference count reads ckref
 T_RST = 15e-9
 WARM = 4
 WARM_LEAD = 20e-12
@@ -103,6 +104,8 @@ def run(ctx):
     leads = [WARM_LEAD] * WARM + [p * 1e-12 for p in LEADS_PS]
     ck = [T0 + k * PERIOD for k in range(len(leads))]
     refd = [c + lead for c, lead in zip(ck, leads)]
+    # the register values are belfry_cosim's own defaults (channel 18's fraction): with the loop
+    # open what they set (p, d, f, c) drives nothing, and the capture of early does not read them
     logic.compile_cosim(ctx, out=ctx.dir / "dr04.vvp", band=32, fine=32, frac=loop.FRAC_CODE,
                         kp=9830, ki=617, dtc_gain=341.5,
                         extra_files=[str(BENCHES / "dr04_probe.sv")], top="dr04_probe")

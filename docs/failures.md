@@ -681,3 +681,10 @@ method=gear or with reltol 1e-4 (runs by hand), so the trapezoidal step rings th
 bench's own DTC decks (codes 0, 256, 768, bias block too) and the whole loop at ff ran. Cause not
 found yet; h/dtc-4 stays unmerged (pending dtc_jitter). Every other row of that rehearsal was as on
 main, with bench dtc at tt / ss / ff: jitter 0.641 / 0.686 / 0.573 ps, LSB 1.329 / 1.239 / 1.398 ps.
+
+## dr04 bench: its first version judged decisions against the single-decision offset (2026-12-21)
+Seen (bench dr04 at tt, first version): wrong = 2, at leads of -1 and -2 ps, every decision
+following sign(lead). Cause: the bench took the flip point from the loop bench's one-decision
+search (-2.89 ps), which a running sampler does not work at (the section above). Fix: the bench
+counts the fewest decisions that no single flip point explains and prints the flip bracket from
+its own sweep; the one-decision offset is printed beside it for the record.

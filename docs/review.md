@@ -15,7 +15,7 @@ Runs named below:
 |---|---|---|
 | DR-01 lock test per reference period fails under dither | loop bench averages the frequency of I over every 1 us window inside the last 2 us and prints the largest error, `loop.max_window_err_ppm`, beside `loop.locked` | built; in the loop run with the behavioural mmd (docs/failures.md) the windows from 0.3 us on were within 14 ppm; the whole transistor loop is not run in CI yet (DR-12) |
 | DR-02 sampler and slip count had opposite signs | RTL case `detector_sign`: ckdiv leading gives early = 1 and s = +1, and a count difference from ckdiv running ahead gives s = +1, also on cycles where the sampler reads 0; the loop deck pulls in from its preset; planted fault slip_sign_reversed (the slip count's sign reversed) must fail the RTL bench | RTL case passes; the planted fault is caught (sign-off faults check); the loop with the behavioural mmd pulled in from its preset at tt. The pull-in from +-10 MHz belongs to the model and is open (model not built) |
-| DR-03 narrow ckdiv pulse reads late for leads over 1 ns | mmd bench prints ckdiv's duty (`mmd.duty_pct`); bench mmd_bbpd drives the bbpd from the transistor mmd (N = 24 at 2.44 GHz) and sweeps the lead of ckdiv over the sampler's clock from 0 to 9 ns in 0.5 ns steps, printing where early is first wrong; the bbpd bench does the same with an ideal ckdiv of 45 % and 55 % duty | with the rebuilt bbpd (29 devices) and an ideal ckdiv of 45 % and 55 % duty, early is right for every lead below ckdiv's high time and first wrong at 5.0 ns and 6.0 ns (bench bbpd at tt, 2026-12-20; at ss and ff the same sweep printed 4.5/5.5 on the 25-device cut); bench mmd_bbpd with the 109-device mmd and the 29-device bbpd (runs by hand, 2026-12-21): early right for every lead below ckdiv's high time (4.91 ns), first wrong at 5.0 ns at tt, ss and ff. The mmd's ckdiv is high for 12.05 to 12.09 periods of I at every corner (bench mmd). The model's pull-in from a 4 MHz residual: 1.32 / 1.35 / 1.24 us (+4 MHz) and 1.90 / 1.39 / 1.94 us (-4 MHz), from 10 MHz: 2.01 / 2.06 / 2.16 us (+) and 2.11 / 2.11 / 2.06 us (-) at tt / ss / ff (bench model in the CI run of 78f54ae) |
+| DR-03 narrow ckdiv pulse reads late for leads over 1 ns | mmd bench prints ckdiv's duty (`mmd.duty_pct`); bench mmd_bbpd drives the bbpd from the transistor mmd (N = 24 at 2.44 GHz) and sweeps the lead of ckdiv over the sampler's clock from 0 to 9 ns in 0.5 ns steps, printing where early is first wrong; the bbpd bench does the same with an ideal ckdiv of 45 % and 55 % duty | with the rebuilt bbpd (29 devices) and an ideal ckdiv of 45 % and 55 % duty, early is right for every lead below ckdiv's high time and first wrong at 5.0 ns and 6.0 ns (bench bbpd at tt, 2026-12-20; at ss and ff the same sweep printed 4.5/5.5 on the 25-device cut); bench mmd_bbpd with the 109-device mmd and the 29-device bbpd (runs by hand, 2026-12-21): early right for every lead below ckdiv's high time (4.91 ns), first wrong at 5.0 ns at tt, ss and ff; with the 25-device bbpd of commit bdc55b4 the same (duty 49.96 / 49.89 / 49.98 %, wrong_from_ns and ok_below_ns 5 at tt, ss and ff, runs by hand, 2026-12-21). The mmd's ckdiv is high for 12.05 to 12.09 periods of I at every corner (bench mmd). The model's pull-in from a 4 MHz residual: 1.32 / 1.35 / 1.24 us (+4 MHz) and 1.90 / 1.39 / 1.94 us (-4 MHz), from 10 MHz: 2.01 / 2.06 / 2.16 us (+) and 2.11 / 2.11 / 2.06 us (-) at tt / ss / ff (bench model in the CI run of 78f54ae) |
 | DR-04 early and d taken on ckdiv's rising edge | RTL: early captured and d loaded on ckdiv's falling edge, the code registered on the rise (RV-15; RTL case dtc_timing); dtc bench changes the code 0.5 ns after its output edge and 2 ns before its next input edge, both ways between 0 and 1023, and prints dtc.dr04_err_after_out_ps and dtc.dr04_err_before_in_ps | built: both 0 ps at tt, ss and ff (bench dtc by corner, commit 78707d5). The open-loop sweep: bench dr04 (benches/dr04.py) drives the bbpd from ideal ckdiv and ref_d at leads of 1 to 50 ps of either sign, each after the other, and the whole co-simulated logic from its early, and logs early and the early the logic captured (dr04_decisions.txt): 22 decisions a corner, 0 latency errors and 0 decisions off one flip point at tt, ss and ff, with the 29-device bbpd (flip point between -1 and +1 ps at tt and ff, -5 and -3 ps at ss) and with the 25-device one of commit bdc55b4 (between -1 and +1, +1 and +2, -3 and -2 ps at tt, ss, ff) (`signoff sim signoff/belfry.toml dr04 --corner C`, runs by hand, 2026-12-21). The planted fault tests/faults/dr04_early_on_rise.patch (early captured on ckdiv's rising edge) on a copy: 21 latency errors of 22 at tt, as it must. Not run by the sign-off (no row reads it) |
 | DR-05 band search on f_DCO/8 too slow | bandcnt counts f_DCO/4 (row band_count); band_search: binary search of bits 5..2, then a 160-cycle count and a step to the nearest band, then the last count presets the fine word (RTL cases band_search, _s85, _s115: 0 of 160 wrong); model Monte Carlo of the search with targets at each threshold +- 0.5 S | model: 0 of 160 outside the fine range at tt, ss and ff; worst margin 7.4 / 3.1 / 11.4 codes; worst hop 7.4 / 7.0 / 7.1 us (bench model in the clean-clone CI run of commit 78f54ae) |
 | DR-06 64-cycle lock window shorter than tracking's sign runs | lock_det: 64 cycles only for the shift; in tracking a slip, a saturated word or the 4096-cycle sum above a bound (RTL case lock_det); model with all noise, 1 ms of tracking, and a 100 ppm step | model: 0 loss-of-lock events in 1 ms at tt, ss and ff; the step flagged after 6.6 / 6.6 / 5.9 us; bound (twice the largest 4096-cycle sum) 268 / 316 / 196 (bench model in the clean-clone CI run of commit 78f54ae); the RTL keeps one bound (pending logic_model_settings) |

@@ -29,14 +29,14 @@ Figures:
   flip_lo_ps, flip_hi_ps  the largest lead decided 0 and the smallest decided 1
   wrong_sign_max_ps the largest |lead| whose decision is not sign(lead) (0 when none)
   lead_error_ps    the largest difference of a simulated lead from its plan
-  offset_single_ps the flip point as the loop bench measures it (benches/loop.py bbpd_offset: one
+  offset_single_ps the flip point as the loop bench measures it (benches/loop_full.py bbpd_offset: one
                    decision a deck, from the operating point), for the record
 Each cycle's lead, early and early_q are written to dr04_decisions.txt in the run's folder.
 """
 from pathlib import Path
 
 import logic
-import loop
+import loop_full as loop
 import run as runner
 
 BENCHES = Path(__file__).resolve().parent

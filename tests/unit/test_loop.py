@@ -1,4 +1,4 @@
-"""Unit tests of the loop bench's arithmetic (benches/loop.py): windows, per-cycle phase and slips,
+"""Unit tests of the loop bench's arithmetic (benches/loop_full.py): windows, per-cycle phase and slips,
 the reference's edges, the deck's cost by count, gains, the deck's bit order."""
 import math
 import sys
@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 
-import loop  # noqa: E402
+import loop_full as loop  # noqa: E402
 
 
 class Windows(unittest.TestCase):

@@ -1,5 +1,5 @@
 """The RTL pull-in case (tests/rtl/tb_pullin.sv) runs at the gains that the loop bench makes from a
-fine LSB of 280 and of 400 kHz; if benches/loop.py's loop_gains() changes, the case must follow."""
+fine LSB of 280 and of 400 kHz; if benches/loop_full.py's loop_gains() changes, the case must follow."""
 import re
 import sys
 import unittest
@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 
-import loop  # noqa: E402
+import loop_full as loop  # noqa: E402
 
 
 def bench_gains():

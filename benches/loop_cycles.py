@@ -1,0 +1,443 @@
+"""The loop's ten transistor cycles, started in lock from the settling run's end state."""
+import copy
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+import loop_full as full
+import rawfile
+import run as runner
+
+sys.path.insert(0, str(runner.ROOT))
+from model import cycles as model_cycles     # noqa: E402  (benches/model.py is another module)
+
+T_REF = 1e-9 * 10
+STEP_S = 50e-12                 # D: the reference's phase step, each way
+CYCLES = 12                     # reference cycles judged after the step
+SETTLE_S = 30e-9                # the DCO's and the mmd's start from the operating point
+EDGES_STOP_S = 48e-9            # the edges run: the logic held in reset
+DEPOSIT_AFTER_S = 0.6e-9        # rst_n rises this long after ckdiv's rising edge C_0
+PRE_DIVISIONS = 5               # divisions of the open-loop pre-run after C_0
+MAX_POINTS = 60000              # time points a run, at the deck's 4 ps step
+FINE_MARGIN = 2                 # codes the fine word's dither needs at either end of the bank
+FLIP_SPAN_S = (-150e-12, 250e-12)
+FLIP_ROUNDS = 6                 # three decks a round: the bracket shrinks 4 times a round
+FLIP_TIE_S = 1e-12              # decisions closer than this to the flip point are not judged
+REF_EDGE_S = 20e-12             # the reference's PWL edges (loop_full.reference_pwl)
+OPEN_LOOP = 1 << 3              # regs' OVR bit
+
+
+# --- the handover ---------------------------------------------------------------------------
+HANDOVER_KEYS = ("logic", "state_file", "fine_table_hz", "pair_delays_s", "kdco_hz", "dtc_lsb_s",
+                 "dtc_delay0_s", "f_channel_hz", "band_c")
+
+
+def check_handover(handover):
+    missing = [k for k in HANDOVER_KEYS if k not in handover]
+    if missing:
+        raise runner.BenchError("handover without " + ", ".join(missing))
+    table = np.asarray(handover["fine_table_hz"], dtype=float)
+    if table.shape != (64,) or not np.all(np.isfinite(table)) or np.any(np.diff(table) >= 0):
+        raise runner.BenchError("fine table: 64 frequencies falling with the code expected")
+    for ratio in range(23, 27):
+        for prev in (N for N in range(23, 27)):
+            if (prev, ratio) not in handover["pair_delays_s"]:
+                raise runner.BenchError(f"no ratio-pair delay for ({prev}, {ratio})")
+    return table
+
+
+def dco_target(handover, table):
+    """The channel at the DCO: f_channel_hz is taken as given or, where it is the LO's, doubled."""
+    f = float(handover["f_channel_hz"])
+    for candidate in (f, 2 * f):
+        if table[-1] <= candidate <= table[0]:
+            return candidate
+    raise runner.BenchError(f"the channel ({f / 1e9:.4f} GHz) lies outside the band's fine range")
+
+
+def table_at(table, code):
+    return float(np.interp(code, np.arange(64), table))
+
+
+# --- the sampler's flip point ---------------------------------------------------------------
+FLIP_DECK = """flip point of the sampler, mmd output stage on data and DTC on clock
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+xbias vdd 0 en ibc ibq ibm ibd {bias}
+vbc ibc 0 0.55
+vbq ibq 0 0.55
+vbm ibm 0 0.55
+vin in 0 pwl(0 0 {t_ref:.6e} 0 {t_ref_top:.6e} {{vdd}})
+{codes}
+xdtc vdd 0 in ref_d {code_pins} ibd dtc
+vzr zr 0 pwl(0 {{vdd}} {t_zr:.6e} {{vdd}} {t_zr_low:.6e} 0)
+xout vdd 0 zr ckdiv mmd_out
+xbbpd vdd 0 ckdiv ref_d early bbpd
+.subckt mmd_out vdd vss zr ckdiv
+{stage}
+.ends mmd_out
+.control
+let tm = tmax
+tran 1p {t_stop:.6e} 0 $&tm
+meas tran t_ck when v(ckdiv)={half} rise=1
+meas tran t_rd when v(ref_d)={half} rise=1
+let x_ps = (t_ck - t_rd) * 1e12
+let e = v(early)[length(v(early)) - 1] / {vdd}
+echo "x_ps = $&x_ps"
+echo "early_end = $&e"
+.endc
+.end
+"""
+
+
+def output_stage(ctx):
+    """The mmd's output inverter as analog/mmd.sp has it (xop, xon), nodes zr and ckdiv."""
+    lines = [line for line in (ctx.root / "analog" / "mmd.sp").read_text().splitlines()
+             if line.split()[:1] in (["xop"], ["xon"])]
+    if len(lines) != 2 or any("ckdiv zr" not in line for line in lines):
+        raise runner.BenchError("analog/mmd.sp: the output stage (xop, xon on zr -> ckdiv) not found")
+    return "\n".join(lines)
+
+
+def flip_point(ctx, code, fall_s, dtc_delay_s):
+    """ckdiv - ref_d (s) at which the sampler's decision flips, with the mmd's output stage driven
+    by a fall of zr as fast as the loop's (fall_s, 0 to 100 %) and the DTC at `code` driving the
+    clock. Three decks a round; the lead at the bracket's ends is measured, not planned."""
+    bits = full.bits(code, 10)
+    codes = "\n".join(f"vd{i} d{i} 0 {'{vdd}' if b else 0}" for i, b in enumerate(bits))
+    stage = output_stage(ctx)
+    t_ref = 1e-9
+
+    def decide(plan):
+        t_zr = t_ref + dtc_delay_s + plan - fall_s / 2
+        deck = FLIP_DECK.format(bias="bias", t_ref=t_ref, t_ref_top=t_ref + REF_EDGE_S,
+                                codes=codes, code_pins=" ".join(f"d{i}" for i in range(10)),
+                                t_zr=t_zr, t_zr_low=t_zr + fall_s, stage=stage,
+                                t_stop=t_ref + dtc_delay_s + 1.6e-9, half=f"{ctx.vdd / 2:.4f}",
+                                vdd=f"{ctx.vdd}")
+        figs = ctx.ngspice(deck, f"flip_{plan * 1e15:+.0f}fs")
+        e = figs["early_end"]
+        if 0.2 < e < 0.8:
+            return figs["x_ps"] * 1e-12, None
+        return figs["x_ps"] * 1e-12, e > 0.5
+
+    lo, hi = FLIP_SPAN_S
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        (x_lo, e_lo), (x_hi, e_hi) = pool.map(decide, (lo, hi))
+    if e_lo is not True or e_hi is not False:
+        raise runner.BenchError(f"sampler: no flip between {lo * 1e12:.0f} and {hi * 1e12:.0f} ps")
+    for _ in range(FLIP_ROUNDS):
+        plans = [lo + (hi - lo) * k / 4 for k in (1, 2, 3)]
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            found = list(pool.map(decide, plans))
+        for plan, (x, early) in zip(plans, found):
+            if early is None:                   # unresolved: the flip point itself
+                return x
+        for plan, (x, early) in zip(plans, found):
+            if early:
+                lo, x_lo = plan, x
+        for plan, (x, early) in reversed(list(zip(plans, found))):
+            if not early:
+                hi, x_hi = plan, x
+    return (x_lo + x_hi) / 2
+
+
+# --- the loop deck, from loop_full ----------------------------------------------------------
+SAVES = "save idiff ckdiv ref_d cnt_en vdda#branch"
+WRITES = "write {raw} idiff ckdiv ref_d cnt_en"
+
+
+def deck(ctx, t_stop, reference, reset, raw, extra_saves=()):
+    text = full.loop_deck(ctx, set(), t_stop, reference, reset, raw, power=False)
+    names = " ".join(("early", "vdda#branch") + tuple(extra_saves))
+    for old in (SAVES, WRITES.format(raw=raw)):
+        if old not in text:
+            raise runner.BenchError(f"loop_full's deck has changed: no line '{old}'")
+    text = text.replace(SAVES, f"{SAVES} early {' '.join(extra_saves)}")
+    return text.replace(WRITES.format(raw=raw), f"{WRITES.format(raw=raw)} {names}")
+
+
+def reference(edges, vdd):
+    """The PWL reference with its rising edges' mid-points at `edges`."""
+    return full.reference_pwl(np.asarray(edges) - REF_EDGE_S / 2, vdd)
+
+
+def reference_grid(t_first, t_stop):
+    """Rising edges T_REF apart before t_first back to about 1 ns, and t_first."""
+    k = math.floor((t_first - 1e-9) / T_REF)
+    return [t_first - j * T_REF for j in range(k, 0, -1)] + [t_first]
+
+
+def sub_context(ctx, name):
+    """A folder of its own for a run whose logic writes state.log (two runs go side by side)."""
+    sub = copy.copy(ctx)
+    sub.dir = ctx.dir / name
+    sub.dir.mkdir(parents=True, exist_ok=True)
+    runner.write_spiceinit(sub.dir)
+    return sub
+
+
+def run_deck(ctx, text, tag, t_stop):
+    ctx.ngspice(text, tag, progress=t_stop)
+    counts = full.rusage((ctx.dir / f"{tag}.log").read_text())
+    return rawfile.read(ctx.dir / f"{tag}.raw"), counts
+
+
+def rising(data, name, level):
+    return rawfile.rising_crossings(data["time"], data[name], level)
+
+
+# --- the logic's state ----------------------------------------------------------------------
+def state_rows(path):
+    """Every row of a state log: a list of ({name: value}, t_s)."""
+    names, rows = None, []
+    with open(path) as handle:
+        text = handle.read()
+    for line in text.splitlines():
+        if line.startswith("#"):
+            names = line[1:].split()
+        elif line.strip():
+            values = line.split()
+            if names is None or len(values) != len(names):
+                raise runner.BenchError(f"{path}: a row that does not match its header")
+            values = [int(v) for v in values]
+            rows.append((dict(zip(names[1:], values[1:])), values[0] * 1e-15))
+    if not rows:
+        raise runner.BenchError(f"{path}: no row")
+    return rows
+
+
+def rows_at_edges(rows, edges, window=1e-9):
+    """The row written at each of ckdiv's rising edges (within `window` after it)."""
+    times = np.array([t for _, t in rows])
+    out = []
+    for edge in edges:
+        idx = np.nonzero((times >= edge) & (times < edge + window))[0]
+        if idx.size != 1:
+            raise runner.BenchError(f"{idx.size} state rows for ckdiv's edge at {edge * 1e9:.3f} ns")
+        out.append(rows[idx[0]][0])
+    return out
+
+
+def ratio(row):
+    return 16 + model_cycles.wrap(8 + model_cycles.signed(row["u_mash.y"], 3)
+                                  + model_cycles.signed(row["u_align.step"], 3), 4)
+
+
+# --- the run --------------------------------------------------------------------------------
+def cycles(ctx, handover):
+    import logic
+    table = check_handover(handover)
+    f_target = dco_target(handover, table)
+    state, _ = model_cycles.read_state(handover["state_file"])
+    figures = {}
+
+    # the edges run: the logic in reset, ckdiv's edges from the operating point
+    edges_ctx = sub_context(ctx, "edges")
+    logic.compile_cosim(edges_ctx, out=edges_ctx.dir / "logic.vvp", **handover["logic"])
+    grid = reference_grid(EDGES_STOP_S - 6e-9, EDGES_STOP_S)
+    data, counts = run_deck(edges_ctx, deck(ctx, EDGES_STOP_S, reference(grid, ctx.vdd), "0",
+                                            "edges.raw", ("xmmd.zr",)), "edges", EDGES_STOP_S)
+    figures["edges_timepoints"] = counts["timepoints"]
+    ck = rising(data, "ckdiv", ctx.vdd / 2)
+    after = ck[ck > SETTLE_S]
+    if after.size == 0:
+        raise runner.BenchError(f"no ckdiv edge after {SETTLE_S * 1e9:.0f} ns in the edges run")
+    c0 = float(after[0])
+    fall = zr_fall(data, c0, ctx.vdd)
+    figures["c0_ns"] = c0 * 1e9
+    figures["zr_fall_ps"] = fall * 1e12
+
+    # the reference: ref_d at the flip point on C_0 (code 0, the logic in reset), then the grid
+    # the state's DTC code sets
+    t_dep = c0 + DEPOSIT_AFTER_S
+    d_row = state["u_dtc.d"]
+    lsb, delay0 = handover["dtc_lsb_s"], handover["dtc_delay0_s"]
+
+    def ref_edges(flip, step):
+        r0 = c0 - flip - delay0
+        origin = r0 - lsb * d_row
+        after = [origin + j * T_REF + step for j in range(1, CYCLES + 2)]
+        return reference_grid(r0, 0.0), after
+
+    # the pre-run, loop open, beside the flip point's search
+    pre_state = dict(state)
+    pre_state["u_regs.ovr"] |= OPEN_LOOP
+    pre_state["ol_s1"] = pre_state["ol_s"] = 1
+    pre_ctx = sub_context(ctx, "prerun")
+    logic.compile_cosim(pre_ctx, out=pre_ctx.dir / "logic.vvp", dump=True, deposit=True,
+                        **handover["logic"])
+    model_cycles.write_state(pre_ctx.dir / "state.in", pre_state)
+    before, after = ref_edges(0.0, 0.0)
+    pre_stop = c0 + (PRE_DIVISIONS + 0.5) * T_REF
+    reset = f"pwl(0 0 {t_dep:.6e} 0 {t_dep + 10e-12:.6e} {ctx.vdd})"
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        job = pool.submit(run_deck, pre_ctx, deck(ctx, pre_stop,
+                                                  reference(before + after[:PRE_DIVISIONS], ctx.vdd),
+                                                  reset, "prerun.raw"), "prerun", pre_stop)
+        flip = flip_point(ctx, d_row, fall, delay0 + lsb * d_row)
+        pre, counts = job.result()
+    figures["flip_ps"] = flip * 1e12
+    figures["prerun_timepoints"] = counts["timepoints"]
+    offset_hz = dco_offset(pre, pre_ctx.dir / "state.log", c0, table, ctx.vdd)
+    acc = state["u_pi.acc_q"] / 2 ** 14
+    residue = (table_at(table, acc) + offset_hz - f_target) / handover["kdco_hz"]
+    figures["residue_codes"] = residue
+    moved = acc + residue
+    if not FINE_MARGIN <= moved <= 63 - FINE_MARGIN:
+        raise runner.BenchError(f"the integrator moved by {residue:+.2f} codes to {moved:.2f}: "
+                                "past the fine range's margin, the settling run's lock does not carry over")
+    run_state = dict(state)
+    run_state["u_pi.acc_q"] = round(moved * 2 ** 14)
+
+    # the two runs side by side
+    t_stop = c0 + (CYCLES + 1.3) * T_REF
+    runs = {}
+
+    def one(sign):
+        name = "plus" if sign > 0 else "minus"
+        sub = sub_context(ctx, name)
+        logic.compile_cosim(sub, out=sub.dir / "logic.vvp", dump=True, deposit=True,
+                            **handover["logic"])
+        model_cycles.write_state(sub.dir / "state.in", run_state)
+        before, after = ref_edges(flip, sign * STEP_S)
+        text = deck(ctx, t_stop, reference(before + after, ctx.vdd), reset, f"{name}.raw")
+        data, counts = run_deck(sub, text, name, t_stop)
+        return name, data, counts, [before[-1]] + after, sub.dir / "state.log", text
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for name, data, counts, edges, log, text in pool.map(one, (1, -1)):
+            runs[name] = dict(data=data, counts=counts, ref=edges, log=log)
+    figures["psp_instances"] = full.psp_instances(ctx.netlist.read_text(), text)
+    figures["cycles_timepoints"] = max(r["counts"]["timepoints"] for r in runs.values())
+    figures["cycles_newton_iterations"] = max(r["counts"]["newton_iterations"] for r in runs.values())
+    if figures["cycles_timepoints"] > MAX_POINTS:
+        raise runner.BenchError(f"a run took {figures['cycles_timepoints']} time points, over {MAX_POINTS}")
+
+    # judged on both runs
+    judged = {name: judge(r, run_state, c0, flip, ctx.vdd) for name, r in runs.items()}
+    plus, minus = judged["plus"], judged["minus"]
+    if plus["early"][0] != minus["early"][0]:
+        raise runner.BenchError("the two runs decided differently before the step")
+    diff = plus["err"][1:] - minus["err"][1:]
+    shrinks = abs(diff[-1]) < abs(diff[0])
+    figures["ratio_errors"] = plus["ratio_errors"] + minus["ratio_errors"]
+    figures["sign_errors"] = plus["sign_errors"] + minus["sign_errors"]
+    figures["cycle_errors"] = figures["ratio_errors"] + figures["sign_errors"] + (0 if shrinks else 1)
+    figures["step_change_ps"] = (diff[-1] - diff[0]) * 1e12
+
+    # the model from the same state and steps
+    setup = {"fine_table_hz": table, "offset_hz": offset_hz,
+             "pair_delays_s": handover["pair_delays_s"], "dtc_lsb_s": lsb,
+             "dtc_delay0_s": delay0, "flip_s": flip, "t_div0_s": c0,
+             "dtc_offset": round(handover["logic"].get("dtc_offset", 1.0) * 2 ** 16),
+             "centre_code": int(round(moved))}
+    figures.update(compare(run_state, setup, runs, judged, diff))
+    figures["model_gain08_pct"] = compare(run_state, dict(setup, gain=0.8), runs, judged,
+                                          diff)["step_error_pct"]
+
+    # power over the +D run's cycles
+    data = runs["plus"]["data"]
+    t, i = data["time"], data["vdda#branch"]
+    edges = plus["ckdiv"]
+    sel = (t >= edges[1]) & (t <= edges[-1])
+    analog = -np.trapz(i[sel], t[sel]) / (t[sel][-1] - t[sel][0]) * ctx.vdd * 1e3
+    figures["analog_power_mw"] = analog
+    logic_mw = logic.power_mw(ctx)
+    if logic_mw is None:
+        raise runner.BenchError("no logic power (flow/logic_power.sh)")
+    figures["logic_power_mw"] = logic_mw
+    figures["power_mw"] = analog + logic_mw
+    return figures
+
+
+def zr_fall(data, c0, vdd):
+    """zr's fall (0 to 100 %, from its 20-80 % time) at the mmd's output edge C_0."""
+    t, v = data["time"], data["xmmd.zr"]
+    sel = (t > c0 - 0.3e-9) & (t < c0 + 0.05e-9)
+    tt, vv = t[sel], v[sel]
+    hi = rawfile.rising_crossings(tt, -vv, -0.8 * vdd)
+    lo = rawfile.rising_crossings(tt, -vv, -0.2 * vdd)
+    if hi.size == 0 or lo.size == 0 or lo[-1] <= hi[-1]:
+        raise runner.BenchError("zr's fall before ckdiv's edge not found")
+    return (lo[-1] - hi[-1]) / 0.6
+
+
+def dco_offset(data, log, c0, table, vdd):
+    """The transistor DCO's frequency less the table's at the fine code of each division after
+    C_0 (the loop open), averaged over those divisions (Hz at the DCO)."""
+    ck = rising(data, "ckdiv", vdd / 2)
+    ck = ck[ck >= c0 - 1e-12]
+    crossings = rising(data, "idiff", 0.0)
+    rows = rows_at_edges(state_rows(log), ck[1:-1])
+    offsets = []
+    for j, row in enumerate(rows, start=1):
+        inside = crossings[(crossings > ck[j] + 0.2e-9) & (crossings <= ck[j + 1])]
+        if inside.size < 20:
+            raise runner.BenchError(f"only {inside.size} periods of I in division {j} of the pre-run")
+        f_dco = 2 * (inside.size - 1) / (inside[-1] - inside[0])
+        offsets.append(f_dco - table[row["u_pi.f_q"]])
+    if len(offsets) < 3:
+        raise runner.BenchError(f"{len(offsets)} divisions in the pre-run")
+    return float(np.mean(offsets))
+
+
+def judge(r, state, c0, flip, vdd):
+    """One run: ckdiv - ref_d and the decision at each reference edge from C_0 on, and the errors."""
+    data = r["data"]
+    ck = rising(data, "ckdiv", vdd / 2)
+    ck = ck[ck >= c0 - 1e-12]
+    refd = rising(data, "ref_d", vdd / 2)
+    refd = refd[refd >= c0 - 0.5e-9]
+    n = CYCLES + 1
+    if ck.size < n + 1 or refd.size < n:
+        raise runner.BenchError(f"{ck.size} ckdiv and {refd.size} ref_d edges after C_0")
+    ck, refd = ck[:n + 1], refd[:n]
+    if abs(ck[0] - c0) > 1e-12:
+        raise runner.BenchError(f"C_0 moved by {(ck[0] - c0) * 1e12:.2f} ps from the edges run")
+    rows = rows_at_edges(state_rows(r["log"]), ck[1:])
+    err = ck[:n] - refd
+    if np.any(np.abs(err) > T_REF / 4):
+        raise runner.BenchError("a ref_d edge far from ckdiv's")
+    # the row at rise j + 1 holds decision j (early_q); the row at rise j division j's ratio and
+    # fine code, the deposited row division 0's
+    early = np.array([row["early_q"] for row in rows])
+    opened = [state] + rows[:-1]
+    asked = np.array([ratio(row) for row in opened])
+    crossings = rising(data, "idiff", 0.0)
+    counted = np.array([np.count_nonzero((crossings > ck[j]) & (crossings <= ck[j + 1]))
+                        for j in range(n)])
+    wrong_sign = (np.abs(err - flip) > FLIP_TIE_S) & (early != (err < flip))
+    return {"ckdiv": ck, "refd": refd, "err": err, "early": early,
+            "ratio_errors": int(np.count_nonzero(counted != asked)),
+            "sign_errors": int(np.count_nonzero(wrong_sign)),
+            "f": np.array([row["u_pi.f_q"] for row in opened]), "n": asked}
+
+
+def compare(state, setup, runs, judged, diff):
+    """The model's difference against the transistor's, cycle by cycle after the step."""
+    early_0 = judged["plus"]["early"][0]
+    plus, minus, model_diff = model_cycles.step_pair(state, setup, runs["plus"]["ref"],
+                                                     runs["minus"]["ref"], early_0)
+    k = len(diff)
+    if len(model_diff) < k + 1:
+        raise runner.BenchError("the model ran fewer cycles than the transistors")
+    mismatches = sum(int(np.count_nonzero((m["f"][:k + 1] != judged[name]["f"])
+                                           | (m["n"][:k + 1] != judged[name]["n"])))
+                     for name, m in (("plus", plus), ("minus", minus)))
+    return {"step_error_pct": step_error_pct(diff, model_diff[1:k + 1]),
+            "model_code_mismatches": mismatches}
+
+
+def step_error_pct(diff, model_diff):
+    """The largest disagreement of the two differences, cycle by cycle, as a share of the
+    transistor difference's change from its first cycle to its last."""
+    diff, model_diff = np.asarray(diff, float), np.asarray(model_diff, float)
+    if diff.shape != model_diff.shape or diff.size < 3:
+        raise runner.BenchError("step comparison: differences of unequal or too short length")
+    change = abs(diff[-1] - diff[0])
+    if change < 1e-12:
+        raise runner.BenchError(f"the transistor difference changed by {change * 1e12:.2f} ps only")
+    return 100 * float(np.max(np.abs(diff - model_diff))) / change

@@ -1,0 +1,316 @@
+"""Ten cycles of the loop from one state of the logic, for the loop bench's transistor cycles.
+
+We count ckdiv's rising edges from the one after which the logic's state was taken (j = 0) and
+reference edges with them. With f_j and N_j = 16 + p_j the fine code and ratio that rise j sets,
+
+    F_j      = F(f_j) = F(f_c) + gain (table[f_j] - table[f_c]) + offset     DCO, Hz
+    I_{j+1}  = I_j + 2 N_j / F_j                                             I edge ending division j
+    C_{j+1}  = I_{j+1} + delay(N_{j-1}, N_j)                                 ckdiv rises
+    B_j      = C_j + 2 HIGH / F_j                                            ckdiv falls
+    D_j      = R_j + t_dtc0 + lsb d_j                                        ref_d (d_j loaded at B_{j-1})
+    early_j  = 1 if C_j - D_j < flip else 0                                  the sampler
+
+table is the band's frequency at each fine code, offset the transistor DCO's measured departure
+from it, f_c the code nearest the integrator (gain = 1 but for the record run), delay the mmd's
+delay from I to ckdiv by ratio pair, R_j the reference's rising edges (the bench's), flip the
+sampler's flip point in ckdiv - ref_d. The reference count steps at the reference's fall,
+R_j + T_REF / 2. The logic is a bit-true copy of belfry_logic's ckdiv domain (LogicTop), loaded
+from the state row; it captures early_j at B_j and acts on it at C_{j+1}.
+
+Before j = 0 the transistor deck holds the logic in reset, so ref_d_0 comes with code 0 and ratio
+N_{-1} = 24; early_0, taken at the flip point, is the transistor's own (a tie the model cannot
+decide).
+"""
+import numpy as np
+
+from .logic import (DtcCode, GearRtl, LmsDtcRtl, Mash11, PhaseAlign, PiFilter, Detector, signed,
+                    wrap)
+
+T_REF = 10e-9
+HIGH_PERIODS = 12               # ckdiv's high time, periods of I (analog/mmd.sp)
+N_RESET = 24                    # the ratio while the logic is held in reset
+BOUND = 1024                    # belfry_logic's lock_det bound (its default)
+SAT_ACQ = 32
+
+
+class LockDetRtl:
+    """rtl/lock_det.sv."""
+
+    def __init__(self, bound=BOUND, sat_acq=SAT_ACQ):
+        self.bound, self.sat_acq = bound, sat_acq
+        self.n64 = self.sum64 = self.run_len = self.bad = self.s_last = 0
+        self.n4k = self.sum4k = self.n_sat = self.locked = self.lol = self.lol_sat = 0
+
+    def clock(self, run, sat_run, s, slip, saturated):
+        sum64_n = signed(self.sum64 + s, 8)
+        same = s == self.s_last
+        run_n = self.run_len + 1 if same and self.run_len != 13 else self.run_len if same else 0
+        sum4k_n = signed(self.sum4k + s, 14)
+        new = {}
+        if sat_run and not self.locked:
+            new["n_sat"] = (self.n_sat if self.n_sat == self.sat_acq else self.n_sat + 1) \
+                if saturated else 0
+            if saturated and self.n_sat == self.sat_acq - 1:
+                new["lol_sat"] = 1
+        if run:
+            new.update(s_last=s, run_len=run_n)
+            if not self.locked:
+                new["n64"] = wrap(self.n64 + 1, 6)
+                if self.n64 == 63:
+                    if not self.bad and not slip and run_n <= 11 and -16 <= sum64_n <= 16:
+                        new["locked"] = 1
+                    new.update(sum64=0, bad=0)
+                else:
+                    new.update(sum64=sum64_n, bad=int(self.bad or slip or run_n > 11))
+            else:
+                new["n4k"] = wrap(self.n4k + 1, 12)
+                if self.n4k == 4095:
+                    if abs(sum4k_n) > self.bound:
+                        new["lol"] = 1
+                    new["sum4k"] = 0
+                else:
+                    new["sum4k"] = sum4k_n
+                if slip:
+                    new["lol"] = 1
+                if saturated:
+                    new["lol_sat"] = 1
+        self.__dict__.update(new)
+
+
+# state row names (hierarchical inside belfry_logic) -> (part, attribute, signed width or 0)
+STATE_MAP = {
+    "early_q": ("top", "early_q", 0), "ol_s1": ("top", "ol_s1", 0), "ol_s": ("top", "ol_s", 0),
+    "ovd_s1": ("top", "ovd_s1", 0), "ovd_s": ("top", "ovd_s", 0),
+    "rq_s1": ("top", "rq_s1", 0), "rq_s2": ("top", "rq_s2", 0), "rq_s3": ("top", "rq_s3", 0),
+    "have_f": ("top", "have_f", 0), "pend": ("top", "pend", 0), "lms_hop": ("top", "lms_hop", 0),
+    "lms_first": ("top", "lms_first", 0), "hop_ack": ("top", "hop_ack", 0),
+    "frac_div": ("top", "frac_div", 0), "frac_prev": ("top", "frac_prev", 0),
+    "g_codes": ("top", "g_codes", 0), "w_codes": ("top", "w_codes", 0),
+    "pre_periods": ("top", "pre_periods", 0), "pre_trim": ("top", "pre_trim", 0),
+    "u_regs.ovr": ("regs", "ovr", 0), "u_regs.fixed_mode": ("regs", "fixed_mode", 0),
+    "u_regs.kp_acq": ("regs", "kp_acq", 0), "u_regs.ki_acq": ("regs", "ki_acq", 0),
+    "u_regs.kp_trk": ("regs", "kp_trk", 0), "u_regs.ki_trk": ("regs", "ki_trk", 0),
+    "u_regs.kp_fix": ("regs", "kp_fix", 0), "u_regs.ki_fix": ("regs", "ki_fix", 0),
+    "u_regs.mu": ("regs", "mu", 0), "u_regs.dtc_gain": ("regs", "dtc_gain", 0),
+    "u_seq.hop_req": ("regs", "hop_req", 0),
+    "u_pi.live": ("pi", "live", 0), "u_pi.acc_q": ("pi", "acc", 0), "u_pi.word_q": ("pi", "word", 0),
+    "u_pi.f_q": ("pi", "f", 0), "u_pi.b1": ("pi", "b1", 0), "u_pi.b2": ("pi", "b2", 0),
+    "u_pi.d2_q": ("pi", "d2_q", 0), "u_pi.saturated": ("pi", "saturated", 0),
+    "u_mash.a1": ("mash", "a1", 0), "u_mash.a2": ("mash", "a2", 0), "u_mash.c2_q": ("mash", "c2_q", 0),
+    "u_mash.y": ("mash", "y", 3), "u_mash.e": ("mash", "e", 17),
+    "u_mash.y_ahead": ("mash", "y_ahead", 3), "u_mash.e_ahead": ("mash", "e_ahead", 17),
+    "u_det.n_ref": ("det", "n_ref", 0), "u_det.g_ref": ("det", "g_ref", 0),
+    "u_det.g_s1": ("det", "g_s1", 0), "u_det.g_s2": ("det", "g_s2", 0),
+    "u_det.n_div": ("det", "n_div", 0), "u_det.dn": ("det", "dn", 0),
+    "u_det.dn_prev": ("det", "dn_prev", 0), "u_det.dn_rel": ("det", "dn_rel_q", 8),
+    "u_det.active": ("det", "active", 0), "u_det.cnt_mode": ("det", "cnt_mode", 0),
+    "u_det.cnt_up": ("det", "cnt_up", 0), "u_det.slip": ("det", "slip", 0),
+    "u_align.state": ("pa", "state", 0), "u_align.n": ("pa", "n", 0),
+    "u_align.taken": ("pa", "taken", 0), "u_align.first": ("pa", "first", 0),
+    "u_align.walked": ("pa", "walked", 0), "u_align.last_c": ("pa", "last_c", 0),
+    "u_align.lo_q": ("pa", "lo_q", 0), "u_align.hi_q": ("pa", "hi_q", 0),
+    "u_align.t_prev": ("pa", "t_prev", 0), "u_align.tau": ("pa", "tau", 0),
+    "u_align.e_prev": ("pa", "e_prev", 0), "u_align.hist": ("pa", "hist", 0),
+    "u_align.n1": ("pa", "n1", 0), "u_align.held": ("pa", "held", 0),
+    "u_align.step": ("pa", "step", 3), "u_align.acq": ("pa", "acq", 0),
+    "u_align.integrate": ("pa", "integrate", 0), "u_align.start": ("pa", "start", 0),
+    "u_align.ki_shift": ("pa", "ki_shift", 0),
+    "u_dtc.code_q": ("dtc", "code_q", 0), "u_dtc.code_lo_q": ("dtc", "code_lo_q", 0),
+    "u_dtc.d": ("dtc", "d", 0),
+    "u_gear.fixed_s1": ("gear", "fixed_s1", 0), "u_gear.fixed_s": ("gear", "fixed_s", 0),
+    "u_gear.tracking": ("gear", "tracking", 0), "u_gear.kp_set": ("gear", "kp_set", 0),
+    "u_gear.ki_set": ("gear", "ki_set", 0),
+    "u_lock.n64": ("lock", "n64", 0), "u_lock.sum64": ("lock", "sum64", 8),
+    "u_lock.run_len": ("lock", "run_len", 0), "u_lock.bad": ("lock", "bad", 0),
+    "u_lock.s_last": ("lock", "s_last", 2), "u_lock.n4k": ("lock", "n4k", 0),
+    "u_lock.sum4k": ("lock", "sum4k", 14), "u_lock.n_sat": ("lock", "n_sat", 0),
+    "u_lock.locked": ("lock", "locked", 0), "u_lock.lol": ("lock", "lol", 0),
+    "u_lock.lol_sat": ("lock", "lol_sat", 0),
+    "u_lms.g": ("lms", "g", 0), "u_lms.e_d": ("lms", "e_d", 17), "u_lms.pr": ("lms", "pr", 0),
+    "u_lms.den": ("lms", "den", 0), "u_lms.cnt": ("lms", "cnt", 0), "u_lms.mul": ("lms", "mul", 0),
+    "u_lms.busy": ("lms", "busy", 0),
+}
+
+
+class Registers:
+    """A plain holder for the top's own flops and the ckref side's quasi-static registers."""
+
+
+class LogicTop:
+    """belfry_logic's ckdiv domain, loaded from a state row, clocked by ckdiv's and ckref's edges.
+    The ckref side (regs, seq) holds still over ten cycles: its registers are read from the row."""
+
+    def __init__(self, state, dtc_offset, bound=BOUND):
+        self.dtc_offset = dtc_offset
+        self.top, self.regs = Registers(), Registers()
+        self.pi, self.mash, self.det = PiFilter(), Mash11(), Detector()
+        self.pa, self.dtc, self.gear = PhaseAlign(), DtcCode(), GearRtl()
+        self.lock, self.lms = LockDetRtl(bound), LmsDtcRtl()
+        missing = [name for name in STATE_MAP if name not in state]
+        if missing:
+            raise ValueError("state row without " + ", ".join(missing[:6])
+                             + (" ..." if len(missing) > 6 else ""))
+        for name, (part, attr, width) in STATE_MAP.items():
+            value = int(state[name])
+            setattr(getattr(self, part), attr, signed(value, width) if width else value)
+        if not self.pi.live:
+            raise ValueError("state row: the loop filter is still in reset (u_pi.live = 0)")
+        if self.top.rq_s2 != self.top.rq_s3 or self.top.rq_s1 != self.regs.hop_req:
+            raise ValueError("state row: a hop request is under way")
+        self.det.g_seen = self.det.g_ref         # the count settled long before the row's edge
+        self.det.pending = []
+
+    # ckref side, quasi-static
+    @property
+    def open_loop(self):
+        return (self.regs.ovr >> 3) & 1
+
+    @property
+    def ovr_dtc(self):
+        return (self.regs.ovr >> 2) & 1
+
+    @property
+    def f(self):
+        return self.pi.f
+
+    @property
+    def p(self):
+        return wrap(8 + self.mash.y + self.pa.step, 4)
+
+    @property
+    def d(self):
+        return self.dtc.d
+
+    def s(self):
+        return self.det.s(self.top.early_q)
+
+    def ref_fall(self, t):
+        self.det.clock_ref_fall(t)
+
+    def div_fall(self, early):
+        self.top.early_q = int(early)
+        self.dtc.clock_fall(int(early))
+
+    def div_rise(self, t):
+        top, pa = self.top, self.pa
+        s = self.s()
+        g = self.lms.g_out
+        comb = pa.comb(top.early_q, self.mash.y_ahead, top.g_codes, top.w_codes, top.pre_trim)
+        kp = self.gear.kp()
+        ki = self.gear.ki(pa.ki_shift)
+        if comb["slew"]:
+            kp = (1 << 20) - 1 if (kp << 6) >> 20 else kp << 6
+        ol, ovd = top.ol_s, top.ovd_s
+        locked, slip, saturated = self.lock.locked, self.det.slip, self.pi.saturated
+        e, e_ahead, y_ahead = self.mash.e, self.mash.e_ahead, self.mash.y_ahead
+        start, settled, integrate = pa.start, pa.settled, pa.integrate
+
+        # the top's own flops
+        w_top = 1023 - wrap(((g << 1) + 255) >> 8, 10)
+        pre = wrap(self.dtc_offset + 3 * top.frac_div, 20)
+        pre_p = wrap((pre + 65535) >> 16, 3)
+        pre_rem = wrap((pre_p << 16) - pre, 16)
+        new_top = dict(g_codes=wrap(g >> 8, 10), pre_periods=pre_p,
+                       pre_trim=wrap((pre_rem * (g >> 4)) >> 20, 10),
+                       w_codes=0 if w_top < 0 else w_top if w_top < (g >> 8) else wrap(g >> 8, 10),
+                       ol_s1=self.open_loop, ol_s=top.ol_s1, ovd_s1=self.ovr_dtc, ovd_s=top.ovd_s1,
+                       rq_s1=self.regs.hop_req, rq_s2=top.rq_s1, rq_s3=top.rq_s2,
+                       lms_hop=0, lms_first=0)
+        if top.pend and not top.lms_hop and not self.lms.busy:
+            new_top.update(pend=0, hop_ack=top.rq_s3)
+
+        self.pi.clock(s if (pa.acq and not ol) else 0, kp, ki)
+        self.lock.clock(settled and not ol, integrate and not ol, s, slip, saturated)
+        self.gear.clock(self.regs.fixed_mode, locked, self.regs.kp_acq, self.regs.ki_acq,
+                        self.regs.kp_trk, self.regs.ki_trk, self.regs.kp_fix, self.regs.ki_fix)
+        self.dtc.clock_rise(e_ahead, self.dtc_offset, g, comb["trim_lo"], comb["trim_hi"])
+        self.mash.clock(top.frac_div)
+        self.det.clock_div_rise(top.early_q, start, t)
+        pa.clock(top.early_q, y_ahead, top.g_codes, top.w_codes, top.pre_periods, top.pre_trim)
+        self.lms.clock(locked and not ol and not ovd, s, e, self.regs.mu,
+                       ovd or top.lms_first, self.regs.dtc_gain, top.lms_hop and not ovd,
+                       top.frac_prev, top.frac_div)
+        top.__dict__.update(new_top)
+
+
+def read_state(path):
+    """The last row of a state log: {name: value} and its time (s). A row that does not match the
+    header, a value that is not a whole number or an empty log is refused."""
+    names, row = None, None
+    with open(path) as handle:
+        text = handle.read()
+    for line in text.splitlines():
+        if line.startswith("#"):
+            names = line[1:].split()
+        elif line.strip():
+            row = line.split()
+    if names is None or row is None:
+        raise ValueError(f"{path}: no header or no row")
+    if names[0] != "t_fs" or len(row) != len(names):
+        raise ValueError(f"{path}: {len(row)} values under {len(names)} names")
+    try:
+        values = [int(v) for v in row]
+    except ValueError as exc:
+        raise ValueError(f"{path}: {exc}") from None
+    return dict(zip(names[1:], values[1:])), values[0] * 1e-15
+
+
+def write_state(path, state, t_s=0.0):
+    names = list(state)
+    with open(path, "w") as out:
+        out.write("# t_fs " + " ".join(names) + "\n")
+        out.write(" ".join([str(round(t_s * 1e15))] + [str(int(state[n])) for n in names]) + "\n")
+
+
+def frequency(setup, code):
+    table = setup["fine_table_hz"]
+    centre = setup.get("centre_code", 32)
+    gain = setup.get("gain", 1.0)
+    return table[centre] + gain * (table[code] - table[centre]) + setup.get("offset_hz", 0.0)
+
+
+def pair_delay(setup, n_prev, n):
+    try:
+        return setup["pair_delays_s"][(n_prev, n)]
+    except KeyError:
+        raise ValueError(f"no ratio-pair delay for ({n_prev}, {n})") from None
+
+
+def run(state, setup, ref_edges, early_0):
+    """One run from the state row (after ckdiv's rising edge C_0 = setup['t_div0_s']) with the
+    reference's rising edges ref_edges (R_0, R_1, ...). Returns one entry a reference edge:
+    times of ref_d and ckdiv, ckdiv - ref_d, early, and the fine code, ratio and DTC code the
+    logic set for it."""
+    logic = LogicTop(state, setup["dtc_offset"], setup.get("bound", BOUND))
+    table = setup["fine_table_hz"]
+    if len(table) != 64:
+        raise ValueError(f"fine table of {len(table)} codes, not 64")
+    flip = setup["flip_s"]
+    c_j = setup["t_div0_s"]
+    n_prev2, n_prev = N_RESET, N_RESET
+    i_j = c_j - pair_delay(setup, n_prev2, n_prev)
+    code = 0                             # the DTC's code at R_0: the logic was in reset
+    rows = {k: [] for k in ("t_refd", "t_ckdiv", "err", "early", "f", "n", "d")}
+    for j, r_j in enumerate(ref_edges):
+        f_j, n_j = logic.f, 16 + logic.p
+        period_i = 2 / frequency(setup, f_j)
+        i_next = i_j + n_j * period_i
+        c_next = i_next + pair_delay(setup, n_prev, n_j)
+        d_j = r_j + setup["dtc_delay0_s"] + setup["dtc_lsb_s"] * code
+        err = c_j - d_j
+        early = int(early_0) if j == 0 else int(err < flip)
+        for key, value in zip(rows, (d_j, c_j, err, early, f_j, n_j, code)):
+            rows[key].append(value)
+        logic.ref_fall(r_j + T_REF / 2)
+        logic.div_fall(early)
+        code = logic.d
+        logic.div_rise(c_next)
+        i_j, c_j, n_prev = i_next, c_next, n_j
+    return {k: np.array(v) for k, v in rows.items()}
+
+
+def step_pair(state, setup, ref_plus, ref_minus, early_0):
+    """The two runs of the steps +D and -D and their difference of ckdiv - ref_d."""
+    plus = run(state, setup, ref_plus, early_0)
+    minus = run(state, setup, ref_minus, early_0)
+    return plus, minus, plus["err"] - minus["err"]

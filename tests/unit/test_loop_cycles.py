@@ -1,0 +1,182 @@
+"""The ten transistor cycles: the model's two runs (model/cycles.py) and the bench's judging."""
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+from model import cycles  # noqa: E402
+import loop_cycles  # noqa: E402
+import run as runner  # noqa: E402
+
+T_REF = 10e-9
+KDCO = 400e3
+F0 = 4.8e9                      # 24 periods of I in 10 ns at code 32
+LSB = 1.2e-12
+DELAY0 = 0.3e-9
+FLIP = 25e-12
+D = 50e-12
+
+
+def lock_state(acc_code=32, kp=1 << 14, ki=0, d=300):
+    """Registers of belfry_logic locked in acquisition at frac 0 (N = 24 on every division)."""
+    state = {name: 0 for name in cycles.STATE_MAP}
+    state.update({
+        "u_regs.kp_acq": kp, "u_regs.ki_acq": ki, "u_regs.mu": 256, "u_regs.dtc_gain": 21858,
+        "u_pi.live": 1, "u_pi.acc_q": acc_code << 14, "u_pi.word_q": acc_code << 14,
+        "u_pi.f_q": acc_code, "u_align.state": 3, "u_align.acq": 1, "u_align.integrate": 1,
+        "u_align.hist": 0x55, "u_gear.kp_set": kp, "u_gear.ki_set": ki,
+        "u_det.active": 1, "u_det.n_ref": 5, "u_det.g_ref": 5 ^ 2, "u_det.g_s1": 5 ^ 2,
+        "u_det.g_s2": 4 ^ 2, "u_det.n_div": 10, "u_det.dn": 6, "u_det.dn_prev": 6, "u_dtc.d": d, "u_dtc.code_q": d, "u_dtc.code_lo_q": d,
+        "u_align.lo_q": d, "u_align.hi_q": d,
+        "u_lms.g": 87432 << 8, "u_lms.den": 1, "g_codes": 341, "w_codes": 300,
+    })
+    return state
+
+
+def setup(gain=1.0):
+    table = F0 - KDCO * (np.arange(64) - 32)
+    return {"fine_table_hz": table, "pair_delays_s": {(a, b): 150e-12 for a in range(23, 27)
+                                                      for b in range(23, 27)},
+            "dtc_lsb_s": LSB, "dtc_delay0_s": DELAY0, "flip_s": FLIP, "t_div0_s": 40e-9,
+            "dtc_offset": 0, "centre_code": 32, "gain": gain}
+
+
+def references(state, prm, step, cycles_after=12):
+    c0 = prm["t_div0_s"]
+    r0 = c0 - FLIP - DELAY0
+    origin = r0 - LSB * state["u_dtc.d"]
+    return [r0] + [origin + j * T_REF + step for j in range(1, cycles_after + 2)]
+
+
+class ModelRuns(unittest.TestCase):
+    def runs(self, gain=1.0, **kw):
+        state, prm = lock_state(**kw), setup(gain)
+        return cycles.step_pair(state, prm, references(state, prm, D), references(state, prm, -D), 1)
+
+    def test_stays_at_the_flip_point_without_a_step(self):
+        state, prm = lock_state(), setup()
+        out = cycles.run(state, prm, references(state, prm, 0.0), 1)
+        # s alternates, f 33, 31, 33 ...: ckdiv moves about a fraction of a ps each way
+        self.assertLess(float(np.max(np.abs(out["err"] - FLIP))), 3e-12)
+        self.assertTrue(np.all(out["n"] == 24))
+
+    def test_difference_follows_the_one_code_steps(self):
+        plus, minus, diff = self.runs()
+        # decisions: ckdiv leads in the +D run (early 1), lags in the -D run
+        self.assertTrue(np.all(plus["early"][1:] == 1))
+        self.assertTrue(np.all(minus["early"][1:] == 0))
+        # the fine code: 33 in the +D run (a higher code lowers the frequency), 31 in the other,
+        # from the rise after the first stepped decision's capture (rise 2)
+        self.assertTrue(np.all(plus["f"][2:] == 33))
+        self.assertTrue(np.all(minus["f"][2:] == 31))
+        # known answer: -2 D at cycles 1 and 2, then 24 periods of I at the two codes apart a
+        # division
+        shift = 48 * (1 / (F0 - KDCO) - 1 / (F0 + KDCO))
+        expect = np.array([-2 * D] * 2 + [-2 * D + shift * k for k in range(1, len(diff) - 2)])
+        np.testing.assert_allclose(diff[1:], expect, atol=1e-15)
+        self.assertGreater(shift, 0.8e-12)
+
+    def test_gain_scales_the_change(self):
+        _, _, full = self.runs()
+        _, _, less = self.runs(gain=0.8)
+        self.assertAlmostEqual((less[-1] - less[1]) / (full[-1] - full[1]), 0.8, places=6)
+        pct = loop_cycles.step_error_pct(full[1:], less[1:])
+        self.assertAlmostEqual(pct, 20.0, places=3)
+
+    def test_missing_register_is_refused(self):
+        state, prm = lock_state(), setup()
+        del state["u_pi.acc_q"]
+        with self.assertRaises(ValueError):
+            cycles.run(state, prm, references(lock_state(), prm, D), 1)
+
+    def test_filter_in_reset_is_refused(self):
+        state, prm = lock_state(), setup()
+        state["u_pi.live"] = 0
+        with self.assertRaises(ValueError):
+            cycles.run(state, prm, references(state, prm, D), 1)
+
+    def test_short_table_is_refused(self):
+        state, prm = lock_state(), setup()
+        prm["fine_table_hz"] = prm["fine_table_hz"][:32]
+        with self.assertRaises(ValueError):
+            cycles.run(state, prm, references(state, prm, D), 1)
+
+
+class LockDetector(unittest.TestCase):
+    def window(self, signs):
+        lock = cycles.LockDetRtl()
+        for s in signs:
+            lock.clock(1, 1, s, 0, 0)
+        return lock.locked
+
+    def test_locks_on_an_even_window(self):
+        self.assertEqual(self.window([1, -1] * 32), 1)
+
+    def test_long_run_spoils_the_window(self):
+        # 13 equal decisions in a row, early or late in the window
+        self.assertEqual(self.window([1] * 13 + [-1] * 13 + [1, -1] * 19), 0)
+        self.assertEqual(self.window([1, -1] * 19 + [1] * 13 + [-1] * 13), 0)
+        self.assertEqual(self.window([1] * 12 + [-1] * 12 + [1, -1] * 20), 1)
+
+
+class StateFiles(unittest.TestCase):
+    def test_round_trip(self):
+        state = lock_state()
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "state.in"
+            cycles.write_state(path, state, 1.5e-6)
+            back, t = cycles.read_state(path)
+        self.assertEqual(back, state)
+        self.assertAlmostEqual(t, 1.5e-6, delta=1e-15)
+
+    def test_garbled_row_is_refused(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "state.log"
+            path.write_text("# t_fs u_pi.acc_q u_pi.f_q\n1000 524288\n")
+            with self.assertRaises(ValueError):
+                cycles.read_state(path)
+            path.write_text("# t_fs u_pi.acc_q u_pi.f_q\n1000 52x288 32\n")
+            with self.assertRaises(ValueError):
+                cycles.read_state(path)
+            path.write_text("")
+            with self.assertRaises(ValueError):
+                cycles.read_state(path)
+
+
+class Judging(unittest.TestCase):
+    def test_worst_disagreement_in_either_order(self):
+        diff = np.array([-100, -100, -98, -95, -90]) * 1e-12
+        early = diff + np.array([0, 0, 0.5, 0, 0]) * 1e-12
+        late = diff + np.array([0, 0, 0, 0, 1.0]) * 1e-12
+        self.assertAlmostEqual(loop_cycles.step_error_pct(diff, early), 5.0)
+        self.assertAlmostEqual(loop_cycles.step_error_pct(diff, late), 10.0)
+        both = diff + np.array([0, 0, 1.0, 0, -0.5]) * 1e-12
+        self.assertAlmostEqual(loop_cycles.step_error_pct(diff, both), 10.0)
+        both = diff + np.array([0, 0, 0.5, 0, -1.0]) * 1e-12
+        self.assertAlmostEqual(loop_cycles.step_error_pct(diff, both), 10.0)
+
+    def test_no_change_cannot_be_judged(self):
+        flat = np.full(5, -100e-12)
+        with self.assertRaises(runner.BenchError):
+            loop_cycles.step_error_pct(flat, flat)
+
+    def test_handover_without_a_key_fails(self):
+        handover = {"fine_table_hz": setup()["fine_table_hz"]}
+        with self.assertRaises(runner.BenchError):
+            loop_cycles.check_handover(handover)
+
+    def test_rising_table_fails(self):
+        handover = {k: None for k in loop_cycles.HANDOVER_KEYS}
+        handover["fine_table_hz"] = np.arange(64) * 1e6 + 4.8e9
+        with self.assertRaises(runner.BenchError):
+            loop_cycles.check_handover(handover)
+
+
+if __name__ == "__main__":
+    unittest.main()

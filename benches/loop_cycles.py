@@ -72,7 +72,7 @@ vbm ibm 0 0.55
 vin in 0 pwl(0 0 {t_ref:.6e} 0 {t_ref_top:.6e} {{vdd}})
 {codes}
 xdtc vdd 0 in ref_d {code_pins} ibd dtc
-vzr zr 0 pwl(0 {{vdd}} {t_zr:.6e} {{vdd}} {t_zr_low:.6e} 0)
+vzr zr 0 pwl({zr_wave})
 xout vdd 0 zr ckdiv mmd_out
 xbbpd vdd 0 ckdiv ref_d early bbpd
 .subckt mmd_out vdd vss zr ckdiv
@@ -101,20 +101,24 @@ def output_stage(ctx):
     return "\n".join(lines)
 
 
-def flip_point(ctx, code, fall_s, dtc_delay_s):
+def flip_point(ctx, code, zr_wave, dtc_delay_s):
     """ckdiv - ref_d (s) at which the sampler's decision flips, with the mmd's output stage driven
-    by a fall of zr as fast as the loop's (fall_s, 0 to 100 %) and the DTC at `code` driving the
-    clock. Three decks a round; the lead at the bracket's ends is measured, not planned."""
+    by zr's fall as the loop deck had it (zr_wave: times from its mid-point, volts) and the DTC at
+    `code` driving the clock. Three decks a round; the lead at the bracket's ends is measured, not
+    planned."""
     bits = full.bits(code, 10)
     codes = "\n".join(f"vd{i} d{i} 0 {'{vdd}' if b else 0}" for i, b in enumerate(bits))
     stage = output_stage(ctx)
     t_ref = 1e-9
 
+    times, volts = zr_wave
+
     def decide(plan):
-        t_zr = t_ref + dtc_delay_s + plan - fall_s / 2
+        t_zr = t_ref + dtc_delay_s + plan + times
+        wave = " ".join(f"{a:.6e} {b:.5f}" for a, b in zip([0.0] + list(t_zr), [volts[0]] + list(volts)))
         deck = FLIP_DECK.format(bias="bias", t_ref=t_ref, t_ref_top=t_ref + REF_EDGE_S,
                                 codes=codes, code_pins=" ".join(f"d{i}" for i in range(10)),
-                                t_zr=t_zr, t_zr_low=t_zr + fall_s, stage=stage,
+                                zr_wave=wave, stage=stage,
                                 t_stop=t_ref + dtc_delay_s + 1.6e-9, half=f"{ctx.vdd / 2:.4f}",
                                 vdd=f"{ctx.vdd}")
         figs = ctx.ngspice(deck, f"flip_{plan * 1e15:+.0f}fs")
@@ -141,6 +145,8 @@ def flip_point(ctx, code, fall_s, dtc_delay_s):
         for plan, (x, early) in reversed(list(zip(plans, found))):
             if not early:
                 hi, x_hi = plan, x
+        if lo >= hi:
+            raise runner.BenchError("sampler: decisions not monotonic in the lead")
     return (x_lo + x_hi) / 2
 
 
@@ -246,9 +252,8 @@ def cycles(ctx, handover):
     if after.size == 0:
         raise runner.BenchError(f"no ckdiv edge after {SETTLE_S * 1e9:.0f} ns in the edges run")
     c0 = float(after[0])
-    fall = zr_fall(data, c0, ctx.vdd)
+    zr_wave = zr_fall(data, c0, ctx.vdd)
     figures["c0_ns"] = c0 * 1e9
-    figures["zr_fall_ps"] = fall * 1e12
 
     # the reference: ref_d at the flip point on C_0 (code 0, the logic in reset), then the grid
     # the state's DTC code sets
@@ -277,7 +282,7 @@ def cycles(ctx, handover):
         job = pool.submit(run_deck, pre_ctx, deck(ctx, pre_stop,
                                                   reference(before + after[:PRE_DIVISIONS], ctx.vdd),
                                                   reset, "prerun.raw"), "prerun", pre_stop)
-        flip = flip_point(ctx, d_row, fall, delay0 + lsb * d_row)
+        flip = flip_point(ctx, d_row, zr_wave, delay0 + lsb * d_row)
         pre, counts = job.result()
     figures["flip_ps"] = flip * 1e12
     figures["prerun_timepoints"] = counts["timepoints"]
@@ -354,15 +359,14 @@ def cycles(ctx, handover):
 
 
 def zr_fall(data, c0, vdd):
-    """zr's fall (0 to 100 %, from its 20-80 % time) at the mmd's output edge C_0."""
+    """zr's fall at the mmd's output edge C_0, as (times from its vdd / 2 crossing, volts)."""
     t, v = data["time"], data["xmmd.zr"]
-    sel = (t > c0 - 0.3e-9) & (t < c0 + 0.05e-9)
+    sel = (t > c0 - 0.4e-9) & (t < c0 + 0.1e-9)
     tt, vv = t[sel], v[sel]
-    hi = rawfile.rising_crossings(tt, -vv, -0.8 * vdd)
-    lo = rawfile.rising_crossings(tt, -vv, -0.2 * vdd)
-    if hi.size == 0 or lo.size == 0 or lo[-1] <= hi[-1]:
-        raise runner.BenchError("zr's fall before ckdiv's edge not found")
-    return (lo[-1] - hi[-1]) / 0.6
+    mid = rawfile.rising_crossings(tt, -vv, -vdd / 2)
+    if mid.size != 1:
+        raise runner.BenchError(f"{mid.size} falls of zr before ckdiv's edge at {c0 * 1e9:.3f} ns")
+    return tt - mid[0], vv
 
 
 def dco_offset(data, log, c0, table, vdd):

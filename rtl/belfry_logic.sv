@@ -24,8 +24,17 @@ module belfry_logic #(
   parameter int T_DCO      = 100,
   parameter int T_SHIFT    = 400,
   parameter int ACQ_MAX    = 10000,
-  parameter logic [4:0]  CHAN_RESET = 5'd18,   // regs' reset values (a co-simulated deck sets
-  parameter logic [15:0] OVR_RESET  = 16'd0    // its channel and overrides here)
+  // regs' reset values (a co-simulated deck sets its channel, overrides and gains here)
+  parameter logic [4:0]  CHAN_RESET   = 5'd18,
+  parameter logic [15:0] KP_ACQ_RESET = 16'd9830,
+  parameter logic [15:0] KI_ACQ_RESET = 16'd617,
+  parameter logic [15:0] KP_TRK_RESET = 16'd1229,
+  parameter logic [15:0] KI_TRK_RESET = 16'd10,
+  parameter logic [15:0] KP_FIX_RESET = 16'd1229,
+  parameter logic [15:0] KI_FIX_RESET = 16'd10,
+  parameter logic [15:0] MU_RESET     = 16'd256,
+  parameter logic [15:0] DTC_RESET    = 16'd21858,
+  parameter logic [15:0] OVR_RESET    = 16'd0
 ) (
   input  logic        ckref,
   input  logic        ckdiv,
@@ -56,7 +65,11 @@ module belfry_logic #(
   logic        tracking_s1, tracking_s;
   logic [19:0] fine_search, preset;
 
-  regs #(.CHAN_RESET(CHAN_RESET), .OVR_RESET(OVR_RESET)) u_regs (
+  regs #(
+    .CHAN_RESET(CHAN_RESET), .KP_ACQ_RESET(KP_ACQ_RESET), .KI_ACQ_RESET(KI_ACQ_RESET),
+    .KP_TRK_RESET(KP_TRK_RESET), .KI_TRK_RESET(KI_TRK_RESET), .KP_FIX_RESET(KP_FIX_RESET),
+    .KI_FIX_RESET(KI_FIX_RESET), .MU_RESET(MU_RESET), .DTC_RESET(DTC_RESET), .OVR_RESET(OVR_RESET)
+  ) u_regs (
     .clk(ckref), .rst_n(rst_n), .wr(wr), .addr(addr), .wdata(wdata), .rdata(rdata),
     .chan(chan), .fixed_mode(fixed_mode),
     .kp_acq(kp_acq), .ki_acq(ki_acq), .kp_trk(kp_trk), .ki_trk(ki_trk),

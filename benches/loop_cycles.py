@@ -1,5 +1,6 @@
 """The loop's ten transistor cycles, started in lock from the settling run's end state."""
 import copy
+import json
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -170,7 +171,7 @@ def reference(edges, vdd):
     return full.reference_pwl(np.asarray(edges) - REF_EDGE_S / 2, vdd)
 
 
-def reference_grid(t_first, t_stop):
+def reference_grid(t_first):
     """Rising edges T_REF apart before t_first back to about 1 ns, and t_first."""
     k = math.floor((t_first - 1e-9) / T_REF)
     return [t_first - j * T_REF for j in range(k, 0, -1)] + [t_first]
@@ -243,7 +244,7 @@ def cycles(ctx, handover):
     # the edges run: the logic in reset, ckdiv's edges from the operating point
     edges_ctx = sub_context(ctx, "edges")
     logic.compile_cosim(edges_ctx, out=edges_ctx.dir / "logic.vvp", **handover["logic"])
-    grid = reference_grid(EDGES_STOP_S - 6e-9, EDGES_STOP_S)
+    grid = reference_grid(EDGES_STOP_S - 6e-9)
     data, counts = run_deck(edges_ctx, deck(ctx, EDGES_STOP_S, reference(grid, ctx.vdd), "0",
                                             "edges.raw", ("xmmd.zr",)), "edges", EDGES_STOP_S)
     figures["edges_timepoints"] = counts["timepoints"]
@@ -265,7 +266,7 @@ def cycles(ctx, handover):
         r0 = c0 - flip - delay0
         origin = r0 - lsb * d_row
         after = [origin + j * T_REF + step for j in range(1, CYCLES + 2)]
-        return reference_grid(r0, 0.0), after
+        return reference_grid(r0), after
 
     # the pre-run, loop open, beside the flip point's search
     pre_state = dict(state)
@@ -340,15 +341,14 @@ def cycles(ctx, handover):
              "dtc_offset": round(handover["logic"].get("dtc_offset", 1.0) * 2 ** 16),
              "centre_code": int(round(moved))}
     figures.update(compare(run_state, setup, runs, judged, diff))
-    figures["model_gain08_pct"] = compare(run_state, dict(setup, gain=0.8), runs, judged,
-                                          diff)["step_error_pct"]
+    keep_comparison(ctx.dir / "comparison.json", run_state, setup, runs, judged, diff)
 
     # power over the +D run's cycles
     data = runs["plus"]["data"]
-    t, i = data["time"], data["vdda#branch"]
+    t, i = data["time"], data["i(vdda)"]
     edges = plus["ckdiv"]
     sel = (t >= edges[1]) & (t <= edges[-1])
-    analog = -np.trapz(i[sel], t[sel]) / (t[sel][-1] - t[sel][0]) * ctx.vdd * 1e3
+    analog = -np.trapezoid(i[sel], t[sel]) / (t[sel][-1] - t[sel][0]) * ctx.vdd * 1e3
     figures["analog_power_mw"] = analog
     logic_mw = logic.power_mw(ctx)
     if logic_mw is None:
@@ -433,6 +433,17 @@ def compare(state, setup, runs, judged, diff):
                      for name, m in (("plus", plus), ("minus", minus)))
     return {"step_error_pct": step_error_pct(diff, model_diff[1:k + 1]),
             "model_code_mismatches": mismatches}
+
+
+def keep_comparison(path, state, setup, runs, judged, diff):
+    """What the model's side of the comparison needs, for a rerun of the model alone."""
+    kept = {"state": state, "early_0": int(judged["plus"]["early"][0]),
+            "setup": {k: (list(map(float, v)) if k == "fine_table_hz" else
+                          [[a, b, s] for (a, b), s in v.items()] if k == "pair_delays_s" else v)
+                      for k, v in setup.items()},
+            "ref": {name: list(map(float, r["ref"])) for name, r in runs.items()},
+            "diff_s": list(map(float, diff))}
+    path.write_text(json.dumps(kept, indent=1))
 
 
 def step_error_pct(diff, model_diff):

@@ -24,7 +24,7 @@ PRE_DIVISIONS = 5               # divisions of the open-loop pre-run after C_0
 MAX_POINTS = 60000              # time points a run, at the deck's 4 ps step
 FINE_MARGIN = 2                 # codes the fine word's dither needs at either end of the bank
 FLIP_SPAN_S = (-150e-12, 250e-12)
-FLIP_ROUNDS = 6                 # three decks a round: the bracket shrinks 4 times a round
+FLIP_ROUNDS = 8                 # two decks a round (beside the pre-run): a third of the bracket left
 FLIP_TIE_S = 1e-12              # decisions closer than this to the flip point are not judged
 REF_EDGE_S = 20e-12             # the reference's PWL edges (loop_full.reference_pwl)
 OPEN_LOOP = 1 << 3              # regs' OVR bit
@@ -105,7 +105,7 @@ def output_stage(ctx):
 def flip_point(ctx, code, zr_wave, dtc_delay_s):
     """ckdiv - ref_d (s) at which the sampler's decision flips, with the mmd's output stage driven
     by zr's fall as the loop deck had it (zr_wave: times from its mid-point, volts) and the DTC at
-    `code` driving the clock. Three decks a round; the lead at the bracket's ends is measured, not
+    `code` driving the clock. Two decks a round; the lead at the bracket's ends is measured, not
     planned."""
     bits = full.bits(code, 10)
     codes = "\n".join(f"vd{i} d{i} 0 {'{vdd}' if b else 0}" for i, b in enumerate(bits))
@@ -134,8 +134,8 @@ def flip_point(ctx, code, zr_wave, dtc_delay_s):
     if e_lo is not True or e_hi is not False:
         raise runner.BenchError(f"sampler: no flip between {lo * 1e12:.0f} and {hi * 1e12:.0f} ps")
     for _ in range(FLIP_ROUNDS):
-        plans = [lo + (hi - lo) * k / 4 for k in (1, 2, 3)]
-        with ThreadPoolExecutor(max_workers=3) as pool:
+        plans = [lo + (hi - lo) * k / 3 for k in (1, 2)]
+        with ThreadPoolExecutor(max_workers=2) as pool:
             found = list(pool.map(decide, plans))
         for plan, (x, early) in zip(plans, found):
             if early is None:                   # unresolved: the flip point itself
@@ -235,15 +235,25 @@ def ratio(row):
 
 # --- the run --------------------------------------------------------------------------------
 def cycles(ctx, handover):
+    """The figures of the ten transistor cycles (without the loop. prefix). handover is what the
+    settling run passes on: the logic's compile_cosim arguments, its end state (a state log whose
+    last row is taken), the band's fine table (Hz at the DCO, codes 0..63), the ratio-pair
+    delays {(n_prev, n): s}, kdco_hz, the DTC's LSB and code-0 delay, and the channel."""
     import logic
     table = check_handover(handover)
     f_target = dco_target(handover, table)
     state, _ = model_cycles.read_state(handover["state_file"])
     figures = {}
 
-    # the edges run: the logic in reset, ckdiv's edges from the operating point
+    # every run's logic compiled first (the depositing ones too), so that none fails after a deck
     edges_ctx = sub_context(ctx, "edges")
     logic.compile_cosim(edges_ctx, out=edges_ctx.dir / "logic.vvp", **handover["logic"])
+    subs = {name: sub_context(ctx, name) for name in ("prerun", "plus", "minus")}
+    for sub in subs.values():
+        logic.compile_cosim(sub, out=sub.dir / "logic.vvp", dump=True, deposit=True,
+                            **handover["logic"])
+
+    # the edges run: the logic in reset, ckdiv's edges from the operating point
     grid = reference_grid(EDGES_STOP_S - 6e-9)
     data, counts = run_deck(edges_ctx, deck(ctx, EDGES_STOP_S, reference(grid, ctx.vdd), "0",
                                             "edges.raw", ("xmmd.zr",)), "edges", EDGES_STOP_S)
@@ -272,9 +282,7 @@ def cycles(ctx, handover):
     pre_state = dict(state)
     pre_state["u_regs.ovr"] |= OPEN_LOOP
     pre_state["ol_s1"] = pre_state["ol_s"] = 1
-    pre_ctx = sub_context(ctx, "prerun")
-    logic.compile_cosim(pre_ctx, out=pre_ctx.dir / "logic.vvp", dump=True, deposit=True,
-                        **handover["logic"])
+    pre_ctx = subs["prerun"]
     model_cycles.write_state(pre_ctx.dir / "state.in", pre_state)
     before, after = ref_edges(0.0, 0.0)
     pre_stop = c0 + (PRE_DIVISIONS + 0.5) * T_REF
@@ -304,9 +312,7 @@ def cycles(ctx, handover):
 
     def one(sign):
         name = "plus" if sign > 0 else "minus"
-        sub = sub_context(ctx, name)
-        logic.compile_cosim(sub, out=sub.dir / "logic.vvp", dump=True, deposit=True,
-                            **handover["logic"])
+        sub = subs[name]
         model_cycles.write_state(sub.dir / "state.in", run_state)
         before, after = ref_edges(flip, sign * STEP_S)
         text = deck(ctx, t_stop, reference(before + after, ctx.vdd), reset, f"{name}.raw")

@@ -17,7 +17,7 @@ for entry in $FAULTS; do
   name=${entry%%:*}; cases=${entry#*:}
   copy="$WORK/$name/src"
   rm -rf "$WORK/$name"; mkdir -p "$copy"
-  cp -r "$ROOT/rtl" "$ROOT/tests" "$copy/"
+  cp -r "$ROOT/rtl" "$ROOT/tests" "$ROOT/benches" "$copy/"
   if ! (cd "$copy" && git apply "$ROOT/tests/faults/$name.patch") >"$WORK/$name/apply.log" 2>&1; then
     echo "FAIL $name: the patch does not apply, see $WORK/$name/apply.log"; failed=$((failed + 1))
     continue

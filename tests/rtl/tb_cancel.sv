@@ -17,7 +17,7 @@ module tb_cancel;
   logic        ckref, ckdiv, early, rst_n;
   assign din = {rst_n, early, ckdiv, ckref};
 
-  belfry_cosim #(.BAND(32), .FINE(32), .FRAC(FRAC), .KP(0), .KI(0),
+  belfry_cosim #(.BAND(32), .FINE(32), .FRAC(FRAC), .KP(0), .KI(0), .OVR_DTC(1),
                  .DTC_GAIN(87432), .DTC_OFFSET(65536)) dut (.din(din), .dout(dout));
 
   // kdco = 0: the DCO sits at 2 F_I whatever f says
@@ -32,7 +32,7 @@ module tb_cancel;
   initial begin
     rst_n = 1'b0;
     #25000 rst_n = 1'b1;
-    wait (dut.settled);
+    wait (dut.dut.settled);
     repeat (20) @(u_plant.refd_ev);
     emin = 1e9; emax = -1e9; rmin = 1e9; rmax = -1e9;
     for (k = 0; k < NCYC; k++) begin

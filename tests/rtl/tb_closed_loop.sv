@@ -71,11 +71,11 @@ module tb_closed_loop #(
   end
 
 `ifndef GATE
-  always @(posedge dut.start) begin           // residual once the last step has landed
+  always @(posedge dut.dut.start) begin           // residual once the last step has landed
     repeat (2) @(u_plant.refd_ev);
     err_align = u_plant.err_ps;
   end
-  always @(posedge ckdiv) if (dut.slip) slips++;
+  always @(posedge ckdiv) if (dut.dut.slip) slips++;
 `endif
   initial p_bad = 0;
   always @(posedge ckdiv) begin              // the ratio this edge opens, once its flops settle
@@ -107,7 +107,7 @@ module tb_closed_loop #(
       #2;
 `ifndef GATE
       $fwrite(fd, "%.4f,%.2f,%.5f,%0d,%0d,%0d,%0d,%0d\n", t_e[k] * 1e-6, u_plant.err_ps,
-              dut.word / 16384.0, dout[11:6], dout[15:12], dout[25:16], dut.s, dut.acq);
+              dut.dut.word / 16384.0, dout[11:6], dout[15:12], dout[25:16], dut.dut.s, dut.dut.acq);
 `endif
     end
     $fclose(fd);
@@ -119,7 +119,7 @@ module tb_closed_loop #(
 `ifndef GATE
     $display("align: phase error at the start of acquisition %.1f ps", err_align);
     $display("last window: %.2f ppm; acc %.4f (expected %.4f); slips %0d",
-             ppm[NCYC], dut.acc / 16384.0, W_LOCK, slips);
+             ppm[NCYC], dut.dut.acc / 16384.0, W_LOCK, slips);
 `else
     $display("last window: %.2f ppm", ppm[NCYC]);
 `endif

@@ -52,21 +52,21 @@ module tb_dtc_timing;
     rst_n = 1'b0;
     #25000 rst_n = 1'b1;
   end
-  always @(posedge ckdiv) begin t_rise = $realtime; #1 code_at_rise = dut.u_dtc.code_q; lo_at_rise = dut.u_dtc.code_lo_q; end
+  always @(posedge ckdiv) begin t_rise = $realtime; #1 code_at_rise = dut.dut.u_dtc.code_q; lo_at_rise = dut.dut.u_dtc.code_lo_q; end
   always @(negedge ckdiv) t_fall = $realtime;
   always @(posedge ckref) t_ref = $realtime;
 
   // 1: the multiplier's input and the code register move only at rising edges
-  always @(dut.u_dtc.e)      if (run && $realtime != t_rise) bad_e++;
-  always @(dut.u_dtc.code_q) if (run && $realtime != t_rise) bad_code++;
+  always @(dut.dut.u_dtc.e)      if (run && $realtime != t_rise) bad_e++;
+  always @(dut.dut.u_dtc.code_q) if (run && $realtime != t_rise) bad_code++;
   // 2 and 3: d moves only at falling edges, to the code registered before, in the quiet window
   always @(dout[25:16]) if (run) begin
     n_d++;
     #0;
     if ($realtime != t_fall) bad_d++;
-    if (dout[25:16] !== (dut.early ? lo_at_rise : code_at_rise)) bad_val++;
+    if (dout[25:16] !== (dut.dut.early ? lo_at_rise : code_at_rise)) bad_val++;
     if ($realtime - t_ref < 2000.0 || t_ref + 10000.0 - $realtime < 2000.0) begin
-      if (dut.acq) bad_quiet++;
+      if (dut.dut.acq) bad_quiet++;
       else         far_quiet++;
     end
   end
@@ -79,7 +79,7 @@ module tb_dtc_timing;
   integer m = 0;
   logic have_prev = 1'b0;
   always @(posedge ckdiv) begin m++; disp_last = u_plant.cyc_i - m * N_MEAN; end
-  always @(u_plant.refd_ev) if (run && dut.settled) begin
+  always @(u_plant.refd_ev) if (run && dut.dut.settled) begin
     // the ckdiv rising edge that this ref_d meets is the nearest one, the last or the next
     // (within 1 ps after an edge the plant's t_next is still that edge: the last one is nearest)
     if (u_plant.t_next > u_plant.t_refd &&

@@ -30,7 +30,7 @@ module tb_half_cycle #(
   localparam real   START   = LAG ? 5700.0 : -5700.0;   // target: ckdiv's rising edge - ref_d, ps
   // first ckdiv edge, ps: 5.7 ns from ref_d at the start, set from this bench's own start-phase
   // report (ref_d then lies at ref + 1 ns + d LSB, d = 341.5 (e + 1) once the DTC code runs)
-  localparam real   T_DIV0  = LAG ? 8191.7 : 6627.6;
+  localparam real   T_DIV0  = LAG ? 10158.9 : 8595.0;
   localparam real   T_RUN   = 10.0e6;                   // 10 us
   localparam real   T_AVG   = 1.0e6;                    // last 1 us averaged
   localparam real   T_QUIET = 5.0e6;                    // last 5 us without slips
@@ -65,20 +65,20 @@ module tb_half_cycle #(
   // the edge whose early phase_align takes as its direction (old values at this rising edge)
   initial ph_seen = 1'b0;
   always @(posedge ckdiv)
-    if (!ph_seen && dut.rst_div_n && dut.u_align.state == 2'd1 && !dut.u_align.first) begin
+    if (!ph_seen && dut.dut.rst_div_n && dut.dut.u_align.state == 2'd1 && !dut.dut.u_align.first) begin
       ph_start = ph_refd;
       ph_seen  = 1'b1;
     end
 
-  always @(posedge dut.start) begin            // residual once the last coarse step has landed
+  always @(posedge dut.dut.start) begin            // residual once the last coarse step has landed
     repeat (2) @(u_plant.refd_ev);
     err_align = u_plant.err_ps;
   end
 
   initial begin slips = 0; slips_late = 0; nsat = 0; end
-  always @(posedge ckdiv) if (dut.u_pi.saturated) nsat = nsat + 1;   // shown, not judged
+  always @(posedge ckdiv) if (dut.dut.u_pi.saturated) nsat = nsat + 1;   // shown, not judged
   always @(posedge ckdiv)
-    if (dut.slip) begin
+    if (dut.dut.slip) begin
       slips = slips + 1;
       if ($realtime > t_rel + T_RUN - T_QUIET) slips_late = slips_late + 1;
     end
@@ -106,8 +106,8 @@ module tb_half_cycle #(
     $display("duty %.0f %%: ckdiv's rising edge - ref_d at the start %.1f ps (target %.0f); after alignment %.1f ps; fine word saturated %0d cycles",
              DUTY * 100.0, ph_start, START, err_align, nsat);
     $display("last 1 us: mean err %.2f ps (%.1f .. %.1f over %0d edges); slips %0d, %0d in the last 5 us; dn_rel %0d; acc %.4f",
-             mean_err, err_min, err_max, n_avg, slips, slips_late, dut.dn_rel,
-             dut.acc / 16384.0);
+             mean_err, err_min, err_max, n_avg, slips, slips_late, dut.dut.dn_rel,
+             dut.dut.acc / 16384.0);
     if (!ok_setup)
       $display("RESULT FAIL set-up: start phase %.1f ps, not %.0f (adjust T_DIV0)", ph_start, START);
     else

@@ -42,15 +42,15 @@ module tb_integrator;
 
   integer fails = 0, k, slips = 0;
   real    sum_f, e_before, e_after, acc_after, s_after;
-  always @(posedge ckdiv) if (dut.slip) slips++;
+  always @(posedge ckdiv) if (dut.dut.slip) slips++;
 
   task automatic mean_err(input integer n, output real m_err, output real m_acc, output real m_s);
     m_err = 0.0; m_acc = 0.0; m_s = 0.0;
     for (int i = 0; i < n; i++) begin
       @(u_plant.refd_ev);
       m_err += u_plant.err_ps;
-      m_acc += dut.acc / 16384.0;
-      m_s   += dut.s;
+      m_acc += dut.dut.acc / 16384.0;
+      m_s   += dut.dut.s;
     end
     m_err /= n; m_acc /= n; m_s /= n;
   endtask
@@ -80,7 +80,7 @@ module tb_integrator;
       fails++;
     // B
     #1000 rst_n = 1'b1;
-    wait (dut.acq);
+    wait (dut.dut.acq);
     repeat (NSET) @(u_plant.refd_ev);
     mean_err(NMEAS, e_before, dummy_acc, dummy_s);
     u_plant.df_hz = -0.3 * KDCO;

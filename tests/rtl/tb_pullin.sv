@@ -6,17 +6,16 @@
 // run.sh also runs -150, -75, 0, +75, +150). The plant's DTC has DTC_LSB ps a code over 1023
 // codes and belfry_cosim gets the matching gain: 1.2 ps (tt's 1.218 ns range) by default, 1.07
 // ps for ff's 1.095 ns. The gains are those that
-// benches/loop.py's loop_gains() makes from the measured fine LSB, at the budget's two ends:
+// benches/loop_full.py's loop_gains() makes from the measured fine LSB, at the budget's two ends:
 //   LSB_KHZ = 280: KP 11703, KI 735;   LSB_KHZ = 400: KP 8192, KI 515   (6.14 words)
 // (tests/unit/test_rtl_gains.py checks these numbers against loop_gains()). The plant's fine LSB
-// is LSB_KHZ. The ten loops (two signs, five offsets) run side by side for 3.2 us after reset.
+// is LSB_KHZ. The ten loops (two signs, five offsets) run side by side for 6 us after reset.
 // Passes when, for every loop, every 1 us window of I from the judging time on is within 40 ppm
 // of the channel (the deck's lock test), and ckdiv's nearest rising edge is within 100 ps of ref_d
-// on every reference cycle from then on. The judging time is the deck's at its least favourable:
-// the deck releases reset at 15 ns and judges from 0.2 us, 185 ns later, and its first ckdiv edge
-// after the release may come up to one cycle of N = 24 (9.84 ns) later, where this bench's comes
-// 1.1 ns after it; so here the judging starts 176 ns after the release (the figures below keep
-// the name "from 0.2 us"). Each loop also prints the time after reset from which it stays within
+// on every reference cycle from then on. The judging time is the settling run's: its last 2 us of
+// 6 us after the logic leaves reset, which with the product's sequencer (its short waits, then the
+// hop handshake) starts the loop about 0.1 us after the release. Each loop also prints the time
+// after reset from which it stays within
 // both bounds (the last ref_d edge out of 100 ps, the last window start out of 40 ppm), and the
 // RESULT line the worst of them (bounds_from_ns), the margin against the deck.
 module tb_pullin #(
@@ -35,10 +34,10 @@ module tb_pullin #(
   localparam int    KI      = (LSB_KHZ == 280) ? 735 : 515;
   localparam int    FINE    = 32;
   localparam int    DTC_G   = $rtoi(1.0e12 / F_I / DTC_LSB * 256.0 + 0.5);   // codes a period, 10.8
-  localparam int    NCYC    = 320;                  // 3.2 us
+  localparam int    NCYC    = 600;                  // 6 us, the settling run's length
   localparam int    WIN     = 100;                  // 1 us
   localparam real   T_REL   = 30000.0;              // reset released, ps
-  localparam real   T_JUDGE = T_REL + 176000.0;     // the deck's 0.2 us, at its latest first edge
+  localparam real   T_JUDGE = T_REL + 4.0e6;        // the settling run's last 2 us
   localparam real   T_REFD1 = 31100.0;              // the ref_d edge after the release
 
   logic rst_n;
@@ -82,8 +81,8 @@ module tb_pullin #(
     // one loop's edges for the first 0.6 us (iverilog -DTRACE=i): phase_align's state, d, the trim
     always @(u_plant.refd_ev) if (i == `TRACE && u_plant.t_refd < 600000.0)
       $display("%7.1f ns err %8.1f state %0d d %4d tau %3d ks %0d word %6.3f s %0d p %0d trim %0d slew %0d",
-               u_plant.t_refd / 1000.0, u_plant.err_ps, dut.u_align.state, dut.dout[25:16],
-               dut.u_align.tau, dut.ki_shift, dut.word / 16384.0, dut.s, dut.dout[15:12], dut.u_align.t_prev, dut.slew);
+               u_plant.t_refd / 1000.0, u_plant.err_ps, dut.dut.u_align.state, dut.dut.dout[25:16],
+               dut.dut.u_align.tau, dut.dut.ki_shift, dut.dut.word / 16384.0, dut.dut.s, dut.dut.dout[15:12], dut.dut.u_align.t_prev, dut.dut.slew);
 `endif
     initial begin worst_err[i] = 0.0; last_bad[i] = T_REL; end
     always @(u_plant.refd_ev) begin
@@ -121,7 +120,7 @@ module tb_pullin #(
     wait (ndone == 2 * NOFF);
     nbad = 0; wp = 0.0; we = 0.0; tb = 0.0;
     for (j = 0; j < 2 * NOFF; j++) begin
-      $display("fine %s%0.0f codes, ckdiv %+4.0f ps from ref_d: first window from 0.2 us %+.1f ppm, worst window %.1f ppm, worst |ckdiv - ref_d| from 0.2 us %.1f ps; within bounds from %.0f ns after reset",
+      $display("fine %s%0.0f codes, ckdiv %+4.0f ps from ref_d: first window from 4 us %+.1f ppm, worst window %.1f ppm, worst |ckdiv - ref_d| from 4 us %.1f ps; within bounds from %.0f ns after reset",
                (j < NOFF) ? "-" : "+", CODES, OFF0 + OFF_STEP * (j % NOFF), first_ppm[j], worst_ppm[j],
                worst_err[j], (last_bad[j] - T_REL) / 1000.0);
       if (last_bad[j] - T_REL > tb) tb = last_bad[j] - T_REL;

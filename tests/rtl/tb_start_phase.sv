@@ -72,10 +72,10 @@ module tb_start_phase #(
       if (rst_n && (dout[15:12] < 4'd7 || dout[15:12] > 4'd10)) pbad[i] = pbad[i] + 1;
     end
     always @(posedge ckdiv) begin
-      if (dut.slip)             slips[i] = slips[i] + 1;
-      if (dut.u_pi.saturated)   nsat[i]  = nsat[i] + 1;    // shown, not judged (seq not built)
+      if (dut.dut.slip)             slips[i] = slips[i] + 1;
+      if (dut.dut.u_pi.saturated)   nsat[i]  = nsat[i] + 1;    // shown, not judged (seq not built)
     end
-    always @(posedge dut.start) begin          // residual once the last coarse step has landed
+    always @(posedge dut.dut.start) begin          // residual once the last coarse step has landed
       repeat (2) @(u_plant.refd_ev);
       err_start[i] = u_plant.err_ps;
     end

@@ -9,9 +9,11 @@
 //     rails the fine word and slips for a long time (the relock time is printed); passes when the
 //     loop relocks: every 1 us window of the last 10 us within 40 ppm of the
 //     channel, the run 110 us. A reversed count sign runs the loop away instead.
-//   STEP_MHZ = 25 (RV-06): beyond the fine word's reach (63 - 32 = 31 codes, 10.5 MHz): the word
-//     rails at 63 and ckdiv gains on ref_d about 0.003 cycles a cycle for good; an 8-bit count
-//     difference taken modulo 256 passes +127 after about 42,500 cycles and turns s negative.
+//   STEP_MHZ = 25 (RV-06): beyond the fine word's reach (63 - 32 = 31 codes, 10.5 MHz). The loop
+//     is opened at the step (the open-loop bit forced in regs), since the product's loss-of-lock
+//     rule would otherwise restart the loop and its count; ckdiv then gains on ref_d about 0.125
+//     cycles a cycle for good, and an 8-bit count difference taken modulo 256 would pass +127
+//     after about 1,000 cycles and turn s negative.
 //     Passes when, from the first cycle the count difference is non-zero to the end of a run of
 //     NCYC_25 cycles after the step, s = +1 on every cycle, while the plant's own count of ckdiv
 //     edges against ref_d edges has passed 127 (so the case reaches the wrap).
@@ -57,7 +59,7 @@ module tb_step #(
     #25000 rst_n = 1'b1;
   end
   initial slips = 0;
-  always @(posedge ckdiv) if (dut.slip) slips++;
+  always @(posedge ckdiv) if (dut.dut.slip) slips++;
 
   initial begin
     s_bad = 0; n_counted = 0; counted = 1'b0; fmax = 0; diff0 = 0;
@@ -67,14 +69,17 @@ module tb_step #(
       c_e[k] = u_plant.cyc_i;
       if (k == NSTEP) begin
         u_plant.df_hz = STEP_MHZ * 1.0e6;
+        // past the fine word's reach the product's loss-of-lock rule would reset the loop (and
+        // the count) long before a wrap; the loop is opened instead, so the count runs on
+        if (STEP_MHZ > 20) force dut.dut.u_regs.ovr = dut.dut.u_regs.ovr | 16'h0008;
         diff0 = u_plant.n_div - u_plant.n_refd;
       end
       #2;
       if (k > NSTEP) begin
-        if (dut.dn_rel != 0) counted = 1'b1;
+        if (dut.dut.dn_rel != 0) counted = 1'b1;
         if (counted) begin
           n_counted++;
-          if (dut.s != 2'sd1) s_bad++;
+          if (dut.dut.s != 2'sd1) s_bad++;
         end
         if (dout[11:6] > fmax) fmax = dout[11:6];
       end
@@ -93,7 +98,7 @@ module tb_step #(
       if (-ppm > worst) worst = -ppm;
     end
     $display("step +%0d MHz after %0d us: slips %0d, dn_rel %0d at the end (plant: ckdiv - ref_d edges %0d), highest fine code %0d",
-             STEP_MHZ, NSTEP / 100, slips, dut.dn_rel, diff, fmax);
+             STEP_MHZ, NSTEP / 100, slips, dut.dut.dn_rel, diff, fmax);
     $display("s = +1 on %0d of %0d cycles since the count moved; worst 1 us window of the last 10 us %.1f ppm; last window over 40 ppm ends %.1f us after the step",
              n_counted - s_bad, n_counted, worst, t_relock);
     if (STEP_MHZ > 20) begin

@@ -29,7 +29,7 @@ def rtl_lines(name, vec, work):
         keys = ("BAND", "FINE", "FRAC", "KP", "KI", "DTC_GAIN", "DTC_OFFSET")
         defines = [f"-D{k}={v}" for k, v in zip(keys, head)]
     exe = work / f"{name}.vvp"
-    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches" / "belfry_cosim.sv")]
     subprocess.run(["iverilog", "-g2012", "-s", TOPS[name], "-o", str(exe), *defines, *sources,
                     str(TB)], check=True, capture_output=True, text=True)
     out = work / f"{name}.out"
@@ -39,8 +39,11 @@ def rtl_lines(name, vec, work):
 
 
 # Listed misses (they run, and fail, without failing the suite), each with its reason; a copy comes
-# off this list once it agrees with the RTL. None at present.
-MISSES = set()
+# off this list once it agrees with the RTL.
+#   belfry_cosim: the co-simulation top is now a wrapper of the product's belfry_logic, whose
+#   sequencer, hop handshake, LMS, gear and lock detector the model's top (model/logic.py Cosim)
+#   does not copy yet; it still copies the loop path of the earlier top.
+MISSES = {"belfry_cosim"}
 
 
 def listed_miss(name):
@@ -58,8 +61,9 @@ class BitTrue(unittest.TestCase):
         cls.tmp.cleanup()
 
     def check(self, name):
-        if not (ROOT / "rtl" / f"{name}.sv").exists():
-            self.fail(f"rtl/{name}.sv is gone: the model's copy has nothing to be checked against")
+        folder = ROOT / ("benches" if name == "belfry_cosim" else "rtl")
+        if not (folder / f"{name}.sv").exists():
+            self.fail(f"{name}.sv is gone: the model's copy has nothing to be checked against")
         vec = vectors.CASES / f"{name}.vec"
         rtl = rtl_lines(name, vec, self.work)
         model = vectors.replay(name, vec)

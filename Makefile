@@ -1,27 +1,26 @@
 # belfry-synth: the main job and the tests.
-#   make          the closed transistor loop at tt through signoff, then the table of results
-#   make test     RTL bench, unit tests, the whole sign-off run, and the pending list (CI calls this)
-#   make signoff  the whole sign-off run alone
+#   make                 the loop bench at tt through signoff (its two runs), then the table of results
+#   make test            RTL bench, unit tests, the whole sign-off run, and the pending list (CI calls this)
+#   make signoff         the whole sign-off run alone
+#   make loop-full CORNER=tt|ss|ff   the whole transistor deck at one corner (about 2.5 h; outside CI)
 SHELL   := /bin/bash
 CONFIG  := signoff/belfry.toml
+CORNER  ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all loop table test test-rtl test-unit signoff plots
+.PHONY: all loop loop-full table test test-rtl test-unit signoff plots
 
 all: loop table
 
-# the loop bench's minutes in $(CONFIG) (50) stop the decks before their end in CI (signoff/pending,
-# loop_cost); the main job runs the deck from a copy with that stop at 200 min, so that it reaches
-# its end, also beside other work
-MAIN    := build/belfry_main.toml
-
 loop:
 	mkdir -p build
-	awk '/^name = "loop"/ {l = 1} l && /^minutes =/ {print "minutes = 200"; l = 0; next} {print}' \
-	  $(CONFIG) > $(MAIN)
-	grep -q '^minutes = 200$$' $(MAIN)
-	python3 benches/follow.py build/signoff/belfry_main.sim.loop -- \
-	  signoff sim $(MAIN) loop --corner tt | tee build/loop_tt.txt
+	python3 benches/follow.py build/signoff/belfry.sim.loop -- \
+	  signoff sim $(CONFIG) loop --corner tt | tee build/loop_tt.txt
+
+loop-full:
+	mkdir -p build
+	python3 benches/follow.py build/signoff/belfry.sim.loop_full -- \
+	  signoff sim $(CONFIG) loop_full --corner $(CORNER) | tee build/loop_full_$(CORNER).txt
 
 table:
 	python3 docs/results.py build/signoff

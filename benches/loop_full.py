@@ -1,6 +1,8 @@
-"""loop: the whole belfry-synth loop at the corner, transistors and co-simulated logic.
+"""loop_full: the whole belfry-synth loop at the corner, every block as transistors and the logic's
+own top co-simulated, from preset codes with a phase error until it has settled (make loop-full).
 
-Run as `benches/run.py loop` under signoff. Steps, all at this corner (architecture, section 6):
+It costs 89 to 108 min a corner at 2.2 us, and this deck runs 3.2 us, so it stays outside CI, where
+the loop bench's two runs stand in for it (architecture section 6). Steps, all at this corner:
  1. the DCO's band and fine word for channel 18 (f_DCO = 4.88 GHz) from this corner's own DCO
     simulation with the quad on its tank, both biased by the bias block as in the loop (a binary
     search over c at mid fine word, then the fine word by interpolation); kdco, the fine LSB
@@ -8,34 +10,22 @@ Run as `benches/run.py loop` under signoff. Steps, all at this corner (architect
  2. the DTC's gain in codes per period of I and its delay at code 0, from this corner's DTC biased
     by the bias block, as in the loop (its gain follows the current);
  3. the sampler's offset, from this corner's bbpd (a binary search of the lead of data over clk);
- 4. the loop gains from the measured kdco (derivation below), and the logic (rtl/*.sv) compiled by
-    Icarus with those and the band as its register overrides; the fine word is preset START_CODES
-    codes off the channel's, so that the loop has a frequency error to pull in (RV-03);
- 5. a pre-run of the loop deck with the logic held in reset (N = 24): the times of ckdiv's first
-    rising edges; the reference is then placed so that ref_d (the DTC at code 0, as in reset)
-    meets ckdiv's first rising edge after the logic leaves reset within a few ps (RV-12); the
-    logic is not told;
- 6. the closed loop: bias, coil, dco, quad, mmd with mmd_load on Q, dtc and bbpd as transistors,
-    the logic through d_cosim with XSPICE bridges of 10 ps edges, from the DC operating point, for
-    T_STOP = 2.2 us, the reference's phase stepped by 10 ps at 1.0 us;
- 7. figures (architecture section 6, the specification's lock row): the frequency of I averaged
-    over every 1 us window inside the last 2 us, its largest error in ppm; ckdiv - ref_d on every
-    reference cycle of the last 2 us, its largest magnitude and the slips (over 100 ps); locked = 1
-    when both hold; the spread of ckdiv - ref_d about its mean outside the step; the phase-step
-    response and its difference from the model's (model/deck.py: the same scenario, the same
-    measured block figures and gains, the logic bit-true, noise off; the model's response is the
-    mean of its runs from 16 reference placements 0.5 ps apart, model/deck.py
-    mean_step_response): step_error_pct, the largest difference of the two responses over the
-    microsecond after the step, each averaged over STEP_AVG reference cycles (the bang-bang dither
-    is not a response to the step), as a share of the 10 ps step; beside it, for the record, the
-    same against the one model run at the deck's own placement (step_error_single_pct) and the
-    largest of the model's runs against their mean (step_model_spread_pct); cnt_en must stay low
-    throughout (the band counter is not in the deck, RV-01); the analog supply power over the
-    last 2 us plus the logic's; the deck's cost by count: PSP instances (flattened), time points
-    and Newton iterations (ngspice's rusage).
+ 4. the loop gains from the measured kdco (derivation below), and the logic (rtl/*.sv through
+    benches/belfry_cosim.sv) compiled by Icarus with those and the band as its register reset
+    values; the fine word is preset START_CODES codes off the channel's (RV-03);
+ 5. a pre-run of the deck with the logic held in reset (N = 24): ckdiv's first rising edges; the
+    reference is placed so that ref_d (the DTC at code 0, as in reset) meets ckdiv's first rising
+    edge after reset within a few ps (RV-12); the logic is not told;
+ 6. the closed loop for T_STOP, the reference's phase stepped by 10 ps at T_STEP;
+ 7. figures: the frequency of I averaged over every 1 us window inside the last 2 us, its largest
+    error in ppm; ckdiv - ref_d on every reference cycle of the last 2 us, its largest magnitude
+    and the slips (over 100 ps); locked = 1 when both hold; the spread of ckdiv - ref_d about its
+    mean outside the step; cnt_en must stay low throughout (RV-01); the analog supply power over
+    the last 2 us plus the logic's; the deck's cost by count (PSP instances, time points, Newton
+    iterations).
 
 No figure or stop depends on seconds: the deck's length is a count (T_STOP at the shared maximum
-step), and the bench's `minutes` in signoff/belfry.toml is the only time stop (RV-02).
+step), and the bench's `minutes` is the only time stop (RV-02).
 
 A block can be swapped for its behavioural model (analog/behavioural/NAME_b.sp) while developing
 with BELFRY_BEHAVIOURAL=dco,quad,... (or all); signoff never sets it.
@@ -43,15 +33,11 @@ with BELFRY_BEHAVIOURAL=dco,quad,... (or all); signoff never sets it.
 import math
 import os
 import re
-import sys
 
 import numpy as np
 
 import rawfile
 import run as runner
-
-sys.path.insert(0, str(runner.ROOT))
-from model import deck as model_deck       # noqa: E402  (the model's run of this deck's scenario)
 
 BLOCKS = ("bias", "dco", "quad", "mmd", "dtc", "bbpd")
 F_REF = 100e6
@@ -63,12 +49,14 @@ FRAC_CODE = round((N_DIV - 24) * 2 ** 16)          # 16-bit fraction of the modu
 F_DCO = 2 * F_LO
 T_I = 1 / F_LO                                     # a period of I, 410 ps
 
-T_STOP = 2.2e-6                                    # the deck's length (architecture section 5)
+# the deck's length: the product's sequencer starts the loop about 0.1 us after reset and the RTL
+# pull-in cases were within both bounds 0.6 to 0.9 us after it; then the last 2 us are judged
+T_STOP = 3.2e-6
 T_RST = 15e-9                                      # the logic leaves reset here
 # the pre-run, logic held in reset: ckdiv's first rising edge after T_RST came at 24.2 to 24.6 ns
 # at tt, ss and ff (the rehearsal's pre-runs of 2026-12-21); 3.4 ns of margin past it
 T_PRE = 28e-9
-T_STEP = 1.0e-6                                    # the reference's phase step ...
+T_STEP = 1.6e-6                                    # the reference's phase step ...
 STEP_S = 10e-12                                    # ... of 10 ps, ref delayed
 SPAN = 2e-6                                        # lock judged over the last 2 us
 WINDOW = 1e-6                                      # frequency averaged over 1 us (DR-01)
@@ -556,28 +544,6 @@ def run(ctx):
     figures["locked"] = 1.0 if worst <= LIMIT_PPM and cycles["slips"] == 0 else 0.0
     t_s, r_s = step_response(t_refd, t_ckdiv)
     figures["step_peak_ps"] = float(np.max(r_s)) * 1e12
-    # the model through the same scenario (model/deck.py), from this run's own figures
-    f_preset = band["f_top"] - (band["f_top"] - band["f_bot"]) / 63 * fine
-    model_params = {
-        "kdco_hz": band["kdco_hz"], "f_dco_hz": f_preset, "fine_preset": fine, "band": band["c"],
-        "dtc_lsb_s": lsb, "dtc_gain": round(dtc_gain * 2 ** 8), "bbpd_offset_s": offset,
-        "kp": kp, "ki": ki, "frac": FRAC_CODE, "dtc_delay0_s": d_0, "t_ref0_s": float(edges[0]),
-        "t_div0_s": float(ck_pre[0]), "t_reset_s": T_RST, "t_step_s": T_STEP, "step_s": STEP_S,
-        "t_stop_s": T_STOP}
-    model_out = model_deck.simulate(model_params)
-    # one definition of the response for both: model/deck.py's step_response; the model's side is
-    # the mean over model_deck.ENSEMBLE start placements (its dither at the step is not a response)
-    loop_out = {"t_s": t_refd[:-1], "ckdiv_minus_refd_s": phase_errors(t_refd[:-1], t_ckdiv)}
-    t_l, r_l = model_deck.step_response(loop_out, T_STEP, STEP_SPAN)
-    t_m, r_m, members = model_deck.mean_step_response(model_params, span_s=STEP_SPAN)
-    figures["step_error_pct"] = step_error_pct(t_l, r_l, t_m, r_m)
-    # for the record: against the one model run at the deck's own placement (the figure's earlier
-    # definition), and the largest of the model's own runs against their mean
-    t_1, r_1 = model_deck.step_response(model_out, T_STEP, STEP_SPAN)
-    figures["step_error_single_pct"] = step_error_pct(t_l, r_l, t_1, r_1)
-    figures["step_model_spread_pct"] = max(step_error_pct(t_m, r, t_m, r_m) for r in members)
-    np.savetxt(ctx.dir / "step_response_model.txt", np.column_stack([t_m + T_STEP, r_m]),
-               header="t_ref_d_s response_s (model, the mean of its runs)")
     np.savetxt(ctx.dir / "window_errors_ppm.txt", errors)
     np.savetxt(ctx.dir / "phase_per_cycle.txt",
                np.column_stack([t_refd[:-1], phase_errors(t_refd[:-1], t_ckdiv)]),

@@ -76,7 +76,7 @@ class PerCycle(unittest.TestCase):
         inside_step = (t_refd > loop.T_STEP) & (t_refd < loop.T_STEP + 0.2e-6)
         t_ckdiv[inside_step] += 20e-12
         self.assertAlmostEqual(loop.cycle_figures(t_refd, t_ckdiv, 2.2e-6)["spread_ps"], 0.0, places=3)
-        t_ckdiv[(t_refd > 1.8e-6) & (t_refd < 1.9e-6)] += 7e-12
+        t_ckdiv[(t_refd > 0.5e-6) & (t_refd < 0.6e-6)] += 7e-12   # before the step, in the span
         self.assertAlmostEqual(loop.cycle_figures(t_refd, t_ckdiv, 2.2e-6)["spread_ps"], 7.0, places=3)
 
 

@@ -5,8 +5,8 @@ Run as `signoff sim signoff/belfry.toml dr04 --corner tt` (benches/run.py calls 
 DR-04's fault: early and d taken on ckdiv's rising edge, inside the sampler's resolution, so that
 the latency flips between one and two cycles and the capture flop goes metastable. The fix takes
 early on ckdiv's falling edge. This bench drives analog/bbpd.sp (transistors) from ideal ckdiv and
-ref_d edges and the whole co-simulated logic (rtl/belfry_cosim.sv, through benches/dr04_probe.sv,
-which brings out the early that belfry_cosim captured, u.early_q) from the sampler's early. The loop
+ref_d edges and the whole co-simulated logic (benches/belfry_cosim.sv around belfry_logic, through benches/dr04_probe.sv,
+which brings out the early that belfry_logic captured, u.dut.early_q) from the sampler's early. The loop
 is open: ckdiv and ref_d are sources, and what the logic drives (p, d, f, c) goes nowhere.
 
 Sources: ckdiv at 100 MHz, high 4.9 ns (ckdiv's high time of 12 periods of I), 25 ps edges (0 to

@@ -2,7 +2,7 @@
 # flow/logic_power.sh: power of belfry-synth's logic at 100 MHz, from gate-level activity.
 #
 # Method:
-#  1. Yosys (read_slang) synthesises belfry_cosim with the closed-loop case's parameters
+#  1. Yosys (read_slang) synthesises belfry_cosim (belfry_logic inside) with the closed-loop case's parameters
 #     (channel 18, FINE 24, KP 9830, KI 617) onto the kit's standard cells
 #     (sg13g2_stdcell_typ_1p20V_25C.lib: dfflibmap, abc, tie cells) and writes a netlist.
 #  2. Icarus runs the closed-loop case (tests/rtl/tb_closed_loop.sv, behavioural DCO, divider,
@@ -30,7 +30,7 @@ done
 
 # 1. synthesis
 yosys -q -l "$WORK/synth.log" -p "
-  read_slang -G FINE=24 -G FRAC=26214 -G KP=9830 -G KI=617 $ROOT/rtl/*.sv --top belfry_cosim
+  read_slang -G FINE=24 -G FRAC=26214 -G KP=9830 -G KI=617 $ROOT/rtl/*.sv $ROOT/benches/belfry_cosim.sv --top belfry_cosim
   synth -top belfry_cosim -flatten
   dfflibmap -liberty $LIB
   abc -liberty $LIB

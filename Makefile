@@ -24,7 +24,7 @@ loop:
 	  signoff sim $(MAIN) loop --corner tt | tee build/loop_tt.txt
 
 table:
-	python3 docs/results.py build/signoff
+	python3 doc/results.py build/signoff
 
 test:
 	bash tests/run_all.sh
@@ -39,8 +39,8 @@ signoff:
 	signoff run $(CONFIG)
 
 plots:
-	python3 docs/plots/plot_dco.py
-	python3 docs/plots/plot_dtc.py
-	python3 docs/plots/plot_lock.py
-	python3 docs/plots/plot_model_pn.py build/signoff/belfry/spec/model/ss/pn_by_source.csv
-	python3 docs/plots/plot_model_hop.py
+	python3 doc/plots/plot_dco.py
+	python3 doc/plots/plot_dtc.py
+	python3 doc/plots/plot_lock.py
+	python3 doc/plots/plot_model_pn.py build/signoff/belfry/spec/model/ss/pn_by_source.csv
+	python3 doc/plots/plot_model_hop.py

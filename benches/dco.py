@@ -19,7 +19,7 @@ change included, of the LV devices whose gate oxide sees the tank: the cross-cou
 fine units and the coarse switches; vgs_rating_v is the thin oxide's rating, VGS <= 1.65 V, from
 the kit's "SG13G2 Process Specification" Rev. 1.2, section 2.1). The run folder gets dco_vgs.txt
 (every device terminal's peak, the worst first) and dco_tuning.csv
-(c, f at fine 0, f at fine 63) for docs/plots/plot_dco.py.
+(c, f at fine 0, f at fine 63) for doc/plots/plot_dco.py.
 
 The loop bench chooses its band with the quad on the tank, as in the loop (benches/loop_full.py,
 choose_band), not from this bench's 40 fF stand-in load.

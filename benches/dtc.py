@@ -32,7 +32,7 @@ The 1024 codes are rebuilt from a coarser transient, and the rebuild is checked 
   and the ends (1, 1022), placed after the others; recon_err_ps is the largest difference between
   them and the spline. It is the rebuild's error, and bounds the error of inl_ps and dnl_lsb.
 The CSV dtc_delay.csv in the run folder (code, delay_ns, inl_ps, measured) feeds
-docs/plots/plot_dtc.py.
+doc/plots/plot_dtc.py.
 """
 from pathlib import Path
 

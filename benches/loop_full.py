@@ -206,7 +206,7 @@ def choose_band(ctx, cells, extra, target):
 DTC_DECK = """dtc delay at one code
 vdd vdd 0 {{vdd}}
 * the DTC's current from the bias block, as in the loop: its gain follows the current (at ff the
-* block's 20 uA is about 6 % high, the DTC's LSB 3.7 % low; docs/failures.md)
+* block's 20 uA is about 6 % high, the DTC's LSB 3.7 % low; doc/failures.md)
 ven en 0 {{vdd}}
 xbias vdd 0 en ibc ibq ibm ib {bias}
 vbc ibc 0 0.55

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Generates docs/plots/model_hop_tt.png: the hop from channel 11 to 26 in the model, at its worst
+"""Generates doc/plots/model_hop_tt.png: the hop from channel 11 to 26 in the model, at its worst
 starting phase and count error, gear on and fixed gain: the frequency of I over 1 us windows (DR-01).
 
-    python3 docs/plots/plot_model_hop.py [FOLDER] [PNG]
+    python3 doc/plots/plot_model_hop.py [FOLDER] [PNG]
 
 FOLDER defaults to the model bench's run folder at tt, build/signoff/belfry.sim.model/spec/model/tt,
 written by `signoff sim signoff/belfry.toml model --corner tt` (hop_gear.csv, hop_fixed.csv:
@@ -20,7 +20,7 @@ import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/belfry.sim.model/spec/model/tt"
-dst = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "docs/plots/model_hop_tt.png"
+dst = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc/plots/model_hop_tt.png"
 figs = json.load(open(folder / "model_figures.json"))
 
 fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)

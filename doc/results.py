@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Print the table of results from what signoff left in a build folder.
 
-    python3 docs/results.py [FOLDER]        (default build/signoff)
+    python3 doc/results.py [FOLDER]        (default build/signoff)
 
 It reads every spec/values.csv below FOLDER (written by `signoff run` and `signoff sim`) and prints
 one Markdown row per row and corner: the figure, its limit as the limits file states it, and the

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Generates docs/plots/dco_tuning_tt.png: the DCO's tuning curves at tt (all 64 coarse bands at
+"""Generates doc/plots/dco_tuning_tt.png: the DCO's tuning curves at tt (all 64 coarse bands at
 fine code 0 and 63, frequency against the coarse code c).
 
-    python3 docs/plots/plot_dco.py [CSV] [PNG]
+    python3 doc/plots/plot_dco.py [CSV] [PNG]
 
 CSV is the table that the dco bench writes into its run folder (default: the tt run of
 `signoff sim signoff/belfry.toml dco --corner tt`); it is not committed.
@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CSV = ROOT / "build/signoff/belfry.sim.dco/spec/dco/tt/dco_tuning.csv"
-PNG = ROOT / "docs/plots/dco_tuning_tt.png"
+PNG = ROOT / "doc/plots/dco_tuning_tt.png"
 
 
 def main(argv):

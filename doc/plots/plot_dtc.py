@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Generates docs/plots/dtc_tt.png: the DTC's delay against code at tt, with its INL.
+"""Generates doc/plots/dtc_tt.png: the DTC's delay against code at tt, with its INL.
 
-    python3 docs/plots/plot_dtc.py [CSV] [PNG]
+    python3 doc/plots/plot_dtc.py [CSV] [PNG]
 
 CSV defaults to the dtc bench's run folder at tt,
 build/signoff/belfry.sim.dtc/spec/dtc/tt/dtc_delay.csv, written by
@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 src = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/belfry.sim.dtc/spec/dtc/tt/dtc_delay.csv"
-dst = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "docs/plots/dtc_tt.png"
+dst = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc/plots/dtc_tt.png"
 
 rows = [r for r in csv.DictReader(line for line in open(src) if not line.startswith("#"))]
 code = [int(r["code"]) for r in rows]

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Generates docs/plots/model_pn_ss.png: phase noise at I and Q by source, tracking, channel 18, at ss.
+"""Generates doc/plots/model_pn_ss.png: phase noise at I and Q by source, tracking, channel 18, at ss.
 
-    python3 docs/plots/plot_model_pn.py [CSV] [PNG]
+    python3 doc/plots/plot_model_pn.py [CSV] [PNG]
 
 CSV defaults to the model bench's run folder at ss,
 build/signoff/belfry.sim.model/spec/model/ss/pn_by_source.csv, written by
@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 src = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/belfry.sim.model/spec/model/ss/pn_by_source.csv"
-dst = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "docs/plots/model_pn_ss.png"
+dst = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc/plots/model_pn_ss.png"
 corner = src.parent.name
 
 rows = list(csv.DictReader(open(src)))

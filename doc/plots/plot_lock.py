@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Generates docs/plots/lock_tt.png: the lock transient of the closed transistor loop at tt.
+"""Generates doc/plots/lock_tt.png: the lock transient of the closed transistor loop at tt.
 
-    python3 docs/plots/plot_lock.py [RUN_FOLDER [WHAT]]
+    python3 doc/plots/plot_lock.py [RUN_FOLDER [WHAT]]
 
 RUN_FOLDER is the loop bench's run folder (default: the one `make loop` leaves,
 build/signoff/belfry_main.sim.loop/spec/loop/tt); the bench writes there crossings.npy, the times of
@@ -60,7 +60,7 @@ def main(argv):
     bx.set_ylabel("ckdiv - ref_d (ps)")
     bx.legend(fontsize=8, loc="lower right")
     fig.tight_layout()
-    out = ROOT / "docs" / "plots" / "lock_tt.png"
+    out = ROOT / "doc" / "plots" / "lock_tt.png"
     fig.savefig(out)
     print(f"wrote {out}")
     return 0

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Print each bench's figures by corner, as Markdown tables, from a sign-off run's folders.
 
-    python3 docs/figures.py [FOLDER]        (default build/signoff)
+    python3 doc/figures.py [FOLDER]        (default build/signoff)
 
 It reads the command.log of every bench run below FOLDER/*/spec/BENCH/CORNER/ (what benches/run.py
 printed: `name = number` lines) and prints one table a bench, a row a figure, a column a corner

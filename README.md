@@ -30,9 +30,9 @@ ff2c61f (`bash .ci/run` with a copy of shared/ beside it and an empty HOME, 2026
 passed, 0 failed, 6 listed misses), on the schematic netlists (nothing is drawn yet). In CI the
 loop bench stops the whole transistor loop at 15 min, before the deck's end, so the loop's rows
 come from runs by hand to the deck's end of commit bb04f3c (the same circuits; `signoff sim
-build/belfry_200.toml loop --corner C`, loop stop 200 min, 2026-12-21 15:06 to 17:00, docs/review.md
+build/belfry_200.toml loop --corner C`, loop stop 200 min, 2026-12-21 15:06 to 17:00, doc/review.md
 "Loop runs") and stand pending in CI (signoff/pending, loop_cost). The block figures behind the
-rows are in docs/datasheet.md.
+rows are in doc/datasheet.md.
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
@@ -63,17 +63,17 @@ failed, and on the host of the session after it three decks side by side ran at 
 of one deck's pace alone; a machine of two cores runs at most two at once. So CI stops the decks
 at 15 min; to run in CI three decks must cost about two thirds of today's on such a host and a fifth
 on a machine of two cores (signoff/pending,
-loop_cost; docs/failures.md "The loop deck over CI's time").
+loop_cost; doc/failures.md "The loop deck over CI's time").
 
 The model takes the DTC's measured jitter (2.37 / 2.34 / 2.69 ps rms at full scale): sigma at the
 detector in tracking is 2.1 to 2.3 ps, the tracking gain is set from it (DR-10), and the DTC gives
 -126.7 / -126.7 / -125.8 dBc/Hz of the phase noise at 3.5 MHz. A quiet DTC (0.57 to 0.69 ps, LSB
 1.24 to 1.40 ps) waits on branch h/dtc-4 for a whole-loop run (signoff/pending, dtc_jitter); the
 mmd's ratio-dependent delay at ss (3.5 ps against 1) is over its budget and not in the model yet
-(model_noise_sources). The lock transient at tt is docs/plots/lock_tt.png (from the tt deck of
-the runs by hand of bb04f3c); the DCO's tuning curves docs/plots/dco_tuning_tt.png;
-the DTC's delay and INL docs/plots/dtc_tt.png; the model's phase noise by source at ss
-docs/plots/model_pn_ss.png and its hop docs/plots/model_hop_tt.png (both from the CI run of
+(model_noise_sources). The lock transient at tt is doc/plots/lock_tt.png (from the tt deck of
+the runs by hand of bb04f3c); the DCO's tuning curves doc/plots/dco_tuning_tt.png;
+the DTC's delay and INL doc/plots/dtc_tt.png; the model's phase noise by source at ss
+doc/plots/model_pn_ss.png and its hop doc/plots/model_hop_tt.png (both from the CI run of
 ff2c61f).
 
 ## Commands
@@ -81,14 +81,14 @@ ff2c61f).
 - `make`: the main job, the closed transistor loop at tt run to its end (`signoff sim` of the loop
   bench from a copy of signoff/belfry.toml whose loop stop is 200 min, build/belfry_main.toml; about
   95 min on one core; progress lines show the simulated time reached) and the table of results
-  from it (`docs/results.py`).
+  from it (`doc/results.py`).
 - `make test`: the tests, as CI runs them (`.ci/run` calls it): the unit tests (tests/unit/), the
   whole sign-off run `signoff run signoff/belfry.toml` (every bench the specification's rows use,
   at tt, ss and ff: dco, dtc, quad with its 30 mismatch samples at tt, mmd, bandcnt, model and the
   whole transistor loop, stopped at 15 min before its end; then the planted faults), the RTL bench
   (tests/rtl/run.sh, beside the sign-off run), then the list of what is not met or not built yet,
   signoff/pending. 30 min on 8 cores in the CI run of ff2c61f above.
-- `make plots`: the plots of docs/plots/ from the runs the two commands above leave in build/.
+- `make plots`: the plots of doc/plots/ from the runs the two commands above leave in build/.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off), ngspice 45 with
 the IHP SG13G2 models under $PDK_ROOT/ihp-sg13g2, Icarus Verilog 13, Yosys with read_slang, OpenSTA
@@ -107,7 +107,7 @@ signoff/pending with its reason, and this release is OPEN.
 | tests/ | rtl/ (the RTL bench and its fault runner), unit/ (Python unit tests), cases/ (the model's shared vectors), faults/ (planted faults), loop_faults.sh (the loop's recorded fault runs) |
 | signoff/ | belfry.toml (the configuration), belfry.limits.toml and quad.limits.toml (the locked copies of the specification's rows), pending |
 | flow/ | logic_power.sh: the logic's power (Yosys netlist, kit Liberty, OpenSTA with the RTL bench's activity) |
-| docs/ | datasheet.md, review.md (the review table), failures.md, plots/ (each PNG with its generator) |
+| doc/ | datasheet.md, review.md (the review table), failures.md, plots/ (each PNG with its generator) |
 
 ## How the loop is measured
 

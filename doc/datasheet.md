@@ -11,7 +11,7 @@ Where the figures come from:
   signoff/belfry.toml`; each bench ran through benches/run.py at tt (1.20 V, 27 C, coil Q 11), ss
   (1.14 V, 85 C, coil Q 10, L +2 %, MIM, resistors and bipolars at their worst case) and ff (1.26 V,
   -40 C, coil Q 12, L -2 %, best case), on the schematic netlists (nothing is drawn yet). The block
-  tables are `python3 docs/figures.py` on that run's build folder, a few figures left out; the
+  tables are `python3 doc/figures.py` on that run's build folder, a few figures left out; the
   bbpd's are from runs by hand (below).
 - The whole transistor loop: CI stops its decks at 15 min, before their end (signoff/pending,
   loop_cost); its figures are from runs by hand to the deck's end of commit bb04f3c, the same
@@ -96,8 +96,8 @@ build/belfry_200.toml loop --corner C`, the loop stop 200 min, three side by sid
 | deck (min): these runs; the CI run of 7ad9c89 | 108; 91 | 106; 89 | 108; 91 |
 
 The DCO's band and the DTC's gain are measured with the bias block's currents, as the loop runs
-them. The spread includes the pull-in's tail from 0.2 us on (in the bias runs of docs/review.md,
-2.5 to 5.9 ps peak to peak from 0.5 us on). The lock transient at tt is docs/plots/lock_tt.png,
+them. The spread includes the pull-in's tail from 0.2 us on (in the bias runs of doc/review.md,
+2.5 to 5.9 ps peak to peak from 0.5 us on). The lock transient at tt is doc/plots/lock_tt.png,
 from these runs' tt deck. In CI the loop bench stops the decks at 15 min, before
 their end (signoff/pending, loop_cost).
 
@@ -114,7 +114,7 @@ the logic's flow (not built yet).
 
 ## Plots
 
-Each has its generator beside it in docs/plots/. dco_tuning_tt.png (the DCO's tuning curves at tt),
+Each has its generator beside it in doc/plots/. dco_tuning_tt.png (the DCO's tuning curves at tt),
 model_pn_ss.png (phase noise by source at ss) and model_hop_tt.png (the hop 11 to 26 at tt): drawn
 from the CI run above (`make plots`' commands on its build folder); lock_tt.png (the whole
 transistor loop at tt): from the tt deck of the runs by hand of bb04f3c (the 25-device bbpd);

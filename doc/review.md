@@ -13,7 +13,7 @@ Runs named below:
 
 | finding | test or run | status |
 |---|---|---|
-| DR-01 lock test per reference period fails under dither | loop bench averages the frequency of I over every 1 us window inside the last 2 us and prints the largest error, `loop.max_window_err_ppm`, beside `loop.locked` | built; in the loop run with the behavioural mmd (docs/failures.md) the windows from 0.3 us on were within 14 ppm; the whole transistor loop is not run in CI yet (DR-12) |
+| DR-01 lock test per reference period fails under dither | loop bench averages the frequency of I over every 1 us window inside the last 2 us and prints the largest error, `loop.max_window_err_ppm`, beside `loop.locked` | built; in the loop run with the behavioural mmd (doc/failures.md) the windows from 0.3 us on were within 14 ppm; the whole transistor loop is not run in CI yet (DR-12) |
 | DR-02 sampler and slip count had opposite signs | RTL case `detector_sign`: ckdiv leading gives early = 1 and s = +1, and a count difference from ckdiv running ahead gives s = +1, also on cycles where the sampler reads 0; the loop deck pulls in from its preset; planted fault slip_sign_reversed (the slip count's sign reversed) must fail the RTL bench | RTL case passes; the planted fault is caught (sign-off faults check); the loop with the behavioural mmd pulled in from its preset at tt. The pull-in from +-10 MHz belongs to the model and is open (model not built) |
 | DR-03 narrow ckdiv pulse reads late for leads over 1 ns | mmd bench prints ckdiv's duty (`mmd.duty_pct`); bench mmd_bbpd drives the bbpd from the transistor mmd (N = 24 at 2.44 GHz) and sweeps the lead of ckdiv over the sampler's clock from 0 to 9 ns in 0.5 ns steps, printing where early is first wrong; the bbpd bench does the same with an ideal ckdiv of 45 % and 55 % duty | with the rebuilt bbpd (29 devices) and an ideal ckdiv of 45 % and 55 % duty, early is right for every lead below ckdiv's high time and first wrong at 5.0 ns and 6.0 ns (bench bbpd at tt, 2026-12-20; at ss and ff the same sweep printed 4.5/5.5 on the 25-device cut); bench mmd_bbpd with the 109-device mmd and the 29-device bbpd (runs by hand, 2026-12-21): early right for every lead below ckdiv's high time (4.91 ns), first wrong at 5.0 ns at tt, ss and ff; with the 25-device bbpd of commit bdc55b4 the same (duty 49.96 / 49.89 / 49.98 %, wrong_from_ns and ok_below_ns 5 at tt, ss and ff, runs by hand, 2026-12-21). The mmd's ckdiv is high for 12.05 to 12.09 periods of I at every corner (bench mmd). The model's pull-in from a 4 MHz residual: 1.32 / 1.35 / 1.24 us (+4 MHz) and 1.90 / 1.39 / 1.94 us (-4 MHz), from 10 MHz: 2.01 / 2.06 / 2.16 us (+) and 2.11 / 2.11 / 2.06 us (-) at tt / ss / ff (bench model in the CI run of 78f54ae) |
 | DR-04 early and d taken on ckdiv's rising edge | RTL: early captured and d loaded on ckdiv's falling edge, the code registered on the rise (RV-15; RTL case dtc_timing); dtc bench changes the code 0.5 ns after its output edge and 2 ns before its next input edge, both ways between 0 and 1023, and prints dtc.dr04_err_after_out_ps and dtc.dr04_err_before_in_ps | built: both 0 ps at tt, ss and ff (bench dtc by corner, commit 78707d5). The open-loop sweep: bench dr04 (benches/dr04.py) drives the bbpd from ideal ckdiv and ref_d at leads of 1 to 50 ps of either sign, each after the other, and the whole co-simulated logic from its early, and logs early and the early the logic captured (dr04_decisions.txt): 22 decisions a corner, 0 latency errors and 0 decisions off one flip point at tt, ss and ff, with the 29-device bbpd (flip point between -1 and +1 ps at tt and ff, -5 and -3 ps at ss) and with the 25-device one of commit bdc55b4 (between -1 and +1, +1 and +2, -3 and -2 ps at tt, ss, ff) (`signoff sim signoff/belfry.toml dr04 --corner C`, runs by hand, 2026-12-21). The planted fault tests/faults/dr04_early_on_rise.patch (early captured on ckdiv's rising edge) on a copy: 21 latency errors of 22 at tt, as it must. Not run by the sign-off (no row reads it) |
@@ -51,7 +51,7 @@ named in README.
 | RV-05 phase alignment asked for ratios 22 and 27 | a step waits while y + step would leave -1..2 (MASH one division ahead); RTL cases closed_loop and start_phase at channels 11, 18, 26 check p 7..10 every cycle; cosim check accepts p 7..10 only, band 44 (not a palindrome); planted fault align_step_no_wait | fixed; cases pass; the fault fails start_phase_ch26 (RTL bench) |
 | RV-06 the slip count wrapped | saturating difference; RTL case step_25mhz; planted fault slip_count_wraps | fixed; s = +1 on all 49,892 counted cycles; the fault fails step_25mhz |
 | RV-07 the DR-07 and DR-02 cases could not fail | a 0.5 ns clock-to-q model on the reference count; ckdiv at ref_d in tb_slips; step_10mhz; planted faults count_on_rising_edge and slip_sign_reversed | fixed; each fault fails its case (tests/rtl/faults.sh, run once: 13 passed, 0 failed; and as the sign-off's faults) |
-| RV-08 the tank's thin-oxide devices were overstressed | fixed tank capacitance all on cap_cmim; the pair's gates fed through MIM and biased at 0.86 vdd; the fine units' gates on the f lines behind a series MIM; the dco bench prints dco.vgs_peak_v against the rating of the kit's process specification (SG13G2 Process Specification, section 2.1: VGS <= 1.65 V) | met: 1.425 V (tt), 1.302 V (ss), 1.509 V (ff) (bench dco by corner, commit 907d1f7). Trade: the top coarse step S is 15.5 MHz against the 10-11.5 MHz budget, and the fine LSB 404 kHz at ff against 400, to hold the band rows at every corner with an all-MIM tank (docs/failures.md) |
+| RV-08 the tank's thin-oxide devices were overstressed | fixed tank capacitance all on cap_cmim; the pair's gates fed through MIM and biased at 0.86 vdd; the fine units' gates on the f lines behind a series MIM; the dco bench prints dco.vgs_peak_v against the rating of the kit's process specification (SG13G2 Process Specification, section 2.1: VGS <= 1.65 V) | met: 1.425 V (tt), 1.302 V (ss), 1.509 V (ff) (bench dco by corner, commit 907d1f7). Trade: the top coarse step S is 15.5 MHz against the 10-11.5 MHz budget, and the fine LSB 404 kHz at ff against 400, to hold the band rows at every corner with an all-MIM tank (doc/failures.md) |
 | RV-09 the I/Q row is met with 0.46 degrees to spare | belongs to the drawn quad (issue "The drawn block") | open, not in this issue |
 | RV-10 the DTC's ramp was slow at its threshold | thick-oxide bank units that turn off below 0.5 V, so the ramp crosses the trip point with one slope at every code; the dtc bench prints inl_ps over the loop's codes and jitter_ps at full scale (.noise at the trip point) | INL met: 0.46 (tt), 0.59 (ss), 0.11 (ff) ps over codes 0 to two periods of I at channel 11. Jitter not met: 2.37 / 2.34 / 2.69 ps rms against 0.7, from the ramp mirror's noise (bench dtc by corner, commit 78707d5; signoff/pending dtc_jitter) |
 | RV-11 the documents claimed a lock the bench read as 0 | README and datasheet figures quoted as the bench printed them, each with its run | see README |
@@ -59,7 +59,7 @@ named in README.
 | RV-13 the DTC's jitter budget misread | budget 0.7 ps rms at full scale | measured 2.3-2.7 ps (RV-10 row): not met |
 | RV-14 the split of 200 PSP could not hold the blocks; the loop bench's prelude ran past CI | 220 PSP split; bench loop measures only the band, fine LSB, DTC gain and delay at code 0, the sampler's offset, then the deck; the model's run of the same scenario for the step comparison | prelude 3.4 min at tt in the CI run of 7ad9c89 (band search 2.2 min with the bias block, DTC and sampler 0.4, pre-run to 28 ns 0.8). Split met in total (214 of 220) and by every block since the 25-device bbpd (RV-01 row) |
 | RV-15 d changed inside the DTC's quiet window | ckdiv high for a fixed 12 periods of I (mmd: 12.05-12.09 at every corner); MASH one division ahead, code registered on the rise, loaded on the fall; the DTC's delay at full code | fixed in RTL (case dtc_timing; fault dtc_code_one_edge_late); delay at full code 2.02 / 2.42 / 1.79 ns, within 3 ns (bench dtc) |
-| RV-16 fixed timing errors under 100 ps escaped every row | the mmd bench prints delay_spread_ps for each pair of consecutive ratios, p changed at 0 and 3 ns; the loop bench prints spread_ps of ckdiv - ref_d outside the step; the DTC-gain run above | mmd delay spread: 0.963 (tt), 3.485 (ss), 0.893 (ff) ps against 1 ps with the 109-device mmd (bench mmd in the CI run of 7ad9c89; at ss mostly the converter's coupling settling over the run, docs/failures.md); loop spread 36.7 / 5.5 / 36.4 ps in that run, the pull-in's tail from 0.2 us in it (2.5 to 5.9 ps peak to peak from 0.5 us on in the bias runs); 136.8 ps with the DTC gain 10 % high: the figure fails as it must ("Loop runs") |
+| RV-16 fixed timing errors under 100 ps escaped every row | the mmd bench prints delay_spread_ps for each pair of consecutive ratios, p changed at 0 and 3 ns; the loop bench prints spread_ps of ckdiv - ref_d outside the step; the DTC-gain run above | mmd delay spread: 0.963 (tt), 3.485 (ss), 0.893 (ff) ps against 1 ps with the 109-device mmd (bench mmd in the CI run of 7ad9c89; at ss mostly the converter's coupling settling over the run, doc/failures.md); loop spread 36.7 / 5.5 / 36.4 ps in that run, the pull-in's tail from 0.2 us in it (2.5 to 5.9 ps peak to peak from 0.5 us on in the bias runs); 136.8 ps with the DTC gain 10 % high: the figure fails as it must ("Loop runs") |
 
 ## Loop runs (the whole transistor loop)
 
@@ -82,7 +82,7 @@ transistors, the logic through d_cosim.
   the pull-in's tail included; from 0.5 to 1.0 us 16.4 ps peak to peak, from 1.5 us on 6.0 ps
   (RV-16's budget 10 ps); mean +4.3 ps.
 - The 10 ps reference step at 1.0 us: peak response 8.5 ps, back within the spread by about 1.2 us
-  (docs/plots/lock_tt.png, from this run's own output). The model comparison (step_error_pct) was
+  (doc/plots/lock_tt.png, from this run's own output). The model comparison (step_error_pct) was
   added to the bench after this run started; it printed none.
 - Power: analog 13.72 mW over the last 2 us, logic 2.58 mW (flow/logic_power.sh), 16.30 mW against
   the power row's 22 mW.
@@ -108,7 +108,7 @@ transistors, the logic through d_cosim.
     -10.7, -9.9, -4.4, 1.9 ppm (worst 19.6); every cycle within 30.6 ps; spread 34.8 ps (outside
     1.0 to 1.5 us, from 0.2 us on); step_error_pct 18.9 (model_agreement met at tt); power 16.83 mW
     (analog 14.19, logic 2.65); 560,630 points, 1,748,025 iterations; bench 98 min (deck 94 min).
-    The lock transient: docs/plots/lock_tt.png, from this run's own output.
+    The lock transient: doc/plots/lock_tt.png, from this run's own output.
   - ss: the same figures as the ss run of ac3f3d5 above (its whole trim window never needs the
     slew): windows within 26.7 ppm, every cycle within 17.9 ps, spread 16.8 ps, step_error_pct
     29.9, 14.10 mW; bench 96 min.
@@ -140,7 +140,7 @@ transistors, the logic through d_cosim.
     loop bench's stop is 60 min since (signoff/belfry.toml), and the loop's rows stay pending.
 - The bias runs (attempt 5 at model_agreement, after the ff pattern's cause was found: the loop
   bench measured the DTC's gain from an ideal 20 uA while the bias block feeds the loop's DTC, 6 %
-  high at ff, docs/failures.md): `signoff sim build/belfry_200.toml loop --corner C --out DIR`
+  high at ff, doc/failures.md): `signoff sim build/belfry_200.toml loop --corner C --out DIR`
   (the configuration with the loop's stop at 200 min) for tt and ss, and `signoff sim
   signoff/belfry.toml loop --corner ff --out DIR` (stop 106 min), side by side on the tree of commit
   90a673e (mmd 122; the DCO's band and the DTC's gain measured with the bias block's currents),
@@ -198,7 +198,7 @@ transistors, the logic through d_cosim.
   30.1 % pair by pair on the one-run figure. With the model's response the mean of 16 such runs
   (model/deck.py mean_step_response, now the loop bench's): CI run of 7ad9c89 17.68 / 10.84 /
   10.22 % at tt / ss / ff; bias runs of 90a673e 12.86 / 13.36 (tt, ss); fix runs of edc9467 20.10
-  / 27.33 / 97.59 (ff's fraction pattern still fails). docs/failures.md "model_agreement".
+  / 27.33 / 97.59 (ff's fraction pattern still fails). doc/failures.md "model_agreement".
 
 ## Loop deck cost
 
@@ -220,7 +220,7 @@ min at 3.06 to 3.14 ms an iteration, with the loop bench's stop at 106 min. The 
 15:00, the tt deck of that run cut to 40 ns, 31,400 iterations) one slice alone took 106 s (3.4
 ms an iteration) and three side by side 155 s each (4.9 ms), the kernel counting about a third of
 their time as stolen. The loop bench's stop is now 15 min and the loop's rows stand pending with
-the runs to their end (docs/failures.md "The loop deck over CI's time").
+the runs to their end (doc/failures.md "The loop deck over CI's time").
 
 Tolerances do not buy iterations (2026-12-21, the same 100 ns slice of the tt deck, four side by
 side): 78,718 iterations with the defaults, 77,527 with reltol 2e-3, 77,754 with vntol 1e-5 and

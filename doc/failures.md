@@ -277,7 +277,7 @@ was lost. Fix: benches/run.py reads stdout and stderr apart.
 Cause: with the fixed capacitance all on cap_cmim (RV-08) nothing offsets the MIM's +-10 %: the
 band edges move by about -5 % at ss and +6 % at ff, and band_high at ss (4.945-4.979 GHz) and
 band_low at ff could not both hold. Fix: a wider coarse range, top step S 15.5 MHz (the budget's
-10-11.5 MHz traded for the band rows at every corner, docs/review.md), the fixed MIM re-centred.
+10-11.5 MHz traded for the band rows at every corner, doc/review.md), the fixed MIM re-centred.
 
 ## dco: coarse and fine nodes settled slowly, skewing the overlap figure (2026-12-20)
 Cause: a switch leaves its channel charge on its resistor-biased nodes: after a 31 -> 32 change the
@@ -402,7 +402,7 @@ asynchronous load. Fix: registers reset to constants; a live flag selects the pr
 first edge.
 
 ## The whole transistor loop at tt pulled in in 0.3 us, not 0.2 us (2026-12-20)
-Seen (the int run, docs/review.md "Loop runs"): after reset the phase error held near +78 ps from
+Seen (the int run, doc/review.md "Loop runs"): after reset the phase error held near +78 ps from
 0.12 to 0.2 us and came within +-20 ps at 0.3 us, so the first judged window read 117.5 ppm:
 locked 0, with no slip and later windows within 17 ppm. The RTL's ideal plant pulls in by 0.13 us.
 Cause (found 2026-12-21): the transistor DTC's range at tt, 1.17 ns (1.143 ps a code in the loop
@@ -416,7 +416,7 @@ it, the filter's Kp is raised 2^6 (12.8 MHz at the DCO, about 26 ps a cycle less
 the DCO's phase there (phase_align's slew). RTL cases at the loop bench's DTC gains: tt (1.143 ps)
 and ss (1.2586) pass at 280 and 400 kHz; ff (1.101) passes at 280 and misses 1 of 10 starts at 400
 (46 ppm, pullin_400_ffl). The whole transistor loop with the fix, run by hand to its end at tt:
-locked 1, windows within 19.6 ppm, every cycle within 30.6 ps (docs/review.md, "Loop runs").
+locked 1, windows within 19.6 ppm, every cycle within 30.6 ps (doc/review.md, "Loop runs").
 
 ## phase_align's slew: a limit cycle with the integral path held, and a walk cut short (2026-12-21)
 Seen (RTL pull-in cases at 1.143 and 1.0704 ps a code, while building the slew of commit edc9467):
@@ -437,10 +437,10 @@ range miss too (pullin_280_ff, pullin_400_ff). Cause as at tt above, with a wide
 starts out of the lock test at ff's range went from 3 and 5 of 10 to 1 and 3 of 10 (listed misses);
 where the target lies deep in the gap the word's range (0..63) limits the slew. The whole
 transistor loop at ff with it, run by hand to its end: locked 1, no slip, windows within 17.8 ppm,
-every cycle within 32.3 ps (docs/review.md, "Loop runs").
+every cycle within 32.3 ps (doc/review.md, "Loop runs").
 
 ## The transistor loop at ff: a pattern of the channel's fraction in ckdiv - ref_d (2026-12-21)
-Seen (the fix run at ff, docs/review.md "Loop runs"): ckdiv - ref_d repeats every five reference
+Seen (the fix run at ff, doc/review.md "Loop runs"): ckdiv - ref_d repeats every five reference
 cycles (channel 18's fraction 0.4) with +-9 ps, against +-2 at tt and +-3 at ss; spread 43.5 ps
 (budget 10), and the step comparison with the model 98.6 % (limit 20), the model having no such
 pattern. Cause not found: the DTC's cancellation (its gain measured at codes 256 and 768, while
@@ -494,7 +494,7 @@ thirds of today's on such a host and a fifth on two cores (pending loop_cost).
 
 ## model_agreement at tt: 20.85 % with the 109-device mmd (2026-12-21)
 Seen (the CI run of 7ad9c89): step_error_pct 20.85 / 11.07 / 17.51 at tt / ss / ff, where the same
-loop with the 122-device mmd gave 15.96 / 16.86 / 15.27 (the bias runs, docs/review.md). The
+loop with the 122-device mmd gave 15.96 / 16.86 / 15.27 (the bias runs, doc/review.md). The
 comparison takes the largest difference of two 4-cycle averages of bang-bang loops whose dither
 differs; at tt that is 2.1 ps of the 10 ps step.
 Cause (the model's side re-run by a script from that run's folders, its inputs rebuilt from the

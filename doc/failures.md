@@ -274,10 +274,10 @@ on stderr landed inside an echoed number when stdout and stderr shared one pipe,
 was lost. Fix: benches/run.py reads stdout and stderr apart.
 
 ## dco: an all-MIM tank could not hold the band rows at ss and ff with S of 10-11.5 MHz (2026-12-20)
-Cause: with the fixed capacitance all on cap_cmim (RV-08) nothing offsets the MIM's +-10 %: the
-band edges move by about -5 % at ss and +6 % at ff, and band_high at ss (4.945-4.979 GHz) and
-band_low at ff could not both hold. Fix: a wider coarse range, top step S 15.5 MHz (the budget's
-10-11.5 MHz traded for the band rows at every corner, doc/review.md), the fixed MIM re-centred.
+Cause: with the fixed capacitance all on cap_cmim (RV-08) nothing offsets the MIM's +-10 %: the band
+edges move by about -5 % at ss and +6 % at ff, and band_high at ss (4.945-4.979 GHz) and band_low at
+ff could not both hold. Fix: a wider coarse range, top step S 15.5 MHz (the budget's 10-11.5 MHz
+traded for the band rows at every corner, Design review, RV-08), the fixed MIM re-centred.
 
 ## dco: coarse and fine nodes settled slowly, skewing the overlap figure (2026-12-20)
 Cause: a switch leaves its channel charge on its resistor-biased nodes: after a 31 -> 32 change the
@@ -402,21 +402,23 @@ asynchronous load. Fix: registers reset to constants; a live flag selects the pr
 first edge.
 
 ## The whole transistor loop at tt pulled in in 0.3 us, not 0.2 us (2026-12-20)
-Seen (the int run, doc/review.md "Loop runs"): after reset the phase error held near +78 ps from
-0.12 to 0.2 us and came within +-20 ps at 0.3 us, so the first judged window read 117.5 ppm:
-locked 0, with no slip and later windows within 17 ppm. The RTL's ideal plant pulls in by 0.13 us.
+Seen (the whole deck of 5452de8 at tt, Design review, "Whole transistor deck"): after reset the
+phase error held near +78 ps from 0.12 to 0.2 us and came within +-20 ps at 0.3 us, so the first
+judged window read 117.5 ppm: locked 0, with no slip and later windows within 17 ppm. The RTL's
+ideal plant pulls in by 0.13 us.
 Cause (found 2026-12-21): the transistor DTC's range at tt, 1.17 ns (1.143 ps a code in the loop
-bench), is short of three periods of I, so phase_align's trim window (what the 1023 codes leave above
-the MASH's two periods, 305 codes) falls 53 codes (60 ps) short of a period; the search carried the
-target into that gap and the loop filter pulled the rest with Ki x 64 winding up. The RTL's pull-in
-cases ran at 1.2 ps a code (a whole window): at 1.17 and 1.143 ps they failed 1 to 3 of 10 starts
-(up to 166 ppm). Fix (commit edc9467): with a short window the search stops carrying once narrowed
-(tau < g/8) and tracking takes no carry; the trim is held at the end and, while the target is past
-it, the filter's Kp is raised 2^6 (12.8 MHz at the DCO, about 26 ps a cycle less the drift) to slew
-the DCO's phase there (phase_align's slew). RTL cases at the loop bench's DTC gains: tt (1.143 ps)
-and ss (1.2586) pass at 280 and 400 kHz; ff (1.101) passes at 280 and misses 1 of 10 starts at 400
-(46 ppm, pullin_400_ffl). The whole transistor loop with the fix, run by hand to its end at tt:
-locked 1, windows within 19.6 ppm, every cycle within 30.6 ps (doc/review.md, "Loop runs").
+bench), is short of three periods of I, so phase_align's trim window (what the 1023 codes leave
+above the MASH's two periods, 305 codes) falls 53 codes (60 ps) short of a period; the search
+carried the target into that gap and the loop filter pulled the rest with Ki x 64 winding up. The
+RTL's pull-in cases ran at 1.2 ps a code (a whole window): at 1.17 and 1.143 ps they failed 1 to 3
+of 10 starts (up to 166 ppm). Fix (commit edc9467): with a short window the search stops carrying
+once narrowed (tau < g/8) and tracking takes no carry; the trim is held at the end and, while the
+target is past it, the filter's Kp is raised 2^6 (12.8 MHz at the DCO, about 26 ps a cycle less the
+drift) to slew the DCO's phase there (phase_align's slew). RTL cases at the loop bench's DTC gains:
+tt (1.143 ps) and ss (1.2586) pass at 280 and 400 kHz; ff (1.101) passes at 280 and misses 1 of 10
+starts at 400 (46 ppm, pullin_400_ffl). The whole transistor loop with the fix, run by hand to its
+end at tt: locked 1, windows within 19.6 ppm, every cycle within 30.6 ps (the whole deck of edc9467
+at tt).
 
 ## phase_align's slew: a limit cycle with the integral path held, and a walk cut short (2026-12-21)
 Seen (RTL pull-in cases at 1.143 and 1.0704 ps a code, while building the slew of commit edc9467):
@@ -437,31 +439,31 @@ range miss too (pullin_280_ff, pullin_400_ff). Cause as at tt above, with a wide
 starts out of the lock test at ff's range went from 3 and 5 of 10 to 1 and 3 of 10 (listed misses);
 where the target lies deep in the gap the word's range (0..63) limits the slew. The whole
 transistor loop at ff with it, run by hand to its end: locked 1, no slip, windows within 17.8 ppm,
-every cycle within 32.3 ps (doc/review.md, "Loop runs").
+every cycle within 32.3 ps (the whole deck of edc9467 at ff).
 
 ## The transistor loop at ff: a pattern of the channel's fraction in ckdiv - ref_d (2026-12-21)
-Seen (the fix run at ff, doc/review.md "Loop runs"): ckdiv - ref_d repeats every five reference
-cycles (channel 18's fraction 0.4) with +-9 ps, against +-2 at tt and +-3 at ss; spread 43.5 ps
-(budget 10), and the step comparison with the model 98.6 % (limit 20), the model having no such
-pattern. Cause not found: the DTC's cancellation (its gain measured at codes 256 and 768, while
-the trim takes the loop's codes up to 1023, past the range the DTC bench's INL covers) or the mmd's
-ratio-dependent delay (3.6 ps at ff in that run's mmd). Ruled out since: the DTC's static curve (the
-DTC bench's 1024 codes at ff lie within -0.26 to +0.10 ps of the line through codes 256 and 768,
-over every code to 1023), and the mmd (the rehearsal with the 122-device mmd, 1.3 ps at ff, shows
-the same pattern, spread 65.1 ps). Left: the DTC's behaviour in the loop (its code loaded while the
-mmd and the DCO switch, the bias it shares with them) and the sampler.
-Cause: the DTC's gain in the loop was not the gain the logic was given. The loop bench measured
-the DTC (and the DCO) from ideal currents, 20 uA into the DTC; in the loop the bias block feeds
-it, about 6 % high at ff. DTC decks run by hand at ff (codes 0, 512 and 1000 in a sequence of 20
+Seen (the whole deck of edc9467 at ff): ckdiv - ref_d repeats every five reference cycles (channel
+18's fraction 0.4) with +-9 ps, against +-2 at tt and +-3 at ss; spread 43.5 ps (budget 10), and the
+step comparison with the model 98.6 % (limit 20), the model having no such pattern. Cause not found:
+the DTC's cancellation (its gain measured at codes 256 and 768, while the trim takes the loop's
+codes up to 1023, past the range the DTC bench's INL covers) or the mmd's ratio-dependent delay (3.6
+ps at ff in that run's mmd). Ruled out since: the DTC's static curve (the DTC bench's 1024 codes at
+ff lie within -0.26 to +0.10 ps of the line through codes 256 and 768, over every code to 1023), and
+the mmd (the whole deck of e16eee3 with the 122-device mmd, 1.3 ps at ff, shows the same pattern,
+spread 65.1 ps). Left: the DTC's behaviour in the loop (its code loaded while the mmd and the DCO
+switch, the bias it shares with them) and the sampler.
+Cause: the DTC's gain in the loop was not the gain the logic was given. The loop bench measured the
+DTC (and the DCO) from ideal currents, 20 uA into the DTC; in the loop the bias block feeds it,
+about 6 % high at ff. DTC decks run by hand at ff (codes 0, 512 and 1000 in a sequence of 20
 reference cycles, code changes 5 ns before the edge): 1.1013 ps a code from 20 uA, 1.0610 from the
 bias block (-3.7 %); tt -0.8 %, ss +1.2 %. The residue g_err x e of the MASH's error e, about a
 period of I, is a pattern of the fraction's period of about +-8 ps at ff. The same decks showed no
 code memory: every code's delay within 0.1 ps whatever came before. Fix: the loop bench (commit
 90a673e) and the model bench measure the DTC and the DCO with the bias block's currents, as in the
-loop. The model bench then printed, at tt / ss / ff (runs by hand, `signoff sim
-signoff/belfry.toml model --corner C`, 2026-12-21): hop_gear 7.33 / 7.62 / 7.19 us, hop_fixed 29.3
-/ 9.43 / 23.3 us, phase noise -131.1 / -129.0 / -132.9 dBc/Hz, jitter 0.194 / 0.276 / 0.152 ps,
-spur -51.4 / -59.9 / -50.9 dBc: every row met, as before.
+loop. The model bench then printed, at tt / ss / ff (runs by hand, `signoff sim signoff/belfry.toml
+model --corner C`, 2026-12-21): hop_gear 7.33 / 7.62 / 7.19 us, hop_fixed 29.3 / 9.43 / 23.3 us,
+phase noise -131.1 / -129.0 / -132.9 dBc/Hz, jitter 0.194 / 0.276 / 0.152 ps, spur -51.4 / -59.9 /
+-50.9 dBc: every row met, as before.
 
 ## The loop deck over CI's time (2026-12-20, open)
 Seen (clean-clone CI run of 78f54ae): the sign-off started the loop decks 13 to 23 min into the run
@@ -469,32 +471,40 @@ and the tt deck reached 1.98 of 2.2 us in 90 min; CI took 114 min. Cause: 237 PS
 220 (the mmd's 127) and the benches before the loop in the rows' order. Fix so far: the bench's
 minutes 75, so CI ends in time; the loop's rows pending until the deck is within its budget.
 Since (2026-12-21): the mmd at 122 devices and a cheaper bandcnt bench brought the decks' start to
-11 to 13 min, but each deck with its prelude took 104 to 109 min in the rehearsal: CI about 123
-min. The stop is 60 min (the decks need at least about 78 even on an idle host, so CI's outcome
-does not depend on the host's speed); the loop's rows are judged on runs to their end.
-Since (2026-12-21, later): the rehearsal's pace, 3.47 to 3.49 ms an iteration, came from other
-simulations of that session beside it; 100 ns slices alone and three side by side took 2.9 to 3.0
-ms. With the stop at 106 min, the pre-run cut to 28 ns and the 109-device mmd (218 PSP instances,
-its bench 5 min where it was 8), the CI run of 7ad9c89 started the decks 8 to 10 min in, each bench
-took 93 to 95 min and CI 105 min: the loop's rows are judged in CI. Still open: 105 min is over the
-architecture's 100, and a host 12 % slower an iteration would meet the stop (pending loop_cost).
+11 to 13 min, but each deck with its prelude took 104 to 109 min in the CI run of e16eee3 (its loop
+stop raised to 200 min): CI about 123 min. The stop is 60 min (the decks need at least about 78 even
+on an idle machine, so CI's outcome does not depend on the machine's speed); the loop's rows are
+judged on runs to their end.
+Since (2026-12-21, later): that run's pace, 3.47 to 3.49 ms an iteration, came from other
+simulations beside it; 100 ns slices alone and three side by side took 2.9 to 3.0 ms. With the stop
+at 106 min, the pre-run cut to 28 ns and the 109-device mmd (218 PSP instances, its bench 5 min
+where it was 8), the CI run of 7ad9c89 started the decks 8 to 10 min in, each bench took 93 to 95
+min and CI 105 min: the loop's rows are judged in CI. Still open: 105 min is over the architecture's
+100, and a machine 12 % slower an iteration would meet the stop (pending loop_cost).
 
 Since (2026-12-21, afternoon): the CI run of the next submission (commit 2a412a6, the decks of
 7ad9c89) ended after 7129 s, exit 2, with one of its three parts failed; the part of its output on
 record shows only the pending list and "2 passed, 1 failed", so which part failed was not seen.
-Measured after it on the host of the session that followed: the tt deck's first 40 ns (31,400 Newton
-iterations) took 106 s alone (99 s of user time) and 155 s each with three side by side (105 s of
-user time); in a like run of three 24 ns slices the kernel counted 103 s of the three's 290 s as
-stolen. Two side by side lost 12 %. Three decks side by side would need about 130 min on such a
-host. Fix for CI's verdict: the stop is 15 min, which no host seen here runs a deck in, and the
-loop's rows stand pending with the runs to their end; 15 and not more, since on a machine of two
-cores, the least this workplace gives, the benches of every other row (about 120 core-minutes in the
-CI run of 7ad9c89) take about an hour. Still open: to run in CI the three decks must cost about two
-thirds of today's on such a host and a fifth on two cores (pending loop_cost).
+Measured after it: the tt deck's first 40 ns (31,400 Newton iterations) took 106 s alone (99 s of
+user time) and 155 s each with three side by side (105 s of user time); in a like run of three 24 ns
+slices the kernel counted 103 s of the three's 290 s as stolen. Two side by side lost 12 %. Three
+decks side by side would need about 130 min on such a machine. Fix for CI's verdict: the stop is 15
+min, in which no deck has run on any machine tried, and the loop's rows stand pending with the runs
+to their end; 15 and not more, since on a machine of two cores the benches of every other row (about
+120 core-minutes in the CI run of 7ad9c89) take about an hour. Still open: to run in CI the three
+decks must cost about two thirds of today's on such a machine and a fifth on two cores (pending
+loop_cost).
+Tried (100 ns slices of the tt deck, four side by side): reltol 2e-3, vntol 1e-5 with abstol 1e-10,
+and all three with reltol 3e-3 saved at most 3 % of the Newton iterations, so the default tolerances
+stay. The iterations are the circuit's: with any one block swapped for its behavioural model a 60 ns
+slice still took 3.08 to 3.14 a point. The time is the PSP instances' evaluation (psp103.osdi 54 %,
+libm 17 %, ngspice 20 % in `perf record` of a 12 ns slice), so a deck's time follows their count.
+Next: in CI the settling run and ten transistor cycles from lock, the whole deck outside it (Design
+review, RV-17).
 
 ## model_agreement at tt: 20.85 % with the 109-device mmd (2026-12-21)
 Seen (the CI run of 7ad9c89): step_error_pct 20.85 / 11.07 / 17.51 at tt / ss / ff, where the same
-loop with the 122-device mmd gave 15.96 / 16.86 / 15.27 (the bias runs, doc/review.md). The
+loop with the 122-device mmd gave 15.96 / 16.86 / 15.27 (the whole decks of 90a673e). The
 comparison takes the largest difference of two 4-cycle averages of bang-bang loops whose dither
 differs; at tt that is 2.1 ps of the 10 ps step.
 Cause (the model's side re-run by a script from that run's folders, its inputs rebuilt from the
@@ -672,15 +682,16 @@ sampler's. Effect: the model's lock point, which the step comparison subtracts, 
 ps; no row reads it. No fix yet: the loop bench still takes the offset from single decisions.
 
 ## The quiet DTC in CI: the model bench's DTC deck stopped at ff (2026-12-21, open)
-Seen (the clean-clone CI rehearsal of commit 2ceca67, main with branch h/dtc-4 merged; not on
-main): SIGNOFF FAIL, the model bench at ff exited at its DTC deck (model_dtc: the bias block
+Seen (a clean-clone CI run of commit 2ceca67, the release with the quiet DTC of f980b03 merged):
+SIGNOFF FAIL, the model bench at ff exited at its DTC deck (model_dtc: the bias block
 feeding the DTC, 65 codes one a reference period): "Timestep too small; time = 4.1e-08 ... trouble
 with node ven#branch", at in's fifth rising edge; with in's edges at 25 ps in place of 20 the same
 instant names the bias block's pnp collector node. The same deck cut to 60 ns runs through with
 method=gear or with reltol 1e-4 (runs by hand), so the trapezoidal step rings there; the loop
 bench's own DTC decks (codes 0, 256, 768, bias block too) and the whole loop at ff ran. Cause not
-found yet; h/dtc-4 stays unmerged (pending dtc_jitter). Every other row of that rehearsal was as on
-main, with bench dtc at tt / ss / ff: jitter 0.641 / 0.686 / 0.573 ps, LSB 1.329 / 1.239 / 1.398 ps.
+found yet; the quiet DTC stays out of the release (pending dtc_jitter). Every other row of that run
+was as without it, with bench dtc at tt / ss / ff: jitter 0.641 / 0.686 / 0.573 ps, LSB 1.329 /
+1.239 / 1.398 ps.
 
 ## dr04 bench: its first version judged decisions against the single-decision offset (2026-12-21)
 Seen (bench dr04 at tt, first version): wrong = 2, at leads of -1 and -2 ps, every decision
@@ -688,3 +699,11 @@ following sign(lead). Cause: the bench took the flip point from the loop bench's
 search (-2.89 ps), which a running sampler does not work at (the section above). Fix: the bench
 counts the fewest decisions that no single flip point explains and prints the flip bracket from
 its own sweep; the one-decision offset is printed beside it for the record.
+
+## The whole loop with the quiet DTC settled ckdiv about 30 ps after ref_d (2026-12-21, open)
+Seen (the whole deck of 87861c4, the quiet DTC of f980b03 merged, at tt, ss and ff): locked 1
+everywhere, but ckdiv - ref_d's mean was 28.7 / 33.7 / 25.2 ps against 1.0 / -2.1 / 2.5 with the
+first-cut DTC, and step_error_pct 21.86 at ff, over its limit of 20. Cause not found yet. The design
+review (RV-18) reads it as the sampler's flip point for the edges the loop really gets, which the
+loop bench's search with ideal edges does not see. Fix being built: the flip point measured with
+the mmd's and the DTC's own output stages as drivers (Design review, RV-18).

@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 
 all: loop table
 
-# the loop bench's minutes in $(CONFIG) (50) stop the decks before their end in CI (signoff/pending,
+# the loop bench's minutes in $(CONFIG) stop the decks before their end in CI (signoff/pending,
 # loop_cost); the main job runs the deck from a copy with that stop at 200 min, so that it reaches
 # its end, also beside other work
 MAIN    := build/belfry_main.toml

@@ -138,7 +138,7 @@ xrb5 xb5 vss vss rhigh w=0.5u l=3.5u
 * the top at tt and LSB about 0.35 MHz at c = 32. 12 kohm (rhigh 0.5u x 3.5u): na settles in
 * about 4 ns after the other bits' gates kick it (one code a 10 ns reference cycle in the loop) and
 * loads the tank by about 1 %. The units use the kit's quasi-static model (rfmode=0), as in the
-* first cut (rfmode=1 stopped the transient at ss, doc/failures.md).
+* first cut (rfmode=1 stopped the transient at ss, Design failures).
 xcfa la na cap_cmim w=14.1u l=14.1u
 xcfb lb nb cap_cmim w=14.1u l=14.1u
 xrfa na vb2 vss rhigh w=0.5u l=3.5u

@@ -13,7 +13,7 @@
 * point (about 0.57 V at tt) with the same slope, I / C0, at every code. The stages' lag then no
 * longer depends on the code. With thin-oxide units (0.3u/0.28u) the switched capacitance lasted to
 * 0.7-0.8 V, the slope at the trip fell 2 to 3 times from code 0 to 1023, and the lag's dependence on
-* the slope bowed the curve (INL 4.3 ps at tt, doc/failures.md).
+* the slope bowed the curve (INL 4.3 ps at tt, Design failures).
 * Every bit is m = 2^k copies of one unit, so the binary weights are ratios of identical devices.
 .subckt dtc vdd vss in out d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 ibias
 * --- bias: 20 uA into the pin, NMOS diode; x2 into a PMOS diode; x16 into the ramp (about 0.38 mA
@@ -52,7 +52,7 @@ xmo2 out n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmo1 out inb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * --- bank: unit = one thick-oxide NMOS, gate on dk, source and drain on ramp; inverted (loading the
 * ramp with its gate oxide) while ramp < vdd - Vth(hv); with dk = 0 only overlap and junction remain
-* (most of C0). The gate is both the switch and the plate, so no node floats (doc/failures.md).
+* (most of C0). The gate is both the switch and the plate, so no node floats (Design failures).
 * w=0.3u l=0.9u: 1023 units give about 1.2 ns at tt with the 0.38 mA source.
 * The code bits charge the bank through these gates: the logic drives d0..d9 from a quiet supply.
 xc0 ramp d0 ramp vss sg13_hv_nmos w=0.3u l=0.9u m=1

@@ -191,7 +191,7 @@ xon ckdiv zr vss vss sg13_lv_nmos w=1u l=0.13u
 * three devices: its pull-down is cell 2's clocked foot f2 (on while fo1 is high) under one NMOS on
 * cnt_en, and the PMOS on fo1 pulls ckc up while fo1 is low; with cnt_en low the NMOS is off and
 * the PMOS on cnt_en holds ckc high at once, so no idle edge comes late when cnt_en falls (the
-* 3-device NAND without that PMOS gave one, doc/failures.md). While cnt_en is high ckc charges f2
+* 3-device NAND without that PMOS gave one, Design failures). While cnt_en is high ckc charges f2
 * to 0.8-0.95 V each low half of fo1, which the foot takes back as fo1 rises (band search only;
 * the loop holds cnt_en low). 0.8u: ckc drives bandcnt's first flop only
 xkp1 ckc fo1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
@@ -222,7 +222,7 @@ xs vdd vss ck x f z mmd_s23
 * NAND3 flop: f = a & b & c. 12 devices.
 .subckt mmd_nand3 vdd vss ck a b c f z
 * stage 1: three parallel 0.8u PMOS pull x up while ck is low; the clocked PMOS 1u next to x (at the
-* top it shared charge onto x, doc/failures.md); the three series NMOS 1u pull x down within half
+* top it shared charge onto x, Design failures); the three series NMOS 1u pull x down within half
 * a cell-2 period (a two-input stack of 0.7u did at ss; 3/2 of it for a third in series)
 xpa n0 a vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xpb n0 b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
@@ -253,7 +253,7 @@ xn2 y x f vss sg13_lv_nmos w=1u l=0.13u
 * three flops and foot, and fo1 -> Q2 -> counter must settle within 2 periods of I, before the
 * retiming edge (with 1u drivers the Vaucher chain it replaced took 1.5 periods at ss). As the
 * clock rises these NMOS pull z down until y falls: 0.6u in the retiming flop, whose zr dipped to
-* 0.49 V at 1.2u (doc/failures.md)
+* 0.49 V at 1.2u (Design failures)
 xp3 z y vdd vdd sg13_lv_pmos w=2u l=0.13u
 xn3 z ck n3 vss sg13_lv_nmos w={wn3} l=0.13u
 xn4 n3 y vss vss sg13_lv_nmos w={wn3} l=0.13u

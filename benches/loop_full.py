@@ -66,7 +66,7 @@ T_I = 1 / F_LO                                     # a period of I, 410 ps
 T_STOP = 2.2e-6                                    # the deck's length (architecture section 5)
 T_RST = 15e-9                                      # the logic leaves reset here
 # the pre-run, logic held in reset: ckdiv's first rising edge after T_RST came at 24.2 to 24.6 ns
-# at tt, ss and ff (the rehearsal's pre-runs of 2026-12-21); 3.4 ns of margin past it
+# at tt, ss and ff (the pre-runs of the CI run of e16eee3); 3.4 ns of margin past it
 T_PRE = 28e-9
 T_STEP = 1.0e-6                                    # the reference's phase step ...
 STEP_S = 10e-12                                    # ... of 10 ps, ref delayed
@@ -206,7 +206,7 @@ def choose_band(ctx, cells, extra, target):
 DTC_DECK = """dtc delay at one code
 vdd vdd 0 {{vdd}}
 * the DTC's current from the bias block, as in the loop: its gain follows the current (at ff the
-* block's 20 uA is about 6 % high, the DTC's LSB 3.7 % low; doc/failures.md)
+* block's 20 uA is about 6 % high, the DTC's LSB 3.7 % low; Design failures)
 ven en 0 {{vdd}}
 xbias vdd 0 en ibc ibq ibm ib {bias}
 vbc ibc 0 0.55

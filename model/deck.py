@@ -42,7 +42,7 @@ reference starts ENSEMBLE_SPACING_S apart about params' own placement. Without n
 still a bang-bang loop: its ckdiv - ref_d dithers, and where that dither stands at the step moves
 with a sub-ps change of the start (the deck places ref_d on ckdiv's first edge within a few ps,
 RV-12). Two such runs, 0.5 ps apart, differ by 8 to 30 % of the step in the bench's 4-cycle
-comparison (doc/failures.md "model_agreement"); their mean is the loop's expected response.
+comparison (Design failures, "model_agreement at tt"); their mean is the loop's expected response.
 """
 import numpy as np
 

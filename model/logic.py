@@ -664,14 +664,14 @@ class LmsDtc:
 
 @dataclass
 class BandSearchRule:
-    """band_search (architecture section 4, DR-05), the algorithm of the logic's band_search.sv
-    (branch h/logic, not in this tree yet): N held at 24, the fine word at 32, the counter
-    counting f_DCO/4. Bits 5..2 binary over windows of 12, 20, 40 and 80 reference cycles, a bit
-    kept while the count is at least the target less half a band step (h_hz); then the band with
-    bit 1 set is counted over 160 cycles and c moves by round((count - target) / S) bands (s_hz a
-    band step near the channels); that band is counted over 160 cycles again and the count
-    presets the fine word: 32 + (count - target) kf, kf fine codes a count. h_hz, s_hz and kf are
-    the corner's (the model sets them from the measured band table and fine LSB)."""
+    """band_search (architecture section 4, DR-05), the algorithm of rtl/band_search.sv: N held at 24,
+    the fine word at 32, the counter counting f_DCO/4. Bits 5..2 binary over windows of 12, 20, 40
+    and 80 reference cycles, a bit kept while the count is at least the target less half a band step
+    (h_hz); then the band with bit 1 set is counted over 160 cycles and c moves by round((count -
+    target) / S) bands (s_hz a band step near the channels); that band is counted over 160 cycles
+    again and the count presets the fine word: 32 + (count - target) kf, kf fine codes a count.
+    h_hz, s_hz and kf are the corner's (the model sets them from the measured band table and fine
+    LSB)."""
     s_hz: float = 10e6
     h_hz: float = 5e6
     kf: float = 7.0

@@ -2,7 +2,7 @@
 # tests/loop_faults.sh [PATCH...]: the loop bench's recorded fault runs (RV-03, RV-16). Each run
 # applies one deliberate test bug of tests/faults/ to a copy of the project and runs the loop bench
 # at tt (`signoff sim signoff/belfry.toml loop --corner tt`), as long as the loop bench itself (over
-# an hour a run), so these are run by hand and recorded in doc/review.md, not in `make test`:
+# an hour a run), so these are run by hand and recorded in the design review's whole-deck table, not in `make test`:
 #   loop_logic_in_reset.patch  the logic never leaves reset: the bench must read locked = 0
 #   loop_dtc_gain_off.patch    the DTC gain 10 % high: spread_ps must exceed its 10 ps budget
 # The runs go side by side, one core each; their output is build/loop_fault_NAME.txt.

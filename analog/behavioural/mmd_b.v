@@ -2,7 +2,7 @@
 // closed on behavioural blocks.
 //
 // ngspice 45 runs one d_cosim instance per process (a second one, of either engine, crashes it;
-// see doc/failures.md), and the loop's logic is that instance. So the behavioural divider runs
+// see Design failures), and the loop's logic is that instance. So the behavioural divider runs
 // inside the same co-simulation: mmd_b_cosim wraps the logic's top belfry_cosim with this divider,
 // taking I (as a digital level) as one more input and giving ckdiv as one more output.
 //

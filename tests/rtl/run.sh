@@ -110,8 +110,8 @@ run_tb pullin_280_ff  tb_pullin         "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pul
   -Ptb_pullin.DTC_LSB=1.0704
 run_tb pullin_400_ff  tb_pullin         "$T/plant.sv" "$T/tb_pullin.sv" -Ptb_pullin.LSB_KHZ=400 \
   -Ptb_pullin.DTC_LSB=1.0704
-# the same at the DTC gains that the loop bench measured at each corner (two codes, 256 and 768;
-# runs by hand of the whole transistor loop, doc/review.md): tt 1.143, ss 1.2586, ff 1.101 ps a
+# the same at the DTC gains that the loop bench measured at each corner (two codes, 256 and 768,
+# in the whole decks before commit 90a673e): tt 1.143, ss 1.2586, ff 1.101 ps a
 # code. tt's and ff's ranges leave the trim a window short of a period (the gap that phase_align
 # slews the DCO's phase across)
 for c in "tt 1.143" "ss 1.2586" "ffl 1.101"; do
@@ -122,7 +122,7 @@ for c in "tt 1.143" "ss 1.2586" "ffl 1.101"; do
   done
 done
 # and at the gains the loop bench measures since it biases the DTC from the bias block (commit
-# 90a673e; the bias runs, doc/review.md): tt 1.1342, ss 1.2741, ff 1.0610 ps a code
+# 90a673e and its whole decks): tt 1.1342, ss 1.2741, ff 1.0610 ps a code
 for c in "ttb 1.1342" "ssb 1.2741" "ffb 1.0610"; do
   set -- $c
   for k in 280 400; do

@@ -25,14 +25,13 @@ DCO at 4.9 GHz, and a CML divide-by-two for I/Q, from a 100 MHz reference.
 
 Status: second cut, not signed off. Every row not met and every part not built yet stands in
 signoff/pending with its reason. The rows' figures below are from the clean-clone CI run of commit
-ff2c61f (`bash .ci/run` with a copy of shared/ beside it and an empty HOME, 2026-12-21, 17:05 to
-17:35, nothing changed in the clone; SIGNOFF OPEN, 11 of 11 planted faults caught, RTL bench 49
-passed, 0 failed, 6 listed misses), on the schematic netlists (nothing is drawn yet). In CI the
-loop bench stops the whole transistor loop at 15 min, before the deck's end, so the loop's rows
-come from runs by hand to the deck's end of commit bb04f3c (the same circuits; `signoff sim
-build/belfry_200.toml loop --corner C`, loop stop 200 min, 2026-12-21 15:06 to 17:00, doc/review.md
-"Loop runs") and stand pending in CI (signoff/pending, loop_cost). The block figures behind the
-rows are in doc/datasheet.md.
+ff2c61f (`bash .ci/run` with an empty HOME, 2026-12-21, 17:05 to 17:35, nothing changed in the
+clone; SIGNOFF OPEN, 11 of 11 planted faults caught, RTL bench 49 passed, 0 failed, 6 listed
+misses), on the schematic netlists (nothing is drawn yet). In CI the loop bench stops the whole
+transistor loop at 15 min, before the deck's end, so the loop's rows come from runs by hand to the
+deck's end of commit bb04f3c (the same circuits; `signoff sim build/belfry_200.toml loop --corner
+C`, loop stop 200 min, 2026-12-21 15:06 to 17:00; the design review's whole-deck table) and stand
+pending in CI (signoff/pending, loop_cost). The block figures behind the rows are in the datasheet.
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
@@ -54,21 +53,10 @@ rows are in doc/datasheet.md.
 | model_agreement | loop.step_error_pct | <= 20 % | 8.73 | 13.29 | 7.33 | met in the runs by hand, with the model's response the mean of 16 starts (re-run by a script from their folders; 14.64 / 17.07 / 14.04 on the one-run response that commit's bench printed); pending in CI |
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | flow.* | | | | | the logic's flow is not built yet |
 
-The loop deck has 214 PSP instances, within its 220 budget, each block within its own since the
-25-device bbpd (mmd 109 of 110, bbpd 25 of 25). A deck is about 561,000 time points and 1.72 to
-1.78 million Newton iterations: 89 to 91 min at 3.06 to 3.14 ms an iteration in the CI run of
-7ad9c89 (218 instances; CI took 105 min with a 106 min loop stop), 106 to 108 min at 3.7 ms in the
-runs by hand above. The CI run of the next submission, of 2a412a6, ended after 7129 s with a part
-failed, and on the host of the session after it three decks side by side ran at about two thirds
-of one deck's pace alone; a machine of two cores runs at most two at once. So CI stops the decks
-at 15 min; to run in CI three decks must cost about two thirds of today's on such a host and a fifth
-on a machine of two cores (signoff/pending,
-loop_cost; doc/failures.md "The loop deck over CI's time").
-
 The model takes the DTC's measured jitter (2.37 / 2.34 / 2.69 ps rms at full scale): sigma at the
 detector in tracking is 2.1 to 2.3 ps, the tracking gain is set from it (DR-10), and the DTC gives
 -126.7 / -126.7 / -125.8 dBc/Hz of the phase noise at 3.5 MHz. A quiet DTC (0.57 to 0.69 ps, LSB
-1.24 to 1.40 ps) waits on branch h/dtc-4 for a whole-loop run (signoff/pending, dtc_jitter); the
+1.24 to 1.40 ps) is not in this release (signoff/pending, dtc_jitter); the
 mmd's ratio-dependent delay at ss (3.5 ps against 1) is over its budget and not in the model yet
 (model_noise_sources). The lock transient at tt is doc/plots/lock_tt.png (from the tt deck of
 the runs by hand of bb04f3c); the DCO's tuning curves doc/plots/dco_tuning_tt.png;
@@ -101,17 +89,18 @@ signoff/pending with its reason, and this release is OPEN.
 | folder | what |
 |---|---|
 | analog/ | one block a file, hand-written SPICE: coil, dco, quad, mmd, mmd_load, bandcnt, dtc, bbpd, bias; analog/behavioural/ holds behavioural versions for developing the loop (never used by the sign-off) |
-| rtl/ | the loop's logic, one module a file: regs, seq, band_search, gear, pi_filter, detector, mash11, phase_align, dtc_code, lms_dtc, lock_det, reset_sync; belfry_logic, the whole logic as one top; belfry_cosim, the loop deck's co-simulated top (the loop's modules, the register values as parameters) |
+| rtl/ | the loop's logic, one module a file: regs, seq, band_search, gear, pi_filter, detector, mash11, phase_align, dtc_code, lms_dtc, lock_det, reset_sync; belfry_logic, the whole logic as one top |
 | model/ | the phase-domain model in Python: blocks from the benches' figures, the bit-true logic, the event loop, the noise budget, the hop, the spur sweep, the loop deck's scenario |
-| benches/ | run.py runs a bench under signoff; a bench a block (dco, quad, mmd, bandcnt, dtc, bbpd, bias, mmd_bbpd), model and loop |
+| benches/ | run.py runs a bench under signoff; a bench a block (dco, quad, mmd, bandcnt, dtc, bbpd, bias, mmd_bbpd), model and loop (the whole deck in loop_full.py); belfry_cosim.sv, the testbench top around belfry_logic with the register values as parameters |
 | tests/ | rtl/ (the RTL bench and its fault runner), unit/ (Python unit tests), cases/ (the model's shared vectors), faults/ (planted faults), loop_faults.sh (the loop's recorded fault runs) |
 | signoff/ | belfry.toml (the configuration), belfry.limits.toml and quad.limits.toml (the locked copies of the specification's rows), pending |
 | flow/ | logic_power.sh: the logic's power (Yosys netlist, kit Liberty, OpenSTA with the RTL bench's activity) |
-| doc/ | datasheet.md, review.md (the review table), failures.md, plots/ (each PNG with its generator) |
+| doc/ | datasheet.md, design_review.rst (the review table), failures.md, plots/ (each PNG with its generator), results.py and figures.py (the tables from a run's build folder) |
 
 ## How the loop is measured
 
-The loop bench (benches/loop.py, architecture section 6) works at one corner: it finds the band and
+The loop bench (benches/loop.py, which runs the whole deck of benches/loop_full.py; architecture,
+section 6) works at one corner: it finds the band and
 fine word for channel 18 (N = 24.40, 4.880 GHz at the DCO) by a binary search in that corner's own
 DCO simulation with the quad on its tank, measures the DTC's LSB and its delay at code 0 and the
 sampler's offset, works out the loop gains from the measured fine LSB (beta 200 kHz at the DCO a

@@ -73,14 +73,13 @@ Where the figures come from:
 | bbpd | input noise (ps rms) | 0.075 | 0.115 | 0.047 | 0.3 |
 
 The bbpd's figures are from its own bench runs by hand on the 25-device sampler (`signoff sim
-signoff/belfry.toml bbpd --corner C`, 2026-12-21, branch h/bbpd-3 commit 8dc8342, merged in
-bdc55b4; no row runs it in CI); the bias block is unchanged since the first cut
-(currents within -5.5 % to +6.2 % at every corner, 0.36 mW at tt).
+signoff/belfry.toml bbpd --corner C`, 2026-12-21, commit 8dc8342, merged in bdc55b4; no row runs it
+in CI); the bias block is unchanged since the first cut (currents within -5.5 % to +6.2 % at every corner, 0.36 mW at tt).
 
 ## The whole transistor loop
 
 Runs by hand to the deck's end of commit bb04f3c, the 25-device bbpd (`signoff sim
-build/belfry_200.toml loop --corner C`, the loop stop 200 min, three side by side on a shared host,
+build/belfry_200.toml loop --corner C`, the loop stop 200 min, three side by side,
 2026-12-21 15:06 to 17:00); the CI run of 7ad9c89 (29-device bbpd, 218 instances) beside it.
 
 | figure | tt | ss | ff |
@@ -96,8 +95,8 @@ build/belfry_200.toml loop --corner C`, the loop stop 200 min, three side by sid
 | deck (min): these runs; the CI run of 7ad9c89 | 108; 91 | 106; 89 | 108; 91 |
 
 The DCO's band and the DTC's gain are measured with the bias block's currents, as the loop runs
-them. The spread includes the pull-in's tail from 0.2 us on (in the bias runs of doc/review.md,
-2.5 to 5.9 ps peak to peak from 0.5 us on). The lock transient at tt is doc/plots/lock_tt.png,
+them. The spread includes the pull-in's tail from 0.2 us on (in the whole decks of 90a673e, 2.5 to
+5.9 ps peak to peak from 0.5 us on). The lock transient at tt is doc/plots/lock_tt.png,
 from these runs' tt deck. In CI the loop bench stops the decks at 15 min, before
 their end (signoff/pending, loop_cost).
 
@@ -118,6 +117,6 @@ Each has its generator beside it in doc/plots/. dco_tuning_tt.png (the DCO's tun
 model_pn_ss.png (phase noise by source at ss) and model_hop_tt.png (the hop 11 to 26 at tt): drawn
 from the CI run above (`make plots`' commands on its build folder); lock_tt.png (the whole
 transistor loop at tt): from the tt deck of the runs by hand of bb04f3c (the 25-device bbpd);
-dco_tuning_tt.png from the rehearsal of e16eee3, whose dco is the same.
+dco_tuning_tt.png from the CI run of e16eee3, whose dco is the same.
 dtc_tt.png (the DTC's delay and INL at tt): from the DTC's own bench run by hand on the same netlist
 (2026-12-20).

@@ -1,10 +1,10 @@
 Design review
 =============
 
-belfry-synth's plan was reviewed before any circuit existed (DR-01 to DR-12), again when it was
-revised (cases 1 to 4), and on each landed cut of the loop (RV-01 to RV-27). Every row below is a
-fault that the review showed with a concrete case, and every fix went into the architecture with no
-requirement eased.
+belfry-synth's plan was reviewed before any circuit existed (DR-01 to DR-12) and again when it was
+revised (cases 1 to 4). The first closed loop, the plan revised after it and the second landing
+were reviewed in turn (RV-01 to RV-27). Every row below is a fault that a review showed with a
+concrete case, and each fix went into the architecture or into the work that followed.
 
 Severity is what the failing case would do to the IP if it were left in: high where the loop would
 not lock, would run away, would lock or stay locked falsely, would fail timing or would overstress a
@@ -339,8 +339,8 @@ The whole deck runs every block as transistors (214 PSP instances at bb04f3c) wi
 d_cosim, for 2.2 us from the operating point, 10 fine codes off the channel, with a 10 ps step of
 the reference at 1.0 us (benches/loop_full.py). A deck takes 89 to 108 min a corner, so CI stops it
 at 15 min. The runs below reach its end: ``signoff sim`` of bench loop from a copy of
-signoff/belfry.toml with the loop's stop raised, or a CI run of a clean clone with the stop raised
-(7ad9c89 and e16eee3). Newest first. The window error is the largest over 1 us windows in the last
+signoff/belfry.toml with the loop's stop raised, or a CI run of a clean clone whose stop let the
+deck finish (106 min at 7ad9c89, raised to 200 min for e16eee3). Newest first. The window error is the largest over 1 us windows in the last
 2 us and the worst cycle the largest abs(ckdiv - ref_d). The step error (loop.step_error_pct,
 limit 20 %) is taken against the mean of 16 model runs for 87861c4 and bb04f3c (for bb04f3c by a
 script from the runs' folders) and against one model run before.

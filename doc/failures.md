@@ -482,7 +482,7 @@ where it was 8), the CI run of 7ad9c89 started the decks 8 to 10 min in, each be
 min and CI 105 min: the loop's rows are judged in CI. Still open: 105 min is over the architecture's
 100, and a machine 12 % slower an iteration would meet the stop (pending loop_cost).
 
-Since (2026-12-21, afternoon): the CI run of the next submission (commit 2a412a6, the decks of
+Since (2026-12-21, afternoon): the next CI run (commit 2a412a6, the decks of
 7ad9c89) ended after 7129 s, exit 2, with one of its three parts failed; the part of its output on
 record shows only the pending list and "2 passed, 1 failed", so which part failed was not seen.
 Measured after it: the tt deck's first 40 ns (31,400 Newton iterations) took 106 s alone (99 s of

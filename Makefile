@@ -23,7 +23,7 @@ loop-full:
 	  signoff sim $(CONFIG) loop_full --corner $(CORNER) | tee build/loop_full_$(CORNER).txt
 
 table:
-	python3 docs/results.py build/signoff
+	python3 doc/results.py build/signoff
 
 test:
 	bash tests/run_all.sh
@@ -38,8 +38,8 @@ signoff:
 	signoff run $(CONFIG)
 
 plots:
-	python3 docs/plots/plot_dco.py
-	python3 docs/plots/plot_dtc.py
-	python3 docs/plots/plot_lock.py
-	python3 docs/plots/plot_model_pn.py build/signoff/belfry/spec/model/ss/pn_by_source.csv
-	python3 docs/plots/plot_model_hop.py
+	python3 doc/plots/plot_dco.py
+	python3 doc/plots/plot_dtc.py
+	python3 doc/plots/plot_lock.py
+	python3 doc/plots/plot_model_pn.py build/signoff/belfry/spec/model/ss/pn_by_source.csv
+	python3 doc/plots/plot_model_hop.py

@@ -48,7 +48,9 @@ EDGE = 25e-12
 CKREF_EARLY = 1.1e-9            # ckref before ref_d, about the DTC's delay at code 0 (0.83 ns at tt,
                                 # loop bench); only the detector's reference count reads ckref
 T_RST = 15e-9
-WARM = 4
+# cycles before the judged leads: the product's sequencer releases the loop's registers (early_q
+# among them) about ten reference cycles after rst_n
+WARM = 16
 WARM_LEAD = 20e-12
 LEADS_PS = [s * m for m in (1, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50) for s in (1, -1)]
 

@@ -5,8 +5,8 @@ Run as `signoff sim signoff/belfry.toml dr04 --corner tt` (benches/run.py calls 
 DR-04's fault: early and d taken on ckdiv's rising edge, inside the sampler's resolution, so that
 the latency flips between one and two cycles and the capture flop goes metastable. The fix takes
 early on ckdiv's falling edge. This bench drives analog/bbpd.sp (transistors) from ideal ckdiv and
-ref_d edges and the whole co-simulated logic (rtl/belfry_cosim.sv, through benches/dr04_probe.sv,
-which brings out the early that belfry_cosim captured, u.early_q) from the sampler's early. The loop
+ref_d edges and the whole co-simulated logic (benches/belfry_cosim.sv around belfry_logic, through benches/dr04_probe.sv,
+which brings out the early that belfry_logic captured, u.dut.early_q) from the sampler's early. The loop
 is open: ckdiv and ref_d are sources, and what the logic drives (p, d, f, c) goes nowhere.
 
 Sources: ckdiv at 100 MHz, high 4.9 ns (ckdiv's high time of 12 periods of I), 25 ps edges (0 to
@@ -48,7 +48,9 @@ EDGE = 25e-12
 CKREF_EARLY = 1.1e-9            # ckref before ref_d, about the DTC's delay at code 0 (0.83 ns at tt,
                                 # loop bench); only the detector's reference count reads ckref
 T_RST = 15e-9
-WARM = 4
+# cycles before the judged leads: the product's sequencer releases the loop's registers (early_q
+# among them) about ten reference cycles after rst_n
+WARM = 16
 WARM_LEAD = 20e-12
 LEADS_PS = [s * m for m in (1, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50) for s in (1, -1)]
 

@@ -295,6 +295,16 @@ def cycles(ctx, handover):
         pre, counts = job.result()
     figures["flip_ps"] = flip * 1e12
     figures["prerun_timepoints"] = counts["timepoints"]
+
+    # the DTC's code-0 delay as the deck has it (its load is the sampler's clock input, not the
+    # characterisation's): ref_d_0 of the pre-run against its reference edge
+    refd = rising(pre, "ref_d", ctx.vdd / 2)
+    r0_pre = before[-1]
+    found = refd[(refd > r0_pre) & (refd < r0_pre + T_REF / 2)]
+    if found.size != 1:
+        raise runner.BenchError(f"{found.size} ref_d edges after the pre-run's reference edge R_0")
+    delay0 = float(found[0] - r0_pre)
+    figures["dtc_delay0_ps"] = delay0 * 1e12
     offset_hz = dco_offset(pre, pre_ctx.dir / "state.log", c0, table, ctx.vdd)
     acc = state["u_pi.acc_q"] / 2 ** 14
     residue = (table_at(table, acc) + offset_hz - f_target) / handover["kdco_hz"]

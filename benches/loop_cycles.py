@@ -14,27 +14,26 @@ import run as runner
 sys.path.insert(0, str(runner.ROOT))
 from model import cycles as model_cycles     # noqa: E402  (benches/model.py is another module)
 
-T_REF = 1e-9 * 10
+T_REF = 10e-9
 STEP_S = 50e-12                 # D: the reference's phase step, each way
 CYCLES = 12                     # reference cycles judged after the step
 SETTLE_S = 30e-9                # the DCO's and the mmd's start from the operating point
-EDGES_STOP_S = 48e-9            # the edges run: the logic held in reset
+EDGES_STOP_S = 48e-9            # the edges run, the logic held in reset
 DEPOSIT_AFTER_S = 0.6e-9        # rst_n rises this long after ckdiv's rising edge C_0
 PRE_DIVISIONS = 5               # divisions of the open-loop pre-run after C_0
 MAX_POINTS = 60000              # time points a run, at the deck's 4 ps step
 FINE_MARGIN = 2                 # codes the fine word's dither needs at either end of the bank
 FLIP_SPAN_S = (-150e-12, 250e-12)
-FLIP_ROUNDS = 8                 # two decks a round (beside the pre-run): a third of the bracket left
-FLIP_TIE_S = 1e-12              # decisions closer than this to the flip point are not judged
+FLIP_ROUNDS = 8                 # two decks a round, beside the pre-run: a third of the bracket left
+FLIP_TIE_S = 1e-12              # decisions this close to the flip point are not judged
 REF_EDGE_S = 20e-12             # the reference's PWL edges (loop_full.reference_pwl)
 OPEN_LOOP = 1 << 3              # regs' OVR bit
+RATIOS = range(23, 27)
+HANDOVER_KEYS = ("logic", "state_file", "fine_table_hz", "pair_delays_s", "kdco_hz", "dtc_lsb_s",
+                 "dtc_delay0_s", "f_channel_hz")
 
 
 # --- the handover ---------------------------------------------------------------------------
-HANDOVER_KEYS = ("logic", "state_file", "fine_table_hz", "pair_delays_s", "kdco_hz", "dtc_lsb_s",
-                 "dtc_delay0_s", "f_channel_hz", "band_c")
-
-
 def check_handover(handover):
     missing = [k for k in HANDOVER_KEYS if k not in handover]
     if missing:
@@ -42,10 +41,10 @@ def check_handover(handover):
     table = np.asarray(handover["fine_table_hz"], dtype=float)
     if table.shape != (64,) or not np.all(np.isfinite(table)) or np.any(np.diff(table) >= 0):
         raise runner.BenchError("fine table: 64 frequencies falling with the code expected")
-    for ratio in range(23, 27):
-        for prev in (N for N in range(23, 27)):
-            if (prev, ratio) not in handover["pair_delays_s"]:
-                raise runner.BenchError(f"no ratio-pair delay for ({prev}, {ratio})")
+    for n in RATIOS:
+        for n_prev in RATIOS:
+            if (n_prev, n) not in handover["pair_delays_s"]:
+                raise runner.BenchError(f"no ratio-pair delay for ({n_prev}, {n})")
     return table
 
 
@@ -58,15 +57,11 @@ def dco_target(handover, table):
     raise runner.BenchError(f"the channel ({f / 1e9:.4f} GHz) lies outside the band's fine range")
 
 
-def table_at(table, code):
-    return float(np.interp(code, np.arange(64), table))
-
-
 # --- the sampler's flip point ---------------------------------------------------------------
 FLIP_DECK = """flip point of the sampler, mmd output stage on data and DTC on clock
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-xbias vdd 0 en ibc ibq ibm ibd {bias}
+xbias vdd 0 en ibc ibq ibm ibd bias
 vbc ibc 0 0.55
 vbq ibq 0 0.55
 vbm ibm 0 0.55
@@ -94,56 +89,62 @@ echo "early_end = $&e"
 
 
 def output_stage(ctx):
-    """The mmd's output inverter as analog/mmd.sp has it (xop, xon), nodes zr and ckdiv."""
+    """The mmd's output inverter as analog/mmd.sp has it (xop, xon from zr to ckdiv)."""
     lines = [line for line in (ctx.root / "analog" / "mmd.sp").read_text().splitlines()
              if line.split()[:1] in (["xop"], ["xon"])]
     if len(lines) != 2 or any("ckdiv zr" not in line for line in lines):
-        raise runner.BenchError("analog/mmd.sp: the output stage (xop, xon on zr -> ckdiv) not found")
+        raise runner.BenchError("analog/mmd.sp: no output stage xop, xon from zr to ckdiv")
     return "\n".join(lines)
 
 
-def flip_point(ctx, code, zr_wave, dtc_delay_s):
-    """ckdiv - ref_d (s) at which the sampler's decision flips, with the mmd's output stage driven
-    by zr's fall as the loop deck had it (zr_wave: times from its mid-point, volts) and the DTC at
-    `code` driving the clock. Two decks a round; the lead at the bracket's ends is measured, not
-    planned."""
-    bits = full.bits(code, 10)
-    codes = "\n".join(f"vd{i} d{i} 0 {'{vdd}' if b else 0}" for i, b in enumerate(bits))
-    stage = output_stage(ctx)
-    t_ref = 1e-9
+def zr_fall(data, c0, vdd):
+    """zr's fall before ckdiv's edge C_0, as (times from its vdd / 2 crossing, volts)."""
+    t, v = data["time"], data["xmmd.zr"]
+    sel = (t > c0 - 0.4e-9) & (t < c0 + 0.1e-9)
+    times, volts = t[sel], v[sel]
+    mid = rawfile.rising_crossings(times, -volts, -vdd / 2)
+    if mid.size != 1:
+        raise runner.BenchError(f"{mid.size} falls of zr before ckdiv's edge at {c0 * 1e9:.3f} ns")
+    return times - mid[0], volts
 
+
+def flip_point(ctx, code, zr_wave, dtc_delay_s):
+    """ckdiv - ref_d (s) at which the sampler's decision flips. The mmd's output stage is driven by
+    zr's own fall from the loop deck and the DTC, at `code`, drives the clock; each deck measures
+    its ckdiv - ref_d, and the search moves zr's fall."""
+    codes = "\n".join(f"vd{i} d{i} 0 {'{vdd}' if b else 0}"
+                      for i, b in enumerate(full.bits(code, 10)))
+    stage = output_stage(ctx)
     times, volts = zr_wave
+    t_ref = 1e-9
 
     def decide(plan):
         t_zr = t_ref + dtc_delay_s + plan + times
-        wave = " ".join(f"{a:.6e} {b:.5f}" for a, b in zip([0.0] + list(t_zr), [volts[0]] + list(volts)))
-        deck = FLIP_DECK.format(bias="bias", t_ref=t_ref, t_ref_top=t_ref + REF_EDGE_S,
-                                codes=codes, code_pins=" ".join(f"d{i}" for i in range(10)),
-                                zr_wave=wave, stage=stage,
-                                t_stop=t_ref + dtc_delay_s + 1.6e-9, half=f"{ctx.vdd / 2:.4f}",
-                                vdd=f"{ctx.vdd}")
-        figs = ctx.ngspice(deck, f"flip_{plan * 1e15:+.0f}fs")
-        e = figs["early_end"]
-        if 0.2 < e < 0.8:
-            return figs["x_ps"] * 1e-12, None
-        return figs["x_ps"] * 1e-12, e > 0.5
+        wave = " ".join(f"{a:.6e} {b:.5f}" for a, b in zip([0.0, *t_zr], [volts[0], *volts]))
+        text = FLIP_DECK.format(t_ref=t_ref, t_ref_top=t_ref + REF_EDGE_S, codes=codes,
+                                code_pins=" ".join(f"d{i}" for i in range(10)), zr_wave=wave,
+                                stage=stage, t_stop=t_ref + dtc_delay_s + 1.6e-9,
+                                half=f"{ctx.vdd / 2:.4f}", vdd=f"{ctx.vdd}")
+        figs = ctx.ngspice(text, f"flip_{plan * 1e15:+.0f}fs")
+        early = figs["early_end"]
+        return figs["x_ps"] * 1e-12, None if 0.2 < early < 0.8 else early > 0.5
 
     lo, hi = FLIP_SPAN_S
     with ThreadPoolExecutor(max_workers=2) as pool:
-        (x_lo, e_lo), (x_hi, e_hi) = pool.map(decide, (lo, hi))
-    if e_lo is not True or e_hi is not False:
+        (x_lo, early_lo), (x_hi, early_hi) = pool.map(decide, (lo, hi))
+    if early_lo is not True or early_hi is not False:
         raise runner.BenchError(f"sampler: no flip between {lo * 1e12:.0f} and {hi * 1e12:.0f} ps")
     for _ in range(FLIP_ROUNDS):
-        plans = [lo + (hi - lo) * k / 3 for k in (1, 2)]
+        plans = [lo + (hi - lo) / 3, lo + 2 * (hi - lo) / 3]
         with ThreadPoolExecutor(max_workers=2) as pool:
-            found = list(pool.map(decide, plans))
-        for plan, (x, early) in zip(plans, found):
-            if early is None:                   # unresolved: the flip point itself
+            found = list(zip(plans, pool.map(decide, plans)))
+        for plan, (x, early) in found:
+            if early is None:                   # still unresolved: the flip point itself
                 return x
-        for plan, (x, early) in zip(plans, found):
+        for plan, (x, early) in found:
             if early:
                 lo, x_lo = plan, x
-        for plan, (x, early) in reversed(list(zip(plans, found))):
+        for plan, (x, early) in reversed(found):
             if not early:
                 hi, x_hi = plan, x
         if lo >= hi:
@@ -156,25 +157,26 @@ SAVES = "save idiff ckdiv ref_d cnt_en vdda#branch"
 WRITES = "write {raw} idiff ckdiv ref_d cnt_en"
 
 
-def deck(ctx, t_stop, reference, reset, raw, extra_saves=()):
+def deck(ctx, t_stop, reference, reset, raw, extra=()):
+    """loop_full's deck with early and the supply's current written, and `extra` nodes."""
     text = full.loop_deck(ctx, set(), t_stop, reference, reset, raw, power=False)
-    names = " ".join(("early", "vdda#branch") + tuple(extra_saves))
-    for old in (SAVES, WRITES.format(raw=raw)):
-        if old not in text:
-            raise runner.BenchError(f"loop_full's deck has changed: no line '{old}'")
-    text = text.replace(SAVES, f"{SAVES} early {' '.join(extra_saves)}")
-    return text.replace(WRITES.format(raw=raw), f"{WRITES.format(raw=raw)} {names}")
+    writes = WRITES.format(raw=raw)
+    for line in (SAVES, writes):
+        if line not in text:
+            raise runner.BenchError(f"loop_full's deck has no line '{line}'")
+    text = text.replace(SAVES, " ".join((SAVES, "early") + tuple(extra)))
+    return text.replace(writes, " ".join((writes, "early", "vdda#branch") + tuple(extra)))
 
 
 def reference(edges, vdd):
-    """The PWL reference with its rising edges' mid-points at `edges`."""
+    """The PWL reference, its rising edges' mid-points at `edges`."""
     return full.reference_pwl(np.asarray(edges) - REF_EDGE_S / 2, vdd)
 
 
-def reference_grid(t_first):
-    """Rising edges T_REF apart before t_first back to about 1 ns, and t_first."""
-    k = math.floor((t_first - 1e-9) / T_REF)
-    return [t_first - j * T_REF for j in range(k, 0, -1)] + [t_first]
+def reference_grid(t_last):
+    """Rising edges T_REF apart from about 1 ns up to t_last."""
+    k = math.floor((t_last - 1e-9) / T_REF)
+    return [t_last - j * T_REF for j in range(k, -1, -1)]
 
 
 def sub_context(ctx, name):
@@ -197,146 +199,143 @@ def rising(data, name, level):
 
 
 # --- the logic's state ----------------------------------------------------------------------
-def state_rows(path):
-    """Every row of a state log: a list of ({name: value}, t_s)."""
-    names, rows = None, []
-    with open(path) as handle:
-        text = handle.read()
-    for line in text.splitlines():
-        if line.startswith("#"):
-            names = line[1:].split()
-        elif line.strip():
-            values = line.split()
-            if names is None or len(values) != len(names):
-                raise runner.BenchError(f"{path}: a row that does not match its header")
-            values = [int(v) for v in values]
-            rows.append((dict(zip(names[1:], values[1:])), values[0] * 1e-15))
-    if not rows:
-        raise runner.BenchError(f"{path}: no row")
-    return rows
-
-
-def rows_at_edges(rows, edges, window=1e-9):
-    """The row written at each of ckdiv's rising edges (within `window` after it)."""
+def rows_at_edges(path, edges, window=1e-9):
+    """The state log's row written at each of ckdiv's rising edges (within `window` after it)."""
+    rows = model_cycles.read_rows(path)
     times = np.array([t for _, t in rows])
     out = []
     for edge in edges:
         idx = np.nonzero((times >= edge) & (times < edge + window))[0]
         if idx.size != 1:
-            raise runner.BenchError(f"{idx.size} state rows for ckdiv's edge at {edge * 1e9:.3f} ns")
+            raise runner.BenchError(f"{idx.size} state rows at ckdiv's edge at {edge * 1e9:.3f} ns")
         out.append(rows[idx[0]][0])
     return out
 
 
 def ratio(row):
+    """The division's ratio that a row's registers ask for: 24 + y + step."""
     return 16 + model_cycles.wrap(8 + model_cycles.signed(row["u_mash.y"], 3)
                                   + model_cycles.signed(row["u_align.step"], 3), 4)
 
 
-# --- the run --------------------------------------------------------------------------------
+def dco_offset(data, log, c0, table, vdd):
+    """The transistor DCO's frequency less the table's at each division's fine code, averaged
+    over the divisions after C_0 (Hz at the DCO)."""
+    ck = rising(data, "ckdiv", vdd / 2)
+    ck = ck[ck >= c0 - 1e-12]
+    crossings = rising(data, "idiff", 0.0)
+    offsets = []
+    for j, row in enumerate(rows_at_edges(log, ck[1:-1]), start=1):
+        inside = crossings[(crossings > ck[j] + 0.2e-9) & (crossings <= ck[j + 1])]
+        if inside.size < 20:
+            raise runner.BenchError(f"{inside.size} periods of I in division {j} of the pre-run")
+        offsets.append(2 * (inside.size - 1) / (inside[-1] - inside[0]) - table[row["u_pi.f_q"]])
+    if len(offsets) < 3:
+        raise runner.BenchError(f"{len(offsets)} divisions in the pre-run")
+    return float(np.mean(offsets))
+
+
+# --- the bench ------------------------------------------------------------------------------
 def cycles(ctx, handover):
-    """The figures of the ten transistor cycles (without the loop. prefix). handover is what the
-    settling run passes on: the logic's compile_cosim arguments, its end state (a state log whose
-    last row is taken), the band's fine table (Hz at the DCO, codes 0..63), the ratio-pair
-    delays {(n_prev, n): s}, kdco_hz, the DTC's LSB and code-0 delay, and the channel."""
+    """The figures of the ten transistor cycles, named without the loop. prefix. handover is what
+    the settling run passes on: the logic's compile_cosim arguments, its end state (a state log,
+    last row), the band's fine table (Hz at the DCO, codes 0..63), the ratio-pair delays
+    {(n_prev, n): s}, kdco_hz, the DTC's LSB and code-0 delay, and the channel."""
     import logic
     table = check_handover(handover)
     f_target = dco_target(handover, table)
     state, _ = model_cycles.read_state(handover["state_file"])
+    lsb, delay0 = handover["dtc_lsb_s"], handover["dtc_delay0_s"]
+    d_row = state["u_dtc.d"]
     figures = {}
 
-    # every run's logic compiled first (the depositing ones too), so that none fails after a deck
-    edges_ctx = sub_context(ctx, "edges")
-    logic.compile_cosim(edges_ctx, out=edges_ctx.dir / "logic.vvp", **handover["logic"])
-    subs = {name: sub_context(ctx, name) for name in ("prerun", "plus", "minus")}
-    for sub in subs.values():
-        logic.compile_cosim(sub, out=sub.dir / "logic.vvp", dump=True, deposit=True,
-                            **handover["logic"])
+    # every run's logic compiled first, so that none fails after a deck
+    folders = {name: sub_context(ctx, name) for name in ("edges", "prerun", "plus", "minus")}
+    for name, sub in folders.items():
+        more = {} if name == "edges" else {"dump": 1, "deposit": 1}
+        logic.compile_cosim(sub, out=sub.dir / "logic.vvp", **handover["logic"], **more)
 
-    # the edges run: the logic in reset, ckdiv's edges from the operating point
-    grid = reference_grid(EDGES_STOP_S - 6e-9)
-    data, counts = run_deck(edges_ctx, deck(ctx, EDGES_STOP_S, reference(grid, ctx.vdd), "0",
-                                            "edges.raw", ("xmmd.zr",)), "edges", EDGES_STOP_S)
-    figures["edges_timepoints"] = counts["timepoints"]
+    # the edges run: the logic in reset, ckdiv's edges and zr's fall from the operating point
+    grid = reference(reference_grid(EDGES_STOP_S - 6e-9), ctx.vdd)
+    data, counts = run_deck(folders["edges"], deck(ctx, EDGES_STOP_S, grid, "0", "edges.raw",
+                                                   ("xmmd.zr",)), "edges", EDGES_STOP_S)
+    figures["cycles_edges_timepoints"] = counts["timepoints"]
     ck = rising(data, "ckdiv", ctx.vdd / 2)
-    after = ck[ck > SETTLE_S]
-    if after.size == 0:
+    if not np.any(ck > SETTLE_S):
         raise runner.BenchError(f"no ckdiv edge after {SETTLE_S * 1e9:.0f} ns in the edges run")
-    c0 = float(after[0])
+    c0 = float(ck[ck > SETTLE_S][0])
     zr_wave = zr_fall(data, c0, ctx.vdd)
-    figures["c0_ns"] = c0 * 1e9
-
-    # the reference: ref_d at the flip point on C_0 (code 0, the logic in reset), then the grid
-    # the state's DTC code sets
+    figures["cycles_c0_ns"] = c0 * 1e9
     t_dep = c0 + DEPOSIT_AFTER_S
-    d_row = state["u_dtc.d"]
-    lsb, delay0 = handover["dtc_lsb_s"], handover["dtc_delay0_s"]
+    reset = f"pwl(0 0 {t_dep:.6e} 0 {t_dep + 10e-12:.6e} {ctx.vdd})"
 
-    def ref_edges(flip, step):
+    # The reference: ref_d_0 (code 0, the logic in reset until t_dep) at the flip point from C_0,
+    # then the grid that the state's code d_row was made for, stepped by `step`.
+    def reference_edges(flip, step, delay0):
         r0 = c0 - flip - delay0
         origin = r0 - lsb * d_row
-        after = [origin + j * T_REF + step for j in range(1, CYCLES + 2)]
-        return reference_grid(r0), after
+        return reference_grid(r0), [origin + j * T_REF + step for j in range(1, CYCLES + 2)]
 
-    # the pre-run, loop open, beside the flip point's search
-    pre_state = dict(state)
+    # the pre-run with the loop open, beside the flip point's search
+    pre_state = dict(state, ol_s1=1, ol_s=1)
     pre_state["u_regs.ovr"] |= OPEN_LOOP
-    pre_state["ol_s1"] = pre_state["ol_s"] = 1
-    pre_ctx = subs["prerun"]
-    model_cycles.write_state(pre_ctx.dir / "state.in", pre_state)
-    before, after = ref_edges(0.0, 0.0)
+    pre_folder = folders["prerun"]
+    model_cycles.write_state(pre_folder.dir / "state.in", pre_state)
+    before, after = reference_edges(0.0, 0.0, delay0)
     pre_stop = c0 + (PRE_DIVISIONS + 0.5) * T_REF
-    reset = f"pwl(0 0 {t_dep:.6e} 0 {t_dep + 10e-12:.6e} {ctx.vdd})"
+    pre_deck = deck(ctx, pre_stop, reference(before + after[:PRE_DIVISIONS], ctx.vdd), reset,
+                    "prerun.raw")
     with ThreadPoolExecutor(max_workers=1) as pool:
-        job = pool.submit(run_deck, pre_ctx, deck(ctx, pre_stop,
-                                                  reference(before + after[:PRE_DIVISIONS], ctx.vdd),
-                                                  reset, "prerun.raw"), "prerun", pre_stop)
+        job = pool.submit(run_deck, pre_folder, pre_deck, "prerun", pre_stop)
         flip = flip_point(ctx, d_row, zr_wave, delay0 + lsb * d_row)
         pre, counts = job.result()
     figures["flip_ps"] = flip * 1e12
-    figures["prerun_timepoints"] = counts["timepoints"]
+    figures["cycles_prerun_timepoints"] = counts["timepoints"]
 
-    # the DTC's code-0 delay as the deck has it (its load is the sampler's clock input, not the
-    # characterisation's): ref_d_0 of the pre-run against its reference edge
+    # the DTC's code-0 delay as the deck has it (the sampler's clock input is its load, not the
+    # characterisation's), from the pre-run's first ref_d edge after C_0
     refd = rising(pre, "ref_d", ctx.vdd / 2)
-    r0_pre = before[-1]
-    found = refd[(refd > r0_pre) & (refd < r0_pre + T_REF / 2)]
+    found = refd[(refd > before[-1]) & (refd < before[-1] + T_REF / 2)]
     if found.size != 1:
-        raise runner.BenchError(f"{found.size} ref_d edges after the pre-run's reference edge R_0")
-    delay0 = float(found[0] - r0_pre)
-    figures["dtc_delay0_ps"] = delay0 * 1e12
-    offset_hz = dco_offset(pre, pre_ctx.dir / "state.log", c0, table, ctx.vdd)
+        raise runner.BenchError(f"{found.size} ref_d edges after the pre-run's reference edge")
+    delay0 = float(found[0] - before[-1])
+    figures["cycles_dtc_delay0_ps"] = delay0 * 1e12
+
+    # the integrator moved by the transistor DCO's residue from the channel
+    offset_hz = dco_offset(pre, pre_folder.dir / "state.log", c0, table, ctx.vdd)
     acc = state["u_pi.acc_q"] / 2 ** 14
-    residue = (table_at(table, acc) + offset_hz - f_target) / handover["kdco_hz"]
+    residue = (float(np.interp(acc, np.arange(64), table)) + offset_hz - f_target) \
+        / handover["kdco_hz"]
     figures["residue_codes"] = residue
     moved = acc + residue
     if not FINE_MARGIN <= moved <= 63 - FINE_MARGIN:
-        raise runner.BenchError(f"the integrator moved by {residue:+.2f} codes to {moved:.2f}: "
-                                "past the fine range's margin, the settling run's lock does not carry over")
+        raise runner.BenchError(f"the integrator moved by {residue:+.2f} codes to {moved:.2f}, "
+                                "past the fine range's margin: the lock does not carry over")
     run_state = dict(state)
     run_state["u_pi.acc_q"] = round(moved * 2 ** 14)
 
     # the two runs side by side
     t_stop = c0 + (CYCLES + 1.3) * T_REF
-    runs = {}
 
-    def one(sign):
-        name = "plus" if sign > 0 else "minus"
-        sub = subs[name]
+    def one(name, step):
+        sub = folders[name]
         model_cycles.write_state(sub.dir / "state.in", run_state)
-        before, after = ref_edges(flip, sign * STEP_S)
+        before, after = reference_edges(flip, step, delay0)
         text = deck(ctx, t_stop, reference(before + after, ctx.vdd), reset, f"{name}.raw")
         data, counts = run_deck(sub, text, name, t_stop)
-        return name, data, counts, [before[-1]] + after, sub.dir / "state.log", text
+        return {"data": data, "counts": counts, "ref": [before[-1]] + after,
+                "log": sub.dir / "state.log", "deck": text}
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        for name, data, counts, edges, log, text in pool.map(one, (1, -1)):
-            runs[name] = dict(data=data, counts=counts, ref=edges, log=log)
-    figures["psp_instances"] = full.psp_instances(ctx.netlist.read_text(), text)
-    figures["cycles_timepoints"] = max(r["counts"]["timepoints"] for r in runs.values())
-    figures["cycles_newton_iterations"] = max(r["counts"]["newton_iterations"] for r in runs.values())
+        jobs = {name: pool.submit(one, name, step) for name, step in (("plus", STEP_S),
+                                                                      ("minus", -STEP_S))}
+        runs = {name: job.result() for name, job in jobs.items()}
+    figures["psp_instances"] = full.psp_instances(ctx.netlist.read_text(), runs["plus"]["deck"])
+    for key in ("timepoints", "newton_iterations"):
+        figures[f"cycles_{key}"] = max(r["counts"][key] for r in runs.values())
     if figures["cycles_timepoints"] > MAX_POINTS:
-        raise runner.BenchError(f"a run took {figures['cycles_timepoints']} time points, over {MAX_POINTS}")
+        raise runner.BenchError(f"a run took {figures['cycles_timepoints']} time points, "
+                                f"over {MAX_POINTS}")
 
     # judged on both runs
     judged = {name: judge(r, run_state, c0, flip, ctx.vdd) for name, r in runs.items()}
@@ -344,13 +343,13 @@ def cycles(ctx, handover):
     if plus["early"][0] != minus["early"][0]:
         raise runner.BenchError("the two runs decided differently before the step")
     diff = plus["err"][1:] - minus["err"][1:]
-    shrinks = abs(diff[-1]) < abs(diff[0])
-    figures["ratio_errors"] = plus["ratio_errors"] + minus["ratio_errors"]
-    figures["sign_errors"] = plus["sign_errors"] + minus["sign_errors"]
-    figures["cycle_errors"] = figures["ratio_errors"] + figures["sign_errors"] + (0 if shrinks else 1)
-    figures["step_change_ps"] = (diff[-1] - diff[0]) * 1e12
+    figures["cycles_ratio_errors"] = plus["ratio_errors"] + minus["ratio_errors"]
+    figures["cycles_sign_errors"] = plus["sign_errors"] + minus["sign_errors"]
+    figures["cycle_errors"] = (figures["cycles_ratio_errors"] + figures["cycles_sign_errors"]
+                               + (0 if abs(diff[-1]) < abs(diff[0]) else 1))
+    figures["cycles_step_change_ps"] = (diff[-1] - diff[0]) * 1e12
 
-    # the model from the same state and steps
+    # the model from the same state, steps and measured figures
     setup = {"fine_table_hz": table, "offset_hz": offset_hz,
              "pair_delays_s": handover["pair_delays_s"], "dtc_lsb_s": lsb,
              "dtc_delay0_s": delay0, "flip_s": flip, "t_div0_s": c0,
@@ -362,67 +361,38 @@ def cycles(ctx, handover):
     # power over the +D run's cycles
     data = runs["plus"]["data"]
     t, i = data["time"], data["i(vdda)"]
-    edges = plus["ckdiv"]
-    sel = (t >= edges[1]) & (t <= edges[-1])
+    sel = (t >= plus["ckdiv"][1]) & (t <= plus["ckdiv"][-1])
     analog = -np.trapezoid(i[sel], t[sel]) / (t[sel][-1] - t[sel][0]) * ctx.vdd * 1e3
-    figures["analog_power_mw"] = analog
     logic_mw = logic.power_mw(ctx)
     if logic_mw is None:
-        raise runner.BenchError("no logic power (flow/logic_power.sh)")
+        raise runner.BenchError("no logic power: flow/logic_power.sh is missing")
+    figures["cycles_analog_power_mw"] = analog
     figures["logic_power_mw"] = logic_mw
     figures["power_mw"] = analog + logic_mw
     return figures
 
 
-def zr_fall(data, c0, vdd):
-    """zr's fall at the mmd's output edge C_0, as (times from its vdd / 2 crossing, volts)."""
-    t, v = data["time"], data["xmmd.zr"]
-    sel = (t > c0 - 0.4e-9) & (t < c0 + 0.1e-9)
-    tt, vv = t[sel], v[sel]
-    mid = rawfile.rising_crossings(tt, -vv, -vdd / 2)
-    if mid.size != 1:
-        raise runner.BenchError(f"{mid.size} falls of zr before ckdiv's edge at {c0 * 1e9:.3f} ns")
-    return tt - mid[0], vv
-
-
-def dco_offset(data, log, c0, table, vdd):
-    """The transistor DCO's frequency less the table's at the fine code of each division after
-    C_0 (the loop open), averaged over those divisions (Hz at the DCO)."""
-    ck = rising(data, "ckdiv", vdd / 2)
-    ck = ck[ck >= c0 - 1e-12]
-    crossings = rising(data, "idiff", 0.0)
-    rows = rows_at_edges(state_rows(log), ck[1:-1])
-    offsets = []
-    for j, row in enumerate(rows, start=1):
-        inside = crossings[(crossings > ck[j] + 0.2e-9) & (crossings <= ck[j + 1])]
-        if inside.size < 20:
-            raise runner.BenchError(f"only {inside.size} periods of I in division {j} of the pre-run")
-        f_dco = 2 * (inside.size - 1) / (inside[-1] - inside[0])
-        offsets.append(f_dco - table[row["u_pi.f_q"]])
-    if len(offsets) < 3:
-        raise runner.BenchError(f"{len(offsets)} divisions in the pre-run")
-    return float(np.mean(offsets))
-
-
-def judge(r, state, c0, flip, vdd):
-    """One run: ckdiv - ref_d and the decision at each reference edge from C_0 on, and the errors."""
-    data = r["data"]
-    ck = rising(data, "ckdiv", vdd / 2)
-    ck = ck[ck >= c0 - 1e-12]
-    refd = rising(data, "ref_d", vdd / 2)
-    refd = refd[refd >= c0 - 0.5e-9]
+def judge(run, state, c0, flip, vdd):
+    """One run from C_0 on: ckdiv - ref_d and the logic's decision at each reference edge, the
+    divisions whose count of I periods is not the ratio asked, and the decisions of the wrong
+    sign."""
+    data = run["data"]
     n = CYCLES + 1
+    ck = rising(data, "ckdiv", vdd / 2)
+    ck = ck[ck >= c0 - 1e-12][:n + 1]
+    refd = rising(data, "ref_d", vdd / 2)
+    refd = refd[refd >= c0 - T_REF / 4][:n]
     if ck.size < n + 1 or refd.size < n:
         raise runner.BenchError(f"{ck.size} ckdiv and {refd.size} ref_d edges after C_0")
-    ck, refd = ck[:n + 1], refd[:n]
     if abs(ck[0] - c0) > 1e-12:
         raise runner.BenchError(f"C_0 moved by {(ck[0] - c0) * 1e12:.2f} ps from the edges run")
-    rows = rows_at_edges(state_rows(r["log"]), ck[1:])
     err = ck[:n] - refd
     if np.any(np.abs(err) > T_REF / 4):
         raise runner.BenchError("a ref_d edge far from ckdiv's")
-    # the row at rise j + 1 holds decision j (early_q); the row at rise j division j's ratio and
-    # fine code, the deposited row division 0's
+
+    # The row at rise j + 1 holds decision j (early_q). The row at rise j asks division j's ratio
+    # and fine code, the deposited row division 0's.
+    rows = rows_at_edges(run["log"], ck[1:])
     early = np.array([row["early_q"] for row in rows])
     opened = [state] + rows[:-1]
     asked = np.array([ratio(row) for row in opened])
@@ -437,29 +407,19 @@ def judge(r, state, c0, flip, vdd):
 
 
 def compare(state, setup, runs, judged, diff):
-    """The model's difference against the transistor's, cycle by cycle after the step."""
-    early_0 = judged["plus"]["early"][0]
+    """The model's difference against the transistors', cycle by cycle after the step, and the
+    fine codes and ratios where the model's logic and the deck's part."""
     plus, minus, model_diff = model_cycles.step_pair(state, setup, runs["plus"]["ref"],
-                                                     runs["minus"]["ref"], early_0)
+                                                     runs["minus"]["ref"],
+                                                     judged["plus"]["early"][0])
     k = len(diff)
     if len(model_diff) < k + 1:
         raise runner.BenchError("the model ran fewer cycles than the transistors")
-    mismatches = sum(int(np.count_nonzero((m["f"][:k + 1] != judged[name]["f"])
-                                           | (m["n"][:k + 1] != judged[name]["n"])))
-                     for name, m in (("plus", plus), ("minus", minus)))
+    parted = sum(int(np.count_nonzero((m["f"][:k + 1] != judged[name]["f"])
+                                      | (m["n"][:k + 1] != judged[name]["n"])))
+                 for name, m in (("plus", plus), ("minus", minus)))
     return {"step_error_pct": step_error_pct(diff, model_diff[1:k + 1]),
-            "model_code_mismatches": mismatches}
-
-
-def keep_comparison(path, state, setup, runs, judged, diff):
-    """What the model's side of the comparison needs, for a rerun of the model alone."""
-    kept = {"state": state, "early_0": int(judged["plus"]["early"][0]),
-            "setup": {k: (list(map(float, v)) if k == "fine_table_hz" else
-                          [[a, b, s] for (a, b), s in v.items()] if k == "pair_delays_s" else v)
-                      for k, v in setup.items()},
-            "ref": {name: list(map(float, r["ref"])) for name, r in runs.items()},
-            "diff_s": list(map(float, diff))}
-    path.write_text(json.dumps(kept, indent=1))
+            "cycles_model_code_mismatches": parted}
 
 
 def step_error_pct(diff, model_diff):
@@ -470,5 +430,15 @@ def step_error_pct(diff, model_diff):
         raise runner.BenchError("step comparison: differences of unequal or too short length")
     change = abs(diff[-1] - diff[0])
     if change < 1e-12:
-        raise runner.BenchError(f"the transistor difference changed by {change * 1e12:.2f} ps only")
+        raise runner.BenchError(f"the transistor difference changed by {change * 1e12:.2f} ps")
     return 100 * float(np.max(np.abs(diff - model_diff))) / change
+
+
+def keep_comparison(path, state, setup, runs, judged, diff):
+    """What the model's side of the comparison needs, for a rerun of the model alone."""
+    kept = dict(setup, fine_table_hz=[float(f) for f in setup["fine_table_hz"]],
+                pair_delays_s=[[a, b, s] for (a, b), s in setup["pair_delays_s"].items()])
+    path.write_text(json.dumps({
+        "state": state, "early_0": int(judged["plus"]["early"][0]), "setup": kept,
+        "ref": {name: [float(t) for t in r["ref"]] for name, r in runs.items()},
+        "diff_s": [float(d) for d in diff]}, indent=1))

@@ -3,12 +3,12 @@
 We count ckdiv's rising edges from the one after which the logic's state was taken (j = 0) and
 reference edges with them. With f_j and N_j = 16 + p_j the fine code and ratio that rise j sets,
 
-    F_j      = F(f_j) = F(f_c) + gain (table[f_j] - table[f_c]) + offset     DCO, Hz
-    I_{j+1}  = I_j + 2 N_j / F_j                                             I edge ending division j
-    C_{j+1}  = I_{j+1} + delay(N_{j-1}, N_j)                                 ckdiv rises
-    B_j      = C_j + 2 HIGH / F_j                                            ckdiv falls
-    D_j      = R_j + t_dtc0 + lsb d_j                                        ref_d (d_j loaded at B_{j-1})
-    early_j  = 1 if C_j - D_j < flip else 0                                  the sampler
+    F_j      = F(f_c) + gain (table[f_j] - table[f_c]) + offset    the DCO (Hz)
+    I_{j+1}  = I_j + 2 N_j / F_j                                    the I edge ending division j
+    C_{j+1}  = I_{j+1} + delay(N_{j-1}, N_j)                        ckdiv rises
+    B_j      = C_j + 2 HIGH / F_j                                   ckdiv falls
+    D_j      = R_j + t_dtc0 + lsb d_j                               ref_d, d_j loaded at B_{j-1}
+    early_j  = 1 if C_j - D_j < flip else 0                         the sampler
 
 table is the band's frequency at each fine code, offset the transistor DCO's measured departure
 from it, f_c the code nearest the integrator (gain = 1 but for the record run), delay the mmd's
@@ -93,10 +93,11 @@ STATE_MAP = {
     "u_regs.kp_fix": ("regs", "kp_fix", 0), "u_regs.ki_fix": ("regs", "ki_fix", 0),
     "u_regs.mu": ("regs", "mu", 0), "u_regs.dtc_gain": ("regs", "dtc_gain", 0),
     "u_seq.hop_req": ("regs", "hop_req", 0),
-    "u_pi.live": ("pi", "live", 0), "u_pi.acc_q": ("pi", "acc", 0), "u_pi.word_q": ("pi", "word", 0),
-    "u_pi.f_q": ("pi", "f", 0), "u_pi.b1": ("pi", "b1", 0), "u_pi.b2": ("pi", "b2", 0),
+    "u_pi.live": ("pi", "live", 0), "u_pi.acc_q": ("pi", "acc", 0),
+    "u_pi.word_q": ("pi", "word", 0), "u_pi.f_q": ("pi", "f", 0), "u_pi.b1": ("pi", "b1", 0), "u_pi.b2": ("pi", "b2", 0),
     "u_pi.d2_q": ("pi", "d2_q", 0), "u_pi.saturated": ("pi", "saturated", 0),
-    "u_mash.a1": ("mash", "a1", 0), "u_mash.a2": ("mash", "a2", 0), "u_mash.c2_q": ("mash", "c2_q", 0),
+    "u_mash.a1": ("mash", "a1", 0), "u_mash.a2": ("mash", "a2", 0),
+    "u_mash.c2_q": ("mash", "c2_q", 0),
     "u_mash.y": ("mash", "y", 3), "u_mash.e": ("mash", "e", 17),
     "u_mash.y_ahead": ("mash", "y_ahead", 3), "u_mash.e_ahead": ("mash", "e_ahead", 17),
     "u_det.n_ref": ("det", "n_ref", 0), "u_det.g_ref": ("det", "g_ref", 0),
@@ -233,26 +234,34 @@ class LogicTop:
         top.__dict__.update(new_top)
 
 
-def read_state(path):
-    """The last row of a state log: {name: value} and its time (s). A row that does not match the
-    header, a value that is not a whole number or an empty log is refused."""
-    names, row = None, None
+def read_rows(path):
+    """Every row of a state log as ({name: value}, t_s). A row that does not match the header, a
+    value that is not a whole number or a log without rows is refused."""
     with open(path) as handle:
-        text = handle.read()
-    for line in text.splitlines():
+        lines = handle.read().splitlines()
+    names, rows = None, []
+    for line in lines:
         if line.startswith("#"):
             names = line[1:].split()
+            if names[:1] != ["t_fs"]:
+                raise ValueError(f"{path}: the header does not start with t_fs")
         elif line.strip():
-            row = line.split()
-    if names is None or row is None:
-        raise ValueError(f"{path}: no header or no row")
-    if names[0] != "t_fs" or len(row) != len(names):
-        raise ValueError(f"{path}: {len(row)} values under {len(names)} names")
-    try:
-        values = [int(v) for v in row]
-    except ValueError as exc:
-        raise ValueError(f"{path}: {exc}") from None
-    return dict(zip(names[1:], values[1:])), values[0] * 1e-15
+            values = line.split()
+            if names is None or len(values) != len(names):
+                raise ValueError(f"{path}: {len(values)} values under {len(names or [])} names")
+            try:
+                whole = [int(float(values[0]))] + [int(v) for v in values[1:]]
+            except ValueError as exc:
+                raise ValueError(f"{path}: {exc}") from None
+            rows.append((dict(zip(names[1:], whole[1:])), whole[0] * 1e-15))
+    if not rows:
+        raise ValueError(f"{path}: no row")
+    return rows
+
+
+def read_state(path):
+    """The last row of a state log and its time (s)."""
+    return read_rows(path)[-1]
 
 
 def write_state(path, state, t_s=0.0):

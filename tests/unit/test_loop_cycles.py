@@ -32,7 +32,8 @@ def lock_state(acc_code=32, kp=1 << 14, ki=0, d=300):
         "u_pi.f_q": acc_code, "u_align.state": 3, "u_align.acq": 1, "u_align.integrate": 1,
         "u_align.hist": 0x55, "u_gear.kp_set": kp, "u_gear.ki_set": ki,
         "u_det.active": 1, "u_det.n_ref": 5, "u_det.g_ref": 5 ^ 2, "u_det.g_s1": 5 ^ 2,
-        "u_det.g_s2": 4 ^ 2, "u_det.n_div": 10, "u_det.dn": 6, "u_det.dn_prev": 6, "u_dtc.d": d, "u_dtc.code_q": d, "u_dtc.code_lo_q": d,
+        "u_det.g_s2": 4 ^ 2, "u_det.n_div": 10, "u_det.dn": 6, "u_det.dn_prev": 6,
+        "u_dtc.d": d, "u_dtc.code_q": d, "u_dtc.code_lo_q": d,
         "u_align.lo_q": d, "u_align.hi_q": d,
         "u_lms.g": 87432 << 8, "u_lms.den": 1, "g_codes": 341, "w_codes": 300,
     })
@@ -57,7 +58,8 @@ def references(state, prm, step, cycles_after=12):
 class ModelRuns(unittest.TestCase):
     def runs(self, gain=1.0, **kw):
         state, prm = lock_state(**kw), setup(gain)
-        return cycles.step_pair(state, prm, references(state, prm, D), references(state, prm, -D), 1)
+        return cycles.step_pair(state, prm, references(state, prm, D),
+                                references(state, prm, -D), 1)
 
     def test_stays_at_the_flip_point_without_a_step(self):
         state, prm = lock_state(), setup()

@@ -27,7 +27,6 @@ from .logic import (DtcCode, GearRtl, LmsDtcRtl, Mash11, PhaseAlign, PiFilter, D
                     wrap)
 
 T_REF = 10e-9
-HIGH_PERIODS = 12               # ckdiv's high time, periods of I (analog/mmd.sp)
 N_RESET = 24                    # the ratio while the logic is held in reset
 BOUND = 1024                    # belfry_logic's lock_det bound (its default)
 SAT_ACQ = 32

@@ -30,7 +30,7 @@ REF_EDGE_S = 20e-12             # the reference's PWL edges (loop_full.reference
 OPEN_LOOP = 1 << 3              # regs' OVR bit
 RATIOS = range(23, 27)
 HANDOVER_KEYS = ("logic", "state_file", "fine_table_hz", "pair_delays_s", "kdco_hz", "dtc_lsb_s",
-                 "dtc_delay0_s", "f_channel_hz")
+                 "dtc_delay0_s", "f_channel_hz", "band_c")
 
 
 # --- the handover ---------------------------------------------------------------------------
@@ -245,6 +245,10 @@ def cycles(ctx, handover):
     table = check_handover(handover)
     f_target = dco_target(handover, table)
     state, _ = model_cycles.read_state(handover["state_file"])
+    ovr = state["u_regs.ovr"]
+    band = (ovr >> 4) & 63 if ovr & 1 else state["u_search.c"]
+    if band != handover["band_c"]:
+        raise runner.BenchError(f"the state's band {band} is not the fine table's {handover['band_c']}")
     lsb, delay0 = handover["dtc_lsb_s"], handover["dtc_delay0_s"]
     d_row = state["u_dtc.d"]
     figures = {}

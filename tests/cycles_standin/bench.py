@@ -11,12 +11,12 @@
 The characterisation is kept in build/standin_CORNER.json, so that a rerun skips it; signoff's own
 runs never use this file."""
 import json
-import math
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -27,6 +27,8 @@ CACHE = ROOT / "build"
 
 
 def characterise(ctx):
+    """The band for channel 18 and its fine table (every eighth code, interpolated between), the
+    DTC's code-0 delay and LSB, as benches/loop_full.py measures them."""
     path = CACHE / f"standin_{ctx.corner}.json"
     if path.exists():
         return json.loads(path.read_text())
@@ -36,7 +38,7 @@ def characterise(ctx):
     with ThreadPoolExecutor(max_workers=int(os.environ.get("CHAR_WORKERS", "3"))) as pool:
         freqs = list(pool.map(lambda f: full.dco_frequency(ctx, cells, "", band["c"], f), codes))
         delays = list(pool.map(lambda d: full.dtc_delay(ctx, "dtc", "bias", "", d), (0, 256, 768)))
-    table = [float(x) for x in __import__("numpy").interp(range(64), codes, freqs)]
+    table = [float(x) for x in np.interp(range(64), codes, freqs)]
     out = {"band": band, "codes": codes, "freqs": freqs, "table": table,
            "dtc_delay0_s": delays[0], "dtc_lsb_s": (delays[2] - delays[1]) / 512}
     path.write_text(json.dumps(out, indent=1))
@@ -44,6 +46,8 @@ def characterise(ctx):
 
 
 def handover(ctx, char):
+    """The settling run's handover as it would be, but with no ratio-pair delay (they cancel in the
+    difference of the two runs) and the state row of tests/cycles_standin/state.py."""
     band = char["band"]
     kp, ki, _, _ = full.loop_gains(band["kdco_hz"])
     lsb = char["dtc_lsb_s"]
@@ -53,31 +57,10 @@ def handover(ctx, char):
                       dtc_gain=full.T_I / lsb, dtc_offset=1.0),
         "state_file": CACHE / f"standin_state_{ctx.corner}.log",
         "fine_table_hz": char["table"],
-        "neighbour_hz": None,
         "pair_delays_s": {(a, b): 0.0 for a in range(23, 27) for b in range(23, 27)},
         "kdco_hz": band["kdco_hz"], "dtc_lsb_s": lsb, "dtc_delay0_s": char["dtc_delay0_s"],
         "f_channel_hz": full.F_LO, "band_c": band["c"], "fine_preset": fine,
     }
-
-
-def edges_only(ctx, hand):
-    import loop_cycles as lc
-    import logic
-    sub = lc.sub_context(ctx, "edges")
-    logic.compile_cosim(sub, out=sub.dir / "logic.vvp", **hand["logic"])
-    grid = lc.reference_grid(lc.EDGES_STOP_S - 6e-9)
-    data, counts = lc.run_deck(sub, lc.deck(ctx, lc.EDGES_STOP_S, lc.reference(grid, ctx.vdd), "0",
-                                            "edges.raw", ("xmmd.zr",)), "edges", lc.EDGES_STOP_S)
-    ck = lc.rising(data, "ckdiv", ctx.vdd / 2)
-    cr = lc.rising(data, "idiff", 0.0)
-    print("ckdiv edges ns:", " ".join(f"{x * 1e9:.4f}" for x in ck))
-    for a, b in zip(ck[:-1], ck[1:]):
-        inside = cr[(cr > a + 0.2e-9) & (cr <= b)]
-        if inside.size > 3:
-            print(f"division from {a * 1e9:.3f}: {inside.size} periods, f_dco "
-                  f"{2 * (inside.size - 1) / (inside[-1] - inside[0]) / 1e9:.6f} GHz")
-    print(counts)
-    return {"edges_timepoints": counts["timepoints"]}
 
 
 def main():
@@ -87,8 +70,6 @@ def main():
     stage = os.environ.get("CYCLES_STAGE", "all")
     if stage == "char":
         figures = {"band_c": char["band"]["c"], "fine": char["band"]["f_word"]}
-    elif stage == "edges":
-        figures = edges_only(ctx, hand)
     else:
         import loop_cycles
         figures = loop_cycles.cycles(ctx, hand)

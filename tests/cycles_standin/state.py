@@ -1,6 +1,10 @@
 #!/usr/bin/env python3
-"""Development only: the stand-in state row of a corner, the dev wrapper locked around the RTL
-plant with that corner's DCO and DTC figures (build/standin_CORNER.json)."""
+"""Development only: the stand-in state row of a corner, belfry_cosim (DUMP = 1) locked around the
+RTL plant with that corner's DCO and DTC figures (build/standin_CORNER.json). The row is taken 20
+cycles before lock_det's lock, in acquisition with the phase lock-in done, as the settling run's
+end state will be.
+
+    python3 tests/cycles_standin/state.py CORNER"""
 import json
 import subprocess
 import sys

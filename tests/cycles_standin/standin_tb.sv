@@ -1,5 +1,5 @@
 `timescale 1ps/1fs
-// Development only: the stand-in state row, the dev wrapper locked around the RTL plant.
+// Development only: belfry_cosim with DUMP = 1 locked around the RTL plant, for the stand-in state row.
 module standin_tb;
   parameter real F0 = 4.88691e9;
   parameter real KDCO = 354.127e3;
@@ -26,5 +26,4 @@ module standin_tb;
              dut.dut.u_lock.locked, dut.dut.u_pi.acc_q, dout[11:6], u_plant.err_ps);
     $finish;
   end
-  always @(u_plant.refd_ev) if ($realtime > 7.8e6) $display("%0.1f err %0.2f ps f %0d d %0d", $realtime/1000.0, u_plant.err_ps, dout[11:6], dout[25:16]);
 endmodule

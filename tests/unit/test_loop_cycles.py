@@ -168,6 +168,21 @@ class Judging(unittest.TestCase):
         with self.assertRaises(runner.BenchError):
             loop_cycles.step_error_pct(flat, flat)
 
+    def test_channel_at_the_lo_or_the_dco(self):
+        table = setup()["fine_table_hz"]
+        handover = {"f_channel_hz": 2.4e9}
+        self.assertEqual(loop_cycles.dco_target(handover, table), 4.8e9)
+        handover = {"f_channel_hz": 4.8e9}
+        self.assertEqual(loop_cycles.dco_target(handover, table), 4.8e9)
+        handover = {"f_channel_hz": 2.5e9}
+        with self.assertRaises(runner.BenchError):
+            loop_cycles.dco_target(handover, table)
+
+    def test_ratio_asked(self):
+        self.assertEqual(loop_cycles.ratio({"u_mash.y": 7, "u_align.step": 0}), 23)   # y = -1
+        self.assertEqual(loop_cycles.ratio({"u_mash.y": 2, "u_align.step": 0}), 26)
+        self.assertEqual(loop_cycles.ratio({"u_mash.y": 1, "u_align.step": 7}), 24)   # step -1
+
     def test_handover_without_a_key_fails(self):
         handover = {"fine_table_hz": setup()["fine_table_hz"]}
         with self.assertRaises(runner.BenchError):

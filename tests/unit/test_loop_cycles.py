@@ -1,4 +1,6 @@
 """The ten transistor cycles: the model's two runs (model/cycles.py) and the bench's judging."""
+import shutil
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -108,6 +110,51 @@ class ModelRuns(unittest.TestCase):
         prm["fine_table_hz"] = prm["fine_table_hz"][:32]
         with self.assertRaises(ValueError):
             cycles.run(state, prm, references(state, prm, D), 1)
+
+
+class LogicAgainstRtl(unittest.TestCase):
+    """model/cycles.py's LogicTop against belfry_logic itself: belfry_cosim dumps its registers
+    around the RTL plant (tests/cycles_standin/standin_tb.sv); the model starts from the row where
+    acquisition proper begins and must agree with every register of every later row, through
+    lock_det's lock, the shift to the tracking gains and the LMS."""
+
+    def test_every_register_of_every_row(self):
+        if not shutil.which("iverilog") or not shutil.which("vvp"):
+            raise AssertionError("iverilog/vvp missing: the check cannot run")
+        import logic
+        import state_list
+        with tempfile.TemporaryDirectory() as folder:
+            work = Path(folder)
+            state_list.write(work)
+            subprocess.run(["iverilog", "-g2012", "-DBELFRY_STATE", f"-I{work}", "-s", "standin_tb",
+                            "-o", str(work / "tb.vvp"),
+                            str(ROOT / "tests" / "cycles_standin" / "standin_tb.sv"),
+                            str(ROOT / "tests" / "rtl" / "plant.sv"), *logic.sources()],
+                           check=True, capture_output=True, text=True)
+            subprocess.run(["vvp", "-n", str(work / "tb.vvp")], check=True, capture_output=True,
+                           text=True, cwd=work)
+            rows = cycles.read_rows(work / "state.log")
+        first = next(i for i, (r, _) in enumerate(rows) if r["u_align.state"] == 3)
+        window = [r for r, _ in rows[first:first + 300]]
+        self.assertTrue(any(r["u_lock.locked"] for r in window))
+        self.assertGreater(len({r["u_lms.g"] for r in window}), 10)
+        top = cycles.LogicTop(rows[first][0], 65536)
+        # the plant's reference falls at 6 ns + k 10 ns; rows are written 1 ps after ckdiv rises
+        t_fall = 6e-9 + np.ceil((rows[first][1] - 6e-9) / T_REF) * T_REF
+        compared = 0
+        for (row, t_row), (now, _) in zip(rows[first + 1:first + 301], rows[first:first + 300]):
+            t_rise = t_row - 1e-12
+            while t_fall < t_rise:
+                top.ref_fall(t_fall)
+                t_fall += T_REF
+            top.div_fall(row["early_q"])
+            top.div_rise(t_rise)
+            for name, (part, attr, width) in cycles.STATE_MAP.items():
+                value = getattr(getattr(top, part), attr)
+                want = cycles.signed(row[name], width) if width else row[name]
+                self.assertEqual(value, want, f"{name} at {t_rise * 1e9:.3f} ns")
+                compared += 1
+        self.assertGreater(compared, 300 * 100)
 
 
 class LockDetector(unittest.TestCase):

@@ -256,8 +256,9 @@ def cycles(ctx, handover):
     # every run's logic compiled first, so that none fails after a deck
     folders = {name: sub_context(ctx, name) for name in ("edges", "prerun", "plus", "minus")}
     for name, sub in folders.items():
-        more = {} if name == "edges" else {"dump": 1, "deposit": 1}
-        logic.compile_cosim(sub, out=sub.dir / "logic.vvp", **handover["logic"], **more)
+        state_io = 0 if name == "edges" else 1
+        logic.compile_cosim(sub, out=sub.dir / "logic.vvp",
+                            **dict(handover["logic"], dump=state_io, deposit=state_io))
 
     # the edges run: the logic in reset, ckdiv's edges and zr's fall from the operating point
     grid = reference(reference_grid(EDGES_STOP_S - 6e-9), ctx.vdd)

@@ -65,8 +65,10 @@ Findings
      - early captured and d loaded on ckdiv's falling edge, the code registered on the rise
      - RTL case dtc_timing, bench dtc's code-change errors, bench dr04 (leads 1 to 50 ps), planted
        fault dr04_early_on_rise
-     - Met. dtc errors 0 ps at every corner (bench dtc, 78707d5). dr04: 0 latency errors of 22 at
-       every corner with either bbpd, 21 of 22 with the fault at tt (outside CI, no row reads it)
+     - Met. dtc errors 0 ps at every corner (bench dtc, 78707d5). dr04 on belfry_logic at tt: 0
+       latency errors of 22, flip point between -1 and +1 ps, and 21 of 22 with the fault (moved
+       onto belfry_logic's early_q) (``signoff sim signoff/belfry.toml dr04 --corner tt``, commit
+       98cf9f6). Outside CI, no row reads it
    * - DR-05
      - Band search on f_DCO/8 too slow for the hop
      - medium

@@ -1,0 +1,24 @@
+// dco_mmd_b_cosim: the co-simulated top of the settling run, the logic with the behavioural plant.
+//
+// ngspice 45 runs one d_cosim instance a process, so the plant (analog/behavioural/dco_mmd_b.v)
+// sits inside the logic's co-simulation. din[0] is ckref, din[1] early, din[2] rst_n; dout[26:0]
+// are belfry_cosim's and dout[27] is ckdiv, which also clocks the logic directly.
+`timescale 1ps/1fs
+module dco_mmd_b_cosim #(
+  parameter int BAND = 32, FINE = 32, FRAC = 26214, KP = 9830, KI = 512,
+  parameter int DTC_GAIN = 87432, DTC_OFFSET = 65536
+) (
+  input  wire [2:0]  din,
+  output wire [27:0] dout
+);
+  wire        ckdiv;
+  wire [26:0] logic_out;
+
+  belfry_cosim #(.BAND(BAND), .FINE(FINE), .FRAC(FRAC), .KP(KP), .KI(KI), .DTC_GAIN(DTC_GAIN),
+                 .DTC_OFFSET(DTC_OFFSET))
+    logic_top (.din({din[2], din[1], ckdiv, din[0]}), .dout(logic_out));
+
+  dco_mmd_b plant (.c(logic_out[5:0]), .f(logic_out[11:6]), .p(logic_out[15:12]), .ckdiv(ckdiv));
+
+  assign dout = {ckdiv, logic_out};
+endmodule

@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -27,6 +28,7 @@ SPAN = 2e-6
 LIMIT_PPM = 40.0
 SPREAD_BUDGET_PS = 10.0
 PLACE_LIMIT_S = 0.2e-9
+RESIDUAL_LIMIT_S = 2e-12
 
 # every eighth fine code and the top one
 FINE_CODES = tuple(range(0, 64, 8)) + (63,)
@@ -40,7 +42,7 @@ COST_LIMIT_S = 600.0
 
 # the p sample inside a division, after ckdiv rises (p may change until 3 ns after it)
 P_SAMPLE_S = 3e-9
-STEP_MAX = 50e-12
+STEP_MAX = 0.5e-9
 
 
 def deck_workers():
@@ -409,6 +411,52 @@ def settled_edge(ramp_s, edge_model_s, edge_wanted_s):
     return max(wanted, (0.6e-12) ** 2) ** 0.5 / 0.6
 
 
+# --- running a co-simulated deck ----------------------------------------------------------
+REVERSAL = re.compile(r"^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!\s*$")
+REVERSAL_LIMIT_S = 1e-9
+
+
+def reversals(text):
+    """The Icarus shim's time reversals (s) and the log without them. The shim reports one when
+    ngspice rejects a step the Verilog had already run to; the Verilog then waits for ngspice, so
+    an input that changed inside that step reaches the logic up to the reversal late."""
+    sizes, kept = [], []
+    for line in text.splitlines():
+        match = REVERSAL.match(line.strip())
+        if match:
+            sizes.append(float(match.group(1)) - float(match.group(2)))
+        else:
+            kept.append(line)
+    return np.asarray(sizes), "\n".join(kept) + "\n"
+
+
+def cosim(ctx, deck, tag, progress=None):
+    """ctx.ngspice for a deck with the co-simulated logic: the shim's time reversals are allowed
+    up to REVERSAL_LIMIT_S, far inside the margins of the logic's inputs (early is read half a
+    ckdiv cycle after it settles, ckref and rst_n feed synchronisers); any other error fails."""
+    full_text = ctx.compose(deck)
+    path = ctx.dir / f"{tag}.sp"
+    path.write_text(full_text)
+    if progress:
+        code, output = runner.run_with_progress(["ngspice", "-b", path.name], ctx.dir, tag, progress)
+    else:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=ctx.dir, stdout=subprocess.PIPE,
+                              stderr=subprocess.PIPE, text=True)
+        code, output = done.returncode, done.stdout + "\n" + done.stderr
+    (ctx.dir / f"{tag}.log").write_text(output)
+    if code != 0:
+        raise runner.BenchError(f"{tag}: ngspice exited {code}; see {ctx.dir / (tag + '.log')}")
+    sizes, rest = reversals(output)
+    if sizes.size and np.max(sizes) > REVERSAL_LIMIT_S:
+        raise runner.BenchError(f"{tag}: a time reversal of {np.max(sizes) * 1e12:.0f} ps in the "
+                                f"co-simulation (limit {REVERSAL_LIMIT_S * 1e12:.0f} ps)")
+    runner.check_log(rest, runner.may_fail(deck))
+    figures = runner.parse_figures(rest)
+    figures["reversals"] = sizes.size
+    figures["reversal_max_ps"] = float(np.max(sizes)) * 1e12 if sizes.size else 0.0
+    return figures
+
+
 # --- the settling deck -----------------------------------------------------------------------
 SETTLE_DECK = """belfry-synth settling run, channel {channel}, {corner}
 vdda vdda 0 {{vdd}}
@@ -430,7 +478,7 @@ rout ckdiv_src ckdiv {rout:.2f}
 ada [{bridged}] [{analog}] toA
 .model toD adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
 .model toA dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p)
-.model toCk dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={ramp:.4g} t_fall={ramp:.4g})
+.model toCk dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={rise:.4g} t_fall={fall:.4g})
 .model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p
 .control
 set filetype=binary
@@ -443,32 +491,34 @@ write {raw} ckdiv ref_d cnt_en
 """
 
 
-def settle_deck(ctx, tstop, reference, reset, raw, ramp_s, rout, vvp="settle.vvp"):
+def settle_deck(ctx, tstop, reference, reset, raw, ramps, rout, vvp="settle.vvp"):
     msb_first = list(reversed(full.DOUT))
     bridged = [n for n in msb_first if n == "cnt_en" or n.startswith("d")]
     return SETTLE_DECK.format(
         channel=full.CHANNEL, corner=ctx.corner, reference=reference, reset=reset,
         digital=" ".join("x" + n for n in msb_first), bridged=" ".join("x" + n for n in bridged),
-        analog=" ".join(bridged), rout=rout, ramp=ramp_s, vvp=vvp, tstop=tstop, tmax=STEP_MAX,
+        analog=" ".join(bridged), rout=rout, rise=ramps[0], fall=ramps[1], vvp=vvp, tstop=tstop, tmax=STEP_MAX,
         raw=raw)
 
 
-def pre_run(ctx, tag, fit, ramp_s, rout):
-    """ckdiv at the bbpd with the logic held in reset: its edges, the plant's counted edges, and
-    the 20-80 % rise at the bbpd."""
+def pre_run(ctx, tag, fit, ramps, rout):
+    """ckdiv at the bbpd with the logic held in reset: its rising edges, the plant's counted edges,
+    and its 20-80 % rise and fall there (s)."""
     (ctx.dir / "settle_fit.txt").write_text(fit)
     idle_ref = f"pulse(0 {ctx.vdd} 2n 20p 20p 4.98n 10n)"
-    ctx.ngspice(settle_deck(ctx, T_PRE, idle_ref, "0", f"{tag}.raw", ramp_s, rout), tag)
+    cosim(ctx, settle_deck(ctx, T_PRE, idle_ref, "0", f"{tag}.raw", ramps, rout), tag)
     data = rawfile.read(ctx.dir / f"{tag}.raw")
     t, ck = data["time"], data["ckdiv"]
     edges = rawfile.rising_crossings(t, ck, ctx.vdd / 2)
     edges = edges[edges > 1e-9]
     counted, ratios = read_divisions(ctx.dir / "divisions.log")
     (ctx.dir / f"{tag}_divisions.log").write_text((ctx.dir / "divisions.log").read_text())
-    rises = edge_times(t, ck, ctx.vdd, True)
-    if edges.size < 3 or rises.size < 3:
+    body = t > 1e-9
+    rises = edge_times(t[body], ck[body], ctx.vdd, True)
+    falls = edge_times(t[body], ck[body], ctx.vdd, False)
+    if edges.size < 3 or rises.size < 3 or falls.size < 3:
         raise runner.BenchError(f"{tag}: {edges.size} ckdiv edges at the bbpd")
-    return edges, counted, ratios, float(np.mean(rises))
+    return edges, counted, ratios, (float(np.mean(rises)), float(np.mean(falls)))
 
 
 def bridge_offset(edges, counted, ratios, pair_delays_s):
@@ -479,7 +529,7 @@ def bridge_offset(edges, counted, ratios, pair_delays_s):
     asked = counted + pair_delays_s[(24, 24)]
     k = min(asked.size, edges.size)
     offsets = edges[:k] - asked[:k]
-    if k < 3 or np.ptp(offsets) > 1e-12 or not 0 < offsets[0] < 100e-12:
+    if k < 3 or np.ptp(offsets) > 1e-12 or not -100e-12 < offsets[0] < 100e-12:
         raise runner.BenchError(f"pre-run: ckdiv's edges do not follow the plant's "
                                 f"({np.round(offsets * 1e12, 2).tolist()} ps)")
     return float(np.mean(offsets))
@@ -503,7 +553,7 @@ def settle(ctx, fit=None):
         "settle_pair_delay_max_ps": max(pairs.values()) * 1e12,
         "settle_high_ps": mmd["high_s"] * 1e12,
         "settle_duty_pct": 100 * mmd["high_s"] / (24.4 * T_I),
-        "settle_edge_ps": 0.5 * (mmd["edge_rise_s"] + mmd["edge_fall_s"]) * 1e12,
+        "settle_edge_rise_ps": mmd["edge_rise_s"] * 1e12, "settle_edge_fall_ps": mmd["edge_fall_s"] * 1e12,
         "settle_rout_ohm": fit["r_out"], "settle_mmd_ratio_errors": mmd["ratio_errors"]}
     if mmd["ratio_errors"]:
         raise runner.BenchError(f"mmd deck: {mmd['ratio_errors']} divisions of the wrong length")
@@ -515,19 +565,26 @@ def settle(ctx, fit=None):
                         extra_files=[str(here / "dco_mmd_b.v"), str(here / "dco_mmd_b_cosim.v")],
                         top="dco_mmd_b_cosim")
 
-    # pre-runs, logic in reset: the bridge's ramp, then its offset
-    edge_wanted = mmd["edge_rise_s"]
-    ramp = edge_wanted / 0.6
+    # pre-runs, logic in reset: the bridge's ramps, then its offset
+    wanted = (mmd["edge_rise_s"], mmd["edge_fall_s"])
+    ramps = tuple(edge / 0.6 for edge in wanted)
     plain = fit_text(band, dco["table"], dco["neighbours"], pairs, mmd["high_s"])
-    edges, counted, ratios, edge_model = pre_run(ctx, "prerun1", plain, ramp, fit["r_out"])
+    edges, counted, ratios, model = pre_run(ctx, "prerun1", plain, ramps, fit["r_out"])
     offset = bridge_offset(edges, counted, ratios, pairs)
-    ramp_new = settled_edge(ramp, edge_model, edge_wanted)
-    shift = offset + (ramp_new - ramp) / 2
-    ramp = ramp_new
-    fitted = fit_text(band, dco["table"], dco["neighbours"], pairs, mmd["high_s"], shift_s=shift)
-    edges, counted, ratios, edge_model = pre_run(ctx, "prerun2", fitted, ramp, fit["r_out"])
-    residual = bridge_offset(edges, counted, ratios, {k: v - shift for k, v in pairs.items()})
-    figures.update({"settle_ramp_ps": ramp * 1e12, "settle_edge_model_ps": edge_model * 1e12,
+    settled = tuple(settled_edge(r, m, w) for r, m, w in zip(ramps, model, wanted))
+    # the bridge's edges start at its event and cross half way after half their ramp
+    shift = offset + (settled[0] - ramps[0]) / 2
+    high = mmd["high_s"] - (settled[1] - settled[0]) / 2
+    ramps = settled
+    fitted = fit_text(band, dco["table"], dco["neighbours"], pairs, high, shift_s=shift)
+    edges, counted, ratios, model = pre_run(ctx, "prerun2", fitted, ramps, fit["r_out"])
+    residual = bridge_offset(edges, counted, ratios, pairs)
+    if abs(residual) > RESIDUAL_LIMIT_S:
+        raise runner.BenchError(f"pre-run: ckdiv {residual * 1e12:.2f} ps off the mmd's delay")
+    figures.update({"settle_ramp_rise_ps": ramps[0] * 1e12, "settle_ramp_fall_ps": ramps[1] * 1e12,
+                    "settle_edge_rise_model_ps": model[0] * 1e12,
+                    "settle_edge_fall_model_ps": model[1] * 1e12,
+                    "settle_bridge_shift_ps": shift * 1e12,
                     "settle_bridge_residual_ps": residual * 1e12})
     ck_first, t_first = place_reference(edges, T_RST, dtc["delay0_s"])
     figures["settle_ckdiv_first_ns"] = ck_first * 1e9
@@ -536,10 +593,12 @@ def settle(ctx, fit=None):
     ref_edges = full.reference_edges(t_first, T_STOP, t_step=T_STEP, step=STEP_S)
     reset = f"pwl(0 0 {T_RST:.4g} 0 {T_RST + 10e-12:.4g} {ctx.vdd})"
     deck = settle_deck(ctx, T_STOP, full.reference_pwl(ref_edges, ctx.vdd), reset, "settle.raw",
-                       ramp, fit["r_out"])
+                       ramps, fit["r_out"])
     psp = full.psp_instances(ctx.netlist.read_text(), deck)
     budget = newton_budget(psp)
-    figures.update(ctx.ngspice(deck, "settle", progress=T_STOP))
+    run_figures = cosim(ctx, deck, "settle", progress=T_STOP)
+    figures["settle_reversals"] = run_figures["reversals"]
+    figures["settle_reversal_max_ps"] = run_figures["reversal_max_ps"]
     counts = full.rusage((ctx.dir / "settle.log").read_text())
     figures.update({"settle_psp_instances": psp, "settle_newton_budget": budget,
                     "settle_timepoints": counts["timepoints"],

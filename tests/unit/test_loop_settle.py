@@ -215,10 +215,16 @@ class Offsets(unittest.TestCase):
         offset = settle.bridge_offset(edges, counted, np.full(5, 24), pairs)
         self.assertAlmostEqual(offset * 1e12, 17.0, places=6)
 
-    def test_an_edge_before_its_time_fails(self):
+    def test_an_edge_far_from_its_time_fails(self):
         counted = 9.8e-9 + 24 * settle.T_I * np.arange(5)
         with self.assertRaises(runner.BenchError):
-            settle.bridge_offset(counted + 290e-12, counted, np.full(5, 24), {(24, 24): 300e-12})
+            settle.bridge_offset(counted + 150e-12, counted, np.full(5, 24), {(24, 24): 300e-12})
+
+    def test_edges_that_wander_fail(self):
+        counted = 9.8e-9 + 24 * settle.T_I * np.arange(5)
+        edges = counted + 310e-12 + np.array([0, 0, 3e-12, 0, 0])
+        with self.assertRaises(runner.BenchError):
+            settle.bridge_offset(edges, counted, np.full(5, 24), {(24, 24): 300e-12})
 
     def test_a_ratio_other_than_24_fails(self):
         counted = 9.8e-9 + 24 * settle.T_I * np.arange(5)

@@ -21,7 +21,7 @@ T_I = full.T_I
 
 T_STOP = 6.0e-6
 T_RST = 15e-9
-T_PRE = 60e-9
+T_PRE = 200e-9
 T_STEP = 3.0e-6
 STEP_S = 10e-12
 SPAN = 2e-6
@@ -29,6 +29,7 @@ LIMIT_PPM = 40.0
 SPREAD_BUDGET_PS = 10.0
 PLACE_LIMIT_S = 0.2e-9
 RESIDUAL_LIMIT_S = 2e-12
+PLACE_ROUNDS = 4
 
 # every eighth fine code and the top one
 FINE_CODES = tuple(range(0, 64, 8)) + (63,)
@@ -387,6 +388,20 @@ def division_windows(times, ratios, t_end, span=SPAN, window=full.WINDOW, step=0
     return np.asarray(errors)
 
 
+def end_state(log, out):
+    """The header and the last row of the logic's state.log, written to out; the row's time (s)."""
+    if not Path(log).exists():
+        raise runner.BenchError(f"{Path(log).name}: the logic wrote no state")
+    lines = [line for line in Path(log).read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or not lines[0].startswith("# t_fs"):
+        raise runner.BenchError(f"{Path(log).name}: no header or no row")
+    header, row = lines[0], lines[-1].split()
+    if len(row) != len(header.split()) - 1 or not all(re.match(r"^-?\d+$", v) for v in row):
+        raise runner.BenchError(f"{Path(log).name}: its last row does not match its header")
+    Path(out).write_text(header + "\n" + lines[-1] + "\n")
+    return int(row[0]) * 1e-15
+
+
 def newton_budget(psp):
     """Newton iterations that fit the settling run's 10 min on one core."""
     if psp <= 0:
@@ -394,10 +409,33 @@ def newton_budget(psp):
     return int(COST_LIMIT_S / (psp * COST_PSP_S + COST_ITERATION_S))
 
 
+def release_time(ctx, logic_args, fit, t_ref):
+    """When the loop's reset is released (s), from the co-simulated top run in Icarus alone with
+    the reference's first edge at t_ref (benches/settle_release.sv)."""
+    import logic
+    folder = ctx.dir / "release"
+    folder.mkdir(exist_ok=True)
+    (folder / "settle_fit.txt").write_text(fit)
+    here = ctx.root / "analog" / "behavioural"
+    files = [str(here / "dco_mmd_b.v"), str(here / "dco_mmd_b_cosim.v"),
+             str(ctx.root / "benches" / "settle_release.sv")]
+    logic.compile_cosim(ctx, out=folder / "release.vvp", **logic_args, extra_files=files,
+                        top="settle_release", t_rst_fs=round(T_RST * 1e15),
+                        t_ref_fs=round(t_ref * 1e15))
+    done = subprocess.run(["vvp", "-n", "release.vvp"], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    (folder / "release.log").write_text(done.stdout)
+    found = re.findall(r"^release (\S+)\s*$", done.stdout, re.MULTILINE)
+    if done.returncode != 0 or len(found) != 1 or found[0] == "none":
+        raise runner.BenchError(f"the loop's reset was not released in {folder / 'release.log'}")
+    return float(found[0]) * 1e-12
+
+
 def place_reference(ck_edges, t_release, delay0):
     """The reference's first edge: ref_d (the DTC at code 0) on ckdiv's first edge after the
-    loop's reset is released."""
-    after = ck_edges[ck_edges > t_release]
+    loop's reset is released. The release comes at a ckdiv edge of the logic, which that edge at
+    the bbpd follows by the bridge's tens of ps, so the edge after it is the one a division on."""
+    after = ck_edges[ck_edges > t_release + 0.5 * T_I * 24]
     if after.size == 0:
         raise runner.BenchError(f"no ckdiv edge after {t_release * 1e9:.1f} ns in the pre-run")
     return after[0], after[0] - delay0
@@ -563,7 +601,7 @@ def settle(ctx, fit=None):
     here = ctx.root / "analog" / "behavioural"
     logic.compile_cosim(ctx, out=ctx.dir / "settle.vvp", **logic_args,
                         extra_files=[str(here / "dco_mmd_b.v"), str(here / "dco_mmd_b_cosim.v")],
-                        top="dco_mmd_b_cosim")
+                        top="dco_mmd_b_cosim", dump=1)
 
     # pre-runs, logic in reset: the bridge's ramps, then its offset
     wanted = (mmd["edge_rise_s"], mmd["edge_fall_s"])
@@ -586,7 +624,18 @@ def settle(ctx, fit=None):
                     "settle_edge_fall_model_ps": model[1] * 1e12,
                     "settle_bridge_shift_ps": shift * 1e12,
                     "settle_bridge_residual_ps": residual * 1e12})
+    # the reference, and with it the loop's release, placed in turn until they agree
     ck_first, t_first = place_reference(edges, T_RST, dtc["delay0_s"])
+    for _ in range(PLACE_ROUNDS):
+        t_ref = full.reference_edges(t_first, T_STOP, t_step=T_STEP, step=STEP_S)[0]
+        t_release = release_time(ctx, logic_args, fitted, t_ref)
+        ck_next, t_next = place_reference(edges, t_release, dtc["delay0_s"])
+        if ck_next == ck_first:
+            break
+        ck_first, t_first = ck_next, t_next
+    else:
+        raise runner.BenchError(f"the reference's placement did not settle in {PLACE_ROUNDS} rounds")
+    figures["settle_release_ns"] = t_release * 1e9
     figures["settle_ckdiv_first_ns"] = ck_first * 1e9
 
     # the run
@@ -632,8 +681,10 @@ def settle(ctx, fit=None):
                np.column_stack([t_refd[:-1], full.phase_errors(t_refd[:-1], t_ckdiv)]),
                header="t_ref_d_s ckdiv_minus_ref_d_s")
 
+    state = end_state(ctx.dir / "state.log", ctx.dir / "settle_end_state.log")
+    figures["settle_end_state_ns"] = state * 1e9
     handover = {
-        "logic": logic_args, "state_file": None,
+        "logic": logic_args, "state_file": ctx.dir / "settle_end_state.log",
         "fine_table_hz": [float(x) for x in dco["table"]],
         "neighbour_hz": dict(dco["neighbours"]), "pair_delays_s": dict(pairs),
         "kdco_hz": dco["kdco_hz"], "dtc_lsb_s": dtc["lsb_s"], "dtc_delay0_s": dtc["delay0_s"],

@@ -26,7 +26,6 @@ T_STEP = 3.0e-6
 STEP_S = 10e-12
 SPAN = 2e-6
 LIMIT_PPM = 40.0
-SPREAD_BUDGET_PS = 10.0
 PLACE_LIMIT_S = 0.2e-9
 RESIDUAL_LIMIT_S = 2e-12
 PLACE_ROUNDS = 4
@@ -575,7 +574,14 @@ def bridge_offset(edges, counted, ratios, pair_delays_s):
 
 def settle(ctx, fit=None):
     """The settling run at the corner: (figures, handover). fit is characterise(ctx)'s, run here
-    when not given."""
+    when not given. The handover, for the ten transistor cycles:
+      logic            compile_cosim's keyword arguments of the run
+      state_file       the header and last row of the logic's state.log (its last ckdiv edge)
+      fine_table_hz    the band's DCO frequency at fine codes 0..63 (measured every eighth)
+      neighbour_hz     {c - 1: Hz, c + 1: Hz} at fine code 32
+      pair_delays_s    {(n_prev, n): s}, I's edge to ckdiv's rise at the mmd's output
+      kdco_hz, dtc_lsb_s, dtc_delay0_s, band_c, fine_preset
+      f_channel_hz     the channel's DCO frequency (twice that of I)"""
     import logic
     fit = fit or characterise(ctx)
     dco, mmd, dtc = fit["dco"], fit["mmd"], fit["dtc"]
@@ -589,7 +595,7 @@ def settle(ctx, fit=None):
         "settle_dtc_lsb_ps": dtc["lsb_s"] * 1e12, "settle_dtc_delay0_ps": dtc["delay0_s"] * 1e12,
         "settle_pair_delay_min_ps": min(pairs.values()) * 1e12,
         "settle_pair_delay_max_ps": max(pairs.values()) * 1e12,
-        "settle_high_ps": mmd["high_s"] * 1e12,
+        "settle_high_ps": mmd["high_s"] * 1e12, "settle_high_periods": mmd["high_s"] / T_I,
         "settle_duty_pct": 100 * mmd["high_s"] / (24.4 * T_I),
         "settle_edge_rise_ps": mmd["edge_rise_s"] * 1e12, "settle_edge_fall_ps": mmd["edge_fall_s"] * 1e12,
         "settle_rout_ohm": fit["r_out"], "settle_mmd_ratio_errors": mmd["ratio_errors"]}
@@ -687,7 +693,7 @@ def settle(ctx, fit=None):
         "logic": logic_args, "state_file": ctx.dir / "settle_end_state.log",
         "fine_table_hz": [float(x) for x in dco["table"]],
         "neighbour_hz": dict(dco["neighbours"]), "pair_delays_s": dict(pairs),
-        "kdco_hz": dco["kdco_hz"], "dtc_lsb_s": dtc["lsb_s"], "dtc_delay0_s": dtc["delay0_s"],
+        "kdco_hz": float(dco["kdco_hz"]), "dtc_lsb_s": dtc["lsb_s"], "dtc_delay0_s": dtc["delay0_s"],
         "f_channel_hz": F_DCO, "band_c": band, "fine_preset": fine}
     return figures, handover
 

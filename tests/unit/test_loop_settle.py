@@ -244,6 +244,62 @@ class Offsets(unittest.TestCase):
             settle.newton_budget(0)
 
 
+class Reversals(unittest.TestCase):
+    LOG = ("Reference value : 1.0e-08\n"
+           "Error: time reversal (1.9911298e-08->1.988523022e-08) in Icarus Shim VPI!\n"
+           "Error: time reversal (6.0514081e-08->6.049725806e-08) in Icarus Shim VPI!\n"
+           "Transient timepoints = 1949\n")
+
+    def test_sizes_are_read_and_the_lines_taken_out(self):
+        sizes, rest = settle.reversals(self.LOG)
+        np.testing.assert_allclose(sizes * 1e12, [26.06776, 16.82294], atol=1e-3)
+        self.assertNotIn("reversal", rest)
+        self.assertIn("Transient timepoints = 1949", rest)
+        runner.check_log(rest, set())
+
+    def test_other_errors_are_kept(self):
+        sizes, rest = settle.reversals(self.LOG + "Error: no such vector ckdiv\n")
+        with self.assertRaises(runner.BenchError):
+            runner.check_log(rest, set())
+
+
+class Placement(unittest.TestCase):
+    def test_the_edge_a_division_after_the_release(self):
+        edges = 10.1e-9 + 24 * settle.T_I * np.arange(20)
+        release = edges[13] - 40e-12                      # the logic's own edge, before the bbpd's
+        ck, t_ref = settle.place_reference(edges, release, 0.834e-9)
+        self.assertEqual(ck, edges[14])
+        self.assertAlmostEqual(t_ref, edges[14] - 0.834e-9, places=15)
+
+    def test_no_edge_after_the_release_fails(self):
+        edges = 10.1e-9 + 24 * settle.T_I * np.arange(5)
+        with self.assertRaises(runner.BenchError):
+            settle.place_reference(edges, edges[-1], 0.834e-9)
+
+
+class EndState(unittest.TestCase):
+    def write(self, text):
+        folder = Path(tempfile.mkdtemp())
+        (folder / "state.log").write_text(text)
+        return folder
+
+    def test_last_row_is_kept_with_its_header(self):
+        folder = self.write("# t_fs a u_pi.acc\n1000 1 5\n2000 0 -7\n")
+        t = settle.end_state(folder / "state.log", folder / "end.log")
+        self.assertAlmostEqual(t, 2e-12, places=20)
+        self.assertEqual((folder / "end.log").read_text(), "# t_fs a u_pi.acc\n2000 0 -7\n")
+
+    def test_a_short_or_missing_state_fails(self):
+        folder = self.write("# t_fs a u_pi.acc\n1000 1 5\n2000 0\n")
+        with self.assertRaises(runner.BenchError):
+            settle.end_state(folder / "state.log", folder / "end.log")
+        with self.assertRaises(runner.BenchError):
+            settle.end_state(folder / "none.log", folder / "end.log")
+        folder = self.write("# t_fs a u_pi.acc\n")
+        with self.assertRaises(runner.BenchError):
+            settle.end_state(folder / "state.log", folder / "end.log")
+
+
 @unittest.skipIf(shutil.which("iverilog") is None, "iverilog is not installed")
 class Plant(unittest.TestCase):
     """analog/behavioural/dco_mmd_b.v in Icarus: counted edges, pair delays and a frequency step."""

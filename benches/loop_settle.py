@@ -507,6 +507,10 @@ vbq ib_quad 0 0.55
 vbm ib_mmd 0 0.55
 xdtc vdda 0 ref ref_d d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 ib_dtc dtc
 xbbpd vdda 0 ckdiv ref_d early bbpd
+* ref_d's wire, 5 fF as in the DTC's own deck: the DTC's output floats between the reference's edge
+* and the threshold stage's and is kicked below ground; bare, a run with ckdiv drifting across ref_d
+* stopped there on "timestep too small" (tt, 2.64 us, the logic held in reset)
+cwire ref_d 0 5f
 * the logic and the fitted plant: din[2:0] = rst_n early ckref, dout[27:0] MSB first
 aad [rst_n early ref] [drst dearly dref] toD
 alogic [drst dearly dref] [xckdiv {digital}] logic

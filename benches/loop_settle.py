@@ -511,11 +511,14 @@ xbbpd vdda 0 ckdiv ref_d early bbpd
 * and the threshold stage's and is kicked below ground; bare, a run with ckdiv drifting across ref_d
 * stopped there on "timestep too small" (tt, 2.64 us, the logic held in reset)
 cwire ref_d 0 5f
-* the logic and the fitted plant: din[2:0] = rst_n early ckref, dout[27:0] MSB first
+* the logic and the fitted plant: din[2:0] = rst_n early ckref, dout[28:0] MSB first
 aad [rst_n early ref] [drst dearly dref] toD
-alogic [drst dearly dref] [xckdiv {digital}] logic
+alogic [drst dearly dref] [xguard xckdiv {digital}] logic
 ack [xckdiv] [ckdiv_src] toCk
 rout ckdiv_src ckdiv {rout:.2f}
+* the plant's step guard: its edges are breakpoints before each rise of ckdiv, and drive nothing
+agd [xguard] [guard] toA
+rguard guard 0 1k
 ada [{bridged}] [{analog}] toA
 .model toD adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
 .model toA dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p)

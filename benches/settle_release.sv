@@ -12,7 +12,7 @@ module settle_release #(
   parameter longint T_STOP_FS = 500000000
 );
   reg         ckref = 1'b0, early = 1'b0, rst_n = 1'bx;
-  wire [27:0] dout;
+  wire [28:0] dout;
 
   dco_mmd_b_cosim #(.BAND(BAND), .FINE(FINE), .FRAC(FRAC), .KP(KP), .KI(KI), .KP_TRK(KP_TRK),
                     .KI_TRK(KI_TRK), .DTC_GAIN(DTC_GAIN), .DTC_OFFSET(DTC_OFFSET),

@@ -13,7 +13,8 @@ module dco_mmd_b #(
   input  wire [5:0] c,
   input  wire [5:0] f,
   input  wire [3:0] p,
-  output reg        ckdiv
+  output reg        ckdiv,
+  output reg        guard
 );
   // fitted figures
   integer band;
@@ -39,6 +40,7 @@ module dco_mmd_b #(
   initial begin
     failed = 1'b0;
     ckdiv = 1'b0;
+    guard = 1'b0;
     fit_fd = $fopen(FIT, "r");
     if (fit_fd == 0) begin
       $display("dco_mmd_b: error: cannot open %s", FIT);
@@ -115,6 +117,13 @@ module dco_mmd_b #(
           pair = 4 * (n_last - 23) + (n_now - 23);
         ckdiv <= #(pair_ps[pair] - over) 1'b1;
         ckdiv <= #(pair_ps[pair] - over + high_ps) 1'b0;
+        // guard toggles 160, 120, 80 and 40 ps before ckdiv rises and drives nothing. Each of its
+        // edges is a breakpoint, after which ngspice restarts with a short step, so the step is
+        // short where ref_d rises in lock: without it a 109 ps step once crossed the start of
+        // ref_d's rise and put that edge 8 ps early.
+        for (i = 1; i <= 4; i = i + 1)
+          if (pair_ps[pair] - over - 40.0 * i > 0.0)
+            guard <= #(pair_ps[pair] - over - 40.0 * i) ~i[0];
         phase = phase - n_now;
         n_last = n_now;
         n_known = 1'b0;

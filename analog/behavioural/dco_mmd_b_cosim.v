@@ -2,7 +2,8 @@
 //
 // ngspice 45 runs one d_cosim instance a process, so the plant (analog/behavioural/dco_mmd_b.v)
 // sits inside the logic's co-simulation. din[0] is ckref, din[1] early, din[2] rst_n; dout[26:0]
-// are belfry_cosim's and dout[27] is ckdiv, which also clocks the logic directly. The parameters
+// are belfry_cosim's, dout[27] is ckdiv, which also clocks the logic directly, and dout[28] the
+// plant's step guard. The parameters
 // pass straight to belfry_cosim (iverilog -P sets a root module's parameters only).
 `timescale 1ps/1fs
 module dco_mmd_b_cosim #(
@@ -12,9 +13,9 @@ module dco_mmd_b_cosim #(
   parameter int OVR_DTC = 0, OPEN_LOOP = 0, T_BIAS = 2, T_DCO = 2, DUMP = 0, DEPOSIT = 0
 ) (
   input  wire [2:0]  din,
-  output wire [27:0] dout
+  output wire [28:0] dout
 );
-  wire        ckdiv;
+  wire        ckdiv, guard;
   wire [26:0] logic_out;
 
   belfry_cosim #(.BAND(BAND), .FINE(FINE), .FRAC(FRAC), .KP(KP), .KI(KI), .KP_TRK(KP_TRK),
@@ -22,7 +23,8 @@ module dco_mmd_b_cosim #(
                  .OPEN_LOOP(OPEN_LOOP), .T_BIAS(T_BIAS), .T_DCO(T_DCO), .DUMP(DUMP), .DEPOSIT(DEPOSIT))
     logic_top (.din({din[2], din[1], ckdiv, din[0]}), .dout(logic_out));
 
-  dco_mmd_b plant (.c(logic_out[5:0]), .f(logic_out[11:6]), .p(logic_out[15:12]), .ckdiv(ckdiv));
+  dco_mmd_b plant (.c(logic_out[5:0]), .f(logic_out[11:6]), .p(logic_out[15:12]), .ckdiv(ckdiv),
+                   .guard(guard));
 
-  assign dout = {ckdiv, logic_out};
+  assign dout = {guard, ckdiv, logic_out};
 endmodule

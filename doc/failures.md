@@ -707,3 +707,39 @@ first-cut DTC, and step_error_pct 21.86 at ff, over its limit of 20. Cause not f
 review (RV-18) reads it as the sampler's flip point for the edges the loop really gets, which the
 loop bench's search with ideal edges does not see. Fix being built: the flip point measured with
 the mmd's and the DTC's own output stages as drivers (Design review, RV-18).
+
+## Settling run: Icarus's time reversals failed the run's log check (2026-12-21)
+ngspice sometimes rejects a time step after Icarus has already run to it, and Icarus then prints
+"Error: time reversal". benches/run.py took those lines for a failed simulation. Fix: the settling
+run measures each reversal and fails above 1 ns (the largest seen is 304 ps, which can only delay
+an input of the logic); every other error line still fails the bench.
+
+## Settling run: "timestep too small" with the logic held in reset (2026-12-21)
+At tt the run with the logic in reset stopped at 2.64 us. ref_d floated after the reference's edge
+and was kicked to -0.16 V. Fix: ref_d carries a 5 fF wire load, as the DTC's own deck has.
+
+## Settling run: spread 13.4 ps at tt from one long time step (2026-12-21)
+One 109 ps step crossed the start of ref_d's rise and put that edge 8 ps early. Fix: the plant
+toggles a dummy output 160, 120, 80 and 40 ps before each rise of ckdiv, so ngspice restarts with
+short steps there. The spread went to 3.1 ps for 4 % more Newton iterations.
+
+## Settling run: the release helper's logic stayed at x (2026-12-21)
+In the Icarus-only run that finds the loop's reset release, rst_n started at 0 with no edge, so
+the asynchronous resets never fired. Fix: rst_n starts at x and falls at 1 ps.
+
+## Ten cycles: a state row from the wrong band (2026-12-21)
+A development row for ss carried tt's band (28, not 8). After the deposit the DCO ran at 4.617 GHz
+and the residue check stopped the bench at -743 codes. Fix: the bench refuses a state whose band
+is not the characterised one.
+
+## Ten cycles: cycle 0 landed 2.2 ps past the flip point at tt (2026-12-21)
+The DTC's delay at code 0 came from the characterisation deck (a 5 fF load) instead of the loop's
+(the sampler's clock input). Fix: the delay is measured on the pre-run's own ref_d edge, and cycle
+0 now lands within 0.01 ps of the flip point.
+
+## Ten cycles: the DCO gain scaled by 0.8 in the model reads under 20 % (2026-12-21, open)
+The comparison divides the largest disagreement by the transistor difference's own change. The
+model's change is 1 to 3 % larger than the transistors', so a model gain of 0.8 reads 18.0 to
+19.3 % and 1.2 reads 21.5 to 23.0 % (tests/cycles_standin/gain.py on the runs of commit 165902a).
+The record that RV-19 asks for (over 20 % at 0.8) is not met; the comparison cannot separate a
+20 % gain error from the model's own 1 to 3 %.

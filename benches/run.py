@@ -242,7 +242,18 @@ def main(argv):
         raise
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    write_cpu_time(Path(os.environ["SIGNOFF_DIR"]))
     return 0
+
+
+def write_cpu_time(folder):
+    """The processor time of this bench and of every simulator it ran, for the record of CI's
+    cost by bench (cpu_seconds.txt in the run's folder); no figure or gate reads it."""
+    import resource
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    (folder / "cpu_seconds.txt").write_text(f"{total:.1f}\n")
 
 
 if __name__ == "__main__":

@@ -337,15 +337,18 @@ Findings
 Whole transistor deck (make loop-full)
 --------------------------------------
 
-The whole deck runs every block as transistors (214 PSP instances at bb04f3c) with the logic through
-d_cosim, for 2.2 us from the operating point, 10 fine codes off the channel, with a 10 ps step of
-the reference at 1.0 us (benches/loop_full.py). A deck takes 89 to 108 min a corner, so CI stops it
-at 15 min. The runs below reach its end: ``signoff sim`` of bench loop from a copy of
+The whole deck runs every block as transistors (214 PSP instances) with the logic through d_cosim,
+from the operating point, 10 fine codes off the channel, with a 10 ps step of the reference
+(benches/loop_full.py, ``make loop-full CORNER=C``). Since commit dde9936 the logic is the
+product's own top through the wrapper, whose sequencer starts the loop about 0.1 us after reset,
+so the deck runs 3.2 us with the step at 1.6 us, and the step comparison belongs to the ten
+transistor cycles (it is no longer printed here). Earlier rows ran the earlier co-simulation top
+for 2.2 us with the step at 1.0 us: ``signoff sim`` of bench loop from a copy of
 signoff/belfry.toml with the loop's stop raised, or a CI run of a clean clone whose stop let the
-deck finish (106 min at 7ad9c89, raised to 200 min for e16eee3). Newest first. The window error is the largest over 1 us windows in the last
-2 us and the worst cycle the largest abs(ckdiv - ref_d). The step error (loop.step_error_pct,
-limit 20 %) is taken against the mean of 16 model runs for 87861c4 and bb04f3c (for bb04f3c by a
-script from the runs' folders) and against one model run before.
+deck finish. Newest first. The window error is the largest over 1 us windows in the last 2 us and
+the worst cycle the largest abs(ckdiv - ref_d). The step error (loop.step_error_pct, limit 20 %)
+was taken against the mean of 16 model runs for 87861c4 and bb04f3c (for bb04f3c by a script from
+the runs' folders) and against one model run before.
 
 .. list-table::
    :header-rows: 1
@@ -359,6 +362,16 @@ script from the runs' folders) and against one model run before.
      - Power (mW)
      - Step error (%)
      - Note
+   * - dde9936
+     - tt
+     - 1
+     - 10.7
+     - 9.5
+     - 18.48
+     - n/a
+     - The product's logic (belfry_logic through the wrapper), 3.2 us. Spread 6.28 ps, no slip,
+       analog 13.65 and logic 4.83 mW, 814,050 time points, 2.53 million Newton iterations, about
+       2 h 5 min on one core (``make loop-full CORNER=tt``)
    * - 87861c4
      - tt
      - 1

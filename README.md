@@ -66,17 +66,17 @@ ff2c61f).
 
 ## Commands
 
-- `make`: the main job, the closed transistor loop at tt run to its end (`signoff sim` of the loop
-  bench from a copy of signoff/belfry.toml whose loop stop is 200 min, build/belfry_main.toml; about
-  95 min on one core; progress lines show the simulated time reached) and the table of results
-  from it (`doc/results.py`).
+- `make`: the main job, the loop bench at tt (`signoff sim signoff/belfry.toml loop --corner tt`:
+  the settling run and the ten transistor cycles, about 25 min; progress lines show the simulated
+  time reached) and the table of results from it (`doc/results.py`).
 - `make test`: the tests, as CI runs them (`.ci/run` calls it): the unit tests (tests/unit/), the
   whole sign-off run `signoff run signoff/belfry.toml` (every bench the specification's rows use,
-  at tt, ss and ff: dco, dtc, quad with its 30 mismatch samples at tt, mmd, bandcnt, model and the
-  whole transistor loop, stopped at 15 min before its end; then the planted faults), the RTL bench
-  (tests/rtl/run.sh, beside the sign-off run), then the list of what is not met or not built yet,
-  signoff/pending. 30 min on 8 cores in the CI run of ff2c61f above.
-- `make plots`: the plots of doc/plots/ from the runs the two commands above leave in build/.
+  at tt, ss and ff: dco, dtc, quad with its 30 mismatch samples at tt, mmd, bandcnt, model and
+  loop; then the planted faults), the RTL bench (tests/rtl/run.sh, beside the sign-off run), then
+  the list of what is not met or not built yet, signoff/pending.
+- `make loop-full CORNER=tt|ss|ff`: the whole transistor deck at one corner, about 2 h on one core,
+  outside CI.
+- `make plots`: the plots of doc/plots/ from the runs the commands above leave in build/.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off), ngspice 45 with
 the IHP SG13G2 models under $PDK_ROOT/ihp-sg13g2, Icarus Verilog 13, Yosys with read_slang, OpenSTA
@@ -88,34 +88,50 @@ signoff/pending with its reason, and this release is OPEN.
 
 | folder | what |
 |---|---|
-| analog/ | one block a file, hand-written SPICE: coil, dco, quad, mmd, mmd_load, bandcnt, dtc, bbpd, bias; analog/behavioural/ holds behavioural versions for developing the loop (never used by the sign-off) |
+| analog/ | one block a file, hand-written SPICE: coil, dco, quad, mmd, mmd_load, bandcnt, dtc, bbpd, bias; analog/behavioural/ holds the settling run's fitted DCO, quad and mmd plant (dco_mmd_b.v) and the behavioural blocks for developing the loop |
 | rtl/ | the loop's logic, one module a file: regs, seq, band_search, gear, pi_filter, detector, mash11, phase_align, dtc_code, lms_dtc, lock_det, reset_sync; belfry_logic, the whole logic as one top |
-| model/ | the phase-domain model in Python: blocks from the benches' figures, the bit-true logic, the event loop, the noise budget, the hop, the spur sweep, the loop deck's scenario |
-| benches/ | run.py runs a bench under signoff; a bench a block (dco, quad, mmd, bandcnt, dtc, bbpd, bias, mmd_bbpd), model and loop (the whole deck in loop_full.py); belfry_cosim.sv, the testbench top around belfry_logic with the register values as parameters |
-| tests/ | rtl/ (the RTL bench and its fault runner), unit/ (Python unit tests), cases/ (the model's shared vectors), faults/ (planted faults), loop_faults.sh (the loop's recorded fault runs) |
+| model/ | the phase-domain model in Python: blocks from the benches' figures, the bit-true logic, the event loop, the noise budget, the hop, the spur sweep, and the ten transistor cycles' comparison (cycles.py) |
+| benches/ | run.py runs a bench under signoff; a bench a block (dco, quad, mmd, bandcnt, dtc, bbpd, bias, mmd_bbpd), model and loop (the settling run in loop_settle.py, the ten transistor cycles in loop_cycles.py, the whole deck in loop_full.py); belfry_cosim.sv, the testbench top around belfry_logic with the register values as parameters |
+| tests/ | rtl/ (the RTL bench and its fault runner), unit/ (Python unit tests), cases/ (the model's shared vectors), faults/ (planted faults), loop_faults.sh (the settling run's recorded fault runs), cycles_standin/ (a handover for running the ten cycles alone, and the model-gain record) |
 | signoff/ | belfry.toml (the configuration), belfry.limits.toml and quad.limits.toml (the locked copies of the specification's rows), pending |
 | flow/ | logic_power.sh: the logic's power (Yosys netlist, kit Liberty, OpenSTA with the RTL bench's activity) |
 | doc/ | datasheet.md, design_review.rst (the review table), failures.md, plots/ (each PNG with its generator), results.py and figures.py (the tables from a run's build folder) |
 
 ## How the loop is measured
 
-The loop bench (benches/loop.py, which runs the whole deck of benches/loop_full.py; architecture,
-section 6) works at one corner: it finds the band and
-fine word for channel 18 (N = 24.40, 4.880 GHz at the DCO) by a binary search in that corner's own
-DCO simulation with the quad on its tank, measures the DTC's LSB and its delay at code 0 and the
-sampler's offset, works out the loop gains from the measured fine LSB (beta 200 kHz at the DCO a
-cycle, integral zero at 1 MHz), and compiles the logic with those as its register overrides and the
-fine word preset 10 codes off the channel's. A pre-run with the logic held in reset finds ckdiv's
-first rising edges; the reference (a PWL source) is placed so that ref_d meets the first of them
-after reset, the logic not told. Then the whole deck runs for 2.2 us: every block as transistors
-(coil, dco, quad, mmd with mmd_load on Q, dtc, bbpd, bias), the logic through d_cosim with XSPICE
-bridges of 10 ps edges, from the DC operating point, with a 10 ps step of the reference's phase at
-1.0 us. loop.locked is 1 when, over the last 2 us, the frequency of I averaged over every 1 us
-window is within 40 ppm of 2.440 GHz (loop.max_window_err_ppm is the largest error) and ckdiv is
-within 100 ps of ref_d on every reference cycle (loop.slips counts the cycles that are not). It
-also prints the spread of ckdiv - ref_d outside the step, the step response's difference from the
-model's run of the same scenario (loop.step_error_pct), the deck's PSP instances, time points and
-Newton iterations, and fails if cnt_en ever rises. loop.power_mw is the analog supply's mean power
-over the last 2 us plus the logic's power from flow/logic_power.sh: Yosys maps the RTL onto the
-kit's standard cells, Icarus runs the RTL bench's closed-loop case on that netlist, and OpenSTA reads
-its activity (VCD) and the typical Liberty (1.2 V, 25 C).
+The whole transistor loop takes about two hours a corner to settle, so the loop bench
+(benches/loop.py; architecture, section 6) judges it by two runs at each corner, and the whole deck
+is a make target outside CI.
+
+The settling run (benches/loop_settle.py) first characterises the blocks it replaces at that
+corner: the band for channel 18 (4.880 GHz at the DCO) by a binary search in the transistor DCO
+with the quad on its tank, that band's frequency at every eighth fine code (interpolated between)
+and its neighbours' steps, the transistor mmd's delay from I to ckdiv for each of the 16 pairs of
+consecutive ratios, ckdiv's high time and edges with the bbpd as its load, the output resistance of
+the mmd's last inverter, and the DTC's LSB and delay at code 0. A Verilog plant inside the one
+co-simulated top then integrates the DCO's phase from those frequencies and raises ckdiv after each
+division's count of I periods plus the pair's delay, through a fitted bridge and resistor into the
+transistor bbpd; the DTC and the bias block are transistors too, and no 4.9 GHz waveform is
+simulated. The run starts 10 fine codes off the channel with ref_d on ckdiv's first edge after the
+loop's reset is released, runs 6 us with a 10 ps step of the reference's phase at 3 us, and prints
+loop.locked (every 1 us window of the last 2 us within 40 ppm and no cycle beyond 100 ps),
+loop.spread_ps and its cost, which must stay within 600 s of Newton iterations on one core at the
+measured cost of a PSP instance.
+
+The ten transistor cycles (benches/loop_cycles.py) run the whole transistor deck (214 PSP
+instances) with the product's logic deposited in the settling run's last state in acquisition
+(benches/belfry_cosim.sv forces every register at the rise of rst_n). An edges run and an open-loop
+pre-run find ckdiv's edges and the transistor DCO's own frequency, and the integrator is moved by
+the residue (loop.residue_codes). The sampler's flip point is measured with the mmd's last inverter
+driving data and the DTC driving clock (loop.flip_ps), the reference is placed there, and two runs
+side by side step its phase by +50 ps and -50 ps one cycle in. loop.cycle_errors counts divisions
+of the wrong length, decisions of the wrong sign against ckdiv - ref_d - flip point, and a
+difference between the runs that does not shrink; loop.step_error_pct compares that difference,
+cycle by cycle, with the model's (model/cycles.py, a bit-true copy of belfry_logic's ckdiv domain
+around the fine table and pair delays). loop.power_mw is the analog supply over the cycles of the
++D run plus the logic's power from flow/logic_power.sh (Yosys maps the logic onto the kit's
+standard cells, Icarus runs the RTL bench's closed-loop case on that netlist, and OpenSTA reads its
+activity and the typical Liberty).
+
+`make loop-full CORNER=C` runs the whole deck (benches/loop_full.py) from preset codes with a phase
+error for 3.2 us and prints the same lock figures.

@@ -170,8 +170,10 @@ Findings
      - Lock test passes with the logic idle
      - medium
      - Deck starts 10 fine codes off, locked also needs no slip and ckdiv within 100 ps of ref_d
-     - tests/loop_faults.sh: the whole deck with the logic in reset and with the DTC gain 10 % high
-     - Both read locked 0 at tt (ac3f3d5, second table). Lock transient below
+     - tests/loop_faults.sh: the settling run with the logic in reset (settle_logic_in_reset)
+     - Settling run at tt: locked 0, 714 ppm off and 198 slips (f2470b6, ``signoff sim`` of the
+       settling run on a patched copy). The whole deck read locked 0 with both faults at tt
+       (ac3f3d5, second table). Lock transient below
    * - RV-04
      - mmd fails at ss, its counter at ss and ff
      - high
@@ -256,10 +258,12 @@ Findings
      - medium
      - mmd bench prints ckdiv's delay spread over ratio pairs, loop bench the spread of ckdiv -
        ref_d, one run with the DTC gain 10 % off
-     - Benches mmd and loop, tests/loop_faults.sh
-     - mmd 0.963 / 3.485 / 0.893 ps against 1 (pending mmd_spread). Loop 36.7 / 8.6 / 36.4 ps
-       (bb04f3c), the pull-in's tail, 2.5 to 5.9 ps from 0.5 us on (90a673e). The faulty gain reads
-       136.8 ps (ac3f3d5)
+     - Benches mmd and loop (the settling run's loop.spread_ps), tests/loop_faults.sh
+       (settle_dtc_gain_off)
+     - mmd 0.963 / 3.485 / 0.893 ps against 1 (pending mmd_spread). Settling run 3.13 / 4.73 /
+       4.76 ps (f2470b6, by hand); with the DTC gain 10 % high 63.6 ps at tt, over the 10 ps budget
+       (f2470b6, patched copy; locked stays 1, the LMS corrects about 2 of the 36 codes in 6 us). The
+       whole deck's faulty gain read 136.8 ps (ac3f3d5)
    * - RV-17
      - Whole transistor loop cannot be held in CI
      - low

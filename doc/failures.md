@@ -740,6 +740,8 @@ The DTC's delay at code 0 came from the characterisation deck (a 5 fF load) inst
 ## Ten cycles: the DCO gain scaled by 0.8 in the model reads under 20 % (2026-12-21, open)
 The comparison divides the largest disagreement by the transistor difference's own change. The
 model's change is 1 to 3 % larger than the transistors', so a model gain of 0.8 reads 18.0 to
-19.3 % and 1.2 reads 21.5 to 23.0 % (tests/cycles_standin/gain.py on the runs of commit 165902a).
-The record that RV-19 asks for (over 20 % at 0.8) is not met; the comparison cannot separate a
-20 % gain error from the model's own 1 to 3 %.
+19.3 % and 1.2 reads 21.5 to 23.0 % (tests/cycles_standin/gain.py on the runs of commit 165902a,
+with a development handover). On the loop bench's own run at tt (the code of commit 5149727) 0.8
+reads 18.92 % and 1.2 reads 21.70 %, against 2.23 % at the model's measured gain. The record that
+RV-19 asks for (over 20 % at 0.8) is not met; the comparison cannot separate a 20 % gain error from
+the model's own 1 to 3 %.

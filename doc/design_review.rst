@@ -269,36 +269,46 @@ Findings
      - low
      - Settling run with behavioural DCO, quad and mmd fitted at the corner, then ten transistor
        cycles from lock. The whole deck becomes ``make loop-full``
-     - Rows lock, lock_typical, lock_cycles, model_agreement and power in CI at every corner
-     - Open: being built. The whole deck's runs are in the second table
+     - Rows lock, lock_typical, lock_cycles, model_agreement and power in CI at every corner; CI's
+       cost by bench below
+     - Met in the CI run of 5149727 (35 min on 8 cores): locked 1 / 1 / 1, cycle_errors 0 / 0 / 0,
+       step_error_pct 2.23 / 3.17 / 1.93, power 18.57 mW. CI's cost is 217 core-minutes against
+       200 (pending ci_core_minutes). The whole deck's runs are in the second table
    * - RV-18
      - Ten cycles judge signs against zero, not the sampler's flip point
      - medium
      - Flip point measured with the mmd's and the DTC's own output stages, ref_d placed there, the
        model takes the same number
      - Ten cycles judged on ckdiv - ref_d - flip point
-     - Open: being built
+     - Met: flip point 4.59 / 3.85 / 4.90 ps, 0 decisions of the wrong sign (CI run of 5149727)
    * - RV-19
      - Ten cycles correct less than the run's own disturbances move
      - medium
      - Two runs from one state with steps of +D and -D (D >= 40 ps) judged on their difference,
        loop.residue_codes, fine code table and pair delays in the model
      - A recorded run with the model's DCO gain scaled by 0.8 reads over 20 %
-     - Open: being built
+     - Built; residue -0.10 / 0.61 / -0.08 codes, the difference changes 11.1 to 11.6 ps (CI run of
+       5149727). The record is not met: 0.8 reads 18.92 % at tt (the bench's run of the code of
+       5149727), because the transistor difference's change is 1 to 3 % under the model's
+       (pending model_agreement_check)
    * - RV-20
      - Reset erases the state the ten cycles start from
      - medium
      - Settling run's end state deposited at reset release by hierarchical assignment, DCO and bias
        on from the operating point
-     - RTL case deposit
-     - deposit passes (73ab098). DCO and bias from the operating point: open, being built
+     - RTL case deposit; the ten transistor cycles
+     - deposit passes (RTL bench in the CI run of 5149727). The cycles start from the settling
+       run's last state in acquisition, 32 edges before its lock (its end is in tracking, whose gains
+       would move the difference about 1.5 ps), DCO and bias from the operating point
    * - RV-21
      - Loop and most RTL cases run a second top, not the product's
      - medium
      - belfry_cosim a thin wrapper of belfry_logic (benches/belfry_cosim.sv), planted faults on the
        product's modules
      - Closed-loop RTL cases and the loop runs name belfry_logic's instance
-     - RTL cases run belfry_logic and pass (73ab098). No loop run through the wrapper recorded yet
+     - Met: the RTL cases, both loop runs and the whole deck run belfry_logic through
+       benches/belfry_cosim.sv (CI run of 5149727; whole deck dde9936). The faults
+       dtc_code_one_edge_late and dr04_early_on_rise patch belfry_logic and are caught
    * - RV-22
      - DTC code lines are its capacitor plates, driven from ideal sources
      - medium
@@ -337,6 +347,47 @@ Findings
      - Run of equal s or abs(sum of s) over 256 cycles, its bound from the model in a register
      - RTL case logic_lol_relock passes
      - Open: being built (a listed miss now)
+
+CI's cost by bench
+------------------
+
+Processor time of each bench with its simulators, from the cpu_seconds.txt that benches/run.py
+writes beside each run, in the clean-clone CI run of 5149727 (8 cores, 35 min). The architecture's
+budget is 200 core-minutes, so that a machine of two cores stays within 100 of CI's 120 min.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core-minutes
+   * - loop (settling run and ten transistor cycles)
+     - 3
+     - 93.5 (30.4 / 31.5 / 31.5)
+   * - model
+     - 3
+     - 47.1
+   * - mmd
+     - 3
+     - 22.1
+   * - bandcnt
+     - 3
+     - 19.6
+   * - dco
+     - 3
+     - 12.9
+   * - dtc
+     - 3
+     - 8.3
+   * - quad (3 corners and 30 mismatch samples)
+     - 33
+     - 5.1
+   * - sum of the benches
+     -
+     - 208.6
+
+The unit tests, the RTL bench (about 3 min on one core) and the planted faults (34 s) come on top,
+so CI's cost is about 217 core-minutes, over the 200 of the budget (pending ci_core_minutes).
 
 Whole transistor deck (make loop-full)
 --------------------------------------

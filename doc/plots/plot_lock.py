@@ -3,12 +3,12 @@
 
     python3 doc/plots/plot_lock.py [RUN_FOLDER [WHAT]]
 
-RUN_FOLDER is the loop bench's run folder (default: the one `make loop` leaves,
-build/signoff/belfry_main.sim.loop/spec/loop/tt); the bench writes there crossings.npy, the times of
+RUN_FOLDER is the whole deck's run folder (default: the one `make loop-full CORNER=tt` leaves,
+build/signoff/belfry.sim.loop_full/spec/loop_full/tt); the bench writes there crossings.npy, the times of
 I's rising zero crossings, and phase_per_cycle.txt, ckdiv - ref_d at each ref_d edge. The upper
 plot shows the frequency error of I against 2.440 GHz averaged over 100 ns and over 1 us, with the
 +-40 ppm lock limit; the lower one ckdiv - ref_d on every reference cycle, with the +-100 ps limit
-of the lock row and the reference's 10 ps phase step at 1.0 us. WHAT names the blocks' views in the
+of the lock row and the reference's 10 ps phase step (benches/loop_full.py T_STEP). WHAT names the blocks' views in the
 title (default: every block as transistors).
 """
 import sys
@@ -21,6 +21,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+from loop_full import T_STEP  # noqa: E402
+
 F_LO = 2.440e9
 
 
@@ -36,7 +39,7 @@ def averaged(crossings, window, step):
 
 def main(argv):
     folder = (Path(argv[1]) if len(argv) > 1
-              else ROOT / "build/signoff/belfry_main.sim.loop/spec/loop/tt")
+              else ROOT / "build/signoff/belfry.sim.loop_full/spec/loop_full/tt")
     crossings = np.load(folder / "crossings.npy")
     phase = np.loadtxt(folder / "phase_per_cycle.txt")
     fig, (ax, bx) = plt.subplots(2, 1, figsize=(6.4, 6.0), dpi=100, sharex=True)
@@ -54,7 +57,7 @@ def main(argv):
     bx.plot(phase[:, 0] * 1e6, phase[:, 1] * 1e12, ".", ms=2, label="ckdiv - ref_d, each reference cycle")
     bx.axhline(100, color="k", ls="--", lw=0.8)
     bx.axhline(-100, color="k", ls="--", lw=0.8, label="+-100 ps")
-    bx.axvline(1.0, color="grey", lw=0.6, label="10 ps reference step")
+    bx.axvline(T_STEP * 1e6, color="grey", lw=0.6, label="10 ps reference step")
     bx.set_ylim(-150, 150)
     bx.set_xlabel("time (us)")
     bx.set_ylabel("ckdiv - ref_d (ps)")

@@ -24,20 +24,20 @@ DCO at 4.9 GHz, and a CML divide-by-two for I/Q, from a 100 MHz reference.
 ## Results
 
 Status: second cut, not signed off. Every row not met and every part not built yet stands in
-signoff/pending with its reason. The rows' figures below are from the clean-clone CI run of commit
-ff2c61f (`bash .ci/run` with an empty HOME, 2026-12-21, 17:05 to 17:35, nothing changed in the
-clone; SIGNOFF OPEN, 11 of 11 planted faults caught, RTL bench 49 passed, 0 failed, 6 listed
-misses), on the schematic netlists (nothing is drawn yet). In CI the loop bench stops the whole
-transistor loop at 15 min, before the deck's end, so the loop's rows come from runs by hand to the
-deck's end of commit bb04f3c (the same circuits; `signoff sim build/belfry_200.toml loop --corner
-C`, loop stop 200 min, 2026-12-21 15:06 to 17:00; the design review's whole-deck table) and stand
-pending in CI (signoff/pending, loop_cost). The block figures behind the rows are in the datasheet.
+signoff/pending with its reason. The figures below are from the clean-clone CI run of commit
+5149727 (`bash .ci/run` with an empty HOME and a copy of shared/ beside the clone, 2026-12-21 23:50
+to 2026-12-22 00:25, 35 min on 8 cores: SIGNOFF OPEN, 18 of 25 rows met and the other 7 pending
+because the logic's bench, reset test and flow are not built, 11 of 11 planted faults caught, RTL
+bench 54 passed, 0 failed, 1 listed miss). Every circuit is a schematic netlist (nothing is drawn
+yet). The loop's rows come from the loop bench's two runs: the settling run (DCO, quad and mmd
+behavioural, fitted at the corner) for lock and lock_typical, and the ten transistor cycles for
+lock_cycles, model_agreement and power. The block figures behind the rows are in the datasheet.
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
 | band_low | dco.band_low_ghz | <= 4.78 GHz | 4.485 | 4.239 | 4.756 | met |
 | band_high | dco.band_high_ghz | >= 4.99 GHz | 5.274 | 5.013 | 5.554 | met |
-| band_overlap | dco.overlap_pct | >= 30 % | 42.9 | 33.4 | 50.6 | met |
+| band_overlap | dco.overlap_pct | >= 30 % | 42.87 | 33.43 | 50.64 | met |
 | dtc_range | dtc.range_ns | >= 0.88 ns | 1.170 | 1.288 | 1.126 | met |
 | iq_error | quad.iq_error_deg, 30 mismatch samples, mean +- 3 sigma | +-3 deg | -2.49 to +2.54 | | | met on the schematic |
 | iq_error_corners | quad.iq_error_deg | +-3 deg | -0.011 | -0.012 | -0.006 | met on the schematic |
@@ -48,18 +48,25 @@ pending in CI (signoff/pending, loop_cost). The block figures behind the rows ar
 | phase_noise | model.pn_3p5m_dbc | <= -110 dBc/Hz | -123.9 | -123.3 | -123.3 | met; the DTC's jitter is in the model, some sources not yet |
 | jitter | model.jitter_ps | <= 3 ps | 0.406 | 0.453 | 0.426 | met; the same caveat |
 | spur | model.spur_dbc | <= -40 dBc | -51.4 | -59.9 | -50.9 | met |
-| lock_typical, lock | loop.locked | 1 | 1 | 1 | 1 | met in the runs by hand (windows within 11.0 / 16.2 / 14.3 ppm, every cycle within 29.3 / 12.9 / 30.3 ps, no slip); pending in CI |
-| power | loop.power_mw | <= 22 mW at tt | 16.31 | | | met in the runs by hand (analog 13.66, logic 2.65 mW); pending in CI |
-| model_agreement | loop.step_error_pct | <= 20 % | 8.73 | 13.29 | 7.33 | met in the runs by hand, with the model's response the mean of 16 starts (re-run by a script from their folders; 14.64 / 17.07 / 14.04 on the one-run response that commit's bench printed); pending in CI |
+| lock_typical, lock | loop.locked (settling run) | 1 | 1 | 1 | 1 | met: windows within 1.37 / 2.22 / 2.31 ppm, every cycle within 6.9 / 6.6 / 6.8 ps, no slip |
+| lock_cycles | loop.cycle_errors (ten transistor cycles) | 0 | 0 | 0 | 0 | met |
+| model_agreement | loop.step_error_pct (ten transistor cycles) | <= 20 % | 2.23 | 3.17 | 1.93 | met |
+| power | loop.power_mw (ten transistor cycles) | <= 22 mW at tt | 18.57 | | | met: analog 13.74, logic 4.83 mW |
+| logic_bench, logic_reset | logic.* | 0 | | | | not built yet |
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | flow.* | | | | | the logic's flow is not built yet |
+
+The settling run's spread of ckdiv - ref_d outside its step is 3.13 / 4.73 / 4.76 ps (budget
+10 ps). The whole transistor deck with the product's logic (`make loop-full CORNER=tt`, commit
+dde9936) locked at tt: windows within 10.7 ppm, every cycle within 9.5 ps, no slip, 18.48 mW; it
+has not been run at ss and ff with the product's logic.
 
 The model takes the DTC's measured jitter (2.37 / 2.34 / 2.69 ps rms at full scale): sigma at the
 detector in tracking is 2.1 to 2.3 ps, the tracking gain is set from it (DR-10), and the DTC gives
 -126.7 / -126.7 / -125.8 dBc/Hz of the phase noise at 3.5 MHz. A quiet DTC (0.57 to 0.69 ps, LSB
 1.24 to 1.40 ps) is not in this release (signoff/pending, dtc_jitter); the
 mmd's ratio-dependent delay at ss (3.5 ps against 1) is over its budget and not in the model yet
-(model_noise_sources). The lock transient at tt is doc/plots/lock_tt.png (from the tt deck of
-the runs by hand of bb04f3c); the DCO's tuning curves doc/plots/dco_tuning_tt.png;
+(model_noise_sources). The lock transient at tt is doc/plots/lock_tt.png (the whole transistor
+deck with the product's logic, `make loop-full CORNER=tt` of commit dde9936); the DCO's tuning curves doc/plots/dco_tuning_tt.png;
 the DTC's delay and INL doc/plots/dtc_tt.png; the model's phase noise by source at ss
 doc/plots/model_pn_ss.png and its hop doc/plots/model_hop_tt.png (both from the CI run of
 ff2c61f).

@@ -6,18 +6,17 @@ path, LC DCO at 4.81 to 4.96 GHz, CML divide-by-two to I and Q at 2.405 to 2.480
 to 26), gear shifting from a 4 MHz acquisition to a 500 kHz tracking bandwidth.
 
 Where the figures come from:
-- Rows, block and model figures: the clean-clone CI run of commit ff2c61f (`bash .ci/run` with an
-  empty HOME, 2026-12-21, 17:05 to 17:35, nothing changed in the clone), which runs `signoff run
-  signoff/belfry.toml`; each bench ran through benches/run.py at tt (1.20 V, 27 C, coil Q 11), ss
-  (1.14 V, 85 C, coil Q 10, L +2 %, MIM, resistors and bipolars at their worst case) and ff (1.26 V,
-  -40 C, coil Q 12, L -2 %, best case), on the schematic netlists (nothing is drawn yet). The block
-  tables are `python3 doc/figures.py` on that run's build folder, a few figures left out; the
-  bbpd's are from runs by hand (below).
-- The whole transistor loop: CI stops its decks at 15 min, before their end (signoff/pending,
-  loop_cost); its figures are from runs by hand to the deck's end of commit bb04f3c, the same
-  circuits (below).
-- Not signed off: that run's sign-off ended SIGNOFF OPEN; everything not met is in
-  signoff/pending.
+- Rows: the clean-clone CI run of commit 5149727 (`bash .ci/run` with an empty HOME, 2026-12-21
+  23:50 to 2026-12-22 00:25), which runs `signoff run signoff/belfry.toml`; each bench ran through
+  benches/run.py at tt (1.20 V, 27 C, coil Q 11), ss (1.14 V, 85 C, coil Q 10, L +2 %, MIM,
+  resistors and bipolars at their worst case) and ff (1.26 V, -40 C, coil Q 12, L -2 %, best
+  case), on the schematic netlists (nothing is drawn yet).
+- Block tables: `python3 doc/figures.py` on the build folder of the clean-clone CI run of commit
+  ff2c61f, a few figures left out; the blocks have not changed since, and every row figure of the
+  run of 5149727 equals that run's. The bbpd's are from runs by hand (below).
+- The loop: the loop bench's settling run and ten transistor cycles in the CI run of 5149727; the
+  whole transistor deck with the product's logic from `make loop-full CORNER=tt` of commit dde9936.
+- Not signed off: the sign-off ended SIGNOFF OPEN; everything not met is in signoff/pending.
 
 ## Specification rows
 
@@ -36,9 +35,11 @@ Where the figures come from:
 | phase_noise (model.pn_3p5m_dbc) | <= -110 dBc/Hz | -123.9 | -123.3 | -123.3 | met (the DTC's jitter in the model, -126.7 / -126.7 / -125.8 of it; other sources not all measured: pending model_noise_sources) |
 | jitter (model.jitter_ps, 1 kHz-10 MHz) | <= 3 ps | 0.406 | 0.453 | 0.426 | met (the same caveat) |
 | spur (model.spur_dbc, channels 11-26) | <= -40 dBc | -51.4 | -59.9 | -50.9 | met |
-| lock_typical, lock (loop.locked) | 1 | 1 | 1 | 1 | met in the runs by hand of bb04f3c (windows within 11.0 / 16.2 / 14.3 ppm, every cycle within 29.3 / 12.9 / 30.3 ps, no slip); pending in CI |
-| power (loop.power_mw) | <= 22 mW at tt | 16.31 | | | met in those runs (analog 13.66, logic 2.65 mW); pending in CI |
-| model_agreement (loop.step_error_pct) | <= 20 % | 8.73 | 13.29 | 7.33 | met in those runs with the model's response the mean of 16 starts (re-run by a script from their folders; the one-run response that commit's bench printed: 14.64 / 17.07 / 14.04); pending in CI |
+| lock_typical, lock (loop.locked, settling run) | 1 | 1 | 1 | 1 | met (windows within 1.37 / 2.22 / 2.31 ppm, every cycle within 6.9 / 6.6 / 6.8 ps, no slip) |
+| lock_cycles (loop.cycle_errors, ten transistor cycles) | 0 | 0 | 0 | 0 | met |
+| model_agreement (loop.step_error_pct, ten transistor cycles) | <= 20 % | 2.23 | 3.17 | 1.93 | met |
+| power (loop.power_mw, ten transistor cycles plus the logic) | <= 22 mW at tt | 18.57 | | | met (analog 13.74, logic 4.83 mW) |
+| logic_bench, logic_reset | 0 | | | | not built yet |
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | | | | | the logic's flow is not built yet |
 
 ## Blocks
@@ -76,37 +77,39 @@ The bbpd's figures are from its own bench runs by hand on the 25-device sampler 
 signoff/belfry.toml bbpd --corner C`, 2026-12-21, commit 8dc8342, merged in bdc55b4; no row runs it
 in CI); the bias block is unchanged since the first cut (currents within -5.5 % to +6.2 % at every corner, 0.36 mW at tt).
 
-## The whole transistor loop
+## The loop
 
-Runs by hand to the deck's end of commit bb04f3c, the 25-device bbpd (`signoff sim
-build/belfry_200.toml loop --corner C`, the loop stop 200 min, three side by side,
-2026-12-21 15:06 to 17:00); the CI run of 7ad9c89 (29-device bbpd, 218 instances) beside it.
+The loop bench's two runs at each corner, in the CI run of 5149727 (architecture, section 6).
 
-| figure | tt | ss | ff |
+| settling run | tt | ss | ff |
 |---|---|---|---|
-| band, fine word at channel 18, preset | 28, 20, 30 | 8, 34, 24 | 52, 29, 39 |
-| fine LSB at the channel (kHz) / DTC LSB (ps) / sampler offset, one-decision search (ps) | 354.1 / 1.134 / -5.1 | 353.2 / 1.274 / -5.4 | 354.0 / 1.061 / -5.2 |
-| locked; largest 1 us window error (ppm); largest ckdiv - ref_d (ps); slips | 1; 11.0; 29.3; 0 | 1; 16.2; 12.9; 0 | 1; 14.3; 30.3; 0 |
-| the same in the CI run of 7ad9c89 | 1; 11.2; 29.4; 0 | 1; 19.9; 7.4; 0 | 1; 20.1; 30.3; 0 |
-| spread of ckdiv - ref_d outside the step (ps, budget 10) | 36.7 | 8.6 | 36.4 |
-| step_error_pct (limit 20): the commit's one-run model; the mean of 16 runs (script, same folders) | 14.64; 8.73 | 17.07; 13.29 | 14.04; 7.33 |
-| power: analog + logic (mW) | 13.66 + 2.65 | 11.02 + 2.65 | 16.44 + 2.65 |
-| PSP instances; time points; Newton iterations | 214; 560,650; 1,739,906 | 214; 560,832; 1,724,402 | 214; 561,305; 1,778,410 |
-| deck (min): these runs; the CI run of 7ad9c89 | 108; 91 | 106; 89 | 108; 91 |
+| band; fine LSB at the channel (kHz); DTC LSB (ps) | 28; 354.1; 1.134 | 8; 353.2; 1.274 | 52; 354.0; 1.061 |
+| ckdiv's delay from I over the 16 ratio pairs (ps) | 266.0 to 266.9 | 386.2 to 387.7 | 201.0 to 201.9 |
+| locked; largest 1 us window error (ppm); largest ckdiv - ref_d (ps); slips | 1; 1.37; 6.9; 0 | 1; 2.22; 6.6; 0 | 1; 2.31; 6.8; 0 |
+| spread of ckdiv - ref_d outside the step (ps, budget 10) | 3.13 | 4.73 | 4.76 |
+| time points; Newton iterations (budget 606,060 for 59 PSP instances) | 136,902; 490,556 | 133,771; 471,846 | 141,268; 500,328 |
 
-The DCO's band and the DTC's gain are measured with the bias block's currents, as the loop runs
-them. The spread includes the pull-in's tail from 0.2 us on (in the whole decks of 90a673e, 2.5 to
-5.9 ps peak to peak from 0.5 us on). The lock transient at tt is doc/plots/lock_tt.png,
-from these runs' tt deck. In CI the loop bench stops the decks at 15 min, before
-their end (signoff/pending, loop_cost).
+| ten transistor cycles | tt | ss | ff |
+|---|---|---|---|
+| started from the settling run's state at (ns), in acquisition | 1048 | 1598 | 1128 |
+| residue (fine codes); sampler's flip point (ps) | -0.10; 4.59 | 0.61; 3.85 | -0.08; 4.90 |
+| cycle_errors; step_error_pct; change of the +D - -D difference (ps) | 0; 2.23; 11.08 | 0; 3.17; 11.17 | 0; 1.93; 11.56 |
+| power: analog + logic (mW) | 13.74 + 4.83 | 11.06 + 4.83 | 16.55 + 4.83 |
+| PSP instances; time points; Newton iterations, each of the two runs | 214; 42,601; 132,247 | 214; 42,697; 131,273 | 214; 42,613; 134,923 |
+
+The whole transistor deck with the product's logic (`make loop-full CORNER=tt`, commit dde9936,
+3.2 us) locked at tt: windows within 10.7 ppm, every cycle within 9.5 ps, no slip, spread 6.28 ps,
+18.48 mW, 814,050 time points and 2.53 million Newton iterations. The lock transient at tt is
+doc/plots/lock_tt.png, from that run. It has not been run at ss and ff with the product's logic;
+the earlier co-simulation top's whole decks are in the design review.
 
 ## Logic
 
 regs, seq, band_search, gear, pi_filter, detector, mash11, phase_align, dtc_code, lms_dtc, lock_det:
-49 RTL cases pass, 6 listed misses (tests/rtl/run.sh, in the CI run above); belfry_logic
-synthesises to about 10,100 generic cells with Yosys (no latch). Its power at tt, 2.65 mW (the
-loop bench's logic_power_mw in the runs by hand of bb04f3c), is from flow/logic_power.sh on the
-co-simulated top (belfry_cosim): Yosys maps it onto the kit's standard cells
+54 RTL cases pass, 1 listed miss (tests/rtl/run.sh, in the CI run of 5149727); belfry_logic
+synthesises to about 10,100 generic cells with Yosys (no latch). Its power at tt, 4.83 mW (the
+loop bench's logic_power_mw in that run, over its 2.5 mW budget), is from flow/logic_power.sh on
+the co-simulated top (belfry_cosim around belfry_logic, 80,108 um2 of cells): Yosys maps it onto the kit's standard cells
 (sg13g2_stdcell_typ_1p20V_25C), Icarus runs the RTL bench's closed-loop case on that netlist, and
 OpenSTA reads the activity (pre-layout, zero delay, no wires). Area and the routed figures come with
 the logic's flow (not built yet).
@@ -116,7 +119,7 @@ the logic's flow (not built yet).
 Each has its generator beside it in doc/plots/. dco_tuning_tt.png (the DCO's tuning curves at tt),
 model_pn_ss.png (phase noise by source at ss) and model_hop_tt.png (the hop 11 to 26 at tt): drawn
 from the CI run above (`make plots`' commands on its build folder); lock_tt.png (the whole
-transistor loop at tt): from the tt deck of the runs by hand of bb04f3c (the 25-device bbpd);
+transistor deck with the product's logic at tt): from `make loop-full CORNER=tt` of dde9936;
 dco_tuning_tt.png from the CI run of e16eee3, whose dco is the same.
 dtc_tt.png (the DTC's delay and INL at tt): from the DTC's own bench run by hand on the same netlist
 (2026-12-20).

@@ -2,7 +2,6 @@
 deck (architecture section 6): the settling run (benches/loop_settle.py, the DCO, quad and mmd
 behavioural and fitted to their own decks at this corner) and the ten transistor cycles
 (benches/loop_cycles.py) started from its state. Each run works in its own folder."""
-import copy
 from pathlib import Path
 
 import run as runner
@@ -11,14 +10,6 @@ import run as runner
 LOCK_MARGIN = 32
 S_ACQ_SEQ = 6            # seq: acquire
 S_ACQ_ALIGN = 3          # phase_align: its trim frozen, the PI loop acquiring
-
-
-def subcontext(ctx, name):
-    sub = copy.copy(ctx)
-    sub.dir = ctx.dir / name
-    sub.dir.mkdir(parents=True, exist_ok=True)
-    runner.write_spiceinit(sub.dir)
-    return sub
 
 
 def acquisition_row(log, out, margin=LOCK_MARGIN):
@@ -57,10 +48,10 @@ def acquisition_row(log, out, margin=LOCK_MARGIN):
 def run(ctx):
     import loop_cycles
     import loop_settle
-    settle_ctx = subcontext(ctx, "settle")
+    settle_ctx = loop_cycles.sub_context(ctx, "settle")
     figures, handover = loop_settle.settle(settle_ctx)
     row = settle_ctx.dir / "settle_acquisition_state.log"
     figures["settle_handover_ns"] = acquisition_row(settle_ctx.dir / "state.log", row) * 1e9
     handover["state_file"] = row
-    figures.update(loop_cycles.cycles(subcontext(ctx, "cycles"), handover))
+    figures.update(loop_cycles.cycles(loop_cycles.sub_context(ctx, "cycles"), handover))
     return figures

@@ -271,9 +271,10 @@ Findings
        cycles from lock. The whole deck becomes ``make loop-full``
      - Rows lock, lock_typical, lock_cycles, model_agreement and power in CI at every corner; CI's
        cost by bench below
-     - Met in the CI run of 5149727 (35 min on 8 cores): locked 1 / 1 / 1, cycle_errors 0 / 0 / 0,
-       step_error_pct 2.23 / 3.17 / 1.93, power 18.57 mW. CI's cost is 217 core-minutes against
-       200 (pending ci_core_minutes). The whole deck's runs are in the second table
+     - Met in the CI runs of 5149727 and 3417c3c (35 and 31 min on 8 cores): locked 1 / 1 / 1,
+       cycle_errors 0 / 0 / 0, step_error_pct 2.23 / 3.17 / 1.93, power 18.57 mW. CI's cost is
+       about 200 core-minutes, at the budget's edge (pending ci_core_minutes). The whole deck's runs
+       are in the second table
    * - RV-18
      - Ten cycles judge signs against zero, not the sampler's flip point
      - medium
@@ -352,7 +353,8 @@ CI's cost by bench
 ------------------
 
 Processor time of each bench with its simulators, from the cpu_seconds.txt that benches/run.py
-writes beside each run, in the clean-clone CI run of 5149727 (8 cores, 35 min). The architecture's
+writes beside each run, in two clean-clone CI runs on 8 cores: 3417c3c (31 min, nothing else
+running) and 5149727 (35 min, two whole transistor decks running beside it). The architecture's
 budget is 200 core-minutes, so that a machine of two cores stays within 100 of CI's 120 min.
 
 .. list-table::
@@ -360,34 +362,44 @@ budget is 200 core-minutes, so that a machine of two cores stays within 100 of C
 
    * - Bench
      - Runs
-     - Core-minutes
+     - Core-minutes, 3417c3c
+     - Core-minutes, 5149727
    * - loop (settling run and ten transistor cycles)
      - 3
-     - 93.5 (30.4 / 31.5 / 31.5)
+     - 83.9
+     - 93.5
    * - model
      - 3
+     - 43.1
      - 47.1
    * - mmd
      - 3
+     - 21.3
      - 22.1
    * - bandcnt
      - 3
+     - 19.2
      - 19.6
    * - dco
      - 3
+     - 12.8
      - 12.9
    * - dtc
      - 3
+     - 8.9
      - 8.3
    * - quad (3 corners and 30 mismatch samples)
      - 33
+     - 5.4
      - 5.1
    * - sum of the benches
      -
+     - 194.6
      - 208.6
 
-The unit tests, the RTL bench (about 3 min on one core) and the planted faults (34 s) come on top,
-so CI's cost is about 217 core-minutes, over the 200 of the budget (pending ci_core_minutes).
+The unit tests, the RTL bench (about 3 min on one core) and the planted faults (29 s of wall time)
+come on top and are not measured this way, so CI's cost is about 200 core-minutes on a quiet
+machine and about 215 beside other work: at the budget's edge (pending ci_core_minutes).
 
 Whole transistor deck (make loop-full)
 --------------------------------------

@@ -6,15 +6,15 @@ path, LC DCO at 4.81 to 4.96 GHz, CML divide-by-two to I and Q at 2.405 to 2.480
 to 26), gear shifting from a 4 MHz acquisition to a 500 kHz tracking bandwidth.
 
 Where the figures come from:
-- Rows: the clean-clone CI run of commit 5149727 (`bash .ci/run` with an empty HOME, 2026-12-21
-  23:50 to 2026-12-22 00:25), which runs `signoff run signoff/belfry.toml`; each bench ran through
+- Rows: the clean-clone CI run of commit 3417c3c (`bash .ci/run` with an empty HOME, 2026-12-22
+  00:31 to 01:02; the run of 5149727 before it printed every figure the same), which runs `signoff run signoff/belfry.toml`; each bench ran through
   benches/run.py at tt (1.20 V, 27 C, coil Q 11), ss (1.14 V, 85 C, coil Q 10, L +2 %, MIM,
   resistors and bipolars at their worst case) and ff (1.26 V, -40 C, coil Q 12, L -2 %, best
   case), on the schematic netlists (nothing is drawn yet).
 - Block tables: `python3 doc/figures.py` on the build folder of the clean-clone CI run of commit
   ff2c61f, a few figures left out; the blocks have not changed since, and every row figure of the
-  run of 5149727 equals that run's. The bbpd's are from runs by hand (below).
-- The loop: the loop bench's settling run and ten transistor cycles in the CI run of 5149727; the
+  run of 3417c3c equals that run's. The bbpd's are from runs by hand (below).
+- The loop: the loop bench's settling run and ten transistor cycles in the CI run of 3417c3c; the
   whole transistor deck with the product's logic from `make loop-full CORNER=tt` of commit dde9936.
 - Not signed off: the sign-off ended SIGNOFF OPEN; everything not met is in signoff/pending.
 
@@ -79,7 +79,7 @@ in CI); the bias block is unchanged since the first cut (currents within -5.5 % 
 
 ## The loop
 
-The loop bench's two runs at each corner, in the CI run of 5149727 (architecture, section 6).
+The loop bench's two runs at each corner, in the CI run of 3417c3c (architecture, section 6).
 
 | settling run | tt | ss | ff |
 |---|---|---|---|
@@ -106,7 +106,7 @@ the earlier co-simulation top's whole decks are in the design review.
 ## Logic
 
 regs, seq, band_search, gear, pi_filter, detector, mash11, phase_align, dtc_code, lms_dtc, lock_det:
-54 RTL cases pass, 1 listed miss (tests/rtl/run.sh, in the CI run of 5149727); belfry_logic
+54 RTL cases pass, 1 listed miss (tests/rtl/run.sh, in the CI run of 3417c3c); belfry_logic
 synthesises to about 10,100 generic cells with Yosys (no latch). Its power at tt, 4.83 mW (the
 loop bench's logic_power_mw in that run, over its 2.5 mW budget), is from flow/logic_power.sh on
 the co-simulated top (belfry_cosim around belfry_logic, 80,108 um2 of cells): Yosys maps it onto the kit's standard cells

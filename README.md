@@ -24,14 +24,15 @@ DCO at 4.9 GHz, and a CML divide-by-two for I/Q, from a 100 MHz reference.
 ## Results
 
 Status: second cut, not signed off. Every row not met and every part not built yet stands in
-signoff/pending with its reason. The figures below are from the clean-clone CI run of commit
-3417c3c (`bash .ci/run` with an empty HOME and a copy of shared/ beside the clone, 2026-12-22 00:31
-to 01:02, 31 min on 8 cores; the run of 5149727 before it printed every figure the same):
-SIGNOFF OPEN, 18 of 25 rows met and the other 7 pending because the logic's bench, reset test and flow are not built, 11 of 11 planted faults caught, RTL
-bench 54 passed, 0 failed, 1 listed miss). Every circuit is a schematic netlist (nothing is drawn
-yet). The loop's rows come from the loop bench's two runs: the settling run (DCO, quad and mmd
-behavioural, fitted at the corner) for lock and lock_typical, and the ten transistor cycles for
-lock_cycles, model_agreement and power. The block figures behind the rows are in the datasheet.
+signoff/pending with its reason. The figures below are from the clean-clone CI run of commit 3417c3c
+(`bash .ci/run` with an empty HOME and a copy of shared/ beside the clone, 2026-12-22 00:31 to
+01:02, 31 min on 8 cores; the run of 5149727 before it printed every figure the same). It ended
+SIGNOFF OPEN, 18 of 25 rows met and the other 7 pending because the logic's bench, reset test and
+flow are not built, 11 of 11 planted faults caught, RTL bench 54 passed, 0 failed, 1 listed miss.
+Every circuit is a schematic netlist (nothing is drawn yet). The loop's rows come from the loop
+bench's two runs: the settling run (DCO, quad and mmd behavioural, fitted at the corner) for lock
+and lock_typical, and the ten transistor cycles for lock_cycles, model_agreement and power. The
+block figures behind the rows are in the datasheet.
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|

@@ -315,39 +315,39 @@ Findings
      - medium
      - Code lines driven by kit cells on a filtered supply, or switched MIM units
      - Bench dtc prints the code-line supply sensitivity with its drivers, budget 0.1 ps/mV
-     - Open: being built
+     - Open: not built yet
    * - RV-23
      - mmd's AC-coupled converter moves ckdiv with the division pattern
      - medium
      - DC-coupled differential-to-CMOS converter
      - Bench mmd's delay spread within 1 ps at every corner, pair delays in the model
-     - Open: being built
+     - Open: not built yet
    * - RV-24
      - Quad bench hides triode tails at ss
      - medium
      - Bench drives from the tank's swing through its source impedance, loads I with the mmd and Q
        with mmd_load
      - Bench quad prints the tails' Vds at every corner
-     - Open: being built
+     - Open: not built yet
    * - RV-25
      - A DTC calibration that cannot succeed passes as lock
      - high
      - Calibration-failure status that seq acts on
      - Logic bench case where calibration cannot succeed expects the flag
-     - Open: being built
+     - Open: not built yet
    * - RV-26
      - Fixed-gain hop judged on gains the product does not hold
      - medium
      - Model reads the register defaults and bit-true copies of seq, band_search, gear, LMS and
        lock_det
      - RTL fixed-mode hop and model.hop_fixed_us agree within the model's tolerance
-     - Open: being built. RTL 55.9 us against the model's 8.42 at tt
+     - Open: not built yet. RTL 55.9 us against the model's 8.42 at tt
    * - RV-27
      - Loss of lock in tracking seen about 25 us late
      - high
      - Run of equal s or abs(sum of s) over 256 cycles, its bound from the model in a register
      - RTL case logic_lol_relock passes
-     - Open: being built (a listed miss now)
+     - Open: not built yet (a listed miss now)
 
 CI's cost by bench
 ------------------

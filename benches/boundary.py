@@ -1,0 +1,61 @@
+"""The logic's output cells and the reference buffer: kit standard cells as transistors."""
+import os
+from pathlib import Path
+
+# output cells
+# Every logic output reaches its block through one sg13g2_inv_1 (two kit MOS), so the source or
+# bridge in front of it carries the complement: a PWL swings vdd to 0 for a 1, and a dac_bridge
+# maps 1 to 0 V (INVERTED_BRIDGE).
+LOGIC_CELL = "sg13g2_inv_1"
+REFERENCE_CELL = "sg13g2_buf_2"
+INVERTED_BRIDGE = "dac_bridge(out_low={vdd} out_high=0 out_undef={half} t_rise=10p t_fall=10p)"
+
+
+def stdcell_library():
+    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise FileNotFoundError(f"kit standard cells not found: {path}")
+    return path
+
+
+def cell_text(names):
+    """The kit's own subcircuits of the cells named, copied from its netlist."""
+    wanted, keep, out = set(names), False, []
+    for line in stdcell_library().read_text().splitlines():
+        head = line.split()
+        if head[:1] == [".subckt"] and head[1] in wanted:
+            keep = True
+            wanted.discard(head[1])
+        if keep:
+            out.append(line)
+            if head[:1] == [".ends"]:
+                keep = False
+    if wanted:
+        raise KeyError(f"kit standard cells missing: {sorted(wanted)}")
+    return "\n".join(out)
+
+
+def library_text():
+    return cell_text([LOGIC_CELL, REFERENCE_CELL])
+
+
+def logic_out(name, complement, line, supply="vddl", ground="0"):
+    """One output cell: `complement` is the inverted bit, `line` the block's input."""
+    return f"xo_{name} {line} {complement} {supply} {ground} {LOGIC_CELL}"
+
+
+def reference_in(source, line, supply="vddl", ground="0"):
+    """The reference into the DTC through a kit buffer, so that its edges are a cell's own."""
+    return f"xo_ref {line} {source} {supply} {ground} {REFERENCE_CELL}"
+
+
+def inverted_bridge(vdd, name="toAn"):
+    half = vdd / 2 if isinstance(vdd, (int, float)) else "{vdd/2}"
+    level = vdd if isinstance(vdd, (int, float)) else "{vdd}"
+    return f".model {name} " + INVERTED_BRIDGE.format(vdd=level, half=half)
+
+
+def psp_count(lines):
+    """Kit MOS that the output cells add to a deck (two an inverter, four a buffer)."""
+    per = {LOGIC_CELL: 2, REFERENCE_CELL: 4}
+    return sum(per.get(line.split()[-1], 0) for line in lines)

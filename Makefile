@@ -1,6 +1,6 @@
 # belfry-synth: the main job and the tests.
 #   make                 the loop bench at tt through signoff (its two runs), then the table of results
-#   make test            RTL bench, unit tests, the whole sign-off run, and the pending list (CI calls this)
+#   make test            unit tests, the whole sign-off run (the RTL bench and reset test in it), and the pending list (CI calls this)
 #   make signoff         the whole sign-off run alone
 #   make loop-full CORNER=tt|ss|ff   the whole transistor deck at one corner (about 2.5 h; outside CI)
 SHELL   := /bin/bash

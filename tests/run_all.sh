@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# The project's tests, as `make test` runs them: the RTL bench, the unit tests, the whole sign-off
-# run, and the pending list. Each part counts as passed or failed; the last line is the plain
+# The project's tests, as `make test` runs them: the unit tests, the whole sign-off run (its bench
+# logic runs the RTL bench and the reset test), and the pending list. Each part counts as passed or
+# failed; the last line is the plain
 # 'N passed, N failed'. A part that cannot run (a missing tool, a crash) is a failure.
 set -u
 cd "$(dirname "$0")/.."
@@ -34,14 +35,11 @@ for tool in ngspice iverilog yosys sta signoff python3; do
   fi
 done
 
-# The RTL bench (a few minutes on one core) runs beside the sign-off run, which is the long part;
-# its output is printed once it has ended.
-bash tests/rtl/run.sh > build/rtl_bench.txt 2>&1 &
-rtl_pid=$!
 part "unit tests" python3 -m unittest discover -s tests/unit -v
 part "sign-off run" signoff_run
-rtl_bench() { wait "$rtl_pid"; local status=$?; cat build/rtl_bench.txt; return $status; }
-part "RTL bench" rtl_bench
+
+echo "=== the RTL bench and the reset test, as the sign-off's bench logic ran them"
+cat build/signoff/belfry/spec/logic/*/command.log 2>/dev/null || echo "bench logic left no log"
 
 echo "=== signoff/pending: what is not met or not built yet"
 cat signoff/pending

@@ -55,6 +55,25 @@ def inverted_bridge(vdd, name="toAn"):
     return f".model {name} " + INVERTED_BRIDGE.format(vdd=level, half=half)
 
 
+def supply(name="vddl", level="{vdd}"):
+    """The output cells' own supply, so that a block's power is measured alone."""
+    return f"v{name} {name} 0 {level}"
+
+
+def static_lines(names, levels, supply="vddl"):
+    """Code lines held at `levels` (0 or 1), each through its output cell from a complement source."""
+    out = []
+    for name, level in zip(names, levels, strict=True):
+        out.append(f"v{name}_n {name}_n 0 {'0' if level else '{vdd}'}")
+        out.append(logic_out(name, f"{name}_n", name, supply))
+    return "\n".join(out)
+
+
+def bridged_lines(names, supply="vddl"):
+    """Output cells behind an inverted dac_bridge: the bridge drives NAME_n, the cell NAME."""
+    return "\n".join(logic_out(name, f"{name}_n", name, supply) for name in names)
+
+
 def psp_count(lines):
     """Kit MOS that the output cells add to a deck (two an inverter, four a buffer)."""
     per = {LOGIC_CELL: 2, REFERENCE_CELL: 4}

@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import boundary
 import loop_full as full
 import rawfile
 import run as runner
@@ -65,8 +66,11 @@ xbias vdd 0 en ibc ibq ibm ibd bias
 vbc ibc 0 0.55
 vbq ibq 0 0.55
 vbm ibm 0 0.55
-vin in 0 pwl(0 0 {t_ref:.6e} 0 {t_ref_top:.6e} {{vdd}})
+vddl vddl 0 {{vdd}}
+vin in_src 0 pwl(0 0 {t_ref:.6e} 0 {t_ref_top:.6e} {{vdd}})
+xo_ref in in_src vddl 0 {buffer}
 {codes}
+{cells}
 xdtc vdd 0 in ref_d {code_pins} ibd dtc
 vzr zr 0 pwl({zr_wave})
 xout vdd 0 zr ckdiv mmd_out
@@ -112,8 +116,7 @@ def flip_point(ctx, code, zr_wave, dtc_delay_s):
     """ckdiv - ref_d (s) at which the sampler's decision flips. The mmd's output stage is driven by
     zr's own fall from the loop deck and the DTC, at `code`, drives the clock; each deck measures
     its ckdiv - ref_d, and the search moves zr's fall."""
-    codes = "\n".join(f"vd{i} d{i} 0 {'{vdd}' if b else 0}"
-                      for i, b in enumerate(full.bits(code, 10)))
+    codes = boundary.static_lines([f"d{i}" for i in range(10)], full.bits(code, 10))
     stage = output_stage(ctx)
     times, volts = zr_wave
     t_ref = 1e-9
@@ -124,7 +127,8 @@ def flip_point(ctx, code, zr_wave, dtc_delay_s):
         text = FLIP_DECK.format(t_ref=t_ref, t_ref_top=t_ref + REF_EDGE_S, codes=codes,
                                 code_pins=" ".join(f"d{i}" for i in range(10)), zr_wave=wave,
                                 stage=stage, t_stop=t_ref + dtc_delay_s + 1.6e-9,
-                                half=f"{ctx.vdd / 2:.4f}", vdd=f"{ctx.vdd}")
+                                half=f"{ctx.vdd / 2:.4f}", vdd=f"{ctx.vdd}",
+                                buffer=boundary.REFERENCE_CELL, cells=boundary.library_text())
         figs = ctx.ngspice(text, f"flip_{plan * 1e15:+.0f}fs")
         early = figs["early_end"]
         return figs["x_ps"] * 1e-12, None if 0.2 < early < 0.8 else early > 0.5

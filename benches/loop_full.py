@@ -36,6 +36,7 @@ import re
 
 import numpy as np
 
+import boundary
 import rawfile
 import run as runner
 
@@ -131,7 +132,9 @@ ven en 0 {{vdd}}
 xbias vdd 0 en ib ibq ibm ibd {bias}
 vbm ibm 0 0.55
 vbd ibd 0 0.55
+vddl vddl 0 {{vdd}}
 {sources}
+{cells}
 xcoil la lb ct coil
 xdco vdd 0 outp outn la lb ct ib en {codes} {dco}
 xquad vdd 0 outp outn ip in qp qn ibq {quad}
@@ -153,11 +156,10 @@ echo "fghz = $&fghz"
 
 
 def dco_frequency(ctx, cells, extra, c, f):
-    levels = ["{vdd}" if b else "0" for b in bits(c, 6) + bits(f, 6)]
     names = [f"c{i}" for i in range(6)] + [f"f{i}" for i in range(6)]
-    sources = "\n".join(f"v{n} {n} 0 {lv}" for n, lv in zip(names, levels))
+    sources = boundary.static_lines(names, bits(c, 6) + bits(f, 6))
     deck = DCO_DECK.format(codes=" ".join(names), dco=cells["dco"], quad=cells["quad"],
-                           bias=cells["bias"], sources=sources)
+                           bias=cells["bias"], sources=sources, cells=boundary.library_text())
     figs = ctx.ngspice(deck, f"dco_c{c}_f{f}", extra=extra)
     return figs["fghz"] * 1e9
 
@@ -200,15 +202,19 @@ xbias vdd 0 en ibc ibq ibm ib {bias}
 vbc ibc 0 0.55
 vbq ibq 0 0.55
 vbm ibm 0 0.55
-vin in 0 pulse(0 {{vdd}} 1n 20p 20p 4.98n 10n)
+vddl vddl 0 {{vdd}}
+vin in_src 0 pulse(0 {{vdd}} 1n 20p 20p 4.98n 10n)
+xo_ref in in_src vddl 0 {buffer}
 {sources}
 xdtc vdd 0 in out {codes} ib {dtc}
 cl out 0 5f
+{cells}
 .control
 let tm = tmax
 tran 1p 24n 0 $&tm
 meas tran t1 when v(out)={vdd_half} rise=2
-meas tran t0 when v(in)={vdd_half} rise=2
+* from the buffer's input, as the loop decks' reference sources are placed
+meas tran t0 when v(in_src)={vdd_half} rise=2
 let dps = (t1-t0)*1e12
 echo "delay_ps = $&dps"
 .endc
@@ -218,9 +224,10 @@ echo "delay_ps = $&dps"
 
 def dtc_delay(ctx, dtccell, biascell, extra, code):
     names = [f"d{i}" for i in range(10)]
-    sources = "\n".join(f"v{n} {n} 0 {'{vdd}' if b else '0'}" for n, b in zip(names, bits(code, 10)))
+    sources = boundary.static_lines(names, bits(code, 10))
     deck = DTC_DECK.format(sources=sources, codes=" ".join(names), dtc=dtccell, bias=biascell,
-                           vdd_half=f"{ctx.vdd / 2:.4f}")
+                           vdd_half=f"{ctx.vdd / 2:.4f}", buffer=boundary.REFERENCE_CELL,
+                           cells=boundary.library_text())
     return ctx.ngspice(deck, f"dtc_code{code}", extra=extra)["delay_ps"] * 1e-12
 
 
@@ -264,6 +271,8 @@ def bbpd_offset(ctx, bbpdcell, extra, span=160e-12, steps=11):
 LOOP_DECK = """belfry-synth closed loop, channel {channel}, {corner}
 * supplies: the analog blocks on vdda (measured), the reference and bridges on their own
 vdda vdda 0 {{vdd}}
+* the logic's output cells and the reference's buffer, kit standard cells on their own supply
+vddl vddl 0 {{vdd}}
 * the mmd's TSPC cells leave dynamic nodes with no DC path: 1 GOhm from every node to ground gives
 * the operating point one (as the mmd bench does; it failed at ss without)
 .option rshunt=1e9
@@ -279,8 +288,10 @@ xquad vdda 0 outp outn ip in qp qn ib_quad {quad}
 xdtc vdda 0 ref ref_d d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 ib_dtc {dtc}
 xbbpd vdda 0 ckdiv ref_d early {bbpd}
 {logic}
+{cells}
 .model toD adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
 .model toA dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p)
+{inverted}
 .model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=10p
 .model toDi adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
 * what is measured: I as one differential node
@@ -308,7 +319,7 @@ DOUT = ([f"c{i}" for i in range(6)] + [f"f{i}" for i in range(6)] + [f"p{i}" for
 LOGIC = """* the logic: din[3:0] = rst_n early ckdiv ckref and dout[26:0], listed MSB first as d_cosim maps them
 aad [rst_n early ckdiv ref] [drst dearly dckdiv dref] toD
 alogic [drst dearly dckdiv dref] [{digital}] logic
-ada [{digital}] [{analog}] toA
+ada [{digital}] [{complement}] toAn
 xmmd vdda 0 ip in p0 p1 p2 p3 cnt_en ckdiv ckc ib_mmd mmd"""
 
 LOGIC_MMD_B = """* the logic with the behavioural divider (analog/behavioural/mmd_b.v) in one co-simulation:
@@ -317,7 +328,8 @@ bidig idig 0 v = v(ip) - v(in)
 aadi [idig] [di] toDi
 aad [rst_n early ckdiv ref] [drst dearly dckdiv dref] toD
 alogic [di drst dearly dckdiv dref] [xckdiv {digital}] logic
-ada [xckdiv {digital}] [ckdiv {analog}] toA
+ada [xckdiv] [ckdiv] toA
+adl [{digital}] [{complement}] toAn
 rib_mmd ib_mmd 0 10k"""
 
 
@@ -342,7 +354,8 @@ def reference_edges(t_first, t_stop, t_step=T_STEP, step=STEP_S):
 
 def loop_deck(ctx, beh, tstop, reference, reset, raw, power=True):
     msb_first = list(reversed(DOUT))
-    names = {"digital": " ".join("x" + n for n in msb_first), "analog": " ".join(msb_first)}
+    names = {"digital": " ".join("x" + n for n in msb_first),
+             "complement": " ".join(n + "_n" for n in msb_first)}
     if "mmd" in beh:
         qload = ("* the behavioural divider has no input capacitance: 180 fF on each quad output\n"
                  "cip ip 0 180f\ncin in 0 180f\ncqp qp 0 180f\ncqn qn 0 180f")
@@ -359,7 +372,11 @@ def loop_deck(ctx, beh, tstop, reference, reset, raw, power=True):
             qload += "\n" + runner.block_ics(name, "x" + name)
     measures = POWER.format(tpow=f"{tstop - SPAN:.4g}", tstop=f"{tstop:.4g}", vdd=f"{ctx.vdd}") \
         if power else ""
-    return LOOP_DECK.format(logic=logic, reference=f"vref ref 0 {reference}", reset=reset,
+    # every logic output through its kit cell, the reference through a kit buffer
+    cells = "\n".join([boundary.bridged_lines(msb_first), boundary.library_text()])
+    reference = f"vref ref_src 0 {reference}\n" + boundary.reference_in("ref_src", "ref")
+    return LOOP_DECK.format(logic=logic, reference=reference, reset=reset, cells=cells,
+        inverted=boundary.inverted_bridge("{vdd}"),
         channel=CHANNEL, corner=ctx.corner, tstop=f"{tstop:.4g}", qload=qload, raw=raw,
         measures=measures, **{name: cell(name, beh) for name in BLOCKS})
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+import boundary
 import loop_full as full
 import mmd as mmd_bench
 import rawfile
@@ -497,7 +498,10 @@ def cosim(ctx, deck, tag, progress=None):
 # --- the settling deck -----------------------------------------------------------------------
 SETTLE_DECK = """belfry-synth settling run, channel {channel}, {corner}
 vdda vdda 0 {{vdd}}
-vref ref 0 {reference}
+* the logic's output cells and the reference's buffer, kit standard cells on their own supply
+vddl vddl 0 {{vdd}}
+vref ref_src 0 {reference}
+xo_ref ref ref_src vddl 0 {buffer}
 vrst rst_n 0 {reset}
 ven en 0 {{vdd}}
 xbias vdda 0 en ib_dco ib_quad ib_mmd ib_dtc bias
@@ -519,9 +523,11 @@ rout ckdiv_src ckdiv {rout:.2f}
 * the plant's step guard: its edges are breakpoints before each rise of ckdiv, and drive nothing
 agd [xguard] [guard] toA
 rguard guard 0 1k
-ada [{bridged}] [{analog}] toA
+ada [{bridged}] [{complement}] toAn
+{cells}
 .model toD adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
 .model toA dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p)
+{inverted}
 .model toCk dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={rise:.4g} t_fall={fall:.4g})
 .model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p
 .control
@@ -541,7 +547,9 @@ def settle_deck(ctx, tstop, reference, reset, raw, ramps, rout, vvp="settle.vvp"
     return SETTLE_DECK.format(
         channel=full.CHANNEL, corner=ctx.corner, reference=reference, reset=reset,
         digital=" ".join("x" + n for n in msb_first), bridged=" ".join("x" + n for n in bridged),
-        analog=" ".join(bridged), rout=rout, rise=ramps[0], fall=ramps[1], vvp=vvp, tstop=tstop, tmax=STEP_MAX,
+        complement=" ".join(n + "_n" for n in bridged), buffer=boundary.REFERENCE_CELL,
+        cells="\n".join([boundary.bridged_lines(bridged), boundary.library_text()]),
+        inverted=boundary.inverted_bridge("{vdd}"), rout=rout, rise=ramps[0], fall=ramps[1], vvp=vvp, tstop=tstop, tmax=STEP_MAX,
         raw=raw)
 
 

@@ -24,6 +24,8 @@ Run as `benches/run.py bandcnt` under signoff (cells coil, dco, bandcnt). Steps,
 import math
 import re
 
+import boundary
+
 # ===== DCO codes of the two bands the counter is checked at ==============================
 # The dco is being redesigned and its fine lines may change polarity: set these here only.
 # A higher c code adds capacitance (architecture, DR-02). FINE_MOST_CAP / FINE_LEAST_CAP are the
@@ -53,7 +55,9 @@ DCO_DECK = """bandcnt bench: dco frequency at c = {c}, f = {f}
 vdd vdd 0 {{vdd}}
 ib vdd ibias dc 100u
 ven en 0 {{vdd}}
+vddl vddl 0 {{vdd}}
 {sources}
+{cells}
 xcoil la lb ct coil
 xdco vdd 0 outp outn la lb ct ibias en c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 dco
 cqp outp 0 40f
@@ -117,10 +121,9 @@ def rusage(ctx, tag):
 
 def dco_frequency(ctx, c, f):
     names = [f"c{i}" for i in range(6)] + [f"f{i}" for i in range(6)]
-    levels = ["{vdd}" if b else "0" for b in bits(c, 6) + bits(f, 6)]
-    sources = "\n".join(f"v{n} {n} 0 {lv}" for n, lv in zip(names, levels))
+    sources = boundary.static_lines(names, bits(c, 6) + bits(f, 6))
     tag = f"dco_c{c}_f{f}"
-    figs = ctx.ngspice(DCO_DECK.format(c=c, f=f, sources=sources), tag)
+    figs = ctx.ngspice(DCO_DECK.format(c=c, f=f, sources=sources, cells=boundary.library_text()), tag)
     return figs["fghz"] * 1e9, rusage(ctx, tag)
 
 

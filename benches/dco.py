@@ -27,6 +27,8 @@ choose_band), not from this bench's 40 fF stand-in load.
 import csv
 from pathlib import Path
 
+import boundary
+
 DECK = Path(__file__).resolve().parent / "dco_tran.sp"
 
 START_NS = 12.0    # start-up from the kick to a steady amplitude
@@ -72,7 +74,7 @@ def _deck(ctx, schedule, swing_at_end=False):
         pts, level = [], None
         for (begin, seg) in zip(seg_begin, schedule):
             bit = (seg[word] >> k) & 1
-            v = vdd * bit
+            v = vdd * (1 - bit)             # the complement, into the bit's output cell
             if level is None:
                 pts = [(0.0, v)]
             elif v != level:
@@ -80,7 +82,9 @@ def _deck(ctx, schedule, swing_at_end=False):
                 pts.append((begin + EDGE_NS, v))
             level = v
         pwl = " ".join(f"{p[0]:.4f}n {p[1]:.4g}" for p in pts)
-        lines.append(f"v{name} {name} 0 pwl({pwl})")
+        lines.append(f"v{name}_n {name}_n 0 pwl({pwl})")
+        lines.append(boundary.logic_out(name, f"{name}_n", name))
+    lines += [boundary.supply(level=f"{vdd}"), boundary.library_text()]
     meas = []
     for i, (c, f) in enumerate(schedule):
         td = f"{starts[i]:.4f}n"

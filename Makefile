@@ -3,12 +3,13 @@
 #   make test            unit tests, the whole sign-off run (the RTL bench and reset test in it), and the pending list (CI calls this)
 #   make signoff         the whole sign-off run alone
 #   make loop-full CORNER=tt|ss|ff   the whole transistor deck at one corner (about 2.5 h; outside CI)
+#   make crossings       each block's shortest bench at the crossing corners (outside CI)
 SHELL   := /bin/bash
 CONFIG  := signoff/belfry.toml
 CORNER  ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all loop loop-full table test test-rtl test-unit signoff plots
+.PHONY: all loop loop-full crossings table test test-rtl test-unit signoff plots
 
 all: loop table
 
@@ -21,6 +22,9 @@ loop-full:
 	mkdir -p build
 	python3 benches/follow.py build/signoff/belfry.sim.loop_full -- \
 	  signoff sim $(CONFIG) loop_full --corner $(CORNER) | tee build/loop_full_$(CORNER).txt
+
+crossings:
+	bash crossings/run.sh
 
 table:
 	python3 doc/results.py build/signoff

@@ -1,37 +1,66 @@
-"""quad bench: the CML divide-by-two with its I and Q buffers, driven like the DCO drives it.
+"""quad bench: the CML divide-by-two with its I and Q buffers, clocked by the transistor DCO.
 
     signoff sim signoff/belfry.toml quad --corner tt
 
-One ngspice run (one mismatch sample when signoff runs samples): a differential sine clock of
-1.0 V pp at 4.96 GHz with common mode vdd, each of ip, in, qp, qn loaded by 180 fF to vss, then a
-short run at each clock frequency of the range sweep (the source altered, the circuit and its
-mismatch kept). The deck writes waveforms into the run's folder; this driver reads them.
+The quad sits on the tank of the DCO (analog/dco.sp with its coil, analog/coil.sp) as in the loop,
+so the clock's swing, common mode and source impedance are the corner's own. The DCO runs in the
+band that puts it near 4.96 GHz at the corner (fine word 32). I and Q each drive an mmd_load (an
+exact copy of the mmd's input buffer) and a wiring load that brings each output to 180 fF in all.
+
+Two ngspice runs (one mismatch sample when signoff runs samples):
+  cin    mmd_load alone, 0.8 V pp differential at 2.48 GHz, common mode vdd - 0.27 V: its input
+         capacitance at the corner, from the quadrature part of the source current at ip
+  main   the DCO started by a charge kick, the quad and the loads; 5 ns to settle, then 12 cycles
+         of I from 5 to 10 ns. Then the range sweep in the same run: the coil's inductance scaled
+         (alterparam coil_lscale, reset) so that the same band sits at each sweep frequency, 2.5 ns
+         to start and 2.5 ns judged. With the coil's series loss set for its Q at 4.9 GHz, the
+         tank's parallel resistance, and so the swing, stay close to the corner's.
 
 Figures:
-  iq_error_deg   Q's differential zero crossings minus I's, as a phase of the 2.48 GHz period,
-                 minus the nearest of +-90 degrees. Rising and falling crossings are averaged, so
-                 this is the phase of the fundamental: an offset that only moves the duty cycle
-                 is not a phase error. Averaged over the 12 output cycles from 5 to 10 ns.
+  iq_error_deg   Q's differential zero crossings minus I's, as a phase of I's period, minus the
+                 nearest of +-90 degrees. Rising and falling crossings are averaged, so this is the
+                 phase of the fundamental (an offset that only moves the duty cycle is no phase
+                 error). Averaged over the main window.
   swing_i_vpp    peak-to-peak differential swing of I (and swing_q_vpp of Q) over the same window
-  power_mw       mean supply power from 5 to 10 ns, the 100 uA into ibias included
+  power_mw       the quad's mean supply power over the window, the 100 uA into ibias included
+  clock_ghz      the tank's frequency over the window (must be within 1 % of 4.96 GHz)
+  clock_vpp      the tank's differential swing at the quad's clock inputs over the window
+  vds_master_v, vds_slave_v, vds_i_v, vds_q_v
+                 the least drain-source voltage of each tail (master and slave latch, I and Q
+                 buffer) over the window
+  vdsat_tail_v   the tails' saturation voltage (the kit model's vdss, the largest over the tails
+                 and the window)
+  tail_margin_v  the least of vds - vdss over the four tails and the window
+  cin_load_ff    mmd_load's input capacitance at the corner (each side)
+  wire_ff        the wiring load on each output, 180 fF less cin_load_ff
   fmin_ghz       lowest and highest clock frequency of the sweep at which I and Q both run at
-  fmax_ghz       half the clock (period within 1 %) with at least 0.4 V pp differential
-  works_4p6_5p2  1 when it divides at both 4.6 and 5.2 GHz
+  fmax_ghz       half the tank's measured frequency (within 1 %) with at least 0.4 V pp differential
+  works_4p6_5p2  1 when it divides at 4.6 and at 5.2 GHz
 """
+import math
 import sys
-from pathlib import Path
 
 import numpy as np
 
 import run as runner                       # benches/run.py: the blocks' initial conditions
 
-F_CLOCK = 4.96e9                          # I/Q at 2.48 GHz, channel 26's neighbourhood
-SWEEP_GHZ = [3.5, 4.0, 4.6, 5.2, 5.8, 6.4]  # a handful of points, limited by count
-AMPLITUDE = 0.25                          # each tank node: 0.5 V pp, 1.0 V pp differential
-C_LOAD = "180f"                           # the mmd input (on I) or its copy (on Q), wiring included
-T_MAIN, T_FROM = 10e-9, 5e-9              # settle 5 ns (vb's RC is under 1 ns), then 12 cycles
-T_SWEEP, T_SWEEP_FROM = 6e-9, 3e-9
+F_CLOCK = 4.96e9                          # I/Q at 2.48 GHz, channel 26
+BAND = {"tt": 21, "ss": 2, "ff": 44}      # coarse code for 4.96 GHz with the quad on the tank
+FINE = 32
+SWEEP_GHZ = [4.2, 4.6, 5.2, 5.6]
+C_TOTAL_FF = 180.0                        # each output: the mmd's input (or mmd_load) and wiring
+KICK = "pulse(0 3m 0.05n 20p 20p 80p 1)"  # about 0.3 pC: the tank starts near its full swing
+T_MAIN, T_FROM = 10e-9, 5e-9
+T_SWEEP, T_SWEEP_FROM = 5e-9, 2.5e-9
 MIN_SWING = 0.4                           # V pp differential, to count as dividing
+TAILS = {"master": "tm", "slave": "ts", "i": "tbi", "q": "tbq"}
+TAIL_DEVICES = {"master": "xmtm", "slave": "xmts", "i": "xmtbi", "q": "xmtbq"}
+
+# cin deck: the mmd bench's drive, at I's frequency
+F_I = F_CLOCK / 2
+CIN_AMPLITUDE = 0.2
+CIN_DROP = 0.27
+T_CIN, T_CIN_FROM = 4e-9, 2e-9
 
 
 def fail(message):
@@ -39,45 +68,107 @@ def fail(message):
     raise error(message)
 
 
-def deck(vdd):
-    lines = [
-        "quad: divide-by-two, I/Q phase, swing, power and range",
+def cin_deck():
+    return "\n".join([
+        "quad: input capacitance of mmd_load at 2.48 GHz",
         "vdd vdd 0 {vdd}",
-        "ib vdd ibias dc 100u",
-        f"vckp ckp 0 sin({{vdd}} {AMPLITUDE} {F_CLOCK})",
-        f"vckn ckn 0 sin({{vdd}} {-AMPLITUDE} {F_CLOCK})",
-        "xquad vdd 0 ckp ckn ip in qp qn ibias quad",
-        f"cip ip 0 {C_LOAD}",
-        f"cin in 0 {C_LOAD}",
-        f"cqp qp 0 {C_LOAD}",
-        f"cqn qn 0 {C_LOAD}",
-        "* a kick out of the balanced operating point; the divider picks one of its two states",
-        runner.block_ics("quad", "xquad"),
+        f"vip ip 0 sin({{vdd - {CIN_DROP}}} {CIN_AMPLITUDE} {F_I})",
+        f"vin in 0 sin({{vdd - {CIN_DROP}}} {-CIN_AMPLITUDE} {F_I})",
+        "xload vdd 0 ip in 0 mmd_load",
         ".control",
         "let tm = tmax",
+        f"tran 1p {T_CIN} 0 $&tm",
+        "wrdata quad_cin.txt i(vip)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def input_capacitance(path):
+    """Capacitance at ip from the quadrature part of the source's current over whole cycles."""
+    data = np.loadtxt(path)
+    t, i = data[:, 0], data[:, 1]
+    w = 2 * math.pi * F_I
+    t1 = T_CIN_FROM + math.floor((T_CIN - T_CIN_FROM) * F_I) / F_I
+    keep = (t >= T_CIN_FROM) & (t <= t1)
+    t, i = t[keep], i[keep]
+    # ngspice's source current flows into the + node: the current into ip is -i
+    i_quad = 2 * np.trapezoid(-i * np.cos(w * t), t) / (t[-1] - t[0])
+    return i_quad / (w * CIN_AMPLITUDE)
+
+
+def main_deck(vdd, band, wire_ff):
+    codes = [f"c{k}" for k in range(6)] + [f"f{k}" for k in range(6)]
+    levels = [(band >> k) & 1 for k in range(6)] + [(FINE >> k) & 1 for k in range(6)]
+    probes = " ".join(f"@n.xquad.{dev}.nsg13_lv_nmos[vdss]" for dev in TAIL_DEVICES.values())
+    tails = " ".join(f"v(xquad.{node})" for node in TAILS.values())
+    lines = [
+        "quad: divide-by-two on the DCO's tank, I/Q phase, tails, swing, power and range",
+        "* supplies apart, so that power_mw is the quad's own",
+        "vdd vdd 0 {vdd}",
+        "vdco vdco 0 {vdd}",
+        "vload vload 0 {vdd}",
+        "ib vdd ibias dc 100u",
+        "ibdco vdco ibdco dc 100u",
+        "ven en 0 {vdd}",
+    ]
+    lines += [f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in zip(codes, levels)]
+    lines += [
+        "",
+        "* DCO and coil",
+        "xcoil la lb ct coil",
+        f"xdco vdco 0 outp outn la lb ct ibdco en {' '.join(codes)} dco",
+        f"ikick la lb {KICK}",
+        "",
+        "xquad vdd 0 outp outn ip in qp qn ibias quad",
+        "",
+        "* loads: on I the mmd's input, here mmd_load, which copies the mmd's input buffer exactly and",
+        "* so presents the same input; on Q mmd_load itself; each output's wiring makes up 180 fF",
+        "xloadi vload 0 ip in 0 mmd_load",
+        "xloadq vload 0 qp qn 0 mmd_load",
+        f"cwip ip 0 {wire_ff:.2f}f",
+        f"cwin in 0 {wire_ff:.2f}f",
+        f"cwqp qp 0 {wire_ff:.2f}f",
+        f"cwqn qn 0 {wire_ff:.2f}f",
+        "",
+        "* the divider's kick out of its balanced operating point",
+        runner.block_ics("quad", "xquad"),
+        f".save outp outn ip in qp qn i(vdd) {tails} {probes}",
+        ".csparam lscale_corner = {coil_lscale}",
+        ".control",
+        "let tm = tmax",
+        "let lscale = lscale_corner",
         f"tran 1p {T_MAIN} 0 $&tm",
         f"meas tran ivdd avg i(vdd) from={T_FROM} to={T_MAIN}",
         f"let pmw = -ivdd * {vdd} * 1e3",
         'echo "power_mw = $&pmw"',
-        "wrdata quad_main.txt v(ip,in) v(qp,qn)",
+        f"wrdata quad_main.txt v(outp,outn) v(ip,in) v(qp,qn) {tails} {probes}",
+        "* the band's own frequency, 20 periods from about 5 ns on, sets the sweep's scale",
+        "meas tran tank1 when v(outp)=v(outn) rise=26",
+        "meas tran tank2 when v(outp)=v(outn) rise=46",
+        "let fmain = 20 / (tank2 - tank1)",
     ]
+    # the tank's frequency goes as 1 / sqrt(L); the scales are kept as control variables because
+    # each transient's vectors go with its own plot
+    for k, f in enumerate(SWEEP_GHZ):
+        lines += [f"let scaled = lscale * (fmain / {f}e9)^2", f"set scaled{k} = $&scaled"]
     for k, f in enumerate(SWEEP_GHZ):
         lines += [
-            f"alter @vckp[sin] = [ {vdd} {AMPLITUDE} {f}e9 ]",
-            f"alter @vckn[sin] = [ {vdd} {-AMPLITUDE} {f}e9 ]",
+            f"alterparam coil_lscale = $scaled{k}",
+            "reset",
             f"tran 1p {T_SWEEP} 0 $&tm",
-            f"wrdata quad_sweep{k}.txt v(ip,in) v(qp,qn)",
+            f"wrdata quad_sweep{k}.txt v(outp,outn) v(ip,in) v(qp,qn)",
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def waves(path, t_from):
-    """Time and the I and Q differential voltages from t_from on (wrdata writes t, v pairs)."""
+def read(path, t_from):
+    """Time and the columns after it (wrdata writes t, v pairs) from t_from on."""
     data = np.loadtxt(path)
-    t, i, q = data[:, 0], data[:, 1], data[:, 3]
+    t = data[:, 0]
     keep = t >= t_from
-    return t[keep], i[keep], q[keep]
+    return t[keep], [data[keep, k] for k in range(1, data.shape[1], 2)]
 
 
 def crossings(t, v, rising):
@@ -87,55 +178,97 @@ def crossings(t, v, rising):
     return t[k] - s[k] * (t[k + 1] - t[k]) / (s[k + 1] - s[k])
 
 
+def period(t, v):
+    rise = crossings(t, v, True)
+    if len(rise) < 3:
+        return None
+    return float(np.mean(np.diff(rise)))
+
+
 def iq_phase_deg(t, i, q):
     """Mean phase of Q's crossings after I's, in degrees of I's period, both directions averaged."""
-    rise_i = crossings(t, i, True)
-    period = np.mean(np.diff(rise_i))
+    cycle = period(t, i)
+    if cycle is None:
+        fail("I does not toggle in the main window")
     phases = []
     for rising in (True, False):
         ti, tq = crossings(t, i, rising), crossings(t, q, rising)
-        lags = [(tq[tq > x][0] - x) / period * 360.0 for x in ti if np.any(tq > x)]
+        lags = [(tq[tq > x][0] - x) / cycle * 360.0 for x in ti if np.any(tq > x)]
         if len(lags) < 10:
             fail(f"only {len(lags)} I/Q crossing pairs in the window; need 10")
         phases.append(np.mean(lags))
-    return float(np.mean(phases)), period
+    return float(np.mean(phases)), cycle
 
 
-def divides(t, i, q, f_clock):
-    """I and Q both at half the clock, within 1 %, each with MIN_SWING or more."""
+def divides(t, clock, i, q):
+    """I and Q both at half the tank's own frequency, within 1 %, each with MIN_SWING or more."""
+    tank = period(t, clock)
+    if tank is None:
+        return False, 0.0
     for v in (i, q):
-        rise = crossings(t, v, True)
-        if len(rise) < 3 or np.ptp(v) < MIN_SWING:
-            return False
-        if abs(np.mean(np.diff(rise)) * f_clock / 2.0 - 1.0) > 0.01:
-            return False
-    return True
+        cycle = period(t, v)
+        if cycle is None or np.ptp(v) < MIN_SWING or abs(cycle / (2 * tank) - 1.0) > 0.01:
+            return False, 1e-9 / tank
+    return True, 1e-9 / tank
 
 
 def run(ctx):
     vdd = ctx.vdd if ctx.vdd is not None else 1.2
-    figures = ctx.ngspice(deck(vdd), "quad")
+    band = BAND.get(ctx.corner)
+    if band is None:
+        fail(f"no band for corner {ctx.corner!r}")
+
+    ctx.ngspice(cin_deck(), "quad_cin")
+    cin_ff = input_capacitance(ctx.dir / "quad_cin.txt") * 1e15
+    if not 2.0 < cin_ff < 30.0:
+        fail(f"mmd_load's input capacitance reads {cin_ff:.2f} fF")
+    wire_ff = C_TOTAL_FF - cin_ff
+
+    figures = ctx.ngspice(main_deck(vdd, band, wire_ff), "quad")
     if "power_mw" not in figures:
         fail("no power_mw in the log")
 
-    t, i, q = waves(ctx.dir / "quad_main.txt", T_FROM)
-    phase, period = iq_phase_deg(t, i, q)
-    if abs(period * F_CLOCK / 2.0 - 1.0) > 0.01:
-        fail(f"I runs at {1e-9 / period:.3f} GHz, not {F_CLOCK / 2e9:.3f} GHz")
+    t, columns = read(ctx.dir / "quad_main.txt", T_FROM)
+    clock, i, q = columns[:3]
+    tail_vds = dict(zip(TAILS, columns[3:7]))
+    tail_sat = dict(zip(TAILS, columns[7:11]))
+    if len(columns) != 11:
+        fail(f"quad_main.txt has {len(columns)} signals, 11 expected")
+
+    tank = period(t, clock)
+    if tank is None or abs(1.0 / tank / F_CLOCK - 1.0) > 0.01:
+        fail(f"the DCO runs at {0 if tank is None else 1e-9 / tank:.4f} GHz, not near 4.96 GHz")
+    phase, cycle = iq_phase_deg(t, i, q)
+    if abs(cycle / (2 * tank) - 1.0) > 0.01:
+        fail(f"I runs at {1e-9 / cycle:.4f} GHz, not half the clock")
     error = phase - 90.0 if abs(phase - 90.0) < abs(phase - 270.0) else phase - 270.0
 
     working = []
     for k, f in enumerate(SWEEP_GHZ):
-        ts, is_, qs = waves(ctx.dir / f"quad_sweep{k}.txt", T_SWEEP_FROM)
-        if divides(ts, is_, qs, f * 1e9):
+        ts, (clock_s, i_s, q_s) = read(ctx.dir / f"quad_sweep{k}.txt", T_SWEEP_FROM)
+        ok, measured = divides(ts, clock_s, i_s, q_s)
+        if abs(measured / f - 1.0) > 0.003:
+            fail(f"sweep point {f} GHz: the tank runs at {measured:.4f} GHz")
+        if ok:
             working.append(f)
 
-    return {
+    result = {
         "iq_error_deg": error,
         "swing_i_vpp": float(np.ptp(i)),
         "swing_q_vpp": float(np.ptp(q)),
         "power_mw": figures["power_mw"],
+        "clock_ghz": 1e-9 / tank,
+        "clock_vpp": float(np.ptp(clock)),
+    }
+    for name in TAILS:
+        result[f"vds_{name}_v"] = float(np.min(tail_vds[name]))
+    result["vdsat_tail_v"] = float(max(np.max(v) for v in tail_sat.values()))
+    result["tail_margin_v"] = float(min(np.min(tail_vds[n] - tail_sat[n]) for n in TAILS))
+    result.update({
+        "cin_load_ff": cin_ff,
+        "wire_ff": wire_ff,
         "fmin_ghz": min(working) if working else 0.0,
         "fmax_ghz": max(working) if working else 0.0,
         "works_4p6_5p2": 1.0 if (4.6 in working and 5.2 in working) else 0.0,
-    }
+    })
+    return result

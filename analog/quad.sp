@@ -1,7 +1,8 @@
 * quad: CML master-slave divide-by-two with I and Q CML buffers (the drawn block).
 * The DCO's tank nodes ckp/ckn (1.3 to 1.6 V pp differential at 4.96 GHz, common mode near vdd)
-* are AC-coupled onto the clock pairs, biased at vb, so that the clock pairs steer with headroom left for the
-* tails. I (ip/in) follows the master latch, Q (qp/qn) the slave; each output drives 180 fF.
+* are AC-coupled onto the clock pairs, biased at vb, so that the clock pairs steer with headroom
+* left for the tails. I (ip/in) follows the master latch, Q (qp/qn) the slave; each output drives
+* 180 fF.
 * Tails are mirrored from ibias (100 uA sourced into the pin) in units of 100 uA.
 * Current at tt: 0.1 (pin) + 0.05 (vb) + 2 x 0.8 (latches) + 2 x 1.6 (buffers) mA nominal; the
 * short mirror runs about 8 % under it, 5.6 mW at tt on the bench.

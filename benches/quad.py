@@ -45,7 +45,10 @@ import numpy as np
 import run as runner                       # benches/run.py: the blocks' initial conditions
 
 F_CLOCK = 4.96e9                          # I/Q at 2.48 GHz, channel 26
-BAND = {"tt": 21, "ss": 2, "ff": 44}      # coarse code for 4.96 GHz with the quad on the tank
+# coarse code near 4.96 GHz at fine word 32, with the quad and its loads on the tank (c and its
+# neighbours tried with this deck: tt 20 and 22 gave 4.970 and 4.943 GHz, ss 3 gave 4.943, ff 40
+# gave 5.006)
+BAND = {"tt": 21, "ss": 2, "ff": 44}
 FINE = 32
 SWEEP_GHZ = [4.2, 4.6, 5.2, 5.6]
 C_TOTAL_FF = 180.0                        # each output: the mmd's input (or mmd_load) and wiring
@@ -230,11 +233,11 @@ def run(ctx):
         fail("no power_mw in the log")
 
     t, columns = read(ctx.dir / "quad_main.txt", T_FROM)
+    if len(columns) != 11:
+        fail(f"quad_main.txt has {len(columns)} signals, 11 expected")
     clock, i, q = columns[:3]
     tail_vds = dict(zip(TAILS, columns[3:7]))
     tail_sat = dict(zip(TAILS, columns[7:11]))
-    if len(columns) != 11:
-        fail(f"quad_main.txt has {len(columns)} signals, 11 expected")
 
     tank = period(t, clock)
     if tank is None or abs(1.0 / tank / F_CLOCK - 1.0) > 0.01:

@@ -45,9 +45,8 @@ import numpy as np
 import run as runner                       # benches/run.py: the blocks' initial conditions
 
 F_CLOCK = 4.96e9                          # I/Q at 2.48 GHz, channel 26
-# coarse code near 4.96 GHz at fine word 32, with the quad and its loads on the tank (c and its
-# neighbours tried with this deck: tt 20 and 22 gave 4.970 and 4.943 GHz, ss 3 gave 4.943, ff 40
-# gave 5.006)
+# the coarse code nearest 4.96 GHz at fine word 32, with the quad and its loads on the tank (in
+# short runs of this deck its neighbours read 11 to 16 MHz further off)
 BAND = {"tt": 21, "ss": 2, "ff": 44}
 FINE = 32
 SWEEP_GHZ = [4.2, 4.6, 5.2, 5.6]

@@ -328,7 +328,11 @@ Findings
      - Bench drives from the tank's swing through its source impedance, loads I with the mmd and Q
        with mmd_load
      - Bench quad prints the tails' Vds at every corner
-     - Open: not built yet
+     - Met on the schematic (commit 3c5201a, ``signoff sim`` at tt, ss and ff): the quad runs on
+       the transistor DCO and its coil in the band nearest 4.96 GHz, with mmd_load and wiring
+       making 180 fF on each output. At ss the latch tails reach 0.216 V and the buffer tails
+       0.230 V at least, against the kit's vdss of 0.162 V, a margin of 54 mV (target 50 mV).
+       The tank gives 1.30 V pp there, not the 0.97 V pp of the DCO bench's middle band
    * - RV-25
      - A DTC calibration that cannot succeed passes as lock
      - high

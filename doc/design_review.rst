@@ -211,7 +211,9 @@ Findings
      - medium
      - Mismatch sensitivity, dominant pairs enlarged, common-centroid drawing
      - iq rows on the extracted quad
-     - Open: the drawn quad is not built (pending quad_layout)
+     - Open: the drawn quad is not built (pending quad_layout). On the schematic, clocked by the
+       transistor DCO with mmd_load on I and Q (commit a664fd6, 30 samples at tt): mean -0.05,
+       sigma 0.48, mean +- 3 sigma -1.49 to +1.40 degrees
    * - RV-10
      - DTC ramp slow at its threshold, INL and jitter
      - medium
@@ -332,7 +334,9 @@ Findings
        the transistor DCO and its coil in the band nearest 4.96 GHz, with mmd_load and wiring
        making 180 fF on each output. At ss the latch tails reach 0.216 V and the buffer tails
        0.230 V at least, against the kit's vdss of 0.162 V, a margin of 54 mV (target 50 mV).
-       The tank gives 1.30 V pp there, not the 0.97 V pp of the DCO bench's middle band
+       The tank gives 1.30 V pp there, not the 0.97 V pp of the DCO bench's middle band. The
+       bench's 30 mismatch samples at tt cost what the ideal-source bench did (5.1 of 5.4
+       core-minutes with the three corners)
    * - RV-25
      - A DTC calibration that cannot succeed passes as lock
      - high

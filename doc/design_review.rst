@@ -335,8 +335,8 @@ Findings
        making 180 fF on each output. At ss the latch tails reach 0.216 V and the buffer tails
        0.230 V at least, against the kit's vdss of 0.162 V, a margin of 54 mV (target 50 mV).
        The tank gives 1.30 V pp there, not the 0.97 V pp of the DCO bench's middle band. The
-       bench's 30 mismatch samples at tt cost what the ideal-source bench did (5.1 of 5.4
-       core-minutes with the three corners)
+       three corners and the 30 mismatch samples took 5.4 core-minutes in ``signoff sim`` runs,
+       as the ideal-source bench did in CI
    * - RV-25
      - A DTC calibration that cannot succeed passes as lock
      - high

@@ -42,6 +42,7 @@ import sys
 
 import numpy as np
 
+import boundary
 import run as runner                       # benches/run.py: the blocks' initial conditions
 
 F_CLOCK = 4.96e9                          # I/Q at 2.48 GHz, channel 26
@@ -116,7 +117,8 @@ def main_deck(vdd, band, wire_ff):
         "ibdco vdco ibdco dc 100u",
         "ven en 0 {vdd}",
     ]
-    lines += [f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in zip(codes, levels)]
+    lines += ["* the DCO's code lines from the logic's output cells", boundary.supply(),
+              boundary.static_lines(codes, levels), boundary.library_text()]
     lines += [
         "",
         "* DCO and coil",

@@ -760,3 +760,26 @@ detector fired. Fix: the case holds the gain through the wrapper's OVR_DTC, as i
 cancellation at the right gain. step_25mhz could not reach the count's wrap: the product's
 loss-of-lock rule restarts the loop and its count long before 127. Fix: the case opens the loop at
 the step (regs' open-loop bit forced), so the detector counts on; the wrapping fault still fails it.
+
+## The quad's tails in triode on the DCO's own clock at ss (2026-12-22)
+Seen: the quad bench rebuilt on the transistor DCO (RV-24), at ss on the old quad: latch tails at
+0.157 V and buffer tails at 0.110 V least, against a saturation voltage of 0.190 V. Cause: 16u/0.5u
+mirror units, a 0.72 V drop across the 1.2 kOhm latch loads that pulled the sense pairs' sources
+down, and 16u buffer pairs at 2 mA. Fix: 24u/0.35u mirror units, the clock pairs' bias at 0.85 vdd,
+0.8 mA latches with lower loads and 12u pairs, 1.6 mA buffers with 24u pairs; the least margin at
+ss is 54 mV (bench quad at ss). A first resize left I at 0.796 V pp at ss, since the latch's swing
+did not switch the 16u buffer pairs fully; the 24u pairs and the faster latch fixed it.
+
+## Quad bench: the sweep's scale lost after a reset (2026-12-22)
+ngspice gives each transient its own plot, so after `reset` the main run's measured frequency was
+no longer visible and the run failed. Fix: the scales are kept as control variables before the
+first reset.
+
+## The loop on the logic's own output cells: the DTC's plates behind inv_1 (2026-12-22)
+Seen: the loop bench at tt with every logic output through a kit sg13g2_inv_1 (and the reference
+through sg13g2_buf_2): the settling run's logic never locked, ckdiv - ref_d wandering over +-200 ps.
+Cause: the first-cut DTC's code lines are the gates of its bank units, about 0.7 pF on d9, which an
+inv_1 (several kOhm) charges in nanoseconds, so a code loaded at ckdiv's fall had not settled at the
+next edge. With sg13g2_inv_16 on d[9:0] the logic locked, and the run then stopped on "timestep too
+small" at 4.23 us (cause not found; the DTC is being replaced, RV-22). Fix: a DTC whose code lines
+are no plates (RV-22), with the output cells sized to their lines.

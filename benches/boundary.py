@@ -8,6 +8,9 @@ from pathlib import Path
 # maps 1 to 0 V (INVERTED_BRIDGE).
 LOGIC_CELL = "sg13g2_inv_1"
 REFERENCE_CELL = "sg13g2_buf_2"
+# stronger cells where a line's load needs them, by the line's name less its bit number
+LINE_CELL = {}
+CELLS = [LOGIC_CELL, REFERENCE_CELL, *sorted(set(LINE_CELL.values()))]
 INVERTED_BRIDGE = "dac_bridge(out_low={vdd} out_high=0 out_undef={half} t_rise=10p t_fall=10p)"
 
 
@@ -36,12 +39,16 @@ def cell_text(names):
 
 
 def library_text():
-    return cell_text([LOGIC_CELL, REFERENCE_CELL])
+    return cell_text(CELLS)
+
+
+def line_cell(line):
+    return LINE_CELL.get(line.rstrip("0123456789"), LOGIC_CELL)
 
 
 def logic_out(name, complement, line, supply="vddl", ground="0"):
     """One output cell: `complement` is the inverted bit, `line` the block's input."""
-    return f"xo_{name} {line} {complement} {supply} {ground} {LOGIC_CELL}"
+    return f"xo_{name} {line} {complement} {supply} {ground} {line_cell(line)}"
 
 
 def reference_in(source, line, supply="vddl", ground="0"):
@@ -76,5 +83,6 @@ def bridged_lines(names, supply="vddl"):
 
 def psp_count(lines):
     """Kit MOS that the output cells add to a deck (two an inverter, four a buffer)."""
-    per = {LOGIC_CELL: 2, REFERENCE_CELL: 4}
-    return sum(per.get(line.split()[-1], 0) for line in lines)
+    per = {REFERENCE_CELL: 4}
+    return sum(per.get(cell, 2 if cell.startswith("sg13g2_inv_") else 0)
+               for cell in (line.split()[-1] for line in lines))

@@ -14,7 +14,9 @@
 *           edges (S holds Q1 low one period more, once a division; cell 1's modout is not
 *           needed). The NOR inputs are single-ended against vref, the common mode of Q1; M2
 *           enters as Mb2 straight from cell 2 (CMOS levels); p0 gates the vref branch.
-*   CML to CMOS: one inverter on Q1n, AC-coupled and biased at its switching point: fo1 = Q1.
+*   CML to CMOS: a DC-coupled ratioed stage on both outputs of Q1 (a PMOS mirror of the q1p side
+*           against an NMOS on q1n) drives fo1 = Q1 rail to rail. It holds no charge from one
+*           division to the next, so fo1's edges do not depend on the division pattern.
 *   cell 2  on fo1; its modin M3 = NOT A & NOT B from the counter.
 *   counter three flops A, B, C on Q2 (in place of the Vaucher cells 3 and 4, whose four flops, two
 *           inverters and two feet took 48 devices): A <= NOT B, B <= NOT(C | NOT A & NOT B),
@@ -25,24 +27,13 @@
 * ckdiv: zr <= NOT B on fo1's rising edge (stage 2's foot shared with cell 2), ckdiv = NOT zr: high
 * for 12 periods of I; rising edge = I edge -> cell 1 -> fo1 -> retiming flop -> inverter.
 * ckc = NAND(fo1, cnt_en): idles high while cnt_en is low; cell 1's cycles (f_DCO/4 at N = 24).
-* 109 PSP instances (the loop deck's cost; budget 110): buffer 2, cell 1 28, converter 2, cell 2 27
-* (its foot shared with the retiming flop and the ckc gate), counter 37 (its two inverters and foot
-* included), retiming flop 8 + inverter 2, ckc 3; and 24 rppd/rhigh resistors (about 0.15 of a MOS
-* each).
-* Bench mmd (`signoff sim signoff/belfry.toml mmd --corner tt|ss|ff`, commits 24f0727 and ed03d7a,
-* the same figures): ratio_errors 0, 0, 0 of 72; delay_spread_ps 0.963, 3.485, 0.893; power 2.80,
-* 2.01, 3.74 mW; ckdiv high 11.97 to 12.00 periods (duty 46.0-52.2 %); cin 9.29, 8.31, 10.40 fF
-* (mmd_load 9.29, 8.20, 10.52); ckc 12 counts, no idle edge. At ss ckdiv's delay falls 8.4 ps over
-* the bench's body as the converter's coupling settles from the operating point (its p0 deck with
-* more nodes saved, by hand); the same deck at 2.4 GHz at ss: 0 of 36 divisions wrong, ckdiv high
-* 11.98 to 12.01 periods.
+* 111 PSP instances: buffer 2, cell 1 28, converter 4, cell 2 27 (its foot shared with the
+* retiming flop and the ckc gate), counter 37 (its two inverters and foot included), retiming flop
+* 8 + inverter 2, ckc 3; and 22 rppd/rhigh resistors (about 0.15 of a MOS each).
 * No initial condition in cell 1: the vref inputs make it asymmetric, so it starts from its
-* operating point (an .ic on Q1 charged the converter's couplings unevenly, 100 ns to settle).
-* fo1 starts low: with the inverter's input at its switching point in the operating point, the
-* operating point failed ("timestep too small") at tt, ss and ff; fo1 is no coupled node, so the
-* .ic lets go at once; with it the operating point converges at tt, ss and ff with p = 0 and 8, for
-* the bench's sine input and for equal dc levels on ip and in (short decks, run by hand; again with
-* the counter, commit 24f0727). (A single-NMOS converter failed likewise for p = 8 and 9 at tt.)
+* operating point. fo1 starts low: with fo1 near mid-rail the TSPC flops sit in evaluation and the
+* operating point failed ("timestep too small") for the one-inverter converters this stage
+* replaced; fo1 has no coupled node, so the .ic lets go at once.
 * .ic: fo1=0
 .subckt mmd vdd vss ip in p0 p1 p2 p3 cnt_en ckdiv ckc ibias
 * --- bias ---------------------------------------------------------------------------------------
@@ -69,20 +60,21 @@ xcgn bn gn cap_cmim w=8u l=8u
 xrgp vb gp vss rhigh w=0.5u l=8u
 xrgn vb gn vss rhigh w=0.5u l=8u
 * vb about 0.75 vdd from an rhigh divider (a ratio): the clock pairs' gate bias, leaving about
-* 0.2 V on the tails at the clock's crossing; vc = 0.51 vdd below it, the converter's input bias
-xrv3 vdd vb vss rhigh w=0.5u l=2.1u
-xrv4 vb vc vss rhigh w=0.5u l=2.1u
-xrv5 vc vss vss rhigh w=0.5u l=4.4u
-xcvc vc vss cap_cmim w=8u l=8u
+* 0.2 V on the tails at the clock's crossing. Its only load is the two 20 kOhm feeds, so 14 uA
+* (about 85 kOhm) will do; xcvb holds it over the clock's coupling.
+xrv3 vdd vb vss rhigh w=0.5u l=6.3u
+xrv4 vb vss vss rhigh w=0.5u l=19.5u
 xcvb vb vss cap_cmim w=8u l=8u
 
 * --- cell 1, CML (gp high: Q1's slave and S's master track; gn high: the other two) ------
-* latch tails rppd resistors (a device each saved): 0.3 mA at ss, more at ff (Q1 swings 0.36 V
-* at ss, 0.58 V at ff); loads about 1.5 kOhm; data, hold and clock
-* pairs 4u: gm R about 1.8 at the crossing (1.5u gave 0.8: no regeneration)
+* latch tails rppd resistors (a device each saved). S's latches run at about half Q1's current
+* through loads about twice as high (the same swing), since S drives only two gates and has a
+* whole period of I to settle; with them the ratios were right at 2.8 GHz at ss (a short deck of
+* bench mmd's, run by hand). Data, hold and clock pairs 4u: gm R about 1.8 at the crossing
+* (1.5u gave 0.8: no regeneration)
 * master of Q1: mx = NOR(Q1, S) against vref
-* tail: a 2u x 3u rppd (about 0.45 kOhm) from the tail node, 0.13 V at ss and 0.19 V at ff: no device
-xtqm sqm vss vss rppd w=2u l=3u
+* tail: a 2u x 3.6u rppd (about 0.55 kOhm) from the tail node: no device
+xtqm sqm vss vss rppd w=2u l=3.6u
 xqmt dqm gn sqm vss sg13_lv_nmos w=4u l=0.13u
 xqmh hqm gp sqm vss sg13_lv_nmos w=4u l=0.13u
 xqma mx q1p dqm vss sg13_lv_nmos w=4u l=0.13u
@@ -91,19 +83,19 @@ xqmb mx sp dqm vss sg13_lv_nmos w=4u l=0.13u
 xqmr my vref dqm vss sg13_lv_nmos w=4u l=0.13u
 xqm1 mx my hqm vss sg13_lv_nmos w=4u l=0.13u
 xqm2 my mx hqm vss sg13_lv_nmos w=4u l=0.13u
-xrmx vdd mx vss rppd w=1u l=5.6u
-xrmy vdd my vss rppd w=1u l=5.6u
+xrmx vdd mx vss rppd w=1u l=6.7u
+xrmy vdd my vss rppd w=1u l=6.7u
 * slave of Q1: q1p = mx sampled
-* tail: rppd as the master's
-xtqs sqs vss vss rppd w=2u l=3u
+* tail and loads as the master's
+xtqs sqs vss vss rppd w=2u l=3.6u
 xqst dqs gp sqs vss sg13_lv_nmos w=4u l=0.13u
 xqsh hqs gn sqs vss sg13_lv_nmos w=4u l=0.13u
 xqsa q1n mx dqs vss sg13_lv_nmos w=4u l=0.13u
 xqsb q1p my dqs vss sg13_lv_nmos w=4u l=0.13u
 xqs1 q1p q1n hqs vss sg13_lv_nmos w=4u l=0.13u
 xqs2 q1n q1p hqs vss sg13_lv_nmos w=4u l=0.13u
-xrqp vdd q1p vss rppd w=1u l=5.6u
-xrqn vdd q1n vss rppd w=1u l=5.6u
+xrqp vdd q1p vss rppd w=1u l=6.7u
+xrqn vdd q1n vss rppd w=1u l=6.7u
 * master of S, on ck's falling edges (tracks while gp is high): sx = NOR(Q1, Mb2, S) = NOT Q1 &
 * M2 & NOT S while p0 = 1; p0 = 0 cuts the vref side (S = 0). Read half a period after Q1 fell,
 * M2 (through fo1 and cell 2) has 1.5 periods of I to arrive; NOT S keeps S to one period
@@ -117,42 +109,40 @@ xsmr sy vref sr vss sg13_lv_nmos w=4u l=0.13u
 xsmp sr p0 dsm vss sg13_lv_nmos w=4u l=0.13u
 xsm1 sx sy hsm vss sg13_lv_nmos w=4u l=0.13u
 xsm2 sy sx hsm vss sg13_lv_nmos w=4u l=0.13u
-xrsx vdd sx vss rppd w=1u l=5.6u
-xrsy vdd sy vss rppd w=1u l=5.6u
-* tail: rppd as Q1's
-xtsm ssm vss vss rppd w=2u l=3u
+xrsx vdd sx vss rppd w=1u l=12u
+xrsy vdd sy vss rppd w=1u l=12u
+* tail: 2u x 6.5u rppd, half of Q1's current
+xtsm ssm vss vss rppd w=2u l=6.5u
 * slave of S: sp = sx sampled at ck's falling edge (tracks while gn is high)
-* tail: rppd as Q1's
-xtss sss vss vss rppd w=2u l=3u
+* tail and loads as S's master
+xtss sss vss vss rppd w=2u l=6.5u
 xsst dss gn sss vss sg13_lv_nmos w=4u l=0.13u
 xssh hss gp sss vss sg13_lv_nmos w=4u l=0.13u
 xssa sn sx dss vss sg13_lv_nmos w=4u l=0.13u
 xssb sp sy dss vss sg13_lv_nmos w=4u l=0.13u
 xss1 sp sn hss vss sg13_lv_nmos w=4u l=0.13u
 xss2 sn sp hss vss sg13_lv_nmos w=4u l=0.13u
-xrsp vdd sp vss rppd w=1u l=5.6u
-xrsn vdd sn vss rppd w=1u l=5.6u
+xrsp vdd sp vss rppd w=1u l=12u
+xrsn vdd sn vss rppd w=1u l=12u
 * vref: Q1's common mode (mid-swing of Q1 and S) through two 40 kOhm rhigh, held by 0.15 pF
 xrv1 q1p vref vss rhigh w=0.5u l=15u
 xrv2 q1n vref vss rhigh w=0.5u l=15u
 xcv vref vss cap_cmim w=10u l=10u
 
-* --- CML to CMOS: fo1 = NOT Q1n, one inverter on Q1's other side, AC-coupled ----------------------
-* q1n is coupled onto the inverter's input, biased at vc = 0.51 vdd, the inverter's switching point
-* (0.611 V at tt, 0.575 at ss, 0.648 at ff: 0.509, 0.504, 0.514 vdd; a dc sweep of the 2:1
-* inverter, run by hand), so
-* Q1's swing (0.36 V pp at ss, 0.7 at ff) switches it fully either way. 18u x 18u cap_cmim (about
-* 0.5 pF) and 0.2 MOhm rhigh: 100 ns, ten divisions, so the offset that Q1's duty (11/23 to 13/26)
-* leaves is averaged over them. (Was an NMOS with a resistor load and tail, then the inverter: one
-* device and two resistors more, and the NMOS's current.)
-xccn q1n cgn cap_cmim w=18u l=18u
-xrcn vc cgn vss rhigh w=0.5u l=75u
-* inverter 8u/4u: drives cell 2's clock, feet and the ckc gate (about 20 fF) from a gate swing of only
-* +-0.18 V about its switching point at ss; at 4u/2u its slow edges at ss delayed the cells after
-* it, and the Vaucher chain's retiming flop then read the glitch of Q3 & M4 at N = 25 (a division
-* split 17 + 8)
-xfp fo1 cgn vdd vdd sg13_lv_pmos w=8u l=0.13u
-xfn fo1 cgn vss vss sg13_lv_nmos w=4u l=0.13u
+* --- CML to CMOS: fo1 = Q1, DC-coupled on both outputs of cell 1 -----------------------------
+* Both gates sit at Q1's levels (vdd to vdd - 0.5 V), so neither NMOS turns off; the stage is
+* ratioed instead: xvm mirrors xva's current 3:1 and fights xvb, and either side wins by the ratio of
+* an NMOS at Q1's high level to one at its low level (3 or more at every corner). At the crossing
+* the two are equal (xvb = 3 xva), so fo1 switches where q1p crosses q1n whatever the corner.
+* It drives fo1 itself (cell 2's clock, feet and the ckc gate, about 20 fF), about 0.19 mW at tt;
+* a smaller stage with an inverter behind it saved 40 uW but took two devices more.
+* sense side: 0.5u on q1p into a 1u PMOS diode (cd 0.27-0.79 V at ff)
+xva cd q1p vss vss sg13_lv_nmos w=0.5u l=0.13u
+xvd cd cd vdd vdd sg13_lv_pmos w=1u l=0.13u
+* output side: 3u mirror against 1.5u on q1n; fo1 swings to within 10 mV of either rail at ff
+xvm fo1 cd vdd vdd sg13_lv_pmos w=3u l=0.13u
+xvb fo1 q1n vss vss sg13_lv_nmos w=1.5u l=0.13u
+
 * --- cell 2 and the 5/6 counter, TSPC ---------------------------------------------------------
 * cell 2 on fo1 (1.3 GHz): Q2 <= NOR(Q2, M2 & p1), Mb2 <= NAND(Q2, M3), M3 = NOT A & NOT B
 xc2q vdd vss fo1 q2 m2 p1 f2 q2 mmd_aoi

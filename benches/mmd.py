@@ -6,16 +6,19 @@ The input is the quad's I as an ideal differential sine at 2.6 GHz (the top of t
 0.8 V pp differential (the quad's least swing into its load, at ss), common mode vdd - 0.27 V (the
 quad's I buffer: 330 Ohm loads, 2 mA tail). An XSPICE d_state machine clocked by ckdiv plays the
 logic: at ckdiv's rising edge k it sets p (and cnt_en) of state k, which rules THE DIVISION THAT
-BEGINS AT EDGE k. Every XSPICE bridge and the state machine have 10 ps or less of delay; the state
-machine is held in reset for the first 8 ns (start-up), so edge 1 is the first after that.
+BEGINS AT EDGE k. Its outputs reach the mmd as the logic's do, each through one kit sg13g2_inv_1
+(benches/boundary.py) on its own supply vddl, fed by a dac_bridge with inverted levels; the dummy
+load has its own supply too (vddq), so that i(vdd) is the mmd's alone. Every XSPICE bridge and the
+state machine have 10 ps or less of delay (but the p3 deck's 3 ns below); the state machine is
+held in reset for the first 8 ns (start-up), so edge 1 is the first after that.
 
-The sequence: two divisions of 24, then 32 divisions in 23..26 as MASH 1-1 changes them: a de
+The sequence: two divisions of 24, then 28 divisions in 23..26 as MASH 1-1 changes them: a de
 Bruijn walk that holds every ordered pair of ratios (23 <-> 26 both ways included) and a fixed
 pseudo-random tail (random.Random(7)); then two divisions of 24 with cnt_en high (the band
-search's N held at 24) and one of 24 with cnt_en low. Two decks play it (36 divisions judged in
-each, 72 in all), run side by side:
-  p0   p changes at ckdiv's edge (about 20 ps after it, through the bridges)
-  p3   p changes 3 ns after ckdiv's edge (ckdiv through an ideal 3 ns transmission line)
+search's N held at 24) and one of 24 with cnt_en low. Two decks play it (32 divisions judged in
+each, 64 in all, the least the row takes), run side by side:
+  p0   p changes at ckdiv's edge (some 20 ps after it, through the bridges and the driver cells)
+  p3   p changes 3 ns after ckdiv's edge (ckdiv's edges through a 3 ns d_buffer)
 Figures:
   ratio_errors       divisions of both decks whose length, rounded to whole periods of I, is other
                      than asked (row mmd_ratios)
@@ -25,6 +28,8 @@ Figures:
   delay_spread_ps    max - min over the ratio pairs (N_k-1, N_k) of the mean delay of the edge
                      ending division k, pairs of both decks taken apart (RV-16, budget 1 ps)
   delay_spread_all_ps  max - min over every such edge of both decks
+  pair_DECK_A_B_ps   the mean delay of the edges ending a division of B that followed one of A, for
+                     each deck (p0, p3) and each of the 16 ordered pairs (the model's pair delays)
   duty_min_pct, duty_max_pct, high_min_periods, high_max_periods   ckdiv high time (body, p0)
   power_mw           the mmd's supply plus its 50 uA bias current, times vdd, over the body (p0)
   power_load_mw      mmd_load's supply
@@ -41,6 +46,7 @@ import random
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from boundary import inverted_bridge, library_text, logic_out
 from run import block_ics
 
 VDD_DEFAULT = 1.2
@@ -49,8 +55,9 @@ AMP = 0.2                     # each side: 0.8 V pp differential
 CM_DROP = 0.27                # common mode vdd - 0.27 V
 T_RESET = 8e-9                # the state machine held in reset until then
 DELAY_P3 = 3e-9
-TAIL = 15                     # pseudo-random divisions after the de Bruijn walk, per deck
+TAIL = 11                     # pseudo-random divisions after the de Bruijn walk, per deck
 PORTS = "ip in p0 p1 p2 p3 cnt_en ckdiv ckc ibias"
+LOGIC_LINES = ("p0", "p1", "p2", "p3", "cnt_en")
 
 
 def sequence():
@@ -78,24 +85,24 @@ def state_file(seq):
 
 def deck(tag, state_path, stop, ic, load_path, delayed):
     if delayed:
-        clock = f"""* ckdiv through an ideal 3 ns line (matched at both ends) before the state machine's bridge
-eck ckb 0 ckdiv 0 1
-rck1 ckb ckt 50
-tck ckt 0 ckl 0 z0=50 td={DELAY_P3:g}
-rck2 ckl 0 50
-aadc [ckl] [ckd] adcc
-.model adcc adc_bridge(in_low={{0.25*vdd}} in_high={{0.25*vdd}} rise_delay=1e-12 fall_delay=1e-12)"""
+        clock = f"""* ckdiv's edges reach the state machine 3 ns late through a digital delay. An ideal 3 ns line
+* did the same but set breakpoints at every delayed corner of ckdiv, 40 % more time points.
+aadc [ckdiv] [ckn] adcc
+.model adcc adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1e-12 fall_delay=1e-12)
+ack ckn ckd late
+.model late d_buffer(rise_delay={DELAY_P3:g} fall_delay={DELAY_P3:g})"""
     else:
         clock = """aadc [ckdiv] [ckd] adcc
 .model adcc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)"""
     load = ""
     if not delayed:
         load = f"""* the dummy load on its own supply and copy of the input, biased from the mmd's ibias node
-vddl vddl 0 {{vdd}}
+vddq vddq 0 {{vdd}}
 vqp qp 0 sin({{vdd-{CM_DROP}}} {AMP} {F_IN:g})
 vqn qn 0 sin({{vdd-{CM_DROP}}} {-AMP} {F_IN:g})
-xload vddl 0 qp qn ibias mmd_load"""
-    saves = "v(ckdiv) v(xdut.fo1) v(ckc) v(cnt_en) i(vdd)" + (" i(vip) i(vqp) i(vddl)" if not delayed else "")
+xload vddq 0 qp qn ibias mmd_load"""
+    saves = "v(ckdiv) v(xdut.fo1) v(ckc) v(cnt_en) i(vdd)" + (" i(vip) i(vqp) i(vddq)" if not delayed else "")
+    drivers = "\n".join(logic_out(line, f"{line}_b", line) for line in LOGIC_LINES)
     return f"""mmd bench, {tag}: ratios 23..26 at 2.6 GHz, p changed {'3 ns after' if delayed else 'at'} ckdiv's edge
 vdd vdd 0 {{vdd}}
 vddb vddb 0 {{vdd}}
@@ -112,8 +119,12 @@ azz [zz rst] [zzd rstd] adcb
 .model adcb adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1e-12 fall_delay=1e-12)
 ast [zzd] ckd rstd [d0 d1 d2 d3 den] seq
 .model seq d_state(clk_delay=5e-12 reset_delay=5e-12 state_file="{state_path}" reset_state=0)
-adac [d0 d1 d2 d3 den] [p0 p1 p2 p3 cnt_en] dacb
-.model dacb dac_bridge(out_low=0 out_high={{vdd}} t_rise=10e-12 t_fall=10e-12)
+adac [d0 d1 d2 d3 den] [p0_b p1_b p2_b p3_b cnt_en_b] toAn
+{inverted_bridge("vdd")}
+* the logic's output cells, on their own supply
+vddl vddl 0 {{vdd}}
+{drivers}
+{library_text()}
 * 1 GOhm from every node to ground: the TSPC cells' dynamic nodes float in the operating point,
 * which failed at ss without it (1 nA moves a 5 fF node 0.4 mV in 2 ns)
 .option rshunt=1e9
@@ -259,6 +270,10 @@ def analyse(folder, vdd, seq, lo, hi, tags):
         figures["ckc_idle_edges"] = idle
         figures["ckc_ok"] = 1 if counts == [12, 12] and idle == 0 else 0
         figures["power_load_mw"] = round(-average(t, cols[7], t0, t1) * vdd * 1e3, 4)
+    if len(by_pair) != 16 * len(tags):
+        raise RuntimeError(f"mmd: {len(by_pair)} ratio pairs seen, {16 * len(tags)} wanted")
+    for (tag, a, b), v in sorted(by_pair.items()):
+        figures[f"pair_{tag}_{a}_{b}_ps"] = round(1e12 * sum(v) / len(v), 3)
     means = [sum(v) / len(v) for v in by_pair.values()]
     figures["delay_spread_ps"] = round(1e12 * (max(means) - min(means)), 3)
     figures["delay_spread_all_ps"] = round(1e12 * (max(all_delays) - min(all_delays)), 3)

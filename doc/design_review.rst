@@ -260,7 +260,7 @@ Findings
        ref_d, one run with the DTC gain 10 % off
      - Benches mmd and loop (the settling run's loop.spread_ps), tests/loop_faults.sh
        (settle_dtc_gain_off)
-     - mmd 0.963 / 3.485 / 0.893 ps against 1 (pending mmd_spread). Settling run 3.13 / 4.73 /
+     - mmd 0.106 / 0.331 / 0.126 ps against 1 (8a6050c, RV-23). Settling run 3.13 / 4.73 /
        4.76 ps (f2470b6, by hand); with the DTC gain 10 % high 63.6 ps at tt, over the 10 ps budget
        (f2470b6, patched copy; locked stays 1, the LMS corrects about 2 of the 36 codes in 6 us). The
        whole deck's faulty gain read 136.8 ps (ac3f3d5)
@@ -321,7 +321,11 @@ Findings
      - medium
      - DC-coupled differential-to-CMOS converter
      - Bench mmd's delay spread within 1 ps at every corner, pair delays in the model
-     - Open: not built yet
+     - Built (8a6050c): a ratioed stage on both outputs of cell 1 drives fo1, so no node carries
+       the division pattern. Spread 0.106 / 0.331 / 0.126 ps, no ratio error, 2.39 mW at tt; the
+       32 pair delays are printed (mmd.pair_p0_23_24_ps and so on) but the model does not read
+       them yet. The stage takes the mmd to 111 PSP instances, one over its 110, taken from
+       mmd_load's spare (2 of its 4 used), so the two blocks hold 113 of their 114
    * - RV-24
      - Quad bench hides triode tails at ss
      - medium

@@ -65,8 +65,8 @@ The model takes the DTC's measured jitter (2.37 / 2.34 / 2.69 ps rms at full sca
 detector in tracking is 2.1 to 2.3 ps, the tracking gain is set from it (DR-10), and the DTC gives
 -126.7 / -126.7 / -125.8 dBc/Hz of the phase noise at 3.5 MHz. A quiet DTC (0.57 to 0.69 ps, LSB
 1.24 to 1.40 ps) is not in this release (signoff/pending, dtc_jitter); the
-mmd's ratio-dependent delay at ss (3.5 ps against 1) is over its budget and not in the model yet
-(model_noise_sources). The lock transient at tt is doc/plots/lock_tt.png (the whole transistor
+mmd's ratio-dependent delay (0.11 / 0.33 / 0.13 ps against 1, bench mmd at 8a6050c) is not in the
+model yet (model_noise_sources). The lock transient at tt is doc/plots/lock_tt.png (the whole transistor
 deck with the product's logic, `make loop-full CORNER=tt` of commit dde9936); the DCO's tuning curves doc/plots/dco_tuning_tt.png;
 the DTC's delay and INL doc/plots/dtc_tt.png; the model's phase noise by source at ss
 doc/plots/model_pn_ss.png and its hop doc/plots/model_hop_tt.png (both from the CI run of

@@ -16,6 +16,9 @@ Where the figures come from:
   run of 3417c3c equals that run's. The bbpd's are from runs by hand (below).
 - The loop: the loop bench's settling run and ten transistor cycles in the CI run of 3417c3c; the
   whole transistor deck with the product's logic from `make loop-full CORNER=tt` of commit dde9936.
+- The mmd: its row and block figures are from `signoff sim signoff/belfry.toml mmd --corner C` at
+  commit 8a6050c, the DC-coupled converter of RV-23; the loop's figures above still ran the
+  previous mmd.
 - Not signed off: the sign-off ended SIGNOFF OPEN; everything not met is in signoff/pending.
 
 ## Specification rows
@@ -28,7 +31,7 @@ Where the figures come from:
 | dtc_range (dtc.range_ns) | >= 0.88 ns | 1.170 | 1.288 | 1.126 | met |
 | iq_error_corners (quad.iq_error_deg) | +-3 deg | -0.011 | -0.012 | -0.006 | met on the schematic |
 | iq_error (30 mismatch samples at tt, mean +- 3 sigma) | +-3 deg | -2.49 to +2.54 | | | met on the schematic |
-| mmd_ratios (mmd.ratio_errors, 72 divisions at 2.6 GHz, p changed every division) | 0 | 0 | 0 | 0 | met |
+| mmd_ratios (mmd.ratio_errors, 64 divisions at 2.6 GHz, p changed every division) | 0 | 0 | 0 | 0 | met |
 | band_count (bandcnt.count_error, 160-cycle window, lowest and highest band) | <= 1 | 0.90 | 0.92 | 0.62 | met (every count exact; the error is the window's rounding) |
 | hop_gear (model.hop_gear_us, worst of 12 phases x count error +-1) | <= 20 us | 7.31 | 7.41 | 7.02 | met |
 | hop_fixed (model.hop_fixed_us) | <= 100 us | 8.42 | 7.43 | 7.06 | met |
@@ -56,11 +59,11 @@ Where the figures come from:
 | dco | phase noise at I/Q at 3.5 MHz, free running (dBc/Hz, model bench) | -133.7 | -130.8 | -136.4 | -116 at ss |
 | quad | swing of I / Q into 180 fF (V pp) | 0.971 | 0.879 | 1.000 | >= 0.8 at ss |
 | quad | power (mW) | 5.61 | 4.68 | 6.34 | 6.0 |
-| mmd | PSP instances (mmd / mmd_load) | 109 / 2 | | | 110 / 4 |
-| mmd | ckdiv high (periods of I) | 12.00 | 11.97 | 12.00 | 11 or 12 fixed |
-| mmd | delay spread over ratio pairs (ps) | 0.963 | 3.485 | 0.893 | 1 (not met at ss) |
-| mmd | power (mW) | 2.80 | 2.01 | 3.74 | 2.4 (not met at tt) |
-| mmd | input capacitance mmd / mmd_load (fF) | 9.29 / 9.29 | 8.31 / 8.20 | 10.40 / 10.52 | equal |
+| mmd | PSP instances (mmd / mmd_load) | 111 / 2 | | | 110 / 4 (one of mmd_load's spare taken, RV-23) |
+| mmd | ckdiv high (periods of I) | 11.99 | 11.97 | 12.00 | 11 or 12 fixed |
+| mmd | delay spread over ratio pairs (ps) | 0.106 | 0.331 | 0.126 | 1 |
+| mmd | power (mW) | 2.39 | 1.76 | 3.15 | 2.4 |
+| mmd | input capacitance mmd / mmd_load (fF) | 9.32 / 9.29 | 8.34 / 8.20 | 10.41 / 10.52 | equal |
 | bandcnt | power while counting (mW; bench bandcnt with an ideal 20 ps ckc, commit 4464032) | 0.072 | 0.060 | 0.086 | 0.3 |
 | dtc | PSP instances | 22 | | | 22 |
 | dtc | LSB (ps) | 1.143 | 1.259 | 1.101 | about 1.2 |

@@ -9,10 +9,10 @@ growing by 0.5 ns an edge, so that clk runs at 10.34 ns a period (97 MHz).
 
 Two decks, both the same circuit (ckdiv does not see clk: the sampler's data and clock pins meet
 only inside the StrongARM, behind two inverters each, and the supply is ideal):
-edges  clk held low, through the sweep: the start-up leaves glitches on ckdiv, so the sweep starts
-       at the middle rising edge of the first two successive divisions of N input periods, and
-       each clk edge is placed on ckdiv's edge as this deck measured it (the converter's coupling
-       moves ckdiv's edges by about 2 ps in the first 60 ns).
+edges  clk held low, through the sweep: the start-up may leave glitches on ckdiv, so the sweep
+       starts at the middle rising edge of the first two successive divisions of N input periods,
+       and each clk edge is placed on ckdiv's edge as this deck measured it (ckdiv's edges settle
+       by about 0.5 ps over the first three divisions at tt).
 sweep  leads 0 .. 9 ns, one ckdiv period each, from that edge on. Every ckdiv and clk crossing
        used is measured in this run; the bench stops if a measured lead is more than 2 ps off its
        planned value or a division is not N input periods.
@@ -155,11 +155,11 @@ def run(ctx):
     tdiv = N / F_IN
     figures = {}
 
-    # 1. ckdiv's edges with clk held low, through the whole sweep: the start-up leaves glitches on
-    #    ckdiv (at tt rising edges at 0.14 and 0.90 ns, the second N input periods before the
-    #    next), and the converter's coupling moves ckdiv's edges by about 2 ps in the first 60 ns,
-    #    so clk's edges are placed on ckdiv's measured edges from the middle edge of the first two
-    #    successive divisions of N input periods
+    # 1. ckdiv's edges with clk held low, through the whole sweep. An earlier converter left
+    #    glitches on ckdiv at start-up (today the first edge comes at 4.8 ns at tt, N periods
+    #    before the next), and ckdiv's edges settle by about 0.5 ps over the first three
+    #    divisions, so clk's edges are placed on ckdiv's measured edges from the middle edge of
+    #    the first two successive divisions of N input periods
     stop = EDGES_STOP + (len(LEADS) + 4) * tdiv
     ctx.ngspice(edges_deck(ic, stop), "mmd_bbpd_edges")
     ra = rising(ctx.dir / "edges.dat", vdd / 2)

@@ -31,9 +31,9 @@
 * retiming flop and the ckc gate), counter 37 (its two inverters and foot included), retiming flop
 * 8 + inverter 2, ckc 3; and 22 rppd/rhigh resistors (about 0.15 of a MOS each).
 * No initial condition in cell 1: the vref inputs make it asymmetric, so it starts from its
-* operating point. fo1 starts low: with fo1 near mid-rail the TSPC flops sit in evaluation and the
-* operating point failed ("timestep too small") for the one-inverter converters this stage
-* replaced; fo1 has no coupled node, so the .ic lets go at once.
+* operating point. fo1 starts low: with fo1 near mid-rail the TSPC flops sit in evaluation, and
+* the operating point failed ("timestep too small") for the one-inverter converters this stage
+* replaced. The .ic lets go at once, since fo1 is driven.
 * .ic: fo1=0
 .subckt mmd vdd vss ip in p0 p1 p2 p3 cnt_en ckdiv ckc ibias
 * --- bias ---------------------------------------------------------------------------------------

@@ -69,8 +69,9 @@ xcvb vb vss cap_cmim w=8u l=8u
 * --- cell 1, CML (gp high: Q1's slave and S's master track; gn high: the other two) ------
 * latch tails rppd resistors (a device each saved). S's latches run at about half Q1's current
 * through loads about twice as high (the same swing), since S drives only two gates and has a
-* whole period of I to settle; with them the ratios were right at 2.8 GHz at ss (a short deck of
-* bench mmd's, run by hand). Data, hold and clock pairs 4u: gm R about 1.8 at the crossing
+* whole period of I to settle; with them the ratios were right at 2.8 and 3.0 GHz at ss (short
+* decks of bench mmd's, run by hand). Q1's loads and tails 10 % longer saved 60 uW at tt but
+* failed at 3.0 GHz at ss, so they stay. Data, hold and clock pairs 4u: gm R about 1.8 at the crossing
 * (1.5u gave 0.8: no regeneration)
 * master of Q1: mx = NOR(Q1, S) against vref
 * tail: a 2u x 3.6u rppd (about 0.55 kOhm) from the tail node: no device

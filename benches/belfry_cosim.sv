@@ -15,6 +15,7 @@
 //
 // In the co-simulated decks and around the RTL plant the bias and the DCO run from time zero, so
 // the sequencer's bias and DCO waits are 2 reference cycles here (200 and 100 in the product).
+// The reference count's settling window, which the detector cannot hold, is modelled here.
 module belfry_cosim #(
   parameter int BAND       = 32,       // band override
   parameter int FINE       = 32,       // fine word override (the preset)
@@ -65,6 +66,21 @@ module belfry_cosim #(
   initial begin
     if (CHAN < 11 || CHAN > 26 || dut.u_seq.chan_frac(5'(CHAN)) != 16'(FRAC))
       $fatal(1, "belfry_cosim: FRAC %0d is no channel's fraction", FRAC);
+  end
+
+  // The reference count's settling (RV-07): the count reaches the synchroniser T_SETTLE after
+  // ckref's edge, a pessimistic clock-to-q, so a ckdiv edge inside that window must read the
+  // old count. We put the first synchroniser flop back to it 1 ps after such an edge.
+  localparam real T_SETTLE = 500.0;
+  logic [7:0] count_now = '0, count_old = '0;
+  real        t_count = -1.0e9;
+  always @(dut.u_det.g_ref) begin
+    count_old = count_now;
+    count_now = dut.u_det.g_ref;
+    t_count   = $realtime;
+  end
+  always @(posedge ckdiv) if (dut.u_det.rst_div_n && $realtime - t_count < T_SETTLE) begin
+    #1 dut.u_det.g_s1 = count_old;
   end
 
 `ifdef BELFRY_STATE
@@ -120,6 +136,11 @@ module belfry_cosim #(
 `define BELFRY_REG(name, i) release dut.name;
 `include "belfry_state.svh"
 `undef BELFRY_REG
+    // the deposited count has long settled
+    #0;
+    count_old = dut.u_det.g_ref;
+    count_now = dut.u_det.g_ref;
+    t_count   = -1.0e9;
   end
 `else
   initial if (DUMP || DEPOSIT) $fatal(1, "belfry_cosim: DUMP and DEPOSIT need +define+BELFRY_STATE");

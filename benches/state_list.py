@@ -18,8 +18,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "belfry_logic"
-# registers that only simulation has (the synchroniser's settling model in the detector)
-SIMULATION_ONLY = ["u_det.g_ref_seen"]
 DRIVER = re.compile(r"^(.*?)\$driver\$(.+)$")
 ENUM = re.compile(r"typedef\s+enum\s+logic\s*(?:\[\d+:0\])?\s*\{(.*?)\}\s*(\w+)\s*;", re.S)
 
@@ -69,7 +67,7 @@ def registers(rtl_files):
     if not names:
         raise RuntimeError("no flip-flop found in the logic")
     listed = []
-    for full in sorted(names) + SIMULATION_ONLY:
+    for full in sorted(names):
         instance, var, source = names.get(full, ("", "", ""))
         members = enums(source.read_text()).get(var) if source else None
         listed.append((full, instance, members))

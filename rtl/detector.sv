@@ -19,12 +19,8 @@
 // Saturation (RV-06): dn_rel is not dn - dn0 taken modulo 2^CW (which passes +127 and turns
 // negative after a long run-away, reversing s), but the sum of dn's changes since the start,
 // each change read as a small signed number (at most 2 a cycle), held at +-(2^(CW-1) - 1).
-// Settling model (RV-07, simulation only): the Gray count reaches the synchroniser T_SETTLE after
-// its clock edge, a pessimistic clock-to-q; a ckdiv edge within that window reads the old count.
-// A count clocked near ckdiv's edge then shows as slips; the falling-edge count never is.
 module detector #(
-  parameter int  CW       = 8,
-  parameter real T_SETTLE = 500.0    // ps, the reference count's modelled clock-to-q
+  parameter int CW = 8
 ) (
   input  logic                 ckref,
   input  logic                 rst_ref_n,  // synchronised to ckref's falling edge
@@ -47,15 +43,6 @@ module detector #(
       g_ref <= (n_ref + 1'b1) ^ ((n_ref + 1'b1) >> 1);
     end
   end
-
-  // the count as the synchroniser's first flop sees it
-  logic [CW-1:0] g_ref_seen;
-`ifdef SYNTHESIS
-  assign g_ref_seen = g_ref;
-`else
-  initial g_ref_seen = '0;
-  always @(g_ref) g_ref_seen <= #(T_SETTLE) g_ref;
-`endif
 
   // ---- ckdiv domain
   logic [CW-1:0] g_s1, g_s2, n_ref_s, n_div, dn, dn_prev;
@@ -85,7 +72,7 @@ module detector #(
       cnt_up   <= 1'b0;
       slip     <= 1'b0;
     end else begin
-      g_s1    <= g_ref_seen;                // the only crossing: one Gray bit changes at a time
+      g_s1    <= g_ref;                     // the only crossing: one Gray bit changes at a time
       g_s2    <= g_s1;
       n_div   <= n_div + 1'b1;
       dn      <= n_div - n_ref_s;

@@ -17,6 +17,21 @@ module tb_detector_sign;
   detector #(.CW(8)) dut (.ckref(ckref), .rst_ref_n(rst_n), .ckdiv(ckdiv), .rst_div_n(rst_n),
                           .early_q(early_q), .start(start), .s(s), .slip(slip), .dn_rel(dn_rel));
 
+  // The reference count's settling (RV-07): the count reaches the synchroniser T_SETTLE after
+  // ckref's edge, a pessimistic clock-to-q, so a ckdiv edge inside that window must read the
+  // old count. We put the first synchroniser flop back to it 1 ps after such an edge.
+  localparam real T_SETTLE = 500.0;
+  logic [7:0] count_now = '0, count_old = '0;
+  real        t_count = -1.0e9;
+  always @(dut.g_ref) begin
+    count_old = count_now;
+    count_now = dut.g_ref;
+    t_count   = $realtime;
+  end
+  always @(posedge ckdiv) if (dut.rst_div_n && $realtime - t_count < T_SETTLE) begin
+    #1 dut.g_s1 = count_old;
+  end
+
   always #5000 ckref = ~ckref;                             // rising at 5, 15, 25 ... ns
   always @(posedge ckref) early = force_on ? force_val : ckdiv;
   always @(negedge ckdiv) early_q <= early;

@@ -58,6 +58,21 @@ module tb_logic;
     .cnt_en(cnt_en), .dco_en(dco_en)
   );
 
+  // The reference count's settling (RV-07): the count reaches the synchroniser T_SETTLE after
+  // ckref's edge, a pessimistic clock-to-q, so a ckdiv edge inside that window must read the
+  // old count. We put the first synchroniser flop back to it 1 ps after such an edge.
+  localparam real T_SETTLE = 500.0;
+  logic [7:0] count_now = '0, count_old = '0;
+  real        t_count = -1.0e9;
+  always @(dut.u_det.g_ref) begin
+    count_old = count_now;
+    count_now = dut.u_det.g_ref;
+    t_count   = $realtime;
+  end
+  always @(posedge ckdiv) if (dut.u_det.rst_div_n && $realtime - t_count < T_SETTLE) begin
+    #1 dut.u_det.g_s1 = count_old;
+  end
+
   // ---------------------------------------------------------------- register port
   task automatic wreg(input logic [3:0] a, input logic [15:0] v);
     @(negedge ckref); wr = 1'b1; addr = a; wdata = v;

@@ -250,7 +250,7 @@ def cycles(ctx, handover):
     if band != handover["band_c"]:
         raise runner.BenchError(f"the state's band {band} is not the fine table's {handover['band_c']}")
     lsb, delay0 = handover["dtc_lsb_s"], handover["dtc_delay0_s"]
-    d_row = state["u_dtc.d"]
+    d_row = model_cycles.dtc_code_of(state)
     figures = {}
 
     # every run's logic compiled first, so that none fails after a deck

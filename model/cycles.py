@@ -32,6 +32,33 @@ BOUND = 1024                    # belfry_logic's lock_det bound (its default)
 SAT_ACQ = 32
 
 
+class DtcCodeRtl:
+    """rtl/dtc_code.sv: the two candidate codes (and whether either was clamped) registered on
+    ckdiv's rising edge, copied to d_lo and d_hi on the falling edge; d is d_lo while early_q
+    (captured on that same edge) is high, else d_hi."""
+
+    def __init__(self):
+        self.core = DtcCode()
+        self.code_q = self.code_lo_q = self.clamped = self.d_lo = self.d_hi = 0
+
+    def clock_rise(self, e, offset, g, trim_lo=0, trim_hi=0):
+        c = self.core.code(e, offset, g)
+        hi, lo = c + wrap(trim_hi, 10), c + wrap(trim_lo, 10)
+        self.code_q, self.code_lo_q = DtcCode._clamp(hi), DtcCode._clamp(lo)
+        self.clamped = int(not 0 <= hi <= 1023 or not 0 <= lo <= 1023)
+
+    def clock_fall(self):
+        self.d_lo, self.d_hi = self.code_lo_q, self.code_q
+
+    def d(self, early_q):
+        return self.d_lo if early_q else self.d_hi
+
+
+def dtc_code_of(state):
+    """The DTC code that a state row's registers put out."""
+    return state["u_dtc.d_lo"] if state["early_q"] else state["u_dtc.d_hi"]
+
+
 class LockDetRtl:
     """rtl/lock_det.sv."""
 
@@ -117,7 +144,8 @@ STATE_MAP = {
     "u_align.integrate": ("pa", "integrate", 0), "u_align.start": ("pa", "start", 0),
     "u_align.ki_shift": ("pa", "ki_shift", 0),
     "u_dtc.code_q": ("dtc", "code_q", 0), "u_dtc.code_lo_q": ("dtc", "code_lo_q", 0),
-    "u_dtc.d": ("dtc", "d", 0),
+    "u_dtc.d_lo": ("dtc", "d_lo", 0), "u_dtc.d_hi": ("dtc", "d_hi", 0),
+    "u_dtc.clamped": ("dtc", "clamped", 0),
     "u_gear.fixed_s1": ("gear", "fixed_s1", 0), "u_gear.fixed_s": ("gear", "fixed_s", 0),
     "u_gear.tracking": ("gear", "tracking", 0), "u_gear.kp_set": ("gear", "kp_set", 0),
     "u_gear.ki_set": ("gear", "ki_set", 0),
@@ -145,7 +173,7 @@ class LogicTop:
         self.dtc_offset = dtc_offset
         self.top, self.regs = Registers(), Registers()
         self.pi, self.mash, self.det = PiFilter(), Mash11(), Detector()
-        self.pa, self.dtc, self.gear = PhaseAlign(), DtcCode(), GearRtl()
+        self.pa, self.dtc, self.gear = PhaseAlign(), DtcCodeRtl(), GearRtl()
         self.lock, self.lms = LockDetRtl(bound), LmsDtcRtl()
         missing = [name for name in STATE_MAP if name not in state]
         if missing:
@@ -180,7 +208,7 @@ class LogicTop:
 
     @property
     def d(self):
-        return self.dtc.d
+        return self.dtc.d(self.top.early_q)
 
     def s(self):
         return self.det.s(self.top.early_q)
@@ -190,7 +218,7 @@ class LogicTop:
 
     def div_fall(self, early):
         self.top.early_q = int(early)
-        self.dtc.clock_fall(int(early))
+        self.dtc.clock_fall()
 
     def div_rise(self, t):
         top, pa = self.top, self.pa

@@ -282,9 +282,10 @@ module belfry_logic #(
   );
 
   // DTC code from the residue one division ahead, over a whole cycle; registered on the rising
-  // edge, loaded on the falling edge with the trim that early (read there) selects (RV-15)
+  // edge, loaded on the falling edge with the trim that early_q selects (RV-15)
+  logic clamped;
   dtc_code #(.EF(16), .GF(8)) u_dtc (
     .clk(ckdiv), .rst_n(rst_loop_n), .e(e_ahead), .offset(18'(DTC_OFFSET)), .g(g), .d(d),
-    .trim_lo(trim_lo), .trim_hi(trim_hi), .sel(early)
+    .trim_lo(trim_lo), .trim_hi(trim_hi), .early_q(early_q), .clamped(clamped)
   );
 endmodule

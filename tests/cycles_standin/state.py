@@ -40,4 +40,4 @@ r = rows[pick][0]
 assert r["u_align.state"] == 3 and r["u_align.ki_shift"] == 0 and not r["u_lock.locked"], r
 lines = (folder / "state.log").read_text().splitlines()
 (ROOT / "build" / f"standin_state_{corner}.log").write_text(lines[0] + "\n" + lines[1 + pick] + "\n")
-print(corner, "row", pick, "acc", r["u_pi.acc_q"] / 2 ** 14, "d", r["u_dtc.d"], "n64", r["u_lock.n64"])
+print(corner, "row", pick, "acc", r["u_pi.acc_q"] / 2 ** 14, "d", (r["u_dtc.d_lo"] if r["early_q"] else r["u_dtc.d_hi"]), "n64", r["u_lock.n64"])

@@ -6,8 +6,8 @@
 //      ckdiv's rising edges, so each product has a whole cycle before its register (code_q)
 //      takes it at the next rising edge; code_q changes only at rising edges;
 //   2. d changes only at ckdiv's falling edges, and then takes one of the two codes registered at
-//      the rising edge before, code_lo_q if early is high then, else code_q (a register move and
-//      a two-way choice, no arithmetic in the half cycle);
+//      the rising edge before, code_lo_q if early_q (early captured at that fall) is high, else
+//      code_q (a register move and a two-way choice, no arithmetic in the half cycle);
 //   3. d changes at least 2 ns after the reference edge that the DTC delayed last and at least
 //      2 ns before the next (the DTC's quiet window), once phase_align has found ref_d's window
 //      (acq); before that, while ckdiv still walks toward ref_d from 3 ns off, its falling edge
@@ -64,7 +64,7 @@ module tb_dtc_timing;
     n_d++;
     #0;
     if ($realtime != t_fall) bad_d++;
-    if (dout[25:16] !== (dut.dut.early ? lo_at_rise : code_at_rise)) bad_val++;
+    if (dout[25:16] !== (dut.dut.early_q ? lo_at_rise : code_at_rise)) bad_val++;
     if ($realtime - t_ref < 2000.0 || t_ref + 10000.0 - $realtime < 2000.0) begin
       if (dut.dut.acq) bad_quiet++;
       else         far_quiet++;

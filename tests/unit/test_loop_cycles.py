@@ -35,7 +35,7 @@ def lock_state(acc_code=32, kp=1 << 14, ki=0, d=300):
         "u_align.hist": 0x55, "u_gear.kp_set": kp, "u_gear.ki_set": ki,
         "u_det.active": 1, "u_det.n_ref": 5, "u_det.g_ref": 5 ^ 2, "u_det.g_s1": 5 ^ 2,
         "u_det.g_s2": 4 ^ 2, "u_det.n_div": 10, "u_det.dn": 6, "u_det.dn_prev": 6,
-        "u_dtc.d": d, "u_dtc.code_q": d, "u_dtc.code_lo_q": d,
+        "u_dtc.d_lo": d, "u_dtc.d_hi": d, "u_dtc.code_q": d, "u_dtc.code_lo_q": d,
         "u_align.lo_q": d, "u_align.hi_q": d,
         "u_lms.g": 87432 << 8, "u_lms.den": 1, "g_codes": 341, "w_codes": 300,
     })
@@ -53,7 +53,7 @@ def setup(gain=1.0):
 def references(state, prm, step, cycles_after=12):
     c0 = prm["t_div0_s"]
     r0 = c0 - FLIP - DELAY0
-    origin = r0 - LSB * state["u_dtc.d"]
+    origin = r0 - LSB * cycles.dtc_code_of(state)
     return [r0] + [origin + j * T_REF + step for j in range(1, cycles_after + 2)]
 
 

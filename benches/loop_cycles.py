@@ -282,8 +282,9 @@ def cycles(ctx, handover):
         return reference_grid(r0), [origin + j * T_REF + step for j in range(1, CYCLES + 2)]
 
     # the pre-run with the loop open, beside the flip point's search
-    pre_state = dict(state, ol_s1=1, ol_s=1)
+    pre_state = dict(state)
     pre_state["u_regs.ovr"] |= OPEN_LOOP
+    pre_state["ovr_div"] |= OPEN_LOOP
     pre_folder = folders["prerun"]
     model_cycles.write_state(pre_folder.dir / "state.in", pre_state)
     before, after = reference_edges(0.0, 0.0, delay0)

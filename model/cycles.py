@@ -29,6 +29,7 @@ from .logic import (DtcCode, GearRtl, LmsDtcRtl, Mash11, PhaseAlign, PiFilter, D
 T_REF = 10e-9
 N_RESET = 24                    # the ratio while the logic is held in reset
 BOUND = 1024                    # belfry_logic's lock_det bound (its default)
+LOL_RUN = 200                   # LOL_RUN's reset value
 SAT_ACQ = 32
 
 
@@ -65,12 +66,14 @@ class LockDetRtl:
     def __init__(self, bound=BOUND, sat_acq=SAT_ACQ):
         self.bound, self.sat_acq = bound, sat_acq
         self.n64 = self.sum64 = self.run_len = self.bad = self.s_last = 0
-        self.n4k = self.sum4k = self.n_sat = self.locked = self.lol = self.lol_sat = 0
+        self.n4k = self.sum4k = self.run_trk = self.n_sat = self.locked = self.lol = 0
+        self.lol_sat = 0
 
-    def clock(self, run, sat_run, s, slip, saturated):
+    def clock(self, run, sat_run, s, slip, saturated, run_bound=LOL_RUN):
         sum64_n = signed(self.sum64 + s, 8)
         same = s == self.s_last
         run_n = self.run_len + 1 if same and self.run_len != 13 else self.run_len if same else 0
+        run_trk_n = (self.run_trk + 1 if self.run_trk != 255 else 255) if same else 1
         sum4k_n = signed(self.sum4k + s, 14)
         new = {}
         if sat_run and not self.locked:
@@ -89,6 +92,9 @@ class LockDetRtl:
                 else:
                     new.update(sum64=sum64_n, bad=int(self.bad or slip or run_n > 11))
             else:
+                new["run_trk"] = run_trk_n
+                if run_bound and run_trk_n >= run_bound:
+                    new["lol"] = 1
                 new["n4k"] = wrap(self.n4k + 1, 12)
                 if self.n4k == 4095:
                     if abs(sum4k_n) > self.bound:
@@ -103,21 +109,61 @@ class LockDetRtl:
         self.__dict__.update(new)
 
 
+class LmsCalRtl(LmsDtcRtl):
+    """rtl/lms_dtc.sv with its calibration check: g's update stops at G_CAP (511.5 codes, the
+    most that spans two periods of I in 1023 codes); while adapting, a cycle is bad when a code
+    was clamped or g sits at 0 or the cap, and over BAD_MAX bad cycles in a window of 256 set
+    cal_fail, which freezes g until the next load or hop."""
+    G_CAP = 1023 << 15
+    BAD_MAX = 32
+
+    def reset(self):
+        super().reset()
+        self.n_win = self.n_bad = self.cal_fail = 0
+
+    def clock(self, run, s, e, mu, load, g_load, hop, frac_old, frac_new, clamped=0):
+        g, e_d, idle = self.g, self.e_d, not (load or hop or self.busy)
+        super().clock(False, s, e, mu, load, g_load, hop, frac_old, frac_new)
+        if load or hop:
+            self.n_win = self.n_bad = self.cal_fail = 0
+        if not (idle and run and not self.cal_fail):
+            return
+        bad = int(bool(clamped) or g == 0 or g >= self.G_CAP)
+        if self.n_win == 255:
+            if self.n_bad + bad > self.BAD_MAX:
+                self.cal_fail = 1
+            self.n_bad = 0
+        else:
+            self.n_bad += bad
+        self.n_win = wrap(self.n_win + 1, 8)
+        mu = wrap(mu, 16)
+        if s != 0 and e_d != 0:
+            if (s > 0) == (e_d > 0):
+                self.g = g - mu if g > mu else 0
+            elif g < self.G_CAP - mu:
+                self.g = g + mu
+            elif g < self.G_CAP:
+                self.g = self.G_CAP
+
+
 # state row names (hierarchical inside belfry_logic) -> (part, attribute, signed width or 0)
 STATE_MAP = {
-    "early_q": ("top", "early_q", 0), "ol_s1": ("top", "ol_s1", 0), "ol_s": ("top", "ol_s", 0),
-    "ovd_s1": ("top", "ovd_s1", 0), "ovd_s": ("top", "ovd_s", 0),
+    "early_q": ("top", "early_q", 0),
+    "cq_s1": ("top", "cq_s1", 0), "cq_s2": ("top", "cq_s2", 0), "cq_s3": ("top", "cq_s3", 0),
+    "cfg_ack": ("top", "cfg_ack", 0), "kp_acq": ("top", "kp_acq", 0),
+    "ki_acq": ("top", "ki_acq", 0), "kp_trk": ("top", "kp_trk", 0), "ki_trk": ("top", "ki_trk", 0),
+    "kp_fix": ("top", "kp_fix", 0), "ki_fix": ("top", "ki_fix", 0), "mu": ("top", "mu", 0),
+    "ovr_div": ("top", "ovr_div", 0), "dtc_gain": ("top", "dtc_gain", 0),
+    "lol_run": ("top", "lol_run", 0),
+    "u_regs.cfg_req": ("regs", "cfg_req", 0), "u_regs.cfg_index": ("regs", "cfg_index", 0),
+    "u_regs.cfg_data": ("regs", "cfg_data", 0),
     "rq_s1": ("top", "rq_s1", 0), "rq_s2": ("top", "rq_s2", 0), "rq_s3": ("top", "rq_s3", 0),
     "have_f": ("top", "have_f", 0), "pend": ("top", "pend", 0), "lms_hop": ("top", "lms_hop", 0),
     "lms_first": ("top", "lms_first", 0), "hop_ack": ("top", "hop_ack", 0),
     "frac_div": ("top", "frac_div", 0), "frac_prev": ("top", "frac_prev", 0),
     "g_codes": ("top", "g_codes", 0), "w_codes": ("top", "w_codes", 0),
     "pre_periods": ("top", "pre_periods", 0), "pre_trim": ("top", "pre_trim", 0),
-    "u_regs.ovr": ("regs", "ovr", 0), "u_regs.fixed_mode": ("regs", "fixed_mode", 0),
-    "u_regs.kp_acq": ("regs", "kp_acq", 0), "u_regs.ki_acq": ("regs", "ki_acq", 0),
-    "u_regs.kp_trk": ("regs", "kp_trk", 0), "u_regs.ki_trk": ("regs", "ki_trk", 0),
-    "u_regs.kp_fix": ("regs", "kp_fix", 0), "u_regs.ki_fix": ("regs", "ki_fix", 0),
-    "u_regs.mu": ("regs", "mu", 0), "u_regs.dtc_gain": ("regs", "dtc_gain", 0),
+    "u_regs.fixed_mode": ("regs", "fixed_mode", 0),
     "u_seq.hop_req": ("regs", "hop_req", 0),
     "u_pi.live": ("pi", "live", 0), "u_pi.acc_q": ("pi", "acc", 0),
     "u_pi.word_q": ("pi", "word", 0), "u_pi.f_q": ("pi", "f", 0), "u_pi.b1": ("pi", "b1", 0),
@@ -152,13 +198,20 @@ STATE_MAP = {
     "u_lock.n64": ("lock", "n64", 0), "u_lock.sum64": ("lock", "sum64", 8),
     "u_lock.run_len": ("lock", "run_len", 0), "u_lock.bad": ("lock", "bad", 0),
     "u_lock.s_last": ("lock", "s_last", 2), "u_lock.n4k": ("lock", "n4k", 0),
-    "u_lock.sum4k": ("lock", "sum4k", 14), "u_lock.n_sat": ("lock", "n_sat", 0),
+    "u_lock.sum4k": ("lock", "sum4k", 14), "u_lock.run_trk": ("lock", "run_trk", 0),
+    "u_lock.n_sat": ("lock", "n_sat", 0),
     "u_lock.locked": ("lock", "locked", 0), "u_lock.lol": ("lock", "lol", 0),
     "u_lock.lol_sat": ("lock", "lol_sat", 0),
     "u_lms.g": ("lms", "g", 0), "u_lms.e_d": ("lms", "e_d", 17), "u_lms.pr": ("lms", "pr", 0),
     "u_lms.den": ("lms", "den", 0), "u_lms.cnt": ("lms", "cnt", 0), "u_lms.mul": ("lms", "mul", 0),
-    "u_lms.busy": ("lms", "busy", 0),
+    "u_lms.busy": ("lms", "busy", 0), "u_lms.n_win": ("lms", "n_win", 0),
+    "u_lms.n_bad": ("lms", "n_bad", 0), "u_lms.cal_fail": ("lms", "cal_fail", 0),
 }
+
+
+# the register words that cross to ckdiv, by their transfer index
+WORDS = ("kp_acq", "ki_acq", "kp_trk", "ki_trk", "kp_fix", "ki_fix", "mu", "ovr_div", "dtc_gain",
+         "lol_run")
 
 
 class Registers:
@@ -174,7 +227,7 @@ class LogicTop:
         self.top, self.regs = Registers(), Registers()
         self.pi, self.mash, self.det = PiFilter(), Mash11(), Detector()
         self.pa, self.dtc, self.gear = PhaseAlign(), DtcCodeRtl(), GearRtl()
-        self.lock, self.lms = LockDetRtl(bound), LmsDtcRtl()
+        self.lock, self.lms = LockDetRtl(bound), LmsCalRtl()
         missing = [name for name in STATE_MAP if name not in state]
         if missing:
             raise ValueError("state row without " + ", ".join(missing[:6])
@@ -189,14 +242,14 @@ class LogicTop:
         self.det.g_seen = self.det.g_ref         # the count settled long before the row's edge
         self.det.pending = []
 
-    # ckref side, quasi-static
+    # the overrides as the loop reads them, from its copy of OVR
     @property
     def open_loop(self):
-        return (self.regs.ovr >> 3) & 1
+        return (self.top.ovr_div >> 3) & 1
 
     @property
     def ovr_dtc(self):
-        return (self.regs.ovr >> 2) & 1
+        return (self.top.ovr_div >> 2) & 1
 
     @property
     def f(self):
@@ -229,8 +282,9 @@ class LogicTop:
         ki = self.gear.ki(pa.ki_shift)
         if comb["slew"]:
             kp = (1 << 20) - 1 if (kp << 6) >> 20 else kp << 6
-        ol, ovd = top.ol_s, top.ovd_s
+        ol, ovd = self.open_loop, self.ovr_dtc
         locked, slip, saturated = self.lock.locked, self.det.slip, self.pi.saturated
+        clamped, words = self.dtc.clamped, dict((w, getattr(top, w)) for w in WORDS)
         e, e_ahead, y_ahead = self.mash.e, self.mash.e_ahead, self.mash.y_ahead
         start, settled, integrate = pa.start, pa.settled, pa.integrate
 
@@ -242,23 +296,28 @@ class LogicTop:
         new_top = dict(g_codes=wrap(g >> 8, 10), pre_periods=pre_p,
                        pre_trim=wrap((pre_rem * (g >> 4)) >> 20, 10),
                        w_codes=0 if w_top < 0 else w_top if w_top < (g >> 8) else wrap(g >> 8, 10),
-                       ol_s1=self.open_loop, ol_s=top.ol_s1, ovd_s1=self.ovr_dtc, ovd_s=top.ovd_s1,
+                       cq_s1=self.regs.cfg_req, cq_s2=top.cq_s1, cq_s3=top.cq_s2,
                        rq_s1=self.regs.hop_req, rq_s2=top.rq_s1, rq_s3=top.rq_s2,
                        lms_hop=0, lms_first=0)
         if top.pend and not top.lms_hop and not self.lms.busy:
             new_top.update(pend=0, hop_ack=top.rq_s3)
+        if top.cq_s2 != top.cq_s3:
+            index, data = self.regs.cfg_index, self.regs.cfg_data
+            new_top["cfg_ack"] = top.cq_s2
+            new_top[WORDS[min(index, 9)]] = wrap(data, 8) if index >= 9 else data
 
         self.pi.clock(s if (pa.acq and not ol) else 0, kp, ki)
-        self.lock.clock(settled and not ol, integrate and not ol, s, slip, saturated)
-        self.gear.clock(self.regs.fixed_mode, locked, self.regs.kp_acq, self.regs.ki_acq,
-                        self.regs.kp_trk, self.regs.ki_trk, self.regs.kp_fix, self.regs.ki_fix)
+        self.lock.clock(settled and not ol, integrate and not ol, s, slip, saturated,
+                        words["lol_run"])
+        self.gear.clock(self.regs.fixed_mode, locked, words["kp_acq"], words["ki_acq"],
+                        words["kp_trk"], words["ki_trk"], words["kp_fix"], words["ki_fix"])
         self.dtc.clock_rise(e_ahead, self.dtc_offset, g, comb["trim_lo"], comb["trim_hi"])
         self.mash.clock(top.frac_div)
         self.det.clock_div_rise(top.early_q, start, t)
         pa.clock(top.early_q, y_ahead, top.g_codes, top.w_codes, top.pre_periods, top.pre_trim)
-        self.lms.clock(locked and not ol and not ovd, s, e, self.regs.mu,
-                       ovd or top.lms_first, self.regs.dtc_gain, top.lms_hop and not ovd,
-                       top.frac_prev, top.frac_div)
+        self.lms.clock(settled and not ol and not ovd, s, e, words["mu"],
+                       ovd or top.lms_first, words["dtc_gain"], top.lms_hop and not ovd,
+                       top.frac_prev, top.frac_div, clamped)
         top.__dict__.update(new_top)
 
 

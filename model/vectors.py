@@ -327,7 +327,8 @@ def replay(name, path):
                 gr.clock(fixed, locked, *sets)
             out.append(f"{gr.kp()} {gr.ki(ki_shift)} {gr.tracking}")
     elif name == "lms_dtc":
-        m = logic.LmsDtcRtl()
+        from .cycles import LmsCalRtl      # the LMS with its calibration check, clamped tied low
+        m = LmsCalRtl()
         for row in rows:
             rst, run, s, e, mu, load, g_load, hop, frac_old, frac_new = (int(v) for v in row)
             if not rst:

@@ -16,14 +16,21 @@
 // rising edge.
 // sign(0) = 0: no update.
 // g carries 16 fraction bits inside (mu is u0.16 codes); g_out gives dtc_code u10.8, rounded.
-// The update runs only while 'run' (the loop locked); 'load' (the DTC gain override, or the
+// The update runs only while 'run' (acquisition proper and tracking); 'load' (the DTC gain override, or the
 // first channel after reset) sets g to g_load, u10.6, and holds it.
 // Hop (DR-10): the period of I scales as 1 / f, so on a new channel g is preset to
 //   g N_old / N_new,   N = 24 + frac   (in units of 2^-16: 24 2^16 + frac)
 // by a shift-and-add multiply (22 cycles) and a restoring division (26 cycles) on one 48-bit
 // register, 48 ckdiv cycles in all (the band search takes about 500 reference cycles, so it
 // ends long before the loop runs); 'busy' is high meanwhile. The quotient is floor(), exact.
-module lms_dtc (
+// Calibration failure (RV-25): the DTC spans 1023 codes and the residue with its offset spans
+// two periods of I, so g above 511.5 codes cannot be served. The update never takes g past
+// that cap. While adapting, a cycle counts as bad when either candidate code was clamped or g
+// sits at 0 or at the cap; more than BAD_MAX bad cycles in a window of 256 set 'cal_fail',
+// which freezes g and holds until the next load or hop (a new calibration).
+module lms_dtc #(
+  parameter int BAD_MAX = 32
+) (
   input  logic              clk,        // ckdiv, rising edge
   input  logic              rst_n,      // ckdiv domain's reset (not the loop's: g survives hops)
   input  logic              run,        // adapt
@@ -35,11 +42,18 @@ module lms_dtc (
   input  logic              hop,        // one-cycle pulse: scale g by N_old / N_new
   input  logic [15:0]       frac_old,
   input  logic [15:0]       frac_new,
+  input  logic              clamped,    // dtc_code clamped a candidate code
   output logic [17:0]       g_out,      // u10.8 to dtc_code
-  output logic              busy
+  output logic              busy,
+  output logic              cal_fail
 );
   localparam int GW = 26;               // u10.16
+  localparam logic [GW-1:0] G_CAP = GW'(1023) << 15;   // 511.5 codes
   logic [GW-1:0] g;
+  logic [7:0]    n_win;
+  logic [8:0]    n_bad;
+  logic          bad;
+  assign bad = clamped || g == '0 || g >= G_CAP;
   logic signed [16:0] e_d;
 
   // hop: g N_old / N_new
@@ -68,8 +82,16 @@ module lms_dtc (
       cnt  <= '0;
       mul  <= 1'b0;
       busy <= 1'b0;
+      n_win    <= '0;
+      n_bad    <= '0;
+      cal_fail <= 1'b0;
     end else begin
       e_d <= e;
+      if (load || hop) begin
+        n_win    <= '0;
+        n_bad    <= '0;
+        cal_fail <= 1'b0;
+      end
       if (load) begin
         g    <= {g_load, 10'd0};
         busy <= 1'b0;
@@ -96,9 +118,19 @@ module lms_dtc (
           busy <= 1'b0;
           g    <= {pr[24:0], ~diff[23]};
         end
-      end else if (run && s != 2'sd0 && e_d != 0) begin
-        if ((s > 0) == (e_d > 0)) g <= (g > GW'(mu)) ? g - GW'(mu) : '0;       // g too large
-        else                      g <= (g < ~GW'(0) - GW'(mu)) ? g + GW'(mu) : '1;
+      end else if (run && !cal_fail) begin
+        n_win <= n_win + 1'b1;
+        if (n_win == 8'd255) begin
+          if (n_bad + 9'(bad) > 9'(BAD_MAX)) cal_fail <= 1'b1;
+          n_bad <= '0;
+        end else begin
+          n_bad <= n_bad + 9'(bad);
+        end
+        if (s != 2'sd0 && e_d != 0) begin
+          if ((s > 0) == (e_d > 0))     g <= (g > GW'(mu)) ? g - GW'(mu) : '0;   // g too large
+          else if (g < G_CAP - GW'(mu)) g <= g + GW'(mu);
+          else if (g < G_CAP)           g <= G_CAP;
+        end
       end
     end
   end

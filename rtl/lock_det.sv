@@ -1,5 +1,5 @@
 `timescale 1ps/1fs
-// lock_det: lock and loss of lock on ckdiv (second review, case 2; DR-06).
+// lock_det: lock and loss of lock on ckdiv (second review, case 2; DR-06; RV-27).
 //
 // From the start of acquisition proper ('run': phase_align's settled, the DTC trim frozen after
 // the phase lock-in), in windows of 64 cycles:
@@ -7,9 +7,11 @@
 //   longer than 12 cycles (a loop still slewing at a zero crossing has long runs).
 // Once locked (tracking), loss of lock ('lol', held until the loop's reset) on
 //   a slip, or
-//   |sum s| over a window of 4096 cycles above BOUND (the model sets it, DR-06; the 64-cycle
-//   window is shorter than tracking's own sign runs, so it is used for the shift only);
-// and 'lol_sat' (held until the loop's reset), the band being wrong:
+//   a run of 'bound' equal s in a row (the LOL_RUN register; 0 turns the rule off), which sees
+//   a frequency error that the tracking gains cannot hold within about 2 us, or
+//   |sum s| over a window of 4096 cycles above BOUND (DR-06);
+// the 64-cycle window is shorter than tracking's own sign runs, so it is used for the shift only.
+// 'lol_sat' (held until the loop's reset) says the band is wrong:
 //   in tracking, any saturated cycle of the loop filter;
 //   before lock, SAT_ACQ saturated cycles in a row once the filter integrates ('sat_run':
 //   phase_align's integrate, the lock-in included, so that a band too far for the fine word is
@@ -26,6 +28,7 @@ module lock_det #(
   input  logic signed [1:0] s,
   input  logic              slip,
   input  logic              saturated,
+  input  logic [7:0]        bound,    // equal s in a row in tracking, fewer than this
   output logic              locked,
   output logic              lol,
   output logic              lol_sat
@@ -37,15 +40,18 @@ module lock_det #(
   logic signed [1:0]  s_last;
   logic [11:0]        n4k;
   logic signed [13:0] sum4k;
+  logic [7:0]         run_trk;        // equal s in a row in tracking, saturating at 255
   logic [5:0]         n_sat;
 
   logic signed [7:0]  sum64_n;
   logic [3:0]         run_n;
   logic signed [13:0] sum4k_n;
+  logic [7:0]         run_trk_n;
   assign sum64_n = sum64 + 8'(s);
   assign run_n   = (s == s_last && run_len != 4'd13) ? run_len + 1'b1
                  : (s == s_last) ? run_len : 4'd0;
   assign sum4k_n = sum4k + 14'(s);
+  assign run_trk_n = (s != s_last) ? 8'd1 : (run_trk == 8'd255) ? run_trk : run_trk + 1'b1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -56,6 +62,7 @@ module lock_det #(
       s_last  <= '0;
       n4k     <= '0;
       sum4k   <= '0;
+      run_trk <= '0;
       n_sat   <= '0;
       locked  <= 1'b0;
       lol     <= 1'b0;
@@ -83,7 +90,9 @@ module lock_det #(
             bad   <= bad | slip | (run_n > 4'd11);
           end
         end else begin
-          // tracking: 4096-cycle windows
+          // tracking: runs and 4096-cycle windows
+          run_trk <= run_trk_n;
+          if (bound != 8'd0 && run_trk_n >= bound) lol <= 1'b1;
           n4k <= n4k + 1'b1;
           if (n4k == 12'd4095) begin
             if (sum4k_n > 14'(BOUND) || sum4k_n < -14'(BOUND)) lol <= 1'b1;

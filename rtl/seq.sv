@@ -3,10 +3,15 @@
 //
 //   reset -> bias settle -> DCO on -> hop (the channel to ckdiv) -> band search -> acquire
 //         -> shift -> track
-//   loss of lock (a slip, or the 4096-cycle sum, in tracking)       -> acquire again
+//   loss of lock (a slip, or the 256- or 4096-cycle sum, in tracking) -> acquire again
 //   a saturated word (in tracking, or past the lock-in before lock)  -> the full band search
 //   acquisition without lock for ACQ_MAX cycles                      -> the full band search
 //   a new channel, in any state from the hop on                      -> hop (search included)
+//   the DTC's calibration failed (shift or track)                    -> cal fail
+// In cal fail the loop keeps running on the frozen DTC gain but 'lock' stays low: the residue
+// is then cancelled only in part, and the fractional spurs it leaves can pass the spur budget,
+// so the LO is not fit for use. The state is left when the flag clears (the DTC gain written
+// by override, or a hop, which starts a new calibration), through the shift's settling time.
 // A saturated fine word never steps the band by +-1: the band search runs in full and presets
 // the fine word (second review, case 4); lock_det ignores the phase lock-in's few saturated
 // cycles. With the band override the search is skipped (a saturated word restarts acquisition).
@@ -18,7 +23,7 @@
 //                two-flop copy, 'hop_ack_s' here) equals hop_req again
 //   locked, lol, lol_sat: levels from ckdiv through two flops (outside this module)
 // State codes (STATUS[3:0]): 0 reset, 1 bias, 2 dco, 3 hop, 4 hop wait, 5 search, 6 acquire,
-// 7 shift, 8 track, 9 reloop.
+// 7 shift, 8 track, 9 reloop, 10 cal fail.
 module seq #(
   parameter int T_BIAS   = 200,       // bias settle, reference cycles (2 us)
   parameter int T_DCO    = 100,       // DCO start-up (1 us)
@@ -34,6 +39,7 @@ module seq #(
   input  logic        locked_s,       // synchronised
   input  logic        lol_s,
   input  logic        lol_sat_s,
+  input  logic        cal_fail_s,
   input  logic        hop_ack_s,
   output logic        bias_en,
   output logic        dco_en,
@@ -46,7 +52,7 @@ module seq #(
 );
   typedef enum logic [3:0] {
     S_RESET = 4'd0, S_BIAS = 4'd1, S_DCO = 4'd2, S_HOP = 4'd3, S_HOPW = 4'd4, S_SEARCH = 4'd5,
-    S_ACQ = 4'd6, S_SHIFT = 4'd7, S_TRACK = 4'd8, S_RELOOP = 4'd9
+    S_ACQ = 4'd6, S_SHIFT = 4'd7, S_TRACK = 4'd8, S_RELOOP = 4'd9, S_CALFAIL = 4'd10
   } state_t;
   state_t      state;
   logic [13:0] n;
@@ -143,7 +149,7 @@ module seq #(
               n     <= '0;
             end
           end
-          S_SHIFT, S_TRACK: begin
+          S_SHIFT, S_TRACK, S_CALFAIL: begin
             if (lol_sat_s && !ovr_band) begin
               state        <= S_SEARCH;
               search_start <= 1'b1;
@@ -154,6 +160,12 @@ module seq #(
               loop_run <= 1'b0;
               lock     <= 1'b0;
               n        <= '0;
+            end else if (cal_fail_s) begin
+              state <= S_CALFAIL;
+              lock  <= 1'b0;
+            end else if (state == S_CALFAIL) begin
+              state <= S_SHIFT;
+              n     <= '0;
             end else if (state == S_SHIFT && n == 14'(T_SHIFT - 1)) begin
               state <= S_TRACK;
               lock  <= 1'b1;

@@ -206,14 +206,11 @@ fi
 # phase_align stopped its coarse steps there (early flipping with the MASH and DTC steps, not at
 # the rising edge); phase_align now searches ref_d's phase with the DTC trim from early alone and
 # it locks at once (also from T_DIV0 900 to 1700 ps).
-# logic_lol_relock (known miss): its drift (+1 MHz a microsecond, 1 MHz steps) is still under way
-# when the logic relocks on the new band: the lock-in now takes about 1.3 us from the search's end,
-# so lock_det's 'locked' (and the tracking gains) comes 0.1 us before the drift's last 1 MHz step.
-# Tracking's gains (Kp 0.075 LSB, Ki 10/2^14) do not hold a 3 LSB step: the phase runs off at
-# 200 ppm while 'lock' stays high, and DR-06's loss of lock (a slip, a saturated word, the
-# 4096-cycle sum) fires only some 25 us later, past the case's 5 us check (ppm=155). The drift's
-# band change is checked by logic_sat_search, whose drift stops once the search starts.
-MISSES="$MISSES logic_lol_relock"
+# logic_lol_relock: its drift (+1 MHz a microsecond, 1 MHz steps) is still under way when the
+# logic relocks on the new band, so the drift's last step arrives in tracking, whose gains do not
+# hold it; lock_det's run rule (LOL_RUN, RV-27) sees it about 2 us later and the loop relocks.
+# logic_cal_fail: a DTC whose range cannot span two periods of I (RV-25); logic_reg_cross: register
+# words written mid-track reach the ckdiv domain whole.
 run_tb regs           tb_regs           "$T/tb_regs.sv"
 run_tb lock_det       tb_lock_det       "$T/tb_lock_det.sv"
 run_tb lms_dtc        tb_lms            "$T/tb_lms.sv"
@@ -234,6 +231,8 @@ run_tb logic_lms          tb_logic "${LB[@]}" -DCASE=8
 run_tb logic_overrides    tb_logic "${LB[@]}" -DCASE=9
 run_tb logic_sat_search   tb_logic "${LB[@]}" -DCASE=10
 run_tb logic_start_trap   tb_logic "${LB[@]}" -DCASE=1 -DT_DIV0=1100.0
+run_tb logic_cal_fail     tb_logic "${LB[@]}" -DCASE=11
+run_tb logic_reg_cross    tb_logic "${LB[@]}" -DCASE=12
 synth_case synth_logic belfry_logic
 
 for name in $SELECT; do     # a case asked for by name and not run is a failure, never a skip

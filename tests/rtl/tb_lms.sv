@@ -4,17 +4,22 @@
 //      (u10.16), N = 24 2^16 + frac, against the bench's own arithmetic
 //   B  sign: with s = sign(e) (the reference edge came late: g too large) g falls by mu a cycle,
 //      with s = -sign(e) it rises; e = 0 or run = 0 leaves it
+//   C  calibration failure (RV-25): g driven up stops at the cap (511.5 codes) and cal_fail
+//      rises within two windows of 256 cycles, then g holds; a load clears it; 32 clamped
+//      cycles in each window are tolerated, 33 set cal_fail; g driven to 0 sets it
 module tb_lms;
   logic clk = 1'b0, rst_n, run = 1'b0, load = 1'b0, hop = 1'b0;
   logic signed [1:0]  s = 2'sd1;
   logic signed [16:0] e = '0;
   logic [15:0] mu = 16'd256, g_load = 16'd21858, frac_old, frac_new;
   logic [17:0] g_out;
-  logic        busy;
+  integer      n_fail;
+  logic        busy, clamped = 1'b0, cal_fail;
 
   lms_dtc dut (
     .clk(clk), .rst_n(rst_n), .run(run), .s(s), .e(e), .mu(mu), .load(load), .g_load(g_load),
-    .hop(hop), .frac_old(frac_old), .frac_new(frac_new), .g_out(g_out), .busy(busy)
+    .hop(hop), .frac_old(frac_old), .frac_new(frac_new), .clamped(clamped), .g_out(g_out),
+    .busy(busy), .cal_fail(cal_fail)
   );
   always #5000 clk = ~clk;
   initial begin                       // watchdog: the whole case takes about 400 us
@@ -71,7 +76,45 @@ module tb_lms;
     e = '0;                                 repeat (10) @(negedge clk);
     run = 1'b0; e = 17'sd1000;              repeat (10) @(negedge clk);
     if (dut.g != g0 + 26'd256) begin fails++; $display("e = 0 or run = 0: g %0d from %0d", dut.g, g0); end
-    if (fails == 0) $display("RESULT PASS hop presets exact over %0d channel pairs, %0d cycles; sign right", pairs, worst_cyc);
+    // C: calibration failure
+    if (cal_fail) begin fails++; $display("cal_fail after B"); end
+    @(negedge clk); g_load = 16'd32000; load = 1'b1; @(negedge clk); load = 1'b0;   // 500 codes
+    mu = 16'd8192; run = 1'b1; e = -17'sd1000; s = 2'sd1;
+    n_fail = -1;
+    for (int i = 0; i < 1024 && n_fail < 0; i++) begin
+      @(negedge clk);
+      if (cal_fail) n_fail = i;
+      if (dut.g > 26'(1023) << 15) begin fails++; $display("g %0d past the cap", dut.g); end
+    end
+    if (n_fail < 0 || n_fail > 512) begin fails++; $display("g at the cap: cal_fail at %0d", n_fail); end
+    g0 = dut.g;
+    e = 17'sd1000;                          repeat (10) @(negedge clk);
+    if (dut.g != g0) begin fails++; $display("g moved after cal_fail"); end
+    @(negedge clk); g_load = 16'd21858; load = 1'b1; @(negedge clk); load = 1'b0;
+    if (cal_fail) begin fails++; $display("a load leaves cal_fail"); end
+    // clamps: 32 a window for 4 windows, then 33
+    e = 17'sd1000; s = 2'sd1;
+    for (int i = 0; i < 1024; i++) begin
+      s = (i % 2) ? 2'sd1 : -2'sd1;
+      clamped = (dut.n_win < 8'd32);
+      @(negedge clk);
+    end
+    clamped = 1'b0;
+    if (cal_fail) begin fails++; $display("32 clamped cycles a window set cal_fail"); end
+    for (int i = 0; i < 512; i++) begin
+      s = (i % 2) ? 2'sd1 : -2'sd1;
+      clamped = (dut.n_win < 8'd33);
+      @(negedge clk);
+    end
+    clamped = 1'b0;
+    if (!cal_fail) begin fails++; $display("33 clamped cycles a window leave cal_fail low"); end
+    // g at 0
+    @(negedge clk); g_load = 16'd64; load = 1'b1; @(negedge clk); load = 1'b0;      // 1 code
+    s = 2'sd1; e = 17'sd1000;
+    repeat (600) @(negedge clk);
+    if (!cal_fail || dut.g != '0) begin fails++; $display("g at 0: cal_fail %b g %0d", cal_fail, dut.g); end
+    run = 1'b0;
+    if (fails == 0) $display("RESULT PASS hop presets exact over %0d channel pairs, %0d cycles; sign right; cal_fail at the cap after %0d cycles", pairs, worst_cyc, n_fail);
     else            $display("RESULT FAIL %0d wrong", fails);
     $finish;
   end

@@ -10,13 +10,18 @@
 //   H  locked: one saturated cycle                -> lol_sat
 //   I  locked: + + - repeated for 4096 cycles     -> lol (|sum| 1366 > BOUND 1024); alternating
 //      for 8192 cycles -> no lol
+//   J  locked, the run rule (RV-27), 'bound' 200: runs of 199 equal s, either sign, for 4096
+//      cycles (their sum cancels) -> no lol; then a run of 200 -> lol at its 200th cycle;
+//      'bound' 0 -> no lol on s held for 1000 cycles
 module tb_lock_det;
   logic clk = 1'b0, rst_n, run = 1'b0, slip = 1'b0, sat = 1'b0;
   logic signed [1:0] s = 2'sd1;
   logic locked, lol, lol_sat;
+  logic [7:0] run_bound = 8'd200;
 
   lock_det #(.BOUND(1024), .SAT_ACQ(32)) dut (
     .clk(clk), .rst_n(rst_n), .run(run), .sat_run(run), .s(s), .slip(slip), .saturated(sat),
+    .bound(run_bound),
     .locked(locked), .lol(lol), .lol_sat(lol_sat)
   );
   always #5000 clk = ~clk;
@@ -74,8 +79,20 @@ module tb_lock_det;
     // I: the 4096-cycle sum
     restart(); drive(0, 1, 8192 + 100, 0, t_lock); check("I alternating: no lol", !lol);
     drive(2, 1, 8192, 0, t_lock); check("I ++- : lol", lol);
-    if (fails == 0) $display("RESULT PASS %s, cases A-I as expected", log);
-    else            $display("RESULT FAIL %0d of the cases A-I wrong", fails);
+    // J: the run rule
+    restart(); drive(0, 1, 100, 0, t_lock);
+    drive(1, 199, 199 * 21, 0, t_lock); check("J runs of 199: no lol", !lol);
+    s = -s;
+    for (n = 0; n < 300 && !lol; n++) @(negedge clk);
+    check("J a run of 200: lol", lol && n == 200);
+    $sformat(log, "%s J_lol_cycle=%0d", log, n);
+    run_bound = 8'd0;
+    restart(); drive(0, 1, 100, 0, t_lock);
+    s = 2'sd1; repeat (1000) @(negedge clk);
+    check("J bound 0: no lol", !lol);
+    run_bound = 8'd200;
+    if (fails == 0) $display("RESULT PASS %s, cases A-J as expected", log);
+    else            $display("RESULT FAIL %0d of the cases A-J wrong", fails);
     $finish;
   end
 endmodule

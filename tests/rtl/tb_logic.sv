@@ -25,14 +25,24 @@
 //  10 sat_search    locked at 18, then a drift of the DCO (+1 MHz a microsecond) until the word
 //                   saturates and the full band search starts (no band +-1), then held: relock
 //                   on another band, one search, no slip once locked
-// Every case checks, at each ckdiv edge, that N = 16 + p stays within 23..26.
+//  11 cal_fail      the DTC's LSB 0.7 ps (1023 codes span 716 ps, two periods of I 820 ps), MU
+//                   1/8 code: the calibration cannot succeed; within 250 us STATUS shows
+//                   cal_fail, seq sits in cal fail (state 10) with 'lock' low, g at most 511.5
+//                   codes; then the DTC gain override clears the flag and the loop locks on it
+//  12 reg_cross     locked at 18, KP_TRK written twice on consecutive cycles, then the DTC gain
+//                   override with a new DTC_GAIN, mid-track: at every ckdiv edge each copy the
+//                   loop reads holds a value that was written whole (never a mix of bits), the
+//                   last written arrives within 1 us, the gear and the LMS take it, no loss of
+//                   lock
+// Every case checks, at each ckdiv edge, that N = 16 + p stays within 23..26, and every case but
+// 5, 10 and 11 that lol never rises and cal_fail stays low.
 `ifndef CASE
 `define CASE 1
 `endif
 module tb_logic;
   localparam int  CASE  = `CASE;
   localparam real KDCO  = 340.0e3;
-  localparam real LSB   = (CASE == 8) ? 1.32 : 1.2;
+  localparam real LSB   = (CASE == 8) ? 1.32 : (CASE == 11) ? 0.7 : 1.2;
 
   logic        ckref, ckdiv, early, rst_n;
   logic        wr = 1'b0;
@@ -108,6 +118,9 @@ module tb_logic;
     n_edge++;
   end
   always @(posedge dut.search_start) searches++;
+  integer n_lol = 0, n_cal = 0;
+  always @(posedge dut.lol) n_lol++;
+  always @(posedge dut.cal_fail) n_cal++;
 
   function automatic real chan_f(input integer ch);
     return (24.0 + dut.u_seq.chan_frac(ch) / 65536.0) * 100.0e6;
@@ -316,9 +329,9 @@ module tb_logic;
         if (t_lock < 0 || searches != 0 || cnt_on != 0 || c != 6'd29 || absr(ppm) > 40.0) fails++;
         $sformat(msg, "lock_us=%.2f searches=%0d cnt_en_cycles=%0d ppm=%.2f;", t_lock, searches,
                  cnt_on, ppm);
-        wreg(4'h9, {6'd19, 6'd29, 4'b1011});      // open loop
-        repeat (4) @(posedge ckdiv);
-        w0 = dut.word;
+        wreg(4'h9, {6'd19, 6'd29, 4'b1011});      // open loop, through the register handshake
+        repeat (8) @(posedge ckdiv);
+        #2 w0 = dut.word;
         repeat (1000) begin
           @(posedge ckdiv); #2;
           if (dut.word != w0) moved++;
@@ -350,8 +363,77 @@ module tb_logic;
                  n_mhz, c0, c1, searches - srch0, t_lock);
         $sformat(msg, "%s ppm=%.2f", msg, ppm);
       end
+      11: begin : c_cal
+        integer t_flag;
+        logic [15:0] st;
+        real g_max, t_seen;
+        wreg(4'h8, 16'd8192);                  // 1/8 code an update
+        t_flag = -1;
+        g_max = 0.0;
+        for (int i = 0; i < 2500 && t_flag < 0; i++) begin
+          #(100.0e3);
+          if (dut.u_lms.g / 65536.0 > g_max) g_max = dut.u_lms.g / 65536.0;
+          rreg(4'hB, st);
+          if (st[13]) begin t_flag = i; t_seen = $realtime * 1e-6; end
+        end
+        #(10.0e6);
+        rreg(4'hB, st);
+        if (t_flag < 0 || !st[13] || st[3:0] != 4'd10 || lock || g_max > 511.5) fails++;
+        $sformat(msg, "cal_fail read at %.1f us, state %0d, lock=%0d, g_max %.2f codes (2g %.1f);",
+                 t_seen, st[3:0], lock, g_max, 2.0 * g_max);
+        // the gain by hand, the most that spans two periods: the flag clears, the loop locks
+        wreg(4'hA, 16'd32704);                 // 511 codes
+        wreg(4'h9, 16'h0004);
+        wait_lock(20.0, t_lock);
+        rreg(4'hB, st);
+        if (t_lock < 0 || st[13] || st[3:0] != 4'd8) fails++;
+        $sformat(msg, "%s override 511 codes: lock after %.2f us, state %0d", msg, t_lock, st[3:0]);
+      end
+      12: begin : c_cross
+        integer bad_kp, bad_ovr, bad_gain, late;
+        logic [15:0] kp0, ovr0, gain0;
+        real t_w;
+        bad_kp = 0; bad_ovr = 0; bad_gain = 0;
+        wait_lock(30.0, t_lock);
+        #(2.0e6);
+        kp0 = dut.kp_trk; ovr0 = dut.ovr_div; gain0 = dut.dtc_gain;
+        fork
+          forever begin
+            @(posedge ckdiv); #2;
+            if (dut.kp_trk !== kp0 && dut.kp_trk !== 16'h5a5a && dut.kp_trk !== 16'd1638) bad_kp++;
+            if (dut.ovr_div !== ovr0 && dut.ovr_div !== 16'h0004) bad_ovr++;
+            if (dut.dtc_gain !== gain0 && dut.dtc_gain !== 16'd21933) bad_gain++;
+          end
+        join_none
+        // KP_TRK: 0x5a5a, then 1638 on the next cycle (0.1 LSB)
+        t_w = $realtime;
+        @(negedge ckref); wr = 1'b1; addr = 4'h4; wdata = 16'h5a5a;
+        @(negedge ckref); wdata = 16'd1638;
+        @(negedge ckref); wr = 1'b0;
+        wait (dut.kp_trk == 16'd1638);
+        late = ($realtime - t_w) > 1.0e6;
+        repeat (3) @(posedge ckdiv); #2;
+        if (dut.kp != 20'd1638) fails++;
+        // the DTC gain override with a new gain (342.7 codes)
+        wreg(4'hA, 16'd21933);
+        wreg(4'h9, 16'h0004);
+        t_w = $realtime;
+        wait (dut.ovr_div == 16'h0004 && dut.dtc_gain == 16'd21933);
+        late = late + (($realtime - t_w) > 1.0e6);
+        repeat (3) @(posedge ckdiv); #2;
+        if (dut.u_lms.g != {16'd21933, 10'd0}) fails++;
+        #(10.0e6);
+        if (bad_kp + bad_ovr + bad_gain + late != 0 || !lock) fails++;
+        $sformat(msg, "KP_TRK %0d -> %0d, OVR %h -> %h, DTC_GAIN %0d -> %0d: values not written %0d/%0d/%0d, late %0d, g %.2f codes, lock=%0d",
+                 kp0, dut.kp_trk, ovr0, dut.ovr_div, gain0, dut.dtc_gain, bad_kp, bad_ovr,
+                 bad_gain, late, dut.u_lms.g / 65536.0, lock);
+      end
       default: begin fails++; msg = "no such case"; end
     endcase
+    if (CASE != 5 && CASE != 10 && CASE != 11 && (n_lol != 0 || n_cal != 0)) begin
+      fails++;
+      $sformat(msg, "%s lol_events=%0d cal_fail_events=%0d", msg, n_lol, n_cal);
+    end
     if (bad_ratio != 0) fails++;
     if (fails == 0) $display("RESULT PASS %s", msg);
     else            $display("RESULT FAIL %s (cycles with N outside 23..26: %0d)", msg, bad_ratio);

@@ -34,6 +34,7 @@ module tb_step #(
   localparam int    NCYC    = NSTEP + ((STEP_MHZ > 20) ? 50000 : 10000); // 510 us or 110 us
   localparam int    WIN     = 100;
 
+  logic [15:0] ovr_open;
   logic [3:0]  din;
   logic [26:0] dout;
   logic        ckref, ckdiv, early, rst_n;
@@ -70,8 +71,13 @@ module tb_step #(
       if (k == NSTEP) begin
         u_plant.df_hz = STEP_MHZ * 1.0e6;
         // past the fine word's reach the product's loss-of-lock rule would reset the loop (and
-        // the count) long before a wrap; the loop is opened instead, so the count runs on
-        if (STEP_MHZ > 20) force dut.dut.u_regs.ovr = dut.dut.u_regs.ovr | 16'h0008;
+        // the count) long before a wrap; the loop is opened instead, so the count runs on (the
+        // open-loop bit forced in regs and in the loop's copy of OVR at once)
+        if (STEP_MHZ > 20) begin
+          ovr_open = dut.dut.ovr_div | 16'h0008;
+          force dut.dut.u_regs.ovr = ovr_open;
+          force dut.dut.ovr_div = ovr_open;
+        end
         diff0 = u_plant.n_div - u_plant.n_refd;
       end
       #2;

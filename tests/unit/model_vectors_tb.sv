@@ -64,6 +64,20 @@ module tbv_det;
   logic signed [7:0] dn_rel;
   detector #(.CW(8)) dut (.ckref(ckref), .rst_ref_n(rst_ref_n), .ckdiv(ckdiv),
     .rst_div_n(rst_div_n), .early_q(early_q), .start(start), .s(s), .slip(slip), .dn_rel(dn_rel));
+
+  // the reference count's settling, as the model's copy has it: a ckdiv edge within 500 ps of
+  // the count's change reads the old count
+  logic [7:0] count_now = '0, count_old = '0;
+  real        t_count = -1.0e9;
+  always @(dut.g_ref) begin
+    count_old = count_now;
+    count_now = dut.g_ref;
+    t_count   = $realtime;
+  end
+  always @(posedge ckdiv) if (dut.rst_div_n && $realtime - t_count < 500.0) begin
+    #1 dut.g_s1 = count_old;
+  end
+
   integer fi, fo, a, b, c, t;
   string vec, out, kind;
   initial begin
@@ -127,7 +141,7 @@ module tbv_dtc;
   logic [17:0] g = 0;
   logic [9:0] trim_lo = 0, trim_hi = 0, d;
   dtc_code #(.EF(16), .GF(8)) dut (.clk(clk), .rst_n(rst_n), .e(e), .offset(offset), .g(g),
-    .trim_lo(trim_lo), .trim_hi(trim_hi), .sel(sel), .d(d));
+    .trim_lo(trim_lo), .trim_hi(trim_hi), .early_q(sel), .d(d), .clamped());
   integer fi, fo, a, b, c, q, l, h;
   string vec, out, kind;
   initial begin
@@ -188,8 +202,8 @@ module tbv_lms;
   logic [15:0] mu = 0, g_load = 0, frac_old = 0, frac_new = 0;
   logic [17:0] g_out;
   lms_dtc dut (.clk(clk), .rst_n(rst_n), .run(run), .s(s), .e(e), .mu(mu), .load(load),
-    .g_load(g_load), .hop(hop), .frac_old(frac_old), .frac_new(frac_new), .g_out(g_out),
-    .busy(busy));
+    .g_load(g_load), .hop(hop), .frac_old(frac_old), .frac_new(frac_new), .clamped(1'b0),
+    .g_out(g_out), .busy(busy), .cal_fail());
   integer fi, fo, a, b, c, q, m, l, gl, h, fo_, fn;
   string vec, out;
   initial begin

@@ -29,7 +29,7 @@ def lock_state(acc_code=32, kp=1 << 14, ki=0, d=300):
     """Registers of belfry_logic locked in acquisition at frac 0 (N = 24 on every division)."""
     state = {name: 0 for name in cycles.STATE_MAP}
     state.update({
-        "u_regs.kp_acq": kp, "u_regs.ki_acq": ki, "u_regs.mu": 256, "u_regs.dtc_gain": 21858,
+        "kp_acq": kp, "ki_acq": ki, "mu": 256, "dtc_gain": 21858, "lol_run": 200,
         "u_pi.live": 1, "u_pi.acc_q": acc_code << 14, "u_pi.word_q": acc_code << 14,
         "u_pi.f_q": acc_code, "u_align.state": 3, "u_align.acq": 1, "u_align.integrate": 1,
         "u_align.hist": 0x55, "u_gear.kp_set": kp, "u_gear.ki_set": ki,

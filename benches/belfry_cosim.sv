@@ -70,7 +70,9 @@ module belfry_cosim #(
 
   // The reference count's settling (RV-07): the count reaches the synchroniser T_SETTLE after
   // ckref's edge, a pessimistic clock-to-q, so a ckdiv edge inside that window must read the
-  // old count. We put the first synchroniser flop back to it 1 ps after such an edge.
+  // old count. We put the first synchroniser flop back to it 1 ps after such an edge. The
+  // wrapper is also synthesised for the logic's power, which leaves this model out.
+`ifndef SYNTHESIS
   localparam real T_SETTLE = 500.0;
   logic [7:0] count_now = '0, count_old = '0;
   real        t_count = -1.0e9;
@@ -82,6 +84,7 @@ module belfry_cosim #(
   always @(posedge ckdiv) if (dut.u_det.rst_div_n && $realtime - t_count < T_SETTLE) begin
     #1 dut.u_det.g_s1 = count_old;
   end
+`endif
 
 `ifdef BELFRY_STATE
   // dump

@@ -114,6 +114,63 @@ the co-simulated top (belfry_cosim around belfry_logic, 80,108 um2 of cells): Yo
 OpenSTA reads the activity (pre-layout, zero delay, no wires). Area and the routed figures come with
 the logic's flow (not built yet).
 
+## Registers
+
+The register port is synchronous on ckref: a word is written on a rising edge with wr high, and
+rdata shows addr's value one cycle later. Every register but STATUS and FINE reads back what was
+written. The gain sets, MU, OVR, DTC_GAIN and LOL_RUN are copied into the ckdiv domain one word at
+a time by a toggle handshake, so the loop always sees a whole word. A write takes effect about
+50 ns later, also in the middle of tracking. MODE reaches ckdiv through two flops. Gains are in
+fine-code LSB of the 6.14 loop-filter word, so 16384 is one LSB.
+
+| address | register | field | reset | meaning |
+|---|---|---|---|---|
+| 0x0 | CHAN | [4:0] | 18 | channel k, f_LO = 2405 + 5 (k - 11) MHz; a value outside 11..26 is refused (CHAN keeps its value, STATUS.refused is set) |
+| 0x1 | MODE | [0] | 0 | 1: fixed-gain mode, the fixed set throughout and no gear shift |
+| 0x2 | KP_ACQ | [15:0] | 9830 | acquisition Kp, 0.600 LSB a decision (about 4 MHz) |
+| 0x3 | KI_ACQ | [15:0] | 617 | acquisition Ki, 0.0377 LSB a cycle (zero at 1 MHz) |
+| 0x4 | KP_TRK | [15:0] | 1229 | tracking Kp, 0.075 LSB (about 500 kHz) |
+| 0x5 | KI_TRK | [15:0] | 10 | tracking Ki (zero near 125 kHz) |
+| 0x6 | KP_FIX | [15:0] | 7373 | fixed-gain Kp, 0.450 LSB (about 3 MHz) |
+| 0x7 | KI_FIX | [15:0] | 174 | fixed-gain Ki (zero at 375 kHz) |
+| 0x8 | MU | [15:0] | 256 | step of the DTC gain's LMS, codes an update, u0.16 (1/256 code) |
+| 0x9 | OVR | [0] | 0 | band override: c = OVR[9:4], no band search |
+| | | [1] | 0 | fine override: the fine word starts at OVR[15:10] |
+| | | [2] | 0 | DTC gain override: g held at DTC_GAIN, no LMS |
+| | | [3] | 0 | open loop: the loop filter holds its word |
+| | | [9:4] | 0 | band for the band override |
+| | | [15:10] | 0 | fine word for the fine override |
+| 0xA | DTC_GAIN | [15:0] | 21858 | DTC codes in one period of I, u10.6 (341.53 codes, 409.8 ps at 1.2 ps a code); the LMS starts from it after reset |
+| 0xB | STATUS | [3:0] | 0 | sequencer state (read): 0 reset, 1 bias, 2 DCO start, 3 hop, 4 hop wait, 5 band search, 6 acquire, 7 shift, 8 track, 9 reloop, 10 cal fail |
+| | | [4] | 0 | lock (read) |
+| | | [5] | 0 | tracking gains in use (read) |
+| | | [6] | 0 | refused: a CHAN write was refused; writing 1 here clears it |
+| | | [12:7] | 0 | band c (read) |
+| | | [13] | 0 | cal_fail: the DTC gain's calibration failed (read) |
+| 0xC | FINE | [5:0] | 0 | fine word preset from the band search, or the override's (read) |
+| 0xD | LOL_RUN | [7:0] | 200 | loss of lock in tracking after this many equal decisions in a row; 0 turns the rule off |
+
+The fixed set is the model's fixed-mode set, 3 MHz with its zero at an eighth of it. Fixed-gain
+mode is the fallback without gear shifting, so this one set must pull the loop in from the band
+search's worst count error within the 100 us fixed-gain hop. With the tracking set in its place
+the RTL fixed-mode hop took 55.9 us, most of the 65 us budgeted for it. With the 3 MHz set it takes
+8.36 us (RTL case logic_fixed_mode), against the model's 8.42 us at tt.
+
+LOL_RUN follows the model's rule for the 4096-cycle bound, which is twice the largest |sum s| that
+1 ms of tracking with all noise shows (268, 316 and 196 at tt, ss and ff). Tracking's own sign runs
+are about 100 decisions long at ss (DR-06), so twice that is 200, and scaled by the same bounds it
+is 170 at tt and 124 at ff. The reset value is the ss figure, which serves every corner. A
+frequency error that the tracking gains cannot hold keeps s at one sign, so it is seen 2 us
+after it starts. The 4096-cycle rule (bound 1024) and a slip still end tracking as before.
+
+cal_fail is set when the LMS would need the DTC gain above 511.5 codes (then 1023 codes no longer
+span the two periods of I that the residue and its offset need), or when g sits at 0 or at that
+cap, or when codes are clamped, in more than 32 of 256 cycles. The LMS then freezes g. The loop
+keeps running, but the sequencer holds lock low in state 10, because the residue is cancelled only
+in part and its fractional spurs can exceed the spur budget. A hop, which starts a new
+calibration, or a write of the DTC gain override clears the flag, and lock returns through the
+shift's 4 us.
+
 ## Plots
 
 Each has its generator beside it in doc/plots/. dco_tuning_tt.png (the DCO's tuning curves at tt),

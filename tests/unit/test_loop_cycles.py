@@ -174,6 +174,63 @@ class LockDetector(unittest.TestCase):
         self.assertEqual(self.window([1] * 12 + [-1] * 12 + [1, -1] * 20), 1)
 
 
+class LossOfLockRun(unittest.TestCase):
+    def tracking(self):
+        lock = cycles.LockDetRtl()
+        for k in range(64):
+            lock.clock(1, 1, 1 if k % 2 else -1, 0, 0)
+        self.assertEqual(lock.locked, 1)
+        return lock
+
+    def test_run_of_the_bound_is_lost(self):
+        lock = self.tracking()
+        for k in range(199):
+            lock.clock(1, 1, 1, 0, 0, 200)
+        self.assertEqual(lock.lol, 0)
+        lock.clock(1, 1, 1, 0, 0, 200)
+        self.assertEqual(lock.lol, 1)
+
+    def test_bound_zero_turns_the_rule_off(self):
+        lock = self.tracking()
+        for k in range(1000):
+            lock.clock(1, 1, 1, 0, 0, 0)
+        self.assertEqual(lock.lol, 0)
+
+
+class Calibration(unittest.TestCase):
+    def test_gain_stops_at_the_cap_and_fails(self):
+        lms = cycles.LmsCalRtl()
+        lms.clock(0, 0, 0, 0, 1, 32000, 0, 0, 0)             # 500 codes
+        for k in range(600):
+            lms.clock(1, 1, -1000, 8192, 0, 0, 0, 0, 0)      # s against sign(e): g too small
+        self.assertEqual(lms.g, cycles.LmsCalRtl.G_CAP)
+        self.assertEqual(lms.cal_fail, 1)
+        lms.clock(0, 0, 0, 0, 1, 21858, 0, 0, 0)
+        self.assertEqual(lms.cal_fail, 0)
+
+    def test_clamped_codes_fail_past_a_window_share(self):
+        lms = cycles.LmsCalRtl()
+        lms.clock(0, 0, 0, 0, 1, 21858, 0, 0, 0)
+        for k in range(1024):
+            lms.clock(1, 0, 0, 256, 0, 0, 0, 0, 0, int(k % 256 < 32))
+        self.assertEqual(lms.cal_fail, 0)
+        for k in range(512):
+            lms.clock(1, 0, 0, 256, 0, 0, 0, 0, 0, int(k % 256 < 33))
+        self.assertEqual(lms.cal_fail, 1)
+
+
+class RegisterWords(unittest.TestCase):
+    def test_a_word_arrives_whole_three_edges_after_its_toggle(self):
+        state = lock_state()
+        top = cycles.LogicTop(state, 0)
+        top.regs.cfg_req, top.regs.cfg_index, top.regs.cfg_data = 1, 2, 1638
+        for k in range(3):
+            self.assertEqual(top.top.kp_trk, 0)
+            top.div_fall(1)
+            top.div_rise((k + 1) * T_REF)
+        self.assertEqual((top.top.kp_trk, top.top.cfg_ack), (1638, 1))
+
+
 class StateFiles(unittest.TestCase):
     def test_round_trip(self):
         state = lock_state()

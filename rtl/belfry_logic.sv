@@ -151,7 +151,7 @@ module belfry_logic #(
       mu        <= MU_RESET;
       ovr_div   <= OVR_RESET;
       dtc_gain  <= DTC_RESET;
-      lol_run <= LOL_RESET;
+      lol_run   <= LOL_RESET;
     end else begin
       {cq_s1, cq_s2, cq_s3} <= {cfg_req, cq_s1, cq_s2};
       if (cq_s2 != cq_s3) begin
@@ -177,7 +177,7 @@ module belfry_logic #(
   logic [19:0] preset;
   assign ol_div  = ovr_div[3];
   assign ovd_div = ovr_div[2];
-  assign preset = ovr_div[1] ? {ovr_div[15:10], 14'd0} : (ovr_div[0] ? 20'd524288 : fine_search);
+  assign preset  = ovr_div[1] ? {ovr_div[15:10], 14'd0} : (ovr_div[0] ? 20'd524288 : fine_search);
 
   // the hop's receiver: frac and the DTC gain's preset
   logic        rq_s1, rq_s2, rq_s3, have_f, pend, lms_busy, lms_hop, lms_first;

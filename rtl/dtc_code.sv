@@ -25,8 +25,8 @@ module dtc_code #(
   input  logic signed [EF:0]   e,          // s1.EF, one division ahead
   input  logic signed [EF+1:0] offset,     // s2.EF
   input  logic [GF+9:0]        g,          // u10.GF
-  input  logic [9:0]           trim_lo,    // codes, for sel = 1
-  input  logic [9:0]           trim_hi,    // codes, for sel = 0
+  input  logic [9:0]           trim_lo,    // codes, for early_q = 1
+  input  logic [9:0]           trim_hi,    // codes, for early_q = 0
   input  logic                 early_q,    // early, captured on the same falling edge
   output logic [9:0]           d,
   output logic                 clamped

@@ -16,8 +16,8 @@
 // rising edge.
 // sign(0) = 0: no update.
 // g carries 16 fraction bits inside (mu is u0.16 codes); g_out gives dtc_code u10.8, rounded.
-// The update runs only while 'run' (acquisition proper and tracking); 'load' (the DTC gain override, or the
-// first channel after reset) sets g to g_load, u10.6, and holds it.
+// The update runs only while 'run' (acquisition proper and tracking); 'load' (the DTC gain
+// override, or the first channel after reset) sets g to g_load, u10.6, and holds it.
 // Hop (DR-10): the period of I scales as 1 / f, so on a new channel g is preset to
 //   g N_old / N_new,   N = 24 + frac   (in units of 2^-16: 24 2^16 + frac)
 // by a shift-and-add multiply (22 cycles) and a restoring division (26 cycles) on one 48-bit

@@ -114,7 +114,9 @@ module tb_lms;
     repeat (600) @(negedge clk);
     if (!cal_fail || dut.g != '0) begin fails++; $display("g at 0: cal_fail %b g %0d", cal_fail, dut.g); end
     run = 1'b0;
-    if (fails == 0) $display("RESULT PASS hop presets exact over %0d channel pairs, %0d cycles; sign right; cal_fail at the cap after %0d cycles", pairs, worst_cyc, n_fail);
+    if (fails == 0)
+      $display("RESULT PASS hop presets exact over %0d channel pairs, %0d cycles; sign right; cal_fail at the cap after %0d cycles",
+               pairs, worst_cyc, n_fail);
     else            $display("RESULT FAIL %0d wrong", fails);
     $finish;
   end

@@ -424,9 +424,10 @@ module tb_logic;
         if (dut.u_lms.g != {16'd21933, 10'd0}) fails++;
         #(10.0e6);
         if (bad_kp + bad_ovr + bad_gain + late != 0 || !lock) fails++;
-        $sformat(msg, "KP_TRK %0d -> %0d, OVR %h -> %h, DTC_GAIN %0d -> %0d: values not written %0d/%0d/%0d, late %0d, g %.2f codes, lock=%0d",
-                 kp0, dut.kp_trk, ovr0, dut.ovr_div, gain0, dut.dtc_gain, bad_kp, bad_ovr,
-                 bad_gain, late, dut.u_lms.g / 65536.0, lock);
+        $sformat(msg, "KP_TRK %0d -> %0d, OVR %h -> %h, DTC_GAIN %0d -> %0d:", kp0, dut.kp_trk,
+                 ovr0, dut.ovr_div, gain0, dut.dtc_gain);
+        $sformat(msg, "%s values not written %0d/%0d/%0d, late %0d, g %.2f codes, lock=%0d", msg,
+                 bad_kp, bad_ovr, bad_gain, late, dut.u_lms.g / 65536.0, lock);
       end
       default: begin fails++; msg = "no such case"; end
     endcase

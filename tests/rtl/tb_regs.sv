@@ -67,7 +67,8 @@ module tb_regs;
     rreg(4'h0, v); if (v != 16'd18)    begin fails++; $display("CHAN reset %0d", v); end
     rreg(4'h2, v); if (v != 16'd9830)  begin fails++; $display("KP_ACQ reset %0d", v); end
     rreg(4'hA, v); if (v != 16'd21858) begin fails++; $display("DTC_GAIN reset %0d", v); end
-    rreg(4'hB, v); if (v != {2'd0, 1'b1, 6'd29, 1'b0, 1'b1, 1'b1, 4'd8}) begin fails++; $display("STATUS %h", v); end
+    rreg(4'hB, v);
+    if (v != {2'd0, 1'b1, 6'd29, 1'b0, 1'b1, 1'b1, 4'd8}) begin fails++; $display("STATUS %h", v); end
     rreg(4'hC, v); if (v != 16'd33)    begin fails++; $display("FINE %0d", v); end
     rreg(4'hD, v); if (v != 16'd200)   begin fails++; $display("LOL_RUN reset %0d", v); end
     for (i = 0; i < 10; i++) begin
@@ -112,7 +113,8 @@ module tb_regs;
       end
     end
     if (fails == 0 && bad_chan == 0 && accepted == 16)
-      $display("RESULT PASS accepted=%0d refused=%0d chan_out_of_range_cycles=0 transfers=%0d", accepted, refused, transfers);
+      $display("RESULT PASS accepted=%0d refused=%0d chan_out_of_range_cycles=0 transfers=%0d",
+               accepted, refused, transfers);
     else
       $display("RESULT FAIL fails=%0d accepted=%0d refused=%0d chan_out_of_range_cycles=%0d",
                fails, accepted, refused, bad_chan);

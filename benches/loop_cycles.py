@@ -254,7 +254,7 @@ def cycles(ctx, handover):
     if band != handover["band_c"]:
         raise runner.BenchError(f"the state's band {band} is not the fine table's {handover['band_c']}")
     lsb, delay0 = handover["dtc_lsb_s"], handover["dtc_delay0_s"]
-    d_row = state["u_dtc.d"]
+    d_row = model_cycles.dtc_code_of(state)
     figures = {}
 
     # every run's logic compiled first, so that none fails after a deck
@@ -286,8 +286,9 @@ def cycles(ctx, handover):
         return reference_grid(r0), [origin + j * T_REF + step for j in range(1, CYCLES + 2)]
 
     # the pre-run with the loop open, beside the flip point's search
-    pre_state = dict(state, ol_s1=1, ol_s=1)
+    pre_state = dict(state)
     pre_state["u_regs.ovr"] |= OPEN_LOOP
+    pre_state["ovr_div"] |= OPEN_LOOP
     pre_folder = folders["prerun"]
     model_cycles.write_state(pre_folder.dir / "state.in", pre_state)
     before, after = reference_edges(0.0, 0.0, delay0)

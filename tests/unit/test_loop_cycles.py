@@ -29,13 +29,13 @@ def lock_state(acc_code=32, kp=1 << 14, ki=0, d=300):
     """Registers of belfry_logic locked in acquisition at frac 0 (N = 24 on every division)."""
     state = {name: 0 for name in cycles.STATE_MAP}
     state.update({
-        "u_regs.kp_acq": kp, "u_regs.ki_acq": ki, "u_regs.mu": 256, "u_regs.dtc_gain": 21858,
+        "kp_acq": kp, "ki_acq": ki, "mu": 256, "dtc_gain": 21858, "lol_run": 200,
         "u_pi.live": 1, "u_pi.acc_q": acc_code << 14, "u_pi.word_q": acc_code << 14,
         "u_pi.f_q": acc_code, "u_align.state": 3, "u_align.acq": 1, "u_align.integrate": 1,
         "u_align.hist": 0x55, "u_gear.kp_set": kp, "u_gear.ki_set": ki,
         "u_det.active": 1, "u_det.n_ref": 5, "u_det.g_ref": 5 ^ 2, "u_det.g_s1": 5 ^ 2,
         "u_det.g_s2": 4 ^ 2, "u_det.n_div": 10, "u_det.dn": 6, "u_det.dn_prev": 6,
-        "u_dtc.d": d, "u_dtc.code_q": d, "u_dtc.code_lo_q": d,
+        "u_dtc.d_lo": d, "u_dtc.d_hi": d, "u_dtc.code_q": d, "u_dtc.code_lo_q": d,
         "u_align.lo_q": d, "u_align.hi_q": d,
         "u_lms.g": 87432 << 8, "u_lms.den": 1, "g_codes": 341, "w_codes": 300,
     })
@@ -53,7 +53,7 @@ def setup(gain=1.0):
 def references(state, prm, step, cycles_after=12):
     c0 = prm["t_div0_s"]
     r0 = c0 - FLIP - DELAY0
-    origin = r0 - LSB * state["u_dtc.d"]
+    origin = r0 - LSB * cycles.dtc_code_of(state)
     return [r0] + [origin + j * T_REF + step for j in range(1, cycles_after + 2)]
 
 
@@ -172,6 +172,63 @@ class LockDetector(unittest.TestCase):
         self.assertEqual(self.window([1] * 13 + [-1] * 13 + [1, -1] * 19), 0)
         self.assertEqual(self.window([1, -1] * 19 + [1] * 13 + [-1] * 13), 0)
         self.assertEqual(self.window([1] * 12 + [-1] * 12 + [1, -1] * 20), 1)
+
+
+class LossOfLockRun(unittest.TestCase):
+    def tracking(self):
+        lock = cycles.LockDetRtl()
+        for k in range(64):
+            lock.clock(1, 1, 1 if k % 2 else -1, 0, 0)
+        self.assertEqual(lock.locked, 1)
+        return lock
+
+    def test_run_of_the_bound_is_lost(self):
+        lock = self.tracking()
+        for k in range(199):
+            lock.clock(1, 1, 1, 0, 0, 200)
+        self.assertEqual(lock.lol, 0)
+        lock.clock(1, 1, 1, 0, 0, 200)
+        self.assertEqual(lock.lol, 1)
+
+    def test_bound_zero_turns_the_rule_off(self):
+        lock = self.tracking()
+        for k in range(1000):
+            lock.clock(1, 1, 1, 0, 0, 0)
+        self.assertEqual(lock.lol, 0)
+
+
+class Calibration(unittest.TestCase):
+    def test_gain_stops_at_the_cap_and_fails(self):
+        lms = cycles.LmsCalRtl()
+        lms.clock(0, 0, 0, 0, 1, 32000, 0, 0, 0)             # 500 codes
+        for k in range(600):
+            lms.clock(1, 1, -1000, 8192, 0, 0, 0, 0, 0)      # s against sign(e): g too small
+        self.assertEqual(lms.g, cycles.LmsCalRtl.G_CAP)
+        self.assertEqual(lms.cal_fail, 1)
+        lms.clock(0, 0, 0, 0, 1, 21858, 0, 0, 0)
+        self.assertEqual(lms.cal_fail, 0)
+
+    def test_clamped_codes_fail_past_a_window_share(self):
+        lms = cycles.LmsCalRtl()
+        lms.clock(0, 0, 0, 0, 1, 21858, 0, 0, 0)
+        for k in range(1024):
+            lms.clock(1, 0, 0, 256, 0, 0, 0, 0, 0, int(k % 256 < 32))
+        self.assertEqual(lms.cal_fail, 0)
+        for k in range(512):
+            lms.clock(1, 0, 0, 256, 0, 0, 0, 0, 0, int(k % 256 < 33))
+        self.assertEqual(lms.cal_fail, 1)
+
+
+class RegisterWords(unittest.TestCase):
+    def test_a_word_arrives_whole_three_edges_after_its_toggle(self):
+        state = lock_state()
+        top = cycles.LogicTop(state, 0)
+        top.regs.cfg_req, top.regs.cfg_index, top.regs.cfg_data = 1, 2, 1638
+        for k in range(3):
+            self.assertEqual(top.top.kp_trk, 0)
+            top.div_fall(1)
+            top.div_rise((k + 1) * T_REF)
+        self.assertEqual((top.top.kp_trk, top.top.cfg_ack), (1638, 1))
 
 
 class StateFiles(unittest.TestCase):

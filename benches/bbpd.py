@@ -222,6 +222,22 @@ def noise(ctx, vdd, t_int, slopes):
     return out
 
 
+def noise_inputs(fig, vdd):
+    """The stages' input slopes (V/s) at the flip point and the StrongARM's integrating window (s),
+    from the measures of a sampler_deck with a slope_cycle."""
+    slopes = {
+        "data": vdd / EDGE,
+        "clk": vdd / EDGE,
+        "datat": 0.4 * vdd / (fig["sdatat70"] - fig["sdatat30"]),
+        "clkb": 0.4 * vdd / (fig["sckb30"] - fig["sckb70"]),
+    }
+    slopes["pair"] = slopes["datat"] + 0.4 * vdd / (fig["sdatab30"] - fig["sdatab70"])
+    t_int = fig["ton70"] - fig["sck50"]
+    if not 0 < t_int < 1e-9 or not all(v > 0 for v in slopes.values()):
+        raise RuntimeError(f"bbpd noise: integration window {t_int} s, slopes {slopes}")
+    return slopes, t_int
+
+
 def decisions(fig, n, vdd):
     """early at +1 ns for n cycles: 1, 0 or None (not settled to a logic level)."""
     out = []
@@ -341,18 +357,8 @@ def run(ctx):
     figures["power_mw"] = fig["power_mw"]
 
     # 3. input-referred noise at the decision instant, in time through the pair's input slope
-    slope = 0.4 * vdd * (1 / (fig["sdatat70"] - fig["sdatat30"]) + 1 / (fig["sdatab30"] - fig["sdatab70"]))
-    slopes = {
-        "data": vdd / EDGE,
-        "clk": vdd / EDGE,
-        "datat": 0.4 * vdd / (fig["sdatat70"] - fig["sdatat30"]),
-        "clkb": 0.4 * vdd / (fig["sckb30"] - fig["sckb70"]),
-        "pair": slope,
-    }
-    t_int = fig["ton70"] - fig["sck50"]
-    if not 0 < t_int < 1e-9 or not all(v > 0 for v in slopes.values()):
-        raise RuntimeError(f"bbpd noise: integration window {t_int} s, slopes {slopes}")
-    figures["pair_slope_mv_ps"] = slope * 1e-9
+    slopes, t_int = noise_inputs(fig, vdd)
+    figures["pair_slope_mv_ps"] = slopes["pair"] * 1e-9
     figures["t_int_ps"] = t_int * 1e12
     figures.update(noise(ctx, vdd, t_int, slopes))
 

@@ -12,7 +12,8 @@ Every run has a fixed seed; every count (phases, samples, iterations) is fixed. 
   DR-06        1 ms of tracking with all noise (no loss of lock), and a 100 ppm step (flagged)
   DR-10        bandwidth from an injected reference phase step and sigma at the detector, for beta
                of 10 kHz (the first plan's) and the chosen beta
-  drift        a slow drift of the DCO through a band edge: searches and the worst 1 us window
+  drift        the DCO's measured drift from -40 to 85 C through band edges: searches and the
+               worst 1 us window
 """
 import json
 import math
@@ -37,6 +38,7 @@ HOP_PHASES = 12
 HOP_ERRORS = (-1, 0, 1)
 MC_SAMPLES = 160
 LONG_S = 1e-3
+DRIFT_MAX_HZ_S = 5e3 / 1e-6
 
 
 class Corner:
@@ -46,11 +48,15 @@ class Corner:
         self.params = params
         p = params
         self.dco_noise = blocks.DcoNoise(p["dco_white_c"], p["dco_flicker_c"])
-        self.dco = blocks.Dco(p["f_top_hz"], p["f_bot_hz"], self.dco_noise)
+        self.bias_dco = blocks.LogTable(p["bias_f_hz"], p["bias_dco_l"])
+        self.bias_dtc = blocks.LogTable(p["bias_f_hz"], p["bias_dtc_s2_hz"])
+        self.dco = blocks.Dco(p["f_top_hz"], p["f_bot_hz"], blocks.DcoNoiseWithBias(self.dco_noise, self.bias_dco))
         self.dtc = blocks.Dtc(p["dtc_delay_s"], p.get("dtc_jitter_fs_s", 0.0))
-        self.sampler = blocks.Sampler(p["bbpd_offset_s"], p.get("bbpd_noise_s", 0.0))
+        self.sampler = blocks.Sampler(p["bbpd_offset_s"], p["bbpd_noise_s"])
+        pairs = {(int(a), int(b)): float(v) for a, b, v in p["mmd_pair_delay_s"]}
         self.divider = blocks.Divider(high_periods=p.get("mmd_high_periods", 12),
-                                      jitter_s=p.get("mmd_jitter_s", 0.0))
+                                      jitter_s=p["mmd_jitter_s"], pair_delay_s=pairs)
+        self.temps_c, self.temp_hz = p["dco_temp_c"], p["dco_temp_hz"]
         self.ref = blocks.ReferenceNoise()
         self.f_lo = blocks.f_lo(CHANNEL)
         self.band, self.word = self.band_for(2 * self.f_lo)
@@ -69,8 +75,8 @@ class Corner:
         return noise.Budget(f_lo=self.f_lo, kdco_hz=self.kdco, dco=self.dco_noise, ref=self.ref,
                             dtc_lsb_s=self.dtc.lsb_s, dtc_jitter_s=self.dtc.sigma(512),
                             dtc_residue_s=residue_s, bbpd_noise_s=self.sampler.noise_s,
-                            mmd_jitter_s=self.divider.jitter_s,
-                            quad_floor_dbc=self.params.get("quad_floor_dbc", -math.inf))
+                            mmd_jitter_s=self.divider.jitter_s, quad_floor_dbc=self.params["quad_floor_dbc"],
+                            bias_dco=self.bias_dco, bias_dtc=self.bias_dtc)
 
     def gainset(self, beta, alpha):
         return GainSet(int(round(beta / self.kdco * 2 ** 14)), max(1, int(round(alpha / self.kdco * 2 ** 14))))
@@ -141,13 +147,31 @@ def dr10_bandwidth(cr, gains, step_s, budget, beta, alpha, seeds=16, span=20e-6,
     return noise.bandwidth_hz(best[1], beta, budget.f_dco), float(np.mean(sig)), mean
 
 
-def drift_run(cr, gains, setup, rate_hz_s, t_stop, start_word=6, seed=11, max_segments=6):
-    """The DCO drifting at rate_hz_s (< 0: falling, as when it warms) through a band edge, tracking
-    at channel 18. It starts in the channel's band with the DCO offset so that the channel's word is
-    start_word (the state an earlier drift left), so the falling frequency drives the word to 0. A
-    word saturated for seq.saturation_cycles asks for a full band search: the loop restarts with the
-    new band and preset, as on a hop. The count of segments is bounded."""
+def drift_schedule(temps_c, freqs_hz, max_rate_hz_s):
+    """The DCO's shift (Hz) against time as the die warms from the lowest to the highest measured
+    temperature, its frequency straight between the measured points; the warming rate (K/s) puts
+    the steepest part at max_rate_hz_s. Returns (times, shifts), both starting at 0."""
+    temps, freqs = np.asarray(temps_c, dtype=float), np.asarray(freqs_hz, dtype=float)
+    if temps.size < 2 or temps.shape != freqs.shape or np.any(np.diff(temps) <= 0) or not np.all(np.isfinite(freqs)):
+        raise ValueError("drift: the DCO's frequency needs two or more temperatures, ascending")
+    steepest = float(np.max(np.abs(np.diff(freqs) / np.diff(temps))))
+    if not steepest > 0:
+        raise ValueError("drift: the DCO's frequency does not move with temperature")
+    kelvin_s = max_rate_hz_s / steepest
+    return (temps - temps[0]) / kelvin_s, freqs - freqs[0]
+
+
+def drift_run(cr, gains, setup, schedule, t_stop, start_word=None, seed=11, max_segments=6):
+    """The DCO drifting by schedule = (times, shifts in Hz at the DCO) through band edges, tracking at
+    channel 18. It starts in the channel's band with the DCO offset so that the channel's word is
+    start_word, near the end the drift drives it to (6 or 57 codes). A word saturated for
+    seq.saturation_cycles asks for a full band search: the loop restarts with the new band and
+    preset, as on a hop. The count of segments is bounded."""
     acq, track, fixed = gains
+    times, shifts = schedule
+    shift_at = lambda t: float(np.interp(t, times, shifts))
+    if start_word is None:
+        start_word = 6 if shifts[-1] < shifts[0] else 57
     f_target = 2 * cr.f_lo
     band, word0 = cr.band, cr.word
     offset = -(word0 - start_word) * cr.kdco           # Hz at the DCO: the channel's word is start_word
@@ -162,13 +186,14 @@ def drift_run(cr, gains, setup, rate_hz_s, t_stop, start_word=6, seed=11, max_se
         loop = Loop(top, cr.dco, band, cr.dtc, cr.sampler, cr.divider, seed=seed + segments,
                     t_ref0=t_ref0, t_div0=t_ref0 + 0.5e-9 + cr.dtc.delay_s[0], t_reset=t_ref0 + 5e-9,
                     t_stop=t_stop, ref_noise=cr.ref, dco_noise=True, f_lo_hz=cr.f_lo)
-        loop.freq_offset = offset
-        loop.freq_drift = rate_hz_s
+        loop.freq_offset = offset + shift_at(t_ref0)
 
-        def stop_on_request(lp, t):
+        # the DCO's frequency is taken at each rise of ckdiv, so the drift is set there
+        def follow(lp, t):
+            lp.freq_offset = offset + shift_at(t)
             if lp.logic.search_request:
                 lp.t_stop = t
-        loop.hooks.append(stop_on_request)
+        loop.hooks.append(follow)
         rec = loop.run()
         t_end, ppm = window_errors_ppm(rec.t_div, rec.n_i, cr.f_lo)
         windows.append((t_end, ppm))
@@ -176,7 +201,7 @@ def drift_run(cr, gains, setup, rate_hz_s, t_stop, start_word=6, seed=11, max_se
             break
         t_req = rec.t_div[-1]
         # the search sees the drifted DCO
-        shift = offset + rate_hz_s * t_req
+        shift = offset + shift_at(t_req)
         shifted = blocks.Dco(cr.dco.f_top + shift, cr.dco.f_bot + shift)
         res = hop.band_search(shifted, f_target, setup.rule, setup.kdco_reg)
         searches.append((t_req, band, res.band, res.fine))
@@ -194,9 +219,12 @@ def run_all(params, folder, log=print):
     b0 = cr.budget(0.0)
     bt, at, st = b0.gains_for(BW_TRACK)
     hl = lambda ch: (lambda f: (lambda lg: lg / (1 + lg))(b0.loop_gain(f, noise.k_bb(st), bt, at)))
-    sw = spur.sweep(cr.dtc, hl)
+    sw = spur.sweep(cr.dtc, hl, divider=cr.divider)
     residue = sw[CHANNEL]["rms_s"]
     worst_ch = max(sw, key=lambda ch: sw[ch]["dbc"])
+    if any("divider_dbc" not in v for v in sw.values()):
+        raise ValueError("model: a channel's spur without the divider's pair delays")
+    fig["spur_mmd_pairs_dbc"] = max(v["divider_dbc"] for v in sw.values())
     fig.update({"spur_dbc": sw[worst_ch]["dbc"], "spur_channel": worst_ch,
                 "spur_offset_mhz": sw[worst_ch]["f_hz"] / 1e6,
                 "dtc_gain_err_pct_worst": max(abs(v["gain_err_pct"]) for v in sw.values()),
@@ -338,15 +366,23 @@ def run_all(params, folder, log=print):
         fig[f"dr10_{tag}_sigma_linear_ps"] = s_lin * 1e12
     log("model: DR-10 done")
 
-    # --- drift through a band edge ----------------------------------------------------------------
-    rate = -5e3 / 1e-6          # -5 kHz/us at the DCO: a quarter of the tracking set's slew, alpha f_ref
-    searches, windows, segs = drift_run(cr, gains, setup, rate, 0.7e-3)
-    fig["drift_rate_khz_us"] = rate * 1e-9
+    # --- drift over -40 to 85 C -----------------------------------------------------------------
+    # the DCO's measured frequency against temperature, warmed at a rate whose steepest part moves it
+    # by 5 kHz/us, a quarter of the tracking set's slew (alpha f_ref); then held for 50 us
+    times, shifts = drift_schedule(cr.temps_c, cr.temp_hz, DRIFT_MAX_HZ_S)
+    searches, windows, segs = drift_run(cr, gains, setup, (times, shifts), times[-1] + 50e-6,
+                                        max_segments=int(abs(shifts[-1]) / 5e6) + 4)
+    fig["drift_range_mhz"] = float(shifts[-1]) / 1e6
+    fig["drift_rate_khz_us"] = float(np.min(np.diff(shifts) / np.diff(times)) if shifts[-1] < 0
+                                     else np.max(np.diff(shifts) / np.diff(times))) * 1e-9
+    fig["drift_span_ms"] = float(times[-1]) * 1e3
+    fig["drift_segments"] = segs
     fig["drift_searches"] = len(searches)
     fig["drift_band_changes"] = sum(1 for s in searches if s[2] != s[1])
     back = sum(1 for i in range(1, len(searches)) if searches[i][2] == searches[i - 1][1])
     fig["drift_band_returns"] = back
     fig["drift_final_err_ppm"] = float(np.max(np.abs(windows[-1][1][-50:])))
+    fig["drift_reached_end"] = 1 if windows[-1][0][-1] >= times[-1] else 0
     if searches:
         fig["drift_search_at_us"] = searches[0][0] * 1e6
         fig["drift_relock_err_ppm"] = float(np.max(np.abs(windows[-1][1][windows[-1][0] > windows[-1][0][0] + 20e-6])))

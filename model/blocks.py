@@ -71,6 +71,35 @@ class DcoNoise:
         return np.asarray(f, dtype=float) ** 2 * 2 * self.l_lin(f) / f_lo_hz ** 2
 
 
+class LogTable:
+    """A measured spectrum: straight on log-log axes between its points, flat beyond its ends."""
+
+    def __init__(self, f_hz, values):
+        f, v = np.asarray(f_hz, dtype=float), np.asarray(values, dtype=float)
+        if (f.ndim != 1 or f.size < 2 or f.shape != v.shape or not np.all(np.isfinite(f))
+                or not np.all(np.isfinite(v)) or np.any(f <= 0) or np.any(np.diff(f) <= 0) or np.any(v <= 0)):
+            raise ValueError("a spectrum needs two or more points, rising positive frequencies and positive values")
+        self.f, self.v = f, v
+
+    def __call__(self, f):
+        x = np.log(np.clip(np.asarray(f, dtype=float), self.f[0], self.f[-1]))
+        return np.exp(np.interp(x, np.log(self.f), np.log(self.v)))
+
+
+@dataclass
+class DcoNoiseWithBias:
+    """The DCO's own noise and the bias block's current noise through its tail (l_bias, L at I
+    and Q), as the time-domain loop takes them."""
+    own: DcoNoise
+    l_bias: LogTable
+
+    def l_lin(self, f):
+        return self.own.l_lin(f) + self.l_bias(f)
+
+    def frac_freq_psd(self, f, f_lo_hz):
+        return np.asarray(f, dtype=float) ** 2 * 2 * self.l_lin(f) / f_lo_hz ** 2
+
+
 class Dco:
     """The DCO's frequency from its measured band table: f(c, 0) and f(c, 63) for each band c,
     straight between (the fine bank's codes, one LSB each)."""
@@ -137,10 +166,14 @@ class Sampler:
 class Divider:
     """The mmd: ckdiv rises N periods of I after its last rise, is high for high_periods periods of
     I; jitter_s rms added to each edge (not accumulated); delay_ratio_s[n] an extra delay of an
-    edge after a division by n (RV-16)."""
+    edge after a division by n, or pair_delay_s[(n_prev, n)] one of the edge that ends a division
+    by n after one by n_prev (RV-16; every pair must be there)."""
     high_periods: int = 12
     jitter_s: float = 0.0
     delay_ratio_s: dict = None
+    pair_delay_s: dict = None
 
-    def delay(self, n):
+    def delay(self, n, n_prev=None):
+        if self.pair_delay_s:
+            return 0.0 if n_prev is None else self.pair_delay_s[(n_prev, n)]
         return 0.0 if not self.delay_ratio_s else self.delay_ratio_s.get(n, 0.0)

@@ -70,6 +70,7 @@ class Loop:
         # state
         self.j_ref = 0
         self.k_div = 0
+        self.n_prev = None                                # the last division's ratio (pair delays)
         self.n_i_total = 0
         self.early = 0
         self.level = 0                                    # ckdiv's level
@@ -142,7 +143,8 @@ class Loop:
         start = self.t_div_true
         self.t_div_true = start + n * t_i
         self.t_fall_next = start + self.divider.high_periods * t_i + self._div_jitter()
-        self.t_rise_next = self.t_div_true + self.divider.delay(n) + self._div_jitter()
+        self.t_rise_next = self.t_div_true + self.divider.delay(n, self.n_prev) + self._div_jitter()
+        self.n_prev = n
 
     def on_div_fall(self, t):
         self.level = 0

@@ -9,8 +9,9 @@ T_ref df / f_dco. So, with z = exp(j 2 pi f / f_ref) and x the timing error at t
     L(z) = k_bb (T_ref / f_dco) (beta + alpha / (1 - z^-1)) z^-2 / (1 - z^-1)
     bandwidth_hz ~= k_bb * beta_hz / (2 * pi * f_dco)
     alpha_hz = beta_hz * 2 * pi * (bandwidth_hz / 4) / f_ref          (integral zero at a quarter)
-Sources on the DCO's side (its own noise, the fine word's dither) reach the output through
-1 / (1 + L); sources in the reference path (reference, DTC, sampler, divider, bang-bang
+Sources on the DCO's side (its own noise, the fine word's dither, the bias block's current noise
+through the tail) reach the output through 1 / (1 + L); sources in the reference path (reference,
+DTC, the bias block's current noise through the DTC's delay, sampler, divider, bang-bang
 quantisation) through L / (1 + L); the quad's floor adds at the output. The detector sees
 (dco side - reference path) / (1 + L), and sigma_s is the rms of that (its quantisation aside): it
 sets k_bb, which sets L, so sigma_s is found self-consistently.
@@ -52,6 +53,8 @@ class Budget:
     bbpd_noise_s: float = 0.0
     mmd_jitter_s: float = 0.0
     quad_floor_dbc: float = -math.inf
+    bias_dco: object = None        # L(f) at I and Q of the bias block's noise through the DCO's tail
+    bias_dtc: object = None        # timing PSD (s^2/Hz) of the bias block's noise through the DTC
 
     @property
     def f_dco(self):
@@ -69,6 +72,8 @@ class Budget:
         return {
             "dco": 2 * self.dco.l_lin(f) / (2 * math.pi * self.f_lo) ** 2,
             "dither": (c * self.kdco_hz) ** 2 * (2 * np.sin(math.pi * f / F_REF)) ** 2 / 12 * 2 / F_REF,
+            "bias_dco": (2 * self.bias_dco(f) / (2 * math.pi * self.f_lo) ** 2 if self.bias_dco is not None
+                         else np.zeros_like(f)),
         }
 
     def ref_side(self, f, sigma_s):
@@ -81,6 +86,7 @@ class Budget:
             "dtc_residue": white(self.dtc_residue_s ** 2),
             "bbpd": white(self.bbpd_noise_s ** 2),
             "mmd": white(self.mmd_jitter_s ** 2),
+            "bias_dtc": self.bias_dtc(f) if self.bias_dtc is not None else np.zeros_like(f),
             "bb_quantisation": white((math.pi / 2 - 1) * sigma_s ** 2),
         }
 

@@ -4,8 +4,8 @@ The MASH 1-1 residue e_k puts ckdiv's edge k e_k T_I late; the DTC delays ref_d 
 round(g (e_k + offset)) (dtc_code, bit-true), D the measured code-to-delay table (INL included).
 What the DTC leaves at the detector each cycle is
     r_k = D(d_k) - e_k T_I - mean
-a deterministic sequence (gain error, INL, the code's rounding, and a ratio-dependent delay of the
-divider's edge where measured, RV-16). The loop passes it to the output as a reference-path error,
+a deterministic sequence (gain error, INL, the code's rounding, and the divider's edge delay for
+each pair of consecutive ratios, RV-16). The loop passes it to the output as a reference-path error,
 through L / (1 + L) at the tracking gains; a tone of amplitude A (s) at I is a phase tone of
 2 pi f_LO A (rad), a spur of 20 log10(2 pi f_LO A / 2) dBc.
 The DTC gain after calibration is the sign-sign LMS's fixed point: the g at which sign(r_k) and
@@ -35,10 +35,18 @@ def residual(dtc, e, y, g_code, t_i, offset=65536, divider=None):
     e_q = np.round(e * 2 ** 16).astype(int)
     x = e_q + offset
     d = np.clip((x * g_code + (1 << 23)) >> 24, 0, 1023)
-    r = dtc.delay_s[d] - e * t_i
-    if divider is not None and divider.delay_ratio_s:
-        r = r - np.array([divider.delay(24 + int(v)) for v in np.roll(y, 1)])
+    r = dtc.delay_s[d] - e * t_i - divider_delays(divider, y)
     return r - np.mean(r), d
+
+
+def divider_delays(divider, y):
+    """ckdiv's extra delay at each edge: edge k ends the division by 24 + y[k-1], which followed
+    one by 24 + y[k-2] (the first two edges take the sequence's last ratios, as in a long run)."""
+    if divider is None or not (divider.delay_ratio_s or divider.pair_delay_s):
+        return np.zeros(len(y))
+    keys = 100 * (24 + np.roll(y, 1)) + 24 + np.roll(y, 2)
+    pairs, where = np.unique(keys, return_inverse=True)
+    return np.array([divider.delay(int(k) // 100, int(k) % 100) for k in pairs])[where]
 
 
 def lms_gain(dtc, e, y, t_i, offset=65536, divider=None, steps=40):
@@ -85,4 +93,7 @@ def sweep(dtc, closed_loop_for, channels=range(11, 27), n=2 ** 14, divider=None)
         g_ideal = t_i / dtc.lsb_s * 256
         out[ch] = {"dbc": dbc, "f_hz": f_spur, "g": g, "gain_err_pct": (g / g_ideal - 1) * 100,
                    "rms_s": float(np.std(r)), "codes": (int(d.min()), int(d.max()))}
+        pairs = divider_delays(divider, y)
+        if np.ptp(pairs) > 0:
+            out[ch]["divider_dbc"] = spur_dbc(pairs - np.mean(pairs), f_lo, closed_loop_for(ch))[0]
     return out

@@ -335,7 +335,7 @@ def dtc_table(ctx):
     vdd = vdd_of(ctx)
     codes = [0, 0] + DTC_CODES + DTC_CHECKS + [1023, 1023]     # two warm-up edges at code 0
     first, period, load_after = 1e-9, 10e-9, 6.5e-9
-    t_step = first + (len(codes) - 2) * period - 4e-9
+    t_step = first + (len(codes) - 2) * period + 6e-9       # after the last edge but one
     lines = [f"istep vdd ibias pwl(0 0 {t_step:.6e} 0 {t_step + 0.5e-9:.6e} {DTC_STEP_A:.6e})"]
     for bit in range(10):
         level = [(c >> bit) & 1 for c in codes]

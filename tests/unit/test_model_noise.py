@@ -81,6 +81,42 @@ class Spectra(unittest.TestCase):
             bench.dco_frequency({}, "base")
 
 
+class Edges(unittest.TestCase):
+    def test_white_current_noise_over_the_edge(self):
+        # int S (sin(pi f T) / (pi f))^2 df = S T / 2: 1e-22 A^2/Hz over 50 ps, 100 uA: 0.5 ps
+        f = np.linspace(1.0, 2e13, 2_000_001)
+        got = bench.edge_jitter(f, np.full(f.size, 1e-11), 50e-12, -100e-6)
+        self.assertAlmostEqual(got / math.sqrt(1e-22 * 50e-12 / 2) * 100e-6, 1.0, places=2)
+        # twice the current, half the jitter; four times the window, twice
+        self.assertAlmostEqual(bench.edge_jitter(f, np.full(f.size, 1e-11), 50e-12, 200e-6) / got, 0.5, places=3)
+        self.assertAlmostEqual(bench.edge_jitter(f, np.full(f.size, 1e-11), 200e-12, 100e-6) / got, 2.0, places=2)
+
+    def test_no_current_or_no_window_fails(self):
+        f = np.linspace(1.0, 1e9, 11)
+        for window, current in ((0.0, 1e-4), (50e-12, 0.0)):
+            with self.assertRaises(runner.BenchError):
+                bench.edge_jitter(f, np.full(11, 1e-11), window, current)
+
+    def test_stage_devices_from_the_netlist(self):
+        text = """.subckt mmd vdd vss a b
+xfp fo1 cgn vdd vdd sg13_lv_pmos w=8u l=0.13u
+xfn fo1 cgn vss vss sg13_lv_nmos w=4u l=0.13u
+.ends
+.subckt mmd_s23 vdd vss ck y z
+xn3 z ck n3 vss sg13_lv_nmos w={wn3} l=0.13u
+.ends"""
+        got = bench.mmd_devices(text, "mmd", ("xfp", "xfn"), {"fo1": "out", "cgn": "cgn", "vss": "0"})
+        self.assertEqual(got, ["xfp out cgn vdd vdd sg13_lv_pmos w=8u l=0.13u",
+                               "xfn out cgn 0 0 sg13_lv_nmos w=4u l=0.13u"])
+        got = bench.mmd_devices(text, "mmd_s23", ("xn3",), {"z": "out", "ck": "ck", "n3": "n3", "vss": "0"},
+                                {"wn3": "0.6u"})
+        self.assertEqual(got, ["xn3 out ck n3 0 sg13_lv_nmos w=0.6u l=0.13u"])
+        with self.assertRaises(runner.BenchError):                   # a device not in that subcircuit
+            bench.mmd_devices(text, "mmd", ("xn3",), {"z": "out", "vss": "0"})
+        with self.assertRaises(runner.BenchError):                   # a terminal left floating
+            bench.mmd_devices(text, "mmd", ("xfp",), {"fo1": "out", "vss": "0"})
+
+
 class BiasBlock(unittest.TestCase):
     def test_current_noise_through_the_tail(self):
         f = np.array([1e3, 1e6, 1e7])

@@ -164,7 +164,7 @@ def drift_schedule(temps_c, freqs_hz, max_rate_hz_s):
 def drift_run(cr, gains, setup, schedule, t_stop, start_word=None, seed=11, max_segments=6):
     """The DCO drifting by schedule = (times, shifts in Hz at the DCO) through band edges, tracking at
     channel 18. It starts in the channel's band with the DCO offset so that the channel's word is
-    start_word, near the end the drift drives it to (6 or 57 codes). A word saturated for
+    start_word, by default 6 codes from the end that the drift drives it to. A word saturated for
     seq.saturation_cycles asks for a full band search: the loop restarts with the new band and
     preset, as on a hop. The count of segments is bounded."""
     acq, track, fixed = gains

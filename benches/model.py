@@ -53,6 +53,7 @@ from pathlib import Path
 
 import numpy as np
 
+import boundary
 import bbpd as bbpd_bench
 import loop_settle as settle
 import mmd as mmd_bench
@@ -117,13 +118,26 @@ istart la lb pulse(0 200u 0.1n 20p 20p 50p 1)
 
 
 def code_pwl(name, levels, begins, vdd):
-    """PWL of one code line: levels[i] (0/1) from begins[i] on, 20 ps edges."""
+    """One code line from its output cell: the cell's input is a PWL of the complement of
+    levels[i] (0/1) from begins[i] on, 20 ps edges."""
     pts = [(0.0, levels[0])]
     for i in range(1, len(levels)):
         if levels[i] != levels[i - 1]:
             pts += [(begins[i], levels[i - 1]), (begins[i] + EDGE_NS, levels[i])]
-    body = " ".join(f"{t:.4f}n {vdd * lv:.4g}" for t, lv in pts)
-    return f"v{name} {name} 0 pwl({body})"
+    body = " ".join(f"{t:.4f}n {vdd * (1 - lv):.4g}" for t, lv in pts)
+    return f"v{name}_n {name}_n 0 pwl({body})\n" + boundary.logic_out(name, f"{name}_n", name)
+
+
+def output_cells():
+    """The output cells' own supply and the kit's subcircuits, once a deck."""
+    return "\n".join([boundary.supply(), boundary.library_text()])
+
+
+def dco_codes(c, f, cells=True):
+    """The DCO's code lines held at band c and fine word f through their output cells."""
+    names = [f"c{k}" for k in range(6)] + [f"f{k}" for k in range(6)]
+    lines = boundary.static_lines(names, bits(c, 6) + bits(f, 6))
+    return "\n".join([lines, output_cells()]) if cells else lines
 
 
 def dco_band_table(ctx):
@@ -139,6 +153,7 @@ def dco_band_table(ctx):
     for k in range(6):
         lines.append(code_pwl(f"c{k}", [(c >> k) & 1 for c, _ in schedule], begins, vdd))
         lines.append(code_pwl(f"f{k}", [(f >> k) & 1 for _, f in schedule], begins, vdd))
+    lines.append(output_cells())
     meas = []
     for i in range(len(schedule)):
         td = f"{starts[i]:.4f}n"
@@ -173,8 +188,7 @@ def band_for(f_top, f_bot, target):
 # --- dco: impulse sensitivity and the noise at the cycle's bias points ----------------------------
 def dco_kick_deck(ctx, c, f, kicks, stop_ns, tag, saves="vd v(la) v(lb)"):
     vdd = vdd_of(ctx)
-    lines = [f"v{n} {n} 0 {vdd * b:.4g}" for n, b in zip(
-        [f"c{k}" for k in range(6)] + [f"f{k}" for k in range(6)], bits(c, 6) + bits(f, 6))]
+    lines = [dco_codes(c, f)]
     if kicks:
         # trapezoids 10 ps up, 10 ps flat, 10 ps down: charge = I x 20 ps, into la and out of lb
         amp = KICK_Q / 20e-12
@@ -264,8 +278,7 @@ def dco_noise_sources(ctx, c, f, v_la, v_lb, f_dco, f_off):
     """Differential noise current PSD (A^2/Hz) of the DCO's devices at each bias point, at the
     offset (flicker and white) and at the carrier (white), and of the coil at the carrier."""
     vdd = vdd_of(ctx)
-    codes = "\n".join(f"v{n} {n} 0 {vdd * b:.4g}" for n, b in zip(
-        [f"c{k}" for k in range(6)] + [f"f{k}" for k in range(6)], bits(c, 6) + bits(f, 6)))
+    codes = dco_codes(c, f)
     body = []
     for i, (a, b) in enumerate(zip(v_la, v_lb)):
         body += [f"alter va dc = {a:.6f}", f"alter vb dc = {b:.6f}",
@@ -313,7 +326,8 @@ xbias vdd 0 en ibc ibq ibm ibias bias
 vbc ibc 0 0.55
 vbq ibq 0 0.55
 vbm ibm 0 0.55
-vin in 0 pulse(0 {{vdd}} 1n 20p 20p 4.98n 10n)
+vin in_src 0 pulse(0 {{vdd}} 1n 20p 20p 4.98n 10n)
+{reference}
 {sources}
 xdut vdd 0 in out d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 ibias dtc
 * the sampler's clock input and wire
@@ -339,18 +353,22 @@ def dtc_table(ctx):
     lines = [f"istep vdd ibias pwl(0 0 {t_step:.6e} 0 {t_step + 0.5e-9:.6e} {DTC_STEP_A:.6e})"]
     for bit in range(10):
         level = [(c >> bit) & 1 for c in codes]
-        pts = [f"0 {vdd * level[0]:.4g}"]
+        pts = [f"0 {vdd * (1 - level[0]):.4g}"]
         for j in range(1, len(codes)):
             if level[j] != level[j - 1]:
                 t = first + (j - 1) * period + load_after
-                pts += [f"{t:.6e} {vdd * level[j - 1]:.4g}", f"{t + 10e-12:.6e} {vdd * level[j]:.4g}"]
-        lines.append(f"vd{bit} d{bit} 0 pwl(" + " ".join(pts) + ")")
+                pts += [f"{t:.6e} {vdd * (1 - level[j - 1]):.4g}",
+                        f"{t + 10e-12:.6e} {vdd * (1 - level[j]):.4g}"]
+        lines.append(f"vd{bit}_n d{bit}_n 0 pwl(" + " ".join(pts) + ")")
+        lines.append(boundary.logic_out(f"d{bit}", f"d{bit}_n", f"d{bit}"))
+    lines.append(output_cells())
     meas = []
     for j in range(1, len(codes) + 1):
         meas += [f"meas tran tin{j} when v(in)=vh rise={j}", f"meas tran tout{j} when v(out)=vh rise={j}",
                  f"let dl{j} = (tout{j} - tin{j}) * 1e12", f'echo "dly{j} = $&dl{j}"']
     tstop = first + (len(codes) - 1) * period + 4e-9
-    deck = DTC_DECK.format(sources="\n".join(lines), tstop=tstop, vh=f"{vdd / 2:.4f}", meas="\n".join(meas))
+    deck = DTC_DECK.format(sources="\n".join(lines), tstop=tstop, vh=f"{vdd / 2:.4f}", meas="\n".join(meas),
+                           reference=boundary.reference_in("in_src", "in", supply="vddl"))
     figs = ctx.ngspice(deck, "model_dtc")
     delays = {}
     for j, c in enumerate(codes, start=1):
@@ -701,9 +719,8 @@ def bias_noise(ctx, c, f):
     """The bias block's output current noise (A^2/Hz) at the DCO's and the DTC's ibias pins, each
     into its block, and the DCO's tail current over its pin current, on one frequency grid."""
     vdd = vdd_of(ctx)
-    codes = "\n".join(f"v{n} {n} 0 {vdd * b:.4g}" for n, b in zip(
-        [f"c{k}" for k in range(6)] + [f"f{k}" for k in range(6)], bits(c, 6) + bits(f, 6)))
-    dcodes = "\n".join(f"vd{k} d{k} 0 {vdd:.4g}" for k in range(10))
+    codes = dco_codes(c, f)
+    dcodes = boundary.static_lines([f"d{k}" for k in range(10)], [1] * 10)
     deck = BIAS_NOISE_DECK.format(codes=codes, dcodes=dcodes,
                                   sdco="\n".join(bbpd_bench.spectrum_lines("odco")),
                                   sdtc="\n".join(bbpd_bench.spectrum_lines("odtc", "noise3")))
@@ -727,8 +744,7 @@ def dco_short(ctx, c, f, tag, temp=None, extra_a=0.0):
     """The DCO (with the quad, both from the bias block) at band c and fine f: its frequency over
     DCO_PERIODS cycles from DCO_FROM_NS, at another temperature or with extra current into its pin."""
     vdd = vdd_of(ctx)
-    lines = [f"v{n} {n} 0 {vdd * b:.4g}" for n, b in zip(
-        [f"c{k}" for k in range(6)] + [f"f{k}" for k in range(6)], bits(c, 6) + bits(f, 6))]
+    lines = [dco_codes(c, f)]
     if temp is not None:
         lines.append(f".temp {temp:g}")
     if extra_a:

@@ -33,6 +33,7 @@ Each lead's decision is written to mmd_bbpd_leads.txt in the run's folder.
 """
 import math
 
+import boundary
 from run import block_ics
 
 VDD_DEFAULT = 1.2
@@ -54,7 +55,8 @@ def circuit(ic, clk_source):
     """The mmd driving the bbpd's data pin, with the given clk source line."""
     w = 2 * math.pi * F_IN
     wave = f"{AMP / math.tanh(SHAPE):.6f}*tanh({SHAPE}*sin({w:.9e}*time))"
-    pins = "\n".join(f"vp{i} p{i} 0 {'{vdd}' if b else 0}" for i, b in enumerate(P_BITS))
+    pins = "\n".join([boundary.supply(), boundary.library_text(),
+                      boundary.static_lines([f"p{i}" for i in range(4)] + ["cnt_en"], [*P_BITS, 0])])
     return f"""vdd vdd 0 {{vdd}}
 * the mmd's TSPC cells leave dynamic nodes with no DC path: 1 GOhm from every node to ground
 .option rshunt=1e9
@@ -63,7 +65,6 @@ ib vdd ibias dc 50u
 bip ip 0 v = {{vdd-0.25}} + {wave}
 bin in 0 v = {{vdd-0.25}} - {wave}
 {pins}
-ven cnt_en 0 0
 xmmd vdd 0 {PORTS} mmd
 * ckdiv straight into the sampler's data pin, as in the loop
 {clk_source}

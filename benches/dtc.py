@@ -1,9 +1,15 @@
 """dtc bench: delay against code (range, LSB, offset, INL, DNL, delay at full code), jitter at full
-scale, power at mid code, DR-04.
+scale, power at mid code, DR-04, the code lines' supply sensitivity and the PSP count.
+
+Every deck reaches the DTC as the loop does: each code line through one sg13g2_inv_1 fed by its
+complement, and the reference through an sg13g2_buf_2 (benches/boundary.py), all on their own
+supply vddl, so that vdd's current is the DTC's alone (and the bias block's 20 uA). The complement
+sources have 25 ps edges and the reference 20 ps. Delays are taken at the DTC's own pin in.
 
 Decks: benches/dtc_sweep.sp (one code a reference period), benches/dtc_full.sp and
 benches/dtc_noise.sp (jitter at full code), benches/dtc_power.sp (code 512), benches/dtc_dr04.sp
-(a code change 0.5 ns after the output edge and 2 ns before the next input edge).
+(a code change 0.5 ns after the output edge and 2 ns before the next input edge),
+benches/dtc_supply.sp (code 1023 with the code cells' supply 20 mV low and 20 mV high).
 
 INL (inl_ps) is over the codes the loop uses: d = g (e + offset) with an offset of one period of I
 spans 0 to two periods of I at the longest period (channel 11, 2 / 2.405 GHz = 831.6 ps), so codes 0
@@ -15,16 +21,24 @@ Jitter at full scale (jitter_ps) is the rss of two parts from .noise at the trip
   sigma_Q^2 = int S_I(f) (sin(pi f T) / (pi f))^2 df, jitter_ramp_ps = sigma_Q / I;
 - the threshold stage's output noise at xdut.n1 (ramp held), integrated, over n1's slope at its
   crossing in the transient: jitter_thr_ps.
-Both from 1 kHz to 100 GHz; the bias block's own noise (ideal 20 uA here) is not included.
+Both from 1 kHz to 100 GHz. This is an estimate from device noise and slopes, not a measured
+random jitter. For a resistor-charged ramp the first part is pessimistic: the ramp's own voltage
+feeds back on the resistor's current, so that the charge noise at the trip is nearer kT C than the
+free integral. The bias block's noise does not reach this DTC (its current only ends in a resistor).
+
+code_supply_ps_per_mv is the static change of the delay at full code per mV of the code cells'
+supply (dtc_supply.sp), the reference buffer staying on vddl. psp_core counts the kit MOS of the
+dtc cell as netlisted, psp_drivers the standard cells' MOS that every deck adds in front of it.
 
 The 1024 codes are rebuilt from a coarser transient, and the rebuild is checked in the same run:
-- Every bit is m = 2^k copies of one unit (a gate-switched MOS capacitor, no floating node), and
+- Every bit is m = 2^k copies of one unit (a MIM capacitor, its switch and its resistor), and
   the simulator scales a device's charges and currents by m exactly, so the circuit at code n is
   the circuit with n units on and 1023 - n off, whatever the bits: the delay is a function D(n) of
   one count, smooth in n (the solution of a smooth circuit whose load grows by one unit a step).
-  There is no bit-boundary structure in a simulation without mismatch, and no memory of the
-  previous code (the units hold no state across the reset); DNL from mismatch is a Monte Carlo
-  matter.
+  There is no bit-boundary structure in a simulation without mismatch; DNL from mismatch is a
+  Monte Carlo matter. An off unit's bottom plate floats and keeps the charge it had when its
+  switch opened, which is where a memory of earlier codes could hide: the check codes below and
+  DR-04 read it.
 - So the sweep measures 33 codes (every 32nd, and 1023), one reference period each at 100 MHz and a
   2 ps step (see dtc_sweep.sp), and a natural cubic spline through them gives all 1024; the 43
   periods take a few minutes a corner.
@@ -34,33 +48,50 @@ The 1024 codes are rebuilt from a coarser transient, and the rebuild is checked 
 The CSV dtc_delay.csv in the run folder (code, delay_ns, inl_ps, measured) feeds
 doc/plots/plot_dtc.py.
 """
+import re
 from pathlib import Path
 
 import numpy as np
+
+import boundary
 
 BENCHES = Path(__file__).resolve().parent
 PERIOD = 10e-9          # reference period
 FIRST_EDGE = 1e-9       # first rising edge of in
 LOAD_AFTER = 6.5e-9     # a code is loaded this long after the previous edge (in the reset phase)
-EDGE = 10e-12           # edge of the code bits, as the logic's bridges give them
+EDGE = 25e-12           # edge of the complement sources in front of the code cells
 WARM = 2                # edges at code 0 before the first measured one
 SAMPLES = list(range(0, 1024, 32)) + [1023]
 CHECKS = [1, 255, 256, 511, 512, 767, 768, 1022]
 SPAN = 2 / 2.405e9      # the modulator's phase error, two periods of I at channel 11 (s)
 
 
+def drivers(sources, code_supply="vddl"):
+    """The deck's boundary: the kit cells, vddl, the reference buffer (source node ref to the DTC's
+    in) and one inv_1 a code line on code_supply, fed by the complement sources given."""
+    cells = [boundary.reference_in("ref", "in")]
+    cells += [boundary.logic_out(f"d{bit}", f"dc{bit}", f"d{bit}", supply=code_supply) for bit in range(10)]
+    lines = [boundary.library_text(), "vddl vddl 0 {vdd}", *cells, sources]
+    return "\n".join(lines) + "\n", boundary.psp_count(cells)
+
+
+def fixed_code(code):
+    """Complement sources holding one code."""
+    return "\n".join(f"vdc{bit} dc{bit} 0 {{vdd*{1 - ((code >> bit) & 1)}}}" for bit in range(10))
+
+
 def code_sources(codes):
-    """PWL sources vd0..vd9 giving codes[j] to edge j+1 (1-based), and the run's length."""
+    """Complement PWL sources giving codes[j] to edge j+1 (1-based), and the run's length."""
     lines = []
     for bit in range(10):
-        level = [(c >> bit) & 1 for c in codes]
+        level = [1 - ((c >> bit) & 1) for c in codes]
         points = [f"0 {{vdd*{level[0]}}}"]
         for j in range(1, len(codes)):
             if level[j] != level[j - 1]:
                 t = FIRST_EDGE + (j - 1) * PERIOD + LOAD_AFTER
                 points.append(f"{t:.6e} {{vdd*{level[j - 1]}}}")
                 points.append(f"{t + EDGE:.6e} {{vdd*{level[j]}}}")
-        lines.append(f"vd{bit} d{bit} 0 pwl(" + " ".join(points) + ")")
+        lines.append(f"vdc{bit} dc{bit} 0 pwl(" + " ".join(points) + ")")
     nedge = len(codes)
     tstop = FIRST_EDGE + (nedge - 1) * PERIOD + 4e-9
     lines.append(f".csparam nedge = {nedge}")
@@ -104,7 +135,8 @@ def natural_spline(xs, ys):
 def sweep(ctx):
     codes = [0] * WARM + SAMPLES + CHECKS
     inc = ctx.dir / "dtc_codes.inc"
-    inc.write_text(code_sources(codes))
+    text, _ = drivers(code_sources(codes))
+    inc.write_text(text)
     fig = ctx.ngspice(BENCHES / "dtc_sweep.sp", "dtc_sweep", extra=f".include {inc}")
     delay = [fig[f"dly_{j + 1}"] * 1e-12 for j in range(len(codes))]
     sampled = {c: d for c, d in zip(codes[WARM:WARM + len(SAMPLES)], delay[WARM:WARM + len(SAMPLES)])}
@@ -144,8 +176,9 @@ def sweep(ctx):
 
 def jitter(ctx):
     """Jitter at full code from .noise at the trip point (see the module's description)."""
-    tr = ctx.ngspice(BENCHES / "dtc_full.sp", "dtc_full")
-    nz = ctx.ngspice(BENCHES / "dtc_noise.sp", "dtc_noise")
+    full, _ = drivers(fixed_code(1023))
+    tr = ctx.ngspice(BENCHES / "dtc_full.sp", "dtc_full", extra=full)
+    nz = ctx.ngspice(BENCHES / "dtc_noise.sp", "dtc_noise", extra=full)
     t_trip = tr["t_trip_ps"] * 1e-12
     f, a = np.loadtxt(ctx.dir / "dtc_noise_i.txt", unpack=True)
     window = (np.sin(np.pi * f * t_trip) / (np.pi * f)) ** 2
@@ -165,7 +198,8 @@ def jitter(ctx):
 def dr04(ctx, code_a, code_b, tchg, tag):
     """A change from code_a to code_b at tchg after edge 4: (error of the first delay launched at
     code_b against its static delay, error of edge 4 itself against code_a's static delay)."""
-    extra = code_sources_at([code_a, code_b], 31e-9 + tchg) + f".param tchg={tchg:.6e}"
+    text, _ = drivers(code_sources_at([code_a, code_b], 31e-9 + tchg))
+    extra = text + f".param tchg={tchg:.6e}"
     fig = ctx.ngspice(BENCHES / "dtc_dr04.sp", tag, extra=extra)
     if fig.get("glitch", 0) > 0:
         raise RuntimeError(f"{tag}: out rose a 7th time (a glitch from the code change)")
@@ -173,18 +207,46 @@ def dr04(ctx, code_a, code_b, tchg, tag):
 
 
 def code_sources_at(codes, t):
-    """PWL sources vd0..vd9: codes[0] until t, codes[1] after (10 ps edges)."""
+    """Complement PWL sources: codes[0] until t, codes[1] after."""
     lines = []
     for bit in range(10):
-        a, b = (codes[0] >> bit) & 1, (codes[1] >> bit) & 1
-        lines.append(f"vd{bit} d{bit} 0 pwl(0 {{vdd*{a}}} {t:.6e} {{vdd*{a}}} {t + EDGE:.6e} {{vdd*{b}}})")
+        a, b = 1 - ((codes[0] >> bit) & 1), 1 - ((codes[1] >> bit) & 1)
+        lines.append(f"vdc{bit} dc{bit} 0 pwl(0 {{vdd*{a}}} {t:.6e} {{vdd*{a}}} {t + EDGE:.6e} {{vdd*{b}}})")
     return "\n".join(lines) + "\n"
+
+
+def supply(ctx):
+    """Delay at full code against the code cells' own supply (vddc), static."""
+    text, _ = drivers(fixed_code(1023), code_supply="vddc")
+    fig = ctx.ngspice(BENCHES / "dtc_supply.sp", "dtc_supply", extra=text)
+    return {"code_supply_ps_per_mv": (fig["dly_high"] - fig["dly_low"]) / 40.0}
+
+
+def psp_count(ctx):
+    """Kit MOS in the dtc cell as netlisted, and in the cells each deck puts in front of it."""
+    body, inside = [], False
+    for line in Path(ctx.netlist).read_text().splitlines():
+        head = line.split()
+        if head[:2] == [".subckt", "dtc"]:
+            inside = True
+        elif inside and head[:1] == [".ends"]:
+            break
+        elif inside and head and head[0].lower().startswith("x"):
+            body.append(head)
+    if not inside:
+        raise RuntimeError("no subcircuit dtc in the netlist")
+    core = sum(1 for head in body if any(re.fullmatch(r"sg13_(lv|hv)_(nmos|pmos)", w) for w in head))
+    _, cells = drivers(fixed_code(0))
+    return {"psp_core": core, "psp_drivers": cells}
 
 
 def run(ctx):
     figures, full = sweep(ctx)
     figures.update(jitter(ctx))
-    figures.update(ctx.ngspice(BENCHES / "dtc_power.sp", "dtc_power"))
+    mid, _ = drivers(fixed_code(512))
+    figures.update(ctx.ngspice(BENCHES / "dtc_power.sp", "dtc_power", extra=mid))
+    figures.update(supply(ctx))
+    figures.update(psp_count(ctx))
     # DR-04: the largest change each way; 0.5 ns after the output edge of the launch code, and 2 ns
     # before the next input edge (8 ns after edge 4)
     after_out, in_flight, before_in = [], [], []

@@ -2,21 +2,12 @@ dtc: the ramp's time to the trip point and the threshold stage's slope at full c
 * For the jitter figure (benches/dtc.py): t_trip_ps is the time from in's rising edge (vdd/2) to the
 * threshold inverter's output xdut.n1 falling through vdd/2 (third edge), n1_slope_vps its slope
 * there in V/ps. The nodes xdut.ramp and xdut.n1 are the dtc cell's ramp and threshold output.
+* The driver adds the kit cells in front of the DTC and the complement sources of code 1023.
 vdd vdd 0 {vdd}
 ib vdd ibias dc 20u
-vin in 0 pulse(0 {vdd} 1n 20p 20p 4.98n 10n)
+vin ref 0 pulse(0 {vdd} 1n 20p 20p 4.98n 10n)
 xdut vdd 0 in out d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 ibias dtc
 cl out 0 10f
-vd0 d0 0 {vdd}
-vd1 d1 0 {vdd}
-vd2 d2 0 {vdd}
-vd3 d3 0 {vdd}
-vd4 d4 0 {vdd}
-vd5 d5 0 {vdd}
-vd6 d6 0 {vdd}
-vd7 d7 0 {vdd}
-vd8 d8 0 {vdd}
-vd9 d9 0 {vdd}
 .control
 save v(in) v(out) v(vdd) v(xdut.n1) v(xdut.ramp)
 tran 1p 26n 0 2p

@@ -5,21 +5,16 @@ dtc: noise at the trip point, full code (1023), in high (the ramp phase)
 * - v(nz) = 1 Ohm x the current into vhold: the ramp current's noise (source, mirror, bias filter,
 *   switch), written to dtc_noise_i.txt (A/rtHz); i_ramp_ua is that current.
 * benches/dtc.py turns both into jitter at full scale. Default solver (KLU breaks .noise).
+* The driver adds the kit cells in front of the DTC and the complement sources of code 1023.
+* During the ramp out is low and g (the ramp switch's gate) is low; with n1 held at vdd / 2 neither
+* would stay there by itself, so vout and vgate hold them as they are until the trip.
 vdd vdd 0 {vdd}
 ib vdd ibias dc 20u
-vin in 0 {vdd}
+vin ref 0 {vdd}
 xdut vdd 0 in out d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 ibias dtc
 cl out 0 10f
-vd0 d0 0 {vdd}
-vd1 d1 0 {vdd}
-vd2 d2 0 {vdd}
-vd3 d3 0 {vdd}
-vd4 d4 0 {vdd}
-vd5 d5 0 {vdd}
-vd6 d6 0 {vdd}
-vd7 d7 0 {vdd}
-vd8 d8 0 {vdd}
-vd9 d9 0 {vdd}
+vout out 0 0
+vgate xdut.g 0 0
 vhold xdut.ramp 0 dc 0.5 ac 1
 hsense nz 0 vhold 1
 .control

@@ -16,15 +16,18 @@ spans 0 to two periods of I at the longest period (channel 11, 2 / 2.405 GHz = 8
 to round(831.6 ps / LSB) (printed as inl_codes), against the end-point line of those codes; inl_full_ps
 is the same over 0..1023.
 
-Jitter at full scale (jitter_ps) is the rss of two parts from .noise at the trip point (dtc_noise.sp):
-- the ramp current's noise S_I(f) integrated over the ramp's time to the trip T (dtc_full.sp):
-  sigma_Q^2 = int S_I(f) (sin(pi f T) / (pi f))^2 df, jitter_ramp_ps = sigma_Q / I;
-- the threshold stage's output noise at xdut.n1 (ramp held), integrated, over n1's slope at its
-  crossing in the transient: jitter_thr_ps.
-Both from 1 kHz to 100 GHz. This is an estimate from device noise and slopes, not a measured
-random jitter. For a resistor-charged ramp the first part is pessimistic: the ramp's own voltage
-feeds back on the resistor's current, so that the charge noise at the trip is nearer kT C than the
-free integral. The bias block's noise does not reach this DTC (its current only ends in a resistor).
+Jitter at full scale (jitter_ps) is the threshold stage's output noise at xdut.n1 at the trip point
+(dtc_noise.sp), the ramp left to its resistor and load for AC, integrated, over n1's slope at its
+crossing in the transient (dtc_full.sp). The same with the ramp held gives the threshold stage's
+own part, jitter_thr_ps; jitter_ramp_ps is what the ramp adds, the root of the difference of
+squares. Noise is integrated from 1 kHz to 100 GHz; n1's own response filters the ramp's noise,
+so that its part above the stage's bandwidth does not count. This is an estimate from device noise and slopes, not a measured
+random jitter. The ramp is charged through a resistor, whose current falls as the ramp rises, so
+that its charge noise settles at kT/C instead of growing with the time to the trip. The bench's
+earlier figure for a current source, the ramp current's noise S_I(f) with the ramp held,
+integrated over the time to the trip T, sigma_Q^2 = int S_I(f) (sin(pi f T) / (pi f))^2 df, over I,
+is printed beside it as jitter_ramp_bound_ps. The
+bias block's noise does not reach this DTC (its current only ends in a resistor).
 
 code_supply_ps_per_mv is the static change of the delay at full code per mV of the code cells'
 supply (dtc_supply.sp), the reference buffer staying on vddl. psp_core counts the kit MOS of the
@@ -177,18 +180,23 @@ def sweep(ctx):
 def jitter(ctx):
     """Jitter at full code from .noise at the trip point (see the module's description)."""
     full, _ = drivers(fixed_code(1023))
-    tr = ctx.ngspice(BENCHES / "dtc_full.sp", "dtc_full", extra=full)
     nz = ctx.ngspice(BENCHES / "dtc_noise.sp", "dtc_noise", extra=full)
+    tr = ctx.ngspice(BENCHES / "dtc_full.sp", "dtc_full", extra=full)
     t_trip = tr["t_trip_ps"] * 1e-12
     f, a = np.loadtxt(ctx.dir / "dtc_noise_i.txt", unpack=True)
     window = (np.sin(np.pi * f * t_trip) / (np.pi * f)) ** 2
     sigma_q = np.sqrt(np.trapezoid(a ** 2 * window, f))
-    ramp = sigma_q / (nz["i_ramp_ua"] * 1e-6)
+    bound = sigma_q / (nz["i_ramp_ua"] * 1e-6)
+    slope = tr["n1_slope_vps"] * 1e12
     f, a = np.loadtxt(ctx.dir / "dtc_noise_n1.txt", unpack=True)
-    thr = np.sqrt(np.trapezoid(a ** 2, f)) / (tr["n1_slope_vps"] * 1e12)
+    thr = np.sqrt(np.trapezoid(a ** 2, f)) / slope
+    f, a = np.loadtxt(ctx.dir / "dtc_noise_total.txt", unpack=True)
+    total = np.sqrt(np.trapezoid(a ** 2, f)) / slope
+    ramp = np.sqrt(max(total ** 2 - thr ** 2, 0.0))
     return {
-        "jitter_ps": float(np.hypot(ramp, thr)) * 1e12,
+        "jitter_ps": float(total) * 1e12,
         "jitter_ramp_ps": float(ramp) * 1e12,
+        "jitter_ramp_bound_ps": float(bound) * 1e12,
         "jitter_thr_ps": float(thr) * 1e12,
         "t_trip_ns": t_trip * 1e9,
         "v_trip": nz["v_trip"],

@@ -24,11 +24,13 @@
 xrb ibias vss vss rhigh w=0.5u l=8u
 
 * start and stop
-* g drives 30u of switch and 32u of hold. 8u pull-ups empty the ramp within 0.5 ns of the trip
+* g drives 30u of switch and 32u of hold. The 4u pull-ups let out rise and open xml before the hold
+* takes the ramp back under the trip point. With 8u pull-ups the hold won that race at ff at high
+* codes, n1 came back up and out hung at mid-rail.
 xga g in x vss sg13_lv_nmos w=4u l=0.13u
 xgb x n1 vss vss sg13_lv_nmos w=4u l=0.13u
-xgc g in vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xgd g n1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xgc g in vdd vdd sg13_lv_pmos w=4u l=0.13u
+xgd g n1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xcwg g vss cparasitic c=5f
 
 * ramp source
@@ -37,7 +39,7 @@ xms t g vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6
 xr t ramp vss rppd w=4u l=11.3u
 xcwt t vss cparasitic c=3f
 
-* hold: 32u leaves about 40 mV on the ramp 0.5 ns after out rises at full code (ss)
+* hold: 32u leaves about 75 mV on the ramp 0.5 ns after out rises at full code (ss)
 xmh ramp g vss vss sg13_lv_nmos w=32u l=0.13u ng=8
 
 * fixed load, 0.49 pF
@@ -53,9 +55,9 @@ xml y out vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8
 xmk n1 in vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xcwn n1 vss cparasitic c=2f
 
-* output: 4u/2u drive the sampler's clock input and the latch gate
-xmo2 out n1 vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmo1 out n1 vss vss sg13_lv_nmos w=2u l=0.13u
+* output: 16u/8u, since out drives xml's 48u as well as the sampler's clock input
+xmo2 out n1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2
+xmo1 out n1 vss vss sg13_lv_nmos w=8u l=0.13u
 
 * bank: bit k is 2^k copies of one unit (MIM 1.14u square, the kit's smallest; switch 0.15u/0.13u,
 * 0.4 fF on the code line; rhigh 0.5u/11.5u)

@@ -49,7 +49,9 @@ class Corner:
         p = params
         self.dco_noise = blocks.DcoNoise(p["dco_white_c"], p["dco_flicker_c"])
         self.bias_dco = blocks.LogTable(p["bias_f_hz"], p["bias_dco_l"])
-        self.bias_dtc = blocks.LogTable(p["bias_f_hz"], p["bias_dtc_s2_hz"])
+        # None where the DTC takes no current from the bias block (a zero spectrum)
+        self.bias_dtc = (blocks.LogTable(p["bias_f_hz"], p["bias_dtc_s2_hz"])
+                         if any(v > 0 for v in p["bias_dtc_s2_hz"]) else None)
         self.dco = blocks.Dco(p["f_top_hz"], p["f_bot_hz"], blocks.DcoNoiseWithBias(self.dco_noise, self.bias_dco))
         self.dtc = blocks.Dtc(p["dtc_delay_s"], p.get("dtc_jitter_fs_s", 0.0))
         self.sampler = blocks.Sampler(p["bbpd_offset_s"], p["bbpd_noise_s"])

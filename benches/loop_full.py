@@ -386,9 +386,10 @@ MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
 
 
 def psp_instances(netlist_text, deck_text):
-    """Kit MOS instances (PSP) in the deck, flattened through the subcircuits of the netlist."""
+    """Kit MOS instances (PSP) in the deck, flattened through the subcircuits of the netlist and
+    of the deck itself (the kit's standard cells)."""
     subckts, current = {}, None
-    for raw in netlist_text.splitlines():
+    for raw in (netlist_text + "\n" + deck_text).splitlines():
         line = raw.split(";")[0].strip().lower()
         if not line or line.startswith("*"):
             continue
@@ -412,10 +413,14 @@ def psp_instances(netlist_text, deck_text):
             total += 1 if MOS.match(m) else count(m, stack + (name,)) if m in subckts else 0
         return total
 
-    total = 0
+    total, inside = 0, False
     for raw in deck_text.splitlines():
         line = raw.strip().lower()
-        if line.startswith("x"):
+        if line.startswith(".subckt"):
+            inside = True
+        elif line.startswith(".ends"):
+            inside = False
+        elif line.startswith("x") and not inside:
             m = model(line.split())
             total += 1 if MOS.match(m) else count(m) if m in subckts else 0
     return total

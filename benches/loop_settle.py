@@ -35,9 +35,12 @@ PLACE_ROUNDS = 4
 FINE_CODES = tuple(range(0, 64, 8)) + (63,)
 RATIOS = (23, 24, 25, 26)
 
-# cost by count: about 10 us for each PSP instance in every Newton iteration and 0.4 ms of
-# ngspice's own, against 10 min on one core
-COST_PSP_S = 10e-6
+# cost by count, against 10 min on one core: 0.4 ms of ngspice's own work in every Newton
+# iteration and a share for each PSP instance. The share is this deck's own, measured once: its run
+# at tt with the logic's output cells (85 PSP instances) took 556 s for 576,351 iterations, 0.965 ms
+# an iteration, so 6.6 us an instance. The 10 us measured on the first whole deck would put that
+# run at 12.6 min.
+COST_PSP_S = 6.6e-6
 COST_ITERATION_S = 0.4e-3
 COST_LIMIT_S = 600.0
 

@@ -238,8 +238,9 @@ class Offsets(unittest.TestCase):
         self.assertGreater(settle.settled_edge(50e-12, 35e-12, 40e-12), 50e-12)
 
     def test_newton_budget(self):
-        # 59 PSP: 600 s / (0.59 + 0.4) ms
-        self.assertEqual(settle.newton_budget(59), 606060)
+        # 85 PSP: 600 s / (0.561 + 0.4) ms; fewer instances, more iterations
+        self.assertEqual(settle.newton_budget(85), 624349)
+        self.assertGreater(settle.newton_budget(59), settle.newton_budget(85))
         with self.assertRaises(ValueError):
             settle.newton_budget(0)
 

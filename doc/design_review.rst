@@ -317,7 +317,13 @@ Findings
      - medium
      - Code lines driven by kit cells on a filtered supply, or switched MIM units
      - Bench dtc prints the code-line supply sensitivity with its drivers, budget 0.1 ps/mV
-     - Open: not built yet
+     - Built (commit 81876df, ``signoff sim`` of bench dtc at tt, ss and ff): each bank unit is a
+       MIM capacitor whose bottom plate an NMOS switch, gated by its code line, ties to vss through
+       a unit resistor, and the ramp runs from a resistor. Every deck drives the lines through
+       kit sg13g2_inv_1 and the reference through sg13g2_buf_2. Sensitivity 0.0018 / 0.0036 /
+       0.0009 ps/mV at full code, jitter 0.43 / 0.61 / 0.30 ps, range 1.17 / 1.46 / 0.94 ns.
+       INL over the loop's codes 1.76 / 1.17 / 2.23 ps: 2.23 ps at ff is over the 2 ps budget
+       (pending dtc_inl)
    * - RV-23
      - mmd's AC-coupled converter moves ckdiv with the division pattern
      - medium
@@ -346,7 +352,11 @@ Findings
      - high
      - Calibration-failure status that seq acts on
      - Logic bench case where calibration cannot succeed expects the flag
-     - Open: not built yet
+     - Built: lms_dtc caps g at two periods of I (511.5 codes) and sets cal_fail when more than 32
+       of 256 cycles clamp a code or hold g at a rail; seq then keeps lock low (state 10) while the
+       loop runs on, and a hop or a DTC gain override clears it. RTL case logic_cal_fail (a DTC
+       LSB of 0.7 ps) reads the flag at 98.1 us, and locks 4.1 us after the override (RTL bench,
+       57 passed, 0 failed, bench logic)
    * - RV-26
      - Fixed-gain hop judged on gains the product does not hold
      - medium
@@ -359,7 +369,10 @@ Findings
      - high
      - Run of equal s or abs(sum of s) over 256 cycles, its bound from the model in a register
      - RTL case logic_lol_relock passes
-     - Open: not built yet (a listed miss now)
+     - Built: a run of equal s in tracking longer than register LOL_RUN (reset 200, twice the
+       sign runs DR-06 puts at ss) is a loss of lock. logic_lol_relock passes (0.54 ppm) and no
+       other tracking case sees a loss of lock. A sum over 256 cycles was tried first and gave
+       false losses after the gear shift in the 280 kHz pull-in cases
 
 CI's cost by bench
 ------------------

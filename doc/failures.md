@@ -783,3 +783,49 @@ inv_1 (several kOhm) charges in nanoseconds, so a code loaded at ckdiv's fall ha
 next edge. With sg13g2_inv_16 on d[9:0] the logic locked, and the run then stopped on "timestep too
 small" at 4.23 us (cause not found; the DTC is being replaced, RV-22). Fix: a DTC whose code lines
 are no plates (RV-22), with the output cells sized to their lines.
+
+## DTC on switched MIM units: a straight bank bowed the code curve (2026-12-22)
+Seen (bench dtc by hand, first cut of the MIM bank): INL 5 to 20 ps. Cause: the ramp's slope at the
+trip falls four to five times from code 0 to 1023, and the threshold stage fires later on a slower
+ramp. Fix: a unit resistor in each switch's path, so that the on units lag the ramp and bow the
+curve the other way, and a fixed load C0 that limits the slope's ratio. The resistor first sat on
+the MIM side of the switch, where its parasitic capacitance loaded the off units (C0 about 1.1 pF,
+offset 1.4 ns at ss); behind the switch it does not.
+
+## DTC: the latch lost the race at ff (2026-12-22)
+Seen (the model bench's DTC deck at ff, code 784): out hung at mid-rail and rose again. Cause: the
+hold emptied the ramp before out had opened the latch's pull-up. Fix: a 16u/8u output stage and 4u
+pull-ups on g. Thick-oxide bank switches, tried against the off plates' leak, made the code memory
+worse (check error 1.9 ps at tt, 3.5 ps at ss) and were not kept. A 6u/12u threshold stage gave
+0.73 / 1.05 ps of jitter at tt / ss; 24u/48u gives 0.43 / 0.61.
+
+## mmd: the first DC-coupled converter was over budget (2026-12-22)
+A mirror stage followed by an inverter put the mmd at 113 PSP instances and 2.86 mW at tt. Fix: the
+ratioed stage drives fo1 itself and the S latches run at half current (111 instances, 2.39 mW).
+Bench mmd's ideal 3 ns delay in its p3 deck set a breakpoint at every delayed edge, 40 % more time
+points than the p0 deck; a 3 ns d_buffer replaced it.
+
+## Loss of lock from a 256-cycle sum fired after the gear shift (2026-12-22)
+The sum of s over 256 cycles follows the frequency error in units of Kp, so the error left at the
+shift gave false losses of lock in the 280 kHz pull-in cases (sums of 124 to 138). Fix: a run of
+equal s, bounded by register LOL_RUN. With the LMS adapting only once locked, a 0.7 ps DTC lost lock
+every few microseconds and the calibration never reached its failure; it now adapts from the
+trim's freeze.
+
+## The settling model in the wrapper broke the logic's synthesis (2026-12-22)
+Moved out of rtl/detector.sv into benches/belfry_cosim.sv, the simulation-only settling model
+($realtime, #1) stopped Yosys in flow/logic_power.sh. Fix: it sits under `ifndef SYNTHESIS`.
+
+## Model bench: the mmd's jitter decks found no operating point (2026-12-22)
+The first decks held nodes inside the whole mmd and searched each stage's trip point with a dc
+sweep; the operating point failed as the TSPC stages flipped near fo1's mid-level, and a {vdd}
+inside a .control dc line is not substituted. Fix: each stage alone from its netlist lines, its
+inputs at their transient levels at the output's crossing and the output held at vdd / 2.
+
+## Settling run over its cost by count once the output cells counted (2026-12-22)
+Seen (the loop bench at tt, the switched-MIM DTC and every logic output through its kit cell):
+576,351 Newton iterations against a budget of 571,428, with the deck's kit cells not counted (the
+count read the cells' definitions once, not their instances); counted, 85 PSP instances, the budget
+by 10 us an instance would be 480,000. The run took 556 s. Fix: the count takes in the deck's own
+subcircuits, and the cost an instance is this deck's measured 6.6 us (0.965 ms an iteration at 85
+instances), so the 10 min limit holds by count at 624,349 iterations.

@@ -75,6 +75,7 @@ KICK_SPACING_NS = 4.0          # about 6 tank time constants (2 Q / w = 0.65 ns)
 DTC_CODES = list(range(0, 1024, 16)) + [1023]
 DTC_CHECKS = [1, 255, 256, 511, 512, 767, 768, 1022]
 DTC_STEP_A = 1e-6             # 5 % of ibias_dtc
+CODE_EDGE_S = 25e-12          # the output cells' inputs, as in bench dtc
 
 
 def bits(value, width):
@@ -358,7 +359,7 @@ def dtc_table(ctx):
             if level[j] != level[j - 1]:
                 t = first + (j - 1) * period + load_after
                 pts += [f"{t:.6e} {vdd * (1 - level[j - 1]):.4g}",
-                        f"{t + 10e-12:.6e} {vdd * (1 - level[j]):.4g}"]
+                        f"{t + CODE_EDGE_S:.6e} {vdd * (1 - level[j]):.4g}"]
         lines.append(f"vd{bit}_n d{bit}_n 0 pwl(" + " ".join(pts) + ")")
         lines.append(boundary.logic_out(f"d{bit}", f"d{bit}_n", f"d{bit}"))
     lines.append(output_cells())

@@ -143,6 +143,9 @@ cin in 0 180f
 cqp qp 0 180f
 cqn qn 0 180f
 ikick la lb pulse(0 200u 0.1n 20p 20p 50p 1)
+* 1 TOhm from every node to ground: at ss the operating point met a singular matrix at an internal
+* node of the quad's rhigh feed resistor; 1 pA of leakage moves no frequency
+.option rshunt=1e12
 .control
 let tm = tmax
 tran 1p 24n 0 $&tm

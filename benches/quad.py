@@ -38,6 +38,7 @@ Figures:
   works_4p6_5p2  1 when it divides at 4.6 and at 5.2 GHz
 """
 import math
+import os
 import sys
 
 import numpy as np
@@ -49,6 +50,8 @@ F_CLOCK = 4.96e9                          # I/Q at 2.48 GHz, channel 26
 # the coarse code nearest 4.96 GHz at fine word 32, with the quad and its loads on the tank (in
 # short runs of this deck its neighbours read 11 to 16 MHz further off)
 BAND = {"tt": 21, "ss": 2, "ff": 44}
+BAND_STEP_HZ = 14e6
+BAND_TRIES = 3
 FINE = 32
 # the range's two ends only, to keep the 30 mismatch samples short; 4.2 and 5.6 GHz were also met
 # at tt, ss and ff (commit c082062)
@@ -221,7 +224,8 @@ def divides(t, clock, i, q):
 
 def run(ctx):
     vdd = ctx.vdd if ctx.vdd is not None else 1.2
-    band = BAND.get(ctx.corner)
+    # another corner (the crossings) starts from its process's band and steps toward 4.96 GHz
+    band = BAND.get(ctx.corner, BAND.get(os.environ.get("SIGNOFF_PROCESS", "")))
     if band is None:
         fail(f"no band for corner {ctx.corner!r}")
 
@@ -231,20 +235,25 @@ def run(ctx):
         fail(f"mmd_load's input capacitance reads {cin_ff:.2f} fF")
     wire_ff = C_TOTAL_FF - cin_ff
 
-    figures = ctx.ngspice(main_deck(vdd, band, wire_ff), "quad")
-    if "power_mw" not in figures:
-        fail("no power_mw in the log")
-
-    t, columns = read(ctx.dir / "quad_main.txt", T_FROM)
-    if len(columns) != 11:
-        fail(f"quad_main.txt has {len(columns)} signals, 11 expected")
+    for _ in range(BAND_TRIES):
+        figures = ctx.ngspice(main_deck(vdd, band, wire_ff), "quad")
+        if "power_mw" not in figures:
+            fail("no power_mw in the log")
+        t, columns = read(ctx.dir / "quad_main.txt", T_FROM)
+        if len(columns) != 11:
+            fail(f"quad_main.txt has {len(columns)} signals, 11 expected")
+        tank = period(t, columns[0])
+        if tank is None:
+            fail("the DCO does not run")
+        if abs(1.0 / tank / F_CLOCK - 1.0) <= 0.01:
+            break
+        # a higher code lowers the frequency
+        band = min(63, max(0, band + round((1.0 / tank - F_CLOCK) / BAND_STEP_HZ)))
+    else:
+        fail(f"the DCO runs at {1e-9 / tank:.4f} GHz, not near 4.96 GHz, after {BAND_TRIES} bands")
     clock, i, q = columns[:3]
     tail_vds = dict(zip(TAILS, columns[3:7]))
     tail_sat = dict(zip(TAILS, columns[7:11]))
-
-    tank = period(t, clock)
-    if tank is None or abs(1.0 / tank / F_CLOCK - 1.0) > 0.01:
-        fail(f"the DCO runs at {0 if tank is None else 1e-9 / tank:.4f} GHz, not near 4.96 GHz")
     phase, cycle = iq_phase_deg(t, i, q)
     if abs(cycle / (2 * tank) - 1.0) > 0.01:
         fail(f"I runs at {1e-9 / cycle:.4f} GHz, not half the clock")

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # make crossings: each block's shortest bench once at each crossing corner, outside CI. The benches
 # run side by side, each through its corners in turn (a bench's runs share one build folder).
-# Output: build/crossings/BENCH.txt, and every row line and figure line in build/crossings.txt.
+# Nominal runs only (no mismatch samples). Output: build/crossings/BENCH.txt, and every row line and figure line in build/crossings.txt.
 set -u
 cd "$(dirname "$0")/.."
 CONFIG=crossings/belfry_crossings.toml
@@ -13,7 +13,7 @@ chain() {
   local bench=$1 corner
   for corner in $CORNERS; do
     echo "=== $bench $corner"
-    signoff sim "$CONFIG" "$bench" --corner "$corner" 2>&1 || echo "=== $bench $corner: signoff sim exited $?"
+    signoff sim "$CONFIG" "$bench" --corner "$corner" --samples 0 2>&1 || echo "=== $bench $corner: signoff sim exited $?"
   done > "build/crossings/$bench.txt"
 }
 

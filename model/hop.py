@@ -13,6 +13,7 @@ fraction and DTC gain g f_old / f_new (DR-10), ckdiv's first edge at a starting 
 the reference period; hop time = end of the first 1 us window (DR-01) from which every window is
 within 40 ppm of the channel (windows during the search count as outside).
 """
+import copy
 import math
 from dataclasses import dataclass
 
@@ -146,3 +147,162 @@ def search_monte_carlo(setup, samples=200, seed=5, rng_targets=None):
         results.append((target, res.band, res.fine, word))
     return {"outside": outside, "worst_margin_codes": worst_margin, "results": results,
             "samples": samples}
+
+
+# ------------------------------------------------------------------------------------------------
+# The hop on the product's logic (model.top.BelfryLogic)
+# ------------------------------------------------------------------------------------------------
+
+class PlantLoop(Loop):
+    """The event loop around BelfryLogic: the DCO's band is the logic's c, and bandcnt counts ckc
+    (f_I / 2, the mmd's first cell with N held at 24) into k while cnt_en is high. The DCO runs
+    from reset (the sequencer's DCO wait is no part of a hop). A band change between two ckdiv
+    edges retimes the rest of the division at the new frequency."""
+
+    def __init__(self, logic, dco, dtc, sampler, divider, **kwargs):
+        super().__init__(logic, dco, logic.c, dtc, sampler, divider, **kwargs)
+        self.seg_t, self.seg_i, self.seg_rate = 0.0, 0.0, 0.0       # I periods = seg_i + rate dt
+        self.div_y = 0.0
+        self.counting, self.k_hold, self.k_base, self.ck_on = 0, 0, 0, 0
+        self.held = []                                              # loop held, per ckdiv edge
+        self.phase_shift_s = 0.0
+
+    def f_dco(self, t):
+        return (self.dco.freq(self.logic.c, self.logic.f) + self.freq_offset
+                + self.freq_drift * t)
+
+    def periods_i(self, t):
+        return self.seg_i + (t - self.seg_t) * self.seg_rate
+
+    def k(self, t):
+        if not self.counting:
+            return self.k_hold
+        return (self.k_base + math.floor(self.periods_i(t) / 2) - self.ck_on) & 255
+
+    def on_ref_rise(self, t):
+        k = self.k(t)
+        band, cnt_en = self.logic.c, self.logic.cnt_en
+        self.logic.ref_rise(t, k)
+        if self.logic.cnt_en and not cnt_en:
+            self.counting, self.k_base, self.ck_on = 1, k, math.floor(self.periods_i(t) / 2)
+        elif cnt_en and not self.logic.cnt_en:
+            self.counting, self.k_hold = 0, k
+        if self.logic.c != band:
+            self.retime(t)
+        if self.phase_shift_s:
+            self.shift(t, self.phase_shift_s)
+            self.phase_shift_s = 0.0
+        code = self.logic.d
+        jit = self.dtc.sigma(code) * self.rng.standard_normal() if self.dtc.jitter_fs_s else 0.0
+        self.t_refd_next = t + self.dtc.delay_s[code] + jit
+        self.j_ref += 1
+        step_t, step = self.ref_step
+        nxt = self.t_ref0 + self.j_ref * blocks.T_REF + self.ref_jit[self.j_ref]
+        self.t_ref_next = nxt + (step if nxt >= step_t and step_t > 0 else 0.0)
+
+    def retime(self, t):
+        """The rest of this division at the new band's frequency."""
+        left = self.t_div_true - t
+        if left <= 0 or self.seg_rate <= 0:
+            return
+        rest = left * self.seg_rate                      # periods of I still to run
+        self.seg_i, self.seg_t = self.periods_i(t), t
+        self.seg_rate = self.f_dco(t) * (1 + self.div_y) / 2
+        move = t + rest / self.seg_rate - self.t_div_true
+        self.t_div_true += move
+        self.t_rise_next += move
+
+    def shift(self, t, delay_s):
+        """The DCO's phase set back by delay_s at t (the hop's starting phase)."""
+        self.seg_i, self.seg_t = self.periods_i(t), t + delay_s
+        self.t_div_true += delay_s
+        self.t_rise_next += delay_s
+        if self.t_fall_next > t and math.isfinite(self.t_fall_next):
+            self.t_fall_next += delay_s
+
+    def on_div_rise(self, t):
+        start, n_i = self.t_div_true, self.n_i_total
+        super().on_div_rise(t)
+        n = self.n_i_total - n_i
+        self.seg_t, self.seg_i = start, n_i
+        self.seg_rate = n / (self.t_div_true - start)
+        self.div_y = self.dco_y[min(self.k_div - 1, len(self.dco_y) - 1)]
+        self.held.append(self.logic.loop_held)
+
+
+@dataclass
+class Plant:
+    """The blocks a hop runs on."""
+    dco: blocks.Dco
+    dtc: blocks.Dtc
+    sampler: blocks.Sampler
+    divider: blocks.Divider
+    ref_noise: blocks.ReferenceNoise = None
+    noise: bool = True
+
+
+def rtl_case_plant():
+    """tests/rtl/plant_bands.sv at its defaults: an LC tank's bands, 340 kHz a fine code, an ideal
+    1.2 ps DTC 100 ps after the reference, an ideal sampler, no noise."""
+    c = np.arange(64)
+    f_top = 5.18e9 / np.sqrt(1 + 0.00425 * c)
+    return Plant(blocks.Dco(f_top, f_top - 63 * 340e3), blocks.Dtc.linear(1.2e-12, 100e-12),
+                 blocks.Sampler(0.0, 0.0), blocks.Divider(), None, False)
+
+
+def settled_after(loop, t0, f_target):
+    """The end of the first 1 us window after t0 from which every window is within 40 ppm (a
+    window ending while the loop is held counts as outside), less t0; inf if none."""
+    t_div, n_i, held = (np.asarray(v) for v in (loop.rec.t_div, loop.rec.n_i, loop.held))
+    keep = t_div >= t0 - 1.1e-6
+    t_end, ppm = window_errors_ppm(t_div[keep], n_i[keep], f_target)
+    held_end = held[keep][np.searchsorted(t_div[keep], t_end)]
+    ppm = np.where(held_end == 1, np.inf, ppm)
+    after = t_end > t0
+    return settle_time(t_end[after], ppm[after]) - t0, t_end[after], ppm[after]
+
+
+def lead_in(plant, ch_from, mode, settings, seed=1, t_div0=2.1e-9, run_s=160e-6, lead_max=150e-6):
+    """From reset to lock at ch_from (CHAN and MODE written as the reset ends), then 5 us on: the
+    loop and the time reached. None if the logic never asserts lock within lead_max."""
+    from .top import BelfryLogic
+    logic = BelfryLogic(**settings)
+    loop = PlantLoop(logic, plant.dco, plant.dtc, plant.sampler, plant.divider, seed=seed,
+                     t_ref0=1e-9, t_div0=t_div0, t_reset=25e-9, t_stop=lead_max + run_s + 10e-6,
+                     ref_noise=plant.ref_noise if plant.noise else None, dco_noise=plant.noise,
+                     f_lo_hz=blocks.f_lo(ch_from))
+    loop.run(until=30e-9)
+    logic.write(0, ch_from)
+    if mode == "fixed":
+        logic.write(1, 1)
+    t = 30e-9
+    while not logic.lock:
+        t += 0.5e-6
+        if t > lead_max:
+            return None, t
+        loop.run(until=t)
+    t += 5e-6
+    loop.run(until=t)
+    return loop, t
+
+
+def hop_from(loop, t, ch_to, run_s, start_phase=None):
+    """The hop on a copy of a locked loop: CHAN written at t, the DCO's phase set back by
+    start_phase reference periods as the write lands (None: as it runs). Returns the hop time
+    from the write (inf if it never settles) and the loop."""
+    loop = copy.deepcopy(loop)
+    loop.logic.write(0, ch_to)
+    if start_phase is not None:
+        loop.phase_shift_s = start_phase * blocks.T_REF
+    loop.run(until=t + run_s)
+    t_hop, _, _ = settled_after(loop, t, blocks.f_lo(ch_to))
+    return t_hop, loop
+
+
+def logic_hops(plant, ch_from, ch_to, mode, settings, phases, run_s, seed=1):
+    """The hop ch_from -> ch_to at each starting phase (None: one hop as the loop runs); hop
+    times in s, inf for a hop that did not settle within run_s (or a lead-in without lock)."""
+    loop, t = lead_in(plant, ch_from, mode, settings, seed=seed, run_s=run_s)
+    if loop is None:
+        return [math.inf] * len(phases), None
+    return [hop_from(loop, t, ch_to, run_s, x)[0] for x in phases], loop

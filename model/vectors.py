@@ -11,12 +11,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, logic
+from . import blocks, ckref, logic, top
+from .ckref import parse_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model_vectors"
 MODULES = ("mash11", "pi_filter", "detector", "phase_align", "dtc_code", "belfry_cosim", "gear",
-           "lms_dtc")
+           "lms_dtc", "band_search", "seq")
+SEARCH = dict(H_KHZ=5000, S_KHZ=9200, KF=112)
+SEQ = dict(T_BIAS=3, T_DCO=2, T_SHIFT=5, ACQ_MAX=40)
 
 
 # --- writers -------------------------------------------------------------------------------------
@@ -114,23 +117,27 @@ def write_dtc(rng):
 # dtc_gain: 358.55 codes a period (1.143 ps a code, the loop bench's tt figure): a trim window short
 # of a period, so that the run holds phase_align's pin and the filter's Kp boost (slew)
 COSIM = dict(band=37, fine=22, frac=26214, kp=10923, ki=686, dtc_gain=91789, dtc_offset=65536)
+COSIM_RUN_S, COSIM_STEP_S, COSIM_STEP_HZ = 11e-6, 6e-6, 20e6
 
 
 def write_cosim(rng):
-    """din changes of a model closed loop (the deck's scenario with noise on the DCO and sampler,
-    so that the detector's slips occur; the run passes through every state of phase_align: the
-    reset's steps, the search, tracking down the gear's octaves, and the frozen trim)."""
-    from .loop import Loop
-    prm = logic.CosimParams(**COSIM)
-    top = DinRecorder(logic.Cosim(prm))
-    dco = blocks.LinearDco(2 * 2.44e9 + 10 * 300e3, 300e3, prm.fine)
+    """din changes of a model closed loop through belfry_cosim's logic (the deck's scenario with
+    noise on the DCO and sampler): the sequencer's start and the hop handshake, every state of
+    phase_align (the reset's steps, the search, tracking down the gear's octaves, the frozen
+    trim), lock, the shift to tracking and the LMS; then a step of the DCO's frequency that the
+    tracking gains cannot follow, so that the detector slips, lock is lost and the loop is held
+    and acquires again."""
+    from .hop import PlantLoop
+    top = DinRecorder(cosim_top(COSIM))
+    dco = blocks.LinearDco(2 * 2.44e9 + 10 * 300e3, 300e3, COSIM["fine"])
     dco.noise = blocks.DcoNoise(white_c=1e2, flicker_c=0.0)   # a noisy DCO, to stir the logic
-    loop = Loop(top, dco, 0, blocks.Dtc.linear(1.143e-12, 1.1e-9), blocks.Sampler(0, 3e-12),
-                blocks.Divider(), seed=7, t_ref0=2e-9, t_div0=5.5e-9, t_reset=30e-9,
-                t_stop=1.5e-6, ref_step=(1.0e-6, 10e-12), f_lo_hz=2.44e9)
+    loop = PlantLoop(top, dco, blocks.Dtc.linear(1.143e-12, 1.1e-9), blocks.Sampler(0, 3e-12),
+                     blocks.Divider(), seed=7, t_ref0=2e-9, t_div0=5.5e-9, t_reset=30e-9,
+                     t_stop=COSIM_RUN_S, f_lo_hz=2.44e9)
+    loop.run(until=COSIM_STEP_S)
+    loop.freq_offset = COSIM_STEP_HZ
     loop.run()
-    head = "P " + " ".join(str(COSIM[k]) for k in ("band", "fine", "frac", "kp", "ki", "dtc_gain",
-                                                     "dtc_offset"))
+    head = "P " + " ".join(str(COSIM[k]) for k in COSIM_KEYS)
     return [head] + [f"{t} {v}" for t, v in top.din_log]
 
 
@@ -177,13 +184,106 @@ def write_lms(rng):
     return lines
 
 
-class DinRecorder:
-    """A logic top that forwards to Cosim and logs belfry_cosim's din after each change, with its
-    time in whole ps (at least 2 ps after the last): din[0] ckref, din[1] ckdiv, din[2] early,
-    din[3] rst_n. The loop tells it of every edge; times come from the loop (self.t)."""
+COSIM_KEYS = ("band", "fine", "frac", "kp", "ki", "dtc_gain", "dtc_offset")
 
-    def __init__(self, cosim):
-        self.c = cosim
+
+def cosim_top(values):
+    """The model's belfry_logic with the parameters benches/belfry_cosim.sv gives it (its own
+    defaults read from its source, the vector file's first line over them)."""
+    prm = parse_parameters((ROOT / "benches" / "belfry_cosim.sv").read_text(), "belfry_cosim")
+    prm.update({k.upper(): v for k, v in values.items()})
+    chan = 10 + (prm["FRAC"] * 20 + 32768) // 65536
+    ovr = ((prm["FINE"] & 63) << 10) | ((prm["BAND"] & 63) << 4) | ((prm["OPEN_LOOP"] & 1) << 3) \
+        | ((prm["OVR_DTC"] & 1) << 2) | 3
+    return top.BelfryLogic(
+        DTC_OFFSET=prm["DTC_OFFSET"], T_BIAS=prm["T_BIAS"], T_DCO=prm["T_DCO"], CHAN_RESET=chan,
+        OVR_RESET=ovr, KP_ACQ_RESET=prm["KP"] & 0xFFFF, KI_ACQ_RESET=prm["KI"] & 0xFFFF,
+        KP_TRK_RESET=prm["KP_TRK"] & 0xFFFF, KI_TRK_RESET=prm["KI_TRK"] & 0xFFFF,
+        DTC_RESET=((prm["DTC_GAIN"] + 2) // 4) & 0xFFFF)
+
+
+def write_search(rng):
+    """Searches against a band counter on an LC tank's bands (a higher c lower), the counter's
+    phase random at each window: channels 11..26 and random fractions, tanks from 5 % low to 5 %
+    high (the ends of the band range and the preset's clamps), restarts mid-search and resets."""
+    lines = ["0 0 26214 0"]
+    fracs = list(ckref.channel_table().values())
+    for run in range(40):
+        frac = int(rng.choice(fracs + [int(rng.integers(0, 2 ** 16))]))
+        cu = float(rng.uniform(0.0036, 0.0049))
+        scale = float(rng.choice([1.0, 1.0, 0.95, 1.05, rng.uniform(0.97, 1.03)]))
+        band = lambda c: scale * 5.18e9 / np.sqrt(1 + cu * c) - 32 * 340e3
+        m = ckref.BandSearchRtl(SEARCH)
+        count, phase = int(rng.integers(0, 256)), 0.0
+        cycles = 510 if run % 5 else int(rng.integers(20, 400))
+        for i in range(cycles):
+            start = int(i == 0)
+            lines.append(f"1 {start} {frac} {count & 255}")
+            was = m.cnt_en
+            m.clock(start, frac, count & 255)
+            if m.cnt_en and not was:
+                phase = float(rng.random())
+            if m.cnt_en:
+                phase += band(m.c) / 4 * 10e-9
+                count += int(phase)
+                phase -= int(phase)
+        if run % 7 == 6:
+            lines.append(f"0 0 {frac} {count & 255}")
+    return lines
+
+
+def write_seq(rng):
+    """seq with short waits against a rough model of the rest: the hop's acknowledgement two to
+    six cycles after the request, the search's done, lock some cycles into acquisition, loss of
+    lock and saturation at random, the channel, band override and open loop changed now and
+    then, and resets."""
+    lines = []
+    chans = list(range(11, 27))
+    m = ckref.SeqRtl(SEQ, ckref.channel_table())
+    chan, ovr_band, open_loop = 18, 0, 0
+    ack, ack_due, done, done_due, locked, lol, lol_sat = 0, -1, 0, -1, 0, 0, 0
+    for i in range(4000):
+        rst = int(i % 1300 != 1299)
+        if rng.random() < 0.004:
+            chan = int(rng.choice(chans))
+        if rng.random() < 0.002:
+            ovr_band ^= 1
+        if rng.random() < 0.002:
+            open_loop ^= 1
+        if ack != m.hop_req and ack_due < 0:
+            ack_due = i + int(rng.integers(2, 7))
+        if i == ack_due:
+            ack, ack_due = m.hop_req, -1
+        if m.search_start:
+            done, done_due = 0, i + int(rng.integers(3, 30))
+        if i == done_due:
+            done, done_due = 1, -1
+        if not m.loop_run:
+            locked = lol = lol_sat = 0
+        elif m.state == m.ACQ and rng.random() < 0.08:
+            locked = 1
+        elif rng.random() < 0.01:
+            lol = 1
+        elif rng.random() < 0.005:
+            lol_sat = 1
+        lines.append(f"{rst} {chan} {ovr_band} {open_loop} {done} {locked} {lol} {lol_sat} {ack}")
+        if rst:
+            m.clock(chan, ovr_band, open_loop, done, locked, lol, lol_sat, ack)
+        else:
+            m.reset()
+            ack = ack_due = done = 0
+            done_due = -1
+            ack_due = -1
+    return lines
+
+
+class DinRecorder:
+    """A logic top that forwards to the model's belfry_logic and logs belfry_cosim's din after each
+    change, with its time in whole ps (at least 2 ps after the last): din[0] ckref, din[1] ckdiv,
+    din[2] early, din[3] rst_n. The loop tells it of every edge with its time."""
+
+    def __init__(self, logic):
+        self.logic = logic
         self.din = 0
         self.din_log = []
         self.t_ps = 0
@@ -198,32 +298,33 @@ class DinRecorder:
 
     def set_reset(self, rst_n, t=0.0):
         t = self._set(3, rst_n, t if t is not None else 0.0)
-        self.c.set_reset(rst_n, t)
+        self.logic.set_reset(rst_n, t)
 
-    def ref_rise(self, t=0.0):
-        self._set(0, 1, t)
+    def ref_rise(self, t=0.0, k=0):
+        self.logic.ref_rise(self._set(0, 1, t), k)
 
     def ref_fall(self, t=0.0):
-        self.c.ref_fall(self._set(0, 0, t))
+        self.logic.ref_fall(self._set(0, 0, t))
 
     def sample(self, early, t=0.0):
         self._set(2, early, t)
 
     def div_rise(self, t=0.0):
-        self.c.div_rise(self._set(1, 1, t))
+        self.logic.div_rise(self._set(1, 1, t))
 
     def div_fall(self, early, t=0.0):
         self._set(2, early, t)
         self._set(1, 0, t)
-        self.c.div_fall(early)
+        self.logic.div_fall(early)
 
     def __getattr__(self, name):
-        return getattr(self.c, name)
+        return getattr(self.logic, name)
 
 
 WRITERS = {"mash11": write_mash, "pi_filter": write_pi, "detector": write_det,
            "phase_align": write_align, "dtc_code": write_dtc, "belfry_cosim": write_cosim,
-           "gear": write_gear, "lms_dtc": write_lms}
+           "gear": write_gear, "lms_dtc": write_lms, "band_search": write_search,
+           "seq": write_seq}
 
 
 def write_all(folder=CASES):
@@ -295,9 +396,7 @@ def replay(name, path):
                 c.clock_fall(int(row[2]))
             out.append(f"{c.d}")
     elif name == "belfry_cosim":
-        keys = ("band", "fine", "frac", "kp", "ki", "dtc_gain", "dtc_offset")
-        prm = logic.CosimParams(**dict(zip(keys, (int(v) for v in rows[0][1:]))))
-        c = logic.Cosim(prm)
+        c = cosim_top(dict(zip(COSIM_KEYS, (int(v) for v in rows[0][1:]))))
         c.set_reset(1, 0.0)               # the harness starts with rst_n high, then low at 1 ps
         c.set_reset(0, 1e-12)
         din = 0
@@ -307,15 +406,18 @@ def replay(name, path):
             early = (new >> 2) & 1
             if changed & 8:
                 c.set_reset((new >> 3) & 1, t)
-            if changed & 1 and not new & 1:
-                c.ref_fall(t)
+            if changed & 1:
+                if new & 1:
+                    c.ref_rise(t, 0)
+                else:
+                    c.ref_fall(t)
             if changed & 2:
                 if new & 2:
                     c.div_rise(t)
                 else:
                     c.div_fall(early)
             din = new
-            dout = (c.d << 16) | (c.p << 12) | (c.f << 6) | (prm.band & 63)
+            dout = (c.cnt_en << 26) | (c.d << 16) | (c.p << 12) | (c.f << 6) | c.c
             out.append(f"{dout}")
     elif name == "gear":
         gr = logic.GearRtl()
@@ -335,6 +437,25 @@ def replay(name, path):
             else:
                 m.clock(run, s, e, mu, load, g_load, hop, frac_old, frac_new)
             out.append(f"{m.g_out} {m.busy}")
+    elif name == "band_search":
+        m = ckref.BandSearchRtl(SEARCH)
+        for row in rows:
+            rst, start, frac, k = (int(v) for v in row)
+            if not rst:
+                m.reset()
+            else:
+                m.clock(start, frac, k)
+            out.append(f"{m.c} {m.cnt_en} {m.fine_preset} {m.done}")
+    elif name == "seq":
+        m = ckref.SeqRtl(SEQ, ckref.channel_table())
+        for row in rows:
+            rst, *inputs = (int(v) for v in row)
+            if not rst:
+                m.reset()
+            else:
+                m.clock(*inputs)
+            out.append(f"{m.state} {m.bias_en} {m.dco_en} {m.loop_run} {m.search_start} "
+                       f"{m.hop_req} {m.frac_hop} {m.lock}")
     else:
         raise ValueError(name)
     return out

@@ -9,7 +9,7 @@
 //   3 gear_shift    at the shift: acc kept, Kp and Ki from the acquisition to the tracking set,
 //                   no slip across it
 //   4 fixed_mode    MODE = fixed: the fixed set throughout, never tracking; lock, then a hop
-//                   18 -> 26 within 100 us (65 us budgeted)
+//                   18 -> 26 within 100 us (65 us budgeted); -DCH_FROM=11 hops from 11
 //   5 lol_relock    tracking, then the DCO stepped +5 MHz: loss of lock (slip), acquisition
 //                   again without a band search, relock; then a drift of the DCO past the fine
 //                   word's range: the word saturates, the full band search runs (no band +-1),
@@ -52,6 +52,9 @@ module tb_logic;
   );
 `ifndef T_DIV0
 `define T_DIV0 2100.0
+`endif
+`ifndef CH_FROM
+`define CH_FROM 18
 `endif
   plant_bands #(.KDCO_HZ(KDCO), .LSB_PS(LSB), .SEED(CASE), .T_DIV0(`T_DIV0)) u_plant (
     .ckref(ckref), .ckdiv(ckdiv), .early(early), .k(k), .c(c), .f(f), .p(p), .d(d),
@@ -188,6 +191,10 @@ module tb_logic;
         wrong_gain = 0; tracked = 0;
         wait (bias_en);
         wreg(4'h1, 16'd1);
+        if (`CH_FROM != 18) begin
+          wreg(4'h0, 16'(`CH_FROM));
+          f_target = chan_f(`CH_FROM);
+        end
         fork
           forever begin
             @(posedge ckdiv); #2;

@@ -230,3 +230,65 @@ module tbv_cosim;
     $fclose(fo); $finish;
   end
 endmodule
+
+// band_search: lines "rst_n start frac k"; out "c cnt_en fine_preset done"
+module tbv_search;
+  logic clk = 0, rst_n = 1, start = 0, cnt_en, done;
+  logic [15:0] frac = 0;
+  logic [7:0] k = 0;
+  logic [5:0] c;
+  logic [19:0] fine_preset;
+  band_search #(.H_KHZ(5000), .S_KHZ(9200), .KF(112)) dut (.clk(clk), .rst_n(rst_n),
+    .start(start), .frac(frac), .k(k), .c(c), .cnt_en(cnt_en), .fine_preset(fine_preset),
+    .done(done));
+  integer fi, fo, a, b, q, m;
+  string vec, out;
+  initial begin
+    void'($value$plusargs("vec=%s", vec));
+    void'($value$plusargs("out=%s", out));
+    fi = $fopen(vec, "r"); fo = $fopen(out, "w");
+    #1 rst_n = 1'b0;                          // an edge: the registers start in reset
+    #4;
+    while ($fscanf(fi, "%d %d %d %d\n", a, b, q, m) == 4) begin
+      rst_n = a[0]; start = b[0]; frac = q[15:0]; k = m[7:0];
+      #5 clk = 1; #5 clk = 0;
+      $fdisplay(fo, "%0d %0d %0d %0d", c, cnt_en, fine_preset, done);
+    end
+    $fclose(fo); $finish;
+  end
+endmodule
+
+// seq with short waits: lines "rst_n chan ovr_band open_loop search_done locked_s lol_s lol_sat_s
+// hop_ack_s"; out "state bias_en dco_en loop_run search_start hop_req frac_hop lock"
+module tbv_seq;
+  logic clk = 0, rst_n = 1, ovr_band = 0, open_loop = 0, search_done = 0, locked_s = 0;
+  logic lol_s = 0, lol_sat_s = 0, hop_ack_s = 0;
+  logic [4:0] chan = 5'd18;
+  logic bias_en, dco_en, loop_run, search_start, hop_req, lock;
+  logic [15:0] frac_hop;
+  logic [3:0] state;
+  seq #(.T_BIAS(3), .T_DCO(2), .T_SHIFT(5), .ACQ_MAX(40)) dut (.clk(clk), .rst_n(rst_n),
+    .chan(chan), .ovr_band(ovr_band), .open_loop(open_loop), .search_done(search_done),
+    .locked_s(locked_s), .lol_s(lol_s), .lol_sat_s(lol_sat_s), .hop_ack_s(hop_ack_s),
+    .bias_en(bias_en), .dco_en(dco_en), .loop_run(loop_run), .search_start(search_start),
+    .hop_req(hop_req), .frac_hop(frac_hop), .lock(lock), .state_o(state));
+  integer fi, fo, v[0:8];
+  string vec, out;
+  initial begin
+    void'($value$plusargs("vec=%s", vec));
+    void'($value$plusargs("out=%s", out));
+    fi = $fopen(vec, "r"); fo = $fopen(out, "w");
+    #1 rst_n = 1'b0;                          // an edge: the registers start in reset
+    #4;
+    while ($fscanf(fi, "%d %d %d %d %d %d %d %d %d\n", v[0], v[1], v[2], v[3], v[4], v[5], v[6],
+                   v[7], v[8]) == 9) begin
+      rst_n = v[0][0]; chan = v[1][4:0]; ovr_band = v[2][0]; open_loop = v[3][0];
+      search_done = v[4][0]; locked_s = v[5][0]; lol_s = v[6][0]; lol_sat_s = v[7][0];
+      hop_ack_s = v[8][0];
+      #5 clk = 1; #5 clk = 0;
+      $fdisplay(fo, "%0d %0d %0d %0d %0d %0d %0d %0d", state, bias_en, dco_en, loop_run,
+                search_start, hop_req, frac_hop, lock);
+    end
+    $fclose(fo); $finish;
+  end
+endmodule

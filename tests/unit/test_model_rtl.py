@@ -17,7 +17,7 @@ from model import vectors  # noqa: E402
 TB = Path(__file__).resolve().parent / "model_vectors_tb.sv"
 TOPS = {"mash11": "tbv_mash", "pi_filter": "tbv_pi", "detector": "tbv_det",
         "phase_align": "tbv_align", "dtc_code": "tbv_dtc", "belfry_cosim": "tbv_cosim",
-        "gear": "tbv_gear", "lms_dtc": "tbv_lms"}
+        "gear": "tbv_gear", "lms_dtc": "tbv_lms", "band_search": "tbv_search", "seq": "tbv_seq"}
 
 
 def rtl_lines(name, vec, work):
@@ -40,10 +40,7 @@ def rtl_lines(name, vec, work):
 
 # Listed misses (they run, and fail, without failing the suite), each with its reason; a copy comes
 # off this list once it agrees with the RTL.
-#   belfry_cosim: the co-simulation top is now a wrapper of the product's belfry_logic, whose
-#   sequencer, hop handshake, LMS, gear and lock detector the model's top (model/logic.py Cosim)
-#   does not copy yet; it still copies the loop path of the earlier top.
-MISSES = {"belfry_cosim"}
+MISSES = set()
 
 
 def listed_miss(name):
@@ -97,6 +94,12 @@ class BitTrue(unittest.TestCase):
 
     def test_lms_dtc(self):
         self.check("lms_dtc")
+
+    def test_band_search(self):
+        self.check("band_search")
+
+    def test_seq(self):
+        self.check("seq")
 
     def test_vectors_are_the_writers(self):
         """The committed vector files are what model/vectors.py writes (fixed seeds)."""

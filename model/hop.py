@@ -153,14 +153,19 @@ def search_monte_carlo(setup, samples=200, seed=5, rng_targets=None):
 # The hop on the product's logic (model.top.BelfryLogic)
 # ------------------------------------------------------------------------------------------------
 
+REF0_S, DIV0_S, RESET_S = 1e-9, 2.1e-9, 25e-9    # as the RTL's cases: ckref's and ckdiv's first
+                                                  # rising edges, rst_n's release
+
+
 class PlantLoop(Loop):
     """The event loop around BelfryLogic: the DCO's band is the logic's c, and bandcnt counts ckc
     (f_I / 2, the mmd's first cell with N held at 24) into k while cnt_en is high. The DCO runs
     from reset (the sequencer's DCO wait is no part of a hop). A band change between two ckdiv
     edges retimes the rest of the division at the new frequency."""
 
-    def __init__(self, logic, dco, dtc, sampler, divider, **kwargs):
+    def __init__(self, logic, dco, dtc, sampler, divider, retime=True, **kwargs):
         super().__init__(logic, dco, logic.c, dtc, sampler, divider, **kwargs)
+        self.retime_bands = retime
         self.seg_t, self.seg_i, self.seg_rate = 0.0, 0.0, 0.0       # I periods = seg_i + rate dt
         self.div_y = 0.0
         self.counting, self.k_hold, self.k_base, self.ck_on = 0, 0, 0, 0
@@ -187,7 +192,7 @@ class PlantLoop(Loop):
             self.counting, self.k_base, self.ck_on = 1, k, math.floor(self.periods_i(t) / 2)
         elif cnt_en and not self.logic.cnt_en:
             self.counting, self.k_hold = 0, k
-        if self.logic.c != band:
+        if self.logic.c != band and self.retime_bands:
             self.retime(t)
         if self.phase_shift_s:
             self.shift(t, self.phase_shift_s)
@@ -239,15 +244,17 @@ class Plant:
     divider: blocks.Divider
     ref_noise: blocks.ReferenceNoise = None
     noise: bool = True
+    retime: bool = True             # a band change takes effect at once (False: at ckdiv's rise)
 
 
 def rtl_case_plant():
     """tests/rtl/plant_bands.sv at its defaults: an LC tank's bands, 340 kHz a fine code, an ideal
-    1.2 ps DTC 100 ps after the reference, an ideal sampler, no noise."""
+    1.2 ps DTC 100 ps after the reference, an ideal sampler, no noise, and a new band taken at
+    ckdiv's next rising edge."""
     c = np.arange(64)
     f_top = 5.18e9 / np.sqrt(1 + 0.00425 * c)
     return Plant(blocks.Dco(f_top, f_top - 63 * 340e3), blocks.Dtc.linear(1.2e-12, 100e-12),
-                 blocks.Sampler(0.0, 0.0), blocks.Divider(), None, False)
+                 blocks.Sampler(0.0, 0.0), blocks.Divider(), None, False, False)
 
 
 def settled_after(loop, t0, f_target):
@@ -262,47 +269,57 @@ def settled_after(loop, t0, f_target):
     return settle_time(t_end[after], ppm[after]) - t0, t_end[after], ppm[after]
 
 
-def lead_in(plant, ch_from, mode, settings, seed=1, t_div0=2.1e-9, run_s=160e-6, lead_max=150e-6):
-    """From reset to lock at ch_from (CHAN and MODE written as the reset ends), then 5 us on: the
-    loop and the time reached. None if the logic never asserts lock within lead_max."""
+def lead_in(plant, ch_from, mode, settings, seed=1, run_s=130e-6, lead_max=100e-6):
+    """As the RTL's fixed-mode case runs (tests/rtl/tb_logic.sv, case 4): the logic from reset
+    with CHAN (and MODE for the fixed set) written as the reset ends, lock waited for at most
+    lead_max, then 5 us on. Returns the loop stopped just before the ckref edge that will take
+    the hop's CHAN write, the hop's start t0 (the edge before it, as the case counts) and whether
+    the lead-in locked."""
     from .top import BelfryLogic
+    edge = lambda j: REF0_S + j * blocks.T_REF
     logic = BelfryLogic(**settings)
     loop = PlantLoop(logic, plant.dco, plant.dtc, plant.sampler, plant.divider, seed=seed,
-                     t_ref0=1e-9, t_div0=t_div0, t_reset=25e-9, t_stop=lead_max + run_s + 10e-6,
+                     t_ref0=REF0_S, t_div0=DIV0_S, t_reset=RESET_S,
+                     t_stop=lead_max + 6e-6 + run_s + 2e-6,
                      ref_noise=plant.ref_noise if plant.noise else None, dco_noise=plant.noise,
-                     f_lo_hz=blocks.f_lo(ch_from))
-    loop.run(until=30e-9)
+                     f_lo_hz=blocks.f_lo(ch_from), retime=plant.retime)
+    j = 3
+    loop.run(until=edge(j) - 1e-9)
     logic.write(0, ch_from)
     if mode == "fixed":
         logic.write(1, 1)
-    t = 30e-9
-    while not logic.lock:
-        t += 0.5e-6
-        if t > lead_max:
-            return None, t
-        loop.run(until=t)
-    t += 5e-6
-    loop.run(until=t)
-    return loop, t
+    while not logic.lock and edge(j) - edge(6) < lead_max:
+        j += 1
+        loop.run(until=edge(j) + 0.5e-9)
+    # the case reads lock (or its time out) an edge late, waits 5 us and writes on the edge after
+    j_write = j + 502
+    locked = logic.lock
+    loop.run(until=edge(j_write) - 1e-9)
+    return loop, edge(j_write - 1), locked
 
 
-def hop_from(loop, t, ch_to, run_s, start_phase=None):
-    """The hop on a copy of a locked loop: CHAN written at t, the DCO's phase set back by
+def hop_from(loop, t0, ch_to, run_s, start_phase=None):
+    """The hop on a copy of a loop stopped by lead_in: CHAN written, the DCO's phase set back by
     start_phase reference periods as the write lands (None: as it runs). Returns the hop time
-    from the write (inf if it never settles) and the loop."""
+    from t0 (inf if it never settles within run_s) and the loop."""
     loop = copy.deepcopy(loop)
     loop.logic.write(0, ch_to)
     if start_phase is not None:
         loop.phase_shift_s = start_phase * blocks.T_REF
-    loop.run(until=t + run_s)
-    t_hop, _, _ = settled_after(loop, t, blocks.f_lo(ch_to))
+    loop.run(until=t0 + run_s)
+    t_hop, _, _ = settled_after(loop, t0, blocks.f_lo(ch_to))
     return t_hop, loop
 
 
 def logic_hops(plant, ch_from, ch_to, mode, settings, phases, run_s, seed=1):
-    """The hop ch_from -> ch_to at each starting phase (None: one hop as the loop runs); hop
-    times in s, inf for a hop that did not settle within run_s (or a lead-in without lock)."""
-    loop, t = lead_in(plant, ch_from, mode, settings, seed=seed, run_s=run_s)
-    if loop is None:
-        return [math.inf] * len(phases), None
-    return [hop_from(loop, t, ch_to, run_s, x)[0] for x in phases], loop
+    """The hop ch_from -> ch_to at each starting phase (None: one hop as the loop runs). Returns
+    the hop times in s (inf for a hop that did not settle within run_s), whether the lead-in
+    locked, and the worst hop's (phase, loop, t0)."""
+    loop, t0, locked = lead_in(plant, ch_from, mode, settings, seed=seed, run_s=run_s)
+    times, worst = [], None
+    for x in phases:
+        t_hop, done = hop_from(loop, t0, ch_to, run_s, x)
+        times.append(t_hop)
+        if worst is None or t_hop > max(times[:-1]):
+            worst = (x, done, t0)
+    return times, locked, worst

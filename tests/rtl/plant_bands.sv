@@ -9,7 +9,9 @@
 //   divider, reference, DTC, sampler: plant.sv (its F0_HZ = 0, df_hz driven from here);
 //              ckdiv appears once dco_en is high
 //   bandcnt  : k[7:0] counts ckc = f_I / 2 = f_DCO / 4 while cnt_en is high, from a random
-//              phase (seeded) at each start; k is static while cnt_en is low
+//              phase (seeded) at each start; k is static while cnt_en is low. CNT_DCO = 1 takes
+//              ckc's phase from the DCO's instead (a rise at every even count of I periods since
+//              ckdiv's first edge), as the model's plant does, for the cases the model repeats
 module plant_bands #(
   parameter real T_REF    = 10000.0,
   parameter real T_REF0   = 1000.0,
@@ -20,7 +22,8 @@ module plant_bands #(
   parameter real KDCO_HZ  = 340.0e3,
   parameter real T_DIV0   = 1100.0,
   parameter real DUTY     = 0.5,
-  parameter int  SEED     = 1
+  parameter int  SEED     = 1,
+  parameter bit  CNT_DCO  = 1'b0
 ) (
   output logic       ckref,
   output logic       ckdiv,
@@ -57,12 +60,16 @@ module plant_bands #(
 
   // band counter
   integer seed = SEED;
-  real    tn;
+  real    tn, i_now;
   initial begin
     k = 8'd0;
     forever begin
       wait (cnt_en === 1'b1);
-      tn = $realtime + ($urandom(seed) % 1000) / 1000.0 * 4.0e12 / f_dco(c, f);
+      if (CNT_DCO) begin
+        i_now = u.cyc_i - (16 + p) + ($realtime - u.t_rise) * 1.0e-12 * u.f_i_hz;
+        tn = $realtime + (2.0 * $floor(i_now / 2.0) + 2.0 - i_now) / u.f_i_hz * 1.0e12;
+      end else
+        tn = $realtime + ($urandom(seed) % 1000) / 1000.0 * 4.0e12 / f_dco(c, f);
       seed = seed + 1;
       while (cnt_en === 1'b1) begin
         #(tn - $realtime);

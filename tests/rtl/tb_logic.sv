@@ -9,7 +9,8 @@
 //   3 gear_shift    at the shift: acc kept, Kp and Ki from the acquisition to the tracking set,
 //                   no slip across it
 //   4 fixed_mode    MODE = fixed: the fixed set throughout, never tracking; lock, then a hop
-//                   18 -> 26 within 100 us (65 us budgeted); -DCH_FROM=11 hops from 11
+//                   18 -> 26 within 100 us (65 us budgeted); -DCH_FROM=11 hops from 11, and
+//                   -DCNT_DCO=1 gives the band counter the DCO's phase (the model's plant)
 //   5 lol_relock    tracking, then the DCO stepped +5 MHz: loss of lock (slip), acquisition
 //                   again without a band search, relock; then a drift of the DCO past the fine
 //                   word's range: the word saturates, the full band search runs (no band +-1),
@@ -44,7 +45,16 @@ module tb_logic;
   logic [9:0]  d;
   logic        cnt_en, bias_en, dco_en, lock;
 
-  belfry_logic #(.KF(118), .H_KHZ(4600), .S_KHZ(9200)) dut (
+  // -DKP_FIX=.. -DKI_FIX=.. try a fixed set other than regs' reset values
+`ifdef KP_FIX
+`define FIX_GAINS , .KP_FIX_RESET(16'(`KP_FIX)), .KI_FIX_RESET(16'(`KI_FIX))
+`else
+`define FIX_GAINS
+`endif
+`ifndef CNT_DCO
+`define CNT_DCO 1'b0
+`endif
+  belfry_logic #(.KF(118), .H_KHZ(4600), .S_KHZ(9200) `FIX_GAINS) dut (
     .ckref(ckref), .ckdiv(ckdiv), .early(early), .rst_n(rst_n),
     .wr(wr), .addr(addr), .wdata(wdata), .rdata(rdata),
     .k(k), .c(c), .f(f), .p(p), .d(d), .cnt_en(cnt_en), .bias_en(bias_en), .dco_en(dco_en),
@@ -56,7 +66,8 @@ module tb_logic;
 `ifndef CH_FROM
 `define CH_FROM 18
 `endif
-  plant_bands #(.KDCO_HZ(KDCO), .LSB_PS(LSB), .SEED(CASE), .T_DIV0(`T_DIV0)) u_plant (
+  plant_bands #(.KDCO_HZ(KDCO), .LSB_PS(LSB), .SEED(CASE), .T_DIV0(`T_DIV0), .CNT_DCO(`CNT_DCO))
+    u_plant (
     .ckref(ckref), .ckdiv(ckdiv), .early(early), .k(k), .c(c), .f(f), .p(p), .d(d),
     .cnt_en(cnt_en), .dco_en(dco_en)
   );

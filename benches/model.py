@@ -20,11 +20,14 @@ tt`). Blocks are measured through their ports only, so that a redesigned block d
         decision depended on the one before (over 5 ps fails the bench).
 The model's parameters go to model_params.json in this run's folder (no cache: written and read in
 this run). Then the model: gains from the self-consistent sigma at the detector, the noise budget,
-the hop at the worst starting phase and count error, the spur sweep, and the review's runs (DR-05,
-DR-06, DR-10, the drift through a band edge).
+the hop at the worst starting phase, the spur sweep, and the review's runs (DR-05, DR-06, DR-10,
+the drift through a band edge). Last, the RTL's hop cases under Icarus, printed beside the model's
+same hops on their plant, with their difference (agreement: within HOP_AGREE_US).
 """
 import json
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -380,6 +383,37 @@ def bbpd_offset(ctx):
     return (max(zeros) + min(ones)) / 2, hysteresis
 
 
+# --- the RTL's hops beside the model's ------------------------------------------------------------
+RTL_HOPS = {"gear": ["-DCASE=2"], "fixed": ["-DCASE=4", "-DCH_FROM=11"]}
+HOP_AGREE_US = 0.5
+
+
+def rtl_hops(ctx):
+    """The RTL cases of the hop 11 -> 26 (tests/rtl/tb_logic.sv, cases 2 and 4, the fixed one from
+    channel 11), at regs' reset gains, on plant_bands with the band counter at the DCO's phase as
+    the model's plant has it: hop_us from each case's RESULT line."""
+    work = ctx.dir / "rtl"
+    work.mkdir(exist_ok=True)
+    sources = sorted(str(s) for s in (ROOT / "rtl").glob("*.sv")) + [
+        str(ROOT / "benches" / "belfry_cosim.sv")] + [
+        str(ROOT / "tests" / "rtl" / n) for n in ("plant.sv", "plant_bands.sv", "tb_logic.sv")]
+    figures = {}
+    for mode, defines in RTL_HOPS.items():
+        exe = work / f"hop_{mode}.vvp"
+        build = subprocess.run(["iverilog", "-g2012", "-s", "tb_logic", "-o", str(exe), *defines,
+                                "-DCNT_DCO=1", *sources], capture_output=True, text=True)
+        if build.returncode:
+            raise runner.BenchError(f"rtl hop {mode}: build failed: {build.stderr[-400:]}")
+        out = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, cwd=work)
+        (work / f"hop_{mode}.log").write_text(out.stdout + out.stderr)
+        found = re.search(r"^RESULT (PASS|FAIL) hop_us=([0-9.]+)", out.stdout, re.M)
+        if not found:
+            raise runner.BenchError(f"rtl hop {mode}: no hop_us in the case's RESULT line")
+        figures[f"rtl_hop_{mode}_us"] = float(found.group(2))
+        figures[f"rtl_hop_{mode}_pass"] = 1 if found.group(1) == "PASS" else 0
+    return figures
+
+
 # --- the whole bench -----------------------------------------------------------------------------
 def run(ctx):
     figures = {}
@@ -422,4 +456,9 @@ def run(ctx):
     })
     from model import bench as mb
     figures.update(mb.run_all(params, ctx.dir, log=print))
+    figures.update(rtl_hops(ctx))
+    for mode in RTL_HOPS:
+        diff = abs(figures[f"rtl_hop_{mode}_us"] - figures[f"hop_{mode}_rtl_plant_us"])
+        figures[f"hop_{mode}_rtl_diff_us"] = diff
+        figures[f"hop_{mode}_rtl_agree"] = 1 if diff <= HOP_AGREE_US else 0
     return figures

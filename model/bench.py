@@ -6,8 +6,10 @@ Every run has a fixed seed; every count (phases, samples, iterations) is fixed. 
   noise        pn_3p5m_dbc (total at I/Q, tracking, channel 18) and each source's part there;
                jitter_ps (1 kHz to 10 MHz) and each source's part
   spur         spur_dbc, the worst over channels 11..26 with the DTC gain at the LMS's fixed point
-  hop          hop_gear_us, hop_fixed_us: channel 11 -> 26, the worst of 12 starting phases and count
-               errors -1, 0, +1 (second review, case 1)
+  hop          hop_gear_us, hop_fixed_us: channel 11 -> 26 on the product's logic (belfry_logic's
+               parameters and reset gains, model.top.BelfryLogic), the worst of 12 starting phases
+               (second review, case 1); the same hops on the RTL cases' plant, for the RTL's
+               figures beside them
   DR-05        band-search Monte Carlo: targets at each threshold +- 0.5 S, the counter's phase random
   DR-06        1 ms of tracking with all noise (no loss of lock), and a 100 ppm step (flagged)
   DR-10        bandwidth from an injected reference phase step and sigma at the detector, for beta
@@ -34,7 +36,7 @@ BW_TRACK, BW_ACQ, BW_FIXED = 500e3, 4e6, 3e6     # fixed set: pulls in from the 
 ZERO_TRACK, ZERO_ACQ = 0.25, 0.125
 BETA_OLD = 10e3                                   # DR-10: the first plan's tracking beta
 HOP_PHASES = 12
-HOP_ERRORS = (-1, 0, 1)
+HOP_RUN_S = {"gear": 40e-6, "fixed": 130e-6}
 MC_SAMPLES = 160
 LONG_S = 1e-3
 
@@ -240,28 +242,36 @@ def run_all(params, folder, log=print):
                          ref_noise=cr.ref, gains_acq=g_a, gains_track=g_t, gains_fixed=g_f,
                          dtc_gain_from=g11, kdco_reg=cr.kdco, rule=rule)
     gains = (g_a, g_t, g_f)
-    hop_traces = {}
+    plant = hop.Plant(cr.dco, cr.dtc, cr.sampler, cr.divider, cr.ref)
+    phases = [(i + 0.5) / HOP_PHASES for i in range(HOP_PHASES)]
     for mode in ("gear", "fixed"):
-        (t_w, x_w, e_w), times = hop.worst_hop(setup, 11, 26, mode, HOP_PHASES, HOP_ERRORS)
-        run_us = (40e-6 if mode == "gear" else 130e-6) * 1e6
+        run_s = HOP_RUN_S[mode]
+        times, locked, (x_w, loop_w, t0_w) = hop.logic_hops(plant, 11, 26, mode, {}, phases, run_s)
+        t_w = max(times)
         # a hop that never settled prints the run's length (a lower bound) and settled = 0
         fig[f"hop_{mode}_settled"] = 0 if math.isinf(t_w) else 1
-        fig[f"hop_{mode}_us"] = run_us if math.isinf(t_w) else t_w * 1e6
+        fig[f"hop_{mode}_us"] = run_s * 1e6 if math.isinf(t_w) else t_w * 1e6
         fig[f"hop_{mode}_worst_phase"] = x_w
-        fig[f"hop_{mode}_worst_count_err"] = e_w
-        fig[f"hop_{mode}_median_us"] = float(np.median(np.minimum(times, run_us * 1e-6))) * 1e6
-        th, d = hop.hop(setup, 11, 26, mode, start_phase=x_w, count_error=e_w,
-                        seed=1 + int(round(x_w * HOP_PHASES - 0.5)))
-        hop_traces[mode] = d
-        fig[f"hop_{mode}_search_us"] = d["search"].duration_s * 1e6
-    a = hop_traces["gear"]["rec"]
-    np.savetxt(folder / "hop_gear.csv", np.column_stack([hop_traces["gear"]["t_end"], hop_traces["gear"]["ppm"]]),
-               delimiter=",", header="t_window_end_s,err_ppm", comments="")
-    np.savetxt(folder / "hop_fixed.csv", np.column_stack([hop_traces["fixed"]["t_end"], hop_traces["fixed"]["ppm"]]),
-               delimiter=",", header="t_window_end_s,err_ppm", comments="")
-    np.savetxt(folder / "hop_gear_fine.csv", np.column_stack([np.array(a.t_div[:len(a.fine)]) if False else
-               np.array(a.t)[: len(a.fine)], np.array(a.fine)]), delimiter=",", header="t_s,fine", comments="")
+        fig[f"hop_{mode}_median_us"] = float(np.median(np.minimum(times, run_s))) * 1e6
+        fig[f"hop_{mode}_lead_in_locked"] = locked
+        fig[f"hop_{mode}_band"] = loop_w.logic.c
+        _, t_end, ppm = hop.settled_after(loop_w, t0_w, blocks.f_lo(26))
+        np.savetxt(folder / f"hop_{mode}.csv", np.column_stack([t_end - t0_w, ppm]), delimiter=",",
+                   header="t_window_end_s,err_ppm", comments="")
+        if mode == "gear":
+            t_rec, fine = np.array(loop_w.rec.t), np.array(loop_w.rec.fine)
+            after = t_rec[: len(fine)] >= t0_w
+            np.savetxt(folder / "hop_gear_fine.csv",
+                       np.column_stack([t_rec[: len(fine)][after] - t0_w, fine[after]]),
+                       delimiter=",", header="t_s,fine", comments="")
     log(f"model: hop done: gear {fig['hop_gear_us']:.1f} us, fixed {fig['hop_fixed_us']:.1f} us")
+
+    # the same hops on the RTL cases' plant, for the RTL's own figures beside them
+    for mode in ("gear", "fixed"):
+        times, _, _ = hop.logic_hops(hop.rtl_case_plant(), 11, 26, mode, hop.RTL_CASE_SETTINGS,
+                                     [None], HOP_RUN_S[mode])
+        fig[f"hop_{mode}_rtl_plant_us"] = HOP_RUN_S[mode] * 1e6 if math.isinf(times[0]) \
+            else times[0] * 1e6
 
     # --- start-up: from reset, band search included, to channel 18 (the DTC gain at its nominal
     # value from the bench's LSB; the worst of the starting phases, count error 0) -------------

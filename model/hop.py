@@ -247,6 +247,9 @@ class Plant:
     retime: bool = True             # a band change takes effect at once (False: at ckdiv's rise)
 
 
+RTL_CASE_SETTINGS = dict(KF=118, H_KHZ=4600, S_KHZ=9200)   # tests/rtl/tb_logic.sv's band search
+
+
 def rtl_case_plant():
     """tests/rtl/plant_bands.sv at its defaults: an LC tank's bands, 340 kHz a fine code, an ideal
     1.2 ps DTC 100 ps after the reference, an ideal sampler, no noise, and a new band taken at
@@ -266,6 +269,8 @@ def settled_after(loop, t0, f_target):
     held_end = held[keep][np.searchsorted(t_div[keep], t_end)]
     ppm = np.where(held_end == 1, np.inf, ppm)
     after = t_end > t0
+    if not after.any():
+        raise ValueError("no 1 us window ends after the hop's start")
     return settle_time(t_end[after], ppm[after]) - t0, t_end[after], ppm[after]
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Generates doc/plots/model_hop_tt.png: the hop from channel 11 to 26 in the model, at its worst
-starting phase and count error, gear on and fixed gain: the frequency of I over 1 us windows (DR-01).
+starting phase, gear on and fixed gain: the frequency of I over 1 us windows (DR-01).
 
     python3 doc/plots/plot_model_hop.py [FOLDER] [PNG]
 
@@ -29,13 +29,12 @@ for mode, color in (("gear", "tab:blue"), ("fixed", "tab:orange")):
     t = [float(r["t_window_end_s"]) * 1e6 for r in rows]
     e = [float(r["err_ppm"]) for r in rows]
     ax.plot(t, e, color=color, lw=1.0,
-            label=f"{mode}: {figs[f'hop_{mode}_us']:.1f} us (phase {figs[f'hop_{mode}_worst_phase']:.2f}, "
-                  f"count error {figs[f'hop_{mode}_worst_count_err']:+.0f})")
+            label=f"{mode}: {figs[f'hop_{mode}_us']:.1f} us (phase {figs[f'hop_{mode}_worst_phase']:.2f})")
     ax.axvline(figs[f"hop_{mode}_us"], color=color, ls=":", lw=0.8)
 ax.axhspan(-40, 40, color="tab:green", alpha=0.15, label="+-40 ppm")
 ax.set_ylim(-400, 400)
-ax.set_xlim(0, 40)
-ax.set_xlabel("end of the 1 us window, from the hop request (us)")
+ax.set_xlim(0, max(40, min(140, max(figs['hop_gear_us'], figs['hop_fixed_us']) + 10)))
+ax.set_xlabel("end of the 1 us window, from the channel write (us)")
 ax.set_ylabel("frequency error of I (ppm)")
 ax.set_title(f"hop 11 -> 26, band search included, {folder.name} (model)", fontsize=10)
 ax.grid(True, lw=0.3)

@@ -1,6 +1,15 @@
 """The band search and the hop (rows hop_gear and hop_fixed, DR-05, second review case 1).
 
-The band search (model.logic.BandSearchRule): N held at 24, the counter counts f_DCO/4 over a window
+The hop rows run on the product's logic (model.top.BelfryLogic, at belfry_logic's own parameters
+and regs' reset gains) in PlantLoop, where the logic's band sets the DCO and the band counter
+counts the DCO's own phase, so the band search is the RTL's, bit for bit. The hop is run as the
+RTL's fixed-mode case runs it: lock at channel 11 from reset, 5 us on, then the channel written;
+hop time = end of the first 1 us window from which every window is within 40 ppm, from the write.
+A loop held in reset (the search) counts as outside. The DCO's phase at the write is swept over
+a reference period, since the channel before and the search leave it anywhere.
+
+The rules below (BandSearchRule, hop(), worst_hop()) are the earlier model's, which the start-up,
+DR-05 and drift runs still use. The band search (model.logic.BandSearchRule): N held at 24, the counter counts f_DCO/4 over a window
 of W reference cycles, so a count is
     k = floor(phi0 + f_dco / 4 * W * T_ref) - floor(phi0)          (phi0: the counter's phase)
 and the rule's binary steps, jump to the nearest band and last count give c and the fine preset

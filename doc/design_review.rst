@@ -341,7 +341,11 @@ Findings
      - Model reads the register defaults and bit-true copies of seq, band_search, gear, LMS and
        lock_det
      - RTL fixed-mode hop and model.hop_fixed_us agree within the model's tolerance
-     - Open: not built yet. RTL 55.9 us against the model's 8.42 at tt
+     - Model built, row missed: the hop rows run on the model's belfry_logic (bit-true, read from
+       the RTL) at regs' reset gains. Bench model at tt (run by hand of f638d0a): hop_fixed
+       130 us, not settled at any of 12 phases (the 500 kHz set hunts about +-60 ppm and never
+       locks). The RTL case from channel 11 and the model on its plant: 120.97 and 120.89 us
+       (tolerance 0.5 us). Open: the fixed set in regs
    * - RV-27
      - Loss of lock in tracking seen about 25 us late
      - high

@@ -214,6 +214,13 @@ fi
 # 4096-cycle sum) fires only some 25 us later, past the case's 5 us check (ppm=155). The drift's
 # band change is checked by logic_sat_search, whose drift stops once the search starts.
 MISSES="$MISSES logic_lol_relock"
+# logic_fixed_hop_11 (known miss): the fixed-mode hop from channel 11, as the model's row runs it.
+# regs' fixed set is the tracking set (500 kHz): from the search's preset the loop hunts about
+# +-60 ppm with a period near 50 us and never asserts lock, at 11 or after the hop to 26; the
+# frequency happens to be within 40 ppm at the case's end (hop_us about 121). logic_fixed_mode
+# (from 18) passes only because its preset lands near the channel. It passes once regs holds a
+# fixed set that locks (the model's hop_fixed row).
+MISSES="$MISSES logic_fixed_hop_11"
 run_tb regs           tb_regs           "$T/tb_regs.sv"
 run_tb lock_det       tb_lock_det       "$T/tb_lock_det.sv"
 run_tb lms_dtc        tb_lms            "$T/tb_lms.sv"
@@ -227,6 +234,7 @@ run_tb logic_reset_lock   tb_logic "${LB[@]}" -DCASE=1
 run_tb logic_hop_11_26    tb_logic "${LB[@]}" -DCASE=2
 run_tb logic_gear_shift   tb_logic "${LB[@]}" -DCASE=3
 run_tb logic_fixed_mode   tb_logic "${LB[@]}" -DCASE=4
+run_tb logic_fixed_hop_11 tb_logic "${LB[@]}" -DCASE=4 -DCH_FROM=11
 run_tb logic_lol_relock   tb_logic "${LB[@]}" -DCASE=5
 run_tb logic_chan_mid_hop tb_logic "${LB[@]}" -DCASE=6
 run_tb logic_chan_range   tb_logic "${LB[@]}" -DCASE=7

@@ -342,10 +342,12 @@ Findings
        lock_det
      - RTL fixed-mode hop and model.hop_fixed_us agree within the model's tolerance
      - Model built, row missed: the hop rows run on the model's belfry_logic (bit-true, read from
-       the RTL) at regs' reset gains. Bench model at tt (run by hand of f638d0a): hop_fixed
+       the RTL) at regs' reset gains. Bench model at tt (run by hand of 4aeebee): hop_fixed
        130 us, not settled at any of 12 phases (the 500 kHz set hunts about +-60 ppm and never
        locks). The RTL case from channel 11 and the model on its plant: 120.97 and 120.89 us
-       (tolerance 0.5 us). Open: the fixed set in regs
+       (tolerance 0.5 us). Open: the fixed set in regs. The model's worst fixed hop at KP_FIX
+       3686, KI_FIX 88 (about 1.5 MHz) is 26.2 / 10.5 / 22.1 us at tt / ss / ff, at 4915 and
+       156 it is 10.4 / 8.0 / 13.1 us (ss and ff on the block figures of the CI run of 3417c3c)
    * - RV-27
      - Loss of lock in tracking seen about 25 us late
      - high

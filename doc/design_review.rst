@@ -347,7 +347,10 @@ Findings
        locks). The RTL case from channel 11 and the model on its plant: 120.97 and 120.89 us
        (tolerance 0.5 us). Open: the fixed set in regs. The model's worst fixed hop at KP_FIX
        3686, KI_FIX 88 (about 1.5 MHz) is 26.2 / 10.5 / 22.1 us at tt / ss / ff, at 4915 and
-       156 it is 10.4 / 8.0 / 13.1 us (ss and ff on the block figures of the CI run of 3417c3c)
+       156 it is 10.4 / 8.0 / 13.1 us (ss and ff on the block figures of the CI run of 3417c3c).
+       Bench model at ss and ff (runs by hand of 8d1fe3f): hop_fixed 6.55 and 130 us, hop_gear
+       6.58 and 40 us. At ff one of the 12 phases shifts to tracking about 60 ppm off and stays
+       there until the 4096-cycle loss of lock, some 40 us on (RV-27)
    * - RV-27
      - Loss of lock in tracking seen about 25 us late
      - high

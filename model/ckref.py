@@ -15,7 +15,8 @@ RTL = Path(__file__).resolve().parent.parent / "rtl"
 # belfry_logic's parameters that the model reads
 PARAMETERS = ("DTC_OFFSET", "BOUND", "KF", "H_KHZ", "S_KHZ", "T_BIAS", "T_DCO", "T_SHIFT",
               "ACQ_MAX", "CHAN_RESET", "KP_ACQ_RESET", "KI_ACQ_RESET", "KP_TRK_RESET",
-              "KI_TRK_RESET", "KP_FIX_RESET", "KI_FIX_RESET", "MU_RESET", "DTC_RESET", "OVR_RESET")
+              "KI_TRK_RESET", "KP_FIX_RESET", "KI_FIX_RESET", "MU_RESET", "DTC_RESET", "OVR_RESET",
+              "LOL_RESET")
 
 _PARAM = re.compile(r"^\s*parameter\s+(?:int|logic(?:\s*\[\d+:0\])?)\s+([A-Z][A-Z0-9_]*)\s*=\s*"
                     r"([^,\s)]+)\s*[,)]?\s*(?://.*)?$")
@@ -77,11 +78,18 @@ def channel_table(folder=RTL):
 
 
 class RegsRtl:
-    """rtl/regs.sv: the register block; reset values are belfry_logic's parameters."""
+    """rtl/regs.sv: the register block; reset values are belfry_logic's parameters. The loop's
+    words go to ckdiv one at a time: a write marks its word dirty, and while the last transfer is
+    acknowledged (cfg_ack_s) the lowest marked word is sent with cfg_index and cfg_data and
+    cfg_req toggles."""
     RESET_NAMES = {"chan": "CHAN_RESET", "kp_acq": "KP_ACQ_RESET", "ki_acq": "KI_ACQ_RESET",
                    "kp_trk": "KP_TRK_RESET", "ki_trk": "KI_TRK_RESET", "kp_fix": "KP_FIX_RESET",
                    "ki_fix": "KI_FIX_RESET", "mu": "MU_RESET", "ovr": "OVR_RESET",
-                   "dtc_gain": "DTC_RESET"}
+                   "dtc_gain": "DTC_RESET", "lol_run": "LOL_RESET"}
+    WORDS = ("chan", "fixed_mode", "kp_acq", "ki_acq", "kp_trk", "ki_trk", "kp_fix", "ki_fix",
+             "mu", "ovr", "dtc_gain")
+    SENT = ("kp_acq", "ki_acq", "kp_trk", "ki_trk", "kp_fix", "ki_fix", "mu", "ovr", "dtc_gain",
+            "lol_run")
 
     def __init__(self, params):
         self.params = params
@@ -91,6 +99,7 @@ class RegsRtl:
         for attr, name in self.RESET_NAMES.items():
             setattr(self, attr, self.params[name])
         self.fixed_mode = self.refused = self.rdata = 0
+        self.dirty = self.cfg_req = self.cfg_index = self.cfg_data = 0
 
     @property
     def ovr_band(self):
@@ -116,13 +125,28 @@ class RegsRtl:
     def fine_ovr(self):
         return (self.ovr >> 10) & 63
 
-    def clock(self, wr, addr, wdata, st_state, st_locked, st_tracking, st_band, st_fine):
-        words = ("chan", "fixed_mode", "kp_acq", "ki_acq", "kp_trk", "ki_trk", "kp_fix", "ki_fix",
-                 "mu", "ovr", "dtc_gain")
-        status = (st_band << 7) | (self.refused << 6) | (st_tracking << 5) | (st_locked << 4) \
-            | st_state
-        read = {0xB: status, 0xC: st_fine}
-        rdata = read[addr] if addr in read else getattr(self, words[addr]) if addr < 11 else 0
+    def clock(self, wr, addr, wdata, st_state, st_locked, st_tracking, st_band, st_fine,
+              st_cal_fail=0, cfg_ack_s=0):
+        status = (st_cal_fail << 13) | (st_band << 7) | (self.refused << 6) | (st_tracking << 5) \
+            | (st_locked << 4) | st_state
+        read = {0xB: status, 0xC: st_fine, 0xD: self.lol_run}
+        rdata = read[addr] if addr in read else getattr(self, self.WORDS[addr]) if addr < 11 else 0
+
+        # the sender, on the words as they were before this edge's write
+        written = 0
+        if wr and 2 <= addr <= 0xA:
+            written = 1 << (addr - 2)
+        elif wr and addr == 0xD:
+            written = 1 << 9
+        if self.cfg_req == cfg_ack_s and self.dirty:
+            pick = self.dirty & -self.dirty
+            index = pick.bit_length() - 1
+            self.cfg_index, self.cfg_data = index, getattr(self, self.SENT[index])
+            self.cfg_req ^= 1
+            self.dirty = (self.dirty & ~pick) | written
+        else:
+            self.dirty |= written
+
         if wr:
             wdata = wrap(wdata, 16)
             if addr == 0:
@@ -133,16 +157,18 @@ class RegsRtl:
             elif addr == 1:
                 self.fixed_mode = wdata & 1
             elif addr < 11:
-                setattr(self, words[addr], wdata)
+                setattr(self, self.WORDS[addr], wdata)
             elif addr == 0xB and (wdata >> 6) & 1:
                 self.refused = 0
+            elif addr == 0xD:
+                self.lol_run = wdata & 255
         self.rdata = rdata
 
 
 class SeqRtl:
     """rtl/seq.sv. Its status inputs arrive through clock()'s keywords, synchronised (the '_s'
     inputs) as belfry_logic gives them."""
-    RESET, BIAS, DCO, HOP, HOPW, SEARCH, ACQ, SHIFT, TRACK, RELOOP = range(10)
+    RESET, BIAS, DCO, HOP, HOPW, SEARCH, ACQ, SHIFT, TRACK, RELOOP, CALFAIL = range(11)
 
     def __init__(self, params, chan_frac):
         self.t_bias, self.t_dco = params["T_BIAS"], params["T_DCO"]
@@ -157,7 +183,7 @@ class SeqRtl:
         self.frac_hop = 26214
 
     def clock(self, chan, ovr_band, open_loop, search_done, locked_s, lol_s, lol_sat_s,
-              hop_ack_s):
+              hop_ack_s, cal_fail_s=0):
         st, n = self.state, self.n
         new = dict(search_start=0, n=wrap(n + 1, 14))
         to_search = dict(state=self.SEARCH, search_start=1)
@@ -192,11 +218,15 @@ class SeqRtl:
                 new.update(dict(state=self.RELOOP) if ovr_band else to_search)
             elif locked_s:
                 new.update(state=self.SHIFT, n=0)
-        elif st in (self.SHIFT, self.TRACK):
+        elif st in (self.SHIFT, self.TRACK, self.CALFAIL):
             if lol_sat_s and not ovr_band:
                 new.update(to_search, loop_run=0, lock=0)
             elif lol_s or lol_sat_s:
                 new.update(state=self.RELOOP, loop_run=0, lock=0, n=0)
+            elif cal_fail_s:
+                new.update(state=self.CALFAIL, lock=0)
+            elif st == self.CALFAIL:
+                new.update(state=self.SHIFT, n=0)
             elif st == self.SHIFT and n == wrap(self.t_shift - 1, 14):
                 new.update(state=self.TRACK, lock=1)
         elif st == self.RELOOP:

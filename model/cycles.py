@@ -40,6 +40,9 @@ class DtcCodeRtl:
 
     def __init__(self):
         self.core = DtcCode()
+        self.reset()
+
+    def reset(self):
         self.code_q = self.code_lo_q = self.clamped = self.d_lo = self.d_hi = 0
 
     def clock_rise(self, e, offset, g, trim_lo=0, trim_hi=0):

@@ -21,12 +21,14 @@ band search (lock_det's lol_sat; second review, case 4).
 from collections import deque
 
 from .ckref import BandSearchRtl, RegsRtl, SeqRtl, channel_table, rtl_parameters
-from .cycles import STATE_MAP, LogicTop
+from .cycles import STATE_MAP, WORDS, LogicTop
 from .logic import (Cosim, CosimParams, Gear, LmsDtc, LockDet, PhaseAlign, ResetSync, SeqRule,
                     wrap)
 
 FRAC_RESET = 26214              # the hop receiver's frac at reset (channel 18)
 PRESET_MID = 524288             # 32.0 in 6.14: the fine word with the band override alone
+COPY_RESETS = ("KP_ACQ_RESET", "KI_ACQ_RESET", "KP_TRK_RESET", "KI_TRK_RESET", "KP_FIX_RESET",
+               "KI_FIX_RESET", "MU_RESET", "OVR_RESET", "DTC_RESET", "LOL_RESET")
 
 
 class Top(Cosim):
@@ -138,12 +140,17 @@ class BelfryLogic:
         self.search.reset()
         self.locked_s1 = self.locked_s = self.lol_s1 = self.lol_s = self.sat_s1 = self.sat_s = 0
         self.ack_s1 = self.ack_s = self.tracking_s1 = self.tracking_s = 0
+        self.cack_s1 = self.cack_s = self.cal_s1 = self.cal_s = 0
         self.rs_div.assert_()
         top = self.div.top
         for name, (part, attr, _) in STATE_MAP.items():
             if part == "top":
                 setattr(top, attr, 0)
         top.frac_div = top.frac_prev = FRAC_RESET
+
+        # the ckdiv copies of the loop's words start at regs' reset values
+        for word, name in zip(WORDS, COPY_RESETS):
+            setattr(top, word, self.params[name])
         self.div.lms.reset()
         self._reset_loop(t)
 
@@ -163,9 +170,18 @@ class BelfryLogic:
 
     @property
     def preset(self):
+        """The fine word's preset, from the ckdiv copy of OVR."""
+        ovr = self.div.top.ovr_div
+        if (ovr >> 1) & 1:
+            return ((ovr >> 10) & 63) << 14
+        return PRESET_MID if ovr & 1 else self.search.fine_preset
+
+    @property
+    def fine_status(self):
+        """STATUS's fine code, from regs' own OVR."""
         if self.regs.ovr_fine:
-            return self.regs.fine_ovr << 14
-        return PRESET_MID if self.regs.ovr_band else self.search.fine_preset
+            return self.regs.fine_ovr
+        return 32 if self.regs.ovr_band else self.search.fine_preset >> 14
 
     @property
     def f(self):
@@ -210,14 +226,17 @@ class BelfryLogic:
         run_before = seq.loop_run
         seq_in = dict(chan=regs.chan, ovr_band=regs.ovr_band, open_loop=regs.open_loop,
                       search_done=search.done, locked_s=self.locked_s, lol_s=self.lol_s,
-                      lol_sat_s=self.sat_s, hop_ack_s=self.ack_s)
+                      lol_sat_s=self.sat_s, hop_ack_s=self.ack_s, cal_fail_s=self.cal_s)
         search_in = (seq.search_start, seq.frac_hop, k)
-        status = (seq.state, seq.lock, self.tracking_s, self.c, (self.preset >> 14) & 63)
+        status = (seq.state, seq.lock, self.tracking_s, self.c, self.fine_status, self.cal_s,
+                  self.cack_s)
         self.locked_s1, self.locked_s = div.lock.locked, self.locked_s1
         self.lol_s1, self.lol_s = div.lock.lol, self.lol_s1
         self.sat_s1, self.sat_s = div.lock.lol_sat, self.sat_s1
         self.ack_s1, self.ack_s = div.top.hop_ack, self.ack_s1
         self.tracking_s1, self.tracking_s = div.gear.tracking, self.tracking_s1
+        self.cack_s1, self.cack_s = div.top.cfg_ack, self.cack_s1
+        self.cal_s1, self.cal_s = div.lms.cal_fail, self.cal_s1
         regs.clock(wr, addr, wdata, *status)
         seq.clock(**seq_in)
         search.clock(*search_in)

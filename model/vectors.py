@@ -17,7 +17,7 @@ from .ckref import parse_parameters
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model_vectors"
 MODULES = ("mash11", "pi_filter", "detector", "phase_align", "dtc_code", "belfry_cosim", "gear",
-           "lms_dtc", "band_search", "seq")
+           "lms_dtc", "band_search", "seq", "regs")
 SEARCH = dict(H_KHZ=5000, S_KHZ=9200, KF=112)
 SEQ = dict(T_BIAS=3, T_DCO=2, T_SHIFT=5, ACQ_MAX=40)
 
@@ -235,13 +235,14 @@ def write_search(rng):
 def write_seq(rng):
     """seq with short waits against a rough model of the rest: the hop's acknowledgement two to
     six cycles after the request, the search's done, lock some cycles into acquisition, loss of
-    lock and saturation at random, the channel, band override and open loop changed now and
-    then, and resets."""
+    lock, saturation and the DTC's calibration failure (held for a while) at random, the channel,
+    band override and open loop changed now and then, and resets."""
     lines = []
     chans = list(range(11, 27))
     m = ckref.SeqRtl(SEQ, ckref.channel_table())
     chan, ovr_band, open_loop = 18, 0, 0
     ack, ack_due, done, done_due, locked, lol, lol_sat = 0, -1, 0, -1, 0, 0, 0
+    cal_fail = 0
     for i in range(4000):
         rst = int(i % 1300 != 1299)
         if rng.random() < 0.004:
@@ -258,6 +259,10 @@ def write_seq(rng):
             done, done_due = 0, i + int(rng.integers(3, 30))
         if i == done_due:
             done, done_due = 1, -1
+        if cal_fail and rng.random() < 0.1:
+            cal_fail = 0
+        elif m.state in (m.SHIFT, m.TRACK) and rng.random() < 0.02:
+            cal_fail = 1
         if not m.loop_run:
             locked = lol = lol_sat = 0
         elif m.state == m.ACQ and rng.random() < 0.08:
@@ -266,15 +271,48 @@ def write_seq(rng):
             lol = 1
         elif rng.random() < 0.005:
             lol_sat = 1
-        lines.append(f"{rst} {chan} {ovr_band} {open_loop} {done} {locked} {lol} {lol_sat} {ack}")
+        lines.append(f"{rst} {chan} {ovr_band} {open_loop} {done} {locked} {lol} {lol_sat} {ack} "
+                     f"{cal_fail}")
         if rst:
-            m.clock(chan, ovr_band, open_loop, done, locked, lol, lol_sat, ack)
+            m.clock(chan, ovr_band, open_loop, done, locked, lol, lol_sat, ack, cal_fail)
         else:
             m.reset()
-            ack = ack_due = done = 0
+            ack = ack_due = done = cal_fail = 0
             done_due = -1
             ack_due = -1
     return lines
+
+
+def write_regs(rng):
+    """Register writes to every address (CHAN in and out of range, bursts of the loop's words so
+    that the sender queues them), the acknowledgement returned two to six cycles after each
+    request, the status inputs at random, and resets."""
+    lines = []
+    m = ckref.RegsRtl(regs_parameters())
+    ack, ack_due = 0, -1
+    for i in range(3000):
+        rst = int(i % 1100 != 1099)
+        burst = (i // 50) % 4 == 1
+        wr = int(rng.random() < (0.7 if burst else 0.2))
+        addr = int(rng.choice([2, 3, 8, 9, 10, 13]) if burst else rng.integers(0, 16))
+        wdata = int(rng.choice([int(rng.integers(0, 2 ** 16)), int(rng.integers(0, 40)), 64]))
+        if ack != m.cfg_req and ack_due < 0:
+            ack_due = i + int(rng.integers(2, 7))
+        if i == ack_due:
+            ack, ack_due = m.cfg_req, -1
+        status = [int(rng.integers(0, 11)), int(rng.random() < 0.5), int(rng.random() < 0.5),
+                  int(rng.integers(0, 64)), int(rng.integers(0, 64)), int(rng.random() < 0.2)]
+        lines.append(" ".join(str(v) for v in [rst, wr, addr, wdata, ack] + status))
+        if rst:
+            m.clock(wr, addr, wdata, *status[:5], status[5], ack)
+        else:
+            m.reset()
+            ack, ack_due = 0, -1
+    return lines
+
+
+def regs_parameters():
+    return parse_parameters((ROOT / "rtl" / "regs.sv").read_text(), "regs")
 
 
 class DinRecorder:
@@ -324,7 +362,7 @@ class DinRecorder:
 WRITERS = {"mash11": write_mash, "pi_filter": write_pi, "detector": write_det,
            "phase_align": write_align, "dtc_code": write_dtc, "belfry_cosim": write_cosim,
            "gear": write_gear, "lms_dtc": write_lms, "band_search": write_search,
-           "seq": write_seq}
+           "seq": write_seq, "regs": write_regs}
 
 
 def write_all(folder=CASES):
@@ -457,6 +495,16 @@ def replay(name, path):
                 m.clock(*inputs)
             out.append(f"{m.state} {m.bias_en} {m.dco_en} {m.loop_run} {m.search_start} "
                        f"{m.hop_req} {m.frac_hop} {m.lock}")
+    elif name == "regs":
+        m = ckref.RegsRtl(regs_parameters())
+        for row in rows:
+            rst, wr, addr, wdata, ack, *status = (int(v) for v in row)
+            if not rst:
+                m.reset()
+            else:
+                m.clock(wr, addr, wdata, *status, cfg_ack_s=ack)
+            out.append(f"{m.rdata} {m.chan} {m.fixed_mode} {m.ovr} {m.lol_run} {m.cfg_req} "
+                       f"{m.cfg_index} {m.cfg_data}")
     else:
         raise ValueError(name)
     return out

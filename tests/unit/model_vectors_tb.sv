@@ -273,10 +273,10 @@ module tbv_search;
 endmodule
 
 // seq with short waits: lines "rst_n chan ovr_band open_loop search_done locked_s lol_s lol_sat_s
-// hop_ack_s"; out "state bias_en dco_en loop_run search_start hop_req frac_hop lock"
+// hop_ack_s cal_fail_s"; out "state bias_en dco_en loop_run search_start hop_req frac_hop lock"
 module tbv_seq;
   logic clk = 0, rst_n = 1, ovr_band = 0, open_loop = 0, search_done = 0, locked_s = 0;
-  logic lol_s = 0, lol_sat_s = 0, hop_ack_s = 0;
+  logic lol_s = 0, lol_sat_s = 0, hop_ack_s = 0, cal_fail_s = 0;
   logic [4:0] chan = 5'd18;
   logic bias_en, dco_en, loop_run, search_start, hop_req, lock;
   logic [15:0] frac_hop;
@@ -284,9 +284,9 @@ module tbv_seq;
   seq #(.T_BIAS(3), .T_DCO(2), .T_SHIFT(5), .ACQ_MAX(40)) dut (.clk(clk), .rst_n(rst_n),
     .chan(chan), .ovr_band(ovr_band), .open_loop(open_loop), .search_done(search_done),
     .locked_s(locked_s), .lol_s(lol_s), .lol_sat_s(lol_sat_s), .hop_ack_s(hop_ack_s),
-    .bias_en(bias_en), .dco_en(dco_en), .loop_run(loop_run), .search_start(search_start),
+    .cal_fail_s(cal_fail_s), .bias_en(bias_en), .dco_en(dco_en), .loop_run(loop_run), .search_start(search_start),
     .hop_req(hop_req), .frac_hop(frac_hop), .lock(lock), .state_o(state));
-  integer fi, fo, v[0:8];
+  integer fi, fo, v[0:9];
   string vec, out;
   initial begin
     void'($value$plusargs("vec=%s", vec));
@@ -294,14 +294,55 @@ module tbv_seq;
     fi = $fopen(vec, "r"); fo = $fopen(out, "w");
     #1 rst_n = 1'b0;                          // an edge: the registers start in reset
     #4;
-    while ($fscanf(fi, "%d %d %d %d %d %d %d %d %d\n", v[0], v[1], v[2], v[3], v[4], v[5], v[6],
-                   v[7], v[8]) == 9) begin
+    while ($fscanf(fi, "%d %d %d %d %d %d %d %d %d %d\n", v[0], v[1], v[2], v[3], v[4], v[5],
+                   v[6], v[7], v[8], v[9]) == 10) begin
       rst_n = v[0][0]; chan = v[1][4:0]; ovr_band = v[2][0]; open_loop = v[3][0];
       search_done = v[4][0]; locked_s = v[5][0]; lol_s = v[6][0]; lol_sat_s = v[7][0];
-      hop_ack_s = v[8][0];
+      hop_ack_s = v[8][0]; cal_fail_s = v[9][0];
       #5 clk = 1; #5 clk = 0;
       $fdisplay(fo, "%0d %0d %0d %0d %0d %0d %0d %0d", state, bias_en, dco_en, loop_run,
                 search_start, hop_req, frac_hop, lock);
+    end
+    $fclose(fo); $finish;
+  end
+endmodule
+
+// regs: lines "rst_n wr addr wdata cfg_ack_s st_state st_locked st_tracking st_band st_fine
+// st_cal_fail"; out "rdata chan fixed_mode ovr lol_run cfg_req cfg_index cfg_data"
+module tbv_regs;
+  logic clk = 0, rst_n = 1, wr = 0, cfg_ack_s = 0, st_locked = 0, st_tracking = 0;
+  logic st_cal_fail = 0, fixed_mode, cfg_req;
+  logic [3:0] addr = 0, st_state = 0, cfg_index;
+  logic [15:0] wdata = 0, rdata, cfg_data;
+  logic [5:0] st_band = 0, st_fine = 0;
+  logic [4:0] chan;
+  logic [7:0] lol_run;
+  logic ovr_band, ovr_fine, ovr_dtc, open_loop;
+  logic [5:0] band_ovr, fine_ovr;
+  regs dut (.clk(clk), .rst_n(rst_n), .wr(wr), .addr(addr), .wdata(wdata), .rdata(rdata),
+    .chan(chan), .fixed_mode(fixed_mode), .kp_acq(), .ki_acq(), .kp_trk(), .ki_trk(),
+    .kp_fix(), .ki_fix(), .mu(), .ovr_band(ovr_band), .ovr_fine(ovr_fine), .ovr_dtc(ovr_dtc),
+    .open_loop(open_loop), .band_ovr(band_ovr), .fine_ovr(fine_ovr), .dtc_gain(),
+    .lol_run(lol_run), .cfg_req(cfg_req), .cfg_index(cfg_index), .cfg_data(cfg_data),
+    .cfg_ack_s(cfg_ack_s), .st_state(st_state), .st_locked(st_locked),
+    .st_tracking(st_tracking), .st_band(st_band), .st_fine(st_fine), .st_cal_fail(st_cal_fail));
+  integer fi, fo, v[0:10];
+  string vec, out;
+  initial begin
+    void'($value$plusargs("vec=%s", vec));
+    void'($value$plusargs("out=%s", out));
+    fi = $fopen(vec, "r"); fo = $fopen(out, "w");
+    #1 rst_n = 1'b0;                          // an edge: the registers start in reset
+    #4;
+    while ($fscanf(fi, "%d %d %d %d %d %d %d %d %d %d %d\n", v[0], v[1], v[2], v[3], v[4], v[5],
+                   v[6], v[7], v[8], v[9], v[10]) == 11) begin
+      rst_n = v[0][0]; wr = v[1][0]; addr = v[2][3:0]; wdata = v[3][15:0]; cfg_ack_s = v[4][0];
+      st_state = v[5][3:0]; st_locked = v[6][0]; st_tracking = v[7][0]; st_band = v[8][5:0];
+      st_fine = v[9][5:0]; st_cal_fail = v[10][0];
+      #5 clk = 1; #5 clk = 0;
+      $fdisplay(fo, "%0d %0d %0d %0d %0d %0d %0d %0d", rdata, chan, fixed_mode,
+                {fine_ovr, band_ovr, open_loop, ovr_dtc, ovr_fine, ovr_band}, lol_run, cfg_req,
+                cfg_index, cfg_data);
     end
     $fclose(fo); $finish;
   end

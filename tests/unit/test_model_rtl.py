@@ -17,7 +17,8 @@ from model import vectors  # noqa: E402
 TB = Path(__file__).resolve().parent / "model_vectors_tb.sv"
 TOPS = {"mash11": "tbv_mash", "pi_filter": "tbv_pi", "detector": "tbv_det",
         "phase_align": "tbv_align", "dtc_code": "tbv_dtc", "belfry_cosim": "tbv_cosim",
-        "gear": "tbv_gear", "lms_dtc": "tbv_lms", "band_search": "tbv_search", "seq": "tbv_seq"}
+        "gear": "tbv_gear", "lms_dtc": "tbv_lms", "band_search": "tbv_search", "seq": "tbv_seq",
+        "regs": "tbv_regs"}
 
 
 def rtl_lines(name, vec, work):
@@ -100,6 +101,9 @@ class BitTrue(unittest.TestCase):
 
     def test_seq(self):
         self.check("seq")
+
+    def test_regs(self):
+        self.check("regs")
 
     def test_vectors_are_the_writers(self):
         """The committed vector files are what model/vectors.py writes (fixed seeds)."""

@@ -211,10 +211,6 @@ fi
 # hold it; lock_det's run rule (LOL_RUN, RV-27) sees it about 2 us later and the loop relocks.
 # logic_cal_fail: a DTC whose range cannot span two periods of I (RV-25); logic_reg_cross: register
 # words written mid-track reach the ckdiv domain whole.
-# logic_fixed_hop_11 (known miss while regs held the tracking set as its fixed set): the fixed-mode
-# hop from channel 11, as the model's row runs it; with the 500 kHz set the loop hunted about
-# +-60 ppm with a period near 50 us and never asserted lock.
-MISSES="$MISSES logic_fixed_hop_11"
 run_tb regs           tb_regs           "$T/tb_regs.sv"
 run_tb lock_det       tb_lock_det       "$T/tb_lock_det.sv"
 run_tb lms_dtc        tb_lms            "$T/tb_lms.sv"

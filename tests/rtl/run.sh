@@ -224,6 +224,7 @@ run_tb logic_reset_lock   tb_logic "${LB[@]}" -DCASE=1
 run_tb logic_hop_11_26    tb_logic "${LB[@]}" -DCASE=2
 run_tb logic_gear_shift   tb_logic "${LB[@]}" -DCASE=3
 run_tb logic_fixed_mode   tb_logic "${LB[@]}" -DCASE=4
+run_tb logic_fixed_hop_11 tb_logic "${LB[@]}" -DCASE=4 -DCH_FROM=11
 run_tb logic_lol_relock   tb_logic "${LB[@]}" -DCASE=5
 run_tb logic_chan_mid_hop tb_logic "${LB[@]}" -DCASE=6
 run_tb logic_chan_range   tb_logic "${LB[@]}" -DCASE=7

@@ -363,16 +363,13 @@ Findings
      - Model reads the register defaults and bit-true copies of seq, band_search, gear, LMS and
        lock_det
      - RTL fixed-mode hop and model.hop_fixed_us agree within the model's tolerance
-     - Model built, row missed: the hop rows run on the model's belfry_logic (bit-true, read from
-       the RTL) at regs' reset gains. Bench model at tt (run by hand of 4aeebee): hop_fixed
-       130 us, not settled at any of 12 phases (the 500 kHz set hunts about +-60 ppm and never
-       locks). The RTL case from channel 11 and the model on its plant: 120.97 and 120.89 us
-       (tolerance 0.5 us). Open: the fixed set in regs. The model's worst fixed hop at KP_FIX
-       3686, KI_FIX 88 (about 1.5 MHz) is 26.2 / 10.5 / 22.1 us at tt / ss / ff, at 4915 and
-       156 it is 10.4 / 8.0 / 13.1 us (ss and ff on the block figures of the CI run of 3417c3c).
-       Bench model at ss and ff (runs by hand of 8d1fe3f): hop_fixed 6.55 and 130 us, hop_gear
-       6.58 and 40 us. At ff one of the 12 phases shifts to tracking about 60 ppm off and stays
-       there until the 4096-cycle loss of lock, some 40 us on (RV-27)
+     - Built: the hop rows run on the model's belfry_logic (model/top.py, with model/ckref.py's
+       regs, seq and band_search, bit-true and read from the RTL; the shared vectors pass) at
+       regs' reset gains. regs holds a 3 MHz fixed set (KP_FIX 7373, KI_FIX 174). RTL and model
+       on the RTL case's plant, hop 11 to 26: gear 7.40 and 7.42 us, fixed 7.16 and 7.17 us
+       (tolerance 0.5 us; RTL bench and model run by hand on the merged code). With the former
+       500 kHz fixed set the fixed hop never locked (130 us in the model at tt, 120.97 us in the
+       RTL). The bench's rows on the corner's blocks come from the CI run
    * - RV-27
      - Loss of lock in tracking seen about 25 us late
      - high

@@ -829,3 +829,22 @@ count read the cells' definitions once, not their instances); counted, 85 PSP in
 by 10 us an instance would be 480,000. The run took 556 s. Fix: the count takes in the deck's own
 subcircuits, and the cost an instance is this deck's measured 6.6 us (0.965 ms an iteration at 85
 instances), so the 10 min limit holds by count at 624,349 iterations.
+
+## The fixed-gain hop never locked on regs' own fixed set (2026-12-22)
+Seen (bench model at tt with the hop on the model's belfry_logic at regs' reset gains): hop_fixed
+130 us, not settled at any starting phase; the RTL case from channel 11 read 120.97 us only because
+its hunt happened to be inside 40 ppm at its end. Cause: regs reset the fixed set to the 500 kHz
+tracking set, which from the search's fine preset hunts about +-60 ppm with a period near 50 us.
+Fix: a 3 MHz fixed set (KP_FIX 7373, KI_FIX 174); the RTL case from channel 11 now reads 7.11 us.
+
+## Model top: the ckref domain clocked while reset was held (2026-12-22)
+The vector check of the model's belfry_logic against the wrapper went wrong from its 54th line (p
+10 against 8). Fix: ckref edges do nothing while rst_n is low. The model's fixed hop and the RTL's
+first disagreed on the second search's preset (31 against 39), since the model applied a band change
+at once and plant_bands at ckdiv's next rise; the comparison now uses the plant's own timing.
+
+## Bench model: the DTC deck stopped on 'timestep too small' behind the output cells (2026-12-22)
+Seen (bench model at tt, the DTC's code lines through kit inverters from 10 ps complement edges):
+"Timestep too small" at 41 ns, the fifth edge of in, on vddl's branch; with a resistor and a
+capacitor on vddl it moved to 51 ns on en's branch. With 25 ps edges into the cells, as bench dtc
+drives them, the deck ran its 77 edges. Fix: 25 ps edges.

@@ -347,8 +347,9 @@ let vh = {vh}
 
 def dtc_table(ctx):
     """The delay of every code (DTC_CODES measured, straight between them), the check codes' error,
-    and the delay's sensitivity to the current at its ibias pin (s/A) at full code: two more
-    edges at 1023, the second with DTC_STEP_A more current into the pin."""
+    the delay's sensitivity to the current at its ibias pin (s/A) at full code (two more edges at
+    1023, the second with DTC_STEP_A more current into the pin), and whether the table rises at
+    every measured code."""
     vdd = vdd_of(ctx)
     codes = [0, 0] + DTC_CODES + DTC_CHECKS + [1023, 1023]     # two warm-up edges at code 0
     first, period, load_after = 1e-9, 10e-9, 6.5e-9
@@ -379,8 +380,11 @@ def dtc_table(ctx):
             delays.setdefault(c, figs[f"dly{j}"] * 1e-12)
     xs = np.array(DTC_CODES, dtype=float)
     ys = np.array([delays[c] for c in DTC_CODES])
-    if not np.all(np.diff(ys) > 0):
-        raise runner.BenchError("dtc: the delay is not monotonic in the code")
+    # a DTC that is not monotonic is carried as measured (its INL goes into the spur); only a
+    # delay that does not grow over the range is no DTC at all
+    if not ys[-1] > ys[0]:
+        raise runner.BenchError("dtc: the delay at full code is not above code 0's")
+    monotonic = bool(np.all(np.diff(ys) > 0))
     table = np.interp(np.arange(1024), xs, ys)
     check_err = max(abs(np.interp(c, xs, ys) - delays[c]) for c in DTC_CHECKS)
     n = len(codes)
@@ -388,7 +392,7 @@ def dtc_table(ctx):
     # a DTC whose ramp runs from a resistor takes nothing from its pin, so this may read zero
     if not math.isfinite(sensitivity):
         raise runner.BenchError(f"dtc: no delay sensitivity to the bias current ({sensitivity} s/A)")
-    return table, check_err, sensitivity
+    return table, check_err, sensitivity, monotonic
 
 
 # --- bbpd ------------------------------------------------------------------------------------------
@@ -824,7 +828,7 @@ def run(ctx):
     f_off = 3.5e6
     s_off, s_car, s_coil = dco_noise_sources(ctx, c18, w18, v_la, v_lb, f_dco, f_off)
     white_c, flicker_c, lw, lf = dco_phase_noise(h, s_off, s_car, s_coil, f_off)
-    dtc_delay, dtc_check, dtc_di = dtc_table(ctx)
+    dtc_delay, dtc_check, dtc_di, dtc_monotonic = dtc_table(ctx)
     import dtc as dtc_bench                         # benches/dtc.py: the same decks, this corner
     dtc_noise = dtc_bench.jitter(ctx)
     offset, hysteresis = bbpd_offset(ctx)
@@ -882,6 +886,7 @@ def run(ctx):
         "dtc_range_ns": (dtc_delay[-1] - dtc_delay[0]) * 1e9,
         "dtc_delay0_ns": dtc_delay[0] * 1e9,
         "dtc_check_err_ps": dtc_check * 1e12,
+        "dtc_monotonic": 1.0 if dtc_monotonic else 0.0,
         "dtc_jitter_ps": dtc_noise["jitter_ps"],
         "bbpd_offset_ps": offset * 1e12,
         "bbpd_memory_ps": hysteresis * 1e12,

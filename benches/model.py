@@ -526,7 +526,7 @@ def bbpd_noise(ctx, offset):
 
 
 # --- the mmd: ratio-pair delays and the added jitter ---------------------------------------------
-MMD_NODES = ("xdut.cgn", "xdut.xrt.xs.y", "xdut.zr")
+MMD_NODES = ("xdut.q1p", "xdut.q1n", "xdut.xrt.xs.y", "xdut.zr")
 MMD_EDGE_DECK = """model: mmd {stage}: its drive and current noise at the output's crossing
 vdd vdd 0 {{vdd}}
 {holds}
@@ -595,18 +595,20 @@ def mmd_measure(ctx):
     if len(cols) != 2 + len(MMD_NODES):
         raise runner.BenchError(f"mmd deck: {len(cols)} waveforms written, {2 + len(MMD_NODES)} wanted")
     t = np.asarray(t)
-    ckdiv, fo1, cgn, y, zr = (np.asarray(c) for c in cols)
+    ckdiv, fo1, q1p, q1n, y, zr = (np.asarray(c) for c in cols)
     fit = settle.mmd_analyse(t, ckdiv, fo1, vdd, ratios, second)
     body = t > mmd_bench.T_RESET + 20 * settle.T_I
-    t, ckdiv, fo1, cgn, y, zr = (a[body] for a in (t, ckdiv, fo1, cgn, y, zr))
+    t, ckdiv, fo1, q1p, q1n, y, zr = (a[body] for a in (t, ckdiv, fo1, q1p, q1n, y, zr))
     fo1_up = np.asarray(mmd_bench.crossings(t, fo1, vdd / 2, True))
     zr_down = np.asarray(mmd_bench.crossings(t, zr, vdd / 2, False))
     ck_up = np.asarray(mmd_bench.crossings(t, ckdiv, vdd / 2, True))
     # each stage: its devices, its output, its inputs' levels as its output crosses vdd / 2, and
     # the output's slope there
     fit["stages"] = {
-        "conv": {"subckt": "mmd", "devices": ("xfp", "xfn"), "nodes": {"fo1": "out", "cgn": "cgn", "vss": "0"},
-                 "holds": {"cgn": value_at(t, cgn, fo1_up)}, "slope": crossing_slope(t, fo1, vdd / 2, True)},
+        "conv": {"subckt": "mmd", "devices": ("xva", "xvd", "xvm", "xvb"),
+                 "nodes": {"fo1": "out", "q1p": "q1p", "q1n": "q1n", "cd": "cd", "vss": "0"},
+                 "holds": {"q1p": value_at(t, q1p, fo1_up), "q1n": value_at(t, q1n, fo1_up)},
+                 "slope": crossing_slope(t, fo1, vdd / 2, True)},
         "retime": {"subckt": "mmd_s23", "devices": ("xp3", "xn3", "xn4"),
                    "nodes": {"z": "out", "y": "y", "ck": "ck", "n3": "n3", "vss": "0"},
                    "holds": {"ck": value_at(t, fo1, zr_down), "y": value_at(t, y, zr_down)},

@@ -57,26 +57,32 @@ Where the figures come from:
 | dco | largest gate-oxide voltage on the tank (V) | 1.425 | 1.302 | 1.509 | <= 1.65 (SG13G2 Process Specification, section 2.1) |
 | dco | power (mW) | 4.21 | 3.79 | 4.63 | 4.8 |
 | dco | phase noise at I/Q at 3.5 MHz, free running (dBc/Hz, model bench) | -133.7 | -130.8 | -136.4 | -116 at ss |
-| quad | swing of I / Q into 180 fF (V pp) | 0.971 | 0.879 | 1.000 | >= 0.8 at ss |
-| quad | power (mW) | 5.61 | 4.68 | 6.34 | 6.0 |
+| quad | swing of I / Q into mmd_load and wiring, 180 fF, on the DCO's tank (V pp) | 0.956 | 0.873 | 1.017 | >= 0.8 at ss |
+| quad | least margin of the tails' Vds over their saturation voltage (V) | 0.150 | 0.054 | 0.246 | out of triode at ss |
+| quad | power (mW) | 5.60 | 4.87 | 6.36 | 6.0 |
 | mmd | PSP instances (mmd / mmd_load) | 111 / 2 | | | 110 / 4 (one of mmd_load's spare taken, RV-23) |
 | mmd | ckdiv high (periods of I) | 11.99 | 11.97 | 12.00 | 11 or 12 fixed |
 | mmd | delay spread over ratio pairs (ps) | 0.106 | 0.331 | 0.126 | 1 |
 | mmd | power (mW) | 2.39 | 1.76 | 3.15 | 2.4 |
 | mmd | input capacitance mmd / mmd_load (fF) | 9.32 / 9.29 | 8.34 / 8.20 | 10.41 / 10.52 | equal |
 | bandcnt | power while counting (mW; bench bandcnt with an ideal 20 ps ckc, commit 4464032) | 0.072 | 0.060 | 0.086 | 0.3 |
-| dtc | PSP instances | 22 | | | 22 |
-| dtc | LSB (ps) | 1.143 | 1.259 | 1.101 | about 1.2 |
-| dtc | INL over the loop's codes (ps) | 0.46 | 0.59 | 0.11 | <= 2 |
-| dtc | delay at full code (ns) | 2.02 | 2.43 | 1.79 | <= 3 |
-| dtc | jitter at full scale (ps rms) | 2.37 | 2.34 | 2.69 | 0.7 (not met) |
-| dtc | DR-04 errors after a code change (ps) | 0 | 0 | 0 | 0 |
-| dtc | power (mW) | 0.187 | 0.167 | 0.209 | 0.4 |
+| dtc | PSP instances (core / the output cells in front of it) | 22 / 24 | | | 22 |
+| dtc | LSB (ps) | 1.148 | 1.429 | 0.914 | about 1.2 |
+| dtc | INL over the loop's codes (ps) | 1.76 | 1.17 | 2.23 | <= 2 (ff not met) |
+| dtc | delay at full code (ns) | 1.89 | 2.37 | 1.51 | <= 3 |
+| dtc | jitter at full scale (ps rms, estimate from device noise) | 0.43 | 0.61 | 0.30 | 0.7 |
+| dtc | code-line supply sensitivity at full code (ps/mV) | 0.0018 | 0.0036 | 0.0009 | 0.1 |
+| dtc | DR-04 error, code changed just before in (ps) | 0.16 | 0.66 | 0.02 | 0 |
+| dtc | power (mW) | 0.260 | 0.236 | 0.286 | 0.4 |
 | bbpd | PSP instances | 25 | | | 25 |
 | bbpd | offset (ps) / resolution about it (ps) / hysteresis (ps) | -0.70 / 0.2 / 0.14 | +1.50 / 0.2 / 0.14 | -2.20 / 0.2 / 0.12 | resolves 1 ps |
 | bbpd | input noise (ps rms) | 0.075 | 0.115 | 0.047 | 0.3 |
 
-The bbpd's figures are from its own bench runs by hand on the 25-device sampler (`signoff sim
+The DTC's figures are from bench dtc run by hand at commit 81876df (`signoff sim signoff/belfry.toml
+dtc --corner C`), the quad's from bench quad at commit 3c5201a, both before their merge; the CI run
+named in the README repeats them. The DTC is now a resistor-charged ramp on a bank of switched MIM
+units, so no code line is a capacitor plate and the bias block's DTC output is left terminated in a
+resistor. The bbpd's figures are from its own bench runs by hand on the 25-device sampler (`signoff sim
 signoff/belfry.toml bbpd --corner C`, 2026-12-21, commit 8dc8342, merged in bdc55b4; no row runs it
 in CI); the bias block is unchanged since the first cut (currents within -5.5 % to +6.2 % at every corner, 0.36 mW at tt).
 

@@ -23,54 +23,50 @@ DCO at 4.9 GHz, and a CML divide-by-two for I/Q, from a 100 MHz reference.
 
 ## Results
 
-Status: second cut, not signed off. Every row not met and every part not built yet stands in
-signoff/pending with its reason. The figures below are from the clean-clone CI run of commit 3417c3c
-(`bash .ci/run` with an empty HOME and a copy of shared/ beside the clone, 2026-12-22 00:31 to
-01:02, 31 min on 8 cores; the run of 5149727 before it printed every figure the same). It ended
-SIGNOFF OPEN, 18 of 25 rows met and the other 7 pending because the logic's bench, reset test and
-flow are not built, 11 of 11 planted faults caught, RTL bench 54 passed, 0 failed, 1 listed miss.
-Every circuit is a schematic netlist (nothing is drawn yet). The loop's rows come from the loop
-bench's two runs: the settling run (DCO, quad and mmd behavioural, fitted at the corner) for lock
-and lock_typical, and the ten transistor cycles for lock_cycles, model_agreement and power. The
-block figures behind the rows are in the datasheet.
+Status: third cut, not signed off. Every row not met and every part not built yet stands in
+signoff/pending with its reason. The figures below are from the clean-clone CI run of commit d85e40e
+(`bash .ci/run` with an empty HOME and a copy of shared/ beside the clone, 2026-12-22 from 04:59,
+on 8 cores shared with other runs). Its sign-off met 19 of 25 rows; hop_gear was missed at ss and
+ff and the five flow rows are not built. CI_VERDICT Every circuit is a schematic netlist (nothing is
+drawn yet). The loop's rows come from the loop bench's two runs: the settling run (DCO, quad and
+mmd behavioural, fitted at the corner) for lock and lock_typical, and the ten transistor cycles for
+lock_cycles, model_agreement and power. The block figures behind the rows are in the datasheet.
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
 | band_low | dco.band_low_ghz | <= 4.78 GHz | 4.485 | 4.239 | 4.756 | met |
-| band_high | dco.band_high_ghz | >= 4.99 GHz | 5.274 | 5.013 | 5.554 | met |
-| band_overlap | dco.overlap_pct | >= 30 % | 42.87 | 33.43 | 50.64 | met |
-| dtc_range | dtc.range_ns | >= 0.88 ns | 1.170 | 1.288 | 1.126 | met |
-| iq_error | quad.iq_error_deg, 30 mismatch samples, mean +- 3 sigma | +-3 deg | -2.49 to +2.54 | | | met on the schematic |
-| iq_error_corners | quad.iq_error_deg | +-3 deg | -0.011 | -0.012 | -0.006 | met on the schematic |
+| band_high | dco.band_high_ghz | >= 4.99 GHz | 5.275 | 5.013 | 5.555 | met |
+| band_overlap | dco.overlap_pct | >= 30 % | 42.8 | 33.43 | 50.4 | met |
+| dtc_range | dtc.range_ns | >= 0.88 ns | 1.174 | 1.462 | 0.935 | met |
+| iq_error | quad.iq_error_deg, 30 mismatch samples, mean +- 3 sigma | +-3 deg | -1.49 to +1.42 | | | met on the schematic, on the DCO's own tank |
+| iq_error_corners | quad.iq_error_deg | +-3 deg | 0.002 | 0.006 | 0.0003 | met on the schematic |
 | mmd_ratios | mmd.ratio_errors | 0 | 0 | 0 | 0 | met |
-| band_count | bandcnt.count_error | <= 1 | 0.90 | 0.92 | 0.62 | met |
-| hop_gear | model.hop_gear_us | <= 20 us | 7.31 | 7.41 | 7.02 | met |
-| hop_fixed | model.hop_fixed_us | <= 100 us | 8.42 | 7.43 | 7.06 | met |
-| phase_noise | model.pn_3p5m_dbc | <= -110 dBc/Hz | -123.9 | -123.3 | -123.3 | met; the DTC's jitter is in the model, some sources not yet |
-| jitter | model.jitter_ps | <= 3 ps | 0.406 | 0.453 | 0.426 | met; the same caveat |
-| spur | model.spur_dbc | <= -40 dBc | -51.4 | -59.9 | -50.9 | met |
-| lock_typical, lock | loop.locked (settling run) | 1 | 1 | 1 | 1 | met: windows within 1.37 / 2.22 / 2.31 ppm, every cycle within 6.9 / 6.6 / 6.8 ps, no slip |
+| band_count | bandcnt.count_error | <= 1 | 0.85 | 0.84 | 0.47 | met |
+| hop_gear | model.hop_gear_us | <= 20 us | 7.90 | 40 | 40 | not met at ss and ff (pending: the DTC gain not calibrated at the hop) |
+| hop_fixed | model.hop_fixed_us | <= 100 us | 8.37 | 27.8 | 25.8 | met, on the model's copy of the product's logic at its reset gains |
+| phase_noise | model.pn_3p5m_dbc | <= -110 dBc/Hz | -129.1 | -126.6 | -131.1 | met (stretch -115 met) |
+| jitter | model.jitter_ps | <= 3 ps | 0.458 | 0.643 | 0.188 | met |
+| spur | model.spur_dbc | <= -40 dBc | -51.3 | -48.3 | -58.3 | met |
+| lock_typical, lock | loop.locked (settling run) | 1 | 1 | 1 | 1 | met: windows within 5.47 / 2.30 / 3.69 ppm, every cycle within 12.0 / 7.1 / 10.1 ps, no slip |
 | lock_cycles | loop.cycle_errors (ten transistor cycles) | 0 | 0 | 0 | 0 | met |
-| model_agreement | loop.step_error_pct (ten transistor cycles) | <= 20 % | 2.23 | 3.17 | 1.93 | met |
-| power | loop.power_mw (ten transistor cycles) | <= 22 mW at tt | 18.57 | | | met: analog 13.74, logic 4.83 mW |
-| logic_bench, logic_reset | logic.* | 0 | | | | not built yet |
+| model_agreement | loop.step_error_pct (ten transistor cycles) | <= 20 % | 1.95 | 8.71 | 1.71 | met |
+| power | loop.power_mw (ten transistor cycles) | <= 22 mW at tt | 18.33 | | | met: logic 5.09 mW of it |
+| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 | | | met: 58 cases, no listed miss; reset test locked at 13.3 us |
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | flow.* | | | | | the logic's flow is not built yet |
 
-The settling run's spread of ckdiv - ref_d outside its step is 3.13 / 4.73 / 4.76 ps (budget
-10 ps). The whole transistor deck with the product's logic (`make loop-full CORNER=tt`, commit
-dde9936) locked at tt: windows within 10.7 ppm, every cycle within 9.5 ps, no slip, 18.48 mW; it
-has not been run at ss and ff with the product's logic.
-
-The model takes the DTC's measured jitter (2.37 / 2.34 / 2.69 ps rms at full scale): sigma at the
-detector in tracking is 2.1 to 2.3 ps, the tracking gain is set from it (DR-10), and the DTC gives
--126.7 / -126.7 / -125.8 dBc/Hz of the phase noise at 3.5 MHz. A quiet DTC (0.57 to 0.69 ps, LSB
-1.24 to 1.40 ps) is not in this release (signoff/pending, dtc_jitter); the
-mmd's ratio-dependent delay (0.11 / 0.33 / 0.13 ps against 1, bench mmd at 8a6050c) is not in the
-model yet (model_noise_sources). The lock transient at tt is doc/plots/lock_tt.png (the whole transistor
-deck with the product's logic, `make loop-full CORNER=tt` of commit dde9936); the DCO's tuning curves doc/plots/dco_tuning_tt.png;
-the DTC's delay and INL doc/plots/dtc_tt.png; the model's phase noise by source at ss
-doc/plots/model_pn_ss.png and its hop doc/plots/model_hop_tt.png (both from the CI run of
-ff2c61f).
+Every logic output reaches its block through a kit sg13g2_inv_1, and the reference reaches the DTC
+through a sg13g2_buf_2, in every bench and in both loop runs (benches/boundary.py). The settling
+run's spread of ckdiv - ref_d outside its step is 8.53 / 5.28 / 5.67 ps (budget 10 ps), and its
+85 PSP instances, the kit cells included, took 577,408 / 537,608 / 581,490 Newton iterations
+against 624,349. The model now measures and carries the sampler's noise, the mmd's added jitter
+(0.27 / 0.50 / 0.17 ps) and pair delays, the quad's floor and the bias block's noise, and runs the
+hop on a bit-true copy of belfry_logic. The whole transistor deck with the product's logic
+(`make loop-full CORNER=tt`, commit dde9936, the first-cut DTC and mmd) locked at tt: windows
+within 10.7 ppm, every cycle within 9.5 ps, no slip, 18.48 mW; it has not been run with the present
+blocks. The lock transient at tt is doc/plots/lock_tt.png (from that run); the DCO's tuning curves
+doc/plots/dco_tuning_tt.png; the first-cut DTC's delay and INL doc/plots/dtc_tt.png; the model's
+phase noise by source at ss doc/plots/model_pn_ss.png and its hop doc/plots/model_hop_tt.png (both
+from the CI run of ff2c61f, before the present blocks).
 
 ## Commands
 

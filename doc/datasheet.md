@@ -1,4 +1,4 @@
-# belfry-synth datasheet (second cut, not signed off)
+# belfry-synth datasheet (third cut, not signed off)
 
 Quadrature LO synthesizer for a 2.4 GHz IEEE 802.15.4 transceiver, IHP SG13G2, 1.2 V +-5 %,
 -40 to 85 C. Fractional-N bang-bang digital PLL, 100 MHz reference, 10-bit DTC in the reference
@@ -6,43 +6,41 @@ path, LC DCO at 4.81 to 4.96 GHz, CML divide-by-two to I and Q at 2.405 to 2.480
 to 26), gear shifting from a 4 MHz acquisition to a 500 kHz tracking bandwidth.
 
 Where the figures come from:
-- Rows: the clean-clone CI run of commit 3417c3c (`bash .ci/run` with an empty HOME, 2026-12-22
-  00:31 to 01:02; the run of 5149727 before it printed every figure the same), which runs `signoff run signoff/belfry.toml`; each bench ran through
-  benches/run.py at tt (1.20 V, 27 C, coil Q 11), ss (1.14 V, 85 C, coil Q 10, L +2 %, MIM,
-  resistors and bipolars at their worst case) and ff (1.26 V, -40 C, coil Q 12, L -2 %, best
-  case), on the schematic netlists (nothing is drawn yet).
-- Block tables: `python3 doc/figures.py` on the build folder of the clean-clone CI run of commit
-  ff2c61f, a few figures left out; the blocks have not changed since, and every row figure of the
-  run of 3417c3c equals that run's. The bbpd's are from runs by hand (below).
-- The loop: the loop bench's settling run and ten transistor cycles in the CI run of 3417c3c; the
-  whole transistor deck with the product's logic from `make loop-full CORNER=tt` of commit dde9936.
-- The mmd: its row and block figures are from `signoff sim signoff/belfry.toml mmd --corner C` at
-  commit 8a6050c, the DC-coupled converter of RV-23; the loop's figures above still ran the
-  previous mmd.
-- Not signed off: the sign-off ended SIGNOFF OPEN; everything not met is in signoff/pending.
+- Rows: the clean-clone CI run of commit d85e40e (`bash .ci/run` with an empty HOME, 2026-12-22
+  from 04:59), which runs `signoff run signoff/belfry.toml`; each bench ran through benches/run.py
+  at tt (1.20 V, 27 C, coil Q 11), ss (1.14 V, 85 C, coil Q 10, L +2 %, MIM, resistors and
+  bipolars at their worst case) and ff (1.26 V, -40 C, coil Q 12, L -2 %, best case), on the
+  schematic netlists (nothing is drawn yet), every logic output through a kit cell.
+- Block tables: the DTC's, the quad's and the mmd's from their own bench runs by hand (named
+  below each); the DCO's and the bbpd's as before (`python3 doc/figures.py` on the CI run of
+  ff2c61f, and runs by hand).
+- The loop: the loop bench's settling run and ten transistor cycles in the CI run of d85e40e; the
+  whole transistor deck with the product's logic from `make loop-full CORNER=tt` of commit dde9936
+  (the first-cut DTC and mmd).
+- Not signed off: everything not met is in signoff/pending.
 
 ## Specification rows
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | band_low (dco.band_low_ghz) | <= 4.78 GHz | 4.485 | 4.239 | 4.756 | met |
-| band_high (dco.band_high_ghz) | >= 4.99 GHz | 5.274 | 5.013 | 5.554 | met |
-| band_overlap (dco.overlap_pct) | >= 30 % | 42.9 | 33.4 | 50.6 | met |
-| dtc_range (dtc.range_ns) | >= 0.88 ns | 1.170 | 1.288 | 1.126 | met |
-| iq_error_corners (quad.iq_error_deg) | +-3 deg | -0.011 | -0.012 | -0.006 | met on the schematic |
-| iq_error (30 mismatch samples at tt, mean +- 3 sigma) | +-3 deg | -2.49 to +2.54 | | | met on the schematic |
+| band_high (dco.band_high_ghz) | >= 4.99 GHz | 5.275 | 5.013 | 5.555 | met |
+| band_overlap (dco.overlap_pct) | >= 30 % | 42.8 | 33.4 | 50.4 | met |
+| dtc_range (dtc.range_ns) | >= 0.88 ns | 1.174 | 1.462 | 0.935 | met |
+| iq_error_corners (quad.iq_error_deg, on the DCO's own tank) | +-3 deg | 0.002 | 0.006 | 0.0003 | met on the schematic |
+| iq_error (30 mismatch samples at tt, mean +- 3 sigma) | +-3 deg | -1.49 to +1.42 | | | met on the schematic |
 | mmd_ratios (mmd.ratio_errors, 64 divisions at 2.6 GHz, p changed every division) | 0 | 0 | 0 | 0 | met |
-| band_count (bandcnt.count_error, 160-cycle window, lowest and highest band) | <= 1 | 0.90 | 0.92 | 0.62 | met (every count exact; the error is the window's rounding) |
-| hop_gear (model.hop_gear_us, worst of 12 phases x count error +-1) | <= 20 us | 7.31 | 7.41 | 7.02 | met |
-| hop_fixed (model.hop_fixed_us) | <= 100 us | 8.42 | 7.43 | 7.06 | met |
-| phase_noise (model.pn_3p5m_dbc) | <= -110 dBc/Hz | -123.9 | -123.3 | -123.3 | met (the DTC's jitter in the model, -126.7 / -126.7 / -125.8 of it; other sources not all measured: pending model_noise_sources) |
-| jitter (model.jitter_ps, 1 kHz-10 MHz) | <= 3 ps | 0.406 | 0.453 | 0.426 | met (the same caveat) |
-| spur (model.spur_dbc, channels 11-26) | <= -40 dBc | -51.4 | -59.9 | -50.9 | met |
-| lock_typical, lock (loop.locked, settling run) | 1 | 1 | 1 | 1 | met (windows within 1.37 / 2.22 / 2.31 ppm, every cycle within 6.9 / 6.6 / 6.8 ps, no slip) |
+| band_count (bandcnt.count_error, 160-cycle window, lowest and highest band) | <= 1 | 0.85 | 0.84 | 0.47 | met (every count exact; the error is the window's rounding) |
+| hop_gear (model.hop_gear_us, worst of 12 phases, the model's copy of belfry_logic at its reset gains) | <= 20 us | 7.90 | 40 | 40 | not met at ss and ff: the DTC gain is not yet calibrated at the hop (pending) |
+| hop_fixed (model.hop_fixed_us, the same) | <= 100 us | 8.37 | 27.8 | 25.8 | met |
+| phase_noise (model.pn_3p5m_dbc) | <= -110 dBc/Hz | -129.1 | -126.6 | -131.1 | met; every source measured (sampler, mmd, quad floor, bias block included) |
+| jitter (model.jitter_ps, 1 kHz-10 MHz) | <= 3 ps | 0.458 | 0.643 | 0.188 | met |
+| spur (model.spur_dbc, channels 11-26, the mmd's pair delays included) | <= -40 dBc | -51.3 | -48.3 | -58.3 | met |
+| lock_typical, lock (loop.locked, settling run) | 1 | 1 | 1 | 1 | met (windows within 5.47 / 2.30 / 3.69 ppm, every cycle within 12.0 / 7.1 / 10.1 ps, no slip) |
 | lock_cycles (loop.cycle_errors, ten transistor cycles) | 0 | 0 | 0 | 0 | met |
-| model_agreement (loop.step_error_pct, ten transistor cycles) | <= 20 % | 2.23 | 3.17 | 1.93 | met |
-| power (loop.power_mw, ten transistor cycles plus the logic) | <= 22 mW at tt | 18.57 | | | met (analog 13.74, logic 4.83 mW) |
-| logic_bench, logic_reset | 0 | | | | not built yet |
+| model_agreement (loop.step_error_pct, ten transistor cycles) | <= 20 % | 1.95 | 8.71 | 1.71 | met |
+| power (loop.power_mw, ten transistor cycles plus the logic) | <= 22 mW at tt | 18.33 | | | met (logic 5.09 mW) |
+| logic_bench, logic_reset (logic.failures, logic.unknown_outputs) | 0 | 0, 0 | | | met (58 cases, no listed miss) |
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | | | | | the logic's flow is not built yet |
 
 ## Blocks
@@ -88,28 +86,30 @@ in CI); the bias block is unchanged since the first cut (currents within -5.5 % 
 
 ## The loop
 
-The loop bench's two runs at each corner, in the CI run of 3417c3c (architecture, section 6).
+The loop bench's two runs at each corner, in the CI run of d85e40e (architecture, section 6), every
+logic output through its kit cell and the reference through a kit buffer.
 
 | settling run | tt | ss | ff |
 |---|---|---|---|
-| band; fine LSB at the channel (kHz); DTC LSB (ps) | 28; 354.1; 1.134 | 8; 353.2; 1.274 | 52; 354.0; 1.061 |
-| ckdiv's delay from I over the 16 ratio pairs (ps) | 266.0 to 266.9 | 386.2 to 387.7 | 201.0 to 201.9 |
-| locked; largest 1 us window error (ppm); largest ckdiv - ref_d (ps); slips | 1; 1.37; 6.9; 0 | 1; 2.22; 6.6; 0 | 1; 2.31; 6.8; 0 |
-| spread of ckdiv - ref_d outside the step (ps, budget 10) | 3.13 | 4.73 | 4.76 |
-| time points; Newton iterations (budget 606,060 for 59 PSP instances) | 136,902; 490,556 | 133,771; 471,846 | 141,268; 500,328 |
+| band; fine LSB at the channel (kHz); DTC LSB (ps) | 28; 353.7; 1.150 | 8; 353.5; 1.430 | 52; 353.2; 0.916 |
+| ckdiv's delay from I over the 16 ratio pairs (ps) | 271.59 to 271.67 | 372.22 to 372.47 | 210.83 to 210.93 |
+| locked; largest 1 us window error (ppm); largest ckdiv - ref_d (ps); slips | 1; 5.47; 12.0; 0 | 1; 2.30; 7.1; 0 | 1; 3.69; 10.1; 0 |
+| spread of ckdiv - ref_d outside the step (ps, budget 10) | 8.53 | 5.28 | 5.67 |
+| time points; Newton iterations (budget 624,349 for 85 PSP instances, the kit cells included) | 165,044; 577,408 | 153,891; 537,608 | 166,049; 581,490 |
 
 | ten transistor cycles | tt | ss | ff |
 |---|---|---|---|
-| started from the settling run's state at (ns), in acquisition | 1048 | 1598 | 1128 |
-| residue (fine codes); sampler's flip point (ps) | -0.10; 4.59 | 0.61; 3.85 | -0.08; 4.90 |
-| cycle_errors; step_error_pct; change of the +D - -D difference (ps) | 0; 2.23; 11.08 | 0; 3.17; 11.17 | 0; 1.93; 11.56 |
-| power: analog + logic (mW) | 13.74 + 4.83 | 11.06 + 4.83 | 16.55 + 4.83 |
-| PSP instances; time points; Newton iterations, each of the two runs | 214; 42,601; 132,247 | 214; 42,697; 131,273 | 214; 42,613; 134,923 |
+| started from the settling run's state at (ns), in acquisition | 948 | 1008 | 1258 |
+| residue (fine codes); sampler's flip point (ps) | -0.08; 10.59 | 1.18; 9.90 | -0.10; 9.97 |
+| cycle_errors; step_error_pct; change of the +D - -D difference (ps) | 0; 1.95; 12.15 | 0; 8.71; 11.69 | 0; 1.71; 11.56 |
+| power, logic 5.09 mW included (mW) | 18.33 | 15.92 | 20.96 |
+| time points; Newton iterations, each of the two runs | 43,017; 138,639 | 43,677; 137,992 | 42,449; 140,427 |
 
 The whole transistor deck with the product's logic (`make loop-full CORNER=tt`, commit dde9936,
 3.2 us) locked at tt: windows within 10.7 ppm, every cycle within 9.5 ps, no slip, spread 6.28 ps,
 18.48 mW, 814,050 time points and 2.53 million Newton iterations. The lock transient at tt is
-doc/plots/lock_tt.png, from that run. It has not been run at ss and ff with the product's logic;
+doc/plots/lock_tt.png, from that run. It has not been run at ss and ff with the product's logic, nor
+with the present DTC, mmd and quad;
 the earlier co-simulation top's whole decks are in the design review.
 
 ## Logic

@@ -446,6 +446,12 @@ voltage over a kit resistor, so it follows the resistor's corner).
 CI's cost by bench
 ------------------
 
+In the clean-clone CI run of d85e40e (every logic output through its kit cell, the switched-MIM
+DTC, the DC-coupled mmd, the quad on the DCO's tank and the model's new noise decks; 8 cores shared
+with other runs) the benches took 274.9 core-minutes: loop 120.0, model 78.5, dco 19.1, bandcnt
+18.7, dtc 17.3, mmd 14.5, quad 6.8, over the budget (pending ci_core_minutes). The older runs
+below are kept for comparison.
+
 Processor time of each bench with its simulators, from the cpu_seconds.txt that benches/run.py
 writes beside each run, in two clean-clone CI runs on 8 cores: 3417c3c (31 min, nothing else
 running) and 5149727 (35 min, two whole transistor decks running beside it). The architecture's

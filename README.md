@@ -27,7 +27,11 @@ Status: third cut, not signed off. Every row not met and every part not built ye
 signoff/pending with its reason. The figures below are from the clean-clone CI run of commit d85e40e
 (`bash .ci/run` with an empty HOME and a copy of shared/ beside the clone, 2026-12-22 from 04:59,
 on 8 cores shared with other runs). Its sign-off met 19 of 25 rows; hop_gear was missed at ss and
-ff and the five flow rows are not built. CI_VERDICT Every circuit is a schematic netlist (nothing is
+ff and the five flow rows are not built. hop_gear has been added to signoff/pending since (commit
+after d85e40e, docs and pending only), and no clean-clone run of that commit has been made yet.
+Of the planted faults, the mmd's p0 wired to p1 read 22 ratio errors at every corner and the DTC's
+bit 5 sized as bit 6 moved the spur to -34.98 dBc at tt; the run's later faults had not ended
+when this was written. Every circuit is a schematic netlist (nothing is
 drawn yet). The loop's rows come from the loop bench's two runs: the settling run (DCO, quad and
 mmd behavioural, fitted at the corner) for lock and lock_typical, and the ten transistor cycles for
 lock_cycles, model_agreement and power. The block figures behind the rows are in the datasheet.

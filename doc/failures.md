@@ -848,3 +848,10 @@ Seen (bench model at tt, the DTC's code lines through kit inverters from 10 ps c
 "Timestep too small" at 41 ns, the fifth edge of in, on vddl's branch; with a resistor and a
 capacitor on vddl it moved to 51 ns on en's branch. With 25 ps edges into the cells, as bench dtc
 drives them, the deck ran its 77 edges. Fix: 25 ps edges.
+
+## Planted DTC fault: the model bench refused a DTC that is not monotonic (2026-12-22)
+Seen (bench model at tt on a copy with bit 5 of the DTC's bank sized as bit 6): the bench stopped
+with "the delay is not monotonic in the code", so the spur row gave no value, which is no catch.
+Cause: a sanity check that took a non-monotonic DTC for a failed measurement. Fix: the table is
+carried as measured (figure dtc_monotonic), only a delay that does not grow over the range stops
+the bench; with the fault the spur reads -34.98 dBc at tt (the CI run of d85e40e).

@@ -8,8 +8,9 @@ Every run has a fixed seed; every count (phases, samples, iterations) is fixed. 
   spur         spur_dbc, the worst over channels 11..26 with the DTC gain at the LMS's fixed point
   hop          hop_gear_us, hop_fixed_us: channel 11 -> 26 on the product's logic (belfry_logic's
                parameters and reset gains, model.top.BelfryLogic), the worst of 12 starting phases
-               (second review, case 1); the same hops on the RTL cases' plant, for the RTL's
-               figures beside them
+               (second review, case 1), from a loop locked at channel 11 whose LMS has calibrated
+               the DTC's gain (hop_*_cal_us from lock); the same hops, as the RTL's case runs
+               them, on the RTL cases' plant, for the RTL's figures beside them
   DR-05        band-search Monte Carlo: targets at each threshold +- 0.5 S, the counter's phase random
   DR-06        1 ms of tracking with all noise (no loss of lock), and a 100 ppm step (flagged)
   DR-10        bandwidth from an injected reference phase step and sigma at the detector, for beta
@@ -276,7 +277,8 @@ def run_all(params, folder, log=print):
     phases = [(i + 0.5) / HOP_PHASES for i in range(HOP_PHASES)]
     for mode in ("gear", "fixed"):
         run_s = HOP_RUN_S[mode]
-        times, locked, (x_w, loop_w, t0_w) = hop.logic_hops(plant, 11, 26, mode, {}, phases, run_s)
+        times, locked, (x_w, loop_w, t0_w) = hop.logic_hops(plant, 11, 26, mode, {}, phases, run_s,
+                                                            calibrate=True)
         t_w = max(times)
         # a hop that never settled prints the run's length (a lower bound) and settled = 0
         fig[f"hop_{mode}_settled"] = 0 if math.isinf(t_w) else 1
@@ -284,6 +286,12 @@ def run_all(params, folder, log=print):
         fig[f"hop_{mode}_worst_phase"] = x_w
         fig[f"hop_{mode}_median_us"] = float(np.median(np.minimum(times, run_s))) * 1e6
         fig[f"hop_{mode}_lead_in_locked"] = locked
+        # the lead-in's DTC gain calibration at channel 11: its time from lock (the run's CAL_MAX
+        # if it did not settle) and g then, against the DTC's LSB at the channel
+        fig[f"hop_{mode}_cal_us"] = (hop.CAL_MAX * blocks.T_REF if math.isinf(loop_w.cal_s)
+                                     else loop_w.cal_s) * 1e6
+        fig[f"hop_{mode}_cal_settled"] = 0 if math.isinf(loop_w.cal_s) else 1
+        fig[f"hop_{mode}_cal_g_err_pct"] = (loop_w.cal_g / (g11 / 256) - 1) * 100
         fig[f"hop_{mode}_band"] = loop_w.logic.c
         _, t_end, ppm = hop.settled_after(loop_w, t0_w, blocks.f_lo(26))
         np.savetxt(folder / f"hop_{mode}.csv", np.column_stack([t_end - t0_w, ppm]), delimiter=",",

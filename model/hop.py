@@ -4,6 +4,8 @@ The hop rows run on the product's logic (model.top.BelfryLogic, at belfry_logic'
 and regs' reset gains) in PlantLoop, where the logic's band sets the DCO and the band counter
 counts the DCO's own phase, so the band search is the RTL's, bit for bit. The hop is run as the
 RTL's fixed-mode case runs it: lock at channel 11 from reset, 5 us on, then the channel written;
+the rows' hop waits after lock until the LMS has calibrated the DTC's gain (lead_in's calibrate),
+since the hop's preset g f_old / f_new (DR-10) carries a calibrated gain to the new channel;
 hop time = end of the first 1 us window from which every window is within 40 ppm, from the write.
 A loop held in reset (the search) counts as outside. The DCO's phase at the write is swept over
 a reference period, since the channel before and the search leave it anywhere.
@@ -283,18 +285,32 @@ def settled_after(loop, t0, f_target):
     return settle_time(t_end[after], ppm[after]) - t0, t_end[after], ppm[after]
 
 
-def lead_in(plant, ch_from, mode, settings, seed=1, run_s=130e-6, lead_max=100e-6):
+CAL_WINDOW = 2048          # ckref cycles: the DTC gain is calibrated once a window moves g by
+CAL_TOL = 0.005            # at most 0.5 % (the architecture's gain error after calibration); at
+                           # 1/256 code an update a gain still converging moves 8 codes a window
+CAL_MAX = 60000            # ckref cycles of calibration at most (600 us; 27,000 at the worst corner)
+
+
+def lead_in(plant, ch_from, mode, settings, seed=1, run_s=130e-6, lead_max=100e-6,
+            calibrate=False):
     """As the RTL's fixed-mode case runs (tests/rtl/tb_logic.sv, case 4): the logic from reset
     with CHAN (and MODE for the fixed set) written as the reset ends, lock waited for at most
-    lead_max, then 5 us on. Returns the loop stopped just before the ckref edge that will take
-    the hop's CHAN write, the hop's start t0 (the edge before it, as the case counts) and whether
-    the lead-in locked."""
+    lead_max, then 5 us on. With calibrate, the loop runs on after lock until the LMS has
+    calibrated the DTC's gain (g moves by at most CAL_TOL over CAL_WINDOW cycles in lock;
+    CAL_MAX at most) before the 5 us: the hop of the rows starts from a loop locked and
+    calibrated at channel 11, as the architecture's hop preset g f_old / f_new assumes. Returns
+    the loop stopped just before the ckref edge that will take the hop's CHAN write, the hop's start t0
+    (the edge before it, as the case counts) and whether the lead-in locked; the loop's cal_s is
+    the time from lock to calibration (inf if CAL_MAX ran out, 0 without calibrate) and cal_g
+    the gain then in codes."""
     from .top import BelfryLogic
     edge = lambda j: REF0_S + j * blocks.T_REF
+    cal_max_s = CAL_MAX * blocks.T_REF if calibrate else 0.0
     logic = BelfryLogic(**settings)
     loop = PlantLoop(logic, plant.dco, plant.dtc, plant.sampler, plant.divider, seed=seed,
                      t_ref0=REF0_S, t_div0=DIV0_S, t_reset=RESET_S,
-                     t_stop=lead_max + 6e-6 + run_s + 2e-6,
+                     t_stop=(lead_max + cal_max_s + CAL_WINDOW * blocks.T_REF + 6e-6 + run_s
+                             + 2e-6),
                      ref_noise=plant.ref_noise if plant.noise else None, dco_noise=plant.noise,
                      f_lo_hz=blocks.f_lo(ch_from), retime=plant.retime)
     j = 3
@@ -305,9 +321,26 @@ def lead_in(plant, ch_from, mode, settings, seed=1, run_s=130e-6, lead_max=100e-
     while not logic.lock and edge(j) - edge(6) < lead_max:
         j += 1
         loop.run(until=edge(j) + 0.5e-9)
+    locked = logic.lock
+    loop.cal_s = 0.0
+    if calibrate:
+        # a window counts only with lock read high at every 256th edge of it (the LMS adapts in
+        # tracking alone, and an uncalibrated gain can drop lock for a while)
+        j_lock, g0, quiet = j, logic.div.lms.g, True
+        loop.cal_s = math.inf
+        while j - j_lock < CAL_MAX:
+            for _ in range(CAL_WINDOW // 256):
+                j += 256
+                loop.run(until=edge(j) + 0.5e-9)
+                quiet = quiet and bool(logic.lock)
+            g = logic.div.lms.g
+            if quiet and abs(g - g0) <= CAL_TOL * g:
+                loop.cal_s = (j - j_lock) * blocks.T_REF
+                break
+            g0, quiet = g, True
+    loop.cal_g = logic.div.lms.g / 65536
     # the case reads lock (or its time out) an edge late, waits 5 us and writes on the edge after
     j_write = j + 502
-    locked = logic.lock
     loop.run(until=edge(j_write) - 1e-9)
     return loop, edge(j_write - 1), locked
 
@@ -325,11 +358,12 @@ def hop_from(loop, t0, ch_to, run_s, start_phase=None):
     return t_hop, loop
 
 
-def logic_hops(plant, ch_from, ch_to, mode, settings, phases, run_s, seed=1):
+def logic_hops(plant, ch_from, ch_to, mode, settings, phases, run_s, seed=1, calibrate=False):
     """The hop ch_from -> ch_to at each starting phase (None: one hop as the loop runs). Returns
     the hop times in s (inf for a hop that did not settle within run_s), whether the lead-in
     locked, and the worst hop's (phase, loop, t0)."""
-    loop, t0, locked = lead_in(plant, ch_from, mode, settings, seed=seed, run_s=run_s)
+    loop, t0, locked = lead_in(plant, ch_from, mode, settings, seed=seed, run_s=run_s,
+                               calibrate=calibrate)
     times, worst = [], None
     for x in phases:
         t_hop, done = hop_from(loop, t0, ch_to, run_s, x)

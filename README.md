@@ -26,9 +26,11 @@ DCO at 4.9 GHz, and a CML divide-by-two for I/Q, from a 100 MHz reference.
 Status: third cut, not signed off. Every row not met and every part not built yet stands in
 signoff/pending with its reason. The figures below are from the clean-clone CI run of commit d85e40e
 (`bash .ci/run` with an empty HOME and a copy of shared/ beside the clone, 2026-12-22 from 04:59,
-on 8 cores shared with other runs). Its sign-off met 19 of 25 rows; hop_gear was missed at ss and
-ff and the five flow rows are not built. hop_gear has been added to signoff/pending since (commit
-after d85e40e, docs and pending only), and no clean-clone run of that commit has been made yet.
+on 8 cores shared with other runs), except hop_gear and hop_fixed, from the clean-clone CI run of
+commit a38e049 (2026-12-22 from 11:37): its sign-off met every built row, hop_gear included, and
+caught all 13 planted faults (faults 13 of 13), and failed only on the pending row for hop_gear,
+which nothing failed under any more; that row is removed in the commit after it, of which no
+clean-clone run has been made. The five flow rows are not built.
 Of the planted faults, the mmd's p0 wired to p1 read 22 ratio errors at every corner and the DTC's
 bit 5 sized as bit 6 moved the spur to -34.98 dBc at tt; the run's later faults had not ended
 when this was written. Every circuit is a schematic netlist (nothing is
@@ -46,7 +48,7 @@ lock_cycles, model_agreement and power. The block figures behind the rows are in
 | iq_error_corners | quad.iq_error_deg | +-3 deg | 0.002 | 0.006 | 0.0003 | met on the schematic |
 | mmd_ratios | mmd.ratio_errors | 0 | 0 | 0 | 0 | met |
 | band_count | bandcnt.count_error | <= 1 | 0.85 | 0.84 | 0.47 | met |
-| hop_gear | model.hop_gear_us | <= 20 us | 7.90 | 40 | 40 | not met at ss and ff (pending: the DTC gain not calibrated at the hop) |
+| hop_gear | model.hop_gear_us | <= 20 us | 7.91 | 7.04 | 7.22 | met (clean-clone CI run of a38e049; the hop from a loop with the DTC's gain calibrated at channel 11) |
 | hop_fixed | model.hop_fixed_us | <= 100 us | 8.37 | 27.8 | 25.8 | met, on the model's copy of the product's logic at its reset gains |
 | phase_noise | model.pn_3p5m_dbc | <= -110 dBc/Hz | -129.1 | -126.6 | -131.1 | met (stretch -115 met) |
 | jitter | model.jitter_ps | <= 3 ps | 0.458 | 0.643 | 0.188 | met |

@@ -855,3 +855,14 @@ with "the delay is not monotonic in the code", so the spur row gave no value, wh
 Cause: a sanity check that took a non-monotonic DTC for a failed measurement. Fix: the table is
 carried as measured (figure dtc_monotonic), only a delay that does not grow over the range stops
 the bench; with the fault the spur reads -34.98 dBc at tt (the CI run of d85e40e).
+
+## The gear hop at ss and ff started before the DTC's gain was calibrated (2026-12-22)
+Seen (the clean-clone CI run of d85e40e): hop_gear 40 us, not settled, at ss and ff (7.90 at tt).
+Cause: the hop's lead-in locked at channel 11 from regs' DTC_GAIN (341.5 codes, a 1.2 ps LSB) and
+hopped 5 us later, while the switched-MIM DTC's LSB is 1.43 ps at ss and 0.91 ps at ff; at 1/256
+code an update the LMS needs 14,000 to 27,000 cycles to close that gap, and the hop's preset
+g f_old / f_new carried the error to channel 26. Fix: the rows' hop starts from a loop whose LMS has
+calibrated the gain at channel 11 (the lead-in runs on after lock until g moves by at most 0.5 % in
+2048 cycles held in lock). On the RTL cases' plant with an ideal DTC of 1.43 and 0.91 ps LSB (a
+probe run, not a bench), the worst of 12 hops read 7.7 and 7.3 us after 164 and 369 us of
+calibration. The start-up's calibration time is recorded by bench model (hop_gear_cal_us).

@@ -32,8 +32,8 @@ caught all 13 planted faults (faults 13 of 13), and failed only on the pending r
 which nothing failed under any more; that row is removed in the commit after it, of which no
 clean-clone run has been made. The five flow rows are not built.
 Of the planted faults, the mmd's p0 wired to p1 read 22 ratio errors at every corner and the DTC's
-bit 5 sized as bit 6 moved the spur to -34.98 dBc at tt; the run's later faults had not ended
-when this was written. Every circuit is a schematic netlist (nothing is
+bit 5 sized as bit 6 moved the spur to -34.98 dBc at tt; in the run of a38e049 all 13 faults were caught
+(its report). Every circuit is a schematic netlist (nothing is
 drawn yet). The loop's rows come from the loop bench's two runs: the settling run (DCO, quad and
 mmd behavioural, fitted at the corner) for lock and lock_typical, and the ten transistor cycles for
 lock_cycles, model_agreement and power. The block figures behind the rows are in the datasheet.
@@ -49,7 +49,7 @@ lock_cycles, model_agreement and power. The block figures behind the rows are in
 | mmd_ratios | mmd.ratio_errors | 0 | 0 | 0 | 0 | met |
 | band_count | bandcnt.count_error | <= 1 | 0.85 | 0.84 | 0.47 | met |
 | hop_gear | model.hop_gear_us | <= 20 us | 7.91 | 7.04 | 7.22 | met (clean-clone CI run of a38e049; the hop from a loop with the DTC's gain calibrated at channel 11) |
-| hop_fixed | model.hop_fixed_us | <= 100 us | 8.37 | 27.8 | 25.8 | met, on the model's copy of the product's logic at its reset gains |
+| hop_fixed | model.hop_fixed_us | <= 100 us | 7.62 | 6.83 | 7.49 | met (CI run of a38e049), on the model's copy of the product's logic at its reset gains, DTC gain calibrated |
 | phase_noise | model.pn_3p5m_dbc | <= -110 dBc/Hz | -129.1 | -126.6 | -131.1 | met (stretch -115 met) |
 | jitter | model.jitter_ps | <= 3 ps | 0.458 | 0.643 | 0.188 | met |
 | spur | model.spur_dbc | <= -40 dBc | -51.3 | -48.3 | -58.3 | met |

@@ -32,7 +32,7 @@ Where the figures come from:
 | mmd_ratios (mmd.ratio_errors, 64 divisions at 2.6 GHz, p changed every division) | 0 | 0 | 0 | 0 | met |
 | band_count (bandcnt.count_error, 160-cycle window, lowest and highest band) | <= 1 | 0.85 | 0.84 | 0.47 | met (every count exact; the error is the window's rounding) |
 | hop_gear (model.hop_gear_us, worst of 12 phases, the model's copy of belfry_logic at its reset gains) | <= 20 us | 7.91 | 7.04 | 7.22 | met (clean-clone CI run of a38e049), from a loop whose LMS calibrated the DTC's gain at channel 11 in 81.9 / 204.8 / 327.7 us after lock |
-| hop_fixed (model.hop_fixed_us, the same) | <= 100 us | 8.37 | 27.8 | 25.8 | met |
+| hop_fixed (model.hop_fixed_us, the same) | <= 100 us | 7.62 | 6.83 | 7.49 | met (CI run of a38e049) |
 | phase_noise (model.pn_3p5m_dbc) | <= -110 dBc/Hz | -129.1 | -126.6 | -131.1 | met; every source measured (sampler, mmd, quad floor, bias block included) |
 | jitter (model.jitter_ps, 1 kHz-10 MHz) | <= 3 ps | 0.458 | 0.643 | 0.188 | met |
 | spur (model.spur_dbc, channels 11-26, the mmd's pair delays included) | <= -40 dBc | -51.3 | -48.3 | -58.3 | met |

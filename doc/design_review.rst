@@ -130,7 +130,8 @@ Findings
      - phase_align steps the divider and trims the DTC before the loop closes
      - RTL cases closed_loop and start_phase at channels 11, 18, 26, model hop at the worst of 12
        phases and count errors +-1
-     - Met. hop_gear 7.31 / 7.41 / 7.02 us (CI run of ff2c61f). RTL passes (73ab098)
+     - Met. hop_gear 7.91 / 7.04 / 7.22 us on the product's logic, from a loop with the DTC's gain
+       calibrated at channel 11 (clean-clone CI run of a38e049). RTL passes (73ab098)
    * - Case 2
      - Lock test shifts gear at a zero crossing while the frequency is still wrong
      - high

@@ -288,7 +288,8 @@ def settled_after(loop, t0, f_target):
 CAL_WINDOW = 2048          # ckref cycles: the DTC gain is calibrated once a window moves g by
 CAL_TOL = 0.005            # at most 0.5 % (the architecture's gain error after calibration); at
                            # 1/256 code an update a gain still converging moves 8 codes a window
-CAL_MAX = 60000            # ckref cycles of calibration at most (600 us; 27,000 at the worst corner)
+CAL_MAX = 60000            # ckref cycles of calibration at most (600 us; the CI run of a38e049
+                           # took 8,192 / 20,480 / 32,768 at tt / ss / ff)
 
 
 def lead_in(plant, ch_from, mode, settings, seed=1, run_s=130e-6, lead_max=100e-6,
@@ -299,8 +300,8 @@ def lead_in(plant, ch_from, mode, settings, seed=1, run_s=130e-6, lead_max=100e-
     calibrated the DTC's gain (g moves by at most CAL_TOL over CAL_WINDOW cycles in lock;
     CAL_MAX at most) before the 5 us: the hop of the rows starts from a loop locked and
     calibrated at channel 11, as the architecture's hop preset g f_old / f_new assumes. Returns
-    the loop stopped just before the ckref edge that will take the hop's CHAN write, the hop's start t0
-    (the edge before it, as the case counts) and whether the lead-in locked; the loop's cal_s is
+    the loop stopped just before the ckref edge that will take the hop's CHAN write, the hop's
+    start t0 (the edge before it, as the case counts) and whether the lead-in locked; the loop's cal_s is
     the time from lock to calibration (inf if CAL_MAX ran out, 0 without calibrate) and cal_g
     the gain then in codes."""
     from .top import BelfryLogic

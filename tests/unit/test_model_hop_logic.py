@@ -99,6 +99,19 @@ class OnTheRtlPlant(unittest.TestCase):
         self.assertTrue(locked)
         self.assertAlmostEqual(times[0] * 1e6, 8.17, delta=0.5)
 
+    def test_calibrated_lead_in_carries_the_dtc_gain(self):
+        # an ideal 0.91 ps DTC against regs' 1.2 ps gain: the lead-in waits until the LMS has moved
+        # g to about 410 ps / 0.91 ps (a probe run read 456.9 codes after 368.6 us), and the hop
+        # from there settles as with a matched gain
+        plant = hop.rtl_case_plant()
+        plant.dtc = blocks.Dtc.linear(0.91e-12, 100e-12)
+        times, locked, (_, loop, _) = hop.logic_hops(plant, 11, 26, "gear", hop.RTL_CASE_SETTINGS,
+                                                     [0.25, 0.75], 40e-6, calibrate=True)
+        self.assertTrue(locked)
+        self.assertTrue(math.isfinite(loop.cal_s))
+        self.assertAlmostEqual(loop.cal_g, 1 / blocks.f_lo(11) / 0.91e-12, delta=0.02 * 450)
+        self.assertLess(max(times) * 1e6, 20.0)
+
 
 if __name__ == "__main__":
     unittest.main()

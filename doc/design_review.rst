@@ -444,6 +444,65 @@ ss_bcs (0.738 V pp) is under its 0.8 V pp budget, the DTC's INL is over its 2 ps
 crossing, and the bias block's currents move 15 to 17 % (its reference current is a bandgap
 voltage over a kit resistor, so it follows the resistor's corner).
 
+I/Q error by mismatch group (RV-09)
+-----------------------------------
+
+Bench quad_mismatch (``signoff sim signoff/belfry.toml quad_mismatch --corner tt``, commit
+ba81925) runs bench quad's main run with the kit's mismatch models, every device's mismatch off
+except one group's, 24 seeds a group. The DCO on its coil clocks the quad and mmd_load loads I and
+Q, as in bench quad.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20
+
+   * - Group
+     - Devices
+     - Sigma (deg)
+   * - Sense pairs, master / slave
+     - xmsm1-2 / xmss1-2, 12u/0.13u
+     - 0.233 / 0.233
+   * - Hold pairs, master / slave
+     - xmhm1-2 / xmhs1-2, 12u/0.13u
+     - 0.190 / 0.190
+   * - Clock pairs, master / slave
+     - xmcm1-2 / xmcs1-2, 16u/0.13u
+     - 0.190 / 0.190
+   * - Tails and the bias diode
+     - xmb, xmtm, xmts, xmtbi, xmtbq
+     - 0.100
+   * - Buffer input pairs, I / Q
+     - xmbi1-2 / xmbq1-2, 24u/0.13u
+     - 0.065 / 0.065
+   * - Buffer loads, I / Q
+     - xrbi1-2 / xrbq1-2, rppd 4u/6.5u
+     - 0.037 / 0.037
+   * - Latch loads, master / slave
+     - xrm1-2 / xrs1-2, rppd 3u/7.2u
+     - 0.014 / 0.014
+   * - mmd_load on I and Q
+     - every device
+     - 0.009
+   * - Gate bias
+     - xrgp, xrgn, xrv1, xrv2
+     - 0.009
+   * - DCO
+     - every device
+     - 0.005
+   * - Coupling capacitors
+     - xcp, xcn
+     - 0.002
+   * - Root sum of the groups' squares
+     -
+     - 0.524
+   * - Every device at once
+     -
+     - 0.500 (mean -0.016)
+
+With every device on, 3 sigma is 1.50 degrees on the schematic at tt, within the 2 degrees that
+RV-09 asks of the schematic, so no pair was enlarged. The latches' six pairs carry 92 % of the
+variance.
+
 CI's cost by bench
 ------------------
 

@@ -866,3 +866,11 @@ calibrated the gain at channel 11 (the lead-in runs on after lock until g moves 
 2048 cycles held in lock). On the RTL cases' plant with an ideal DTC of 1.43 and 0.91 ps LSB (a
 probe run, not a bench), the worst of 12 hops read 7.7 and 7.3 us after 164 and 369 us of
 calibration. The start-up's calibration time is recorded by bench model (hop_gear_cal_us).
+
+## Bench quad: a mismatch sample's operating point met a singular matrix (2026-12-22)
+Seen (bench quad_mismatch at tt, seed 23 with the slave's clock pair alone mismatched): "singular
+matrix: check node n.xquad.xrgp.nr1#i1", the internal node of an rhigh feed resistor, at the
+transient's operating point; gmin stepping then found it, but the bench voids such a run, as it did
+for one sample at ff before. The gate nodes gp and gn reach DC only through those resistors. Fix: 1
+TOhm from every node to ground in bench quad's main deck, as in the loop and model decks; then all
+30 samples at each of tt, ss and ff reached their operating points (commit ba81925).

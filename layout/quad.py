@@ -29,11 +29,12 @@ SLAVE = {"mp": "sp", "mn": "sn", "sp": "mn", "sn": "mp", "gp": "gn", "gn": "gp",
          "hm": "hs", "tbi": "tbq", "ip": "qp", "in": "qn"}
 
 # M2 track widths: 1.6 mA buffer nets, 0.8 mA latch nets, at 2 mA/um
-TRACK = {"tbi": 1.0, "ip": 1.0, "in": 1.0, "tm": 0.6, "sm": 0.6, "hm": 0.6, "vss": 1.0}
+TRACK = {"tbi": 1.0, "ip": 1.0, "in": 1.0, "tm": 0.8, "sm": 0.8, "hm": 0.8, "mp": 0.8, "mn": 0.8, "vss": 1.0}
+TRACK.update({SLAVE[net]: width for net, width in list(TRACK.items()) if net in SLAVE})
 SIGNAL = 0.5
 SPACE = 0.4
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
           "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
           "TopVia1": (125, 0), "TopMetal1": (126, 0)}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
@@ -111,6 +112,13 @@ class Quad:
         entry = self.tracks[row, net, kind]
         entry[2], entry[3] = min(entry[2], x - half), max(entry[3], x + half)
 
+    def even_out(self, *keys):
+        """Give tracks of a matched pair the same extent, so that each carries the same wire."""
+        left = min(self.tracks[key][2] for key in keys)
+        right = max(self.tracks[key][3] for key in keys)
+        for key in keys:
+            self.tracks[key][2:] = [left, right]
+
     def draw_tracks(self):
         for (y0, y1, x0, x1) in self.tracks.values():
             self.rect("Metal2", x0 - 0.2, y0, x1 + 0.2, y1)
@@ -181,14 +189,15 @@ class Quad:
         self.track(name, "vss", *tap_y, right - 0.5)
         return y - SPACE
 
-    def resistor_row(self, name, units, base, below, head_top=None):
+    def resistor_row(self, name, units, base, below, head_top=None, widths=TRACK):
         """units: (cell, x, bottom net, top net); a dummy has both ends on one net and a plate of Metal1 over it."""
         y = base
         lanes = {}
         for lane in reversed(below):
+            width = max(widths.get(net, SIGNAL) for net in lane)
             for net in lane:
-                lanes[net] = (y, y + SIGNAL)
-            y += SIGNAL + SPACE
+                lanes[net] = (y, y + width)
+            y += width + SPACE
         heads = [self.boxes(unit[0], "Metal1") for unit in units]
         lowest = min(box.bottom for boxes in heads for box in boxes)
         origin = y + 0.3 - lowest
@@ -204,8 +213,8 @@ class Quad:
                 y0, y1 = lanes[bottom]
                 middle, centre = (y0 + y1) / 2, low.center().x
                 half = min(low.width() / 2 - 0.05, 0.9)
-                self.rect("Metal1", centre - half, middle - 0.145, centre + half, low.top)
-                self.cut_array("Via1", centre - half, middle - 0.145, centre + half, middle + 0.145)
+                self.rect("Metal1", centre - half, y0, centre + half, low.top)
+                self.cut_array("Via1", centre - half, y0, centre + half, y1)
                 self.track(name, bottom, y0, y1, centre, half=half)
             tops.append((high, top))
         return tops
@@ -266,8 +275,8 @@ def build(path):
         pairs[kind] = ("D" + pattern(count) + "D", devices, nmos(unit))
     latch_width = max(row_units(pairs[kind][0], pairs[kind][1], latch_start, 1, pairs[kind][2], {})[1]
                       for kind in ("clock", "sense", "hold")) - latch_start
-    bus = {"mp": latch_start + latch_width + 0.8, "mn": latch_start + latch_width + 1.8}
-    buffer_start = latch_start + latch_width + 2.8
+    bus = {"mp": latch_start + latch_width + 0.8, "mn": latch_start + latch_width + 2.0}
+    buffer_start = latch_start + latch_width + 3.0
     buffer_end = row_units(*pairs["buffer"][:2], buffer_start, 1, pairs["buffer"][2], {})[1]
     outer = {"ip": buffer_end + 1.0, "in": buffer_end + 2.4}
 
@@ -315,7 +324,8 @@ def build(path):
         units = []
         for side, names in halves.items():
             units += row_units(seq, devices, latch_start, side, cell, names)[0]
-        gates = [["sn", "mp"], ["sp", "mn"]] if kind == "sense" else [["mp", "sp"], ["mn", "sn"]]
+        # sense gates: sp and mp share the near lane, so that each crossing net has its mirror image
+        gates = [["sp", "mp"], ["sn", "mn"]] if kind == "sense" else [["mp", "sp"], ["mn", "sn"]]
         hold_base = y
         y = quad.mos_row(kind, units, y, [source, ["mn", "sn"], ["mp", "sp"], ["vss"]], gates) + 0.6
 
@@ -376,6 +386,7 @@ def build(path):
     top_plate = quad.boxes(cap, "TopMetal1")[0]
     cap_y = vb_bottom + SIGNAL + 2.5
     feeds = {}
+    ring_top = cap_y + plate.height() + 0.5
     for net, clock, side in (("gp", "ckp", -1), ("gn", "ckn", 1)):
         x = 1.0 - plate.left if side > 0 else -1.0 - plate.right
         quad.place(cap, x, cap_y - plate.bottom)
@@ -384,11 +395,12 @@ def build(path):
         quad.stack("Metal3", "Metal5", xc - 0.3, cap_y - 1.2, xc + 0.3, cap_y - 0.6)
         feeds[net] = (xc, cap_y - 0.6)
         middle = x + top_plate.center().x
-        top_edge = cap_y - plate.bottom + top_plate.top + 3.0
+        top_edge = ring_top + 1.5
         quad.rect("TopMetal1", middle - 1.0, cap_y - plate.bottom + top_plate.top - 1.0, middle + 1.0, top_edge)
         quad.label("TopMetal1", clock, middle, top_edge - 0.5)
 
     # vertical wires, Metal3
+    ring_bottom = -1.5
     mirror_x = {"tm": latch_start + 2.0, "vss_latch": latch_start + 4.0, "tbi": buffer_start + 2.0,
                 "vss_buffer": buffer_start + 4.0}
     for side, names in halves.items():
@@ -396,12 +408,13 @@ def build(path):
         tm, tbi = n("tm", "tm"), n("tbi", "tbi")
         quad.vertical(tm, side * mirror_x["tm"], 0.8, [f"tail{r}" for r in range(rows) if (f"tail{r}", tm, "sd") in quad.tracks] + ["clock"])
         quad.vertical(tbi, side * mirror_x["tbi"], 1.4, [f"tail{r}" for r in range(rows) if (f"tail{r}", tbi, "sd") in quad.tracks] + ["buffer"])
-        quad.vertical("vss", side * mirror_x["vss_latch"], 1.0, tail_rows + ["clock"])
-        quad.vertical("vss", side * mirror_x["vss_buffer"], 1.0, tail_rows + ["buffer"])
+        for key, row in (("vss_latch", "clock"), ("vss_buffer", "buffer")):
+            quad.vertical("vss", side * mirror_x[key], 1.0, tail_rows + [row], extra=[ring_bottom + 0.1])
+            quad.stack("Metal1", "Metal3", side * mirror_x[key] - 0.5, ring_bottom + 0.1, side * mirror_x[key] + 0.5, ring_bottom + 0.9)
         quad.vertical(n("sm", "sm"), side * centre_channel["sm"], 0.8, ["clock", "sense"])
         quad.vertical(n("hm", "hm"), side * centre_channel["hm"], 0.8, ["clock", "hold"])
         for net in ("mp", "mn"):
-            quad.vertical(n(net, net), side * bus[net], 0.6, [("buffer", "gate"), "sense", "hold", ("hold", "gate"), "latch_load"])
+            quad.vertical(n(net, net), side * bus[net], 0.8, [("buffer", "gate"), "sense", "hold", ("hold", "gate"), "latch_load"])
         for net in ("ip", "in"):
             quad.vertical(n(net, net), side * outer[net], 1.0, ["buffer", "buffer_load"])
             quad.label("Metal3", n(net, net), side * outer[net], quad.tracks["buffer", n(net, net), "sd"][0] + 0.2)
@@ -412,16 +425,40 @@ def build(path):
         x, y_feed = feeds[net]
         quad.vertical(net, x, 0.6, [("clock", "gate")], extra=[y_feed + 0.2])
 
-    # the latches' cross coupling on Metal4 over the hold row, with Metal3 drops to the sense gates
-    y = quad.tracks["hold", "hm", "sd"][0] + 1.0
+    # the latches' cross coupling on Metal4 over the hold row, with Metal3 drops to the sense gates;
+    # every drop runs to the top line, so that mp and sp, mn and sn carry equal wire
+    lowest = quad.tracks["hold", "hm", "sd"][0] + 1.0
     near, far = centre_channel["cross"]
-    for net, source, drop in (("mp", -bus["mp"], near), ("mn", -bus["mn"], far), ("sn", bus["mn"], -near), ("sp", bus["mp"], -far)):
-        quad.rect("Metal4", min(source, drop) - 0.3, y, max(source, drop) + 0.3, y + 0.5)
-        quad.rect("Metal3", source - 0.3, y, source + 0.3, y + 0.5)
-        quad.cut_array("Via3", source - 0.3, y, source + 0.3, y + 0.5)
-        quad.vertical(net, drop, 0.5, [("sense", "gate")], extra=[y + 0.5])
+    crossing = (("mp", -bus["mp"], near), ("mn", -bus["mn"], far), ("sn", bus["mn"], -far), ("sp", bus["mp"], -near))
+    highest = lowest + len(crossing) - 0.5
+    for n, (net, source, drop) in enumerate(crossing):
+        y = lowest + n
+        quad.rect("Metal4", min(source, drop) - 0.4, y, max(source, drop) + 0.4, y + 0.5)
+        quad.rect("Metal3", source - 0.4, y, source + 0.4, y + 0.5)
+        quad.cut_array("Via3", source - 0.4, y, source + 0.4, y + 0.5)
+        quad.vertical(net, drop, 0.5, [("sense", "gate")], extra=[highest])
         quad.cut_array("Via3", drop - 0.25, y, drop + 0.25, y + 0.5)
-        y += 1.0
+
+    # matched pairs carry equal track lengths
+    for names in halves.values():
+        n = lambda net: names.get(net, net)  # noqa: E731
+        quad.even_out(("buffer", n("ip"), "sd"), ("buffer", n("in"), "sd"))
+        quad.even_out(("buffer_load", n("ip"), "sd"), ("buffer_load", n("in"), "sd"))
+        quad.even_out(("clock", n("sm"), "sd"), ("clock", n("hm"), "sd"))
+        for row, kind in (("buffer", "gate"), ("sense", "sd"), ("hold", "sd"), ("hold", "gate"), ("latch_load", "sd")):
+            quad.even_out((row, n("mp"), kind), (row, n("mn"), kind))
+    quad.even_out(("sense", "sp", "gate"), ("sense", "sn", "gate"))
+    quad.even_out(("sense", "mp", "gate"), ("sense", "mn", "gate"))
+
+    # substrate ring, tied to vss through the mirror array's vss wires
+    left, right, top = -half_width - 1.0, half_width + 1.0, ring_top
+    for x0, y0, x1, y1 in ((left, ring_bottom, right, ring_bottom + 1.0), (left, top, right, top + 1.0),
+                           (left, ring_bottom + 1.3, left + 1.0, top - 0.3), (right - 1.0, ring_bottom + 1.3, right, top - 0.3)):
+        quad.place(quad.pcell("ptap1", w=round(x1 - x0, 2), l=round(y1 - y0, 2)), x0, y0)
+    for x in (left, right - 1.0):
+        for y in (ring_bottom + 0.5, top - 0.8):
+            quad.rect("Metal1", x + 0.08, y, x + 0.92, y + 1.3)
+            quad.rect("pSD", x - 0.03, y + 0.45, x + 1.03, y + 0.85)
 
     quad.label("Metal2", "vdd", -half_width + 1.0, (rail[0] + rail[1]) / 2)
     tie = quad.tracks["tail0", "vss", "sd"]

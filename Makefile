@@ -4,12 +4,14 @@
 #   make signoff         the whole sign-off run alone
 #   make loop-full CORNER=tt|ss|ff   the whole transistor deck at one corner (about 2.5 h; outside CI)
 #   make crossings       each block's shortest bench at the crossing corners (outside CI)
+#   make quad-layout     the quad's GDS from the kit's PCells (build/quad/quad.gds)
 SHELL   := /bin/bash
 CONFIG  := signoff/belfry.toml
 CORNER  ?= tt
+PYTHON_EXE ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all loop loop-full crossings table test test-rtl test-unit signoff plots
+.PHONY: all loop loop-full crossings table test test-rtl test-unit signoff plots quad-layout
 
 all: loop table
 
@@ -41,9 +43,16 @@ test-unit:
 signoff:
 	signoff run $(CONFIG)
 
-plots:
+quad-layout: build/quad/quad.gds
+
+build/quad/quad.gds: layout/quad.py
+	mkdir -p build/quad
+	$(PYTHON_EXE) layout/quad.py $@
+
+plots: quad-layout
 	python3 doc/plots/plot_dco.py
 	python3 doc/plots/plot_dtc.py
 	python3 doc/plots/plot_lock.py
 	python3 doc/plots/plot_model_pn.py build/signoff/belfry/spec/model/ss/pn_by_source.csv
 	python3 doc/plots/plot_model_hop.py
+	python3 doc/plots/plot_quad_layout.py

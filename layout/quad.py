@@ -273,11 +273,15 @@ def build(path):
             ("buffer", {"A": ("mp", "in", "tbi"), "B": ("mn", "ip", "tbi"), "D": dummy})):
         count, unit = units_of(SIZES[kind], 2)
         pairs[kind] = ("D" + pattern(count) + "D", devices, nmos(unit))
-    latch_width = max(row_units(pairs[kind][0], pairs[kind][1], latch_start, 1, pairs[kind][2], {})[1]
-                      for kind in ("clock", "sense", "hold")) - latch_start
+    latch_load = quad.pcell("rppd", **SIZES["latch_load"])
+    buffer_load = quad.pcell("rppd", **SIZES["buffer_load"])
+    load_gap = 0.6
+    latch_width = max([row_units(pairs[kind][0], pairs[kind][1], latch_start, 1, pairs[kind][2], {})[1] - latch_start
+                       for kind in ("clock", "sense", "hold")] + [4 * latch_load.dbbox().width() + 3 * load_gap])
     bus = {"mp": latch_start + latch_width + 0.8, "mn": latch_start + latch_width + 2.0}
     buffer_start = latch_start + latch_width + 3.0
-    buffer_end = row_units(*pairs["buffer"][:2], buffer_start, 1, pairs["buffer"][2], {})[1]
+    buffer_end = max(row_units(*pairs["buffer"][:2], buffer_start, 1, pairs["buffer"][2], {})[1],
+                     buffer_start + 4 * buffer_load.dbbox().width() + 3 * load_gap)
     outer = {"ip": buffer_end + 1.0, "in": buffer_end + 2.4}
 
     # tail mirror array: half units, the diode's two halves at the centre of the middle row
@@ -330,8 +334,6 @@ def build(path):
         y = quad.mos_row(kind, units, y, [source, ["mn", "sn"], ["mp", "sp"], ["vss"]], gates) + 0.6
 
     # loads: the matched pair between two dummies tied to vdd; their tops share the vdd rail
-    latch_load = quad.pcell("rppd", **SIZES["latch_load"])
-    buffer_load = quad.pcell("rppd", **SIZES["buffer_load"])
     load_tops = []
     units = []
     for side, names in halves.items():
@@ -341,7 +343,7 @@ def build(path):
             for net in nets:
                 width = cell.dbbox().width()
                 units.append((cell, u if side > 0 else -(u + width), names.get(net, net), "vdd"))
-                u += width + 0.6
+                u += width + load_gap
     latch_units = [unit for unit in units if unit[0] is latch_load]
     buffer_units = [unit for unit in units if unit[0] is buffer_load]
     load_tops += quad.resistor_row("latch_load", latch_units, y, [["mp", "sp"], ["mn", "sn"]])
@@ -417,7 +419,8 @@ def build(path):
             quad.vertical(n(net, net), side * bus[net], 0.8, [("buffer", "gate"), "sense", "hold", ("hold", "gate"), "latch_load"])
         for net in ("ip", "in"):
             quad.vertical(n(net, net), side * outer[net], 1.0, ["buffer", "buffer_load"])
-            quad.label("Metal3", n(net, net), side * outer[net], quad.tracks["buffer", n(net, net), "sd"][0] + 0.2)
+            low, high = quad.tracks["buffer", n(net, net), "sd"][0], quad.tracks["buffer_load", n(net, net), "sd"][0]
+            quad.label("Metal3", n(net, net), side * outer[net], low + (high - low) * (0.3 if net == "ip" else 0.6))
     quad.vertical("ibias", 0.0, 0.6, [(row, "gate") for row in tail_rows] + [f"tail{rows // 2}"], extra=[0.0])
     quad.label("Metal3", "ibias", 0.0, 0.2)
     quad.vertical("vss", 0.0, 1.0, ["clock", "sense", "hold"], extra=[bias_low + 0.3])

@@ -29,7 +29,7 @@ SLAVE = {"mp": "sp", "mn": "sn", "sp": "mn", "sn": "mp", "gp": "gn", "gn": "gp",
          "hm": "hs", "tbi": "tbq", "ip": "qp", "in": "qn"}
 
 # M2 track widths: 1.6 mA buffer nets, 0.8 mA latch nets, at 2 mA/um
-TRACK = {"tbi": 1.0, "ip": 1.0, "in": 1.0, "tm": 0.8, "sm": 0.8, "hm": 0.8, "mp": 0.8, "mn": 0.8, "vss": 1.0}
+TRACK = {"tbi": 1.0, "ip": 1.0, "in": 1.0, "tm": 0.8, "sm": 0.5, "hm": 0.5, "mp": 0.3, "mn": 0.3, "vss": 1.0}
 TRACK.update({SLAVE[net]: width for net, width in list(TRACK.items()) if net in SLAVE})
 SIGNAL = 0.5
 SPACE = 0.4
@@ -60,7 +60,7 @@ class Quad:
         self.top = self.layout.create_cell("quad")
         self.cells = {}
         self.tracks = {}
-        self.bars = []
+        self.bands = {}
 
     # drawing primitives
     def rect(self, layer, x0, y0, x1, y1):
@@ -112,13 +112,6 @@ class Quad:
         entry = self.tracks[row, net, kind]
         entry[2], entry[3] = min(entry[2], x - half), max(entry[3], x + half)
 
-    def even_out(self, *keys):
-        """Give tracks of a matched pair the same extent, so that each carries the same wire."""
-        left = min(self.tracks[key][2] for key in keys)
-        right = max(self.tracks[key][3] for key in keys)
-        for key in keys:
-            self.tracks[key][2:] = [left, right]
-
     def draw_tracks(self):
         for (y0, y1, x0, x1) in self.tracks.values():
             self.rect("Metal2", x0 - 0.2, y0, x1 + 0.2, y1)
@@ -126,6 +119,9 @@ class Quad:
     def vertical(self, net, x, width, stops, extra=()):
         """A Metal3 wire at x through the tracks in stops, (row, kind) each, with vias down to each of them."""
         stops = [stop if isinstance(stop, tuple) else (stop, "sd") for stop in stops]
+        for row, kind in stops:
+            if (row, net, kind) not in self.tracks:
+                self.track(row, net, *self.bands[row][net], x, kind)
         ys = [y for row, kind in stops for y in self.tracks[row, net, kind][:2]] + list(extra)
         self.rect("Metal3", x - width / 2, min(ys) - 0.1, x + width / 2, max(ys) + 0.1)
         for row, kind in stops:
@@ -189,33 +185,81 @@ class Quad:
         self.track(name, "vss", *tap_y, right - 0.5)
         return y - SPACE
 
-    def resistor_row(self, name, units, base, below, head_top=None, widths=TRACK):
-        """units: (cell, x, bottom net, top net); a dummy has both ends on one net and a plate of Metal1 over it."""
-        y = base
-        lanes = {}
-        for lane in reversed(below):
-            width = max(widths.get(net, SIGNAL) for net in lane)
-            for net in lane:
-                lanes[net] = (y, y + width)
-            y += width + SPACE
-        heads = [self.boxes(unit[0], "Metal1") for unit in units]
-        lowest = min(box.bottom for boxes in heads for box in boxes)
-        origin = y + 0.3 - lowest
-        if head_top is not None:
-            origin = head_top - max(box.top for boxes in heads for box in boxes)
+    def band(self, name, base, lanes, widths=TRACK):
+        """Lanes of Metal2 from base upward, each a list of nets or (nets, space above); returns the top."""
+        y, found = base, {}
+        for lane in lanes:
+            nets, space = (lane, SPACE) if isinstance(lane, list) else lane
+            width = max(widths.get(net, SIGNAL) for net in nets)
+            for net in nets:
+                own = widths.get(net, SIGNAL)
+                found[net] = (y + (width - own) / 2, y + (width + own) / 2)
+            y += width + space
+        self.bands[name] = found
+        return y - space
+
+    def tie(self, band, x0, x1, kind="both"):
+        """A substrate tie under the band's vss lane, through vias every 2 um."""
+        y0, y1 = self.bands[band]["vss"]
+        self.place(self.pcell("ptap1", w=round(x1 - x0, 2), l=1.0), x0, (y0 + y1) / 2 - 0.5)
+        for n in range(int((x1 - x0 - 0.6) / 2) + 1):
+            x = x0 + 0.5 + 2 * n
+            self.rect("Via1", x - 0.095, (y0 + y1) / 2 - 0.095, x + 0.095, (y0 + y1) / 2 + 0.095)
+        self.track(band, "vss", y0, y1, x0 + 0.4, kind)
+        self.track(band, "vss", y0, y1, x1 - 0.4, kind)
+
+    def unit_row(self, units, active, flip, sd_band, gate_band, sd_kind, gate_kind):
+        """units: (cell, x, gate, even, odd), even the outer stripes. The gates face down where flip is set."""
         tops = []
-        for (cell, x, bottom, top), (low, high) in zip(units, heads):
+        for cell, x, gate, even, odd in units:
+            finger = self.boxes(cell, "Activ")[0].height()
+            top = active + finger
+            tops.append(top)
+            edge, sign = (active, -1) if flip else (top, 1)
+            self.place(cell, x, active)
+            stripes = [box.moved(db.DVector(x, active)) for box in self.boxes(cell, "Metal1")]
+            gates = [box.moved(db.DVector(x, active)) for box in self.boxes(cell, "GatPoly")]
+            first, last = gates[0].center().x, gates[-1].center().x
+            self.rect("GatPoly", first - 0.15, edge + sign * 0.10, last + 0.15, edge + sign * 0.46)
+            for box in gates:
+                centre = box.center().x
+                self.rect("Cont", centre - 0.08, edge + sign * 0.20, centre + 0.08, edge + sign * 0.36)
+            self.rect("Metal1", first - 0.13, edge + sign * 0.19, last + 0.13, edge + sign * 0.41)
+            if gate == even == odd:
+                self.rect("Metal1", stripes[0].left, edge + sign * 0.41, stripes[-1].right, edge - sign * finger)
+            else:
+                centre = x + cell.dbbox().width() / 2
+                y0, y1 = self.bands[gate_band][gate]
+                middle = (y0 + y1) / 2
+                self.rect("Metal1", centre - 0.105, edge + sign * 0.19, centre + 0.105, middle + sign * 0.145)
+                self.rect("Via1", centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095)
+                self.track(gate_band, gate, y0, y1, centre, gate_kind)
+            for n, box in enumerate(stripes):
+                net = even if n % 2 == 0 else odd
+                y0, y1 = self.bands[sd_band][net]
+                middle, centre = (y0 + y1) / 2, box.center().x
+                inside = top - 0.3 if flip else active + 0.3
+                self.rect("Metal1", centre - 0.105, middle - sign * 0.145, centre + 0.105, inside)
+                self.rect("Via1", centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095)
+                self.track(sd_band, net, y0, y1, centre, sd_kind)
+        return max(tops)
+
+    def loads(self, units, origin, band, kind):
+        """Resistors with their bottom ends on a band's lanes; a dummy has a plate of Metal1 over it."""
+        tops = []
+        for cell, x, bottom, top in units:
+            low, high = self.boxes(cell, "Metal1")
             self.place(cell, x, origin)
             low, high = low.moved(db.DVector(x, origin)), high.moved(db.DVector(x, origin))
             if bottom == top:
                 self.rect("Metal1", low.left, low.bottom, high.right, high.top)
             else:
-                y0, y1 = lanes[bottom]
-                middle, centre = (y0 + y1) / 2, low.center().x
+                y0, y1 = self.bands[band][bottom]
+                centre = low.center().x
                 half = min(low.width() / 2 - 0.05, 0.9)
                 self.rect("Metal1", centre - half, y0, centre + half, low.top)
                 self.cut_array("Via1", centre - half, y0, centre + half, y1)
-                self.track(name, bottom, y0, y1, centre, half=half)
+                self.track(band, bottom, y0, y1, centre, kind, half)
             tops.append((high, top))
         return tops
 
@@ -248,39 +292,53 @@ def build(path):
     nmos = lambda size: quad.pcell("nmos", model="sg13_lv_nmos", **size)  # noqa: E731
     gap = 0.3
 
-    def row_units(seq, devices, start, side, cell, names):
-        """Place a sequence of units outward from start (half coordinate) on one side; returns units and the end."""
+    def row_units(seq, devices, start, side, names):
+        """Place units outward from start (a distance from the axis) on one side; returns them and where they end."""
         placed, u = [], start
         for letter in seq:
+            cell, *nets = devices[letter]
             width = cell.dbbox().width()
             x = u if side > 0 else -(u + width)
-            gate, even, odd = devices[letter]
-            placed.append((cell, x, names.get(gate, gate), names.get(even, even), names.get(odd, odd)))
+            placed.append((cell, x, *(names.get(net, net) for net in nets)))
             u += width + gap
         return placed, u - gap
+
+    def centre_of(seq, devices, start, index):
+        """Distance from the axis to the middle of unit index of a sequence."""
+        u = start
+        for letter in seq[:index]:
+            u += devices[letter][0].dbbox().width() + gap
+        return u + devices[seq[index]][0].dbbox().width() / 2
 
     halves = {-1: {}, 1: SLAVE}
     dummy = ("vss", "vss", "vss")
 
-    # latch column, from the centre outward
-    centre_channel = {"vss": 0.0, "clock": 1.4, "cross": (2.4, 3.2), "sm": 4.2, "hm": 5.3}
-    latch_start = 6.3
-    pairs = {}
-    for kind, devices in (
-            ("clock", {"A": ("gp", "sm", "tm"), "B": ("gn", "hm", "tm"), "D": dummy}),
-            ("sense", {"A": ("sn", "mn", "sm"), "B": ("sp", "mp", "sm"), "D": dummy}),
-            ("hold", {"A": ("mp", "mn", "hm"), "B": ("mn", "mp", "hm"), "D": dummy}),
-            ("buffer", {"A": ("mp", "in", "tbi"), "B": ("mn", "ip", "tbi"), "D": dummy})):
-        count, unit = units_of(SIZES[kind], 2)
-        pairs[kind] = ("D" + pattern(count) + "D", devices, nmos(unit))
+    # pairs: (gate, outer stripes = source, middle stripe = drain) for each letter; lower-case letters are dummies
+    cells = {kind: nmos(units_of(SIZES[kind], 2)[1]) for kind in ("clock", "sense", "hold", "buffer")}
+    counts = {kind: units_of(SIZES[kind], 2)[0] for kind in cells}
+    devices = {
+        "A": (cells["clock"], "gp", "tm", "sm"), "B": (cells["clock"], "gn", "tm", "hm"), "t": (cells["clock"], "tm", "tm", "tm"),
+        "S": (cells["sense"], "sn", "sm", "mn"), "T": (cells["sense"], "sp", "sm", "mp"), "s": (cells["sense"], "sm", "sm", "sm"),
+        "H": (cells["hold"], "mp", "hm", "mn"), "K": (cells["hold"], "mn", "hm", "mp"), "h": (cells["hold"], "hm", "hm", "hm"),
+        "I": (cells["buffer"], "mp", "tbi", "in"), "J": (cells["buffer"], "mn", "tbi", "ip"), "b": (cells["buffer"], "tbi", "tbi", "tbi"),
+    }
+
+    def letters(kind, first, second):
+        return pattern(counts[kind]).replace("A", first).replace("B", second)
+
+    # latch core row, from the axis outward: sense pair, hold pair; the buffer pair further out
+    centre_channel = {"vss": 0.0, "clock": 1.4, "cross": (2.4, 3.2)}
+    latch_start = 4.0
+    core = "s" + letters("sense", "S", "T") + "h" + letters("hold", "H", "K") + "h"
+    clock = "t" + letters("clock", "A", "B") + "t"
+    latch_end = row_units(core, devices, latch_start, 1, {})[1]
+    links = {"mp": centre_of(core, devices, latch_start, core.index("h")), "mn": centre_of(core, devices, latch_start, len(core) - 1)}
+    buffer_seq = "b" + letters("buffer", "I", "J") + "b"
     latch_load = quad.pcell("rppd", **SIZES["latch_load"])
     buffer_load = quad.pcell("rppd", **SIZES["buffer_load"])
     load_gap = 0.6
-    latch_width = max([row_units(pairs[kind][0], pairs[kind][1], latch_start, 1, pairs[kind][2], {})[1] - latch_start
-                       for kind in ("clock", "sense", "hold")] + [4 * latch_load.dbbox().width() + 3 * load_gap])
-    bus = {"mp": latch_start + latch_width + 0.8, "mn": latch_start + latch_width + 2.0}
-    buffer_start = latch_start + latch_width + 3.0
-    buffer_end = max(row_units(*pairs["buffer"][:2], buffer_start, 1, pairs["buffer"][2], {})[1],
+    buffer_start = latch_end + 1.5
+    buffer_end = max(row_units(buffer_seq, devices, buffer_start, 1, {})[1],
                      buffer_start + 4 * buffer_load.dbbox().width() + 3 * load_gap)
     outer = {"ip": buffer_end + 1.0, "in": buffer_end + 2.4}
 
@@ -310,45 +368,70 @@ def build(path):
         tail_rows.append(f"tail{r}")
     tail_edge = 0.75 + (columns + 1) * pitch
 
-    # clock and buffer rows side by side, then sense and hold
-    base = y + 0.5
-    tops = []
-    for kind, start in (("clock", latch_start), ("buffer", buffer_start)):
-        seq, devices, cell = pairs[kind]
-        units = []
-        for side, names in halves.items():
-            units += row_units(seq, devices, start, side, cell, names)[0]
-        first = {"clock": ["tm", "ts"], "buffer": ["tbi", "tbq"]}[kind]
-        drains = {"clock": [["sm", "ss"], ["hm", "hs"]], "buffer": [["ip", "qp"], ["in", "qn"]]}[kind]
-        gates = {"clock": [["gp"], ["gn"]], "buffer": [["mp", "sp"], ["mn", "sn"]]}[kind]
-        tops.append(quad.mos_row(kind, units, base, [first] + drains + [["vss"]], gates))
-    y = max(tops) + 0.6
-    for kind, source in (("sense", ["sm", "ss"]), ("hold", ["hm", "hs"])):
-        seq, devices, cell = pairs[kind]
-        units = []
-        for side, names in halves.items():
-            units += row_units(seq, devices, latch_start, side, cell, names)[0]
-        # sense gates: sp and mp share the near lane, so that each crossing net has its mirror image
-        gates = [["sp", "mp"], ["sn", "mn"]] if kind == "sense" else [["mp", "sp"], ["mn", "sn"]]
-        hold_base = y
-        y = quad.mos_row(kind, units, y, [source, ["mn", "sn"], ["mp", "sp"], ["vss"]], gates) + 0.6
+    # clock gates and a substrate tie under the clock rows, which face down
+    top = quad.band("G", y + 0.5, [["vss"], ["gn"], ["gp"]])
+    clock_end = row_units(clock, devices, latch_start, 1, {})[1]
+    quad.tie("G", -clock_end, clock_end)
+    active = top + SPACE + 0.41
+    finger = max(quad.boxes(cell, "Activ")[0].height() for cell in cells.values())
+    quad.band("buffer_tie", active, [["vss"]])
+    for side in halves:
+        quad.tie("buffer_tie", buffer_start if side > 0 else -buffer_end, buffer_end if side > 0 else -buffer_start,
+                 "L" if side < 0 else "R")
 
-    # loads: the matched pair between two dummies tied to vdd; their tops share the vdd rail
-    load_tops = []
-    units = []
+    # above the clock rows their own lanes, then the core rows' sources, drains and the buffers' outputs, mp apart
+    # from mn; the two rows' stripes line up, so their stubs may not share a band
+    clock_top = active + finger
+    top = quad.band("S1", clock_top + 0.3, [["tm", "ts"], ["sm", "ss"], ["hm", "hs"]])
+    lanes = [["tbi", "tbq"], ["mn", "sn", "in", "qn"], ["sm", "ss"], ["mp", "sp", "ip", "qp"], ["hm", "hs"]]
+    top = quad.band("S", top + SPACE, lanes)
+    core_active = top + 0.3
+
+    # gates of the core rows: sense gates near the axis, hold and buffer gates beyond on the same two lanes;
+    # sp and mp share the near lane, so that each crossing net has its mirror image
+    core_top = core_active + finger
+    quad.band("T", core_top + 0.41 + SPACE, [(["sp", "mp"], 1.0), ["sn", "mn"], ["ip", "qp"], ["in", "qn"]])
     for side, names in halves.items():
-        for cell, start, nets in ((latch_load, latch_start, ("vdd", "mp", "mn", "vdd")),
-                                  (buffer_load, buffer_start, ("vdd", "ip", "in", "vdd"))):
-            u = start
+        kind = "L" if side < 0 else "R"
+        quad.unit_row(row_units(clock, devices, latch_start, side, names)[0], active, True, "S1", "G", kind, "both")
+        units = row_units(core, devices, latch_start, side, names)[0] + row_units(buffer_seq, devices, buffer_start, side, names)[0]
+        quad.unit_row(units, core_active, False, "S", "T", kind, kind)
+    band_top = max(y1 for y0, y1 in quad.bands["T"].values())
+    band_top = quad.band("U", band_top + SPACE, [["mn", "sn"], ["mp", "sp"]])
+
+    # the latch loads' own lanes, clear of the gate stubs; then the cross coupling on Metal4, where every
+    # drop and link runs to the top line, so that mp and sp, mn and sn carry equal wire
+    near, far = centre_channel["cross"]
+    crossing = (("mp", -links["mp"], near, "T"), ("mn", -links["mn"], far, "T"), ("sn", links["mn"], -far, "T"),
+                ("sp", links["mp"], -near, "T"))
+    lowest = band_top + 0.6
+    highest = lowest + 0.8 * (len(crossing) - 1) + 0.4
+    for n, (net, source, drop, band) in enumerate(crossing):
+        y = lowest + 0.8 * n
+        side = "L" if source < 0 else "R"
+        quad.rect("Metal4", min(source, drop) - 0.4, y, max(source, drop) + 0.4, y + 0.4)
+        quad.vertical(net, source, 0.8, [("S", side), ("T", side), ("U", side)], extra=[highest])
+        quad.cut_array("Via3", source - 0.4, y, source + 0.4, y + 0.4)
+        quad.vertical(net, drop, 0.5, [("T", "R" if drop > 0 else "L")], extra=[highest])
+        quad.cut_array("Via3", drop - 0.25, y, drop + 0.25, y + 0.4)
+
+    # loads over their pairs, the matched two between dummies tied to vdd; their tops share the vdd rail
+    hold_middle = (links["mp"] + links["mn"]) / 2
+    origin = highest + 0.8 - min(box.bottom for box in quad.boxes(latch_load, "Metal1"))
+    head_top = origin + max(box.top for box in quad.boxes(latch_load, "Metal1"))
+    load_tops = []
+    for side, names in halves.items():
+        kind = "L" if side < 0 else "R"
+        for cell, middle, nets, band in ((latch_load, hold_middle, ("vdd", "mp", "mn", "vdd"), "U"),
+                                         (buffer_load, (buffer_start + buffer_end) / 2, ("vdd", "ip", "in", "vdd"), "T")):
+            width = cell.dbbox().width()
+            u = middle - (4 * width + 3 * load_gap) / 2
+            units = []
             for net in nets:
-                width = cell.dbbox().width()
                 units.append((cell, u if side > 0 else -(u + width), names.get(net, net), "vdd"))
                 u += width + load_gap
-    latch_units = [unit for unit in units if unit[0] is latch_load]
-    buffer_units = [unit for unit in units if unit[0] is buffer_load]
-    load_tops += quad.resistor_row("latch_load", latch_units, y, [["mp", "sp"], ["mn", "sn"]])
-    head_top = max(high.top for high, _ in load_tops)
-    load_tops += quad.resistor_row("buffer_load", buffer_units, y, [["ip", "qp"], ["in", "qn"]], head_top=head_top)
+            lift = head_top - max(box.top for box in quad.boxes(cell, "Metal1"))
+            load_tops += quad.loads(units, lift, band, kind)
     rail = (head_top + 0.6, head_top + 3.6)
     quad.rail("vdd_rail", "vdd", load_tops, *rail)
     half_width = max(outer["in"] + 1.0, tail_edge + 0.5)
@@ -363,7 +446,6 @@ def build(path):
     tops = []
     for kind, x, bottom in bias:
         cell = quad.pcell("rhigh", **SIZES[kind])
-        width = cell.dbbox().width()
         low, high = quad.boxes(cell, "Metal1")
         origin = y - low.bottom
         quad.place(cell, x - (low.left + low.right) / 2, origin)
@@ -389,69 +471,44 @@ def build(path):
     cap_y = vb_bottom + SIGNAL + 2.5
     feeds = {}
     ring_top = cap_y + plate.height() + 0.5
-    for net, clock, side in (("gp", "ckp", -1), ("gn", "ckn", 1)):
+    for net, clock_name, side in (("gp", "ckp", -1), ("gn", "ckn", 1)):
         x = 1.0 - plate.left if side > 0 else -1.0 - plate.right
         quad.place(cap, x, cap_y - plate.bottom)
-        xc = side * centre_channel["clock"]
+        xc = side * clock_x
         quad.rect("Metal5", xc - 0.3, cap_y - 1.2, xc + 0.3, cap_y + 0.3)
         quad.stack("Metal3", "Metal5", xc - 0.3, cap_y - 1.2, xc + 0.3, cap_y - 0.6)
         feeds[net] = (xc, cap_y - 0.6)
         middle = x + top_plate.center().x
         top_edge = ring_top + 1.5
         quad.rect("TopMetal1", middle - 1.0, cap_y - plate.bottom + top_plate.top - 1.0, middle + 1.0, top_edge)
-        quad.label("TopMetal1", clock, middle, top_edge - 0.5)
+        quad.label("TopMetal1", clock_name, middle, top_edge - 0.5)
 
     # vertical wires, Metal3
     ring_bottom = -1.5
-    mirror_x = {"tm": latch_start + 2.0, "vss_latch": latch_start + 4.0, "tbi": buffer_start + 2.0,
-                "vss_buffer": buffer_start + 4.0}
+    end_dummy = devices["t"][0].dbbox().width() / 2
+    mirror_x = {"tm": latch_start + 3.0, "vss_latch": latch_start + 6.0, "tbi": buffer_start + 3.0,
+                "vss_buffer": buffer_start + 6.0, "sm": latch_start + end_dummy, "hm": clock_end - end_dummy}
     for side, names in halves.items():
         n = names.get
+        kind = "L" if side < 0 else "R"
         tm, tbi = n("tm", "tm"), n("tbi", "tbi")
-        quad.vertical(tm, side * mirror_x["tm"], 0.8, [f"tail{r}" for r in range(rows) if (f"tail{r}", tm, "sd") in quad.tracks] + ["clock"])
-        quad.vertical(tbi, side * mirror_x["tbi"], 1.4, [f"tail{r}" for r in range(rows) if (f"tail{r}", tbi, "sd") in quad.tracks] + ["buffer"])
-        for key, row in (("vss_latch", "clock"), ("vss_buffer", "buffer")):
-            quad.vertical("vss", side * mirror_x[key], 1.0, tail_rows + [row], extra=[ring_bottom + 0.1])
+        quad.vertical(tm, side * mirror_x["tm"], 0.8, [f"tail{r}" for r in range(rows) if (f"tail{r}", tm, "sd") in quad.tracks] + [("S1", kind)])
+        quad.vertical(n("sm", "sm"), side * mirror_x["sm"], 0.8, [("S1", kind), ("S", kind)])
+        quad.vertical(n("hm", "hm"), side * mirror_x["hm"], 0.8, [("S1", kind), ("S", kind)])
+        quad.vertical(tbi, side * mirror_x["tbi"], 1.4, [f"tail{r}" for r in range(rows) if (f"tail{r}", tbi, "sd") in quad.tracks] + [("S", kind)])
+        for key, stop in (("vss_latch", ("G", "both")), ("vss_buffer", ("buffer_tie", kind))):
+            quad.vertical("vss", side * mirror_x[key], 1.0, tail_rows + [stop], extra=[ring_bottom + 0.1])
             quad.stack("Metal1", "Metal3", side * mirror_x[key] - 0.5, ring_bottom + 0.1, side * mirror_x[key] + 0.5, ring_bottom + 0.9)
-        quad.vertical(n("sm", "sm"), side * centre_channel["sm"], 0.8, ["clock", "sense"])
-        quad.vertical(n("hm", "hm"), side * centre_channel["hm"], 0.8, ["clock", "hold"])
-        for net in ("mp", "mn"):
-            quad.vertical(n(net, net), side * bus[net], 0.8, [("buffer", "gate"), "sense", "hold", ("hold", "gate"), "latch_load"])
         for net in ("ip", "in"):
-            quad.vertical(n(net, net), side * outer[net], 1.0, ["buffer", "buffer_load"])
-            low, high = quad.tracks["buffer", n(net, net), "sd"][0], quad.tracks["buffer_load", n(net, net), "sd"][0]
-            quad.label("Metal3", n(net, net), side * outer[net], low + (high - low) * (0.3 if net == "ip" else 0.6))
+            quad.vertical(n(net, net), side * outer[net], 1.0, [("S", kind), ("T", kind)])
+            low, high = quad.tracks["S", n(net, net), kind][0], quad.tracks["T", n(net, net), kind][0]
+            quad.label("Metal3", n(net, net), side * outer[net], low + (high - low) * (0.3 if net == "ip" else 0.7))
     quad.vertical("ibias", 0.0, 0.6, [(row, "gate") for row in tail_rows] + [f"tail{rows // 2}"], extra=[0.0])
     quad.label("Metal3", "ibias", 0.0, 0.2)
-    quad.vertical("vss", 0.0, 1.0, ["clock", "sense", "hold"], extra=[bias_low + 0.3])
+    quad.vertical("vss", 0.0, 1.0, [("G", "both")], extra=[bias_low + 0.3])
     for net in ("gp", "gn"):
         x, y_feed = feeds[net]
-        quad.vertical(net, x, 0.6, [("clock", "gate")], extra=[y_feed + 0.2])
-
-    # the latches' cross coupling on Metal4 over the hold row, with Metal3 drops to the sense gates;
-    # every drop runs to the top line, so that mp and sp, mn and sn carry equal wire
-    lowest = quad.tracks["hold", "hm", "sd"][0] + 1.0
-    near, far = centre_channel["cross"]
-    crossing = (("mp", -bus["mp"], near), ("mn", -bus["mn"], far), ("sn", bus["mn"], -far), ("sp", bus["mp"], -near))
-    highest = lowest + len(crossing) - 0.5
-    for n, (net, source, drop) in enumerate(crossing):
-        y = lowest + n
-        quad.rect("Metal4", min(source, drop) - 0.4, y, max(source, drop) + 0.4, y + 0.5)
-        quad.rect("Metal3", source - 0.4, y, source + 0.4, y + 0.5)
-        quad.cut_array("Via3", source - 0.4, y, source + 0.4, y + 0.5)
-        quad.vertical(net, drop, 0.5, [("sense", "gate")], extra=[highest])
-        quad.cut_array("Via3", drop - 0.25, y, drop + 0.25, y + 0.5)
-
-    # matched pairs carry equal track lengths
-    for names in halves.values():
-        n = lambda net: names.get(net, net)  # noqa: E731
-        quad.even_out(("buffer", n("ip"), "sd"), ("buffer", n("in"), "sd"))
-        quad.even_out(("buffer_load", n("ip"), "sd"), ("buffer_load", n("in"), "sd"))
-        quad.even_out(("clock", n("sm"), "sd"), ("clock", n("hm"), "sd"))
-        for row, kind in (("buffer", "gate"), ("sense", "sd"), ("hold", "sd"), ("hold", "gate"), ("latch_load", "sd")):
-            quad.even_out((row, n("mp"), kind), (row, n("mn"), kind))
-    quad.even_out(("sense", "sp", "gate"), ("sense", "sn", "gate"))
-    quad.even_out(("sense", "mp", "gate"), ("sense", "mn", "gate"))
+        quad.vertical(net, x, 0.6, [("G", "both")], extra=[y_feed + 0.2])
 
     # substrate ring, tied to vss through the mirror array's vss wires
     left, right, top = -half_width - 1.0, half_width + 1.0, ring_top

@@ -326,21 +326,27 @@ def build(path):
     def letters(kind, first, second):
         return pattern(counts[kind]).replace("A", first).replace("B", second)
 
-    # latch core row, from the axis outward: sense pair, hold pair; the buffer pair further out
-    centre_channel = {"vss": 0.0, "clock": 1.4, "cross": (2.4, 3.2)}
+    # latch core row, from the axis outward: sense pair, hold pair; the buffer pair above the hold pair, its
+    # units half a unit along so that its gate stubs fall between the hold pair's
+    centre_channel = {"vss": 0.0, "clock": 1.4, "cross": (2.2, 3.5)}
     latch_start = 4.0
     core = "s" + letters("sense", "S", "T") + "h" + letters("hold", "H", "K") + "h"
     clock = "t" + letters("clock", "A", "B") + "t"
     latch_end = row_units(core, devices, latch_start, 1, {})[1]
-    links = {"mp": centre_of(core, devices, latch_start, core.index("h")), "mn": centre_of(core, devices, latch_start, len(core) - 1)}
+    first_hold = core.index("h") + 1
+    links = {"mp": centre_of(core, devices, latch_start, first_hold - 1), "mn": centre_of(core, devices, latch_start, first_hold + 2)}
     buffer_seq = "b" + letters("buffer", "I", "J") + "b"
+    unit_pitch = devices["H"][0].dbbox().width() + gap
+    buffer_start = centre_of(core, devices, latch_start, first_hold) - devices["b"][0].dbbox().width() / 2 - unit_pitch / 2
+    buffer_end = row_units(buffer_seq, devices, buffer_start, 1, {})[1]
     latch_load = quad.pcell("rppd", **SIZES["latch_load"])
     buffer_load = quad.pcell("rppd", **SIZES["buffer_load"])
     load_gap = 0.6
-    buffer_start = latch_end + 1.5
-    buffer_end = max(row_units(buffer_seq, devices, buffer_start, 1, {})[1],
-                     buffer_start + 4 * buffer_load.dbbox().width() + 3 * load_gap)
-    outer = {"ip": buffer_end + 1.0, "in": buffer_end + 2.4}
+    hold_middle = (links["mn"] + centre_of(core, devices, latch_start, len(core) - 2)) / 2
+    latch_loads = hold_middle - (4 * latch_load.dbbox().width() + 3 * load_gap) / 2
+    buffer_loads = latch_loads + 4 * (latch_load.dbbox().width() + load_gap)
+    loads_end = buffer_loads + 4 * buffer_load.dbbox().width() + 3 * load_gap
+    outer = {"ip": max(buffer_end, loads_end) + 1.0, "in": max(buffer_end, loads_end) + 2.4}
 
     # tail mirror array: half units, the diode's two halves at the centre of the middle row
     count, half_unit = units_of(SIZES["mirror"], SIZES["mirror"]["ng"] // 2)
@@ -374,64 +380,61 @@ def build(path):
     quad.tie("G", -clock_end, clock_end)
     active = top + SPACE + 0.41
     finger = max(quad.boxes(cell, "Activ")[0].height() for cell in cells.values())
-    quad.band("buffer_tie", active, [["vss"]])
-    for side in halves:
-        quad.tie("buffer_tie", buffer_start if side > 0 else -buffer_end, buffer_end if side > 0 else -buffer_start,
-                 "L" if side < 0 else "R")
 
-    # above the clock rows their own lanes, then the core rows' sources, drains and the buffers' outputs, mp apart
-    # from mn; the two rows' stripes line up, so their stubs may not share a band
+    # above the clock rows their own lanes, then the core rows' sources and drains, mp apart from mn; the two
+    # rows' stripes line up, so their stubs may not share a band
     clock_top = active + finger
     top = quad.band("S1", clock_top + 0.3, [["tm", "ts"], ["sm", "ss"], ["hm", "hs"]])
-    lanes = [["tbi", "tbq"], ["mn", "sn", "in", "qn"], ["sm", "ss"], ["mp", "sp", "ip", "qp"], ["hm", "hs"]]
-    top = quad.band("S", top + SPACE, lanes)
+    top = quad.band("S", top + SPACE, [["mn", "sn"], ["sm", "ss"], ["mp", "sp"], ["hm", "hs"]])
     core_active = top + 0.3
 
-    # gates of the core rows: sense gates near the axis, hold and buffer gates beyond on the same two lanes;
-    # sp and mp share the near lane, so that each crossing net has its mirror image
+    # gates: the sense pairs' near the axis, the hold and buffer pairs' beyond on the same two lanes, which the
+    # core rows reach from below and the buffer rows from above; sp and mp share the near lane, so that each
+    # crossing net has its mirror image
     core_top = core_active + finger
-    quad.band("T", core_top + 0.41 + SPACE, [(["sp", "mp"], 1.0), ["sn", "mn"], ["ip", "qp"], ["in", "qn"]])
+    top = quad.band("T", core_top + 0.41 + SPACE, [(["sp", "mp"], 1.0), ["sn", "mn"]])
+    buffer_active = top + SPACE + 0.41
+    buffer_top = buffer_active + quad.boxes(devices["I"][0], "Activ")[0].height()
+    top = quad.band("V", buffer_top + 0.3, [["tbi", "tbq"], ["in", "qn"], ["ip", "qp"], ["vss"]])
     for side, names in halves.items():
         kind = "L" if side < 0 else "R"
         quad.unit_row(row_units(clock, devices, latch_start, side, names)[0], active, True, "S1", "G", kind, "both")
-        units = row_units(core, devices, latch_start, side, names)[0] + row_units(buffer_seq, devices, buffer_start, side, names)[0]
-        quad.unit_row(units, core_active, False, "S", "T", kind, kind)
-    band_top = max(y1 for y0, y1 in quad.bands["T"].values())
-    band_top = quad.band("U", band_top + SPACE, [["mn", "sn"], ["mp", "sp"]])
+        quad.unit_row(row_units(core, devices, latch_start, side, names)[0], core_active, False, "S", "T", kind, kind)
+        quad.unit_row(row_units(buffer_seq, devices, buffer_start, side, names)[0], buffer_active, True, "V", "T", kind, kind)
+        quad.tie("V", buffer_start if side > 0 else -buffer_end, buffer_end if side > 0 else -buffer_start, kind)
+    band_top = quad.band("U", top + SPACE, [(["mn", "sn", "in", "qn"], 1.0), ["mp", "sp", "ip", "qp"]])
 
-    # the latch loads' own lanes, clear of the gate stubs; then the cross coupling on Metal4, where every
-    # drop and link runs to the top line, so that mp and sp, mn and sn carry equal wire
+    # the cross coupling on Metal4 over the buffer rows, complementary nets never side by side; every line starts
+    # over the outer link and every drop runs to the top line, so that mp and sp, mn and sn carry equal wire
     near, far = centre_channel["cross"]
-    crossing = (("mp", -links["mp"], near, "T"), ("mn", -links["mn"], far, "T"), ("sn", links["mn"], -far, "T"),
-                ("sp", links["mp"], -near, "T"))
-    lowest = band_top + 0.6
-    highest = lowest + 0.8 * (len(crossing) - 1) + 0.4
-    for n, (net, source, drop, band) in enumerate(crossing):
-        y = lowest + 0.8 * n
+    crossing = (("mp", -links["mp"], far), ("sn", links["mn"], -near), ("mn", -links["mn"], near), ("sp", links["mp"], -far))
+    lowest = max(y1 for y0, y1 in quad.bands["T"].values()) + 0.6
+    highest = lowest + 1.2 * (len(crossing) - 1) + 0.4
+    for n, (net, source, drop) in enumerate(crossing):
+        y = lowest + 1.2 * n
         side = "L" if source < 0 else "R"
-        quad.rect("Metal4", min(source, drop) - 0.4, y, max(source, drop) + 0.4, y + 0.4)
-        quad.vertical(net, source, 0.8, [("S", side), ("T", side), ("U", side)], extra=[highest])
+        start = links["mn"] if source > 0 else -links["mn"]
+        quad.rect("Metal4", min(start, drop) - 0.4, y, max(start, drop) + 0.4, y + 0.4)
+        quad.vertical(net, source, 0.8, [("S", side), ("T", side), ("U", side)])
         quad.cut_array("Via3", source - 0.4, y, source + 0.4, y + 0.4)
         quad.vertical(net, drop, 0.5, [("T", "R" if drop > 0 else "L")], extra=[highest])
         quad.cut_array("Via3", drop - 0.25, y, drop + 0.25, y + 0.4)
 
     # loads over their pairs, the matched two between dummies tied to vdd; their tops share the vdd rail
-    hold_middle = (links["mp"] + links["mn"]) / 2
-    origin = highest + 0.8 - min(box.bottom for box in quad.boxes(latch_load, "Metal1"))
+    origin = max(highest, band_top) + 0.8 - min(box.bottom for box in quad.boxes(latch_load, "Metal1"))
     head_top = origin + max(box.top for box in quad.boxes(latch_load, "Metal1"))
     load_tops = []
     for side, names in halves.items():
         kind = "L" if side < 0 else "R"
-        for cell, middle, nets, band in ((latch_load, hold_middle, ("vdd", "mp", "mn", "vdd"), "U"),
-                                         (buffer_load, (buffer_start + buffer_end) / 2, ("vdd", "ip", "in", "vdd"), "T")):
+        for cell, u, nets in ((latch_load, latch_loads, ("vdd", "mp", "mn", "vdd")),
+                              (buffer_load, buffer_loads, ("vdd", "ip", "in", "vdd"))):
             width = cell.dbbox().width()
-            u = middle - (4 * width + 3 * load_gap) / 2
             units = []
             for net in nets:
                 units.append((cell, u if side > 0 else -(u + width), names.get(net, net), "vdd"))
                 u += width + load_gap
             lift = head_top - max(box.top for box in quad.boxes(cell, "Metal1"))
-            load_tops += quad.loads(units, lift, band, kind)
+            load_tops += quad.loads(units, lift, "U", kind)
     rail = (head_top + 0.6, head_top + 3.6)
     quad.rail("vdd_rail", "vdd", load_tops, *rail)
     half_width = max(outer["in"] + 1.0, tail_edge + 0.5)
@@ -486,8 +489,8 @@ def build(path):
     # vertical wires, Metal3
     ring_bottom = -1.5
     end_dummy = devices["t"][0].dbbox().width() / 2
-    mirror_x = {"tm": latch_start + 3.0, "vss_latch": latch_start + 6.0, "tbi": buffer_start + 3.0,
-                "vss_buffer": buffer_start + 6.0, "sm": latch_start + end_dummy, "hm": clock_end - end_dummy}
+    mirror_x = {"tm": latch_start + 3.0, "vss_latch": latch_start + 6.0, "tbi": buffer_end - 4.0,
+                "vss_buffer": buffer_end - 2.0, "sm": latch_start + end_dummy, "hm": clock_end - end_dummy}
     for side, names in halves.items():
         n = names.get
         kind = "L" if side < 0 else "R"
@@ -495,13 +498,13 @@ def build(path):
         quad.vertical(tm, side * mirror_x["tm"], 0.8, [f"tail{r}" for r in range(rows) if (f"tail{r}", tm, "sd") in quad.tracks] + [("S1", kind)])
         quad.vertical(n("sm", "sm"), side * mirror_x["sm"], 0.8, [("S1", kind), ("S", kind)])
         quad.vertical(n("hm", "hm"), side * mirror_x["hm"], 0.8, [("S1", kind), ("S", kind)])
-        quad.vertical(tbi, side * mirror_x["tbi"], 1.4, [f"tail{r}" for r in range(rows) if (f"tail{r}", tbi, "sd") in quad.tracks] + [("S", kind)])
-        for key, stop in (("vss_latch", ("G", "both")), ("vss_buffer", ("buffer_tie", kind))):
+        quad.vertical(tbi, side * mirror_x["tbi"], 1.4, [f"tail{r}" for r in range(rows) if (f"tail{r}", tbi, "sd") in quad.tracks] + [("V", kind)])
+        for key, stop in (("vss_latch", ("G", "both")), ("vss_buffer", ("V", kind))):
             quad.vertical("vss", side * mirror_x[key], 1.0, tail_rows + [stop], extra=[ring_bottom + 0.1])
             quad.stack("Metal1", "Metal3", side * mirror_x[key] - 0.5, ring_bottom + 0.1, side * mirror_x[key] + 0.5, ring_bottom + 0.9)
         for net in ("ip", "in"):
-            quad.vertical(n(net, net), side * outer[net], 1.0, [("S", kind), ("T", kind)])
-            low, high = quad.tracks["S", n(net, net), kind][0], quad.tracks["T", n(net, net), kind][0]
+            quad.vertical(n(net, net), side * outer[net], 1.0, [("V", kind), ("U", kind)])
+            low, high = quad.tracks["V", n(net, net), kind][0], quad.tracks["U", n(net, net), kind][0]
             quad.label("Metal3", n(net, net), side * outer[net], low + (high - low) * (0.3 if net == "ip" else 0.7))
     quad.vertical("ibias", 0.0, 0.6, [(row, "gate") for row in tail_rows] + [f"tail{rows // 2}"], extra=[0.0])
     quad.label("Metal3", "ibias", 0.0, 0.2)

@@ -328,7 +328,7 @@ def build(path):
 
     # latch core row, from the axis outward: sense pair, hold pair; the buffer pair above the hold pair, its
     # units half a unit along so that its gate stubs fall between the hold pair's
-    centre_channel = {"vss": 0.0, "clock": 1.4, "cross": (2.2, 3.5)}
+    centre_channel = {"vss": 0.0, "clock": 1.4, "cross": (2.5, 3.5)}
     latch_start = 4.0
     core = "s" + letters("sense", "S", "T") + "h" + letters("hold", "H", "K") + "h"
     clock = "t" + letters("clock", "A", "B") + "t"
@@ -385,7 +385,7 @@ def build(path):
     # rows' stripes line up, so their stubs may not share a band
     clock_top = active + finger
     top = quad.band("S1", clock_top + 0.3, [["tm", "ts"], ["sm", "ss"], ["hm", "hs"]])
-    top = quad.band("S", top + SPACE, [["mn", "sn"], ["sm", "ss"], ["mp", "sp"], ["hm", "hs"]])
+    top = quad.band("S", top + SPACE, [["sm", "ss"], ["hm", "hs"], (["mn", "sn"], 1.0), ["mp", "sp"]])
     core_active = top + 0.3
 
     # gates: the sense pairs' near the axis, the hold and buffer pairs' beyond on the same two lanes, which the

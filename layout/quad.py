@@ -28,7 +28,8 @@ MIRROR_UNITS = {"latch": 8, "buffer": 16}
 SLAVE = {"mp": "sp", "mn": "sn", "sp": "mn", "sn": "mp", "gp": "gn", "gn": "gp", "tm": "ts", "sm": "ss",
          "hm": "hs", "tbi": "tbq", "ip": "qp", "in": "qn"}
 
-# M2 track widths: 1.6 mA buffer nets, 0.8 mA latch nets, at 2 mA/um
+# Metal2 widths at 2 mA/um: 1.0 for the buffers' 1.6 mA, 0.8 for the latch tails. The latch outputs carry
+# 0.4 mA on average and stay at 0.3, since their capacitance sets the swing.
 TRACK = {"tbi": 1.0, "ip": 1.0, "in": 1.0, "tm": 0.8, "sm": 0.5, "hm": 0.5, "mp": 0.3, "mn": 0.3, "vss": 1.0}
 TRACK.update({SLAVE[net]: width for net, width in list(TRACK.items()) if net in SLAVE})
 SIGNAL = 0.5
@@ -92,7 +93,7 @@ class Quad:
     def pcell(self, name, **params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.cells:
-            values = {k: um(v) if isinstance(v, float) or isinstance(v, int) and k in "wl" else v for k, v in params.items()}
+            values = {key: um(value) if key in ("w", "l") else value for key, value in params.items()}
             self.cells[key] = self.layout.create_cell(name, "SG13_dev", values)
         return self.cells[key]
 
@@ -103,7 +104,7 @@ class Quad:
         region = db.Region(cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer]))).merged()
         return sorted((shape.bbox().to_dtype(self.layout.dbu) for shape in region.each()), key=lambda box: (box.left, box.bottom))
 
-    # tracks: horizontal Metal2, keyed by row and net, drawn once every reach is known
+    # tracks: horizontal Metal2, keyed by row or band, net and side, drawn once every reach is known
     def track(self, row, net, y0, y1, x, kind="sd", half=0.0):
         entry = self.tracks.setdefault((row, net, kind), [y0, y1, x - half, x + half])
         entry[2], entry[3] = min(entry[2], x - half), max(entry[3], x + half)
@@ -378,6 +379,11 @@ def build(path):
     top = quad.band("G", y + 0.5, [["vss"], ["gn"], ["gp"]])
     clock_end = row_units(clock, devices, latch_start, 1, {})[1]
     quad.tie("G", -clock_end, clock_end)
+
+    # a second vss lane above the clock gates, so that gp and gn have like neighbours
+    top = quad.band("G2", top + SPACE, [["vss"]])
+    quad.track("G2", "vss", *quad.bands["G2"]["vss"], -clock_end, "both")
+    quad.track("G2", "vss", *quad.bands["G2"]["vss"], clock_end, "both")
     active = top + SPACE + 0.41
     finger = max(quad.boxes(cell, "Activ")[0].height() for cell in cells.values())
 
@@ -499,16 +505,16 @@ def build(path):
         quad.vertical(n("sm", "sm"), side * mirror_x["sm"], 0.8, [("S1", kind), ("S", kind)])
         quad.vertical(n("hm", "hm"), side * mirror_x["hm"], 0.8, [("S1", kind), ("S", kind)])
         quad.vertical(tbi, side * mirror_x["tbi"], 1.4, [f"tail{r}" for r in range(rows) if (f"tail{r}", tbi, "sd") in quad.tracks] + [("V", kind)])
-        for key, stop in (("vss_latch", ("G", "both")), ("vss_buffer", ("V", kind))):
-            quad.vertical("vss", side * mirror_x[key], 1.0, tail_rows + [stop], extra=[ring_bottom + 0.1])
+        for key, stops in (("vss_latch", [("G", "both"), ("G2", "both")]), ("vss_buffer", [("V", kind)])):
+            quad.vertical("vss", side * mirror_x[key], 1.0, tail_rows + stops, extra=[ring_bottom + 0.1])
             quad.stack("Metal1", "Metal3", side * mirror_x[key] - 0.5, ring_bottom + 0.1, side * mirror_x[key] + 0.5, ring_bottom + 0.9)
         for net in ("ip", "in"):
             quad.vertical(n(net, net), side * outer[net], 1.0, [("V", kind), ("U", kind)])
             low, high = quad.tracks["V", n(net, net), kind][0], quad.tracks["U", n(net, net), kind][0]
-            quad.label("Metal3", n(net, net), side * outer[net], low + (high - low) * (0.3 if net == "ip" else 0.7))
+            quad.label("Metal3", n(net, net), side * outer[net], high + 0.2 if net == "ip" else low + 0.2)
     quad.vertical("ibias", 0.0, 0.6, [(row, "gate") for row in tail_rows] + [f"tail{rows // 2}"], extra=[0.0])
     quad.label("Metal3", "ibias", 0.0, 0.2)
-    quad.vertical("vss", 0.0, 1.0, [("G", "both")], extra=[bias_low + 0.3])
+    quad.vertical("vss", 0.0, 1.0, [("G", "both"), ("G2", "both")], extra=[bias_low + 0.3])
     for net in ("gp", "gn"):
         x, y_feed = feeds[net]
         quad.vertical(net, x, 0.6, [("G", "both")], extra=[y_feed + 0.2])

@@ -105,6 +105,7 @@ signoff/pending with its reason, and this release is OPEN.
 | rtl/ | the loop's logic, one module a file: regs, seq, band_search, gear, pi_filter, detector, mash11, phase_align, dtc_code, lms_dtc, lock_det, reset_sync; belfry_logic, the whole logic as one top |
 | model/ | the phase-domain model in Python: blocks from the benches' figures, the bit-true logic, the event loop, the noise budget, the hop, the spur sweep, and the ten transistor cycles' comparison (cycles.py) |
 | benches/ | run.py runs a bench under signoff; a bench a block (dco, quad, mmd, bandcnt, dtc, bbpd, bias, mmd_bbpd), model and loop (the settling run in loop_settle.py, the ten transistor cycles in loop_cycles.py, the whole deck in loop_full.py); belfry_cosim.sv, the testbench top around belfry_logic with the register values as parameters; boundary.py, the kit standard cells (sg13g2_inv_1 on every logic output, sg13g2_buf_2 on the reference) that every bench and both loop runs put between the logic and the analog blocks; logic_bench.py, bench logic |
+| layout/ | quad.py, the quad's layout from the kit's PCells (`make quad-layout` writes build/quad/quad.gds) |
 | crossings/ | the crossing corners' configuration and `make crossings`' script |
 | tests/ | rtl/ (the RTL bench, the reset test tb_reset.sv and the fault runner), unit/ (Python unit tests), cases/ (the model's shared vectors), faults/ (planted faults), loop_faults.sh (the settling run's recorded fault runs), cycles_standin/ (a handover for running the ten cycles alone, and the model-gain record) |
 | signoff/ | belfry.toml (the configuration), belfry.limits.toml and quad.limits.toml (the locked copies of the specification's rows), pending |

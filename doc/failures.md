@@ -866,3 +866,24 @@ calibrated the gain at channel 11 (the lead-in runs on after lock until g moves 
 2048 cycles held in lock). On the RTL cases' plant with an ideal DTC of 1.43 and 0.91 ps LSB (a
 probe run, not a bench), the worst of 12 hops read 7.7 and 7.3 us after 164 and 369 us of
 calibration. The start-up's calibration time is recorded by bench model (hop_gear_cal_us).
+
+## The drawn quad: shorts and rule errors in the first cuts of layout/quad.py (2026-12-22)
+The first extraction shorted ip to in and qp to qn: the two output wires, 1.0 um wide, were drawn
+1.0 um apart and touched; they are 1.4 um apart now. A later cut shorted all four latch nodes: the
+clock rows' and the core rows' source and drain stubs ran into one band of tracks and, their stripes
+lining up, overlapped; each row now has its own band. The kit's deck found contacts sticking out of
+the gate straps (Cnt.g; the straps now reach 0.15 um past the outer contacts' centres), Metal2 ending
+short of the resistors' via rows (M2.c1; the tracks now cover every via) and pSD notches at the
+substrate ring's corners (pSD.b; a pSD patch fills each corner).
+
+## The drawn quad stopped dividing on its own wiring (2026-12-22)
+Seen: the first DRC- and LVS-clean cut, extracted, did not divide at 4.96 GHz at tt (a deck of its
+own: a 1.4 V pp differential sine on ckp and ckn, 180 fF on each output), 7 mV pp at I, where the
+schematic gives 0.985 V pp. Cause: about 49 fF of wiring on each latch node, 25 fF of it between mp
+and mn; the schematic itself falls to 0.79 V pp with 20 fF on each node and 10 fF between. Fix: the
+sense and hold pairs in one core row over the clock rows, the buffer rows over the hold pairs on shared
+gate lanes, drain lanes next to the rows, the cross coupling on Metal4 over the buffers and 0.3 um
+latch wires: 21 to 25 fF a node. On the same deck the extracted quad then gives 0.786 V pp at tt
+(0.964 with no wiring at all, 0.909 with none on the latch nodes, 0.838 with none on the outputs),
+and 0.655 V pp at ss (1.14 V, 85 C, wcs; schematic 0.917), short of the 0.8 V pp that the swing
+needs at ss. Open: the schematic sized for these wire loads, or a smaller latch.

@@ -62,6 +62,7 @@ class Quad:
         self.cells = {}
         self.tracks = {}
         self.bands = {}
+        self.gate_stubs = {}
 
     # drawing primitives
     def rect(self, layer, x0, y0, x1, y1):
@@ -235,6 +236,7 @@ class Quad:
                 self.rect("Metal1", centre - 0.105, edge + sign * 0.19, centre + 0.105, middle + sign * 0.145)
                 self.rect("Via1", centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095)
                 self.track(gate_band, gate, y0, y1, centre, gate_kind)
+                self.gate_stubs.setdefault((gate_band, gate_kind), []).append(centre)
             for n, box in enumerate(stripes):
                 net = even if n % 2 == 0 else odd
                 y0, y1 = self.bands[sd_band][net]
@@ -532,6 +534,10 @@ def build(path):
     quad.label("Metal2", "vdd", -half_width + 1.0, (rail[0] + rail[1]) / 2)
     tie = quad.tracks["tail0", "vss", "sd"]
     quad.label("Metal2", "vss", tie[2] + 0.5, (tie[0] + tie[1]) / 2)
+    # rows that share a gate band must not meet there, as a changed length would make them
+    for key, stubs in quad.gate_stubs.items():
+        stubs = sorted(stubs)
+        assert all(b - a > 0.39 for a, b in zip(stubs, stubs[1:])), f"gate stubs collide in band {key}"
     quad.draw_tracks()
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     quad.layout.write(path)

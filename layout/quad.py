@@ -389,8 +389,8 @@ def build(path):
     active = top + SPACE + 0.41
     finger = max(quad.boxes(cell, "Activ")[0].height() for cell in cells.values())
 
-    # above the clock rows their own lanes, then the core rows' sources and drains, mp apart from mn; the two
-    # rows' stripes line up, so their stubs may not share a band
+    # above the clock rows their own lanes, then the core rows' sources and, nearest the rows so that their stubs
+    # stay short, the drains; the two rows' stripes line up, so their stubs may not share a band
     clock_top = active + finger
     top = quad.band("S1", clock_top + 0.3, [["tm", "ts"], ["sm", "ss"], ["hm", "hs"]])
     top = quad.band("S", top + SPACE, [["sm", "ss"], ["hm", "hs"], (["mn", "sn"], 1.0), ["mp", "sp"]])

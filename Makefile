@@ -1,10 +1,10 @@
 # belfry-synth: the main job and the tests.
 #   make                 the loop bench at tt through signoff (its two runs), then the table of results
-#   make test            unit tests, the whole sign-off run (the RTL bench and reset test in it), and the pending list (CI calls this)
-#   make signoff         the whole sign-off run alone
+#   make test            unit tests, the quad's layout, the sign-off runs (the RTL bench and reset test in belfry's), and the pending list (CI calls this)
+#   make signoff         the whole sign-off runs alone, the drawn quad's and belfry's
 #   make loop-full CORNER=tt|ss|ff   the whole transistor deck at one corner (about 2.5 h; outside CI)
 #   make crossings       each block's shortest bench at the crossing corners (outside CI)
-#   make quad-layout     the quad's GDS from the kit's PCells (build/quad/quad.gds)
+#   make quad-layout     the quad's GDS from the kit's PCells and its extracted netlist (build/quad)
 SHELL   := /bin/bash
 CONFIG  := signoff/belfry.toml
 CORNER  ?= tt
@@ -15,12 +15,12 @@ export TMPDIR := /tmp
 
 all: loop table
 
-loop:
+loop: quad-layout
 	mkdir -p build
 	python3 benches/follow.py build/signoff/belfry.sim.loop -- \
 	  signoff sim $(CONFIG) loop --corner tt | tee build/loop_tt.txt
 
-loop-full:
+loop-full: quad-layout
 	mkdir -p build
 	python3 benches/follow.py build/signoff/belfry.sim.loop_full -- \
 	  signoff sim $(CONFIG) loop_full --corner $(CORNER) | tee build/loop_full_$(CORNER).txt
@@ -40,14 +40,20 @@ test-rtl:
 test-unit:
 	python3 -m unittest discover -s tests/unit
 
-signoff:
+signoff: quad-layout
+	signoff run signoff/quad.toml
 	signoff run $(CONFIG)
 
-quad-layout: build/quad/quad.gds
+quad-layout: build/quad/quad_extracted.spice
 
 build/quad/quad.gds: layout/quad.py
 	mkdir -p build/quad
 	$(PYTHON_EXE) layout/quad.py $@
+
+# Magic's extraction as signoff runs it, then its fingers merged into the schematic's devices
+build/quad/quad_extracted.spice: build/quad/quad.gds analog/quad.sp layout/quad_netlist.py
+	signoff extract signoff/quad.toml -D extracted= quad
+	python3 layout/quad_netlist.py build/extracted/quad.spice analog/quad.sp $@
 
 plots: quad-layout
 	python3 doc/plots/plot_dco.py

@@ -135,13 +135,13 @@ def main(extracted, schematic, target):
         out.append(f"{name} {d} {g} {s} {b} {MOS} w={width * 1e6:.4f}u l={params['l']} ng={len(fingers)} "
                    f"ad={area['ad'] * 1e12:.5f}p as={area['as'] * 1e12:.5f}p "
                    f"pd={area['pd'] * 1e6:.4f}u ps={area['ps'] * 1e6:.4f}u pre_layout=0")
-    # a dummy on a signal net keeps its capacitance there
+    # A dummy on a signal net keeps its capacitance there. Magic gives one dummy on each such net the
+    # diffusion of the whole net again (42.6 um2 and 444 um of perimeter on tm, whose own fingers are
+    # already counted), so the dummies' junctions are the kit's own for their w and ng.
     for (net, gate, bulk, length), fingers in dummies.items():
         width = sum(number(p["w"]) for p in fingers)
-        area = {k: sum(number(p[k]) for p in fingers) for k in ("ad", "as", "pd", "ps")}
         out.append(f"xdummy_{net} {net} {gate} {net} {bulk} {MOS} w={width * 1e6:.4f}u l={length} "
-                   f"ng={len(fingers)} ad={area['ad'] * 1e12:.5f}p as={area['as'] * 1e12:.5f}p "
-                   f"pd={area['pd'] * 1e6:.4f}u ps={area['ps'] * 1e6:.4f}u pre_layout=0")
+                   f"ng={len(fingers)}")
     out += body + footer
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     Path(target).write_text("\n".join(out) + "\n")

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
-# The project's tests, as `make test` runs them: the unit tests, the whole sign-off run (its bench
-# logic runs the RTL bench and the reset test), and the pending list. Each part counts as passed or
-# failed; the last line is the plain
+# The project's tests, as `make test` runs them: the unit tests, the quad's layout, the sign-off run
+# of each configuration in signoff/ (belfry's bench logic runs the RTL bench and the reset test), and
+# the pending list. Each part counts as passed or failed; the last line is the plain
 # 'N passed, N failed'. A part that cannot run (a missing tool, a crash) is a failure.
 set -u
 cd "$(dirname "$0")/.."
@@ -19,10 +19,10 @@ part() {   # part NAME COMMAND...: run one part, count it
   fi
 }
 
-signoff_run() {
-  signoff run signoff/belfry.toml 2>&1 | tee build/signoff_run.txt
+signoff_run() {   # signoff_run CONFIG REPORT
+  signoff run "$1" 2>&1 | tee "$2"
   local last
-  last=$(tail -n 1 build/signoff_run.txt)
+  last=$(tail -n 1 "$2")
   case "$last" in
     "SIGNOFF PASS"*|"SIGNOFF OPEN"*) return 0 ;;
     *) echo "sign-off ended: $last"; return 1 ;;
@@ -36,7 +36,9 @@ for tool in ngspice iverilog yosys sta signoff python3; do
 done
 
 part "unit tests" python3 -m unittest discover -s tests/unit -v
-part "sign-off run" signoff_run
+part "quad layout" make quad-layout
+part "sign-off run of the drawn quad" signoff_run signoff/quad.toml build/signoff_quad.txt
+part "sign-off run" signoff_run signoff/belfry.toml build/signoff_run.txt
 
 echo "=== the RTL bench and the reset test, as the sign-off's bench logic ran them"
 cat build/signoff/belfry/spec/logic/*/command.log 2>/dev/null || echo "bench logic left no log"

@@ -243,10 +243,12 @@ class BandSearchRtl:
     IDLE, SET, COUNT, HOLD = range(4)
     SETTLE, SETTLE2 = 3, 1
     PRESET_MID = 524288                       # 32.0 in 6.14
+    PRESET_LOW, PRESET_HIGH = 131072, 917504  # 8.0 and 56.0 in 6.14
 
     def __init__(self, params):
         self.h_khz, self.s_khz, self.kf = params["H_KHZ"], params["S_KHZ"], params["KF"]
         self.rs = (163840000 + self.s_khz // 2) // self.s_khz
+        self.pre_step = (self.s_khz * self.kf * 1024 + 1250) // 2500
         self.reset()
 
     def reset(self):
@@ -299,6 +301,12 @@ class BandSearchRtl:
                 elif self.step == 4:
                     new["c"] = min(63, max(0, c_jump))
                 else:
+                    # a preset beyond 8 .. 56: the next band toward the target, a band step of
+                    # preset back toward mid code
+                    up = pre > self.PRESET_HIGH and self.c < 63
+                    down = pre < self.PRESET_LOW and self.c > 0
+                    moved = pre - self.pre_step if up else pre + self.pre_step if down else pre
                     new.update(step=self.step, done=1, state=self.IDLE,
-                               fine_preset=min(1048575, max(0, pre)))
+                               c=self.c + 1 if up else self.c - 1 if down else self.c,
+                               fine_preset=min(1048575, max(0, moved)))
         self.__dict__.update(new)

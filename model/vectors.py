@@ -205,12 +205,13 @@ def cosim_top(values):
 def write_search(rng):
     """Searches against a band counter on an LC tank's bands (a higher c lower), the counter's
     phase random at each window: channels 11..26 and random fractions, tanks from 5 % low to 5 %
-    high (the ends of the band range and the preset's clamps), restarts mid-search and resets."""
+    high (the ends of the band range and the preset's clamps) with band steps up to 1.5 times the
+    search's S (the last band's move), restarts mid-search and resets."""
     lines = ["0 0 26214 0"]
     fracs = list(ckref.channel_table().values())
     for run in range(40):
         frac = int(rng.choice(fracs + [int(rng.integers(0, 2 ** 16))]))
-        cu = float(rng.uniform(0.0036, 0.0049))
+        cu = float(rng.uniform(0.0036, 0.0070))      # steps up to 1.5 S, as the DCO's at ss
         scale = float(rng.choice([1.0, 1.0, 0.95, 1.05, rng.uniform(0.97, 1.03)]))
         band = lambda c: scale * 5.18e9 / np.sqrt(1 + cu * c) - 32 * 340e3
         m = ckref.BandSearchRtl(SEARCH)

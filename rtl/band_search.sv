@@ -24,6 +24,11 @@
 //   ending up to four bands off (RTL case band_search: 22 of 160 searches a band or more off).
 //   The count over 160 cycles sees the whole error to 2.5 MHz, and the step to the nearest band
 //   removes it whatever the earlier bits did, within S's spread over the bands (+-15 %).
+//   A target near the middle between two bands' centres can still end on the band whose preset
+//   is near an end of the fine range (59 of 63 at ss on channel 26), where the loop saturates the
+//   fine word and seq starts the search again, to the same band: so a preset beyond 8 .. 56 moves
+//   the band by one toward the target and the preset by a band step, S in counts times KF, back
+//   toward mid code (S's spread of +-15 % leaves it within 6 codes, 2 MHz).
 // Windows grow: 12, 20, 40, 80, 160, 160 cycles; a count LSB is 4 / (W 10 ns) at the DCO: 33, 20,
 // 10, 5, 2.5 and 2.5 MHz. With 3 cycles before the first window and 4 after each (k held 3
 // cycles and read, the next band settles 1) the search takes 3 + 472 + 24 = 499 reference
@@ -34,10 +39,10 @@
 // 'start' restarts the search from any state (a hop). 'done' is high once the search has ended
 // and stays high until the next start.
 module band_search #(
-  parameter int H_KHZ = 5000,          // half a band step at the DCO, kHz
-  parameter int S_KHZ = 9200,          // a band step at the DCO near the channels, kHz
-  parameter int KF    = 112            // fine codes per count of a 160-cycle window, u4.4:
-                                       // 2.5 MHz / 357 kHz = 7.0 (the model sets it per corner)
+  parameter int H_KHZ = 6150,          // half a band step at the DCO, kHz
+  parameter int S_KHZ = 12300,         // a band step at the DCO near the channels, kHz (tt)
+  parameter int KF    = 122            // fine codes per count of a 160-cycle window, u4.4:
+                                       // 2.5 MHz / 329 kHz = 7.6 (tt)
 ) (
   input  logic        clk,             // ckref
   input  logic        rst_n,
@@ -122,6 +127,17 @@ module band_search #(
   assign prod = delta * $signed({1'b0, 8'(KF)});
   assign pre  = 22'(prod <<< 2) + 22'sd524288;  // + 32.0 in 6.14
 
+  // a preset beyond 8 .. 56 leaves the loop too little fine range: the next band toward the
+  // target, its preset a band step (S in counts times KF) nearer mid code
+  localparam logic signed [21:0] PRE_LOW  = 22'sd131072;   //  8.0 in 6.14
+  localparam logic signed [21:0] PRE_HIGH = 22'sd917504;   // 56.0 in 6.14
+  localparam int PRE_STEP = (S_KHZ * KF * 1024 + 1250) / 2500;   // S / 2.5 MHz KF, 6.14
+  logic go_up, go_down;
+  logic signed [21:0] pre_moved;
+  assign go_up     = (pre > PRE_HIGH) && (c != 6'd63);
+  assign go_down   = (pre < PRE_LOW) && (c != 6'd0);
+  assign pre_moved = go_up ? pre - 22'(PRE_STEP) : go_down ? pre + 22'(PRE_STEP) : pre;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state       <= S_IDLE;
@@ -190,9 +206,11 @@ module band_search #(
               step  <= step;
               done  <= 1'b1;
               state <= S_IDLE;
-              if (pre < 0)                 fine_preset <= '0;
-              else if (pre > 22'sd1048575) fine_preset <= 20'd1048575;
-              else                         fine_preset <= pre[19:0];
+              if (go_up)        c <= c + 6'd1;
+              else if (go_down) c <= c - 6'd1;
+              if (pre_moved < 0)                 fine_preset <= '0;
+              else if (pre_moved > 22'sd1048575) fine_preset <= 20'd1048575;
+              else                               fine_preset <= pre_moved[19:0];
             end
           end
         end

@@ -19,9 +19,9 @@
 module belfry_logic #(
   parameter int DTC_OFFSET = 65536,     // periods of I, s2.16 (dtc_code)
   parameter int BOUND      = 1024,      // lock_det: |sum s| over 4096 cycles (the model's)
-  parameter int KF         = 112,       // band_search: fine codes per count, u4.4
-  parameter int H_KHZ      = 5000,      // band_search: half a band step, kHz
-  parameter int S_KHZ      = 9200,      // band_search: a band step, kHz
+  parameter int KF         = 122,       // band_search: fine codes per count, u4.4
+  parameter int H_KHZ      = 6150,      // band_search: half a band step, kHz
+  parameter int S_KHZ      = 12300,     // band_search: a band step, kHz (the DCO's at tt)
   parameter int T_BIAS     = 200,
   parameter int T_DCO      = 100,
   parameter int T_SHIFT    = 400,

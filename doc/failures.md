@@ -895,3 +895,17 @@ latch wires: 21 to 25 fF a node. On the same deck the extracted quad then gives 
 (0.964 with no wiring at all, 0.909 with none on the latch nodes, 0.838 with none on the outputs),
 and 0.655 V pp at ss (1.14 V, 85 C, wcs; schematic 0.917), short of the 0.8 V pp that the swing
 needs at ss. Open: the schematic sized for these wire loads, or a smaller latch.
+
+## The band search ended a band off at ss and never locked (2026-12-22)
+Seen (the clean-clone CI run of 4d567c6, with the extracted quad on the tank): hop_gear 40 us at ss,
+its lead-in at channel 11 never locked. The model's copy of belfry_logic at ss, started from reset
+on each channel (a probe on that run's model_params.json), locked on 10 of 16 channels: the search
+ended at band 11 for channel 11, where the fine word saturates, and seq's full search on saturation
+ended there again, forever. Cause: the search's constants were the first DCO's (a band step S of
+9.2 MHz, H 5.0 MHz, KF 7.0 codes a count) where the all-MIM tank steps 10.6 to 14.3 MHz near the
+channels, and a target near the middle between two bands' centres can end on the band whose preset
+is near an end of the fine range however S is set (channel 26 at ss: 59 of 63). Fix: S, H and KF
+from the DCO at tt (12.3 MHz, 6.15 MHz, 7.6), and a preset beyond 8 .. 56 moves the band once by
+one toward the target and counts it again (164 cycles). All 48 starts (16 channels, tt, ss, ff)
+then locked on that probe, and the hop rows read 7.84 / 11.74 / 7.27 us (gear) and 7.99 / 8.54 /
+7.51 us (fixed).

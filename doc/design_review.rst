@@ -212,9 +212,11 @@ Findings
      - medium
      - Mismatch sensitivity, dominant pairs enlarged, common-centroid drawing
      - iq rows on the extracted quad
-     - Open: the drawn quad is not built (pending quad_layout). On the schematic, clocked by the
-       transistor DCO with mmd_load on I and Q (commit a664fd6, 30 samples at tt): mean -0.05,
-       sigma 0.48, mean +- 3 sigma -1.49 to +1.40 degrees
+     - Met. The sensitivity by device group is in "I/Q error by mismatch group" below: 3 sigma
+       1.50 degrees on the schematic at tt (bench quad_mismatch, ba81925), so no pair was enlarged.
+       Drawn (layout/quad.py, mirrored halves, pairs interdigitated between dummies) and extracted:
+       -1.44 to +1.66 degrees, 30 samples at tt (row iq_error_drawn, clean-clone CI run of
+       4d567c6); with no mismatch 0.156 / 0.171 / 0.141 degrees
    * - RV-10
      - DTC ramp slow at its threshold, INL and jitter
      - medium

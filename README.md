@@ -80,10 +80,13 @@ from the CI run of ff2c61f, before the present blocks).
   the settling run and the ten transistor cycles, about 25 min; progress lines show the simulated
   time reached) and the table of results from it (`doc/results.py`).
 - `make test`: the tests, as CI runs them (`.ci/run` calls it): the unit tests (tests/unit/), the
-  whole sign-off run `signoff run signoff/belfry.toml` (every bench the specification's rows use,
-  at tt, ss and ff: dco, dtc, quad with its 30 mismatch samples at tt, mmd, bandcnt, model and
-  loop; bench logic once, the RTL bench tests/rtl/run.sh and the reset test in Icarus; then the
-  planted faults), then the list of what is not met or not built yet, signoff/pending.
+  quad's layout and extraction (`make quad-layout`), the drawn quad's sign-off run `signoff run
+  signoff/quad.toml` (DRC, LVS, extraction, the I/Q row with 30 mismatch samples on the extracted
+  quad, the layout's planted fault), the whole sign-off run `signoff run signoff/belfry.toml` (every
+  bench the specification's rows use, at tt, ss and ff, with the extracted quad: dco, dtc, quad with
+  its 30 mismatch samples at tt, mmd, bandcnt, model and loop; bench logic once, the RTL bench
+  tests/rtl/run.sh and the reset test in Icarus; then the planted faults), then the list of what is
+  not met or not built yet, signoff/pending.
 - `make loop-full CORNER=tt|ss|ff`: the whole transistor deck at one corner, about 2 h on one core,
   outside CI.
 - `make crossings`: each block's shortest bench at the crossing corners of
@@ -105,10 +108,10 @@ signoff/pending with its reason, and this release is OPEN.
 | rtl/ | the loop's logic, one module a file: regs, seq, band_search, gear, pi_filter, detector, mash11, phase_align, dtc_code, lms_dtc, lock_det, reset_sync; belfry_logic, the whole logic as one top |
 | model/ | the phase-domain model in Python: blocks from the benches' figures, the bit-true logic, the event loop, the noise budget, the hop, the spur sweep, and the ten transistor cycles' comparison (cycles.py) |
 | benches/ | run.py runs a bench under signoff; a bench a block (dco, quad, mmd, bandcnt, dtc, bbpd, bias, mmd_bbpd), model and loop (the settling run in loop_settle.py, the ten transistor cycles in loop_cycles.py, the whole deck in loop_full.py); belfry_cosim.sv, the testbench top around belfry_logic with the register values as parameters; boundary.py, the kit standard cells (sg13g2_inv_1 on every logic output, sg13g2_buf_2 on the reference) that every bench and both loop runs put between the logic and the analog blocks; logic_bench.py, bench logic |
-| layout/ | quad.py, the quad's layout from the kit's PCells (`make quad-layout` writes build/quad/quad.gds) |
+| layout/ | quad.py, the quad's layout from the kit's PCells, and quad_netlist.py, which merges Magic's finger-by-finger extraction into the schematic's devices (`make quad-layout` writes build/quad/quad.gds and build/quad/quad_extracted.spice) |
 | crossings/ | the crossing corners' configuration and `make crossings`' script |
 | tests/ | rtl/ (the RTL bench, the reset test tb_reset.sv and the fault runner), unit/ (Python unit tests), cases/ (the model's shared vectors), faults/ (planted faults), loop_faults.sh (the settling run's recorded fault runs), cycles_standin/ (a handover for running the ten cycles alone, and the model-gain record) |
-| signoff/ | belfry.toml (the configuration), belfry.limits.toml and quad.limits.toml (the locked copies of the specification's rows), pending |
+| signoff/ | belfry.toml (the configuration), quad.toml (the drawn quad's, kind analog), belfry.limits.toml and quad.limits.toml (the locked copies of the specification's rows), pending |
 | flow/ | logic_power.sh: the logic's power (Yosys netlist, kit Liberty, OpenSTA with the RTL bench's activity) |
 | doc/ | datasheet.md, design_review.rst (the review table), failures.md, plots/ (each PNG with its generator), results.py and figures.py (the tables from a run's build folder) |
 

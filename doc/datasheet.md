@@ -84,6 +84,50 @@ resistor. The bbpd's figures are from its own bench runs by hand on the 25-devic
 signoff/belfry.toml bbpd --corner C`, 2026-12-21, commit 8dc8342, merged in bdc55b4; no row runs it
 in CI); the bias block is unchanged since the first cut (currents within -5.5 % to +6.2 % at every corner, 0.36 mW at tt).
 
+## The drawn quad
+
+The quad is the one drawn block: layout/quad.py places the kit's PCells (sg13_lv_nmos, rppd, rhigh,
+cap_cmim) and draws its wires, 110.86 x 129.21 um (quad.area_um2 14,324). The master latch and the
+I buffer are the mirror image of the slave latch and the Q buffer about the cell's vertical axis.
+From the bottom up come the tail mirror array (49 units, the bias diode's two halves at its centre),
+the clock rows, the sense and hold pairs in one row, the buffer pairs over the hold pairs, the loads
+between dummies, the vdd rail, the bias resistors and the coupling capacitors at the top edge, where
+ckp and ckn arrive. Each pair is split into two-finger units, interdigitated between dummies; every
+row has its substrate tie, and a ring surrounds the cell. The plot is doc/plots/quad_layout.png.
+
+Magic extracts it with wiring capacitance only (`make quad-layout`); layout/quad_netlist.py merges
+its 730 drawn fingers back into the schematic's 21 devices, keeps the 8 end dummies that sit on
+signal nodes (29 PSP instances in simulation) and keeps every wiring capacitor. In the drawn quad's
+own sign-off run and in belfry's, every bench that holds the quad simulates that netlist.
+
+| net | wiring (fF) | net | wiring (fF) |
+|---|---|---|---|
+| ip / qp | 17.50 / 17.55 | in / qn | 17.58 / 17.64 |
+| mp / sp (latch outputs) | 21.07 / 21.25 | mn / sn | 24.87 / 24.71 |
+| gp / gn (clock gates) | 24.24 / 25.07 | tm / ts (latch tails) | 53.76 / 53.76 |
+| tbi / tbq (buffer tails) | 138.06 / 138.06 | all nets (quad.wiring_fF) | 853.7 |
+
+The outputs' own wiring comes on top of the 180 fF that bench quad puts on each output (the mmd's
+input or mmd_load, and the route to it).
+
+| figure, bench quad on the DCO's tank | schematic tt / ss / ff | extracted tt / ss / ff |
+|---|---|---|
+| I/Q error, no mismatch (deg) | 0.002 / 0.006 / 0.0003 | 0.156 / 0.171 / 0.141 |
+| I/Q error, 30 mismatch samples at tt, mean +- 3 sigma (deg) | -1.49 to +1.42 | EXTRACTED_IQ |
+| swing of I into 180 fF (V pp) | 0.956 / 0.873 / 1.017 | 0.908 / 0.819 / 0.974 |
+| least tail margin, Vds - vdss (V) | 0.150 / 0.054 / 0.246 | 0.155 / 0.058 / 0.251 |
+| power (mW) | 5.60 / 4.87 / 6.36 | 5.60 / 4.87 / 6.37 |
+
+The schematic's figures are from the CI run of d85e40e, the extracted ones from the clean-clone CI
+run of 4d567c6. In the drawn quad's own sign-off run of that CI run, row iq_error_drawn read
+DRAWN_IQ degrees (30 samples at tt, extracted), DRC and LVS passed, and the planted layout fault
+(the I buffer's first input device drawn with its gate on mn) failed LVS as it must. The swing at
+ss is 0.819 V pp against the 0.8 that the mmd's input needs; the layout's wiring on the latch
+nodes took 0.05 V of it.
+
+The I/Q error by mismatch group on the schematic is in the design review (RV-09): the sense, hold
+and clock pairs of the two latches carry 92 % of its variance, and 3 sigma is 1.50 degrees at tt.
+
 ## The loop
 
 The loop bench's two runs at each corner, in the CI run of d85e40e (architecture, section 6), every

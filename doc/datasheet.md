@@ -113,14 +113,14 @@ input or mmd_load, and the route to it).
 | figure, bench quad on the DCO's tank | schematic tt / ss / ff | extracted tt / ss / ff |
 |---|---|---|
 | I/Q error, no mismatch (deg) | 0.002 / 0.006 / 0.0003 | 0.156 / 0.171 / 0.141 |
-| I/Q error, 30 mismatch samples at tt, mean +- 3 sigma (deg) | -1.49 to +1.42 | EXTRACTED_IQ |
+| I/Q error, 30 mismatch samples at tt, mean +- 3 sigma (deg) | -1.49 to +1.42 | -1.44 to +1.66 |
 | swing of I into 180 fF (V pp) | 0.956 / 0.873 / 1.017 | 0.908 / 0.819 / 0.974 |
 | least tail margin, Vds - vdss (V) | 0.150 / 0.054 / 0.246 | 0.155 / 0.058 / 0.251 |
 | power (mW) | 5.60 / 4.87 / 6.36 | 5.60 / 4.87 / 6.37 |
 
 The schematic's figures are from the CI run of d85e40e, the extracted ones from the clean-clone CI
 run of 4d567c6. In the drawn quad's own sign-off run of that CI run, row iq_error_drawn read
-DRAWN_IQ degrees (30 samples at tt, extracted), DRC and LVS passed, and the planted layout fault
+-1.44 to +1.66 degrees (30 samples at tt, extracted), DRC and LVS passed, and the planted layout fault
 (the I buffer's first input device drawn with its gate on mn) failed LVS as it must. The swing at
 ss is 0.819 V pp against the 0.8 that the mmd's input needs; the layout's wiring on the latch
 nodes took 0.05 V of it.

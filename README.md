@@ -24,19 +24,15 @@ DCO at 4.9 GHz, and a CML divide-by-two for I/Q, from a 100 MHz reference.
 ## Results
 
 Status: third cut, not signed off. Every row not met and every part not built yet stands in
-signoff/pending with its reason. The figures below are from the clean-clone CI run of commit d85e40e
-(`bash .ci/run` with an empty HOME and a copy of shared/ beside the clone, 2026-12-22 from 04:59,
-on 8 cores shared with other runs), except hop_gear and hop_fixed, from the clean-clone CI run of
-commit a38e049 (2026-12-22 from 11:37): its sign-off met every built row, hop_gear included, and
-caught all 13 planted faults (faults 13 of 13), and failed only on the pending row for hop_gear,
-which nothing failed under any more; that row is removed in the commit after it, of which no
-clean-clone run has been made. The five flow rows are not built.
-Of the planted faults, the mmd's p0 wired to p1 read 22 ratio errors at every corner and the DTC's
-bit 5 sized as bit 6 moved the spur to -34.98 dBc at tt; in the run of a38e049 all 13 faults were caught
-(its report). Every circuit is a schematic netlist (nothing is
-drawn yet). The loop's rows come from the loop bench's two runs: the settling run (DCO, quad and
-mmd behavioural, fitted at the corner) for lock and lock_typical, and the ten transistor cycles for
-lock_cycles, model_agreement and power. The block figures behind the rows are in the datasheet.
+signoff/pending with its reason. The figures below are from the clean-clone CI run of commit
+83cfa2b (`bash .ci/run` with an empty HOME and a copy of shared/ beside the clone, 2026-12-22 from
+17:28, on 8 cores shared with other runs). The quad is drawn (layout/quad.py) and every bench that
+holds it simulates its extraction; the other circuits are schematic netlists. In that run the
+drawn quad's own sign-off (signoff/quad.toml) passed: DRC, LVS, extraction, row iq_error_drawn and
+its planted layout fault. The loop's rows come from the loop bench's two runs: the settling run
+(DCO, quad and mmd behavioural, fitted at the corner) for lock and lock_typical, and the ten
+transistor cycles for lock_cycles, model_agreement and power. The five flow rows are not built.
+The block figures behind the rows are in the datasheet.
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
@@ -44,26 +40,27 @@ lock_cycles, model_agreement and power. The block figures behind the rows are in
 | band_high | dco.band_high_ghz | >= 4.99 GHz | 5.275 | 5.013 | 5.555 | met |
 | band_overlap | dco.overlap_pct | >= 30 % | 42.8 | 33.43 | 50.4 | met |
 | dtc_range | dtc.range_ns | >= 0.88 ns | 1.174 | 1.462 | 0.935 | met |
-| iq_error | quad.iq_error_deg, 30 mismatch samples, mean +- 3 sigma | +-3 deg | -1.49 to +1.42 | | | met on the schematic, on the DCO's own tank |
-| iq_error_corners | quad.iq_error_deg | +-3 deg | 0.002 | 0.006 | 0.0003 | met on the schematic |
+| iq_error | quad.iq_error_deg, 30 mismatch samples, mean +- 3 sigma | +-3 deg | -1.44 to +1.66 | | | met on the extracted quad, on the DCO's own tank |
+| iq_error_corners | quad.iq_error_deg | +-3 deg | 0.156 | 0.171 | 0.141 | met on the extracted quad |
+| iq_error_drawn | quad.iq_error_deg (signoff/quad.toml), 30 samples | +-3 deg | -1.44 to +1.66 | | | met, extracted |
 | mmd_ratios | mmd.ratio_errors | 0 | 0 | 0 | 0 | met |
 | band_count | bandcnt.count_error | <= 1 | 0.85 | 0.84 | 0.47 | met |
-| hop_gear | model.hop_gear_us | <= 20 us | 7.91 | 7.04 | 7.22 | met (clean-clone CI run of a38e049; the hop from a loop with the DTC's gain calibrated at channel 11) |
-| hop_fixed | model.hop_fixed_us | <= 100 us | 7.62 | 6.83 | 7.49 | met (CI run of a38e049), on the model's copy of the product's logic at its reset gains, DTC gain calibrated |
-| phase_noise | model.pn_3p5m_dbc | <= -110 dBc/Hz | -129.1 | -126.6 | -131.1 | met (stretch -115 met) |
-| jitter | model.jitter_ps | <= 3 ps | 0.458 | 0.643 | 0.188 | met |
+| hop_gear | model.hop_gear_us | <= 20 us | 7.84 | 11.74 | 7.27 | met (the hop from a loop with the DTC's gain calibrated at channel 11) |
+| hop_fixed | model.hop_fixed_us | <= 100 us | 7.99 | 8.54 | 7.51 | met, on the model's copy of the product's logic at its reset gains, DTC gain calibrated |
+| phase_noise | model.pn_3p5m_dbc | <= -110 dBc/Hz | -129.3 | -126.7 | -131.1 | met (stretch -115 met) |
+| jitter | model.jitter_ps | <= 3 ps | 0.417 | 0.606 | 0.181 | met |
 | spur | model.spur_dbc | <= -40 dBc | -51.3 | -48.3 | -58.3 | met |
-| lock_typical, lock | loop.locked (settling run) | 1 | 1 | 1 | 1 | met: windows within 5.47 / 2.30 / 3.69 ppm, every cycle within 12.0 / 7.1 / 10.1 ps, no slip |
+| lock_typical, lock | loop.locked (settling run) | 1 | 1 | 1 | 1 | met: windows within 5.84 / 2.18 / 7.26 ppm, every cycle within 12.7 / 7.4 / 10.1 ps, no slip |
 | lock_cycles | loop.cycle_errors (ten transistor cycles) | 0 | 0 | 0 | 0 | met |
-| model_agreement | loop.step_error_pct (ten transistor cycles) | <= 20 % | 1.95 | 8.71 | 1.71 | met |
-| power | loop.power_mw (ten transistor cycles) | <= 22 mW at tt | 18.33 | | | met: logic 5.09 mW of it |
+| model_agreement | loop.step_error_pct (ten transistor cycles) | <= 20 % | 2.86 | 12.34 | 1.83 | met |
+| power | loop.power_mw (ten transistor cycles) | <= 22 mW at tt | 18.31 | | | met: logic 5.08 mW of it |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 | | | met: 58 cases, no listed miss; reset test locked at 13.3 us |
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | flow.* | | | | | the logic's flow is not built yet |
 
 Every logic output reaches its block through a kit sg13g2_inv_1, and the reference reaches the DTC
 through a sg13g2_buf_2, in every bench and in both loop runs (benches/boundary.py). The settling
-run's spread of ckdiv - ref_d outside its step is 8.53 / 5.28 / 5.67 ps (budget 10 ps), and its
-85 PSP instances, the kit cells included, took 577,408 / 537,608 / 581,490 Newton iterations
+run's spread of ckdiv - ref_d outside its step is 8.84 / 4.30 / 9.38 ps (budget 10 ps), and its
+85 PSP instances, the kit cells included, took 576,485 / 537,106 / 580,005 Newton iterations
 against 624,349. The model now measures and carries the sampler's noise, the mmd's added jitter
 (0.27 / 0.50 / 0.17 ps) and pair delays, the quad's floor and the bias block's noise, and runs the
 hop on a bit-true copy of belfry_logic. The whole transistor deck with the product's logic
@@ -72,7 +69,8 @@ within 10.7 ppm, every cycle within 9.5 ps, no slip, 18.48 mW; it has not been r
 blocks. The lock transient at tt is doc/plots/lock_tt.png (from that run); the DCO's tuning curves
 doc/plots/dco_tuning_tt.png; the first-cut DTC's delay and INL doc/plots/dtc_tt.png; the model's
 phase noise by source at ss doc/plots/model_pn_ss.png and its hop doc/plots/model_hop_tt.png (both
-from the CI run of ff2c61f, before the present blocks).
+from the CI run of ff2c61f, before the present blocks); the drawn quad doc/plots/quad_layout.png
+(from layout/quad.py's GDS).
 
 ## Commands
 

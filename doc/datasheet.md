@@ -6,15 +6,16 @@ path, LC DCO at 4.81 to 4.96 GHz, CML divide-by-two to I and Q at 2.405 to 2.480
 to 26), gear shifting from a 4 MHz acquisition to a 500 kHz tracking bandwidth.
 
 Where the figures come from:
-- Rows: the clean-clone CI run of commit d85e40e (`bash .ci/run` with an empty HOME, 2026-12-22
-  from 04:59), which runs `signoff run signoff/belfry.toml`; each bench ran through benches/run.py
-  at tt (1.20 V, 27 C, coil Q 11), ss (1.14 V, 85 C, coil Q 10, L +2 %, MIM, resistors and
-  bipolars at their worst case) and ff (1.26 V, -40 C, coil Q 12, L -2 %, best case), on the
-  schematic netlists (nothing is drawn yet), every logic output through a kit cell.
+- Rows: the clean-clone CI run of commit 83cfa2b (`bash .ci/run` with an empty HOME, 2026-12-22
+  from 17:28), which runs `signoff run signoff/quad.toml` and `signoff run signoff/belfry.toml`;
+  each bench ran through benches/run.py at tt (1.20 V, 27 C, coil Q 11), ss (1.14 V, 85 C, coil Q
+  10, L +2 %, MIM, resistors and bipolars at their worst case) and ff (1.26 V, -40 C, coil Q 12, L
+  -2 %, best case), with the drawn quad extracted and the other blocks as schematic netlists, every
+  logic output through a kit cell.
 - Block tables: the DTC's, the quad's and the mmd's from their own bench runs by hand (named
   below each); the DCO's and the bbpd's as before (`python3 doc/figures.py` on the CI run of
   ff2c61f, and runs by hand).
-- The loop: the loop bench's settling run and ten transistor cycles in the CI run of d85e40e; the
+- The loop: the loop bench's settling run and ten transistor cycles in the CI run of 83cfa2b; the
   whole transistor deck with the product's logic from `make loop-full CORNER=tt` of commit dde9936
   (the first-cut DTC and mmd).
 - Not signed off: everything not met is in signoff/pending.
@@ -27,19 +28,20 @@ Where the figures come from:
 | band_high (dco.band_high_ghz) | >= 4.99 GHz | 5.275 | 5.013 | 5.555 | met |
 | band_overlap (dco.overlap_pct) | >= 30 % | 42.8 | 33.4 | 50.4 | met |
 | dtc_range (dtc.range_ns) | >= 0.88 ns | 1.174 | 1.462 | 0.935 | met |
-| iq_error_corners (quad.iq_error_deg, on the DCO's own tank) | +-3 deg | 0.002 | 0.006 | 0.0003 | met on the schematic |
-| iq_error (30 mismatch samples at tt, mean +- 3 sigma) | +-3 deg | -1.49 to +1.42 | | | met on the schematic |
+| iq_error_corners (quad.iq_error_deg, on the DCO's own tank) | +-3 deg | 0.156 | 0.171 | 0.141 | met, extracted |
+| iq_error (30 mismatch samples at tt, mean +- 3 sigma) | +-3 deg | -1.44 to +1.66 | | | met, extracted |
+| iq_error_drawn (signoff/quad.toml, the quad alone, 30 samples at tt) | +-3 deg | -1.44 to +1.66 | | | met, extracted |
 | mmd_ratios (mmd.ratio_errors, 64 divisions at 2.6 GHz, p changed every division) | 0 | 0 | 0 | 0 | met |
 | band_count (bandcnt.count_error, 160-cycle window, lowest and highest band) | <= 1 | 0.85 | 0.84 | 0.47 | met (every count exact; the error is the window's rounding) |
-| hop_gear (model.hop_gear_us, worst of 12 phases, the model's copy of belfry_logic at its reset gains) | <= 20 us | 7.91 | 7.04 | 7.22 | met (clean-clone CI run of a38e049), from a loop whose LMS calibrated the DTC's gain at channel 11 in 81.9 / 204.8 / 327.7 us after lock |
-| hop_fixed (model.hop_fixed_us, the same) | <= 100 us | 7.62 | 6.83 | 7.49 | met (CI run of a38e049) |
-| phase_noise (model.pn_3p5m_dbc) | <= -110 dBc/Hz | -129.1 | -126.6 | -131.1 | met; every source measured (sampler, mmd, quad floor, bias block included) |
-| jitter (model.jitter_ps, 1 kHz-10 MHz) | <= 3 ps | 0.458 | 0.643 | 0.188 | met |
+| hop_gear (model.hop_gear_us, worst of 12 phases, the model's copy of belfry_logic at its reset gains) | <= 20 us | 7.84 | 11.74 | 7.27 | met, from a loop whose LMS calibrated the DTC's gain at channel 11 in 81.9 / 204.8 / 327.7 us after lock |
+| hop_fixed (model.hop_fixed_us, the same) | <= 100 us | 7.99 | 8.54 | 7.51 | met |
+| phase_noise (model.pn_3p5m_dbc) | <= -110 dBc/Hz | -129.3 | -126.7 | -131.1 | met; every source measured (sampler, mmd, quad floor, bias block included) |
+| jitter (model.jitter_ps, 1 kHz-10 MHz) | <= 3 ps | 0.417 | 0.606 | 0.181 | met |
 | spur (model.spur_dbc, channels 11-26, the mmd's pair delays included) | <= -40 dBc | -51.3 | -48.3 | -58.3 | met |
-| lock_typical, lock (loop.locked, settling run) | 1 | 1 | 1 | 1 | met (windows within 5.47 / 2.30 / 3.69 ppm, every cycle within 12.0 / 7.1 / 10.1 ps, no slip) |
+| lock_typical, lock (loop.locked, settling run) | 1 | 1 | 1 | 1 | met (windows within 5.84 / 2.18 / 7.26 ppm, every cycle within 12.7 / 7.4 / 10.1 ps, no slip) |
 | lock_cycles (loop.cycle_errors, ten transistor cycles) | 0 | 0 | 0 | 0 | met |
-| model_agreement (loop.step_error_pct, ten transistor cycles) | <= 20 % | 1.95 | 8.71 | 1.71 | met |
-| power (loop.power_mw, ten transistor cycles plus the logic) | <= 22 mW at tt | 18.33 | | | met (logic 5.09 mW) |
+| model_agreement (loop.step_error_pct, ten transistor cycles) | <= 20 % | 2.86 | 12.34 | 1.83 | met (1.95 / 8.71 / 1.71 with the schematic quad, CI run of d85e40e) |
+| power (loop.power_mw, ten transistor cycles plus the logic) | <= 22 mW at tt | 18.31 | | | met (logic 5.08 mW; 18.33 with the schematic quad) |
 | logic_bench, logic_reset (logic.failures, logic.unknown_outputs) | 0 | 0, 0 | | | met (58 cases, no listed miss) |
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | | | | | the logic's flow is not built yet |
 
@@ -130,24 +132,25 @@ and clock pairs of the two latches carry 92 % of its variance, and 3 sigma is 1.
 
 ## The loop
 
-The loop bench's two runs at each corner, in the CI run of d85e40e (architecture, section 6), every
-logic output through its kit cell and the reference through a kit buffer.
+The loop bench's two runs at each corner, in the CI run of 83cfa2b (architecture, section 6), every
+logic output through its kit cell and the reference through a kit buffer; the ten transistor
+cycles hold the extracted quad.
 
 | settling run | tt | ss | ff |
 |---|---|---|---|
-| band; fine LSB at the channel (kHz); DTC LSB (ps) | 28; 353.7; 1.150 | 8; 353.5; 1.430 | 52; 353.2; 0.916 |
+| band; fine LSB at the channel (kHz); DTC LSB (ps) | 27; 353.3; 1.150 | 7; 352.5; 1.430 | 51; 352.7; 0.916 |
 | ckdiv's delay from I over the 16 ratio pairs (ps) | 271.59 to 271.67 | 372.22 to 372.47 | 210.83 to 210.93 |
-| locked; largest 1 us window error (ppm); largest ckdiv - ref_d (ps); slips | 1; 5.47; 12.0; 0 | 1; 2.30; 7.1; 0 | 1; 3.69; 10.1; 0 |
-| spread of ckdiv - ref_d outside the step (ps, budget 10) | 8.53 | 5.28 | 5.67 |
-| time points; Newton iterations (budget 624,349 for 85 PSP instances, the kit cells included) | 165,044; 577,408 | 153,891; 537,608 | 166,049; 581,490 |
+| locked; largest 1 us window error (ppm); largest ckdiv - ref_d (ps); slips | 1; 5.84; 12.7; 0 | 1; 2.18; 7.4; 0 | 1; 7.26; 10.1; 0 |
+| spread of ckdiv - ref_d outside the step (ps, budget 10) | 8.84 | 4.30 | 9.38 |
+| time points; Newton iterations (budget 624,349 for 85 PSP instances, the kit cells included) | 164,903; 576,485 | 153,965; 537,106 | 165,756; 580,005 |
 
 | ten transistor cycles | tt | ss | ff |
 |---|---|---|---|
-| started from the settling run's state at (ns), in acquisition | 948 | 1008 | 1258 |
-| residue (fine codes); sampler's flip point (ps) | -0.08; 10.59 | 1.18; 9.90 | -0.10; 9.97 |
-| cycle_errors; step_error_pct; change of the +D - -D difference (ps) | 0; 1.95; 12.15 | 0; 8.71; 11.69 | 0; 1.71; 11.56 |
-| power, logic 5.09 mW included (mW) | 18.33 | 15.92 | 20.96 |
-| time points; Newton iterations, each of the two runs | 43,017; 138,639 | 43,677; 137,992 | 42,449; 140,427 |
+| started from the settling run's state at (ns), in acquisition | 909 | 1058 | 1198 |
+| residue (fine codes); sampler's flip point (ps) | -0.09; 12.40 | 0.66; 9.65 | -0.05; 8.22 |
+| cycle_errors; step_error_pct; change of the +D - -D difference (ps) | 0; 2.86; 11.15 | 0; 12.34; 12.05 | 0; 1.83; 11.00 |
+| power, logic 5.08 mW included (mW) | 18.31 | 15.90 | 20.95 |
+| time points; Newton iterations, each of the two runs | 42,621; 138,322 | 43,432; 138,105 | 42,502; 140,853 |
 
 The whole transistor deck with the product's logic (`make loop-full CORNER=tt`, commit dde9936,
 3.2 us) locked at tt: windows within 10.7 ppm, every cycle within 9.5 ps, no slip, spread 6.28 ps,

@@ -508,11 +508,13 @@ variance.
 CI's cost by bench
 ------------------
 
-In the clean-clone CI run of d85e40e (every logic output through its kit cell, the switched-MIM
-DTC, the DC-coupled mmd, the quad on the DCO's tank and the model's new noise decks; 8 cores shared
-with other runs) the benches took 274.9 core-minutes: loop 120.0, model 78.5, dco 19.1, bandcnt
-18.7, dtc 17.3, mmd 14.5, quad 6.8, over the budget (pending ci_core_minutes). The older runs
-below are kept for comparison.
+In the clean-clone CI run of 83cfa2b (the drawn quad extracted; 8 cores shared with one other run
+of up to 3 cores) the whole of .ci/run took 66 min and 199.4 core-minutes by `time`, and the
+benches 145.7 of them: loop 60.5, model 41.6, dco 10.9, bandcnt 10.0, dtc 10.0, mmd 8.6, quad 4.1;
+the planted faults took 40 min of wall time. In the clean-clone CI run of d85e40e (8 cores shared
+with other runs) the same benches took 274.9 core-minutes: loop 120.0, model 78.5, dco 19.1,
+bandcnt 18.7, dtc 17.3, mmd 14.5, quad 6.8, so the contention of other runs weighs heavily on
+these figures (pending ci_core_minutes). The older runs below are kept for comparison.
 
 Processor time of each bench with its simulators, from the cpu_seconds.txt that benches/run.py
 writes beside each run, in two clean-clone CI runs on 8 cores: 3417c3c (31 min, nothing else

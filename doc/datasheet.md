@@ -162,10 +162,10 @@ the earlier co-simulation top's whole decks are in the design review.
 ## Logic
 
 regs, seq, band_search, gear, pi_filter, detector, mash11, phase_align, dtc_code, lms_dtc, lock_det:
-54 RTL cases pass, 1 listed miss (tests/rtl/run.sh, in the CI run of 3417c3c); belfry_logic
-synthesises to about 10,100 generic cells with Yosys (no latch). Its power at tt, 4.83 mW (the
+58 RTL cases pass, no listed miss (tests/rtl/run.sh, bench logic in the CI run of 83cfa2b); belfry_logic
+synthesises to 11,239 generic cells with Yosys (no latch). Its power at tt, 5.08 mW (the
 loop bench's logic_power_mw in that run, over its 2.5 mW budget), is from flow/logic_power.sh on
-the co-simulated top (belfry_cosim around belfry_logic, 80,108 um2 of cells): Yosys maps it onto the kit's standard cells
+the co-simulated top (belfry_cosim around belfry_logic): Yosys maps it onto the kit's standard cells
 (sg13g2_stdcell_typ_1p20V_25C), Icarus runs the RTL bench's closed-loop case on that netlist, and
 OpenSTA reads the activity (pre-layout, zero delay, no wires). Area and the routed figures come with
 the logic's flow (not built yet).

@@ -1,0 +1,95 @@
+#!/usr/bin/env bash
+# The logic's stock ORFS flow on ihp-sg13g2 from rtl/, then the kit's KLayout DRC and LVS on the
+# routed GDS. Prints flow.NAME = number; progress on stderr. Run folder: build/flow.
+# FLOW_CORES (default 4) sets the flow's threads; FLOW_KEEP=1 keeps the last run's results.
+set -euo pipefail
+ROOT=$(cd "$(dirname "$0")/.." && pwd)
+BUILD=$ROOT/build/flow
+CORES=${FLOW_CORES:-4}
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+
+export PLATFORM_DIR=$FLOW_HOME/platforms/ihp-sg13g2
+export RESULTS=$BUILD/results/ihp-sg13g2/belfry_logic/base
+export BELFRY_SDC=$ROOT/flow/belfry_logic.sdc
+KLAYOUT_TECH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech
+STAGES=$BUILD/stages
+FIGURES=$BUILD/figures.txt
+
+if [ "${FLOW_KEEP:-0}" != 1 ]; then
+  rm -rf "$BUILD"
+fi
+mkdir -p "$STAGES"
+rm -f "$FIGURES" "$STAGES"/*.time
+start_all=$(date +%s)
+
+# One stage: name, time-out in minutes, command. Its output goes to stages/NAME.log.
+stage() {
+  local name=$1 minutes=$2
+  shift 2
+  local t0=$(date +%s) rc=0
+  echo "flow: $name ..." >&2
+  timeout --kill-after=30 "${minutes}m" "$@" > "$STAGES/$name.log" 2>&1 || rc=$?
+  local took=$(( $(date +%s) - t0 ))
+  echo "$took" > "$STAGES/$name.time"
+  if [ "$rc" -ne 0 ]; then
+    [ "$rc" -eq 124 ] && echo "flow: $name timed out after $minutes min" >&2
+    echo "flow: $name failed (exit $rc) after ${took}s, see $STAGES/$name.log" >&2
+    exit 1
+  fi
+  echo "flow: $name done in ${took}s" >&2
+}
+
+ORFS=(make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$BUILD" NUM_CORES="$CORES")
+
+# The stock flow
+stage synth     15 "${ORFS[@]}" synth
+stage floorplan 10 "${ORFS[@]}" floorplan
+stage place     20 "${ORFS[@]}" place
+stage cts       20 "${ORFS[@]}" cts
+stage route     40 "${ORFS[@]}" route
+stage finish    20 "${ORFS[@]}" finish
+
+# Timing on the flow's extraction, electrical rules, area
+stage figures 10 env FIGURES="$FIGURES" openroad -no_init -threads "$CORES" -exit "$ROOT/flow/figures.tcl"
+
+# LVS netlist from the routed design
+export STDCELL_CDL=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
+export CDL_OUT=$BUILD/belfry_logic.cdl
+stage cdl 5 openroad -no_init -exit "$ROOT/flow/cdl.tcl"
+
+# DRC: main and extra rules; density belongs to the chip's fill
+DRC_DIR=$BUILD/drc
+stage drc 30 python3 "$KLAYOUT_TECH/drc/run_drc.py" --path="$RESULTS/6_final.gds" \
+  --topcell=belfry_logic --run_dir="$DRC_DIR" --mp="$CORES" --no_density
+ls "$DRC_DIR"/*.lyrdb > /dev/null 2>&1 || { echo "flow: drc wrote no report" >&2; exit 1; }
+drc_count=$(cat "$DRC_DIR"/*.lyrdb | grep -o '<item>' | wc -l)
+
+# LVS
+LVS_DIR=$BUILD/lvs
+stage lvs 30 python3 "$KLAYOUT_TECH/lvs/run_lvs.py" --layout="$RESULTS/6_final.gds" \
+  --netlist="$CDL_OUT" --topcell=belfry_logic --run_dir="$LVS_DIR" --run_mode=deep
+lvsdb=$(ls "$LVS_DIR"/*.lvsdb 2>/dev/null | head -1)
+[ -n "$lvsdb" ] || { echo "flow: lvs wrote no database" >&2; exit 1; }
+if grep -q 'Congratulations! Netlists match' "$STAGES/lvs.log"; then
+  lvs_count=0
+else
+  lvs_count=$(grep -oE '\b(NoMatch|Mismatch)\b' "$lvsdb" | wc -l)
+  [ "$lvs_count" -gt 0 ] || lvs_count=1
+fi
+
+# Figures, each checked before it is printed
+[ -s "$FIGURES" ] || { echo "flow: no figures from OpenROAD" >&2; exit 1; }
+for name in setup_slack_ns hold_slack_ns electrical_violations area_um2 cells; do
+  grep -qE "^flow\.$name = -?[0-9]+(\.[0-9]+)?$" "$FIGURES" || {
+    echo "flow: flow.$name missing or unreadable in $FIGURES" >&2; exit 1; }
+done
+cat "$FIGURES"
+echo "flow.drc_violations = $drc_count"
+echo "flow.lvs_mismatches = $lvs_count"
+
+# Stage times
+for f in "$STAGES"/*.time; do
+  echo "flow: $(basename "$f" .time) took $(cat "$f")s" >&2
+done
+echo "flow: all stages $(( $(date +%s) - start_all ))s" >&2

@@ -32,9 +32,14 @@ set_output_delay {*}$at_ref -min 0.0 [get_ports {rdata[*]}]
 set_input_delay {*}$at_ref -max 2.0 [get_ports rst_n]
 set_input_delay {*}$at_ref -min 0.0 [get_ports rst_n]
 
-# bandcnt's count, read only while held: 20 % of ckref
+# bandcnt's count: 20 % of ckref
 set_input_delay {*}$at_ref -max 2.0 [get_ports {k[*]}]
 set_input_delay {*}$at_ref -min 0.0 [get_ports {k[*]}]
+
+# The band search reads k only after cnt_en has been low for three ckref cycles, so k has been
+# still for at least two cycles at the edge that takes it or the band decided from it.
+set_multicycle_path 2 -setup -from [get_ports {k[*]}]
+set_multicycle_path 1 -hold -from [get_ports {k[*]}]
 
 # the band, fine-search and enable controls to the DCO and bandcnt: 20 % of ckref
 set_output_delay {*}$at_ref -max 2.0 [get_ports {c[*] cnt_en bias_en dco_en lock}]

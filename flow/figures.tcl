@@ -42,9 +42,9 @@ foreach inst [$block getInsts] {
 }
 
 set out [open $::env(FIGURES) w]
-puts $out [format "flow.setup_slack_ns = %.4f" $setup]
-puts $out [format "flow.hold_slack_ns = %.4f" $hold]
-puts $out "flow.electrical_violations = [expr {$slew_count + $cap_count + $fanout_count}]"
-puts $out [format "flow.area_um2 = %.1f" $area]
-puts $out "flow.cells = $cells"
+puts $out [format "setup_slack_ns = %.4f" $setup]
+puts $out [format "hold_slack_ns = %.4f" $hold]
+puts $out "electrical_violations = [expr {$slew_count + $cap_count + $fanout_count}]"
+puts $out [format "area_um2 = %.1f" $area]
+puts $out "cells = $cells"
 close $out

@@ -13,10 +13,11 @@ mkdir -p "$WORK"
 WORK=$(cd "$WORK" && pwd)
 NETLIST=$(cd "$(dirname "$NETLIST")" && pwd)/$(basename "$NETLIST")
 
-# The flops' outputs 10 ps late: in a zero-delay run the clock tree's buffers would otherwise
-# let a register see its neighbour's new value on the same edge.
-sed -E 's/buf \((Q|Q_N), int_fwire_IQ/buf #0.01 (\1, int_fwire_IQ/' \
-  "$LIBDIR/verilog/sg13g2_stdcell.v" > "$WORK/cells.v"
+# The flops' outputs 0.1 ps late: in a zero-delay run the clock tree's buffers would otherwise
+# let a register see its neighbour's new value on the same edge. The plant reads p and f 1 ps
+# after ckdiv's rise, so the delay stays well below that.
+sed -E -e 's/buf \((Q|Q_N), int_fwire_IQ/buf #0.0001 (\1, int_fwire_IQ/' \
+  -e 's|^`timescale 1ns/10ps|`timescale 1ns/1fs|' "$LIBDIR/verilog/sg13g2_stdcell.v" > "$WORK/cells.v"
 { echo '`timescale 1ps/1fs'; cat "$NETLIST"; } > "$WORK/net.v"
 
 iverilog -g2012 -DGATE -DVCD="\"$WORK/closed.vcd\"" -DVCD_START_PS=30000000 \
@@ -32,4 +33,4 @@ RESULTS=$(dirname "$NETLIST") POWER_VCD=$WORK/closed.vcd POWER_SPEF=$SPEF POWER_
 total_w=$(awk '$1 == "Total" && NF >= 5 {print $5; exit}' "$WORK/power.log")
 [ -n "$total_w" ] || { echo "power: no power report, see $WORK/power.log" >&2; exit 1; }
 grep -m1 '^RESULT PASS' "$WORK/gate_run.log" >&2
-awk -v w="$total_w" 'BEGIN { printf "flow.power_mw = %.4f\n", w * 1000 }'
+awk -v w="$total_w" 'BEGIN { printf "power_mw = %.4f\n", w * 1000 }'

@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
 # The logic's stock ORFS flow on ihp-sg13g2 from rtl/, then the kit's KLayout DRC and LVS on the
-# routed GDS. Prints flow.NAME = number; progress on stderr. Run folder: build/flow.
-# FLOW_CORES (default 4) sets the flow's threads; FLOW_KEEP=1 keeps the last run's results.
+# routed GDS. Prints NAME = number (bench flow's figures); progress on stderr. Run folder: build/flow.
+# FLOW_CORES (default 4) sets the threads, FLOW_BUILD the run folder; FLOW_KEEP=1 keeps the last run.
 set -euo pipefail
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
-BUILD=$ROOT/build/flow
+BUILD=${FLOW_BUILD:-$ROOT/build/flow}
 CORES=${FLOW_CORES:-4}
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 : "${FLOW_HOME:?FLOW_HOME is not set}"
@@ -58,35 +58,52 @@ export STDCELL_CDL=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdce
 export CDL_OUT=$BUILD/belfry_logic.cdl
 stage cdl 5 openroad -no_init -exit "$ROOT/flow/cdl.tcl"
 
-# DRC: main and extra rules; density belongs to the chip's fill
+# DRC, LVS and power side by side: the DRC's extra rules run on one thread for about 20 minutes
 DRC_DIR=$BUILD/drc
-stage drc 30 python3 "$KLAYOUT_TECH/drc/run_drc.py" --path="$RESULTS/6_final.gds" \
-  --topcell=belfry_logic --run_dir="$DRC_DIR" --mp="$CORES" --no_density
+LVS_DIR=$BUILD/lvs
+stage drc 40 python3 "$KLAYOUT_TECH/drc/run_drc.py" --path="$RESULTS/6_final.gds" \
+  --topcell=belfry_logic --run_dir="$DRC_DIR" --mp=2 --density_thr=2 --no_density &
+drc_job=$!
+stage lvs 40 python3 "$KLAYOUT_TECH/lvs/run_lvs.py" --layout="$RESULTS/6_final.gds" \
+  --netlist="$CDL_OUT" --topcell=belfry_logic --run_dir="$LVS_DIR" --run_mode=deep &
+lvs_job=$!
+stage power 40 bash "$ROOT/flow/power.sh" "$RESULTS/6_final.v" "$RESULTS/6_final.spef" "$BUILD/power" &
+power_job=$!
+failed=0
+for job in $drc_job $lvs_job $power_job; do
+  wait "$job" || failed=1
+done
+[ "$failed" -eq 0 ] || exit 1
+
+# DRC: main and extra rules; density belongs to the chip's fill
+grep -q 'Total DRC Run time' "$STAGES/drc.log" || { echo "flow: drc did not finish" >&2; exit 1; }
 ls "$DRC_DIR"/*.lyrdb > /dev/null 2>&1 || { echo "flow: drc wrote no report" >&2; exit 1; }
-drc_count=$(cat "$DRC_DIR"/*.lyrdb | grep -o '<item>' | wc -l)
+drc_count=$(cat "$DRC_DIR"/*.lyrdb | { grep -o '<item>' || true; } | wc -l)
 
 # LVS
-LVS_DIR=$BUILD/lvs
-stage lvs 30 python3 "$KLAYOUT_TECH/lvs/run_lvs.py" --layout="$RESULTS/6_final.gds" \
-  --netlist="$CDL_OUT" --topcell=belfry_logic --run_dir="$LVS_DIR" --run_mode=deep
 lvsdb=$(ls "$LVS_DIR"/*.lvsdb 2>/dev/null | head -1)
 [ -n "$lvsdb" ] || { echo "flow: lvs wrote no database" >&2; exit 1; }
 if grep -q 'Congratulations! Netlists match' "$STAGES/lvs.log"; then
   lvs_count=0
 else
-  lvs_count=$(grep -oE '\b(NoMatch|Mismatch)\b' "$lvsdb" | wc -l)
+  lvs_count=$({ grep -oE '\b(NoMatch|Mismatch)\b' "$lvsdb" || true; } | wc -l)
   [ "$lvs_count" -gt 0 ] || lvs_count=1
 fi
+
+# Power
+power_line=$(grep -E '^power_mw = [0-9]+(\.[0-9]+)?$' "$STAGES/power.log" || true)
+[ -n "$power_line" ] || { echo "flow: power printed no figure" >&2; exit 1; }
 
 # Figures, each checked before it is printed
 [ -s "$FIGURES" ] || { echo "flow: no figures from OpenROAD" >&2; exit 1; }
 for name in setup_slack_ns hold_slack_ns electrical_violations area_um2 cells; do
-  grep -qE "^flow\.$name = -?[0-9]+(\.[0-9]+)?$" "$FIGURES" || {
-    echo "flow: flow.$name missing or unreadable in $FIGURES" >&2; exit 1; }
+  grep -qE "^$name = -?[0-9]+(\.[0-9]+)?$" "$FIGURES" || {
+    echo "flow: $name missing or unreadable in $FIGURES" >&2; exit 1; }
 done
 cat "$FIGURES"
-echo "flow.drc_violations = $drc_count"
-echo "flow.lvs_mismatches = $lvs_count"
+echo "drc_violations = $drc_count"
+echo "lvs_mismatches = $lvs_count"
+echo "$power_line"
 
 # Stage times
 for f in "$STAGES"/*.time; do

@@ -5,13 +5,14 @@
 #   make loop-full CORNER=tt|ss|ff   the whole transistor deck at one corner (about 2.5 h; outside CI)
 #   make crossings       each block's shortest bench at the crossing corners (outside CI)
 #   make quad-layout     the quad's GDS from the kit's PCells and its extracted netlist (build/quad)
+#   make flow            the logic's layout (ORFS on ihp-sg13g2), DRC, LVS, timing and power (build/flow)
 SHELL   := /bin/bash
 CONFIG  := signoff/belfry.toml
 CORNER  ?= tt
 PYTHON_EXE ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all loop loop-full crossings table test test-rtl test-unit signoff plots quad-layout
+.PHONY: all loop loop-full crossings flow table test test-rtl test-unit signoff plots quad-layout
 
 all: loop table
 
@@ -27,6 +28,10 @@ loop-full: quad-layout
 
 crossings:
 	bash crossings/run.sh
+
+flow:
+	mkdir -p build
+	set -o pipefail; bash flow/run.sh | tee build/flow.txt
 
 table:
 	python3 doc/results.py build/signoff

@@ -34,5 +34,9 @@ export HOLD_SLACK_MARGIN      = 0.05
 export SETUP_SLACK_MARGIN     = 0.02
 export TNS_END_PERCENT        = 100
 
+# No second repair after global routing: the buffers it put on the half-period paths out of
+# early_q left the incremental global route congested (GRT-0116), for no gain in slack.
+export SKIP_INCREMENTAL_REPAIR = 1
+
 # Fill without decaps: placed before detailed routing, these stay clean
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,5 +1,4 @@
-# Timing, electrical rules, area and cell count of the routed logic, on the flow's OpenRCX
-# extraction. Writes name = number lines to $::env(FIGURES).
+# Figures of the routed logic on the flow's OpenRCX extraction
 set platform $::env(PLATFORM_DIR)
 set results $::env(RESULTS)
 

@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# The routed logic's power: the closed-loop bench on the routed netlist in Icarus (the kit's cell
-# models, zero delay, no glitches), its VCD over the locked part (30 to 40 us), and OpenSTA at
-# the typical Liberty with the flow's extraction. Usage: flow/power.sh NETLIST SPEF WORK
+# Power of the routed logic in the locked closed loop. Usage: flow/power.sh NETLIST SPEF WORK
 set -euo pipefail
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 NETLIST=$1

@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# The logic's stock ORFS flow on ihp-sg13g2 from rtl/, then the kit's KLayout DRC and LVS on the
-# routed GDS. Prints NAME = number (bench flow's figures); progress on stderr. Run folder: build/flow.
-# FLOW_CORES (default 4) sets the threads, FLOW_BUILD the run folder; FLOW_KEEP=1 keeps the last run.
+# The logic's layout on ihp-sg13g2 with its sign-off figures (bench flow)
 set -euo pipefail
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 BUILD=${FLOW_BUILD:-$ROOT/build/flow}
@@ -85,9 +83,12 @@ lvsdb=$(ls "$LVS_DIR"/*.lvsdb 2>/dev/null | head -1)
 [ -n "$lvsdb" ] || { echo "flow: lvs wrote no database" >&2; exit 1; }
 if grep -q 'Congratulations! Netlists match' "$STAGES/lvs.log"; then
   lvs_count=0
-else
-  lvs_count=$({ grep -oE '\b(NoMatch|Mismatch)\b' "$lvsdb" || true; } | wc -l)
+elif grep -q "Netlists don't match" "$STAGES/lvs.log"; then
+  lvs_count=$(python3 "$ROOT/flow/lvs_count.py" "$lvsdb")
   [ "$lvs_count" -gt 0 ] || lvs_count=1
+else
+  echo "flow: lvs gave no verdict" >&2
+  exit 1
 fi
 
 # Power

@@ -2,9 +2,9 @@
 create_clock -name ckref -period 10.0 [get_ports ckref]
 create_clock -name ckdiv -period 8.846 -waveform {0 3.538} [get_ports ckdiv]
 
-# ckdiv is high for 11 or 12 periods of I in 23 to 26, so either half of its period can be as
-# short as 40 %. The waveform times rise-to-fall paths at 40 %; this uncertainty does the same
-# for fall-to-rise paths (early_q into the loop, d to the DTC), which would otherwise get 60 %.
+# ckdiv's duty (42 to 52 %) is timed at 40 to 60 %: the waveform gives rise-to-fall paths 40 % of
+# the period, and this uncertainty gives fall-to-rise paths (early_q into the loop, d to the DTC)
+# the same 40 % in place of 60.
 set_clock_uncertainty -setup 1.769 -fall_from [get_clocks ckdiv] -rise_to [get_clocks ckdiv]
 
 set_timing_derate -late 1.05

@@ -109,7 +109,7 @@ signoff/pending with its reason, and this release is OPEN.
 | crossings/ | the crossing corners' configuration and `make crossings`' script |
 | tests/ | rtl/ (the RTL bench, the reset test tb_reset.sv and the fault runner), unit/ (Python unit tests), cases/ (the model's shared vectors), faults/ (planted faults), loop_faults.sh (the settling run's recorded fault runs), cycles_standin/ (a handover for running the ten cycles alone, and the model-gain record) |
 | signoff/ | belfry.toml (the configuration), belfry.limits.toml and quad.limits.toml (the locked copies of the specification's rows), pending |
-| flow/ | logic_power.sh: the logic's power (Yosys netlist, kit Liberty, OpenSTA with the RTL bench's activity) |
+| flow/ | the logic's layout on ihp-sg13g2 (bench flow, `make flow`): config.mk, belfry_logic.sdc and post_cts.tcl for ORFS; run.sh runs the stock flow, times the routed logic on its OpenRCX extraction (figures.tcl), runs the kit's KLayout DRC and LVS (cdl.tcl, lvs_count.py) and its power in the locked closed loop (power.sh, power_cosim.sv), in build/flow with 4 threads (FLOW_BUILD, FLOW_CORES); logic_power.sh: the logic's power before layout (Yosys netlist, kit Liberty, OpenSTA with the RTL bench's activity) |
 | doc/ | datasheet.md, design_review.rst (the review table), failures.md, plots/ (each PNG with its generator), results.py and figures.py (the tables from a run's build folder) |
 
 ## How the loop is measured

@@ -895,3 +895,44 @@ latch wires: 21 to 25 fF a node. On the same deck the extracted quad then gives 
 (0.964 with no wiring at all, 0.909 with none on the latch nodes, 0.838 with none on the outputs),
 and 0.655 V pp at ss (1.14 V, 85 C, wcs; schematic 0.917), short of the 0.8 V pp that the swing
 needs at ss. Open: the schematic sized for these wire loads, or a smaller latch.
+
+## The logic misses setup at the slow corner by over 6 ns (2026-12-22)
+Seen: the logic's layout (`make flow`: slow Liberty at 1.08 V and 125 C with the 5 % derate, OpenRCX
+wires) gives a worst setup slack of -6.40 ns, on about 200 endpoints, all in the ckdiv domain.
+Cause: early is taken on ckdiv's falling edge, and the next trim (phase_align), the DTC codes
+(dtc_code's code_q and code_lo_q, through the trim's add and clamp) and the filter's word and f
+(pi_filter, through s) are all computed from it for the rising edge: 9 to 9.6 ns of logic where a
+half period at 40 % duty leaves 3.5 ns. On rising-edge paths alone, the DTC code's product of g and
+the residue takes 11 ns of the 8.8 (slack -2.5 ns). repair_timing gains 0.5 ns and no flow setting
+reaches the rest. Open: compute both outcomes of early from the rising edge's state and make early_q
+the last select before each register, as it already is for d; give the product a cycle of its own,
+since the residue runs one division ahead.
+
+## The logic's power after layout is three times the loop's figure for it (2026-12-22)
+Seen: the routed logic in the locked closed loop draws 15.9 mW at tt (6.4 mW of it in the clock
+tree), where flow/logic_power.sh gives 5.09 mW, the figure that loop.power_mw adds.
+Cause: logic_power.sh synthesises belfry_cosim, whose register port is tied off, so Yosys keeps 592
+flops of the logic's 1104 and no clock tree or wire is counted. Open: loop.power_mw should take the
+routed figure (bench flow's power_mw); the clock tree is built of sg13g2_buf_16 throughout, and
+smaller buffers there are the first thing to try.
+
+## The routed netlist did not lock in the power run (2026-12-22)
+Seen: the closed loop on the routed netlist ran 558 ppm off to the end. Cause: the flops' outputs
+were delayed by 10 ps, so that the clock tree's zero-delay buffers could not race the data, and the
+plant reads p and f 1 ps after ckdiv's rise. Fix: 0.1 ps, with the cell models' timescale at 1 fs
+(flow/power.sh); the run then locks at 4.29 us, as the RTL does with the same register writes.
+
+## LVS of the routed logic paired nothing (2026-12-22)
+Seen: the kit's LVS deck reported that the netlists do not match, with every circuit unpaired.
+Cause: OpenROAD's write_cdl writes the top alone, calling cells it does not define. Fix: the kit's
+cell CDL goes ahead of the top in one netlist (flow/cdl.tcl); the netlists then match.
+
+## The second layout run stopped in global routing (2026-12-22)
+Seen: GRT-0116 (congestion) after the repair at global routing, where the first run with the same
+settings had passed at 17 % usage. Cause: repair_timing's buffers on the early_q paths, which no
+repair can close, crowded one region. Fix: SKIP_INCREMENTAL_REPAIR = 1.
+
+## The flow script stopped without figures after a clean DRC (2026-12-22)
+Seen: flow/run.sh ended after the DRC stage, silently. Cause: with pipefail, grep's exit status of 1
+(no violation in the report) ended the script. Fix: the counts accept an empty grep, and each deck's
+own closing line must be in its log before its count is printed.

@@ -30,7 +30,9 @@ on 8 cores shared with other runs), except hop_gear and hop_fixed, from the clea
 commit a38e049 (2026-12-22 from 11:37): its sign-off met every built row, hop_gear included, and
 caught all 13 planted faults (faults 13 of 13), and failed only on the pending row for hop_gear,
 which nothing failed under any more; that row is removed in the commit after it, of which no
-clean-clone run has been made. The five flow rows are not built.
+clean-clone run has been made. The five flow rows come from a run of `make flow` by hand (2026-12-22,
+4 threads, 35 minutes), not from CI; the routed logic holds 17,445 cells in 220,210 um2 and draws
+15.5 mW at tt in the locked closed loop.
 Of the planted faults, the mmd's p0 wired to p1 read 22 ratio errors at every corner and the DTC's
 bit 5 sized as bit 6 moved the spur to -34.98 dBc at tt; in the run of a38e049 all 13 faults were caught
 (its report). Every circuit is a schematic netlist (nothing is
@@ -58,7 +60,9 @@ lock_cycles, model_agreement and power. The block figures behind the rows are in
 | model_agreement | loop.step_error_pct (ten transistor cycles) | <= 20 % | 1.95 | 8.71 | 1.71 | met |
 | power | loop.power_mw (ten transistor cycles) | <= 22 mW at tt | 18.33 | | | met: logic 5.09 mW of it |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 | | | met: 58 cases, no listed miss; reset test locked at 13.3 us |
-| logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | flow.* | | | | | the logic's flow is not built yet |
+| logic_setup | flow.setup_slack_ns | >= 0 ns | -6.66 | | | not met: the half-period paths out of early_q (Design failures) |
+| logic_hold | flow.hold_slack_ns | >= 0 ns | 0.070 | | | met |
+| logic_drc, logic_lvs, logic_electrical | flow.drc_violations, flow.lvs_mismatches, flow.electrical_violations | 0 | 0, 0, 0 | | | met (DRC: main and extra rules, density left to the chip) |
 
 Every logic output reaches its block through a kit sg13g2_inv_1, and the reference reaches the DTC
 through a sg13g2_buf_2, in every bench and in both loop runs (benches/boundary.py). The settling

@@ -898,7 +898,8 @@ needs at ss. Open: the schematic sized for these wire loads, or a smaller latch.
 
 ## The logic misses setup at the slow corner by over 6 ns (2026-12-22)
 Seen: the logic's layout (`make flow`: slow Liberty at 1.08 V and 125 C with the 5 % derate, OpenRCX
-wires) gives a worst setup slack of -6.40 ns, on about 200 endpoints, all in the ckdiv domain.
+wires) gives a worst setup slack of -6.66 ns (-6.40 with the repair after global routing), on about
+200 endpoints, nearly all in the ckdiv domain.
 Cause: early is taken on ckdiv's falling edge, and the next trim (phase_align), the DTC codes
 (dtc_code's code_q and code_lo_q, through the trim's add and clamp) and the filter's word and f
 (pi_filter, through s) are all computed from it for the rising edge: 9 to 9.6 ns of logic where a
@@ -909,8 +910,8 @@ the last select before each register, as it already is for d; give the product a
 since the residue runs one division ahead.
 
 ## The logic's power after layout is three times the loop's figure for it (2026-12-22)
-Seen: the routed logic in the locked closed loop draws 15.9 mW at tt (6.4 mW of it in the clock
-tree), where flow/logic_power.sh gives 5.09 mW, the figure that loop.power_mw adds.
+Seen: the routed logic in the locked closed loop draws 15.5 to 15.9 mW at tt (6.0 to 6.4 mW of it in
+the clock tree), where flow/logic_power.sh gives 5.09 mW, the figure that loop.power_mw adds.
 Cause: logic_power.sh synthesises belfry_cosim, whose register port is tied off, so Yosys keeps 592
 flops of the logic's 1104 and no clock tree or wire is counted. Open: loop.power_mw should take the
 routed figure (bench flow's power_mw); the clock tree is built of sg13g2_buf_16 throughout, and

@@ -31,8 +31,11 @@ holds it simulates its extraction; the other circuits are schematic netlists. In
 drawn quad's own sign-off (signoff/quad.toml) passed: DRC, LVS, extraction, row iq_error_drawn and
 its planted layout fault. The loop's rows come from the loop bench's two runs: the settling run
 (DCO, quad and mmd behavioural, fitted at the corner) for lock and lock_typical, and the ten
-transistor cycles for lock_cycles, model_agreement and power. The five flow rows are not built.
-The block figures behind the rows are in the datasheet.
+transistor cycles for lock_cycles, model_agreement and power. The five flow rows come from one run
+of `make flow` by hand (commit 33a13d7, 2026-12-22, 4 threads, about 35 minutes), not from CI: the
+flow is not yet a bench of the sign-off run. The routed logic holds 17,445 cells in 220,210 um2
+and draws 15.5 mW at tt in the locked closed loop, three times the 5.08 mW that the power row
+takes from the logic before layout. The block figures behind the rows are in the datasheet.
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
@@ -53,9 +56,11 @@ The block figures behind the rows are in the datasheet.
 | lock_typical, lock | loop.locked (settling run) | 1 | 1 | 1 | 1 | met: windows within 5.84 / 2.18 / 7.26 ppm, every cycle within 12.7 / 7.4 / 10.1 ps, no slip |
 | lock_cycles | loop.cycle_errors (ten transistor cycles) | 0 | 0 | 0 | 0 | met |
 | model_agreement | loop.step_error_pct (ten transistor cycles) | <= 20 % | 2.86 | 12.34 | 1.83 | met |
-| power | loop.power_mw (ten transistor cycles) | <= 22 mW at tt | 18.31 | | | met: logic 5.08 mW of it |
+| power | loop.power_mw (ten transistor cycles) | <= 22 mW at tt | 18.31 | | | met as measured, logic 5.08 mW of it before layout; the routed logic's 15.5 mW (by hand) would make it about 28.7 mW (pending logic_power_routed) |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 | | | met: 58 cases, no listed miss; reset test locked at 13.3 us |
-| logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | flow.* | | | | | the logic's flow is not built yet |
+| logic_setup | flow.setup_slack_ns | >= 0 ns | -6.66 | | | not met, by hand (`make flow`, 33a13d7): the half-period paths out of early_q (Design failures) |
+| logic_hold | flow.hold_slack_ns | >= 0 ns | 0.070 | | | met by hand (`make flow`, 33a13d7); not in the sign-off run yet |
+| logic_drc, logic_lvs, logic_electrical | flow.drc_violations, flow.lvs_mismatches, flow.electrical_violations | 0 | 0, 0, 0 | | | met by hand (`make flow`, 33a13d7; DRC: main and extra rules, density left to the chip); not in the sign-off run yet |
 
 Every logic output reaches its block through a kit sg13g2_inv_1, and the reference reaches the DTC
 through a sg13g2_buf_2, in every bench and in both loop runs (benches/boundary.py). The settling
@@ -110,7 +115,7 @@ signoff/pending with its reason, and this release is OPEN.
 | crossings/ | the crossing corners' configuration and `make crossings`' script |
 | tests/ | rtl/ (the RTL bench, the reset test tb_reset.sv and the fault runner), unit/ (Python unit tests), cases/ (the model's shared vectors), faults/ (planted faults), loop_faults.sh (the settling run's recorded fault runs), cycles_standin/ (a handover for running the ten cycles alone, and the model-gain record) |
 | signoff/ | belfry.toml (the configuration), quad.toml (the drawn quad's, kind analog), belfry.limits.toml and quad.limits.toml (the locked copies of the specification's rows), pending |
-| flow/ | logic_power.sh: the logic's power (Yosys netlist, kit Liberty, OpenSTA with the RTL bench's activity) |
+| flow/ | the logic's layout on ihp-sg13g2 (`make flow`, by hand): config.mk, belfry_logic.sdc and post_cts.tcl for ORFS; run.sh runs the stock flow, times the routed logic on its OpenRCX extraction (figures.tcl), runs the kit's KLayout DRC and LVS (cdl.tcl, lvs_count.py) and its power in the locked closed loop (power.sh, power_cosim.sv), in build/flow with 4 threads (FLOW_BUILD, FLOW_CORES); logic_power.sh: the logic's power before layout (Yosys netlist, kit Liberty, OpenSTA with the RTL bench's activity) |
 | doc/ | datasheet.md, design_review.rst (the review table), failures.md, plots/ (each PNG with its generator), results.py and figures.py (the tables from a run's build folder) |
 
 ## How the loop is measured

@@ -167,8 +167,27 @@ synthesises to 11,239 generic cells with Yosys (no latch). Its power at tt, 5.08
 loop bench's logic_power_mw in that run, over its 2.5 mW budget), is from flow/logic_power.sh on
 the co-simulated top (belfry_cosim around belfry_logic): Yosys maps it onto the kit's standard cells
 (sg13g2_stdcell_typ_1p20V_25C), Icarus runs the RTL bench's closed-loop case on that netlist, and
-OpenSTA reads the activity (pre-layout, zero delay, no wires). Area and the routed figures come with
-the logic's flow (not built yet).
+OpenSTA reads the activity (pre-layout, zero delay, no wires).
+
+The logic's layout (`make flow`: the stock ORFS flow on ihp-sg13g2 from flow/config.mk and
+flow/belfry_logic.sdc, then the kit's KLayout DRC and LVS decks) was run once by hand at commit
+33a13d7 and is not yet a bench of the sign-off run:
+
+| figure | value | row |
+|---|---|---|
+| worst setup slack, slow Liberty, 5 % derate, OpenRCX wires (ns) | -6.66 | logic_setup, not met |
+| worst hold slack, fast Liberty, 5 % derate (ns) | 0.070 | logic_hold, met |
+| DRC violations, the kit's deck (main and extra rules) | 0 | logic_drc, met |
+| LVS mismatches, the kit's deck | 0 | logic_lvs, met |
+| max slew, capacitance and fanout violations | 0 | logic_electrical, met |
+| cells (fill excluded); cell area (um2) | 17,445; 220,210 | |
+| power at tt in the locked closed loop, routed with its wires (mW) | 15.5, 6.0 of it in the clock tree | |
+
+Setup fails on the paths that start at early_q, taken on ckdiv's falling edge, and run through the
+next trim, the DTC codes and the filter's word to the next rising edge: 9 to 9.6 ns of logic where
+40 % of ckdiv's period leaves 3.54 ns. The routed power is three times the 5.08 mW that the power
+row takes from the logic before layout; with it, loop.power_mw would read about 28.7 mW against
+22 (signoff/pending).
 
 ## Registers
 

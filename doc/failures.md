@@ -894,7 +894,10 @@ gate lanes, drain lanes next to the rows, the cross coupling on Metal4 over the 
 latch wires: 21 to 25 fF a node. On the same deck the extracted quad then gives 0.786 V pp at tt
 (0.964 with no wiring at all, 0.909 with none on the latch nodes, 0.838 with none on the outputs),
 and 0.655 V pp at ss (1.14 V, 85 C, wcs; schematic 0.917), short of the 0.8 V pp that the swing
-needs at ss. Open: the schematic sized for these wire loads, or a smaller latch.
+needs at ss. On bench quad, which clocks the quad from the DCO's own tank through the coupling
+capacitors, the extracted quad gives 0.908 / 0.819 / 0.974 V pp at tt / ss / ff (the clean-clone CI
+run of 83cfa2b), so the swing at ss is met there, by 0.019 V; the two decks' clock drives differ
+and were not reconciled.
 
 ## The band search ended a band off at ss and never locked (2026-12-22)
 Seen (the clean-clone CI run of 4d567c6, with the extracted quad on the tank): hop_gear 40 us at ss,

@@ -56,7 +56,7 @@ takes from the logic before layout. The block figures behind the rows are in the
 | lock_typical, lock | loop.locked (settling run) | 1 | 1 | 1 | 1 | met: windows within 5.84 / 2.18 / 7.26 ppm, every cycle within 12.7 / 7.4 / 10.1 ps, no slip |
 | lock_cycles | loop.cycle_errors (ten transistor cycles) | 0 | 0 | 0 | 0 | met |
 | model_agreement | loop.step_error_pct (ten transistor cycles) | <= 20 % | 2.86 | 12.34 | 1.83 | met |
-| power | loop.power_mw (ten transistor cycles) | <= 22 mW at tt | 18.31 | | | met as measured, logic 5.08 mW of it before layout; the routed logic's 15.5 mW (by hand) would make it about 28.7 mW (pending logic_power_routed) |
+| power | loop.power_mw (ten transistor cycles) | <= 22 mW at tt | 18.31 | | | not met with the routed logic: about 28.7 mW (its 15.5 mW by hand, pending logic_power_routed); 18.31 with the logic before layout |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 | | | met: 58 cases, no listed miss; reset test locked at 13.3 us |
 | logic_setup | flow.setup_slack_ns | >= 0 ns | -6.66 | | | not met, by hand (`make flow`, 33a13d7): the half-period paths out of early_q (Design failures) |
 | logic_hold | flow.hold_slack_ns | >= 0 ns | 0.070 | | | met by hand (`make flow`, 33a13d7); not in the sign-off run yet |

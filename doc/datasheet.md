@@ -41,9 +41,9 @@ Where the figures come from:
 | lock_typical, lock (loop.locked, settling run) | 1 | 1 | 1 | 1 | met (windows within 5.84 / 2.18 / 7.26 ppm, every cycle within 12.7 / 7.4 / 10.1 ps, no slip) |
 | lock_cycles (loop.cycle_errors, ten transistor cycles) | 0 | 0 | 0 | 0 | met |
 | model_agreement (loop.step_error_pct, ten transistor cycles) | <= 20 % | 2.86 | 12.34 | 1.83 | met (1.95 / 8.71 / 1.71 with the schematic quad, CI run of d85e40e) |
-| power (loop.power_mw, ten transistor cycles plus the logic) | <= 22 mW at tt | 18.31 | | | met (logic 5.08 mW; 18.33 with the schematic quad) |
+| power (loop.power_mw, ten transistor cycles plus the logic) | <= 22 mW at tt | 18.31 | | | not met with the routed logic: about 28.7 mW (its 15.5 mW by hand, pending logic_power_routed); 18.31 with the logic before layout |
 | logic_bench, logic_reset (logic.failures, logic.unknown_outputs) | 0 | 0, 0 | | | met (58 cases, no listed miss) |
-| logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | | | | | the logic's flow is not built yet |
+| logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | | | | | logic_setup not met (-6.66 ns); logic_hold, logic_drc, logic_lvs, logic_electrical met; all by hand (make flow, 33a13d7), not in the sign-off run |
 
 ## Blocks
 

@@ -13,7 +13,11 @@ export TMPDIR=${TMPDIR:-/tmp}
 mkdir -p "$WORK"
 
 # known misses (case names), each added below with its reason
-MISSES=""
+#   logic_cal_ss_*, logic_cal_ff_*: phase_align freezes the DTC trim anywhere in the window that the
+#   reset gain leaves; the LMS then raises g toward ff's gain and 2 g + trim passes 1023, so codes
+#   clamp and cal_fail latches on a DTC it can serve; at ss and ff lock also falls after it rose,
+#   the tracking gains holding a residue cancelled only in part (tb_logic case 13)
+MISSES="logic_cal_ss_ch14 logic_cal_ss_ch19 logic_cal_ss_ch21 logic_cal_ff_ch14 logic_cal_ff_ch19 logic_cal_ff_ch21"
 
 passed=0; failed=0; missed=0
 RTL=("$ROOT"/rtl/*.sv)
@@ -234,6 +238,42 @@ run_tb logic_sat_search   tb_logic "${LB[@]}" -DCASE=10
 run_tb logic_start_trap   tb_logic "${LB[@]}" -DCASE=1 -DT_DIV0=1100.0
 run_tb logic_cal_fail     tb_logic "${LB[@]}" -DCASE=11
 run_tb logic_reg_cross    tb_logic "${LB[@]}" -DCASE=12
+# logic_cal_ss_*, logic_cal_ff_*: cold starts on a DTC whose LSB is a corner's (1.43 ps at ss and
+# 0.914 ps at ff, the DTC bench's; the register's reset gain is 1.2 ps's), on channels 14, 19 and
+# 21, at four first edges of ckdiv (1.1, 4.1, 6.1 and 7.1 ns), each run 1 ms past its first lock:
+# the calibration must succeed and lock, once up, must hold (tb_logic case 13). The four runs of a
+# case go side by side; the case passes when all four do, and names each run that does not.
+run_times() {   # run_times NAME "T_DIV0 ..." [iverilog options...]
+  local name=$1 times=$2; shift 2
+  wanted "$name" || return 0
+  local t line fig="" miss="" n=0
+  if ! command -v iverilog >/dev/null || ! command -v vvp >/dev/null; then
+    report "$name" FAIL "iverilog/vvp missing"; return
+  fi
+  for t in $times; do
+    ( iverilog -g2012 -s tb_logic -o "$WORK/$name.$t.vvp" "${RTL[@]}" "$COSIM" "${LB[@]}" \
+        -DT_DIV0="$t" "$@" && cd "$WORK" && vvp -n "$WORK/$name.$t.vvp" ) >"$WORK/$name.$t.log" 2>&1 &
+  done
+  wait
+  for t in $times; do
+    n=$((n + 1))
+    line=$(grep -m1 '^RESULT ' "$WORK/$name.$t.log")
+    case "$line" in
+      "RESULT PASS"*) fig="$fig ${t%.*}ps:$(sed -n 's/.*\(lock_us=[0-9.]*\).*(\(-*[0-9.]* %\)).*/\1,g_err=\2/p' <<<"$line" | tr -d ' ')" ;;
+      "RESULT FAIL"*) miss="$miss [T_DIV0 $t: ${line#RESULT FAIL }]" ;;
+      *)              miss="$miss [T_DIV0 $t: no result (crash?), see $WORK/$name.$t.log]" ;;
+    esac
+  done
+  if [ -z "$miss" ]; then report "$name" PASS "$n of $n first edges:$fig"
+  else                    report "$name" FAIL "$miss"; fi
+}
+for c in "ss 1.43" "ff 0.914"; do
+  set -- $c
+  for ch in 14 19 21; do
+    run_times logic_cal_$1_ch$ch "1100.0 4100.0 6100.0 7100.0" -DCASE=13 \
+      -DDTC_LSB=$2 -DCH=$ch
+  done
+done
 synth_case synth_logic belfry_logic
 
 for name in $SELECT; do     # a case asked for by name and not run is a failure, never a skip

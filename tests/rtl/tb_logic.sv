@@ -35,6 +35,11 @@
 //                   loop reads holds a value that was written whole (never a mix of bits), the
 //                   last written arrives within 1 us, the gear and the LMS take it, no loss of
 //                   lock
+//  13 cal_corner    a cold start on a DTC whose LSB is not the register's (-DDTC_LSB=.., ps: a
+//                   corner's), on channel -DCH=.. written after reset, DTC_GAIN at its reset
+//                   value: lock within 100 us, then 1 ms in which lock never falls, cal_fail and
+//                   lol never rise, and at its end g within 1 % of the true gain, the I frequency
+//                   within 40 ppm, seq in track
 // Every case checks, at each ckdiv edge, that N = 16 + p stays within 23..26, and every case but
 // 5, 10 and 11 that lol never rises and cal_fail stays low.
 `ifndef CASE
@@ -43,7 +48,14 @@
 module tb_logic;
   localparam int  CASE  = `CASE;
   localparam real KDCO  = 340.0e3;
+`ifdef DTC_LSB
+  localparam real LSB   = `DTC_LSB;
+`else
   localparam real LSB   = (CASE == 8) ? 1.32 : (CASE == 11) ? 0.7 : 1.2;
+`endif
+`ifndef CH
+`define CH 14
+`endif
 
   logic        ckref, ckdiv, early, rst_n;
   logic        wr = 1'b0;
@@ -447,6 +459,23 @@ module tb_logic;
         $sformat(msg, "%s values not written %0d/%0d/%0d, late %0d, g %.2f codes, lock=%0d", msg,
                  bad_kp, bad_ovr, bad_gain, late, dut.u_lms.g / 65536.0, lock);
       end
+      13: begin : c_corner
+        integer n_fall, n_cal0;
+        real t_first, g_end;
+        wreg(4'h0, 16'(`CH));
+        f_target = chan_f(`CH);
+        g_true = (1.0 / f_target) / (LSB * 1e-12);
+        wait_lock(100.0, t_first);
+        n_fall = 0;
+        fork forever begin @(negedge lock); n_fall++; end join_none
+        #(1000.0e6);
+        g_end = dut.u_lms.g / 65536.0;
+        if (t_first < 0 || n_fall != 0 || n_cal != 0 || n_lol != 0 || !lock ||
+            dut.st_state != 4'd8 || absr(g_end / g_true - 1.0) > 0.01 || absr(ppm) > 40.0) fails++;
+        $sformat(msg, "ch %0d LSB %.3f ps: lock_us=%.2f, then 1 ms: lock fell %0d, cal_fail %0d, lol %0d, state %0d, g %.2f against %.2f (%.2f %%), trim %0d, ppm=%.2f",
+                 `CH, LSB, t_first, n_fall, n_cal, n_lol, dut.st_state, g_end, g_true,
+                 (g_end / g_true - 1.0) * 100.0, dut.trim_hi, ppm);
+      end
       default: begin fails++; msg = "no such case"; end
     endcase
     if (CASE != 5 && CASE != 10 && CASE != 11 && (n_lol != 0 || n_cal != 0)) begin
@@ -458,11 +487,12 @@ module tb_logic;
     else            $display("RESULT FAIL %s (cycles with N outside 23..26: %0d)", msg, bad_ratio);
     $finish;
   end
-  // watchdog: every case ends well within 400 us of simulated time; a case waiting on an event
-  // that never comes (a broken design) fails here instead of hanging
+  // watchdog: every case ends well within 400 us of simulated time (case 13 within 1.2 ms); a
+  // case waiting on an event that never comes (a broken design) fails here instead of hanging
+  localparam real T_DOG_US = (CASE == 13) ? 1200.0 : 400.0;
   initial begin
-    #(400.0e6);
-    $display("RESULT FAIL watchdog: case %0d still running at 400 us (%s)", CASE, msg);
+    #(T_DOG_US * 1.0e6);
+    $display("RESULT FAIL watchdog: case %0d still running at %.0f us (%s)", CASE, T_DOG_US, msg);
     $finish;
   end
   // a trace for debugging: -DTRACE

@@ -3,7 +3,7 @@ Design review
 
 belfry-synth's plan was reviewed before any circuit existed (DR-01 to DR-12) and again when it was
 revised (cases 1 to 4). The first closed loop, the plan revised after it and the second landing
-were reviewed in turn (RV-01 to RV-27). Every row below is a fault that a review showed with a
+were reviewed in turn (RV-01 to RV-28). Every row below is a fault that a review showed with a
 concrete case, and each fix went into the architecture or into the work that followed.
 
 Severity is what the failing case would do to the IP if it were left in: high where the loop would
@@ -358,8 +358,8 @@ Findings
      - Built: lms_dtc caps g at two periods of I (511.5 codes) and sets cal_fail when more than 32
        of 256 cycles clamp a code or hold g at a rail; seq then keeps lock low (state 10) while the
        loop runs on, and a hop or a DTC gain override clears it. RTL case logic_cal_fail (a DTC
-       LSB of 0.7 ps) reads the flag at 98.1 us, and locks 4.1 us after the override (RTL bench,
-       57 passed, 0 failed, bench logic)
+       LSB of 0.7 ps) reads the flag at 65.0 us, and locks 4.10 us after the override (RTL bench
+       by hand on the code of RV-28's change, 64 passed, 0 failed)
    * - RV-26
      - Fixed-gain hop judged on gains the product does not hold
      - medium
@@ -369,8 +369,9 @@ Findings
      - Built: the hop rows run on the model's belfry_logic (model/top.py, with model/ckref.py's
        regs, seq and band_search, bit-true and read from the RTL; the shared vectors pass) at
        regs' reset gains. regs holds a 3 MHz fixed set (KP_FIX 7373, KI_FIX 174). RTL and model
-       on the RTL case's plant, hop 11 to 26: gear 7.40 and 7.42 us, fixed 7.16 and 7.17 us
-       (tolerance 0.5 us; RTL bench and model run by hand on the merged code). With the former
+       on the RTL case's plant, hop 11 to 26: gear 7.03 and 7.05 us, fixed 7.46 and 7.34 us
+       (tolerance 0.5 us; RTL cases with -DCNT_DCO=1 and model run by hand on the code of RV-28's
+       change). With the former
        500 kHz fixed set the fixed hop never locked (130 us in the model at tt, 120.97 us in the
        RTL). The bench's rows on the corner's blocks come from the CI run
    * - RV-27
@@ -382,6 +383,12 @@ Findings
        sign runs DR-06 puts at ss) is a loss of lock. logic_lol_relock passes (0.54 ppm) and no
        other tracking case sees a loss of lock. A sum over 256 cycles was tried first and gave
        false losses after the gear shift in the 280 kHz pull-in cases
+   * - RV-28
+     - Cold start at ss, ff: cal_fail on a servable DTC, false loss of lock
+     - high
+     - Frozen trim kept in g's window; lock only once LMS updates balance
+     - RTL cases logic_cal_ss_*, logic_cal_ff_*
+     - Built: all six pass (RTL bench)
 
 Crossings
 ---------

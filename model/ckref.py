@@ -216,6 +216,8 @@ class SeqRtl:
             if lol_sat_s or (not open_loop and n == wrap(self.acq_max - 1, 14)):
                 new.update(loop_run=0, n=0)
                 new.update(dict(state=self.RELOOP) if ovr_band else to_search)
+            elif cal_fail_s:
+                new["state"] = self.CALFAIL
             elif locked_s:
                 new.update(state=self.SHIFT, n=0)
         elif st in (self.SHIFT, self.TRACK, self.CALFAIL):
@@ -226,7 +228,7 @@ class SeqRtl:
             elif cal_fail_s:
                 new.update(state=self.CALFAIL, lock=0)
             elif st == self.CALFAIL:
-                new.update(state=self.SHIFT, n=0)
+                new.update(state=self.SHIFT if locked_s else self.ACQ, n=0)
             elif st == self.SHIFT and n == wrap(self.t_shift - 1, 14):
                 new.update(state=self.TRACK, lock=1)
         elif st == self.RELOOP:

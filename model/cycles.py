@@ -64,16 +64,20 @@ def dtc_code_of(state):
 
 
 class LockDetRtl:
-    """rtl/lock_det.sv."""
+    """rtl/lock_det.sv: lock at the end of the WINS-th good 64-cycle window if over the good
+    windows (the others left out) the LMS's asked updates (lms_dir) balance within NET_MAX."""
+    WINS, NET_MAX = 4, 48
 
     def __init__(self, bound=BOUND, sat_acq=SAT_ACQ):
         self.bound, self.sat_acq = bound, sat_acq
         self.n64 = self.sum64 = self.run_len = self.bad = self.s_last = 0
         self.n4k = self.sum4k = self.run_trk = self.n_sat = self.locked = self.lol = 0
-        self.lol_sat = 0
+        self.lol_sat = self.n_good = self.net = self.net64 = 0
 
-    def clock(self, run, sat_run, s, slip, saturated, run_bound=LOL_RUN):
+    def clock(self, run, sat_run, s, slip, saturated, run_bound=LOL_RUN, lms_dir=0):
         sum64_n = signed(self.sum64 + s, 8)
+        net64_n = signed(self.net64 + lms_dir, 8)
+        net_n = signed(self.net + net64_n, 10)
         same = s == self.s_last
         run_n = self.run_len + 1 if same and self.run_len != 13 else self.run_len if same else 0
         run_trk_n = (self.run_trk + 1 if self.run_trk != 255 else 255) if same else 1
@@ -89,11 +93,17 @@ class LockDetRtl:
             if not self.locked:
                 new["n64"] = wrap(self.n64 + 1, 6)
                 if self.n64 == 63:
-                    if not self.bad and not slip and run_n <= 11 and -16 <= sum64_n <= 16:
-                        new["locked"] = 1
-                    new.update(sum64=0, bad=0)
+                    good = not self.bad and not slip and run_n <= 11 and -16 <= sum64_n <= 16
+                    if good and self.n_good == self.WINS - 1:
+                        if -self.NET_MAX <= net_n <= self.NET_MAX:
+                            new["locked"] = 1
+                        new.update(n_good=0, net=0)
+                    elif good:
+                        new.update(n_good=self.n_good + 1, net=net_n)
+                    new.update(sum64=0, bad=0, net64=0)
                 else:
-                    new.update(sum64=sum64_n, bad=int(self.bad or slip or run_n > 11))
+                    new.update(sum64=sum64_n, bad=int(self.bad or slip or run_n > 11),
+                               net64=net64_n)
             else:
                 new["run_trk"] = run_trk_n
                 if run_bound and run_trk_n >= run_bound:
@@ -113,19 +123,28 @@ class LockDetRtl:
 
 
 class LmsCalRtl(LmsDtcRtl):
-    """rtl/lms_dtc.sv with its calibration check: g's update stops at G_CAP (511.5 codes, the
-    most that spans two periods of I in 1023 codes); while adapting, a cycle is bad when a code
-    was clamped or g sits at 0 or the cap, and over BAD_MAX bad cycles in a window of 256 set
-    cal_fail, which freezes g until the next load or hop."""
+    """rtl/lms_dtc.sv with its calibration check and its gear: g's update stops at G_CAP (511.5
+    codes, the most that spans two periods of I in 1023 codes); while adapting, a cycle is bad
+    when a code was clamped or g sits at 0 or the cap, and over BAD_MAX bad cycles in a window of
+    256 set cal_fail, which freezes g until the next load or hop. While 'fast' the step is at
+    least MU_FAST; dir() is the update asked for on an edge (lock_det's lms_dir)."""
     G_CAP = 1023 << 15
     BAD_MAX = 32
+    MU_FAST = 4096
 
     def reset(self):
         super().reset()
         self.n_win = self.n_bad = self.cal_fail = 0
 
-    def clock(self, run, s, e, mu, load, g_load, hop, frac_old, frac_new, clamped=0):
-        g, e_d, idle = self.g, self.e_d, not (load or hop or self.busy)
+    def dir(self, run, s, load=0, hop=0):
+        """The module's 'dir' with these inputs and the registers as they are."""
+        if not run or self.cal_fail or load or hop or self.busy or s == 0 or self.e_d == 0:
+            return 0
+        return -1 if (s > 0) == (self.e_d > 0) else 1
+
+    def clock(self, run, s, e, mu, load, g_load, hop, frac_old, frac_new, clamped=0, fast=0):
+        g, idle = self.g, not (load or hop or self.busy)
+        asked = self.dir(run, s, load, hop)
         super().clock(False, s, e, mu, load, g_load, hop, frac_old, frac_new)
         if load or hop:
             self.n_win = self.n_bad = self.cal_fail = 0
@@ -140,11 +159,12 @@ class LmsCalRtl(LmsDtcRtl):
             self.n_bad += bad
         self.n_win = wrap(self.n_win + 1, 8)
         mu = wrap(mu, 16)
-        if s != 0 and e_d != 0:
-            if (s > 0) == (e_d > 0):
-                self.g = g - mu if g > mu else 0
-            elif g < self.G_CAP - mu:
-                self.g = g + mu
+        step = self.MU_FAST if fast and mu < self.MU_FAST else mu
+        if asked < 0:
+            self.g = g - step if g > step else 0
+        elif asked > 0:
+            if g < self.G_CAP - step:
+                self.g = g + step
             elif g < self.G_CAP:
                 self.g = self.G_CAP
 
@@ -203,6 +223,8 @@ STATE_MAP = {
     "u_lock.s_last": ("lock", "s_last", 2), "u_lock.n4k": ("lock", "n4k", 0),
     "u_lock.sum4k": ("lock", "sum4k", 14), "u_lock.run_trk": ("lock", "run_trk", 0),
     "u_lock.n_sat": ("lock", "n_sat", 0),
+    "u_lock.n_good": ("lock", "n_good", 0), "u_lock.net": ("lock", "net", 10),
+    "u_lock.net64": ("lock", "net64", 8),
     "u_lock.locked": ("lock", "locked", 0), "u_lock.lol": ("lock", "lol", 0),
     "u_lock.lol_sat": ("lock", "lol_sat", 0),
     "u_lms.g": ("lms", "g", 0), "u_lms.e_d": ("lms", "e_d", 17), "u_lms.pr": ("lms", "pr", 0),
@@ -309,18 +331,20 @@ class LogicTop:
             new_top["cfg_ack"] = top.cq_s2
             new_top[WORDS[min(index, 9)]] = wrap(data, 8) if index >= 9 else data
 
+        lms_run = settled and not ol and not ovd
+        lms_load, lms_hop = ovd or top.lms_first, top.lms_hop and not ovd
+        lms_dir = self.lms.dir(lms_run, s, lms_load, lms_hop)
         self.pi.clock(s if (pa.acq and not ol) else 0, kp, ki)
         self.lock.clock(settled and not ol, integrate and not ol, s, slip, saturated,
-                        words["lol_run"])
+                        words["lol_run"], lms_dir)
         self.gear.clock(self.regs.fixed_mode, locked, words["kp_acq"], words["ki_acq"],
                         words["kp_trk"], words["ki_trk"], words["kp_fix"], words["ki_fix"])
         self.dtc.clock_rise(e_ahead, self.dtc_offset, g, comb["trim_lo"], comb["trim_hi"])
         self.mash.clock(top.frac_div)
         self.det.clock_div_rise(top.early_q, start, t)
         pa.clock(top.early_q, y_ahead, top.g_codes, top.w_codes, top.pre_periods, top.pre_trim)
-        self.lms.clock(settled and not ol and not ovd, s, e, words["mu"],
-                       ovd or top.lms_first, words["dtc_gain"], top.lms_hop and not ovd,
-                       top.frac_prev, top.frac_div, clamped)
+        self.lms.clock(lms_run, s, e, words["mu"], lms_load, words["dtc_gain"], lms_hop,
+                       top.frac_prev, top.frac_div, clamped, fast=not locked)
         top.__dict__.update(new_top)
 
 

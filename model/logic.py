@@ -182,7 +182,8 @@ class PhaseAlign:
     reversal of early), a trial at an end of the window 0..w that still finds the target past it
     carrying a divider step of +-1 with the trim -+ g; S_TRACK follows ckdiv by tau codes a
     decision while the gear brings tau and Ki's octaves (ki_shift) down; S_ACQ ('settled') holds
-    the trim frozen and takes Ki's last octaves off every four edges. Steps keep y_next + step in
+    the trim frozen, inside the window w as the LMS moves g, and takes Ki's last octaves off
+    every four edges. Steps keep y_next + step in
     -1..2 (RV-05). With a short window (w + 2 tf < g) the search leaves the trim at an end once
     tau < g/8, and tracking takes no carry: while the target is past the held end, 'slew' raises
     the filter's Kp by 2^kb. The trims are combinational (comb()), of the registers and this
@@ -233,8 +234,8 @@ class PhaseAlign:
             hi = t_w + tau_use if t_w + tau_use < w else w
         elif self.state == self.PRE:
             lo = hi = w if pre_trim > w else pre_trim
-        else:
-            lo = hi = t_cur
+        else:                               # frozen, kept inside the window that g leaves
+            lo = hi = w if t_cur > w else t_cur
         return dict(up=up, dn=dn, gap=gap, slew=int(pin), t_w=t_w, wide=wide, ok_up=ok_up,
                     trim_lo=lo, trim_hi=hi)
 

@@ -71,7 +71,9 @@ def write_align(rng):
     codes, early when that is positive, with a drift (the frequency error, codes a cycle) and
     noise; y_next random over -1..2 so that steps wait (RV-05). The windows: tt's (339 of 341),
     a whole period (ss) and ff's short one (257 of 383, the gap between windows); some runs flip
-    early at random, to reach the gear's corners."""
+    early at random, to reach the gear's corners; in some of the later runs g rises by a code
+    every four edges once the trim is frozen (as the LMS raises it on a DTC faster than the reset
+    gain), so that the window 1023 - 2 g shrinks under the frozen trim."""
     lines = []
     windows = [(341, 339), (341, 341), (383, 257), (300, 300)]
     for run in range(24):
@@ -81,6 +83,7 @@ def write_align(rng):
         drift = float(rng.choice([0.0, 0.3, -0.3, 2.0, -2.0, 8.0, -8.0]))
         sigma = float(rng.choice([0.0, 0.5, 3.0]))
         wild = run % 6 == 5
+        rising = run >= 12 and run % 4 in (0, 2)
         a = logic.PhaseAlign()
         lines.append(f"0 0 0 {g} {w} {pre_p} {pre_t}")
         periods, early_q, early_r = 0, 0, 0
@@ -88,6 +91,9 @@ def write_align(rng):
             # rising edge k with early_q of reference edge k-1; the falling edge after it picks
             # the trim of reference edge k+1 with early of edge k
             y_next = int(rng.choice([-1, 0, 1, 2]))
+            if rising and a.settled and i % 4 == 0:
+                g += 1
+                w = max(0, min(g, 1023 - 2 * g))
             lines.append(f"1 {early_q} {y_next} {g} {w} {pre_p} {pre_t}")
             a.clock(early_q, y_next, g, w, pre_p, pre_t)
             periods += a.step
@@ -160,27 +166,32 @@ def write_gear(rng):
 
 def write_lms(rng):
     """Loads, hops between channels 11, 18 and 26 (and random fractions), each followed by its 48
-    busy edges, then adaptation runs with s and e random (e = 0 at times) and mu from 1 to the
-    clamps at both ends of g."""
-    lines = ["0 0 1 0 256 0 0 0 0 0", "1 0 1 0 256 1 21858 0 0 0"]
+    busy edges, then adaptation runs with s and e random (e = 0 at times), mu from 1 to the
+    clamps at both ends of g, and the gear ('fast', the last column) on in some runs and toggled
+    now and then in others."""
+    lines = ["0 0 1 0 256 0 0 0 0 0 0", "1 0 1 0 256 1 21858 0 0 0 0"]
     fracs = [3277, 26214, 52429]
     frac_old = 26214
     for k in range(30):
         if k % 5 == 0:
             g_load = int(rng.choice([21858, 0, 65535, int(rng.integers(0, 2 ** 16))]))
-            lines.append(f"1 0 1 0 256 1 {g_load} 0 0 0")
+            lines.append(f"1 0 1 0 256 1 {g_load} 0 0 0 0")
         frac_new = int(rng.choice(fracs + [int(rng.integers(0, 2 ** 16))]))
-        lines.append(f"1 0 1 0 256 0 0 1 {frac_old} {frac_new}")
+        lines.append(f"1 0 1 0 256 0 0 1 {frac_old} {frac_new} 0")
         for _ in range(50):
-            lines.append(f"1 {int(rng.random() < 0.2)} 1 5 256 0 0 0 {frac_old} {frac_new}")
+            lines.append(f"1 {int(rng.random() < 0.2)} 1 5 256 0 0 0 {frac_old} {frac_new} 1")
         frac_old = frac_new
-        mu = int(rng.choice([1, 256, 4096, 65535]))
+        mu = int(rng.choice([1, 256, 4096, 8192, 65535]))
         run_len = int(rng.integers(50, 400))
+        fast = int(rng.random() < 0.5)
         for _ in range(run_len):
             s = int(rng.choice([-1, 1, 1, -1, 0]))
             e = 0 if rng.random() < 0.1 else int(rng.integers(-(2 ** 16) + 1, 2 ** 16))
-            lines.append(f"1 {int(rng.random() < 0.9)} {s} {e} {mu} 0 0 0 {frac_old} {frac_old}")
-    lines.append("0 1 1 100 256 0 0 0 0 0")
+            if rng.random() < 0.02:
+                fast ^= 1
+            lines.append(f"1 {int(rng.random() < 0.9)} {s} {e} {mu} 0 0 0 {frac_old} {frac_old} "
+                         f"{fast}")
+    lines.append("0 1 1 100 256 0 0 0 0 0 1")
     return lines
 
 
@@ -262,7 +273,7 @@ def write_seq(rng):
             done, done_due = 1, -1
         if cal_fail and rng.random() < 0.1:
             cal_fail = 0
-        elif m.state in (m.SHIFT, m.TRACK) and rng.random() < 0.02:
+        elif m.state in (m.ACQ, m.SHIFT, m.TRACK) and rng.random() < 0.02:
             cal_fail = 1
         if not m.loop_run:
             locked = lol = lol_sat = 0
@@ -471,12 +482,12 @@ def replay(name, path):
         from .cycles import LmsCalRtl      # the LMS with its calibration check, clamped tied low
         m = LmsCalRtl()
         for row in rows:
-            rst, run, s, e, mu, load, g_load, hop, frac_old, frac_new = (int(v) for v in row)
+            rst, run, s, e, mu, load, g_load, hop, frac_old, frac_new, fast = (int(v) for v in row)
             if not rst:
                 m.reset()
             else:
-                m.clock(run, s, e, mu, load, g_load, hop, frac_old, frac_new)
-            out.append(f"{m.g_out} {m.busy}")
+                m.clock(run, s, e, mu, load, g_load, hop, frac_old, frac_new, fast=fast)
+            out.append(f"{m.g_out} {m.busy} {m.dir(run, s, load, hop)} {m.cal_fail}")
     elif name == "band_search":
         m = ckref.BandSearchRtl(SEARCH)
         for row in rows:

@@ -218,6 +218,7 @@ module belfry_logic #(
   end
 
   logic signed [1:0] s;
+  logic signed [1:0] lms_dir;           // lms_dtc: the update it asks for on this cycle
 
   // the DTC's gain and the residue's start as phase_align reads them (quasi-static: frac_div
   // and g change only while the loop is held, or, g, by the LMS once the trim is frozen):
@@ -305,7 +306,7 @@ module belfry_logic #(
   // saturated word before lock from the start of integration (the lock-in included)
   lock_det #(.BOUND(BOUND)) u_lock (
     .clk(ckdiv), .rst_n(rst_loop_n), .run(settled && !ol_div), .sat_run(integrate && !ol_div),
-    .s(s), .slip(slip), .saturated(saturated), .bound(lol_run),
+    .s(s), .slip(slip), .saturated(saturated), .lms_dir(lms_dir), .bound(lol_run),
     .locked(locked), .lol(lol), .lol_sat(lol_sat)
   );
 
@@ -327,12 +328,14 @@ module belfry_logic #(
   // same residue (of edge k+2), and lms_dtc's e_d holds it at k+3: s pairs with e delayed by one
   // rising edge, as before the MASH ran ahead. It adapts from the trim's freeze on, not only in
   // tracking: a DTC gain far off keeps the tracking gains from holding lock, and the calibration
-  // must then still run (and fail, if it cannot succeed).
+  // must then still run (and fail, if it cannot succeed). Its step is geared with the loop's
+  // gains: at least 1/16 code until lock_det's lock, which waits for its updates to balance.
   lms_dtc u_lms (
     .clk(ckdiv), .rst_n(rst_div_n), .run(settled && !ol_div && !ovd_div), .s(s), .e(e), .mu(mu),
+    .fast(!locked),
     .load(ovd_div || lms_first), .g_load(dtc_gain), .hop(lms_hop && !ovd_div),
     .frac_old(frac_prev), .frac_new(frac_div), .clamped(clamped), .g_out(g), .busy(lms_busy),
-    .cal_fail(cal_fail)
+    .cal_fail(cal_fail), .dir(lms_dir)
   );
 
   // DTC code from the residue one division ahead, over a whole cycle; registered on the rising

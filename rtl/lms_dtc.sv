@@ -28,8 +28,16 @@
 // that cap. While adapting, a cycle counts as bad when either candidate code was clamped or g
 // sits at 0 or at the cap; more than BAD_MAX bad cycles in a window of 256 set 'cal_fail',
 // which freezes g and holds until the next load or hop (a new calibration).
+// The calibration's gear: while 'fast' (acquisition, before lock_det's lock) the step is at
+// least MU_FAST (1/16 code), so that a DTC whose LSB is 20 to 30 % off the reset gain is
+// calibrated in some 3000 cycles instead of 50,000 at the reset MU (1/256 code); in tracking it
+// is mu. The step's own phase ramp (the mean code g moves ref_d by the step a cycle, 0.06 ps at
+// 1/16 code) stays well within what the acquisition gains follow. 'dir' is the update asked
+// for on this cycle while adapting (+1 up, -1 down, 0 none or not adapting), whether or not the
+// cap lets it through: lock_det locks only where these balance (the gain calibrated).
 module lms_dtc #(
-  parameter int BAD_MAX = 32
+  parameter int BAD_MAX = 32,
+  parameter logic [15:0] MU_FAST = 16'd4096    // u0.16: the least step while 'fast'
 ) (
   input  logic              clk,        // ckdiv, rising edge
   input  logic              rst_n,      // ckdiv domain's reset (not the loop's: g survives hops)
@@ -37,6 +45,7 @@ module lms_dtc #(
   input  logic signed [1:0] s,
   input  logic signed [16:0] e,         // mash11's e (residue of the next rising edge), s1.16
   input  logic [15:0]       mu,         // codes per update, u0.16
+  input  logic              fast,       // acquisition: the step at least MU_FAST
   input  logic              load,       // g <- g_load
   input  logic [15:0]       g_load,     // u10.6
   input  logic              hop,        // one-cycle pulse: scale g by N_old / N_new
@@ -45,7 +54,8 @@ module lms_dtc #(
   input  logic              clamped,    // dtc_code clamped a candidate code
   output logic [17:0]       g_out,      // u10.8 to dtc_code
   output logic              busy,
-  output logic              cal_fail
+  output logic              cal_fail,
+  output logic signed [1:0] dir         // the update asked for on this cycle
 );
   localparam int GW = 26;               // u10.16
   localparam logic [GW-1:0] G_CAP = GW'(1023) << 15;   // 511.5 codes
@@ -55,6 +65,12 @@ module lms_dtc #(
   logic          bad;
   assign bad = clamped || g == '0 || g >= G_CAP;
   logic signed [16:0] e_d;
+  logic [GW-1:0] step_g;                // this cycle's step, u10.16
+  assign step_g = (fast && mu < MU_FAST) ? GW'(MU_FAST) : GW'(mu);
+  logic adapt;                          // an update runs on this edge
+  assign adapt = run && !cal_fail && !load && !hop && !busy;
+  assign dir = (!adapt || s == 2'sd0 || e_d == 0) ? 2'sd0
+             : ((s > 0) == (e_d > 0)) ? -2'sd1 : 2'sd1;
 
   // hop: g N_old / N_new
   logic [21:0] n_old, n_new;
@@ -126,9 +142,9 @@ module lms_dtc #(
         end else begin
           n_bad <= n_bad + 9'(bad);
         end
-        if (s != 2'sd0 && e_d != 0) begin
-          if ((s > 0) == (e_d > 0))     g <= (g > GW'(mu)) ? g - GW'(mu) : '0;   // g too large
-          else if (g < G_CAP - GW'(mu)) g <= g + GW'(mu);
+        if (dir < 0)                    g <= (g > step_g) ? g - step_g : '0;   // g too large
+        else if (dir > 0) begin
+          if (g < G_CAP - step_g)       g <= g + step_g;
           else if (g < G_CAP)           g <= G_CAP;
         end
       end

@@ -2,9 +2,18 @@
 // lock_det: lock and loss of lock on ckdiv (second review, case 2; DR-06; RV-27).
 //
 // From the start of acquisition proper ('run': phase_align's settled, the DTC trim frozen after
-// the phase lock-in), in windows of 64 cycles:
-//   locked <- 1 at the end of a window with |sum s| <= 16, no slip, and no run of equal s
-//   longer than 12 cycles (a loop still slewing at a zero crossing has long runs).
+// the phase lock-in), in windows of 64 cycles, a window is good with |sum s| <= 16, no slip, and
+// no run of equal s longer than 12 cycles (a loop still slewing at a zero crossing has long
+// runs):
+//   locked <- 1 at the end of the WINS-th good window (256 cycles of them; a window that is not
+//   good is left out) if over the good windows the DTC gain's calibration asked for as many
+//   updates up as down, within NET_MAX ('lms_dir', lms_dtc's: ups less downs). A loop that holds
+//   its phase while the gain is off sees the residue's uncancelled part in s, and the LMS then
+//   asks one way in most cycles (40 to 80 % more one way at 20 % off); a calibrated gain's
+//   updates balance at random (sigma 16 in 256). Tracking's narrow loop cannot hold a residue
+//   cancelled only in part: its sign runs would trip the loss-of-lock rules below. Four good
+//   windows whose updates do not balance start a new four. With the DTC gain held (override) or
+//   frozen (cal_fail), the LMS asks for nothing.
 // Once locked (tracking), loss of lock ('lol', held until the loop's reset) on
 //   a slip, or
 //   a run of 'bound' equal s in a row (the LOL_RUN register; 0 turns the rule off), which sees
@@ -19,7 +28,9 @@
 //   cycles (up to about 10) are not a band change (second review, case 4).
 module lock_det #(
   parameter int BOUND   = 1024,       // |sum s| over 4096 cycles in tracking, at most
-  parameter int SAT_ACQ = 32          // saturated cycles in a row before lock: a band change
+  parameter int SAT_ACQ = 32,         // saturated cycles in a row before lock: a band change
+  parameter int WINS    = 4,          // good 64-cycle windows for lock
+  parameter int NET_MAX = 48          // |ups - downs| of the LMS over them, at most
 ) (
   input  logic              clk,      // ckdiv, rising edge
   input  logic              rst_n,    // the loop's reset
@@ -28,6 +39,7 @@ module lock_det #(
   input  logic signed [1:0] s,
   input  logic              slip,
   input  logic              saturated,
+  input  logic signed [1:0] lms_dir,  // the DTC gain's update asked for on this cycle
   input  logic [7:0]        bound,    // equal s in a row in tracking, fewer than this
   output logic              locked,
   output logic              lol,
@@ -42,6 +54,15 @@ module lock_det #(
   logic signed [13:0] sum4k;
   logic [7:0]         run_trk;        // equal s in a row in tracking, saturating at 255
   logic [5:0]         n_sat;
+  logic [2:0]         n_good;         // good windows so far, of WINS
+  logic signed [9:0]  net;            // the LMS's ups less downs over them
+  logic signed [7:0]  net64;          // the same in this window
+  logic signed [7:0]  net64_n;
+  logic signed [9:0]  net_n;          // over the good windows and this one, to its end
+  logic               good;           // this window, ending on this edge, is good
+  localparam logic signed [9:0] NET = 10'(NET_MAX);
+  assign net64_n = net64 + 8'(lms_dir);
+  assign net_n   = net + 10'(net64_n);
 
   logic signed [7:0]  sum64_n;
   logic [3:0]         run_n;
@@ -52,6 +73,7 @@ module lock_det #(
                  : (s == s_last) ? run_len : 4'd0;
   assign sum4k_n = sum4k + 14'(s);
   assign run_trk_n = (s != s_last) ? 8'd1 : (run_trk == 8'd255) ? run_trk : run_trk + 1'b1;
+  assign good      = !bad && !slip && run_n <= 4'd11 && (sum64_n <= 8'sd16 && sum64_n >= -8'sd16);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -64,6 +86,9 @@ module lock_det #(
       sum4k   <= '0;
       run_trk <= '0;
       n_sat   <= '0;
+      n_good  <= '0;
+      net     <= '0;
+      net64   <= '0;
       locked  <= 1'b0;
       lol     <= 1'b0;
       lol_sat <= 1'b0;
@@ -81,13 +106,21 @@ module lock_det #(
           // 64-cycle windows for the shift
           n64 <= n64 + 1'b1;
           if (n64 == 6'd63) begin
-            if (!bad && !slip && run_n <= 4'd11 && (sum64_n <= 8'sd16 && sum64_n >= -8'sd16))
-              locked <= 1'b1;
+            if (good && n_good == 3'(WINS - 1)) begin
+              if (net_n <= NET && net_n >= -NET) locked <= 1'b1;
+              n_good <= '0;
+              net    <= '0;
+            end else if (good) begin
+              n_good <= n_good + 1'b1;
+              net    <= net_n;
+            end
             sum64 <= '0;
             bad   <= 1'b0;
+            net64 <= '0;
           end else begin
             sum64 <= sum64_n;
             bad   <= bad | slip | (run_n > 4'd11);
+            net64 <= net64_n;
           end
         end else begin
           // tracking: runs and 4096-cycle windows

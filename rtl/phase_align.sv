@@ -53,6 +53,10 @@
 // Ki's last two octaves coming off every four edges; four alike (still slipping one way) raises
 // the step (2 tau + 1, up to TF) and, at TF, Ki (up to KS0), so Ki is never high against a small
 // step. A search that meets no reversal in TMAX edges starts tracking anyway.
+// The frozen trim stays inside the window that g leaves while the LMS calibrates g: a DTC faster
+// than the reset gain's raises g by up to a third, and w = 1023 - 2 g shrinks under a trim frozen
+// in the reset gain's window. The trim steps down a code as w does, a slow ramp of ref_d that the
+// loop follows, so that no code is clamped.
 // Ratios 23..26 only (RV-05): a step waits (a carry is not taken, the trial stays at the end of
 // its window) while y + step would leave -1..2; 'y_next' is the MASH's y that this same edge
 // registers (mash11's y_ahead).
@@ -167,9 +171,9 @@ module phase_align #(
     end else if (state == S_PRE) begin
       trim_lo = (pre_trim > w_codes) ? w_codes : pre_trim;
       trim_hi = trim_lo;
-    end else begin
-      trim_lo = t_cur;                  // frozen
-      trim_hi = t_cur;
+    end else begin                      // frozen, kept inside the window that g leaves
+      trim_lo = (t_cur > w_codes) ? w_codes : t_cur;
+      trim_hi = trim_lo;
     end
   end
 

@@ -7,11 +7,13 @@
 //   a saturated word (in tracking, or past the lock-in before lock)  -> the full band search
 //   acquisition without lock for ACQ_MAX cycles                      -> the full band search
 //   a new channel, in any state from the hop on                      -> hop (search included)
-//   the DTC's calibration failed (shift or track)                    -> cal fail
+//   the DTC's calibration failed (acquire, shift or track)           -> cal fail
 // In cal fail the loop keeps running on the frozen DTC gain but 'lock' stays low: the residue
 // is then cancelled only in part, and the fractional spurs it leaves can pass the spur budget,
 // so the LO is not fit for use. The state is left when the flag clears (the DTC gain written
-// by override, or a hop, which starts a new calibration), through the shift's settling time.
+// by override, or a hop, which starts a new calibration): through the shift's settling time
+// where lock_det holds its lock, else to acquire (lock_det locks only on a calibrated gain, so a
+// calibration that fails usually fails in acquisition).
 // A saturated fine word never steps the band by +-1: the band search runs in full and presets
 // the fine word (second review, case 4); lock_det ignores the phase lock-in's few saturated
 // cycles. With the band override the search is skipped (a saturated word restarts acquisition).
@@ -144,6 +146,8 @@ module seq #(
                 state        <= S_SEARCH;
                 search_start <= 1'b1;
               end
+            end else if (cal_fail_s) begin
+              state <= S_CALFAIL;
             end else if (locked_s) begin
               state <= S_SHIFT;
               n     <= '0;
@@ -164,7 +168,8 @@ module seq #(
               state <= S_CALFAIL;
               lock  <= 1'b0;
             end else if (state == S_CALFAIL) begin
-              state <= S_SHIFT;
+              if (locked_s) state <= S_SHIFT;
+              else          state <= S_ACQ;
               n     <= '0;
             end else if (state == S_SHIFT && n == 14'(T_SHIFT - 1)) begin
               state <= S_TRACK;

@@ -13,11 +13,7 @@ export TMPDIR=${TMPDIR:-/tmp}
 mkdir -p "$WORK"
 
 # known misses (case names), each added below with its reason
-#   logic_cal_ss_*, logic_cal_ff_*: phase_align freezes the DTC trim anywhere in the window that the
-#   reset gain leaves; the LMS then raises g toward ff's gain and 2 g + trim passes 1023, so codes
-#   clamp and cal_fail latches on a DTC it can serve; at ss and ff lock also falls after it rose,
-#   the tracking gains holding a residue cancelled only in part (tb_logic case 13)
-MISSES="logic_cal_ss_ch14 logic_cal_ss_ch19 logic_cal_ss_ch21 logic_cal_ff_ch14 logic_cal_ff_ch19 logic_cal_ff_ch21"
+MISSES=""
 
 passed=0; failed=0; missed=0
 RTL=("$ROOT"/rtl/*.sv)

@@ -7,6 +7,9 @@
 //   C  calibration failure (RV-25): g driven up stops at the cap (511.5 codes) and cal_fail
 //      rises within two windows of 256 cycles, then g holds; a load clears it; 32 clamped
 //      cycles in each window are tolerated, 33 set cal_fail; g driven to 0 sets it
+//   D  the gear and 'dir': with fast high a step of mu = 1/256 code becomes 1/16 (MU_FAST) and
+//      one of 1/8 code stays 1/8; dir is the update asked for (-1 with s = sign(e), +1 against
+//      it, 0 for e = 0 or run low), also at the cap until cal_fail, and 0 after it
 module tb_lms;
   logic clk = 1'b0, rst_n, run = 1'b0, load = 1'b0, hop = 1'b0;
   logic signed [1:0]  s = 2'sd1;
@@ -14,12 +17,13 @@ module tb_lms;
   logic [15:0] mu = 16'd256, g_load = 16'd21858, frac_old, frac_new;
   logic [17:0] g_out;
   integer      n_fail;
-  logic        busy, clamped = 1'b0, cal_fail;
+  logic        busy, clamped = 1'b0, cal_fail, fast = 1'b0;
+  logic signed [1:0] dir;
 
   lms_dtc dut (
     .clk(clk), .rst_n(rst_n), .run(run), .s(s), .e(e), .mu(mu), .load(load), .g_load(g_load),
     .hop(hop), .frac_old(frac_old), .frac_new(frac_new), .clamped(clamped), .g_out(g_out),
-    .busy(busy), .cal_fail(cal_fail)
+    .busy(busy), .cal_fail(cal_fail), .fast(fast), .dir(dir)
   );
   always #5000 clk = ~clk;
   initial begin                       // watchdog: the whole case takes about 400 us
@@ -76,6 +80,28 @@ module tb_lms;
     e = '0;                                 repeat (10) @(negedge clk);
     run = 1'b0; e = 17'sd1000;              repeat (10) @(negedge clk);
     if (dut.g != g0 + 26'd256) begin fails++; $display("e = 0 or run = 0: g %0d from %0d", dut.g, g0); end
+    // D: the gear and dir
+    @(negedge clk); g_load = 16'd21858; load = 1'b1; @(negedge clk); load = 1'b0;
+    g0 = dut.g;
+    run = 1'b1; fast = 1'b1; mu = 16'd256; e = 17'sd1000; s = 2'sd1;
+    @(negedge clk);                        // e_d takes e
+    g0 = dut.g;
+    if (dir != -2'sd1) begin fails++; $display("dir %0d with s = sign(e)", dir); end
+    repeat (4) @(negedge clk);
+    if (dut.g != g0 - 26'd4 * 26'd4096) begin fails++; $display("fast 1/256: g %0d from %0d", dut.g, g0); end
+    mu = 16'd8192; s = -2'sd1; g0 = dut.g;
+    #1;
+    if (dir != 2'sd1) begin fails++; $display("dir %0d with s = -sign(e)", dir); end
+    repeat (4) @(negedge clk);
+    if (dut.g != g0 + 26'd4 * 26'd8192) begin fails++; $display("fast 1/8: g %0d from %0d", dut.g, g0); end
+    fast = 1'b0; mu = 16'd256; g0 = dut.g;
+    repeat (4) @(negedge clk);
+    if (dut.g != g0 + 26'd4 * 26'd256) begin fails++; $display("slow 1/256: g %0d from %0d", dut.g, g0); end
+    e = '0; @(negedge clk); @(negedge clk); #1;
+    if (dir != 2'sd0) begin fails++; $display("dir %0d with e = 0", dir); end
+    e = 17'sd1000; run = 1'b0; @(negedge clk); #1;
+    if (dir != 2'sd0) begin fails++; $display("dir %0d with run low", dir); end
+    run = 1'b0; mu = 16'd256;
     // C: calibration failure
     if (cal_fail) begin fails++; $display("cal_fail after B"); end
     @(negedge clk); g_load = 16'd32000; load = 1'b1; @(negedge clk); load = 1'b0;   // 500 codes
@@ -87,6 +113,7 @@ module tb_lms;
       if (dut.g > 26'(1023) << 15) begin fails++; $display("g %0d past the cap", dut.g); end
     end
     if (n_fail < 0 || n_fail > 512) begin fails++; $display("g at the cap: cal_fail at %0d", n_fail); end
+    if (dir != 2'sd0) begin fails++; $display("dir %0d after cal_fail", dir); end
     g0 = dut.g;
     e = 17'sd1000;                          repeat (10) @(negedge clk);
     if (dut.g != g0) begin fails++; $display("g moved after cal_fail"); end

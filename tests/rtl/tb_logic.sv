@@ -223,7 +223,7 @@ module tb_logic;
           fails++;
         wait (dut.settled == 1'b1 && dut.ki_shift == 3'd0); #1;
         if (dut.locked || dut.kp != {4'd0, dut.kp_acq} || dut.ki != {4'd0, dut.ki_acq}) fails++;
-        @(posedge dut.locked);
+        @(posedge dut.locked); #2;             // after the edge's registers, as below
         acc0 = dut.acc / 16384.0;
         @(posedge ckdiv); #2;
         @(posedge ckdiv); #2;

@@ -194,28 +194,29 @@ module tbv_gear;
   end
 endmodule
 
-// lms_dtc: lines "rst_n run s e mu load g_load hop frac_old frac_new"; out "g_out busy"
+// lms_dtc: lines "rst_n run s e mu load g_load hop frac_old frac_new fast"; out "g_out busy dir
+// cal_fail"
 module tbv_lms;
-  logic clk = 0, rst_n = 0, run = 0, load = 0, hop = 0, busy;
-  logic signed [1:0] s = 0;
+  logic clk = 0, rst_n = 0, run = 0, load = 0, hop = 0, busy, fast = 0, cal_fail;
+  logic signed [1:0] s = 0, dir;
   logic signed [16:0] e = 0;
   logic [15:0] mu = 0, g_load = 0, frac_old = 0, frac_new = 0;
   logic [17:0] g_out;
   lms_dtc dut (.clk(clk), .rst_n(rst_n), .run(run), .s(s), .e(e), .mu(mu), .load(load),
     .g_load(g_load), .hop(hop), .frac_old(frac_old), .frac_new(frac_new), .clamped(1'b0),
-    .g_out(g_out), .busy(busy), .cal_fail());
-  integer fi, fo, a, b, c, q, m, l, gl, h, fo_, fn;
+    .g_out(g_out), .busy(busy), .cal_fail(cal_fail), .fast(fast), .dir(dir));
+  integer fi, fo, a, b, c, q, m, l, gl, h, fo_, fn, fa;
   string vec, out;
   initial begin
     void'($value$plusargs("vec=%s", vec));
     void'($value$plusargs("out=%s", out));
     fi = $fopen(vec, "r"); fo = $fopen(out, "w");
-    while ($fscanf(fi, "%d %d %d %d %d %d %d %d %d %d\n", a, b, c, q, m, l, gl, h, fo_, fn)
-           == 10) begin
+    while ($fscanf(fi, "%d %d %d %d %d %d %d %d %d %d %d\n", a, b, c, q, m, l, gl, h, fo_, fn,
+                   fa) == 11) begin
       rst_n = a[0]; run = b[0]; s = c[1:0]; e = q[16:0]; mu = m[15:0]; load = l[0];
-      g_load = gl[15:0]; hop = h[0]; frac_old = fo_[15:0]; frac_new = fn[15:0];
+      g_load = gl[15:0]; hop = h[0]; frac_old = fo_[15:0]; frac_new = fn[15:0]; fast = fa[0];
       #5 clk = 1; #5 clk = 0;
-      $fdisplay(fo, "%0d %0d", g_out, busy);
+      $fdisplay(fo, "%0d %0d %0d %0d", g_out, busy, dir, cal_fail);
     end
     $fclose(fo); $finish;
   end

@@ -158,26 +158,38 @@ class LogicAgainstRtl(unittest.TestCase):
 
 
 class LockDetector(unittest.TestCase):
-    def window(self, signs):
+    def window(self, signs, ups=0):
+        """locked after the decisions signs, the LMS asking up on the first `ups` of them."""
         lock = cycles.LockDetRtl()
-        for s in signs:
-            lock.clock(1, 1, s, 0, 0)
+        for k, s in enumerate(signs):
+            lock.clock(1, 1, s, 0, 0, lms_dir=int(k < ups))
         return lock.locked
 
-    def test_locks_on_an_even_window(self):
-        self.assertEqual(self.window([1, -1] * 32), 1)
+    def test_locks_on_four_even_windows(self):
+        self.assertEqual(self.window([1, -1] * 128), 1)
+        self.assertEqual(self.window([1, -1] * 96), 0)
 
     def test_long_run_spoils_the_window(self):
-        # 13 equal decisions in a row, early or late in the window
-        self.assertEqual(self.window([1] * 13 + [-1] * 13 + [1, -1] * 19), 0)
-        self.assertEqual(self.window([1, -1] * 19 + [1] * 13 + [-1] * 13), 0)
-        self.assertEqual(self.window([1] * 12 + [-1] * 12 + [1, -1] * 20), 1)
+        # 13 equal decisions in a row, early or late in one of the four windows
+        even = [1, -1] * 32
+        self.assertEqual(self.window(even * 2 + [1] * 13 + [-1] * 13 + [1, -1] * 19 + even), 0)
+        self.assertEqual(self.window(even + [1, -1] * 19 + [1] * 13 + [-1] * 13 + even * 2), 0)
+        self.assertEqual(self.window(([1] * 12 + [-1] * 12 + [1, -1] * 20) * 4), 1)
+
+    def test_a_bad_window_is_left_out(self):
+        even, slipped = [1, -1] * 32, [1] * 13 + [-1] * 13 + [1, -1] * 19
+        self.assertEqual(self.window(even * 3 + slipped), 0)
+        self.assertEqual(self.window(even * 3 + slipped + even), 1)
+
+    def test_the_lms_updates_must_balance(self):
+        self.assertEqual(self.window([1, -1] * 128, ups=48), 1)
+        self.assertEqual(self.window([1, -1] * 128, ups=49), 0)
 
 
 class LossOfLockRun(unittest.TestCase):
     def tracking(self):
         lock = cycles.LockDetRtl()
-        for k in range(64):
+        for k in range(256):
             lock.clock(1, 1, 1 if k % 2 else -1, 0, 0)
         self.assertEqual(lock.locked, 1)
         return lock

@@ -208,7 +208,7 @@ fine-code LSB of the 6.14 loop-filter word, so 16384 is one LSB.
 | 0x5 | KI_TRK | [15:0] | 10 | tracking Ki (zero near 125 kHz) |
 | 0x6 | KP_FIX | [15:0] | 7373 | fixed-gain Kp, 0.450 LSB (about 3 MHz) |
 | 0x7 | KI_FIX | [15:0] | 174 | fixed-gain Ki (zero at 375 kHz) |
-| 0x8 | MU | [15:0] | 256 | step of the DTC gain's LMS, codes an update, u0.16 (1/256 code) |
+| 0x8 | MU | [15:0] | 256 | step of the DTC gain's LMS in tracking, codes an update, u0.16 (1/256 code); before lock the step is at least 1/16 code |
 | 0x9 | OVR | [0] | 0 | band override: c = OVR[9:4], no band search |
 | | | [1] | 0 | fine override: the fine word starts at OVR[15:10] |
 | | | [2] | 0 | DTC gain override: g held at DTC_GAIN, no LMS |
@@ -238,13 +238,30 @@ is 170 at tt and 124 at ff. The reset value is the ss figure, which serves every
 frequency error that the tracking gains cannot hold keeps s at one sign, so it is seen 2 us
 after it starts. The 4096-cycle rule (bound 1024) and a slip still end tracking as before.
 
+The DTC gain's LMS starts from DTC_GAIN after reset and runs from the phase alignment's freeze
+on. Until lock its step is MU or 1/16 code, whichever is larger, then MU. The loop locks (and
+shifts to the tracking gains) only at the end of its fourth good 64-cycle window (|sum s| <= 16,
+no run over 12, no slip; other windows are left out), and only if over those windows the LMS asked
+for as many steps up as down, within 48. A loop that holds its phase on a gain still off sees the
+residue's uncancelled part in s, so the LMS asks one way in most cycles, and the tracking gains
+could not hold that residue: their sign runs would trip LOL_RUN. A cold start on a DTC whose LSB is
+not the reset gain's 1.2 ps is therefore calibrated in acquisition and locks after it. On the RTL
+cases' plant it locked in 25.3 to 33.7 us from reset with a 1.43 ps LSB (ss) and in 34.6 to 43.6
+us with 0.914 ps (ff), on channels 14, 19 and 21 at four first edges each, and held lock for the
+next 1 ms with g within 0.12 % of the true gain (RTL cases logic_cal_ss_* and logic_cal_ff_*).
+Where the reset gain is right, lock comes about 2 us later than a single window would give it
+(15.39 us in logic_reset_lock). While the LMS moves g, the phase alignment's frozen DTC trim is
+held inside the window 0 .. 1023 - 2 g that the gain leaves: it steps down a code as the window
+shrinks, a ramp that the loop follows, so no code is clamped.
+
 cal_fail is set when the LMS would need the DTC gain above 511.5 codes (then 1023 codes no longer
 span the two periods of I that the residue and its offset need), or when g sits at 0 or at that
 cap, or when codes are clamped, in more than 32 of 256 cycles. The LMS then freezes g. The loop
-keeps running, but the sequencer holds lock low in state 10, because the residue is cancelled only
-in part and its fractional spurs can exceed the spur budget. A hop, which starts a new
-calibration, or a write of the DTC gain override clears the flag, and lock returns through the
-shift's 4 us.
+keeps running, but the sequencer holds lock low in state 10 (entered from acquire, shift or track),
+because the residue is cancelled only in part and its fractional spurs can exceed the spur budget.
+Such a DTC usually fails in acquisition, since the loop does not lock on a gain whose updates do
+not balance. A hop, which starts a new calibration, or a write of the DTC gain override clears the
+flag; lock returns through the shift's 4 us, after acquisition if the loop is not locked yet.
 
 ## Plots
 

@@ -954,3 +954,27 @@ repair can close, crowded one region. Fix: SKIP_INCREMENTAL_REPAIR = 1.
 Seen: flow/run.sh ended after the DRC stage, silently. Cause: with pipefail, grep's exit status of 1
 (no violation in the report) ended the script. Fix: the counts accept an empty grep, and each deck's
 own closing line must be in its log before its count is printed.
+
+## A cold start at ss and ff: cal_fail on a DTC it can serve, and lock lost after the first lock (2026-12-23)
+Seen (a review's runs, then RTL case 13 of tb_logic, cold starts with the reset DTC_GAIN of a 1.2 ps
+LSB on a DTC of 0.914 ps (ff) or 1.43 ps (ss), channels 14, 19 and 21, four first edges each, 1 ms
+past the first lock): at ff cal_fail latched 430 to 640 us after reset with g at 452 codes, under the
+511.5-code cap, and the trim frozen at 331; at ss and ff lol rose and lock fell 1 to 10 times after
+the first lock, while the frequency stayed within 22 ppm. 20 of the 24 runs failed.
+Cause: phase_align froze the trim anywhere in the window 1023 - 2 g of the reset gain (about 340
+codes); the LMS then raised g toward ff's 445 to 452 codes and 2 g + trim passed 1023, so codes
+clamped and the calibration counted them as bad. And lock_det locked on one good 64-cycle window
+while g was still 20 to 30 % off; the tracking gains could not hold the residue cancelled only in
+part, and their sign runs of 200 tripped LOL_RUN.
+Attempts: the trim clamped alone ended cal_fail but not the loss of lock (20 of 24 runs still
+failed). Lock held back until the LMS's ups and downs balanced over a window of the LMS's own:
+over 64 cycles, 10 runs failed (a window's ups less downs read 12 to 54 at 20 % off, within the
+bound of 24); over 256 cycles, 1 failed (its first window fell in the pull-in, where s does not
+follow the residue). Counted over four good 64-cycle windows of lock_det in a row, all 24 passed,
+but the settling run at tt (bench loop, signoff sim) never locked in its 6 us: two of its windows
+were not good.
+Fix: the frozen trim is held inside the window g leaves (phase_align); the LMS's step is at least
+1/16 code until lock (lms_dtc), and lock_det locks at the end of its fourth good window, the others
+left out, only where the LMS asked as many steps up as down within 48 over them; seq goes to cal
+fail from acquire too. All 24 runs then pass, and the cases logic_cal_ss_* and logic_cal_ff_* stay
+in the RTL bench.

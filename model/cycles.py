@@ -72,17 +72,17 @@ class LockDetRtl:
         self.bound, self.sat_acq = bound, sat_acq
         self.n64 = self.sum64 = self.run_len = self.bad = self.s_last = 0
         self.n4k = self.sum4k = self.run_trk = self.n_sat = self.locked = self.lol = 0
-        self.lol_sat = self.n_good = self.net = self.net64 = 0
+        self.lol_sat = self.n_good = self.net = self.net64 = self.dir_q = 0
 
     def clock(self, run, sat_run, s, slip, saturated, run_bound=LOL_RUN, lms_dir=0):
         sum64_n = signed(self.sum64 + s, 8)
-        net64_n = signed(self.net64 + lms_dir, 8)
+        net64_n = signed(self.net64 + self.dir_q, 8)
         net_n = signed(self.net + net64_n, 10)
         same = s == self.s_last
         run_n = self.run_len + 1 if same and self.run_len != 13 else self.run_len if same else 0
         run_trk_n = (self.run_trk + 1 if self.run_trk != 255 else 255) if same else 1
         sum4k_n = signed(self.sum4k + s, 14)
-        new = {}
+        new = {"dir_q": lms_dir}
         if sat_run and not self.locked:
             new["n_sat"] = (self.n_sat if self.n_sat == self.sat_acq else self.n_sat + 1) \
                 if saturated else 0
@@ -224,7 +224,7 @@ STATE_MAP = {
     "u_lock.sum4k": ("lock", "sum4k", 14), "u_lock.run_trk": ("lock", "run_trk", 0),
     "u_lock.n_sat": ("lock", "n_sat", 0),
     "u_lock.n_good": ("lock", "n_good", 0), "u_lock.net": ("lock", "net", 10),
-    "u_lock.net64": ("lock", "net64", 8),
+    "u_lock.net64": ("lock", "net64", 8), "u_lock.dir_q": ("lock", "dir_q", 2),
     "u_lock.locked": ("lock", "locked", 0), "u_lock.lol": ("lock", "lol", 0),
     "u_lock.lol_sat": ("lock", "lol_sat", 0),
     "u_lms.g": ("lms", "g", 0), "u_lms.e_d": ("lms", "e_d", 17), "u_lms.pr": ("lms", "pr", 0),

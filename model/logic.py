@@ -235,7 +235,7 @@ class PhaseAlign:
         elif self.state == self.PRE:
             lo = hi = w if pre_trim > w else pre_trim
         else:                               # frozen, kept inside the window that g leaves
-            lo = hi = w if t_cur > w else t_cur
+            lo = hi = w if self.lo_q > w else self.lo_q
         return dict(up=up, dn=dn, gap=gap, slew=int(pin), t_w=t_w, wide=wide, ok_up=ok_up,
                     trim_lo=lo, trim_hi=hi)
 

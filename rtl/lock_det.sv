@@ -13,7 +13,8 @@
 //   updates balance at random (sigma 16 in 256). Tracking's narrow loop cannot hold a residue
 //   cancelled only in part: its sign runs would trip the loss-of-lock rules below. Four good
 //   windows whose updates do not balance start a new four. With the DTC gain held (override) or
-//   frozen (cal_fail), the LMS asks for nothing.
+//   frozen (cal_fail), the LMS asks for nothing. lms_dir is counted one edge late (dir_q), so that
+//   the count adds no logic to the paths from early_q, taken on ckdiv's falling edge.
 // Once locked (tracking), loss of lock ('lol', held until the loop's reset) on
 //   a slip, or
 //   a run of 'bound' equal s in a row (the LOL_RUN register; 0 turns the rule off), which sees
@@ -57,11 +58,12 @@ module lock_det #(
   logic [2:0]         n_good;         // good windows so far, of WINS
   logic signed [9:0]  net;            // the LMS's ups less downs over them
   logic signed [7:0]  net64;          // the same in this window
+  logic signed [1:0]  dir_q;          // lms_dir of the edge before
   logic signed [7:0]  net64_n;
   logic signed [9:0]  net_n;          // over the good windows and this one, to its end
   logic               good;           // this window, ending on this edge, is good
   localparam logic signed [9:0] NET = 10'(NET_MAX);
-  assign net64_n = net64 + 8'(lms_dir);
+  assign net64_n = net64 + 8'(dir_q);
   assign net_n   = net + 10'(net64_n);
 
   logic signed [7:0]  sum64_n;
@@ -89,10 +91,12 @@ module lock_det #(
       n_good  <= '0;
       net     <= '0;
       net64   <= '0;
+      dir_q   <= '0;
       locked  <= 1'b0;
       lol     <= 1'b0;
       lol_sat <= 1'b0;
     end else begin
+      dir_q <= lms_dir;
       // before lock, a saturated word that persists (more than the lock-in's few cycles): the
       // band is wrong
       if (sat_run && !locked) begin

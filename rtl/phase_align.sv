@@ -171,9 +171,9 @@ module phase_align #(
     end else if (state == S_PRE) begin
       trim_lo = (pre_trim > w_codes) ? w_codes : pre_trim;
       trim_hi = trim_lo;
-    end else begin                      // frozen, kept inside the window that g leaves
-      trim_lo = (t_cur > w_codes) ? w_codes : t_cur;
-      trim_hi = trim_lo;
+    end else begin                      // frozen, kept inside the window that g leaves; lo_q and
+      trim_lo = (lo_q > w_codes) ? w_codes : lo_q;    // hi_q are equal once frozen, so early_q
+      trim_hi = trim_lo;                              // is not on this path
     end
   end
 

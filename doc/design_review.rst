@@ -369,7 +369,7 @@ Findings
      - Built: the hop rows run on the model's belfry_logic (model/top.py, with model/ckref.py's
        regs, seq and band_search, bit-true and read from the RTL; the shared vectors pass) at
        regs' reset gains. regs holds a 3 MHz fixed set (KP_FIX 7373, KI_FIX 174). RTL and model
-       on the RTL case's plant, hop 11 to 26: gear 7.03 and 7.05 us, fixed 7.46 and 7.34 us
+       on the RTL case's plant, hop 11 to 26: gear 7.39 and 7.40 us, fixed 7.01 and 7.03 us
        (tolerance 0.5 us; RTL cases with -DCNT_DCO=1 and model run by hand on the code of RV-28's
        change). With the former
        500 kHz fixed set the fixed hop never locked (130 us in the model at tt, 120.97 us in the

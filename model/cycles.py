@@ -64,20 +64,22 @@ def dtc_code_of(state):
 
 
 class LockDetRtl:
-    """rtl/lock_det.sv: lock at the end of the WINS-th good 64-cycle window if over the good
-    windows (the others left out) the LMS's asked updates (lms_dir) balance within NET_MAX."""
-    WINS, NET_MAX = 4, 48
+    """rtl/lock_det.sv: lock at the end of a good 64-cycle window if over it and the three good
+    windows before it (the others left out) the LMS's asked updates (lms_dir, counted an edge
+    late) balance within NET_MAX."""
+    NET_MAX = 48
 
     def __init__(self, bound=BOUND, sat_acq=SAT_ACQ):
         self.bound, self.sat_acq = bound, sat_acq
         self.n64 = self.sum64 = self.run_len = self.bad = self.s_last = 0
         self.n4k = self.sum4k = self.run_trk = self.n_sat = self.locked = self.lol = 0
-        self.lol_sat = self.n_good = self.net = self.net64 = self.dir_q = 0
+        self.lol_sat = self.n_good = self.net64 = self.dir_q = 0
+        self.net_g0 = self.net_g1 = self.net_g2 = 0
 
     def clock(self, run, sat_run, s, slip, saturated, run_bound=LOL_RUN, lms_dir=0):
         sum64_n = signed(self.sum64 + s, 8)
         net64_n = signed(self.net64 + self.dir_q, 8)
-        net_n = signed(self.net + net64_n, 10)
+        net_n = signed(self.net_g0 + self.net_g1 + self.net_g2 + net64_n, 10)
         same = s == self.s_last
         run_n = self.run_len + 1 if same and self.run_len != 13 else self.run_len if same else 0
         run_trk_n = (self.run_trk + 1 if self.run_trk != 255 else 255) if same else 1
@@ -94,12 +96,11 @@ class LockDetRtl:
                 new["n64"] = wrap(self.n64 + 1, 6)
                 if self.n64 == 63:
                     good = not self.bad and not slip and run_n <= 11 and -16 <= sum64_n <= 16
-                    if good and self.n_good == self.WINS - 1:
-                        if -self.NET_MAX <= net_n <= self.NET_MAX:
+                    if good:
+                        if self.n_good == 3 and -self.NET_MAX <= net_n <= self.NET_MAX:
                             new["locked"] = 1
-                        new.update(n_good=0, net=0)
-                    elif good:
-                        new.update(n_good=self.n_good + 1, net=net_n)
+                        new.update(n_good=min(self.n_good + 1, 3), net_g0=net64_n,
+                                   net_g1=self.net_g0, net_g2=self.net_g1)
                     new.update(sum64=0, bad=0, net64=0)
                 else:
                     new.update(sum64=sum64_n, bad=int(self.bad or slip or run_n > 11),
@@ -223,7 +224,8 @@ STATE_MAP = {
     "u_lock.s_last": ("lock", "s_last", 2), "u_lock.n4k": ("lock", "n4k", 0),
     "u_lock.sum4k": ("lock", "sum4k", 14), "u_lock.run_trk": ("lock", "run_trk", 0),
     "u_lock.n_sat": ("lock", "n_sat", 0),
-    "u_lock.n_good": ("lock", "n_good", 0), "u_lock.net": ("lock", "net", 10),
+    "u_lock.n_good": ("lock", "n_good", 0), "u_lock.net_g0": ("lock", "net_g0", 8),
+    "u_lock.net_g1": ("lock", "net_g1", 8), "u_lock.net_g2": ("lock", "net_g2", 8),
     "u_lock.net64": ("lock", "net64", 8), "u_lock.dir_q": ("lock", "dir_q", 2),
     "u_lock.locked": ("lock", "locked", 0), "u_lock.lol": ("lock", "lol", 0),
     "u_lock.lol_sat": ("lock", "lol_sat", 0),

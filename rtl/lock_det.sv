@@ -5,15 +5,17 @@
 // the phase lock-in), in windows of 64 cycles, a window is good with |sum s| <= 16, no slip, and
 // no run of equal s longer than 12 cycles (a loop still slewing at a zero crossing has long
 // runs):
-//   locked <- 1 at the end of the WINS-th good window (256 cycles of them; a window that is not
-//   good is left out) if over the good windows the DTC gain's calibration asked for as many
-//   updates up as down, within NET_MAX ('lms_dir', lms_dtc's: ups less downs). A loop that holds
-//   its phase while the gain is off sees the residue's uncancelled part in s, and the LMS then
-//   asks one way in most cycles (40 to 80 % more one way at 20 % off); a calibrated gain's
-//   updates balance at random (sigma 16 in 256). Tracking's narrow loop cannot hold a residue
-//   cancelled only in part: its sign runs would trip the loss-of-lock rules below. Four good
-//   windows whose updates do not balance start a new four. With the DTC gain held (override) or
-//   frozen (cal_fail), the LMS asks for nothing. lms_dir is counted one edge late (dir_q), so that
+//   locked <- 1 at the end of a good window if, over it and the three good windows before it
+//   (256 cycles; a window that is not good is left out), the DTC gain's calibration asked for
+//   as many updates up as down, within NET_MAX ('lms_dir', lms_dtc's: ups less downs). A loop
+//   that holds its phase while the gain is off sees the residue's uncancelled part in s, and the
+//   LMS then asks one way in most cycles (40 to 80 % more one way at 20 % off); a calibrated
+//   gain's updates balance at random (sigma 16 in 256). Tracking's narrow loop cannot hold a
+//   residue cancelled only in part: its sign runs would trip the loss-of-lock rules below. The
+//   four are the last four good windows, judged anew at each good window's end, so a gain still
+//   moving in the first of them (the DTC's mean-LSB preset is up to 1.5 % off the LMS's fixed
+//   point on the transistor DTC at ss) delays lock by a window, not by four. With the DTC gain
+//   held (override) or frozen (cal_fail), the LMS asks for nothing. lms_dir is counted one edge late (dir_q), so that
 //   the count adds no logic to the paths from early_q, taken on ckdiv's falling edge.
 // Once locked (tracking), loss of lock ('lol', held until the loop's reset) on
 //   a slip, or
@@ -30,8 +32,7 @@
 module lock_det #(
   parameter int BOUND   = 1024,       // |sum s| over 4096 cycles in tracking, at most
   parameter int SAT_ACQ = 32,         // saturated cycles in a row before lock: a band change
-  parameter int WINS    = 4,          // good 64-cycle windows for lock
-  parameter int NET_MAX = 48          // |ups - downs| of the LMS over them, at most
+  parameter int NET_MAX = 48          // |ups - downs| of the LMS over four good windows, at most
 ) (
   input  logic              clk,      // ckdiv, rising edge
   input  logic              rst_n,    // the loop's reset
@@ -55,16 +56,17 @@ module lock_det #(
   logic signed [13:0] sum4k;
   logic [7:0]         run_trk;        // equal s in a row in tracking, saturating at 255
   logic [5:0]         n_sat;
-  logic [2:0]         n_good;         // good windows so far, of WINS
-  logic signed [9:0]  net;            // the LMS's ups less downs over them
+  logic [1:0]         n_good;         // good windows stored below, up to three
+  logic signed [7:0]  net_g0, net_g1, net_g2;  // the LMS's ups less downs in the last three good
+                                               // windows, the latest first
   logic signed [7:0]  net64;          // the same in this window
   logic signed [1:0]  dir_q;          // lms_dir of the edge before
   logic signed [7:0]  net64_n;
-  logic signed [9:0]  net_n;          // over the good windows and this one, to its end
+  logic signed [9:0]  net_n;          // over those three and this window, to its end
   logic               good;           // this window, ending on this edge, is good
   localparam logic signed [9:0] NET = 10'(NET_MAX);
   assign net64_n = net64 + 8'(dir_q);
-  assign net_n   = net + 10'(net64_n);
+  assign net_n   = 10'(net_g0) + 10'(net_g1) + 10'(net_g2) + 10'(net64_n);
 
   logic signed [7:0]  sum64_n;
   logic [3:0]         run_n;
@@ -89,7 +91,9 @@ module lock_det #(
       run_trk <= '0;
       n_sat   <= '0;
       n_good  <= '0;
-      net     <= '0;
+      net_g0  <= '0;
+      net_g1  <= '0;
+      net_g2  <= '0;
       net64   <= '0;
       dir_q   <= '0;
       locked  <= 1'b0;
@@ -110,13 +114,12 @@ module lock_det #(
           // 64-cycle windows for the shift
           n64 <= n64 + 1'b1;
           if (n64 == 6'd63) begin
-            if (good && n_good == 3'(WINS - 1)) begin
-              if (net_n <= NET && net_n >= -NET) locked <= 1'b1;
-              n_good <= '0;
-              net    <= '0;
-            end else if (good) begin
-              n_good <= n_good + 1'b1;
-              net    <= net_n;
+            if (good) begin
+              if (n_good == 2'd3 && net_n <= NET && net_n >= -NET) locked <= 1'b1;
+              if (n_good != 2'd3) n_good <= n_good + 1'b1;
+              net_g0 <= net64_n;
+              net_g1 <= net_g0;
+              net_g2 <= net_g1;
             end
             sum64 <= '0;
             bad   <= 1'b0;

@@ -15,7 +15,9 @@
 //      'bound' 0 -> no lol on s held for 1000 cycles
 //   K  s alternating, the LMS asking up in the first N cycles of every 256 and nothing after:
 //      N = 48 (NET_MAX) -> locked after four windows; N = 49 -> never locked in 1280 cycles;
-//      up and down alternately -> locked; up in 75 % of cycles at random -> never locked
+//      up and down alternately -> locked; up in 75 % of cycles at random -> never locked; up in
+//      the first 49 cycles only -> locked at the end of the fifth window (cycle 319), the four
+//      judged being the last four
 //   L  three good windows, one with a slip, then alternating -> the bad window is left out:
 //      locked at the end of the fourth good one (cycle 319)
 module tb_lock_det;
@@ -55,6 +57,7 @@ module tb_lock_det;
         0: dir = 2'sd0;
         1: dir = (n % 256 < dir_n) ? 2'sd1 : 2'sd0;
         2: dir = (n % 2) ? -2'sd1 : 2'sd1;
+        4: dir = (n < dir_n) ? 2'sd1 : 2'sd0;
         default: dir = ($urandom(seed) % 100 < 75) ? 2'sd1 : -2'sd1;
       endcase
       @(negedge clk);
@@ -91,6 +94,9 @@ module tb_lock_det;
     restart(); drive(0, 1, 400, 0, t_lock);   check("K up and down lock", t_lock >= 0);
     dir_kind = 3;
     restart(); drive(0, 1, 1280, 0, t_lock);  check("K 75 % up never locks", t_lock < 0);
+    dir_kind = 4; dir_n = 49;
+    restart(); drive(0, 1, 400, 0, t_lock);   check("K 49 ups in the first window: a window late",
+                                                    t_lock >= 318 && t_lock <= 322);
     dir_kind = 0;
     // L: a bad window restarts the four
     restart(); drive(0, 1, 192, 0, t_lock); drive(0, 1, 64, 1, t_lock);

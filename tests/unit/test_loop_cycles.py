@@ -185,6 +185,10 @@ class LockDetector(unittest.TestCase):
         self.assertEqual(self.window([1, -1] * 128, ups=48), 1)
         self.assertEqual(self.window([1, -1] * 128, ups=49), 0)
 
+    def test_the_last_four_good_windows_are_judged(self):
+        # an unbalanced first window delays lock by one window, not by four
+        self.assertEqual(self.window([1, -1] * 160, ups=49), 1)
+
 
 class LossOfLockRun(unittest.TestCase):
     def tracking(self):

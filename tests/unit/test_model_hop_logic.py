@@ -52,7 +52,7 @@ class Measurement(unittest.TestCase):
 
 class OnTheRtlPlant(unittest.TestCase):
     """tests/rtl/tb_logic.sv with -DCNT_DCO=1 (cases 2 and 4) searched band 36, preset 39 at
-    channel 11 and band 20, preset 39 at channel 26; case 2 hopped in 7.03 us, and case 4 from
+    channel 11 and band 20, preset 39 at channel 26; case 2 hopped in 7.39 us, and case 4 from
     channel 11 with -DKP_FIX=3686 -DKI_FIX=88 in 7.07 us."""
 
     def search(self, ch):
@@ -90,7 +90,7 @@ class OnTheRtlPlant(unittest.TestCase):
         times, locked, _ = hop.logic_hops(hop.rtl_case_plant(), 11, 26, "gear",
                                           hop.RTL_CASE_SETTINGS, [None], 40e-6)
         self.assertTrue(locked)
-        self.assertAlmostEqual(times[0] * 1e6, 7.03, delta=0.5)
+        self.assertAlmostEqual(times[0] * 1e6, 7.39, delta=0.5)
 
     def test_fixed_hop_as_the_rtl_case(self):
         settings = dict(hop.RTL_CASE_SETTINGS, KP_FIX_RESET=3686, KI_FIX_RESET=88)

@@ -972,9 +972,12 @@ over 64 cycles, 10 runs failed (a window's ups less downs read 12 to 54 at 20 % 
 bound of 24); over 256 cycles, 1 failed (its first window fell in the pull-in, where s does not
 follow the residue). Counted over four good 64-cycle windows of lock_det in a row, all 24 passed,
 but the settling run at tt (bench loop, signoff sim) never locked in its 6 us: two of its windows
-were not good.
+were not good. Over blocks of four good windows, the others left out, the settling run at ss in
+the clean-clone CI run of 7f229cf never locked: the DTC bench's mean-LSB gain (286.6 codes) is
+1.5 % above the LMS's fixed point on the transistor DTC, the first block's updates read -73, and
+the second block's fourth window fell after 6 us.
 Fix: the frozen trim is held inside the window g leaves (phase_align); the LMS's step is at least
-1/16 code until lock (lms_dtc), and lock_det locks at the end of its fourth good window, the others
-left out, only where the LMS asked as many steps up as down within 48 over them; seq goes to cal
-fail from acquire too. All 24 runs then pass, and the cases logic_cal_ss_* and logic_cal_ff_* stay
+1/16 code until lock (lms_dtc), and lock_det locks at the end of a good window only where over it
+and the three good windows before it (the others left out) the LMS asked as many steps up as down
+within 48; seq goes to cal fail from acquire too. All 24 runs then pass, and the cases logic_cal_ss_* and logic_cal_ff_* stay
 in the RTL bench.

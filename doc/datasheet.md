@@ -240,15 +240,16 @@ after it starts. The 4096-cycle rule (bound 1024) and a slip still end tracking 
 
 The DTC gain's LMS starts from DTC_GAIN after reset and runs from the phase alignment's freeze
 on. Until lock its step is MU or 1/16 code, whichever is larger, then MU. The loop locks (and
-shifts to the tracking gains) only at the end of its fourth good 64-cycle window (|sum s| <= 16,
-no run over 12, no slip; other windows are left out), and only if over those windows the LMS asked
-for as many steps up as down, within 48. A loop that holds its phase on a gain still off sees the
+shifts to the tracking gains) at the end of a good 64-cycle window (|sum s| <= 16, no run over 12,
+no slip) only if over it and the three good windows before it (other windows are left out) the LMS
+asked for as many steps up as down, within 48. A loop that holds its phase on a gain still off sees the
 residue's uncancelled part in s, so the LMS asks one way in most cycles, and the tracking gains
 could not hold that residue: their sign runs would trip LOL_RUN. A cold start on a DTC whose LSB is
 not the reset gain's 1.2 ps is therefore calibrated in acquisition and locks after it. On the RTL
-cases' plant it locked in 25.3 to 33.7 us from reset with a 1.43 ps LSB (ss) and in 34.6 to 43.6
+cases' plant it locked in 24.7 to 31.8 us from reset with a 1.43 ps LSB (ss) and in 33.9 to 42.8
 us with 0.914 ps (ff), on channels 14, 19 and 21 at four first edges each, and held lock for the
-next 1 ms with g within 0.12 % of the true gain (RTL cases logic_cal_ss_* and logic_cal_ff_*).
+next 1 ms with g within 0.10 % of the true gain (RTL cases logic_cal_ss_* and logic_cal_ff_*, RTL
+bench by hand on commit 12c8e5b).
 Where the reset gain is right, lock comes about 2 us later than a single window would give it
 (15.39 us in logic_reset_lock). While the LMS moves g, the phase alignment's frozen DTC trim is
 held inside the window 0 .. 1023 - 2 g that the gain leaves: it steps down a code as the window

@@ -48,8 +48,8 @@ takes from the logic before layout. The block figures behind the rows are in the
 | iq_error_drawn | quad.iq_error_deg (signoff/quad.toml), 30 samples | +-3 deg | -1.44 to +1.66 | | | met, extracted |
 | mmd_ratios | mmd.ratio_errors | 0 | 0 | 0 | 0 | met |
 | band_count | bandcnt.count_error | <= 1 | 0.85 | 0.84 | 0.47 | met |
-| hop_gear | model.hop_gear_us | <= 20 us | 7.84 | 11.74 | 7.27 | met (the hop from a loop with the DTC's gain calibrated at channel 11) |
-| hop_fixed | model.hop_fixed_us | <= 100 us | 7.99 | 8.54 | 7.51 | met, on the model's copy of the product's logic at its reset gains, DTC gain calibrated |
+| hop_gear | model.hop_gear_us | <= 20 us | 7.76 | 7.93 | 7.34 | met (the hop from a loop with the DTC's gain calibrated at channel 11; clean-clone CI run of 8a5c3e5) |
+| hop_fixed | model.hop_fixed_us | <= 100 us | 7.80 | 8.11 | 7.23 | met, on the model's copy of the product's logic at its reset gains, DTC gain calibrated |
 | phase_noise | model.pn_3p5m_dbc | <= -110 dBc/Hz | -129.3 | -126.7 | -131.1 | met (stretch -115 met) |
 | jitter | model.jitter_ps | <= 3 ps | 0.417 | 0.606 | 0.181 | met |
 | spur | model.spur_dbc | <= -40 dBc | -51.3 | -48.3 | -58.3 | met |
@@ -57,7 +57,7 @@ takes from the logic before layout. The block figures behind the rows are in the
 | lock_cycles | loop.cycle_errors (ten transistor cycles) | 0 | 0 | 0 | 0 | met |
 | model_agreement | loop.step_error_pct (ten transistor cycles) | <= 20 % | 2.86 | 12.34 | 1.83 | met |
 | power | loop.power_mw (ten transistor cycles) | <= 22 mW at tt | 18.31 | | | not met with the routed logic: about 28.7 mW (its 15.5 mW by hand, pending logic_power_routed); 18.31 with the logic before layout |
-| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 | | | met: 58 cases, no listed miss; reset test locked at 13.3 us |
+| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 | | | met: 64 cases, no listed miss; reset test locked at 15.21 us (CI run of 8a5c3e5) |
 | logic_setup | flow.setup_slack_ns | >= 0 ns | -6.66 | | | not met, by hand (`make flow`, 33a13d7): the half-period paths out of early_q (Design failures) |
 | logic_hold | flow.hold_slack_ns | >= 0 ns | 0.070 | | | met by hand (`make flow`, 33a13d7); not in the sign-off run yet |
 | logic_drc, logic_lvs, logic_electrical | flow.drc_violations, flow.lvs_mismatches, flow.electrical_violations | 0 | 0, 0, 0 | | | met by hand (`make flow`, 33a13d7; DRC: main and extra rules, density left to the chip); not in the sign-off run yet |

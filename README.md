@@ -34,7 +34,7 @@ its planted layout fault. The loop's rows come from the loop bench's two runs: t
 transistor cycles for lock_cycles, model_agreement and power. The five flow rows come from one run
 of `make flow` by hand (commit 33a13d7, 2026-12-22, 4 threads, about 35 minutes), not from CI: the
 flow is not yet a bench of the sign-off run. The routed logic holds 17,445 cells in 220,210 um2
-and draws 15.5 mW at tt in the locked closed loop, three times the 5.08 mW that the power row
+and draws 15.5 mW at tt in the locked closed loop, three times the 5.34 mW that the power row
 takes from the logic before layout. The block figures behind the rows are in the datasheet.
 
 | row | figure | limit | tt | ss | ff | status |
@@ -56,7 +56,7 @@ takes from the logic before layout. The block figures behind the rows are in the
 | lock_typical, lock | loop.locked (settling run) | 1 | 1 | 1 | 1 | met: windows within 5.84 / 2.18 / 7.26 ppm, every cycle within 12.7 / 7.4 / 10.1 ps, no slip |
 | lock_cycles | loop.cycle_errors (ten transistor cycles) | 0 | 0 | 0 | 0 | met |
 | model_agreement | loop.step_error_pct (ten transistor cycles) | <= 20 % | 2.86 | 12.34 | 1.83 | met |
-| power | loop.power_mw (ten transistor cycles) | <= 22 mW at tt | 18.31 | | | not met with the routed logic: about 28.7 mW (its 15.5 mW by hand, pending logic_power_routed); 18.31 with the logic before layout |
+| power | loop.power_mw (ten transistor cycles) | <= 22 mW at tt | 18.56 | | | not met with the routed logic: about 28.7 mW (its 15.5 mW by hand, pending logic_power_routed); 18.56 with the logic before layout (clean-clone CI run of 8a5c3e5) |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 | | | met: 64 cases, no listed miss; reset test locked at 15.21 us (CI run of 8a5c3e5) |
 | logic_setup | flow.setup_slack_ns | >= 0 ns | -6.66 | | | not met, by hand (`make flow`, 33a13d7): the half-period paths out of early_q (Design failures) |
 | logic_hold | flow.hold_slack_ns | >= 0 ns | 0.070 | | | met by hand (`make flow`, 33a13d7); not in the sign-off run yet |

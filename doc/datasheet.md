@@ -33,16 +33,16 @@ Where the figures come from:
 | iq_error_drawn (signoff/quad.toml, the quad alone, 30 samples at tt) | +-3 deg | -1.44 to +1.66 | | | met, extracted |
 | mmd_ratios (mmd.ratio_errors, 64 divisions at 2.6 GHz, p changed every division) | 0 | 0 | 0 | 0 | met |
 | band_count (bandcnt.count_error, 160-cycle window, lowest and highest band) | <= 1 | 0.85 | 0.84 | 0.47 | met (every count exact; the error is the window's rounding) |
-| hop_gear (model.hop_gear_us, worst of 12 phases, the model's copy of belfry_logic at its reset gains) | <= 20 us | 7.84 | 11.74 | 7.27 | met, from a loop whose LMS calibrated the DTC's gain at channel 11 in 81.9 / 204.8 / 327.7 us after lock |
-| hop_fixed (model.hop_fixed_us, the same) | <= 100 us | 7.99 | 8.54 | 7.51 | met |
+| hop_gear (model.hop_gear_us, worst of 12 phases, the model's copy of belfry_logic at its reset gains) | <= 20 us | 7.76 | 7.93 | 7.34 | met, from a loop whose LMS calibrated the DTC's gain at channel 11, the lead-in's check passing 20.5 us after lock at each corner (clean-clone CI run of 8a5c3e5) |
+| hop_fixed (model.hop_fixed_us, the same) | <= 100 us | 7.80 | 8.11 | 7.23 | met (clean-clone CI run of 8a5c3e5) |
 | phase_noise (model.pn_3p5m_dbc) | <= -110 dBc/Hz | -129.3 | -126.7 | -131.1 | met; every source measured (sampler, mmd, quad floor, bias block included) |
 | jitter (model.jitter_ps, 1 kHz-10 MHz) | <= 3 ps | 0.417 | 0.606 | 0.181 | met |
 | spur (model.spur_dbc, channels 11-26, the mmd's pair delays included) | <= -40 dBc | -51.3 | -48.3 | -58.3 | met |
 | lock_typical, lock (loop.locked, settling run) | 1 | 1 | 1 | 1 | met (windows within 5.84 / 2.18 / 7.26 ppm, every cycle within 12.7 / 7.4 / 10.1 ps, no slip) |
 | lock_cycles (loop.cycle_errors, ten transistor cycles) | 0 | 0 | 0 | 0 | met |
-| model_agreement (loop.step_error_pct, ten transistor cycles) | <= 20 % | 2.86 | 12.34 | 1.83 | met (1.95 / 8.71 / 1.71 with the schematic quad, CI run of d85e40e) |
-| power (loop.power_mw, ten transistor cycles plus the logic) | <= 22 mW at tt | 18.31 | | | not met with the routed logic: about 28.7 mW (its 15.5 mW by hand, pending logic_power_routed); 18.31 with the logic before layout |
-| logic_bench, logic_reset (logic.failures, logic.unknown_outputs) | 0 | 0, 0 | | | met (58 cases, no listed miss) |
+| model_agreement (loop.step_error_pct, ten transistor cycles) | <= 20 % | 2.74 | 5.19 | 1.99 | met (clean-clone CI run of 8a5c3e5) |
+| power (loop.power_mw, ten transistor cycles plus the logic) | <= 22 mW at tt | 18.56 | | | not met with the routed logic: about 28.7 mW (its 15.5 mW by hand, pending logic_power_routed); 18.56 with the logic before layout (clean-clone CI run of 8a5c3e5) |
+| logic_bench, logic_reset (logic.failures, logic.unknown_outputs) | 0 | 0, 0 | | | met (64 cases, no listed miss; clean-clone CI run of 8a5c3e5) |
 | logic_setup, logic_hold, logic_drc, logic_lvs, logic_electrical | | | | | logic_setup not met (-6.66 ns); logic_hold, logic_drc, logic_lvs, logic_electrical met; all by hand (make flow, 33a13d7), not in the sign-off run |
 
 ## Blocks
@@ -162,8 +162,8 @@ the earlier co-simulation top's whole decks are in the design review.
 ## Logic
 
 regs, seq, band_search, gear, pi_filter, detector, mash11, phase_align, dtc_code, lms_dtc, lock_det:
-58 RTL cases pass, no listed miss (tests/rtl/run.sh, bench logic in the CI run of 83cfa2b); belfry_logic
-synthesises to 11,239 generic cells with Yosys (no latch). Its power at tt, 5.08 mW (the
+64 RTL cases pass, no listed miss (tests/rtl/run.sh, bench logic in the CI run of 8a5c3e5); belfry_logic
+synthesises to 11,533 generic cells with Yosys (no latch). Its power at tt, 5.34 mW (the
 loop bench's logic_power_mw in that run, over its 2.5 mW budget), is from flow/logic_power.sh on
 the co-simulated top (belfry_cosim around belfry_logic): Yosys maps it onto the kit's standard cells
 (sg13g2_stdcell_typ_1p20V_25C), Icarus runs the RTL bench's closed-loop case on that netlist, and
@@ -185,7 +185,7 @@ flow/belfry_logic.sdc, then the kit's KLayout DRC and LVS decks) was run once by
 
 Setup fails on the paths that start at early_q, taken on ckdiv's falling edge, and run through the
 next trim, the DTC codes and the filter's word to the next rising edge: 9 to 9.6 ns of logic where
-40 % of ckdiv's period leaves 3.54 ns. The routed power is three times the 5.08 mW that the power
+40 % of ckdiv's period leaves 3.54 ns. The routed power is three times the 5.34 mW that the power
 row takes from the logic before layout; with it, loop.power_mw would read about 28.7 mW against
 22 (signoff/pending).
 
@@ -250,8 +250,7 @@ cases' plant it locked in 24.7 to 31.8 us from reset with a 1.43 ps LSB (ss) and
 us with 0.914 ps (ff), on channels 14, 19 and 21 at four first edges each, and held lock for the
 next 1 ms with g within 0.10 % of the true gain (RTL cases logic_cal_ss_* and logic_cal_ff_*, RTL
 bench by hand on commit 12c8e5b).
-Where the reset gain is right, lock comes about 2 us later than a single window would give it
-(15.39 us in logic_reset_lock). While the LMS moves g, the phase alignment's frozen DTC trim is
+Where the reset gain is right, lock comes at 15.39 us (logic_reset_lock). While the LMS moves g, the phase alignment's frozen DTC trim is
 held inside the window 0 .. 1023 - 2 g that the gain leaves: it steps down a code as the window
 shrinks, a ramp that the loop follows, so no code is clamped.
 
